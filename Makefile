@@ -1,0 +1,49 @@
+# catwalk-spine build and checks
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CORNER ?= tt
+TEMP ?=
+N ?= 16
+
+CELLS := bias pfd cp_prop cp_int vtoi_prop vtoi_int band_dac ring d2c divider spine
+SCHEMATICS := $(wildcard cells/*.sch)
+NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(filter $(addprefix cells/,$(addsuffix .sch,$(CELLS))),$(SCHEMATICS)))
+
+.PHONY: all netlists test pytest signoff pending loop hold rnm budget ring-gds datasheet clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder in HOME, and undo in memory when several run at once
+build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' -o build/cells $< >build/cells/$*.xschem.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/cells/$*.xschem.log)"; exit 1; }
+
+pytest: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"; cat signoff/pending
+
+test: netlists pytest signoff pending
+
+# one corner of the transistor loop; CATWALK_BEHAVIOURAL=ring,divider swaps in stand-ins for bring-up
+loop: netlists
+	CATWALK_N=$(N) signoff sim signoff/catwalk.toml loop --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) \
+	  --out build/signoff/loop-$(CORNER)$(TEMP)-n$(N)
+
+hold rnm budget ring-gds datasheet:
+	@echo "make $@: not built yet; it stands in signoff/pending"; exit 2
+
+clean:
+	rm -rf build

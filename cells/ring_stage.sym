@@ -1,0 +1,37 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 80 -20 80 100 {}
+L 4 80 100 -80 100 {}
+L 4 -80 100 -80 -20 {}
+L 4 -80 0 -100 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
+T {vdd} -75 -6 0 0 0.2 0.2 {}
+L 4 -80 20 -100 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
+T {vss} -75 14 0 0 0.2 0.2 {}
+L 4 -80 40 -100 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=bias dir=in}
+T {bias} -75 34 0 0 0.2 0.2 {}
+L 4 -80 60 -100 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=inp dir=in}
+T {inp} -75 54 0 0 0.2 0.2 {}
+L 4 -80 80 -100 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=inn dir=in}
+T {inn} -75 74 0 0 0.2 0.2 {}
+L 4 80 0 100 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=outp dir=out}
+T {outp} 75 -6 0 1 0.2 0.2 {}
+L 4 80 20 100 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=outn dir=out}
+T {outn} 75 14 0 1 0.2 0.2 {}
+T {@symname} -40 105 0 0 0.25 0.25 {}
+T {@name} -40 -40 0 0 0.25 0.25 {}

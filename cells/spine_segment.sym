@@ -1,0 +1,25 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -50 60 50 {}
+L 4 -60 -30 -80 -30 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=vdd dir=inout}
+T {vdd} -55 -36 0 0 0.2 0.2 {}
+L 4 -60 -10 -80 -10 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=vss dir=inout}
+T {vss} -55 -16 0 0 0.2 0.2 {}
+L 4 -60 10 -80 10 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=in dir=in}
+T {in} -55 4 0 0 0.2 0.2 {}
+L 4 60 30 80 30 {}
+B 5 77.5 27.5 82.5 32.5 {name=out dir=out}
+T {out} 55 24 0 1 0.2 0.2 {}
+T {@symname} 0 -70 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 55 0 0 0.2 0.2 {hcenter=true}

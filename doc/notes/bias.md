@@ -1,0 +1,13 @@
+# bias design notes
+
+## Slow start through nbias
+
+The start-up device first pushed its current from pbias into nbias, as in the textbook circuit. Nbias then sat on the M3 diode at about 0.64 V and left the start-up device only about 20 uA to discharge pbias, which carries about 5 pF of mirror gate (seven PMOS at W = 40 µm, L = 2 µm). After en was asserted, the outputs took over 300 ns to reach 1 uA and about 600 ns to come within 5%. M9 now pulls pbias straight to vss, and M8 turns it off as soon as the core current lifts nbias. The restart now overshoots to about 2.3 times the final current at tt (3.2 times at ff) for a few tens of ns, and the outputs settle within 330 ns of en at tt, ss and ff.
+
+## Core current 8% low in the signoff run
+
+R1 was first trimmed to 10 uA with ngspice in its default mode and gave 9.2 uA in the bias_op bench. The signoff runs use ngspice's HSPICE compatibility mode (`ngbehavior=hsa`), in which a device with nf = 4 carries exactly four times one finger. In the default mode the same device carries about 6% more, so the K = 4 ratio of M4 to M3 came out larger and the current higher. R1 is now trimmed under the signoff run (L = 25.45 µm). Any local check of a block with multi-finger devices should set `ngbehavior=hsa` in its .spiceinit to match.
+
+## Trap ringing in the settling monitor
+
+The bench measures start-up from the slope of the iref current. With plain trap integration the currents rang from one time step to the next after every en edge (about 60 nA peak while powered down), and the slope never fell below 1 uA/µs. The bench sets `xmu=0.45`, which damps trap integration slightly and removes the ringing.

@@ -1,0 +1,9 @@
+# cp_prop design notes
+
+## Binary array gave 40% too much current
+
+With the reference diode at W=5 nf=5 and the bits at W=2^k nf=2^k, code 14 gave 39.6 uA instead of 28 uA. The kit models bin on total width, so the diode and the larger bits sat in different bins. Every device of the reference and both arrays now uses 2 um fingers with a total width of 8 um or more (unit W=8 nf=4, diode W=40 nf=20, all at L=4), and code 14 gives 28.2 to 28.6 uA.
+
+## UP current high at code 1
+
+At code 1 the PMOS mirror (MPD, MPU) runs at 2 uA in weak inversion and its drain-induced barrier lowering made UP 17% larger than DN with L=1. Going to L=2 cut that to about 6% at code 1 and under 2% at codes 14 and 31. The PMOS steering switches were widened to W=8 at the same time so that the UP source keeps its headroom at vp = vref + 0.3 V with a 1.71 V supply.
