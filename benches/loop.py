@@ -134,7 +134,9 @@ class Bench:
             f'.include "{ROOT / "top/catwalk_top.spice"}"',
             f".param vdd={self.vdd}",
             body,
-            ".option method=trap",
+            "* The TSPC divider's dynamic nodes float at DC, and at ff and -40 C the operating point",
+            "* fails without a shunt. 1 TOhm puts under 2 pA on a node, far below the hold budget.",
+            ".option method=trap rshunt=1e12",
             ".control",
             "set num_threads=1",
             "set wr_singlescale",
@@ -234,7 +236,10 @@ class Bench:
             "* static codes of the controller",
             "vbias_en bias_en 0 {vdd}",
             "vguard_en guard_en 0 0",
-            "vguard_clr guard_clr 0 0",
+            "* the guard latch has no power-up state, so the controller clears it in reset",
+            f"vclear clear_source 0 pwl(0 {self.vdd} 5n {self.vdd} 5.1n 0)",
+            "rclear clear_source clear_in 50",
+            "xclear clear_in 0 0 bench bench guard_clr sky130_fd_sc_hd__clkbuf_4",
             "vpreset preset 0 0",
             *(f"vband{index} band{index} 0 {self.level(band, index)}" for index in range(4)),
             *(f"vip{index} ip{index} 0 {self.level(codes['ip'], index)}" for index in range(5)),
@@ -308,7 +313,7 @@ def main():
     # ten reference cycles on transistors, started in lock with the reference slightly early
     short_free_hz, short_enable, short_stop, short = bench.free_then_locked(
         "transistor", band, vint, codes, SHORT_FREE_RUN, SHORT_EARLY, SHORT_CYCLES * PERIOD,
-        ["v(reference)", "v(div)", "v(xtop.clk)", "i(vdd)", "v(xtop.vint)", "v(xtop.vp)"])
+        ["v(reference)", "v(div)", "v(xtop.clk)", "i(vdd)", "v(xtop.vint)", "v(xtop.vp)", "v(guard)"])
     short_times, short_errors = phase_record(short, vdd, short_enable)
     clocks = measure.crossings(short["time"], short["v(xtop.clk)"], vdd / 2, "rise")
     dividers = short_times
@@ -324,7 +329,7 @@ def main():
         "ring": ring_text, "d2c": BUFFER_D2C.replace("VDD", f"{vdd}"), "divider": fitted_divider(arguments.n, divider_delay, vdd), "spine": SPINE_LOAD}))
     free_hz, enable_at, stop, run = bench.free_then_locked(
         "settling", band, vint, codes, FREE_RUN + 60e-9, EARLY, SETTLE,
-        ["v(reference)", "v(div)", "v(xtop.vint)", "v(xtop.vp)"], settling_cells)
+        ["v(reference)", "v(div)", "v(xtop.vint)", "v(xtop.vp)", "v(guard)"], settling_cells)
     edge_times, errors = phase_record(run, vdd, enable_at)
     numpy.savetxt(folder / "phase_error.csv", numpy.column_stack([edge_times - enable_at, errors]),
                   delimiter=",", header="time_after_enable_s,phase_error_s", comments="")
@@ -352,6 +357,7 @@ def main():
     print(f"transistor_last_error_ps = {short_errors[-1] * 1e12:.1f}")
     print(f"transistor_vint_change_mv = {vint_change * 1e3:.3f}")
     print(f"divider_delay_ps = {divider_delay * 1e12:.1f}")
+    print(f"guard_high_v = {max(float(numpy.max(table['v(guard)'][table['time'] > 10e-9])) for table in (short, run)):.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"cpu_minutes = {cpu_minutes:.2f}")
     return 0

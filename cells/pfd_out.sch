@@ -8,6 +8,7 @@ C {iopin.sym} -400 40 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 80 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 120 0 0 {name=p3 lab=q}
 C {ipin.sym} -400 160 0 0 {name=p4 lab=run}
+C {ipin.sym} -400 180 0 0 {name=p7 lab=trip_b}
 C {opin.sym} -400 200 0 0 {name=p5 lab=p}
 C {opin.sym} -400 240 0 0 {name=p6 lab=pb}
 T {gate with run} -60 -90 0 0 0.4 0.4 {}
@@ -21,16 +22,27 @@ C {lab_pin.sym} 260 30 0 0 {name=l5 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 220 0 0 0 {name=l6 sig_type=std_logic lab=run}
 C {lab_pin.sym} 260 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=M3 W=1 L=0.15 model=nfet_01v8 spiceprefix=X nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=M3 W=1.5 L=0.15 model=nfet_01v8 spiceprefix=X nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 500 -30 0 0 {name=l9 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 460 0 0 0 {name=l10 sig_type=std_logic lab=q}
 C {lab_pin.sym} 500 30 0 0 {name=l11 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 500 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M4 W=1 L=0.15 model=nfet_01v8 spiceprefix=X nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M4 W=1.5 L=0.15 model=nfet_01v8 spiceprefix=X nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 740 -30 0 0 {name=l13 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 700 0 0 0 {name=l14 sig_type=std_logic lab=run}
-C {lab_pin.sym} 740 30 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 30 0 0 {name=l15 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 740 0 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=M14 W=1.5 L=0.15 model=nfet_01v8 spiceprefix=X nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 980 -30 0 0 {name=l49 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 940 0 0 0 {name=l50 sig_type=std_logic lab=trip_b}
+C {lab_pin.sym} 980 30 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 0 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M13 W=3 L=0.15 model=pfet_01v8 spiceprefix=X nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 30 0 0 {name=l53 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 1180 0 0 0 {name=l54 sig_type=std_logic lab=trip_b}
+C {lab_pin.sym} 1220 -30 0 0 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 0 0 0 {name=l56 sig_type=std_logic lab=vdd}
+T {trip blanks sb} 1140 50 0 0 0.2 0.2 {}
 T {complement path} -60 110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M5 W=2 L=0.15 model=pfet_01v8 spiceprefix=X nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 230 0 0 {name=l17 sig_type=std_logic lab=sa}

@@ -22,6 +22,9 @@ T {q} -75 44 0 0 0.2 0.2 {}
 L 4 -100 70 -80 70 {}
 B 5 -102.5 67.5 -97.5 72.5 {name=run dir=in}
 T {run} -75 64 0 0 0.2 0.2 {}
+L 4 -100 90 -80 90 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=trip_b dir=in}
+T {trip_b} -75 84 0 0 0.2 0.2 {}
 L 4 80 90 100 90 {}
 B 5 97.5 87.5 102.5 92.5 {name=p dir=out}
 T {p} 75 84 0 1 0.2 0.2 {}

@@ -26,9 +26,10 @@ Findings
      - high
      - Pulse guard in the PFD, armed once locked. An UP or DN pulse longer than 1 ns resets and
        disables the PFD and opens the hold switch at once. The watchdog then confirms ref_lost.
-     - ``pfd_step`` bench (``guard_pulse_ns`` at most 1 ns, project row ``pfd_guard``). The logic bench
-       case "reference lost while locked" and the holdover row are pending with the logic and the
-       holdover bench.
+     - ``pfd_step`` bench, project rows ``pfd_guard_up`` and ``pfd_guard_down`` (whole pulse at most
+       1 ns) and ``pfd_guard_quiet_up`` and ``pfd_guard_quiet_down`` (no trip on a 0.1 ns error), at
+       tt, ss and ff. The logic bench case "reference lost while locked" and the holdover row are
+       pending with the logic and the holdover bench.
    * - R2
      - A four-probe binary band search never probes band 0, so a corner that needs band 0 picks band 1,
        vint rails and cal_fail stays low.
@@ -96,8 +97,9 @@ Findings
      - high
      - Size the vint span for the whole temperature and supply drift after a search, and add a bench
        that picks the band at one temperature end and must hold lock at the other.
-     - Ring drift over temperature at fixed current from the ``ring_tune`` bench (see the datasheet).
-       The temperature-crossing lock bench is pending.
+     - Still open. The ``ring_tune`` bench at tt shows the schematic ring moving from 713 to
+       1041 MHz between −40 and 125 C at a fixed 360 µA, far beyond the ±50 MHz that the vint span
+       gives. The temperature-crossing lock bench and the fix are pending.
    * - C2
      - After a short outage the guard trips. The logic clears it after one window but nothing disarms
        it, so the first long PFD pulse trips it again and the loop gets about 1 ns of pumping every
@@ -128,5 +130,6 @@ Findings
      - medium
      - Measure hold at 0.4 V, vmid and 1.3 V in both bands with the preset path connected to vmid, and
        print the largest drift.
-     - ``pump_int`` bench prints the hold leakage at all three voltages. The holdover bench is pending
-       and takes the same three points.
+     - The ``pump_int`` bench measures hold at 0.4 V, vmid and 1.3 V with the preset T-switch on vmid.
+       At 125 C the largest leakage is 0.08 nA on ss and 0.10 nA on ff. The holdover bench is pending
+       and must take the same three points in both bands.

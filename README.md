@@ -27,13 +27,65 @@ node can hold the frequency while the reference is missing.
 ## Status
 
 This is the first transistor loop. Every analog block exists as a first-cut schematic, and the
-whole loop locks on transistors at the typical corner. The control logic, the real-number model,
+loop locks at the typical, slow and fast corners. The control logic, the real-number model,
 the noise script, the OpenROAD flow, the ring's layout and the planted faults are not built yet.
 Everything that is not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Results
 
-RESULTS_TABLE
+Each figure names its run and says whether it comes from the schematic, the model or an extracted
+layout. Nothing is extracted yet, and the model is not built, so every figure here is from schematics
+(with junction areas and estimated wire loads). Loop figures come from `make loop CORNER=tt`
+(`signoff sim signoff/catwalk.toml loop --corner tt`), block figures from each block bench under
+`signoff sim` at tt.
+
+| Row | Limit | Figure at tt | Source and run |
+|---|---|---|---|
+| lock_typical, lock | at most 100 ps | 15.7 ps | schematic, settling run of the loop bench (ring, d2c and divider fitted) |
+| power | at most 18 mW | 8.95 mW (logic not included) | schematic, ten-cycle transistor run of the loop bench |
+| lock, ss and ff | at most 100 ps | 7.1 ps at ss, 20.4 ps at ff | schematic, settling runs of `make loop CORNER=ss` and `CORNER=ff` |
+| power, ss and ff (not a row) | | 8.01 mW at ss, 10.16 mW at ff | schematic, ten-cycle transistor runs |
+| duty | 43 to 57% | 52.1 to 54.3% over 8 samples (ss 51.6 to 54.0, ff 51.8 to 53.2) | schematic spine driven by a kit buffer chain, `spine` bench with mismatch; not yet the extracted ring and d2c |
+| every other row | | not measured | pending |
+
+The loop's own figures at tt:
+
+| Figure | Value | Run |
+|---|---|---|
+| band, vint preset | 5, 0.687 V | tuning runs |
+| free-running frequency after presets | 799.76 MHz | settling run, 200 ns with the PFD off |
+| settling to within 100 ps | 1.12 µs | settling run, 3 ns step |
+| divider count, ten transistor cycles | 16 every cycle | ten-cycle transistor run |
+| phase error over the ten transistor cycles | 251 ps falling to −50 ps | ten-cycle transistor run, reference 300 ps early |
+| CPU time of the loop bench | 20.6 min at tt, 20.4 min at ss, 24.0 min at ff | all runs of the bench |
+
+Block figures at tt, from their first benches on the schematics:
+
+| Block | Bench | Figures |
+|---|---|---|
+| bias | bias_op | 10.00 µA on each output (10.50 at ss, 10.06 at ff), vref and vmid 0.849 V, 199 µW |
+| pfd | pfd_step | minimum UP and DN pulse 197 ps, armed guard cuts a stuck UP after 0.76 ns |
+| cp_prop | pump_prop | code 14: UP 28.62 µA, DN 28.42 µA, 0.7% mismatch at vp = vref |
+| cp_int | pump_int | code 10: UP 40.4 to 40.9 µA, DN 40.1 to 43.0 µA over vint 0.4 to 1.3 V. Hold leakage at most 0.10 nA at 125 C on ss and ff, against 0.67 and 2.3 nA for a plainly gated pump. Hold kick 0.08 mV |
+| vtoi_prop | vtoi_prop_dc | g_mp 230.8 µA/V, 78.2 µA at vp = vref, g_mp·R_P 2.32 |
+| vtoi_int | vtoi_int_dc | g_mi 50.5 µA/V, 20.0 to 65.7 µA over vint 0.4 to 1.3 V |
+| band_dac | band_dac_dc | 119.6 µA at band 0, step 23.78 µA, step over g_mi 0.471 V (0.469 at ss, 0.470 at ff) |
+| ring | ring_tune | 816 MHz at 360 µA, K_I 1.78 MHz/µA, +46% from −40 to 125 C at fixed isum |
+| d2c | d2c_duty | duty 49.9% at 816 MHz |
+| divider | divider_count | exact ratios at N = 10, 13 and 16; divides at 1.6 GHz (the highest tried) at tt, ss and ff; 117 µA at 800 MHz |
+| spine | spine | 641 ps from input to tap3, 4.84 mW at 800 MHz with four 150 fF taps |
+
+The ring's bands at tt, from tuning runs with vint at 0.4 V, vmid and 1.3 V (MHz):
+
+| Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.4 V | 526 | 582 | 633 | 682 | 729 | 774 | 817 | 858 | 898 | 937 | 974 | 1011 | 1046 | 1080 | 1113 | 1146 |
+| vmid | 579 | 631 | 680 | 727 | 771 | 815 | 856 | 896 | 935 | 972 | 1009 | 1044 | 1078 | 1112 | 1144 | 1176 |
+| 1.3 V | 629 | 679 | 725 | 770 | 813 | 855 | 895 | 934 | 971 | 1008 | 1043 | 1078 | 1111 | 1143 | 1175 | 1206 |
+
+The schematic bands span 526 to 1206 MHz, which misses 500 MHz at tt and will not reach 800 MHz once
+the drawn ring runs at 0.45 to 0.8 of the schematic. The band DAC's range must grow before the ring
+is drawn, and the range rows stay pending until then.
 
 ## Sign-off
 
@@ -58,24 +110,36 @@ stop with a message and a non-zero exit until they are built.
 ## The loop bench
 
 `benches/loop.py` is the command bench `loop`. It reads the corner's model header and the netlisted
-cells from signoff, and at that corner:
+cells from signoff. The whole loop on transistors runs about 55 s for every 40 ns at tt, so one
+3.2 µs run would take over an hour a corner. The bench therefore uses the specification's two-run
+procedure for a loop that would pass 30 minutes a corner (doc/notes/loop.md), and each figure
+names its run.
 
-1. measures vmid from the bias block, then finds the band by successive approximation with short
-   tuning runs (bias, band DAC, both converters, ring, d2c and divider, with vint fixed), and the vint
-   that puts the ring on N × 50 MHz from the measured slope;
-2. runs the whole top level for 200 ns with the PFD off and the integral pump in hold, starting
-   from that vint, and measures the free-running frequency (`f_free_mhz`);
-3. repeats the run with the reference edge placed 3 ns ahead of the divider edge that follows the
-   free-running time, enables the PFD and releases hold, and runs 3 µs;
-4. prints `lock_error_ps` (largest phase error over the last ten reference cycles), `power_mw`
-   (mean supply power of the whole IP, spine and its four 150 fF tap loads included, over the last
-   ten reference cycles), `settle_us` and the presets.
+1. Presets. vmid is read from the bias block, the band is found by successive approximation with
+   50 ns tuning runs (bias, band DAC, both converters, ring and d2c on transistors, vint held), and
+   the vint that puts the ring on N × 50 MHz comes from the measured slope.
+2. Transistor run. Every block on transistors, spine and its four 150 fF taps included. The PFD is
+   held off for 100 ns with the integral pump in hold, the free-running frequency is measured, and
+   the same start is run again with the reference placed 300 ps ahead of a divider edge, the PFD
+   enabled and hold released for ten reference cycles. It prints the divider's count in every cycle
+   (`transistor_count_min`, `transistor_count_max`), the integral node's rise
+   (`transistor_vint_change_mv`, positive is the correcting sign), the phase errors and `power_mw`
+   (mean supply power of the whole IP over the last nine cycles).
+3. Settling run. Bias, PFD, both pumps, both converters and the band DAC stay on transistors. The
+   ring is replaced by a current-controlled oscillator fitted to the tuning runs at that corner
+   (frequency and isum voltage against isum), the divider by an exact ÷N with the transistor
+   divider's measured delay, the d2c by a buffer, and the spine by its 25 fF input load. The PFD is
+   held off for 200 ns to measure the free-running frequency (`f_free_mhz`), then the run is repeated
+   with the reference 3 ns early and continues for 3 µs. It prints `lock_error_ps` (largest phase
+   error over the last ten reference cycles) and `settle_us`.
 
-The reference, the PFD enable and the hold release each pass through a kit clock buffer fed from a
-50 Ω source with 100 ps edges. The controller is not built yet, so its outputs are static levels in
-this run: band from step 1, ip_code = 14, ii_code = 10, guard_en = guard_clr = preset = 0, and N on
-n[4:0]. The power figure leaves the logic out for the same reason (budget 0.3 mW); the pending list
-holds that.
+The reference, the PFD enable, the hold release and the guard clear each pass through a kit clock
+buffer fed from a 50 Ω source with 100 ps edges. The controller is not built yet, so its outputs are
+static levels in these runs: band from step 1, ip_code = 14, ii_code = 10, guard_en = preset = 0,
+N on n[4:0], and guard_clr high for the first 5 ns, which the controller must also do in reset
+because the guard latch has no power-up state. The power figure leaves the logic out (budget
+0.3 mW), and the pending list holds that. The decks set `rshunt=1e12` so that the TSPC divider's
+floating nodes have an operating point at ff and −40 C.
 
 `CATWALK_BEHAVIOURAL=pfd,ring make loop` swaps named blocks for the behavioural stand-ins in
 `benches/behavioural.spice`. They were used to close the loop before the transistor blocks existed,

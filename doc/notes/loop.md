@@ -31,3 +31,21 @@ With the first all-behavioural loop, `.ic` on the integral node made ngspice 45 
 segmentation fault. Small decks with the same XSPICE models and an `.ic` ran, so the cause was not
 narrowed further. The behavioural integral pump forces its start voltage for the first nanosecond
 instead (`vint_start`).
+
+## No operating point at ff
+
+At ff (1.89 V, −40 C) the transistor loop's operating point failed: gmin and source stepping both
+gave up, and the transient operating point ran for 40 minutes without an answer. With a behavioural
+divider, or with a behavioural ring and d2c, it converged in seconds. The TSPC flops hold dynamic
+nodes that have no DC path while the d2c output sits in mid-rail at the ring's balanced operating
+point, and at −40 C the junction leakage is too small to define them. The loop decks now set
+`rshunt=1e12`, which converged the same deck in 26 s. A shunt of 1 TΩ puts under 2 pA on any
+node, which is small against the integral node's hold budget of 4.4 nA.
+
+## Guard latch at power-up
+
+The first ten-cycle transistor run at tt showed no integral correction at all (vint moved by
+−0.001 mV) while the settling run locked. The PFD's guard latch has no defined power-up state, and
+in that run it came up set, which held both pumps off. The controller must pulse guard_clr in reset,
+and the loop bench now does so for the first 5 ns. The bench prints `guard_high_v`, the highest
+guard voltage after the clear in both runs.
