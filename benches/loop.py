@@ -85,7 +85,7 @@ def fitted_ring(points, vdd):
         ".model not_gate d_inverter(rise_delay=1p fall_delay=1p)",
         "aout [dclock dclockb] [outp outn] to_analog",
         f".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=80p t_fall=80p)",
-        ".ends ring"]), gain, offset
+        ".ends ring"]), gain
 
 
 def fitted_divider(n_div, delay, vdd):
@@ -120,7 +120,6 @@ class Bench:
     def __init__(self, folder, header, cells, vdd, n_div):
         self.folder, self.vdd, self.n_div = folder, vdd, n_div
         self.header, self.cells = header, with_kit_cells(cells)
-        self.runs = 0
 
     def simulate(self, name, body, analysis, vectors, cells=None):
         """Run one deck and return its wrdata table."""
@@ -153,7 +152,6 @@ class Bench:
         started = clock.time()
         with open(log, "w") as output:
             done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
-        self.runs += 1
         text = log.read_text(errors="replace")
         print(f"* {name}: {clock.time() - started:.0f} s", file=sys.stderr)
         if done.returncode != 0 or re.search(r"(?im)^\s*error", text) or "simulation interrupted" in text.lower():
@@ -248,6 +246,7 @@ class Bench:
             "xtop vdd 0 reference bias_en pfd_en guard_en guard_clr preset hold band3 band2 band1 band0 "
             "ip4 ip3 ip2 ip1 ip0 ii4 ii3 ii2 ii1 ii0 n4 n3 n2 n1 n0 guard div tap0 tap1 tap2 tap3 catwalk_top",
             *(f"ctap{index} tap{index} 0 150f" for index in range(4)),
+            f".param vint_start={vint:.4f}",
             f".ic v(xtop.vint)={vint:.4f}",
         ])
 
@@ -270,10 +269,9 @@ class Bench:
         first_reference = next_edge - early - buffer_delay
         reference_delay = first_reference - PERIOD * numpy.floor(first_reference / PERIOD)
         enable_at = first_reference - 2e-9
-        stop = enable_at + length
         run = self.simulate(name, self.loop_body(band, vint, reference_delay, enable_at, codes),
-                            f"tran {STEP} {stop:.6e} 0 {STEP}", vectors, cells)
-        return free_hz, enable_at, stop, run
+                            f"tran {STEP} {enable_at + length:.6e} 0 {STEP}", vectors, cells)
+        return free_hz, enable_at, run
 
 
 def pump_codes(band, n_div):
@@ -311,7 +309,7 @@ def main():
     codes = pump_codes(band, arguments.n)
 
     # ten reference cycles on transistors, started in lock with the reference slightly early
-    short_free_hz, short_enable, short_stop, short = bench.free_then_locked(
+    short_free_hz, short_enable, short = bench.free_then_locked(
         "transistor", band, vint, codes, SHORT_FREE_RUN, SHORT_EARLY, SHORT_CYCLES * PERIOD,
         ["v(reference)", "v(div)", "v(xtop.clk)", "i(vdd)", "v(xtop.vint)", "v(xtop.vp)", "v(guard)"])
     short_times, short_errors = phase_record(short, vdd, short_enable)
@@ -324,10 +322,10 @@ def main():
 
     # settling run with the ring, d2c and divider fitted at this corner
     near = [point for (code, _), point in tried.items() if abs(code - band) <= 1]
-    ring_text, ring_gain, ring_offset = fitted_ring(near, vdd)
+    ring_text, ring_gain = fitted_ring(near, vdd)
     settling_cells = with_kit_cells(replaced(bench.cells, {
         "ring": ring_text, "d2c": BUFFER_D2C.replace("VDD", f"{vdd}"), "divider": fitted_divider(arguments.n, divider_delay, vdd), "spine": SPINE_LOAD}))
-    free_hz, enable_at, stop, run = bench.free_then_locked(
+    free_hz, enable_at, run = bench.free_then_locked(
         "settling", band, vint, codes, FREE_RUN + 60e-9, EARLY, SETTLE,
         ["v(reference)", "v(div)", "v(xtop.vint)", "v(xtop.vp)", "v(guard)"], settling_cells)
     edge_times, errors = phase_record(run, vdd, enable_at)
@@ -336,6 +334,8 @@ def main():
     settled = measure.settling_time(edge_times - enable_at, errors, 100e-12)
     cpu_minutes = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
 
+    if behavioural:
+        print(f"* bring-up stand-ins in every run: {', '.join(behavioural)}")
     print("* presets, from tuning runs of bias, band DAC, converters, ring and d2c on transistors")
     print(f"band = {band}")
     print(f"vint_preset_v = {vint:.4f}")
