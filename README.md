@@ -48,6 +48,11 @@ layout. Nothing is extracted yet, and the model is not built, so every figure he
 | duty | 43 to 57% | 52.1 to 54.3% over 8 samples (ss 51.6 to 54.0, ff 51.8 to 53.2) | schematic spine driven by a kit buffer chain, `spine` bench with mismatch; not yet the extracted ring and d2c |
 | every other row | | not measured | pending |
 
+![Lock transient at tt](doc/plots/lock_transient.png)
+
+The plot is written by `doc/plots/lock_transient.py` from the phase errors of the tt loop run
+(`python3 doc/plots/lock_transient.py build/signoff/loop-tt-n16/spec/loop/tt`).
+
 The loop's own figures at tt:
 
 | Figure | Value | Run |
@@ -103,7 +108,9 @@ make loop CORNER=tt N=16        # the transistor loop at one corner (TEMP=125 ov
 make test                       # netlists, pytest, signoff run on every configuration, pending list
 ```
 
-`make test` is what CI runs (`.ci/run` installs the Python packages first). The other targets that
+`make test` is what CI runs (`.ci/run` installs the Python packages first). `signoff run` runs only
+the benches that a row uses (loop, spine and pfd_step). The other block benches are run while
+designing, one corner at a time, with `signoff sim signoff/catwalk.toml BENCH --corner tt`. The other targets that
 the specification names (`make hold`, `make rnm`, `make budget`, `make ring-gds`, `make datasheet`)
 stop with a message and a non-zero exit until they are built.
 
