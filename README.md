@@ -69,7 +69,7 @@ Block figures at tt, from their first benches on the schematics:
 | Block | Bench | Figures |
 |---|---|---|
 | bias | bias_op | 10.00 µA on each output (10.50 at ss, 10.06 at ff), vref and vmid 0.849 V, 199 µW |
-| pfd | pfd_step | minimum UP and DN pulse 197 ps, armed guard cuts a stuck UP after 0.76 ns |
+| pfd | pfd_step | minimum UP and DN pulse 219 ps, armed guard cuts a stuck UP after 0.76 ns and a stuck DN after 0.75 ns (0.94 and 0.93 ns at ss) |
 | cp_prop | pump_prop | code 14: UP 28.62 µA, DN 28.42 µA, 0.7% mismatch at vp = vref |
 | cp_int | pump_int | code 10: UP 40.4 to 40.9 µA, DN 40.1 to 43.0 µA over vint 0.4 to 1.3 V. Hold leakage at most 0.10 nA at 125 C on ss and ff, against 0.67 and 2.3 nA for a plainly gated pump. Hold kick 0.08 mV |
 | vtoi_prop | vtoi_prop_dc | g_mp 230.8 µA/V, 78.2 µA at vp = vref, g_mp·R_P 2.32 |
