@@ -116,6 +116,13 @@ r3 tap3 vss 1meg
 .ends spine"""
 
 
+def buffered(name, output, waveform):
+    """A bench input: a source with real edges through 50 Ohm and a kit clock buffer."""
+    return [f"v{name} {name}_source 0 {waveform}",
+            f"r{name} {name}_source {name}_in 50",
+            f"x{name} {name}_in 0 0 bench bench {output} sky130_fd_sc_hd__clkbuf_4"]
+
+
 class Bench:
     def __init__(self, folder, header, cells, vdd, n_div):
         self.folder, self.vdd, self.n_div = folder, vdd, n_div
@@ -219,25 +226,19 @@ class Bench:
 
     def loop_body(self, band, vint, reference_delay, enable_at, codes):
         period = PERIOD
+        rise, fall = f"{enable_at:.12e}", f"{enable_at + 100e-12:.12e}"
         return "\n".join([
             "vdd vdd 0 {vdd}",
             "vbench bench 0 {vdd}",
-            f"vsource source 0 pulse(0 {self.vdd} {reference_delay:.12e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})",
-            "rsource source reference_in 50",
-            "xreference reference_in 0 0 bench bench reference sky130_fd_sc_hd__clkbuf_4",
-            f"venable enable_source 0 pwl(0 0 {enable_at:.12e} 0 {enable_at + 100e-12:.12e} {self.vdd})",
-            "renable enable_source enable_in 50",
-            "xenable enable_in 0 0 bench bench pfd_en sky130_fd_sc_hd__clkbuf_4",
-            f"vhold hold_source 0 pwl(0 {self.vdd} {enable_at:.12e} {self.vdd} {enable_at + 100e-12:.12e} 0)",
-            "rhold hold_source hold_in 50",
-            "xhold hold_in 0 0 bench bench hold sky130_fd_sc_hd__clkbuf_4",
+            *buffered("reference", "reference",
+                      f"pulse(0 {self.vdd} {reference_delay:.12e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})"),
+            *buffered("enable", "pfd_en", f"pwl(0 0 {rise} 0 {fall} {self.vdd})"),
+            *buffered("hold", "hold", f"pwl(0 {self.vdd} {rise} {self.vdd} {fall} 0)"),
             "* static codes of the controller",
             "vbias_en bias_en 0 {vdd}",
             "vguard_en guard_en 0 0",
             "* the guard latch has no power-up state, so the controller clears it in reset",
-            f"vclear clear_source 0 pwl(0 {self.vdd} 5n {self.vdd} 5.1n 0)",
-            "rclear clear_source clear_in 50",
-            "xclear clear_in 0 0 bench bench guard_clr sky130_fd_sc_hd__clkbuf_4",
+            *buffered("clear", "guard_clr", f"pwl(0 {self.vdd} 5n {self.vdd} 5.1n 0)"),
             "vpreset preset 0 0",
             *(f"vband{index} band{index} 0 {self.level(band, index)}" for index in range(4)),
             *(f"vip{index} ip{index} 0 {self.level(codes['ip'], index)}" for index in range(5)),
@@ -253,10 +254,10 @@ class Bench:
     def free_then_locked(self, name, band, vint, codes, free_run, early, length, vectors, cells=None):
         """Free-running pass with the PFD off, then the same start with the reference placed early."""
         free = self.simulate(f"{name}_free", self.loop_body(band, vint, 1e-9, 1e-3, codes),
-                             f"tran {STEP} {free_run:.6e} 0 {STEP}", ["v(div)", "v(xtop.clk)", "v(source)", "v(reference)"], cells)
+                             f"tran {STEP} {free_run:.6e} 0 {STEP}", ["v(div)", "v(xtop.clk)", "v(reference_source)", "v(reference)"], cells)
         free_hz = measure.frequency(free["time"], free["v(xtop.clk)"], self.vdd / 2, free_run / 2, free_run)
         buffer_delay = float(numpy.median(measure.phase_errors(
-            measure.crossings(free["time"], free["v(source)"], self.vdd / 2, "rise"),
+            measure.crossings(free["time"], free["v(reference_source)"], self.vdd / 2, "rise"),
             measure.crossings(free["time"], free["v(reference)"], self.vdd / 2, "rise"))[1]))
         dividers = measure.crossings(free["time"], free["v(div)"], self.vdd / 2, "rise")
         dividers = dividers[dividers > free_run / 3]
