@@ -176,22 +176,16 @@ class Bench:
             "vdd vdd 0 {vdd}",
             f"vint vint 0 {vint:.4f}",
             *(f"vband{index} band{index} 0 {self.level(band, index)}" for index in range(4)),
-            "xbias vdd 0 vdd iref_cpp iref_cpi iref_vtp iref_vti iref_dac vref vmid bias",
-            "xvtoi_prop vdd 0 vref vref iref_vtp isum vtoi_prop",
-            "xvtoi_int vdd 0 vint iref_vti isum vtoi_int",
-            "xband_dac vdd 0 band3 band2 band1 band0 iref_dac isum band_dac",
-            "vsense isum isum_ring 0",
-            "xring vdd 0 isum_ring outp outn ring",
-            "xd2c vdd 0 outp outn clk d2c",
+            "xchain vdd 0 vdd vint vref band3 band2 band1 band0 iref_cpp iref_cpi vref vmid outp outn clk catwalk_chain",
             "* divider and spine inputs",
             "cload clk 0 30f",
             "rcpp iref_cpp 0 70k",
             "rcpi iref_cpi 0 70k",
         ])
-        table = self.simulate(f"tune_b{band}_v{vint:.3f}", body, "tran 20p 50n 0 20p", ["v(clk)", "i(vsense)", "v(isum)"])
+        table = self.simulate(f"tune_b{band}_v{vint:.3f}", body, "tran 20p 50n 0 20p", ["v(clk)", "i(v.xchain.vsense)", "v(xchain.isum)"])
         late = table["time"] > 20e-9
         hertz = measure.frequency(table["time"], table["v(clk)"], self.vdd / 2, 20e-9, 50e-9)
-        return float(numpy.mean(table["i(vsense)"][late])), float(numpy.mean(table["v(isum)"][late])), hertz
+        return float(numpy.mean(table["i(v.xchain.vsense)"][late])), float(numpy.mean(table["v(xchain.isum)"][late])), hertz
 
     def vmid(self):
         body = "vdd vdd 0 {vdd}\nxbias vdd 0 vdd i1 i2 i3 i4 i5 vref vmid bias\n" + "\n".join(
@@ -245,7 +239,7 @@ class Bench:
             *(f"vii{index} ii{index} 0 {self.level(codes['ii'], index)}" for index in range(5)),
             *(f"vn{index} n{index} 0 {self.level(self.n_div, index)}" for index in range(5)),
             "xtop vdd 0 reference bias_en pfd_en guard_en guard_clr preset hold band3 band2 band1 band0 "
-            "ip4 ip3 ip2 ip1 ip0 ii4 ii3 ii2 ii1 ii0 n4 n3 n2 n1 n0 guard div tap0 tap1 tap2 tap3 catwalk_top",
+            "ip4 ip3 ip2 ip1 ip0 ii4 ii3 ii2 ii1 ii0 n4 n3 n2 n1 n0 guard slip div tap0 tap1 tap2 tap3 catwalk_top",
             *(f"ctap{index} tap{index} 0 150f" for index in range(4)),
             f".param vint_start={vint:.4f}",
             f".ic v(xtop.vint)={vint:.4f}",
