@@ -282,8 +282,12 @@ def phase_record(run, vdd, enable_at):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("entry", nargs="?", choices=("loop", "model"), default="loop")
     parser.add_argument("--n", type=int, default=int(os.environ.get("CATWALK_N", 16)))
     arguments = parser.parse_args()
+    if arguments.entry == "model":
+        import model_bench
+        return model_bench.main()
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if name not in os.environ:
             raise SystemExit(f"loop: {name} is not set; run it through signoff (make loop)")
