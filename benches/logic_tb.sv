@@ -1,0 +1,303 @@
+`timescale 1ns / 1ps
+
+// Closed-loop cases for catwalk_ctrl around the real-number model
+module logic_tb;
+
+  logic clk_ref = 1'b0;
+  logic rst_n = 1'b0;
+  logic [4:0] n_div;
+  logic clk_div, lock, ref_lost, cal_fail;
+
+  catwalk_rnm dut (
+      .clk_ref (clk_ref),
+      .rst_n   (rst_n),
+      .n_div   (n_div),
+      .clk_div (clk_div),
+      .lock    (lock),
+      .ref_lost(ref_lost),
+      .cal_fail(cal_fail)
+  );
+
+  // Case settings
+  string case_name, scenario;
+  int n, n_after, band_low, band_high, outage_edges;
+  real ring_scale, scale_after, run_us, lock_by_us, outage_at_us, shift_ns, vint_limit_mv, gap_us;
+
+  initial begin
+    if (!$value$plusargs("case=%s", case_name)) case_name = "unnamed";
+    if (!$value$plusargs("scenario=%s", scenario)) scenario = "lock";
+    if (!$value$plusargs("n=%d", n)) n = 16;
+    if (!$value$plusargs("n_after=%d", n_after)) n_after = n;
+    if (!$value$plusargs("band_low=%d", band_low)) band_low = 0;
+    if (!$value$plusargs("band_high=%d", band_high)) band_high = 15;
+    if (!$value$plusargs("ring_scale=%f", ring_scale)) ring_scale = 1.0;
+    if (!$value$plusargs("scale_after=%f", scale_after)) scale_after = ring_scale;
+    if (!$value$plusargs("run_us=%f", run_us)) run_us = 40.0;
+    if (!$value$plusargs("lock_by_us=%f", lock_by_us)) lock_by_us = 20.0;
+    if (!$value$plusargs("outage_at_us=%f", outage_at_us)) outage_at_us = 0.0;
+    if (!$value$plusargs("outage_edges=%d", outage_edges)) outage_edges = 0;
+    if (!$value$plusargs("shift_ns=%f", shift_ns)) shift_ns = 0.0;
+    if (!$value$plusargs("vint_limit_mv=%f", vint_limit_mv)) vint_limit_mv = 5.0;
+    if (!$value$plusargs("gap_us=%f", gap_us)) gap_us = 3.0;
+  end
+
+  // Reference with gaps and a one-off shift
+  logic ref_gap = 1'b0;
+  real ref_delay_ns = 0.0;
+
+  initial
+    forever begin
+      #10;
+      if (ref_delay_ns != 0.0) begin
+        #(ref_delay_ns);
+        ref_delay_ns = 0.0;
+      end
+      clk_ref = !ref_gap;
+      #10;
+      clk_ref = 1'b0;
+    end
+
+  // Record of what the controller did
+  int failures = 0;
+  real lock_first_us = -1.0;
+  int lock_rises = 0;
+  int searches_started = 0;
+  logic preset_last = 1'b1;
+
+  always @(posedge lock) begin
+    lock_rises++;
+    if (lock_first_us < 0) lock_first_us = $realtime / 1000.0;
+  end
+
+  always @(posedge `CTRL.preset) searches_started++;
+
+  // Optional trace of every window the controller closes
+  bit trace;
+  initial trace = $test$plusargs("trace");
+
+  always @(posedge clk_ref)
+    if (trace && `CTRL.window_done)
+      $display("  %0.3f us: state %s, band %0d, count %0d, lock %b, ref_lost %b", $realtime / 1000.0,
+               `CTRL.state.name(), `CTRL.band, `CTRL.window_count, lock, ref_lost);
+
+  task automatic fail(input string reason);
+    failures++;
+    $display("  %s: %s", case_name, reason);
+  endtask
+
+  task automatic wait_us(input real us);
+    if (us > 0.0) #(us * 1000.0);
+  endtask
+
+  // Drop the next k reference edges, then return shifted by shift
+  task automatic drop_edges(input int k, input real shift);
+    @(posedge clk_ref);
+    ref_gap = 1'b1;
+    #(20.0 * k + 1.0);
+    ref_gap = 1'b0;
+    ref_delay_ns = shift;
+  endtask
+
+  task automatic wait_lock(input real by_us);
+    fork
+      @(posedge lock);
+      wait_us(by_us);
+    join_any
+    disable fork;
+    if (!lock) fail($sformatf("no lock within %0.1f us", by_us));
+  endtask
+
+  function automatic bit band_ok();
+    return `CTRL.band >= 4'(band_low) && `CTRL.band <= 4'(band_high);
+  endfunction
+
+  // Divided cycles from a reference loss to hold, and the integral node's step
+  task automatic reference_loss(input real limit_mv, input int max_cycles, input real outage_us);
+    real vint_before, vint_worst, t_missing;
+    int cycles;
+    bit held;
+    @(posedge clk_ref);
+    ref_gap = 1'b1;
+    #19;
+    vint_before = `LOOP.vint;
+    vint_worst = 0.0;
+    #1;
+    t_missing = $realtime;
+    cycles = 0;
+    held = 1'b0;
+    while ($realtime - t_missing < outage_us * 1000.0) begin
+      @(posedge clk_div);
+      if (!held) cycles++;
+      if (`CTRL.hold) held = 1'b1;
+      if ((`LOOP.vint - vint_before) * 1000.0 > vint_worst) vint_worst = (`LOOP.vint - vint_before) * 1000.0;
+      if ((vint_before - `LOOP.vint) * 1000.0 > vint_worst) vint_worst = (vint_before - `LOOP.vint) * 1000.0;
+      if (cycles == max_cycles + 1 && !`CTRL.hold) fail($sformatf("hold not raised within %0d divided cycles", max_cycles));
+    end
+    $display("  %s: vint step %0.2f mV, hold after %0d divided cycles", case_name, vint_worst, cycles);
+    if (vint_worst > limit_mv) fail($sformatf("vint step %0.2f mV over %0.1f mV", vint_worst, limit_mv));
+    if (!ref_lost) fail("ref_lost low during the outage");
+    if (lock) fail("lock high during the outage");
+    if (`CTRL.pfd_en) fail("PFD enabled during the outage");
+    ref_gap = 1'b0;
+  endtask
+
+  // The fabric must stay clocked
+  task automatic check_clocked();
+    int edges = 0;
+    fork
+      repeat (10) begin
+        @(posedge clk_div);
+        edges++;
+      end
+      #1000;
+    join_any
+    disable fork;
+    if (edges < 10) fail("divided clock stopped");
+  endtask
+
+  // Order of events after an outage
+  real t_lock_fall, t_guard_en_fall, t_guard_clr_rise;
+  bit watch_order = 1'b0;
+  bit guard_en_early = 1'b0;
+
+  always @(negedge lock) if (watch_order && t_lock_fall < 0) t_lock_fall = $realtime;
+  always @(negedge `CTRL.guard_en) if (watch_order && t_guard_en_fall < 0) t_guard_en_fall = $realtime;
+  always @(posedge `CTRL.guard_clr) if (watch_order && t_guard_clr_rise < 0) t_guard_clr_rise = $realtime;
+  always @(posedge `CTRL.guard_en) if (watch_order && !lock) guard_en_early = 1'b1;
+  always @(posedge clk_ref) if (watch_order && `CTRL.guard_en && !lock && !`CTRL.ref_lost) guard_en_early = 1'b1;
+
+  initial begin
+    int searches_before;
+    real t_end;
+
+    n_div = 5'(n);
+    #1;
+    `LOOP.ring_scale = ring_scale;
+    #100;
+    rst_n = 1'b1;
+    t_end = run_us * 1000.0;
+
+    case (scenario)
+      "lock": begin
+        wait_lock(lock_by_us);
+        wait_us(run_us - $realtime / 1000.0);
+        if (!lock) fail("lock not held to the end");
+        if (lock_rises > 1) fail($sformatf("lock rose %0d times", lock_rises));
+        if (!band_ok()) fail($sformatf("band %0d outside %0d to %0d", `CTRL.band, band_low, band_high));
+      end
+
+      "cal_fail": begin
+        wait_us(run_us);
+        if (!cal_fail) fail("cal_fail low");
+        if (!`CTRL.preset) fail("preset released");
+        if (`CTRL.pfd_en) fail("PFD enabled");
+        if (lock_rises > 0) fail("lock asserted");
+        check_clocked();
+      end
+
+      "search_outage": begin
+        wait_us(outage_at_us - $realtime / 1000.0);
+        if (!`CTRL.preset) fail("search over before the outage");
+        drop_edges(outage_edges, 0.0);
+        wait_lock(lock_by_us - $realtime / 1000.0);
+        wait_us(run_us - $realtime / 1000.0);
+        if (!lock) fail("lock not held to the end");
+        if (!band_ok()) fail($sformatf("band %0d outside %0d to %0d", `CTRL.band, band_low, band_high));
+      end
+
+      "ref_lost": begin
+        wait_lock(lock_by_us);
+        wait_us(3.0);
+        reference_loss(vint_limit_mv, 32, 5.0);
+        check_clocked();
+        wait_lock(20.0);
+      end
+
+      "two_outages": begin
+        wait_lock(lock_by_us);
+        wait_us(3.0);
+        reference_loss(vint_limit_mv, 32, 2.0);
+        wait_us(gap_us);
+        if (`CTRL.guard_en) $display("  %s: guard armed again before the second outage", case_name);
+        reference_loss(vint_limit_mv, 32, 2.0);
+        wait_lock(20.0);
+      end
+
+      "guard_rearm": begin
+        wait_lock(lock_by_us);
+        wait_us(3.0);
+        searches_before = searches_started;
+        t_lock_fall = -1.0;
+        t_guard_en_fall = -1.0;
+        t_guard_clr_rise = -1.0;
+        watch_order = 1'b1;
+        drop_edges(outage_edges, shift_ns);
+        wait_us(1.0);
+        if (t_lock_fall < 0) fail("lock did not drop");
+        if (t_guard_en_fall < 0) fail("guard_en did not drop");
+        if (t_guard_clr_rise < 0) fail("guard not cleared");
+        if (t_guard_clr_rise >= 0 && (t_guard_clr_rise <= t_lock_fall || t_guard_clr_rise <= t_guard_en_fall))
+          fail("guard cleared before lock and guard_en dropped");
+        wait_lock(20.0);
+        wait_us(2.0);
+        if (searches_started != searches_before) fail("a search ran");
+        if (guard_en_early) fail("guard armed without lock");
+        if (!`CTRL.guard_en) fail("guard not armed again after lock");
+        $display("  %s: lock fell at %0.3f us, guard_en at %0.3f us, guard_clr rose at %0.3f us", case_name,
+                 t_lock_fall / 1000.0, t_guard_en_fall / 1000.0, t_guard_clr_rise / 1000.0);
+      end
+
+      "supply_step": begin
+        wait_lock(lock_by_us);
+        wait_us(3.0);
+        searches_before = searches_started;
+        `LOOP.ring_scale = scale_after;
+        wait_us(run_us - $realtime / 1000.0);
+        if (searches_started != searches_before) fail("a search ran");
+        if (!lock) fail("lock not kept or regained");
+        if (cal_fail) fail("cal_fail set");
+        $display("  %s: lock rose %0d times", case_name, lock_rises);
+      end
+
+      "never_lock": begin
+        wait_us(run_us);
+        if (lock_rises > 0) fail($sformatf("lock asserted at %0.2f us", lock_first_us));
+      end
+
+      "slips_after_lock": begin
+        wait_lock(lock_by_us);
+        wait_us(3.0);
+        `LOOP.ring_scale = scale_after;
+        wait_us(5.0);
+        if (lock) fail("lock still high 5 us after the ring fell short");
+        lock_rises = 0;
+        wait_us(run_us - $realtime / 1000.0);
+        if (lock_rises > 0) fail("lock asserted again on a ring that falls short");
+      end
+
+      "n_change": begin
+        wait_lock(lock_by_us);
+        wait_us(3.0);
+        searches_before = searches_started;
+        n_div = 5'(n_after);
+        wait_us(1.0);
+        if (searches_started == searches_before) fail("no search after the change of N");
+        lock_rises = 0;
+        wait_lock(20.0);
+        wait_us(3.0);
+        if (!lock) fail("lock not held at the new N");
+        if (`LOOP.frequency_hz < n_after * 50e6 * 0.995 || `LOOP.frequency_hz > n_after * 50e6 * 1.005)
+          fail($sformatf("ring at %0.2f MHz", `LOOP.frequency_hz / 1e6));
+      end
+
+      default: fail({"unknown scenario ", scenario});
+    endcase
+
+    if (scenario != "cal_fail" && cal_fail) fail("cal_fail set");
+    $display("  %s: band %0d, ip_code %0d, ii_code %0d, first lock at %0.2f us, vint %0.3f V", case_name,
+             `CTRL.band, `CTRL.ip_code, `CTRL.ii_code, lock_first_us, `LOOP.vint);
+    $display("case %s: %s", case_name, failures == 0 ? "pass" : "fail");
+    $finish;
+  end
+
+endmodule
