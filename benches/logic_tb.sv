@@ -22,6 +22,7 @@ module logic_tb;
   string case_name, scenario;
   int n, n_after, band_low, band_high, outage_edges;
   real ring_scale, scale_after, run_us, lock_by_us, outage_at_us, shift_ns, vint_limit_mv, gap_us;
+  real vint_low, vint_high;
 
   initial begin
     if (!$value$plusargs("case=%s", case_name)) case_name = "unnamed";
@@ -39,13 +40,17 @@ module logic_tb;
     if (!$value$plusargs("shift_ns=%f", shift_ns)) shift_ns = 0.0;
     if (!$value$plusargs("vint_limit_mv=%f", vint_limit_mv)) vint_limit_mv = 5.0;
     if (!$value$plusargs("gap_us=%f", gap_us)) gap_us = 3.0;
+    if (!$value$plusargs("vint_low=%f", vint_low)) vint_low = 0.0;
+    if (!$value$plusargs("vint_high=%f", vint_high)) vint_high = 1.8;
   end
 
   // Reference with gaps and a one-off shift
   logic ref_gap = 1'b0;
   real ref_delay_ns = 0.0;
 
-  initial
+  initial begin
+    real start_ns;
+    if ($value$plusargs("ref_start_ns=%f", start_ns)) #(start_ns);
     forever begin
       #10;
       if (ref_delay_ns != 0.0) begin
@@ -56,6 +61,7 @@ module logic_tb;
       #10;
       clk_ref = 1'b0;
     end
+  end
 
   // Record of what the controller did
   int failures = 0;
@@ -166,6 +172,15 @@ module logic_tb;
   always @(posedge `CTRL.guard_en) if (watch_order && !lock) guard_en_early = 1'b1;
   always @(posedge clk_ref) if (watch_order && `CTRL.guard_en && !lock && !`CTRL.ref_lost) guard_en_early = 1'b1;
 
+  // A scenario that stalls still ends with a verdict
+  initial begin
+    #1;
+    #((run_us + 100.0) * 1000.0);
+    fail("scenario did not finish");
+    $display("case %s: fail", case_name);
+    $finish;
+  end
+
   initial begin
     int searches_before;
     real t_end;
@@ -184,6 +199,8 @@ module logic_tb;
         if (!lock) fail("lock not held to the end");
         if (lock_rises > 1) fail($sformatf("lock rose %0d times", lock_rises));
         if (!band_ok()) fail($sformatf("band %0d outside %0d to %0d", `CTRL.band, band_low, band_high));
+        if (`LOOP.vint < vint_low || `LOOP.vint > vint_high)
+          fail($sformatf("vint %0.3f V outside %0.2f to %0.2f V", `LOOP.vint, vint_low, vint_high));
       end
 
       "cal_fail": begin
@@ -264,15 +281,30 @@ module logic_tb;
         if (lock_rises > 0) fail($sformatf("lock asserted at %0.2f us", lock_first_us));
       end
 
+      // a new search may find a band that reaches, but the short band itself must never hold lock
       "slips_after_lock": begin
+        logic [3:0] short_band;
         wait_lock(lock_by_us);
         wait_us(3.0);
+        short_band = `CTRL.band;
+        searches_before = searches_started;
         `LOOP.ring_scale = scale_after;
         wait_us(5.0);
         if (lock) fail("lock still high 5 us after the ring fell short");
-        lock_rises = 0;
+        while ($realtime < t_end) begin
+          fork
+            @(posedge lock or posedge `CTRL.preset);
+            #(t_end - $realtime);
+          join_any
+          disable fork;
+          if (lock && `CTRL.band == short_band && searches_started == searches_before)
+            fail($sformatf("lock asserted again on band %0d, which falls short", short_band));
+          if (`CTRL.preset) begin
+            $display("  %s: search started at %0.2f us", case_name, $realtime / 1000.0);
+            break;
+          end
+        end
         wait_us(run_us - $realtime / 1000.0);
-        if (lock_rises > 0) fail("lock asserted again on a ring that falls short");
       end
 
       "n_change": begin
@@ -293,7 +325,7 @@ module logic_tb;
       default: fail({"unknown scenario ", scenario});
     endcase
 
-    if (scenario != "cal_fail" && cal_fail) fail("cal_fail set");
+    if (scenario != "cal_fail" && scenario != "never_lock" && cal_fail) fail("cal_fail set");
     $display("  %s: band %0d, ip_code %0d, ii_code %0d, first lock at %0.2f us, vint %0.3f V", case_name,
              `CTRL.band, `CTRL.ip_code, `CTRL.ii_code, lock_first_us, `LOOP.vint);
     $display("case %s: %s", case_name, failures == 0 ? "pass" : "fail");

@@ -13,7 +13,9 @@ ZETA = 1.3
 GMP_RP = 2.32                      # vtoi_prop_dc, tt
 C_I = 20e-12                       # cp_int
 GMI_PER_ISUM = 0.16 / 0.45         # 1/V, vtoi_int biased from a copy of the band current
-PUMP_UNIT = 2e-6                   # A per code step, both pumps
+# Current per code step as measured on the pumps; the plan's nominal is 2 uA for both
+IP_UNIT = 28.52e-6 / 14            # pump_prop at code 14, mean of UP and DN
+II_UNIT = 41.1e-6 / 10             # pump_int at code 10, mean of UP and DN at mid-range
 
 # I_sum at vmid against band: band_dac_dc (119.6 uA plus 23.78 uA a step), vtoi_prop_dc at
 # vp = vref (78.2 uA) and vtoi_int_dc at vmid 0.849 V (42.8 uA)
@@ -25,8 +27,8 @@ F_VMID = [579, 631, 680, 727, 771, 815, 856, 896, 935, 972, 1009, 1044, 1078, 11
 N_VALUES = range(10, 17)
 
 
-def code(current):
-    return min(31, max(1, round(current / PUMP_UNIT)))
+def code(current, unit):
+    return min(31, max(1, round(current / unit)))
 
 
 def table():
@@ -36,8 +38,8 @@ def table():
         for band in range(16):
             # the ring's gain at this band carries the expected current to N times f_ref
             isum = ISUM_VMID[band] * n * F_REF / (F_VMID[band] * 1e6)
-            ip = code(K_P * isum / (F_REF * GMP_RP))
-            ii = code(K_P * C_I * PUMP_UNIT * ip * GMP_RP / (4 * ZETA**2 * GMI_PER_ISUM * isum))
+            ip = code(K_P * isum / (F_REF * GMP_RP), IP_UNIT)
+            ii = code(K_P * C_I * IP_UNIT * ip * GMP_RP / (4 * ZETA**2 * GMI_PER_ISUM * isum), II_UNIT)
             codes[n, band] = (ip, ii)
     return codes
 

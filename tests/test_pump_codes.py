@@ -29,9 +29,9 @@ def test_every_code_inside_range(codes):
 
 
 def test_known_point(codes):
-    # N = 16, band 5: I_sum 352.9 uA, so I_P 26.8 uA (code 13) and I_I 12.5 uA (code 6)
-    assert codes[16, 5] == (13, 6)
-    assert codes[10, 0] == (8, 7)
+    # N = 16, band 5: I_sum 352.9 uA, so I_P 26.8 uA (code 13 of 2.04 uA) and I_I 12.7 uA (code 3 of 4.11 uA)
+    assert codes[16, 5] == (13, 3)
+    assert codes[10, 0] == (8, 3)
 
 
 def test_proportional_code_follows_n(codes):
