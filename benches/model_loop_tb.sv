@@ -1,0 +1,70 @@
+`timescale 1ns / 1fs
+
+// Loop model with static controls and a reference whose edges can be shifted or phase modulated
+module model_loop_tb;
+  logic clk_ref = 0;
+  logic pfd_en = 0;
+  logic guard_en = 0;
+  logic guard_clr = 1;
+  logic preset = 0;
+  logic hold = 1;
+  logic [3:0] band;
+  logic [4:0] ip_code, ii_code, n_div;
+  logic clk_div, guard, slip;
+
+  catwalk_rnm_loop dut (.*);
+
+  int value;
+  real period_ns = 20.0;
+  real first_ns = 20.0;
+  real enable_ns = 0.0;
+  real stop_ns = 2000.0;
+  real scale = 1.0;
+  real modulation_s = 0.0;
+  real modulation_hz = 1.0e6;
+
+  initial begin
+    if (!$value$plusargs("band=%d", value)) $fatal(1, "model_loop_tb: +band= missing");
+    band = value[3:0];
+    if (!$value$plusargs("ip_code=%d", value)) $fatal(1, "model_loop_tb: +ip_code= missing");
+    ip_code = value[4:0];
+    if (!$value$plusargs("ii_code=%d", value)) $fatal(1, "model_loop_tb: +ii_code= missing");
+    ii_code = value[4:0];
+    if (!$value$plusargs("n_div=%d", value)) $fatal(1, "model_loop_tb: +n_div= missing");
+    n_div = value[4:0];
+    void'($value$plusargs("first_ns=%f", first_ns));
+    void'($value$plusargs("enable_ns=%f", enable_ns));
+    void'($value$plusargs("stop_ns=%f", stop_ns));
+    void'($value$plusargs("ring_scale=%f", scale));
+    void'($value$plusargs("modulation_s=%f", modulation_s));
+    void'($value$plusargs("modulation_hz=%f", modulation_hz));
+    dut.ring_scale = scale;
+  end
+
+  // guard cleared in reset, PFD and integral pump released at enable_ns
+  initial begin
+    #5 guard_clr = 0;
+    #(enable_ns - 5.0);
+    pfd_en = 1;
+    hold = 0;
+  end
+
+  // reference edge k at first_ns + k periods, shifted by the modulation
+  initial begin
+    real edge_ns, shift_ns;
+    #0;
+    for (int k = 0; ; k++) begin
+      shift_ns = modulation_s * 1.0e9 * $sin(2.0 * 3.141592653589793 * modulation_hz * (first_ns + k * period_ns) * 1.0e-9);
+      edge_ns = first_ns + k * period_ns + shift_ns;
+      if (edge_ns > stop_ns) break;
+      #(edge_ns - $realtime) clk_ref = 1;
+      #(0.5 * period_ns) clk_ref = 0;
+    end
+  end
+
+  initial begin
+    #0;
+    #(stop_ns);
+    $finish;
+  end
+endmodule

@@ -1,0 +1,518 @@
+`timescale 1ns / 1fs
+
+// Real-number model of the catwalk-spine loop. Between events every pump current is constant, so
+// vp relaxes exponentially through R_P and C_P, vint ramps on C_I, and the ring phase is integrated
+// in closed form with the ring curve linearised at the last event. A single scheduler process
+// sleeps until the next internal event (divider count, divider edge, PFD reset, guard or slip
+// check) or until an input change forces it to predict again.
+module catwalk_rnm_loop (
+  input  logic       clk_ref,
+  input  logic       pfd_en,
+  input  logic       guard_en,
+  input  logic       guard_clr,
+  input  logic       preset,
+  input  logic       hold,
+  input  logic [3:0] band,
+  input  logic [4:0] ip_code,
+  input  logic [4:0] ii_code,
+  input  logic [4:0] n_div,
+  output logic       clk_div,
+  output logic       guard,
+  output logic       slip
+);
+
+  localparam int BANDS = 16;
+  localparam int RING_POINTS = 64;
+  localparam real NEVER = 1.0e30;
+
+  // measured block figures, from +params=FILE
+  real vdd_v, vref_v, vmid_v;
+  real band_dac_a [BANDS];
+  real vtoi_int_quiescent_a [BANDS];
+  real vtoi_int_gm_a_per_v [BANDS];
+  real vtoi_prop_quiescent_a, vtoi_prop_gm_a_per_v;
+  real cp_prop_up_a_per_lsb, cp_prop_dn_a_per_lsb;
+  real cp_int_up_a_per_lsb, cp_int_dn_a_per_lsb;
+  real r_p_ohm, c_p_f, c_i_f, hold_leakage_a;
+  real pfd_reset_delay_s, divider_delay_s;
+  real guard_s, guard_armed_s, slip_s;
+  int  ring_points;
+  real ring_isum_a [RING_POINTS];
+  real ring_frequency_hz [RING_POINTS];
+
+  // state seen by the benches
+  real vint;
+  real vp;
+  real frequency_hz;
+  real ring_scale = 1.0;
+  real isum_a;
+  real phase_error_s;
+  real phase_error_time_s;
+  int  phase_errors = 0;
+
+  // loop state
+  real vp_offset;
+  real ring_cycles;
+  real last_s;
+  real scale_in_use;
+  logic [3:0] band_now;
+  logic [4:0] ip_now, ii_now;
+  logic hold_now, preset_now;
+  logic up, dn;
+  bit loaded = 0;
+  event replan;
+
+  // pending internal events, in seconds
+  real count_at, divider_rise_at, divider_fall_at, reset_at;
+  real up_slip_at, up_armed_at, up_guard_at;
+  real dn_slip_at, dn_armed_at, dn_guard_at;
+  real slip_fall_at;
+
+  // phase error pairing
+  real reference_at, divider_at, reference_period_s;
+  bit  reference_waiting, divider_waiting;
+  int  phase_log, trace_log;
+
+  initial begin
+    clk_div = 0;
+    guard = 0;
+    slip = 0;
+    up = 0;
+    dn = 0;
+  end
+
+  // Copy $realtime before scaling it: inside a product, Verilator 5.046 rounds it to whole units
+  function automatic real now_s();
+    real nanoseconds;
+    nanoseconds = $realtime;
+    return nanoseconds * 1.0e-9;
+  endfunction
+
+  // parameter file
+
+  function automatic real read_value(input int fd, input string name);
+    reg [8*48-1:0] key;
+    string found;
+    int count;
+    real value;
+    count = $fscanf(fd, "%s %e\n", key, value);
+    found = $sformatf("%0s", key);
+    if (count != 2 || found != name)
+      $fatal(1, "catwalk_rnm: parameter file: expected %s, read '%s' (%0d fields)", name, found, count);
+    return value;
+  endfunction
+
+  task automatic load_parameters();
+    string path;
+    int fd;
+    real points;
+    if (!$value$plusargs("params=%s", path))
+      $fatal(1, "catwalk_rnm: no +params=FILE given");
+    fd = $fopen(path, "r");
+    if (fd == 0)
+      $fatal(1, "catwalk_rnm: cannot open parameter file %s", path);
+    vdd_v = read_value(fd, "vdd_v");
+    vref_v = read_value(fd, "vref_v");
+    vmid_v = read_value(fd, "vmid_v");
+    for (int b = 0; b < BANDS; b++) band_dac_a[b] = read_value(fd, $sformatf("band_dac_a[%0d]", b));
+    for (int b = 0; b < BANDS; b++) vtoi_int_quiescent_a[b] = read_value(fd, $sformatf("vtoi_int_quiescent_a[%0d]", b));
+    for (int b = 0; b < BANDS; b++) vtoi_int_gm_a_per_v[b] = read_value(fd, $sformatf("vtoi_int_gm_a_per_v[%0d]", b));
+    vtoi_prop_quiescent_a = read_value(fd, "vtoi_prop_quiescent_a");
+    vtoi_prop_gm_a_per_v = read_value(fd, "vtoi_prop_gm_a_per_v");
+    cp_prop_up_a_per_lsb = read_value(fd, "cp_prop_up_a_per_lsb");
+    cp_prop_dn_a_per_lsb = read_value(fd, "cp_prop_dn_a_per_lsb");
+    cp_int_up_a_per_lsb = read_value(fd, "cp_int_up_a_per_lsb");
+    cp_int_dn_a_per_lsb = read_value(fd, "cp_int_dn_a_per_lsb");
+    r_p_ohm = read_value(fd, "r_p_ohm");
+    c_p_f = read_value(fd, "c_p_f");
+    c_i_f = read_value(fd, "c_i_f");
+    hold_leakage_a = read_value(fd, "hold_leakage_a");
+    pfd_reset_delay_s = read_value(fd, "pfd_reset_delay_s");
+    divider_delay_s = read_value(fd, "divider_delay_s");
+    guard_s = read_value(fd, "guard_s");
+    guard_armed_s = read_value(fd, "guard_armed_s");
+    slip_s = read_value(fd, "slip_s");
+    points = read_value(fd, "ring_points");
+    ring_points = int'(points);
+    if (ring_points < 2 || ring_points > RING_POINTS)
+      $fatal(1, "catwalk_rnm: %0d ring points, 2 to %0d allowed", ring_points, RING_POINTS);
+    for (int m = 0; m < ring_points; m++) ring_isum_a[m] = read_value(fd, $sformatf("ring_isum_a[%0d]", m));
+    for (int m = 0; m < ring_points; m++) ring_frequency_hz[m] = read_value(fd, $sformatf("ring_frequency_hz[%0d]", m));
+    $fclose(fd);
+  endtask
+
+  // loop equations
+
+  function automatic real integral_current(input real at_vint);
+    real current;
+    current = vtoi_int_quiescent_a[band_now] + vtoi_int_gm_a_per_v[band_now] * (at_vint - vmid_v);
+    return current > 0.0 ? current : 0.0;
+  endfunction
+
+  function automatic real proportional_current(input real offset);
+    real current;
+    current = vtoi_prop_quiescent_a + vtoi_prop_gm_a_per_v * offset;
+    return current > 0.0 ? current : 0.0;
+  endfunction
+
+  function automatic real tail_current(input real at_vint, input real offset);
+    return band_dac_a[band_now] + integral_current(at_vint) + proportional_current(offset);
+  endfunction
+
+  // ring curve segment below the current, extended at both ends
+  function automatic int segment(input real current);
+    int m;
+    m = 0;
+    while (m < ring_points - 2 && current > ring_isum_a[m + 1]) m++;
+    return m;
+  endfunction
+
+  function automatic real ring_slope(input real current);
+    int m;
+    m = segment(current);
+    return (ring_frequency_hz[m + 1] - ring_frequency_hz[m]) / (ring_isum_a[m + 1] - ring_isum_a[m]);
+  endfunction
+
+  function automatic real ring_frequency(input real current);
+    int m;
+    real hertz;
+    m = segment(current);
+    hertz = ring_frequency_hz[m] + ring_slope(current) * (current - ring_isum_a[m]);
+    return hertz > 1.0e6 ? hertz : 1.0e6;
+  endfunction
+
+  function automatic real proportional_pump();
+    real current;
+    current = 0.0;
+    if (up) current += cp_prop_up_a_per_lsb * ip_now;
+    if (dn) current -= cp_prop_dn_a_per_lsb * ip_now;
+    return current;
+  endfunction
+
+  function automatic real integral_pump();
+    real current;
+    if (preset_now) return 0.0;
+    if (hold_now || guard) return hold_leakage_a;
+    current = 0.0;
+    if (up) current += cp_int_up_a_per_lsb * ii_now;
+    if (dn) current -= cp_int_dn_a_per_lsb * ii_now;
+    return current;
+  endfunction
+
+  // The ring curve and the converters are linearised at the start of each interval, so the phase
+  // below is exact for a locally linear ring. Events come every few nanoseconds, which keeps the
+  // curvature error far below a femtosecond of phase.
+  real start_hz, settle_hz, ramp_hz_per_s, tau_s;
+
+  task automatic linearise();
+    real drive, ramp, current, gain;
+    tau_s = r_p_ohm * c_p_f;
+    drive = proportional_pump() * r_p_ohm - vp_offset;
+    ramp = preset_now ? 0.0 : integral_pump() / c_i_f;
+    current = tail_current(vint, vp_offset);
+    start_hz = scale_in_use * ring_frequency(current);
+    gain = scale_in_use * ring_slope(current);
+    settle_hz = proportional_current(vp_offset) > 0.0 ? gain * vtoi_prop_gm_a_per_v * drive : 0.0;
+    ramp_hz_per_s = integral_current(vint) > 0.0 ? gain * vtoi_int_gm_a_per_v[band_now] * ramp : 0.0;
+  endtask
+
+  function automatic real cycles_after(input real dt);
+    return start_hz * dt + settle_hz * (dt - tau_s * (1.0 - $exp(-dt / tau_s))) + 0.5 * ramp_hz_per_s * dt * dt;
+  endfunction
+
+  function automatic real rate_after(input real dt);
+    real rate;
+    rate = start_hz + settle_hz * (1.0 - $exp(-dt / tau_s)) + ramp_hz_per_s * dt;
+    return rate > 1.0e6 ? rate : 1.0e6;
+  endfunction
+
+  task automatic advance();
+    real dt, cycles;
+    dt = now_s() - last_s;
+    if (dt > 0.0) begin
+      cycles = cycles_after(dt);
+      ring_cycles += cycles > 0.0 ? cycles : 0.0;
+      vp_offset = proportional_pump() * r_p_ohm
+                + (vp_offset - proportional_pump() * r_p_ohm) * $exp(-dt / (r_p_ohm * c_p_f));
+      if (preset_now) vint = vmid_v;
+      else vint += integral_pump() / c_i_f * dt;
+      if (vint < 0.0) vint = 0.0;
+      if (vint > vdd_v) vint = vdd_v;
+      last_s = now_s();
+    end
+    // controls take effect from here on, so the interval above ran with the old ones
+    band_now = band;
+    ip_now = ip_code;
+    ii_now = ii_code;
+    hold_now = hold;
+    preset_now = preset;
+    scale_in_use = ring_scale;
+    if (preset_now) vint = vmid_v;
+    vp = vref_v + vp_offset;
+    isum_a = tail_current(vint, vp_offset);
+    frequency_hz = scale_in_use * ring_frequency(isum_a);
+    linearise();
+  endtask
+
+  // time until the ring completes n_div cycles, by Newton steps on the closed-form phase
+  function automatic real count_time();
+    real target, dt;
+    target = real'(n_div) - ring_cycles;
+    if (target <= 0.0) return now_s();
+    dt = target / frequency_hz;
+    for (int step = 0; step < 8; step++) begin
+      dt -= (cycles_after(dt) - target) / rate_after(dt);
+      if (dt < 0.0) dt = 0.0;
+    end
+    return now_s() + dt;
+  endfunction
+
+  // phase-frequency detector
+
+  function automatic bit detector_on();
+    return pfd_en && !guard;
+  endfunction
+
+  task automatic start_up();
+    up = 1;
+    up_slip_at = now_s() + slip_s;
+    up_armed_at = now_s() + guard_armed_s;
+    up_guard_at = now_s() + guard_s;
+    if (dn && reset_at >= NEVER) reset_at = now_s() + pfd_reset_delay_s;
+  endtask
+
+  task automatic start_down();
+    dn = 1;
+    dn_slip_at = now_s() + slip_s;
+    dn_armed_at = now_s() + guard_armed_s;
+    dn_guard_at = now_s() + guard_s;
+    if (up && reset_at >= NEVER) reset_at = now_s() + pfd_reset_delay_s;
+  endtask
+
+  task automatic clear_detector();
+    up = 0;
+    dn = 0;
+    reset_at = NEVER;
+    up_slip_at = NEVER;
+    up_armed_at = NEVER;
+    up_guard_at = NEVER;
+    dn_slip_at = NEVER;
+    dn_armed_at = NEVER;
+    dn_guard_at = NEVER;
+  endtask
+
+  task automatic raise_slip();
+    slip = 1;
+    slip_fall_at = NEVER;
+  endtask
+
+  // slip follows the long pulse and stays up at least 1 ns so that a flop can catch it
+  task automatic end_pulses();
+    if (slip) slip_fall_at = now_s() + 1.0e-9;
+    clear_detector();
+  endtask
+
+  task automatic trip();
+    guard = 1;
+    end_pulses();
+  endtask
+
+  // phase error of each reference edge against its nearest divider edge (positive: divider late)
+
+  task automatic record_error(input real at, input real error);
+    phase_error_time_s = at;
+    phase_error_s = error;
+    phase_errors++;
+    if (phase_log != 0) $fwrite(phase_log, "%.6e %.6e\n", at, error);
+  endtask
+
+  task automatic pair_reference();
+    if (reference_at > 0.0) reference_period_s = now_s() - reference_at;
+    reference_at = now_s();
+    if (divider_waiting && reference_at - divider_at < 0.5 * reference_period_s) begin
+      record_error(reference_at, divider_at - reference_at);
+      divider_waiting = 0;
+      reference_waiting = 0;
+    end else begin
+      divider_waiting = 0;
+      reference_waiting = 1;
+    end
+    if (trace_log != 0)
+      $fwrite(trace_log, "%.6e %.6e %.6e %.6e %0d %0d\n", reference_at, vint, vp, frequency_hz, guard, preset);
+  endtask
+
+  task automatic pair_divider();
+    divider_at = now_s();
+    if (reference_waiting && divider_at - reference_at <= 0.5 * reference_period_s) begin
+      record_error(reference_at, divider_at - reference_at);
+      reference_waiting = 0;
+      divider_waiting = 0;
+    end else begin
+      divider_waiting = 1;
+    end
+  endtask
+
+  // internal events
+
+  function automatic real next_due();
+    real due;
+    due = count_at;
+    if (divider_rise_at < due) due = divider_rise_at;
+    if (divider_fall_at < due) due = divider_fall_at;
+    if (reset_at < due) due = reset_at;
+    if (up_slip_at < due) due = up_slip_at;
+    if (up_guard_at < due) due = up_guard_at;
+    if (dn_slip_at < due) due = dn_slip_at;
+    if (dn_guard_at < due) due = dn_guard_at;
+    if (guard_en && up_armed_at < due) due = up_armed_at;
+    if (guard_en && dn_armed_at < due) due = dn_armed_at;
+    if (slip_fall_at < due) due = slip_fall_at;
+    return due;
+  endfunction
+
+  // events closer than 1 fs to now are due, because delays round to the time precision
+  function automatic bit due_now(input real at);
+    return at <= now_s() + 1.0e-15;
+  endfunction
+
+  task automatic handle_due();
+    if (due_now(count_at)) begin
+      ring_cycles -= real'(n_div);
+      if (ring_cycles < 0.0) ring_cycles = 0.0;
+      divider_rise_at = now_s() + divider_delay_s;
+      divider_fall_at = now_s() + divider_delay_s + 0.5 * real'(n_div) / frequency_hz;
+    end
+    if (due_now(divider_rise_at)) begin
+      divider_rise_at = NEVER;
+      clk_div = 1;
+      pair_divider();
+      if (detector_on() && !dn) start_down();
+    end
+    if (due_now(divider_fall_at)) begin
+      divider_fall_at = NEVER;
+      clk_div = 0;
+    end
+    if (due_now(reset_at)) begin
+      reset_at = NEVER;
+      end_pulses();
+    end
+    if (due_now(up_slip_at) || due_now(dn_slip_at)) begin
+      if (due_now(up_slip_at)) up_slip_at = NEVER;
+      if (due_now(dn_slip_at)) dn_slip_at = NEVER;
+      raise_slip();
+    end
+    if ((guard_en && (due_now(up_armed_at) || due_now(dn_armed_at)))
+        || due_now(up_guard_at) || due_now(dn_guard_at)) begin
+      if (guard_clr) begin
+        up_armed_at = NEVER;
+        up_guard_at = NEVER;
+        dn_armed_at = NEVER;
+        dn_guard_at = NEVER;
+      end else trip();
+    end
+    if (due_now(slip_fall_at)) begin
+      slip_fall_at = NEVER;
+      slip = 0;
+    end
+  endtask
+
+  initial begin
+    real start_vint;
+    load_parameters();
+    if ($value$plusargs("vint_start=%f", start_vint)) vint = start_vint;
+    else vint = vmid_v;
+    begin
+      string path;
+      phase_log = 0;
+      trace_log = 0;
+      if ($value$plusargs("phase_log=%s", path)) phase_log = $fopen(path, "w");
+      if ($value$plusargs("trace_log=%s", path)) trace_log = $fopen(path, "w");
+    end
+    vp_offset = 0.0;
+    ring_cycles = 0.0;
+    last_s = 0.0;
+    reference_at = 0.0;
+    divider_at = 0.0;
+    reference_period_s = 20.0e-9;
+    reference_waiting = 0;
+    divider_waiting = 0;
+    divider_rise_at = NEVER;
+    divider_fall_at = NEVER;
+    slip_fall_at = NEVER;
+    clear_detector();
+    advance();
+    loaded = 1;
+
+    forever begin
+      real due;
+      advance();
+      count_at = count_time();
+      due = next_due() - now_s();
+      if (due < 0.0) due = 0.0;
+      if (due > 1.0e-3) due = 1.0e-3;
+      fork
+        #(due * 1.0e9);
+        @(replan);
+      join_any
+      disable fork;
+      advance();
+      handle_due();
+    end
+  end
+
+  // inputs
+
+  always @(posedge clk_ref) if (loaded) begin
+    advance();
+    pair_reference();
+    if (detector_on() && !up) start_up();
+    ->replan;
+  end
+
+  always @(pfd_en or guard_en or preset or hold or band or ip_code or ii_code or n_div) if (loaded) begin
+    advance();
+    if (!pfd_en) end_pulses();
+    ->replan;
+  end
+
+  always @(guard_clr) if (loaded && guard_clr) begin
+    advance();
+    guard = 0;
+    ->replan;
+  end
+
+  // ring_scale is sampled at every event, so a change takes effect at once
+  always @(ring_scale) if (loaded) begin
+    advance();
+    ->replan;
+  end
+
+endmodule
+
+
+// The loop model closed with the control logic, as the chip runs from reset.
+module catwalk_rnm (
+  input  logic       clk_ref,
+  input  logic       rst_n,
+  input  logic [4:0] n_div,
+  output logic       clk_div,
+  output logic       lock,
+  output logic       ref_lost,
+  output logic       cal_fail
+);
+
+  logic [3:0] band;
+  logic [4:0] ip_code, ii_code;
+  logic guard, slip, guard_en, guard_clr, preset, pfd_en, hold;
+
+  catwalk_ctrl ctrl (
+    .clk_ref, .clk_div, .rst_n, .n_div, .band, .ip_code, .ii_code, .guard, .slip,
+    .guard_en, .guard_clr, .preset, .pfd_en, .hold, .lock, .ref_lost, .cal_fail
+  );
+
+  catwalk_rnm_loop loop (
+    .clk_ref, .pfd_en, .guard_en, .guard_clr, .preset, .hold, .band, .ip_code, .ii_code, .n_div,
+    .clk_div, .guard, .slip
+  );
+
+endmodule

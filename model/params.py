@@ -1,0 +1,195 @@
+"""Measured block figures for the real-number model: the JSON format, its checks and the simulator file."""
+
+import json
+import math
+import pathlib
+
+BANDS = 16
+RING_POINTS_MAX = 64
+
+# name: (unit, lowest, highest, meaning); every value is in SI units
+SCALARS = {
+    "vdd_v": ("V", 1.5, 2.1, "supply of the corner"),
+    "vref_v": ("V", 0.3, 1.5, "proportional reference, where R_P and C_P return"),
+    "vmid_v": ("V", 0.3, 1.5, "integral preset voltage"),
+    "vtoi_prop_quiescent_a": ("A", 0.0, 1e-3, "vtoi_prop output current with vp at vref"),
+    "vtoi_prop_gm_a_per_v": ("A/V", 1e-6, 1e-2, "vtoi_prop transconductance g_mp at vref"),
+    "cp_prop_up_a_per_lsb": ("A", 1e-7, 1e-4, "proportional pump UP current for each step of ip_code"),
+    "cp_prop_dn_a_per_lsb": ("A", 1e-7, 1e-4, "proportional pump DN current for each step of ip_code"),
+    "cp_int_up_a_per_lsb": ("A", 1e-7, 1e-4, "integral pump UP current for each step of ii_code, at vmid"),
+    "cp_int_dn_a_per_lsb": ("A", 1e-7, 1e-4, "integral pump DN current for each step of ii_code, at vmid"),
+    "r_p_ohm": ("Ohm", 1e2, 1e7, "proportional filter resistor R_P"),
+    "c_p_f": ("F", 1e-14, 1e-9, "proportional filter capacitor C_P"),
+    "c_i_f": ("F", 1e-13, 1e-8, "integral capacitor C_I"),
+    "hold_leakage_a": ("A", -1e-6, 1e-6, "current into vint in hold, positive charges it"),
+    "pfd_reset_delay_s": ("s", 1e-12, 2e-9, "shortest UP and DN pulse, from the later edge to reset"),
+    "divider_delay_s": ("s", 0.0, 5e-9, "ring edge to divider output edge"),
+    "guard_s": ("s", 1e-9, 1e-7, "pulse length that trips the guard whenever the PFD is enabled"),
+    "guard_armed_s": ("s", 1e-10, 5e-8, "pulse length that trips the guard with guard_en high"),
+    "slip_s": ("s", 1e-10, 5e-8, "pulse length above which slip pulses"),
+}
+
+# name: (unit, lowest, highest, meaning), one value for each band code
+BAND_LISTS = {
+    "band_dac_a": ("A", 0.0, 5e-3, "band DAC output current into the ring's isum node"),
+    "vtoi_int_quiescent_a": ("A", 0.0, 2e-3, "vtoi_int output current with vint at vmid"),
+    "vtoi_int_gm_a_per_v": ("A/V", 1e-7, 1e-2, "vtoi_int transconductance g_mi at vmid"),
+}
+
+# ring frequency against tail current, as a table of equal length, isum rising
+RING_LISTS = {
+    "ring_isum_a": ("A", 1e-6, 1e-2, "ring tail current I_sum"),
+    "ring_frequency_hz": ("Hz", 1e6, 1e10, "ring frequency at that current, ring_scale 1"),
+}
+
+TEXTS = {
+    "corner": "corner the figures were measured at",
+    "source": "run that measured them",
+}
+
+
+class ParameterError(ValueError):
+    """A parameter file that is missing, unreadable or out of range."""
+
+
+def _number(name, value, low, high, unit):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParameterError(f"{name}: {value!r} is not a number")
+    if not math.isfinite(value):
+        raise ParameterError(f"{name}: {value!r} is not finite")
+    if not low <= value <= high:
+        raise ParameterError(f"{name}: {value:g} {unit} lies outside {low:g} to {high:g} {unit}")
+    return float(value)
+
+
+def _numbers(name, values, length, low, high, unit):
+    if not isinstance(values, list):
+        raise ParameterError(f"{name}: expected a list of numbers")
+    if length is not None and len(values) != length:
+        raise ParameterError(f"{name}: {len(values)} values, {length} expected")
+    return [_number(f"{name}[{index}]", value, low, high, unit) for index, value in enumerate(values)]
+
+
+def validate(raw):
+    """The checked parameter set as a new dict; raises ParameterError naming the first fault."""
+    if not isinstance(raw, dict):
+        raise ParameterError("the parameter file must hold one JSON object")
+    known = set(SCALARS) | set(BAND_LISTS) | set(RING_LISTS) | set(TEXTS)
+    unknown = sorted(set(raw) - known)
+    if unknown:
+        raise ParameterError(f"unknown parameter {unknown[0]}")
+    missing = sorted((set(SCALARS) | set(BAND_LISTS) | set(RING_LISTS)) - set(raw))
+    if missing:
+        raise ParameterError(f"missing parameter {missing[0]}")
+    checked = {}
+    for name, (unit, low, high, _) in SCALARS.items():
+        checked[name] = _number(name, raw[name], low, high, unit)
+    for name, (unit, low, high, _) in BAND_LISTS.items():
+        checked[name] = _numbers(name, raw[name], BANDS, low, high, unit)
+    for name, (unit, low, high, _) in RING_LISTS.items():
+        checked[name] = _numbers(name, raw[name], None, low, high, unit)
+    for name in TEXTS:
+        if name in raw:
+            if not isinstance(raw[name], str):
+                raise ParameterError(f"{name}: expected text")
+            checked[name] = raw[name]
+
+    isum, hertz = checked["ring_isum_a"], checked["ring_frequency_hz"]
+    if len(isum) != len(hertz):
+        raise ParameterError(f"ring_isum_a has {len(isum)} values and ring_frequency_hz {len(hertz)}")
+    if not 2 <= len(isum) <= RING_POINTS_MAX:
+        raise ParameterError(f"the ring table needs 2 to {RING_POINTS_MAX} points, not {len(isum)}")
+    if any(later <= earlier for earlier, later in zip(isum, isum[1:])):
+        raise ParameterError("ring_isum_a must rise from point to point")
+    if any(later <= earlier for earlier, later in zip(hertz, hertz[1:])):
+        raise ParameterError("ring_frequency_hz must rise with ring_isum_a")
+    if checked["guard_armed_s"] >= checked["guard_s"]:
+        raise ParameterError("guard_armed_s must be shorter than guard_s")
+    return checked
+
+
+def load(path):
+    """Read and check a JSON parameter file."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ParameterError(f"{path}: {error.strerror}") from None
+    try:
+        raw = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ParameterError(f"{path}: not valid JSON ({error.msg}, line {error.lineno})") from None
+    try:
+        return validate(raw)
+    except ParameterError as error:
+        raise ParameterError(f"{path}: {error}") from None
+
+
+def save(parameters, path):
+    """Check a parameter set and write it as JSON."""
+    checked = validate(parameters)
+    pathlib.Path(path).write_text(json.dumps(checked, indent=1) + "\n")
+    return checked
+
+
+def simulator_lines(parameters):
+    """The lines of the file that catwalk_rnm_loop reads with +params=FILE, in its order."""
+    checked = validate(parameters)
+    lines = []
+
+    def put(name, value):
+        lines.append(f"{name} {value:.12e}")
+
+    for name in ("vdd_v", "vref_v", "vmid_v"):
+        put(name, checked[name])
+    for name in BAND_LISTS:
+        for band, value in enumerate(checked[name]):
+            put(f"{name}[{band}]", value)
+    for name in ("vtoi_prop_quiescent_a", "vtoi_prop_gm_a_per_v", "cp_prop_up_a_per_lsb", "cp_prop_dn_a_per_lsb",
+                 "cp_int_up_a_per_lsb", "cp_int_dn_a_per_lsb", "r_p_ohm", "c_p_f", "c_i_f", "hold_leakage_a",
+                 "pfd_reset_delay_s", "divider_delay_s", "guard_s", "guard_armed_s", "slip_s"):
+        put(name, checked[name])
+    put("ring_points", len(checked["ring_isum_a"]))
+    for name in RING_LISTS:
+        for index, value in enumerate(checked[name]):
+            put(f"{name}[{index}]", value)
+    return lines
+
+
+def write_simulator_file(parameters, path):
+    pathlib.Path(path).write_text("\n".join(simulator_lines(parameters)) + "\n")
+
+
+# loop figures from the parameters
+
+def isum(parameters, band, vint, vp_offset=0.0):
+    """Tail current at a band, integral node voltage and vp - vref."""
+    integral = parameters["vtoi_int_quiescent_a"][band] + parameters["vtoi_int_gm_a_per_v"][band] * (vint - parameters["vmid_v"])
+    proportional = parameters["vtoi_prop_quiescent_a"] + parameters["vtoi_prop_gm_a_per_v"] * vp_offset
+    return parameters["band_dac_a"][band] + max(integral, 0.0) + max(proportional, 0.0)
+
+
+def ring_frequency(parameters, current):
+    """Ring frequency at a tail current, linear between table points and beyond the ends."""
+    points, hertz = parameters["ring_isum_a"], parameters["ring_frequency_hz"]
+    segment = 0
+    while segment < len(points) - 2 and current > points[segment + 1]:
+        segment += 1
+    slope = (hertz[segment + 1] - hertz[segment]) / (points[segment + 1] - points[segment])
+    return max(hertz[segment] + slope * (current - points[segment]), 1e6), slope
+
+
+def vint_for(parameters, band, target_hz, scale=1.0):
+    """vint that puts the ring on target_hz at a band, by bisection; None where the band can't."""
+    def frequency(vint):
+        return scale * ring_frequency(parameters, isum(parameters, band, vint))[0]
+    low, high = 0.0, parameters["vdd_v"]
+    if not frequency(low) <= target_hz <= frequency(high):
+        return None
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if frequency(middle) < target_hz:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)

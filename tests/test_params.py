@@ -1,0 +1,124 @@
+import copy
+import json
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import params  # noqa: E402
+
+CASE = ROOT / "tests/cases/model_first_cut_tt.json"
+
+
+@pytest.fixture
+def good():
+    return json.loads(CASE.read_text())
+
+
+def test_case_loads():
+    loaded = params.load(CASE)
+    assert loaded["c_i_f"] == pytest.approx(20e-12)
+    assert len(loaded["band_dac_a"]) == params.BANDS
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(params.ParameterError, match="No such file"):
+        params.load(tmp_path / "absent.json")
+
+
+def test_garbled_file(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text(CASE.read_text()[:-40])
+    with pytest.raises(params.ParameterError, match="not valid JSON"):
+        params.load(path)
+
+
+def test_missing_parameter(good):
+    del good["c_p_f"]
+    with pytest.raises(params.ParameterError, match="missing parameter c_p_f"):
+        params.validate(good)
+
+
+def test_misspelt_parameter(good):
+    good["c_p_farad"] = good.pop("c_p_f")
+    with pytest.raises(params.ParameterError, match="unknown parameter c_p_farad"):
+        params.validate(good)
+
+
+@pytest.mark.parametrize("value", ["1.6p", None, float("nan"), True])
+def test_value_not_a_number(good, value):
+    good["c_p_f"] = value
+    with pytest.raises(params.ParameterError, match="c_p_f"):
+        params.validate(good)
+
+
+def test_value_in_wrong_unit(good):
+    good["r_p_ohm"] = 10.0
+    with pytest.raises(params.ParameterError, match="r_p_ohm: 10 Ohm lies outside"):
+        params.validate(good)
+
+
+def test_band_list_length(good):
+    good["band_dac_a"] = good["band_dac_a"][:15]
+    with pytest.raises(params.ParameterError, match="band_dac_a: 15 values, 16 expected"):
+        params.validate(good)
+
+
+def test_ring_table_must_rise(good):
+    good["ring_frequency_hz"][3], good["ring_frequency_hz"][4] = good["ring_frequency_hz"][4], good["ring_frequency_hz"][3]
+    with pytest.raises(params.ParameterError, match="ring_frequency_hz must rise"):
+        params.validate(good)
+
+
+def test_ring_table_lengths(good):
+    good["ring_isum_a"].append(good["ring_isum_a"][-1] * 1.1)
+    with pytest.raises(params.ParameterError, match="ring_isum_a has 17 values and ring_frequency_hz 16"):
+        params.validate(good)
+
+
+def test_guard_thresholds_in_order(good):
+    good["guard_s"], good["guard_armed_s"] = good["guard_armed_s"], good["guard_s"]
+    with pytest.raises(params.ParameterError, match="guard_armed_s must be shorter"):
+        params.validate(good)
+
+
+def test_simulator_lines_order_and_values(good):
+    lines = params.simulator_lines(good)
+    names = [line.split()[0] for line in lines]
+    assert names[:4] == ["vdd_v", "vref_v", "vmid_v", "band_dac_a[0]"]
+    assert names.index("vtoi_int_quiescent_a[0]") == names.index("band_dac_a[15]") + 1
+    assert "ring_points 1.600000000000e+01" in lines
+    assert f"c_i_f {20e-12:.12e}" in lines
+    assert names[-1] == "ring_frequency_hz[15]"
+
+
+def test_simulator_file_refuses_bad_set(good, tmp_path):
+    del good["slip_s"]
+    with pytest.raises(params.ParameterError):
+        params.write_simulator_file(good, tmp_path / "model.txt")
+    assert not (tmp_path / "model.txt").exists()
+
+
+def test_ring_frequency_interpolates_and_extends():
+    table = {"ring_isum_a": [100e-6, 200e-6, 400e-6], "ring_frequency_hz": [300e6, 500e6, 700e6]}
+    assert params.ring_frequency(table, 150e-6)[0] == pytest.approx(400e6)
+    assert params.ring_frequency(table, 300e-6)[1] == pytest.approx(1e12)
+    assert params.ring_frequency(table, 500e-6)[0] == pytest.approx(800e6)
+    assert params.ring_frequency(table, 50e-6)[0] == pytest.approx(200e6)
+
+
+def test_vint_for_finds_target_and_refuses_out_of_reach(good):
+    loaded = params.validate(good)
+    vint = params.vint_for(loaded, 5, 800e6)
+    assert 0.4 < vint < loaded["vmid_v"]
+    current = params.isum(loaded, 5, vint)
+    assert params.ring_frequency(loaded, current)[0] == pytest.approx(800e6, rel=1e-6)
+    assert params.vint_for(loaded, 0, 800e6) is None
+
+
+def test_save_round_trip(good, tmp_path):
+    path = tmp_path / "saved.json"
+    params.save(copy.deepcopy(good), path)
+    assert params.load(path)["ring_isum_a"] == pytest.approx(good["ring_isum_a"])
