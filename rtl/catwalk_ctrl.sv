@@ -36,9 +36,9 @@ module catwalk_ctrl (
   localparam int SEARCHES_WITHOUT_LOCK = 3;
   localparam int RETURN_EDGES = 8;
 
-  // The synchroniser and the edge compare add three divided cycles, so the watchdog fires
-  // 32 divided cycles after the first missing reference edge.
-  localparam int WATCHDOG_CYCLES = 29;
+  // The synchroniser and the edge compare add three or four divided cycles, so ref_lost rises
+  // within 32 divided cycles of the first missing reference edge.
+  localparam int WATCHDOG_CYCLES = 28;
 
   // Reset release, one synchroniser per domain
   logic [1:0] ref_reset_sync;
