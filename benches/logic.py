@@ -186,10 +186,14 @@ def run_one(binary, work, name, parameter_set, settings):
     parameter_file = work / f"{parameter_set}.params"
     arguments = [str(binary), f"+params={parameter_file}", f"+case={name}"]
     arguments += [f"+{key}={value}" for key, value in settings.items()]
-    output = run(arguments, work, f"case {name}")
+    return verdict(name, run(arguments, work, f"case {name}"))
+
+
+def verdict(name, output):
+    """(passed, detail lines, band held at the end) from one simulation's output."""
     verdicts = re.findall(rf"^case {re.escape(name)}: (pass|fail)$", output, re.MULTILINE)
     if len(verdicts) != 1:
-        raise BenchError(f"case {name}: no verdict in its output:\n{output[-3000:]}")
+        raise BenchError(f"case {name}: {len(verdicts)} verdicts in its output:\n{output[-3000:]}")
     details = [line for line in output.splitlines() if line.startswith(f"  {name}: ")]
     band = re.findall(rf"^  {re.escape(name)}: band (\d+),", output, re.MULTILINE)
     return verdicts[0] == "pass", details, int(band[-1]) if band else None

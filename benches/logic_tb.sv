@@ -68,7 +68,6 @@ module logic_tb;
   real lock_first_us = -1.0;
   int lock_rises = 0;
   int searches_started = 0;
-  logic preset_last = 1'b1;
 
   always @(posedge lock) begin
     lock_rises++;

@@ -346,7 +346,7 @@ module catwalk_ctrl (
           end
 
           PROBE: begin
-            if (tick == 7'(GUARD_CLEAR_CYCLES)) guard_clr <= 1'b0;
+            if (!window_restart && tick == 7'(GUARD_CLEAR_CYCLES)) guard_clr <= 1'b0;
             if (lost_seen) window_tainted <= 1'b1;
             if (window_done && !window_restart) begin
               state       <= JUDGE;
