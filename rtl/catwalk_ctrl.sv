@@ -310,7 +310,7 @@ module catwalk_ctrl (
       n_last <= n_sync;
 
       if (state != BIAS_WAIT && n_sync != n_last) begin
-        // new N: search again from scratch
+        // a new N starts a fresh search
         state         <= PROBE;
         trial         <= 4'd8;
         band          <= 4'd8;
