@@ -16,6 +16,7 @@ C {opin.sym} -400 360 0 0 {name=p9 lab=upb}
 C {opin.sym} -400 400 0 0 {name=p10 lab=dn}
 C {opin.sym} -400 440 0 0 {name=p11 lab=dnb}
 C {opin.sym} -400 480 0 0 {name=p12 lab=guard}
+C {opin.sym} -400 520 0 0 {name=p13 lab=slip}
 T {flops} -60 -90 0 0 0.4 0.4 {}
 C {pfd_flop.sym} 0 0 0 0 {name=xflop_up}
 C {lab_pin.sym} -100 10 0 0 {name=l1 sig_type=std_logic lab=vdd}
@@ -57,105 +58,62 @@ C {capa.sym} 1200 200 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire esti
 C {lab_pin.sym} 1200 170 0 0 {name=l26 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 1200 230 0 0 {name=l27 sig_type=std_logic lab=vss}
 T {wire estimate} 1140 250 0 0 0.2 0.2 {}
-T {pulse timer} -60 310 0 0 0.4 0.4 {}
-C {sky130_stdcells/o21ai_1.sym} 0 400 0 0 {name=xidle VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -80 360 0 0 {name=l28 sig_type=std_logic lab=up_q}
-C {lab_pin.sym} -80 400 0 0 {name=l29 sig_type=std_logic lab=dn_q}
-C {lab_pin.sym} -80 440 0 0 {name=l77 sig_type=std_logic lab=guard_en}
-C {lab_pin.sym} 80 400 0 0 {name=l30 sig_type=std_logic lab=idle}
-C {sky130_fd_pr/pfet_01v8.sym} 240 400 0 0 {name=M1 W=2 L=0.15 model=pfet_01v8 spiceprefix=X nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 260 430 0 0 {name=l31 sig_type=std_logic lab=charge}
-C {lab_pin.sym} 220 400 0 0 {name=l32 sig_type=std_logic lab=idle}
-C {lab_pin.sym} 260 370 0 0 {name=l33 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 260 400 0 0 {name=l34 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 480 400 0 0 {name=R1 W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 480 430 0 0 {name=l35 sig_type=std_logic lab=timer}
-C {lab_pin.sym} 480 370 0 0 {name=l36 sig_type=std_logic lab=charge}
-C {lab_pin.sym} 460 400 0 0 {name=l37 sig_type=std_logic lab=vss}
-T {about 12k} 420 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 400 0 0 {name=M9 W=3 L=2.5 model=pfet_01v8 spiceprefix=X nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 740 430 0 0 {name=l38 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 700 400 0 0 {name=l39 sig_type=std_logic lab=timer}
-C {lab_pin.sym} 740 370 0 0 {name=l80 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 400 0 0 {name=l81 sig_type=std_logic lab=vdd}
-T {gate cap, sets trip time} 660 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 400 0 0 {name=M2 W=1 L=0.15 model=nfet_01v8 spiceprefix=X nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 980 370 0 0 {name=l40 sig_type=std_logic lab=timer}
-C {lab_pin.sym} 940 400 0 0 {name=l41 sig_type=std_logic lab=idle}
-C {lab_pin.sym} 980 430 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 400 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {fast discharge} 900 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M3 W=1 L=0.15 model=nfet_01v8 spiceprefix=X nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 370 0 0 {name=l44 sig_type=std_logic lab=det_b1}
-C {lab_pin.sym} 1180 400 0 0 {name=l45 sig_type=std_logic lab=timer}
-C {lab_pin.sym} 1220 430 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 400 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {skewed first stage} 1140 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 400 0 0 {name=M4 W=0.42 L=1 model=pfet_01v8 spiceprefix=X nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1460 430 0 0 {name=l48 sig_type=std_logic lab=det_b1}
-C {lab_pin.sym} 1420 400 0 0 {name=l49 sig_type=std_logic lab=timer}
-C {lab_pin.sym} 1460 370 0 0 {name=l50 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1460 400 0 0 {name=l51 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 400 0 0 {name=M5 W=0.5 L=0.15 model=nfet_01v8 spiceprefix=X nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1700 370 0 0 {name=l82 sig_type=std_logic lab=det}
-C {lab_pin.sym} 1660 400 0 0 {name=l83 sig_type=std_logic lab=det_b1}
-C {lab_pin.sym} 1700 430 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1700 400 0 0 {name=l85 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 400 0 0 {name=M6 W=1 L=0.15 model=pfet_01v8 spiceprefix=X nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1940 430 0 0 {name=l86 sig_type=std_logic lab=det}
-C {lab_pin.sym} 1900 400 0 0 {name=l87 sig_type=std_logic lab=det_b1}
-C {lab_pin.sym} 1940 370 0 0 {name=l88 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1940 400 0 0 {name=l89 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 400 0 0 {name=M7 W=1 L=0.15 model=nfet_01v8 spiceprefix=X nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2180 370 0 0 {name=l90 sig_type=std_logic lab=det_b}
-C {lab_pin.sym} 2140 400 0 0 {name=l91 sig_type=std_logic lab=det}
-C {lab_pin.sym} 2180 430 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2180 400 0 0 {name=l93 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 400 0 0 {name=M8 W=2 L=0.15 model=pfet_01v8 spiceprefix=X nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2420 430 0 0 {name=l94 sig_type=std_logic lab=det_b}
-C {lab_pin.sym} 2380 400 0 0 {name=l95 sig_type=std_logic lab=det}
-C {lab_pin.sym} 2420 370 0 0 {name=l96 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 400 0 0 {name=l97 sig_type=std_logic lab=vdd}
-T {drives both output gates} 2100 450 0 0 0.2 0.2 {}
-C {capa.sym} 1440 200 0 0 {name=C5 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1440 170 0 0 {name=l98 sig_type=std_logic lab=det_b}
-C {lab_pin.sym} 1440 230 0 0 {name=l99 sig_type=std_logic lab=vss}
-T {wire estimate} 1380 250 0 0 0.2 0.2 {}
+T {pulse timers} -60 310 0 0 0.4 0.4 {}
+C {sky130_stdcells/nor2_1.sym} 0 400 0 0 {name=xidle VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -60 380 0 0 {name=l28 sig_type=std_logic lab=up_q}
+C {lab_pin.sym} -60 420 0 0 {name=l29 sig_type=std_logic lab=dn_q}
+C {lab_pin.sym} 60 400 0 0 {name=l30 sig_type=std_logic lab=idle}
+C {pfd_timer.sym} 240 400 0 0 {name=xtimer}
+C {lab_pin.sym} 140 410 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 140 430 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 140 450 0 0 {name=l33 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 140 470 0 0 {name=l34 sig_type=std_logic lab=idle}
+C {lab_pin.sym} 340 470 0 0 {name=l35 sig_type=std_logic lab=short}
+C {lab_pin.sym} 340 490 0 0 {name=l36 sig_type=std_logic lab=long}
+C {sky130_stdcells/a21oi_1.sym} 560 400 0 0 {name=xtrip VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 480 360 0 0 {name=l37 sig_type=std_logic lab=short}
+C {lab_pin.sym} 480 400 0 0 {name=l38 sig_type=std_logic lab=guard_en}
+C {lab_pin.sym} 480 440 0 0 {name=l39 sig_type=std_logic lab=long}
+C {lab_pin.sym} 640 400 0 0 {name=l40 sig_type=std_logic lab=trip_b}
+T {short counts only when armed} 500 450 0 0 0.2 0.2 {}
+C {capa.sym} 800 400 0 0 {name=C4 m=1 value=2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 800 370 0 0 {name=l41 sig_type=std_logic lab=trip_b}
+C {lab_pin.sym} 800 430 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {wire estimate} 740 450 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_1.sym} 1040 400 0 0 {name=xslip VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1000 400 0 0 {name=l43 sig_type=std_logic lab=short}
+C {lab_pin.sym} 1080 400 0 0 {name=l44 sig_type=std_logic lab=slip}
+T {armed or not} 980 450 0 0 0.2 0.2 {}
 T {guard latch} -60 510 0 0 0.4 0.4 {}
-C {sky130_stdcells/inv_1.sym} 0 600 0 0 {name=xarm VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -40 600 0 0 {name=l52 sig_type=std_logic lab=guard_en}
-C {lab_pin.sym} 40 600 0 0 {name=l53 sig_type=std_logic lab=guard_en_b}
-C {sky130_stdcells/nor2_1.sym} 240 600 0 0 {name=xset VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 180 580 0 0 {name=l54 sig_type=std_logic lab=det_b}
-C {lab_pin.sym} 180 620 0 0 {name=l55 sig_type=std_logic lab=guard_en_b}
-C {lab_pin.sym} 300 600 0 0 {name=l56 sig_type=std_logic lab=set}
-C {sky130_stdcells/nor2_1.sym} 480 600 0 0 {name=xlatch VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 420 580 0 0 {name=l57 sig_type=std_logic lab=guard_clr}
-C {lab_pin.sym} 420 620 0 0 {name=l58 sig_type=std_logic lab=run}
-C {lab_pin.sym} 540 600 0 0 {name=l59 sig_type=std_logic lab=guard_q}
-C {sky130_stdcells/nor2_2.sym} 720 600 0 0 {name=xrun VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 660 580 0 0 {name=l60 sig_type=std_logic lab=set}
-C {lab_pin.sym} 660 620 0 0 {name=l61 sig_type=std_logic lab=guard_q}
-C {lab_pin.sym} 780 600 0 0 {name=l62 sig_type=std_logic lab=run}
-T {gates the outputs first} 660 650 0 0 0.2 0.2 {}
-C {sky130_stdcells/buf_2.sym} 960 600 0 0 {name=xguard VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 920 600 0 0 {name=l63 sig_type=std_logic lab=guard_q}
-C {lab_pin.sym} 1000 600 0 0 {name=l64 sig_type=std_logic lab=guard}
+C {sky130_stdcells/inv_1.sym} 0 600 0 0 {name=xset VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -40 600 0 0 {name=l45 sig_type=std_logic lab=trip_b}
+C {lab_pin.sym} 40 600 0 0 {name=l46 sig_type=std_logic lab=set}
+C {sky130_stdcells/nor2_1.sym} 240 600 0 0 {name=xlatch VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 180 580 0 0 {name=l47 sig_type=std_logic lab=guard_clr}
+C {lab_pin.sym} 180 620 0 0 {name=l48 sig_type=std_logic lab=run}
+C {lab_pin.sym} 300 600 0 0 {name=l49 sig_type=std_logic lab=guard_q}
+C {sky130_stdcells/nor2_2.sym} 480 600 0 0 {name=xrun VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 420 580 0 0 {name=l50 sig_type=std_logic lab=set}
+C {lab_pin.sym} 420 620 0 0 {name=l51 sig_type=std_logic lab=guard_q}
+C {lab_pin.sym} 540 600 0 0 {name=l52 sig_type=std_logic lab=run}
+C {sky130_stdcells/buf_2.sym} 720 600 0 0 {name=xguard VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 680 600 0 0 {name=l53 sig_type=std_logic lab=guard_q}
+C {lab_pin.sym} 760 600 0 0 {name=l54 sig_type=std_logic lab=guard}
 T {outputs} -60 710 0 0 0.4 0.4 {}
 C {pfd_out.sym} 0 800 0 0 {name=xout_up}
-C {lab_pin.sym} -100 810 0 0 {name=l65 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -100 830 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -100 850 0 0 {name=l67 sig_type=std_logic lab=up_q}
-C {lab_pin.sym} -100 870 0 0 {name=l68 sig_type=std_logic lab=run}
-C {lab_pin.sym} -100 890 0 0 {name=l100 sig_type=std_logic lab=det_b}
-C {lab_pin.sym} 100 890 0 0 {name=l69 sig_type=std_logic lab=up}
-C {lab_pin.sym} 100 910 0 0 {name=l70 sig_type=std_logic lab=upb}
+C {lab_pin.sym} -100 810 0 0 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -100 830 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -100 850 0 0 {name=l57 sig_type=std_logic lab=up_q}
+C {lab_pin.sym} -100 870 0 0 {name=l58 sig_type=std_logic lab=run}
+C {lab_pin.sym} -100 890 0 0 {name=l59 sig_type=std_logic lab=trip_b}
+C {lab_pin.sym} 100 890 0 0 {name=l60 sig_type=std_logic lab=up}
+C {lab_pin.sym} 100 910 0 0 {name=l61 sig_type=std_logic lab=upb}
 C {pfd_out.sym} 240 800 0 0 {name=xout_dn}
-C {lab_pin.sym} 140 810 0 0 {name=l71 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 140 830 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 140 850 0 0 {name=l73 sig_type=std_logic lab=dn_q}
-C {lab_pin.sym} 140 870 0 0 {name=l74 sig_type=std_logic lab=run}
-C {lab_pin.sym} 140 890 0 0 {name=l101 sig_type=std_logic lab=det_b}
-C {lab_pin.sym} 340 890 0 0 {name=l75 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 340 910 0 0 {name=l76 sig_type=std_logic lab=dnb}
-T {det_b blanks up and dn directly. The latch then drops run, which holds both flops in reset until guard_clr.} -60 920 0 0 0.25 0.25 {}
+C {lab_pin.sym} 140 810 0 0 {name=l62 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 140 830 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 140 850 0 0 {name=l64 sig_type=std_logic lab=dn_q}
+C {lab_pin.sym} 140 870 0 0 {name=l65 sig_type=std_logic lab=run}
+C {lab_pin.sym} 140 890 0 0 {name=l66 sig_type=std_logic lab=trip_b}
+C {lab_pin.sym} 340 890 0 0 {name=l67 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 340 910 0 0 {name=l68 sig_type=std_logic lab=dnb}
+T {trip_b blanks up and dn directly. The latch then drops run, which holds both flops in reset until guard_clr. With guard_clr held high a trip still cuts the pulse, but nothing is latched.} -60 920 0 0 0.25 0.25 {}

@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 240 {}
+B 4 -80 -20 80 260 {}
 T {@symname} -60 -16 0 0 0.25 0.25 {}
-T {@name} -60 244 0 0 0.2 0.2 {}
+T {@name} -60 264 0 0 0.2 0.2 {}
 L 4 -100 10 -80 10 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=vdd dir=inout}
 T {vdd} -75 4 0 0 0.2 0.2 {}
@@ -46,3 +46,6 @@ T {dnb} 75 204 0 1 0.2 0.2 {}
 L 4 80 230 100 230 {}
 B 5 97.5 227.5 102.5 232.5 {name=guard dir=out}
 T {guard} 75 224 0 1 0.2 0.2 {}
+L 4 80 250 100 250 {}
+B 5 97.5 247.5 102.5 252.5 {name=slip dir=out}
+T {slip} 75 244 0 1 0.2 0.2 {}

@@ -8,7 +8,7 @@
 xchain vdd vss bias_en vint vp band3 band2 band1 band0 iref_cpp iref_cpi vref vmid outp outn clk catwalk_chain
 
 * phase detector and pumps
-xpfd vdd vss ref div pfd_en guard_en guard_clr up upb dn dnb guard pfd
+xpfd vdd vss ref div pfd_en guard_en guard_clr up upb dn dnb guard slip pfd
 xcp_prop vdd vss up upb dn dnb ip4 ip3 ip2 ip1 ip0 iref_cpp vref vp cp_prop
 xcp_int vdd vss up upb dn dnb ii4 ii3 ii2 ii1 ii0 hold guard preset iref_cpi vmid vint cp_int
 
@@ -16,8 +16,6 @@ xcp_int vdd vss up upb dn dnb ii4 ii3 ii2 ii1 ii0 hold guard preset iref_cpi vmi
 xdivider vdd vss clk n4 n3 n2 n1 n0 div divider
 xspine vdd vss clk tap0 tap1 tap2 tap3 spine
 
-* slip has no driver until the PFD gains its long-pulse output
-rslip slip vss 1meg
 .ends catwalk_top
 
 .include catwalk_chain.spice
