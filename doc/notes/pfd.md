@@ -43,11 +43,11 @@ The first cut timed the pulse with res_high_po charging a MOS gate capacitor, re
 
 We first tried a timer whose threshold follows its own charging current. A resistor sets a current through an NMOS diode, a mirror discharges a precharged capacitor, and an NMOS equal to the diode, loaded with a copy of the same current, fires when the capacitor reaches the diode voltage. The drop then equals I·R, so the time is R·C and the supply and the threshold voltage cancel. In a timer-only deck with the kit devices (not kept) it still fired after 4.32 ns at tt, 5.76 ns at ss and 3.23 ns at ff with MIM, and 4.14, 4.79 and 3.57 ns with an NMOS gate capacitor. In these models every resistor and capacitor moves with the corner, because ss comes with res and cap high and ff with both low. res_high_po reads +19% at ss and -16% at ff, and MIM moves about 11% the same way. The gate oxide moves only 3.7% the other way. res_xhigh_po looked better on paper because of its negative temperature coefficient, but in these ngspice runs the coefficient had no effect (its body resistance is written as an expression of the terminal voltages), so it moved only with its sheet value (+15% and -15%).
 
-Timing against the reference removes R and C from the result. A first version of the timer fired late (6.9 ns where 5 ns was intended) for two reasons. The clear pulse, built from inverters, lasted only 160 ps and left charge on the period ramp, which raised hold. The comparator's input gate also loaded the short ramp far more, in proportion, than the period ramp. The clear now comes from two clkdlybuf4s50 cells and a 4 µm switch, and the ramps carry dummy gates. A third problem was a comparator that took 1.5 ns at ff, where hold was at 0.72 V and the PMOS tail had no headroom. A longer R1 lowers the ramp swing by a quarter, and the tail carries three times the source current.
+Timing against the reference removes R and C from the result. A first version of the timer fired late (6.9 ns where about 5 ns was intended) for two reasons. The clear pulse, built from inverters, lasted only 160 ps and left charge on the period ramp, which raised hold. The comparator's input gate also loaded the short ramp far more, in proportion, than the period ramp. The clear now comes from two clkdlybuf4s50 cells and a 4 µm switch, and the ramps carry dummy gates. A third problem was a comparator that took 1.5 ns at ff, where hold was at 0.72 V and the PMOS tail had little headroom. A longer R1 lowers the ramp swing by a quarter, and the tail carries three times the source current.
 
 ## Results
 
-Figures are from pfd_step on the schematic (`signoff sim signoff/catwalk.toml pfd_step --corner CORNER`). Each case runs inside one 505 ns transient with the reference at 50 MHz and the phase error set by the divided clock.
+Figures are from pfd_step on the schematic (`signoff sim signoff/catwalk.toml pfd_step --corner CORNER`). Each case runs inside one 505 ns transient with the reference at 50 MHz and the phase error set by the divided clock. The transient uses a 20 ps maximum step. At tt a 2 ps step gives a reset pulse of 210 ps instead of 212 ps.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -77,4 +77,4 @@ We also ran the bench once at two crossings of the temperature range, outside CI
 | slip_on_6ns, slip_width_ns, slip_case_tripped | 1, 1.58, 0 | 1, 1.82, 0 |
 | reset_pulse_ps | 299 | 171 |
 
-The ff corner at 1.71 V, a mismatch run and the loop bench with this PFD have not been run. The slow corner at -40 C sits closest to a limit (5.74 ns against 6 ns), since the comparator and the gate delays are longest there.
+The ff corner at 1.71 V, a mismatch run and the loop bench with this PFD have not been run. The slow corner at -40 C sits closest to a limit (5.74 ns against 6 ns).
