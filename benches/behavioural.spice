@@ -16,7 +16,7 @@ cmid vmid vss 10p
 .ends bias
 
 * Tri-state detector from XSPICE flops, 200 ps reset delay
-.subckt pfd vdd vss ref div en guard_en guard_clr up upb dn dnb guard
+.subckt pfd vdd vss ref div en guard_en guard_clr up upb dn dnb guard slip
 aref [ref div en] [dref ddiv den] to_digital
 .model to_digital adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
 aup dhigh dref dnull dclear dup dupb flop
@@ -32,7 +32,7 @@ adisable den dden not_gate
 .model not_gate d_inverter(rise_delay=10p fall_delay=10p)
 aclear [dboth dden] dclear or_gate
 .model or_gate d_or(rise_delay=10p fall_delay=10p)
-aout [dup dupb ddn ddnb dnull] [up upb dn dnb guard] to_analog
+aout [dup dupb ddn ddnb dnull dnull] [up upb dn dnb guard slip] to_analog
 .model to_analog dac_bridge(out_low=0 out_high=1.8 t_rise=30p t_fall=30p)
 .ends pfd
 
