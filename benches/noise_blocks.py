@@ -1,0 +1,519 @@
+#!/usr/bin/env python3
+"""Noise figures of the loop's blocks at one corner, for model/noise.py."""
+
+import argparse
+import json
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time as clock
+
+import numpy
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import loop  # noqa: E402
+import measure  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+REFERENCE_HZ = 50e6
+
+# ring kicks
+KICK_CHARGE = 1e-15
+KICK_WIDTH = 20e-12
+KICKS_PER_NODE = 24
+KICK_SPACING = 5
+SETTLE_CYCLES = 2
+START = 20e-9
+STEP = 5e-12
+
+# bias points over one cycle for the device noise
+PHASES = 24
+
+# .noise grid, and the frequency at which a device's noise is taken as white
+NOISE_START, NOISE_STOP, NOISE_PER_DECADE = 1e3, 1e9, 5
+
+# first stage of the ring: stage net -> chain net
+STAGE_NETS = {"vdd": "vdd", "vss": "0", "bias": "xchain.isum_ring", "inp": "outp", "inn": "outn",
+              "outp": "xchain.xring.stage1p", "outn": "xchain.xring.stage1n",
+              "tailp": "xchain.xring.x1.tailp", "tailn": "xchain.xring.x1.tailn"}
+KICKED = ("outp", "tailp")
+# The stage is pseudo-differential, so the n side sees the p side's sensitivity half a cycle later.
+MIRRORED = {"outn": "outp", "tailn": "tailp"}
+STAGES = 3
+
+TAIL_GROUPS = {"xband_dac": "band DAC", "xbias": "bias", "xvtoi_int": "vtoi_int", "xvtoi_prop": "vtoi_prop"}
+DIODES = ("xm1", "xm2", "xm3")
+
+
+class NoiseBenchError(Exception):
+    pass
+
+
+# running decks
+
+def run_deck(folder, name, lines):
+    """Write and run one deck in folder; a failed run raises."""
+    folder = pathlib.Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines + ["", ".end", ""]))
+    log = folder / f"{name}.log"
+    started = clock.time()
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    print(f"* noise {name}: {clock.time() - started:.0f} s", file=sys.stderr)
+    if done.returncode != 0 or re.search(r"(?im)^\s*error", text) or "simulation interrupted" in text.lower() \
+            or "aborted" in text.lower():
+        raise NoiseBenchError(f"ngspice failed in {name}, see {log}")
+    return text
+
+
+def control(lines):
+    return [".control", "set num_threads=1", *lines, "quit", ".endc"]
+
+
+def read_raw(path):
+    """{vector: values} of an ngspice ascii raw file with real data."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise NoiseBenchError(f"{path}: no raw file")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.lower().startswith("no. variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.lower().startswith("no. points:")).split(":")[1])
+        start = next(index for index, line in enumerate(lines) if line.lower().startswith("variables:"))
+        values_at = next(index for index, line in enumerate(lines) if line.lower().startswith("values:"))
+    except (StopIteration, ValueError, IndexError):
+        raise NoiseBenchError(f"{path}: not an ngspice ascii raw file") from None
+    names = [lines[start + 1 + index].split()[1].lower() for index in range(count)]
+    words = " ".join(lines[values_at + 1:]).split()
+    if len(words) != points * (count + 1):
+        raise NoiseBenchError(f"{path}: {len(words)} words where {points} points of {count} vectors were announced")
+    try:
+        data = numpy.array([float(word.split(",")[0]) for word in words]).reshape(points, count + 1)[:, 1:]
+    except ValueError as error:
+        raise NoiseBenchError(f"{path}: a value is not numeric ({error})") from None
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def printed(text, name):
+    """A value that ngspice printed as 'name = value'."""
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+    if not found:
+        raise NoiseBenchError(f"the log has no value for {name}")
+    return float(found[-1])
+
+
+def noise_grid():
+    decades = math.log10(NOISE_STOP / NOISE_START)
+    return NOISE_START * 10 ** (numpy.arange(round(decades * NOISE_PER_DECADE) + 1) / NOISE_PER_DECADE)
+
+
+# netlist
+
+def subcircuit_devices(cells, name):
+    """[(instance, drain, gate, source, bulk, model, parameters)] of the MOS devices in a subcircuit."""
+    text = re.sub(r"\n\+", " ", cells)
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s+(.*?)$(.*?)^\.ends", text)
+    if not found:
+        raise NoiseBenchError(f"the netlist has no subcircuit {name}")
+    devices = []
+    for line in found[2].splitlines():
+        words = line.split()
+        if len(words) >= 6 and words[0].lower().startswith("x") and "fet" in words[5].lower():
+            devices.append((words[0].lower(), *(word.lower() for word in words[1:6]), " ".join(words[6:])))
+    if not devices:
+        raise NoiseBenchError(f"subcircuit {name} holds no MOS device")
+    return devices
+
+
+def chain_lines(vdd, band, vint):
+    return [
+        f".param vdd={vdd}",
+        "vdd vdd 0 {vdd}",
+        f"vint vint 0 {vint:.4f} ac 1",
+        *(f"vband{index} band{index} 0 {vdd if (band >> index) & 1 else 0}" for index in range(4)),
+        "xchain vdd 0 vdd vint vref band3 band2 band1 band0 iref_cpp iref_cpi vref vmid outp outn clk catwalk_chain",
+        "* divider and spine inputs, pump references",
+        "cload clk 0 30f",
+        "rcpp iref_cpp 0 70k",
+        "rcpi iref_cpi 0 70k",
+    ]
+
+
+def deck_head(name, header, cells_file):
+    return [f"* catwalk-spine noise {name}", header.rstrip(), f".include {cells_file}",
+            f'.include "{ROOT / "top/catwalk_chain.spice"}"']
+
+
+# ring impulse sensitivity
+
+def mid_level(time, value, start):
+    late = value[time >= start]
+    return 0.5 * (late.min() + late.max())
+
+
+def kick_shifts(edges, kick_times, settle_cycles=SETTLE_CYCLES):
+    """Timing shift that each kick leaves on the edges, and the kick's phase in the unperturbed cycle.
+
+    The edges are fitted as a + i T plus one step for each kick, leaving out the edges within
+    settle_cycles after a kick, while the ring's amplitude recovers.
+    """
+    edges, kicks = numpy.asarray(edges, float), numpy.asarray(kick_times, float)
+    if len(edges) < 4 or numpy.any(numpy.diff(edges) <= 0) or numpy.any(numpy.diff(kicks) <= 0):
+        raise NoiseBenchError("edges and kicks must rise, with enough edges")
+    period = float(numpy.median(numpy.diff(edges)))
+    index = numpy.arange(len(edges))
+    keep = numpy.ones(len(edges), bool)
+    for kick in kicks:
+        keep &= ~((edges > kick) & (edges <= kick + (settle_cycles + 0.5) * period))
+    steps = (edges[:, None] > kicks[None, :] + (settle_cycles + 0.5) * period).astype(float)
+    design = numpy.column_stack([numpy.ones(len(edges)), index, steps])[keep]
+    if numpy.any(design[:, 2:].sum(axis=0) == 0) or numpy.any(design[:, 2:].sum(axis=0) == len(design)):
+        raise NoiseBenchError("a kick has no clean edge on one side")
+    solution, *_ = numpy.linalg.lstsq(design, edges[keep], rcond=None)
+    start, period, shifts = solution[0], solution[1], solution[2:]
+    before = numpy.concatenate([[0.0], numpy.cumsum(shifts)[:-1]])
+    phases = ((kicks - start - before) / period) % 1.0
+    return phases, shifts, period
+
+
+def periodic(phases, values, at):
+    """Linear interpolation of a periodic function of phase in [0, 1)."""
+    order = numpy.argsort(phases)
+    phases, values = numpy.asarray(phases)[order], numpy.asarray(values)[order]
+    return numpy.interp(numpy.asarray(at) % 1.0, numpy.concatenate([phases - 1, phases, phases + 1]),
+                        numpy.tile(values, 3))
+
+
+def cycle_samples(time, values, edges, phases):
+    """Values at the given phases of the last whole cycle between rising edges."""
+    first, last = edges[-2], edges[-1]
+    return numpy.interp(first + numpy.asarray(phases) * (last - first), time, values)
+
+
+def ring_free(folder, header, cells_file, vdd, band, vint):
+    """Free-running ring: period, edges and the first stage's nets over one cycle."""
+    nets = sorted({net for net in STAGE_NETS.values() if net not in ("vdd", "0")})
+    lines = deck_head("ring_free", header, cells_file) + chain_lines(vdd, band, vint) + [".option method=trap"] + control([
+        "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+        f"tran {STEP:g} {START + 10e-9:g} 0 {STEP:g}",
+        f"wrdata ring_free.txt {' '.join(f'v({net})' for net in nets)}"])
+    run_deck(folder, "ring_free", lines)
+    return free_samples(pathlib.Path(folder) / "ring_free.txt", vdd)
+
+
+def free_samples(path, vdd):
+    table = measure.distinct_times(measure.read_table(path, ["time"]))
+    time = table["time"]
+    level = mid_level(time, table["v(outp)"], START)
+    edges = measure.crossings(time, table["v(outp)"], level, "rise")
+    edges = edges[edges > START - 5e-9]
+    if len(edges) < 4:
+        raise NoiseBenchError("the ring does not oscillate in the free run")
+    grid = numpy.arange(PHASES) / PHASES
+    samples = {"vdd": numpy.full(PHASES, vdd), "vss": numpy.zeros(PHASES)}
+    for stage_net, net in STAGE_NETS.items():
+        if net not in ("vdd", "0"):
+            samples[stage_net] = cycle_samples(time, table[f"v({net})"], edges, grid)
+    return float(numpy.median(numpy.diff(edges))), level, samples
+
+
+def kick_schedule(period, kicks_per_node=KICKS_PER_NODE):
+    """(node, time) of every kick: each node in turn at evenly spread phases, KICK_SPACING cycles apart."""
+    schedule = []
+    for number in range(kicks_per_node * len(KICKED)):
+        node = KICKED[number % len(KICKED)]
+        phase = (number // len(KICKED) + 0.5 * (number % 2)) / kicks_per_node
+        schedule.append((node, START + (number + 1) * KICK_SPACING * period + phase * period))
+    return schedule
+
+
+def ring_kicks(folder, header, cells_file, vdd, band, vint, period, level):
+    """The impulse sensitivity of each kicked node in s/C, at the kicks' phases."""
+    schedule = kick_schedule(period)
+    stop = schedule[-1][1] + (KICK_SPACING + 1) * period
+    sources = []
+    for number, (node, at) in enumerate(schedule):
+        peak = 2 * KICK_CHARGE / KICK_WIDTH
+        begin, end = at - KICK_WIDTH / 2, at + KICK_WIDTH / 2
+        sources.append(f"ikick{number} 0 {STAGE_NETS[node]} pwl(0 0 {begin:.6e} 0 {at:.6e} {peak:.6e} {end:.6e} 0)")
+    lines = deck_head("ring_kicks", header, cells_file) + chain_lines(vdd, band, vint) + sources + [
+        ".option method=trap"] + control([
+            "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+            f"tran {STEP:g} {stop:g} 0 {STEP:g}", "wrdata ring_kicks.txt v(outp)"])
+    run_deck(folder, "ring_kicks", lines)
+    table = measure.distinct_times(measure.read_table(pathlib.Path(folder) / "ring_kicks.txt", ["time"]))
+    edges = measure.crossings(table["time"], table["v(outp)"], level, "rise")
+    edges = edges[edges > START - 5 * period]
+    phases, shifts, fitted = kick_shifts(edges, [at for _, at in schedule])
+    sensitivity = {}
+    for node in KICKED:
+        chosen = [number for number, (name, _) in enumerate(schedule) if name == node]
+        sensitivity[node] = (phases[chosen], shifts[chosen] / KICK_CHARGE)
+    for node, twin in MIRRORED.items():
+        sensitivity[node] = ((sensitivity[twin][0] + 0.5) % 1.0, sensitivity[twin][1])
+    return sensitivity, fitted
+
+
+# device noise at the cycle's bias points
+
+def device_deck_lines(devices, samples, vdd):
+    """Every device of the stage at every phase, all terminals held, drain current summed to one output."""
+    lines, names = [], []
+    for phase in range(PHASES):
+        for net, values in samples.items():
+            if net != "vss":
+                lines.append(f"v{net}_{phase} n{net}_{phase} 0 {values[phase]:.6f}")
+        for instance, drain, gate, source, bulk, model, parameters in devices:
+            name = f"{instance}_{phase}"
+            node = {net: "0" if net == "vss" else f"n{net}_{phase}" for net in samples}
+            lines.append(f"vsense_{name} d_{name} 0 {samples[drain][phase]:.6f}")
+            lines.append(f"x{name} d_{name} {node[gate]} {node[source]} {node[bulk]} {model} {parameters}")
+            names.append(name)
+    previous = "0"
+    for number, name in enumerate(names):
+        output = "sum" if number == len(names) - 1 else f"sum{number}"
+        lines.append(f"hsum{number} {output} {previous} vsense_{name} 1")
+        previous = output
+    lines += ["vin in 0 0 ac 1", "rin in 0 1k"]
+    return lines
+
+
+def split_contributions(raw, instance):
+    """(white, flicker) drain-current densities of one instance from the per-device noise vectors."""
+    prefix = f"onoise.m.x{instance}."
+    parts = {name[len(prefix):]: values for name, values in raw.items() if name.startswith(prefix)}
+    totals = [values for part, values in parts.items() if "." not in part]
+    flicker = [values for part, values in parts.items() if part.endswith(".1overf")]
+    if len(totals) != 1 or len(flicker) != 1:
+        raise NoiseBenchError(f"no noise vectors for {instance}")
+    return numpy.maximum(totals[0] - flicker[0], 0.0), flicker[0]
+
+
+def device_noise(folder, header, cells_file, cells, vdd, samples):
+    devices = subcircuit_devices(cells, "ring_stage")
+    lines = deck_head("ring_devices", header, cells_file) + device_deck_lines(devices, samples, vdd) + control([
+        "set sqrnoise", "set filetype=ascii",
+        f"noise v(sum) vin dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g} 1",
+        "setplot noise1", "write ring_devices.raw"])
+    # The per-device vectors exist only with a summary at every point (the trailing 1 above).
+    run_deck(folder, "ring_devices", lines)
+    raw = read_raw(pathlib.Path(folder) / "ring_devices.raw")
+    noise = {}
+    for instance, drain, gate, source, *_ in devices:
+        white, flicker = zip(*(split_contributions(raw, f"{instance}_{phase}") for phase in range(PHASES)))
+        noise[instance] = {"drain": drain, "source": source, "gate": gate,
+                           "white": numpy.array(white)[:, -1], "flicker": numpy.array(flicker)}
+    return noise, raw["frequency"]
+
+
+def ring_frequency_noise(sensitivity, noise, frequency_hz, offsets):
+    """White and flicker frequency noise (Hz^2/Hz) of the whole ring for a group of devices.
+
+    A device's noise leaves its drain and enters its source, so its sensitivity is h(source) - h(drain).
+    White noise adds as the cycle mean of h^2 S, and flicker, which is slow, as (mean of h sqrt(S))^2.
+    """
+    grid = numpy.arange(PHASES) / PHASES
+
+    def weight(net):
+        if net not in sensitivity:
+            return numpy.zeros(PHASES)
+        return periodic(*sensitivity[net], grid)
+
+    white = numpy.zeros(len(offsets))
+    flicker = numpy.zeros(len(offsets))
+    for device in noise.values():
+        gain = weight(device["source"]) - weight(device["drain"])
+        white += STAGES * frequency_hz ** 2 * numpy.mean(gain ** 2 * device["white"])
+        coherent = numpy.mean(gain[:, None] * numpy.sqrt(device["flicker"]), axis=0)
+        flicker += STAGES * frequency_hz ** 2 * coherent ** 2
+    return white, flicker
+
+
+# tail path into isum
+
+def tail_group(vector):
+    """Tail group of a per-device noise vector of the chain, or None."""
+    found = re.match(r"onoise[._]\w\.xchain\.(x\w+)\.(x\w+)", vector)
+    if not found:
+        return None
+    block, device = found[1], found[2]
+    if block == "xring":
+        return "isum diode" if device in DIODES else None
+    return TAIL_GROUPS.get(block, "other")
+
+
+def tail_noise(folder, header, cells_file, vdd, band, vint):
+    """Noise current into isum by group (A^2/Hz), vref and vmid, from .noise at the chain's operating point."""
+    diodes = " ".join(f"@m.xchain.xring.{device}.msky130_fd_pr__nfet_01v8[{quantity}]" for device in DIODES for quantity in ("gm", "gds"))
+    lines = deck_head("tail", header, cells_file) + chain_lines(vdd, band, vint) + control([
+        "set sqrnoise", "set filetype=ascii", "op",
+        f"let gdiode = {' + '.join(diodes.split())}",
+        "print gdiode v(vref) v(vmid) v(xchain.isum)",
+        f"noise v(xchain.isum) vint dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g} 1",
+        "setplot noise1", "write tail.raw"])
+    text = run_deck(folder, "tail", lines)
+    conductance = printed(text, "gdiode")
+    raw = read_raw(pathlib.Path(folder) / "tail.raw")
+    groups = {}
+    for vector, values in raw.items():
+        if vector.endswith(".1overf") or vector.endswith("_1overf"):
+            part = "flicker"
+        elif re.search(r"\.m\w+$", vector) or re.match(r"onoise[._]r\.", vector) and "thermal" not in vector:
+            part = None
+        else:
+            part = "white"
+        group = tail_group(vector)
+        if group is None or part is None:
+            continue
+        entry = groups.setdefault(group, {"white": 0.0, "flicker": 0.0})
+        entry[part] = entry[part] + values * conductance ** 2
+    if not groups or "isum diode" not in groups or "band DAC" not in groups:
+        raise NoiseBenchError("the tail noise run holds no band DAC or isum diode contribution")
+    total = raw["onoise_spectrum"] * conductance ** 2
+    return groups, total, conductance, {name: printed(text, f"v({name})") for name in ("vref", "vmid", "xchain.isum")}
+
+
+# pumps
+
+def pump_noise(folder, header, cells_file, vdd, which, code, held_v):
+    """Short-circuit noise current at the pump output (A^2/Hz), pumping and idle, white and flicker."""
+    bits = [f"v{which}code{index} code{index} 0 {vdd if (code >> index) & 1 else 0}" for index in range(5)]
+    codes = " ".join(f"code{index}" for index in reversed(range(5)))
+    if which == "prop":
+        # vtoi_prop reads vp against vref, so the bias block's noise on vref cancels in the loop. The
+        # pump's vref is therefore a quiet source here, or that noise would pass through R_P as current.
+        pump = f"vquiet quiet 0 {held_v:.6f}\nxpump vdd 0 up upb dn dnb {codes} iref_cpp quiet out cp_prop"
+    else:
+        pump = f"xpump vdd 0 up upb dn dnb {codes} hold 0 0 iref_cpi vmid out cp_int"
+    spectra = {}
+    for state, on in (("pumping", True), ("idle", False)):
+        name = f"pump_{which}_{state}"
+        levels = {"up": on, "upb": not on, "dn": on, "dnb": not on}
+        lines = deck_head(name, header, cells_file) + [
+            f".param vdd={vdd}", "vdd vdd 0 {vdd}", "vbias_en bias_en 0 {vdd}", "vhold hold 0 0",
+            "xbias vdd 0 bias_en iref_cpp iref_cpi iref_vtp iref_vti iref_dac vref vmid bias",
+            "rvtp iref_vtp 0 70k", "rvti iref_vti 0 70k", "rdac iref_dac 0 70k",
+            *(f"v{signal} {signal} 0 {vdd if level else 0}" for signal, level in levels.items()),
+            *bits, pump,
+            f"vsense out 0 {held_v:.6f}", "hsense sense 0 vsense 1", "vin in 0 0 ac 1", "rin in 0 1k",
+        ] + control(["set sqrnoise", "set filetype=ascii",
+                     f"noise v(sense) vin dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g} 1",
+                     "setplot noise1", f"write {name}.raw"])
+        run_deck(folder, name, lines)
+        raw = read_raw(pathlib.Path(folder) / f"{name}.raw")
+        flicker = sum(values for vector, values in raw.items() if vector.endswith(".1overf") or vector.endswith("_1overf"))
+        total = raw["onoise_spectrum"]
+        spectra[state] = {"white": numpy.maximum(total - flicker, 0.0), "flicker": flicker}
+    return spectra
+
+
+# the whole set
+
+def measure_blocks(folder, header, cells, vdd, band, vint, ip_code, ii_code, run="unnamed run"):
+    """Noise figures for model/noise.py at one corner; the decks run in folder."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells_file = "noise_cells.spice"
+    (folder / cells_file).write_text(loop.with_kit_cells(cells))
+    offsets = noise_grid()
+
+    period, level, samples = ring_free(folder, header, cells_file, vdd, band, vint)
+    sensitivity, period = ring_kicks(folder, header, cells_file, vdd, band, vint, period, level)
+    noise, frequency_grid = device_noise(folder, header, cells_file, cells, vdd, samples)
+    if not numpy.allclose(frequency_grid, offsets, rtol=1e-6):
+        raise NoiseBenchError("the device noise grid differs from the offset grid")
+    frequency = 1 / period
+    stage = {name: device for name, device in noise.items() if device["gate"] != "bias"}
+    mirror = {name: device for name, device in noise.items() if device["gate"] == "bias"}
+    ring_white, ring_flicker = ring_frequency_noise(sensitivity, stage, frequency, offsets)
+    mirror_white, mirror_flicker = ring_frequency_noise(sensitivity, mirror, frequency, offsets)
+
+    groups, tail_total, conductance, levels = tail_noise(folder, header, cells_file, vdd, band, vint)
+    prop = pump_noise(folder, header, cells_file, vdd, "prop", ip_code, levels["vref"])
+    integral = pump_noise(folder, header, cells_file, vdd, "int", ii_code, levels["vmid"])
+
+    def listed(values):
+        return [float(value) for value in numpy.broadcast_to(values, offsets.shape)]
+
+    def pumping(spectra, part):
+        return numpy.maximum(spectra["pumping"][part] - spectra["idle"][part], 0.0)
+
+    tail_groups = {"band DAC": "tail path", "bias": "tail path", "isum diode": "tail path",
+                   "vtoi_int": "pumps, R_P and converters", "vtoi_prop": "pumps, R_P and converters"}
+    sources = [
+        {"name": "ring stages", "group": "ring", "kind": "ring_frequency", "white": listed(ring_white), "flicker": listed(ring_flicker)},
+        {"name": "tail mirror", "group": "tail path", "kind": "ring_frequency", "white": listed(mirror_white), "flicker": listed(mirror_flicker)},
+        *({"name": name, "group": tail_groups.get(name, "tail path"), "kind": "isum_current",
+           "white": listed(parts["white"]), "flicker": listed(parts["flicker"])} for name, parts in sorted(groups.items())),
+        {"name": "R_P and idle cp_prop", "group": "pumps, R_P and converters", "kind": "prop_node_current",
+         "white": listed(prop["idle"]["white"]), "flicker": listed(prop["idle"]["flicker"])},
+        {"name": "cp_prop pumping", "group": "pumps, R_P and converters", "kind": "prop_node_current", "gated": True,
+         "white": listed(pumping(prop, "white")), "flicker": listed(pumping(prop, "flicker"))},
+        {"name": "idle cp_int", "group": "pumps, R_P and converters", "kind": "int_node_current",
+         "white": listed(integral["idle"]["white"]), "flicker": listed(integral["idle"]["flicker"])},
+        {"name": "cp_int pumping", "group": "pumps, R_P and converters", "kind": "int_node_current", "gated": True,
+         "white": listed(pumping(integral, "white")), "flicker": listed(pumping(integral, "flicker"))},
+    ]
+    return {
+        "run": run, "note": "estimate from simulated impulse sensitivities and device noise",
+        "offset_hz": listed(offsets), "sources": sources,
+        "ring": {"frequency_hz": frequency, "band": band, "vint_v": vint, "kick_charge_c": KICK_CHARGE,
+                 "isf": {node: {"phase": [float(value) for value in phases], "seconds_per_coulomb": [float(value) for value in values]}
+                         for node, (phases, values) in sensitivity.items()}},
+        "tail": {"isum_conductance_s": conductance, "total_a2_per_hz": listed(tail_total), **{
+            f"{name}_v": value for name, value in levels.items()}},
+        "codes": {"ip_code": ip_code, "ii_code": ii_code},
+    }
+
+
+def summary(figures):
+    """Figures to print, at 1 MHz offset and at the ring."""
+    offsets = numpy.array(figures["offset_hz"])
+    at = int(numpy.argmin(abs(offsets - 1e6)))
+    lines = [f"ring_frequency_mhz = {figures['ring']['frequency_hz'] / 1e6:.6g}"]
+    for source in figures["sources"]:
+        key = re.sub(r"\W+", "_", source["name"].lower()).strip("_")
+        lines.append(f"noise_{key}_at_1mhz = {source['white'][at] + source['flicker'][at]:.4g}")
+    for node, isf in figures["ring"]["isf"].items():
+        values = numpy.array(isf["seconds_per_coulomb"])
+        lines.append(f"isf_{node}_rms_ps_per_fc = {numpy.sqrt(numpy.mean(values ** 2)) * 1e-3:.4g}")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--band", type=int)
+    parser.add_argument("--vint", type=float)
+    parser.add_argument("--ip-code", type=int, default=14)
+    parser.add_argument("--ii-code", type=int, default=10)
+    parser.add_argument("--n", type=int, default=16)
+    arguments = parser.parse_args()
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if name not in os.environ:
+            raise SystemExit(f"noise_blocks: {name} is not set")
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    band, vint = arguments.band, arguments.vint
+    if band is None or vint is None:
+        bench = loop.Bench(folder, header, cells, vdd, arguments.n)
+        band, vint, *_ = bench.presets(arguments.n * REFERENCE_HZ)
+    started = clock.time()
+    run = f"noise_blocks at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, band {band}, vint {vint:.3f} V, schematic"
+    try:
+        figures = measure_blocks(folder, header, cells, vdd, band, vint, arguments.ip_code, arguments.ii_code, run)
+    except (NoiseBenchError, measure.MeasureError) as error:
+        raise SystemExit(f"noise_blocks: {error}")
+    (folder / "noise_figures.json").write_text(json.dumps(figures, indent=1))
+    print("\n".join(summary(figures)))
+    print(f"* noise_blocks: {clock.time() - started:.0f} s", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
