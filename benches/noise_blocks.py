@@ -412,6 +412,90 @@ def pump_noise(folder, header, cells_file, vdd, which, code, held_v):
     return spectra
 
 
+# PFD and divider edges
+
+def subcircuit_ports(cells, name):
+    found = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+([^\n]*(?:\n\+[^\n]*)*)", cells)
+    if not found:
+        raise NoiseBenchError(f"the netlist has no subcircuit {name}")
+    return found[1].replace("\n+", " ").lower().split()
+
+
+def instance(cells, name, label, connections):
+    """An instance wired by port name; ports not named go to nets of their own."""
+    nets = [connections.get(port, label + "_" + re.sub(r"\W", "", port)) for port in subcircuit_ports(cells, name)]
+    return f"x{label} {' '.join(nets)} {name}"
+
+
+EDGE_NODES = {"div": "divider output", "up": "PFD UP", "dn": "PFD DN"}
+
+
+def edge_timing(folder, header, cells_file, cells, vdd, ip_code, ii_code, n_div=16):
+    """Timing noise of one reference edge through the divider and PFD, in s rms.
+
+    Each node on the edge path adds (kT/C)/SR^2, where kT/C is the node's integrated noise at the
+    operating point and SR the slew at mid-supply in a transient. The operating point has the
+    drivers at a rail, so we double its kT/C to cover the higher channel noise while switching.
+    """
+    period = 1 / (n_div * REFERENCE_HZ)
+    digital = {**{f"n[{index}]": "vdd" if (n_div >> index) & 1 else "0" for index in range(5)},
+               **{f"ip_code[{index}]": "vdd" if (ip_code >> index) & 1 else "0" for index in range(5)},
+               **{f"ii_code[{index}]": "vdd" if (ii_code >> index) & 1 else "0" for index in range(5)}}
+    common = [f".param vdd={vdd}", "vdd vdd 0 {vdd}", "vbench bench 0 {vdd}",
+              "xbias vdd 0 vdd iref_cpp iref_cpi iref_vtp iref_vti iref_dac vref vmid bias",
+              "rvtp iref_vtp 0 70k", "rvti iref_vti 0 70k", "rdac iref_dac 0 70k",
+              *loop.buffered("clock", "clk", f"pulse(0 {vdd} 0 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})"),
+              *loop.buffered("reference", "ref", f"pulse(0 {vdd} 2n 100p 100p {0.5 / REFERENCE_HZ - 100e-12:.6e} {1 / REFERENCE_HZ:.6e})"),
+              *loop.buffered("clear", "guard_clr", f"pwl(0 {vdd} 5n {vdd} 5.1n 0)"),
+              instance(cells, "divider", "divider", {"vdd": "vdd", "vss": "0", "clk": "clk", "out": "div", **digital}),
+              instance(cells, "pfd", "pfd", {"vdd": "vdd", "vss": "0", "ref": "ref", "div": "div", "en": "vdd", "guard_en": "0",
+                                             "guard_clr": "guard_clr", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb"}),
+              instance(cells, "cp_prop", "cp_prop", {"vdd": "vdd", "vss": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
+                                                     "iref": "iref_cpp", "vref": "vref", "vp": "vp", **digital}),
+              instance(cells, "cp_int", "cp_int", {"vdd": "vdd", "vss": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
+                                                   "hold": "0", "guard": "0", "preset": "0", "iref": "iref_cpi", "vmid": "vmid",
+                                                   "vint": "vint", **digital}),
+              "rvp vp vref 10k", "cvint vint 0 20p", ".option method=trap rshunt=1e12"]
+
+    stop = 2 / REFERENCE_HZ + 5e-9
+    lines = deck_head("edges", header, cells_file) + common + control([
+        "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+        f"tran 10p {stop:g} 0 10p", f"wrdata edges.txt {' '.join(f'v({node})' for node in EDGE_NODES)}"])
+    run_deck(folder, "edges", lines)
+    table = measure.distinct_times(measure.read_table(pathlib.Path(folder) / "edges.txt", ["time"]))
+    slews = {}
+    for node in EDGE_NODES:
+        slews[node] = rising_slew(table["time"], table[f"v({node})"], vdd, 1 / REFERENCE_HZ)
+
+    # The integral stops at 30 GHz, about the bandwidth of a 10 ps edge. Above it the kit's gate and
+    # junction resistances leave a floor that a switching node never sees.
+    noise_lines = ["set sqrnoise"]
+    for node in EDGE_NODES:
+        noise_lines += [f"noise v({node}) vin dec 10 1e3 3e10", f"print onoise_total > kt_{node}.txt"]
+    lines = deck_head("edge_noise", header, cells_file) + common + ["vin in 0 0 ac 1", "rin in 0 1k"] + control(noise_lines)
+    run_deck(folder, "edge_noise", lines)
+    variance = 0.0
+    for node in EDGE_NODES:
+        kt_over_c = printed((pathlib.Path(folder) / f"kt_{node}.txt").read_text(), "onoise_total")
+        variance += 2 * kt_over_c / slews[node] ** 2
+    return math.sqrt(variance), slews
+
+
+def rising_slew(time, value, vdd, start):
+    """Median slope of the rising edges through mid-supply after start, in V/s."""
+    edges = measure.crossings(time, value, vdd / 2, "rise")
+    edges = edges[edges > start]
+    if len(edges) == 0:
+        raise NoiseBenchError("no rising edge after the start")
+    slopes = []
+    for edge in edges:
+        window = (time > edge - 30e-12) & (time < edge + 30e-12)
+        if numpy.count_nonzero(window) < 3:
+            raise NoiseBenchError("too few points on an edge to read its slew")
+        slopes.append(numpy.polyfit(time[window], value[window], 1)[0])
+    return float(numpy.median(slopes))
+
+
 # the whole set
 
 def measure_blocks(folder, header, cells, vdd, band, vint, ip_code, ii_code, run="unnamed run"):
@@ -436,6 +520,7 @@ def measure_blocks(folder, header, cells, vdd, band, vint, ip_code, ii_code, run
     groups, tail_total, conductance, levels = tail_noise(folder, header, cells_file, vdd, band, vint)
     prop = pump_noise(folder, header, cells_file, vdd, "prop", ip_code, levels["vref"])
     integral = pump_noise(folder, header, cells_file, vdd, "int", ii_code, levels["vmid"])
+    edge_sigma, slews = edge_timing(folder, header, cells_file, cells, vdd, ip_code, ii_code)
 
     def listed(values):
         return [float(value) for value in numpy.broadcast_to(values, offsets.shape)]
@@ -458,6 +543,9 @@ def measure_blocks(folder, header, cells, vdd, band, vint, ip_code, ii_code, run
          "white": listed(integral["idle"]["white"]), "flicker": listed(integral["idle"]["flicker"])},
         {"name": "cp_int pumping", "group": "pumps, R_P and converters", "kind": "int_node_current", "gated": True,
          "white": listed(pumping(integral, "white")), "flicker": listed(pumping(integral, "flicker"))},
+        # one edge's timing noise, sampled once a reference period, is white up to half the reference
+        {"name": "PFD and divider edges", "group": "divider and PFD", "kind": "input_timing",
+         "white": listed(2 * edge_sigma ** 2 / REFERENCE_HZ)},
     ]
     return {
         "run": run, "note": "estimate from simulated impulse sensitivities and device noise",
@@ -468,17 +556,24 @@ def measure_blocks(folder, header, cells, vdd, band, vint, ip_code, ii_code, run
         "tail": {"isum_conductance_s": conductance, "total_a2_per_hz": listed(tail_total), **{
             f"{name}_v": value for name, value in levels.items()}},
         "codes": {"ip_code": ip_code, "ii_code": ii_code},
+        "edges": {"timing_rms_s": edge_sigma, "slew_v_per_s": slews},
     }
 
 
+UNITS = {"ring_frequency": "hz2_per_hz", "isum_current": "a2_per_hz", "prop_node_current": "a2_per_hz",
+         "int_node_current": "a2_per_hz", "input_timing": "s2_per_hz"}
+
+
 def summary(figures):
-    """Figures to print, at 1 MHz offset and at the ring."""
+    """Each source's density at 1 MHz, the edge timing and the ring's sensitivity."""
     offsets = numpy.array(figures["offset_hz"])
     at = int(numpy.argmin(abs(offsets - 1e6)))
     lines = [f"ring_frequency_mhz = {figures['ring']['frequency_hz'] / 1e6:.6g}"]
     for source in figures["sources"]:
         key = re.sub(r"\W+", "_", source["name"].lower()).strip("_")
-        lines.append(f"noise_{key}_at_1mhz = {source['white'][at] + source['flicker'][at]:.4g}")
+        density = source["white"][at] + source.get("flicker", [0.0] * len(offsets))[at]
+        lines.append(f"noise_{key}_{UNITS[source['kind']]} = {density:.4g}")
+    lines.append(f"edge_timing_fs = {figures['edges']['timing_rms_s'] * 1e15:.4g}")
     for node, isf in figures["ring"]["isf"].items():
         values = numpy.array(isf["seconds_per_coulomb"])
         lines.append(f"isf_{node}_rms_ps_per_fc = {numpy.sqrt(numpy.mean(values ** 2)) * 1e-3:.4g}")

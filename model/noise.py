@@ -15,24 +15,18 @@ import sys
 import control
 import numpy
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import params  # noqa: E402
+
 REFERENCE_HZ = 50e6
 BAND_LOW_HZ = 10e3
 BAND_HIGH_HZ = 25e6
-BANDS = 16
 ESTIMATE = "estimate from simulated impulse sensitivities and device noise, not a periodic noise analysis"
 
 # design point of the register block
 DESIGN_KP_HZ = 1.4e6
 DESIGN_ZETA = 1.3
 CODE_RANGE = (1, 31)
-
-SCALARS = ("vmid_v", "vtoi_prop_quiescent_a", "vtoi_prop_gm_a_per_v", "cp_prop_up_a_per_lsb",
-           "cp_prop_dn_a_per_lsb", "cp_int_up_a_per_lsb", "cp_int_dn_a_per_lsb", "r_p_ohm", "c_p_f",
-           "c_i_f", "pfd_reset_delay_s", "divider_delay_s")
-PER_BAND = ("band_dac_a", "vtoi_int_quiescent_a", "vtoi_int_gm_a_per_v")
-RING_CURVE = ("ring_isum_a", "ring_frequency_hz")
-POSITIVE = {"vtoi_prop_gm_a_per_v", "cp_prop_up_a_per_lsb", "cp_prop_dn_a_per_lsb", "cp_int_up_a_per_lsb",
-            "cp_int_dn_a_per_lsb", "r_p_ohm", "c_p_f", "c_i_f", "pfd_reset_delay_s"}
 
 # how each kind of source reaches the ring's phase
 KINDS = ("ring_frequency", "isum_current", "prop_node_current", "int_node_current", "input_timing")
@@ -50,23 +44,6 @@ def _number(name, value):
     return float(value)
 
 
-def _array(raw, name, length=None):
-    """A list parameter, given as a JSON list or as NAME[0], NAME[1], ... keys."""
-    if name in raw:
-        values = raw[name]
-        if not isinstance(values, list):
-            raise NoiseError(f"parameter {name} is not a list")
-    else:
-        values = []
-        while f"{name}[{len(values)}]" in raw:
-            values.append(raw[f"{name}[{len(values)}]"])
-    if not values:
-        raise NoiseError(f"parameter {name} is missing")
-    if length is not None and len(values) != length:
-        raise NoiseError(f"parameter {name} has {len(values)} values, {length} expected")
-    return [_number(f"{name}[{index}]", value) for index, value in enumerate(values)]
-
-
 def read_json(path, what):
     path = pathlib.Path(path)
     if not path.is_file():
@@ -81,29 +58,18 @@ def read_json(path, what):
 
 
 def parameters_from(raw):
-    """Checked model parameters from the model's JSON object."""
-    if not isinstance(raw, dict):
-        raise NoiseError("the parameters are not a JSON object")
-    parameters = {}
-    for name in SCALARS:
-        if name not in raw:
-            raise NoiseError(f"parameter {name} is missing")
-        parameters[name] = _number(name, raw[name])
-        if name in POSITIVE and parameters[name] <= 0:
-            raise NoiseError(f"parameter {name} must be positive, not {parameters[name]}")
-    for name in PER_BAND:
-        parameters[name] = _array(raw, name, BANDS)
-    for name in RING_CURVE:
-        parameters[name] = _array(raw, name)
-    if len(parameters["ring_isum_a"]) != len(parameters["ring_frequency_hz"]) or len(parameters["ring_isum_a"]) < 2:
-        raise NoiseError("the ring curve needs at least two (isum, frequency) points of equal count")
-    if numpy.any(numpy.diff(parameters["ring_isum_a"]) <= 0) or numpy.any(numpy.diff(parameters["ring_frequency_hz"]) <= 0):
-        raise NoiseError("the ring curve must rise in both current and frequency")
-    return parameters
+    """Checked model parameters, by the model's own rules."""
+    try:
+        return params.validate(raw)
+    except params.ParameterError as error:
+        raise NoiseError(f"parameters: {error}") from None
 
 
 def read_parameters(path):
-    return parameters_from(read_json(path, "parameter file"))
+    try:
+        return params.load(path)
+    except params.ParameterError as error:
+        raise NoiseError(f"parameter file {error}") from None
 
 
 # noise figures
@@ -126,7 +92,7 @@ def figures_from(raw):
         spectra = {}
         for part in ("white", "flicker"):
             values = entry.get(part, [0.0] * len(offsets))
-            if not isinstance(values, list) or len(values) != len(offsets):
+            if not isinstance(values, (list, numpy.ndarray)) or len(values) != len(offsets):
                 raise NoiseError(f"noise source {entry['name']}: {part} needs one value per offset")
             spectra[part] = numpy.array([_number(f"{entry['name']}.{part}", value) for value in values])
             if numpy.any(spectra[part] < 0):
@@ -256,7 +222,7 @@ def operating_point(parameters, n_div):
 def nearest_band(parameters, isum):
     """The band whose tail current at vmid lies nearest the current needed."""
     at_vmid = [parameters["band_dac_a"][band] + parameters["vtoi_int_quiescent_a"][band] + parameters["vtoi_prop_quiescent_a"]
-               for band in range(BANDS)]
+               for band in range(params.BANDS)]
     return int(numpy.argmin(numpy.abs(numpy.array(at_vmid) - isum)))
 
 

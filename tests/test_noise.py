@@ -184,13 +184,6 @@ def test_bad_parameters_fail(change):
         noise.parameters_from(raw)
 
 
-def test_indexed_parameter_keys_read_like_lists():
-    raw = json.loads((CASES / "noise_parameters.json").read_text())
-    values = raw.pop("band_dac_a")
-    raw.update({f"band_dac_a[{index}]": value for index, value in enumerate(values)})
-    assert noise.parameters_from(raw)["band_dac_a"] == values
-
-
 @pytest.mark.parametrize("change", [
     lambda raw: raw.pop("offset_hz"),
     lambda raw: raw["sources"][0].update(kind="voltage"),
@@ -214,15 +207,25 @@ def test_a_ring_curve_that_misses_the_target_fails():
 
 # planted faults
 
-@pytest.mark.parametrize("fault", sorted((ROOT / "tests/faults").glob("noise_*.patch")), ids=lambda path: path.stem)
-def test_planted_faults_are_caught(fault, tmp_path):
+def run_copy(tmp_path, fault=None):
+    """Run these tests, planted-fault tests aside, on a copy of the model folder with a fault applied."""
     copy_root = tmp_path / "copy"
-    (copy_root / "model").mkdir(parents=True)
-    shutil.copy(ROOT / "model/noise.py", copy_root / "model/noise.py")
-    subprocess.run(["patch", "-s", "-p1", "-i", str(fault)], cwd=copy_root, check=True)
+    shutil.copytree(ROOT / "model", copy_root / "model", ignore=shutil.ignore_patterns("__pycache__"))
+    if fault is not None:
+        subprocess.run(["patch", "-s", "-p1", "-i", str(fault)], cwd=copy_root, check=True)
     (copy_root / "tests").mkdir()
     shutil.copytree(CASES, copy_root / "tests/cases")
     shutil.copy(pathlib.Path(__file__), copy_root / "tests/test_noise.py")
-    done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-x", "-k", "not planted", "tests/test_noise.py"],
-                          cwd=copy_root, capture_output=True, text=True)
-    assert done.returncode != 0, f"{fault.name} passed the tests"
+    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider", "-k", "not planted",
+                           "tests/test_noise.py"], cwd=copy_root, capture_output=True, text=True)
+
+
+def test_planted_fault_harness_passes_a_clean_copy(tmp_path):
+    done = run_copy(tmp_path)
+    assert done.returncode == 0, done.stdout[-2000:]
+
+
+@pytest.mark.parametrize("fault", sorted((ROOT / "tests/faults").glob("noise_*.patch")), ids=lambda path: path.stem)
+def test_planted_faults_are_caught(fault, tmp_path):
+    done = run_copy(tmp_path, fault)
+    assert done.returncode == 1, f"{fault.name}: {done.stdout[-2000:]}"
