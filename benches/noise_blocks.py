@@ -32,7 +32,7 @@ STEP = 5e-12
 # bias points over one cycle for the device noise
 PHASES = 24
 
-# .noise grid, and the frequency at which a device's noise is taken as white
+# .noise grid; a device's white noise is read at the top frequency
 NOISE_START, NOISE_STOP, NOISE_PER_DECADE = 1e3, 1e9, 5
 
 # first stage of the ring: stage net -> chain net
@@ -347,6 +347,15 @@ def tail_group(vector):
     return TAIL_GROUPS.get(block, "other")
 
 
+def noise_part(vector):
+    """flicker, white, or None for a device's total, from the name of a per-device noise vector."""
+    if re.search(r"[._]1overf$", vector):
+        return "flicker"
+    if re.search(r"\.m[^.]+$", vector) or (vector.startswith("onoise_r.") and not vector.endswith("_thermal")):
+        return None
+    return "white"
+
+
 def tail_noise(folder, header, cells_file, vdd, band, vint):
     """Noise current into isum by group (A^2/Hz), vref and vmid, from .noise at the chain's operating point."""
     diodes = " ".join(f"@m.xchain.xring.{device}.msky130_fd_pr__nfet_01v8[{quantity}]" for device in DIODES for quantity in ("gm", "gds"))
@@ -361,13 +370,7 @@ def tail_noise(folder, header, cells_file, vdd, band, vint):
     raw = read_raw(pathlib.Path(folder) / "tail.raw")
     groups = {}
     for vector, values in raw.items():
-        if vector.endswith(".1overf") or vector.endswith("_1overf"):
-            part = "flicker"
-        elif re.search(r"\.m\w+$", vector) or re.match(r"onoise[._]r\.", vector) and "thermal" not in vector:
-            part = None
-        else:
-            part = "white"
-        group = tail_group(vector)
+        part, group = noise_part(vector), tail_group(vector)
         if group is None or part is None:
             continue
         entry = groups.setdefault(group, {"white": 0.0, "flicker": 0.0})
@@ -380,26 +383,29 @@ def tail_noise(folder, header, cells_file, vdd, band, vint):
 
 # pumps
 
-def pump_noise(folder, header, cells_file, vdd, which, code, held_v):
+def pump_noise(folder, header, cells_file, cells, vdd, which, code, held_v):
     """Short-circuit noise current at the pump output (A^2/Hz), pumping and idle, white and flicker."""
-    bits = [f"v{which}code{index} code{index} 0 {vdd if (code >> index) & 1 else 0}" for index in range(5)]
-    codes = " ".join(f"code{index}" for index in reversed(range(5)))
+    switches = {port: port for port in ("up", "upb", "dn", "dnb")}
     if which == "prop":
         # vtoi_prop reads vp against vref, so the bias block's noise on vref cancels in the loop. The
         # pump's vref is therefore a quiet source here, or that noise would pass through R_P as current.
-        pump = f"vquiet quiet 0 {held_v:.6f}\nxpump vdd 0 up upb dn dnb {codes} iref_cpp quiet out cp_prop"
+        bits = {f"ip_code[{index}]": "vdd" if (code >> index) & 1 else "0" for index in range(5)}
+        pump = [f"vquiet quiet 0 {held_v:.6f}", instance(cells, "cp_prop", "pump", {
+            "vdd": "vdd", "vss": "0", **switches, **bits, "iref": "iref_cpp", "vref": "quiet", "vp": "out"})]
     else:
-        pump = f"xpump vdd 0 up upb dn dnb {codes} hold 0 0 iref_cpi vmid out cp_int"
+        bits = {f"ii_code[{index}]": "vdd" if (code >> index) & 1 else "0" for index in range(5)}
+        pump = [instance(cells, "cp_int", "pump", {"vdd": "vdd", "vss": "0", **switches, **bits, "hold": "0", "guard": "0",
+                                                   "preset": "0", "iref": "iref_cpi", "vmid": "vmid", "vint": "out"})]
     spectra = {}
     for state, on in (("pumping", True), ("idle", False)):
         name = f"pump_{which}_{state}"
         levels = {"up": on, "upb": not on, "dn": on, "dnb": not on}
         lines = deck_head(name, header, cells_file) + [
-            f".param vdd={vdd}", "vdd vdd 0 {vdd}", "vbias_en bias_en 0 {vdd}", "vhold hold 0 0",
+            f".param vdd={vdd}", "vdd vdd 0 {vdd}", "vbias_en bias_en 0 {vdd}",
             "xbias vdd 0 bias_en iref_cpp iref_cpi iref_vtp iref_vti iref_dac vref vmid bias",
             "rvtp iref_vtp 0 70k", "rvti iref_vti 0 70k", "rdac iref_dac 0 70k",
             *(f"v{signal} {signal} 0 {vdd if level else 0}" for signal, level in levels.items()),
-            *bits, pump,
+            *pump,
             f"vsense out 0 {held_v:.6f}", "hsense sense 0 vsense 1", "vin in 0 0 ac 1", "rin in 0 1k",
         ] + control(["set sqrnoise", "set filetype=ascii",
                      f"noise v(sense) vin dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g} 1",
@@ -499,7 +505,14 @@ def rising_slew(time, value, vdd, start):
 # the whole set
 
 def measure_blocks(folder, header, cells, vdd, band, vint, ip_code, ii_code, run="unnamed run"):
-    """Noise figures for model/noise.py at one corner; the decks run in folder."""
+    """Noise figures for model/noise.py at one corner; the decks run in folder.
+
+    measure_blocks(folder, header, cells, vdd, band, vint, ip_code, ii_code, run) -> dict
+
+    header and cells are the texts of $SIGNOFF_HEADER and $SIGNOFF_NETLIST, band and vint put the
+    ring on 800 MHz, and the codes set the pumps. The dict is what noise.jitter() takes as its
+    noise figures, and run names the run in its table. A failed simulation raises NoiseBenchError.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cells_file = "noise_cells.spice"
@@ -518,8 +531,8 @@ def measure_blocks(folder, header, cells, vdd, band, vint, ip_code, ii_code, run
     mirror_white, mirror_flicker = ring_frequency_noise(sensitivity, mirror, frequency, offsets)
 
     groups, tail_total, conductance, levels = tail_noise(folder, header, cells_file, vdd, band, vint)
-    prop = pump_noise(folder, header, cells_file, vdd, "prop", ip_code, levels["vref"])
-    integral = pump_noise(folder, header, cells_file, vdd, "int", ii_code, levels["vmid"])
+    prop = pump_noise(folder, header, cells_file, cells, vdd, "prop", ip_code, levels["vref"])
+    integral = pump_noise(folder, header, cells_file, cells, vdd, "int", ii_code, levels["vmid"])
     edge_sigma, slews = edge_timing(folder, header, cells_file, cells, vdd, ip_code, ii_code)
 
     def listed(values):

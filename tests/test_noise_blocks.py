@@ -143,3 +143,18 @@ def test_tail_vectors_map_to_their_groups():
     assert noise_blocks.tail_group("onoise.m.xchain.xring.x1.xm9.msky130_fd_pr__nfet_01v8") is None
     assert noise_blocks.tail_group("onoise_r.xchain.xbias.xr1.r0_thermal") == "bias"
     assert noise_blocks.tail_group("onoise_rcpp") is None
+
+
+def test_noise_vectors_split_into_white_flicker_and_totals():
+    assert noise_blocks.noise_part("onoise.m.xchain.xbias.xm3.msky130_fd_pr__nfet_01v8.1overf") == "flicker"
+    assert noise_blocks.noise_part("onoise.m.xchain.xbias.xm3.msky130_fd_pr__nfet_01v8.id") == "white"
+    assert noise_blocks.noise_part("onoise.m.xchain.xbias.xm3.msky130_fd_pr__nfet_01v8") is None
+    assert noise_blocks.noise_part("onoise_r.xchain.xbias.xr1.rbody") is None
+    assert noise_blocks.noise_part("onoise_r.xchain.xbias.xr1.rbody_thermal") == "white"
+    assert noise_blocks.noise_part("onoise_r.xchain.xbias.xr1.rbody_1overf") == "flicker"
+
+
+def test_instances_are_wired_by_port_name():
+    cells = ".subckt pfd vdd vss ref div\n+ up slip\nXM1 up ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1\n.ends\n"
+    assert noise_blocks.instance(cells, "pfd", "p", {"vdd": "vdd", "vss": "0", "ref": "ref", "div": "div", "up": "up"}) == \
+        "xp vdd 0 ref div up p_slip pfd"
