@@ -158,3 +158,16 @@ def test_instances_are_wired_by_port_name():
     cells = ".subckt pfd vdd vss ref div\n+ up slip\nXM1 up ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1\n.ends\n"
     assert noise_blocks.instance(cells, "pfd", "p", {"vdd": "vdd", "vss": "0", "ref": "ref", "div": "div", "up": "up"}) == \
         "xp vdd 0 ref div up p_slip pfd"
+
+
+def test_summary_prints_each_source_with_its_unit():
+    figures = {"offset_hz": [1e5, 1e6, 1e7],
+               "sources": [{"name": "ring stages", "kind": "ring_frequency", "white": [1.0, 2.0, 3.0], "flicker": [0.5, 0.5, 0.5]},
+                           {"name": "PFD and divider edges", "kind": "input_timing", "white": [4e-34] * 3}],
+               "ring": {"frequency_hz": 8e8, "isf": {"outp": {"seconds_per_coulomb": [2e3, -2e3]}}},
+               "edges": {"timing_rms_s": 1e-13}}
+    lines = noise_blocks.summary(figures)
+    assert "noise_ring_stages_hz2_per_hz = 2.5" in lines
+    assert "noise_pfd_and_divider_edges_s2_per_hz = 4e-34" in lines
+    assert "edge_timing_fs = 100" in lines
+    assert "isf_outp_rms_ps_per_fc = 2" in lines
