@@ -31,6 +31,7 @@ module catwalk_rnm_loop (
   real vtoi_int_quiescent_a [BANDS];
   real vtoi_int_gm_a_per_v [BANDS];
   real vtoi_prop_quiescent_a, vtoi_prop_gm_a_per_v;
+  real vtoi_prop_pole_hz, vtoi_int_pole_hz;
   real cp_prop_up_a_per_lsb, cp_prop_dn_a_per_lsb;
   real cp_int_up_a_per_lsb, cp_int_dn_a_per_lsb;
   real r_p_ohm, c_p_f, c_i_f, hold_leakage_a;
@@ -50,8 +51,9 @@ module catwalk_rnm_loop (
   real phase_error_time_s;
   int  phase_errors = 0;
 
-  // loop state
+  // loop state; each converter's output follows its input through one pole
   real vp_offset;
+  real proportional_excess, integral_excess;
   real ring_cycles;
   real last_s;
   real scale_in_use;
@@ -119,6 +121,8 @@ module catwalk_rnm_loop (
     for (int b = 0; b < BANDS; b++) vtoi_int_gm_a_per_v[b] = read_value(fd, $sformatf("vtoi_int_gm_a_per_v[%0d]", b));
     vtoi_prop_quiescent_a = read_value(fd, "vtoi_prop_quiescent_a");
     vtoi_prop_gm_a_per_v = read_value(fd, "vtoi_prop_gm_a_per_v");
+    vtoi_prop_pole_hz = read_value(fd, "vtoi_prop_pole_hz");
+    vtoi_int_pole_hz = read_value(fd, "vtoi_int_pole_hz");
     cp_prop_up_a_per_lsb = read_value(fd, "cp_prop_up_a_per_lsb");
     cp_prop_dn_a_per_lsb = read_value(fd, "cp_prop_dn_a_per_lsb");
     cp_int_up_a_per_lsb = read_value(fd, "cp_int_up_a_per_lsb");
@@ -143,20 +147,20 @@ module catwalk_rnm_loop (
 
   // loop equations
 
-  function automatic real integral_current(input real at_vint);
+  function automatic real integral_current(input real excess);
     real current;
-    current = vtoi_int_quiescent_a[band_now] + vtoi_int_gm_a_per_v[band_now] * (at_vint - vmid_v);
+    current = vtoi_int_quiescent_a[band_now] + excess;
     return current > 0.0 ? current : 0.0;
   endfunction
 
-  function automatic real proportional_current(input real offset);
+  function automatic real proportional_current(input real excess);
     real current;
-    current = vtoi_prop_quiescent_a + vtoi_prop_gm_a_per_v * offset;
+    current = vtoi_prop_quiescent_a + excess;
     return current > 0.0 ? current : 0.0;
   endfunction
 
-  function automatic real tail_current(input real at_vint, input real offset);
-    return band_dac_a[band_now] + integral_current(at_vint) + proportional_current(offset);
+  function automatic real tail_current();
+    return band_dac_a[band_now] + integral_current(integral_excess) + proportional_current(proportional_excess);
   endfunction
 
   // ring curve segment below the current, extended at both ends
@@ -199,47 +203,70 @@ module catwalk_rnm_loop (
     return current;
   endfunction
 
-  // The ring curve and the converters are linearised at the start of each interval, so the phase
-  // below is exact for a locally linear ring. Events come every few nanoseconds, which keeps the
-  // curvature error far below a femtosecond of phase.
-  real start_hz, settle_hz, ramp_hz_per_s, tau_s;
+  // Between events, with the pump currents constant:
+  //   vp - vref   = x_end + (x0 - x_end) exp(-t / tau),   x_end = I_pump R_P, tau = R_P C_P
+  //   vint        = vint0 + ramp t,                       ramp = I_int / C_I
+  //   each converter's excess current lags g_m times its input by one pole
+  //   f           = f0 + K (I_sum - I_sum0),              K the ring curve's slope at I_sum0
+  // The ring curve is linearised at each event, so the phase below is exact for a locally linear
+  // ring. Events come every few nanoseconds, which keeps the curvature error far below 1 fs.
+  real tau_s, tau_prop_s, tau_int_s;
+  real x_end, x_span, prop_lag, int_ramp, int_lag;
+  real start_hz, prop_hz_per_a, int_hz_per_a;
+
+  function automatic real settled(input real tau, input real dt);
+    return tau * (1.0 - $exp(-dt / tau));
+  endfunction
 
   task automatic linearise();
-    real drive, ramp, current, gain;
+    real gain, k;
     tau_s = r_p_ohm * c_p_f;
-    drive = proportional_pump() * r_p_ohm - vp_offset;
-    ramp = preset_now ? 0.0 : integral_pump() / c_i_f;
-    current = tail_current(vint, vp_offset);
-    start_hz = scale_in_use * ring_frequency(current);
-    gain = scale_in_use * ring_slope(current);
-    settle_hz = proportional_current(vp_offset) > 0.0 ? gain * vtoi_prop_gm_a_per_v * drive : 0.0;
-    ramp_hz_per_s = integral_current(vint) > 0.0 ? gain * vtoi_int_gm_a_per_v[band_now] * ramp : 0.0;
+    tau_prop_s = 1.0 / (2.0 * 3.141592653589793 * vtoi_prop_pole_hz);
+    tau_int_s = 1.0 / (2.0 * 3.141592653589793 * vtoi_int_pole_hz);
+    if (tau_s - tau_prop_s < 1.0e-6 * tau_s && tau_prop_s - tau_s < 1.0e-6 * tau_s) tau_prop_s = tau_s * (1.0 + 1.0e-6);
+    x_end = proportional_pump() * r_p_ohm;
+    x_span = vtoi_prop_gm_a_per_v * (vp_offset - x_end) * tau_s / (tau_s - tau_prop_s);
+    prop_lag = proportional_excess - vtoi_prop_gm_a_per_v * x_end - x_span;
+    int_ramp = preset_now ? 0.0 : vtoi_int_gm_a_per_v[band_now] * integral_pump() / c_i_f;
+    int_lag = integral_excess - vtoi_int_gm_a_per_v[band_now] * (vint - vmid_v) + int_ramp * tau_int_s;
+    start_hz = scale_in_use * ring_frequency(isum_a);
+    gain = scale_in_use * ring_slope(isum_a);
+    prop_hz_per_a = proportional_current(proportional_excess) > 0.0 ? gain : 0.0;
+    int_hz_per_a = integral_current(integral_excess) > 0.0 ? gain : 0.0;
   endtask
 
   function automatic real cycles_after(input real dt);
-    return start_hz * dt + settle_hz * (dt - tau_s * (1.0 - $exp(-dt / tau_s))) + 0.5 * ramp_hz_per_s * dt * dt;
+    real prop, integral;
+    prop = x_span * (settled(tau_s, dt) - dt) + prop_lag * (settled(tau_prop_s, dt) - dt);
+    integral = 0.5 * int_ramp * dt * dt + int_lag * (settled(tau_int_s, dt) - dt);
+    return start_hz * dt + prop_hz_per_a * prop + int_hz_per_a * integral;
   endfunction
 
   function automatic real rate_after(input real dt);
-    real rate;
-    rate = start_hz + settle_hz * (1.0 - $exp(-dt / tau_s)) + ramp_hz_per_s * dt;
+    real prop, integral, rate;
+    prop = x_span * ($exp(-dt / tau_s) - 1.0) + prop_lag * ($exp(-dt / tau_prop_s) - 1.0);
+    integral = int_ramp * dt + int_lag * ($exp(-dt / tau_int_s) - 1.0);
+    rate = start_hz + prop_hz_per_a * prop + int_hz_per_a * integral;
     return rate > 1.0e6 ? rate : 1.0e6;
   endfunction
 
   task automatic advance();
-    real dt, cycles;
+    real dt, cycles, vint_end;
     dt = now_s() - last_s;
     if (dt > 0.0) begin
       cycles = cycles_after(dt);
       ring_cycles += cycles > 0.0 ? cycles : 0.0;
-      vp_offset = proportional_pump() * r_p_ohm
-                + (vp_offset - proportional_pump() * r_p_ohm) * $exp(-dt / (r_p_ohm * c_p_f));
-      if (preset_now) vint = vmid_v;
-      else vint += integral_pump() / c_i_f * dt;
-      if (vint < 0.0) vint = 0.0;
-      if (vint > vdd_v) vint = vdd_v;
+      proportional_excess = vtoi_prop_gm_a_per_v * x_end + x_span * $exp(-dt / tau_s)
+                          + prop_lag * $exp(-dt / tau_prop_s);
+      vp_offset = x_end + (vp_offset - x_end) * $exp(-dt / tau_s);
+      if (preset_now) vint_end = vmid_v;
+      else vint_end = vint + integral_pump() / c_i_f * dt;
+      integral_excess = vtoi_int_gm_a_per_v[band_now] * (vint - vmid_v) + int_ramp * (dt - tau_int_s)
+                      + int_lag * $exp(-dt / tau_int_s);
+      vint = vint_end < 0.0 ? 0.0 : (vint_end > vdd_v ? vdd_v : vint_end);
       last_s = now_s();
     end
+
     // controls take effect from here on, so the interval above ran with the old ones
     band_now = band;
     ip_now = ip_code;
@@ -249,7 +276,7 @@ module catwalk_rnm_loop (
     scale_in_use = ring_scale;
     if (preset_now) vint = vmid_v;
     vp = vref_v + vp_offset;
-    isum_a = tail_current(vint, vp_offset);
+    isum_a = tail_current();
     frequency_hz = scale_in_use * ring_frequency(isum_a);
     linearise();
   endtask
@@ -419,6 +446,9 @@ module catwalk_rnm_loop (
   initial begin
     real start_vint;
     load_parameters();
+
+    // Start 1 fs late so that the bench's settings at time zero are in, then settle both converters
+    #1.0e-6;
     if ($value$plusargs("vint_start=%f", start_vint)) vint = start_vint;
     else vint = vmid_v;
     begin
@@ -429,8 +459,10 @@ module catwalk_rnm_loop (
       if ($value$plusargs("trace_log=%s", path)) trace_log = $fopen(path, "w");
     end
     vp_offset = 0.0;
+    proportional_excess = 0.0;
+    integral_excess = vtoi_int_gm_a_per_v[band] * (vint - vmid_v);
     ring_cycles = 0.0;
-    last_s = 0.0;
+    last_s = now_s();
     reference_at = 0.0;
     divider_at = 0.0;
     reference_period_s = 20.0e-9;

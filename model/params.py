@@ -14,6 +14,8 @@ SCALARS = {
     "vmid_v": ("V", 0.3, 1.5, "integral preset voltage"),
     "vtoi_prop_quiescent_a": ("A", 0.0, 1e-3, "vtoi_prop output current with vp at vref"),
     "vtoi_prop_gm_a_per_v": ("A/V", 1e-6, 1e-2, "vtoi_prop transconductance g_mp at vref"),
+    "vtoi_prop_pole_hz": ("Hz", 1e5, 1e11, "vtoi_prop pole, vp to tail current, as one real pole"),
+    "vtoi_int_pole_hz": ("Hz", 1e3, 1e11, "vtoi_int pole, vint to tail current, as one real pole"),
     "cp_prop_up_a_per_lsb": ("A", 1e-7, 1e-4, "proportional pump UP current for each step of ip_code"),
     "cp_prop_dn_a_per_lsb": ("A", 1e-7, 1e-4, "proportional pump DN current for each step of ip_code"),
     "cp_int_up_a_per_lsb": ("A", 1e-7, 1e-4, "integral pump UP current for each step of ii_code, at vmid"),
@@ -24,9 +26,9 @@ SCALARS = {
     "hold_leakage_a": ("A", -1e-6, 1e-6, "current into vint in hold, positive charges it"),
     "pfd_reset_delay_s": ("s", 1e-12, 2e-9, "shortest UP and DN pulse, from the later edge to reset"),
     "divider_delay_s": ("s", 0.0, 5e-9, "ring edge to divider output edge"),
-    "guard_s": ("s", 1e-9, 1e-7, "pulse length that trips the guard whenever the PFD is enabled"),
+    "guard_s": ("s", 1e-9, 1e-6, "pulse length that trips the guard whenever the PFD is enabled"),
     "guard_armed_s": ("s", 1e-10, 5e-8, "pulse length that trips the guard with guard_en high"),
-    "slip_s": ("s", 1e-10, 5e-8, "pulse length above which slip pulses"),
+    "slip_s": ("s", 1e-10, 1e-6, "pulse length above which slip pulses"),
 }
 
 # name: (unit, lowest, highest, meaning), one value for each band code
@@ -145,7 +147,7 @@ def simulator_lines(parameters):
     for name in BAND_LISTS:
         for band, value in enumerate(checked[name]):
             put(f"{name}[{band}]", value)
-    for name in ("vtoi_prop_quiescent_a", "vtoi_prop_gm_a_per_v", "cp_prop_up_a_per_lsb", "cp_prop_dn_a_per_lsb",
+    for name in ("vtoi_prop_quiescent_a", "vtoi_prop_gm_a_per_v", "vtoi_prop_pole_hz", "vtoi_int_pole_hz", "cp_prop_up_a_per_lsb", "cp_prop_dn_a_per_lsb",
                  "cp_int_up_a_per_lsb", "cp_int_dn_a_per_lsb", "r_p_ohm", "c_p_f", "c_i_f", "hold_leakage_a",
                  "pfd_reset_delay_s", "divider_delay_s", "guard_s", "guard_armed_s", "slip_s"):
         put(name, checked[name])

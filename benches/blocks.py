@@ -1,0 +1,509 @@
+"""Block figures for the real-number model, measured with short ngspice decks at one corner."""
+
+import functools
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time as clock
+
+import numpy
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+import measure  # noqa: E402
+import params  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CHAIN = ROOT / "top/catwalk_chain.spice"
+
+# pump codes at which the current per step is fitted, and the vint points of the tail sweep
+CODES = (4, 14, 31)
+VINT_LOW, VINT_HIGH, VINT_STEP = 0.0, 1.4, 0.1
+GM_STEP = 0.02
+PROPORTIONAL_OFF = -0.8
+
+# Ring table: one window a band at vmid, then the ends of the range through vp. vtoi_int filters
+# its input for tens of nanoseconds, so vint can't be stepped inside a short window.
+WINDOW = 9e-9
+SETTLE = 3e-9
+RING_EXTRA = ((0, -0.3), (15, 0.3))
+PFD_STOP = 70e-9
+DIVIDER_STOP = 45e-9
+
+
+class BlockError(RuntimeError):
+    """A block simulation that failed or gave no figure."""
+
+
+def subcircuits(text):
+    return {match[1].lower(): match[0] for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text)}
+
+
+def ports(text, name):
+    """Port names of a subcircuit in a netlist, continuation lines joined."""
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*(?:\n\+.*)*)", text)
+    if match is None:
+        raise BlockError(f"the netlist has no subcircuit {name}")
+    return re.sub(r"\n\+", " ", match[1]).split()
+
+
+@functools.cache
+def kit_cells():
+    return subcircuits(KIT_CELLS.read_text())
+
+
+def with_kit_cells(cells):
+    """Add the kit standard cells that a netlist uses and does not define."""
+    used = {"sky130_fd_sc_hd__clkbuf_4", *(name.lower() for name in re.findall(r"(?i)\bsky130_fd_sc_hd__\w+", cells))}
+    for name in sorted(used - set(subcircuits(cells))):
+        if name not in kit_cells():
+            raise BlockError(f"the kit has no {name}")
+        cells += "\n" + kit_cells()[name]
+    return cells
+
+
+def instance(name, cell, cell_ports, connections):
+    """An instance line that connects ports by name; a port left out is an error."""
+    missing = [port for port in cell_ports if port.lower() not in connections]
+    if missing:
+        raise BlockError(f"{cell}: no connection for port {missing[0]}")
+    return f"{name} {' '.join(connections[port.lower()] for port in cell_ports)} {cell}"
+
+
+def bits(prefix, value, width, high="vdd", low="0"):
+    return {f"{prefix}[{index}]": high if (value >> index) & 1 else low for index in range(width)}
+
+
+def buffered(name, output, waveform):
+    """A bench input: a source with real edges through 50 Ohm and a kit clock buffer."""
+    return [f"v{name} {name}_source 0 {waveform}",
+            f"r{name} {name}_source {name}_in 50",
+            f"x{name} {name}_in 0 0 vdd vdd {output} sky130_fd_sc_hd__clkbuf_4"]
+
+
+def read_rows(path):
+    """Columns of a wrdata file by name; an operating point gives a single row."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path.name}: ngspice wrote no table")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise BlockError(f"{path.name}: no data rows")
+    try:
+        data = numpy.array([[float(word) for word in row] for row in lines[1:]])
+    except ValueError:
+        raise BlockError(f"{path.name}: a row is not numeric") from None
+    if data.shape[1] != len(lines[0]):
+        raise BlockError(f"{path.name}: rows do not match the {len(lines[0])} named columns")
+    return {name.lower(): data[:, column] for column, name in enumerate(lines[0])}
+
+
+class Runner:
+    """Runs decks one at a time in the corner's folder."""
+
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder = pathlib.Path(folder)
+        self.header = header
+        self.netlist = with_kit_cells(netlist)
+        self.vdd = vdd
+        (self.folder / "blocks_cells.spice").write_text(self.netlist)
+
+    def ports(self, name):
+        return ports(self.netlist, name)
+
+    def run(self, name, body, control, tables):
+        for table in tables:
+            (self.folder / table).unlink(missing_ok=True)
+        deck = "\n".join([
+            f"* catwalk-spine model block bench {name}",
+            self.header,
+            ".include blocks_cells.spice",
+            f'.include "{CHAIN}"',
+            f".param vdd={self.vdd}",
+            body,
+            ".option method=trap",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=10",
+            *control,
+            "quit",
+            ".endc",
+            ".end", ""])
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        log = self.folder / f"{name}.log"
+        started = clock.time()
+        with open(log, "w") as output:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        print(f"* blocks {name}: {clock.time() - started:.1f} s", file=sys.stderr)
+        if done.returncode != 0 or re.search(r"(?im)^\s*error", text) or "simulation interrupted" in text.lower() \
+                or "doanalyses:" in text.lower():
+            raise BlockError(f"ngspice failed in {name}, see {log}")
+        return {table: read_rows(self.folder / table) for table in tables}
+
+    # bias, tail path and pumps at DC, passives by AC
+
+    def static(self):
+        """Tail current against band, vint and vp; pump currents; hold leakage; R_P, C_P and C_I."""
+        v = self.vdd
+        chain = [
+            "vdd vdd 0 {vdd}",
+            "vint vint 0 dc 0.85 ac 0",
+            *(f"vband{index} band{index} 0 0" for index in range(4)),
+            "xchain vdd 0 vdd vint vp band3 band2 band1 band0 iref_cpp iref_cpi vref vmid outp outn clk catwalk_chain",
+            "* vp sits on vref through a source that can offset it",
+            "vvp vp vp_pump dc 0",
+            "* divider and spine input",
+            "cload clk 0 30f",
+        ]
+        prop = self.ports("cp_prop")
+        integral = self.ports("cp_int")
+        pumps = [
+            "* switch levels for the pumps",
+            "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+            "vhold hold 0 0", "vpreset preset 0 0",
+            *(f"vip{index} ip{index} 0 0" for index in range(5)),
+            *(f"vii{index} ii{index} 0 0" for index in range(5)),
+            "* proportional pump into vp, held at vref; the AC source reads R_P and C_P",
+            instance("xcp_prop", "cp_prop", prop, {
+                "vdd": "vdd", "vss": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
+                **{f"ip_code[{index}]": f"ip{index}" for index in range(5)},
+                "iref": "iref_cpp", "vref": "vref_pump", "vp": "vp_pump"}),
+            "* The pumps' currents go to sources that hold their nodes at the bias levels, not into the",
+            "* bias block's own vref and vmid, which can't take them.",
+            "vrefpump vref_pump 0 dc 0.85",
+            "vpsense vp_pump vref_pump dc 0 ac 1",
+            "* integral pump into vint_pump, held at vmid; the AC source reads C_I",
+            instance("xcp_int", "cp_int", integral, {
+                "vdd": "vdd", "vss": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
+                **{f"ii_code[{index}]": f"ii{index}" for index in range(5)},
+                "hold": "hold", "guard": "0", "preset": "preset", "iref": "iref_cpi", "vmid": "vmid",
+                "vint": "vint_pump"}),
+            "visense vint_pump 0 dc 0.85 ac 1",
+        ]
+        control = ["op", "let vmid_v = v(vmid)", "let vref_v = v(vref)", "set vmid_value = $&vmid_v",
+                   "set vref_value = $&vref_v", "wrdata static_bias.txt vmid_v vref_v",
+                   "alter vrefpump $vref_value", "alter visense $vmid_value"]
+
+        def levels(up, dn, code):
+            lines = [f"alter vup {v if up else 0}", f"alter vupb {0 if up else v}",
+                     f"alter vdn {v if dn else 0}", f"alter vdnb {0 if dn else v}"]
+            lines += [f"alter vip{index} {v if (code >> index) & 1 else 0}" for index in range(5)]
+            lines += [f"alter vii{index} {v if (code >> index) & 1 else 0}" for index in range(5)]
+            return lines
+
+        tables = ["static_bias.txt"]
+        for code in CODES:
+            for state, (up, dn) in (("idle", (0, 0)), ("up", (1, 0)), ("dn", (0, 1))):
+                control += levels(up, dn, code) + ["op", f"wrdata static_pump_{state}_{code}.txt i(vpsense) i(visense)"]
+                tables.append(f"static_pump_{state}_{code}.txt")
+        control += levels(0, 0, 31) + [f"alter vhold {v}", "op", "wrdata static_hold.txt i(visense)", "alter vhold 0"]
+        tables.append("static_hold.txt")
+        # First AC run: vp and the pump's vint driven, which gives R_P, C_P and C_I, and vtoi_prop's
+        # transfer into the tail. Second run: the chain's vint driven, for vtoi_int's transfer.
+        control += levels(0, 0, 0) + [f"alter vband{index} {v if (5 >> index) & 1 else 0}" for index in range(4)]
+        control += ["alter vint $vmid_value", "ac dec 10 100k 100meg",
+                    "let yp_re = -real(i(vpsense))", "let yp_im = -imag(i(vpsense))",
+                    "let yi_re = -real(i(visense))", "let yi_im = -imag(i(visense))",
+                    "let gp_re = real(i(v.xchain.vsense))", "let gp_im = imag(i(v.xchain.vsense))",
+                    "wrdata static_ac.txt yp_re yp_im yi_re yi_im gp_re gp_im",
+                    "alter @vpsense[acmag] = 0", "alter @visense[acmag] = 0", "alter @vint[acmag] = 1",
+                    "ac dec 10 100k 100meg",
+                    "let gi_re = real(i(v.xchain.vsense))", "let gi_im = imag(i(v.xchain.vsense))",
+                    "wrdata static_ac_int.txt gi_re gi_im"]
+        tables += ["static_ac.txt", "static_ac_int.txt"]
+        for band in range(16):
+            control += [f"alter vband{index} {v if (band >> index) & 1 else 0}" for index in range(4)]
+            control += ["alter vvp 0", f"dc vint {VINT_LOW} {VINT_HIGH} {VINT_STEP}",
+                        f"wrdata static_tail_{band}.txt i(v.xchain.vsense)",
+                        f"alter vvp {PROPORTIONAL_OFF}", "dc vint 0 0.1 0.1",
+                        f"wrdata static_floor_{band}.txt i(v.xchain.vsense)"]
+            tables += [f"static_tail_{band}.txt", f"static_floor_{band}.txt"]
+        control += [f"alter vband{index} {v if (5 >> index) & 1 else 0}" for index in range(4)]
+        control += ["alter vint $vmid_value", f"dc vvp {PROPORTIONAL_OFF} {GM_STEP} {GM_STEP}",
+                    "wrdata static_vp.txt i(v.xchain.vsense)"]
+        tables.append("static_vp.txt")
+        return self.run("static", "\n".join(chain + pumps), control, tables)
+
+    # ring frequency against tail current, and the divider's delay, in one transient
+
+    def ring(self):
+        v = self.vdd
+        steps = [(band, 0.0) for band in range(16)] + list(RING_EXTRA)
+        waves = {f"band{index}": [] for index in range(4)}
+        waves["vp"] = []
+        for number, (band, offset) in enumerate(steps):
+            start = number * WINDOW
+            for index in range(4):
+                waves[f"band{index}"].append((start, v if (band >> index) & 1 else 0))
+            waves["vp"].append((start, offset))
+
+        def pwl(points):
+            text = [f"0 {points[0][1]:.4f}"]
+            for (_, before), (start, value) in zip(points, points[1:]):
+                text.append(f"{start - 100e-12:.6e} {before:.4f} {start:.6e} {value:.4f}")
+            return "pwl(" + " ".join(text) + ")"
+
+        body = [
+            "vdd vdd 0 {vdd}",
+            "vint vint vmid 0",
+            f"vvp vp vref {pwl(waves['vp'])}",
+            *(f"vband{index} band{index} 0 {pwl(waves[f'band{index}'])}" for index in range(4)),
+            "xchain vdd 0 vdd vint vp band3 band2 band1 band0 iref_cpp iref_cpi vref vmid outp outn clk catwalk_chain",
+            "* pump reference inputs, divider and spine input",
+            "rcpp iref_cpp 0 70k",
+            "rcpi iref_cpi 0 70k",
+            "cload clk 0 30f",
+        ]
+        stop = len(steps) * WINDOW
+        control = [f"tran 20p {stop:.6e}", "wrdata ring.txt v(clk) i(v.xchain.vsense)"]
+        table = self.run("ring", "\n".join(body), control, ["ring.txt"])["ring.txt"]
+        return steps, measure.distinct_times(table)
+
+    # divider clock-to-output delay at N = 16 and 800 MHz
+
+    def divider(self):
+        v = self.vdd
+        period = 1.25e-9
+        body = [
+            "vdd vdd 0 {vdd}",
+            *buffered("clock", "clk", f"pulse(0 {v} 1n 40p 40p {period / 2 - 40e-12:.6e} {period:.6e})"),
+            instance("xdivider", "divider", self.ports("divider"), {"vdd": "vdd", "vss": "0", "clk": "clk", "out": "div",
+                                                                    **bits("n", 16, 5)}),
+            "* PFD input and wire",
+            "cdiv div 0 10f",
+        ]
+        control = [f"tran 10p {DIVIDER_STOP:.6e}", "wrdata divider.txt v(clk) v(div)"]
+        table = self.run("divider", "\n".join(body), control, ["divider.txt"])["divider.txt"]
+        return measure.distinct_times(table)
+
+    # PFD pulse widths: reset, unarmed guard, armed guard, slip
+
+    def pfd(self):
+        v = self.vdd
+        pfd = self.ports("pfd")
+        prop = self.ports("cp_prop")
+        integral = self.ports("cp_int")
+        # ref and div together at 5 ns; ref alone at 12 ns with the guard armed; guard cleared at
+        # 24 ns; ref alone at 30 ns with the guard unarmed, held to the end of the run
+        reference = f"pwl(0 0 5n 0 5.1n {v} 8n {v} 8.1n 0 12n 0 12.1n {v} 15n {v} 15.1n 0 " \
+                    f"30n 0 30.1n {v} 33n {v} 33.1n 0)"
+        divided = f"pwl(0 0 5n 0 5.1n {v} 8n {v} 8.1n 0)"
+        clear = f"pwl(0 {v} 2n {v} 2.1n 0 24n 0 24.1n {v} 26n {v} 26.1n 0)"
+        armed = f"pwl(0 0 9n 0 9.1n {v} 22n {v} 22.1n 0)"
+        connections = {"vdd": "vdd", "vss": "0", "ref": "ref", "div": "div", "en": "vdd", "guard_en": "guard_en",
+                       "guard_clr": "guard_clr", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
+                       "guard": "guard", "slip": "slip"}
+        has_slip = any(port.lower() == "slip" for port in pfd)
+        body = [
+            "vdd vdd 0 {vdd}",
+            *buffered("reference", "ref", reference),
+            *buffered("divided", "div", divided),
+            *buffered("clear", "guard_clr", clear),
+            *buffered("armed", "guard_en", armed),
+            instance("xpfd", "pfd", pfd, connections),
+            "* both pumps load the PFD outputs",
+            "iref_prop vdd iref_prop 10u",
+            "iref_int vdd iref_int 10u",
+            "vref vref 0 0.85",
+            instance("xcp_prop", "cp_prop", prop, {
+                "vdd": "vdd", "vss": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
+                **bits("ip_code", 14, 5), "iref": "iref_prop", "vref": "vref", "vp": "vref"}),
+            instance("xcp_int", "cp_int", integral, {
+                "vdd": "vdd", "vss": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
+                **bits("ii_code", 10, 5), "hold": "0", "guard": "guard", "preset": "0", "iref": "iref_int",
+                "vmid": "vref", "vint": "vref"}),
+            "xguard_load guard 0 0 vdd vdd guard_load sky130_fd_sc_hd__inv_1",
+            *(["xslip_load slip 0 0 vdd vdd slip_load sky130_fd_sc_hd__inv_1"] if has_slip else []),
+        ]
+        vectors = "v(ref) v(div) v(up) v(dn) v(guard)" + (" v(slip)" if has_slip else "")
+        control = [f"tran 10p {PFD_STOP:.6e}", f"wrdata pfd.txt {vectors}"]
+        table = measure.distinct_times(self.run("pfd", "\n".join(body), control, ["pfd.txt"])["pfd.txt"])
+        return table, has_slip
+
+
+def pulse_after(table, name, start, stop, level):
+    """Width of the first pulse of a signal that rises inside [start, stop]; None if it never falls."""
+    rises = measure.crossings(table["time"], table[name], level, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) == 0:
+        raise BlockError(f"{name} never rises between {start:g} and {stop:g} s")
+    falls = measure.crossings(table["time"], table[name], level, "fall")
+    falls = falls[(falls > rises[0]) & (falls <= stop)]
+    return rises[0], (falls[0] - rises[0]) if len(falls) else None
+
+
+def per_step(codes, currents):
+    """Least-squares current for each code step, through zero."""
+    codes, currents = numpy.asarray(codes, float), numpy.asarray(currents, float)
+    return float(numpy.dot(codes, currents) / numpy.dot(codes, codes))
+
+
+def static_figures(tables, vdd):
+    bias = tables["static_bias.txt"]
+    vmid, vref = float(bias["vmid_v"][0]), float(bias["vref_v"][0])
+    figures = {"vdd_v": vdd, "vref_v": vref, "vmid_v": vmid}
+
+    # Pump currents: ngspice reads a source's current into its positive node. UP drives current out
+    # of the pump into the node, which then flows through the sense source from vp to vref.
+    for pump, column in (("cp_prop", "i(vpsense)"), ("cp_int", "i(visense)")):
+        up, down = [], []
+        for code in CODES:
+            idle = float(tables[f"static_pump_idle_{code}.txt"][column][0])
+            up.append(float(tables[f"static_pump_up_{code}.txt"][column][0]) - idle)
+            down.append(idle - float(tables[f"static_pump_dn_{code}.txt"][column][0]))
+        if min(up) <= 0 or min(down) <= 0:
+            raise BlockError(f"{pump}: a pump current has the wrong sign (UP {up}, DN {down})")
+        figures[f"{pump}_up_a_per_lsb"] = per_step(CODES, up)
+        figures[f"{pump}_dn_a_per_lsb"] = per_step(CODES, down)
+    figures["hold_leakage_a"] = float(tables["static_hold.txt"]["i(visense)"][0])
+
+    ac = tables["static_ac.txt"]
+    figures.update(passives(ac["frequency"], ac["yp_re"], ac["yp_im"], ac["yi_im"]))
+    figures["vtoi_prop_pole_hz"] = pole(ac["frequency"], ac["gp_re"], ac["gp_im"])
+    figures["vtoi_int_pole_hz"] = pole(ac["frequency"], tables["static_ac_int.txt"]["gi_re"],
+                                       tables["static_ac_int.txt"]["gi_im"])
+
+    # vtoi_prop: slope at vref, and its share as the drop to vp - vref = PROPORTIONAL_OFF (band 5, vmid)
+    sweep = tables["static_vp.txt"]
+    offsets, current = sweep["v-sweep"], sweep["i(v.xchain.vsense)"]
+
+    def at(offset):
+        index = numpy.argmin(numpy.abs(offsets - offset))
+        if abs(offsets[index] - offset) > 1e-6:
+            raise BlockError(f"static_vp: no point at vp - vref = {offset} V")
+        return float(current[index])
+
+    figures["vtoi_prop_gm_a_per_v"] = (at(GM_STEP) - at(-GM_STEP)) / (2 * GM_STEP)
+    figures["vtoi_prop_quiescent_a"] = at(0.0) - at(PROPORTIONAL_OFF)
+
+    # Band DAC and vtoi_int. With vint at 0 V and vp well below vref both converters sit at their
+    # floor, which is booked to the band DAC, so the three shares add up to the measured tail current.
+    tail, floor, middle, gain = {}, [], [], []
+    for band in range(16):
+        table = tables[f"static_tail_{band}.txt"]
+        vint, current = table["v-sweep"], table["i(v.xchain.vsense)"]
+        tail[band] = (vint, current)
+        near = numpy.argsort(numpy.abs(vint - vmid))[:4]
+        fit = numpy.polyfit(vint[near] - vmid, current[near], 2)
+        middle.append(float(fit[2]))
+        gain.append(float(fit[1]))
+        floor.append(float(tables[f"static_floor_{band}.txt"]["i(v.xchain.vsense)"][0]))
+    figures["band_dac_a"] = floor
+    figures["vtoi_int_quiescent_a"] = [mid - low - figures["vtoi_prop_quiescent_a"] for mid, low in zip(middle, floor)]
+    figures["vtoi_int_gm_a_per_v"] = gain
+    return figures, tail
+
+
+def pole(frequency, real, imaginary, at=3e6):
+    """Single real pole with the transfer's phase lag at 3 MHz, near the loop's crossover."""
+    frequency = numpy.real(numpy.asarray(frequency))
+    lag = -numpy.unwrap(numpy.angle(numpy.asarray(real) + 1j * numpy.asarray(imaginary)))
+    lag -= lag[0]
+    if not frequency[0] < at < frequency[-1]:
+        raise BlockError(f"the AC sweep does not reach {at:g} Hz")
+    lag_at = float(numpy.interp(numpy.log10(at), numpy.log10(frequency), lag))
+    if lag_at <= 0:
+        raise BlockError(f"a converter leads by {-numpy.degrees(lag_at):.2f} degrees at {at:g} Hz")
+    return min(at / numpy.tan(lag_at), 1e11)
+
+
+# R_P from the real part at the lowest frequency, C_P at the C_P pole's decade, C_I at 1 MHz
+def passives(frequency, conductance_p, susceptance_p, susceptance_i):
+    frequency = numpy.real(numpy.asarray(frequency))
+
+    def at(hertz, values):
+        if not frequency[0] <= hertz <= frequency[-1]:
+            raise BlockError(f"the AC sweep does not reach {hertz:g} Hz")
+        return float(numpy.interp(numpy.log10(hertz), numpy.log10(frequency), values))
+
+    r_p = 1 / at(frequency[0], conductance_p)
+    c_p = at(10e6, susceptance_p) / (2 * numpy.pi * 10e6)
+    c_i = at(1e6, susceptance_i) / (2 * numpy.pi * 1e6)
+    if not (r_p > 0 and c_p > 0 and c_i > 0):
+        raise BlockError(f"passives out of sign: R_P {r_p:g}, C_P {c_p:g}, C_I {c_i:g}")
+    return {"r_p_ohm": r_p, "c_p_f": c_p, "c_i_f": c_i}
+
+
+def time_average(time, value, start, stop):
+    grid = numpy.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    return float(numpy.trapezoid(numpy.interp(grid, time, value), grid) / (stop - start))
+
+
+def ring_figures(steps, table, vdd):
+    isum, hertz = [], []
+    for number in range(len(steps)):
+        start, stop = number * WINDOW + SETTLE, (number + 1) * WINDOW - 0.2e-9
+        edges = measure.crossings(table["time"], table["v(clk)"], vdd / 2, "rise")
+        edges = edges[(edges >= start) & (edges <= stop)]
+        if len(edges) < 3:
+            raise BlockError(f"the ring gave {len(edges)} edges in window {number}")
+        hertz.append((len(edges) - 1) / (edges[-1] - edges[0]))
+        isum.append(time_average(table["time"], table["i(v.xchain.vsense)"], edges[0], edges[-1]))
+    order = numpy.argsort(isum)
+    isum, hertz = list(numpy.asarray(isum)[order]), list(numpy.asarray(hertz)[order])
+
+    return {"ring_isum_a": [float(x) for x in isum], "ring_frequency_hz": [float(x) for x in hertz]}
+
+
+def divider_figures(table, vdd):
+    """Median delay from each divider output edge back to the clock edge before it."""
+    clocks = measure.crossings(table["time"], table["v(clk)"], vdd / 2, "rise")
+    dividers = measure.crossings(table["time"], table["v(div)"], vdd / 2, "rise")
+    delays = [edge - clocks[clocks < edge][-1] for edge in dividers if numpy.any(clocks < edge)]
+    if len(delays) < 2:
+        raise BlockError("the divider gave fewer than two edges")
+    return {"divider_delay_s": float(numpy.median(delays))}
+
+
+def pfd_figures(table, has_slip, vdd):
+    level = vdd / 2
+    _, up_reset = pulse_after(table, "v(up)", 4e-9, 7e-9, level)
+    _, dn_reset = pulse_after(table, "v(dn)", 4e-9, 7e-9, level)
+    if up_reset is None or dn_reset is None:
+        raise BlockError("the PFD did not reset with ref and div together")
+    figures = {"pfd_reset_delay_s": 0.5 * (up_reset + dn_reset)}
+    start, unarmed = pulse_after(table, "v(up)", 29e-9, 32e-9, level)
+    figures["guard_s"] = unarmed
+    _, armed = pulse_after(table, "v(up)", 11e-9, 14e-9, level)
+    if armed is None:
+        raise BlockError("the armed guard did not end a stuck UP pulse")
+    figures["guard_armed_s"] = armed
+    figures["slip_s"] = None
+    if has_slip:
+        rises = measure.crossings(table["time"], table["v(slip)"], level, "rise")
+        rises = rises[rises > start]
+        if len(rises):
+            figures["slip_s"] = float(rises[0] - start)
+    return figures
+
+
+# A threshold that the PFD does not have (the first cut has no unarmed guard and no slip output)
+# is written as 1 us, longer than any pulse the loop makes, so the model never acts on it.
+ABSENT_S = 1e-6
+
+
+def measure_corner(folder, header, netlist, vdd, corner):
+    """Run the block decks at one corner and return the checked parameter set and the raw tail sweeps."""
+    runner = Runner(folder, header, netlist, vdd)
+    figures, tail = static_figures(runner.static(), vdd)
+    steps, ring_table = runner.ring()
+    figures.update(ring_figures(steps, ring_table, vdd))
+    figures.update(divider_figures(runner.divider(), vdd))
+    pfd_table, has_slip = runner.pfd()
+    timing = pfd_figures(pfd_table, has_slip, vdd)
+    notes = []
+    for name in ("guard_s", "slip_s"):
+        if timing[name] is None:
+            timing[name] = ABSENT_S
+            notes.append(f"{name} not seen in the PFD run, written as {ABSENT_S:g} s")
+    figures.update(timing)
+    figures["corner"] = corner
+    figures["source"] = "benches/blocks.py at this corner on the schematics" + (f" ({'; '.join(notes)})" if notes else "")
+    return params.validate(figures), tail, notes
