@@ -14,8 +14,6 @@ SCALARS = {
     "vmid_v": ("V", 0.3, 1.5, "integral preset voltage"),
     "vtoi_prop_quiescent_a": ("A", 0.0, 1e-3, "vtoi_prop output current with vp at vref"),
     "vtoi_prop_gm_a_per_v": ("A/V", 1e-6, 1e-2, "vtoi_prop transconductance g_mp at vref"),
-    "vtoi_prop_pole_hz": ("Hz", 1e5, 1e11, "vtoi_prop pole, vp to tail current, as one real pole"),
-    "vtoi_int_pole_hz": ("Hz", 1e3, 1e11, "vtoi_int pole, vint to tail current, as one real pole"),
     "cp_prop_up_a_per_lsb": ("A", 1e-7, 1e-4, "proportional pump UP current for each step of ip_code"),
     "cp_prop_dn_a_per_lsb": ("A", 1e-7, 1e-4, "proportional pump DN current for each step of ip_code"),
     "cp_int_up_a_per_lsb": ("A", 1e-7, 1e-4, "integral pump UP current for each step of ii_code, at vmid"),
@@ -43,6 +41,14 @@ RING_LISTS = {
     "ring_isum_a": ("A", 1e-6, 1e-2, "ring tail current I_sum"),
     "ring_frequency_hz": ("Hz", 1e6, 1e10, "ring frequency at that current, ring_scale 1"),
 }
+
+# Converter poles may be left out of a typed-in set, and the model then takes that converter as
+# instantaneous. blocks.py always writes them.
+POLES = {
+    "vtoi_prop_pole_hz": ("Hz", 1e5, 1e11, "vtoi_prop pole, vp to tail current, as one real pole"),
+    "vtoi_int_pole_hz": ("Hz", 1e3, 1e11, "vtoi_int pole, vint to tail current, as one real pole"),
+}
+NO_POLE_HZ = 1e11
 
 TEXTS = {
     "corner": "corner the figures were measured at",
@@ -76,7 +82,7 @@ def validate(raw):
     """The checked parameter set as a new dict; raises ParameterError naming the first fault."""
     if not isinstance(raw, dict):
         raise ParameterError("the parameter file must hold one JSON object")
-    known = set(SCALARS) | set(BAND_LISTS) | set(RING_LISTS) | set(TEXTS)
+    known = set(SCALARS) | set(POLES) | set(BAND_LISTS) | set(RING_LISTS) | set(TEXTS)
     unknown = sorted(set(raw) - known)
     if unknown:
         raise ParameterError(f"unknown parameter {unknown[0]}")
@@ -86,6 +92,9 @@ def validate(raw):
     checked = {}
     for name, (unit, low, high, _) in SCALARS.items():
         checked[name] = _number(name, raw[name], low, high, unit)
+    for name, (unit, low, high, _) in POLES.items():
+        if name in raw:
+            checked[name] = _number(name, raw[name], low, high, unit)
     for name, (unit, low, high, _) in BAND_LISTS.items():
         checked[name] = _numbers(name, raw[name], BANDS, low, high, unit)
     for name, (unit, low, high, _) in RING_LISTS.items():
@@ -147,7 +156,11 @@ def simulator_lines(parameters):
     for name in BAND_LISTS:
         for band, value in enumerate(checked[name]):
             put(f"{name}[{band}]", value)
-    for name in ("vtoi_prop_quiescent_a", "vtoi_prop_gm_a_per_v", "vtoi_prop_pole_hz", "vtoi_int_pole_hz", "cp_prop_up_a_per_lsb", "cp_prop_dn_a_per_lsb",
+    put("vtoi_prop_quiescent_a", checked["vtoi_prop_quiescent_a"])
+    put("vtoi_prop_gm_a_per_v", checked["vtoi_prop_gm_a_per_v"])
+    for name in POLES:
+        put(name, checked.get(name, NO_POLE_HZ))
+    for name in ("cp_prop_up_a_per_lsb", "cp_prop_dn_a_per_lsb",
                  "cp_int_up_a_per_lsb", "cp_int_dn_a_per_lsb", "r_p_ohm", "c_p_f", "c_i_f", "hold_leakage_a",
                  "pfd_reset_delay_s", "divider_delay_s", "guard_s", "guard_armed_s", "slip_s"):
         put(name, checked[name])

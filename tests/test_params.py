@@ -122,3 +122,18 @@ def test_save_round_trip(good, tmp_path):
     path = tmp_path / "saved.json"
     params.save(copy.deepcopy(good), path)
     assert params.load(path)["ring_isum_a"] == pytest.approx(good["ring_isum_a"])
+
+
+def test_poles_optional_and_written(good):
+    good.pop("vtoi_prop_pole_hz", None)
+    good["vtoi_int_pole_hz"] = 5e7
+    lines = params.simulator_lines(good)
+    assert f"vtoi_prop_pole_hz {params.NO_POLE_HZ:.12e}" in lines
+    assert f"vtoi_int_pole_hz {5e7:.12e}" in lines
+    assert lines.index(f"vtoi_int_pole_hz {5e7:.12e}") == lines.index(f"vtoi_prop_pole_hz {params.NO_POLE_HZ:.12e}") + 1
+
+
+def test_pole_out_of_range(good):
+    good["vtoi_prop_pole_hz"] = 0.0
+    with pytest.raises(params.ParameterError, match="vtoi_prop_pole_hz"):
+        params.validate(good)
