@@ -126,6 +126,8 @@ class Loop:
     n_div: int
     delay_s: float
     reference_hz: float = REFERENCE_HZ
+    pole_prop_hz: float = params.NO_POLE_HZ
+    pole_int_hz: float = params.NO_POLE_HZ
 
     @classmethod
     def from_design(cls, kp_hz, zeta, n_div=16, pole_hz=10e6, delay_s=0.5 / REFERENCE_HZ):
@@ -155,10 +157,16 @@ class Loop:
         """R_P with C_P, as a transfer function in ohms."""
         return control.tf([self.r_p], [self.r_p * self.c_p, 1])
 
+    def converter(self, path):
+        """A converter's own pole, from its input voltage to its output current."""
+        pole = 2 * math.pi * (self.pole_prop_hz if path == "prop" else self.pole_int_hz)
+        return control.tf([1], [1 / pole, 1])
+
     def forward(self):
         """Pump current to ring frequency in Hz, both paths, without the delay."""
-        integral = control.tf([self.i_i * self.g_mi], [self.c_i, 0])
-        return self.k_i_hz_per_a * (self.i_p * self.g_mp * self.filter_impedance() + integral)
+        proportional = self.i_p * self.g_mp * self.filter_impedance() * self.converter("prop")
+        integral = control.tf([self.i_i * self.g_mi], [self.c_i, 0]) * self.converter("int")
+        return self.k_i_hz_per_a * (proportional + integral)
 
     def open_loop(self, offset_hz):
         s = 2j * math.pi * numpy.asarray(offset_hz, dtype=float)
@@ -196,9 +204,9 @@ class Loop:
         elif kind == "isum_current":
             gain = self.k_i_hz_per_a * ring
         elif kind == "prop_node_current":
-            gain = self.filter_impedance()(s) * self.g_mp * self.k_i_hz_per_a * ring
+            gain = (self.filter_impedance() * self.converter("prop"))(s) * self.g_mp * self.k_i_hz_per_a * ring
         elif kind == "int_node_current":
-            gain = self.g_mi / (s * self.c_i) * self.k_i_hz_per_a * ring
+            gain = self.converter("int")(s) * self.g_mi / (s * self.c_i) * self.k_i_hz_per_a * ring
         elif kind == "input_timing":
             gain = 2 * math.pi * self.reference_hz * self.n_div * self.closed_loop(offsets)
         else:
@@ -246,7 +254,9 @@ def loop_from_parameters(parameters, n_div, band=None, ip_code=None, ii_code=Non
         omega_z = 2 * math.pi * DESIGN_KP_HZ / (4 * DESIGN_ZETA ** 2)
         ii_code = clamp_code(omega_z * parameters["c_i_f"] * i_p * g_mp * r_p / g_mi / lsb_i)
     loop = Loop(k_i, i_p, lsb_i * ii_code, g_mp, g_mi, r_p, parameters["c_p_f"], parameters["c_i_f"], n_div,
-                0.5 / REFERENCE_HZ + parameters["divider_delay_s"])
+                0.5 / REFERENCE_HZ + parameters["divider_delay_s"],
+                pole_prop_hz=parameters.get("vtoi_prop_pole_hz", params.NO_POLE_HZ),
+                pole_int_hz=parameters.get("vtoi_int_pole_hz", params.NO_POLE_HZ))
     return loop, {"band": band, "ip_code": int(ip_code), "ii_code": int(ii_code), "isum_a": isum}
 
 

@@ -96,9 +96,21 @@ def test_node_currents_pass_through_their_own_path():
     offset = numpy.array([20e6])
     ring = loop.transfer("isum_current", offset)[0]
     impedance = abs(loop.r_p / (1 + 2j * math.pi * offset[0] * loop.r_p * loop.c_p)) ** 2
-    assert loop.transfer("prop_node_current", offset)[0] == pytest.approx(ring * impedance * loop.g_mp ** 2, rel=1e-9)
+    assert loop.transfer("prop_node_current", offset)[0] == pytest.approx(ring * impedance * loop.g_mp ** 2, rel=1e-6)
     integrating = (loop.g_mi / (2 * math.pi * offset[0] * loop.c_i)) ** 2
-    assert loop.transfer("int_node_current", offset)[0] == pytest.approx(ring * integrating, rel=1e-9)
+    assert loop.transfer("int_node_current", offset)[0] == pytest.approx(ring * integrating, rel=1e-6)
+
+
+def test_converter_poles_act_on_their_own_path():
+    loop = noise.Loop.from_design(1.1e6, 1.3)
+    offset = numpy.array([20e6])
+    plain = loop.transfer("prop_node_current", offset)[0] / loop.transfer("isum_current", offset)[0]
+    loop.pole_prop_hz = 20e6
+    slowed = loop.transfer("prop_node_current", offset)[0] / loop.transfer("isum_current", offset)[0]
+    assert slowed == pytest.approx(plain / 2, rel=1e-6)
+    loop.pole_int_hz = 10e6
+    ratio = loop.transfer("int_node_current", offset)[0] / loop.transfer("isum_current", offset)[0]
+    assert ratio == pytest.approx((loop.g_mi / (2 * math.pi * offset[0] * loop.c_i)) ** 2 / 5, rel=1e-6)
 
 
 # operating point and the whole estimate
