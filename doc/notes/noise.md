@@ -1,6 +1,6 @@
 # Noise and random jitter
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient. The jitter row is therefore an estimate, which we build in two steps. `benches/noise_blocks.py` measures each block's noise at the corner on the schematics, and `model/noise.py` shapes every source with the loop's linear model and integrates the ring output's phase noise from 10 kHz to 25 MHz. The loop equations are those of the real-number model, with the PFD's half-period delay (plus the divider delay) and the C_P pole. Every figure below is such an estimate, and none of it comes from a noiseless transient.
+ngspice has no periodic noise analysis, and its devices are silent in a transient. The jitter row is therefore an estimate, which we build in two steps. `benches/noise_blocks.py` measures each block's noise at the corner on the schematics, and `model/noise.py` shapes every source with the loop's linear model and integrates the ring output's phase noise from 10 kHz to 25 MHz. The loop equations are those of the real-number model, with the PFD's half-period delay (plus the divider delay), the C_P pole and the converters' poles. Every figure below is such an estimate, and none of it comes from a noiseless transient.
 
 ## Sources and how each is measured
 
@@ -19,50 +19,59 @@ For the tail path we convert the noise voltage on isum to an equivalent current 
 
 The edge floor uses the integrated noise of each node at the operating point, with the drivers at a rail, which is kT/C of the node. We double it to cover the higher channel noise while a node switches, and stop the integral at 30 GHz, about the bandwidth of a 10 ps edge. Above that, the kit's gate and junction resistances leave a floor that a switching node never sees.
 
-## Results at tt
+## Results
 
-Run: `noise` bench at tt (`benches/noise_blocks.py`, band 5, vint 0.687 V, ip_code 14 and ii_code 10 in the pump decks, schematic), with the model's first-cut tt parameter set (tests/cases/model_first_cut_tt.json). noise.py picked the design-point codes ip_code 16 and ii_code 10, which give K_P/2π 1.38 MHz, ζ 1.26, 2.12 MHz bandwidth and 0.98 dB peaking. The ring ran at 798.5 MHz.
+The noise came from the `noise` bench at each corner (`benches/noise_blocks.py` on the schematics, band and vint from the loop bench's tuning runs, ip_code 14 and ii_code 10 in the pump decks). The loop parameters came from `benches/blocks.py` at the same corner. noise.py used the codes that the register block gives at N = 16 for that band (ip_code 13, ii_code 3).
 
-| Source | Group | Free-running L(1 MHz) | Jitter (ps rms) |
-|---|---|---|---|
-| bias | tail path | −83.9 dBc/Hz | 19.73 |
-| vtoi_prop | pumps, R_P and converters | −85.7 dBc/Hz | 16.87 |
-| isum diode | tail path | −89.7 dBc/Hz | 10.55 |
-| band DAC | tail path | −93.3 dBc/Hz | 7.53 |
-| tail mirror | tail path | −94.6 dBc/Hz | 6.06 |
-| ring stages | ring | −103.7 dBc/Hz | 2.15 |
-| vtoi_int | pumps, R_P and converters | −104.9 dBc/Hz | 1.90 |
-| R_P and idle cp_prop | pumps, R_P and converters | | 1.23 |
-| cp_prop pumping | pumps, R_P and converters | | 0.66 |
-| cp_int pumping | pumps, R_P and converters | | 0.35 |
-| PFD and divider edges (110 fs an edge) | divider and PFD | | 0.04 |
-| total (rss) | | | 29.81 |
+| Corner | Band, vint | Ring | K_P/2π, ζ | Bandwidth, peaking | Jitter (ps rms) |
+|---|---|---|---|---|---|
+| tt | 5, 0.687 V | 798.5 MHz | 1.18 MHz, 1.91 | 1.70 MHz, 0.47 dB | 35.1 |
+| ss | 3, 0.611 V | 799.9 MHz | 1.22 MHz, 2.23 | 1.87 MHz, 0.37 dB | 32.8 |
+| ff | 4, 0.922 V | 799.4 MHz | 1.21 MHz, 1.69 | 1.71 MHz, 0.58 dB | 36.0 |
 
-| Group | Budget (ps) | Estimate (ps) |
-|---|---|---|
-| ring thermal and flicker | 4 | 2.15 |
-| tail path (DAC outputs, isum diode, mirror, with the bias) | 3.5 | 24.37 |
-| pumps, R_P and converters | 2.5 | 17.03 |
-| divider and PFD | 1 | 0.04 |
-| total | about 6 | 29.81 |
+By source (ps rms), with the free-running phase noise at 1 MHz at tt for the sources that act on the ring directly:
+
+| Source | Group | L(1 MHz) at tt | tt | ss | ff |
+|---|---|---|---|---|---|
+| bias | tail path | −84.2 dBc/Hz | 23.34 | 22.36 | 22.98 |
+| vtoi_prop | pumps, R_P and converters | −85.9 dBc/Hz | 19.42 | 18.70 | 20.68 |
+| isum diode | tail path | −89.9 dBc/Hz | 12.57 | 10.16 | 13.77 |
+| band DAC | tail path | −93.6 dBc/Hz | 9.58 | 6.88 | 9.29 |
+| tail mirror | tail path | −94.6 dBc/Hz | 7.05 | 7.17 | 7.52 |
+| ring stages | ring | −103.7 dBc/Hz | 2.47 | 3.86 | 1.94 |
+| vtoi_int | pumps, R_P and converters | −105.2 dBc/Hz | 2.02 | 2.04 | 2.08 |
+| R_P and idle cp_prop | pumps, R_P and converters | | 1.30 | 1.38 | 1.23 |
+| cp_prop pumping | pumps, R_P and converters | | 0.73 | 0.88 | 0.62 |
+| cp_int pumping | pumps, R_P and converters | | 0.65 | 0.67 | 0.66 |
+| PFD and divider edges | divider and PFD | | 0.03 | 0.04 | 0.01 |
+
+| Group | Budget (ps) | tt | ss | ff |
+|---|---|---|---|---|
+| ring thermal and flicker | 4 | 2.47 | 3.86 | 1.94 |
+| tail path (DAC outputs, isum diode, mirror, with the bias) | 3.5 | 29.06 | 26.49 | 29.34 |
+| pumps, R_P and converters | 2.5 | 19.59 | 18.90 | 20.84 |
+| divider and PFD | 1 | 0.03 | 0.04 | 0.01 |
+| total (rss) | about 6 | 35.13 | 32.77 | 36.04 |
+
+The edge timing was 110 fs an edge at tt, 133 fs at ss and 31 fs at ff. With the design-point codes that noise.py picks when none are given (ip_code 15, ii_code 9 at tt) the loop is wider (2.23 MHz) and the tt estimate is 30.0 ps.
 
 ![Phase noise by source at tt](../plots/phase_noise.png)
 
-The plot is written by `python3 doc/plots/phase_noise.py PARAMETERS.json RUN/noise_figures.json`, here with the first-cut tt parameters and the tt run above.
+The plot is written by `doc/plots/phase_noise.py` from the tt run above: `python3 doc/plots/phase_noise.py PARAMETERS.json RUN/noise_figures.json --band 5 --ip-code 13 --ii-code 3`.
 
 ## The tail path misses the jitter row
 
-The estimate at tt is 29.8 ps against the 12 ps row. The ring itself is near its budget. With 0.63 mW in the ring (351 µA at 1.8 V) its own devices give a figure of merit of about −164 dBc/Hz, and −154 dBc/Hz with its tail devices, against the budget's −155 dBc/Hz. What misses is every current that reaches isum. The beta multiplier's core devices (bias M2 and M3, mostly flicker) reach isum through the references of vtoi_prop, vtoi_int and the band DAC, each multiplied by the receiving mirror's gain. The isum diode's own flicker and vtoi_prop's input devices add about as much again. At 1 MHz the current into isum carries 70 pA/√Hz, and with K_I = 1.85 MHz/µA that is −81 dBc/Hz free-running, which a 2 MHz loop cannot remove.
+The estimate at tt is 35 ps against the 12 ps row, and the other corners are no better. The ring itself is near its budget. With 0.65 mW in the ring (359 µA at 1.8 V) its own devices give a figure of merit of about −164 dBc/Hz, and −154 dBc/Hz with its tail devices, against the budget's −155 dBc/Hz. What misses is every current that reaches isum. The beta multiplier's core devices (bias M2 and M3, mostly flicker) reach isum through the references of vtoi_prop, vtoi_int and the band DAC, each multiplied by the receiving mirror's gain. The isum diode's own flicker and vtoi_prop's input devices add about as much again. At 1 MHz the current into isum carries 70 pA/√Hz at tt, and with K_I = 1.79 MHz/µA that is −81 dBc/Hz free-running, which a loop of about 2 MHz cannot remove.
 
-The loop alone cannot close the gap. The best pair of codes within the dynamics rows (ip_code 26 and ii_code 22, 3.98 MHz bandwidth, 0.93 dB peaking) still gives 21.4 ps. The fix belongs to the blocks. Candidates are an RC filter on the gates of vtoi_prop's and vtoi_int's reference mirrors as the band DAC already has, larger gate area (or lower gm/I) in the bias core and the isum diode to cut flicker, and less mirror gain between the 10 µA references and isum. None of these is tried here.
+The loop alone cannot close the gap. At tt the best pair of codes within the dynamics rows (ip_code 23 and ii_code 20, 4.0 MHz bandwidth, 1.08 dB peaking) still gives 22.5 ps. The fix belongs to the blocks. Candidates are an RC filter on the gates of vtoi_prop's and vtoi_int's reference mirrors as the band DAC already has, larger gate area (or lower gm/I) in the bias core and the isum diode to cut flicker, and less mirror gain between the 10 µA references and isum. None of these was tried here.
 
 ## Limits of the method
 
-- The sensitivity is sampled at 24 phases a node and interpolated linearly, and its linearity at 1 fC was not checked at a second charge.
+- The sensitivity is sampled at 24 phases a node and interpolated linearly. A repeat of the tt kicks at 2 fC gave an rms sensitivity 2% (outp) and 3% (tailp) higher and a mean 6% and 5% higher, so the 1 fC kicks are close to linear. Single kicks differed by up to 0.3 ps/fC between the two runs.
 - The n side's sensitivity comes from the p side by symmetry, and only the first stage is simulated (times three).
 - The tail path is taken at the chain's DC operating point with the ring at its DC point. Its noise is converted at low frequency, so the stage tails' cyclostationary sampling of it is left out.
 - The edge floor is a kT/C model on three nodes, not a simulation of every gate on the path.
 
 ## Running it
 
-`signoff sim signoff/catwalk.toml noise --corner tt --out DIR` runs the noise bench at one corner. It finds the band and vint for 800 MHz by the loop bench's tuning runs, or takes `--band` and `--vint`, and writes `noise_figures.json` in its run folder. It took 222 s at tt with the band given. The model bench calls `noise_blocks.measure_blocks(folder, header, cells, vdd, band, vint, ip_code, ii_code, run)` and then `noise.jitter(parameters, figures, n_div)`. The table by source is printed by `python3 model/noise.py PARAMETERS.json FIGURES.json --n 16`.
+`signoff sim signoff/catwalk.toml noise --corner tt --out DIR` runs the noise bench at one corner. It finds the band and vint for 800 MHz by the loop bench's tuning runs, or takes `--band` and `--vint`, and writes `noise_figures.json` in its run folder. It took 222 s at tt with the band given, and 388 s at ss and 282 s at ff with the tuning runs (the kicks take 100 to 160 s, and at ss the edge noise deck's operating point takes over two minutes). The model bench calls `noise_blocks.measure_blocks(folder, header, cells, vdd, band, vint, ip_code, ii_code, run)` and then `noise.jitter(parameters, figures, n_div)`. The table by source is printed by `python3 model/noise.py PARAMETERS.json FIGURES.json --n 16`.
