@@ -36,11 +36,11 @@ class NoiseError(Exception):
     pass
 
 
-# parameter files
+# input files
 
 def _number(name, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise NoiseError(f"parameter {name} is not a finite number: {value!r}")
+        raise NoiseError(f"{name}: {value!r} is not a finite number")
     return float(value)
 
 
@@ -104,6 +104,8 @@ def figures_from(raw):
                         "gated": gated, **spectra})
     if not sources:
         raise NoiseError("noise figures hold no source")
+    if len({source["name"] for source in sources}) != len(sources):
+        raise NoiseError("two noise sources share a name")
     return {"offset_hz": offsets, "sources": sources, "run": raw.get("run", "unnamed run")}
 
 

@@ -203,6 +203,7 @@ def test_bad_parameters_fail(change):
     lambda raw: raw["sources"][0].update(white=flat(-1.0)),
     lambda raw: raw.update(offset_hz=list(numpy.logspace(4.5, 9, 31))),
     lambda raw: raw.update(sources=[]),
+    lambda raw: raw.update(sources=raw["sources"] * 2),
 ])
 def test_bad_noise_figures_fail(change):
     raw = figures_with([{"name": "ring", "group": "ring", "kind": "ring_frequency", "white": flat(1e4)}])
