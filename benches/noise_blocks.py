@@ -475,7 +475,10 @@ def edge_timing(folder, header, cells_file, cells, vdd, ip_code, ii_code, n_div=
 
     # The integral stops at 30 GHz, about the bandwidth of a 10 ps edge. Above it the kit's gate and
     # junction resistances leave a floor that a switching node never sees.
-    noise_lines = ["set sqrnoise"]
+    # The divider's dynamic nodes defeat gmin and source stepping, and the default 10 us transient
+    # operating point took five minutes at ss. A 100 ns one leaves the logic in some rail state,
+    # which is all that kT/C needs.
+    noise_lines = ["set sqrnoise", "optran 0 0 0 1n 100n 0"]
     for node in EDGE_NODES:
         noise_lines += [f"noise v({node}) vin dec 10 1e3 3e10", f"print onoise_total > kt_{node}.txt"]
     lines = deck_head("edge_noise", header, cells_file) + common + ["vin in 0 0 ac 1", "rin in 0 1k"] + control(noise_lines)
