@@ -70,7 +70,7 @@ The loop alone cannot close the gap. At tt the best pair of codes within the dyn
 - The sensitivity is sampled at 24 phases a node and interpolated linearly. A repeat of the tt kicks at 2 fC gave an rms sensitivity 2% (outp) and 3% (tailp) higher and a mean 6% and 5% higher, so the 1 fC kicks are close to linear. Single kicks differed by up to 0.3 ps/fC between the two runs.
 - The n side's sensitivity comes from the p side by symmetry, and only the first stage is simulated (times three).
 - The tail path is taken at the chain's DC operating point with the ring at its DC point. Its noise is converted at low frequency, so the stage tails' cyclostationary sampling of it is left out.
-- The edge floor is a kT/C model on three nodes, not a simulation of every gate on the path. Its operating point comes from a 100 ns transient, because the divider's dynamic nodes defeat gmin and source stepping. At ss that point gave kT/C up to twice what the default 10 µs transient operating point gave (which took five minutes), so the floor is good to a factor of about 1.4 in time, which hardly matters at 0.04 ps.
+- The edge floor is a kT/C model on three nodes, not a simulation of every gate on the path. Its operating point comes from a 100 ns transient, because the divider's dynamic nodes defeat gmin and source stepping. At ss that point gave kT/C up to twice what the default 10 µs transient operating point gave (which took five minutes), so the floor is good to a factor of about 1.4 in time, which hardly matters at 0.06 ps or less.
 
 ## Running it
 
