@@ -64,14 +64,14 @@ xload_high 0 hold_high 0 0 sky130_fd_pr__nfet_01v8 L=2 W=10 nf=2 ad=1.45 as=2.9 
 xload_kick 0 kick 0 0 sky130_fd_pr__nfet_01v8 L=2 W=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=25.8 nrd=0.029 nrs=0.029
 
 * plainly gated pump: the same source and sink turned off at their gates, no switch, no OTA
-xplain_low_p plain_low vdd vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=192 nf=32 ad=1.74 as=1.79 pd=12.9 ps=13.3 nrd=0.0015 nrs=0.0015
-xplain_low_n plain_low 0 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=48 nf=16 ad=0.87 as=0.92 pd=7.3 ps=7.7 nrd=0.006 nrs=0.006
+xplain_low_p plain_low vdd vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=96 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22 nrd=0.003 nrs=0.003
+xplain_low_n plain_low 0 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=24 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 nrd=0.012 nrs=0.012
 xplain_low_c plain_low 0 sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1
-xplain_mid_p plain_mid vdd vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=192 nf=32 ad=1.74 as=1.79 pd=12.9 ps=13.3 nrd=0.0015 nrs=0.0015
-xplain_mid_n plain_mid 0 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=48 nf=16 ad=0.87 as=0.92 pd=7.3 ps=7.7 nrd=0.006 nrs=0.006
+xplain_mid_p plain_mid vdd vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=96 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22 nrd=0.003 nrs=0.003
+xplain_mid_n plain_mid 0 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=24 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 nrd=0.012 nrs=0.012
 xplain_mid_c plain_mid 0 sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1
-xplain_high_p plain_high vdd vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=192 nf=32 ad=1.74 as=1.79 pd=12.9 ps=13.3 nrd=0.0015 nrs=0.0015
-xplain_high_n plain_high 0 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=48 nf=16 ad=0.87 as=0.92 pd=7.3 ps=7.7 nrd=0.006 nrs=0.006
+xplain_high_p plain_high vdd vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=96 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22 nrd=0.003 nrs=0.003
+xplain_high_n plain_high 0 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=24 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 nrd=0.012 nrs=0.012
 xplain_high_c plain_high 0 sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1
 
 .ic v(hold_low)=0.4 v(hold_mid)=0.85 v(hold_high)=1.3 v(kick)=0.85

@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 1270 -180 0 1 {name=l41 lab=pgate}
 C {devices/lab_pin.sym} 1270 -120 0 1 {name=l42 lab=leg4}
 C {devices/lab_pin.sym} 1230 -150 0 0 {name=l43 lab=ii_code[4]}
 C {devices/lab_pin.sym} 1270 -150 0 1 {name=l44 lab=vss}
-T {mirrors, x4 to the pump} 1550 -300 0 0 0.3 0.3 {}
+T {mirrors, x2 to the pump} 1550 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1550 -150 0 0 {name=M12 L=2 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1570 -180 0 1 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 1570 -120 0 1 {name=l46 lab=pgate}
@@ -91,13 +91,13 @@ C {devices/lab_pin.sym} 1820 -30 0 1 {name=l53 lab=ngate}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l55 lab=ngate}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2050 -150 0 0 {name=M15 L=2 W=192 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2050 -150 0 0 {name=M15 L=2 W=96 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2070 -180 0 1 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 2070 -120 0 1 {name=l58 lab=source}
 C {devices/lab_pin.sym} 2030 -150 0 0 {name=l59 lab=pgate}
 C {devices/lab_pin.sym} 2070 -150 0 1 {name=l60 lab=vdd}
-T {UP source, 4 uA per LSB} 2095 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2050 250 0 0 {name=M16 L=2 W=48 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {UP source, 2 uA per LSB} 2095 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2050 250 0 0 {name=M16 L=2 W=24 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2070 220 0 1 {name=l61 lab=sink}
 C {devices/lab_pin.sym} 2070 280 0 1 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 2030 250 0 0 {name=l63 lab=ngate}

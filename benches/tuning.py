@@ -1,0 +1,227 @@
+"""Tuning runs of the catwalk chain, and the range, drift and duty figures drawn from them."""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time as clock
+
+import numpy
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+VINT_LOW = 0.4
+VINT_HIGH = 1.3
+WINDOW_LOW_HZ = 500e6
+WINDOW_HIGH_HZ = 800e6
+RUN = 40e-9
+SHORT_RUN = 25e-9
+SETTLED = 10e-9
+
+_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
+                    r"unable to open|^undefined parameter|too (few|many) parameters for subcircuit")
+
+
+class Environment:
+    """What signoff hands a command bench: header, netlisted cells, run folder and supply."""
+
+    def __init__(self, bench):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if name not in os.environ]
+        if missing:
+            raise SystemExit(f"{bench}: {', '.join(missing)} not set; run it through signoff sim")
+        self.bench = bench
+        self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        self.cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+
+    def with_kit_cells(self, body):
+        """The netlisted cells and the kit standard cells that the deck's body uses beside them."""
+        cells = self.cells
+        defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", cells)}
+        wanted = {name.lower() for name in re.findall(r"(?i)\bsky130_fd_sc_hd__\w+", body)} - defined
+        if wanted:
+            kit = {match[1].lower(): match[0] for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", KIT_CELLS.read_text())}
+            for name in sorted(wanted):
+                if name not in kit:
+                    raise SystemExit(f"{self.bench}: the kit has no {name}")
+                cells += "\n" + kit[name]
+        return cells
+
+    def simulate(self, name, body, control):
+        """Run one deck in the run folder and return its log. Any simulator error stops the bench."""
+        deck = "\n".join([
+            f"* catwalk-spine {self.bench} {name}",
+            self.header,
+            f".include {name}_cells.spice",
+            f'.include "{ROOT / "top/catwalk_chain.spice"}"',
+            f".param vdd={self.vdd}",
+            body,
+            ".option method=trap",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=9",
+            control,
+            "quit",
+            ".endc",
+            ".end", ""])
+        (self.folder / f"{name}_cells.spice").write_text(self.with_kit_cells(body))
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        log = self.folder / f"{name}.log"
+        started = clock.time()
+        with open(log, "w") as output:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        print(f"* {name}: {clock.time() - started:.0f} s", file=sys.stderr)
+        if done.returncode != 0 or _ERROR.search(text):
+            raise SystemExit(f"{self.bench}: ngspice failed in {name}, see {log}")
+        return text
+
+
+def level(code, bit, vdd):
+    return vdd if (code >> bit) & 1 else 0
+
+
+PUMP_DIODE = "sky130_fd_pr__nfet_01v8 L=2 W=19 nf=4 ad=1.4 as=2.1 pd=11.9 ps=17.8 nrd=0.015 nrs=0.015"
+
+
+def chain(name, vint_node, band_nodes, clk_node, integral_pump=False):
+    """A chain named x<name> on vdd with vp on vref. Each pump reference is loaded by a diode like
+    the pump's own, unless the integral pump itself is placed on it."""
+    lines = [f"x{name} vdd 0 vdd {vint_node} {name}_vref {' '.join(band_nodes)} {name}_cpp {name}_cpi "
+             f"{name}_vref {name}_vmid {name}_outp {name}_outn {clk_node} catwalk_chain",
+             f"x{name}_cpp {name}_cpp {name}_cpp 0 0 {PUMP_DIODE}"]
+    if not integral_pump:
+        lines.append(f"x{name}_cpi {name}_cpi {name}_cpi 0 0 {PUMP_DIODE}")
+    return "\n".join(lines)
+
+
+def sweep(environment, name, points, run=RUN):
+    """Ring frequency in Hz at each (band, vint) point, where vint is volts or ("vmid", offset).
+
+    One ngspice process reruns the transient for every point, so a mismatch sample stays the
+    same throughout. Returns (vmid volts, [hertz]). A band choice can do with the short run."""
+    vdd = environment.vdd
+    body = "\n".join([
+        "vdd vdd 0 {vdd}",
+        "vvint vint 0 0.85",
+        *(f"vband{bit} band{bit} 0 0" for bit in range(4)),
+        chain("chain", "vint", [f"band{bit}" for bit in (3, 2, 1, 0)], "clk"),
+        "* divider and spine inputs",
+        "cload clk 0 30f",
+    ])
+    control = ["save clk chain_vmid", "op", "let vmid_op = v(chain_vmid)", "echo vmid_v = $&vmid_op",
+               'set vmid_text = "$&vmid_op"', "destroy all"]
+    for index, (band, vint) in enumerate(points):
+        if not 0 <= band <= 15:
+            raise ValueError(f"band {band} is not a 4-bit code")
+        control += [f"alter vband{bit} dc = {level(band, bit, vdd)}" for bit in range(4)]
+        if isinstance(vint, tuple):
+            control += [f"let vint_point = $vmid_text + {vint[1]:.4f}", "alter vvint dc = vint_point"]
+        else:
+            control.append(f"alter vvint dc = {vint:.4f}")
+        control += [f"tran 20p {run:.3g} 0 20p", f"wrdata {name}_{index:02d}.txt v(clk)", "destroy all"]
+    log = environment.simulate(name, body, "\n".join(control))
+    found = re.search(r"(?m)^vmid_v = (\S+)", log)
+    if not found:
+        raise SystemExit(f"{environment.bench}: {name} printed no vmid")
+    vmid = float(found[1])
+    hertz = []
+    for index in range(len(points)):
+        table = measure.distinct_times(measure.read_table(environment.folder / f"{name}_{index:02d}.txt", ["time", "v(clk)"]))
+        hertz.append(measure.frequency(table["time"], table["v(clk)"], vdd / 2, SETTLED, run))
+    return vmid, hertz
+
+
+# figures
+
+def nearest_band(hertz_at_vmid, target):
+    """The band whose frequency at vmid lies nearest the target."""
+    values = numpy.asarray(hertz_at_vmid, float)
+    if values.ndim != 1 or len(values) == 0 or not numpy.all(numpy.isfinite(values)):
+        raise MeasureError("band frequencies must be a non-empty list of finite numbers")
+    return int(numpy.argmin(numpy.abs(values - target)))
+
+
+def _bands(low, middle, high):
+    low, middle, high = (numpy.asarray(values, float) for values in (low, middle, high))
+    if not (low.shape == middle.shape == high.shape) or low.ndim != 1 or len(low) < 2:
+        raise MeasureError("every band needs its frequency at the low end, vmid and the high end")
+    if not numpy.all(numpy.isfinite(low) & numpy.isfinite(middle) & numpy.isfinite(high)):
+        raise MeasureError("a band frequency is not finite")
+    if numpy.any(high <= low):
+        raise MeasureError("a band does not speed up from the low to the high end of vint")
+    return low, middle, high
+
+
+def window_pairs(low, high, window=(WINDOW_LOW_HZ, WINDOW_HIGH_HZ)):
+    """Indices b of the adjacent pairs (b, b + 1) whose spans together reach into the window."""
+    return [band for band in range(len(low) - 1)
+            if min(low[band], low[band + 1]) <= window[1] and max(high[band], high[band + 1]) >= window[0]]
+
+
+def overlap_pct(low, middle, high):
+    """Least overlap of adjacent bands that reach into 500 to 800 MHz.
+
+    A band spans from its frequency at the low end of vint to that at the high end. The overlap
+    of bands b and b + 1 is the part of the two spans that they share, over the span of band b,
+    so a gap between them reads negative."""
+    low, middle, high = _bands(low, middle, high)
+    pairs = window_pairs(low, high)
+    if not pairs:
+        raise MeasureError("no pair of adjacent bands reaches into the window")
+    return min(100 * (high[band] - low[band + 1]) / (high[band] - low[band]) for band in pairs)
+
+
+def span_over_step(low, middle, high):
+    """Least band span over the step at vmid to the next band, among the same pairs."""
+    low, middle, high = _bands(low, middle, high)
+    pairs = window_pairs(low, high)
+    if not pairs:
+        raise MeasureError("no pair of adjacent bands reaches into the window")
+    ratios = []
+    for band in pairs:
+        step = middle[band + 1] - middle[band]
+        if step <= 0:
+            raise MeasureError(f"band {band + 1} is not faster than band {band} at vmid")
+        ratios.append((high[band] - low[band]) / step)
+    return min(ratios)
+
+
+def slope(time, value, start, stop):
+    """Least-squares slope of value over [start, stop], in units per second."""
+    time, value = numpy.asarray(time, float), numpy.asarray(value, float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise MeasureError("time and value must be equal one-dimensional arrays")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(value))):
+        raise MeasureError("the waveform holds a value that is not finite")
+    if not stop > start or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the run")
+    inside = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(inside) < 10:
+        raise MeasureError("fewer than ten points in the window")
+    return float(numpy.polyfit(time[inside], value[inside], 1)[0])
+
+
+def drift_ppm_per_us(volts_per_second, hertz_per_volt, hertz):
+    """Relative frequency drift of a held vint, in ppm per microsecond (numerically a fraction per second)."""
+    if not hertz > 0:
+        raise MeasureError("the frequency must be positive")
+    return volts_per_second * hertz_per_volt / hertz
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasureError("no values, or a value that is not finite")
+    return max(values, key=abs)

@@ -1,5 +1,22 @@
 # cp_int design notes
 
+The integral pump steps I_I in 2 µA per code (I_I = 2 µA × ii_code). The code DAC sets 1 µA per code into the PMOS diode, and the UP source and the lvt sink mirror it by two. The design point with the wider vtoi_int is about 20 µA (code 10), so ζ holds with a fixed I_I once g_mi follows the band current.
+
+The hold path is unchanged. In hold the CMOS switch to vint opens, both sources stay on, and the OTA holds the sources' node at vint, so the open switch sees only the OTA's follower error. The preset path is a T-switch whose middle node is driven from the OTA output outside preset. Mode changes kick vint by far less than the 2 mV (40 fC on C_I) allowed.
+
+## From 4 µA to 2 µA per code
+
+The first cut mirrored the DAC current by four (code 10 gave about 40 µA). The UP source went from W = 192 µm (32 fingers) to 96 µm (16 fingers) and the sink from 48 µm (16 fingers) to 24 µm (8 fingers), both at L = 2 µm. The finger widths stay at 6 µm and 3 µm, so each output device sits in the same model bin as its diode and the ratio is exactly two. The DAC, the steering and hold switches, the OTA and C_I were left alone. The steering switches now carry half the current they were sized for, which only adds headroom at vint = 1.3 V.
+
+| Figure (pump_int, schematic) | tt, 27 C |
+|---|---|
+| code 1, UP and DN over vint 0.4 to 1.3 V | 1.91 to 1.94 µA, 1.93 to 2.24 µA |
+| code 10, UP and DN | 20.20 to 20.47 µA, 20.09 to 21.56 µA |
+| code 31, UP and DN | 61.65 to 62.54 µA, 61.02 to 64.10 µA |
+| kick when hold rises (code 31, vint at vmid) | −0.083 mV |
+
+The figures come from `signoff sim signoff/catwalk.toml pump_int --corner tt`. The hold leakage at 125 C is taken by the holdover bench, with the chain on vint as load and the bias block's own vmid and reference.
+
 ## Failures met while designing
 
 **pfet_01v8_lvt at L = 0.15 um.** The first netlist stopped with "could not find a valid modelname" on the steering switches. The kit bins pfet_01v8_lvt from L = 0.35 um only, so every lvt PMOS in the pump uses 0.35 um.
