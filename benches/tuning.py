@@ -21,7 +21,7 @@ VINT_HIGH = 1.3
 WINDOW_LOW_HZ = 500e6
 WINDOW_HIGH_HZ = 800e6
 RUN = 40e-9
-SHORT_RUN = 25e-9
+SHORT_RUN = 20e-9
 SETTLED = 10e-9
 
 _ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
