@@ -1,4 +1,4 @@
-"""Tuning runs of the catwalk chain, and the range, drift and duty figures drawn from them."""
+"""Tuning runs of the catwalk chain, and the range and drift figures drawn from them."""
 
 import math
 import os

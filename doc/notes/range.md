@@ -1,0 +1,20 @@
+# Range bench
+
+The range bench (`benches/range.py`, command bench `range`) runs the tuning chain (bias, band DAC, both converters, ring and d2c, on transistors) at every band with vint at 0.4 V, vmid and 1.3 V. One ngspice process a corner reruns a 40 ns transient for each of the 48 points (`alter` in a `.control` loop), and the frequency is taken at the d2c output from 10 ns on. vp sits on vref, both pump references are loaded by a diode like the pump's own, and clk carries 30 fF for the divider and the spine input.
+
+| Figure | Meaning |
+|---|---|
+| f_low_mhz | band 0 at vint 0.4 V |
+| f_high_mhz | band 15 at vint 1.3 V |
+| overlap_pct | least overlap of two adjacent bands that reach into 500 to 800 MHz |
+| span_over_step | least span of a band over the step to the next band at vmid, over the same pairs |
+
+A band spans from its frequency at 0.4 V to that at 1.3 V. The overlap of bands b and b + 1 is the part of the two spans that they share, over the span of band b, so a gap between two bands reads negative. A pair counts when either of its bands reaches into 500 to 800 MHz. For example, in the tt run of the schematic band 4 spans 729 to 813 MHz and band 5 starts at 774 MHz, so their overlap is (813 − 774) / (813 − 729) = 47%.
+
+The bench also writes `tuning_curves.csv` (band, vint, MHz) into its run folder, and `doc/plots/tuning_curves.py` draws the curves from it.
+
+The range rows are written for the extracted ring, which does not exist yet. Until it is drawn they stay pending, and the bench runs on the schematic ring.
+
+## Results
+
+RESULTS_TABLE
