@@ -10,21 +10,37 @@ We take it at vint 0.4 V, vmid and 1.3 V, in the band nearest 800 MHz and in the
 
 1. **Band choice.** The tuning chain (bias, band DAC, both converters, ring and d2c, on transistors) runs every band at vint = vmid for 25 ns, in one ngspice process. The bands whose frequency at vmid lies nearest 800 MHz and 500 MHz are kept.
 2. **Oscillator gain.** For each of those bands the chain runs at vint 0.4 and 0.45 V, vmid − 25 mV, vmid, vmid + 25 mV, 1.25 and 1.3 V, 40 ns each. The gain at a hold voltage is the frequency step over the 50 mV pair beside it, and f is the frequency at the hold voltage itself.
-3. **Hold.** For each band and hold voltage a deck holds cp_int at ii_code = 31, with its own C_I, on a chain at that band. The pump's reference and vmid come from that chain's bias block, so the preset T-switch sees the real vmid on its far side. The node starts at the hold voltage with the PFD idle, and hold rises at 1 µs through a kit clock buffer from a 50 Ω source with 100 ps edges. Beside it sits the plainly gated pump: the same UP source and lvt sink with their gates tied off, a 100 µm × 100 µm cap_mim_m3_1 and its own chain as load.
-4. **Slope.** A straight line is fitted to vint from 3 µs to 13 µs.
+3. **Hold.** For each hold voltage a deck holds cp_int at ii_code = 31, with its own C_I, and a chain at the band near 800 MHz on vint. The pump's reference and vmid come from that chain's bias block, so the preset T-switch sees the real vmid on its far side. The node starts at the hold voltage with the PFD idle, and hold rises at 1 µs through a kit clock buffer from a 50 Ω source with 100 ps edges. Beside it sits the plainly gated pump: the same UP source and lvt sink with their gates tied off, a 100 µm × 100 µm cap_mim_m3_1 and its own chain as load.
+4. **Slope.** A straight line is fitted to vint from 3 µs to 13 µs, and each slope is turned into a drift with the gain and frequency of both bands at that voltage.
 
 Code 31 is used because the sources' mismatch flows into the OTA in hold, and the larger it is, the larger the follower's offset across the open switch. Any code the register block sets leaks no more than that.
 
 ## Choices that are not obvious
 
-**The rings are clamped in the hold decks.** Each chain in a hold deck has outp tied to vss and outn to vdd, so its ring stands still while bias, band DAC, converters and the ring's isum diode keep their operating point. A running ring forces 20 ps steps, and 13 µs of it would cost about 20 minutes a deck. vint only sees the vtoi_int gate, and the kit's models carry no gate tunnelling current (igcmod = igbmod = 0), so the running ring cannot change the DC current into vint. The gain runs use free-running chains.
+**The rings are clamped in the hold decks.** Each chain in a hold deck has outp tied to vss and outn to vdd, so its ring stands still while bias, band DAC, converters and the ring's isum diode keep their operating point. A running ring forces 20 ps steps, and 13 µs of it would cost about a quarter of an hour a deck (the chain alone took 3.2 s for 40 ns at tt on an idle machine). vint only sees the vtoi_int gate, and the kit's models carry no gate tunnelling current (igcmod = igbmod = 0), so the running ring cannot change the DC current into vint. The gain runs use free-running chains.
 
 **The window.** With the first-cut cells at ss and 125 C, the slope read from 1 to 3 µs after the hold edge already agrees with the slope from 3 to 13 µs within 0.01 µV/µs, so the OTA has taken over the sources' node long before the window opens. Over 10 µs a 0.1 nA hold current on 20 pF moves vint by 50 µV. That is five hundred times the simulator's voltage tolerance (0.1 µV), and the fit reads it to about 0.2%.
 
-**Mismatch.** Every deck of a run uses the sample's seed, but the decks hold different circuits, so the chains of the gain runs and those of the hold decks draw their own mismatch. The gain moves little with mismatch. The hold slope is the figure that mismatch moves, and both hold decks of one voltage draw the same sample (the two bands give the same slope to the last digit, which also shows that the load's band does not change the leak).
+**One load band.** A first version of the bench held each band on its own decks, and at ss and 125 C the two bands gave the same slope to 0.1 nV/µs, because vint sees nothing of the load but a gate. The hold decks now put only the band near 800 MHz on vint, which halves their cost.
+
+**Mismatch.** Every deck of a run uses the sample's seed, but the decks hold different circuits, so the chains of the gain runs and those of the hold decks draw their own mismatch. The gain moves little with mismatch, and the hold slope is the figure that mismatch moves. `signoff` also runs the bench once without mismatch for the stretch and plain rows, which carry no sample count.
 
 **The 500 MHz band on the first-cut ring.** At ss and 125 C the first-cut ring runs at about 700 MHz in band 0, so the "500 MHz band" there is band 0 well above 500 MHz. The bench reports what the chain gives and will follow the temperature redesign of bias, band DAC and converters without edits.
 
 ## Results
 
-RESULTS_TABLE
+These come from the first-cut cells on the schematic at 125 C, with `signoff sim signoff/catwalk.toml holdover --corner CORNER --at temp=125 --samples 8`. Ranges run over the 8 mismatch samples, and the run time covers them and the run without mismatch, on a shared, loaded machine. A negative slope means that vint falls.
+
+| Figure | ss, 1.71 V | ff, 1.89 V |
+|---|---|---|
+| bands used (frequency at vmid) | 2 or 3 (785 to 804 MHz), 0 (688 to 720 MHz) | 0 for both (970 to 1019 MHz) |
+| hold slope at 0.4 V, vmid, 1.3 V | −3.67 to −3.69, −3.80 to −3.84, −3.90 to −4.04 µV/µs | −4.36 to −4.54, −4.63 to −4.82, −4.71 to −5.03 µV/µs |
+| hold current on 20 pF, largest | 81 pA | 101 pA |
+| plainly gated pump, same points | −15.9 to −16.4, −17.3 to −17.7, −18.7 to −19.3 µV/µs | −49.8 to −51.4, −55.7 to −57.4, −60.0 to −61.8 µV/µs |
+| vint gain, both bands | 73 to 95 MHz/V | 16.5 to 18.3 MHz/V at 0.4 V, 110 to 122 MHz/V at vmid and 1.3 V |
+| kick when hold rises | −0.05 to −0.11 mV | −0.07 to −0.14 mV |
+| drift_ppm_per_us | 0.478 to 0.522 (0.489 without mismatch) | 0.534 to 0.566 (0.562 without mismatch) |
+| plain_drift_ppm_per_us | 2.25 to 2.46 (2.31 without mismatch) | 6.64 to 7.20 (6.80 without mismatch) |
+| run time | 1534 s | 1334 s |
+
+Both corners hold the binding 30 ppm/µs and the 10 ppm/µs stretch goal by a wide margin, and the low-leakage pump leaks about a twelfth of what the plainly gated pump leaks at ff. The hold current hardly moves with mismatch, so it is set by junction leakage on vint rather than by the OTA's offset. The first-cut vtoi_int gives only 73 to 122 MHz/V, and the wider converter planned for temperature (about 285 MHz/V at 800 MHz) will scale the drift up by about three, still far inside both limits. On the first-cut chain no band reaches 500 MHz at 125 C, so both corners judge the lowest band.

@@ -17,4 +17,12 @@ The range rows are written for the extracted ring, which does not exist yet. Unt
 
 ## Results
 
-RESULTS_TABLE
+These come from the first-cut cells on the schematic, with `signoff sim signoff/catwalk.toml range --corner CORNER --out build/signoff/range-CORNER`. The run times were taken on a shared, loaded machine.
+
+| Corner | f_low_mhz | f_high_mhz | overlap_pct | span_over_step | vmid | Run time |
+|---|---|---|---|---|---|---|
+| tt (1.8 V, 27 C) | 526.38 | 1205.98 | 46.37 | 1.956 | 0.849 V | 515 s |
+| ss (1.71 V, 125 C) | 676.23 | 1198.23 | 46.59 | 1.939 | 0.807 V | 292 s |
+| ff (1.89 V, −40 C) | 495.90 | 1310.16 | 46.48 | 1.948 | 0.891 V | 477 s |
+
+The first-cut chain misses 500 MHz at tt and ss, and the hot ss corner runs faster than tt because the ring speeds up as the die heats (the temperature section of the architecture). Every band spans just under two band steps, where the plan asks for at least two. Both are for the redesign of bias, band DAC and converters, which this bench follows without edits. The curves are plotted in `doc/plots/tuning_curves_tt.png`, `_ss.png` and `_ff.png`.

@@ -20,4 +20,12 @@ The chains of the band choice and of the spine deck draw their own mismatch, sin
 
 ## Results
 
-RESULTS_TABLE
+These come from the first-cut cells on the schematic (spine with its estimated wire loads), 8 mismatch samples a corner, with `signoff sim signoff/catwalk.toml spine --corner CORNER`. Each range runs over the 8 samples, and the run times were taken on a shared, loaded machine.
+
+| Corner | Band near 800 MHz: f at tap3, duty | Band near 500 MHz: f at tap3, duty | power_mw | Run time |
+|---|---|---|---|---|
+| tt (1.8 V, 27 C) | bands 4 and 5: 752.9 to 813.6 MHz, 49.96 to 51.22% | band 0: 570.9 to 592.1 MHz, 49.40 to 50.81% | 4.55 to 4.92 | 675 s |
+| ss (1.71 V, 125 C) | bands 2 and 3: 771.0 to 820.5 MHz, 50.42 to 52.16% | band 0: 705.1 to 723.0 MHz, 49.52 to 51.87% | 4.25 to 4.52 | 515 s |
+| ff (1.89 V, −40 C) | bands 4 and 5: 764.1 to 833.5 MHz, 48.18 to 49.24% | band 0: 553.1 to 579.7 MHz, 48.12 to 49.35% | 5.07 to 5.53 | 712 s |
+
+Every value lies within 43 to 57%. The d2c output itself sits within 48.5 to 50.7% at all three corners, so the spine moves the duty cycle by −1.4 to +1.5 points. The first-cut ring reaches no lower than band 0, so the "500 MHz" band runs at 553 to 723 MHz until the band DAC's range is widened.
