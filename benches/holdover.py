@@ -15,10 +15,10 @@ TARGETS = (("800", 800e6), ("500", 500e6))
 GAIN_STEP = 0.05
 
 # Hold timing. The hold edge comes after 1 us of tracking, and the slope is read from 3 us to 13 us.
-# At ss and 125 C the slope read over 1 to 3 us after the edge already agrees with that over
-# 3 to 13 us to within 0.01 uV/us, so the OTA has taken over the sources' node well before the
-# window opens. Over 10 us a 0.1 nA hold current on 20 pF moves vint by 50 uV, five hundred times
-# the simulator's voltage tolerance, and the fit reads it to about 0.2%.
+# In a trial deck of the first-cut cells at ss and 125 C, the slope over 1 to 3 us after the edge
+# already agreed with that over 3 to 13 us within 0.01 uV/us, so the OTA has taken over the
+# sources' node well before the window opens. Over 10 us a 0.1 nA hold current on 20 pF moves vint
+# by 50 uV, five hundred times the simulator's voltage tolerance.
 HOLD_AT = 1e-6
 WINDOW_START = 3e-6
 WINDOW_STOP = 13e-6
@@ -44,9 +44,7 @@ def gain_at(hertz):
 
 
 def hold_deck(vdd, band, vint):
-    """Low-leakage and plainly gated pumps held at one voltage, each with a chain at the band on its node.
-
-    The slope is read by a straight-line fit from WINDOW_START to WINDOW_STOP, as the deck says."""
+    """Low-leakage and plainly gated pumps held at one voltage, each with a chain at the band on its node."""
     lines = [
         "vdd vdd 0 {vdd}",
         "vlow level_low 0 0",
