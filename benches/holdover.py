@@ -16,7 +16,7 @@ GAIN_STEP = 0.05
 
 # Hold timing. The hold edge comes after 1 us of tracking, and the slope is read from 3 us to 13 us.
 # In a trial deck of the first-cut cells at ss and 125 C, the slope over 1 to 3 us after the edge
-# already agreed with that over 3 to 13 us within 0.01 uV/us, so the OTA has taken over the
+# already agreed with the later slope within 0.02 uV/us, so the OTA has taken over the
 # sources' node well before the window opens. Over 10 us a 0.1 nA hold current on 20 pF moves vint
 # by 50 uV, five hundred times the simulator's voltage tolerance.
 HOLD_AT = 1e-6

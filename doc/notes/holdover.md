@@ -19,7 +19,7 @@ Code 31 is used because the sources' mismatch flows into the OTA in hold, and th
 
 **The rings are clamped in the hold decks.** Each chain in a hold deck has outp tied to vss and outn to vdd, so its ring stands still while bias, band DAC, converters and the ring's isum diode keep their operating point. A running ring forces 20 ps steps, and 13 µs of it would cost about a quarter of an hour a deck (the chain alone took 3.2 s for 40 ns at tt on an idle machine). vint only sees the vtoi_int gate, and the kit's models carry no gate tunnelling current (igcmod = igbmod = 0), so the running ring cannot change the DC current into vint. The gain runs use free-running chains.
 
-**The window.** In a trial deck of the first-cut cells at ss and 125 C, the slope read from 1 to 3 µs after the hold edge already agreed with the slope from 3 to 13 µs within 0.01 µV/µs, so the OTA has taken over the sources' node long before the window opens. Over 10 µs a 0.1 nA hold current on 20 pF moves vint by 50 µV, which is five hundred times the simulator's voltage tolerance (0.1 µV).
+**The window.** In a trial deck of the first-cut cells at ss and 125 C, the slope read from 1 to 3 µs after the hold edge already agreed with the later slope within 0.02 µV/µs, so the OTA has taken over the sources' node long before the window opens. Over 10 µs a 0.1 nA hold current on 20 pF moves vint by 50 µV, which is five hundred times the simulator's voltage tolerance (0.1 µV).
 
 **One load band.** A first version of the bench held each band on its own decks, and at ss and 125 C the two bands gave the same slope to 0.1 nV/µs, because vint sees nothing of the load but a gate. The hold decks now put only the band near 800 MHz on vint, which halves their cost.
 
