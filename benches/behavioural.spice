@@ -43,7 +43,7 @@ cp vp vref 1.6p
 .ends cp_prop
 
 .subckt cp_int vdd vss up upb dn dnb ii4 ii3 ii2 ii1 ii0 hold guard preset iref vmid vint
-bpump vss vint i = 4u*(16*u(v(ii4)-0.9)+8*u(v(ii3)-0.9)+4*u(v(ii2)-0.9)+2*u(v(ii1)-0.9)+u(v(ii0)-0.9))*(u(v(up)-0.9)-u(v(dn)-0.9))*(1-u(v(hold)-0.9))*(1-u(v(guard)-0.9))
+bpump vss vint i = 2u*(16*u(v(ii4)-0.9)+8*u(v(ii3)-0.9)+4*u(v(ii2)-0.9)+2*u(v(ii1)-0.9)+u(v(ii0)-0.9))*(u(v(up)-0.9)-u(v(dn)-0.9))*(1-u(v(hold)-0.9))*(1-u(v(guard)-0.9))
 bpreset vss vint i = u(v(preset)-0.9)*(v(vmid)-v(vint))/1k
 * .ic crashes ngspice 45 beside XSPICE gates, so the start voltage is forced for the first nanosecond
 bstart vss vint i = (vint_start-v(vint))/100*(1-u(time-1n))
