@@ -21,8 +21,7 @@ CHAIN = ROOT / "top/catwalk_chain.spice"
 
 # pump codes at which the current per step is fitted, and the vint points of the tail sweep
 CODES = (4, 14, 31)
-VINT_LOW, VINT_HIGH, VINT_STEP = 0.0, 1.4, 0.1
-GM_STEP = 0.02
+GM_STEP = 0.04
 PROPORTIONAL_OFF = -0.8
 
 # Ring table: one window a band at vmid, then the ends of the range through vp. vtoi_int filters
@@ -189,6 +188,8 @@ class Runner:
         ]
         control = ["op", "let vmid_v = v(vmid)", "let vref_v = v(vref)", "set vmid_value = $&vmid_v",
                    "set vref_value = $&vref_v", "wrdata static_bias.txt vmid_v vref_v",
+                   f"let vint_low = vmid_v - {GM_STEP}", "set vint_low_value = $&vint_low",
+                   f"let vint_high = vmid_v + {GM_STEP * 1.001}", "set vint_high_value = $&vint_high",
                    "alter vrefpump $vref_value", "alter visense $vmid_value"]
 
         def levels(up, dn, code):
@@ -218,17 +219,19 @@ class Runner:
                     "let gi_re = real(i(v.xchain.vsense))", "let gi_im = imag(i(v.xchain.vsense))",
                     "wrdata static_ac_int.txt gi_re gi_im"]
         tables += ["static_ac.txt", "static_ac_int.txt"]
+        # tail current at vmid and a step either side, then at the converters' floor, for each band
         for band in range(16):
             control += [f"alter vband{index} {v if (band >> index) & 1 else 0}" for index in range(4)]
-            control += ["alter vvp 0", f"dc vint {VINT_LOW} {VINT_HIGH} {VINT_STEP}",
+            control += ["alter vvp 0", f"dc vint $vint_low_value $vint_high_value {GM_STEP}",
                         f"wrdata static_tail_{band}.txt i(v.xchain.vsense)",
-                        f"alter vvp {PROPORTIONAL_OFF}", "dc vint 0 0.1 0.1",
-                        f"wrdata static_floor_{band}.txt i(v.xchain.vsense)"]
+                        f"alter vvp {PROPORTIONAL_OFF}", "alter vint 0", "op",
+                        f"wrdata static_floor_{band}.txt i(v.xchain.vsense)", "alter vint $vmid_value"]
             tables += [f"static_tail_{band}.txt", f"static_floor_{band}.txt"]
         control += [f"alter vband{index} {v if (5 >> index) & 1 else 0}" for index in range(4)]
-        control += ["alter vint $vmid_value", f"dc vvp {PROPORTIONAL_OFF} {GM_STEP} {GM_STEP}",
-                    "wrdata static_vp.txt i(v.xchain.vsense)"]
-        tables.append("static_vp.txt")
+        control += ["alter vint $vmid_value", f"dc vvp {-GM_STEP} {GM_STEP} {GM_STEP}",
+                    "wrdata static_vp.txt i(v.xchain.vsense)",
+                    f"alter vvp {PROPORTIONAL_OFF}", "op", "wrdata static_vp_off.txt i(v.xchain.vsense)"]
+        tables += ["static_vp.txt", "static_vp_off.txt"]
         return self.run("static", "\n".join(chain + pumps), control, tables)
 
     # ring frequency against tail current, and the divider's delay, in one transient
@@ -371,34 +374,26 @@ def static_figures(tables, vdd):
                                        tables["static_ac_int.txt"]["gi_im"])
 
     # vtoi_prop: slope at vref, and its share as the drop to vp - vref = PROPORTIONAL_OFF (band 5, vmid)
-    sweep = tables["static_vp.txt"]
-    offsets, current = sweep["v-sweep"], sweep["i(v.xchain.vsense)"]
-
-    def at(offset):
-        index = numpy.argmin(numpy.abs(offsets - offset))
-        if abs(offsets[index] - offset) > 1e-6:
-            raise BlockError(f"static_vp: no point at vp - vref = {offset} V")
-        return float(current[index])
-
-    figures["vtoi_prop_gm_a_per_v"] = (at(GM_STEP) - at(-GM_STEP)) / (2 * GM_STEP)
-    figures["vtoi_prop_quiescent_a"] = at(0.0) - at(PROPORTIONAL_OFF)
+    sweep = tables["static_vp.txt"]["i(v.xchain.vsense)"]
+    if len(sweep) != 3:
+        raise BlockError(f"static_vp: {len(sweep)} points, 3 expected")
+    figures["vtoi_prop_gm_a_per_v"] = float(sweep[2] - sweep[0]) / (2 * GM_STEP)
+    figures["vtoi_prop_quiescent_a"] = float(sweep[1] - tables["static_vp_off.txt"]["i(v.xchain.vsense)"][0])
 
     # Band DAC and vtoi_int. With vint at 0 V and vp well below vref both converters sit at their
     # floor, which is booked to the band DAC, so the three shares add up to the measured tail current.
-    tail, floor, middle, gain = {}, [], [], []
+    floor, middle, gain = [], [], []
     for band in range(16):
-        table = tables[f"static_tail_{band}.txt"]
-        vint, current = table["v-sweep"], table["i(v.xchain.vsense)"]
-        tail[band] = (vint, current)
-        near = numpy.argsort(numpy.abs(vint - vmid))[:4]
-        fit = numpy.polyfit(vint[near] - vmid, current[near], 2)
-        middle.append(float(fit[2]))
-        gain.append(float(fit[1]))
+        current = tables[f"static_tail_{band}.txt"]["i(v.xchain.vsense)"]
+        if len(current) != 3:
+            raise BlockError(f"static_tail_{band}: {len(current)} points, 3 expected")
+        middle.append(float(current[1]))
+        gain.append(float(current[2] - current[0]) / (2 * GM_STEP))
         floor.append(float(tables[f"static_floor_{band}.txt"]["i(v.xchain.vsense)"][0]))
     figures["band_dac_a"] = floor
     figures["vtoi_int_quiescent_a"] = [mid - low - figures["vtoi_prop_quiescent_a"] for mid, low in zip(middle, floor)]
     figures["vtoi_int_gm_a_per_v"] = gain
-    return figures, tail
+    return figures
 
 
 def pole(frequency, real, imaginary, at=3e6):
@@ -490,9 +485,9 @@ ABSENT_S = 1e-6
 
 
 def measure_corner(folder, header, netlist, vdd, corner):
-    """Run the block decks at one corner and return the checked parameter set and the raw tail sweeps."""
+    """Run the block decks at one corner; returns the checked parameter set and notes on it."""
     runner = Runner(folder, header, netlist, vdd)
-    figures, tail = static_figures(runner.static(), vdd)
+    figures = static_figures(runner.static(), vdd)
     steps, ring_table = runner.ring()
     figures.update(ring_figures(steps, ring_table, vdd))
     figures.update(divider_figures(runner.divider(), vdd))
@@ -506,4 +501,4 @@ def measure_corner(folder, header, netlist, vdd, corner):
     figures.update(timing)
     figures["corner"] = corner
     figures["source"] = "benches/blocks.py at this corner on the schematics" + (f" ({'; '.join(notes)})" if notes else "")
-    return params.validate(figures), tail, notes
+    return params.validate(figures), notes

@@ -1,6 +1,6 @@
 `timescale 1ns / 1fs
 
-// Loop model with static controls and a reference whose edges can be shifted or phase modulated
+// Loop model with static controls, released at enable_ns
 module model_loop_tb;
   logic clk_ref = 0;
   logic pfd_en = 0;
@@ -20,8 +20,6 @@ module model_loop_tb;
   real enable_ns = 0.0;
   real stop_ns = 2000.0;
   real scale = 1.0;
-  real modulation_s = 0.0;
-  real modulation_hz = 1.0e6;
 
   initial begin
     if (!$value$plusargs("band=%d", value)) $fatal(1, "model_loop_tb: +band= missing");
@@ -36,8 +34,6 @@ module model_loop_tb;
     void'($value$plusargs("enable_ns=%f", enable_ns));
     void'($value$plusargs("stop_ns=%f", stop_ns));
     void'($value$plusargs("ring_scale=%f", scale));
-    void'($value$plusargs("modulation_s=%f", modulation_s));
-    void'($value$plusargs("modulation_hz=%f", modulation_hz));
     dut.ring_scale = scale;
   end
 
@@ -49,13 +45,12 @@ module model_loop_tb;
     hold = 0;
   end
 
-  // reference edge k at first_ns + k periods, shifted by the modulation
+  // reference edge k at first_ns + k periods
   initial begin
-    real edge_ns, shift_ns;
+    real edge_ns;
     #0;
     for (int k = 0; ; k++) begin
-      shift_ns = modulation_s * 1.0e9 * $sin(2.0 * 3.141592653589793 * modulation_hz * (first_ns + k * period_ns) * 1.0e-9);
-      edge_ns = first_ns + k * period_ns + shift_ns;
+      edge_ns = first_ns + k * period_ns;
       if (edge_ns > stop_ns) break;
       #(edge_ns - $realtime) clk_ref = 1;
       #(0.5 * period_ns) clk_ref = 0;
