@@ -332,13 +332,14 @@ class Runner:
 
 
 def pulse_after(table, name, start, stop, level):
-    """Width of the first pulse of a signal that rises inside [start, stop]; None if it never falls."""
+    """Rise time and width of the first pulse that rises inside [start, stop]; the width is None
+    if the signal never falls before the run ends."""
     rises = measure.crossings(table["time"], table[name], level, "rise")
     rises = rises[(rises >= start) & (rises <= stop)]
     if len(rises) == 0:
         raise BlockError(f"{name} never rises between {start:g} and {stop:g} s")
     falls = measure.crossings(table["time"], table[name], level, "fall")
-    falls = falls[(falls > rises[0]) & (falls <= stop)]
+    falls = falls[falls > rises[0]]
     return rises[0], (falls[0] - rises[0]) if len(falls) else None
 
 
@@ -400,7 +401,7 @@ def pole(frequency, real, imaginary, at=3e6):
     """Single real pole with the transfer's phase lag at 3 MHz, near the loop's crossover."""
     frequency = numpy.real(numpy.asarray(frequency))
     lag = -numpy.unwrap(numpy.angle(numpy.asarray(real) + 1j * numpy.asarray(imaginary)))
-    lag -= lag[0]
+    lag -= numpy.pi * numpy.round(lag[0] / numpy.pi)
     if not frequency[0] < at < frequency[-1]:
         raise BlockError(f"the AC sweep does not reach {at:g} Hz")
     lag_at = float(numpy.interp(numpy.log10(at), numpy.log10(frequency), lag))

@@ -350,7 +350,7 @@ module catwalk_rnm_loop (
     phase_error_time_s = at;
     phase_error_s = error;
     phase_errors++;
-    if (phase_log != 0) $fwrite(phase_log, "%.6e %.6e\n", at, error);
+    if (phase_log != 0) $fwrite(phase_log, "%.12e %.9e\n", at, error);
   endtask
 
   task automatic pair_reference();
@@ -404,8 +404,9 @@ module catwalk_rnm_loop (
 
   task automatic handle_due();
     if (due_now(count_at)) begin
+      // Delays round to 1 fs, so the count can fire a hair early. The small negative remainder is
+      // kept, so that the rounding never adds up over many periods.
       ring_cycles -= real'(n_div);
-      if (ring_cycles < 0.0) ring_cycles = 0.0;
       divider_rise_at = now_s() + divider_delay_s;
       divider_fall_at = now_s() + divider_delay_s + 0.5 * real'(n_div) / frequency_hz;
     end

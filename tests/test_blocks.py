@@ -1,0 +1,109 @@
+import math
+import pathlib
+import sys
+
+import numpy
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
+
+
+def square(time, period, delay=0.0, high=1.8):
+    return numpy.where(((time - delay) % period) < period / 2, high, 0.0)
+
+
+def test_ports_and_instance_by_name():
+    netlist = ".subckt pfd vdd vss ref div\n+ en up\nm1 a b c d nfet\n.ends\n"
+    assert blocks.ports(netlist, "pfd") == ["vdd", "vss", "ref", "div", "en", "up"]
+    line = blocks.instance("x1", "pfd", ["vdd", "vss", "ref", "div", "en", "up"],
+                           {"up": "u", "en": "e", "div": "d", "ref": "r", "vss": "0", "vdd": "v"})
+    assert line == "x1 v 0 r d e u pfd"
+    with pytest.raises(blocks.BlockError, match="no connection for port en"):
+        blocks.instance("x1", "pfd", ["vdd", "en"], {"vdd": "v"})
+    with pytest.raises(blocks.BlockError, match="no subcircuit ring"):
+        blocks.ports(netlist, "ring")
+
+
+def test_read_rows(tmp_path):
+    (tmp_path / "op.txt").write_text(" a  i(v1)  v(x)\n 0 2.5e-06 0.85\n")
+    table = blocks.read_rows(tmp_path / "op.txt")
+    assert table["i(v1)"][0] == pytest.approx(2.5e-6)
+    (tmp_path / "bad.txt").write_text(" a b\n 1 nan?\n")
+    with pytest.raises(blocks.BlockError, match="not numeric"):
+        blocks.read_rows(tmp_path / "bad.txt")
+    (tmp_path / "short.txt").write_text(" a b\n 1\n")
+    with pytest.raises(blocks.BlockError, match="do not match"):
+        blocks.read_rows(tmp_path / "short.txt")
+    with pytest.raises(blocks.BlockError, match="wrote no table"):
+        blocks.read_rows(tmp_path / "absent.txt")
+
+
+def test_per_step_through_zero():
+    assert blocks.per_step([4, 14, 31], [8e-6, 28e-6, 62e-6]) == pytest.approx(2e-6)
+    assert blocks.per_step([31, 4, 14], [62e-6, 8e-6, 28e-6]) == pytest.approx(2e-6)
+
+
+def test_passives_from_admittance():
+    frequency = numpy.geomspace(1e5, 1e8, 31)
+    omega = 2 * math.pi * frequency
+    figures = blocks.passives(frequency, numpy.full_like(frequency, 1 / 10e3), omega * 1.6e-12, omega * 20e-12)
+    assert figures["r_p_ohm"] == pytest.approx(10e3)
+    assert figures["c_p_f"] == pytest.approx(1.6e-12)
+    assert figures["c_i_f"] == pytest.approx(20e-12)
+    with pytest.raises(blocks.BlockError, match="out of sign"):
+        blocks.passives(frequency, numpy.full_like(frequency, 1 / 10e3), -omega * 1.6e-12, omega * 20e-12)
+
+
+@pytest.mark.parametrize("corner", [5e6, 30e6])
+def test_pole_of_a_single_pole(corner):
+    frequency = numpy.geomspace(1e5, 1e8, 31)
+    response = 2.3e-4 / (1 + 1j * frequency / corner)
+    assert blocks.pole(frequency, response.real, response.imag) == pytest.approx(corner, rel=1e-3)
+    leading = 2.3e-4 * (1 + 1j * frequency / corner)
+    with pytest.raises(blocks.BlockError, match="leads"):
+        blocks.pole(frequency, leading.real, leading.imag)
+
+
+def test_pulse_after_and_pfd_figures():
+    time = numpy.arange(0, 70e-9, 5e-12)
+
+    def pulse(start, width):
+        return numpy.where((time >= start) & (time < start + width), 1.8, 0.0)
+
+    table = {"time": time,
+             "v(up)": pulse(5.1e-9, 0.24e-9) + pulse(12.1e-9, 0.76e-9) + pulse(30.1e-9, 29.5e-9),
+             "v(dn)": pulse(5.1e-9, 0.22e-9),
+             "v(slip)": pulse(35.2e-9, 1e-9)}
+    figures = blocks.pfd_figures(table, True, 1.8)
+    assert figures["pfd_reset_delay_s"] == pytest.approx(0.23e-9, abs=10e-12)
+    assert figures["guard_armed_s"] == pytest.approx(0.76e-9, abs=10e-12)
+    assert figures["guard_s"] == pytest.approx(29.5e-9, abs=10e-12)
+    assert figures["slip_s"] == pytest.approx(5.1e-9, abs=10e-12)
+    # no unarmed guard: UP stays high to the end of the run
+    table["v(up)"] = pulse(5.1e-9, 0.24e-9) + pulse(12.1e-9, 0.76e-9) + pulse(30.1e-9, 50e-9)
+    assert blocks.pfd_figures(table, False, 1.8)["guard_s"] is None
+
+
+def test_divider_delay_and_ring_table():
+    time = numpy.arange(0, 40e-9, 2e-12)
+    clock = square(time, 1.25e-9, 0.1e-9)
+    divider = square(time, 20e-9, 0.1e-9 + 0.35e-9)
+    assert blocks.divider_figures({"time": time, "v(clk)": clock, "v(div)": divider}, 1.8)["divider_delay_s"] == \
+        pytest.approx(0.35e-9, abs=5e-12)
+
+    steps = [(0, 0.0), (1, 0.0), (15, 0.3)]
+    window = blocks.WINDOW
+    time = numpy.arange(0, 3 * window, 1e-12)
+    periods = [1 / 900e6, 1 / 600e6, 1 / 1200e6]
+    currents = [400e-6, 250e-6, 700e-6]
+    clock = numpy.zeros_like(time)
+    current = numpy.zeros_like(time)
+    for number, (period, amps) in enumerate(zip(periods, currents)):
+        inside = (time >= number * window) & (time < (number + 1) * window)
+        clock[inside] = square(time[inside], period)
+        current[inside] = amps
+    figures = blocks.ring_figures(steps, {"time": time, "v(clk)": clock, "i(v.xchain.vsense)": current}, 1.8)
+    assert figures["ring_isum_a"] == pytest.approx([250e-6, 400e-6, 700e-6])
+    assert figures["ring_frequency_hz"] == pytest.approx([600e6, 900e6, 1200e6], rel=1e-3)
