@@ -1,0 +1,111 @@
+# Real-number model notes
+
+The model (`model/catwalk_rnm.sv`) is the loop of the architecture's loop equations, written as an event-driven real-number model. `catwalk_rnm_loop` holds the analog loop and `catwalk_rnm` closes it with `catwalk_ctrl`, as the chip runs from reset. Every figure it uses is measured at the corner by `benches/blocks.py` on the schematics and kept in a flat JSON file, which `model/params.py` checks and turns into the text file that the model reads with `+params=FILE`.
+
+## How the model runs
+
+Between two events every pump current is constant, so each node has a closed-form answer. We integrate from event to event instead of stepping time, and a 38 µs run from reset takes about 0.05 s of CPU in Verilator.
+
+| Node | Between events |
+|---|---|
+| vp − vref | relaxes to I_pump·R_P with τ = R_P·C_P |
+| vint | ramps at I_int/C_I (hold and guard: hold leakage only; preset: held at vmid) |
+| vtoi_prop current | quiescent + g_mp·(vp − vref), through one real pole |
+| vtoi_int current | quiescent(band) + g_mi(band)·(vint − vmid), through one real pole |
+| I_sum | band DAC(band) + both converters |
+| ring | f = ring_scale · F(I_sum), F a measured table, linear between points |
+
+The ring curve is linearised at each event, so the phase integral is exact for a locally linear ring and the next divider count is found by Newton steps on that closed form. Events come every few nanoseconds (reference edges, divider edges, the PFD reset), which keeps the curvature error far below a femtosecond. Edges are placed to the simulators' 1 fs precision.
+
+One scheduler process sleeps until the next internal event (divider count, divider edge, PFD reset, guard or slip check) or until an input changes. Any change of an input first integrates the interval that ended with the old controls, then applies the new ones. A change of `ring_scale` by the bench takes effect at once.
+
+The PFD is tri-state. UP and DN both stay on for the reset delay after the later edge, and pfd_en low clears both. A pulse longer than guard_armed_s (with guard_en high) or guard_s (always) trips the guard, which clears the PFD, holds it off and opens the hold switch until guard_clr. slip rises on every pulse longer than slip_s and falls when the pulse ends, but stays up for at least 1 ns so that a flop clocked by it can catch it.
+
+The model logs the phase error of every reference edge against the divider edge within half a period (`+phase_log=FILE`, reference edge time and divider edge less reference edge, in s) and, once a reference period, vint, vp, frequency_hz, guard and preset (`+trace_log=FILE`). vint, vp, frequency_hz, isum_a, phase_error_s and ring_scale are real variables of `catwalk_rnm_loop`, reachable hierarchically (`dut.loop.vint` inside `catwalk_rnm`). `+vint_start=V` sets the integral node's start.
+
+## Parameters
+
+All values are in SI units. blocks.py measures every one of them at the corner. vtoi_prop_pole_hz and vtoi_int_pole_hz may be left out of a set that is typed in, and the converter is then taken as instantaneous.
+
+| Key | Unit | Measured as |
+|---|---|---|
+| vdd_v | V | supply of the corner |
+| vref_v, vmid_v | V | bias outputs at the operating point of the tuning chain |
+| band_dac_a[16] | A | tail current with vint at 0 V and vp 0.8 V below vref (both converters at their floor, which is booked here) |
+| vtoi_int_quiescent_a[16] | A | tail current at vmid and vref, less the above and vtoi_prop's share |
+| vtoi_int_gm_a_per_v[16] | A/V | tail current slope over vmid ± 40 mV |
+| vtoi_prop_quiescent_a | A | tail current drop from vp = vref to vp = vref − 0.8 V, band 5 |
+| vtoi_prop_gm_a_per_v | A/V | tail current slope over vref ± 40 mV, band 5 |
+| vtoi_prop_pole_hz, vtoi_int_pole_hz | Hz | one real pole with the converter's AC phase lag at 3 MHz |
+| cp_prop_up_a_per_lsb, cp_prop_dn_a_per_lsb | A | pump current per code step, least squares over codes 4, 14 and 31, vp held at vref |
+| cp_int_up_a_per_lsb, cp_int_dn_a_per_lsb | A | the same for cp_int, vint held at vmid |
+| r_p_ohm | Ω | 1/Re(Y) of the vp node at 100 kHz, with vtoi_prop attached |
+| c_p_f | F | Im(Y)/ω of the vp node at 10 MHz |
+| c_i_f | F | Im(Y)/ω of the integral node at 1 MHz (vtoi_int's gate is not included) |
+| hold_leakage_a | A | DC current into vint in hold at vmid, code 31 |
+| pfd_reset_delay_s | s | mean UP and DN width with ref and div together, pumps as loads |
+| guard_armed_s, guard_s | s | UP width on a stuck pulse with guard_en high and low |
+| slip_s | s | UP rise to slip rise on a stuck pulse |
+| divider_delay_s | s | clock edge to output edge at N = 16 and 800 MHz |
+| ring_isum_a[], ring_frequency_hz[] | A, Hz | every band at vmid, then band 0 with vp 0.3 V below vref and band 15 with vp 0.3 V above, isum averaged over whole cycles |
+
+The tail figures come from the shared tuning chain, so a change of the tail wiring reaches them without a change here. Every block's ports are read from the netlist and connected by name. A threshold that the PFD does not have is written as 1 µs, longer than any pulse the loop makes, and the bench says so. The first-cut PFD has neither the 30 ns guard nor slip, so both print that note today.
+
+## The model bench
+
+`python3 benches/loop.py model` (the `model` bench) measures the blocks, then runs `catwalk_rnm` from reset at every N from 10 to 16 in Verilator. The reference starts at 10 ns and reset is released at 5 ns. The lock time is the time from the first reference edge until every reference edge pairs with a divider edge within 100 ps, up to 25 µs. From 25 µs on the reference edges move by 34 tones of 4 ps each (0.1 to 10 MHz, on a 100 kHz grid, Schroeder phases). After 3 µs of settling the divider's edges are compared with the reference's tone by tone over 10 µs, which gives the closed-loop phase transfer, its peaking and its −3 dB bandwidth. So peaking and bandwidth are measured on the model, with the band and codes that catwalk_ctrl chose. For comparison the bench also prints, as comment lines, the same figures from noise.py's linear loop (loop equations with the PFD delay and the C_P pole, without the converter poles).
+
+Where an N does not lock by 25 µs, the bench prints lock_time_us as 25, measures no tones there, and exits non-zero, so that the peaking and bandwidth rows can't pass on the other N alone. At tt jitter_ps comes from noise.py with the noise figures that noise_blocks measures at the band and codes of the N = 16 run.
+
+`step_response()` in benches/model_bench.py serves the loop bench's agreement row. It runs `catwalk_rnm_loop` in Icarus with static codes, scales the ring so that it runs at the transistor run's free-running frequency at that band and vint, places the first reference edge early_s ahead of a divider edge, and returns the phase error of every reference edge from there on.
+
+```
+times, errors = step_response("model_params.json", "work", n_div=16, band=5, vint=0.69,
+                              ip_code=14, ii_code=10, f_free_hz=799.76e6, early_s=3e-9, length_s=1.4e-6)
+```
+
+## Results
+
+Figures of `signoff sim signoff/catwalk.toml model --corner tt` on the first-cut schematics, from the model.
+
+| N | band | ip_code | ii_code | lock_time_us | peaking_db | bandwidth_mhz | loop equations (peaking, bandwidth) |
+|---|---|---|---|---|---|---|---|
+| 10 | 0 | 8 | 3 | no lock by 25 µs | | | |
+| 11 | 0 | 9 | 3 | 14.56 | 0.75 | 1.13 | |
+| 12 | 0 | 9 | 3 | 14.14 | 0.61 | 1.60 | 0.63 dB, 1.65 MHz |
+| 13 | 1 | 10 | 3 | 13.20 | 0.54 | 1.58 | 0.58 dB, 1.63 MHz |
+| 14 | 2 | 11 | 3 | 13.58 | 0.50 | 1.53 | 0.54 dB, 1.57 MHz |
+| 15 | 3 | 12 | 3 | 14.46 | 0.47 | 1.46 | 0.51 dB, 1.51 MHz |
+| 16 | 5 | 13 | 3 | 13.40 | 0.47 | 1.42 | 0.49 dB, 1.46 MHz |
+
+Block figures of the same run: R_P 10.04 kΩ, C_P 1.628 pF, C_I 20.16 pF, g_mp 230.9 µA/V with its pole at 28 MHz, g_mi 50.3 µA/V at every band with its pole at 72 MHz, cp_prop 2.198 and 2.190 µA per step (UP, DN), cp_int 4.45 and 4.51 µA per step, reset delay 238 ps, divider delay 343 ps, hold leakage 0.4 pA at 27 C.
+
+## Design failures met
+
+### N = 10 does not lock at tt
+
+The first-cut bands reach down to about 540 MHz at tt even with vint at 0 V, so 500 MHz is out of reach and the loop rails. This is the band range item that the ring and band DAC still carry. The model bench shows it as a failed lock at N = 10.
+
+### Bandwidth low at N = 11 on band 0
+
+At N = 11 the search picks band 0 with vint far below vmid. The register block's codes assume g_mi following the band, but the first-cut vtoi_int has a fixed 50 µA/V, so K_P falls below the design point and the bandwidth is 1.13 MHz against 1.2 MHz. It should move once vtoi_int is biased from the band current.
+
+### $realtime rounded in Verilator
+
+In Verilator 5.046, `$realtime * 1.0e-9` inside a function returned whole nanoseconds, and every event fell on a nanosecond grid. The model now copies $realtime into a real variable before scaling it.
+
+### Icarus and automatic tasks
+
+Icarus 13 crashed when an automatic task passed an element of a module array as an output argument, and a fork inside an automatic task saw the arguments of a later call. The parameter reader is now a function that returns each value, and the scheduler waits on `fork #delay; @(replan); join_any` in one process instead of forking a timer for every event.
+
+### Count rounding
+
+Delays round to 1 fs, so the divider count can fire a hair early. Clearing the ring's cycle count to zero at each count lost that remainder and made the divider about 1e-7 fast. The small negative remainder is now kept.
+
+### Converters are not instantaneous
+
+Stepping vp by 0.3 V in the ring run showed the tail current settling over several nanoseconds, and the AC transfer of vtoi_prop lags 6.6 degrees at 3.2 MHz (one pole near 28 MHz). vtoi_int's input filter slews for tens of nanoseconds on a 0.5 V step of vint, so the ring table's ends are taken through vp and not through vint. Both converters now carry a measured pole in the model.
+
+### Operating points in signoff's runs
+
+The block decks first swept vint over 15 points for each band, and in signoff's runs each point started dynamic gmin stepping, so the DC deck took over two minutes. It now takes three points around vmid and one floor point for each band.
