@@ -3,7 +3,7 @@
 // The model with catwalk_ctrl from reset, then a reference phase-modulated by a set of tones
 module model_lock_tb;
   logic clk_ref = 0;
-  logic rst_n = 0;
+  logic rst_n = 1;
   logic [4:0] n_div;
   logic clk_div, lock, ref_lost, cal_fail;
 
@@ -45,8 +45,12 @@ module model_lock_tb;
     $display("band=%0d ip_code=%0d ii_code=%0d", dut.band, dut.ip_code, dut.ii_code);
   end
 
-  // reset released before the first reference edge
-  initial #5 rst_n = 1;
+  // A reset pulse before the first reference edge. It falls at 1 ns rather than starting low, so
+  // that every asynchronous reset sees an edge in both simulators.
+  initial begin
+    #1 rst_n = 0;
+    #4 rst_n = 1;
+  end
 
   // edge k at first_ns + k periods, shifted by the tones from modulation_ns on
   function automatic real shift_ns(input real at_ns);
