@@ -28,6 +28,7 @@ PERIOD = 1 / REFERENCE_HZ
 FIRST_EDGE = 10e-9
 LOCK_BAND = 100e-12
 N_VALUES = range(10, 17)
+START_SHIFTS = (5e-9, 10e-9, 15e-9)
 
 # Peaking and bandwidth are measured on the model itself. Once the loop has locked, the reference
 # edges are moved by a sum of small tones on a 100 kHz grid, and the divider's edges are compared
@@ -251,33 +252,47 @@ def main():
                 f"+params={folder / 'model_params.txt'}", f"+n_div={n_div}", f"+stop_ns={stop * 1e9:.3f}",
                 f"+modulation_ns={MODULATION * 1e9:.3f}", f"+tones={folder / 'tones.txt'}"])
             before = times < MODULATION
-            locked = lock_time(times[before], errors[before], MODULATION)
+            locked = [lock_time(times[before], errors[before], MODULATION)]
             peaking = bandwidth = None
-            if locked is not None:
+            if locked[0] is not None:
                 peaking, bandwidth = peaking_and_bandwidth(TONE_HZ, transfer(times, errors, tones, MODULATION + SETTLING, stop))
+
+            # The search can read a count one apart with another phase of the ring at reset, so
+            # the lock time is also taken with the reference started later in its period.
+            for shift in START_SHIFTS:
+                start = FIRST_EDGE + shift
+                times, errors, _ = run(runner, folder / "model", f"lock_n{n_div}_shift{shift * 1e9:.0f}", [
+                    f"+params={folder / 'model_params.txt'}", f"+n_div={n_div}", f"+stop_ns={MODULATION * 1e9:.3f}",
+                    f"+first_ns={start * 1e9:.3f}"])
+                locked.append(lock_time(times, errors, MODULATION - PERIOD, start))
             codes = dict(word.split("=") for word in log.split() if word.split("=")[0] in ("band", "ip_code", "ii_code") and word.count("=") == 1)
             if len(codes) != 3:
                 raise ModelError(f"the run at N = {n_div} did not report its band and codes")
-            results[n_div] = (locked, peaking, bandwidth, codes)
+            results[n_div] = (None if None in locked else max(locked), peaking, bandwidth, codes, locked)
     except (ModelError, params.ParameterError) as error:
         raise SystemExit(f"model: {error}")
 
     unmeasured = []
     lines.append("* peaking and bandwidth: measured on the model with reference tones after lock")
-    for n_div, (locked, peaking, bandwidth, codes) in results.items():
-        lines.append(f"* N = {n_div}: band {codes.get('band', '?')}, ip_code {codes.get('ip_code', '?')}, ii_code {codes.get('ii_code', '?')}")
+    for n_div, (locked, peaking, bandwidth, codes, each) in results.items():
+        lines.append(f"* N = {n_div}: band {codes['band']}, ip_code {codes['ip_code']}, ii_code {codes['ii_code']}; lock times "
+                     + ", ".join("none" if value is None else f"{value * 1e6:.2f}" for value in each)
+                     + f" us with the reference started {', '.join(f'{(FIRST_EDGE + shift) * 1e9:.0f}' for shift in (0.0, *START_SHIFTS))} ns")
         linear = linear_figures(parameters, n_div, int(codes["band"]), int(codes["ip_code"]), int(codes["ii_code"]))
         if linear is not None:
             lines.append(f"*   loop equations: peaking {linear[0]:.2f} dB, bandwidth {linear[1] / 1e6:.2f} MHz, "
                          f"K_P/2pi {linear[2] / 1e6:.2f} MHz, zeta {linear[3]:.2f}")
-        if locked is None:
-            lines.append(f"* N = {n_div}: the phase error never stayed within 100 ps before {MODULATION * 1e6:.0f} us, "
-                         "so the lock time is printed as that bound and the tones were not measured")
-            lines.append(f"lock_time_us = {MODULATION * 1e6:.3f}")
+        if peaking is None:
+            lines.append(f"* N = {n_div}: no lock by {MODULATION * 1e6:.0f} us in the first run, so the tones were not measured")
             unmeasured.append(n_div)
         else:
             lines.append(f"peaking_db = {peaking:.3f}")
             lines.append(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
+        if locked is None:
+            lines.append(f"* N = {n_div}: in some run the phase error never stayed within 100 ps before {MODULATION * 1e6:.0f} us, "
+                         "so the lock time is printed as that bound")
+            lines.append(f"lock_time_us = {MODULATION * 1e6:.3f}")
+        else:
             lines.append(f"lock_time_us = {locked * 1e6:.3f}")
 
     jitter = None

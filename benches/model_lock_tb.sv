@@ -25,6 +25,7 @@ module model_lock_tb;
     if (!$value$plusargs("n_div=%d", value)) $fatal(1, "model_lock_tb: +n_div= missing");
     n_div = value[4:0];
     void'($value$plusargs("stop_ns=%f", stop_ns));
+    void'($value$plusargs("first_ns=%f", first_ns));
     void'($value$plusargs("modulation_ns=%f", modulation_ns));
     tones = 0;
     if ($value$plusargs("tones=%s", path)) begin
