@@ -27,6 +27,7 @@ REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
 FIRST_EDGE = 10e-9
 LOCK_BAND = 100e-12
+LOCK_HOLD = 2e-6
 N_VALUES = range(10, 17)
 START_SHIFTS = (5e-9, 10e-9, 15e-9)
 
@@ -98,7 +99,8 @@ def run(runner, work, name, arguments):
 
 def lock_time(times, errors, stop, start=FIRST_EDGE):
     """Time from the first reference edge until every reference edge up to stop pairs with a
-    divider edge within LOCK_BAND; None if that never holds."""
+    divider edge within LOCK_BAND; None if that does not hold for the last LOCK_HOLD of the run,
+    which keeps a slipping phase that passes zero near the end from reading as lock."""
     edges = numpy.arange(start, stop, PERIOD)
     index = numpy.rint((numpy.asarray(times) - start) / PERIOD).astype(int)
     inside = numpy.zeros(len(edges), bool)
@@ -107,7 +109,7 @@ def lock_time(times, errors, stop, start=FIRST_EDGE):
     outside = numpy.nonzero(~inside)[0]
     if len(outside) == 0:
         return 0.0
-    if outside[-1] == len(edges) - 1:
+    if outside[-1] == len(edges) - 1 or edges[outside[-1] + 1] > stop - LOCK_HOLD:
         return None
     return float(edges[outside[-1] + 1] - start)
 

@@ -31,15 +31,23 @@ def test_lock_time_from_first_edge():
 
 
 def test_lock_time_counts_both_signs():
-    times, errors = record([-3e-9] * 40 + [150e-12] + [-99e-12] * 100)
+    times, errors = record([-3e-9] * 40 + [150e-12] + [-99e-12] * 150)
     assert model_bench.lock_time(times, errors, times[-1] + PERIOD / 2) == pytest.approx(41 * PERIOD)
 
 
 def test_lock_time_treats_an_unpaired_edge_as_outside():
-    times, errors = record([3e-9] * 10 + [10e-12] * 100)
+    times, errors = record([3e-9] * 10 + [10e-12] * 200)
     keep = numpy.ones(len(times), bool)
     keep[60] = False
     assert model_bench.lock_time(times[keep], errors[keep], times[-1] + PERIOD / 2) == pytest.approx(61 * PERIOD)
+
+
+def test_lock_time_needs_the_hold_before_the_end():
+    # a slipping phase that passes through zero just before the run ends is no lock
+    times, errors = record([3e-9] * 300 + [10e-12] * 90)
+    assert model_bench.lock_time(times, errors, times[-1] + PERIOD / 2) is None
+    times, errors = record([3e-9] * 300 + [10e-12] * 110)
+    assert model_bench.lock_time(times, errors, times[-1] + PERIOD / 2) == pytest.approx(300 * PERIOD)
 
 
 def test_lock_time_none_when_last_edge_outside():

@@ -53,9 +53,9 @@ The tail figures come from the shared tuning chain, so a change of the tail wiri
 
 ## The model bench
 
-`python3 benches/loop.py model` (the `model` bench) measures the blocks, then runs `catwalk_rnm` from reset at every N from 10 to 16 in Verilator. The reference starts at 10 ns and reset is released at 5 ns. The lock time is the time from the first reference edge until every reference edge pairs with a divider edge within 100 ps, up to 25 µs. From 25 µs on the reference edges move by 34 tones of 4 ps each (0.1 to 10 MHz, on a 100 kHz grid, Schroeder phases). After 3 µs of settling the divider's edges are compared with the reference's tone by tone over 10 µs, which gives the closed-loop phase transfer, its peaking and its −3 dB bandwidth. So peaking and bandwidth are measured on the model, with the band and codes that catwalk_ctrl chose. For comparison the bench also prints, as comment lines, the same figures from noise.py's linear loop (loop equations with the PFD delay and the C_P pole, without the converter poles).
+`python3 benches/loop.py model` (the `model` bench) measures the blocks, then runs `catwalk_rnm` from reset at every N from 10 to 16 in Verilator. A reset pulse from 1 to 5 ns comes ahead of the first reference edge at 10 ns. The lock time is the time from the first reference edge until every reference edge pairs with a divider edge within 100 ps, up to 25 µs. Since each search window can read a count one apart with another phase of the ring, we repeat the run with the reference started at 15, 20 and 25 ns and print the worst of the four. From 25 µs on the reference edges move by 34 tones of 4 ps each (0.1 to 10 MHz, on a 100 kHz grid, Schroeder phases). After 3 µs of settling the divider's edges are compared with the reference's tone by tone over 10 µs, which gives the closed-loop phase transfer, its peaking and its −3 dB bandwidth. So peaking and bandwidth are measured on the model, with the band and codes that catwalk_ctrl chose. For comparison the bench also prints, as comment lines, the same figures from noise.py's linear loop (loop equations with the PFD delay and the C_P pole, without the converter poles).
 
-Where an N does not lock by 25 µs, the bench prints lock_time_us as 25, measures no tones there, and exits non-zero, so that the peaking and bandwidth rows can't pass on the other N alone. At tt jitter_ps comes from noise.py with the noise figures that noise_blocks measures at the band and codes of the N = 16 run.
+Where a run does not lock by 25 µs, the bench prints lock_time_us as 25. Where the first run does not lock, it measures no tones at that N and exits non-zero, so that the peaking and bandwidth rows can't pass on the other N alone. At tt jitter_ps comes from noise.py with the noise figures that noise_blocks measures at the band and codes of the N = 16 run.
 
 `step_response()` in benches/model_bench.py serves the loop bench's agreement row. It runs `catwalk_rnm_loop` in Icarus with static codes, scales the ring so that it runs at the transistor run's free-running frequency at that band and vint, places the first reference edge early_s ahead of a divider edge, and returns the phase error of every reference edge from there on.
 
@@ -66,29 +66,68 @@ times, errors = step_response("model_params.json", "work", n_div=16, band=5, vin
 
 ## Results
 
-Figures of `signoff sim signoff/catwalk.toml model --corner tt` on the first-cut schematics, from the model.
+Figures of `signoff sim signoff/catwalk.toml model --corner X` on the first-cut schematics, from the model. Lock time is the worst of four runs with the reference started at 10, 15, 20 and 25 ns. "none" means that the phase error did not stay within 100 ps by 25 µs, and the bench then prints 25.
 
-| N | band | ip_code | ii_code | lock_time_us | peaking_db | bandwidth_mhz | loop equations (peaking, bandwidth) |
-|---|---|---|---|---|---|---|---|
-| 10 | 0 | 8 | 3 | no lock by 25 µs | | | |
-| 11 | 0 | 9 | 3 | 14.56 | 0.75 | 1.13 | |
-| 12 | 0 | 9 | 3 | 14.14 | 0.61 | 1.60 | 0.63 dB, 1.65 MHz |
-| 13 | 1 | 10 | 3 | 13.20 | 0.54 | 1.58 | 0.58 dB, 1.63 MHz |
-| 14 | 2 | 11 | 3 | 13.58 | 0.50 | 1.53 | 0.54 dB, 1.57 MHz |
-| 15 | 3 | 12 | 3 | 14.46 | 0.47 | 1.46 | 0.51 dB, 1.51 MHz |
-| 16 | 5 | 13 | 3 | 13.40 | 0.47 | 1.42 | 0.49 dB, 1.46 MHz |
+| Corner | N | band, ip_code, ii_code | lock_time_us | peaking_db | bandwidth_mhz | loop equations |
+|---|---|---|---|---|---|---|
+| tt | 10 | 0, 8, 3 | none | | | |
+| tt | 11 | 0, 9, 3 | none in one run of four (14.0 to 14.3 in the others) | 0.61 | 1.57 | 0.66 dB, 1.74 MHz |
+| tt | 12 | 0, 9, 3 | 14.52 | 0.60 | 1.63 | 0.64 dB, 1.82 MHz |
+| tt | 13 | 1, 10, 3 | 13.34 | 0.54 | 1.58 | 0.59 dB, 1.76 MHz |
+| tt | 14 | 2, 11, 3 | 13.94 | 0.50 | 1.52 | 0.56 dB, 1.69 MHz |
+| tt | 15 | 3, 12, 3 | 14.68 | 0.47 | 1.47 | 0.52 dB, 1.62 MHz |
+| tt | 16 | 4, 13, 3 | 15.14 | 0.43 | 1.42 | 0.50 dB, 1.57 MHz |
+| ss | 10 to 13 | 0, 8 to 10, 3 | none | | | |
+| ss | 14 | 0, 11, 3 | 15.78 | 0.51 | 1.39 | 0.49 dB, 1.53 MHz |
+| ss | 15 | 1, 12, 3 | 12.80 | 0.38 | 1.57 | 0.41 dB, 1.75 MHz |
+| ss | 16 | 2, 13, 3 | 16.04 | 0.26 | 1.53 | 0.39 dB, 1.70 MHz |
+| ff | 10 | 0, 8, 3 | none (cal_fail) | | | |
+| ff | 11 | 0, 9, 3 | 12.08 | 0.76 | 1.63 | 0.80 dB, 1.80 MHz |
+| ff | 12 | 1, 9, 3 | 12.56 | 0.75 | 1.64 | 0.79 dB, 1.81 MHz |
+| ff | 13 | 1, 10, 3 | 12.18 | 0.70 | 1.58 | 0.74 dB, 1.74 MHz |
+| ff | 14 | 2, 11, 3 | 12.34 | 0.64 | 1.53 | 0.69 dB, 1.69 MHz |
+| ff | 15 | 3, 12, 3 | 12.52 | 0.60 | 1.48 | 0.65 dB, 1.62 MHz |
+| ff | 16 | 4, 13, 3 | 12.74 | 0.55 | 1.44 | 0.61 dB, 1.57 MHz |
 
-Block figures of the same run: R_P 10.04 kΩ, C_P 1.628 pF, C_I 20.16 pF, g_mp 230.9 µA/V with its pole at 28 MHz, g_mi 50.3 µA/V at every band with its pole at 72 MHz, cp_prop 2.198 and 2.190 µA per step (UP, DN), cp_int 4.45 and 4.51 µA per step, reset delay 238 ps, divider delay 343 ps, hold leakage 0.4 pA at 27 C.
+At tt the bench also printed jitter_ps = 36.5, noise.py's estimate from simulated sensitivities and device noise at band 4, ip_code 13 and ii_code 3 (see the noise notes). The model's bandwidth lies 8 to 10% below the loop equations', because the equations leave out the converter poles. The bench took 6.4 CPU minutes at tt (2.7 of them for the noise figures), 2.2 at ss and 2.9 at ff.
+
+Block figures of the same runs:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| R_P | 10.04 kΩ | 11.91 kΩ | 8.47 kΩ |
+| C_P | 1.628 pF | 1.824 pF | 1.441 pF |
+| C_I | 20.16 pF | 22.52 pF | 17.92 pF |
+| g_mp, pole | 229.7 µA/V, 23 MHz | 191.1 µA/V, 20 MHz | 275.5 µA/V, 27 MHz |
+| g_mi (every band), pole | 50.1 to 50.3 µA/V, 60 MHz | 42.1 to 42.3 µA/V, 48 MHz | 59.7 to 59.8 µA/V, 81 MHz |
+| cp_prop per step, UP and DN | 2.028, 2.016 µA | 2.120, 2.109 µA | 2.062, 2.040 µA |
+| cp_int per step, UP and DN | 4.030, 4.091 µA | 4.233, 4.271 µA | 4.066, 4.153 µA |
+| reset delay | 237 ps | 300 ps | 194 ps |
+| divider delay | 343 ps | 471 ps | 268 ps |
+| armed guard | 0.75 ns | 0.92 ns | 0.62 ns |
+| hold leakage at the corner's temperature | 0.4 pA | −86 pA | 0.4 pA |
+| vmid | 0.849 V | 0.807 V | 0.891 V |
+| ring table | 537 to 1216 MHz | 685 to 1194 MHz | 498 to 1346 MHz |
+
+The C_P fault (`tests/faults/model_cp_decade.patch`, MF=10 on C_P) was run by hand on a patched copy at tt. blocks.py measured C_P at 16.04 pF, and the model printed peaking of 2.83 to 3.85 dB at N = 11 to 16 against 0.43 to 0.61 dB unpatched, so the peaking row catches it. The bench exits non-zero at tt with or without the patch while N = 10 can't lock.
 
 ## Design failures met
 
-### N = 10 does not lock at tt
+### Low N does not lock
 
-The first-cut bands reach down to about 540 MHz at tt even with vint at 0 V, so 500 MHz is out of reach and the loop rails. This is the band range item that the ring and band DAC still carry. The model bench shows it as a failed lock at N = 10.
+The first-cut bands reach down to about 540 MHz at tt even with vint at 0 V, so 500 MHz is out of reach and the loop rails. At ff band 0 reads 562 MHz at vmid, so both searches at N = 10 are rejected and cal_fail rises. At ss (125 C) the ring runs fast and band 0 reads 685 MHz at vmid, so N = 10 to 13 can't lock. This is the band range and temperature drift that the ring and band DAC still carry, and the model bench shows it as failed locks.
 
-### Bandwidth low at N = 11 on band 0
+### A slipping phase read as lock
 
-At N = 11 the search picks band 0 with vint far below vmid. The register block's codes assume g_mi following the band, but the first-cut vtoi_int has a fixed 50 µA/V, so K_P falls below the design point and the bandwidth is 1.13 MHz against 1.2 MHz. It should move once vtoi_int is biased from the band current.
+At ss two runs that never locked gave lock times of 24.94 µs, because the slipping phase passed through zero in the last few edges before 25 µs. The lock time now counts only when the error then stays within 100 ps for at least the last 2 µs of the run.
+
+### N = 11 on band 0 at tt is marginal
+
+At tt band 0 runs at 579 MHz at vmid, 3.4 counts above the 64 that N = 11 asks for, and its step to band 1 is about 6 counts. The acceptance rule allows 6/2 + 1 = 4 counts, so whether band 0 is accepted depends on the one-count error of each window. With the reference started at 20 ns both searches were rejected, cal_fail rose and the loop stayed in preset. The bands must reach lower, which is the band range item.
+
+### Ring table ends
+
+The first ring run used 9 ns windows. band 0 of the new band DAC near 410 MHz then gave only two edges, and the end point with vp 0.3 V below vref had not settled in vtoi_prop, which flattened the low end of the curve. At N = 11 on band 0 this showed as a bandwidth of 1.13 MHz. The windows are now 15 ns long, and the same point gives 1.57 MHz.
 
 ### $realtime rounded in Verilator
 
