@@ -164,3 +164,76 @@ def test_model_refuses_a_garbled_parameter_file(tmp_path):
     with pytest.raises(model_bench.ModelError, match="failed"):
         model_bench.run(runner, tmp_path, "bad", [f"+params={tmp_path / 'bad.txt'}", "+band=5", "+ip_code=14",
                                                    "+ii_code=10", "+n_div=16", "+stop_ns=100"])
+
+
+@needs_icarus
+def test_pumped_phase_matches_a_fine_integration(tmp_path):
+    # One UP pulse 3 ns long, then the next reference and divider edges. The model integrates in
+    # closed form from event to event, and here scipy integrates the same equations with tight
+    # tolerances. A straight ring curve keeps the model's linearisation exact, so the two must
+    # agree to the simulators' femtosecond.
+    from scipy.integrate import solve_ivp
+
+    parameters = params.load(CASE)
+    parameters.update({"ring_isum_a": [100e-6, 800e-6], "ring_frequency_hz": [300e6, 1500e6],
+                       "hold_leakage_a": 0.0, "vtoi_prop_pole_hz": 40e6, "vtoi_int_pole_hz": 25e6})
+    band, vint0, n_div, ip_code, ii_code = 5, 0.80, 16, 14, 10
+    hertz = params.ring_frequency(parameters, params.isum(parameters, band, vint0))[0]
+    delay = parameters["divider_delay_s"]
+    first_divider = n_div / hertz + delay
+    reference = first_divider + n_div / hertz - 3e-9
+    params.write_simulator_file(parameters, tmp_path / "p.txt")
+    runner = model_bench.build(tmp_path, "model_loop_tb", [model_bench.MODEL, model_bench.LOOP_BENCH], "icarus")
+    times, errors, _ = model_bench.run(runner, tmp_path, "pulse", [
+        f"+params={tmp_path / 'p.txt'}", f"+band={band}", f"+ip_code={ip_code}", f"+ii_code={ii_code}",
+        f"+n_div={n_div}", f"+vint_start={vint0}", f"+first_ns={reference * 1e9:.9f}",
+        f"+enable_ns={(reference - 2e-9) * 1e9:.9f}", f"+stop_ns={(reference + 30e-9) * 1e9:.9f}"])
+    model_edges = times[:2] + errors[:2]
+
+    p = parameters
+    slope = (1500e6 - 300e6) / 700e-6
+    up_p, dn_p = p["cp_prop_up_a_per_lsb"] * ip_code, p["cp_prop_dn_a_per_lsb"] * ip_code
+    up_i, dn_i = p["cp_int_up_a_per_lsb"] * ii_code, p["cp_int_dn_a_per_lsb"] * ii_code
+    g_p, g_i = p["vtoi_prop_gm_a_per_v"], p["vtoi_int_gm_a_per_v"][band]
+    tau_p, tau_i = 1 / (2 * math.pi * 40e6), 1 / (2 * math.pi * 25e6)
+
+    def derivative(up, dn):
+        def f(t, state):
+            x, y_p, vint, y_i, cycles = state
+            pump_p = up * up_p - dn * dn_p
+            pump_i = up * up_i - dn * dn_i
+            current = (p["band_dac_a"][band] + p["vtoi_int_quiescent_a"][band] + y_i
+                       + p["vtoi_prop_quiescent_a"] + y_p)
+            return [(pump_p - x / p["r_p_ohm"]) / p["c_p_f"], (g_p * x - y_p) / tau_p, pump_i / p["c_i_f"],
+                    (g_i * (vint - p["vmid_v"]) - y_i) / tau_i, 300e6 + slope * (current - 100e-6)]
+        return f
+
+    def crossing(target):
+        def event(t, state):
+            return state[4] - target
+        event.terminal = True
+        return event
+
+    state = [0.0, 0.0, vint0, g_i * (vint0 - p["vmid_v"]), 0.0]
+    options = {"rtol": 1e-12, "atol": 1e-18, "method": "DOP853"}
+    # free until the reference edge, UP alone until the second count, then the divider delay
+    done = solve_ivp(derivative(0, 0), (0, reference), state, **options)
+    state = done.y[:, -1]
+    done = solve_ivp(derivative(1, 0), (reference, reference + 10e-9), state, events=crossing(2 * n_div), **options)
+    count = done.t_events[0][0]
+    state = done.y_events[0][0]
+    divider = count + delay
+    done = solve_ivp(derivative(1, 0), (count, divider), state, **options)
+    state = done.y[:, -1]
+    reset = divider + p["pfd_reset_delay_s"]
+    done = solve_ivp(derivative(1, 1), (divider, reset), state, **options)
+    state = done.y[:, -1]
+    done = solve_ivp(derivative(0, 0), (reset, reference + PERIOD), state, **options)
+    state = done.y[:, -1]
+    done = solve_ivp(derivative(1, 0), (reference + PERIOD, reference + PERIOD + 30e-9), state,
+                     events=crossing(3 * n_div), **options)
+    second = done.t_events[0][0] + delay
+
+    assert model_edges[0] == pytest.approx(divider, abs=3e-15)
+    assert model_edges[1] == pytest.approx(second, abs=3e-15)
+    assert reference + PERIOD < second
