@@ -15,7 +15,7 @@ Between two events every pump current is constant, so each node has a closed-for
 | I_sum | band DAC(band) + both converters |
 | ring | f = ring_scale · F(I_sum), F a measured table, linear between points |
 
-The ring curve is linearised at each event, so the phase integral is exact for a locally linear ring and the next divider count is found by Newton steps on that closed form. Events come every few nanoseconds (reference edges, divider edges, the PFD reset), which keeps the curvature error far below a femtosecond. Edges are placed to the simulators' 1 fs precision.
+The ring curve is linearised at each event, so the phase integral is exact for a locally linear ring and the next divider count is found by Newton steps on that closed form. Events come every few nanoseconds (reference edges, divider edges, the PFD reset), which keeps the curvature error far below a femtosecond. Edges are placed to the simulators' 1 fs precision. A test drives one 3 ns UP pulse through a straight ring curve and compares the next two divider edges with scipy's integration of the same equations, and they agree within 3 fs.
 
 One scheduler process sleeps until the next internal event (divider count, divider edge, PFD reset, guard or slip check) or until an input changes. Any change of an input first integrates the interval that ended with the old controls, then applies the new ones. A change of `ring_scale` by the bench takes effect at once.
 
