@@ -235,7 +235,7 @@ def main():
     # block figures at this corner
     try:
         parameters, notes = blocks.measure_corner(folder, header, netlist, vdd, corner)
-    except (blocks.BlockError, params.ParameterError) as error:
+    except (blocks.BlockError, blocks.measure.MeasureError, params.ParameterError) as error:
         raise SystemExit(f"model: {error}")
     params.save(parameters, folder / "model_params.json")
     params.write_simulator_file(parameters, folder / "model_params.txt")
@@ -297,6 +297,8 @@ def main():
         else:
             lines.append(f"lock_time_us = {locked * 1e6:.3f}")
 
+    # The jitter row stands at tt alone, and its noise figures cost about three minutes, so the
+    # estimate runs at tt only.
     jitter = None
     if corner == "tt":
         try:
