@@ -19,7 +19,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CHAIN = ROOT / "top/catwalk_chain.spice"
 
-# pump codes at which the current per step is fitted, and the vint points of the tail sweep
+# pump codes of the per-step fit, the step either side of vmid and vref, and vp at the floor
 CODES = (4, 14, 31)
 GM_STEP = 0.04
 PROPORTIONAL_OFF = -0.8
@@ -235,7 +235,7 @@ class Runner:
         tables += ["static_vp.txt", "static_vp_off.txt"]
         return self.run("static", "\n".join(chain + pumps), control, tables)
 
-    # ring frequency against tail current, and the divider's delay, in one transient
+    # ring frequency against tail current
 
     def ring(self):
         v = self.vdd
