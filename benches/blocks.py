@@ -19,15 +19,15 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CHAIN = ROOT / "top/catwalk_chain.spice"
 
-# pump codes at which the current per step is fitted, and the vint points of the tail sweep
+# pump codes of the per-step fit, the step either side of vmid and vref, and vp at the floor
 CODES = (4, 14, 31)
-VINT_LOW, VINT_HIGH, VINT_STEP = 0.0, 1.4, 0.1
-GM_STEP = 0.02
+GM_STEP = 0.04
 PROPORTIONAL_OFF = -0.8
 
 # Ring table: one window a band at vmid, then the ends of the range through vp. vtoi_int filters
 # its input for tens of nanoseconds, so vint can't be stepped inside a short window.
-WINDOW = 9e-9
+# A window of 15 ns keeps three clock edges in band 0 of the band DAC that reaches below 500 MHz.
+WINDOW = 15e-9
 SETTLE = 3e-9
 RING_EXTRA = ((0, -0.3), (15, 0.3))
 PFD_STOP = 70e-9
@@ -189,6 +189,8 @@ class Runner:
         ]
         control = ["op", "let vmid_v = v(vmid)", "let vref_v = v(vref)", "set vmid_value = $&vmid_v",
                    "set vref_value = $&vref_v", "wrdata static_bias.txt vmid_v vref_v",
+                   f"let vint_low = vmid_v - {GM_STEP}", "set vint_low_value = $&vint_low",
+                   f"let vint_high = vmid_v + {GM_STEP * 1.001}", "set vint_high_value = $&vint_high",
                    "alter vrefpump $vref_value", "alter visense $vmid_value"]
 
         def levels(up, dn, code):
@@ -218,20 +220,22 @@ class Runner:
                     "let gi_re = real(i(v.xchain.vsense))", "let gi_im = imag(i(v.xchain.vsense))",
                     "wrdata static_ac_int.txt gi_re gi_im"]
         tables += ["static_ac.txt", "static_ac_int.txt"]
+        # tail current at vmid and a step either side, then at the converters' floor, for each band
         for band in range(16):
             control += [f"alter vband{index} {v if (band >> index) & 1 else 0}" for index in range(4)]
-            control += ["alter vvp 0", f"dc vint {VINT_LOW} {VINT_HIGH} {VINT_STEP}",
+            control += ["alter vvp 0", f"dc vint $vint_low_value $vint_high_value {GM_STEP}",
                         f"wrdata static_tail_{band}.txt i(v.xchain.vsense)",
-                        f"alter vvp {PROPORTIONAL_OFF}", "dc vint 0 0.1 0.1",
-                        f"wrdata static_floor_{band}.txt i(v.xchain.vsense)"]
+                        f"alter vvp {PROPORTIONAL_OFF}", "alter vint 0", "op",
+                        f"wrdata static_floor_{band}.txt i(v.xchain.vsense)", "alter vint $vmid_value"]
             tables += [f"static_tail_{band}.txt", f"static_floor_{band}.txt"]
         control += [f"alter vband{index} {v if (5 >> index) & 1 else 0}" for index in range(4)]
-        control += ["alter vint $vmid_value", f"dc vvp {PROPORTIONAL_OFF} {GM_STEP} {GM_STEP}",
-                    "wrdata static_vp.txt i(v.xchain.vsense)"]
-        tables.append("static_vp.txt")
+        control += ["alter vint $vmid_value", f"dc vvp {-GM_STEP} {GM_STEP} {GM_STEP}",
+                    "wrdata static_vp.txt i(v.xchain.vsense)",
+                    f"alter vvp {PROPORTIONAL_OFF}", "op", "wrdata static_vp_off.txt i(v.xchain.vsense)"]
+        tables += ["static_vp.txt", "static_vp_off.txt"]
         return self.run("static", "\n".join(chain + pumps), control, tables)
 
-    # ring frequency against tail current, and the divider's delay, in one transient
+    # ring frequency against tail current
 
     def ring(self):
         v = self.vdd
@@ -329,13 +333,14 @@ class Runner:
 
 
 def pulse_after(table, name, start, stop, level):
-    """Width of the first pulse of a signal that rises inside [start, stop]; None if it never falls."""
+    """Rise time and width of the first pulse that rises inside [start, stop]; the width is None
+    if the signal never falls before the run ends."""
     rises = measure.crossings(table["time"], table[name], level, "rise")
     rises = rises[(rises >= start) & (rises <= stop)]
     if len(rises) == 0:
         raise BlockError(f"{name} never rises between {start:g} and {stop:g} s")
     falls = measure.crossings(table["time"], table[name], level, "fall")
-    falls = falls[(falls > rises[0]) & (falls <= stop)]
+    falls = falls[falls > rises[0]]
     return rises[0], (falls[0] - rises[0]) if len(falls) else None
 
 
@@ -371,41 +376,33 @@ def static_figures(tables, vdd):
                                        tables["static_ac_int.txt"]["gi_im"])
 
     # vtoi_prop: slope at vref, and its share as the drop to vp - vref = PROPORTIONAL_OFF (band 5, vmid)
-    sweep = tables["static_vp.txt"]
-    offsets, current = sweep["v-sweep"], sweep["i(v.xchain.vsense)"]
-
-    def at(offset):
-        index = numpy.argmin(numpy.abs(offsets - offset))
-        if abs(offsets[index] - offset) > 1e-6:
-            raise BlockError(f"static_vp: no point at vp - vref = {offset} V")
-        return float(current[index])
-
-    figures["vtoi_prop_gm_a_per_v"] = (at(GM_STEP) - at(-GM_STEP)) / (2 * GM_STEP)
-    figures["vtoi_prop_quiescent_a"] = at(0.0) - at(PROPORTIONAL_OFF)
+    sweep = tables["static_vp.txt"]["i(v.xchain.vsense)"]
+    if len(sweep) != 3:
+        raise BlockError(f"static_vp: {len(sweep)} points, 3 expected")
+    figures["vtoi_prop_gm_a_per_v"] = float(sweep[2] - sweep[0]) / (2 * GM_STEP)
+    figures["vtoi_prop_quiescent_a"] = float(sweep[1] - tables["static_vp_off.txt"]["i(v.xchain.vsense)"][0])
 
     # Band DAC and vtoi_int. With vint at 0 V and vp well below vref both converters sit at their
     # floor, which is booked to the band DAC, so the three shares add up to the measured tail current.
-    tail, floor, middle, gain = {}, [], [], []
+    floor, middle, gain = [], [], []
     for band in range(16):
-        table = tables[f"static_tail_{band}.txt"]
-        vint, current = table["v-sweep"], table["i(v.xchain.vsense)"]
-        tail[band] = (vint, current)
-        near = numpy.argsort(numpy.abs(vint - vmid))[:4]
-        fit = numpy.polyfit(vint[near] - vmid, current[near], 2)
-        middle.append(float(fit[2]))
-        gain.append(float(fit[1]))
+        current = tables[f"static_tail_{band}.txt"]["i(v.xchain.vsense)"]
+        if len(current) != 3:
+            raise BlockError(f"static_tail_{band}: {len(current)} points, 3 expected")
+        middle.append(float(current[1]))
+        gain.append(float(current[2] - current[0]) / (2 * GM_STEP))
         floor.append(float(tables[f"static_floor_{band}.txt"]["i(v.xchain.vsense)"][0]))
     figures["band_dac_a"] = floor
     figures["vtoi_int_quiescent_a"] = [mid - low - figures["vtoi_prop_quiescent_a"] for mid, low in zip(middle, floor)]
     figures["vtoi_int_gm_a_per_v"] = gain
-    return figures, tail
+    return figures
 
 
 def pole(frequency, real, imaginary, at=3e6):
     """Single real pole with the transfer's phase lag at 3 MHz, near the loop's crossover."""
     frequency = numpy.real(numpy.asarray(frequency))
     lag = -numpy.unwrap(numpy.angle(numpy.asarray(real) + 1j * numpy.asarray(imaginary)))
-    lag -= lag[0]
+    lag -= numpy.pi * numpy.round(lag[0] / numpy.pi)
     if not frequency[0] < at < frequency[-1]:
         raise BlockError(f"the AC sweep does not reach {at:g} Hz")
     lag_at = float(numpy.interp(numpy.log10(at), numpy.log10(frequency), lag))
@@ -490,9 +487,9 @@ ABSENT_S = 1e-6
 
 
 def measure_corner(folder, header, netlist, vdd, corner):
-    """Run the block decks at one corner and return the checked parameter set and the raw tail sweeps."""
+    """Run the block decks at one corner; returns the checked parameter set and notes on it."""
     runner = Runner(folder, header, netlist, vdd)
-    figures, tail = static_figures(runner.static(), vdd)
+    figures = static_figures(runner.static(), vdd)
     steps, ring_table = runner.ring()
     figures.update(ring_figures(steps, ring_table, vdd))
     figures.update(divider_figures(runner.divider(), vdd))
@@ -506,4 +503,4 @@ def measure_corner(folder, header, netlist, vdd, corner):
     figures.update(timing)
     figures["corner"] = corner
     figures["source"] = "benches/blocks.py at this corner on the schematics" + (f" ({'; '.join(notes)})" if notes else "")
-    return params.validate(figures), tail, notes
+    return params.validate(figures), notes
