@@ -11,7 +11,7 @@ CELLS := bias pfd cp_prop cp_int vtoi_prop vtoi_int band_dac ring d2c divider sp
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(filter $(addprefix cells/,$(addsuffix .sch,$(CELLS))),$(SCHEMATICS)))
 
-.PHONY: all netlists test pytest signoff pending loop hold rnm budget ring-gds datasheet clean
+.PHONY: all netlists test pytest signoff pending loop crossings hold rnm budget ring-gds datasheet clean
 
 all: netlists
 
@@ -41,6 +41,11 @@ test: netlists pytest signoff pending
 loop: netlists
 	CATWALK_N=$(N) signoff sim signoff/catwalk.toml loop --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) \
 	  --out build/signoff/loop-$(CORNER)$(TEMP)-n$(N)
+
+# every block bench at the four crossings of the ranges, outside CI (doc/crossings.md)
+CROSSING_BENCHES := bias_op pfd_step pump_prop pump_int vtoi_prop_dc vtoi_int_dc band_dac_dc ring_tune d2c_duty divider_count spine
+crossings: netlists
+	$(PYTHON) benches/crossings.py $(CROSSING_BENCHES) --out build/crossings
 
 hold rnm budget ring-gds datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending"; exit 2

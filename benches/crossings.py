@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""Block benches at the crossings of the specification's ranges, outside CI."""
+
+import argparse
+import concurrent.futures
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CONFIG = "benches/crossings.toml"
+CROSSINGS = {
+    "ss_cold": "ss, 1.71 V, -40 C, res and cap high",
+    "ff_hot_low": "ff, 1.71 V, 125 C, res and cap low",
+    "ss_passives_low": "ss, 1.71 V, 125 C, res and cap low",
+    "ff_passives_high": "ff, 1.89 V, -40 C, res and cap high",
+}
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def figures(log):
+    """Every 'name = number' line of a run log."""
+    found = {}
+    for line in pathlib.Path(log).read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match[1]] = float(match[2])
+    return found
+
+
+def run(bench, corner, out):
+    folder = out / f"{bench}-{corner}"
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True)
+    logs = sorted(folder.glob(f"spec/{bench}/*/run.log"))
+    if done.returncode != 0 or not logs:
+        return bench, corner, None, (done.stdout + done.stderr).strip().splitlines()[-3:]
+    table = folder / "spec/table.md"
+    return bench, corner, figures(logs[0]), table.read_text() if table.is_file() else ""
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("benches", nargs="+")
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--workers", type=int, default=2)
+    arguments = parser.parse_args()
+    out = ROOT / arguments.out
+    jobs = [(bench, corner) for bench in arguments.benches for corner in CROSSINGS]
+    failed = 0
+    with concurrent.futures.ThreadPoolExecutor(arguments.workers) as pool:
+        for bench, corner, found, detail in pool.map(lambda job: run(*job, out), jobs):
+            if found is None:
+                failed += 1
+                print(f"{bench} {corner}: FAILED {' / '.join(detail)}")
+                continue
+            print(f"{bench} {corner}: " + ", ".join(f"{name}={value:.5g}" for name, value in found.items()))
+            rows = [line for line in detail.splitlines() if line.startswith("|") and ("fail" in line.lower() or "pass" in line.lower())]
+            for line in rows:
+                print(f"  {line}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
