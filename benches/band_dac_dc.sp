@@ -1,4 +1,4 @@
-band_dac DC levels and step tracking against vtoi_int
+band_dac DC levels, steps and converter copies
 .param vdd=1.8
 
 vdd vdd 0 {vdd}
@@ -7,39 +7,41 @@ vzero zero 0 0
 
 * bands 0, 1, 7 and 8 into ring-diode loads
 i0 vdd iref0 10u
-x0 vdd 0 zero zero zero zero iref0 ib0 band_dac
+x0 vdd 0 zero zero zero zero iref0 ib0 vtp0 vti0 band_dac
 v0 ib0 isum0 0
 xload0 isum0 isum0 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 
 i1 vdd iref1 10u
-x1 vdd 0 zero zero zero one iref1 ib1 band_dac
+x1 vdd 0 zero zero zero one iref1 ib1 vtp1 vti1 band_dac
 v1 ib1 isum1 0
 xload1 isum1 isum1 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 
 i7 vdd iref7 10u
-x7 vdd 0 zero one one one iref7 ib7 band_dac
+x7 vdd 0 zero one one one iref7 ib7 vtp7 vti7 band_dac
 v7 ib7 isum7 0
 xload7 isum7 isum7 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 
 i8 vdd iref8 10u
-x8 vdd 0 one zero zero zero iref8 ib8 band_dac
+x8 vdd 0 one zero zero zero iref8 ib8 vtp8 vti8 band_dac
 v8 ib8 isum8 0
 xload8 isum8 isum8 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 
 * band 15 into a swept isum node
 i15 vdd iref15 10u
-x15 vdd 0 one one one one iref15 ib15 band_dac
+x15 vdd 0 one one one one iref15 ib15 vtp15 vti15 band_dac
 visum ib15 0 0.8
 
-* vtoi_int at 0.80 V and 0.90 V for g_mi
-vlower lower 0 0.8
-vupper upper 0 0.9
-ia vdd irefa 10u
-xa vdd 0 lower irefa iia vtoi_int
-va iia 0 0.8
-ib vdd irefb 10u
-xb vdd 0 upper irefb iib vtoi_int
-vb iib 0 0.8
+* converter copies held where the converters' diodes sit
+vcopy_vtp vtp0 0 0.7
+vcopy_vti vti0 0 0.7
+vcopy_vtp1 vtp1 0 0.7
+vcopy_vti1 vti1 0 0.7
+vcopy_vtp7 vtp7 0 0.7
+vcopy_vti7 vti7 0 0.7
+vcopy_vtp8 vtp8 0 0.7
+vcopy_vti8 vti8 0 0.7
+vcopy_vtp15 vtp15 0 0.7
+vcopy_vti15 vti15 0 0.7
 
 .option method=trap
 .dc visum 0.6 1.1 0.05
@@ -51,22 +53,22 @@ vb iib 0 0.8
 .meas dc amp_band15 find i(visum) at=0.8
 .meas dc amp_band15_low find i(visum) at=0.6
 .meas dc amp_band15_high find i(visum) at=1.1
-.meas dc amp_vint_lower find i(va) at=0.8
-.meas dc amp_vint_upper find i(vb) at=0.8
+.meas dc amp_copy_vtp find i(vcopy_vtp) at=0.8
+.meas dc amp_copy_vti find i(vcopy_vti) at=0.8
 
-* levels
+* levels; the PTAT sink is included, so band 0 is far below the base units alone
 .meas dc ib_ua_band00 param='amp_band00*1e6'
 .meas dc ib_ua_band01 param='amp_band01*1e6'
 .meas dc ib_ua_band07 param='amp_band07*1e6'
 .meas dc ib_ua_band08 param='amp_band08*1e6'
 .meas dc ib_ua_band15 param='amp_band15*1e6'
+.meas dc iq_vtp_ua param='amp_copy_vtp*1e6'
+.meas dc iq_vti_ua param='amp_copy_vti*1e6'
 
-* step, DNL and tracking
+* step and DNL
 .meas dc step_ua param='(ib_ua_band15-ib_ua_band00)/15'
 .meas dc step_0to1_ua param='ib_ua_band01-ib_ua_band00'
 .meas dc dnl_7to8_lsb param='(ib_ua_band08-ib_ua_band07)/step_ua-1'
-.meas dc g_mi_uav param='(amp_vint_upper-amp_vint_lower)*1e7'
-.meas dc step_over_g_mi_v param='step_ua/g_mi_uav'
 
 * band 15 with isum from 0.6 V to 1.1 V
 .meas dc band15_drop_pct param='100*(amp_band15_low-amp_band15_high)/amp_band15_low'

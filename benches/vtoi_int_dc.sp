@@ -1,58 +1,101 @@
-vtoi_int DC transfer into an isum diode
+vtoi_int DC transfer with its band DAC, bias and vtoi_prop into a ring diode
 .param vdd=1.8
 
 vdd vdd 0 {vdd}
+vone one 0 {vdd}
+vzero zero 0 0
 vint vint 0 0.85
-vhold hold 0 0.85
-iref1 vdd iref1 10u
-iref2 vdd iref2 10u
-iref3 vdd iref3 10u
 
-* swept converter into the ring diode
-x1 vdd 0 vint iref1 ii vtoi_int
-vsense ii isum 0
-xload isum isum 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+* one tail path each at bands 0, 1, 14 and 15, as the chain wires it
+xbias0 vdd 0 vdd cpp0 cpi0 vtp0 vti0 dac0 vref0 vmid0 bias
+xdac0 vdd 0 zero zero zero zero dac0 isum0 q_vtp0 q_vti0 band_dac
+xprop0 vdd 0 vref0 vref0 q_vtp0 isum0 vtoi_prop
+xint0 vdd 0 vint vmid0 zero zero zero zero vti0 q_vti0 ii0 vtoi_int
+vsense0 ii0 isum0 0
+vring0 isum0 ring0 0
+xload0 ring0 ring0 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+rcpp0 cpp0 0 70k
+rcpi0 cpi0 0 70k
+rvtp0 vtp0 0 70k
 
-* isum node held at 0.6 V and 1.0 V
-x2 vdd 0 hold iref2 ii_low vtoi_int
-vlow ii_low 0 0.6
-x3 vdd 0 hold iref3 ii_high vtoi_int
-vhigh ii_high 0 1.0
+xbias1 vdd 0 vdd cpp1 cpi1 vtp1 vti1 dac1 vref1 vmid1 bias
+xdac1 vdd 0 zero zero zero one dac1 isum1 q_vtp1 q_vti1 band_dac
+xprop1 vdd 0 vref1 vref1 q_vtp1 isum1 vtoi_prop
+xint1 vdd 0 vint vmid1 zero zero zero one vti1 q_vti1 isum1 vtoi_int
+vring1 isum1 ring1 0
+xload1 ring1 ring1 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+rcpp1 cpp1 0 70k
+rcpi1 cpi1 0 70k
+rvtp1 vtp1 0 70k
+
+xbias14 vdd 0 vdd cpp14 cpi14 vtp14 vti14 dac14 vref14 vmid14 bias
+xdac14 vdd 0 one one one zero dac14 isum14 q_vtp14 q_vti14 band_dac
+xprop14 vdd 0 vref14 vref14 q_vtp14 isum14 vtoi_prop
+xint14 vdd 0 vint vmid14 one one one zero vti14 q_vti14 isum14 vtoi_int
+vring14 isum14 ring14 0
+xload14 ring14 ring14 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+rcpp14 cpp14 0 70k
+rcpi14 cpi14 0 70k
+rvtp14 vtp14 0 70k
+
+xbias15 vdd 0 vdd cpp15 cpi15 vtp15 vti15 dac15 vref15 vmid15 bias
+xdac15 vdd 0 one one one one dac15 isum15 q_vtp15 q_vti15 band_dac
+xprop15 vdd 0 vref15 vref15 q_vtp15 isum15 vtoi_prop
+xint15 vdd 0 vint vmid15 one one one one vti15 q_vti15 ii15 vtoi_int
+vsense15 ii15 isum15 0
+vring15 isum15 ring15 0
+xload15 ring15 ring15 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+rcpp15 cpp15 0 70k
+rcpi15 cpi15 0 70k
+rvtp15 vtp15 0 70k
 
 .option method=trap
 .dc vint 0.3 1.4 0.01
 
-* transfer
-.meas dc amp_0p40 find i(vsense) at=0.4
-.meas dc amp_0p45 find i(vsense) at=0.45
-.meas dc amp_0p80 find i(vsense) at=0.8
-.meas dc amp_0p85 find i(vsense) at=0.85
-.meas dc amp_0p90 find i(vsense) at=0.9
-.meas dc amp_1p25 find i(vsense) at=1.25
-.meas dc amp_1p30 find i(vsense) at=1.3
-.meas dc ii_ua_0p40 param='amp_0p40*1e6'
-.meas dc ii_ua_0p85 param='amp_0p85*1e6'
-.meas dc ii_ua_1p30 param='amp_1p30*1e6'
-.meas dc g_mi_uav param='(amp_0p90-amp_0p80)*1e7'
-.meas dc g_ratio_low param='(amp_0p45-amp_0p40)*2e7/g_mi_uav'
-.meas dc g_ratio_high param='(amp_1p30-amp_1p25)*2e7/g_mi_uav'
+* vmid of the band 0 path; the other bias copies give the same value
+.meas dc vmid_v find v(vmid0) at=0.85
 
-* endpoint-line error over 0.4 to 1.3 V
-.meas dc amp_0p55 find i(vsense) at=0.55
-.meas dc amp_0p70 find i(vsense) at=0.7
-.meas dc amp_1p00 find i(vsense) at=1.0
-.meas dc amp_1p15 find i(vsense) at=1.15
-.meas dc error_0p55 param='abs(amp_0p55-amp_0p40-(amp_1p30-amp_0p40)*0.15/0.9)'
-.meas dc error_0p70 param='abs(amp_0p70-amp_0p40-(amp_1p30-amp_0p40)*0.30/0.9)'
-.meas dc error_0p85 param='abs(amp_0p85-amp_0p40-(amp_1p30-amp_0p40)*0.45/0.9)'
-.meas dc error_1p00 param='abs(amp_1p00-amp_0p40-(amp_1p30-amp_0p40)*0.60/0.9)'
-.meas dc error_1p15 param='abs(amp_1p15-amp_0p40-(amp_1p30-amp_0p40)*0.75/0.9)'
-.meas dc linearity_pct param='100*max(max(max(error_0p55,error_0p70),max(error_1p00,error_1p15)),error_0p85)/(amp_1p30-amp_0p40)'
+* tail current at vint 0.4 V, vmid and 1.3 V
+.meas dc amp0_low find i(vring0) at=0.4
+.meas dc amp0_mid find i(vring0) at=0.85
+.meas dc amp0_high find i(vring0) at=1.3
+.meas dc amp15_low find i(vring15) at=0.4
+.meas dc amp15_mid find i(vring15) at=0.85
+.meas dc amp15_high find i(vring15) at=1.3
+.meas dc isum_ua_band00 param='amp0_mid*1e6'
+.meas dc isum_ua_band15 param='amp15_mid*1e6'
+.meas dc ii_ua_band00 find par('i(vsense0)*1e6') at=0.85
+.meas dc ii_ua_band15 find par('i(vsense15)*1e6') at=0.85
 
-* isum node from 0.6 V to 1.0 V
-.meas dc amp_isum_0p6 find i(vlow) at=0.85
-.meas dc amp_isum_1p0 find i(vhigh) at=0.85
-.meas dc isum_shift_pct param='100*(amp_isum_0p6-amp_isum_1p0)/amp_isum_0p6'
+* g_mi at vmid and its reach over 0.45 V
+.meas dc amp0_below find i(vring0) at=0.8
+.meas dc amp0_above find i(vring0) at=0.9
+.meas dc amp15_below find i(vring15) at=0.8
+.meas dc amp15_above find i(vring15) at=0.9
+.meas dc g_mi_uav_band00 param='(amp0_above-amp0_below)*1e7'
+.meas dc g_mi_uav_band15 param='(amp15_above-amp15_below)*1e7'
+.meas dc reach_band00 param='g_mi_uav_band00*0.45e-6/amp0_mid'
+.meas dc reach_band15 param='g_mi_uav_band15*0.45e-6/amp15_mid'
+.meas dc reach_down_band00 param='(amp0_mid-amp0_low)/amp0_mid'
+.meas dc reach_up_band00 param='(amp0_high-amp0_mid)/amp0_mid'
+.meas dc reach_down_band15 param='(amp15_mid-amp15_low)/amp15_mid'
+.meas dc reach_up_band15 param='(amp15_high-amp15_mid)/amp15_mid'
+
+* band step at both ends and the span over it
+.meas dc amp1_mid find i(vring1) at=0.85
+.meas dc amp14_mid find i(vring14) at=0.85
+.meas dc step_ua_band00 param='(amp1_mid-amp0_mid)*1e6'
+.meas dc step_ua_band14 param='(amp15_mid-amp14_mid)*1e6'
+.meas dc span_steps_band00 param='(amp0_high-amp0_low)/(amp1_mid-amp0_mid)'
+.meas dc span_steps_band15 param='(amp15_high-amp15_low)/(amp15_mid-amp14_mid)'
+
+* slope against the line through the ends of 0.4 to 1.3 V, band 15
+.meas dc amp15_0p55 find i(vring15) at=0.55
+.meas dc amp15_1p15 find i(vring15) at=1.15
+.meas dc error_0p55 param='abs(amp15_0p55-amp15_low-(amp15_high-amp15_low)*0.15/0.9)'
+.meas dc error_0p85 param='abs(amp15_mid-amp15_low-(amp15_high-amp15_low)*0.45/0.9)'
+.meas dc error_1p15 param='abs(amp15_1p15-amp15_low-(amp15_high-amp15_low)*0.75/0.9)'
+.meas dc linearity_pct param='100*max(max(error_0p55,error_0p85),error_1p15)/(amp15_high-amp15_low)'
 
 .control
 set num_threads=1

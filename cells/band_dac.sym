@@ -13,18 +13,24 @@ L 4 -100 -100 -100 100 {}
 L 4 100 -100 100 100 {}
 L 7 -120 -60 -100 -60 {}
 T {vdd} -95 -66 0 0 0.2 0.2 {}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=vdd dir=inout}
 L 7 -120 -20 -100 -20 {}
 T {vss} -95 -26 0 0 0.2 0.2 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=vss dir=inout}
 L 7 -120 20 -100 20 {}
 T {band[3:0]} -95 14 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=band[3:0] dir=in}
 L 7 -120 60 -100 60 {}
 T {iref} -95 54 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=iref dir=in}
 L 7 100 -60 120 -60 {}
 T {ib} 95 -66 0 1 0.2 0.2 {}
-B 5 -122.5 -62.5 -117.5 -57.5 {name=vdd dir=inout}
-B 5 -122.5 -22.5 -117.5 -17.5 {name=vss dir=inout}
-B 5 -122.5 17.5 -117.5 22.5 {name=band[3:0] dir=in}
-B 5 -122.5 57.5 -117.5 62.5 {name=iref dir=in}
 B 5 117.5 -62.5 122.5 -57.5 {name=ib dir=out}
+L 7 100 -20 120 -20 {}
+T {iq_vtp} 95 -26 0 1 0.2 0.2 {}
+B 5 117.5 -22.5 122.5 -17.5 {name=iq_vtp dir=out}
+L 7 100 20 120 20 {}
+T {iq_vti} 95 14 0 1 0.2 0.2 {}
+B 5 117.5 17.5 122.5 22.5 {name=iq_vti dir=out}
 T {@symname} -80 -130 0 0 0.3 0.3 {}
 T {@name} -80 105 0 0 0.3 0.3 {}

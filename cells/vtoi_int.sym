@@ -7,24 +7,33 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -100 -100 100 -100 {}
-L 4 -100 100 100 100 {}
-L 4 -100 -100 -100 100 {}
-L 4 100 -100 100 100 {}
-L 7 -120 -60 -100 -60 {}
-T {vdd} -95 -66 0 0 0.2 0.2 {}
-L 7 -120 -20 -100 -20 {}
-T {vss} -95 -26 0 0 0.2 0.2 {}
-L 7 -120 20 -100 20 {}
-T {vint} -95 14 0 0 0.2 0.2 {}
-L 7 -120 60 -100 60 {}
-T {iref} -95 54 0 0 0.2 0.2 {}
-L 7 100 -60 120 -60 {}
-T {ii} 95 -66 0 1 0.2 0.2 {}
-B 5 -122.5 -62.5 -117.5 -57.5 {name=vdd dir=inout}
-B 5 -122.5 -22.5 -117.5 -17.5 {name=vss dir=inout}
-B 5 -122.5 17.5 -117.5 22.5 {name=vint dir=in}
-B 5 -122.5 57.5 -117.5 62.5 {name=iref dir=in}
-B 5 117.5 -62.5 122.5 -57.5 {name=ii dir=out}
-T {@symname} -80 -130 0 0 0.3 0.3 {}
-T {@name} -80 105 0 0 0.3 0.3 {}
+L 4 -100 -160 100 -160 {}
+L 4 -100 160 100 160 {}
+L 4 -100 -160 -100 160 {}
+L 4 100 -160 100 160 {}
+L 7 -120 -120 -100 -120 {}
+T {vdd} -95 -126 0 0 0.2 0.2 {}
+B 5 -122.5 -122.5 -117.5 -117.5 {name=vdd dir=inout}
+L 7 -120 -80 -100 -80 {}
+T {vss} -95 -86 0 0 0.2 0.2 {}
+B 5 -122.5 -82.5 -117.5 -77.5 {name=vss dir=inout}
+L 7 -120 -40 -100 -40 {}
+T {vint} -95 -46 0 0 0.2 0.2 {}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=vint dir=in}
+L 7 -120 0 -100 0 {}
+T {vmid} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=vmid dir=in}
+L 7 -120 40 -100 40 {}
+T {band[3:0]} -95 34 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=band[3:0] dir=in}
+L 7 -120 80 -100 80 {}
+T {iref} -95 74 0 0 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=iref dir=in}
+L 7 -120 120 -100 120 {}
+T {iq} -95 114 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=iq dir=in}
+L 7 100 -120 120 -120 {}
+T {ii} 95 -126 0 1 0.2 0.2 {}
+B 5 117.5 -122.5 122.5 -117.5 {name=ii dir=out}
+T {@symname} -80 -190 0 0 0.3 0.3 {}
+T {@name} -80 165 0 0 0.3 0.3 {}

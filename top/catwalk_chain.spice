@@ -9,9 +9,9 @@
 xbias vdd vss bias_en iref_cpp iref_cpi iref_vtp iref_vti iref_dac vref vmid bias
 
 * tail current summing
-xvtoi_prop vdd vss vp vref iref_vtp isum vtoi_prop
-xvtoi_int vdd vss vint iref_vti isum vtoi_int
-xband_dac vdd vss band3 band2 band1 band0 iref_dac isum band_dac
+xband_dac vdd vss band3 band2 band1 band0 iref_dac isum iq_vtp iq_vti band_dac
+xvtoi_prop vdd vss vp vref iq_vtp isum vtoi_prop
+xvtoi_int vdd vss vint vmid band3 band2 band1 band0 iref_vti iq_vti isum vtoi_int
 
 * oscillator; vsense reads the tail current as i(v.XCHAIN.vsense)
 vsense isum isum_ring 0
