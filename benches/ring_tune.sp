@@ -79,6 +79,26 @@ xd2c750 vdd 0 outp750 outn750 clock750 d2c
 xloadn750 sink750 clock750 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0
 xloadp750 sink750 clock750 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0
 
+* Whole tuning chains at fixed bands with vint preset to vmid. Runs at -40 C and 125 C give
+* the fixed-band drift that the band DAC's temperature slope must hold.
+xchain00 vdd 0 vdd vmid00 vref00 0 0 0 0 cpp00 cpi00 vref00 vmid00 chainp00 chainn00 clock00 catwalk_chain
+cload00 clock00 0 30f
+rcpp00 cpp00 0 70k
+rcpi00 cpi00 0 70k
+xchain05 vdd 0 vdd vmid05 vref05 0 vdd 0 vdd cpp05 cpi05 vref05 vmid05 chainp05 chainn05 clock05 catwalk_chain
+cload05 clock05 0 30f
+rcpp05 cpp05 0 70k
+rcpi05 cpi05 0 70k
+xchain10 vdd 0 vdd vmid10 vref10 vdd 0 vdd 0 cpp10 cpi10 vref10 vmid10 chainp10 chainn10 clock10 catwalk_chain
+cload10 clock10 0 30f
+rcpp10 cpp10 0 70k
+rcpi10 cpi10 0 70k
+xchain15 vdd 0 vdd vmid15 vref15 vdd vdd vdd vdd cpp15 cpi15 vref15 vmid15 chainp15 chainn15 clock15 catwalk_chain
+cload15 clock15 0 30f
+rcpp15 cpp15 0 70k
+rcpi15 cpi15 0 70k
+.include top/catwalk_chain.spice
+
 * 15 ps step is 50 points a cycle at 1.33 GHz
 .tran 15p 100n
 
@@ -110,6 +130,24 @@ xloadp750 sink750 clock750 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1
 .meas tran edge_first_i750 when v(outp750)={vdd/2} rise=1 td=40n
 .meas tran edge_last_i750 when v(outp750)={vdd/2} rise=11 td=40n
 .meas tran f_mhz_i750 param='10/(edge_last_i750-edge_first_i750)/1e6'
+
+* fixed-band frequency of the chains
+.meas tran edge_first_band00 when v(clock00)={vdd/2} rise=1 td=40n
+.meas tran edge_last_band00 when v(clock00)={vdd/2} rise=11 td=40n
+.meas tran f_mhz_band00 param='10/(edge_last_band00-edge_first_band00)/1e6'
+.meas tran isum_ua_band00 avg par('1e6*i(v.xchain00.vsense)') from=60n to=100n
+.meas tran edge_first_band05 when v(clock05)={vdd/2} rise=1 td=40n
+.meas tran edge_last_band05 when v(clock05)={vdd/2} rise=11 td=40n
+.meas tran f_mhz_band05 param='10/(edge_last_band05-edge_first_band05)/1e6'
+.meas tran isum_ua_band05 avg par('1e6*i(v.xchain05.vsense)') from=60n to=100n
+.meas tran edge_first_band10 when v(clock10)={vdd/2} rise=1 td=40n
+.meas tran edge_last_band10 when v(clock10)={vdd/2} rise=11 td=40n
+.meas tran f_mhz_band10 param='10/(edge_last_band10-edge_first_band10)/1e6'
+.meas tran isum_ua_band10 avg par('1e6*i(v.xchain10.vsense)') from=60n to=100n
+.meas tran edge_first_band15 when v(clock15)={vdd/2} rise=1 td=40n
+.meas tran edge_last_band15 when v(clock15)={vdd/2} rise=11 td=40n
+.meas tran f_mhz_band15 param='10/(edge_last_band15-edge_first_band15)/1e6'
+.meas tran isum_ua_band15 avg par('1e6*i(v.xchain15.vsense)') from=60n to=100n
 
 * gain at 360 uA
 .meas tran k_i_mhz_per_ua param='(f_mhz_i380-f_mhz_i340)/40'

@@ -14,7 +14,7 @@ REFERENCE_HZ = 50e6
 WINDOW = 64
 DIVIDERS = (10, 13, 16)
 BOX = ((-40, 1.71), (-40, 1.89), (125, 1.71), (125, 1.89))
-VINT_LOW, VINT_HIGH = 0.4, 1.3
+VINT_LOW, VINT_MID, VINT_HIGH = 0.4, 0.85, 1.3
 COUNT_ERRORS = (-1, 1)
 WORKERS = 2
 
@@ -91,6 +91,19 @@ def vint_for(points, target):
     return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
 
 
+def ring_frequency(edges):
+    """Frequency from the rising edges that a tuning run measured ({rise number: time}), 0 if it barely runs."""
+    if any(not math.isfinite(time) for time in edges.values()):
+        raise BenchError(f"garbled edge times {edges}")
+    if 2 not in edges or len(edges) < 2:
+        return 0.0
+    last = max(edges)
+    span = edges[last] - edges[2]
+    if not span > 0:
+        raise BenchError(f"edges out of order {edges}")
+    return (last - 2) / span
+
+
 def vint_margin(vint, low=VINT_LOW, high=VINT_HIGH):
     """Least distance from vint to either end of the usable range, negative outside it."""
     if not math.isfinite(vint):
@@ -139,9 +152,8 @@ class Chain:
             "rcpp iref_cpp 0 70k",
             "rcpi iref_cpi 0 70k",
             ".option method=trap",
-            ".tran 20p 36n 0 20p",
-            f".meas tran edge_first when v(clk)={vdd / 2} rise=2 td=12n",
-            f".meas tran edge_last when v(clk)={vdd / 2} rise=6 td=12n",
+            ".tran 20p 40n 0 20p",
+            *(f".meas tran edge{rise} when v(clk)={vdd / 2} rise={rise} td=12n" for rise in (2, 4, 6)),
             ".control",
             "set num_threads=1",
             "run",
@@ -157,13 +169,12 @@ class Chain:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
         text = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(text)
-        found = dict(re.findall(r"(?m)^(edge_first|edge_last)\s*=\s*([-+0-9.eE]+)", text))
-        if done.returncode != 0 or re.search(r"(?im)^\s*error", text) or len(found) != 2:
+        # A ring starved at vint = 0.4 V can be too slow for the later edges, so their measures may fail.
+        errors = [line for line in re.findall(r"(?im)^\s*error.*$", text) if not re.search(r"measure\s+edge\d", line)]
+        if done.returncode != 0 or errors or "simulation interrupted" in text.lower():
             raise SystemExit(f"temperature: ngspice failed in {name}, see {self.folder / name}.log")
-        span = float(found["edge_last"]) - float(found["edge_first"])
-        if not span > 0:
-            raise SystemExit(f"temperature: no clock edges in {name}")
-        return 4 / span
+        edges = {int(rise): float(value) for rise, value in re.findall(r"(?m)^edge(\d)\s*=\s*([-+0-9.eE]+)", text)}
+        return ring_frequency(edges)
 
     def frequencies(self, keys):
         """Ring frequency for each (temp, vdd, band, vint) key; vint None means vint at vmid."""
@@ -193,12 +204,12 @@ def searches(chain):
 def vint_searches(chain, picks):
     """vint at the opposite corner for every pick, from the ends of the range and two refinements."""
     cases = {(opposite(corner), band, n_div) for (corner, n_div, _), band in picks.items()}
-    ends = [(*corner, band, vint) for corner, band, _ in cases for vint in (VINT_LOW, VINT_HIGH)]
+    ends = [(*corner, band, vint) for corner, band, _ in cases for vint in (VINT_LOW, VINT_MID, VINT_HIGH)]
     chain.frequencies(ends)
 
     def points(corner, band):
         return [(key[3], hertz) for key, hertz in chain.known.items()
-                if key[:3] == (*corner, band) and key[3] is not None]
+                if key[:3] == (*corner, band) and key[3] is not None and hertz > 0]
 
     for _ in range(2):
         guesses = {}

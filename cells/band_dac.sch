@@ -619,7 +619,7 @@ C {devices/lab_pin.sym} 4020 -600 0 1 {name=l132 sig_type=std_logic lab=vdd}
 T {vtoi_prop reference, 10 uA at 27 C} 4045 -582 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4300 -600 0 0 {name=M31
 L=2
-W=8
+W=9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -635,7 +635,7 @@ C {devices/lab_pin.sym} 4320 -630 0 1 {name=l133 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4280 -600 0 0 {name=l134 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 4320 -570 0 1 {name=l135 sig_type=std_logic lab=iq_vti}
 C {devices/lab_pin.sym} 4320 -600 0 1 {name=l136 sig_type=std_logic lab=vdd}
-T {vtoi_int quiescent, one unit} 4345 -582 0 0 0.2 0.2 {}
+T {vtoi_int quiescent, 9/8 of a unit} 4345 -582 0 0 0.2 0.2 {}
 T {PTAT sink on isum} 3900 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 4020 -200 0 0 {name=R3
 W=0.35

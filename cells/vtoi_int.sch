@@ -301,7 +301,7 @@ C {devices/lab_pin.sym} 1320 230 0 1 {name=l63 sig_type=std_logic lab=forcemid}
 C {devices/lab_pin.sym} 1320 200 0 1 {name=l64 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 1320 -200 0 0 {name=R1
 W=0.69
-L=150
+L=130
 model=res_high_po
 spiceprefix=X
 mult=1}

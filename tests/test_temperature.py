@@ -109,3 +109,19 @@ def test_least_margin_in_both_orders():
 def test_opposite_corner():
     assert temperature.opposite((-40, 1.71)) == (125, 1.89)
     assert temperature.opposite((125, 1.71)) == (-40, 1.89)
+
+
+# ring frequency from measured edges
+
+def test_ring_frequency_from_edges():
+    assert temperature.ring_frequency({2: 10e-9, 4: 14e-9, 6: 18e-9}) == pytest.approx(500e6)
+    assert temperature.ring_frequency({2: 10e-9, 4: 15e-9}) == pytest.approx(400e6)
+    assert temperature.ring_frequency({2: 30e-9}) == 0.0
+    assert temperature.ring_frequency({}) == 0.0
+
+
+def test_ring_frequency_rejects_garbled_edges():
+    with pytest.raises(BenchError):
+        temperature.ring_frequency({2: 14e-9, 4: 10e-9})
+    with pytest.raises(BenchError):
+        temperature.ring_frequency({2: 10e-9, 4: float("nan")})

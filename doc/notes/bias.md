@@ -11,3 +11,7 @@ R1 was first trimmed to 10 uA with ngspice in its default mode and gave 9.2 uA i
 ## Trap ringing in the settling monitor
 
 The bench measures start-up from the slope of the iref current. With plain trap integration the currents rang from one time step to the next after every en edge (about 60 nA peak while powered down), and the slope never fell below 1 uA/µs. The bench sets `xmu=0.45`, which damps trap integration slightly and removes the ringing.
+
+## iref_vtp no longer used
+
+vtoi_prop now takes its reference from the band DAC (iq_vtp), so that its quiescent current carries the DAC's temperature slope. The chain leaves bias's iref_vtp output open, which costs nothing since an open PMOS mirror output carries no current. The port stays so that the bias block and its benches keep their pin list. The pumps' references iref_cpp and iref_cpi are unchanged, and so are vref and vmid.
