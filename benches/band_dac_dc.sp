@@ -5,26 +5,23 @@ vdd vdd 0 {vdd}
 vone one 0 {vdd}
 vzero zero 0 0
 
-* bands 0, 1, 7 and 8 into ring-diode loads
+* bands 0, 1, 7 and 8 into isum held at 0.8 V; the DAC alone sinks current at the low
+* bands because its PTAT sink is larger than its base, so a diode load would cut off
 i0 vdd iref0 10u
 x0 vdd 0 zero zero zero zero iref0 ib0 vtp0 vti0 band_dac
-v0 ib0 isum0 0
-xload0 isum0 isum0 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+v0 ib0 0 0.8
 
 i1 vdd iref1 10u
 x1 vdd 0 zero zero zero one iref1 ib1 vtp1 vti1 band_dac
-v1 ib1 isum1 0
-xload1 isum1 isum1 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+v1 ib1 0 0.8
 
 i7 vdd iref7 10u
 x7 vdd 0 zero one one one iref7 ib7 vtp7 vti7 band_dac
-v7 ib7 isum7 0
-xload7 isum7 isum7 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+v7 ib7 0 0.8
 
 i8 vdd iref8 10u
 x8 vdd 0 one zero zero zero iref8 ib8 vtp8 vti8 band_dac
-v8 ib8 isum8 0
-xload8 isum8 isum8 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+v8 ib8 0 0.8
 
 * band 15 into a swept isum node
 i15 vdd iref15 10u

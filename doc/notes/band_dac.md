@@ -27,6 +27,31 @@ A current proportional to the unit cannot hold every band, since the ring needs 
 
 The step is set by the unit and by vtoi_int's copy of it, so a band step is (1 + 9/8) units, about 27.7 µA at tt and 27 C.
 
+## Bands at tt
+
+Every band from tuning runs of the chain at tt, 27 C and 1.8 V, with vint at 0.4 V, at vmid and at 1.3 V (schematic, MHz). The runs are the same 40 ns tuning runs that the temperature bench uses.
+
+| Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.4 V | 273 | 344 | 409 | 468 | 522 | 573 | 621 | 666 | 710 | 751 | 791 | 830 | 867 | 904 | 939 | 973 |
+| vmid | 439 | 515 | 583 | 647 | 706 | 762 | 816 | 867 | 916 | 963 | 1008 | 1052 | 1094 | 1135 | 1174 | 1212 |
+| 1.3 V | 578 | 658 | 732 | 802 | 867 | 929 | 988 | 1044 | 1098 | 1149 | 1199 | 1246 | 1292 | 1335 | 1377 | 1417 |
+
+The bands now span 273 to 1417 MHz, against 526 to 1206 MHz in the first cut. A drawn ring at 0.45 of the schematic would still fall short of 800 MHz at band 15, so the range stays open until the ring is drawn.
+
+## Block figures
+
+From `signoff sim signoff/catwalk.toml band_dac_dc --corner C`, with 10 µA into iref and isum held at 0.8 V (schematic):
+
+| Figure | tt, 27 C | ss, 125 C | ff, −40 C |
+|---|---|---|---|
+| step | 13.81 µA | 10.76 µA | 17.35 µA |
+| band 15 | 193.0 µA | 125.3 µA | 271.8 µA |
+| iq_vtp | 11.26 µA | 8.69 µA | 14.26 µA |
+| iq_vti | 15.63 µA | 12.15 µA | 19.67 µA |
+
+At tt, band 0 gives −14.2 µA (the sink is larger than the base) and the step from 7 to 8 is within 0.1% of the mean step. The band step of the chain adds vtoi_int's copy, 29.4 µA at tt (vtoi_int notes).
+
 ## Reference follower out of saturation
 
 The first unit reference forced the Vgs of a regular nfet_01v8 (about 0.75 V at 10 uA) across R1, and the reference unit was a regular pfet_01v8 at high overdrive. The reference unit's gate then sat near 0.46 V, below the 0.75 V that M6 has on its source, so M6 ran in triode and every unit gave about 14 uA instead of 24 uA. We moved M5 and M6 to nfet_01v8_lvt (the forced Vgs is now about 0.64 V and stays within 0.3% over tt, ss and ff) and made the units pfet_01v8_lvt at W = 8 µm, L = 2 µm. The reference gate now sits at 0.84 V or more, which leaves M6 about 0.2 V of headroom.

@@ -28,6 +28,16 @@ It also prints drift_pct, the change of the band picked at −40 C and 1.71 V (N
 
 All figures are from the schematic, with junction areas and estimated wire loads.
 
+The ring_tune bench carries four whole chains at bands 0, 5, 10 and 15 with vint tied to vmid, beside the bare rings at fixed isum. Runs at both temperature ends (`signoff sim signoff/catwalk.toml ring_tune --corner C --at temp=-40` and `--at temp=125`, at the corner's own supply) give the fixed-band drift:
+
+| Corner (supply) | Band 0 | Band 5 | Band 10 | Band 15 | Bare ring at 360 µA |
+|---|---|---|---|---|---|
+| tt (1.8 V) | 477 to 467 MHz, −2.2% | 781 to 804 MHz, +3.0% | 1029 to 1038 MHz, +0.9% | 1239 to 1228 MHz, −0.9% | 713 to 1041 MHz, +46% |
+| ss (1.71 V) | 439 to 464 MHz, +5.8% | 698 to 728 MHz, +4.2% | 910 to 928 MHz, +2.0% | 1085 to 1091 MHz, +0.5% | 683 to 963 MHz, +41% |
+| ff (1.89 V) | 525 to 406 MHz, −22.5% | 887 to 863 MHz, −2.8% | 1178 to 1149 MHz, −2.5% | 1427 to 1381 MHz, −3.2% | 736 to 1094 MHz, +49% |
+
+The temperature bench gives the vint margins:
+
 | Corner | N = 10 | N = 13 | N = 16 | drift_pct (N = 10, 13, 16) | Run |
 |---|---|---|---|---|---|
 | tt | 0.258 V | 0.324 V | 0.223 V | −2.2, +3.5, +2.9 | `signoff sim signoff/catwalk.toml temperature --corner tt`, 130 tuning runs, 753 s of CPU |
@@ -38,7 +48,7 @@ The worst cases are always a band picked hot at 1.89 V and run cold at 1.71 V, o
 
 ## What limits it
 
-The fixed-band drift at tt stays within a few percent, but at ss and ff the low bands move by up to 11% and 26% in opposite directions. Two things add up here. The PTAT sink follows the beta multiplier, which is 14% low at ss and 26% high at ff, so the fixed part of the slope is smallest where it is needed most. The ring's own need also depends on process at low current, where it sits close to its starting current. The margins above come from the vint reach, which at about 20% of the frequency either way is larger than the 16% that the budget asked for. A PTAT reference that goes as T/R would take out the first effect, and a slope that follows the threshold voltage of the ring's own devices would be needed for the second.
+The fixed-band drift at tt stays within 3.5%, and from band 5 up within 4.2% at ss and 3.2% at ff. The lowest bands move further and in opposite directions, by up to +11% at ss (band 1 at 1.8 V) and −22.5% at ff (band 0). Two things add up here. The PTAT sink follows the beta multiplier, which is 14% low at ss and 26% high at ff, so the fixed part of the slope is smallest where it is needed most. The ring's own need also depends on process at low current, where it sits close to its starting current. The margins above come from the vint reach, which at about 20% of the frequency either way is larger than the 16% that the budget asked for. A PTAT reference that goes as T/R would take out the first effect, and a slope that follows the threshold voltage of the ring's own devices would be needed for the second.
 
 ## Earlier trims
 

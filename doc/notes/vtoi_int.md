@@ -26,17 +26,22 @@ The reference unit must stay on at vint = 0.4 V and 125 C, where iq is smallest.
 
 ## Figures
 
-From `signoff sim signoff/catwalk.toml vtoi_int_dc --corner tt` (schematic, bias, band_dac, vtoi_prop and vtoi_int as the chain wires them, ring diode as load, 27 C):
+From `signoff sim signoff/catwalk.toml vtoi_int_dc --corner C` (schematic, bias, band_dac, vtoi_prop and vtoi_int as the chain wires them, ring diode as load). The bench takes the middle at vint = 0.85 V, which is 43 mV above vmid at ss (1.71 V) and 42 mV below it at ff (1.89 V).
 
-| Figure | Band 0 | Band 15 |
-|---|---|---|
-| I_sum at vmid | 171.7 µA | 586.6 µA |
-| g_mi at vmid | 104.7 µA/V | 328.4 µA/V |
-| g_mi · 0.45 V / I_sum | 0.274 | 0.252 |
-| I_sum fall from vmid to 0.4 V | 27.5% | 25.2% |
-| I_sum rise from vmid to 1.3 V | 28.3% | 26.0% |
-| span over the band step | 3.46 steps | 10.9 steps |
+| Figure | tt, 27 C | ss, 125 C | ff, −40 C |
+|---|---|---|---|
+| I_sum at band 0 | 183.9 µA | 116.3 µA | 253.2 µA |
+| I_sum at band 15 | 624.7 µA | 464.7 µA | 794.0 µA |
+| g_mi at band 0 | 120.2 µA/V | 100.4 µA/V | 143.8 µA/V |
+| g_mi at band 15 | 376.8 µA/V | 314.9 µA/V | 451.0 µA/V |
+| g_mi · 0.45 V / I_sum, band 0 | 0.294 | 0.388 | 0.256 |
+| g_mi · 0.45 V / I_sum, band 15 | 0.271 | 0.305 | 0.256 |
+| span over the band step, band 0 | 3.75 steps | 4.16 steps | 3.62 steps |
+| span over the band step, band 15 | 11.8 steps | 13.0 steps | 11.4 steps |
+| error against the end-point line, band 15 | 1.1% | 4.4% | 0.5% |
+
+The reach in percent is smallest cold, as expected with a resistor that does not slope.
 
 ## Failures met
 
-**Force above vint when hot.** At 125 C and vint = 0.4 V, the amplifier tail sits only about 0.37 V above vint, and the reference unit must carry as little as iq − 0.45 V/R1, which needs a gate above the tail. The amplifier output then runs into its tail and force stays above vint. With the first unit (W = 8 µm, R1 at L = 125 µm) the error was 88 mV at tt. We narrowed the unit to W = 6 µm and lengthened R1 to 150 µm, which leaves more current at the low end, and the error fell to 56 mV at tt 125 C (5 mV at ss 125 C at 1.71 V). R1 later went back to 130 µm for more reach, with iq raised to 9/8 of a unit to keep the low-end current. It only shortens the downward reach at the hot end, where the reach in percent is largest because the tail current is smallest. A wider amplifier tail or a level shift would remove it.
+**Force above vint when hot.** At 125 C and vint = 0.4 V, the amplifier tail sits only about 0.37 V above vint, and the reference unit must carry as little as iq − 0.45 V/R1, which needs a gate above the tail. The amplifier output then runs into its tail and force stays above vint. With the first unit (W = 8 µm, R1 at L = 125 µm) the error was 88 mV at tt. We narrowed the unit to W = 6 µm and lengthened R1 to 150 µm, which leaves more current at the low end, and the error fell to 56 mV at tt 125 C (5 mV at ss 125 C at 1.71 V). It only shortens the downward reach at the hot end, where the reach in percent is largest because the tail current is smallest. A wider amplifier tail or a level shift would remove it. R1 later went back to 130 µm for more reach, with iq raised to 9/8 of a unit to keep the low-end current.
