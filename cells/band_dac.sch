@@ -616,7 +616,7 @@ C {devices/lab_pin.sym} 4020 -630 0 1 {name=l129 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3980 -600 0 0 {name=l130 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 4020 -570 0 1 {name=l131 sig_type=std_logic lab=iq_vtp}
 C {devices/lab_pin.sym} 4020 -600 0 1 {name=l132 sig_type=std_logic lab=vdd}
-T {vtoi_prop reference, 10 uA at 27 C} 4045 -582 0 0 0.2 0.2 {}
+T {vtoi_prop reference, about 11 uA at 27 C} 4045 -582 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4300 -600 0 0 {name=M31
 L=2
 W=9
