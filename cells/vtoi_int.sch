@@ -182,9 +182,20 @@ C {devices/lab_pin.sym} 780 -250 0 0 {name=l34 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 820 -220 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 -250 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -450 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -480 0 0 {name=l37 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 1000 -420 0 0 {name=l38 sig_type=std_logic lab=vdd}
-T {compensation} 1025 -440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1000 -480 0 0 {name=l37 sig_type=std_logic lab=force}
+C {devices/lab_pin.sym} 1000 -420 0 0 {name=l38 sig_type=std_logic lab=comp}
+T {Miller compensation} 1025 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 -330 0 0 {name=R2
+W=0.69
+L=40
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1000 -360 0 1 {name=l300 sig_type=std_logic lab=comp}
+C {devices/lab_pin.sym} 1000 -300 0 1 {name=l301 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 980 -330 0 0 {name=l302 sig_type=std_logic lab=vss}
+T {About 19 kOhm, above 1/gm of M14, so the Miller zero moves into the left half plane.} 1025 -322 0 0 0.2 0.2 {}
+T {Without it the zero sits in the right half plane below the crossover and both loops ring.} 1025 -302 0 0 0.2 0.2 {}
 T {amplifier holding forcemid at vmid} 400 60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 200 0 0 {name=M10
 L=1
@@ -259,8 +270,18 @@ C {devices/lab_pin.sym} 780 400 0 0 {name=l52 sig_type=std_logic lab=mirrormid}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 400 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 170 0 0 {name=l55 sig_type=std_logic lab=gatemid}
-C {devices/lab_pin.sym} 1000 230 0 0 {name=l56 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1000 170 0 0 {name=l55 sig_type=std_logic lab=forcemid}
+C {devices/lab_pin.sym} 1000 230 0 0 {name=l56 sig_type=std_logic lab=compmid}
+T {Miller compensation} 1025 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 320 0 0 {name=R3
+W=0.69
+L=40
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1000 290 0 1 {name=l303 sig_type=std_logic lab=compmid}
+C {devices/lab_pin.sym} 1000 350 0 1 {name=l304 sig_type=std_logic lab=gatemid}
+C {devices/lab_pin.sym} 980 320 0 0 {name=l305 sig_type=std_logic lab=vss}
 T {V-to-I between force and forcemid} 1200 -740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -600 0 0 {name=M14
 L=2
