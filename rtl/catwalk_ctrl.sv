@@ -1,6 +1,7 @@
 // Start-up, band search, lock detection and reference watchdog for the catwalk loop.
 // The reference domain waits for bias, searches the band with vint preset by counting the divided
-// clock over 64 reference cycles, then enables the PFD and judges lock on the same windows.
+// clock over 64 reference cycles, reads the upper of the last two bands once more, then enables
+// the PFD and judges lock on the same windows.
 // The divided-clock domain keeps the window counter (Gray coded) and a watchdog that holds the
 // integral pump and stops the PFD when the reference goes missing, without help from the
 // reference domain, whose clock is gone at that point.
@@ -271,6 +272,7 @@ module catwalk_ctrl (
   logic [1:0] searches;
   logic window_tainted;
   logic fifth_window;
+  logic upper_checked, upper_low_again;
   logic locked;
   logic hold_ref, pfd_ref;
 
@@ -289,6 +291,8 @@ module catwalk_ctrl (
       lower_found    <= 1'b0;
       upper_found    <= 1'b0;
       fifth_window   <= 1'b0;
+      upper_checked  <= 1'b0;
+      upper_low_again <= 1'b0;
       window_tainted <= 1'b0;
       window_restart <= 1'b1;
       window_settle  <= 1'b1;
@@ -318,6 +322,8 @@ module catwalk_ctrl (
         lower_found   <= 1'b0;
         upper_found   <= 1'b0;
         fifth_window  <= 1'b0;
+        upper_checked <= 1'b0;
+        upper_low_again <= 1'b0;
         window_tainted <= 1'b0;
         window_restart <= 1'b1;
         window_settle <= 1'b1;
@@ -361,6 +367,10 @@ module catwalk_ctrl (
             if (wait_cycles == 6'(JUDGE_CYCLES - 1)) begin
               if (window_tainted || lost_seen) begin
                 state <= OUTAGE;
+              end else if (upper_checked) begin
+                upper_count     <= window_count;
+                upper_low_again <= !window_high;
+                state           <= DECIDE;
               end else begin
                 if (window_high) begin
                   upper_found <= 1'b1;
@@ -407,9 +417,22 @@ module catwalk_ctrl (
             end
           end
 
-          DECIDE: begin
+          // An outage shorter than the watchdog leaves no trace but a high count, and it always
+          // lands on f + 1, since every later probe lies below it. So f + 1 is read once more
+          // before a bracket is accepted, and the fresh count decides.
+          DECIDE: if (accepted && lower_found && upper_found && !upper_checked) begin
+            upper_checked  <= 1'b1;
+            trial          <= upper_code;
+            band           <= upper_code;
+            state          <= PROBE;
+            window_tainted <= 1'b0;
+            window_restart <= 1'b1;
+            window_settle  <= 1'b1;
+          end else begin
             band <= winner;
-            if (accepted) begin
+            upper_checked   <= 1'b0;
+            upper_low_again <= 1'b0;
+            if (accepted && !upper_low_again) begin
               state          <= TRACK;
               misses         <= '0;
               searches       <= searches + 2'd1;

@@ -6,23 +6,32 @@ import math
 import pathlib
 import sys
 
-# Design point, typical corner. Rerun this script when the blocks move.
+# Design point at tt, typed in from the model bench's block figures (benches/blocks.py on the
+# schematics at commit 49a35ea, run /tmp/logic2/model-tt). Rerun this script when the blocks move.
 F_REF = 50e6
-K_P = 2 * math.pi * 1.4e6          # rad/s, the architecture's design point
+K_P = 2 * math.pi * 1.4e6          # rad/s
 ZETA = 1.3
-GMP_RP = 2.32                      # vtoi_prop_dc, tt
-C_I = 20e-12                       # cp_int
-GMI_PER_ISUM = 0.16 / 0.45         # 1/V, vtoi_int biased from a copy of the band current
-# Current per code step as measured on the pumps; the plan's nominal is 2 uA for both
-IP_UNIT = 28.52e-6 / 14            # pump_prop at code 14, mean of UP and DN
-II_UNIT = 41.1e-6 / 10             # pump_int at code 10, mean of UP and DN at mid-range
+G_MP = 229.21e-6                   # A/V, vtoi_prop at vref
+R_P = 10.039e3
+C_I = 20.16e-12
+IP_UNIT = 2.0222e-6                # pump_prop, mean of UP and DN a code step
+II_UNIT = 2.0357e-6                # pump_int at vmid, mean of UP and DN a code step
 
-# I_sum at vmid against band: band_dac_dc (119.6 uA plus 23.78 uA a step), vtoi_prop_dc at
-# vp = vref (78.2 uA) and vtoi_int_dc at vmid 0.849 V (42.8 uA)
-ISUM_VMID = [240.6e-6 + 23.78e-6 * band for band in range(16)]
+# band DAC, vtoi_int quiescent and g_mi against band, uA and uA/V, and vtoi_prop at vref (82.91 uA)
+BAND_DAC = [7.82, 23.39, 39.24, 55.17, 71.13, 87.11, 103.10, 119.09,
+            135.09, 151.09, 167.09, 183.09, 199.08, 215.08, 231.07, 247.06]
+VTOI_INT = [92.88, 106.66, 120.16, 133.58, 146.96, 160.32, 173.66, 186.99,
+            200.31, 213.62, 226.92, 240.21, 253.49, 266.77, 280.04, 293.30]
+G_MI = [120.05, 137.17, 154.28, 171.39, 188.48, 205.56, 222.63, 239.69,
+        256.74, 273.78, 290.81, 307.83, 324.84, 341.83, 358.82, 375.79]
+VTOI_PROP = 82.91
+ISUM_VMID = [(dac + integral + VTOI_PROP) * 1e-6 for dac, integral in zip(BAND_DAC, VTOI_INT)]
 
-# ring_tune at vmid against band, MHz
-F_VMID = [579, 631, 680, 727, 771, 815, 856, 896, 935, 972, 1009, 1044, 1078, 1112, 1144, 1176]
+# ring frequency against I_sum, uA and MHz
+RING_ISUM = [161.87, 183.62, 212.86, 242.13, 271.41, 300.62, 329.95, 359.20, 388.48,
+             417.69, 446.92, 476.19, 505.36, 534.63, 563.76, 592.94, 622.21, 662.82]
+RING_MHZ = [394.6, 439.6, 514.3, 582.8, 646.2, 705.4, 761.7, 815.0, 866.1,
+            914.7, 961.7, 1006.9, 1050.3, 1092.5, 1133.1, 1172.6, 1210.7, 1252.9]
 
 N_VALUES = range(10, 17)
 
@@ -31,15 +40,23 @@ def code(current, unit):
     return min(31, max(1, round(current / unit)))
 
 
+def ring_gain(frequency):
+    """Ring gain in Hz/A on the segment of the ring curve that holds this frequency."""
+    segment = 0
+    while segment < len(RING_MHZ) - 2 and frequency > RING_MHZ[segment + 1] * 1e6:
+        segment += 1
+    return (RING_MHZ[segment + 1] - RING_MHZ[segment]) * 1e6 / ((RING_ISUM[segment + 1] - RING_ISUM[segment]) * 1e-6)
+
+
 def table():
     """{(n, band): (ip_code, ii_code)} from the design point."""
     codes = {}
     for n in N_VALUES:
+        k_i = ring_gain(n * F_REF)
+        ip = code(K_P * n / (k_i * G_MP * R_P), IP_UNIT)
         for band in range(16):
-            # the ring's gain at this band carries the expected current to N times f_ref
-            isum = ISUM_VMID[band] * n * F_REF / (F_VMID[band] * 1e6)
-            ip = code(K_P * isum / (F_REF * GMP_RP), IP_UNIT)
-            ii = code(K_P * C_I * IP_UNIT * ip * GMP_RP / (4 * ZETA**2 * GMI_PER_ISUM * isum), II_UNIT)
+            # ip is rounded first so that ii sets the zero for the current the pump really gives
+            ii = code(K_P * C_I * IP_UNIT * ip * G_MP * R_P / (4 * ZETA**2 * G_MI[band] * 1e-6), II_UNIT)
             codes[n, band] = (ip, ii)
     return codes
 

@@ -16,21 +16,22 @@ def typical():
 
 
 def test_band_frequency_at_vmid(typical):
-    assert logic.vmid_frequency(typical, 5) == pytest.approx(815e6, rel=1e-3)
-    assert logic.vmid_frequency(typical, 15) == pytest.approx(1176e6, rel=1e-3)
+    assert logic.vmid_frequency(typical, 5) == pytest.approx(762.5e6, rel=1e-3)
+    assert logic.vmid_frequency(typical, 15) == pytest.approx(1212.1e6, rel=1e-3)
 
 
 def test_scale_puts_target_between_bands(typical):
-    # 800 MHz on band 5 (815 MHz) needs the ring slowed by 800/815
-    assert logic.scale_for(typical, 16, 5.0) == pytest.approx(800 / 815, rel=1e-4)
+    # 800 MHz on band 5 (762.5 MHz) needs the ring sped up by 800/762.5
+    assert logic.scale_for(typical, 16, 5.0) == pytest.approx(800 / 762.5, rel=1e-3)
     for position in (-0.4, 0.0, 7.8, 12.3, 15.4):
         scale = logic.scale_for(typical, 16, position)
         assert logic.band_position(typical, 16 * logic.F_REF / scale) == pytest.approx(position, abs=1e-9)
 
 
 def test_band_position_orders_frequencies(typical):
-    assert logic.band_position(typical, 500e6) < 0
-    assert 5 < logic.band_position(typical, 830e6) < 6
+    assert logic.band_position(typical, 400e6) < 0
+    assert 0 < logic.band_position(typical, 500e6) < 1
+    assert 6 < logic.band_position(typical, 830e6) < 7
     assert logic.band_position(typical, 1300e6) > 15
 
 

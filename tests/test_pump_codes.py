@@ -29,15 +29,17 @@ def test_every_code_inside_range(codes):
 
 
 def test_known_point(codes):
-    # N = 16, band 5: I_sum 352.9 uA, so I_P 26.8 uA (code 13 of 2.04 uA) and I_I 12.7 uA (code 3 of 4.11 uA)
-    assert codes[16, 5] == (13, 3)
-    assert codes[10, 0] == (8, 3)
+    # N = 16: ring gain 1.822 MHz/uA at 800 MHz, so I_P 33.6 uA (code 17 of 2.02 uA), and at band 5
+    # g_mi 205.6 uA/V gives I_I 10.1 uA (code 5 of 2.04 uA)
+    assert codes[16, 5] == (17, 5)
+    assert codes[10, 0] == (7, 3)
 
 
-def test_proportional_code_follows_n(codes):
+def test_codes_follow_n_and_band(codes):
     for band in range(16):
         assert codes[16, band][0] > codes[10, band][0]
-    assert codes[16, 15][0] > codes[16, 0][0]
+        assert codes[16, band][0] == codes[16, 0][0]
+    assert codes[16, 0][1] > codes[16, 15][1]
 
 
 def test_committed_table_is_current():
