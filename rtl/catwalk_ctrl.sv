@@ -368,8 +368,7 @@ module catwalk_ctrl (
               if (window_tainted || lost_seen) begin
                 state <= OUTAGE;
               end else if (upper_checked) begin
-                upper_count     <= window_count;
-                upper_low_again <= !window_high;
+                upper_low_again <= window_count + 10'd2 < upper_count;
                 state           <= DECIDE;
               end else begin
                 if (window_high) begin
@@ -419,7 +418,7 @@ module catwalk_ctrl (
 
           // An outage shorter than the watchdog leaves no trace but a high count, and it always
           // lands on f + 1, since every later probe lies below it. So f + 1 is read once more
-          // before a bracket is accepted, and the fresh count decides.
+          // before a bracket is accepted. Two honest readings differ by two counts at most.
           DECIDE: if (accepted && lower_found && upper_found && !upper_checked) begin
             upper_checked  <= 1'b1;
             trial          <= upper_code;
