@@ -8,11 +8,11 @@ After reset we hold preset for 50 reference cycles (1 µs) while the bias settle
 
 The band search then decides the four bits of the band code, most significant first, with vint preset to vmid. Each probe sets the band, waits 8 reference cycles for the ring to settle and counts clk_div over the next 64 reference cycles. The target count is 64 at every N, because clk_div runs at f_ring/N. A probe that reads 64 or less keeps its bit and one that reads more clears it. The search ends on f, the highest code that read at or below 64. On the way down, f + 1 has always been probed unless f is 15, and band 0 has never been probed, so when all four probes read high a fifth window measures band 0.
 
-Of f and f + 1, the one whose count is closer to 64 wins. The winner is accepted when the two counts bracket 64 and the winner lies within half their difference plus one count. At code 0 or 15 there is no bracket, so the measured step to the neighbour (c1 − c0 or c15 − c14) stands in for the difference. For example, with band 15 reading 61 and band 14 reading 59, the step is 2 counts and the winner is 3 counts off, more than 2/2 + 1, so the search is rejected.
+Of f and f + 1, the one whose count is closer to 64 wins. The winner is accepted when the two counts bracket 64 and the winner lies within half their difference plus one count. Before a bracket is accepted, f + 1 is read once more. If the second reading lies more than two counts below the first, the first was corrupted and the search is rejected (see the outage below). Two honest readings differ by two counts at most, because each is exact to within one. At code 0 or 15 there is no bracket, so the measured step to the neighbour (c1 − c0 or c15 − c14) stands in for the difference. For example, with band 15 reading 61 and band 14 reading 59, the step is 2 counts and the winner is 3 counts off, more than 2/2 + 1, so the search is rejected.
 
 A rejected search is run again. A second miss in a row sets cal_fail and leaves the loop in preset with the ring running on the winner's band, so the fabric stays clocked. An accepted search releases preset and enables the PFD in the same cycle.
 
-Each probe takes 78 reference cycles (1.56 µs), which includes three cycles after the window closes to catch an outage that ended just before it (see below). A search with a fifth window takes about 7.8 µs.
+Each probe takes 78 reference cycles (1.56 µs), which includes three cycles after the window closes to catch an outage that ended just before it (see below). A search of four probes and the second reading of f + 1 takes about 7.8 µs, and 9.4 µs when band 0 needs its own window.
 
 | Mode | preset | pfd_en | hold | guard_en |
 |---|---|---|---|---|
@@ -43,7 +43,7 @@ The armed guard in the PFD has already stopped both pumps within 5 ns of the mis
 
 A guard trip while edges keep coming, or a ref_lost seen in the reference domain, moves the sequencer to recovery. In the first cycle lock, guard_en and the controller's own pfd_en drop and hold rises. When ref_lost has cleared, guard_clr is pulsed for four cycles. Tracking resumes once the synchronised guard is low, from the held band and vint, and the 16-window count starts again. The 30 ns threshold covers the loop until four good windows declare lock and arm the 5 ns threshold again.
 
-During the search, a window that ref_lost touched is thrown away and the same probe is repeated once the reference is back. An outage too short for the watchdog (25 edges at band 8 is 500 ns, against 32 divided cycles of about 700 ns) corrupts the window without a trace. The search then ends on a wrong band, lock does not come within 16 windows, and the second search finds the right band.
+During the search, a window that ref_lost touched is thrown away and the same probe is repeated once the reference is back. An outage too short for the watchdog (25 edges at band 8 is 500 ns, against 32 divided cycles of about 700 ns) corrupts the window without a trace. Missing edges stretch the window, so the count can only read high, and the probe's bit is cleared when it should have been kept. Every later probe then lies below the corrupted code and reads low, so the corrupted window is always the one of f + 1. Its second reading then lies far below the first (in outage_25_edges_band8, band 8 reads 76 and then 56), the search is rejected, and the next search finds the right band.
 
 A change of n_div (synchronised and compared each cycle) clears cal_fail and the counters and starts a new search.
 
@@ -51,70 +51,96 @@ A change of n_div (synchronised and compared each cycle) clears cal_fail and the
 
 The register block (`rtl/catwalk_pump_table.sv`) is a table of ip_code and ii_code against N and band, written by `rtl/pump_table.py` from a typed-in design point and registered in catwalk_ctrl. N outside 10 to 16 takes the nearest row. Python benches read the codes back from the RTL with `benches/pump_codes.py`, which runs the table in Icarus.
 
-The expected I_sum at lock is the band's I_sum at vmid scaled by N·f_ref over the band's frequency at vmid (its ring gain at tt). Then I_P = K_P·I_sum/(f_ref·g_mp·R_P) and I_I = K_P·C_I·I_P·g_mp·R_P/(4·ζ²·g_mi) with g_mi = 0.356·I_sum per volt, the least that gives 16% of reach over 0.45 V.
+At lock the ring runs at N·f_ref whatever the band, so we take I_sum and the ring gain K_I (Hz/A) from the ring curve at N·f_ref, on the segment that holds it. Then I_P = K_P·N/(K_I·g_mp·R_P) and I_I = K_P·C_I·I_P·g_mp·R_P/(4·ζ²·g_mi), with K_P in rad/s, I_P the current of the rounded ip_code, and g_mi the band's own. So ip_code depends on N alone, and ii_code falls as the band rises, because g_mi follows the band current.
 
-| Design point | Value | Source |
-|---|---|---|
-| K_P/2π, ζ | 1.4 MHz, 1.3 | plan |
-| g_mp·R_P | 2.32 | vtoi_prop_dc at tt |
-| C_I | 20 pF | cp_int in the plan |
-| g_mi/I_sum | 0.356 /V | plan (g_mi·0.45 V ≥ 0.16·I_sum) |
-| I_sum at vmid | 240.6 µA + 23.78 µA a band | band_dac_dc, vtoi_prop_dc and vtoi_int_dc at tt |
-| f at vmid | 579 to 1176 MHz | ring_tune band table at tt |
-| current a code step | 2.04 µA (ip), 4.11 µA (ii) | pump_prop at code 14, pump_int at code 10 |
+The design point is typed in from the model bench's block figures at tt (benches/blocks.py on the schematics, commit 49a35ea, run `signoff sim signoff/catwalk.toml model --corner tt --out /tmp/logic2/model-tt`).
 
-The plan's nominal step is 2 µA for both pumps. The first-cut cp_int gives 4.11 µA, and we use the measured step so that the table sets the currents the pumps actually give. When a block moves, edit the design point and rerun the script. A pytest test fails when the committed table differs from what the script writes.
+| Design point | Value |
+|---|---|
+| K_P/2π, ζ | 1.4 MHz, 1.3 (architecture, loop equations) |
+| g_mp, R_P | 229.2 µA/V, 10.04 kΩ (g_mp·R_P = 2.30) |
+| C_I | 20.16 pF |
+| current a code step | 2.022 µA (ip), 2.036 µA (ii), means of UP and DN |
+| band DAC | 7.8 µA at band 0, then about 16.0 µA a band |
+| vtoi_int at vmid | 92.9 to 293.3 µA, g_mi 120.1 to 375.8 µA/V over bands 0 to 15 |
+| vtoi_prop at vref | 82.9 µA |
+| ring at vmid | 439.6 MHz at band 0 to 1212 MHz at band 15 |
+| ring gain at N·f_ref | 2.55 MHz/µA at 500 MHz, 1.82 MHz/µA at 800 MHz |
 
-With this design point I_I comes out at 12.7 µA, not the 20 µA the plan quotes, and ii_code is 3 for every N and band. ip_code:
+For example, at N = 16 the ring needs 351.0 µA and gives 1.82 MHz/µA, so I_P is 33.6 µA (ip_code 17). At band 5, g_mi is 205.6 µA/V and I_I comes out at 10.1 µA (ii_code 5).
 
-| N | band 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+The codes are 7 to 17 (ip) and 1 to 8 (ii), all inside 1 to 31. The integral currents are about half the 20 µA that the architecture quotes, because the redesigned vtoi_int gives g_mi of about 0.62 per volt of I_sum, against the 0.356 the first cut was sized for. At N = 10 the high bands round to ii_code 1 where 1.3 to 1.5 would be exact, which puts ζ at up to 1.57 at tt in the loop equations (noise.py) and lowers peaking, so we accept it. When a block moves, edit the design point and rerun the script. A pytest test fails when the committed table differs from what the script writes.
+
+| ip_code | N = 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|
+| every band | 7 | 9 | 10 | 12 | 13 | 15 | 17 |
+
+| ii_code | band 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 10 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 |
-| 11 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 10 | 10 | 10 | 10 | 10 | 10 | 10 |
-| 12 | 9 | 9 | 9 | 10 | 10 | 10 | 10 | 10 | 10 | 10 | 11 | 11 | 11 | 11 | 11 | 11 |
-| 13 | 10 | 10 | 10 | 10 | 11 | 11 | 11 | 11 | 11 | 11 | 11 | 12 | 12 | 12 | 12 | 12 |
-| 14 | 11 | 11 | 11 | 11 | 11 | 11 | 12 | 12 | 12 | 12 | 12 | 13 | 13 | 13 | 13 | 13 |
-| 15 | 12 | 12 | 12 | 12 | 12 | 12 | 13 | 13 | 13 | 13 | 13 | 13 | 14 | 14 | 14 | 14 |
-| 16 | 12 | 12 | 13 | 13 | 13 | 13 | 13 | 14 | 14 | 14 | 14 | 14 | 15 | 15 | 15 | 15 |
+| N = 10 | 3 | 3 | 3 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 1 | 1 | 1 | 1 | 1 | 1 |
+| N = 11 | 4 | 4 | 3 | 3 | 3 | 3 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 1 |
+| N = 12 | 5 | 4 | 4 | 3 | 3 | 3 | 3 | 3 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
+| N = 13 | 6 | 5 | 5 | 4 | 4 | 4 | 3 | 3 | 3 | 3 | 2 | 2 | 2 | 2 | 2 | 2 |
+| N = 14 | 6 | 6 | 5 | 5 | 4 | 4 | 4 | 3 | 3 | 3 | 3 | 3 | 2 | 2 | 2 | 2 |
+| N = 15 | 7 | 7 | 6 | 5 | 5 | 4 | 4 | 4 | 4 | 3 | 3 | 3 | 3 | 3 | 3 | 2 |
+| N = 16 | 8 | 7 | 7 | 6 | 5 | 5 | 5 | 4 | 4 | 4 | 4 | 3 | 3 | 3 | 3 | 3 |
+
+The model bench closes the loop with this table and catwalk_ctrl at commit 7b9a19f (runs `/tmp/logic2/model4-tt`, `model4-ss` and `model4-ff`, real-number model with the block figures of each corner). Each figure is the range over N = 10 to 16, and the lock time is the worst of four reference phases at each N.
+
+| Corner | Peaking | Bandwidth | Lock time | Bands at N = 10 to 16 |
+|---|---|---|---|---|
+| tt | 0.84 to 0.98 dB | 1.91 to 2.12 MHz | 10.7 to 12.9 µs | 1, 1, 2, 3, 4, 5, 6 |
+| ss | 0.66 to 0.75 dB | 2.21 to 2.40 MHz | 11.7 to 15.7 µs | 1, 1, 2, 3, 4, 5, 7 |
+| ff | 1.00 to 1.20 dB | 1.53 to 2.13 MHz | 10.7 to 13.1 µs | 0, 0, 1, 2, 2, 3, 4 |
 
 ## Logic bench
 
 `benches/logic.py` is the command bench `logic`. It builds `benches/logic_tb.sv` with the real-number model (`model/catwalk_rnm.sv`) and catwalk_ctrl in Verilator, runs every case as its own simulation (two at a time), and prints one pass or fail line per case, then `failures` and `unknown_outputs`. The reset test (`benches/logic_reset_tb.sv`) runs catwalk_ctrl alone in Icarus, moves every input while reset is held, and counts the outputs still x or z 400 ns after release. `python3 benches/logic.py --out DIR --only NAME` runs some cases by hand, and `+trace` on the Verilator binary prints every window.
 
-The parameter sets in `tests/cases/` are typed in from the README's block tables (first-cut schematics at tt). The fast and slow sets scale the ring's frequencies by 1.336 and 0.827, the ratios of band 5 at 125 C and 1.89 V, and at −40 C and 1.71 V, to 800 MHz in the ring_tune runs of the plan's section on temperature and supply. Each file's source field says the same. Targets between bands are set with ring_scale from each set's band curve at vmid.
+The parameter sets in `tests/cases/` are typed in, rounded to four digits, from the block figures that the model bench wrote at tt, ss and ff (benches/blocks.py on the schematics at commit 49a35ea, runs `/tmp/logic2/model-tt`, `/tmp/logic2/model2-ss` and `/tmp/logic2/model2-ff`). Each file's source field names its run. The sets hold 27 C and the nominal supply, because the band DAC and vtoi_int now carry the temperature slope, and the temperature bench covers the drift.
 
-Results of `signoff sim signoff/catwalk.toml logic --out /tmp/logic/run` (real-number model at commit d29636a with these sets, 40 s in all):
+| Set | Corner | Ring at vmid, band 0 to 15 | Note |
+|---|---|---|---|
+| typical | tt | 439.6 to 1212 MHz | |
+| fast | ff | 525.0 to 1426 MHz | fastest of the three at every band |
+| slow | ss | 464.6 to 1090 MHz | slowest at bands 2 to 15, while tt is slower at bands 0 and 1 (439.6 and 514.5 MHz against 464.6 and 525.4 MHz) |
+
+So at every band code the slowest figure of the three corners is in the typical or the slow set, and the fastest in the fast set. Note that at ff band 0 sits above 500 MHz at vmid, and the search takes it from the step to band 1 (lock_fast_n10). Targets between bands are set with ring_scale from each set's band curve at vmid.
+
+Results of `signoff sim signoff/catwalk.toml logic --out /tmp/logic2/logic3` (real-number model and catwalk_ctrl at commit 7b9a19f, 22 s in all). First lock is the time of the lock flag.
 
 | Case | Covers | Result |
 |---|---|---|
-| register | R3, codes inside 1 to 31 for every N and band | pass (ip 8 to 15, ii 3) |
+| register | R3, codes inside 1 to 31 for every N and band | pass (ip 7 to 17, ii 1 to 8) |
 | guard_clear_in_reset | guard_clr high out of reset | pass |
-| lock_typical_n10 | lock from reset, 500 MHz | **miss** (cal_fail, see below) |
-| lock_typical_n13, lock_typical_n16 | lock from reset | pass (first lock 12.6 µs at N = 16) |
-| lock_fast_n10, lock_fast_n13 | lock from reset, 500 and 650 MHz | **miss** (cal_fail, see below) |
-| lock_fast_n16 | lock from reset | pass |
-| lock_slow_n10, lock_slow_n13, lock_slow_n16 | lock from reset | pass |
+| lock_typical_n10, _n13, _n16 | lock from reset, 500, 650 and 800 MHz | pass (bands 1, 3 and 6, first lock 15.8 µs at most) |
+| lock_fast_n10, _n13, _n16 | lock from reset | pass (bands 0, 2 and 4, 15.5 µs at most) |
+| lock_slow_n10, _n13, _n16 | lock from reset | pass (bands 1, 3 and 7, 17.1 µs at most) |
 | band0_only, band15_only | R2, target 0.4 step outside band 0 or 15 | pass (band 0 and 15) |
 | beyond_band15_typical, _fast, _slow | R2, T5, band 15 reads 61 | pass (cal_fail, preset held, clk_div running) |
 | odd_band_0p8_step | T4, 0.8 step above band 7 | pass (band 8) |
 | fast_0p45_step | T5, 0.45 step above band 4, fast set | pass (band 4) |
-| midway_unlucky | R5, 0.3 count past the midpoint of bands 5 and 6, ten reference phases | pass (band 5 picked five times, vint inside 0.4 to 1.3 V) |
-| outage_2us_in_search | R9, 2 µs outage in the band 12 window, slow set | pass (window repeated, band 9) |
-| outage_25_edges_band8 | C3, 25 edges missing in the band 8 window | pass (band 7 accepted, no lock in 16 windows, second search picks 11, lock at 40 µs) |
-| reference_lost_locked | R1 | pass (vint step 3.12 mV, hold after 31 divided cycles) |
-| two_outages_3us_apart | T7 | pass (3.12 mV, then 18.70 mV with only the 30 ns guard) |
+| midway_unlucky | R5, 0.3 count past the midpoint of bands 5 and 6, ten reference phases | pass (band 5 picked seven times, vint inside 0.4 to 1.3 V) |
+| outage_2us_in_search | R9, 2 µs outage in the band 12 window, slow set | pass (window repeated, band 7, lock at 19.1 µs) |
+| outage_25_edges_band8 | C3, 25 edges missing in the band 8 window | pass (f + 1 reads far lower the second time, second search picks 11, lock at 23.9 µs) |
+| reference_lost_locked | R1 | pass (vint step 2.82 mV, hold after 31 divided cycles) |
+| two_outages_3us_apart | T7 | pass (2.82 mV, then 14.99 mV with only the 30 ns guard) |
 | outage_15_edges_shifted | C2, 15 edges missing, return 5 ns late | pass (lock and guard_en fall 20 ns before guard_clr, no search, guard armed again with lock) |
 | supply_step_3pct | T6, ring_scale 1 to 0.97 while locked | pass (lock kept) |
-| ring_2pct_short | C4 from reset | pass (never locks, cal_fail) |
-| ring_2pct_short_after_lock | C4 on a held band | pass (lock lost, never regained on that band, new search at 36.7 µs) |
+| ring_2pct_short | C4 from reset | pass (never locks) |
+| ring_2pct_short_after_lock | C4 on a held band | pass (lock lost, never regained on that band, new search at 39.6 µs) |
 | n_change_13_to_16 | new N while locked | pass |
 
-## Misses and failures met
+failures = 0 and unknown_outputs = 0. With `tests/faults/logic_search_keeps_f.patch` applied to a copy, odd_band_0p8_step settles on band 7 and the bench fails (run `/tmp/logic2/fault-run`, which also fails lock_typical_n10 with cal_fail).
 
-**Lock from reset at 500 and 650 MHz.** Three lock cases fail, and the controller does what it must in each. At N = 10 the typical set's band 0 reads 74 at vmid with a step of 7 counts, so the search rejects it twice and sets cal_fail. The first-cut bands reach 529 MHz at vint 0.4 V and no lower (band_range). The fast set's band 0 reads 99 and 76 at N = 10 and 13, for the same reason and because the first-cut ring runs 34% faster at 125 C and 1.89 V (temperature_drift). These cases will pass once the band DAC reaches below 500 MHz at every corner and the sets are typed in again from the new block tables. Until then the logic_bench row misses by three.
+## Failures met
 
-**A ring 2% short that still locked.** The first version of the short-ring case set the ring 2% short with vint at the rail and vp at vref. The loop then held lock, because the proportional path adds current for as long as the UP pulses stay under the 5 ns slip threshold (we estimate a static phase error of about 3 ns). The case now sets the ring 2% short of the highest frequency that the loop can hold without slip (vint at the rail, and vp raised by the proportional pump at a 25% duty). The same case after lock first failed because a new search found band 8, which reaches the target. That is correct behaviour, and the case now checks that the short band itself never holds lock.
+**Lock from reset at 500 and 650 MHz on the first-cut sets.** With the first-cut sets, lock_typical_n10, lock_fast_n10 and lock_fast_n13 set cal_fail. Band 0 read 74 at vmid with a step of 7 counts at N = 10, so the search rejected it twice, because the first-cut bands reached 529 MHz at vint 0.4 V and no lower (band_range). The redesigned band DAC puts band 0 at 439.6 MHz at tt, and with the sets typed in again from the model bench all three cases pass.
+
+**A wrong band that locked after an outage in the search.** With the new sets and the first table, outage_25_edges_band8 failed (run `/tmp/logic2/logic`). The 25 missing edges made band 8 read 76 instead of 56, the search ended on band 7 (reading 52) against band 8, and the rule accepted band 7 because the corrupted step of 24 counts is wide. The first-cut vint reach was ±6%, so the loop used to miss lock for 16 windows and search again. The redesigned vtoi_int reaches about five band steps, so band 7 locked with vint at 1.375 V, outside the usable 0.4 to 1.3 V, which leaves no room for temperature drift. The fix is the second reading of f + 1 before a bracket is accepted. It costs one window (1.56 µs) on every search. Our first version rejected the search whenever the second reading was no longer above 64. At ff, N = 12, one of the four reference phases then lost a whole search on an honest count near 64, and the model bench's lock time reached 21.04 µs (run `/tmp/logic2/model3-ff`). The search is now rejected only when the second reading drops by more than the two counts that the reading error allows.
+
+**A ring 2% short that still locked.** The first version of the short-ring case set the ring 2% short with vint at the rail and vp at vref. The loop then held lock, because the proportional path adds current for as long as the UP pulses stay under the 5 ns slip threshold (we estimate a static phase error of about 3 ns). The case now sets the ring 2% short of the highest frequency that the loop can hold without slip (vint at the rail, and vp raised by the proportional pump at a 25% duty). The same case after lock first failed because a new search found a neighbouring band, which reaches the target. That is correct behaviour, and the case now checks that the short band itself never holds lock.
 
 **Watchdog on the limit.** With a threshold of 29 quiet cycles, hold came exactly 32 divided cycles after the first missing edge, which left no room for the synchroniser's phase. The threshold is now 28, and hold comes after 31 cycles.
 
-**Repeated search near the end-code limit.** A target 3.4 counts beyond band 0 with a 6-count step sits at the acceptance limit, so the count error decides. In a sweep of reference phases at N = 11 (typical set, not a bench case) two of seven runs rejected the first search and locked after the second at 23 µs. This is how the rule is meant to behave, and it costs one search.
+**Repeated search near the end-code limit.** A target 3.4 counts beyond band 0 with a 6-count step sits at the acceptance limit, so the count error decides. In a sweep of reference phases at N = 11 on the first-cut typical set (not a bench case) two of seven runs rejected the first search and locked after the second at 23 µs. This is how the rule is meant to behave, and it costs one search.
