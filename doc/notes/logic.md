@@ -99,13 +99,13 @@ The model bench closes the loop with this table and catwalk_ctrl at commit 7b9a1
 
 `benches/logic.py` is the command bench `logic`. It builds `benches/logic_tb.sv` with the real-number model (`model/catwalk_rnm.sv`) and catwalk_ctrl in Verilator, runs every case as its own simulation (two at a time), and prints one pass or fail line per case, then `failures` and `unknown_outputs`. The reset test (`benches/logic_reset_tb.sv`) runs catwalk_ctrl alone in Icarus, moves every input while reset is held, and counts the outputs still x or z 400 ns after release. `python3 benches/logic.py --out DIR --only NAME` runs some cases by hand, and `+trace` on the Verilator binary prints every window.
 
-The parameter sets in `tests/cases/` are typed in, rounded to four digits, from the block figures that the model bench wrote at tt, ss and ff (benches/blocks.py on the schematics at commit 49a35ea, runs `/tmp/logic2/model-tt`, `/tmp/logic2/model2-ss` and `/tmp/logic2/model2-ff`). Each file's source field names its run. The sets hold 27 C and the nominal supply, because the band DAC and vtoi_int now carry the temperature slope, and the temperature bench covers the drift.
+The parameter sets in `tests/cases/` are typed in, rounded to four digits, from the block figures that the model bench wrote at tt, ss and ff (benches/blocks.py on the schematics at commit 49a35ea, runs `/tmp/logic2/model-tt`, `/tmp/logic2/model2-ss` and `/tmp/logic2/model2-ff`). Each file's source field names its run. Each corner carries its own temperature and supply, as signoff defines it.
 
 | Set | Corner | Ring at vmid, band 0 to 15 | Note |
 |---|---|---|---|
-| typical | tt | 439.6 to 1212 MHz | |
-| fast | ff | 525.0 to 1426 MHz | fastest of the three at every band |
-| slow | ss | 464.6 to 1090 MHz | slowest at bands 2 to 15, while tt is slower at bands 0 and 1 (439.6 and 514.5 MHz against 464.6 and 525.4 MHz) |
+| typical | tt, 27 C, 1.8 V | 439.6 to 1212 MHz | |
+| fast | ff, −40 C, 1.89 V | 525.0 to 1426 MHz | fastest of the three at every band |
+| slow | ss, 125 C, 1.71 V | 464.6 to 1090 MHz | slowest at bands 2 to 15, while tt is slower at bands 0 and 1 (439.6 and 514.5 MHz against 464.6 and 525.4 MHz) |
 
 So at every band code the slowest figure of the three corners is in the typical or the slow set, and the fastest in the fast set. Note that at ff band 0 sits above 500 MHz at vmid, and the search takes it from the step to band 1 (lock_fast_n10). Targets between bands are set with ring_scale from each set's band curve at vmid.
 
