@@ -17,15 +17,10 @@ C_I = 20.16e-12
 IP_UNIT = 2.0222e-6                # pump_prop, mean of UP and DN a code step
 II_UNIT = 2.0357e-6                # pump_int at vmid, mean of UP and DN a code step
 
-# band DAC, vtoi_int quiescent and g_mi against band, uA and uA/V, and vtoi_prop at vref (82.91 uA)
-BAND_DAC = [7.82, 23.39, 39.24, 55.17, 71.13, 87.11, 103.10, 119.09,
-            135.09, 151.09, 167.09, 183.09, 199.08, 215.08, 231.07, 247.06]
-VTOI_INT = [92.88, 106.66, 120.16, 133.58, 146.96, 160.32, 173.66, 186.99,
-            200.31, 213.62, 226.92, 240.21, 253.49, 266.77, 280.04, 293.30]
+# g_mi against band, uA/V. The band currents do not enter, because at lock the ring curve alone
+# sets I_sum and K_I.
 G_MI = [120.05, 137.17, 154.28, 171.39, 188.48, 205.56, 222.63, 239.69,
         256.74, 273.78, 290.81, 307.83, 324.84, 341.83, 358.82, 375.79]
-VTOI_PROP = 82.91
-ISUM_VMID = [(dac + integral + VTOI_PROP) * 1e-6 for dac, integral in zip(BAND_DAC, VTOI_INT)]
 
 # ring frequency against I_sum, uA and MHz
 RING_ISUM = [161.87, 183.62, 212.86, 242.13, 271.41, 300.62, 329.95, 359.20, 388.48,

@@ -61,10 +61,8 @@ The design point is typed in from the model bench's block figures at tt (benches
 | g_mp, R_P | 229.2 µA/V, 10.04 kΩ (g_mp·R_P = 2.30) |
 | C_I | 20.16 pF |
 | current a code step | 2.022 µA (ip), 2.036 µA (ii), means of UP and DN |
-| band DAC | 7.8 µA at band 0, then about 16.0 µA a band |
-| vtoi_int at vmid | 92.9 to 293.3 µA, g_mi 120.1 to 375.8 µA/V over bands 0 to 15 |
-| vtoi_prop at vref | 82.9 µA |
-| ring at vmid | 439.6 MHz at band 0 to 1212 MHz at band 15 |
+| g_mi at vmid | 120.1 µA/V at band 0 to 375.8 µA/V at band 15 |
+| ring curve | 394.6 MHz at 161.9 µA to 1252.9 MHz at 662.8 µA, 18 points |
 | ring gain at N·f_ref | 2.55 MHz/µA at 500 MHz, 1.82 MHz/µA at 800 MHz |
 
 For example, at N = 16 the ring needs 351.0 µA and gives 1.82 MHz/µA, so I_P is 33.6 µA (ip_code 17). At band 5, g_mi is 205.6 µA/V and I_I comes out at 10.1 µA (ii_code 5).
