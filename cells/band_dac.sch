@@ -173,18 +173,18 @@ T {reference unit} 945 -582 0 0 0.2 0.2 {}
 T {gate filter} 1050 -740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1150 -500 0 0 {name=R2
 W=0.35
-L=75
+L=300
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1150 -530 0 1 {name=l36 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1150 -470 0 1 {name=l37 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1130 -500 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {about 70k} 1175 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -300 0 0 {name=C1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+T {about 270k} 1175 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -300 0 0 {name=C1 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1150 -330 0 0 {name=l39 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1150 -270 0 0 {name=l40 sig_type=std_logic lab=vdd}
-T {about 3.2 pF} 1175 -290 0 0 0.2 0.2 {}
+T {about 7.2 pF, so the gate's corner is near 80 kHz, twenty times below the loop bandwidth} 1175 -290 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1350 -300 0 0 {name=C2
 m=1
 value=20f
@@ -639,18 +639,18 @@ T {vtoi_int quiescent, one unit} 4345 -582 0 0 0.2 0.2 {}
 T {PTAT sink on isum} 3900 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 4020 -200 0 0 {name=R3
 W=0.35
-L=75
+L=300
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 4020 -230 0 1 {name=l137 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 4020 -170 0 1 {name=l138 sig_type=std_logic lab=sinkgate}
 C {devices/lab_pin.sym} 4000 -200 0 0 {name=l139 sig_type=std_logic lab=vss}
-T {about 70k} 4045 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -100 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {about 270k} 4045 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -100 0 0 {name=C4 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4200 -130 0 0 {name=l140 sig_type=std_logic lab=sinkgate}
 C {devices/lab_pin.sym} 4200 -70 0 0 {name=l141 sig_type=std_logic lab=vss}
-T {about 1.8 pF} 4225 -90 0 0 0.2 0.2 {}
+T {about 7.2 pF, corner near 80 kHz like the unit gate} 4225 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 -200 0 0 {name=M32
 L=2
 W=42.4
