@@ -310,8 +310,8 @@ C {devices/lab_pin.sym} 1320 -170 0 1 {name=l66 sig_type=std_logic lab=forcemid}
 C {devices/lab_pin.sym} 1300 -200 0 0 {name=l67 sig_type=std_logic lab=vss}
 T {sets g_mi per unit} 1345 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -300 0 0 {name=M16
-L=2
-W=8
+L=4
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -327,10 +327,10 @@ C {devices/lab_pin.sym} 1620 -330 0 1 {name=l68 sig_type=std_logic lab=iq}
 C {devices/lab_pin.sym} 1580 -300 0 0 {name=l69 sig_type=std_logic lab=iq}
 C {devices/lab_pin.sym} 1620 -270 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -300 0 1 {name=l71 sig_type=std_logic lab=vss}
-T {quiescent, one band unit from band_dac} 1645 -282 0 0 0.2 0.2 {}
+T {quiescent, one band unit from band_dac, long for low flicker} 1645 -282 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=M17
-L=2
-W=8
+L=4
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -343,12 +343,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1620 -130 0 1 {name=l72 sig_type=std_logic lab=force}
-C {devices/lab_pin.sym} 1580 -100 0 0 {name=l73 sig_type=std_logic lab=iq}
+C {devices/lab_pin.sym} 1580 -100 0 0 {name=l73 sig_type=std_logic lab=sinkgate}
 C {devices/lab_pin.sym} 1620 -70 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -100 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M18
-L=2
-W=8
+L=4
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -361,7 +361,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1620 270 0 1 {name=l76 sig_type=std_logic lab=forcemid}
-C {devices/lab_pin.sym} 1580 300 0 0 {name=l77 sig_type=std_logic lab=iq}
+C {devices/lab_pin.sym} 1580 300 0 0 {name=l77 sig_type=std_logic lab=sinkgate}
 C {devices/lab_pin.sym} 1620 330 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 300 0 1 {name=l79 sig_type=std_logic lab=vss}
 T {The unit carries iq + (vint - vmid) / R1, so it must stay above zero at vint = 0.4 V and 125 C.} 1200 500 0 0 0.2 0.2 {}
@@ -765,3 +765,18 @@ C {devices/lab_pin.sym} 3780 -50 0 0 {name=l163 sig_type=std_logic lab=band[3]}
 C {devices/lab_pin.sym} 3820 -20 0 1 {name=l164 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3820 -50 0 1 {name=l165 sig_type=std_logic lab=vss}
 T {Units are weighted like the band DAC, so g_mi follows the band code.} 2300 100 0 0 0.2 0.2 {}
+T {sink gate filter} 1200 700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 800 0 0 {name=R2
+W=0.35
+L=300
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1300 770 0 1 {name=l901 sig_type=std_logic lab=iq}
+C {devices/lab_pin.sym} 1300 830 0 1 {name=l902 sig_type=std_logic lab=sinkgate}
+C {devices/lab_pin.sym} 1280 800 0 0 {name=l903 sig_type=std_logic lab=vss}
+T {about 270k} 1325 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 800 0 0 {name=C4 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 770 0 0 {name=l904 sig_type=std_logic lab=sinkgate}
+C {devices/lab_pin.sym} 1500 830 0 0 {name=l905 sig_type=std_logic lab=vss}
+T {about 7.2 pF, corner near 80 kHz. The sinks' current reaches isum 7 to 22 times larger (band 0 to 15), so the diode's and band DAC's noise must not reach their gates.} 1525 810 0 0 0.2 0.2 {}
