@@ -12,9 +12,9 @@ C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=iref}
 C {devices/opin.sym} -400 200 0 0 {name=p6 lab=ip}
 T {bias from iref} 0 280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 40 400 0 0 {name=MREF
-L=1
-W=8
-nf=4
+L=2
+W=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -26,11 +26,11 @@ C {devices/lab_pin.sym} 60 370 0 1 {name=l7 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l8 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 60 430 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 60 400 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {10 uA} 100 420 0 0 0.2 0.2 {}
+T {10 uA, long and at high overdrive for low flicker} 100 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 400 0 0 {name=MNB
-L=1
-W=8
-nf=4
+L=2
+W=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -39,7 +39,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 260 370 0 1 {name=l11 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 220 400 0 0 {name=l12 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 220 400 0 0 {name=l12 sig_type=std_logic lab=refgate}
 C {devices/lab_pin.sym} 260 430 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 260 400 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 400 0 0 {name=MPB
@@ -58,9 +58,9 @@ C {devices/lab_pin.sym} 420 400 0 0 {name=l16 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 460 370 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 460 400 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 640 400 0 0 {name=MOFS
-L=1
-W=28
-nf=14
+L=2
+W=14
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -69,7 +69,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 660 370 0 1 {name=l19 sig_type=std_logic lab=sum}
-C {devices/lab_pin.sym} 620 400 0 0 {name=l20 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 620 400 0 0 {name=l20 sig_type=std_logic lab=refgate}
 C {devices/lab_pin.sym} 660 430 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 660 400 0 1 {name=l22 sig_type=std_logic lab=vss}
 T {I0 / 2} 700 420 0 0 0.2 0.2 {}
@@ -149,9 +149,9 @@ C {devices/lab_pin.sym} 820 0 0 0 {name=l39 sig_type=std_logic lab=fold1}
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MCN1
-L=1
-W=16
-nf=8
+L=2
+W=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -164,9 +164,9 @@ C {devices/lab_pin.sym} 1020 0 0 0 {name=l43 sig_type=std_logic lab=copy1}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 0 0 0 {name=MCS1
-L=1
-W=16
-nf=8
+L=2
+W=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -287,3 +287,18 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1640 170 0 1 {name=l77 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 1640 230 0 1 {name=l78 sig_type=std_logic lab=vss}
 T {wire estimate} 1660 220 0 0 0.2 0.2 {}
+T {reference gate filter} 0 560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 40 660 0 0 {name=RG
+W=0.35
+L=300
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 40 630 0 1 {name=l901 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 40 690 0 1 {name=l902 sig_type=std_logic lab=refgate}
+C {devices/lab_pin.sym} 20 660 0 0 {name=l903 sig_type=std_logic lab=vss}
+T {about 270k} 65 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 660 0 0 {name=CG model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 240 630 0 0 {name=l904 sig_type=std_logic lab=refgate}
+C {devices/lab_pin.sym} 240 690 0 0 {name=l905 sig_type=std_logic lab=vss}
+T {about 7.2 pF, corner near 80 kHz. MOFS reaches ip doubled, so MREF's noise is kept off its gate.} 265 670 0 0 0.2 0.2 {}
