@@ -13,8 +13,8 @@ C {devices/opin.sym} -400 200 0 0 {name=p6 lab=ip}
 T {bias from iref} 0 280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 40 400 0 0 {name=MREF
 L=2
-W=4
-nf=2
+W=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -29,8 +29,8 @@ C {devices/lab_pin.sym} 60 400 0 1 {name=l10 sig_type=std_logic lab=vss}
 T {10 uA, long and at high overdrive for low flicker} 100 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 400 0 0 {name=MNB
 L=2
-W=4
-nf=2
+W=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -59,8 +59,8 @@ C {devices/lab_pin.sym} 460 370 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 460 400 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 640 400 0 0 {name=MOFS
 L=2
-W=14
-nf=7
+W=28
+nf=14
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
