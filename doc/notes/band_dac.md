@@ -49,7 +49,7 @@ Both the unit and the sink are close to linear in temperature, while the ring ne
 
 ## Gate filters too close to the loop bandwidth
 
-The noise bench at tt (band 6, schematic) put the band DAC and the bias block at 24.8 and 28.1 ps of the 52.5 ps estimate. Both reached isum through the band DAC. R2 with C1 on the unit gate had its corner near 730 kHz and R3 with C4 on the PTAT sink's gate near 1.3 MHz, which is at or above the loop bandwidth of about 2 MHz only in name, since the loop does not suppress noise there. R2's own thermal noise alone was 28 pA/√Hz at isum at 1 MHz. We made R2 and R3 four times longer (about 270 kΩ) and C1 and C4 60 µm by 60 µm MIM (about 7.2 pF), which puts both corners near 80 kHz. The band DAC then fell to 7.0 ps and the bias to 5.0 ps in the same estimate (run 3 in the noise notes). band_dac_dc at tt gives the same figures as before, since the change is a filter (step 12.86 µA, band 15 at 193.0 µA, iq_vtp 11.26 µA, iq_vti 13.88 µA).
+The noise bench at tt (band 6, schematic) put the band DAC and the bias block at 24.8 and 28.1 ps of the 52.5 ps estimate. Both reached isum through the band DAC. R2 with C1 on the unit gate had its corner near 730 kHz and R3 with C4 on the PTAT sink's gate near 1.3 MHz, which is at or above the loop bandwidth of about 2 MHz only in name, since the loop does not suppress noise there. R2's own thermal noise alone was 28 pA/√Hz at isum at 1 MHz. We made R2 and R3 four times longer (about 270 kΩ) and C1 and C4 60 µm by 60 µm MIM (about 7.2 pF), which puts both corners near 80 kHz. The band DAC then fell to 7.0 ps and the bias to 5.0 ps in the same estimate (run 2 of the noise notes). band_dac_dc at tt gives the same figures as before, since the change is a filter (step 12.86 µA, band 15 at 193.0 µA, iq_vtp 11.26 µA, iq_vti 13.88 µA).
 
 Note that both gates now settle with a time constant of about 2 µs when the bias starts. The band search must not begin before the gates have settled, which the lock-time budget's 1 µs for bias and reset does not yet allow for.
 

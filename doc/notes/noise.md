@@ -21,49 +21,76 @@ The edge floor uses the integrated noise of each node at the operating point, wi
 
 ## Results
 
-The noise came from `signoff sim signoff/catwalk.toml noise --corner C` at tt, ss and ff (schematic, band and vint from the loop bench's tuning runs, ip_code 14 and ii_code 10 in the pump decks). The loop parameters came from `benches/blocks.py` at the same corner. noise.py used the codes that the register block gives at N = 16 for that band (ip_code 13, ii_code 3).
+Every figure here is an estimate from simulated sensitivities and device noise on the schematics at tt. The noise came from `signoff sim signoff/catwalk.toml noise --corner tt`, which picked the band and vint for 800 MHz itself. noise.py used ip_code 13 and ii_code 3, the codes of the register block at N = 16. The loop parameters came from `benches/blocks.py` run on the branch before the noise changes, with two stand-ins because blocks.py fails on the present design. Its ring table skips the windows where the ring does not run (band 0 gives almost no band current with the PTAT sink), and its PFD run looks for the armed guard between 11 and 14 ns while the guard now cuts at 5 ns, so that threshold was written as 5 ns. The same parameters serve every run below, which leaves the loop at K_P/2π = 1.17 MHz, bandwidth 1.97 to 2.00 MHz and peaking 1.56 to 1.66 dB. The noise changes move g_mp by −2% and g_mi by −3%, which this leaves out.
 
-| Corner | Band, vint | Ring | K_P/2π, ζ | Bandwidth, peaking | Jitter (ps rms) |
+| Run | Design | Band, vint | Jitter (ps rms) |
+|---|---|---|---|
+| 1 | branch as merged from the temperature work (first-cut noise) | 6, 0.920 V | 52.5 |
+| 2 | band DAC, vtoi_int and vtoi_prop changed, first-cut ring | 7, 0.811 V | 28.4 |
+| 3 | run 2 with the ring at L = 2 µm (diode W = 32 µm, tails W = 17 µm) | 7, 0.848 V | 31.6 |
+| 4 | run 2 merged with the later temperature work (this branch) | 6, 0.835 V | 29.2 |
+
+With the design-point codes that noise.py picks when none are given (ip_code 16, ii_code 2, 2.35 MHz bandwidth) run 1 gives 48.0 ps and run 2 gives 26.5 ps.
+
+By source (ps rms):
+
+| Source | Group | Run 1 | Run 2 | Run 3 | Run 4 |
 |---|---|---|---|---|---|
-| tt | 5, 0.687 V | 799.5 MHz | 1.18 MHz, 1.91 | 1.70 MHz, 0.47 dB | 34.7 |
-| ss | 2, 0.944 V | 800.0 MHz | 1.22 MHz, 2.23 | 1.87 MHz, 0.37 dB | 31.9 |
-| ff | 4, 0.992 V | 799.3 MHz | 1.21 MHz, 1.69 | 1.71 MHz, 0.58 dB | 35.6 |
+| vtoi_int | pumps, R_P and converters | 28.98 | 17.69 | 17.68 | 17.20 |
+| bias | tail path | 28.12 | 4.97 | 4.94 | 5.13 |
+| band DAC | tail path | 24.78 | 6.99 | 6.95 | 7.03 |
+| vtoi_prop | pumps, R_P and converters | 18.03 | 10.14 | 10.10 | 10.40 |
+| isum diode | tail path | 11.18 | 11.12 | 7.16 | 11.18 |
+| tail mirror | tail path | 6.85 | 9.71 | 13.22 | 6.39 |
+| ring stages | ring | 2.61 | 9.88 | 16.83 | 14.29 |
+| R_P and idle cp_prop | pumps, R_P and converters | 1.32 | 1.32 | 1.32 | 1.32 |
+| cp_int pumping | pumps, R_P and converters | 1.31 | 1.36 | 1.36 | 1.31 |
+| cp_prop pumping | pumps, R_P and converters | 0.69 | 0.70 | 0.70 | 0.69 |
+| PFD and divider edges | divider and PFD | 0.02 | 0.02 | 0.02 | 0.02 |
+| total (rss) | | 52.46 | 28.44 | 31.63 | 29.22 |
 
-By source (ps rms), with the free-running phase noise at 1 MHz at tt for the sources that act on the ring directly:
-
-| Source | Group | L(1 MHz) at tt | tt | ss | ff |
-|---|---|---|---|---|---|
-| bias | tail path | −84.2 dBc/Hz | 23.25 | 21.78 | 23.00 |
-| vtoi_prop | pumps, R_P and converters | −86.2 dBc/Hz | 18.75 | 18.12 | 19.97 |
-| isum diode | tail path | −90.0 dBc/Hz | 12.43 | 9.93 | 13.70 |
-| band DAC | tail path | −93.6 dBc/Hz | 9.54 | 6.03 | 9.25 |
-| tail mirror | tail path | −94.6 dBc/Hz | 7.09 | 7.27 | 7.56 |
-| ring stages | ring | −103.6 dBc/Hz | 2.51 | 4.03 | 1.97 |
-| vtoi_int | pumps, R_P and converters | −105.2 dBc/Hz | 2.03 | 2.31 | 2.13 |
-| R_P and idle cp_prop | pumps, R_P and converters | | 1.30 | 1.38 | 1.23 |
-| cp_prop pumping | pumps, R_P and converters | | 0.68 | 0.83 | 0.57 |
-| cp_int pumping | pumps, R_P and converters | | 0.63 | 0.66 | 0.63 |
-| PFD and divider edges | divider and PFD | | 0.05 | 0.06 | 0.01 |
-
-| Group | Budget (ps) | tt | ss | ff |
-|---|---|---|---|---|
-| ring thermal and flicker | 4 | 2.51 | 4.03 | 1.97 |
-| tail path (DAC outputs, isum diode, mirror, with the bias) | 3.5 | 28.92 | 25.73 | 29.31 |
-| pumps, R_P and converters | 2.5 | 18.92 | 18.34 | 20.14 |
-| divider and PFD | 1 | 0.05 | 0.06 | 0.01 |
-| total (rss) | about 6 | 34.65 | 31.85 | 35.62 |
-
-The edge timing was 151 fs an edge at tt, 187 fs at ss and 38 fs at ff. With the design-point codes that noise.py picks when none are given (ip_code 15, ii_code 9 at tt) the loop is wider (2.23 MHz) and the tt estimate is 29.5 ps. An earlier run of the bench at tt with the longer edge operating point gave 34.65 ps as well, and one with the netlist passed by hand gave 35.13 ps.
+The filters cut the bias and the band DAC by a factor of four to six, and vtoi_int and vtoi_prop by 1.6 to 1.8. The ring stage and tail mirror figures of runs 2 to 4 are not trustworthy, because the chain no longer holds still while the ring is kicked (next section). The ring itself is unchanged between runs 2 and 4.
 
 ![Phase noise by source at tt](../plots/phase_noise.png)
 
-The plot is written by `doc/plots/phase_noise.py` from the tt run above: `python3 doc/plots/phase_noise.py PARAMETERS.json RUN/noise_figures.json --band 5 --ip-code 13 --ii-code 3`.
+The plot is still the first-cut run at tt (band 5, 34.7 ps), written by `doc/plots/phase_noise.py`, and has not been redrawn for the runs above.
 
-## The tail path misses the jitter row
+## What the changes were
 
-The estimate at tt is 34.7 ps against the 12 ps row, and the other corners are no better. The ring itself is near its budget. With 0.65 mW in the ring (359 µA at 1.8 V) its own devices give a figure of merit of about −164 dBc/Hz, and −154 dBc/Hz with its tail devices, against the budget's −155 dBc/Hz. What misses is every current that reaches isum. The beta multiplier's core devices (bias M2 and M3, mostly flicker) reach isum through the references of vtoi_prop, vtoi_int and the band DAC, each multiplied by the receiving mirror's gain. The isum diode's own flicker and vtoi_prop's input devices add about as much again. At 1 MHz the current into isum carries 69 pA/√Hz at tt, and with K_I = 1.79 MHz/µA that is −81 dBc/Hz free-running, which a loop of about 2 MHz cannot remove.
+The current into isum carried 111 pA/√Hz at 1 MHz in run 1 and 52 pA/√Hz in run 2. Every change adds a filter to a bias gate or lengthens a device, and none of them touches a signal path. Each block's own note gives its cause, its fix and its bench figures before and after.
 
-The loop alone cannot close the gap. At tt the best pair of codes within the dynamics rows (ip_code 23 and ii_code 20, 4.0 MHz bandwidth, 1.08 dB peaking) still gives 22.5 ps. The fix belongs to the blocks. Candidates are an RC filter on the gates of vtoi_prop's and vtoi_int's reference mirrors as the band DAC already has, larger gate area (or lower gm/I) in the bias core and the isum diode to cut flicker, and less mirror gain between the 10 µA references and isum. None of these was tried here.
+| Block | Change | Pole added |
+|---|---|---|
+| band_dac | R2 and R3 at L = 300 µm (about 270 kΩ), C1 and C4 at 60 × 60 µm MIM (about 7.2 pF) | unit gate and PTAT sink gate near 80 kHz (were 730 kHz and 1.3 MHz) |
+| vtoi_int | R2 (270 kΩ) and C4 (7.2 pF) between M16 and the gates of M17 and M18, and M16 to M18 at W = 6 µm, L = 4 µm | quiescent sink gate near 80 kHz |
+| vtoi_prop | RG (270 kΩ) and CG (7.2 pF) between MREF and the gates of MNB and MOFS, MREF, MNB and MOFS at L = 2 µm, MCN1 and MCS1 at W = 8 µm, L = 2 µm | offset and follower bias gate near 80 kHz. The copy node pole (MCN1, far above 28 MHz) moves down by about half |
+
+The 80 kHz poles carry no loop signal, so the proportional path from vp to isum and the integral path keep their poles. They do slow the bias start, with time constants of about 2 µs, which the lock-time budget's 1 µs for bias and reset does not cover yet.
+
+## What still misses the jitter row
+
+Run 2 is at 28.4 ps against the 12 ps row. What limits it, in the order of the table:
+
+- vtoi_int (17.7 ps). M17's channel noise, mostly thermal, and M14's reach isum multiplied by the unit's output ratio (7 + band, 13 at band 6). In the tail run M17 alone gives 27 pA/√Hz at isum from 4 to 20 MHz. A longer M17 runs out of room at vint = 0.4 V, and degeneration needs more than 12 kΩ before its resistor is quieter than the device. The fix is a smaller ratio with more current in the unit, which belongs to the block's current mix. A pole in the integral path does not help. In the model with run 2's noise, a pole at 2 MHz on the vtoi_int path cuts its part to 15.3 ps but narrows the loop to 1.71 MHz, and the total only falls to 28.15 ps.
+- isum diode (11.1 ps). Its flicker (84% of its noise at 1 MHz) needs a longer channel, which is run 3. That moves the ring's curve because the first cut's L = 1 µm tails carry well under four times the diode current. The ring's own note gives the attempts.
+- vtoi_prop (10.1 ps). What is left is the copy pair, MOFS and the follower devices at 4 to 10 pA/√Hz each.
+- The ring stages and tail mirror, which were 2.6 and 6.9 ps in run 1 and cannot be judged again until vtoi_int is stable.
+
+## vtoi_int oscillates at about 39 MHz
+
+The kick run assumes that the chain holds still apart from the kicks. Run 2's sensitivity came out larger and ragged (rms 1.93 ps/fC on outp against 1.55 ps/fC in run 1, with neighbouring kicks of opposite sign up to 13 ps/fC on tailp), so we reran its kick deck with every kick at zero charge. The fit then still found steps of 1.46 ps rms, against 0.26 ps rms for the same test on run 1. The cycle mean of vtoi_int's force and forcemid nodes grows at about 39 MHz in both. In run 1 it doubles about every 55 ns (1.2 mV peak to peak after 330 ns), and with the vtoi_int change of run 2 about every 45 ns (8.7 mV). The ring's period follows it.
+
+We tried three variants of vtoi_int in that deck (same stand-alone ngspice, 330 ns):
+
+| Variant | Growth of force, first to last sixth |
+|---|---|
+| first-cut sinks, no filter (run 1) | 0.044 to 0.99 mV |
+| filter, first-cut sinks | 0.072 to 2.06 mV |
+| long sinks, no filter | 0.067 to 2.20 mV |
+| filter and long sinks (run 2) | 0.096 to 6.84 mV |
+| run 2 with the amplifiers' C1 and C2 at 40 × 40 µm | 0.020 to 0.13 mV |
+
+The oscillation predates the noise changes, and four times the compensation slows it without stopping it. vtoi_int_dc is a DC bench and never sees it. Until the amplifiers are stable, the kick run cannot give the ring's own figures, and the jitter estimate of this branch is only good for the tail-path sources.
 
 ## Limits of the method
 
@@ -74,4 +101,4 @@ The loop alone cannot close the gap. At tt the best pair of codes within the dyn
 
 ## Running it
 
-`signoff sim signoff/catwalk.toml noise --corner tt --out DIR` runs the noise bench at one corner. It finds the band and vint for 800 MHz by the loop bench's tuning runs, or takes `--band` and `--vint`, and writes `noise_figures.json` in its run folder. The runs above took 251 s at tt, 223 s at ss and 240 s at ff, of which the tuning runs took 34 to 44 s, the kicks 100 to 110 s and the divider and PFD transient 60 to 90 s. The model bench calls `noise_blocks.measure_blocks(folder, header, cells, vdd, band, vint, ip_code, ii_code, run)` and then `noise.jitter(parameters, figures, n_div, band, ip_code, ii_code)`. The table by source is printed by `python3 model/noise.py PARAMETERS.json FIGURES.json --n 16 --band 5 --ip-code 13 --ii-code 3`.
+`signoff sim signoff/catwalk.toml noise --corner tt --out DIR` runs the noise bench at one corner. It finds the band and vint for 800 MHz by the loop bench's tuning runs, or takes `--band` and `--vint`, and writes `noise_figures.json` in its run folder. The runs above took 5 to 6 minutes each at tt on a shared machine. The first-cut runs took 251 s at tt, 223 s at ss and 240 s at ff, of which the tuning runs took 34 to 44 s, the kicks 100 to 110 s and the divider and PFD transient 60 to 90 s. The model bench calls `noise_blocks.measure_blocks(folder, header, cells, vdd, band, vint, ip_code, ii_code, run)` and then `noise.jitter(parameters, figures, n_div, band, ip_code, ii_code)`. The table by source is printed by `python3 model/noise.py PARAMETERS.json FIGURES.json --n 16 --band 5 --ip-code 13 --ii-code 3`.

@@ -45,13 +45,19 @@ From `signoff sim signoff/catwalk.toml vtoi_int_dc --corner tt` (schematic, bias
 
 The unit M14 carries the quiescent sink current of M17 plus (vint − vmid)/R1, and the output devices copy it 7 times at band 0 and up to 22 times at band 15. Every bit of noise on M17's current therefore reaches isum multiplied by that ratio. At tt (band 6, schematic) M16 and M17 each put 42 pA/√Hz into isum at 1 MHz, and vtoi_int was the largest source of the estimate at 29.0 ps.
 
-We placed an RC filter between the diode M16 and the gates of M17 and M18 (R2, res_high_po of about 270 kΩ, and C4, 7.2 pF MIM, corner near 80 kHz). This keeps M16 and the band DAC's iq_vti noise off the sinks. We also made M16 to M18 longer (W = 6 µm, L = 4 µm from W = 8 µm, L = 2 µm), which lowers their g_m/I and their flicker. M17 at vint = 0.4 V still has its drain above its saturation voltage (vtoi_int_dc at tt holds its linearity). vtoi_int then fell to 17.7 ps in the same estimate (run 3 in the noise notes).
+We placed an RC filter between the diode M16 and the gates of M17 and M18 (R2, res_high_po of about 270 kΩ, and C4, 7.2 pF MIM, corner near 80 kHz). This keeps M16 and the band DAC's iq_vti noise off the sinks. We also made M16 to M18 longer (W = 6 µm, L = 4 µm from W = 8 µm, L = 2 µm), which lowers their g_m/I and their flicker. M17 at vint = 0.4 V still has its drain above its saturation voltage (vtoi_int_dc at tt holds its linearity). vtoi_int then fell to 17.7 ps in the same estimate (run 2 of the noise notes).
 
-| Figure (vtoi_int_dc, tt, schematic) | Before | After |
-|---|---|---|
-| g_mi at band 0, band 15 (µA/V) | 104.7, 328.4 | 101.5, 318.4 |
-| ii at vmid, band 0 and band 15 (µA) | 98.2, 307.9 | 97.1, 304.5 |
-| reach at band 0, band 15 | 0.274, 0.252 | 0.275, 0.248 |
-| linearity (%) | 0.91 | 0.89 |
+| Figure (vtoi_int_dc, tt, schematic, R1 at L = 130 µm) | Before, 27 C | After, 27 C | Before, 125 C | After, 125 C |
+|---|---|---|---|---|
+| g_mi at band 0, band 15 (µA/V) | 120.2, 376.8 | 116.8, 366.1 | 111.6, 350.5 | 109.1, 342.9 |
+| I_sum at vmid, band 0 and band 15 (µA) | 183.9, 624.7 | 179.0, 617.4 | 114.0, 482.0 | 108.0, 473.5 |
+| reach at band 0, band 15 | 0.294, 0.271 | 0.294, 0.267 | 0.440, 0.327 | 0.455, 0.326 |
+| linearity (%) | 1.09 | 1.06 | 2.12 | 1.98 |
+
+I_sum here includes vtoi_prop's quiescent current, which fell by 3.6 µA with its own change. g_mi is 2 to 3% lower because the longer sinks have less channel-length modulation.
 
 What remains is M17's own noise (31 pA/√Hz at isum at 1 MHz, 70% of it thermal) and M14 (16 pA/√Hz). Both are multiplied by the output ratio, so the next gain lies in a smaller ratio with more current in the unit, or in source degeneration of the sinks where vint = 0.4 V leaves room.
+
+## Amplifier oscillation at about 39 MHz
+
+In a transient of the whole chain with the ring running (band 6 and 7, tt, R1 still at L = 150 µm), the cycle mean of force and forcemid grows at about 39 MHz, doubling every 55 ns with the sinks of the temperature design and every 45 ns with the long, filtered sinks. It reached 8.7 mV peak to peak after 330 ns and shows in the ring's period. With C1 and C2 at 40 × 40 µm it still grows, but only from 0.02 to 0.13 mV over the same time. vtoi_int_dc is a DC bench and cannot see it. The amplifiers need a stability fix. We suspect the phase margin, since the output units' gates load the amplifier output and that load grows with the band. A transient bench that holds vint and watches force for a few hundred nanoseconds would cover it.

@@ -12,7 +12,7 @@ The kit models bin on total width, so two devices with the same finger width but
 
 ## Reference and copy mirror noise
 
-At tt (band 6, schematic) vtoi_prop gave 18.0 ps of the estimate. The reference diode MREF (26 pA/√Hz at isum at 1 MHz) drove the offset sink MOFS and the follower bias MNB directly, and MOFS reaches ip doubled. The copy pair MCN1 and MCS1 added 16 pA/√Hz each, mostly flicker. We placed an RC filter between MREF and the gates of MNB and MOFS (RG, about 270 kΩ, and CG, 7.2 pF MIM, corner near 80 kHz) and moved MREF, MNB and MOFS to L = 2 µm at the same total widths, which keeps the 2 µm finger rule above. MCN1 and MCS1 went to W = 8 µm, L = 2 µm. The filter is on bias gates only, so the proportional path from vp to ip keeps its speed, and the copy node's pole moves down by about half (it was far above 28 MHz). vtoi_prop fell to 10.1 ps in the same estimate (run 3 in the noise notes).
+At tt (band 6, schematic) vtoi_prop gave 18.0 ps of the estimate. The reference diode MREF (26 pA/√Hz at isum at 1 MHz) drove the offset sink MOFS and the follower bias MNB directly, and MOFS reaches ip doubled. The copy pair MCN1 and MCS1 added 16 pA/√Hz each, mostly flicker. We placed an RC filter between MREF and the gates of MNB and MOFS (RG, about 270 kΩ, and CG, 7.2 pF MIM, corner near 80 kHz) and moved MREF, MNB and MOFS to L = 2 µm at the same total widths, which keeps the 2 µm finger rule above. MCN1 and MCS1 went to W = 8 µm, L = 2 µm. The filter is on bias gates only, so the proportional path from vp to ip keeps its speed, and the copy node's pole moves down by about half (it was far above 28 MHz). vtoi_prop fell to 10.1 ps in the same estimate (run 2 of the noise notes).
 
 | Figure (vtoi_prop_dc, tt, schematic) | Before | After |
 |---|---|---|
