@@ -12,11 +12,11 @@ The latch pull-ups are not starved. At 2 µm they fought the starved fall at low
 
 The isum diode gave 11.2 ps of the jitter estimate at tt, 84% of its noise at 1 MHz being flicker. We tried L = 2 µm for the diode and the stage tails at the same W/L (W = 32 µm), which cuts their flicker power to a quarter. The schematic is left at L = 1 µm, because the curve moved too far. ring_tune at tt gave:
 
-| isum (µA) | 100 | 150 | 250 | 360 | 500 | 750 | K_I (MHz/µA) |
+| Frequency (MHz) at isum (µA) | 100 | 150 | 250 | 360 | 500 | 750 | K_I (MHz/µA) |
 |---|---|---|---|---|---|---|---|
-| first cut, L = 1 µm (MHz) | 175 | 341 | 600 | 816 | 1043 | 1364 | 1.780 |
+| first cut, L = 1 µm | 175 | 341 | 600 | 816 | 1043 | 1364 | 1.780 |
 | diode and tails W = 32 µm, L = 2 µm | 653 | 876 | 1250 | 1583 | 1902 | 2219 | 2.676 |
-| tails W = 16 µm, L = 2 µm | no oscillation | 116 | 546 | 738 | 951 | 1270 | 1.633 |
-| tails W = 17 µm, L = 2 µm | no oscillation | 381 | 603 | 802 | 1025 | 1356 | 1.708 |
+| diode W = 32 µm, tails W = 16 µm, L = 2 µm | under six cycles | 116 | 546 | 738 | 951 | 1270 | 1.633 |
+| diode W = 32 µm, tails W = 17 µm, L = 2 µm | under six cycles | 381 | 603 | 802 | 1025 | 1356 | 1.708 |
 
-At the same W/L the L = 2 µm tails carry almost twice the current, which says that the L = 1 µm tails run well below four times the diode current. With W = 17 µm tails the curve is within 2% from 250 to 750 µA, but the ring no longer starts at 100 µA, and the noise run with it (run 3 of the noise notes) gave the diode 7.2 ps while the ring's own figures could not be judged. A longer diode needs the tails resized and the start at low current checked at every corner.
+At the same W/L the L = 2 µm tails carry almost twice the current, which says that the L = 1 µm tails run well below four times the diode current. With W = 17 µm tails the curve is within 2% from 250 to 750 µA, but at 100 µA the bench saw fewer than six cycles in its 60 ns window (the first cut ran at 175 MHz there), and the noise run with it (run 3 of the noise notes) gave the diode 7.2 ps while the ring's own figures could not be judged. A longer diode needs the tails resized and the start at low current checked at every corner.
