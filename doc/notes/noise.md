@@ -51,6 +51,15 @@ By source (ps rms):
 
 The filters cut the bias and the band DAC by a factor of four to six, and vtoi_int and vtoi_prop by 1.6 to 1.8. The ring stage and tail mirror figures of runs 2 to 4 are not trustworthy, because the chain no longer holds still while the ring is kicked (next section). The ring itself is unchanged between runs 2 and 4.
 
+The branch as committed was also run at ss and ff, with the loop parameters from blocks.py on the same design at that corner (the same two stand-ins, and at ss two ring windows whose frequency did not rise with isum left out).
+
+| Corner | Band, vint | vtoi_int | vtoi_prop | isum diode | band DAC | bias | tail mirror | ring stages | Total (ps rms) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss | 7, 0.796 V | 18.28 | 10.11 | 9.08 | 6.40 | 4.07 | 7.43 | 4.17 | 25.56 |
+| ff | 4, 0.865 V | 15.70 | 11.38 | 12.64 | 7.42 | 5.81 | 64.04 | 240.31 | 249.96 |
+
+At ff the kicked ring's sensitivity came out at 49.5 ps/fC rms on outp (2.3 at ss), so the ff ring and tail mirror figures only show how strongly vtoi_int oscillates there. The tail-path sources agree with tt within 20%.
+
 ![Phase noise by source at tt](../plots/phase_noise.png)
 
 The plot is still the first-cut run at tt (band 5, 34.7 ps), written by `doc/plots/phase_noise.py`, and has not been redrawn for the runs above.
