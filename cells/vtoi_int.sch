@@ -787,7 +787,7 @@ C {devices/lab_pin.sym} 3820 -20 0 1 {name=l164 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3820 -50 0 1 {name=l165 sig_type=std_logic lab=vss}
 T {Units are weighted like the band DAC, so g_mi follows the band code.} 2300 100 0 0 0.2 0.2 {}
 T {sink gate filter} 1200 700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 800 0 0 {name=R2
+C {sky130_fd_pr/res_high_po.sym} 1300 800 0 0 {name=R4
 W=0.35
 L=300
 model=res_high_po

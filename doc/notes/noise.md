@@ -71,7 +71,7 @@ The current into isum carried 111 pA/√Hz at 1 MHz in run 1 and 52 pA/√Hz in 
 | Block | Change | Pole added |
 |---|---|---|
 | band_dac | R2 and R3 at L = 300 µm (about 270 kΩ), C1 and C4 at 60 × 60 µm MIM (about 7.2 pF) | unit gate and PTAT sink gate near 80 kHz (were 730 kHz and 1.3 MHz) |
-| vtoi_int | R2 (270 kΩ) and C4 (7.2 pF) between M16 and the gates of M17 and M18, and M16 to M18 at W = 6 µm, L = 4 µm | quiescent sink gate near 80 kHz |
+| vtoi_int | R4 (270 kΩ) and C4 (7.2 pF) between M16 and the gates of M17 and M18, and M16 to M18 at W = 6 µm, L = 4 µm | quiescent sink gate near 80 kHz |
 | vtoi_prop | RG (270 kΩ) and CG (7.2 pF) between MREF and the gates of MNB and MOFS, MREF, MNB and MOFS at L = 2 µm, MCN1 and MCS1 at W = 8 µm, L = 2 µm | offset and follower bias gate near 80 kHz. The copy node pole (MCN1, far above 28 MHz) moves down by about half |
 
 The 80 kHz poles carry no loop signal, so the proportional path from vp to isum and the integral path keep their poles. They do slow the bias start, with time constants of about 2 µs, which the lock-time budget's 1 µs for bias and reset does not cover yet.

@@ -50,7 +50,7 @@ The reach in percent is smallest cold, as expected with a resistor that does not
 
 The unit M14 carries the quiescent sink current of M17 plus (vint − vmid)/R1, and the output devices copy it 7 times at band 0 and up to 22 times at band 15. Every bit of noise on M17's current therefore reaches isum multiplied by that ratio. At tt (band 6, schematic) M16 and M17 each put 42 pA/√Hz into isum at 1 MHz, and vtoi_int was the largest source of the estimate at 29.0 ps.
 
-We placed an RC filter between the diode M16 and the gates of M17 and M18 (R2, res_high_po of about 270 kΩ, and C4, 7.2 pF MIM, corner near 80 kHz). This keeps M16 and the band DAC's iq_vti noise off the sinks. We also made M16 to M18 longer (W = 6 µm, L = 4 µm from W = 8 µm, L = 2 µm), which lowers their g_m/I and their flicker. M17 at vint = 0.4 V still has its drain above its saturation voltage (vtoi_int_dc at tt holds its linearity). vtoi_int then fell to 17.7 ps in the same estimate (run 2 of the noise notes).
+We placed an RC filter between the diode M16 and the gates of M17 and M18 (R4, res_high_po of about 270 kΩ, and C4, 7.2 pF MIM, corner near 80 kHz). This keeps M16 and the band DAC's iq_vti noise off the sinks. We also made M16 to M18 longer (W = 6 µm, L = 4 µm from W = 8 µm, L = 2 µm), which lowers their g_m/I and their flicker. M17 at vint = 0.4 V still has its drain above its saturation voltage (vtoi_int_dc at tt holds its linearity). vtoi_int then fell to 17.7 ps in the same estimate (run 2 of the noise notes).
 
 | Figure (vtoi_int_dc, tt, schematic, R1 at L = 130 µm) | Before, 27 C | After, 27 C | Before, 125 C | After, 125 C |
 |---|---|---|---|---|
