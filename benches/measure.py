@@ -142,3 +142,60 @@ def average_power(time, supply_current, volts, start, stop):
     grid = numpy.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     drawn = -numpy.interp(grid, time, current)
     return volts * float(_integrate(drawn, grid)) / (stop - start)
+
+
+def settled_within(times, errors, band, cycles=10):
+    """Settling time, refused when fewer than cycles errors lie inside the band after it."""
+    settled = settling_time(times, errors, band)
+    if settled is None:
+        return None
+    inside = numpy.count_nonzero(numpy.asarray(times, float) >= settled)
+    if inside < cycles:
+        raise MeasureError(f"only {inside} phase errors after settling, {cycles} asked for")
+    return settled
+
+
+def _tone(time, value, window, hertz):
+    return abs(numpy.sum(window * value * numpy.exp(-2j * numpy.pi * hertz * time)))
+
+
+def reference_spur(time, value, carrier_hz, offset_hz, start, stop, points_per_cycle=64):
+    """Larger sideband at carrier_hz +- offset_hz over the carrier, in dBc, within [start, stop].
+
+    The window must hold a whole number of offset periods. The waveform is resampled on a uniform
+    grid and Hann weighted, and each tone is read by a single-frequency DFT."""
+    time, value = _checked(time, value)
+    if not (carrier_hz > 0 and offset_hz > 0 and offset_hz < carrier_hz):
+        raise MeasureError("the carrier and offset must be positive, the offset below the carrier")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the waveform")
+    periods = (stop - start) * offset_hz
+    if round(periods) < 2 or abs(periods - round(periods)) > 1e-6:
+        raise MeasureError(f"the window holds {periods:.4f} offset periods, not a whole number of two or more")
+    samples = int(round((stop - start) * carrier_hz * points_per_cycle))
+    grid = start + (stop - start) * numpy.arange(samples) / samples
+    signal = numpy.interp(grid, time, value)
+    signal = signal - numpy.mean(signal)
+    window = 0.5 - 0.5 * numpy.cos(2 * numpy.pi * numpy.arange(samples) / samples)
+    carrier = _tone(grid, signal, window, carrier_hz)
+    if 2 * carrier / numpy.sum(window) < 0.1 * numpy.std(signal) or carrier == 0:
+        raise MeasureError(f"no carrier at {carrier_hz:g} Hz in the window")
+    sideband = max(_tone(grid, signal, window, carrier_hz + offset_hz), _tone(grid, signal, window, carrier_hz - offset_hz))
+    return 20 * math.log10(max(sideband, 1e-300) / carrier)
+
+
+def agreement(errors, model_errors, step, cycles=10):
+    """Largest difference of two phase-error records, cycle by cycle, as a share of the step.
+
+    Both records start at the first reference cycle after the step."""
+    errors, model_errors = numpy.asarray(errors, float), numpy.asarray(model_errors, float)
+    if errors.ndim != 1 or model_errors.ndim != 1:
+        raise MeasureError("phase-error records must be one-dimensional")
+    common = min(len(errors), len(model_errors))
+    if common < cycles:
+        raise MeasureError(f"the records share only {common} cycles, {cycles} asked for")
+    if not (numpy.all(numpy.isfinite(errors[:common])) and numpy.all(numpy.isfinite(model_errors[:common]))):
+        raise MeasureError("a phase error is not finite")
+    if not (math.isfinite(step) and step != 0):
+        raise MeasureError("the step must be finite and non-zero")
+    return float(numpy.max(numpy.abs(errors[:common] - model_errors[:common]))) / abs(step)

@@ -145,3 +145,103 @@ def test_distinct_times_keeps_the_later_of_two_rows():
     assert kept["v"] == pytest.approx([0.0, 2.0, 3.0])
     with pytest.raises(MeasureError):
         measure.distinct_times({"time": numpy.array([0.0, 2.0, 1.0]), "v": numpy.zeros(3)})
+
+
+def test_settling_time_in_either_polarity():
+    times = numpy.arange(8) * 20e-9
+    ringing = numpy.array([3e-9, -1.2e-9, 400e-12, -150e-12, 90e-12, -60e-12, 30e-12, -10e-12])
+    assert measure.settling_time(times, ringing, 100e-12) == pytest.approx(80e-9)
+    assert measure.settling_time(times, -ringing, 100e-12) == pytest.approx(80e-9)
+    assert measure.settling_time(times, 2 * ringing, 100e-12) == pytest.approx(120e-9)
+
+
+def test_settled_within_needs_cycles_inside_the_band():
+    times = numpy.arange(12) * 20e-9
+    errors = numpy.array([3e-9, 1e-9] + [10e-12] * 10)
+    assert measure.settled_within(times, errors, 100e-12, 10) == pytest.approx(40e-9)
+    with pytest.raises(MeasureError):
+        measure.settled_within(times[:-1], errors[:-1], 100e-12, 10)
+    assert measure.settled_within(times, numpy.append(errors[:-1], 1e-9), 100e-12, 10) is None
+
+
+# reference spur
+
+def phase_modulated(deviation, stop=400e-9, carrier=800e6, offset=50e6, points=30001, jitter=0.3):
+    """A ring-like wave whose phase swings by deviation radians at the offset, on uneven time points."""
+    generator = numpy.random.default_rng(7)
+    step = stop / (points - 1)
+    time = numpy.arange(points) * step + generator.uniform(-jitter, jitter, points) * step
+    time[0], time[-1] = 0.0, stop
+    phase = 2 * numpy.pi * carrier * time + deviation * numpy.sin(2 * numpy.pi * offset * time)
+    return time, 0.9 * numpy.tanh(3 * numpy.sin(phase))
+
+
+def sideband_dbc(deviation):
+    from scipy.special import jv
+    return 20 * numpy.log10(jv(1, deviation) / jv(0, deviation))
+
+
+def test_spur_of_a_known_phase_modulation():
+    for deviation in (0.02, 0.002):
+        time, value = phase_modulated(deviation)
+        assert measure.reference_spur(time, value, 800e6, 50e6, 200e-9, 400e-9) == pytest.approx(sideband_dbc(deviation), abs=0.3)
+
+
+def test_spur_doubles_with_the_deviation():
+    time, value = phase_modulated(0.04)
+    assert measure.reference_spur(time, value, 800e6, 50e6, 0, 400e-9) == pytest.approx(sideband_dbc(0.02) + 6.02, abs=0.3)
+
+
+def test_spur_picks_the_larger_sideband_in_either_order():
+    time = numpy.linspace(0, 200e-9, 20001)
+    carrier = numpy.sin(2 * numpy.pi * 800e6 * time)
+    upper = 0.01 * numpy.sin(2 * numpy.pi * 850e6 * time)
+    lower = 0.001 * numpy.sin(2 * numpy.pi * 750e6 * time)
+    assert measure.reference_spur(time, carrier + upper + lower, 800e6, 50e6, 0, 200e-9) == pytest.approx(-40, abs=0.1)
+    mirrored = 0.001 * numpy.sin(2 * numpy.pi * 850e6 * time) + 0.01 * numpy.sin(2 * numpy.pi * 750e6 * time)
+    assert measure.reference_spur(time, carrier + mirrored, 800e6, 50e6, 0, 200e-9) == pytest.approx(-40, abs=0.1)
+
+
+def test_spur_refuses_a_bad_window_or_waveform():
+    time, value = phase_modulated(0.02)
+    with pytest.raises(MeasureError):
+        measure.reference_spur(time, value, 800e6, 50e6, 200e-9, 390e-9)
+    with pytest.raises(MeasureError):
+        measure.reference_spur(time, value, 800e6, 50e6, 300e-9, 500e-9)
+    with pytest.raises(MeasureError):
+        measure.reference_spur(time, numpy.zeros_like(value), 800e6, 50e6, 0, 400e-9)
+    garbled = value.copy()
+    garbled[100] = numpy.nan
+    with pytest.raises(MeasureError):
+        measure.reference_spur(time, garbled, 800e6, 50e6, 0, 400e-9)
+
+
+# model against transistors
+
+def test_agreement_of_a_known_difference():
+    cycles = numpy.arange(40)
+    transistor = 3e-9 * numpy.exp(-cycles / 8) * numpy.cos(cycles / 5)
+    model = transistor + 0.3e-9 * numpy.exp(-cycles / 8)
+    assert measure.agreement(transistor, model, 3e-9) == pytest.approx(0.10)
+    assert measure.agreement(model, transistor, 3e-9) == pytest.approx(0.10)
+    assert measure.agreement(transistor, model, -3e-9) == pytest.approx(0.10)
+
+
+def test_agreement_catches_a_factor_of_two_and_a_swapped_sign():
+    cycles = numpy.arange(40)
+    transistor = 3e-9 * numpy.exp(-cycles / 8)
+    assert measure.agreement(transistor, transistor, 3e-9) == pytest.approx(0.0)
+    assert measure.agreement(transistor, 2 * transistor, 3e-9) == pytest.approx(1.0)
+    assert measure.agreement(transistor, -transistor, 3e-9) == pytest.approx(2.0)
+
+
+def test_agreement_refuses_short_or_garbled_records():
+    record = numpy.linspace(3e-9, 0, 20)
+    with pytest.raises(MeasureError):
+        measure.agreement(record, record[:9], 3e-9)
+    with pytest.raises(MeasureError):
+        measure.agreement(record, numpy.where(record > 1e-9, numpy.nan, record), 3e-9)
+    with pytest.raises(MeasureError):
+        measure.agreement(record, record, 0.0)
+    with pytest.raises(MeasureError):
+        measure.agreement(record.reshape(4, 5), record.reshape(4, 5), 3e-9)
