@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop bench: presets from tuning runs, a settling run and ten reference cycles on transistors."""
+"""Loop bench: the whole loop on transistors from a 3 ns phase step, with the model beside it."""
 
 import argparse
 import functools
@@ -20,18 +20,14 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
-FREE_RUN = 200e-9
-SETTLE = 3e-6
+FREE_RUN = 100e-9
+LENGTH = 1.4e-6
 EARLY = 3e-9
 STEP = 25e-12
-SHORT_FREE_RUN = 100e-9
-SHORT_CYCLES = 10
-SHORT_EARLY = 300e-12
-
-# The whole loop on transistors runs about 55 s for every 40 ns at tt on this machine, so 3.2 us
-# would take over an hour. The settling run therefore uses stand-ins for the ring, d2c and divider
-# fitted at the corner, and the transistor loop runs ten reference cycles from lock.
-STAND_INS = ("ring", "d2c", "divider", "spine")
+LOCK_BAND = 100e-12
+CYCLES = 10
+VECTORS = ["v(reference)", "v(div)", "v(xtop.clk)", "v(xtop.outp)", "v(xtop.outn)",
+           "v(xtop.vint)", "v(xtop.vp)", "v(guard)", "i(vdd)"]
 
 
 def subcircuits(text):
@@ -68,54 +64,6 @@ def replaced(cells, stand_ins):
     return cells
 
 
-def fitted_ring(points, vdd):
-    """A current-controlled oscillator through the measured (isum, volts, hertz) points."""
-    current, volts, hertz = (numpy.array(column) for column in zip(*points))
-    gain, offset = numpy.polyfit(current, hertz, 1)
-    resistance, threshold = numpy.polyfit(current, volts, 1)
-    low, high = 0.0, 2e-3
-    return "\n".join([
-        ".subckt ring vdd vss isum outp outn",
-        f"vthreshold threshold vss {threshold:.6g}",
-        f"rdiode isum threshold {resistance:.6g}",
-        "acontrol isum dclock oscillator",
-        f".model oscillator d_osc(cntl_array=[{threshold + low * resistance:.6g} {threshold + high * resistance:.6g}] "
-        f"freq_array=[{max(offset + gain * low, 1e6):.6g} {offset + gain * high:.6g}] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)",
-        "ainvert dclock dclockb not_gate",
-        ".model not_gate d_inverter(rise_delay=1p fall_delay=1p)",
-        "aout [dclock dclockb] [outp outn] to_analog",
-        f".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=80p t_fall=80p)",
-        ".ends ring"]), gain
-
-
-def fitted_divider(n_div, delay, vdd):
-    return "\n".join([
-        ".subckt divider vdd vss clk n4 n3 n2 n1 n0 out",
-        "ain [clk] [dclk] to_digital",
-        ".model to_digital adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)",
-        "adivide dclk dout count",
-        f".model count d_fdiv(div_factor={n_div} high_cycles=2 i_count=0 rise_delay={max(delay, 1e-12):.6g} fall_delay={max(delay, 1e-12):.6g})",
-        "aout [dout] [out] to_analog",
-        f".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=80p t_fall=80p)",
-        ".ends divider"])
-
-
-BUFFER_D2C = """.subckt d2c vdd vss inp inn out
-ain [inp] [din] to_digital
-.model to_digital adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
-aout [din] [out] to_analog
-.model to_analog dac_bridge(out_low=0 out_high=VDD t_rise=80p t_fall=80p)
-.ends d2c"""
-
-SPINE_LOAD = """.subckt spine vdd vss in tap0 tap1 tap2 tap3
-cin in vss 25f
-r0 tap0 vss 1meg
-r1 tap1 vss 1meg
-r2 tap2 vss 1meg
-r3 tap3 vss 1meg
-.ends spine"""
-
-
 def buffered(name, output, waveform):
     """A bench input: a source with real edges through 50 Ohm and a kit clock buffer."""
     return [f"v{name} {name}_source 0 {waveform}",
@@ -128,11 +76,11 @@ class Bench:
         self.folder, self.vdd, self.n_div = folder, vdd, n_div
         self.header, self.cells = header, with_kit_cells(cells)
 
-    def simulate(self, name, body, analysis, vectors, cells=None):
+    def simulate(self, name, body, analysis, vectors):
         """Run one deck and return its wrdata table."""
         wave = self.folder / f"{name}.txt"
         wave.unlink(missing_ok=True)
-        (self.folder / f"{name}_cells.spice").write_text(cells or self.cells)
+        (self.folder / f"{name}_cells.spice").write_text(self.cells)
         deck = "\n".join([
             f"* catwalk-spine {name}",
             self.header,
@@ -140,6 +88,7 @@ class Bench:
             f'.include "{ROOT / "top/catwalk_top.spice"}"',
             f".param vdd={self.vdd}",
             body,
+            f".save {' '.join(vectors)}",
             "* The TSPC divider's dynamic nodes float at DC, and at ff and -40 C the operating point",
             "* fails without a shunt. 1 TOhm puts under 2 pA on a node, far below the hold budget.",
             ".option method=trap rshunt=1e12",
@@ -245,33 +194,48 @@ class Bench:
             f".ic v(xtop.vint)={vint:.4f}",
         ])
 
-    def free_then_locked(self, name, band, vint, codes, free_run, early, length, vectors, cells=None):
-        """Free-running pass with the PFD off, then the same start with the reference placed early."""
-        free = self.simulate(f"{name}_free", self.loop_body(band, vint, 1e-9, 1e-3, codes),
-                             f"tran {STEP} {free_run:.6e} 0 {STEP}", ["v(div)", "v(xtop.clk)", "v(reference_source)", "v(reference)"], cells)
-        free_hz = measure.frequency(free["time"], free["v(xtop.clk)"], self.vdd / 2, free_run / 2, free_run)
+    def whole_run(self, band, vint, codes):
+        """A short pass with the PFD off finds the divider's phase, then the whole run places the
+        reference EARLY ahead of the divider edge that follows FREE_RUN and enables the PFD."""
+        free = self.simulate("free", self.loop_body(band, vint, 1e-9, 1e-3, codes), f"tran {STEP} {FREE_RUN:.6e} 0 {STEP}",
+                             ["v(div)", "v(xtop.clk)", "v(reference_source)", "v(reference)"])
+        free_hz = measure.frequency(free["time"], free["v(xtop.clk)"], self.vdd / 2, FREE_RUN / 2, FREE_RUN)
         buffer_delay = float(numpy.median(measure.phase_errors(
             measure.crossings(free["time"], free["v(reference_source)"], self.vdd / 2, "rise"),
             measure.crossings(free["time"], free["v(reference)"], self.vdd / 2, "rise"))[1]))
         dividers = measure.crossings(free["time"], free["v(div)"], self.vdd / 2, "rise")
-        dividers = dividers[dividers > free_run / 3]
+        dividers = dividers[dividers > FREE_RUN / 3]
         if len(dividers) < 1:
-            raise SystemExit(f"loop: the divider gave no edge in {name}_free")
+            raise SystemExit("loop: the divider gave no edge in the free-running pass")
         next_edge = dividers[-1]
-        while next_edge < free_run - 20e-9:
+        while next_edge - EARLY - buffer_delay - 2e-9 < FREE_RUN:
             next_edge += self.n_div / free_hz
-        next_edge += self.n_div / free_hz
-        first_reference = next_edge - early - buffer_delay
+        first_reference = next_edge - EARLY - buffer_delay
         reference_delay = first_reference - PERIOD * numpy.floor(first_reference / PERIOD)
         enable_at = first_reference - 2e-9
-        run = self.simulate(name, self.loop_body(band, vint, reference_delay, enable_at, codes),
-                            f"tran {STEP} {enable_at + length:.6e} 0 {STEP}", vectors, cells)
-        return free_hz, enable_at, run
+        run = self.simulate("whole", self.loop_body(band, vint, reference_delay, enable_at, codes),
+                            f"tran {STEP} {enable_at + LENGTH:.6e} 0 {STEP}", VECTORS)
+        return enable_at, run
+
+
+def cpu_minutes():
+    """CPU time of every simulation this bench has run."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
 
 
 def pump_codes(band, n_div):
-    """Pump codes that the register block will set; fixed here at the 800 MHz design point."""
-    return {"ip": 14, "ii": 10}
+    """Pump codes that the register block sets for this N and band."""
+    return {"ip": 14, "ii": 10}, "fixed at the 800 MHz design point until the register block is merged"
+
+
+def model_parameters(folder):
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    raise SystemExit("loop: the model's block measurement (benches/blocks.py) is not on this branch yet")
+
+
+def model_step_response(parameters, free_hz, band, codes, n_div, step, cycles):
+    raise SystemExit("loop: the model's step response is not on this branch yet")
 
 
 def phase_record(run, vdd, enable_at):
@@ -301,37 +265,41 @@ def main():
     bench = Bench(folder, pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(), cells, vdd, arguments.n)
     target = arguments.n * REFERENCE_HZ
 
-    # presets from the blocks at this corner
+    # presets and model parameters from the blocks at this corner
     band, vint, vmid, slope, tried = bench.presets(target)
     for (code, volts), (current, _, hertz) in sorted(tried.items()):
         print(f"* tune band {code} vint {volts:.3f} V: isum {current * 1e6:.1f} uA, {hertz / 1e6:.1f} MHz", file=sys.stderr)
-    codes = pump_codes(band, arguments.n)
+    codes, codes_source = pump_codes(band, arguments.n)
 
-    # ten reference cycles on transistors, started in lock with the reference slightly early
-    short_free_hz, short_enable, short = bench.free_then_locked(
-        "transistor", band, vint, codes, SHORT_FREE_RUN, SHORT_EARLY, SHORT_CYCLES * PERIOD,
-        ["v(reference)", "v(div)", "v(xtop.clk)", "i(vdd)", "v(xtop.vint)", "v(xtop.vp)", "v(guard)"])
-    short_times, short_errors = phase_record(short, vdd, short_enable)
-    clocks = measure.crossings(short["time"], short["v(xtop.clk)"], vdd / 2, "rise")
-    dividers = short_times
-    counts = [int(numpy.sum((clocks > start) & (clocks <= end))) for start, end in zip(dividers[:-1], dividers[1:])]
-    divider_delay = float(numpy.median([edge - clocks[clocks < edge][-1] for edge in dividers if numpy.any(clocks < edge)]))
-    vint_change = float(numpy.mean(short["v(xtop.vint)"][-50:]) - short["v(xtop.vint)"][numpy.searchsorted(short["time"], short_enable)])
-    power = measure.average_power(short["time"], short["i(vdd)"], vdd, short_enable + PERIOD, short["time"][-1])
-
-    # settling run with the ring, d2c and divider fitted at this corner
-    near = [point for (code, _), point in tried.items() if abs(code - band) <= 1]
-    ring_text, ring_gain = fitted_ring(near, vdd)
-    settling_cells = with_kit_cells(replaced(bench.cells, {
-        "ring": ring_text, "d2c": BUFFER_D2C.replace("VDD", f"{vdd}"), "divider": fitted_divider(arguments.n, divider_delay, vdd), "spine": SPINE_LOAD}))
-    free_hz, enable_at, run = bench.free_then_locked(
-        "settling", band, vint, codes, FREE_RUN + 60e-9, EARLY, SETTLE,
-        ["v(reference)", "v(div)", "v(xtop.vint)", "v(xtop.vp)", "v(guard)"], settling_cells)
+    # whole loop on transistors
+    started = cpu_minutes()
+    enable_at, run = bench.whole_run(band, vint, codes)
+    run_minutes = cpu_minutes() - started
+    time = run["time"]
+    free_hz = measure.frequency(time, run["v(xtop.clk)"], vdd / 2, enable_at - FREE_RUN / 2, enable_at)
     edge_times, errors = phase_record(run, vdd, enable_at)
-    numpy.savetxt(folder / "phase_error.csv", numpy.column_stack([edge_times - enable_at, errors]),
+    after = edge_times - enable_at
+    numpy.savetxt(folder / "phase_error.csv", numpy.column_stack([after, errors]),
                   delimiter=",", header="time_after_enable_s,phase_error_s", comments="")
-    settled = measure.settling_time(edge_times - enable_at, errors, 100e-12)
-    cpu_minutes = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
+    settled = measure.settled_within(after, errors, LOCK_BAND, CYCLES)
+    lock_error = measure.lock_error(errors, CYCLES)
+
+    # locked part: the last ten reference cycles
+    locked_from, end = time[-1] - CYCLES * PERIOD, time[-1]
+    if locked_from < enable_at + PERIOD:
+        raise SystemExit("loop: the run is too short for a locked part")
+    power = measure.average_power(time, run["i(vdd)"], vdd, locked_from, end)
+    ring = run["v(xtop.outp)"] - run["v(xtop.outn)"]
+    spur = measure.reference_spur(time, ring, arguments.n * REFERENCE_HZ, REFERENCE_HZ, locked_from, end)
+
+    # divider count at the end, integral correction at the start
+    clocks = measure.crossings(time, run["v(xtop.clk)"], vdd / 2, "rise")
+    dividers = edge_times[edge_times > locked_from - PERIOD]
+    counts = [int(numpy.sum((clocks > first) & (clocks <= second))) for first, second in zip(dividers[:-1], dividers[1:])]
+    if len(counts) < CYCLES:
+        raise SystemExit(f"loop: only {len(counts)} divider cycles in the locked part")
+    counts = counts[-CYCLES:]
+    vint_start, vint_end = numpy.interp([enable_at, enable_at + CYCLES * PERIOD], time, run["v(xtop.vint)"])
 
     if behavioural:
         print(f"* bring-up stand-ins in every run: {', '.join(behavioural)}")
@@ -340,25 +308,37 @@ def main():
     print(f"vint_preset_v = {vint:.4f}")
     print(f"vmid_v = {vmid:.4f}")
     print(f"vint_gain_mhz_per_v = {slope / 1e6:.2f}")
-    print(f"ring_gain_mhz_per_ua = {ring_gain / 1e12:.4f}")
-    print("* settling run: transistor bias, PFD, pumps, converters and band DAC; ring, d2c and divider fitted at this corner")
+    print(f"* pump codes ip {codes['ip']}, ii {codes['ii']}: {codes_source}")
+    print(f"* whole run: every block on transistors, PFD off for {FREE_RUN * 1e9:.0f} ns, then {EARLY * 1e9:.0f} ns step "
+          f"and {LENGTH * 1e6:.1f} us, {run_minutes:.1f} CPU min")
     print(f"f_free_mhz = {free_hz / 1e6:.3f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
-    print(f"lock_error_ps = {measure.lock_error(errors, 10) * 1e12:.2f}")
+    print(f"lock_error_ps = {lock_error * 1e12:.2f}")
     if settled is not None:
         print(f"settle_us = {settled * 1e6:.3f}")
-    print(f"vint_final_v = {float(numpy.mean(run['v(xtop.vint)'][-200:])):.4f}")
-    print("* transistor run: every block on transistors, ten reference cycles from lock with the reference 300 ps early")
-    print(f"transistor_f_free_mhz = {short_free_hz / 1e6:.3f}")
+    else:
+        print("* the phase error is outside 100 ps at the end of the run, so settle_us is not printed")
+    print(f"vint_final_v = {float(numpy.mean(run['v(xtop.vint)'][time > locked_from])):.4f}")
     print(f"transistor_count_min = {min(counts)}")
     print(f"transistor_count_max = {max(counts)}")
-    print(f"transistor_first_error_ps = {short_errors[0] * 1e12:.1f}")
-    print(f"transistor_last_error_ps = {short_errors[-1] * 1e12:.1f}")
-    print(f"transistor_vint_change_mv = {vint_change * 1e3:.3f}")
-    print(f"divider_delay_ps = {divider_delay * 1e12:.1f}")
-    print(f"guard_high_v = {max(float(numpy.max(table['v(guard)'][table['time'] > 10e-9])) for table in (short, run)):.3f}")
+    print(f"transistor_vint_change_mv = {(vint_end - vint_start) * 1e3:.3f}")
+    print(f"guard_high_v = {float(numpy.max(run['v(guard)'][time > 10e-9])):.3f}")
+    print("* power and spur over the last ten reference cycles; the logic is not in the transistor netlist")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"cpu_minutes = {cpu_minutes:.2f}")
+    print("* spur at the ring's differential output, schematic ring")
+    print(f"spur_dbc = {spur:.2f}")
+    sys.stdout.flush()
+
+    # model from the measured free-running frequency and the same step
+    parameters = model_parameters(folder)
+    model_errors = model_step_response(parameters, free_hz, band, codes, arguments.n, EARLY, len(errors) + 5)
+    numpy.savetxt(folder / "model_phase_error.csv", numpy.column_stack([numpy.arange(len(model_errors)) * PERIOD, model_errors]),
+                  delimiter=",", header="cycle_after_step_s,phase_error_s", comments="")
+    agreement = measure.agreement(errors, model_errors, EARLY)
+    print("* model from the measured free-running frequency and the same step")
+    print(f"model_lock_error_ps = {measure.lock_error(model_errors, CYCLES) * 1e12:.2f}")
+    print(f"agreement_pct = {agreement * 100:.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
 

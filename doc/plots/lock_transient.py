@@ -15,13 +15,22 @@ HERE = pathlib.Path(__file__).resolve().parent
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="the loop bench's run folder, holding phase_error.csv")
-    parser.add_argument("--label", default="settling run at tt, N = 16, schematic")
+    parser.add_argument("run", help="the loop bench's run folder, holding phase_error.csv and model_phase_error.csv")
+    parser.add_argument("--label", default="whole transistor loop at tt, N = 16, schematic")
     arguments = parser.parse_args()
-    data = numpy.loadtxt(pathlib.Path(arguments.run) / "phase_error.csv", delimiter=",", skiprows=1, ndmin=2)
+    folder = pathlib.Path(arguments.run)
+    transistor = numpy.loadtxt(folder / "phase_error.csv", delimiter=",", skiprows=1, ndmin=2)
+    model_file = folder / "model_phase_error.csv"
 
     figure, axis = plot.subplots(figsize=(6, 3.2), dpi=100)
-    axis.plot(data[:, 0] * 1e6, data[:, 1] * 1e12, ".-", markersize=3, linewidth=0.8)
+    axis.plot(transistor[:, 0] * 1e6, transistor[:, 1] * 1e12, ".-", markersize=3, linewidth=0.8, label="transistors")
+
+    # the model's record is cycle by cycle from the step, so it is drawn on the transistor edge times
+    if model_file.is_file():
+        model = numpy.loadtxt(model_file, delimiter=",", skiprows=1, ndmin=2)
+        count = min(len(model), len(transistor))
+        axis.plot(transistor[:count, 0] * 1e6, model[:count, 1] * 1e12, "--", linewidth=0.8, label="model")
+
     axis.axhspan(-100, 100, color="tab:green", alpha=0.15, label="±100 ps lock band")
     axis.set_xlabel("time after PFD enable (µs)")
     axis.set_ylabel("phase error (ps)")
