@@ -14,7 +14,11 @@ import time as clock
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import measure  # noqa: E402
+import model_bench  # noqa: E402
+import params  # noqa: E402
+import pump_codes as pump_table  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -225,17 +229,15 @@ def cpu_minutes():
 
 
 def pump_codes(band, n_div):
-    """Pump codes that the register block sets for this N and band."""
-    return {"ip": 14, "ii": 10}, "fixed at the 800 MHz design point until the register block is merged"
-
-
-def model_parameters(folder):
-    print(f"cpu_minutes = {cpu_minutes():.2f}")
-    raise SystemExit("loop: the model's block measurement (benches/blocks.py) is not on this branch yet")
-
-
-def model_step_response(parameters, free_hz, band, codes, n_div, step, cycles):
-    raise SystemExit("loop: the model's step response is not on this branch yet")
+    """Pump codes that the register block of catwalk_ctrl sets for this N and band."""
+    try:
+        table = pump_table.table(workdir=os.environ["SIGNOFF_DIR"])
+    except (OSError, ValueError, subprocess.CalledProcessError) as error:
+        raise SystemExit(f"loop: the register block gave no pump codes ({error})")
+    if (n_div, band) not in table:
+        raise SystemExit(f"loop: the register block has no pump codes for N = {n_div}, band {band}")
+    ip_code, ii_code = table[n_div, band]
+    return {"ip": ip_code, "ii": ii_code}
 
 
 def phase_record(run, vdd, enable_at):
@@ -250,7 +252,6 @@ def main():
     parser.add_argument("--n", type=int, default=int(os.environ.get("CATWALK_N", 16)))
     arguments = parser.parse_args()
     if arguments.entry == "model":
-        import model_bench
         return model_bench.main()
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if name not in os.environ:
@@ -262,14 +263,21 @@ def main():
     if behavioural:
         stand_ins = subcircuits((ROOT / "benches/behavioural.spice").read_text())
         cells = replaced(cells, {name: stand_ins[name] for name in behavioural})
-    bench = Bench(folder, pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(), cells, vdd, arguments.n)
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    bench = Bench(folder, header, cells, vdd, arguments.n)
     target = arguments.n * REFERENCE_HZ
 
     # presets and model parameters from the blocks at this corner
     band, vint, vmid, slope, tried = bench.presets(target)
     for (code, volts), (current, _, hertz) in sorted(tried.items()):
         print(f"* tune band {code} vint {volts:.3f} V: isum {current * 1e6:.1f} uA, {hertz / 1e6:.1f} MHz", file=sys.stderr)
-    codes, codes_source = pump_codes(band, arguments.n)
+    codes = pump_codes(band, arguments.n)
+    (folder / "blocks").mkdir(exist_ok=True)
+    try:
+        parameters, notes = blocks.measure_corner(folder / "blocks", header, cells, vdd, os.environ.get("SIGNOFF_CORNER", "unnamed"))
+    except (blocks.BlockError, params.ParameterError) as error:
+        raise SystemExit(f"loop: the model's block measurement failed: {error}")
+    params.save(parameters, folder / "model_params.json")
 
     # whole loop on transistors
     started = cpu_minutes()
@@ -308,7 +316,7 @@ def main():
     print(f"vint_preset_v = {vint:.4f}")
     print(f"vmid_v = {vmid:.4f}")
     print(f"vint_gain_mhz_per_v = {slope / 1e6:.2f}")
-    print(f"* pump codes ip {codes['ip']}, ii {codes['ii']}: {codes_source}")
+    print(f"* pump codes from the register block: ip_code {codes['ip']}, ii_code {codes['ii']}")
     print(f"* whole run: every block on transistors, PFD off for {FREE_RUN * 1e9:.0f} ns, then {EARLY * 1e9:.0f} ns step "
           f"and {LENGTH * 1e6:.1f} us, {run_minutes:.1f} CPU min")
     print(f"f_free_mhz = {free_hz / 1e6:.3f}")
@@ -330,10 +338,14 @@ def main():
     sys.stdout.flush()
 
     # model from the measured free-running frequency and the same step
-    parameters = model_parameters(folder)
-    model_errors = model_step_response(parameters, free_hz, band, codes, arguments.n, EARLY, len(errors) + 5)
-    numpy.savetxt(folder / "model_phase_error.csv", numpy.column_stack([numpy.arange(len(model_errors)) * PERIOD, model_errors]),
-                  delimiter=",", header="cycle_after_step_s,phase_error_s", comments="")
+    try:
+        model_times, model_errors = model_bench.step_response(
+            folder / "model_params.json", folder / "model", arguments.n, band, vint, codes["ip"], codes["ii"],
+            free_hz, EARLY, LENGTH)
+    except (model_bench.ModelError, params.ParameterError) as error:
+        raise SystemExit(f"loop: the model's step response failed: {error}")
+    numpy.savetxt(folder / "model_phase_error.csv", numpy.column_stack([model_times, model_errors]),
+                  delimiter=",", header="time_after_enable_s,phase_error_s", comments="")
     agreement = measure.agreement(errors, model_errors, EARLY)
     print("* model from the measured free-running frequency and the same step")
     print(f"model_lock_error_ps = {measure.lock_error(model_errors, CYCLES) * 1e12:.2f}")
