@@ -26,7 +26,8 @@ PROPORTIONAL_OFF = -0.8
 
 # Ring table: one window a band at vmid, then the ends of the range through vp. vtoi_int filters
 # its input for tens of nanoseconds, so vint can't be stepped inside a short window.
-WINDOW = 9e-9
+# A window of 15 ns keeps three clock edges in band 0 of the band DAC that reaches below 500 MHz.
+WINDOW = 15e-9
 SETTLE = 3e-9
 RING_EXTRA = ((0, -0.3), (15, 0.3))
 PFD_STOP = 70e-9
