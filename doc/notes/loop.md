@@ -1,23 +1,58 @@
 # Loop bench notes
 
-## The whole loop on transistors is too slow for one run
+## How the bench runs
 
-The first loop bench ran the whole top level on transistors for 3.2 µs. At tt the free-running
-part alone took 55 s for every 40 ns of simulated time (3590 time points, about 15 ms a point),
-so the full run would take over an hour a corner. Swapping blocks for their stand-ins one at a time
-showed where the time goes: with a behavioural divider the same 40 ns took 22 s, with a behavioural
-ring and d2c 64 s, and without the spine 57 s. The divider's kit cells (clock buffer, decode and
-counter logic around the TSPC flops) cost more per time point than every other block together.
-KLU instead of the default sparse solver saved only about 10%.
+`benches/loop.py loop` runs the whole loop on transistors at one corner, and the model beside it.
 
-We now follow the specification's fallback for a run that would pass 30 minutes a corner. The
-settling run keeps bias, PFD, both pumps, both converters and the band DAC on transistors and uses a
-ring fitted to the tuning runs at that corner (frequency and isum voltage against isum), a divider
-with the transistor divider's measured clock-to-output delay, and a buffer for the d2c. The spine is
-left out of it as a 25 fF load because it does not act on the loop. A second run puts every block on
-transistors for ten reference cycles, started in lock with the reference 300 ps early, and shows the
-divider's count and the sign of the correction. The power figure comes from that run. A leaner
-divider would bring the whole run back within reach.
+1. Presets. vmid comes from the bias block, the band from successive approximation with 50 ns
+   tuning runs of the chain (top/catwalk_chain.spice) at vmid, and vint from the measured slope
+   between vmid and vmid + 0.2 V.
+2. Model parameters. `blocks.measure_corner` measures the blocks at the same corner (static
+   decks, ring windows, divider and PFD runs), and the bench writes them to `model_params.json`.
+3. Pump codes. ip_code and ii_code come from the register block of catwalk_ctrl
+   (`rtl/catwalk_pump_table.sv`, read back in Icarus by `benches/pump_codes.py`).
+4. Whole run. Every block is on transistors, the spine and its four 150 fF taps included. A first
+   pass of 100 ns with the PFD off finds the divider's phase. The whole run repeats that start,
+   places the first reference edge 3 ns ahead of the divider edge that follows, enables the PFD 2 ns
+   before it and runs 1.4 µs at a 25 ps step (trap). The deck saves only the vectors the bench reads.
+5. Model. `model_bench.step_response` runs catwalk_rnm_loop with the same codes, vint and step, with
+   the ring scaled to the free-running frequency that the whole run measured before enable.
+
+The controller's outputs are static in the transistor run. The band and vint come from step 1 and
+the pump codes from step 3. guard_en and preset are low, guard_clr is high for the first 5 ns (the
+controller does the same in reset), and hold is released when the PFD is enabled. Every bench input
+passes through a kit clock buffer from a 50 Ω source with 100 ps edges.
+
+| Figure | Meaning |
+|---|---|
+| lock_error_ps | largest phase error over the last ten reference cycles |
+| settle_us | time after enable until the error enters and stays within 100 ps (at least ten cycles inside) |
+| power_mw | mean supply power of the whole IP over the last ten reference cycles, logic not included |
+| spur_dbc | larger of the sidebands at ±50 MHz from the carrier, ring output (outp − outn), last ten reference cycles |
+| transistor_count_min, _max | ring cycles between divider edges over the last ten reference cycles |
+| transistor_vint_change_mv | vint's rise over the first ten reference cycles after enable (a rise corrects an early reference) |
+| agreement_pct | largest cycle-by-cycle difference of the transistor and model phase errors, as a share of the 3 ns step |
+| model_lock_error_ps | the model's own lock error, as lock_error_ps |
+| cpu_minutes | CPU time of every simulation the bench ran at the corner |
+
+The spur is read from the same run. We resample the differential ring output on a uniform grid,
+weight it with a Hann window over exactly ten reference periods, and read the carrier and both
+sidebands with single-frequency DFTs. Note that the ring is still the schematic, so the slow corner's
+figure does not stand for the extracted ring that the specification asks for.
+
+## Results
+
+RESULTS
+
+## The whole loop fits in one run
+
+The first bench ran a fitted settling run of 3.2 µs (ring, d2c and divider replaced by stand-ins
+fitted at the corner) beside ten transistor cycles. It rested on an estimate of 55 s for every 40 ns
+of the whole netlist, taken from a short run whose time was mostly its operating point. Timed apart,
+the operating point takes about 25 s and the transient 0.8 to 1.2 s for every nanosecond at tt, so a
+whole run of 1.5 µs costs about as much as the fitted settling run did (28 minutes at tt), and CI
+failed when the bench passed its 45-minute limit at ff. We therefore dropped the fitted run and its
+stand-ins. The ten-cycle figures (divider count and correction sign) now come from the whole run.
 
 ## Repeated time points broke the edge search
 
@@ -47,5 +82,17 @@ node, which is small against the integral node's hold budget of 4.4 nA.
 The first ten-cycle transistor run at tt showed no integral correction at all (vint moved by
 −0.001 mV) while the settling run locked. The PFD's guard latch has no defined power-up state, and
 in that run it came up set, which held both pumps off. The controller must pulse guard_clr in reset,
-and the loop bench now does so for the first 5 ns. The bench prints `guard_high_v`, the highest
-guard voltage after the clear in both runs.
+and the loop bench does so for the first 5 ns. The bench prints `guard_high_v`, the highest guard
+voltage after the clear.
+
+## Ring probes inside the chain
+
+The first whole run failed at its very end because `v(xtop.xchain.outp)` does not exist. The ring's
+outputs are ports of catwalk_chain, so the flattened nets carry the top level's names
+(`xtop.outp`, `xtop.outn`). The bench now saves those.
+
+## Ring windows of the block measurement
+
+After the analog blocks moved to a band DAC that reaches below 500 MHz, the block measurement
+stopped with "the ring gave 2 edges in window 0". Band 0 runs near 410 MHz at tt, which leaves two
+rising edges in the 5.8 ns that a 9 ns window keeps after settling. The windows are now 15 ns.
