@@ -298,7 +298,10 @@ def main():
         raise SystemExit("loop: the run is too short for a locked part")
     power = measure.average_power(time, run["i(vdd)"], vdd, locked_from, end)
     ring = run["v(xtop.outp)"] - run["v(xtop.outn)"]
-    spur = measure.reference_spur(time, ring, arguments.n * REFERENCE_HZ, REFERENCE_HZ, locked_from, end)
+    try:
+        spur, spur_note = measure.reference_spur(time, ring, arguments.n * REFERENCE_HZ, REFERENCE_HZ, locked_from, end), None
+    except measure.MeasureError as error:
+        spur, spur_note = None, str(error)
 
     # divider count at the end, integral correction at the start
     clocks = measure.crossings(time, run["v(xtop.clk)"], vdd / 2, "rise")
@@ -334,7 +337,10 @@ def main():
     print("* power and spur over the last ten reference cycles; the logic is not in the transistor netlist")
     print(f"power_mw = {power * 1e3:.3f}")
     print("* spur at the ring's differential output, schematic ring")
-    print(f"spur_dbc = {spur:.2f}")
+    if spur is not None:
+        print(f"spur_dbc = {spur:.2f}")
+    else:
+        print(f"* no spur figure, the loop is not locked at the end of the run ({spur_note})")
     sys.stdout.flush()
 
     # model from the measured free-running frequency and the same step

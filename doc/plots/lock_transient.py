@@ -16,7 +16,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="the loop bench's run folder, holding phase_error.csv and model_phase_error.csv")
-    parser.add_argument("--label", default="whole transistor loop at tt, N = 16, schematic")
+    parser.add_argument("--label", default="whole loop at tt, N = 16, schematic")
     arguments = parser.parse_args()
     folder = pathlib.Path(arguments.run)
     transistor = numpy.loadtxt(folder / "phase_error.csv", delimiter=",", skiprows=1, ndmin=2)
@@ -34,7 +34,7 @@ def main():
     axis.axhspan(-100, 100, color="tab:green", alpha=0.15, label="±100 ps lock band")
     axis.set_xlabel("time after PFD enable (µs)")
     axis.set_ylabel("phase error (ps)")
-    axis.set_title(f"Lock transient from a 3 ns step ({arguments.label})", fontsize=10)
+    axis.set_title(f"3 ns phase step, {arguments.label}", fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend(loc="upper right", fontsize=8)
     figure.tight_layout()

@@ -14,7 +14,7 @@
 4. Whole run. Every block is on transistors, the spine and its four 150 fF taps included. A first
    pass of 100 ns with the PFD off finds the divider's phase. The whole run repeats that start,
    places the first reference edge 3 ns ahead of the divider edge that follows, enables the PFD 2 ns
-   before it and runs 1.4 µs at a 25 ps step (trap). The deck saves only the vectors the bench reads.
+   before it and runs 1.6 µs at a 25 ps step (trap). The deck saves only the vectors the bench reads.
 5. Model. `model_bench.step_response` runs catwalk_rnm_loop with the same codes, vint and step, with
    the ring scaled to the free-running frequency that the whole run measured before enable.
 
@@ -42,7 +42,33 @@ figure does not stand for the extracted ring that the specification asks for.
 
 ## Results
 
-RESULTS
+These come from `signoff sim signoff/catwalk.toml loop --corner X` on the merge of the analog
+blocks' first rework (band DAC with a temperature-sloped unit, vtoi_int weighted by the band code),
+the PFD with reference-period timers and slip, the model and the control logic (branch commit
+40f27f6). Every figure is from the schematics, or from the model where it says so. The ss figures
+were taken from the saved waveform of that run with the bench's own measurements, because the run
+stopped at the spur (see below). The ff run passed the bench's 45-minute limit and gave no figure.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, vint preset | 6, 0.920 V | 8, 0.752 V | 4, 0.950 V |
+| pump codes (register block) | ip 13, ii 3 | ip 14, ii 3 | ip 13, ii 3 |
+| f_free_mhz | 800.692 | 799.367 | |
+| lock_error_ps | 854.6 | 1003.5 | |
+| settle_us | not settled | not settled | |
+| power_mw (logic not included) | 9.263 | 8.051 | |
+| spur_dbc | 3.53, not locked | no carrier | |
+| transistor_count_min, _max | 16, 16 | 16, 16 | |
+| transistor_vint_change_mv | 8.078 | 8.007 | |
+| model_lock_error_ps (model) | 60.9 | 66.1 | |
+| agreement_pct | 51.6 | 43.5 | |
+| agreement over the first 25 cycles | 5.2% | 3.2% | |
+| CPU time of the whole run | 36.4 min | about 29 min | over 33 min |
+| cpu_minutes (bench) | 40.0 | | |
+
+Neither corner locks. The loop follows the model closely through the pull-in (within 5.2% of the
+step over the first 25 cycles at tt), and then a limit cycle at half the reference rate grows out of
+the settling tail (next section).
 
 ## The whole loop fits in one run
 
@@ -53,6 +79,16 @@ the operating point takes about 25 s and the transient 0.8 to 1.2 s for every na
 whole run of 1.5 µs costs about as much as the fitted settling run did (28 minutes at tt), and CI
 failed when the bench passed its 45-minute limit at ff. We therefore dropped the fitted run and its
 stand-ins. The ten-cycle figures (divider count and correction sign) now come from the whole run.
+
+## A 1.4 µs run ends inside the integral tail
+
+The whole run was planned at 1.4 µs after the step, from a tt run that entered 100 ps at 0.94 µs
+with ii_code 10. The register block now sets ii_code 3 (about 12.7 µA) at N = 16, and with it the
+model, fed from the block measurement at each corner, settles at 1.22 µs at tt, 1.28 µs at ss and
+1.14 µs at ff. Its largest error over the last ten cycles of a 1.4 µs run was 105 ps at tt and 116 ps
+at ss, so that run would judge the tail of the step rather than the locked loop. The slow part is
+the integral path's real pole near ω_z, which a type-II loop with ζ near 1 leaves after a phase step.
+The run is therefore 1.6 µs, which leaves at least ten cycles after settling at every corner.
 
 ## Repeated time points broke the edge search
 
