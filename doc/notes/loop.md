@@ -90,6 +90,40 @@ at ss, so that run would judge the tail of the step rather than the locked loop.
 the integral path's real pole near ω_z, which a type-II loop with ζ near 1 leaves after a phase step.
 The run is therefore 1.6 µs, which leaves at least ten cycles after settling at every corner.
 
+## Limit cycle from vtoi_int
+
+With the reworked analog blocks the whole loop does not lock at tt or ss. It follows the model
+through the pull-in, and from about 0.45 µs after enable (0.6 µs at ss) the ring's period within
+each reference cycle starts to swing, until it sweeps 1165 to 1350 ps (about ±7%) at half the
+reference rate. vint and vp stay within a few millivolts, so the swing comes from inside the tail
+path. A run at tt saving the converters' and band DAC's inner nodes (0.65 µs after the step, same
+cells) showed the band DAC, vtoi_prop, vref and vmid quiet, while vtoi_int's force and forcemid
+nodes oscillate at 30 to 35 MHz. Their swing grows from 0.04 mV before enable to 0.8 V peak to
+peak, doubling about every 40 ns once the PFD's kicks have seeded it, and it already grows with
+the PFD still off. The same run with the first-cut band DAC and vtoi_int (and the new PFD and the
+same pump codes) stayed quiet, with the ring period within 1248 to 1252 ps at 0.6 µs and the phase
+error falling smoothly to −179 ps at 0.65 µs as the model does.
+
+So vtoi_int's two force loops, coupled through R1, are unstable on their own. The 50 ns tuning
+runs and the DC benches are too short to see a growth from so small a seed. The fix belongs to
+vtoi_int, and a transient of about 1 µs with vint held at a source would show it on the block bench.
+Until then the loop bench reports the corners as not locked.
+
+## A run that ends out of lock
+
+The ss run of the same merge stopped at the spur with "no carrier at 8e+08 Hz in the window",
+because a ±7% frequency swing at 25 MHz leaves almost nothing at the carrier, and so it printed no
+figure at all. The bench now prints every other figure and leaves spur_dbc out with a comment, so
+the spur row reads as not measured while the lock row shows the error.
+
+## Time limit at ff
+
+The ff run of the same merge passed the bench's 45-minute limit inside its whole run (over 33 CPU
+minutes by then), and signoff stopped it. The whole run costs 1.28 s of CPU for every nanosecond at
+tt on this machine (36.4 minutes for 1.71 µs), more than the 0.8 to 1.2 s measured on the first
+cut, because the PFD's timers and the converters' feedback loops add devices. The limit is now
+90 minutes, twice the slowest corner's measured CPU time.
+
 ## Repeated time points broke the edge search
 
 ngspice writes two rows at one time at some breakpoints, so the crossing search saw time that did
