@@ -1,23 +1,128 @@
 # Loop bench notes
 
-## The whole loop on transistors is too slow for one run
+## How the bench runs
 
-The first loop bench ran the whole top level on transistors for 3.2 µs. At tt the free-running
-part alone took 55 s for every 40 ns of simulated time (3590 time points, about 15 ms a point),
-so the full run would take over an hour a corner. Swapping blocks for their stand-ins one at a time
-showed where the time goes: with a behavioural divider the same 40 ns took 22 s, with a behavioural
-ring and d2c 64 s, and without the spine 57 s. The divider's kit cells (clock buffer, decode and
-counter logic around the TSPC flops) cost more per time point than every other block together.
-KLU instead of the default sparse solver saved only about 10%.
+`benches/loop.py loop` runs the whole loop on transistors at one corner, and the model beside it.
 
-We now follow the specification's fallback for a run that would pass 30 minutes a corner. The
-settling run keeps bias, PFD, both pumps, both converters and the band DAC on transistors and uses a
-ring fitted to the tuning runs at that corner (frequency and isum voltage against isum), a divider
-with the transistor divider's measured clock-to-output delay, and a buffer for the d2c. The spine is
-left out of it as a 25 fF load because it does not act on the loop. A second run puts every block on
-transistors for ten reference cycles, started in lock with the reference 300 ps early, and shows the
-divider's count and the sign of the correction. The power figure comes from that run. A leaner
-divider would bring the whole run back within reach.
+1. Presets. vmid comes from the bias block, the band from successive approximation with 50 ns
+   tuning runs of the chain (top/catwalk_chain.spice) at vmid, and vint from the measured slope
+   between vmid and vmid + 0.2 V.
+2. Model parameters. `blocks.measure_corner` measures the blocks at the same corner (static
+   decks, ring windows, divider and PFD runs), and the bench writes them to `model_params.json`.
+3. Pump codes. ip_code and ii_code come from the register block of catwalk_ctrl
+   (`rtl/catwalk_pump_table.sv`, read back in Icarus by `benches/pump_codes.py`).
+4. Whole run. Every block is on transistors, the spine and its four 150 fF taps included. A first
+   pass of 100 ns with the PFD off finds the divider's phase. The whole run repeats that start,
+   places the first reference edge 3 ns ahead of the divider edge that follows, enables the PFD 2 ns
+   before it and runs 1.6 µs at a 25 ps step (trap). The deck saves only the vectors the bench reads.
+5. Model. `model_bench.step_response` runs catwalk_rnm_loop with the same codes, vint and step, with
+   the ring scaled to the free-running frequency that the whole run measured before enable.
+
+The controller's outputs are static in the transistor run. The band and vint come from step 1 and
+the pump codes from step 3. guard_en and preset are low, guard_clr is high for the first 5 ns (the
+controller does the same in reset), and hold is released when the PFD is enabled. Every bench input
+passes through a kit clock buffer from a 50 Ω source with 100 ps edges.
+
+| Figure | Meaning |
+|---|---|
+| lock_error_ps | largest phase error over the last ten reference cycles |
+| settle_us | time after enable until the error enters and stays within 100 ps (at least ten cycles inside) |
+| power_mw | mean supply power of the whole IP over the last ten reference cycles, logic not included |
+| spur_dbc | larger of the sidebands at ±50 MHz from the carrier, ring output (outp − outn), last ten reference cycles |
+| transistor_count_min, _max | ring cycles between divider edges over the last ten reference cycles |
+| transistor_vint_change_mv | vint's rise over the first ten reference cycles after enable (a rise corrects an early reference) |
+| agreement_pct | largest cycle-by-cycle difference of the transistor and model phase errors, as a share of the 3 ns step |
+| model_lock_error_ps | the model's own lock error, as lock_error_ps |
+| cpu_minutes | CPU time of every simulation the bench ran at the corner |
+
+The spur is read from the same run. We resample the differential ring output on a uniform grid,
+weight it with a Hann window over exactly ten reference periods, and read the carrier and both
+sidebands with single-frequency DFTs. Note that the ring is still the schematic, so the slow corner's
+figure does not stand for the extracted ring that the specification asks for.
+
+## Results
+
+These come from `signoff sim signoff/catwalk.toml loop --corner X` on the merge of the analog
+blocks' first rework (band DAC with a temperature-sloped unit, vtoi_int weighted by the band code),
+the PFD with reference-period timers and slip, the model and the control logic (branch commit
+40f27f6). Every figure is from the schematics, or from the model where it says so. The ss figures
+were taken from the saved waveform of that run with the bench's own measurements, because the run
+stopped at the spur (see below). The ff run passed the bench's 45-minute limit and gave no figure.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, vint preset | 6, 0.920 V | 8, 0.752 V | 4, 0.950 V |
+| pump codes (register block) | ip 13, ii 3 | ip 14, ii 3 | ip 13, ii 3 |
+| f_free_mhz | 800.692 | 799.367 | |
+| lock_error_ps | 854.6 | 1003.5 | |
+| settle_us | not settled | not settled | |
+| power_mw (logic not included) | 9.263 | 8.051 | |
+| spur_dbc | 3.53, not locked | no carrier | |
+| transistor_count_min, _max | 16, 16 | 16, 16 | |
+| transistor_vint_change_mv | 8.078 | 8.007 | |
+| model_lock_error_ps (model) | 60.9 | 66.1 | |
+| agreement_pct | 51.6 | 43.5 | |
+| agreement over the first 25 cycles | 5.2% | 3.2% | |
+| CPU time of the whole run | 36.4 min | about 29 min | over 33 min |
+| cpu_minutes (bench) | 40.0 | | |
+
+Neither corner locks. The loop follows the model closely through the pull-in (within 5.2% of the
+step over the first 25 cycles at tt), and then a limit cycle at half the reference rate grows out of
+the settling tail (next section).
+
+## The whole loop fits in one run
+
+The first bench ran a fitted settling run of 3.2 µs (ring, d2c and divider replaced by stand-ins
+fitted at the corner) beside ten transistor cycles. It rested on an estimate of 55 s for every 40 ns
+of the whole netlist, taken from a short run whose time was mostly its operating point. Timed apart,
+the operating point takes about 25 s and the transient 0.8 to 1.2 s for every nanosecond at tt, so a
+whole run of 1.5 µs costs about as much as the fitted settling run did (28 minutes at tt), and CI
+failed when the bench passed its 45-minute limit at ff. We therefore dropped the fitted run and its
+stand-ins. The ten-cycle figures (divider count and correction sign) now come from the whole run.
+
+## A 1.4 µs run ends inside the integral tail
+
+The whole run was planned at 1.4 µs after the step, from a tt run that entered 100 ps at 0.94 µs
+with ii_code 10. The register block now sets ii_code 3 (about 12.7 µA) at N = 16, and with it the
+model, fed from the block measurement at each corner, settles at 1.22 µs at tt, 1.28 µs at ss and
+1.14 µs at ff. Its largest error over the last ten cycles of a 1.4 µs run was 105 ps at tt and 116 ps
+at ss, so that run would judge the tail of the step rather than the locked loop. The slow part is
+the integral path's real pole near ω_z, which a type-II loop with ζ near 1 leaves after a phase step.
+The run is therefore 1.6 µs, which leaves at least ten cycles after settling at every corner.
+
+## Limit cycle from vtoi_int
+
+With the reworked analog blocks the whole loop does not lock at tt or ss. It follows the model
+through the pull-in, and from about 0.45 µs after enable (0.6 µs at ss) the ring's period within
+each reference cycle starts to swing, until it sweeps 1165 to 1350 ps (about ±7%) at half the
+reference rate. vint and vp stay within a few millivolts, so the swing comes from inside the tail
+path. A run at tt saving the converters' and band DAC's inner nodes (0.65 µs after the step, same
+cells) showed the band DAC, vtoi_prop, vref and vmid quiet, while vtoi_int's force and forcemid
+nodes oscillate at 30 to 35 MHz. Their swing grows from 0.04 mV before enable to 0.8 V peak to
+peak, doubling about every 40 ns once the PFD's kicks have seeded it, and it already grows with
+the PFD still off. The same run with the first-cut band DAC and vtoi_int (and the new PFD and the
+same pump codes) stayed quiet, with the ring period within 1248 to 1252 ps at 0.6 µs and the phase
+error falling smoothly to −179 ps at 0.65 µs as the model does.
+
+So vtoi_int's two force loops, coupled through R1, are unstable on their own. The 50 ns tuning
+runs and the DC benches are too short to see a growth from so small a seed. The fix belongs to
+vtoi_int, and a transient of about 1 µs with vint held at a source would show it on the block bench.
+Until then the loop bench reports the corners as not locked.
+
+## A run that ends out of lock
+
+The ss run of the same merge stopped at the spur with "no carrier at 8e+08 Hz in the window",
+because a ±7% frequency swing at 25 MHz leaves almost nothing at the carrier, and so it printed no
+figure at all. The bench now prints every other figure and leaves spur_dbc out with a comment, so
+the spur row reads as not measured while the lock row shows the error.
+
+## Time limit at ff
+
+The ff run of the same merge passed the bench's 45-minute limit inside its whole run (over 33 CPU
+minutes by then), and signoff stopped it. The whole run costs 1.28 s of CPU for every nanosecond at
+tt on this machine (36.4 minutes for 1.71 µs), more than the 0.8 to 1.2 s measured on the first
+cut, because the PFD's timers and the converters' feedback loops add devices. The limit is now
+90 minutes, twice the slowest corner's measured CPU time.
 
 ## Repeated time points broke the edge search
 
@@ -47,5 +152,17 @@ node, which is small against the integral node's hold budget of 4.4 nA.
 The first ten-cycle transistor run at tt showed no integral correction at all (vint moved by
 −0.001 mV) while the settling run locked. The PFD's guard latch has no defined power-up state, and
 in that run it came up set, which held both pumps off. The controller must pulse guard_clr in reset,
-and the loop bench now does so for the first 5 ns. The bench prints `guard_high_v`, the highest
-guard voltage after the clear in both runs.
+and the loop bench does so for the first 5 ns. The bench prints `guard_high_v`, the highest guard
+voltage after the clear.
+
+## Ring probes inside the chain
+
+The first whole run failed at its very end because `v(xtop.xchain.outp)` does not exist. The ring's
+outputs are ports of catwalk_chain, so the flattened nets carry the top level's names
+(`xtop.outp`, `xtop.outn`). The bench now saves those.
+
+## Ring windows of the block measurement
+
+After the analog blocks moved to a band DAC that reaches below 500 MHz, the block measurement
+stopped with "the ring gave 2 edges in window 0". Band 0 runs near 410 MHz at tt, which leaves two
+rising edges in the 5.8 ns that a 9 ns window keeps after settling. The windows are now 15 ns.
