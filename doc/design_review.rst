@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it and who had only the
-requirements and the plan. They worked concrete cases through it and reported faults they could show.
-A second reading of the plan later added cases C1 to C5, found by reading and not yet simulated when
-they were raised. Each case is listed with the test or run that covers it. Where that test belongs to a
-part that is not built yet, the part is named and the case stands in ``signoff/pending``.
+requirements and the plan. They worked concrete cases through it and reported faults they could show
+(R1 to R9). A second reading of the plan added cases C1 to C5, found by reading. The first transistor
+loop was then read as a designer reads it, with three checks simulated on it, which gave T1 to T7.
+Each case is listed with the test or run that covers it. Where that test belongs to a part that is not
+built yet, or does not pass yet, the case stands in ``signoff/pending``.
 
 Findings
 --------
@@ -24,112 +25,176 @@ Findings
        C_I loses about 25 pC before the watchdog acts after 32 divided cycles, and holdover starts 5 to
        9% slow.
      - high
-     - Pulse guard in the PFD, armed once locked. An UP or DN pulse longer than 1 ns resets and
-       disables the PFD and opens the hold switch at once. The watchdog then confirms ref_lost.
-     - ``pfd_step`` bench, project rows ``pfd_guard_up`` and ``pfd_guard_down`` (whole pulse at most
-       1 ns) and ``pfd_guard_quiet_up`` and ``pfd_guard_quiet_down`` (no trip on a 0.1 ns error), at
-       tt, ss and ff. The logic bench case "reference lost while locked" and the holdover row are
-       pending with the logic and the holdover bench.
+     - Pulse guard in the PFD. An UP or DN pulse longer than about 5 ns with guard_en high, or about
+       30 ns whenever the PFD is enabled, resets and disables the PFD and opens the hold switch at
+       once. The watchdog then confirms ref_lost. The first cut's 1 ns threshold was replaced (T6).
+     - ``pfd_step`` rows ``pfd_guard_armed_up`` and ``pfd_guard_armed_down`` (4.5 to 6 ns) at tt, ss
+       and ff. Logic bench case ``reference_lost_locked`` (vint step at most 5 mV, hold within 32
+       divided cycles). Holdover row.
    * - R2
      - A four-probe binary band search never probes band 0, so a corner that needs band 0 picks band 1,
        vint rails and cal_fail stays low.
      - high
-     - Four decided bits and a fifth window that measures the final code. cal_fail uses the band's reach
-       in counts, computed from N.
-     - Logic bench cases (band 0 only, band 15 only, three counts beyond band 15). Pending with the logic.
+     - Four decided bits and a fifth window that measures band 0 when the search ends there. The
+       winner is judged by measured counts (T5).
+     - Logic bench cases ``band0_only``, ``band15_only`` and ``beyond_band15`` on each parameter set.
    * - R3
      - With I_I fixed, ζ falls as the square root of I_sum. At ff, N = 10 and 500 MHz, peaking reaches
        1.7 to 2.6 dB against 2 dB.
      - high
-     - The register block scales ii_code with the expected I_sum, as it does ip_code. Design point
+     - vtoi_int is biased from a copy of the band current, so g_mi follows I_sum and ζ holds with a
+       nearly fixed I_I. The register block sets ip_code from N and band. Design point
        K_P/2π = 1.4 MHz, ζ = 1.3.
-     - Peaking and bandwidth rows of the model bench at every corner and N, and a register test that
-       both codes stay within 1 to 31. Pending with the model and the logic.
+     - Peaking and bandwidth rows of the model bench at every corner and N. The logic bench's
+       ``register`` case checks that both codes stay within 1 to 31 for every N and band.
    * - R4
      - Band span over band step goes as μR when the DAC unit follows the beta multiplier. At ss and
        125 C the span falls to 1.1 steps and the band overlap to 6 to 14%.
      - high
      - The DAC unit is a V/R current in res_high_po, so that it tracks g_mi. Every band spans at least
        two steps, and vmid sits at the centre of the vint range.
-     - ``band_dac_dc`` bench (step over g_mi at tt, ss and ff). The band_overlap row of the range bench
-       and the crossings run are pending.
+     - ``range`` bench (``overlap_pct`` and ``span_over_step``) at tt, ss and ff, the ``band_dac_dc``
+       bench, and the crossings run (``doc/crossings.md``). The range rows stay pending until the ring
+       is drawn.
    * - R5
      - With a count error of one at each window end the search can pick a band 0.76 step low, and with
        1.5 steps of span vint needs 1.36 V against 1.3 V.
      - high
-     - Span of at least two steps at every corner and vmid at the centre. The closer of the final code
-       and its rejected neighbour wins.
-     - Logic bench case with the target between two bands and the count error in the unlucky
-       direction. Pending with the logic.
+     - Span of at least two steps at every corner and vmid at the centre. Of f and f + 1, the one whose
+       count lies closer to 64 wins.
+     - Logic bench case ``midway_unlucky``, and the temperature bench, which picks the band with the
+       count error in the unlucky direction.
    * - R6
      - Starting the loop and the model from the fitted vint, a 0.1% fit error in the ring adds a
        frequency-step response of about 100 ps, 20% of a 0.5 ns step, so the agreement row fails on fit
        error.
      - high
-     - The loop bench runs the ring free for 200 ns with the PFD off, measures its frequency, then steps
-       the reference 3 ns early. The model starts from that frequency and phase error.
-     - ``loop`` bench (``f_free_mhz``, ``initial_error_ps``). The agreement row is pending with the model.
+     - The loop bench runs the ring free with the PFD off, measures its frequency, then steps the
+       reference 3 ns early. The model starts from that frequency and phase error.
+     - ``loop`` bench, agreement row at every corner.
    * - R7
      - An extracted ring needs about 780 µA at 800 MHz, and a 4-bit ip_code tops out at 30 µA, so
        K_P/2π falls to 0.7 MHz and peaking reaches 2.3 dB.
      - high
      - 5-bit pump codes (I_P up to 62 µA), DAC full scale with room for twice the schematic current, and
        the power budget booked at the extracted ring current.
-     - Power row of the loop bench. Bandwidth and peaking rows after the ring is drawn, pending.
+     - Power row of the loop bench. Bandwidth and peaking rows again once the ring is drawn.
    * - R8
      - The tail path (DAC outputs, isum diode, 1:4 mirror) and R_P with vtoi_prop add 3.7 and 3 ps, so
        the jitter total is 6.5 to 8.5 ps rather than 5 ps.
      - medium
      - Tail devices budgeted from their g_m/I at high overdrive, ring booked at −155 dBc/Hz, about
        6 ps rss.
-     - Jitter row and its stretch row, with phase noise by source from the noise script. Pending with
-       the model.
+     - Jitter row and its stretch row, with phase noise by source from ``model/noise.py``. The estimate
+       is still above the row (``doc/notes/noise.md``), and the row stands in ``signoff/pending``.
    * - R9
      - The reference drops for 2 µs inside a search window at ss, N = 16. The window reads about 138
        counts and band 11 wins where 15 was needed. Lock and ref_lost can be high together.
      - medium
      - ref_lost is synchronised into the reference domain, the interrupted window is discarded and
        repeated, and lock is gated with ref_lost.
-     - Logic bench case with a 2 µs outage inside a search window. Pending with the logic.
+     - Logic bench case ``outage_2us_in_search``.
    * - C1
      - A band chosen at −40 C has about ±50 MHz of vint range left. Heating to 125 C moves a starved
        ring by more than the span allows, so vint reaches its limit and the clock leaves 800 MHz.
      - high
-     - Size the vint span for the whole temperature and supply drift after a search, and add a bench
-       that picks the band at one temperature end and must hold lock at the other.
-     - Still open. The ``ring_tune`` bench at tt shows the schematic ring moving from 713 to
-       1041 MHz between −40 and 125 C at a fixed 360 µA, far beyond the ±50 MHz that the vint span
-       gives. The temperature-crossing lock bench and the fix are pending.
+     - Measured and fixed as T1 and T3.
+     - Temperature bench and its row ``temperature_hold``.
    * - C2
      - After a short outage the guard trips. The logic clears it after one window but nothing disarms
        it, so the first long PFD pulse trips it again and the loop gets about 1 ns of pumping every
        64 cycles.
      - high
      - The logic drops lock and guard_en before clearing the guard after either kind of trip, and arms
-       the guard again only when the phase error has settled well below 1 ns.
-     - Logic bench case with a 15-edge outage and a 5 ns phase shift on return. Pending with the logic.
+       the guard again only when lock is declared again, after four windows free of slip.
+     - Logic bench case ``outage_15_edges_shifted``.
    * - C3
      - A window corrupted by a 25-edge outage (below the watchdog's reach) rejects the right band, and
        the search ends three steps low. cal_fail is checked only at codes 0 and 15, so the loop rails
        and only a reset recovers.
      - high
-     - Check the final count against the band's reach for every code, restart the search when lock is
-       not reached in time or is lost with the reference present, and set cal_fail after repeated
-       failures.
-     - Logic bench case with a 25-edge outage during the band 8 window. Pending with the logic.
+     - The winner is accepted only when the measured counts bracket 64. A rejected winner repeats the
+       search, and a second miss sets cal_fail. A search runs again when lock has not come within 16
+       windows.
+     - Logic bench case ``outage_25_edges_band8``.
    * - C4
      - A ring that can only reach 784 MHz at N = 16 reads 62 or 63 counts, so lock stays high while
        phase slips a cycle every microsecond.
      - medium
-     - A PFD flag for pulses over 1 ns that works without the guard armed. Lock needs windows free of
-       it, and is dropped when it recurs or the guard trips.
-     - Logic bench case with the ring 2% short of the target. Pending with the logic and a PFD port.
+     - The PFD's slip output pulses on every pump pulse over about 5 ns, armed or not. Lock needs four
+       windows free of slip and is dropped on any window with a slip pulse.
+     - ``pfd_step`` rows ``pfd_slip_pulses``, ``pfd_slip_quiet`` and ``pfd_slip_keeps_running``.
+       Logic bench case ``ring_2pct_short``.
    * - C5
      - The holdover bench can pass at vmid, where the open preset switch sees no voltage and leaks
        nothing. A locked part may sit anywhere from 0.4 to 1.3 V.
      - medium
      - Measure hold at 0.4 V, vmid and 1.3 V in both bands with the preset path connected to vmid, and
        print the largest drift.
-     - The ``pump_int`` bench measures hold at 0.4 V, vmid and 1.3 V with the preset T-switch on vmid.
-       At 125 C the largest leakage is 0.08 nA on ss and 0.10 nA on ff. The holdover bench is pending
-       and must take the same three points in both bands.
+     - ``holdover`` bench at ss and ff, 125 C, over 8 mismatch samples (rows holdover,
+       holdover_stretch and holdover_plain).
+   * - T1
+     - On the first-cut chain at tt, band 5 and vint 0.687 V, the ring ran at 682, 800 and 1042 MHz at
+       −40, 27 and 125 C. The vint span covered ±6%, so a band picked cold lost lock once the die had
+       warmed by about 20 C.
+     - high
+     - The ring's current follows its threshold. The band DAC's unit is V_GS/R in res_high_po less a
+       share of the beta multiplier's PTAT current, a PTAT sink on isum gives the fixed part of the
+       slope, and both converters take their quiescent current from copies of the unit.
+     - Temperature bench and its row ``temperature_hold`` at tt, ss and ff. ``ring_tune`` runs the
+       chain at fixed bands at both temperature ends (``--at temp=-40`` and ``--at temp=125``).
+   * - T2
+     - The loop bench used the two-run procedure on an estimate of 55 s for every 40 ns, while the whole
+       transistor netlist runs at 0.8 to 1.2 s a nanosecond. The fitted run was no cheaper, and CI
+       failed when the loop bench at ff passed its 45-minute limit.
+     - high
+     - The loop bench runs the whole transistor loop (100 ns free, 3 ns step) at every corner, and the
+       fitted run is dropped.
+     - ``loop`` bench: lock_typical and lock rows from the whole run, agreement against the model from
+       the same start. ``cpu_minutes`` is printed at every corner.
+   * - T3
+     - The drift allocation counted half the drift. A die calibrated at −40 C and 1.71 V and run at
+       125 C and 1.89 V needs the whole drift from one band, about 24% against ±14%.
+     - high
+     - vtoi_int is biased from a copy of the band current and weighted by the band code, so that
+       g_mi·0.45 V ≥ 0.16·I_sum at every band, and vint reaches the rest of the drift.
+     - Temperature bench (band picked at each corner of the box of −40 and 125 C by 1.71 and 1.89 V,
+       with the count error in the unlucky direction, vint found at the opposite corner) for N = 10, 13
+       and 16. ``vtoi_int_dc`` prints g_mi against I_sum at bands 0, 1, 14 and 15.
+   * - T4
+     - The search ended on the slow side f, and when f was odd it never compared f + 1, so a target
+       0.8 step above band 7 failed the acceptance and a repeat set cal_fail on a good ring.
+     - high
+     - Compare f with f + 1, whose count was always measured on the way.
+     - Logic bench case ``odd_band_0p8_step``. The fault ``logic_search_keeps_f`` plants exactly this
+       slip and must fail the logic bench.
+   * - T5
+     - The acceptance window used a band step computed from N alone, so a fast corner's real step
+       rejected a good band, and a window sized for the fast corner let a target three counts beyond
+       band 15 pass at ss.
+     - medium
+     - Judge with measured counts: f and f + 1 bracket 64 and the winner lies within half their
+       difference plus one count. At codes 0 and 15 the measured step to the neighbour stands in.
+     - Logic bench cases ``fast_0p45_step`` and ``beyond_band15`` with the fast and slow parameter
+       sets.
+   * - T6
+     - A 1 ns guard opened the loop on an in-range supply droop: a 90 mV droop moves the ring 3% and
+       the phase error peaks near 2.7 ns.
+     - high
+     - The armed guard and slip cut at about 5 ns. Losing lock resumes tracking from the held band and
+       vint, and a search runs again only when lock has not returned within 16 windows.
+     - ``pfd_step`` rows ``pfd_guard_armed_*`` (4.5 to 6 ns) and ``pfd_guard_armed_quiet_*`` (no trip
+       on a 4 ns error). Logic bench case ``supply_step_3pct``.
+   * - T7
+     - The guard was disarmed after every outage until four clean windows passed, so a second outage
+       3 µs after the first left DN stuck for 640 ns and moved vint by 0.64 V.
+     - high
+     - A 30 ns threshold is armed whenever the PFD is enabled, longer than any pulse that acquisition
+       makes (24 ns at most).
+     - ``pfd_step`` rows ``pfd_guard_unarmed_up`` and ``pfd_guard_unarmed_down`` (25 to 35 ns). Logic
+       bench case ``two_outages_3us_apart`` (vint step at most 30 mV).
+
+The 1 ns guard rows of the first loop (``pfd_guard_up``, ``pfd_guard_down``, ``pfd_guard_quiet_up``
+and ``pfd_guard_quiet_down``) were replaced by the rows above, because a 1 ns threshold opens the loop
+on an in-range supply droop (T6). The limits of the new rows come from the architecture's guard
+thresholds.
