@@ -131,7 +131,7 @@ Results of `signoff sim signoff/catwalk.toml logic --out /tmp/logic2/logic3` (re
 | ring_2pct_short_after_lock | C4 on a held band | pass (lock lost, never regained on that band, new search at 39.6 µs) |
 | n_change_13_to_16 | new N while locked | pass |
 
-failures = 0 and unknown_outputs = 0, and the same run on the merged analog state (`/tmp/logic2/logic5`, commit fd12271) gives the same line for every case. With `tests/faults/logic_search_keeps_f.patch` applied to a copy, odd_band_0p8_step settles on band 7 and the bench fails (run `/tmp/logic2/fault-run`, which also fails lock_typical_n10 with cal_fail).
+failures = 0 and unknown_outputs = 0, and the same run on the merged analog state (`/tmp/logic2/logic7`, commit c594bc9) gives the same line for every case. With `tests/faults/logic_search_keeps_f.patch` applied to a copy, odd_band_0p8_step settles on band 7 and the bench fails (run `/tmp/logic2/fault-run`, which also fails lock_typical_n10 with cal_fail).
 
 ## Failures met
 
