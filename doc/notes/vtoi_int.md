@@ -24,6 +24,12 @@ and g_mi grows with the band code in the same proportion as the band current. At
 
 The reference unit must stay on at vint = 0.4 V and 125 C, where iq is smallest. With iq at about 13 µA hot (tt) and 0.45 V / R1 at about 7.3 µA, M14 keeps about 6 µA. M14 and the units are regular pfet_01v8 at L = 2 µm so that their gate stays below the amplifier tail at the low end of vint, where the tail sits only about 0.4 V above vint.
 
+## Compensation
+
+Each amplifier closes a loop through its reference unit: gate drives M14, M14 drives force, and force is the amplifier's own input (M6). The force node is slow, because R1 and the drains of M14 and M17 leave it at about 60 kΩ with M6's gate on it. A capacitor from gate to vdd would have to be about 20 pF to make that pole the second one, and even a 20 pF MIM there left only 16° at tt 125 C. So C1 (cap_mim_m3_1, 20 × 20 µm, about 0.8 pF) goes from force back to gate as a Miller capacitor, through R2 (res_high_po, W = 0.69 µm, L = 40 µm, about 19 kΩ). C2 and R3 do the same for forcemid. R2 must stay above 1/gm of M14. The unit runs at a lower gm than the amplifier, so without R2 the Miller zero lies in the right half plane below the crossover, and the loop keeps only about 25° at tt.
+
+Note that M14 also supplies C1's current, and every output unit copies M14. The integral path therefore carries (7 + band) · C1 · d(vint)/dt on top of g_mi · (vint − vmid), which puts a zero near 1/(2π · R1 · C1), about 3 MHz, in the converter's own response. In the loop this means that, while the integral pump runs, a share (7 + band) · C1/C_I of its current reaches the ring tail at once (0.28 at band 0 and 0.88 at band 15 with C_I = 20 pF).
+
 ## Figures
 
 From `signoff sim signoff/catwalk.toml vtoi_int_dc --corner C` (schematic, bias, band_dac, vtoi_prop and vtoi_int as the chain wires them, ring diode as load). The bench takes the middle at vint = 0.85 V, which is 43 mV above vmid at ss (1.71 V) and 42 mV below it at ff (1.89 V).
@@ -42,6 +48,21 @@ From `signoff sim signoff/catwalk.toml vtoi_int_dc --corner C` (schematic, bias,
 
 The reach in percent is smallest cold, as expected with a resistor that does not slope.
 
+The force loops were measured with a Tian probe (voltage and current injection) in series with M6's or M10's gate, on a copy of the schematic netlist with that gate brought out, with the other loop closed, bands 0 and 15 and the ring diode as load, at the supply and resistor corner of each process corner. The loop is the same at every band because the switched units always conduct, either to isum or to vss. These probe decks are not kept as benches.
+
+| Loop | tt, −40 C | tt, 125 C | ss, −40 C | ss, 125 C | ff, −40 C | ff, 125 C |
+|---|---|---|---|---|---|---|
+| force, phase margin | 68° | 53° | 74° | 60° | 62° | 47° |
+| force, crossover | 7.5 MHz | 6.9 MHz | 6.0 MHz | 5.8 MHz | 9.3 MHz | 8.3 MHz |
+| forcemid, phase margin | 107° | 87° | 109° | 93° | 102° | 79° |
+| forcemid, crossover | 13 MHz | 13 MHz | 9.6 MHz | 10 MHz | 18 MHz | 18 MHz |
+
+The small-signal transfer from vint to the tail current (same load and corners) is g_mi at low frequency and 1.2 to 3.3 dB above it at 2 MHz, with 16° to 25° of lead. It peaks 8 to 12 dB above g_mi at 7.5 to 12 MHz from the C1 current and falls 3 dB below g_mi at 39 to 56 MHz.
+
+`signoff sim signoff/catwalk.toml vtoi_int_settle --corner C` steps vint by 10 mV through 1 kΩ onto a 20 pF C_I node and gives the largest peak-to-peak swing of force or forcemid from 800 ns to 1 µs (row vtoi_int_quiet, at most 1 mV). It reads 2.4 µV at tt, 2.2 µV at ss and 2.2 µV at ff (schematic).
+
 ## Failures met
 
 **Force above vint when hot.** At 125 C and vint = 0.4 V, the amplifier tail sits only about 0.37 V above vint, and the reference unit must carry as little as iq − 0.45 V/R1, which needs a gate above the tail. The amplifier output then runs into its tail and force stays above vint. With the first unit (W = 8 µm, R1 at L = 125 µm) the error was 88 mV at tt. We narrowed the unit to W = 6 µm and lengthened R1 to 150 µm, which leaves more current at the low end, and the error fell to 56 mV at tt 125 C (5 mV at ss 125 C at 1.71 V). It only shortens the downward reach at the hot end, where the reach in percent is largest because the tail current is smallest. A wider amplifier tail or a level shift would remove it. R1 later went back to 130 µm for more reach, with iq raised to 9/8 of a unit to keep the low-end current.
+
+**Force loops oscillate.** In the whole transistor loop the force and forcemid nodes oscillated at 30 to 35 MHz and grew to about 0.8 V peak to peak within 1 µs, even with the PFD off, and the ring period swung by about ±7%. The amplifiers then had only C1 and C2 from their outputs to vdd. The force node pole sits at a few megahertz, while the amplifier and M14 together cross unity near 35 to 46 MHz, so the force loop had −37° to −51° of phase margin and the forcemid loop −8° to −11° at tt and ss (Tian probe as above). At ff the force loop alone had margin but forcemid did not. The DC benches and the 50 ns tuning runs could not see it because the swing grows from a seed of tens of microvolts. With the old cell the vtoi_int_settle bench reads 846 mV at tt, 775 mV at ss and 684 mV at ff. We moved C1 and C2 to a Miller connection with R2 and R3 in series, which needs no extra area, and the DC figures above and the temperature bench at tt (margins 0.258, 0.324 and 0.223 V) are unchanged. A plain Miller capacitor without R2 gave only about 25° at tt and still grew at ss 125 C. The ripple of the holdover bench's hold slope at vint = vmid was not rerun.
