@@ -83,7 +83,7 @@ The codes are 7 to 17 (ip) and 1 to 8 (ii), all inside 1 to 31. The integral cur
 | N = 15 | 7 | 7 | 6 | 5 | 5 | 4 | 4 | 4 | 4 | 3 | 3 | 3 | 3 | 3 | 3 | 2 |
 | N = 16 | 8 | 7 | 7 | 6 | 5 | 5 | 5 | 4 | 4 | 4 | 4 | 3 | 3 | 3 | 3 | 3 |
 
-The analog branch was merged again afterwards at fd32ed6 and then daa7501 (a settling bench for vtoi_int, no cell change). fd32ed6 adds Miller compensation with a nulling resistor to vtoi_int. The merge touches no other cell (band_dac only in a label), and the compensation is a series R and C, so the ring curve and the DC figures do not move. The static tables that the model bench wrote at tt on the merged state (`/tmp/logic2/model5-tt`) give every band current, g_mi, pump step and passive within 1e-9 of the run above, so the table and the sets stand. The model bench itself stops on the merged state at tt, ss and ff (19.5° to 24.0° of lead), because vtoi_int's small-signal gain now rises from 206 µA/V at 100 kHz to 606 µA/V at 10 MHz and leads by 21.8° at 3 MHz, while benches/blocks.py fits one lagging pole. The figures below therefore come from the block figures before that merge.
+The analog branch was merged again afterwards at fd32ed6 and then daa7501 and 0a010d0 (a settling bench for vtoi_int and its notes, no cell change). fd32ed6 adds Miller compensation with a nulling resistor to vtoi_int. The merge touches no other cell (band_dac only in a label), and the compensation is a series R and C, so the ring curve and the DC figures do not move. The static tables that the model bench wrote at tt on the merged state (`/tmp/logic2/model5-tt`) give every band current, g_mi, pump step and passive within 1e-9 of the run above, so the table and the sets stand. The model bench itself stops on the merged state at tt, ss and ff (19.5° to 24.0° of lead), because vtoi_int's small-signal gain now rises from 206 µA/V at 100 kHz to 606 µA/V at 10 MHz and leads by 21.8° at 3 MHz, while benches/blocks.py fits one lagging pole. The figures below therefore come from the block figures before that merge. Note that the compensation also passes a share of the integral pump current, (7 + band)·C1/C_I or 0.28 to 0.88, straight to the ring tail, which adds to the proportional path and which the model does not hold yet.
 
 The model bench closes the loop with this table and catwalk_ctrl at commit 7b9a19f (runs `/tmp/logic2/model4-tt`, `model4-ss` and `model4-ff`, real-number model with the block figures of each corner). Each figure is the range over N = 10 to 16, and the lock time is the worst of four reference phases at each N.
 
