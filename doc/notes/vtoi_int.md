@@ -26,7 +26,7 @@ The reference unit must stay on at vint = 0.4 V and 125 C, where iq is smallest.
 
 ## Compensation
 
-Each amplifier closes a loop through its reference unit: gate drives M14, M14 drives force, and force is the amplifier's own input (M6). The force node is slow, because R1 and the drains of M14 and M17 leave it at about 60 kΩ with M6's gate on it. A capacitor from gate to vdd would have to be about 20 pF to make that pole the second one, and even a 20 pF MIM there left only 16° at tt 125 C. So C1 (cap_mim_m3_1, 20 × 20 µm, about 0.8 pF) goes from force back to gate as a Miller capacitor, through R2 (res_high_po, W = 0.69 µm, L = 40 µm, about 19 kΩ). C2 and R3 do the same for forcemid. R2 must stay above 1/gm of M14. The unit runs at a lower gm than the amplifier, so without R2 the Miller zero lies in the right half plane below the crossover, and the loop keeps only about 25° at tt.
+Each amplifier closes a loop through its reference unit: gate drives M14, M14 drives force, and force is the amplifier's own input (M6). The force node is slow, because R1 and the drains of M14 and M17 leave it at about 60 kΩ with M6's gate on it. With a capacitor from gate to vdd alone, even 20 pF (a 100 × 100 µm MIM) left only 16° at tt 125 C. So C1 (cap_mim_m3_1, 20 × 20 µm, about 0.8 pF) goes from force back to gate as a Miller capacitor, through R2 (res_high_po, W = 0.69 µm, L = 40 µm, about 19 kΩ). C2 and R3 do the same for forcemid. R2 must stay above 1/gm of M14. The unit runs at a lower gm than the amplifier, so without R2 the Miller zero lies in the right half plane below the crossover, and the loop keeps only about 25° at tt 27 C.
 
 Note that M14 also supplies C1's current, and every output unit copies M14. The integral path therefore carries (7 + band) · C1 · d(vint)/dt on top of g_mi · (vint − vmid), which puts a zero near 1/(2π · R1 · C1), about 3 MHz, in the converter's own response. In the loop this means that, while the integral pump runs, a share (7 + band) · C1/C_I of its current reaches the ring tail at once (0.28 at band 0 and 0.88 at band 15 with C_I = 20 pF).
 
@@ -65,4 +65,4 @@ The small-signal transfer from vint to the tail current (same load and corners) 
 
 **Force above vint when hot.** At 125 C and vint = 0.4 V, the amplifier tail sits only about 0.37 V above vint, and the reference unit must carry as little as iq − 0.45 V/R1, which needs a gate above the tail. The amplifier output then runs into its tail and force stays above vint. With the first unit (W = 8 µm, R1 at L = 125 µm) the error was 88 mV at tt. We narrowed the unit to W = 6 µm and lengthened R1 to 150 µm, which leaves more current at the low end, and the error fell to 56 mV at tt 125 C (5 mV at ss 125 C at 1.71 V). It only shortens the downward reach at the hot end, where the reach in percent is largest because the tail current is smallest. A wider amplifier tail or a level shift would remove it. R1 later went back to 130 µm for more reach, with iq raised to 9/8 of a unit to keep the low-end current.
 
-**Force loops oscillate.** In the whole transistor loop the force and forcemid nodes oscillated at 30 to 35 MHz and grew to about 0.8 V peak to peak within 1 µs, even with the PFD off, and the ring period swung by about ±7%. The amplifiers then had only C1 and C2 from their outputs to vdd. The force node pole sits at a few megahertz, while the amplifier and M14 together cross unity near 35 to 46 MHz, so the force loop had −37° to −51° of phase margin and the forcemid loop −8° to −11° at tt and ss (Tian probe as above). At ff the force loop alone had margin but forcemid did not. The DC benches and the 50 ns tuning runs could not see it because the swing grows from a seed of tens of microvolts. With the old cell the vtoi_int_settle bench reads 846 mV at tt, 775 mV at ss and 684 mV at ff. We moved C1 and C2 to a Miller connection with R2 and R3 in series, which needs no extra area, and the DC figures above and the temperature bench at tt (margins 0.258, 0.324 and 0.223 V) are unchanged. A plain Miller capacitor without R2 gave only about 25° at tt and still grew at ss 125 C. The ripple of the holdover bench's hold slope at vint = vmid was not rerun.
+**Force loops oscillate.** In the whole transistor loop the force and forcemid nodes oscillated at 30 to 35 MHz and grew to about 0.8 V peak to peak within 1 µs, even with the PFD off, and the ring period swung by about ±7%. The amplifiers then had only C1 and C2 from their outputs to vdd. The force node pole sits at a few megahertz, while the amplifier and M14 together cross unity near 30 to 45 MHz, so the force loop had −37° to −51° of phase margin and the forcemid loop −8° to −11° at tt and ss (Tian probe as above). At ff the force loop alone had margin but forcemid did not. The DC benches and the 50 ns tuning runs could not see it because the swing grows from a seed of tens of microvolts. With the old cell the vtoi_int_settle bench reads 846 mV at tt, 775 mV at ss and 684 mV at ff. We moved C1 and C2 to a Miller connection with R2 and R3 in series, which needs no extra area, and the DC figures above and the temperature bench at tt (margins 0.258, 0.324 and 0.223 V) are unchanged. A plain Miller capacitor without R2 gave only about 25° at tt and still grew in a 1 µs block transient at ss 125 C. The holdover bench, whose hold slope at vint = vmid wandered with the old cell, was not rerun.
