@@ -86,6 +86,4 @@ What remains is M17's own noise (31 pA/√Hz at isum at 1 MHz, 70% of it thermal
 
 In a transient of the whole chain with the ring running (band 6 and 7, tt, R1 still at L = 150 µm), the cycle mean of force and forcemid grows at about 39 MHz, doubling every 55 ns with the sinks of the temperature design and every 45 ns with the long, filtered sinks. It reached 8.7 mV peak to peak after 330 ns and shows in the ring's period. With C1 and C2 at 40 × 40 µm it still grows, but only from 0.02 to 0.13 mV over the same time. vtoi_int_dc is a DC bench and cannot see it. The amplifiers need a stability fix. We suspect the phase margin, since the output units' gates load the amplifier output and that load grows with the band. A transient bench that holds vint and watches force for a few hundred nanoseconds would cover it.
 
-**Force loops oscillate.** In the whole transistor loop the force and forcemid nodes oscillated at 30 to 35 MHz and grew to about 0.8 V peak to peak within 1 µs, even with the PFD off, and the ring period swung by about ±7%. The amplifiers then had only C1 and C2 from their outputs to vdd. The force node pole sits at a few megahertz, while the amplifier and M14 together cross unity near 35 to 46 MHz, so the force loop had −37° to −51° of phase margin and the forcemid loop −8° to −11° at tt and ss (Tian probe as above). At ff the force loop alone had margin but forcemid did not. The DC benches and the 50 ns tuning runs could not see it because the swing grows from a seed of tens of microvolts. With the old cell the vtoi_int_settle bench reads 846 mV at tt, 775 mV at ss and 684 mV at ff. We moved C1 and C2 to a Miller connection with R2 and R3 in series, which needs no extra area, and the DC figures above and the temperature bench at tt (margins 0.258, 0.324 and 0.223 V) are unchanged. A plain Miller capacitor without R2 gave only about 25° at tt and still grew at ss 125 C. The ripple of the holdover bench's hold slope at vint = vmid was not rerun.
-
 **Force loops oscillate.** In the whole transistor loop the force and forcemid nodes oscillated at 30 to 35 MHz and grew to about 0.8 V peak to peak within 1 µs, even with the PFD off, and the ring period swung by about ±7%. The amplifiers then had only C1 and C2 from their outputs to vdd. The force node pole sits at a few megahertz, while the amplifier and M14 together cross unity near 30 to 45 MHz, so the force loop had −37° to −51° of phase margin and the forcemid loop −8° to −11° at tt and ss (Tian probe as above). At ff the force loop alone had margin but forcemid did not. The DC benches and the 50 ns tuning runs could not see it because the swing grows from a seed of tens of microvolts. With the old cell the vtoi_int_settle bench reads 846 mV at tt, 775 mV at ss and 684 mV at ff. We moved C1 and C2 to a Miller connection with R2 and R3 in series, which needs no extra area, and the DC figures above and the temperature bench at tt (margins 0.258, 0.324 and 0.223 V) are unchanged. A plain Miller capacitor without R2 gave only about 25° at tt and still grew in a 1 µs block transient at ss 125 C. The holdover bench, whose hold slope at vint = vmid wandered with the old cell, was not rerun.
