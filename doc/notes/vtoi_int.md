@@ -65,4 +65,4 @@ The small-signal transfer from vint to the tail current (same load and corners) 
 
 **Force above vint when hot.** At 125 C and vint = 0.4 V, the amplifier tail sits only about 0.37 V above vint, and the reference unit must carry as little as iq − 0.45 V/R1, which needs a gate above the tail. The amplifier output then runs into its tail and force stays above vint. With the first unit (W = 8 µm, R1 at L = 125 µm) the error was 88 mV at tt. We narrowed the unit to W = 6 µm and lengthened R1 to 150 µm, which leaves more current at the low end, and the error fell to 56 mV at tt 125 C (5 mV at ss 125 C at 1.71 V). It only shortens the downward reach at the hot end, where the reach in percent is largest because the tail current is smallest. A wider amplifier tail or a level shift would remove it. R1 later went back to 130 µm for more reach, with iq raised to 9/8 of a unit to keep the low-end current.
 
-**Force loops oscillate.** In the whole transistor loop the force and forcemid nodes oscillated at 30 to 35 MHz and grew to about 0.8 V peak to peak within 1 µs, even with the PFD off, and the ring period swung by about ±7%. The amplifiers then had only C1 and C2 from their outputs to vdd. The force node pole sits at a few megahertz, while the amplifier and M14 together cross unity near 30 to 45 MHz, so the force loop had −37° to −51° of phase margin and the forcemid loop −8° to −11° at tt and ss (Tian probe as above). At ff the force loop alone had margin but forcemid did not. The DC benches and the 50 ns tuning runs could not see it because the swing grows from a seed of tens of microvolts. With the old cell the vtoi_int_settle bench reads 846 mV at tt, 775 mV at ss and 684 mV at ff. We moved C1 and C2 to a Miller connection with R2 and R3 in series, which needs no extra area, and the DC figures above and the temperature bench at tt (margins 0.258, 0.324 and 0.223 V) are unchanged. A plain Miller capacitor without R2 gave only about 25° at tt and still grew in a 1 µs block transient at ss 125 C. The holdover bench, whose hold slope at vint = vmid wandered with the old cell, was not rerun.
+**Force loops oscillate.** In the whole transistor loop the force and forcemid nodes oscillated at 30 to 35 MHz and grew to about 0.8 V peak to peak within 1 µs, even with the PFD off, and the ring period swung by about ±7%. The amplifiers then had only C1 and C2 from their outputs to vdd. The force node pole sits at a few megahertz, while the amplifier and M14 together cross unity near 30 to 45 MHz, so the force loop had −37° to −51° of phase margin and the forcemid loop −8° to −11° at tt and ss (Tian probe as above). At ff the force loop alone had margin but forcemid did not. The DC benches and the 50 ns tuning runs could not see it because the swing grows from a seed of tens of microvolts. With the old cell the vtoi_int_settle bench reads 846 mV at tt, 775 mV at ss and 684 mV at ff. A 1 µs run of the tuning chain with the ring running (vp tied to vref, vint stepped 5 mV through 1 kΩ onto 20 pF, clk loaded with 30 fF, a deck kept outside the repository) shows the same thing at tt and band 6: force swings 772 mV peak to peak from 800 ns to 1 µs with the old cell and 8.7 µV with the new one. The new cell also gives 6.0 µV at tt, band 0, and 8.6 µV at ss, 1.71 V, 27 C, band 6. We moved C1 and C2 to a Miller connection with R2 and R3 in series, which needs no extra area, and the DC figures above and the temperature bench at tt (margins 0.258, 0.324 and 0.223 V) are unchanged. A plain Miller capacitor without R2 gave only about 25° at tt and still grew in a 1 µs block transient at ss 125 C. The holdover bench, whose hold slope at vint = vmid wandered with the old cell, was not rerun.
