@@ -28,30 +28,31 @@ Every figure here is an estimate from simulated sensitivities and device noise o
 | 1 | branch as merged from the temperature work (first-cut noise) | 6, 0.920 V | 52.5 |
 | 2 | band DAC, vtoi_int and vtoi_prop changed, first-cut ring | 7, 0.811 V | 28.4 |
 | 3 | run 2 with the ring at L = 2 µm (diode W = 32 µm, tails W = 17 µm) | 7, 0.848 V | 31.6 |
-| 4 | run 2 merged with the later temperature work (this branch) | 6, 0.835 V | 29.2 |
+| 4 | run 2 merged with the later temperature work, before vtoi_int's compensation | 6, 0.835 V | 29.2 |
+| 5 | run 4 with vtoi_int's Miller compensation (this branch) | 6, 0.835 V | 26.9 |
 
-With the design-point codes that noise.py picks when none are given (ip_code 16, ii_code 2, 2.35 MHz bandwidth) run 1 gives 48.0 ps and run 2 gives 26.5 ps.
+With the design-point codes that noise.py picks when none are given (ip_code 16, ii_code 2, 2.34 MHz bandwidth) run 1 gives 48.0 ps, run 2 gives 26.5 ps and run 5 gives 25.3 ps.
 
 By source (ps rms):
 
-| Source | Group | Run 1 | Run 2 | Run 3 | Run 4 |
-|---|---|---|---|---|---|
-| vtoi_int | pumps, R_P and converters | 28.98 | 17.69 | 17.68 | 17.20 |
-| bias | tail path | 28.12 | 4.97 | 4.94 | 5.13 |
-| band DAC | tail path | 24.78 | 6.99 | 6.95 | 7.03 |
-| vtoi_prop | pumps, R_P and converters | 18.03 | 10.14 | 10.10 | 10.40 |
-| isum diode | tail path | 11.18 | 11.12 | 7.16 | 11.18 |
-| tail mirror | tail path | 6.85 | 9.71 | 13.22 | 6.39 |
-| ring stages | ring | 2.61 | 9.88 | 16.83 | 14.29 |
-| R_P and idle cp_prop | pumps, R_P and converters | 1.32 | 1.32 | 1.32 | 1.32 |
-| cp_int pumping | pumps, R_P and converters | 1.31 | 1.36 | 1.36 | 1.31 |
-| cp_prop pumping | pumps, R_P and converters | 0.69 | 0.70 | 0.70 | 0.69 |
-| PFD and divider edges | divider and PFD | 0.02 | 0.02 | 0.02 | 0.02 |
-| total (rss) | | 52.46 | 28.44 | 31.63 | 29.22 |
+| Source | Group | Run 1 | Run 2 | Run 3 | Run 4 | Run 5 |
+|---|---|---|---|---|---|---|
+| vtoi_int | pumps, R_P and converters | 28.98 | 17.69 | 17.68 | 17.20 | 18.86 |
+| bias | tail path | 28.12 | 4.97 | 4.94 | 5.13 | 5.13 |
+| band DAC | tail path | 24.78 | 6.99 | 6.95 | 7.03 | 7.03 |
+| vtoi_prop | pumps, R_P and converters | 18.03 | 10.14 | 10.10 | 10.40 | 10.40 |
+| isum diode | tail path | 11.18 | 11.12 | 7.16 | 11.18 | 11.18 |
+| tail mirror | tail path | 6.85 | 9.71 | 13.22 | 6.39 | 6.85 |
+| ring stages | ring | 2.61 | 9.88 | 16.83 | 14.29 | 2.43 |
+| R_P and idle cp_prop | pumps, R_P and converters | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 |
+| cp_int pumping | pumps, R_P and converters | 1.31 | 1.36 | 1.36 | 1.31 | 1.31 |
+| cp_prop pumping | pumps, R_P and converters | 0.69 | 0.70 | 0.70 | 0.69 | 0.69 |
+| PFD and divider edges | divider and PFD | 0.02 | 0.02 | 0.02 | 0.02 | 0.02 |
+| total (rss) | | 52.46 | 28.44 | 31.63 | 29.22 | 26.86 |
 
-The filters cut the bias and the band DAC by a factor of four to six, and vtoi_int and vtoi_prop by 1.6 to 1.8. The ring stage and tail mirror figures of runs 2 to 4 are not trustworthy, because the chain no longer holds still while the ring is kicked (next section). The ring itself is unchanged between runs 2 and 4.
+The filters cut the bias and the band DAC by a factor of four to six, and vtoi_int and vtoi_prop by 1.5 to 1.8. The ring stage and tail mirror figures of runs 2 to 4 are not trustworthy, because vtoi_int oscillated while the ring was kicked (see below). Run 5 has the compensation and gives the first-cut ring's figures again (sensitivity 1.53 ps/fC rms on outp). The ring itself is unchanged between runs 1, 2, 4 and 5.
 
-The branch as committed was also run at ss and ff, with the loop parameters from blocks.py on the same design at that corner (the same two stand-ins, and at ss two ring windows whose frequency did not rise with isum left out).
+The branch of run 4 (before the compensation) was also run at ss and ff, with the loop parameters from blocks.py on the same design at that corner (the same two stand-ins, and at ss two ring windows whose frequency did not rise with isum left out).
 
 | Corner | Band, vint | vtoi_int | vtoi_prop | isum diode | band DAC | bias | tail mirror | ring stages | Total (ps rms) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -78,14 +79,14 @@ The 80 kHz poles carry no loop signal, so the proportional path from vp to isum 
 
 ## What still misses the jitter row
 
-Run 2 is at 28.4 ps against the 12 ps row. What limits it, in the order of the table:
+Run 5 is at 26.9 ps against the 12 ps row. What limits it, largest first:
 
-- vtoi_int (17.7 ps). M17's channel noise, mostly thermal, and M14's reach isum multiplied by the unit's output ratio (7 + band, 13 at band 6). In the tail run M17 alone gives 27 pA/√Hz at isum from 4 to 20 MHz. A longer M17 runs out of room at vint = 0.4 V, and degeneration needs more than 12 kΩ before its resistor is quieter than the device. The fix is a smaller ratio with more current in the unit, which belongs to the block's current mix. A pole in the integral path does not help. In the model with run 2's noise, a pole at 2 MHz on the vtoi_int path cuts its part to 15.3 ps but narrows the loop to 1.71 MHz, and the total only falls to 28.15 ps.
+- vtoi_int (18.9 ps). M17's channel noise, mostly thermal, and M14's reach isum multiplied by the unit's output ratio (7 + band, 13 at band 6). In the tail run M17 alone gives 27 pA/√Hz at isum from 4 to 20 MHz. A longer M17 runs out of room at vint = 0.4 V, and degeneration needs more than 12 kΩ before its resistor is quieter than the device. The fix is a smaller ratio with more current in the unit, which belongs to the block's current mix. A pole in the integral path does not help. In the model with run 2's noise, a pole at 2 MHz on the vtoi_int path cuts its part to 15.3 ps but narrows the loop to 1.71 MHz, and the total only falls to 28.15 ps.
 - isum diode (11.1 ps). Its flicker (84% of its noise at 1 MHz) needs a longer channel, which is run 3. That moves the ring's curve because the first cut's L = 1 µm tails carry well under four times the diode current. The ring's own note gives the attempts.
-- vtoi_prop (10.1 ps). What is left is the copy pair, MOFS and the follower devices at 4 to 10 pA/√Hz each.
-- The ring stages and tail mirror, which were 2.6 and 6.9 ps in run 1 and cannot be judged again until vtoi_int is stable.
+- vtoi_prop (10.4 ps). What is left is the copy pair, MOFS and the follower devices at 4 to 10 pA/√Hz each.
+- The band DAC (7.0 ps), now led by the PTAT sink M32 (9 pA/√Hz at isum at 1 MHz) and the thermal noise of R2 and R3, the tail mirror (6.9 ps) and the bias (5.1 ps), which still reaches isum below the 80 kHz corners.
 
-## vtoi_int oscillates at about 39 MHz
+## vtoi_int oscillated at about 39 MHz
 
 The kick run assumes that the chain holds still apart from the kicks. Run 2's sensitivity came out larger and ragged (rms 1.93 ps/fC on outp against 1.55 ps/fC in run 1, with neighbouring kicks of opposite sign up to 13 ps/fC on tailp), so we reran its kick deck with every kick at zero charge. The fit then still found steps of 1.46 ps rms, against 0.26 ps rms for the same test on run 1. The cycle mean of vtoi_int's force and forcemid nodes grows at about 39 MHz in both. In run 1 it doubles about every 55 ns (1.2 mV peak to peak after 330 ns), and with the vtoi_int change of run 2 about every 45 ns (8.7 mV). The ring's period follows it.
 
@@ -99,7 +100,7 @@ We tried three variants of vtoi_int in that deck (same stand-alone ngspice, 330 
 | filter and long sinks (run 2) | 0.096 to 6.84 mV |
 | run 2 with the amplifiers' C1 and C2 at 40 × 40 µm | 0.020 to 0.13 mV |
 
-The oscillation predates the noise changes, and four times the compensation slows it without stopping it. vtoi_int_dc is a DC bench and never sees it. Until the amplifiers are stable, the kick run cannot give the ring's own figures, and the jitter estimate of this branch is only good for the tail-path sources.
+The oscillation predates the noise changes, and four times the compensation capacitance slows it without stopping it. The Miller compensation with a nulling resistor that vtoi_int has now stops it, and run 5 has it. vtoi_int_settle gives a force swing of 4.9 × 10⁻⁶ mV at tt with the long, filtered sinks (2.4 × 10⁻⁶ mV without them), 2.7 × 10⁻⁶ mV at ss and 5.5 × 10⁻⁶ mV at ff. A kick run with zero charge is a quick check that the chain holds still, and we would add it to the noise bench.
 
 ## Limits of the method
 

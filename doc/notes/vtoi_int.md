@@ -63,6 +63,6 @@ I_sum here includes vtoi_prop's quiescent current, which fell by 3.6 µA with it
 
 What remains is M17's own noise (31 pA/√Hz at isum at 1 MHz, 70% of it thermal) and M14 (16 pA/√Hz). Both are multiplied by the output ratio, so the next gain lies in a smaller ratio with more current in the unit, or in source degeneration of the sinks where vint = 0.4 V leaves room.
 
-## Amplifier oscillation at about 39 MHz
+## Amplifier oscillation with the long sinks
 
-In a transient of the whole chain with the ring running (band 6 and 7, tt, R1 still at L = 150 µm), the cycle mean of force and forcemid grows at about 39 MHz, doubling every 55 ns with the sinks of the temperature design and every 45 ns with the long, filtered sinks. It reached 8.7 mV peak to peak after 330 ns and shows in the ring's period. With C1 and C2 at 40 × 40 µm it still grows, but only from 0.02 to 0.13 mV over the same time. vtoi_int_dc is a DC bench and cannot see it. The amplifiers need a stability fix. We suspect the phase margin, since the output units' gates load the amplifier output and that load grows with the band. A transient bench that holds vint and watches force for a few hundred nanoseconds would cover it.
+Before the Miller compensation, the kick run of the noise bench showed the amplifiers oscillating at about 39 MHz (tt, band 6 and 7, R1 at L = 150 µm). The cycle mean of force grew from 0.044 to 0.99 mV peak to peak over 330 ns with the first sinks, and from 0.096 to 6.84 mV with the long, filtered sinks, which take away some damping of force. With the compensation the block is quiet with either. vtoi_int_settle gives a force swing of 4.9 × 10⁻⁶ mV at tt with the long, filtered sinks against 2.4 × 10⁻⁶ mV without them, and 2.7 × 10⁻⁶ mV at ss and 5.5 × 10⁻⁶ mV at ff.
