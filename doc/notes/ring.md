@@ -19,4 +19,4 @@ The isum diode gave 11.2 ps of the jitter estimate at tt, 84% of its noise at 1 
 | diode W = 32 µm, tails W = 16 µm, L = 2 µm | under six cycles | 116 | 546 | 738 | 951 | 1270 | 1.633 |
 | diode W = 32 µm, tails W = 17 µm, L = 2 µm | under six cycles | 381 | 603 | 802 | 1025 | 1356 | 1.708 |
 
-At the same W/L the L = 2 µm tails carry almost twice the current, which says that the L = 1 µm tails run well below four times the diode current. With W = 17 µm tails the curve is within 2% from 250 to 750 µA, but at 100 µA the bench saw fewer than six cycles in its 60 ns window (the first cut ran at 175 MHz there), and the noise run with it (run 3 of the noise notes) gave the diode 7.2 ps while the ring's own figures could not be judged. A longer diode needs the tails resized and the start at low current checked at every corner.
+At the same W/L the L = 2 µm tails carry almost twice the current, which says that the L = 1 µm tails run well below four times the diode current. With W = 17 µm tails the curve is within 2% from 250 to 750 µA, but at 100 µA the bench saw fewer than six cycles in its 60 ns window (the first cut ran at 175 MHz there), and the noise run with it (run 3 of the noise notes) gave the diode 7.2 ps while the ring's own figures could not be judged. The same ring on the compensated vtoi_int could not be judged either, because that noise run stopped in its kick transient (ngspice timestep too small at vtoi_int's steer2 node at 329 ns). A longer diode needs the tails resized and the start at low current checked at every corner.
