@@ -62,9 +62,9 @@ figure is from the schematics, or from the model where it says so.
 | agreement_pct | 49.7 | 46.7 | not finished |
 | agreement over the first 25 cycles | 7.8% | 3.1% | not finished |
 | CPU time of the whole run | 39.4 min | 32.8 min | over 44 min, not finished |
-| cpu_minutes (bench) | 43.3 | 36.6 | over 48 min |
+| cpu_minutes (bench) | 43.3 | 36.6 | not finished |
 
-No corner locks. The loop follows the model through the pull-in, and then a limit cycle at half the
+Neither tt nor ss locks. The loop follows the model through the pull-in, and then a limit cycle at half the
 reference rate grows out of the settling tail (next section). The tt run of commit 40f27f6, before
 the last analog change, gave the same picture (854.6 ps, 9.263 mW, agreement 51.6%).
 
