@@ -372,8 +372,8 @@ def static_figures(tables, vdd):
     ac = tables["static_ac.txt"]
     figures.update(passives(ac["frequency"], ac["yp_re"], ac["yp_im"], ac["yi_im"]))
     figures["vtoi_prop_pole_hz"] = pole(ac["frequency"], ac["gp_re"], ac["gp_im"])
-    figures["vtoi_int_pole_hz"] = pole(ac["frequency"], tables["static_ac_int.txt"]["gi_re"],
-                                       tables["static_ac_int.txt"]["gi_im"])
+    figures["vtoi_int_pole_hz"], figures["vtoi_int_zero_hz"] = pole_zero(
+        ac["frequency"], tables["static_ac_int.txt"]["gi_re"], tables["static_ac_int.txt"]["gi_im"])
 
     # vtoi_prop: slope at vref, and its share as the drop to vp - vref = PROPORTIONAL_OFF (band 5, vmid)
     sweep = tables["static_vp.txt"]["i(v.xchain.vsense)"]
@@ -409,6 +409,51 @@ def pole(frequency, real, imaginary, at=3e6):
     if lag_at <= 0:
         raise BlockError(f"a converter leads by {-numpy.degrees(lag_at):.2f} degrees at {at:g} Hz")
     return min(at / numpy.tan(lag_at), 1e11)
+
+
+FIT_TOP_HZ = 4e6
+FIT_TOLERANCE = 0.15
+
+
+def pole_zero(frequency, real, imaginary):
+    """Pole and zero of g0 (1 + s/w_z) / (1 + s/w_p), in Hz, fitted up to FIT_TOP_HZ.
+
+    vtoi_int has a direct path to the tail through its Miller capacitors, so its gain rises before
+    the force amplifiers' pole. We fit that path as a zero of the vint-to-tail transfer rather than as a
+    share of the pump current, because the model takes vint as its input. Above about 4 MHz the
+    block has a resonant peak near 10 MHz that one pole and one zero cannot follow, so we fit only up
+    to the highest loop bandwidth. A fit that misses a point in that band by more than FIT_TOLERANCE of
+    its magnitude is refused."""
+    frequency = numpy.real(numpy.asarray(frequency, float))
+    response = numpy.asarray(real, float) + 1j * numpy.asarray(imaginary, float)
+    if frequency.ndim != 1 or response.shape != frequency.shape:
+        raise BlockError(f"a converter's AC sweep has {len(frequency)} points and {response.size} values")
+    inside = frequency <= FIT_TOP_HZ * (1 + 1e-9)
+    frequency, response = frequency[inside], response[inside]
+    if len(frequency) < 4:
+        raise BlockError(f"a converter's AC sweep has {len(frequency)} points up to {FIT_TOP_HZ:g} Hz, 4 needed")
+    if not numpy.all(numpy.isfinite(response)) or numpy.any(response == 0):
+        raise BlockError("a converter's AC sweep holds a zero or non-finite value")
+    s = 2j * numpy.pi * frequency
+
+    # H = g0 + b s - c s H, linear in g0, b = g0/w_z, c = 1/w_p, each point weighted by 1/|H|
+    weight = 1 / numpy.abs(response)
+    columns = numpy.stack([numpy.ones_like(s), s, -s * response], axis=1) * weight[:, None]
+    target = response * weight
+    matrix = numpy.concatenate([columns.real, columns.imag])
+    vector = numpy.concatenate([target.real, target.imag])
+    (g0, b, c), *_ = numpy.linalg.lstsq(matrix, vector, rcond=None)
+    if not (g0 > 0 and b > 0 and c > 0):
+        raise BlockError(f"a converter does not fit one pole and one zero (g0 {g0:g}, g0/w_z {b:g}, 1/w_p {c:g})")
+
+    fitted = (g0 + b * s) / (1 + c * s)
+    miss = float(numpy.max(numpy.abs(fitted - response) / numpy.abs(response)))
+    if miss > FIT_TOLERANCE:
+        raise BlockError(f"a converter's pole-zero fit misses the sweep by {100 * miss:.1f} % "
+                         f"(at most {100 * FIT_TOLERANCE:.0f} %)")
+    pole_hz = min(1 / (2 * numpy.pi * c), params.NO_POLE_HZ)
+    zero_hz = min(g0 / (2 * numpy.pi * b), params.NO_POLE_HZ)
+    return float(pole_hz), float(zero_hz)
 
 
 # R_P from the real part at the lowest frequency, C_P at the C_P pole's decade, C_I at 1 MHz

@@ -31,7 +31,7 @@ module catwalk_rnm_loop (
   real vtoi_int_quiescent_a [BANDS];
   real vtoi_int_gm_a_per_v [BANDS];
   real vtoi_prop_quiescent_a, vtoi_prop_gm_a_per_v;
-  real vtoi_prop_pole_hz, vtoi_int_pole_hz;
+  real vtoi_prop_pole_hz, vtoi_int_pole_hz, vtoi_int_zero_hz;
   real cp_prop_up_a_per_lsb, cp_prop_dn_a_per_lsb;
   real cp_int_up_a_per_lsb, cp_int_dn_a_per_lsb;
   real r_p_ohm, c_p_f, c_i_f, hold_leakage_a;
@@ -51,7 +51,7 @@ module catwalk_rnm_loop (
   real phase_error_time_s;
   int  phase_errors = 0;
 
-  // loop state; each converter's output follows its input through one pole
+  // loop state; integral_excess is the low-passed share of vtoi_int, before its direct path
   real vp_offset;
   real proportional_excess, integral_excess;
   real ring_cycles;
@@ -123,6 +123,7 @@ module catwalk_rnm_loop (
     vtoi_prop_gm_a_per_v = read_value(fd, "vtoi_prop_gm_a_per_v");
     vtoi_prop_pole_hz = read_value(fd, "vtoi_prop_pole_hz");
     vtoi_int_pole_hz = read_value(fd, "vtoi_int_pole_hz");
+    vtoi_int_zero_hz = read_value(fd, "vtoi_int_zero_hz");
     cp_prop_up_a_per_lsb = read_value(fd, "cp_prop_up_a_per_lsb");
     cp_prop_dn_a_per_lsb = read_value(fd, "cp_prop_dn_a_per_lsb");
     cp_int_up_a_per_lsb = read_value(fd, "cp_int_up_a_per_lsb");
@@ -159,8 +160,17 @@ module catwalk_rnm_loop (
     return current > 0.0 ? current : 0.0;
   endfunction
 
+  // vtoi_int as g_mi [a v + (1 - a) lowpass(v)], with a = w_p / w_z its direct share
+  function automatic real direct_share();
+    return vtoi_int_pole_hz / vtoi_int_zero_hz;
+  endfunction
+
+  function automatic real integral_output();
+    return direct_share() * vtoi_int_gm_a_per_v[band_now] * (vint - vmid_v) + (1.0 - direct_share()) * integral_excess;
+  endfunction
+
   function automatic real tail_current();
-    return band_dac_a[band_now] + integral_current(integral_excess) + proportional_current(proportional_excess);
+    return band_dac_a[band_now] + integral_current(integral_output()) + proportional_current(proportional_excess);
   endfunction
 
   // ring curve segment below the current, extended at both ends
@@ -206,7 +216,8 @@ module catwalk_rnm_loop (
   // Between events, with the pump currents constant:
   //   vp - vref   = x_end + (x0 - x_end) exp(-t / tau),   x_end = I_pump R_P, tau = R_P C_P
   //   vint        = vint0 + ramp t,                       ramp = I_int / C_I
-  //   each converter's excess current lags g_m times its input by one pole
+  //   vtoi_prop's excess current lags g_m times vp - vref by one pole
+  //   vtoi_int adds a share a of g_m (vint - vmid) at once and 1 - a of it through its pole
   //   f           = f0 + K (I_sum - I_sum0),              K the ring curve's slope at I_sum0
   // The ring curve is linearised at each event, so the phase below is exact for a locally linear
   // ring. Events come every few nanoseconds, which keeps the curvature error far below 1 fs.
@@ -232,20 +243,20 @@ module catwalk_rnm_loop (
     start_hz = scale_in_use * ring_frequency(isum_a);
     gain = scale_in_use * ring_slope(isum_a);
     prop_hz_per_a = proportional_current(proportional_excess) > 0.0 ? gain : 0.0;
-    int_hz_per_a = integral_current(integral_excess) > 0.0 ? gain : 0.0;
+    int_hz_per_a = integral_current(integral_output()) > 0.0 ? gain : 0.0;
   endtask
 
   function automatic real cycles_after(input real dt);
     real prop, integral;
     prop = x_span * (settled(tau_s, dt) - dt) + prop_lag * (settled(tau_prop_s, dt) - dt);
-    integral = 0.5 * int_ramp * dt * dt + int_lag * (settled(tau_int_s, dt) - dt);
+    integral = 0.5 * int_ramp * dt * dt + (1.0 - direct_share()) * int_lag * (settled(tau_int_s, dt) - dt);
     return start_hz * dt + prop_hz_per_a * prop + int_hz_per_a * integral;
   endfunction
 
   function automatic real rate_after(input real dt);
     real prop, integral, rate;
     prop = x_span * ($exp(-dt / tau_s) - 1.0) + prop_lag * ($exp(-dt / tau_prop_s) - 1.0);
-    integral = int_ramp * dt + int_lag * ($exp(-dt / tau_int_s) - 1.0);
+    integral = int_ramp * dt + (1.0 - direct_share()) * int_lag * ($exp(-dt / tau_int_s) - 1.0);
     rate = start_hz + prop_hz_per_a * prop + int_hz_per_a * integral;
     return rate > 1.0e6 ? rate : 1.0e6;
   endfunction

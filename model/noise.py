@@ -130,6 +130,7 @@ class Loop:
     reference_hz: float = REFERENCE_HZ
     pole_prop_hz: float = params.NO_POLE_HZ
     pole_int_hz: float = params.NO_POLE_HZ
+    zero_int_hz: float = params.NO_POLE_HZ
 
     @classmethod
     def from_design(cls, kp_hz, zeta, n_div=16, pole_hz=10e6, delay_s=0.5 / REFERENCE_HZ):
@@ -160,9 +161,10 @@ class Loop:
         return control.tf([self.r_p], [self.r_p * self.c_p, 1])
 
     def converter(self, path):
-        """A converter's own pole, from its input voltage to its output current."""
+        """A converter's own pole, and vtoi_int's zero, from its input voltage to its output current."""
         pole = 2 * math.pi * (self.pole_prop_hz if path == "prop" else self.pole_int_hz)
-        return control.tf([1], [1 / pole, 1])
+        zero = 2 * math.pi * (params.NO_POLE_HZ if path == "prop" else self.zero_int_hz)
+        return control.tf([1 / zero, 1], [1 / pole, 1])
 
     def forward(self):
         """Pump current to ring frequency in Hz, both paths, without the delay."""
@@ -258,7 +260,8 @@ def loop_from_parameters(parameters, n_div, band=None, ip_code=None, ii_code=Non
     loop = Loop(k_i, i_p, lsb_i * ii_code, g_mp, g_mi, r_p, parameters["c_p_f"], parameters["c_i_f"], n_div,
                 0.5 / REFERENCE_HZ + parameters["divider_delay_s"],
                 pole_prop_hz=parameters.get("vtoi_prop_pole_hz", params.NO_POLE_HZ),
-                pole_int_hz=parameters.get("vtoi_int_pole_hz", params.NO_POLE_HZ))
+                pole_int_hz=parameters.get("vtoi_int_pole_hz", params.NO_POLE_HZ),
+                zero_int_hz=parameters.get("vtoi_int_zero_hz", params.NO_POLE_HZ))
     return loop, {"band": band, "ip_code": int(ip_code), "ii_code": int(ii_code), "isum_a": isum}
 
 

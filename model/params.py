@@ -42,11 +42,13 @@ RING_LISTS = {
     "ring_frequency_hz": ("Hz", 1e6, 1e10, "ring frequency at that current, ring_scale 1"),
 }
 
-# Converter poles may be left out of a typed-in set, and the model then takes that converter as
-# instantaneous. blocks.py always writes them.
+# Converter poles and the vtoi_int zero may be left out of a typed-in set. A missing pole makes that
+# converter instantaneous and a missing zero leaves vtoi_int with its pole alone. blocks.py always
+# writes all three.
 POLES = {
     "vtoi_prop_pole_hz": ("Hz", 1e5, 1e11, "vtoi_prop pole, vp to tail current, as one real pole"),
     "vtoi_int_pole_hz": ("Hz", 1e3, 1e11, "vtoi_int pole, vint to tail current, as one real pole"),
+    "vtoi_int_zero_hz": ("Hz", 1e3, 1e11, "vtoi_int zero, the direct path from vint to tail current"),
 }
 NO_POLE_HZ = 1e11
 

@@ -107,3 +107,63 @@ def test_divider_delay_and_ring_table():
     figures = blocks.ring_figures(steps, {"time": time, "v(clk)": clock, "i(v.xchain.vsense)": current}, 1.8)
     assert figures["ring_isum_a"] == pytest.approx([250e-6, 400e-6, 700e-6])
     assert figures["ring_frequency_hz"] == pytest.approx([600e6, 900e6, 1200e6], rel=1e-3)
+
+
+@pytest.mark.parametrize("pole_hz, zero_hz", [(4.5e6, 2e6), (2e6, 4.5e6), (40e6, 3e6)])
+def test_pole_zero_recovers_a_known_response(pole_hz, zero_hz):
+    frequency = numpy.geomspace(1e5, 1e8, 31)
+    response = 2.06e-4 * (1 + 1j * frequency / zero_hz) / (1 + 1j * frequency / pole_hz)
+    pole, zero = blocks.pole_zero(frequency, response.real, response.imag)
+    assert pole == pytest.approx(pole_hz, rel=1e-3)
+    assert zero == pytest.approx(zero_hz, rel=1e-3)
+
+
+def test_pole_zero_catches_a_swapped_sign_or_order():
+    frequency = numpy.geomspace(1e5, 1e8, 31)
+    response = 2.06e-4 * (1 + 1j * frequency / 2e6) / (1 + 1j * frequency / 4.5e6)
+
+    # real and imaginary parts taken in the wrong order
+    with pytest.raises(blocks.BlockError):
+        blocks.pole_zero(frequency, response.imag, response.real)
+
+    # a right-half-plane zero has the same magnitude and must not fit
+    flipped = 2.06e-4 * (1 - 1j * frequency / 2e6) / (1 + 1j * frequency / 4.5e6)
+    with pytest.raises(blocks.BlockError):
+        blocks.pole_zero(frequency, flipped.real, flipped.imag)
+    with pytest.raises(blocks.BlockError):
+        blocks.pole_zero(frequency, -response.real, -response.imag)
+
+
+def test_pole_zero_refuses_garbled_sweeps():
+    frequency = numpy.geomspace(1e5, 1e8, 31)
+    response = 2.06e-4 * (1 + 1j * frequency / 2e6) / (1 + 1j * frequency / 4.5e6)
+
+    # a resonant pair at 3 MHz is no longer one pole and one zero
+    ratio = frequency / 3e6
+    second = response / (1 - ratio ** 2 + 1j * ratio / 3)
+    with pytest.raises(blocks.BlockError, match="misses|does not fit"):
+        blocks.pole_zero(frequency, second.real, second.imag)
+
+    noisy = response * (1 + 0.4 * numpy.cos(numpy.arange(31)))
+    with pytest.raises(blocks.BlockError, match="misses|does not fit"):
+        blocks.pole_zero(frequency, noisy.real, noisy.imag)
+
+    broken = response.copy()
+    broken[7] = numpy.nan
+    with pytest.raises(blocks.BlockError, match="non-finite"):
+        blocks.pole_zero(frequency, broken.real, broken.imag)
+    with pytest.raises(blocks.BlockError, match="points"):
+        blocks.pole_zero(frequency[:3], response.real[:3], response.imag[:3])
+    with pytest.raises(blocks.BlockError, match="points"):
+        blocks.pole_zero(frequency[25:], response.real[25:], response.imag[25:])
+    with pytest.raises(blocks.BlockError, match="points"):
+        blocks.pole_zero(frequency, response.real[:30], response.imag[:30])
+
+
+def test_pole_zero_tells_a_factor_of_two():
+    frequency = numpy.geomspace(1e5, 1e8, 31)
+    response = 2.06e-4 * (1 + 1j * frequency / 2e6) / (1 + 1j * frequency / 4.5e6)
+    doubled = 2.06e-4 * (1 + 1j * frequency / 1e6) / (1 + 1j * frequency / 4.5e6)
+    _, zero = blocks.pole_zero(frequency, response.real, response.imag)
+    _, doubled_zero = blocks.pole_zero(frequency, doubled.real, doubled.imag)
+    assert zero == pytest.approx(2 * doubled_zero, rel=1e-3)

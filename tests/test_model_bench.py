@@ -167,7 +167,8 @@ def test_model_refuses_a_garbled_parameter_file(tmp_path):
 
 
 @needs_icarus
-def test_pumped_phase_matches_a_fine_integration(tmp_path):
+@pytest.mark.parametrize("zero_hz", [None, 8e6])
+def test_pumped_phase_matches_a_fine_integration(tmp_path, zero_hz):
     # One UP pulse 3 ns long, then the next reference and divider edges. The model integrates in
     # closed form from event to event, and here scipy integrates the same equations with tight
     # tolerances. A straight ring curve keeps the model's linearisation exact, so the two must
@@ -177,6 +178,9 @@ def test_pumped_phase_matches_a_fine_integration(tmp_path):
     parameters = params.load(CASE)
     parameters.update({"ring_isum_a": [100e-6, 800e-6], "ring_frequency_hz": [300e6, 1500e6],
                        "hold_leakage_a": 0.0, "vtoi_prop_pole_hz": 40e6, "vtoi_int_pole_hz": 25e6})
+    parameters.pop("vtoi_int_zero_hz", None)
+    if zero_hz is not None:
+        parameters["vtoi_int_zero_hz"] = zero_hz
     band, vint0, n_div, ip_code, ii_code = 5, 0.80, 16, 14, 10
     hertz = params.ring_frequency(parameters, params.isum(parameters, band, vint0))[0]
     delay = parameters["divider_delay_s"]
@@ -196,13 +200,15 @@ def test_pumped_phase_matches_a_fine_integration(tmp_path):
     up_i, dn_i = p["cp_int_up_a_per_lsb"] * ii_code, p["cp_int_dn_a_per_lsb"] * ii_code
     g_p, g_i = p["vtoi_prop_gm_a_per_v"], p["vtoi_int_gm_a_per_v"][band]
     tau_p, tau_i = 1 / (2 * math.pi * 40e6), 1 / (2 * math.pi * 25e6)
+    direct = 25e6 / (zero_hz or params.NO_POLE_HZ)
 
     def derivative(up, dn):
         def f(t, state):
             x, y_p, vint, y_i, cycles = state
             pump_p = up * up_p - dn * dn_p
             pump_i = up * up_i - dn * dn_i
-            current = (p["band_dac_a"][band] + p["vtoi_int_quiescent_a"][band] + y_i
+            current = (p["band_dac_a"][band] + p["vtoi_int_quiescent_a"][band]
+                       + direct * g_i * (vint - p["vmid_v"]) + (1 - direct) * y_i
                        + p["vtoi_prop_quiescent_a"] + y_p)
             return [(pump_p - x / p["r_p_ohm"]) / p["c_p_f"], (g_p * x - y_p) / tau_p, pump_i / p["c_i_f"],
                     (g_i * (vint - p["vmid_v"]) - y_i) / tau_i, 300e6 + slope * (current - 100e-6)]

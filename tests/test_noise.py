@@ -242,3 +242,13 @@ def test_planted_fault_harness_passes_a_clean_copy(tmp_path):
 def test_planted_faults_are_caught(fault, tmp_path):
     done = run_copy(tmp_path, fault)
     assert done.returncode == 1, f"{fault.name}: {done.stdout[-2000:]}"
+
+
+def test_integral_zero_lifts_its_own_path():
+    loop = noise.Loop.from_design(1.1e6, 1.3)
+    loop.pole_int_hz = 25e6
+    offset = numpy.array([25e6])
+    poled = loop.transfer("int_node_current", offset)[0] / loop.transfer("isum_current", offset)[0]
+    loop.zero_int_hz = 25e6 / 3
+    lifted = loop.transfer("int_node_current", offset)[0] / loop.transfer("isum_current", offset)[0]
+    assert lifted == pytest.approx(poled * 10, rel=1e-6)

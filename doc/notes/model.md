@@ -25,7 +25,7 @@ The model logs the phase error of every reference edge against the divider edge 
 
 ## Parameters
 
-All values are in SI units. blocks.py measures every one of them at the corner. vtoi_prop_pole_hz and vtoi_int_pole_hz may be left out of a set that is typed in, and the converter is then taken as instantaneous.
+All values are in SI units. blocks.py measures every one of them at the corner. vtoi_prop_pole_hz, vtoi_int_pole_hz and vtoi_int_zero_hz may be left out of a set that is typed in. Without its pole a converter is taken as instantaneous, and without the zero vtoi_int has its pole alone.
 
 | Key | Unit | Measured as |
 |---|---|---|
@@ -36,7 +36,8 @@ All values are in SI units. blocks.py measures every one of them at the corner. 
 | vtoi_int_gm_a_per_v[16] | A/V | tail current slope over vmid ± 40 mV |
 | vtoi_prop_quiescent_a | A | tail current drop from vp = vref to vp = vref − 0.8 V, band 5 |
 | vtoi_prop_gm_a_per_v | A/V | tail current slope over vref ± 40 mV, band 5 |
-| vtoi_prop_pole_hz, vtoi_int_pole_hz | Hz | one real pole with the converter's AC phase lag at 3 MHz |
+| vtoi_prop_pole_hz | Hz | one real pole with vtoi_prop's AC phase lag at 3 MHz |
+| vtoi_int_pole_hz, vtoi_int_zero_hz | Hz | g0 (1 + s/ω_z)/(1 + s/ω_p) fitted to vtoi_int's AC transfer from 100 kHz to 4 MHz, within 15 % at every point |
 | cp_prop_up_a_per_lsb, cp_prop_dn_a_per_lsb | A | pump current per code step, least squares over codes 4, 14 and 31, vp held at vref |
 | cp_int_up_a_per_lsb, cp_int_dn_a_per_lsb | A | the same for cp_int, vint held at vmid |
 | r_p_ohm | Ω | 1/Re(Y) of the vp node at 100 kHz, with vtoi_prop attached |
@@ -148,3 +149,12 @@ Stepping vp by 0.3 V in the ring run showed the tail current settling over sever
 ### Operating points in signoff's runs
 
 The block decks first swept vint over 15 points for each band, and in signoff's runs each point started dynamic gmin stepping, so the DC deck took over two minutes. It now takes three points around vmid and one floor point for each band.
+
+### A converter with a lead
+
+After vtoi_int was given Miller compensation with a nulling resistor (see the vtoi_int notes), the model bench stopped in the block measurement with "a converter leads by 22.49 degrees at 3e+06 Hz". The Miller capacitors give vint a direct path to the ring's tail, so the AC transfer from vint to the tail current (model bench run at tt, schematic) rises from 200 µA/V at 100 kHz to 378 µA/V at 4 MHz with up to 22 degrees of lead. One lagging pole can't describe that.
+
+We now fit vtoi_int as g0 (1 + s/ω_z)/(1 + s/ω_p) and the model runs it as g_mi [a v + (1 − a) lowpass(v)] with a = ω_p/ω_z, integrated in closed form between events as the pole was. The direct path is taken as a zero of the vint transfer and not as a share of the pump current, because the model's converter input is vint. noise.py's loop carries the same zero.
+
+Note that above 4 MHz the block has a resonant peak (605 µA/V and 29 degrees of lag at 10 MHz, 53 µA/V at 100 MHz), which no first-order fit follows. The fit is therefore taken only up to 4 MHz, the top of the loop bandwidth range, and the model leaves the peak out. Near 10 MHz the integral path carries well under a tenth of the loop gain, but the peak has not been put into the model.
+
