@@ -137,3 +137,16 @@ def test_pole_out_of_range(good):
     good["vtoi_prop_pole_hz"] = 0.0
     with pytest.raises(params.ParameterError, match="vtoi_prop_pole_hz"):
         params.validate(good)
+
+
+def test_zero_optional_and_written_after_the_poles(good):
+    good.pop("vtoi_int_zero_hz", None)
+    lines = params.simulator_lines(good)
+    assert f"vtoi_int_zero_hz {params.NO_POLE_HZ:.12e}" in lines
+    good["vtoi_int_zero_hz"] = 2e6
+    lines = params.simulator_lines(good)
+    assert lines.index(f"vtoi_int_zero_hz {2e6:.12e}") == lines.index(next(
+        line for line in lines if line.startswith("vtoi_int_pole_hz"))) + 1
+    good["vtoi_int_zero_hz"] = -2e6
+    with pytest.raises(params.ParameterError, match="vtoi_int_zero_hz"):
+        params.validate(good)
