@@ -156,5 +156,5 @@ After vtoi_int was given Miller compensation with a nulling resistor (see the vt
 
 We now fit vtoi_int as g0 (1 + s/ω_z)/(1 + s/ω_p) and the model runs it as g_mi [a v + (1 − a) lowpass(v)] with a = ω_p/ω_z, integrated in closed form between events as the pole was. The direct path is taken as a zero of the vint transfer and not as a share of the pump current, because the model's converter input is vint. noise.py's loop carries the same zero.
 
-Note that above 4 MHz the block has a resonant peak (605 µA/V and 29 degrees of lag at 10 MHz, 53 µA/V at 100 MHz), which no first-order fit follows. The fit is therefore taken only up to 4 MHz, the top of the loop bandwidth range, and the model leaves the peak out. Near 10 MHz the integral path carries well under a tenth of the loop gain, but the peak has not been put into the model.
+Note that above 4 MHz the block has a resonant peak (605 µA/V and 29 degrees of lag at 10 MHz, 53 µA/V at 100 MHz), which no first-order fit follows. The fit is therefore taken only up to 4 MHz, the top of the loop bandwidth range, and the model leaves the peak out. With the tt parameters of that run at N = 16 (band 6, ii_code 5), noise.py's loop gives the integral path 0.07 of the proportional path's gain at 10 MHz, and 0.11 when the measured peak is used instead of the fit. The loop bandwidth there is 2.6 MHz, so the peak sits well above crossover, but it has not been put into the model.
 
