@@ -158,3 +158,5 @@ We now fit vtoi_int as g0 (1 + s/ω_z)/(1 + s/ω_p) and the model runs it as g_m
 
 Note that above 4 MHz the block has a resonant peak (605 µA/V and 29 degrees of lag at 10 MHz, 53 µA/V at 100 MHz), which no first-order fit follows. The fit is therefore taken only up to 4 MHz, the top of the loop bandwidth range, and the model leaves the peak out. With the tt parameters of that run at N = 16 (band 6, ii_code 5), noise.py's loop gives the integral path 0.07 of the proportional path's gain at 10 MHz, and 0.11 when the measured peak is used instead of the fit. The loop bandwidth there is 2.6 MHz, so the peak sits well above crossover, but it has not been put into the model.
 
+At tt the fit gives ω_p/2π = 4.51 MHz, ω_z/2π = 1.97 MHz (a = 2.29) and g0 = 201 µA/V, and misses the measured transfer by at most 10.4 % below 4 MHz. At ss the peak moves down to about 7 MHz (565 µA/V at 6.3 MHz), the fit misses by 18.0 %, and the model bench stops there (model bench run at ss, schematic). The model needs a resonant second-order converter, or vtoi_int needs more damping in its force loop, before the ss corner can run.
+
