@@ -160,3 +160,12 @@ Note that above 4 MHz the block has a resonant peak (605 µA/V and 29 degrees of
 
 At tt the fit gives ω_p/2π = 4.51 MHz, ω_z/2π = 1.97 MHz (a = 2.29) and g0 = 201 µA/V, and misses the measured transfer by at most 10.4 % below 4 MHz. At ss the peak moves down to about 7 MHz (565 µA/V at 6.3 MHz), the fit misses by 18.0 %, and the model bench stops there (model bench run at ss, schematic). The model needs a resonant second-order converter, or vtoi_int needs more damping in its force loop, before the ss corner can run.
 
+With the zero in place the model bench runs through every N at tt and ff (model on schematic block figures, N = 10 to 16):
+
+| Corner | peaking_db | bandwidth_mhz | lock_time_us |
+|---|---|---|---|
+| tt | 0.72 to 0.87 | 2.02 to 2.27 | 11.08 to 13.02 |
+| ff | 0.92 to 1.10 | 1.60 to 2.24 | 10.54 to 13.50 |
+
+At tt the jitter estimate then stops because the noise bench's ring_kicks transient fails in ngspice ("timestep too small" at a source node of vtoi_int's xm2), so the tt run exits non-zero without jitter_ps.
+
