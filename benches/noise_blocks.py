@@ -54,6 +54,12 @@ class NoiseBenchError(Exception):
 
 # running decks
 
+
+# The kicked transient stopped with "timestep too small" at a vtoi_int sink since its Miller
+# compensation; 1 TOhm to ground on every node lets it through, as in the loop bench, and the free
+# run takes the same options so that the two differ only by the kicks.
+RING_OPTIONS = ".option method=trap rshunt=1e12"
+
 def run_deck(folder, name, lines):
     """Write and run one deck in folder; a failed run raises."""
     folder = pathlib.Path(folder)
@@ -198,7 +204,7 @@ def cycle_samples(time, values, edges, phases):
 def ring_free(folder, header, cells_file, vdd, band, vint):
     """Free-running ring: period, edges and the first stage's nets over one cycle."""
     nets = sorted({net for net in STAGE_NETS.values() if net not in ("vdd", "0")})
-    lines = deck_head("ring_free", header, cells_file) + chain_lines(vdd, band, vint) + [".option method=trap"] + control([
+    lines = deck_head("ring_free", header, cells_file) + chain_lines(vdd, band, vint) + [RING_OPTIONS] + control([
         "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
         f"tran {STEP:g} {START + 10e-9:g} 0 {STEP:g}",
         f"wrdata ring_free.txt {' '.join(f'v({net})' for net in nets)}"])
@@ -242,7 +248,7 @@ def ring_kicks(folder, header, cells_file, vdd, band, vint, period, level):
         begin, end = at - KICK_WIDTH / 2, at + KICK_WIDTH / 2
         sources.append(f"ikick{number} 0 {STAGE_NETS[node]} pwl(0 0 {begin:.6e} 0 {at:.6e} {peak:.6e} {end:.6e} 0)")
     lines = deck_head("ring_kicks", header, cells_file) + chain_lines(vdd, band, vint) + sources + [
-        ".option method=trap"] + control([
+        RING_OPTIONS] + control([
             "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
             f"tran {STEP:g} {stop:g} 0 {STEP:g}", "wrdata ring_kicks.txt v(outp)"])
     run_deck(folder, "ring_kicks", lines)
