@@ -52,13 +52,13 @@ class NoiseBenchError(Exception):
     pass
 
 
-# running decks
-
-
 # The kicked transient stopped with "timestep too small" at a vtoi_int sink since its Miller
 # compensation; 1 TOhm to ground on every node lets it through, as in the loop bench, and the free
 # run takes the same options so that the two differ only by the kicks.
 RING_OPTIONS = ".option method=trap rshunt=1e12"
+
+
+# running decks
 
 def run_deck(folder, name, lines):
     """Write and run one deck in folder; a failed run raises."""

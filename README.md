@@ -21,76 +21,42 @@ node can hold the frequency while the reference is missing.
      │               band[3:0] ──────►│ band_dac │────┘                   │
      │                                └──────────┘                        │
      └────────────────────────── divider (÷N, TSPC) ◄────────────────────┘
- bias (beta multiplier) feeds every block
+ bias (beta multiplier) feeds every block; catwalk_ctrl (SystemVerilog) runs from ref and div
 ```
 
 ## Status
 
-This is the first transistor loop. Every analog block exists as a first-cut schematic, and the
-loop locks at the typical, slow and fast corners. The control logic, the real-number model,
-the noise script, the OpenROAD flow, the ring's layout and the planted faults are not built yet.
-Everything that is not met or not built stands in `signoff/pending`, which CI prints.
+Every analog block is a schematic, the control logic (`rtl/catwalk_ctrl.sv`) and the real-number model
+(`model/catwalk_rnm.sv`) are built, and the loop bench runs the whole loop on transistors at every
+corner. The tail path was reworked so that one band holds lock from −40 to 125 C and 1.71 to 1.89 V,
+and the PFD's guard now has a 30 ns threshold whenever it is enabled and a 5 ns threshold once locked.
+Not built yet: the OpenROAD flow for the logic, the ring's layout and extraction, the layout fault, the
+circuit fault outside the model, the datasheet and the make targets hold, rnm, budget, ring-gds and
+datasheet. Every row that is not met and every part not built stands in `signoff/pending`, which CI
+prints.
+
+@@STATUS@@
 
 ## Results
 
-Each figure names its run and says whether it comes from the schematic, the model or an extracted
-layout. Nothing is extracted yet, and the model is not built, so every figure here is from schematics
-(with junction areas and estimated wire loads). Loop figures come from `make loop CORNER=tt`
-(`signoff sim signoff/catwalk.toml loop --corner tt`), block figures from each block bench under
-`signoff sim` at tt.
+Every figure names its run and says whether it comes from the schematic or the model. Nothing is
+extracted yet, so the transistor figures are from schematics with junction areas and estimated wire
+loads. The figures below are from `signoff run signoff/catwalk.toml` on a clean clone (@@RUN@@); the
+block figures from each block bench under `signoff sim` at tt.
 
-| Row | Limit | Figure at tt | Source and run |
-|---|---|---|---|
-| lock_typical, lock | at most 100 ps | 15.7 ps | schematic, settling run of the loop bench (ring, d2c and divider fitted) |
-| power | at most 18 mW | 8.95 mW (logic not included) | schematic, ten-cycle transistor run of the loop bench |
-| lock, ss and ff | at most 100 ps | 7.1 ps at ss, 20.4 ps at ff | schematic, settling runs of `make loop CORNER=ss` and `CORNER=ff` |
-| power, ss and ff (not a row) | | 8.01 mW at ss, 10.16 mW at ff | schematic, ten-cycle transistor runs |
-| duty | 43 to 57% | 52.1 to 54.3% over 8 samples (ss 51.6 to 54.0, ff 51.8 to 53.2) | schematic spine driven by a kit buffer chain, `spine` bench with mismatch; not yet the extracted ring and d2c |
-| every other row | | not measured | pending |
+@@RESULTS@@
+
+Random jitter is an estimate from simulated sensitivities and device noise (ring impulse sensitivity
+from charge kicks, device noise by `.noise` at the cycle's bias points, tail path, converters, pumps,
+PFD and divider), shaped by the loop equations in `model/noise.py`. It is not the jitter of a
+noiseless run. `doc/notes/noise.md` gives the method and the figure by source.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
+![Phase noise by source at tt](doc/plots/phase_noise.png)
+![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
 
-The plot is written by `doc/plots/lock_transient.py` from the phase errors of the tt loop run
-(`python3 doc/plots/lock_transient.py build/signoff/loop-tt-n16/spec/loop/tt`).
-
-The loop's own figures at tt:
-
-| Figure | Value | Run |
-|---|---|---|
-| band, vint preset | 5, 0.687 V | tuning runs |
-| free-running frequency after presets | 799.76 MHz | settling run, 200 ns with the PFD off |
-| settling to within 100 ps | 1.12 µs | settling run, 3 ns step |
-| divider count, ten transistor cycles | 16 every cycle | ten-cycle transistor run |
-| phase error over the ten transistor cycles | 251 ps falling to −50 ps | ten-cycle transistor run, reference 300 ps early |
-| CPU time of the loop bench | 20.6 min at tt, 20.4 min at ss, 24.0 min at ff | all runs of the bench |
-
-Block figures at tt, from their first benches on the schematics:
-
-| Block | Bench | Figures |
-|---|---|---|
-| bias | bias_op | 10.00 µA on each output (10.50 at ss, 10.06 at ff), vref and vmid 0.849 V, 199 µW |
-| pfd | pfd_step | minimum UP and DN pulse 219 ps, armed guard cuts a stuck UP after 0.76 ns and a stuck DN after 0.75 ns (0.94 and 0.93 ns at ss) |
-| cp_prop | pump_prop | code 14: UP 28.62 µA, DN 28.42 µA, 0.7% mismatch at vp = vref |
-| cp_int | pump_int | code 10: UP 40.4 to 40.9 µA, DN 40.1 to 43.0 µA over vint 0.4 to 1.3 V. Hold leakage at most 0.10 nA at 125 C on ss and ff, against 0.67 and 2.3 nA for a plainly gated pump. Hold kick 0.08 mV |
-| vtoi_prop | vtoi_prop_dc | g_mp 230.8 µA/V, 78.2 µA at vp = vref, g_mp·R_P 2.32 |
-| vtoi_int | vtoi_int_dc | g_mi 50.5 µA/V, 20.0 to 65.7 µA over vint 0.4 to 1.3 V |
-| band_dac | band_dac_dc | 119.6 µA at band 0, step 23.78 µA, step over g_mi 0.471 V (0.469 at ss, 0.470 at ff) |
-| ring | ring_tune | 816 MHz at 360 µA, K_I 1.78 MHz/µA, +46% from −40 to 125 C at fixed isum |
-| d2c | d2c_duty | duty 49.9% at 816 MHz |
-| divider | divider_count | exact ratios at N = 10, 13 and 16; divides at 1.6 GHz (the highest tried) at tt, ss and ff; 117 µA at 800 MHz |
-| spine | spine | 641 ps from input to tap3, 4.84 mW at 800 MHz with four 150 fF taps |
-
-The ring's bands at tt, from tuning runs with vint at 0.4 V, vmid and 1.3 V (MHz):
-
-| Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.4 V | 526 | 582 | 633 | 682 | 729 | 774 | 817 | 858 | 898 | 937 | 974 | 1011 | 1046 | 1080 | 1113 | 1146 |
-| vmid | 579 | 631 | 680 | 727 | 771 | 815 | 856 | 896 | 935 | 972 | 1009 | 1044 | 1078 | 1112 | 1144 | 1176 |
-| 1.3 V | 629 | 679 | 725 | 770 | 813 | 855 | 895 | 934 | 971 | 1008 | 1043 | 1078 | 1111 | 1143 | 1175 | 1206 |
-
-The schematic bands span 526 to 1206 MHz, which misses 500 MHz at tt and will not reach 800 MHz once
-the drawn ring runs at 0.45 to 0.8 of the schematic. The band DAC's range must grow before the ring
-is drawn, and the range rows stay pending until then.
+`doc/plots/lock_transient.py`, `phase_noise.py` and `tuning_curves.py` write the plots from the run
+folders they name (the data is not committed). Tuning curves at ss and ff are beside the tt one.
 
 ## Sign-off
 
@@ -99,81 +65,96 @@ It runs the benches at the typical, slow and fast corners and holds each figure 
 in `signoff/catwalk.limits.toml`, an exact copy of the specification's locked limits. Only a run whose
 last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the
 pending list. The configuration is `signoff/catwalk.toml`, of kind models, since the IP's rows judge
-transistor benches and a real-number model rather than a Liberty view.
+transistor benches and a real-number model rather than a Liberty view. `signoff/ring.limits.toml`
+holds the limits of the ring's own analog configuration, which comes with its layout; no
+configuration includes it yet.
 
 ## Getting started
 
 ```
-make loop CORNER=tt N=16        # the transistor loop at one corner (TEMP=125 overrides the temperature)
+make loop CORNER=tt N=16        # the whole transistor loop at one corner (TEMP=125 overrides the temperature)
 make test                       # netlists, pytest, signoff run on every configuration, pending list
+make crossings                  # block benches at the crossings of the ranges, outside CI
 ```
 
-`make test` is what CI runs (`.ci/run` installs the Python packages first). `signoff run` runs only
-the benches that a row uses (loop, spine and pfd_step). The other block benches are run while
-designing, one corner at a time, with `signoff sim signoff/catwalk.toml BENCH --corner tt`. The other targets that
-the specification names (`make hold`, `make rnm`, `make budget`, `make ring-gds`, `make datasheet`)
-stop with a message and a non-zero exit until they are built.
+`make test` is what CI runs (`.ci/run` installs the Python packages first and checks for ngspice,
+xschem, Icarus, Verilator and signoff). `signoff run` runs the benches that a row uses: loop, model,
+logic, temperature, holdover, range, spine, pfd_step and vtoi_int_settle. The other block benches are
+run while designing, one corner at a time, with `signoff sim signoff/catwalk.toml BENCH --corner tt`.
+The other targets that the specification names (`make hold`, `make rnm`, `make budget`,
+`make ring-gds`, `make datasheet`) stop with a message and a non-zero exit until they are built.
 
-## The loop bench
+## Benches
 
-`benches/loop.py` is the command bench `loop`. It reads the corner's model header and the netlisted
-cells from signoff. The whole loop on transistors runs about 55 s for every 40 ns at tt, so one
-3.2 µs run would take over an hour a corner. The bench therefore uses the specification's two-run
-procedure for a loop that would pass 30 minutes a corner (doc/notes/loop.md), and each figure
-names its run.
+| Bench | Kind | What it runs | Prints |
+|---|---|---|---|
+| loop | command (`benches/loop.py loop`) | block figures, presets from tuning runs of the chain, then the whole transistor loop: 100 ns with the PFD off, then the reference 3 ns early for 1.4 µs at a 25 ps step; the model from the same start | lock_error_ps, settle_us, power_mw, spur_dbc, agreement_pct, cpu_minutes |
+| model | command (`benches/loop.py model`) | block figures at the corner (`benches/blocks.py`), the model from reset at every N, tones for the closed-loop transfer, the noise decks and `model/noise.py` | peaking_db, bandwidth_mhz, lock_time_us for N = 10 to 16, jitter_ps |
+| logic | command, no corner | Verilator bench of catwalk_ctrl closed around the model with the sets in `tests/cases/`, and the Icarus reset test | failures, unknown_outputs |
+| temperature | command | the chain at the four corners of −40 and 125 C by 1.71 and 1.89 V, band picked as the search would, vint found at the opposite corner | vint_margin_v for N = 10, 13, 16 |
+| holdover | command | cp_int in hold with C_I and vtoi_int at 0.4 V, vmid and 1.3 V, the chain's vint gain at the 500 and 800 MHz bands, the plainly gated pump beside it | drift_ppm_per_us, plain_drift_ppm_per_us |
+| range | command | the chain at every band at vint 0.4 V, vmid and 1.3 V | f_low_mhz, f_high_mhz, overlap_pct, span_over_step |
+| spine | command | ring and d2c driving the spine with 150 fF taps, bands near 500 and 800 MHz | duty_pct, power_mw |
+| pfd_step | deck | stuck and long pulses with the guard armed and unarmed, 4 ns and 6 ns errors, reset pulse | guard and slip figures |
+| vtoi_int_settle | deck | a 10 mV vint step onto 20 pF, bands 0 and 15 | swing_mv |
 
-1. Presets. vmid is read from the bias block, the band is found by successive approximation with
-   50 ns tuning runs (bias, band DAC, both converters, ring and d2c on transistors, vint held), and
-   the vint that puts the ring on N × 50 MHz comes from the measured slope.
-2. Transistor run. Every block on transistors, spine and its four 150 fF taps included. The PFD is
-   held off for 100 ns with the integral pump in hold, the free-running frequency is measured, and
-   the same start is run again with the reference placed 300 ps ahead of a divider edge, the PFD
-   enabled and hold released for ten reference cycles. It prints the divider's count in every cycle
-   (`transistor_count_min`, `transistor_count_max`), the integral node's rise
-   (`transistor_vint_change_mv`, positive is the correcting sign), the phase errors and `power_mw`
-   (mean supply power of the whole IP over the last nine cycles).
-3. Settling run. Bias, PFD, both pumps, both converters and the band DAC stay on transistors. The
-   ring is replaced by a current-controlled oscillator fitted to the tuning runs at that corner
-   (frequency and isum voltage against isum), the divider by an exact ÷N with the transistor
-   divider's measured delay, the d2c by a buffer, and the spine by its 25 fF input load. The PFD is
-   held off for 200 ns to measure the free-running frequency (`f_free_mhz`), then the run is repeated
-   with the reference 3 ns early and continues for 3 µs. It prints `lock_error_ps` (largest phase
-   error over the last ten reference cycles) and `settle_us`.
+The tuning chain `top/catwalk_chain.spice` (bias, band DAC, both converters, ring and d2c) is what
+every bench that tunes the ring instantiates, and `top/catwalk_top.spice` wraps it with the pumps,
+PFD, divider and spine. Every bench input passes through a kit clock buffer from a 50 Ω source with
+100 ps edges. In the loop run the controller's outputs are static levels: band and vint from the
+presets, ip_code and ii_code from the register block of catwalk_ctrl (read through
+`benches/pump_codes.py`), guard_en low, and guard_clr high for the first 5 ns, as the controller does
+in reset. The power figure leaves the logic out, which is not in the transistor netlist (budget
+0.3 mW). `CATWALK_BEHAVIOURAL=pfd,ring make loop` swaps named blocks for the bring-up stand-ins in
+`benches/behavioural.spice`, which are never part of the product.
 
-The reference, the PFD enable, the hold release and the guard clear each pass through a kit clock
-buffer fed from a 50 Ω source with 100 ps edges. The controller is not built yet, so its outputs are
-static levels in these runs: band from step 1, ip_code = 14, ii_code = 10, guard_en = preset = 0,
-N on n[4:0], and guard_clr high for the first 5 ns, which the controller must also do in reset
-because the guard latch has no power-up state. The power figure leaves the logic out (budget
-0.3 mW), and the pending list holds that. The decks set `rshunt=1e12` so that the TSPC divider's
-floating nodes have an operating point at ff and −40 C.
+## Control logic
 
-`CATWALK_BEHAVIOURAL=pfd,ring make loop` swaps named blocks for the behavioural stand-ins in
-`benches/behavioural.spice`. They were used to close the loop before the transistor blocks existed,
-one block at a time, and are never part of the product.
+catwalk_ctrl runs from the reference, with the divided clock driving only the window counter and the
+watchdog. After reset it holds preset for 1 µs while the bias settles and pulses guard_clr, then
+searches the band MSB first on 64-cycle counts of clk_div, compares f with f + 1, and accepts only a
+bracket of 64 that a second reading of f + 1 confirms. Lock needs four slip-free windows within one
+count of 64, and arms the 5 ns guard. The watchdog raises ref_lost after 32 divided cycles without a
+reference edge and holds the integral pump. `doc/notes/logic.md` describes every state, and the
+register table is generated by `rtl/pump_table.py` into `rtl/catwalk_pump_table.sv`.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk_ref | in | 50 MHz reference |
+| clk_div | in | divided ring clock |
+| rst_n | in | asynchronous reset, active low |
+| n_div[4:0] | in | N, 10 to 16 |
+| guard, slip | in | the PFD's guard and long-pulse outputs |
+| band[3:0], ip_code[4:0], ii_code[4:0] | out | band and pump codes |
+| guard_en, guard_clr | out | arm and clear the PFD's guard |
+| preset, pfd_en, hold | out | loop mode |
+| lock, ref_lost, cal_fail | out | status |
+
+@@LOGIC@@
 
 ## Blocks
 
 Each block is one xschem schematic in `cells/`, netlisted to `build/cells/NAME.spice` at build time.
-The top level `top/catwalk_top.spice` wires them. The block ports are those of the plan.
 
 | Block | Ports |
 |---|---|
 | bias | vdd vss en iref_cpp iref_cpi iref_vtp iref_vti iref_dac vref vmid |
-| pfd | vdd vss ref div en guard_en guard_clr up upb dn dnb guard |
+| pfd | vdd vss ref div en guard_en guard_clr up upb dn dnb guard slip |
 | cp_prop | vdd vss up upb dn dnb ip_code[4:0] iref vref vp |
 | cp_int | vdd vss up upb dn dnb ii_code[4:0] hold guard preset iref vmid vint |
 | vtoi_prop | vdd vss vp vref iref ip |
-| vtoi_int | vdd vss vint iref ii |
-| band_dac | vdd vss band[3:0] iref ib |
+| vtoi_int | vdd vss vint vmid band[3:0] iref iq ii |
+| band_dac | vdd vss band[3:0] iref ib iq_vtp iq_vti |
 | ring | vdd vss isum outp outn |
 | d2c | vdd vss inp inn out |
 | divider | vdd vss clk n[4:0] out |
 | spine | vdd vss in tap0 tap1 tap2 tap3 |
 
-The bias block names one 10 µA output for each receiver (`iref_cpp`, `iref_cpi`, `iref_vtp`,
-`iref_vti`, `iref_dac`). Each is sourced into an NMOS diode in the receiving block. The converters
-and the band DAC source their currents into `isum`, the ring's diode.
+The band DAC's unit is V_GS/R in res_high_po less a share of the beta multiplier's PTAT current, and
+a PTAT sink on isum gives the fixed part of the temperature slope, so the ring's current follows its
+threshold. Two copies of the unit (`iq_vtp`, `iq_vti`) bias the converters, and vtoi_int weights its
+output by the band code so that g_mi follows I_sum. The bias block's `iref_vtp` output is no longer
+used. `doc/notes/temperature.md` explains the mix.
 
 | catwalk_top port | Function |
 |---|---|
@@ -181,23 +162,30 @@ and the band DAC source their currents into `isum`, the ring's diode.
 | ref | reference clock |
 | bias_en, pfd_en, guard_en, guard_clr, preset, hold | controls from catwalk_ctrl |
 | band3..band0, ip4..ip0, ii4..ii0, n4..n0 | codes from catwalk_ctrl and N |
-| guard | PFD pulse guard status |
+| guard | PFD guard tripped |
+| slip | PFD pulse longer than about 5 ns, armed or not |
 | div | divided clock |
 | tap0..tap3 | spine taps |
+
+@@BLOCKS@@
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | xschem schematics and symbols, one block each (sub-schematics for repeated stages) |
-| top/ | the hand-written SPICE top level |
-| benches/ | ngspice block benches, the loop bench, the measurement module and the behavioural stand-ins |
-| signoff/ | the configuration, the locked limits copy and the pending list |
-| tests/ | pytest tests of the measurement code |
-| doc/ | design review table, design notes and plots |
+| top/ | the hand-written SPICE tuning chain and top level |
+| benches/ | block decks, command benches, the measurement modules, the crossings configuration and the behavioural stand-ins |
+| rtl/ | catwalk_ctrl, its generated register table and the table's generator |
+| model/ | the real-number model, its parameter format and the noise script |
+| signoff/ | the configuration, the locked limits copies and the pending list |
+| tests/ | pytest tests, parameter sets and inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| doc/ | design review table, crossings table, design notes and plots |
 
-`benches/` also holds `measure.py` and `behavioural.spice`, which the plan's folder list does not
-name, because both serve the benches alone.
+`benches/` also holds `measure.py`, `tuning.py`, `blocks.py`, `noise_blocks.py`, `pump_codes.py`,
+`crossings.py`, `crossings.toml` and `behavioural.spice`, which the plan's folder list does not name,
+because they serve the benches alone. The crossings configuration lives there and not in `signoff/`
+because CI must not run it.
 
 ## Python packages
 
