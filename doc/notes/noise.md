@@ -102,6 +102,14 @@ We tried three variants of vtoi_int in that deck (same stand-alone ngspice, 330 
 
 The oscillation predates the noise changes, and four times the compensation capacitance slows it without stopping it. The Miller compensation with a nulling resistor that vtoi_int has now stops it, and run 5 has it. vtoi_int_settle gives a force swing of 4.9 × 10⁻⁶ mV at tt with the long, filtered sinks (2.4 × 10⁻⁶ mV without them), 2.7 × 10⁻⁶ mV at ss and 5.5 × 10⁻⁶ mV at ff. A kick run with zero charge is a quick check that the chain holds still, and we would add it to the noise bench.
 
+## The kicked run stopped after the compensation
+
+With vtoi_int's Miller compensation in place, the ring_kicks transient of the model bench at tt
+stopped at 246 ns with "timestep too small" at the source of a vtoi_int sink (model bench run at tt on
+the merged blocks, schematic). The same deck with `rshunt=1e12` and with gear integration both ran
+to the end. We kept trap and added the 1 TΩ shunt, as the loop bench has, to the free and the kicked
+run alike so that the two still differ only by the kicks.
+
 ## Limits of the method
 
 - The sensitivity is sampled at 24 phases a node and interpolated linearly. A repeat of the tt kicks at 2 fC gave an rms sensitivity 2% (outp) and 3% (tailp) higher and a mean 6% and 5% higher, so the 1 fC kicks are close to linear. Single kicks differed by up to 0.3 ps/fC between the two runs.
