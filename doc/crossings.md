@@ -34,6 +34,6 @@ crossings stand in `signoff/pending`.
 
 The PFD holds every one of its rows at the two crossings run. The bias reference moves from 6.4 to
 17.3 µA over the four crossings, because a beta multiplier's current goes as 1/(μ·R²) and the crossings
-put low μ with low R and high μ with high R. The pumps and the PFD take their currents from it, so the
+put low μ with low R and high μ with high R. The pumps take their reference from it, so the
 pump currents move the same way at the passives crossings. The band DAC's unit is a V/R current and
 does not. What that does to the loop's gain at the passives crossings has not been simulated.
