@@ -273,11 +273,14 @@ def main():
         print(f"* tune band {code} vint {volts:.3f} V: isum {current * 1e6:.1f} uA, {hertz / 1e6:.1f} MHz", file=sys.stderr)
     codes = pump_codes(band, arguments.n)
     (folder / "blocks").mkdir(exist_ok=True)
+    # A model that can't be fitted at this corner leaves out agreement_pct, and its row then fails as
+    # not measured, but the transistor run still gives the lock and power figures.
     try:
         parameters, notes = blocks.measure_corner(folder / "blocks", header, cells, vdd, os.environ.get("SIGNOFF_CORNER", "unnamed"))
+        params.save(parameters, folder / "model_params.json")
+        model_failure = None
     except (blocks.BlockError, params.ParameterError) as error:
-        raise SystemExit(f"loop: the model's block measurement failed: {error}")
-    params.save(parameters, folder / "model_params.json")
+        model_failure = str(error)
 
     # whole loop on transistors
     started = cpu_minutes()
@@ -344,6 +347,10 @@ def main():
     sys.stdout.flush()
 
     # model from the measured free-running frequency and the same step
+    if model_failure is not None:
+        print(f"* the model's block measurement failed ({model_failure}), so agreement_pct is not computed")
+        print(f"cpu_minutes = {cpu_minutes():.2f}")
+        return 0
     try:
         model_times, model_errors = model_bench.step_response(
             folder / "model_params.json", folder / "model", arguments.n, band, vint, codes["ip"], codes["ii"],
