@@ -110,6 +110,12 @@ the merged blocks, schematic). The same deck with `rshunt=1e12` and with gear in
 to the end. We kept trap and added the 1 TΩ shunt, as the loop bench has, to the free and the kicked
 run alike so that the two still differ only by the kicks.
 
+That did not hold. In the CI run of the same code the model bench at tt chose another band and vint,
+so the kicks fell elsewhere, and the kicked run stopped at 245.955 ns, exactly where kick 35 (on a
+stage's tail node) begins. The same deck stopped there with the shunt, without it, and with gear
+integration, each time naming another node in the band DAC or vtoi_int. This is still open, so the
+model bench prints no figure at tt and the jitter row stands in `signoff/pending`.
+
 ## Limits of the method
 
 - The sensitivity is sampled at 24 phases a node and interpolated linearly. A repeat of the tt kicks at 2 fC gave an rms sensitivity 2% (outp) and 3% (tailp) higher and a mean 6% and 5% higher, so the 1 fC kicks are close to linear. Single kicks differed by up to 0.3 ps/fC between the two runs.
