@@ -42,31 +42,30 @@ figure does not stand for the extracted ring that the specification asks for.
 
 ## Results
 
-These come from `signoff sim signoff/catwalk.toml loop --corner X` on branch commit ed77e46, which
-holds the reworked analog blocks (band DAC with a temperature-sloped unit, vtoi_int weighted by the
-band code), the PFD with reference-period timers and slip, the model and the control logic. Every
-figure is from the schematics, or from the model where it says so.
+The tt and ff figures come from the loop bench in the CI run of commit 0873550 on a clean clone; the
+ss figures from `signoff sim signoff/catwalk.toml loop --corner ss` on commit 8a1c1a6, which differs
+only in letting a corner whose model can't be fitted run its transistor loop (the CI run's ss stopped
+in the block measurement). Both hold the compensated vtoi_int, the filtered tail path, the
+reference-period PFD, the register block's codes and a 1.4 µs run after the step. Every figure is
+from the schematics, or from the model where it says so.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, vint preset | 6, 0.808 V | 7, 0.769 V | not finished |
-| pump codes (register block) | ip 13, ii 3 | ip 14, ii 3 | not finished |
-| f_free_mhz | 799.739 | 799.573 | not finished |
-| lock_error_ps | 632.0 | 912.8 | not finished |
-| settle_us | not settled | not settled | not finished |
-| power_mw (logic not included) | 9.296 | 8.117 | not finished |
-| spur_dbc | −10.49, not locked | no carrier | not finished |
-| transistor_count_min, _max | 16, 16 | 16, 16 | not finished |
-| transistor_vint_change_mv | 8.599 | 7.851 | not finished |
-| model_lock_error_ps (model) | 29.0 | 59.0 | not finished |
-| agreement_pct | 49.7 | 46.7 | not finished |
-| agreement over the first 25 cycles | 7.8% | 3.1% | not finished |
-| CPU time of the whole run | 39.4 min | 32.8 min | over 44 min, not finished |
-| cpu_minutes (bench) | 43.3 | 36.6 | not finished |
+| band, vint preset | 6, 0.835 V | 7, 0.796 V | 4, 0.865 V |
+| f_free_mhz | 799.991 | 799.818 | 799.835 |
+| lock_error_ps | 36.99 | 52.37 | 15.02 |
+| settle_us | 0.882 | 0.842 | 0.822 |
+| power_mw (logic not included) | 9.294 | 8.094 | 10.678 |
+| spur_dbc | −69.98 | −82.31 | −59.60 |
+| transistor_count_min, _max | 16, 16 | 16, 16 | 16, 16 |
+| transistor_vint_change_mv | 6.098 | 4.769 | 6.597 |
+| model_lock_error_ps (model) | 98.80 | not run (no fit) | 81.92 |
+| agreement_pct | 2.38 | not printed (no fit) | 2.77 |
+| cpu_minutes (bench) | 36.37 | 26.80 | 51.84 |
 
-Neither tt nor ss locks. The loop follows the model through the pull-in, and then a limit cycle at half the
-reference rate grows out of the settling tail (next section). The tt run of commit 40f27f6, before
-the last analog change, gave the same picture (854.6 ps, 9.263 mW, agreement 51.6%).
+The earlier runs of this section (commits ed77e46 and 40f27f6) did not lock at tt or ss, because
+vtoi_int oscillated (next sections). With the compensated vtoi_int the whole loop locks at every
+corner run here.
 
 ## The whole loop fits in one run
 
