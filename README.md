@@ -47,16 +47,17 @@ or the drawn ring. The loop figures are in the table below.
 
 Every figure names its run and says whether it comes from the schematic or the model. Nothing is
 extracted yet, so the transistor figures are from schematics with junction areas and estimated wire
-loads. The figures below are from `signoff run signoff/catwalk.toml` on a clean clone of commit 0873550, except the loop at ss, which comes from
-`signoff sim` on commit 8a1c1a6 (the CI run's ss stopped in the model's block measurement, and that
-commit lets the transistor loop run on without the model). The block figures from each block bench under `signoff sim` at tt.
+loads. The figures below are from `signoff run signoff/catwalk.toml` on a clean clone of commit
+0873550, except the loop at ss, which comes from `signoff sim` on commit 8a1c1a6 (the CI run's ss
+stopped in the model's block measurement, and that commit lets the transistor loop run on without
+the model). The block figures come from each block bench under `signoff sim` at tt.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | lock_typical, lock | at most 100 ps | 36.99 ps | 52.37 ps | 15.02 ps | schematic, whole transistor loop (loop bench), largest error over the last ten reference cycles |
 | settle time (no row) | | 0.882 µs | 0.842 µs | 0.822 µs | same run, error inside 100 ps from then on |
 | power | at most 18 mW at tt | 9.294 mW (logic not included) | 8.094 mW | 10.678 mW | same run, last ten reference cycles |
-| spur | at most −35 dBc at ss, extracted | −69.98 dBc | −82.31 dBc | −59.60 dBc | same run, ring output, schematic ring (pending until drawn) |
+| spur | at most −35 dBc at ss, extracted | −69.98 dBc | −82.31 dBc | −59.60 dBc | same run, ring output, schematic ring (the row asks for the extracted ring) |
 | agreement | at most 20% | 2.38% | not printed (model not fitted) | 2.77% | same run against the model from the measured free-running frequency and the same 3 ns step |
 | loop_count_low, loop_count_high | 16 | 16, 16 | 16, 16 | 16, 16 | same run, last ten reference cycles at N = 16 |
 | loop_correction | at least 0.5 mV | 6.10 mV | 4.77 mV | 6.60 mV | same run, vint's rise over the first ten cycles |
