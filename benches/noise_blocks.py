@@ -52,9 +52,8 @@ class NoiseBenchError(Exception):
     pass
 
 
-# The kicked transient stopped with "timestep too small" at a vtoi_int sink since its Miller
-# compensation; 1 TOhm to ground on every node lets it through, as in the loop bench, and the free
-# run takes the same options so that the two differ only by the kicks.
+# 1 TOhm to ground on every node, as in the loop bench. The free run takes the same options so
+# that the two differ only by the kicks.
 RING_OPTIONS = ".option method=trap rshunt=1e12"
 
 
@@ -234,7 +233,10 @@ def kick_schedule(period, kicks_per_node=KICKS_PER_NODE):
     for number in range(kicks_per_node * len(KICKED)):
         node = KICKED[number % len(KICKED)]
         phase = (number // len(KICKED) + 0.5 * (number % 2)) / kicks_per_node
-        schedule.append((node, START + (number + 1) * KICK_SPACING * period + phase * period))
+        at = START + (number + 1) * KICK_SPACING * period + phase * period
+        # A kick's corners a fraction of a step off the time grid stopped the transient with
+        # "timestep too small" (tt, 245.955 ns), so every kick starts on a whole step.
+        schedule.append((node, (round((at - KICK_WIDTH / 2) / STEP) * STEP) + KICK_WIDTH / 2))
     return schedule
 
 
@@ -246,7 +248,7 @@ def ring_kicks(folder, header, cells_file, vdd, band, vint, period, level):
     for number, (node, at) in enumerate(schedule):
         peak = 2 * KICK_CHARGE / KICK_WIDTH
         begin, end = at - KICK_WIDTH / 2, at + KICK_WIDTH / 2
-        sources.append(f"ikick{number} 0 {STAGE_NETS[node]} pwl(0 0 {begin:.6e} 0 {at:.6e} {peak:.6e} {end:.6e} 0)")
+        sources.append(f"ikick{number} 0 {STAGE_NETS[node]} pwl(0 0 {begin:.9e} 0 {at:.9e} {peak:.6e} {end:.9e} 0)")
     lines = deck_head("ring_kicks", header, cells_file) + chain_lines(vdd, band, vint) + sources + [
         RING_OPTIONS] + control([
             "set wr_singlescale", "set wr_vecnames", "option numdgt=12",

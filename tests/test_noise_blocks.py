@@ -52,8 +52,14 @@ def test_kick_schedule_spreads_each_node_over_the_cycle():
     schedule = noise_blocks.kick_schedule(PERIOD, 4)
     assert [node for node, _ in schedule] == ["outp", "tailp"] * 4
     outp = sorted(((at - noise_blocks.START) / PERIOD) % 1 for node, at in schedule if node == "outp")
-    assert outp == pytest.approx([0, 0.25, 0.5, 0.75], abs=1e-9)
+    assert outp == pytest.approx([0, 0.25, 0.5, 0.75], abs=noise_blocks.STEP / PERIOD)
     assert numpy.all(numpy.diff([at for _, at in schedule]) > 3 * PERIOD)
+
+
+def test_kicks_start_on_the_time_step():
+    for _, at in noise_blocks.kick_schedule(1.2345e-9, 6):
+        start = (at - noise_blocks.KICK_WIDTH / 2) / noise_blocks.STEP
+        assert start == pytest.approx(round(start), abs=1e-6)
 
 
 def test_periodic_interpolation_wraps():
