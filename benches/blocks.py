@@ -4,15 +4,14 @@ import functools
 import os
 import pathlib
 import re
-import subprocess
 import sys
-import time as clock
 
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
 import measure  # noqa: E402
+import ngspice  # noqa: E402
 import params  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -134,17 +133,10 @@ class Runner:
             "quit",
             ".endc",
             ".end", ""])
-        path = self.folder / f"{name}.sp"
-        path.write_text(deck)
-        log = self.folder / f"{name}.log"
-        started = clock.time()
-        with open(log, "w") as output:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        print(f"* blocks {name}: {clock.time() - started:.1f} s", file=sys.stderr)
-        if done.returncode != 0 or re.search(r"(?im)^\s*error", text) or "simulation interrupted" in text.lower() \
-                or "doanalyses:" in text.lower():
-            raise BlockError(f"ngspice failed in {name}, see {log}")
+        try:
+            ngspice.run(self.folder, name, deck, label="blocks")
+        except ngspice.SimulationError as error:
+            raise BlockError(str(error)) from None
         return {table: read_rows(self.folder / table) for table in tables}
 
     # bias, tail path and pumps at DC, passives by AC

@@ -9,7 +9,6 @@ import re
 import resource
 import subprocess
 import sys
-import time as clock
 
 import numpy
 
@@ -17,6 +16,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import measure  # noqa: E402
 import model_bench  # noqa: E402
+import ngspice  # noqa: E402
 import params  # noqa: E402
 import pump_codes as pump_table  # noqa: E402
 
@@ -106,16 +106,10 @@ class Bench:
             "quit",
             ".endc",
             ".end", ""])
-        path = self.folder / f"{name}.sp"
-        path.write_text(deck)
-        log = self.folder / f"{name}.log"
-        started = clock.time()
-        with open(log, "w") as output:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        print(f"* {name}: {clock.time() - started:.0f} s", file=sys.stderr)
-        if done.returncode != 0 or re.search(r"(?im)^\s*error", text) or "simulation interrupted" in text.lower():
-            raise SystemExit(f"loop: ngspice failed in {name}, see {log}")
+        try:
+            ngspice.run(self.folder, name, deck, label="loop")
+        except ngspice.SimulationError as error:
+            raise SystemExit(f"loop: {error}") from None
         return measure.distinct_times(measure.read_table(wave, ["time"]))
 
     def level(self, value, index):

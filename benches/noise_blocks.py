@@ -7,7 +7,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import time as clock
 
@@ -16,6 +15,7 @@ import numpy
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import loop  # noqa: E402
 import measure  # noqa: E402
+import ngspice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 REFERENCE_HZ = 50e6
@@ -61,19 +61,10 @@ RING_OPTIONS = ".option method=trap rshunt=1e12"
 
 def run_deck(folder, name, lines):
     """Write and run one deck in folder; a failed run raises."""
-    folder = pathlib.Path(folder)
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join(lines + ["", ".end", ""]))
-    log = folder / f"{name}.log"
-    started = clock.time()
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    print(f"* noise {name}: {clock.time() - started:.0f} s", file=sys.stderr)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error", text) or "simulation interrupted" in text.lower() \
-            or "aborted" in text.lower():
-        raise NoiseBenchError(f"ngspice failed in {name}, see {log}")
-    return text
+    try:
+        return ngspice.run(folder, name, "\n".join(lines + ["", ".end", ""]), label="noise")
+    except ngspice.SimulationError as error:
+        raise NoiseBenchError(str(error)) from None
 
 
 def control(lines):

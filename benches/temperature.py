@@ -6,9 +6,11 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import time as clock
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import ngspice  # noqa: E402
 
 REFERENCE_HZ = 50e6
 WINDOW = 64
@@ -164,15 +166,12 @@ class Chain:
     def run(self, key):
         temp, vdd, band, vint = key
         name = f"tune_t{temp}_v{vdd}_b{band}_" + ("vmid" if vint is None else f"{vint:.4f}")
-        path = self.folder / f"{name}.sp"
-        path.write_text(self.deck(name, temp, vdd, band, vint))
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
-        text = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(text)
         # A ring starved at vint = 0.4 V can be too slow for the later edges, so their measures may fail.
-        errors = [line for line in re.findall(r"(?im)^\s*error.*$", text) if not re.search(r"measure\s+edge\d", line)]
-        if done.returncode != 0 or errors or "simulation interrupted" in text.lower():
-            raise SystemExit(f"temperature: ngspice failed in {name}, see {self.folder / name}.log")
+        try:
+            text = ngspice.run(self.folder, name, self.deck(name, temp, vdd, band, vint),
+                               tolerated=r"measure\s+edge\d", label="temperature")
+        except ngspice.SimulationError as error:
+            raise SystemExit(f"temperature: {error}") from None
         edges = {int(rise): float(value) for rise, value in re.findall(r"(?m)^edge(\d)\s*=\s*([-+0-9.eE]+)", text)}
         return ring_frequency(edges)
 

@@ -4,14 +4,13 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
-import time as clock
 
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import ngspice  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -23,9 +22,6 @@ WINDOW_HIGH_HZ = 800e6
 RUN = 40e-9
 SHORT_RUN = 20e-9
 SETTLED = 10e-9
-
-_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
-                    r"unable to open|^undefined parameter|too (few|many) parameters for subcircuit")
 
 
 class Environment:
@@ -74,17 +70,10 @@ class Environment:
             ".endc",
             ".end", ""])
         (self.folder / f"{name}_cells.spice").write_text(self.with_kit_cells(body))
-        path = self.folder / f"{name}.sp"
-        path.write_text(deck)
-        log = self.folder / f"{name}.log"
-        started = clock.time()
-        with open(log, "w") as output:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        print(f"* {name}: {clock.time() - started:.0f} s", file=sys.stderr)
-        if done.returncode != 0 or _ERROR.search(text):
-            raise SystemExit(f"{self.bench}: ngspice failed in {name}, see {log}")
-        return text
+        try:
+            return ngspice.run(self.folder, name, deck, label=self.bench)
+        except ngspice.SimulationError as error:
+            raise SystemExit(f"{self.bench}: {error}") from None
 
 
 def level(code, bit, vdd):
