@@ -9,6 +9,7 @@ import sys
 import time as clock
 
 import numpy
+import scipy.optimize
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
@@ -372,8 +373,10 @@ def static_figures(tables, vdd):
     ac = tables["static_ac.txt"]
     figures.update(passives(ac["frequency"], ac["yp_re"], ac["yp_im"], ac["yi_im"]))
     figures["vtoi_prop_pole_hz"] = pole(ac["frequency"], ac["gp_re"], ac["gp_im"])
-    figures["vtoi_int_pole_hz"], figures["vtoi_int_zero_hz"] = pole_zero(
-        ac["frequency"], tables["static_ac_int.txt"]["gi_re"], tables["static_ac_int.txt"]["gi_im"])
+    fit = resonant(ac["frequency"], tables["static_ac_int.txt"]["gi_re"], tables["static_ac_int.txt"]["gi_im"])
+    figures["vtoi_int_zero_hz"] = fit["zero_hz"]
+    figures["vtoi_int_resonance_hz"] = fit["resonance_hz"]
+    figures["vtoi_int_q"] = fit["q"]
 
     # vtoi_prop: slope at vref, and its share as the drop to vp - vref = PROPORTIONAL_OFF (band 5, vmid)
     sweep = tables["static_vp.txt"]["i(v.xchain.vsense)"]
@@ -411,49 +414,69 @@ def pole(frequency, real, imaginary, at=3e6):
     return min(at / numpy.tan(lag_at), 1e11)
 
 
-FIT_TOP_HZ = 4e6
+# vtoi_int peaks at 7.9 MHz at ss, 10 MHz at tt and 12.6 MHz at ff (model bench, schematic). Above
+# the peak the force amplifiers add lag that a second-order transfer can't follow, and at ss a fit
+# up to 12.6 MHz misses by 17 %. So the fit stops at 10 MHz, past the peak at ss and tt. At ff it
+# misses the peak, outside the band, by 8 %.
+FIT_TOP_HZ = 10e6
 FIT_TOLERANCE = 0.15
 
 
-def pole_zero(frequency, real, imaginary):
-    """Pole and zero of g0 (1 + s/w_z) / (1 + s/w_p), in Hz, fitted up to FIT_TOP_HZ.
+def resonant(frequency, real, imaginary):
+    """g0, zero, resonance and Q of g0 (1 + s/w_z) / (1 + s/(Q w_n) + s^2/w_n^2), in A/V and Hz.
 
-    vtoi_int has a direct path to the tail through its Miller capacitors, so its gain rises before
-    the force amplifiers' pole. We fit that path as a zero of the vint-to-tail transfer rather than as a
-    share of the pump current, because the model takes vint as its input. Above about 4 MHz the
-    block has a resonant peak near 10 MHz that one pole and one zero cannot follow, so we fit only up
-    to the highest loop bandwidth. A fit that misses a point in that band by more than FIT_TOLERANCE of
-    its magnitude is refused."""
+    vtoi_int's Miller capacitors pass current through the reference unit, which every output unit
+    copies, so the transfer from vint to the tail rises through a zero and peaks at a resonance of
+    the force loop. The fit runs up to FIT_TOP_HZ and is refused where it misses any point in that
+    band by more than FIT_TOLERANCE of its magnitude."""
     frequency = numpy.real(numpy.asarray(frequency, float))
     response = numpy.asarray(real, float) + 1j * numpy.asarray(imaginary, float)
     if frequency.ndim != 1 or response.shape != frequency.shape:
         raise BlockError(f"a converter's AC sweep has {len(frequency)} points and {response.size} values")
     inside = frequency <= FIT_TOP_HZ * (1 + 1e-9)
     frequency, response = frequency[inside], response[inside]
-    if len(frequency) < 4:
-        raise BlockError(f"a converter's AC sweep has {len(frequency)} points up to {FIT_TOP_HZ:g} Hz, 4 needed")
+    # the low-frequency plateau must be in the sweep
+    if len(frequency) < 6 or frequency[0] > frequency[-1] / 50:
+        raise BlockError(f"a converter's AC sweep has {len(frequency)} points up to {FIT_TOP_HZ:g} Hz, "
+                         f"6 from a fiftieth of the top needed")
     if not numpy.all(numpy.isfinite(response)) or numpy.any(response == 0):
         raise BlockError("a converter's AC sweep holds a zero or non-finite value")
     s = 2j * numpy.pi * frequency
 
-    # H = g0 + b s - c s H, linear in g0, b = g0/w_z, c = 1/w_p, each point weighted by 1/|H|
+    # start: H (1 + c1 s + c2 s^2) = g0 + b s, linear in g0, b = g0/w_z, c1 = 1/(Q w_n) and
+    # c2 = 1/w_n^2, each point weighted by 1/|H|
     weight = 1 / numpy.abs(response)
-    columns = numpy.stack([numpy.ones_like(s), s, -s * response], axis=1) * weight[:, None]
+    columns = numpy.stack([numpy.ones_like(s), s, -s * response, -s * s * response], axis=1) * weight[:, None]
     target = response * weight
     matrix = numpy.concatenate([columns.real, columns.imag])
     vector = numpy.concatenate([target.real, target.imag])
-    (g0, b, c), *_ = numpy.linalg.lstsq(matrix, vector, rcond=None)
-    if not (g0 > 0 and b > 0 and c > 0):
-        raise BlockError(f"a converter does not fit one pole and one zero (g0 {g0:g}, g0/w_z {b:g}, 1/w_p {c:g})")
+    (g0, b, c1, c2), *_ = numpy.linalg.lstsq(matrix, vector, rcond=None)
+    if not (g0 > 0 and b > 0 and c1 > 0 and c2 > 0):
+        raise BlockError(f"a converter does not fit a zero and a resonant pair "
+                         f"(g0 {g0:g}, g0/w_z {b:g}, 1/(Q w_n) {c1:g}, 1/w_n^2 {c2:g})")
+    start = numpy.array([g0, g0 / b, 1 / numpy.sqrt(c2), numpy.sqrt(c2) / c1])
 
-    fitted = (g0 + b * s) / (1 + c * s)
-    miss = float(numpy.max(numpy.abs(fitted - response) / numpy.abs(response)))
+    def transfer(values):
+        gain, zero, natural, quality = values
+        return gain * (1 + s / zero) / (1 + s / (quality * natural) + (s / natural) ** 2)
+
+    # refinement of the relative error, in factors of the linear start
+    def relative(factors):
+        error = (transfer(start * factors) - response) / numpy.abs(response)
+        return numpy.concatenate([error.real, error.imag])
+
+    refined = scipy.optimize.least_squares(relative, numpy.ones(4), x_scale=numpy.full(4, 0.1), max_nfev=200)
+    gain, zero, natural, quality = start * refined.x
+    if not (gain > 0 and zero > 0 and natural > 0 and quality > 0):
+        raise BlockError(f"a converter's resonant fit is not physical (g0 {gain:g}, w_z {zero:g}, "
+                         f"w_n {natural:g}, Q {quality:g})")
+
+    miss = float(numpy.max(numpy.abs(transfer((gain, zero, natural, quality)) - response) / numpy.abs(response)))
     if miss > FIT_TOLERANCE:
-        raise BlockError(f"a converter's pole-zero fit misses the sweep by {100 * miss:.1f} % "
+        raise BlockError(f"a converter's resonant fit misses the sweep by {100 * miss:.1f} % "
                          f"(at most {100 * FIT_TOLERANCE:.0f} %)")
-    pole_hz = min(1 / (2 * numpy.pi * c), params.NO_POLE_HZ)
-    zero_hz = min(g0 / (2 * numpy.pi * b), params.NO_POLE_HZ)
-    return float(pole_hz), float(zero_hz)
+    return {"gain_a_per_v": float(gain), "zero_hz": float(min(zero / (2 * numpy.pi), params.NO_POLE_HZ)),
+            "resonance_hz": float(natural / (2 * numpy.pi)), "q": float(quality), "miss": miss}
 
 
 # R_P from the real part at the lowest frequency, C_P at the C_P pole's decade, C_I at 1 MHz

@@ -20,6 +20,7 @@ module model_loop_tb;
   real enable_ns = 0.0;
   real stop_ns = 2000.0;
   real scale = 1.0;
+  real preset_ns = 0.0;
 
   initial begin
     if (!$value$plusargs("band=%d", value)) $fatal(1, "model_loop_tb: +band= missing");
@@ -35,6 +36,15 @@ module model_loop_tb;
     void'($value$plusargs("stop_ns=%f", stop_ns));
     void'($value$plusargs("ring_scale=%f", scale));
     dut.ring_scale = scale;
+  end
+
+  // preset from preset_ns on, which steps vint to vmid
+  initial begin
+    #0;
+    if ($value$plusargs("preset_ns=%f", preset_ns)) begin
+      #(preset_ns);
+      preset = 1;
+    end
   end
 
   // guard cleared in reset, PFD and integral pump released at enable_ns

@@ -31,7 +31,7 @@ module catwalk_rnm_loop (
   real vtoi_int_quiescent_a [BANDS];
   real vtoi_int_gm_a_per_v [BANDS];
   real vtoi_prop_quiescent_a, vtoi_prop_gm_a_per_v;
-  real vtoi_prop_pole_hz, vtoi_int_pole_hz, vtoi_int_zero_hz;
+  real vtoi_prop_pole_hz, vtoi_int_zero_hz, vtoi_int_resonance_hz, vtoi_int_q;
   real cp_prop_up_a_per_lsb, cp_prop_dn_a_per_lsb;
   real cp_int_up_a_per_lsb, cp_int_dn_a_per_lsb;
   real r_p_ohm, c_p_f, c_i_f, hold_leakage_a;
@@ -51,9 +51,9 @@ module catwalk_rnm_loop (
   real phase_error_time_s;
   int  phase_errors = 0;
 
-  // loop state; integral_excess is the low-passed share of vtoi_int, before its direct path
+  // loop state; integral_lowpass is vtoi_int's resonant state z and integral_slope its dz/dt
   real vp_offset;
-  real proportional_excess, integral_excess;
+  real proportional_excess, integral_lowpass, integral_slope;
   real ring_cycles;
   real last_s;
   real scale_in_use;
@@ -122,8 +122,9 @@ module catwalk_rnm_loop (
     vtoi_prop_quiescent_a = read_value(fd, "vtoi_prop_quiescent_a");
     vtoi_prop_gm_a_per_v = read_value(fd, "vtoi_prop_gm_a_per_v");
     vtoi_prop_pole_hz = read_value(fd, "vtoi_prop_pole_hz");
-    vtoi_int_pole_hz = read_value(fd, "vtoi_int_pole_hz");
     vtoi_int_zero_hz = read_value(fd, "vtoi_int_zero_hz");
+    vtoi_int_resonance_hz = read_value(fd, "vtoi_int_resonance_hz");
+    vtoi_int_q = read_value(fd, "vtoi_int_q");
     cp_prop_up_a_per_lsb = read_value(fd, "cp_prop_up_a_per_lsb");
     cp_prop_dn_a_per_lsb = read_value(fd, "cp_prop_dn_a_per_lsb");
     cp_int_up_a_per_lsb = read_value(fd, "cp_int_up_a_per_lsb");
@@ -160,13 +161,9 @@ module catwalk_rnm_loop (
     return current > 0.0 ? current : 0.0;
   endfunction
 
-  // vtoi_int as g_mi [a v + (1 - a) lowpass(v)], with a = w_p / w_z its direct share
-  function automatic real direct_share();
-    return vtoi_int_pole_hz / vtoi_int_zero_hz;
-  endfunction
-
+  // vtoi_int as g_mi (1 + s/w_z) / (1 + s/(Q w_n) + s^2/w_n^2): the output is z + (dz/dt)/w_z
   function automatic real integral_output();
-    return direct_share() * vtoi_int_gm_a_per_v[band_now] * (vint - vmid_v) + (1.0 - direct_share()) * integral_excess;
+    return integral_lowpass + integral_slope / (2.0 * 3.141592653589793 * vtoi_int_zero_hz);
   endfunction
 
   function automatic real tail_current();
@@ -217,29 +214,85 @@ module catwalk_rnm_loop (
   //   vp - vref   = x_end + (x0 - x_end) exp(-t / tau),   x_end = I_pump R_P, tau = R_P C_P
   //   vint        = vint0 + ramp t,                       ramp = I_int / C_I
   //   vtoi_prop's excess current lags g_m times vp - vref by one pole
-  //   vtoi_int adds a share a of g_m (vint - vmid) at once and 1 - a of it through its pole
+  //   vtoi_int's z follows z''/w_n^2 + z'/(Q w_n) + z = g_m (vint - vmid), its output is z + z'/w_z
   //   f           = f0 + K (I_sum - I_sum0),              K the ring curve's slope at I_sum0
   // The ring curve is linearised at each event, so the phase below is exact for a locally linear
   // ring. Events come every few nanoseconds, which keeps the curvature error far below 1 fs.
-  real tau_s, tau_prop_s, tau_int_s;
-  real x_end, x_span, prop_lag, int_ramp, int_lag;
+  real tau_s, tau_prop_s;
+  real x_end, x_span, prop_lag;
   real start_hz, prop_hz_per_a, int_hz_per_a;
+
+  // vtoi_int between events. With vint a ramp the drive is d0 + r t, whose particular solution is
+  // z_p = d0 + r (t - 1/(Q w_n)). The rest, e = z - z_p, rings down as
+  //   e(t)  = even(t) e0 + odd(t) (sigma e0 + e0')
+  //   e'(t) = even(t) e0' - odd(t) (w_n^2 e0 + sigma e0')
+  // with sigma = w_n/(2Q), even = exp(-sigma t) cos(w_d t) and odd = exp(-sigma t) sin(w_d t)/w_d.
+  real int_natural, int_zero, int_sigma, int_damped, int_beat;
+  real int_drive, int_ramp, int_rest, int_rest_slope, int_output_start;
 
   function automatic real settled(input real tau, input real dt);
     return tau * (1.0 - $exp(-dt / tau));
+  endfunction
+
+  // int_beat is w_d^2 = w_n^2 - sigma^2. Overdamped, w_d turns imaginary and the pair splits into
+  // two real decays, which are taken apart so that a far pole can't overflow cosh.
+  function automatic real even_decay(input real dt);
+    real fast, slow;
+    if (int_beat > 1.0e-9 * int_natural * int_natural) return $exp(-int_sigma * dt) * $cos(int_damped * dt);
+    if (int_beat > -1.0e-9 * int_natural * int_natural) return $exp(-int_sigma * dt);
+    fast = int_sigma + int_damped;
+    slow = int_natural * int_natural / fast;
+    return 0.5 * ($exp(-slow * dt) + $exp(-fast * dt));
+  endfunction
+
+  function automatic real odd_decay(input real dt);
+    real fast, slow;
+    if (int_beat > 1.0e-9 * int_natural * int_natural) return $exp(-int_sigma * dt) * $sin(int_damped * dt) / int_damped;
+    if (int_beat > -1.0e-9 * int_natural * int_natural) return dt * $exp(-int_sigma * dt);
+    fast = int_sigma + int_damped;
+    slow = int_natural * int_natural / fast;
+    return ($exp(-slow * dt) - $exp(-fast * dt)) / (2.0 * int_damped);
+  endfunction
+
+  function automatic real lowpass_after(input real dt);
+    return int_drive + int_ramp * (dt - 1.0 / (vtoi_int_q * int_natural))
+         + even_decay(dt) * int_rest + odd_decay(dt) * (int_sigma * int_rest + int_rest_slope);
+  endfunction
+
+  function automatic real slope_after(input real dt);
+    return int_ramp + even_decay(dt) * int_rest_slope
+         - odd_decay(dt) * (int_natural * int_natural * int_rest + int_sigma * int_rest_slope);
+  endfunction
+
+  // The area of z comes from integrating its own equation once:
+  //   area of z = area of the drive - (z'(t) - z'(0))/w_n^2 - (z(t) - z(0))/(Q w_n)
+  function automatic real integral_output_area(input real dt);
+    real lowpass_rise, slope_rise, lowpass_area;
+    lowpass_rise = lowpass_after(dt) - integral_lowpass;
+    slope_rise = slope_after(dt) - integral_slope;
+    lowpass_area = int_drive * dt + 0.5 * int_ramp * dt * dt
+                 - slope_rise / (int_natural * int_natural) - lowpass_rise / (vtoi_int_q * int_natural);
+    return lowpass_area + lowpass_rise / int_zero;
   endfunction
 
   task automatic linearise();
     real gain, k;
     tau_s = r_p_ohm * c_p_f;
     tau_prop_s = 1.0 / (2.0 * 3.141592653589793 * vtoi_prop_pole_hz);
-    tau_int_s = 1.0 / (2.0 * 3.141592653589793 * vtoi_int_pole_hz);
     if (tau_s - tau_prop_s < 1.0e-6 * tau_s && tau_prop_s - tau_s < 1.0e-6 * tau_s) tau_prop_s = tau_s * (1.0 + 1.0e-6);
     x_end = proportional_pump() * r_p_ohm;
     x_span = vtoi_prop_gm_a_per_v * (vp_offset - x_end) * tau_s / (tau_s - tau_prop_s);
     prop_lag = proportional_excess - vtoi_prop_gm_a_per_v * x_end - x_span;
+    int_natural = 2.0 * 3.141592653589793 * vtoi_int_resonance_hz;
+    int_zero = 2.0 * 3.141592653589793 * vtoi_int_zero_hz;
+    int_sigma = int_natural / (2.0 * vtoi_int_q);
+    int_beat = int_natural * int_natural - int_sigma * int_sigma;
+    int_damped = $sqrt(int_beat > 0.0 ? int_beat : -int_beat);
+    int_drive = vtoi_int_gm_a_per_v[band_now] * (vint - vmid_v);
     int_ramp = preset_now ? 0.0 : vtoi_int_gm_a_per_v[band_now] * integral_pump() / c_i_f;
-    int_lag = integral_excess - vtoi_int_gm_a_per_v[band_now] * (vint - vmid_v) + int_ramp * tau_int_s;
+    int_rest = integral_lowpass - (int_drive - int_ramp / (vtoi_int_q * int_natural));
+    int_rest_slope = integral_slope - int_ramp;
+    int_output_start = integral_output();
     start_hz = scale_in_use * ring_frequency(isum_a);
     gain = scale_in_use * ring_slope(isum_a);
     prop_hz_per_a = proportional_current(proportional_excess) > 0.0 ? gain : 0.0;
@@ -249,14 +302,14 @@ module catwalk_rnm_loop (
   function automatic real cycles_after(input real dt);
     real prop, integral;
     prop = x_span * (settled(tau_s, dt) - dt) + prop_lag * (settled(tau_prop_s, dt) - dt);
-    integral = 0.5 * int_ramp * dt * dt + (1.0 - direct_share()) * int_lag * (settled(tau_int_s, dt) - dt);
+    integral = integral_output_area(dt) - int_output_start * dt;
     return start_hz * dt + prop_hz_per_a * prop + int_hz_per_a * integral;
   endfunction
 
   function automatic real rate_after(input real dt);
     real prop, integral, rate;
     prop = x_span * ($exp(-dt / tau_s) - 1.0) + prop_lag * ($exp(-dt / tau_prop_s) - 1.0);
-    integral = int_ramp * dt + (1.0 - direct_share()) * int_lag * ($exp(-dt / tau_int_s) - 1.0);
+    integral = lowpass_after(dt) + slope_after(dt) / int_zero - int_output_start;
     rate = start_hz + prop_hz_per_a * prop + int_hz_per_a * integral;
     return rate > 1.0e6 ? rate : 1.0e6;
   endfunction
@@ -272,8 +325,8 @@ module catwalk_rnm_loop (
       vp_offset = x_end + (vp_offset - x_end) * $exp(-dt / tau_s);
       if (preset_now) vint_end = vmid_v;
       else vint_end = vint + integral_pump() / c_i_f * dt;
-      integral_excess = vtoi_int_gm_a_per_v[band_now] * (vint - vmid_v) + int_ramp * (dt - tau_int_s)
-                      + int_lag * $exp(-dt / tau_int_s);
+      integral_lowpass = lowpass_after(dt);
+      integral_slope = slope_after(dt);
       vint = vint_end < 0.0 ? 0.0 : (vint_end > vdd_v ? vdd_v : vint_end);
       last_s = now_s();
     end
@@ -472,7 +525,8 @@ module catwalk_rnm_loop (
     end
     vp_offset = 0.0;
     proportional_excess = 0.0;
-    integral_excess = vtoi_int_gm_a_per_v[band] * (vint - vmid_v);
+    integral_lowpass = vtoi_int_gm_a_per_v[band] * (vint - vmid_v);
+    integral_slope = 0.0;
     ring_cycles = 0.0;
     last_s = now_s();
     reference_at = 0.0;

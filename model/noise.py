@@ -129,8 +129,9 @@ class Loop:
     delay_s: float
     reference_hz: float = REFERENCE_HZ
     pole_prop_hz: float = params.NO_POLE_HZ
-    pole_int_hz: float = params.NO_POLE_HZ
     zero_int_hz: float = params.NO_POLE_HZ
+    resonance_int_hz: float = params.FAR_POLE_HZ
+    q_int: float = 0.5
 
     @classmethod
     def from_design(cls, kp_hz, zeta, n_div=16, pole_hz=10e6, delay_s=0.5 / REFERENCE_HZ):
@@ -161,10 +162,15 @@ class Loop:
         return control.tf([self.r_p], [self.r_p * self.c_p, 1])
 
     def converter(self, path):
-        """A converter's own pole, and vtoi_int's zero, from its input voltage to its output current."""
-        pole = 2 * math.pi * (self.pole_prop_hz if path == "prop" else self.pole_int_hz)
-        zero = 2 * math.pi * (params.NO_POLE_HZ if path == "prop" else self.zero_int_hz)
-        return control.tf([1 / zero, 1], [1 / pole, 1])
+        """A converter's dynamics from its input voltage to its output current, unit gain at DC.
+
+        vtoi_prop has one real pole. vtoi_int has a zero and a resonant pair,
+        (1 + s/w_z) / (1 + s/(Q w_n) + s^2/w_n^2)."""
+        if path == "prop":
+            return control.tf([1], [1 / (2 * math.pi * self.pole_prop_hz), 1])
+        zero = 2 * math.pi * self.zero_int_hz
+        natural = 2 * math.pi * self.resonance_int_hz
+        return control.tf([1 / zero, 1], [1 / natural ** 2, 1 / (self.q_int * natural), 1])
 
     def forward(self):
         """Pump current to ring frequency in Hz, both paths, without the delay."""
@@ -257,11 +263,11 @@ def loop_from_parameters(parameters, n_div, band=None, ip_code=None, ii_code=Non
     if ii_code is None:
         omega_z = 2 * math.pi * DESIGN_KP_HZ / (4 * DESIGN_ZETA ** 2)
         ii_code = clamp_code(omega_z * parameters["c_i_f"] * i_p * g_mp * r_p / g_mi / lsb_i)
+    zero_hz, resonance_hz, q = params.vtoi_int_dynamics(parameters)
     loop = Loop(k_i, i_p, lsb_i * ii_code, g_mp, g_mi, r_p, parameters["c_p_f"], parameters["c_i_f"], n_div,
                 0.5 / REFERENCE_HZ + parameters["divider_delay_s"],
                 pole_prop_hz=parameters.get("vtoi_prop_pole_hz", params.NO_POLE_HZ),
-                pole_int_hz=parameters.get("vtoi_int_pole_hz", params.NO_POLE_HZ),
-                zero_int_hz=parameters.get("vtoi_int_zero_hz", params.NO_POLE_HZ))
+                zero_int_hz=zero_hz, resonance_int_hz=resonance_hz, q_int=q)
     return loop, {"band": band, "ip_code": int(ip_code), "ii_code": int(ii_code), "isum_a": isum}
 
 

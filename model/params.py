@@ -42,15 +42,22 @@ RING_LISTS = {
     "ring_frequency_hz": ("Hz", 1e6, 1e10, "ring frequency at that current, ring_scale 1"),
 }
 
-# Converter poles and the vtoi_int zero may be left out of a typed-in set. A missing pole makes that
-# converter instantaneous and a missing zero leaves vtoi_int with its pole alone. blocks.py always
-# writes all three.
+# Converter dynamics may be left out of a typed-in set. A missing pole makes vtoi_prop
+# instantaneous, and vtoi_int without its resonance follows vint at once through its zero alone.
+# A typed-in set may give vtoi_int one real pole instead (vtoi_int_pole_hz), which is run as a pair
+# with its second pole at FAR_POLE_HZ. blocks.py writes the zero, the resonance and Q.
 POLES = {
     "vtoi_prop_pole_hz": ("Hz", 1e5, 1e11, "vtoi_prop pole, vp to tail current, as one real pole"),
     "vtoi_int_pole_hz": ("Hz", 1e3, 1e11, "vtoi_int pole, vint to tail current, as one real pole"),
     "vtoi_int_zero_hz": ("Hz", 1e3, 1e11, "vtoi_int zero, the direct path from vint to tail current"),
+    "vtoi_int_resonance_hz": ("Hz", 1e5, 1e11, "vtoi_int resonance w_n/2pi, vint to tail current"),
+    "vtoi_int_q": ("", 0.05, 20.0, "Q of the vtoi_int resonance"),
 }
 NO_POLE_HZ = 1e11
+
+# The far pole of a vtoi_int that is given one real pole or none. At 1e11 Hz its lag alone moved a
+# pumped divider edge by 2 fs, so it sits higher.
+FAR_POLE_HZ = 1e13
 
 TEXTS = {
     "corner": "corner the figures were measured at",
@@ -116,6 +123,10 @@ def validate(raw):
         raise ParameterError("ring_isum_a must rise from point to point")
     if any(later <= earlier for earlier, later in zip(hertz, hertz[1:])):
         raise ParameterError("ring_frequency_hz must rise with ring_isum_a")
+    if ("vtoi_int_resonance_hz" in checked) != ("vtoi_int_q" in checked):
+        raise ParameterError("vtoi_int_resonance_hz and vtoi_int_q go together")
+    if "vtoi_int_resonance_hz" in checked and "vtoi_int_pole_hz" in checked:
+        raise ParameterError("vtoi_int takes either vtoi_int_pole_hz or a resonance, not both")
     if checked["guard_armed_s"] >= checked["guard_s"]:
         raise ParameterError("guard_armed_s must be shorter than guard_s")
     return checked
@@ -160,8 +171,11 @@ def simulator_lines(parameters):
             put(f"{name}[{band}]", value)
     put("vtoi_prop_quiescent_a", checked["vtoi_prop_quiescent_a"])
     put("vtoi_prop_gm_a_per_v", checked["vtoi_prop_gm_a_per_v"])
-    for name in POLES:
-        put(name, checked.get(name, NO_POLE_HZ))
+    put("vtoi_prop_pole_hz", checked.get("vtoi_prop_pole_hz", NO_POLE_HZ))
+    zero_hz, resonance_hz, q = vtoi_int_dynamics(checked)
+    put("vtoi_int_zero_hz", zero_hz)
+    put("vtoi_int_resonance_hz", resonance_hz)
+    put("vtoi_int_q", q)
     for name in ("cp_prop_up_a_per_lsb", "cp_prop_dn_a_per_lsb",
                  "cp_int_up_a_per_lsb", "cp_int_dn_a_per_lsb", "r_p_ohm", "c_p_f", "c_i_f", "hold_leakage_a",
                  "pfd_reset_delay_s", "divider_delay_s", "guard_s", "guard_armed_s", "slip_s"):
@@ -171,6 +185,21 @@ def simulator_lines(parameters):
         for index, value in enumerate(checked[name]):
             put(f"{name}[{index}]", value)
     return lines
+
+
+def vtoi_int_dynamics(parameters):
+    """Zero, resonance and Q of vtoi_int's g0 (1 + s/w_z) / (1 + s/(Q w_n) + s^2/w_n^2), in Hz.
+
+    One real pole p is taken as the pair p and FAR_POLE_HZ, whose w_n is the geometric mean and whose
+    Q is w_n over their sum. Without either the pair sits at FAR_POLE_HZ, critically damped."""
+    zero_hz = parameters.get("vtoi_int_zero_hz", NO_POLE_HZ)
+    if "vtoi_int_resonance_hz" in parameters:
+        return zero_hz, parameters["vtoi_int_resonance_hz"], parameters["vtoi_int_q"]
+    if "vtoi_int_pole_hz" in parameters:
+        pole_hz = parameters["vtoi_int_pole_hz"]
+        resonance_hz = math.sqrt(pole_hz * FAR_POLE_HZ)
+        return zero_hz, resonance_hz, resonance_hz / (pole_hz + FAR_POLE_HZ)
+    return zero_hz, FAR_POLE_HZ, 0.5
 
 
 def write_simulator_file(parameters, path):

@@ -109,61 +109,88 @@ def test_divider_delay_and_ring_table():
     assert figures["ring_frequency_hz"] == pytest.approx([600e6, 900e6, 1200e6], rel=1e-3)
 
 
-@pytest.mark.parametrize("pole_hz, zero_hz", [(4.5e6, 2e6), (2e6, 4.5e6), (40e6, 3e6)])
-def test_pole_zero_recovers_a_known_response(pole_hz, zero_hz):
-    frequency = numpy.geomspace(1e5, 1e8, 31)
-    response = 2.06e-4 * (1 + 1j * frequency / zero_hz) / (1 + 1j * frequency / pole_hz)
-    pole, zero = blocks.pole_zero(frequency, response.real, response.imag)
-    assert pole == pytest.approx(pole_hz, rel=1e-3)
-    assert zero == pytest.approx(zero_hz, rel=1e-3)
+def resonant_response(frequency, gain=2.0e-4, zero_hz=2.7e6, resonance_hz=8.7e6, q=0.88):
+    s = 1j * numpy.asarray(frequency) / resonance_hz
+    return gain * (1 + 1j * numpy.asarray(frequency) / zero_hz) / (1 + s / q + s * s)
 
 
-def test_pole_zero_catches_a_swapped_sign_or_order():
-    frequency = numpy.geomspace(1e5, 1e8, 31)
-    response = 2.06e-4 * (1 + 1j * frequency / 2e6) / (1 + 1j * frequency / 4.5e6)
+SWEEP = numpy.geomspace(1e5, 1e8, 31)
 
-    # real and imaginary parts taken in the wrong order
+
+@pytest.mark.parametrize("zero_hz, resonance_hz, q", [(2.7e6, 8.7e6, 0.88), (2.05e6, 7.0e6, 0.96),
+                                                      (3.6e6, 11.1e6, 0.85), (1.0e6, 3.0e6, 0.4), (5e6, 4e6, 2.5)])
+def test_resonant_fit_recovers_a_known_response(zero_hz, resonance_hz, q):
+    response = resonant_response(SWEEP, 1.68e-4, zero_hz, resonance_hz, q)
+    fit = blocks.resonant(SWEEP, response.real, response.imag)
+    assert fit["gain_a_per_v"] == pytest.approx(1.68e-4, rel=0.01)
+    assert fit["zero_hz"] == pytest.approx(zero_hz, rel=0.01)
+    assert fit["resonance_hz"] == pytest.approx(resonance_hz, rel=0.01)
+    assert fit["q"] == pytest.approx(q, rel=0.01)
+    assert fit["miss"] < 1e-6
+
+
+def test_resonant_fit_ignores_points_above_its_top():
+    # an extra pole at 60 MHz bends the sweep above the fitted band only
+    response = resonant_response(SWEEP) / (1 + 1j * SWEEP / 60e6)
+    fit = blocks.resonant(SWEEP, response.real, response.imag)
+    assert fit["resonance_hz"] == pytest.approx(8.7e6, rel=0.1)
+    assert fit["miss"] < blocks.FIT_TOLERANCE
+    tight = SWEEP <= blocks.FIT_TOP_HZ * 1.0001
+    assert fit["miss"] == pytest.approx(numpy.max(numpy.abs(
+        resonant_response(SWEEP[tight], fit["gain_a_per_v"], fit["zero_hz"], fit["resonance_hz"], fit["q"])
+        - response[tight]) / numpy.abs(response[tight])), rel=1e-6)
+
+
+def test_resonant_fit_catches_a_swapped_sign_or_order():
+    response = resonant_response(SWEEP)
     with pytest.raises(blocks.BlockError):
-        blocks.pole_zero(frequency, response.imag, response.real)
-
-    # a right-half-plane zero has the same magnitude and must not fit
-    flipped = 2.06e-4 * (1 - 1j * frequency / 2e6) / (1 + 1j * frequency / 4.5e6)
+        blocks.resonant(SWEEP, response.imag, response.real)
     with pytest.raises(blocks.BlockError):
-        blocks.pole_zero(frequency, flipped.real, flipped.imag)
+        blocks.resonant(SWEEP, -response.real, -response.imag)
+
+    # a right-half-plane zero or a growing pair have the same magnitude and must not fit
+    s = 1j * SWEEP / 8.7e6
+    flipped = 2e-4 * (1 - 1j * SWEEP / 2.7e6) / (1 + s / 0.88 + s * s)
     with pytest.raises(blocks.BlockError):
-        blocks.pole_zero(frequency, -response.real, -response.imag)
+        blocks.resonant(SWEEP, flipped.real, flipped.imag)
+    growing = 2e-4 * (1 + 1j * SWEEP / 2.7e6) / (1 - s / 0.88 + s * s)
+    with pytest.raises(blocks.BlockError, match="not physical|does not fit|misses"):
+        blocks.resonant(SWEEP, growing.real, growing.imag)
 
 
-def test_pole_zero_refuses_garbled_sweeps():
-    frequency = numpy.geomspace(1e5, 1e8, 31)
-    response = 2.06e-4 * (1 + 1j * frequency / 2e6) / (1 + 1j * frequency / 4.5e6)
+def test_resonant_fit_fails_a_band_off_by_two():
+    response = resonant_response(SWEEP)
+    for band in ((1e5, 3e5), (1.5e6, 3.5e6), (6e6, 10e6)):
+        off = response.copy()
+        inside = (SWEEP >= band[0]) & (SWEEP <= band[1])
+        off[inside] *= 2
+        with pytest.raises(blocks.BlockError, match="misses"):
+            blocks.resonant(SWEEP, off.real, off.imag)
 
-    # a resonant pair at 3 MHz is no longer one pole and one zero
-    ratio = frequency / 3e6
-    second = response / (1 - ratio ** 2 + 1j * ratio / 3)
-    with pytest.raises(blocks.BlockError, match="misses|does not fit"):
-        blocks.pole_zero(frequency, second.real, second.imag)
+    # the same above the fitted band changes nothing
+    off = response.copy()
+    off[SWEEP > 1.5 * blocks.FIT_TOP_HZ] *= 2
+    assert blocks.resonant(SWEEP, off.real, off.imag)["q"] == pytest.approx(0.88, rel=1e-3)
 
+
+def test_resonant_fit_refuses_garbled_sweeps():
+    response = resonant_response(SWEEP)
     noisy = response * (1 + 0.4 * numpy.cos(numpy.arange(31)))
-    with pytest.raises(blocks.BlockError, match="misses|does not fit"):
-        blocks.pole_zero(frequency, noisy.real, noisy.imag)
+    with pytest.raises(blocks.BlockError, match="misses|does not fit|not physical"):
+        blocks.resonant(SWEEP, noisy.real, noisy.imag)
 
     broken = response.copy()
     broken[7] = numpy.nan
     with pytest.raises(blocks.BlockError, match="non-finite"):
-        blocks.pole_zero(frequency, broken.real, broken.imag)
+        blocks.resonant(SWEEP, broken.real, broken.imag)
+    broken[7] = 0
+    with pytest.raises(blocks.BlockError, match="non-finite"):
+        blocks.resonant(SWEEP, broken.real, broken.imag)
     with pytest.raises(blocks.BlockError, match="points"):
-        blocks.pole_zero(frequency[:3], response.real[:3], response.imag[:3])
+        blocks.resonant(SWEEP[:5], response.real[:5], response.imag[:5])
     with pytest.raises(blocks.BlockError, match="points"):
-        blocks.pole_zero(frequency[25:], response.real[25:], response.imag[25:])
+        blocks.resonant(SWEEP[12:], response.real[12:], response.imag[12:])
     with pytest.raises(blocks.BlockError, match="points"):
-        blocks.pole_zero(frequency, response.real[:30], response.imag[:30])
-
-
-def test_pole_zero_tells_a_factor_of_two():
-    frequency = numpy.geomspace(1e5, 1e8, 31)
-    response = 2.06e-4 * (1 + 1j * frequency / 2e6) / (1 + 1j * frequency / 4.5e6)
-    doubled = 2.06e-4 * (1 + 1j * frequency / 1e6) / (1 + 1j * frequency / 4.5e6)
-    _, zero = blocks.pole_zero(frequency, response.real, response.imag)
-    _, doubled_zero = blocks.pole_zero(frequency, doubled.real, doubled.imag)
-    assert zero == pytest.approx(2 * doubled_zero, rel=1e-3)
+        blocks.resonant(SWEEP, response.real[:30], response.imag[:30])
+    with pytest.raises(blocks.BlockError, match="points"):
+        blocks.resonant(SWEEP[25:], response.real[25:], response.imag[25:])

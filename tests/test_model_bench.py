@@ -243,3 +243,75 @@ def test_pumped_phase_matches_a_fine_integration(tmp_path, zero_hz):
     assert model_edges[0] == pytest.approx(divider, abs=3e-15)
     assert model_edges[1] == pytest.approx(second, abs=3e-15)
     assert reference + PERIOD < second
+
+
+@needs_icarus
+@pytest.mark.parametrize("case", ["ramp", "step"])
+def test_resonant_converter_matches_a_fine_integration(tmp_path, case):
+    # vtoi_int as a zero and a resonant pair (the ss fit) with the PFD held off. In "ramp" the hold
+    # leakage ramps vint from the start, and in "step" preset steps vint to vmid at 100 ns. scipy
+    # integrates the same equations, and every divider edge must agree to the femtosecond.
+    from scipy.integrate import solve_ivp
+
+    parameters = params.load(CASE)
+    parameters.pop("vtoi_int_pole_hz", None)
+    parameters.update({"ring_isum_a": [100e-6, 800e-6], "ring_frequency_hz": [300e6, 1500e6],
+                       "vtoi_prop_pole_hz": 40e6, "vtoi_int_zero_hz": 2.05e6, "vtoi_int_resonance_hz": 7.0e6,
+                       "vtoi_int_q": 0.96, "hold_leakage_a": 1e-6 if case == "ramp" else 0.0})
+    band, n_div, step_at = 5, 16, 100e-9
+    parameters["vtoi_int_gm_a_per_v"][band] = 2e-4
+    p = parameters
+    vint0 = p["vmid_v"] - 0.05
+    scale = 800e6 / params.ring_frequency(p, params.isum(p, band, p["vmid_v"]))[0]
+    params.write_simulator_file(parameters, tmp_path / "p.txt")
+    runner = model_bench.build(tmp_path, "model_loop_tb", [model_bench.MODEL, model_bench.LOOP_BENCH], "icarus")
+    arguments = [f"+params={tmp_path / 'p.txt'}", f"+band={band}", "+ip_code=14", "+ii_code=10", f"+n_div={n_div}",
+                 f"+ring_scale={scale:.15g}", f"+vint_start={vint0}", "+first_ns=20", "+enable_ns=100000",
+                 "+stop_ns=400"]
+    if case == "step":
+        arguments.append(f"+preset_ns={step_at * 1e9}")
+    times, errors, _ = model_bench.run(runner, tmp_path, case, arguments)
+    model_edges = times + errors
+    assert len(model_edges) >= 15
+
+    g_i = p["vtoi_int_gm_a_per_v"][band]
+    natural, zero, q = 2 * math.pi * 7.0e6, 2 * math.pi * 2.05e6, 0.96
+    slope = (1500e6 - 300e6) / 700e-6
+    ramp = p["hold_leakage_a"] / p["c_i_f"]
+
+    def derivative(held):
+        def f(t, state):
+            vint, z, z_slope, cycles = state
+            drive = g_i * (vint - p["vmid_v"])
+            current = (p["band_dac_a"][band] + p["vtoi_int_quiescent_a"][band] + z + z_slope / zero
+                       + p["vtoi_prop_quiescent_a"])
+            return [0.0 if held else ramp, z_slope, natural ** 2 * (drive - z - z_slope / (q * natural)),
+                    scale * (300e6 + slope * (current - 100e-6))]
+        return f
+
+    def crossing(count):
+        def event(t, state):
+            return state[3] - count
+        return event
+
+    counts = [n_div * k for k in range(1, 40)]
+    options = {"rtol": 1e-12, "atol": 1e-18, "method": "DOP853", "events": [crossing(count) for count in counts]}
+    start = 1e-15
+    state = [vint0, g_i * (vint0 - p["vmid_v"]), 0.0, 0.0]
+    stop = 400e-9
+    if case == "step":
+        first = solve_ivp(derivative(False), (start, step_at), state, **options)
+        state = first.y[:, -1].copy()
+        state[0] = p["vmid_v"]
+        second = solve_ivp(derivative(True), (step_at, stop), state, **options)
+        counted = [*first.t_events, *second.t_events]
+    else:
+        done = solve_ivp(derivative(False), (start, stop), state, **options)
+        counted = done.t_events
+    edges = numpy.sort(numpy.concatenate([numpy.atleast_1d(t) for t in counted])) + p["divider_delay_s"]
+
+    nearest = edges[numpy.argmin(numpy.abs(edges[None, :] - model_edges[:, None]), axis=1)]
+    assert numpy.max(numpy.abs(model_edges - nearest)) < 3e-15
+    # the converter's ringing must show, or the test would not tell a wrong transient
+    steady = edges[0] + n_div / 800e6 * numpy.arange(len(edges))
+    assert numpy.ptp(edges - steady) > 100e-12

@@ -108,9 +108,17 @@ def test_converter_poles_act_on_their_own_path():
     loop.pole_prop_hz = 20e6
     slowed = loop.transfer("prop_node_current", offset)[0] / loop.transfer("isum_current", offset)[0]
     assert slowed == pytest.approx(plain / 2, rel=1e-6)
-    loop.pole_int_hz = 10e6
+    # at w_n the pair leaves Q, here 3, and a zero an octave below adds |1 + 2j|
+    loop.resonance_int_hz = 20e6
+    loop.q_int = 3.0
     ratio = loop.transfer("int_node_current", offset)[0] / loop.transfer("isum_current", offset)[0]
-    assert ratio == pytest.approx((loop.g_mi / (2 * math.pi * offset[0] * loop.c_i)) ** 2 / 5, rel=1e-6)
+    assert ratio == pytest.approx((loop.g_mi / (2 * math.pi * offset[0] * loop.c_i)) ** 2 * 9, rel=1e-6)
+    loop.zero_int_hz = 10e6
+    ratio = loop.transfer("int_node_current", offset)[0] / loop.transfer("isum_current", offset)[0]
+    assert ratio == pytest.approx((loop.g_mi / (2 * math.pi * offset[0] * loop.c_i)) ** 2 * 45, rel=1e-6)
+    converter = loop.converter("int")(2j * math.pi * offset[0])
+    assert abs(converter) == pytest.approx(3 * math.sqrt(5), rel=1e-9)
+    assert math.degrees(numpy.angle(converter)) == pytest.approx(math.degrees(math.atan(2)) - 90, rel=1e-9)
 
 
 # operating point and the whole estimate
@@ -246,9 +254,25 @@ def test_planted_faults_are_caught(fault, tmp_path):
 
 def test_integral_zero_lifts_its_own_path():
     loop = noise.Loop.from_design(1.1e6, 1.3)
-    loop.pole_int_hz = 25e6
+    loop.resonance_int_hz = 25e6
+    loop.q_int = 0.7
     offset = numpy.array([25e6])
     poled = loop.transfer("int_node_current", offset)[0] / loop.transfer("isum_current", offset)[0]
     loop.zero_int_hz = 25e6 / 3
     lifted = loop.transfer("int_node_current", offset)[0] / loop.transfer("isum_current", offset)[0]
     assert lifted == pytest.approx(poled * 10, rel=1e-6)
+
+
+def test_loop_takes_the_resonance_from_the_parameters():
+    values = dict(parameters())
+    values.pop("vtoi_int_pole_hz", None)
+    values.update({"vtoi_int_zero_hz": 2.05e6, "vtoi_int_resonance_hz": 7.0e6, "vtoi_int_q": 0.96})
+    loop, _ = noise.loop_from_parameters(values, 16)
+    assert (loop.zero_int_hz, loop.resonance_int_hz, loop.q_int) == (2.05e6, 7.0e6, 0.96)
+    values.pop("vtoi_int_resonance_hz")
+    values.pop("vtoi_int_q")
+    values["vtoi_int_pole_hz"] = 20e6
+    loop, _ = noise.loop_from_parameters(values, 16)
+    offset = 5e6
+    expected = (1 + 1j * offset / 2.05e6) / (1 + 1j * offset / 20e6)
+    assert loop.converter("int")(2j * math.pi * offset) == pytest.approx(expected, rel=1e-4)

@@ -126,11 +126,46 @@ def test_save_round_trip(good, tmp_path):
 
 def test_poles_optional_and_written(good):
     good.pop("vtoi_prop_pole_hz", None)
-    good["vtoi_int_pole_hz"] = 5e7
+    good.pop("vtoi_int_pole_hz", None)
+    good.update({"vtoi_int_zero_hz": 2.7e6, "vtoi_int_resonance_hz": 8.7e6, "vtoi_int_q": 0.88})
     lines = params.simulator_lines(good)
-    assert f"vtoi_prop_pole_hz {params.NO_POLE_HZ:.12e}" in lines
-    assert f"vtoi_int_pole_hz {5e7:.12e}" in lines
-    assert lines.index(f"vtoi_int_pole_hz {5e7:.12e}") == lines.index(f"vtoi_prop_pole_hz {params.NO_POLE_HZ:.12e}") + 1
+    start = lines.index(f"vtoi_prop_pole_hz {params.NO_POLE_HZ:.12e}")
+    assert lines[start + 1:start + 4] == [f"vtoi_int_zero_hz {2.7e6:.12e}", f"vtoi_int_resonance_hz {8.7e6:.12e}",
+                                          f"vtoi_int_q {0.88:.12e}"]
+
+
+def test_one_int_pole_runs_as_a_pair_with_a_far_pole(good):
+    good.pop("vtoi_int_resonance_hz", None)
+    good.pop("vtoi_int_q", None)
+    good["vtoi_int_pole_hz"] = 5e7
+    zero_hz, resonance_hz, q = params.vtoi_int_dynamics(params.validate(good))
+    # (1 + s/p)(1 + s/far) = 1 + s/(Q w_n) + s^2/w_n^2
+    assert resonance_hz ** 2 == pytest.approx(5e7 * params.FAR_POLE_HZ, rel=1e-12)
+    assert 1 / (q * resonance_hz) == pytest.approx(1 / 5e7 + 1 / params.FAR_POLE_HZ, rel=1e-12)
+    assert f"vtoi_int_resonance_hz {resonance_hz:.12e}" in params.simulator_lines(good)
+    good.pop("vtoi_int_pole_hz")
+    assert params.vtoi_int_dynamics(params.validate(good))[1:] == (params.FAR_POLE_HZ, 0.5)
+
+
+def test_resonance_needs_its_q_and_no_pole(good):
+    good.pop("vtoi_int_pole_hz", None)
+    good["vtoi_int_resonance_hz"] = 8.7e6
+    with pytest.raises(params.ParameterError, match="go together"):
+        params.validate(good)
+    good["vtoi_int_q"] = 0.88
+    params.validate(good)
+    good["vtoi_int_pole_hz"] = 5e7
+    with pytest.raises(params.ParameterError, match="not both"):
+        params.validate(good)
+    good.pop("vtoi_int_pole_hz")
+    for bad in (0.0, -0.88, 50.0):
+        good["vtoi_int_q"] = bad
+        with pytest.raises(params.ParameterError, match="vtoi_int_q"):
+            params.validate(good)
+    good["vtoi_int_q"] = 0.88
+    good["vtoi_int_resonance_hz"] = -8.7e6
+    with pytest.raises(params.ParameterError, match="vtoi_int_resonance_hz"):
+        params.validate(good)
 
 
 def test_pole_out_of_range(good):
@@ -146,7 +181,7 @@ def test_zero_optional_and_written_after_the_poles(good):
     good["vtoi_int_zero_hz"] = 2e6
     lines = params.simulator_lines(good)
     assert lines.index(f"vtoi_int_zero_hz {2e6:.12e}") == lines.index(next(
-        line for line in lines if line.startswith("vtoi_int_pole_hz"))) + 1
+        line for line in lines if line.startswith("vtoi_prop_pole_hz"))) + 1
     good["vtoi_int_zero_hz"] = -2e6
     with pytest.raises(params.ParameterError, match="vtoi_int_zero_hz"):
         params.validate(good)
