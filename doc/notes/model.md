@@ -11,7 +11,7 @@ Between two events every pump current is constant, so each node has a closed-for
 | vp − vref | relaxes to I_pump·R_P with τ = R_P·C_P |
 | vint | ramps at I_int/C_I (hold and guard: hold leakage only; preset: held at vmid) |
 | vtoi_prop current | quiescent + g_mp·(vp − vref), through one real pole |
-| vtoi_int current | quiescent(band) + g_mi(band)·(vint − vmid), through one real pole |
+| vtoi_int current | quiescent(band) + g_mi(band)·(vint − vmid), through a zero and a resonant pair |
 | I_sum | band DAC(band) + both converters |
 | ring | f = ring_scale · F(I_sum), F a measured table, linear between points |
 
@@ -25,7 +25,7 @@ The model logs the phase error of every reference edge against the divider edge 
 
 ## Parameters
 
-All values are in SI units. blocks.py measures every one of them at the corner. vtoi_prop_pole_hz, vtoi_int_pole_hz and vtoi_int_zero_hz may be left out of a set that is typed in. Without its pole a converter is taken as instantaneous, and without the zero vtoi_int has its pole alone.
+All values are in SI units. blocks.py measures every one of them at the corner. The converter dynamics (vtoi_prop_pole_hz, vtoi_int_zero_hz, vtoi_int_resonance_hz with vtoi_int_q) may be left out of a set that is typed in. Without its pole vtoi_prop is taken as instantaneous, and without its resonance vtoi_int follows vint through its zero alone. A typed-in set may instead give vtoi_int one real pole, vtoi_int_pole_hz, which the model runs as a pair with a second pole at 10 THz (params.FAR_POLE_HZ).
 
 | Key | Unit | Measured as |
 |---|---|---|
@@ -37,7 +37,7 @@ All values are in SI units. blocks.py measures every one of them at the corner. 
 | vtoi_prop_quiescent_a | A | tail current drop from vp = vref to vp = vref − 0.8 V, band 5 |
 | vtoi_prop_gm_a_per_v | A/V | tail current slope over vref ± 40 mV, band 5 |
 | vtoi_prop_pole_hz | Hz | one real pole with vtoi_prop's AC phase lag at 3 MHz |
-| vtoi_int_pole_hz, vtoi_int_zero_hz | Hz | g0 (1 + s/ω_z)/(1 + s/ω_p) fitted to vtoi_int's AC transfer from 100 kHz to 4 MHz, within 15 % at every point |
+| vtoi_int_zero_hz, vtoi_int_resonance_hz, vtoi_int_q | Hz, Hz, 1 | ω_z/2π, ω_n/2π and Q of g0 (1 + s/ω_z)/(1 + s/(Q ω_n) + s²/ω_n²) fitted to vtoi_int's AC transfer from 100 kHz to 10 MHz, within 15 % at every point |
 | cp_prop_up_a_per_lsb, cp_prop_dn_a_per_lsb | A | pump current per code step, least squares over codes 4, 14 and 31, vp held at vref |
 | cp_int_up_a_per_lsb, cp_int_dn_a_per_lsb | A | the same for cp_int, vint held at vmid |
 | r_p_ohm | Ω | 1/Re(Y) of the vp node at 100 kHz, with vtoi_prop attached |
@@ -156,16 +156,58 @@ After vtoi_int was given Miller compensation with a nulling resistor (see the vt
 
 We now fit vtoi_int as g0 (1 + s/ω_z)/(1 + s/ω_p) and the model runs it as g_mi [a v + (1 − a) lowpass(v)] with a = ω_p/ω_z, integrated in closed form between events as the pole was. The direct path is taken as a zero of the vint transfer and not as a share of the pump current, because the model's converter input is vint. noise.py's loop carries the same zero.
 
-Note that above 4 MHz the block has a resonant peak (605 µA/V and 29 degrees of lag at 10 MHz, 53 µA/V at 100 MHz), which no first-order fit follows. The fit is therefore taken only up to 4 MHz, the top of the loop bandwidth range, and the model leaves the peak out. With the tt parameters of that run at N = 16 (band 6, ii_code 5), noise.py's loop gives the integral path 0.07 of the proportional path's gain at 10 MHz, and 0.11 when the measured peak is used instead of the fit. The loop bandwidth there is 2.6 MHz, so the peak sits well above crossover, but it has not been put into the model.
+Above 4 MHz the block has a resonant peak (605 µA/V and 29 degrees of lag at 10 MHz, 53 µA/V at 100 MHz), which no first-order fit follows. The first fit was therefore taken only up to 4 MHz and left the peak out. At tt it gave ω_p/2π = 4.51 MHz, ω_z/2π = 1.97 MHz and g0 = 201 µA/V within 10.4 %. At ss the peak moves down to about 7.9 MHz, and the first-order fit missed by 18.0 %, so the model bench stopped there (model bench run at ss, schematic).
 
-At tt the fit gives ω_p/2π = 4.51 MHz, ω_z/2π = 1.97 MHz (a = 2.29) and g0 = 201 µA/V, and misses the measured transfer by at most 10.4 % below 4 MHz. At ss the peak moves down to about 7 MHz (565 µA/V at 6.3 MHz), the fit misses by 18.0 %, and the model bench stops there (model bench run at ss, schematic). The model needs a resonant second-order converter, or vtoi_int needs more damping in its force loop, before the ss corner can run.
+The peak comes from C1's current, which passes through the reference unit M14 and is copied by every output unit, so it belongs to the converter and not to the pump. We now fit vtoi_int as a zero and a resonant pair,
 
-With the zero in place the model bench runs through every N at tt and ff (model on schematic block figures, N = 10 to 16):
+    g0 (1 + s/ω_z) / (1 + s/(Q ω_n) + s²/ω_n²)
 
-| Corner | peaking_db | bandwidth_mhz | lock_time_us |
-|---|---|---|---|
-| tt | 0.72 to 0.87 | 2.02 to 2.27 | 11.08 to 13.02 |
-| ff | 0.92 to 1.10 | 1.60 to 2.24 | 10.54 to 13.50 |
+from 100 kHz to 10 MHz (`resonant()` in benches/blocks.py). A linear least-squares fit of H (1 + s/(Q ω_n) + s²/ω_n²) = g0 + g0 s/ω_z, each point weighted by 1/|H|, gives the start, and scipy's least_squares refines the relative error. A fit that misses any point in the band by more than 15 %, or has a non-positive g0, ω_z, ω_n or Q, is refused. Above the peak the force amplifiers add lag that a second-order transfer can't follow, so the top is set at 10 MHz. A fit up to 12.6 MHz misses by 17.2 % at ss, and one up to 20 MHz by 23.7 % at tt and 32.8 % at ss.
 
-At tt the jitter estimate then stops because the noise bench's ring_kicks transient fails in ngspice ("timestep too small" at a source node of vtoi_int's xm2), so the tt run exits non-zero without jitter_ps.
+The model keeps g_mi(band) from the DC sweep and takes the shape from the fit. With z the pair's state,
 
+    z''/ω_n² + z'/(Q ω_n) + z = g_mi (vint − vmid),   I_vtoi_int excess = z + z'/ω_z
+
+Between events vint is a ramp, so z has a closed form: a particular solution that follows the ramp with a lag of 1/(Q ω_n), plus a ring-down at σ = ω_n/(2Q). An overdamped pair is written as two real decays, so that a far pole can't overflow. The ring's phase needs the area of the output, which comes from integrating the pair's own equation once (area of z = area of the drive − Δz'/ω_n² − Δz/(Q ω_n)), so no numerical integration is needed. noise.py's Loop.converter("int") has the same transfer, so the loop equations that the bench prints carry the peak too. A pytest test runs the model with the ss fit for a vint ramp (hold leakage) and a vint step (preset) and compares every divider edge with scipy's integration of the same equations, within 3 fs.
+
+Fit of each corner (`signoff sim signoff/catwalk.toml model --corner C --out /tmp/resonant/model-C`, schematic, the AC deck's band):
+
+| Corner | g0 | ω_z/2π | ω_n/2π | Q | worst miss up to 10 MHz | measured peak | fit at the measured peak |
+|---|---|---|---|---|---|---|---|
+| tt | 201.2 µA/V | 2.71 MHz | 8.67 MHz | 0.88 | 6.2 % | 605 µA/V at 10.0 MHz | 6.2 % off |
+| ss | 169.6 µA/V | 2.05 MHz | 7.00 MHz | 0.96 | 11.3 % | 582 µA/V at 7.9 MHz | 3.9 % off |
+| ff | 239.2 µA/V | 3.60 MHz | 11.07 MHz | 0.85 | 3.0 % | 692 µA/V at 12.6 MHz | 8.2 % off (above the band) |
+
+With the tt parameters at N = 16 (band 6, ip_code 17, ii_code 5), noise.py's loop now gives the integral path 0.10 of the proportional path's gain at 10 MHz, against 0.07 with the first-order fit and 0.11 with the measured transfer.
+
+The model bench now runs through every N at every corner (same runs, model on schematic block figures). The loop equations are noise.py's linear loop with the same converter transfers.
+
+| Corner | N | band, ip_code, ii_code | peaking_db | bandwidth_mhz | lock_time_us | loop equations |
+|---|---|---|---|---|---|---|
+| tt | 10 | 1, 7, 3 | 0.858 | 2.038 | 13.02 | 0.91 dB, 2.32 MHz |
+| tt | 11 | 2, 9, 3 | 0.731 | 2.147 | 12.16 | 0.78 dB, 2.47 MHz |
+| tt | 12 | 3, 10, 3 | 0.760 | 2.005 | 12.54 | 0.81 dB, 2.28 MHz |
+| tt | 13 | 3, 12, 4 | 0.814 | 2.122 | 12.08 | 0.87 dB, 2.43 MHz |
+| tt | 14 | 4, 13, 4 | 0.855 | 2.008 | 11.46 | 0.91 dB, 2.28 MHz |
+| tt | 15 | 5, 15, 4 | 0.774 | 2.163 | 11.08 | 0.83 dB, 2.49 MHz |
+| tt | 16 | 6, 17, 5 | 0.882 | 2.255 | 11.10 | 0.95 dB, 2.60 MHz |
+| ss | 10 | 1, 7, 3 | 0.662 | 2.352 | 13.94 | 0.72 dB, 2.71 MHz |
+| ss | 11 | 2, 9, 3 | 0.560 | 2.534 | 13.02 | 0.61 dB, 2.93 MHz |
+| ss | 12 | 3, 10, 3 | 0.584 | 2.352 | 13.12 | 0.63 dB, 2.71 MHz |
+| ss | 13 | 4, 12, 4 | 0.678 | 2.535 | 12.22 | 0.74 dB, 2.93 MHz |
+| ss | 14 | 5, 13, 4 | 0.702 | 2.408 | 13.22 | 0.76 dB, 2.77 MHz |
+| ss | 15 | 6, 15, 4 | 0.656 | 2.446 | 11.66 | 0.71 dB, 2.82 MHz |
+| ss | 16 | 7, 17, 4 | 0.623 | 2.456 | 11.68 | 0.68 dB, 2.83 MHz |
+| ff | 10 | 0, 7, 3 | 1.104 | 1.587 | 10.94 | 1.16 dB, 1.74 MHz |
+| ff | 11 | 0, 9, 4 | 0.966 | 2.013 | 13.48 | 1.03 dB, 2.27 MHz |
+| ff | 12 | 1, 10, 4 | 1.019 | 1.930 | 11.32 | 1.08 dB, 2.16 MHz |
+| ff | 13 | 2, 12, 5 | 1.026 | 2.220 | 10.54 | 1.15 dB, 2.53 MHz |
+| ff | 14 | 2, 13, 5 | 1.030 | 2.063 | 11.42 | 1.12 dB, 2.33 MHz |
+| ff | 15 | 3, 15, 5 | 0.989 | 2.094 | 11.24 | 1.07 dB, 2.37 MHz |
+| ff | 16 | 4, 17, 5 | 0.923 | 2.224 | 10.62 | 1.00 dB, 2.55 MHz |
+
+At tt the bench printed jitter_ps = 25.06, noise.py's estimate from simulated sensitivities and device noise at band 6, ip_code 17 and ii_code 5 (see the noise notes), which misses the 12 ps limit. The bench took 8.9 CPU minutes at tt, 3.6 at ss and 4.4 at ff. The model's bandwidth lies 9 to 14 % below the loop equations'. That gap was there with the first-order fit as well (2.27 against 2.60 MHz at tt, N = 16), so it does not come from the converter. The PFD's sampling, which the loop equations take as half a period of delay, is the likely cause, but we have not checked it. Against the CI run's model bench with the first-order fit, peaking rose by 0.008 to 0.012 dB, bandwidth fell by 0.009 to 0.014 MHz and lock time by at most 0.04 µs at tt and ff, since the peak lies well above the loop bandwidth.
+
+### A far pole that moved an edge
+
+A typed-in set with one real vtoi_int pole is run as a pair with a second, far pole. With that pole at 100 GHz (params.NO_POLE_HZ), the pumped-pulse test's first divider edge moved by 2 fs, because the far pole delays the zero's direct path by 1.6 ps, and the test's 3 fs limit was exceeded. The far pole now sits at 10 THz (params.FAR_POLE_HZ), and the edge agrees again.
