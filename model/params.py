@@ -46,7 +46,7 @@ RING_LISTS = {
 # instantaneous, and vtoi_int without its resonance follows vint at once through its zero alone.
 # A typed-in set may give vtoi_int one real pole instead (vtoi_int_pole_hz), which is run as a pair
 # with its second pole at FAR_POLE_HZ. blocks.py writes the zero, the resonance and Q.
-POLES = {
+CONVERTER_DYNAMICS = {
     "vtoi_prop_pole_hz": ("Hz", 1e5, 1e11, "vtoi_prop pole, vp to tail current, as one real pole"),
     "vtoi_int_pole_hz": ("Hz", 1e3, 1e11, "vtoi_int pole, vint to tail current, as one real pole"),
     "vtoi_int_zero_hz": ("Hz", 1e3, 1e11, "vtoi_int zero, the direct path from vint to tail current"),
@@ -91,7 +91,7 @@ def validate(raw):
     """The checked parameter set as a new dict; raises ParameterError naming the first fault."""
     if not isinstance(raw, dict):
         raise ParameterError("the parameter file must hold one JSON object")
-    known = set(SCALARS) | set(POLES) | set(BAND_LISTS) | set(RING_LISTS) | set(TEXTS)
+    known = set(SCALARS) | set(CONVERTER_DYNAMICS) | set(BAND_LISTS) | set(RING_LISTS) | set(TEXTS)
     unknown = sorted(set(raw) - known)
     if unknown:
         raise ParameterError(f"unknown parameter {unknown[0]}")
@@ -101,7 +101,7 @@ def validate(raw):
     checked = {}
     for name, (unit, low, high, _) in SCALARS.items():
         checked[name] = _number(name, raw[name], low, high, unit)
-    for name, (unit, low, high, _) in POLES.items():
+    for name, (unit, low, high, _) in CONVERTER_DYNAMICS.items():
         if name in raw:
             checked[name] = _number(name, raw[name], low, high, unit)
     for name, (unit, low, high, _) in BAND_LISTS.items():
