@@ -208,6 +208,8 @@ The model bench now runs through every N at every corner (same runs, model on sc
 
 At tt the bench printed jitter_ps = 25.06, noise.py's estimate from simulated sensitivities and device noise at band 6, ip_code 17 and ii_code 5 (see the noise notes), which misses the 12 ps limit. The bench took 8.9 CPU minutes at tt, 3.6 at ss and 4.4 at ff. The model's bandwidth lies 9 to 14 % below the loop equations'. That gap was there with the first-order fit as well (2.27 against 2.60 MHz at tt, N = 16), so it does not come from the converter. The PFD's sampling, which the loop equations take as half a period of delay, is the likely cause, but we have not checked it. Against the CI run's model bench with the first-order fit, peaking rose by 0.008 to 0.012 dB, bandwidth fell by 0.009 to 0.014 MHz and lock time by at most 0.04 µs at tt and ff, since the peak lies well above the loop bandwidth.
 
+The loop bench at ss (`signoff sim signoff/catwalk.toml loop --corner ss --out /tmp/resonant/loop-ss`) now runs its model beside the transistor loop and prints agreement_pct = 3.89 % (at most 20 %), with the model's lock error at 101.05 ps against 52.37 ps on transistors.
+
 The C_P fault (`tests/faults/model_cp_decade.patch`) was run by hand at ss on a patched copy (`/tmp/resonant/fault-ss`). blocks.py measured C_P at 18.0 pF against 1.82 pF, and the model printed peaking of 5.99 to 6.45 dB at N = 10 to 16 against 0.56 to 0.70 dB unpatched, so the peaking row catches it at ss as well.
 
 ### A far pole that moved an edge
