@@ -63,7 +63,7 @@ from the schematics, or from the model where it says so.
 | agreement_pct | 2.38 | 3.89 (see below) | 2.77 |
 | cpu_minutes (bench) | 36.37 | 26.80 | 51.84 |
 
-The ss model figures come from a later `signoff sim signoff/catwalk.toml loop --corner ss --out /tmp/resonant/loop-ss`, after vtoi_int was fitted as a zero and a resonant pair (model notes, "A converter with a lead"). Its transistor figures are the same as in the table to the last digit, and the bench took 37.58 CPU minutes on a busier machine.
+The ss model figures come from a later `signoff sim signoff/catwalk.toml loop --corner ss --out /tmp/resonant/loop-ss`, after vtoi_int was fitted as a zero and a resonant pair (model notes, "A converter with a lead"). Its transistor figures are the same as in the table to the last digit, and the bench took 37.58 CPU minutes.
 
 The earlier runs of this section (commits ed77e46 and 40f27f6) did not lock at tt or ss, because
 vtoi_int oscillated (next sections). With the compensated vtoi_int the whole loop locks at every

@@ -54,7 +54,7 @@ The tail figures come from the shared tuning chain, so a change of the tail wiri
 
 ## The model bench
 
-`python3 benches/loop.py model` (the `model` bench) measures the blocks, then runs `catwalk_rnm` from reset at every N from 10 to 16 in Verilator. A reset pulse from 1 to 5 ns comes ahead of the first reference edge at 10 ns. The lock time is the time from the first reference edge until every reference edge pairs with a divider edge within 100 ps, up to 25 µs. Since each search window can read a count one apart with another phase of the ring, we repeat the run with the reference started at 15, 20 and 25 ns and print the worst of the four. From 25 µs on the reference edges move by 34 tones of 4 ps each (0.1 to 10 MHz, on a 100 kHz grid, Schroeder phases). After 3 µs of settling the divider's edges are compared with the reference's tone by tone over 10 µs, which gives the closed-loop phase transfer, its peaking and its −3 dB bandwidth. So peaking and bandwidth are measured on the model, with the band and codes that catwalk_ctrl chose. For comparison the bench also prints, as comment lines, the same figures from noise.py's linear loop (loop equations with the PFD delay and the C_P pole, without the converter poles).
+`python3 benches/loop.py model` (the `model` bench) measures the blocks, then runs `catwalk_rnm` from reset at every N from 10 to 16 in Verilator. A reset pulse from 1 to 5 ns comes ahead of the first reference edge at 10 ns. The lock time is the time from the first reference edge until every reference edge pairs with a divider edge within 100 ps, up to 25 µs. Since each search window can read a count one apart with another phase of the ring, we repeat the run with the reference started at 15, 20 and 25 ns and print the worst of the four. From 25 µs on the reference edges move by 34 tones of 4 ps each (0.1 to 10 MHz, on a 100 kHz grid, Schroeder phases). After 3 µs of settling the divider's edges are compared with the reference's tone by tone over 10 µs, which gives the closed-loop phase transfer, its peaking and its −3 dB bandwidth. So peaking and bandwidth are measured on the model, with the band and codes that catwalk_ctrl chose. For comparison the bench also prints, as comment lines, the same figures from noise.py's linear loop (loop equations with the PFD delay, the C_P pole and both converters' transfers).
 
 Where a run does not lock by 25 µs, the bench prints lock_time_us as 25. Where the first run does not lock, it measures no tones at that N and exits non-zero, so that the peaking and bandwidth rows can't pass on the other N alone. At tt jitter_ps comes from noise.py with the noise figures that noise_blocks measures at the band and codes of the N = 16 run.
 
@@ -154,7 +154,7 @@ The block decks first swept vint over 15 points for each band, and in signoff's 
 
 After vtoi_int was given Miller compensation with a nulling resistor (see the vtoi_int notes), the model bench stopped in the block measurement with "a converter leads by 22.49 degrees at 3e+06 Hz". The Miller capacitors give vint a direct path to the ring's tail, so the AC transfer from vint to the tail current (model bench run at tt, schematic) rises from 200 µA/V at 100 kHz to 378 µA/V at 4 MHz with up to 22 degrees of lead. One lagging pole can't describe that.
 
-We now fit vtoi_int as g0 (1 + s/ω_z)/(1 + s/ω_p) and the model runs it as g_mi [a v + (1 − a) lowpass(v)] with a = ω_p/ω_z, integrated in closed form between events as the pole was. The direct path is taken as a zero of the vint transfer and not as a share of the pump current, because the model's converter input is vint. noise.py's loop carries the same zero.
+We first fitted vtoi_int as g0 (1 + s/ω_z)/(1 + s/ω_p), and the model ran it as g_mi [a v + (1 − a) lowpass(v)] with a = ω_p/ω_z. The direct path is taken as a zero of the vint transfer and not as a share of the pump current, because the model's converter input is vint.
 
 Above 4 MHz the block has a resonant peak (605 µA/V and 29 degrees of lag at 10 MHz, 53 µA/V at 100 MHz), which no first-order fit follows. The first fit was therefore taken only up to 4 MHz and left the peak out. At tt it gave ω_p/2π = 4.51 MHz, ω_z/2π = 1.97 MHz and g0 = 201 µA/V within 10.4 %. At ss the peak moves down to about 7.9 MHz, and the first-order fit missed by 18.0 %, so the model bench stopped there (model bench run at ss, schematic).
 
@@ -206,7 +206,7 @@ The model bench now runs through every N at every corner (same runs, model on sc
 | ff | 15 | 3, 15, 5 | 0.989 | 2.094 | 11.24 | 1.07 dB, 2.37 MHz |
 | ff | 16 | 4, 17, 5 | 0.923 | 2.224 | 10.62 | 1.00 dB, 2.55 MHz |
 
-At tt the bench printed jitter_ps = 25.06, noise.py's estimate from simulated sensitivities and device noise at band 6, ip_code 17 and ii_code 5 (see the noise notes), which misses the 12 ps limit. The bench took 8.9 CPU minutes at tt, 3.6 at ss and 4.4 at ff. The model's bandwidth lies 9 to 14 % below the loop equations'. That gap was there with the first-order fit as well (2.27 against 2.60 MHz at tt, N = 16), so it does not come from the converter. The PFD's sampling, which the loop equations take as half a period of delay, is the likely cause, but we have not checked it. Against the CI run's model bench with the first-order fit, peaking rose by 0.008 to 0.012 dB, bandwidth fell by 0.009 to 0.014 MHz and lock time by at most 0.04 µs at tt and ff, since the peak lies well above the loop bandwidth.
+At tt the bench printed jitter_ps = 25.06, noise.py's estimate from simulated sensitivities and device noise at band 6, ip_code 17 and ii_code 5 (see the noise notes), which misses the 12 ps limit. The bench took 8.9 CPU minutes at tt, 3.6 at ss and 4.4 at ff. The model's bandwidth lies 9 to 14 % below the loop equations'. That gap was there with the first-order fit as well (2.27 against 2.60 MHz at tt, N = 16), so it does not come from the converter. The PFD's sampling, which the loop equations take as half a period of delay, is the likely cause, but we have not checked it. Against the CI run's model bench with the first-order fit, peaking rose by 0.008 to 0.012 dB, bandwidth fell by 0.009 to 0.014 MHz and lock time fell by at most 0.04 µs at tt and ff, since the peak lies well above the loop bandwidth.
 
 The loop bench at ss (`signoff sim signoff/catwalk.toml loop --corner ss --out /tmp/resonant/loop-ss`) now runs its model beside the transistor loop and prints agreement_pct = 3.89 % (at most 20 %), with the model's lock error at 101.05 ps against 52.37 ps on transistors.
 
