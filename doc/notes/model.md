@@ -170,7 +170,7 @@ The model keeps g_mi(band) from the DC sweep and takes the shape from the fit. W
 
 Between events vint is a ramp, so z has a closed form: a particular solution that follows the ramp with a lag of 1/(Q ω_n), plus a ring-down at σ = ω_n/(2Q). An overdamped pair is written as two real decays, so that a far pole can't overflow. The ring's phase needs the area of the output, which comes from integrating the pair's own equation once (area of z = area of the drive − Δz'/ω_n² − Δz/(Q ω_n)), so no numerical integration is needed. noise.py's Loop.converter("int") has the same transfer, so the loop equations that the bench prints carry the peak too. A pytest test runs the model with the ss fit for a vint ramp (hold leakage) and a vint step (preset) and compares every divider edge with scipy's integration of the same equations, within 3 fs.
 
-Fit of each corner (`signoff sim signoff/catwalk.toml model --corner C --out /tmp/resonant/model-C`, schematic, the AC deck's band):
+Fit of each corner (`signoff sim signoff/catwalk.toml model --corner C --out /tmp/resonant/model-C`, schematic, band 5, vint at vmid):
 
 | Corner | g0 | ω_z/2π | ω_n/2π | Q | worst miss up to 10 MHz | measured peak | fit at the measured peak |
 |---|---|---|---|---|---|---|---|
