@@ -20,12 +20,12 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][
 
 
 def figures(log):
-    """Every 'name = number' line of a run log."""
+    """Every 'name = number' line of a run log, in order, repeats kept."""
     found = {}
     for line in pathlib.Path(log).read_text(errors="replace").splitlines():
         match = FIGURE.match(line)
         if match:
-            found[match[1]] = float(match[2])
+            found.setdefault(match[1], []).append(float(match[2]))
     return found
 
 
@@ -33,11 +33,13 @@ def run(bench, corner, out):
     folder = out / f"{bench}-{corner}"
     done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)],
                           cwd=ROOT, capture_output=True, text=True)
-    logs = sorted(folder.glob(f"spec/{bench}/*/run.log"))
-    if done.returncode != 0 or not logs:
-        return bench, corner, None, (done.stdout + done.stderr).strip().splitlines()[-3:]
+    # a deck writes run.log, a command bench command.log
+    logs = sorted(folder.glob(f"spec/{bench}/*/run.log")) or sorted(folder.glob(f"spec/{bench}/*/command.log"))
+    tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
+    if not logs:
+        return bench, corner, None, tail, done.returncode
     table = folder / "spec/table.md"
-    return bench, corner, figures(logs[0]), table.read_text() if table.is_file() else ""
+    return bench, corner, figures(logs[0]), table.read_text() if table.is_file() else "", done.returncode
 
 
 def main():
@@ -45,18 +47,23 @@ def main():
     parser.add_argument("benches", nargs="+")
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--crossings", nargs="+", choices=list(CROSSINGS), default=list(CROSSINGS))
     arguments = parser.parse_args()
     out = ROOT / arguments.out
-    jobs = [(bench, corner) for bench in arguments.benches for corner in CROSSINGS]
+    jobs = [(bench, corner) for bench in arguments.benches for corner in arguments.crossings]
     failed = 0
     with concurrent.futures.ThreadPoolExecutor(arguments.workers) as pool:
-        for bench, corner, found, detail in pool.map(lambda job: run(*job, out), jobs):
+        for bench, corner, found, detail, code in pool.map(lambda job: run(*job, out), jobs):
             if found is None:
                 failed += 1
                 print(f"{bench} {corner}: FAILED {' / '.join(detail)}")
                 continue
-            print(f"{bench} {corner}: " + ", ".join(f"{name}={value:.5g}" for name, value in found.items()))
-            rows = [line for line in detail.splitlines() if line.startswith("|") and ("fail" in line.lower() or "pass" in line.lower())]
+            if code != 0:
+                failed += 1
+                print(f"{bench} {corner}: signoff sim exit {code}")
+            print(f"{bench} {corner}: " + ", ".join(f"{name}=" + "/".join(f"{value:.5g}" for value in values)
+                                                   for name, values in found.items()))
+            rows = [line for line in detail.splitlines()[2:] if line.startswith("|")]
             for line in rows:
                 print(f"  {line}")
     return 1 if failed else 0
