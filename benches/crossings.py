@@ -16,7 +16,8 @@ CROSSINGS = {
     "ss_passives_low": "ss, 1.71 V, 125 C, res and cap low",
     "ff_passives_high": "ff, 1.89 V, -40 C, res and cap high",
 }
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# ngspice prints an avg or find measure with its window after the value ("from= 6e-08 to= 1e-07")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+[a-z]+=.*)?\s*$")
 
 
 def figures(log):
