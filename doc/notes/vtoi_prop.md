@@ -22,3 +22,19 @@ At tt (band 6, schematic) vtoi_prop gave 18.0 ps of the estimate. The reference 
 | tangent-line error over ±0.3 V (%) | 3.55 | 3.90 |
 
 The longer copy pair has less channel-length modulation, so MCS1 no longer runs about 2% above MCN1. That lowers g_mp by 2% and the quiescent ip by 5%, which the loop's code choice absorbs.
+
+## Tangent-line error at the crossings
+
+The crossings run (doc/crossings.md) puts the tangent-line error over ±0.3 V well above the 3 to 6% of the sign-off corners in two places. Both come from the ends of the vp range, so the gain near vp = vref, which sets the loop's bandwidth, is unaffected (g_mp 204 to 241 µA/V, g_mp·R_P 2.11 to 2.32).
+
+| Crossing | Error at vref 0.80, 0.85, 0.90 V | Cause |
+|---|---|---|
+| ff_hot_low (ff, 1.71 V, 125 C, res low) | 12.3, 12.7, 13.0% | MCP2 out of saturation at the low end |
+| ss_passives_low (ss, 1.71 V, 125 C, res low) | 7.7, 8.2, 8.7% | the same |
+| ss_cold (ss, 1.71 V, −40 C, res high) | 16.6, 4.4, 3.5% | vp follower cut off at vp = 0.5 V |
+
+**Hot with low resistors.** MCP2 copies the vref side's current into the sum node, and its drain sits at vdd less the Vsg of MSUM. At vp = vref − 0.3 V the sum node carries only about 7 µA, so MSUM is in weak inversion with a Vsg of about 0.34 V when hot (sum node at 1.37 V at ff_hot_low). With low resistors the vref side carries the most current, so MCP2 needs the most overdrive and leaves saturation. Its current falls and ip stays above the line (19.3 µA against 10.6 µA on the tangent at ff_hot_low). A DC sweep of the cell at ff_hot_low shows deg1 still tracking vp in even steps of 84 mV, so the follower itself is linear there. The sign-off ss corner has high resistors, which keeps MCP2's overdrive small.
+
+**Slow and cold at vref 0.80 V.** At 1.71 V the bias gives vref near 0.806 V, so the low end of the range is vp = 0.5 V. At ss and −40 C, MIN1 needs about 0.49 V of Vgs at its 3 µA, so deg1 falls to 11 mV, fold1 rises to 1.64 V and MLP1 turns off. This is the headroom fault of the first pair in a milder form, reached only by the slow transistors when cold.
+
+Neither is mended. Both need changes to the follower and its copies (a wider MCP2 with MLP2 and MLP1 to match, or a level shift on vp and vref), which move g_mp and the cell's noise, and that is more than a small change at this stage. The loop sees these ends only while vp is far from vref, during acquisition or a large phase step, where the proportional path then gives less current than the line on the low side. No row judges the tangent-line error, so none was added to the crossings configuration.
