@@ -25,7 +25,7 @@ The longer copy pair has less channel-length modulation, so MCS1 no longer runs 
 
 ## Tangent-line error at the crossings
 
-The crossings run (see "Crossings of the ranges") puts the tangent-line error over ±0.3 V well above the 3 to 6% of the sign-off corners in two places. Both come from the ends of the vp range, so the gain near vp = vref, which sets the loop's bandwidth, is unaffected (g_mp 204 to 241 µA/V, g_mp·R_P 2.11 to 2.32).
+The crossings run (see "Crossings of the ranges") puts the tangent-line error over ±0.3 V well above the 3 to 6% of the sign-off corners at three crossings, for two reasons. Both act at the ends of the vp range, so the gain near vp = vref, which sets the loop's bandwidth, is unaffected (g_mp 204 to 241 µA/V, g_mp·R_P 2.11 to 2.32).
 
 | Crossing | Error at vref 0.80, 0.85, 0.90 V | Cause |
 |---|---|---|
