@@ -18,8 +18,8 @@ vtoi_prop now takes its reference from the band DAC (iq_vtp), so that its quiesc
 
 ## Pump currents and loop bandwidth at the crossings
 
-The pumps take iref_cpp and iref_cpi from the beta multiplier, whose current goes as 1/(μR²). At the sign-off corners μ and R move together (low μ with high R at ss, high μ with low R at ff), so the reference stays within 10.0 to 10.5 µA. The crossings pair them the other way, and bias_op reads 6.45 µA at ff_passives_high and 17.35 µA at ss_passives_low (see "Crossings of the ranges"). The pumps' code steps follow it: the model bench's block figures give 1.31 to 1.36 µA a code at ss_cold and ff_passives_high and 3.43 to 3.49 µA at ss_passives_low, against 2.02 µA at tt.
+The pumps take iref_cpp and iref_cpi from the beta multiplier, whose current goes as 1/(μR²). At the sign-off corners μ and R move together (low μ with high R at ss, high μ with low R at ff), so the reference stays within 10.0 to 10.5 µA. The crossings pair them the other way, and bias_op reads 6.45 µA at ff_passives_high and 17.35 µA at ss_passives_low (see "Crossings of the ranges"). The pumps' code steps follow it: the model bench's block figures give 1.31 to 1.36 µA a code at ss_cold and ff_passives_high and 3.15 to 3.49 µA at ff_hot_low and ss_passives_low, against 2.02 µA at tt.
 
-The rest of the proportional gain does not make up for it. R_P and vtoi_prop's degeneration are both res_high_po, so g_mp·R_P stays within 2.11 to 2.32, and the controller's codes come from the tt design point. The model's bandwidth therefore falls to 0.89 to 1.03 MHz at ss_cold, below the 1.2 MHz floor at every N, and rises to 3.56 to 4.42 MHz at ss_passives_low, above 4 MHz at N = 11 and 13 to 16 (`signoff sim benches/crossings.toml model --corner C`, block figures from the schematics). Peaking stays at or below 1.24 dB and lock time at or below 14.5 µs.
+The rest of the proportional gain does not make up for it. R_P and vtoi_prop's degeneration are both res_high_po, so g_mp·R_P stays within 2.11 to 2.32, and the controller's codes come from the tt design point. The model's bandwidth therefore falls to 0.89 to 1.03 MHz at ss_cold, below the 1.2 MHz floor at every N, and rises to 4.60 to 5.37 MHz at ff_hot_low and 3.56 to 4.42 MHz at ss_passives_low, above 4 MHz at every N and at N = 11 and 13 to 16 (`signoff sim benches/crossings.toml model --corner C`, block figures from the schematics). Only ff_passives_high stays inside, at 1.24 to 1.41 MHz. Peaking stays at or below 1.24 dB and lock time at or below 14.5 µs.
 
-This is left open, because no small change mends it. The pump reference needs a current that does not follow μ, for example a V/R unit like the band DAC's, which would leave only the resistor's spread of about 15 to 19% in the proportional gain. The alternative is a code table that the controller scales by a measured pump current. Either one changes the bias block or the control logic and needs the loop rerun at every corner. The bandwidth, peaking and lock-time rows are kept in the crossings configuration, where ss_cold and ss_passives_low stand as misses.
+This is left open, because no small change mends it. The pump reference needs a current that does not follow μ, for example a V/R unit like the band DAC's, which would leave only the resistor's spread of about 15 to 19% in the proportional gain. The alternative is a code table that the controller scales by a measured pump current. Either one changes the bias block or the control logic and needs the loop rerun at every corner. The bandwidth, peaking and lock-time rows are kept in the crossings configuration, where ss_cold, ff_hot_low and ss_passives_low stand as misses.

@@ -7,3 +7,7 @@ With the reference diode at W=5 nf=5 and the bits at W=2^k nf=2^k, code 14 gave 
 ## UP current high at code 1
 
 At code 1 the PMOS mirror (MPD, MPU) runs at 2 uA in weak inversion and its drain-induced barrier lowering made UP 17% larger than DN with L=1. Going to L=2 cut that to about 6% at code 1 and under 2% at codes 14 and 31. The PMOS steering switches were widened to W=8 at the same time so that the UP source keeps its headroom at vp = vref + 0.3 V with a 1.71 V supply.
+
+## Code 1 at the fast, hot crossing
+
+At ff, 1.71 V and 125 C with res and cap low (ff_hot_low), UP exceeds DN by 11.4% at code 1 and by 15.1% with vp 0.3 V below vref, against 6.1% (8.5%) at tt and 7.1% (9.9%) at ff (pump_prop, schematic, ideal 10 µA reference). We take the cause to be the one above, since at 2 µA the PMOS mirror is in weak inversion and its drain-induced barrier lowering grows when fast and hot, but no further run separated it. Codes 14 and 31 stay within 5.2% there. We left it, because the pump table gives ip_code 7 to 17 at every N and band, so code 1 never drives the locked loop.
