@@ -43,7 +43,7 @@ loop: netlists
 	  --out build/signoff/loop-$(CORNER)$(TEMP)-n$(N)
 
 # every block bench at the four crossings of the ranges, outside CI (doc/crossings.md)
-CROSSING_BENCHES := bias_op pfd_step pump_prop pump_int vtoi_prop_dc vtoi_int_dc band_dac_dc ring_tune d2c_duty divider_count spine model
+CROSSING_BENCHES := bias_op pfd_step pump_prop pump_int vtoi_prop_dc vtoi_int_dc vtoi_int_settle band_dac_dc ring_tune d2c_duty divider_count spine model
 crossings: netlists
 	$(PYTHON) benches/crossings.py $(CROSSING_BENCHES) --out build/crossings
 

@@ -22,6 +22,7 @@ Every figure below is from the schematics, one run a crossing without mismatch (
 | bias_op, and pfd_step at ss_cold and ff_hot_low | a first `make crossings` on the merged blocks, stopped after these benches because it shared the machine with a CI run |
 | spine, ring_tune, pump_prop, pump_int, vtoi_prop_dc, vtoi_int_dc, band_dac_dc, d2c_duty, divider_count | `python3 benches/crossings.py spine ring_tune pump_prop pump_int vtoi_prop_dc vtoi_int_dc band_dac_dc d2c_duty divider_count --workers 3`, 21 December 2026 |
 | pfd_step at ss_passives_low and ff_passives_high, and model at all four | `signoff sim benches/crossings.toml BENCH --corner C`, 21 December 2026 |
+| vtoi_int_settle | `python3 benches/crossings.py vtoi_int_settle --workers 2`, 21 December 2026 |
 
 The block benches feed the pumps, vtoi_prop and the band DAC from an ideal 10 µA reference, as at the
 sign-off corners. vtoi_int_dc, ring_tune and spine carry the bias block and the whole tuning chain, and
@@ -70,6 +71,8 @@ with the controller's codes at every N.
 | vtoi_int_dc | span over the band step, band 0 and 15 | 3.30, 10.36 | 4.45, 13.98 | 4.23, 13.23 | 3.60, 11.32 |
 | vtoi_int_dc | error against the end-point line, band 15, % | 2.36 | 6.17 | 8.56 | 0.39 |
 | vtoi_int_dc | vmid, V | 0.806 | 0.806 | 0.804 | 0.894 |
+| vtoi_int_settle | force or forcemid swing, 800 ns to 1 µs, µV | 0.0053 | 0.0041 | 0.0036 | 0.0057 |
+| vtoi_int_settle | force − vint at 1 µs, mV | −10.1 | −3.8 | −6.2 | −2.9 |
 | band_dac_dc | step, µA | 13.26 | 14.14 | 16.31 | 11.47 |
 | band_dac_dc | band 0 and 15, µA | -19.8, 179.1 | -10.2, 201.9 | 2.9, 247.5 | -29.7, 142.3 |
 | band_dac_dc | iq_vtp and iq_vti, µA | 10.96, 15.01 | 11.44, 16.01 | 13.14, 18.43 | 9.47, 13.01 |
@@ -100,7 +103,8 @@ with the controller's codes at every N.
 ## What the crossings show
 
 The bias, PFD, band DAC, ring, d2c, divider and spine work at every crossing, and the PFD and duty rows
-hold at all four. The divider counts exactly at N = 10, 13 and 16 and up to 1.6 GHz. The spine's far
+hold at all four, and so does vtoi_int's settling row (vtoi_int_quiet, at most 5.7 nV of swing against
+1 mV). The divider counts exactly at N = 10, 13 and 16 and up to 1.6 GHz. The spine's far
 tap stays within 47.8 to 51.5%, and the chain's bands at vmid run from 374 to 485 MHz at band 0 and from
 1081 to 1295 MHz at band 15, so 500 to 800 MHz lies inside the bands at every crossing. vtoi_int keeps its reach (g_mi·0.45 V / I_sum at least 0.220 against 0.16) and its span
 (at least 3.3 band steps against 2).
@@ -152,6 +156,6 @@ because its ring gain is the highest (1.92 MHz/µA). Peaking (at most 1.24 dB) a
 ## Not run
 
 Every run is one sample on the schematics, so the duty row's mismatch run and the extracted ring are
-not part of these figures. The range, temperature, holdover, vtoi_int_settle, noise and loop benches
+not part of these figures. The range, temperature, holdover, noise and loop benches
 were not run at the crossings. No block was changed, so no bench was rerun at tt, ss and ff for that
 reason. pump_prop was run at tt, ss and ff only to compare its UP and DN currents.
