@@ -3,8 +3,9 @@
 The sign-off corners pair slow transistors with high supply-side stress (ss, 1.71 V, 125 C, res and cap
 high) and fast transistors with the other end (ff, 1.89 V, −40 C, res and cap low). The crossings pair
 them the other way, so that a block which only works because its corners cancel shows up here.
-`make crossings` runs every block bench at the four crossings through `benches/crossings.toml`,
-outside CI, and holds the PFD and duty rows there too.
+`make crossings` runs every block bench and the model bench at the four crossings through
+`benches/crossings.toml`, outside CI, and holds there the rows that cover the same figures at the
+sign-off corners (PFD, duty, vtoi_int settling, and the model's peaking, bandwidth and lock time).
 
 | Crossing | Process | Supply | Temperature | res and cap |
 |---|---|---|---|---|
@@ -21,7 +22,8 @@ Every figure below is from the schematics, one run a crossing without mismatch (
 |---|---|
 | bias_op, and pfd_step at ss_cold and ff_hot_low | a first `make crossings` on the merged blocks, stopped after these benches because it shared the machine with a CI run |
 | spine, ring_tune, pump_prop, pump_int, vtoi_prop_dc, vtoi_int_dc, band_dac_dc, d2c_duty, divider_count | `python3 benches/crossings.py spine ring_tune pump_prop pump_int vtoi_prop_dc vtoi_int_dc band_dac_dc d2c_duty divider_count --workers 3`, 21 December 2026 |
-| pfd_step at ss_passives_low and ff_passives_high, and model at all four | `signoff sim benches/crossings.toml BENCH --corner C`, 21 December 2026 |
+| pfd_step at ss_passives_low and ff_passives_high, and model at ff_hot_low | `signoff sim benches/crossings.toml BENCH --corner C`, 21 December 2026 |
+| model at ss_cold, ss_passives_low and ff_passives_high | the same model bench from a local configuration that included `benches/crossings.toml`, just before the bench was added there, 21 December 2026 |
 | vtoi_int_settle | `python3 benches/crossings.py vtoi_int_settle --workers 2`, 21 December 2026 |
 
 The block benches feed the pumps, vtoi_prop and the band DAC from an ideal 10 µA reference, as at the
