@@ -48,9 +48,9 @@ with the controller's codes at every N.
 | pump_prop | code 1, UP and DN, µA | 2.00, 2.00 | 2.29, 2.04 | 2.13, 2.01 | 2.20, 2.05 |
 | pump_prop | code 14, UP and DN, µA | 27.56, 28.09 | 29.24, 28.46 | 28.55, 28.31 | 28.91, 28.54 |
 | pump_prop | code 31, UP and DN, µA | 60.22, 62.25 | 63.59, 63.27 | 62.31, 62.84 | 63.29, 63.60 |
-| pump_prop | UP over DN at code 1, vp at vref −0.3, 0, +0.3 V, % | 2.2, 0.3, -1.6 | 15.1, 11.4, 8.1 | 8.6, 5.9, 2.7 | 9.9, 7.1, 3.4 |
-| pump_prop | the same at code 14, % | -0.1, -1.9, -2.4 | 5.2, 2.7, 0.7 | 2.7, 0.8, -0.9 | 4.4, 1.3, 0.1 |
-| pump_prop | the same at code 31, % | -1.1, -3.3, -3.8 | 3.7, 0.5, -2.6 | 1.6, -0.8, -3.4 | 3.4, -0.5, -0.8 |
+| pump_prop | UP over DN at code 1, vp at vref −0.3, 0, +0.3 V, % | 2.2, 0.3, −1.6 | 15.1, 11.4, 8.1 | 8.6, 5.9, 2.7 | 9.9, 7.1, 3.4 |
+| pump_prop | the same at code 14, % | −0.1, −1.9, −2.4 | 5.2, 2.7, 0.7 | 2.7, 0.8, −0.9 | 4.4, 1.3, 0.1 |
+| pump_prop | the same at code 31, % | −1.1, −3.3, −3.8 | 3.7, 0.5, −2.6 | 1.6, −0.8, −3.4 | 3.4, −0.5, −0.8 |
 | pump_prop | vp pulse, 25 ps and 1 ns lead, mV | 0.65, 14.72 | 0.90, 18.99 | 0.74, 18.76 | 0.86, 15.33 |
 | pump_prop | charge, 25 ps and 1 ns lead, fC | 0.01, 26.27 | 1.03, 28.66 | 1.09, 28.42 | 0.78, 27.47 |
 | pump_int | code 1, UP over vint 0.4, 0.85, 1.3 V, µA | 1.73, 1.72, 1.70 | 2.10, 2.08, 2.05 | 1.93, 1.91, 1.89 | 1.98, 1.96, 1.94 |
@@ -61,12 +61,12 @@ with the controller's codes at every N.
 | pump_int | code 31, DN, µA | 58.43, 60.56, 61.03 | 58.33, 61.47, 63.24 | 60.92, 63.11, 63.70 | 60.99, 63.55, 64.95 |
 | pump_int | hold leakage, largest, nA | 0.003 | 0.153 | 0.100 | 0.004 |
 | pump_int | plainly gated pump, largest, nA | 0.001 | 1.217 | 0.478 | 0.001 |
-| pump_int | kick when hold rises, mV | -0.047 | -0.083 | -0.090 | -0.082 |
+| pump_int | kick when hold rises, mV | −0.047 | −0.083 | −0.090 | −0.082 |
 | vtoi_prop_dc | ip at vp = vref, µA (vref 0.85 V) | 70.2 | 79.3 | 73.8 | 76.1 |
 | vtoi_prop_dc | g_mp, µA/V | 204.2 | 228.9 | 241.4 | 205.4 |
 | vtoi_prop_dc | g_mp·R_P | 2.23 | 2.11 | 2.16 | 2.32 |
 | vtoi_prop_dc | tangent-line error over ±0.3 V at vref 0.80, 0.85, 0.90 V, % | 16.6, 4.4, 3.5 | 12.3, 12.7, 13.0 | 7.7, 8.2, 8.7 | 4.0, 3.2, 3.1 |
-| vtoi_prop_dc | ip shift, tail node 0.6 to 1.0 V, µA | -1.49 | -1.39 | -1.31 | -1.34 |
+| vtoi_prop_dc | ip shift, tail node 0.6 to 1.0 V, µA | −1.49 | −1.39 | −1.31 | −1.34 |
 | vtoi_int_dc | I_sum at band 0 and 15, µA | 222.1, 682.9 | 111.6, 533.5 | 125.2, 606.9 | 192.7, 585.5 |
 | vtoi_int_dc | g_mi at band 0 and 15, µA/V | 108.6, 340.0 | 126.1, 396.1 | 130.8, 409.7 | 104.3, 327.3 |
 | vtoi_int_dc | g_mi·0.45 V / I_sum, band 0 and 15 | 0.220, 0.224 | 0.508, 0.334 | 0.470, 0.304 | 0.244, 0.252 |
@@ -76,7 +76,7 @@ with the controller's codes at every N.
 | vtoi_int_settle | force or forcemid swing, 800 ns to 1 µs, µV | 0.0053 | 0.0041 | 0.0036 | 0.0057 |
 | vtoi_int_settle | force − vint at 1 µs, mV | −10.1 | −3.8 | −6.2 | −2.9 |
 | band_dac_dc | step, µA | 13.26 | 14.14 | 16.31 | 11.47 |
-| band_dac_dc | band 0 and 15, µA | -19.8, 179.1 | -10.2, 201.9 | 2.9, 247.5 | -29.7, 142.3 |
+| band_dac_dc | band 0 and 15, µA | −19.8, 179.1 | −10.2, 201.9 | 2.9, 247.5 | −29.7, 142.3 |
 | band_dac_dc | iq_vtp and iq_vti, µA | 10.96, 15.01 | 11.44, 16.01 | 13.14, 18.43 | 9.47, 13.01 |
 | band_dac_dc | band 15 drop, isum 0.6 to 1.1 V, % | 4.84 | 4.69 | 4.15 | 5.83 |
 | ring_tune | bare ring at 100, 360 and 750 µA, MHz | 165, 683, 1165 | 377, 1050, 1571 | 428, 963, 1398 | 137, 736, 1348 |
