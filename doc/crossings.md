@@ -22,8 +22,7 @@ Every figure below is from the schematics, one run a crossing without mismatch (
 |---|---|
 | bias_op, and pfd_step at ss_cold and ff_hot_low | a first `make crossings` on the merged blocks, stopped after these benches because it shared the machine with a CI run |
 | spine, ring_tune, pump_prop, pump_int, vtoi_prop_dc, vtoi_int_dc, band_dac_dc, d2c_duty, divider_count | `python3 benches/crossings.py spine ring_tune pump_prop pump_int vtoi_prop_dc vtoi_int_dc band_dac_dc d2c_duty divider_count --workers 3`, 21 December 2026 |
-| pfd_step at ss_passives_low and ff_passives_high, and model at ff_hot_low | `signoff sim benches/crossings.toml BENCH --corner C`, 21 December 2026 |
-| model at ss_cold, ss_passives_low and ff_passives_high | the same model bench from a local configuration that included `benches/crossings.toml`, just before the bench was added there, 21 December 2026 |
+| pfd_step at ss_passives_low and ff_passives_high, and model at all four | `signoff sim benches/crossings.toml BENCH --corner C`, 21 December 2026 |
 | vtoi_int_settle | `python3 benches/crossings.py vtoi_int_settle --workers 2`, 21 December 2026 |
 
 The block benches feed the pumps, vtoi_prop and the band DAC from an ideal 10 µA reference, as at the
@@ -88,10 +87,10 @@ with the controller's codes at every N.
 | d2c_duty | frequency at 360 and 750 µA, MHz | 682, 1165 | 1051, 1573 | 963, 1399 | 736, 1348 |
 | d2c_duty | rise and fall, ps | 55, 40 | 52, 48 | 60, 56 | 40, 33 |
 | d2c_duty | supply current, µA | 198 | 363 | 303 | 261 |
-| divider_count | ratio at N = 10, 13, 16 | 10.000, 13.000, 16.000 | 10.000, 12.999, 16.000 | 10.000, 13.000, 16.000 | pending |
-| divider_count | highest clock with exact N = 16, MHz | 1600 | 1600 | 1600 | pending |
-| divider_count | clock to output at N = 16, ps | 473 | 327 | 477 | pending |
-| divider_count | power, µW | 181 | 200 | 194 | pending |
+| divider_count | ratio at N = 10, 13, 16 | 10.000, 13.000, 16.000 | 10.000, 12.999, 16.000 | 10.000, 13.000, 16.000 | 10.000, 13.000, 16.000 |
+| divider_count | highest clock with exact N = 16, MHz | 1600 | 1600 | 1600 | 1600 |
+| divider_count | clock to output at N = 16, ps | 473 | 327 | 477 | 272 |
+| divider_count | power, µW | 181 | 200 | 194 | 228 |
 | spine | band near 800 MHz, far-tap f, duty | 7, 782.7 MHz, 47.79% | 5, 814.0 MHz, 51.33% | 5, 822.5 MHz, 51.48% | 7, 782.4 MHz, 48.53% |
 | spine | band near 500 MHz, far-tap f, duty | 1, 491.4 MHz, 48.45% | 1, 516.9 MHz, 50.66% | 0, 484.7 MHz, 50.65% | 2, 505.8 MHz, 48.96% |
 | spine | d2c output duty, 800 and 500, % | 49.96, 49.81 | 49.83, 49.70 | 49.85, 49.67 | 49.70, 49.71 |
@@ -131,6 +130,10 @@ Other figures move further than at the sign-off corners without missing a row or
 - pump_prop: UP exceeds DN by 11.4% at code 1 at ff_hot_low (15.1% with vp 0.3 V below vref), against
   6.1% at tt and 7.1% at ff. The pump table never gives the loop a code below 7, and codes 14 and 31
   stay within 5.2% (cp_prop notes).
+- pump_prop: a 25 ps UP lead at code 14 leaves 0.01 fC at ss_cold, against 0.78 to 1.09 fC at the
+  other crossings and 0.80 to 1.05 fC at tt, ss and ff (about 0.7 fC is expected). So UP's switching
+  runs about 25 ps behind DN's when slow and cold, which the locked loop would take as a static phase
+  offset of that size, well inside the 100 ps lock row. The loop has not been run there.
 - pump_int: code 1 gives 1.70 to 1.73 µA up at ss_cold, 15% below the 2.04 µA a code of the design
   point, while code 10 is 2 to 3% low. The loop uses ii_code 1 to 8. The hold leakage is largest at
   ff_hot_low (0.153 nA at vint = 1.3 V, against 0.100 nA at ff and 125 C with 1.89 V), still far below the
