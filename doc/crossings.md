@@ -103,12 +103,12 @@ with the controller's codes at every N.
 
 ## What the crossings show
 
-The bias, PFD, band DAC, ring, d2c, divider and spine work at every crossing, and the PFD and duty rows
-hold at all four, and so does vtoi_int's settling row (vtoi_int_quiet, at most 5.7 nV of swing against
-1 mV). The divider counts exactly at N = 10, 13 and 16 and up to 1.6 GHz. The spine's far
-tap stays within 47.8 to 51.5%, and the chain's bands at vmid run from 374 to 485 MHz at band 0 and from
-1081 to 1295 MHz at band 15, so 500 to 800 MHz lies inside the bands at every crossing. vtoi_int keeps its reach (g_mi·0.45 V / I_sum at least 0.220 against 0.16) and its span
-(at least 3.3 band steps against 2).
+The bias, PFD, band DAC, ring, d2c, divider and spine work at every crossing. The PFD and duty rows
+hold at all four, as does vtoi_int's settling row (vtoi_int_quiet, at most 5.7 nV of swing against
+1 mV). The divider counts exactly at N = 10, 13 and 16 and up to 1.6 GHz. The spine's far tap stays
+within 47.8 to 51.5%, and the chain's bands at vmid run from 374 to 485 MHz at band 0 and from 1081 to
+1295 MHz at band 15, so 500 to 800 MHz lies inside the bands at every crossing. vtoi_int keeps its reach
+(g_mi·0.45 V / I_sum at least 0.220 against 0.16) and its span (at least 3.3 band steps against 2).
 
 The loop misses a row, and one block misses its design aim.
 
@@ -140,15 +140,15 @@ Other figures move further than at the sign-off corners without missing a row or
   plainly gated pump's 1.217 nA. Scaled from the holdover bench (101 pA gives 0.56 ppm/µs), that is
   about 0.85 ppm/µs against 30.
 - vtoi_int: the error against the end-point line at band 15 grows to 6.2% at ff_hot_low and 8.6% at
-  ss_passives_low, against 4.4% at ss in the vtoi_int notes. This is the force error at vint = 0.4 V when hot (vtoi_int notes),
-  larger with low resistors, since R1 then takes more current from the reference unit.
+  ss_passives_low, against 4.4% at ss. This is the force error at vint = 0.4 V when hot (vtoi_int
+  notes), larger with low resistors, since R1 then takes more current from the reference unit.
 
 ## Bias spread and loop gain
 
 The bias reference moves from 6.45 to 17.35 µA over the crossings, because a beta multiplier's current
 goes as 1/(μ·R²) and the crossings put low μ with low R and high μ with high R. The pump benches, fed
-from an ideal 10 µA, hold their code step (code 14 of pump_prop gives 27.6 to 29.2 µA), so the spread in
-the loop is the reference's alone. The model bench, which carries the bias block, measures the
+from an ideal 10 µA, hold their code step (code 14 of pump_prop gives 27.6 to 29.2 µA), so nearly all
+of the pumps' spread is the reference's. The model bench, which carries the bias block, measures the
 proportional pump at 1.31 to 1.36 µA a code at ss_cold and ff_passives_high and at 3.17 to 3.47 µA at
 ff_hot_low and ss_passives_low, against 2.02 µA at tt, and the integral pump moves the same way.
 g_mp·R_P does not make up for it (2.11 to 2.32, since R_P and vtoi_prop's degeneration are both
@@ -161,6 +161,7 @@ because its ring gain is the highest (1.92 MHz/µA). Peaking (at most 1.24 dB) a
 ## Not run
 
 Every run is one sample on the schematics, so the duty row's mismatch run and the extracted ring are
-not part of these figures. The range, temperature, holdover, noise and loop benches
-were not run at the crossings. No block was changed, so no bench was rerun at tt, ss and ff for that
-reason. pump_prop was run at tt, ss and ff only to compare its UP and DN currents.
+not part of these figures. The range, temperature, holdover, noise and loop benches were not run at the
+crossings, so neither the lock on transistors nor the model's agreement with it is known there. No
+block was changed, so no bench was rerun at tt, ss and ff for that reason. pump_prop was run at tt, ss
+and ff only to compare its UP and DN currents, and once more at ss_cold with vp written out.
