@@ -33,7 +33,7 @@ The crossings run (see "Crossings of the ranges") puts the tangent-line error ov
 | ss_passives_low (ss, 1.71 V, 125 C, res low) | 7.7, 8.2, 8.7% | the same |
 | ss_cold (ss, 1.71 V, −40 C, res high) | 16.6, 4.4, 3.5% | vp follower cut off at vp = 0.5 V |
 
-**Hot with low resistors.** MCP2 copies the vref side's current into the sum node, and its drain sits at vdd less the Vsg of MSUM. At vp = vref − 0.3 V the sum node carries only about 7 µA, so MSUM is in weak inversion with a Vsg of about 0.34 V when hot (sum node at 1.37 V at ff_hot_low). With low resistors the vref side carries the most current, so MCP2 needs the most overdrive and leaves saturation. Its current falls and ip stays above the line (19.3 µA against 10.6 µA on the tangent at ff_hot_low). A DC sweep of the cell at ff_hot_low shows deg1 still tracking vp in even steps of 84 mV, so the follower itself is linear there. The sign-off ss corner has high resistors, which keeps MCP2's overdrive small.
+**Hot with low resistors.** MCP2 copies the vref side's current into the sum node, and its drain sits at vdd less the Vsg of MSUM. At vp = vref − 0.3 V the sum node carries only 7 to 10 µA, so MSUM is in weak inversion with a Vsg of about 0.34 V when hot (sum node at 1.37 V at ff_hot_low with vref at 0.80 V). With low resistors the vref side carries the most current, so MCP2 needs the most overdrive and leaves saturation. Its current falls and ip stays above the line (19.3 µA against 10.6 µA on the tangent at ff_hot_low). A DC sweep of the cell at ff_hot_low shows deg1 still tracking vp in even steps of 84 mV, so the follower itself is linear there. The sign-off ss corner has high resistors, which keeps MCP2's overdrive small.
 
 **Slow and cold at vref 0.80 V.** At 1.71 V the bias gives vref near 0.806 V, so the low end of the range is vp = 0.5 V. At ss and −40 C, MIN1 needs about 0.49 V of Vgs at its 3 µA, so deg1 falls to 11 mV, fold1 rises to 1.64 V and MLP1 turns off. This is the headroom fault of the first pair in a milder form, reached only by the slow transistors when cold.
 
