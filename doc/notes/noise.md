@@ -113,8 +113,13 @@ run alike so that the two still differ only by the kicks.
 That did not hold. In the CI run of the same code the model bench at tt chose another band and vint,
 so the kicks fell elsewhere, and the kicked run stopped at 245.955 ns, exactly where kick 35 (on a
 stage's tail node) begins. The same deck stopped there with the shunt, without it, and with gear
-integration, each time naming another node in the band DAC or vtoi_int. This is still open, so the
-model bench prints no figure at tt and the jitter row stands in `signoff/pending`.
+integration, each time naming another node in the band DAC or vtoi_int.
+
+The cause was the kick's own corners. The kick times were written to 0.1 ps and fell a fraction of the
+5 ps step off the time grid. Rerunning the failing deck with every kick moved onto a whole step (and,
+separately, onto a whole picosecond) ran to the end, and the unchanged deck stopped at 245.955 ns again
+(stand-alone ngspice on the CI run's deck, tt). `kick_schedule` now starts every kick on a whole step,
+and the model bench prints jitter_ps at tt again (25.0 ps, see the results).
 
 ## Limits of the method
 
