@@ -2,13 +2,13 @@
 
 ## Design
 
-vtoi_int turns the integral node into tail current with a gain that follows the band. Two amplifiers hold force at vint and forcemid at vmid, and R1 (res_high_po, W = 0.69 µm, L = 130 µm, about 62 kΩ) sits between them. Each side also sinks iq, 9/8 of a band unit copied from band_dac, so the reference device M14 carries
+vtoi_int turns the integral node into tail current with a gain that follows the band. Two amplifiers hold force at vint and forcemid at vmid, and R1 (res_high_po, W = 0.69 µm, L = 31.65 µm, about 15.5 kΩ) sits between them. Each side also sinks four copies of iq, which is 9/8 of a band unit from band_dac, so the reference device M14 carries
 
-    I_unit = iq + (vint − vmid) / R1
+    I_ref = 4 · iq + (vint − vmid) / R1
 
-M14's gate drives 7 base units and 1, 2, 4 and 8 switched units, each a copy of M14, steered to isum or dumped to vss by the band bits exactly as in the DAC. So
+M14 is four units wide. Its gate drives 7 base units and 1, 2, 4 and 8 switched units, each unit a quarter of M14, steered to isum or dumped to vss by the band bits exactly as in the DAC. So
 
-    ii = (7 + band) · I_unit,   g_mi = (7 + band) / R1
+    ii = (7 + band) · I_ref / 4,   g_mi = (7 + band) / (4 · R1)
 
 and g_mi grows with the band code in the same proportion as the band current. At vint = vmid the converter adds (7 + band) · iq, which carries the DAC's temperature slope, so the quiescent part of the tail current slopes with everything else and only the (vint − vmid)/R1 part is flat in temperature.
 
@@ -22,15 +22,17 @@ and g_mi grows with the band code in the same proportion as the band current. At
 | iq | in | 9/8 of a band unit from band_dac (iq_vti), sourced into M16 |
 | ii | out | current into isum |
 
-The reference unit must stay on at vint = 0.4 V and 125 C, where iq is smallest. With iq at about 13 µA hot (tt) and 0.45 V / R1 at about 7.3 µA, M14 keeps about 6 µA. M14 and the units are regular pfet_01v8 at L = 2 µm so that their gate stays below the amplifier tail at the low end of vint, where the tail sits only about 0.4 V above vint.
+The reference unit must stay on at vint = 0.4 V and 125 C, where iq is smallest. With 4 · iq at about 52 µA hot (tt) and 0.45 V / R1 at about 29 µA, M14 keeps about 25 µA. M14 and the units are regular pfet_01v8 at L = 2 µm so that their gate stays below the amplifier tail at the low end of vint, where the tail sits only about 0.4 V above vint.
 
 ## Compensation
 
-Each amplifier closes a loop through its reference unit: gate drives M14, M14 drives force, and force is the amplifier's own input (M6). The force node is slow, because R1 and the drains of M14 and M17 leave it at about 60 kΩ with M6's gate on it. With a capacitor from gate to vdd alone, even 20 pF (a 100 × 100 µm MIM) left only 16° at tt 125 C. So C1 (cap_mim_m3_1, 20 × 20 µm, about 0.8 pF) goes from force back to gate as a Miller capacitor, through R2 (res_high_po, W = 0.69 µm, L = 40 µm, about 19 kΩ). C2 and R3 do the same for forcemid. R2 must stay above 1/gm of M14. The unit runs at a lower gm than the amplifier, so without R2 the Miller zero lies in the right half plane below the crossover, and the loop keeps only about 25° at tt 27 C.
+Each amplifier closes a loop through its reference unit: gate drives M14, M14 drives force, and force is the amplifier's own input (M6). The force node is slow, because R1 and the drains of M14 and M17 leave it at about 15 kΩ (60 kΩ in the one-unit cell) with M6's gate on it. With a capacitor from gate to vdd alone, even 20 pF (a 100 × 100 µm MIM) left only 16° at tt 125 C. So C1 (cap_mim_m3_1, 20 × 20 µm, about 0.8 pF) goes from force back to gate as a Miller capacitor, through R2 (res_high_po, W = 0.69 µm, L = 40 µm, about 19 kΩ). C2 and R3 do the same for forcemid. R2 must stay above 1/gm of M14. The one-unit reference of the earlier cell ran at a lower gm than the amplifier, so without R2 the Miller zero lay in the right half plane below the crossover, and the loop kept only about 25° at tt 27 C. At four units M14's 1/gm is 3 to 6 kΩ, well below R2.
 
-Note that M14 also supplies C1's current, and every output unit copies M14. The integral path therefore carries (7 + band) · C1 · d(vint)/dt on top of g_mi · (vint − vmid), which puts a zero near 1/(2π · R1 · C1), about 3 MHz, in the converter's own response. In the loop this means that, while the integral pump runs, a share (7 + band) · C1/C_I of its current reaches the ring tail at once (0.28 at band 0 and 0.88 at band 15 with C_I = 20 pF).
+Note that M14 also supplies C1's current, and every output unit copies a quarter of M14. The integral path therefore carries (7 + band) · C1/4 · d(vint)/dt on top of g_mi · (vint − vmid), which puts a zero near 1/(2π · R1 · C1), about 13 MHz, in the converter's own response. In the loop this means that, while the integral pump runs, a share (7 + band) · C1/(4 · C_I) of its current reaches the ring tail at once (0.07 at band 0 and 0.22 at band 15 with C_I = 20 pF). With the one-unit reference of the earlier cell the zero sat near 3 MHz and the share was four times larger.
 
 ## Figures
+
+The tables of this section are from the one-unit reference (M14 at W = 6 µm, R1 at L = 130 µm). The section on four units of current below gives the present figures.
 
 From `signoff sim signoff/catwalk.toml vtoi_int_dc --corner C` (schematic, bias, band_dac, vtoi_prop and vtoi_int as the chain wires them, ring diode as load). The bench takes the middle at vint = 0.85 V, which is 43 mV above vmid at ss (1.71 V) and 42 mV below it at ff (1.89 V).
 
@@ -81,6 +83,38 @@ We placed an RC filter between the diode M16 and the gates of M17 and M18 (R4, r
 I_sum here includes vtoi_prop's quiescent current, which fell by 3.6 µA with its own change. g_mi is 2 to 3% lower because the longer sinks have less channel-length modulation.
 
 What remains is M17's own noise (31 pA/√Hz at isum at 1 MHz, 70% of it thermal) and M14 (16 pA/√Hz). Both are multiplied by the output ratio, so the next gain lies in a smaller ratio with more current in the unit, or in source degeneration of the sinks where vint = 0.4 V leaves room.
+
+## Four units of current in the reference
+
+M17's drain current noise reaches isum multiplied by the output ratio (7 + band), and so does M14's. In the noise bench at tt (band 6, vint 0.835 V, schematic) M17 put 30.6 pA/√Hz into isum at 1 MHz and 37.1 pA/√Hz at 10 MHz, and M14 15.4 and 20.9 pA/√Hz. About two thirds of M17's part at 1 MHz is channel noise and one third flicker.
+
+We first looked at source degeneration of M16 to M18 and found no room for it. At vint = 0.4 V the drain of M17 sits at 0.4 V, and its saturation voltage is 0.25 V at tt 27 C, 0.29 V at ss 125 C (1.71 V) and 0.22 V at ff −40 C (1.89 V), so it keeps only 0.11 to 0.18 V. At ss 125 C a source resistor could drop about 0.08 V, which is about 6 kΩ at 12 µA and a g_m · R_S of about 0.45. That cuts M17's channel noise by only about 30% in power once the resistor's own 4kT/R_S is counted. A sink that carries a given current with a given headroom cannot be much quieter than a resistor across that headroom, so degeneration cannot give a factor of 2 here. Degeneration of M14 and its output copies has the same problem at the other end. At vint = 1.3 V the amplifier pulls M14's gate down to 0.29 V at tt 27 C and to 0.13 V at ss −40 C (1.71 V), so a source resistor has almost no room there. The figures of this paragraph are from an operating-point deck of one band 6 path, wired as in vtoi_int_dc and kept outside the repository.
+
+What is left is a smaller output ratio. M14 and M15 are now four units wide (W = 24 µm, nf = 4), M17 and M18 are four copies of M16 (W = 24 µm, L = 4 µm, nf = 4), and R1 is a quarter of its old value (L = 31.65 µm, about 15.5 kΩ). The output units are as before, so each now carries a quarter of M14, and g_mi and the quiescent tail current do not change. M17 and M14 run at four times the current and the same overdrive, so their noise currents double while the ratio falls by four, and their part at isum halves. Their saturation and gate voltages stay where they were, so the low end at vint = 0.4 V is unchanged. At vint = 0.4 V and 125 C, force follows vint within 1 mV at ss (1.71 V) and stands 19 mV above it at tt and 103 mV above it at ff (1.89 V), with the old cell and the new alike. M16 stays at one unit, because it takes iq from band_dac.
+
+The change costs three more iq on each side of R1. That is 93 µA at tt (0.17 mW at 1.8 V), 75 µA at ss 125 C and 113 µA at ff −40 C (0.21 mW at 1.89 V), on top of a tail path that is already above its budget. The larger sink gates also lower the sink gate filter's corner from about 80 kHz to about 70 kHz.
+
+| Noise at isum, tt, band 6 (pA/√Hz, noise bench, schematic) | Before, 1 MHz | After, 1 MHz | Before, 10 MHz | After, 10 MHz |
+|---|---|---|---|---|
+| M17 | 30.6 | 15.0 | 37.1 | 12.6 |
+| M14 | 15.4 | 7.6 | 20.9 | 7.1 |
+| R1 | 6.7 | 3.3 | 8.9 | 3.0 |
+| vtoi_int, whole block | 37.2 | 21.0 | 50.1 | 17.4 |
+| tail path, all blocks | 51.7 | 41.7 | 55.1 | 28.8 |
+
+At 10 MHz the gain is larger than a factor of 2, because the C1 current that M14 passes on to the outputs is divided by four as well, and most of the peaking that it gave near 10 MHz goes with it. The amplifiers' mirror devices M8 and M9 fall from 12.7 to 4.0 pA/√Hz at 10 MHz for the same reason.
+
+| vtoi_int_dc (schematic) | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| I_sum at band 0, band 15 (µA) | 179.0, 617.4 | 179.0, 617.4 | 111.9, 458.0 | 112.0, 458.5 | 247.5, 785.5 | 247.2, 784.6 |
+| g_mi at band 0, band 15 (µA/V) | 116.8, 366.1 | 116.8, 366.2 | 98.1, 307.7 | 98.2, 308.0 | 139.0, 435.9 | 139.0, 435.9 |
+| g_mi · 0.45 V / I_sum, band 0, band 15 | 0.294, 0.267 | 0.294, 0.267 | 0.395, 0.302 | 0.395, 0.302 | 0.253, 0.250 | 0.253, 0.250 |
+| span over the band step, band 0, band 15 | 3.67, 11.52 | 3.67, 11.53 | 4.09, 12.85 | 4.10, 12.86 | 3.52, 11.05 | 3.52, 11.06 |
+| linearity, band 15 (%) | 1.06 | 1.06 | 4.17 | 4.20 | 0.47 | 0.47 |
+
+vtoi_int_settle (row vtoi_int_quiet, schematic) reads 1.7 × 10⁻⁵ mV at tt, 1.5 × 10⁻⁵ mV at ss and 1.8 × 10⁻⁵ mV at ff, against 4.9 × 10⁻⁶, 2.7 × 10⁻⁶ and 5.5 × 10⁻⁶ mV before (last CI run). The larger part comes from forcemid, as before. The Tian probe margins in the table above are from the one-unit cell and were not rerun. In the one-path deck, a 5 mV step on vint with a 1 ns edge overshoots force by 1% to 21% with the old cell (tt, ss and ff at −40 C and 125 C) and not at all with the new one, and the tail current settles to 2% in 14 to 82 ns instead of 100 to 181 ns, because the C1 spike on it is a quarter as large.
+
+The first cut had R1 at exactly a quarter of the old length (L = 32.5 µm). It gave 2.4% less span from vint = 0.4 to 1.3 V at tt in the one-path deck, because the resistor's heads do not shrink with its body. L = 31.65 µm brings the span back within 0.1% (vtoi_int_dc at tt, bands 0 and 15).
 
 ## Amplifier oscillation with the long sinks
 
