@@ -114,7 +114,7 @@ At 10 MHz the gain is larger than a factor of 2, because the C1 current that M14
 
 vtoi_int_settle (row vtoi_int_quiet, schematic) reads 1.6 × 10⁻⁵ mV at tt, 1.4 × 10⁻⁵ mV at ss and 1.7 × 10⁻⁵ mV at ff, against 4.9 × 10⁻⁶, 2.7 × 10⁻⁶ and 5.5 × 10⁻⁶ mV before (last CI run). The larger part comes from forcemid, as before. The Tian probe margins in the table above are from the one-unit cell and were not rerun. In the one-path deck, a 5 mV step on vint with a 1 ns edge overshoots force by 1% to 21% with the old cell (tt, ss and ff at −40 C and 125 C) and not at all with the new one, and the tail current settles to 2% in 16 to 78 ns instead of 100 to 181 ns, because the C1 spike on it is a quarter as large.
 
-**Forcemid rang with the wider M15.** With R3 left at 19 kΩ, a 1 µA step into forcemid (a copy of the cell with force and forcemid brought out, in the one-path deck) rang near 120 MHz, and the first swing back reached 19% to 25% of the first peak at tt, ss and ff (−40 C and 125 C) against none with the old cell. M15 is four times wider, so its gate loads gatemid four times harder, and the pole that R3 forms with that gate capacitance fell into the loop's crossover region. vtoi_int_settle did not show it (1.5 × 10⁻⁵ mV at ss), because the ringing dies within about 30 ns. R3 at L = 16 µm (about 8 kΩ) moves the pole back up and removes the ringing at every corner and at vint = 0.4, 0.85 and 1.3 V. R3 must stay above 1/gm of M15, which is 6.7 kΩ at its lowest (ss, 125 C, vint = 1.3 V, where M15 carries least). R3 at L = 20 µm still left a small second swing. R2 stays at 19 kΩ, because force did not ring (the output units already load gate), and R2 at L = 16 µm gave an odd undershoot of force at ss −40 C, vint = 1.3 V, where the amplifier holds gate at 0.13 V.
+**Forcemid rang with the wider M15.** With R3 left at 19 kΩ, a 1 µA step into forcemid (a copy of the cell with force and forcemid brought out, in the one-path deck) rang near 120 MHz, and the first swing back reached 19% to 25% of the first peak at tt, ss and ff (−40 C and 125 C) at vint = 0.85 V, against none with the old cell. The likely cause is M15's gate, which is four times larger and loads gatemid through R3, so the pole that the two form sits four times lower. vtoi_int_settle did not show it (1.5 × 10⁻⁵ mV at ss), because the ringing dies within about 30 ns. R3 at L = 16 µm (about 8 kΩ) moves the pole back up and removes the ringing at every corner and at vint = 0.4, 0.85 and 1.3 V. R3 must stay above 1/gm of M15, which is 6.7 kΩ at its lowest (ss, 125 C, vint = 1.3 V, where M15 carries least). R3 at L = 20 µm still left a small second swing. R2 stays at 19 kΩ, because force did not ring (the output units already load gate), and R2 at L = 16 µm gave an odd undershoot of force at ss −40 C, vint = 1.3 V, where the amplifier holds gate at 0.13 V.
 
 The first cut had R1 at exactly a quarter of the old length (L = 32.5 µm). It gave 2.4% less span from vint = 0.4 to 1.3 V at tt in the one-path deck, because the resistor's heads do not shrink with its body. L = 31.65 µm brings the span back within 0.1% (vtoi_int_dc at tt, bands 0 and 15).
 
