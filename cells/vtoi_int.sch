@@ -275,15 +275,13 @@ C {devices/lab_pin.sym} 1000 230 0 0 {name=l56 sig_type=std_logic lab=compmid}
 T {Miller compensation} 1025 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 320 0 0 {name=R3
 W=0.69
-L=16
+L=40
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1000 290 0 1 {name=l303 sig_type=std_logic lab=compmid}
 C {devices/lab_pin.sym} 1000 350 0 1 {name=l304 sig_type=std_logic lab=gatemid}
 C {devices/lab_pin.sym} 980 320 0 0 {name=l305 sig_type=std_logic lab=vss}
-T {About 8 kOhm. M15's gate now loads gatemid four times harder, and 19 kOhm with it left forcemid ringing near 120 MHz.} 1025 328 0 0 0.2 0.2 {}
-T {Still above 1/gm of M15, 6.7 kOhm at its lowest (ss, 125 C, vint = 1.3 V).} 1025 348 0 0 0.2 0.2 {}
 T {V-to-I between force and forcemid} 1200 -740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -600 0 0 {name=M14
 L=2
