@@ -285,8 +285,8 @@ C {devices/lab_pin.sym} 980 320 0 0 {name=l305 sig_type=std_logic lab=vss}
 T {V-to-I between force and forcemid} 1200 -740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -600 0 0 {name=M14
 L=2
-W=24
-nf=4
+W=6
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -302,11 +302,10 @@ C {devices/lab_pin.sym} 1280 -600 0 0 {name=l58 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1320 -570 0 1 {name=l59 sig_type=std_logic lab=force}
 C {devices/lab_pin.sym} 1320 -600 0 1 {name=l60 sig_type=std_logic lab=vdd}
 T {reference unit, high overdrive keeps gate below the amplifier tail} 1345 -582 0 0 0.2 0.2 {}
-T {Four output units wide, so its own and M17's noise reach isum at a quarter of the band ratio.} 1345 -562 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=M15
 L=2
-W=24
-nf=4
+W=6
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -323,14 +322,14 @@ C {devices/lab_pin.sym} 1320 230 0 1 {name=l63 sig_type=std_logic lab=forcemid}
 C {devices/lab_pin.sym} 1320 200 0 1 {name=l64 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 1320 -200 0 0 {name=R1
 W=0.69
-L=31.65
+L=130
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1320 -230 0 1 {name=l65 sig_type=std_logic lab=force}
 C {devices/lab_pin.sym} 1320 -170 0 1 {name=l66 sig_type=std_logic lab=forcemid}
 C {devices/lab_pin.sym} 1300 -200 0 0 {name=l67 sig_type=std_logic lab=vss}
-T {sets g_mi, about 15.5k for four units of current in M14} 1345 -190 0 0 0.2 0.2 {}
+T {sets g_mi per unit} 1345 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -300 0 0 {name=M16
 L=4
 W=6
@@ -349,12 +348,11 @@ C {devices/lab_pin.sym} 1620 -330 0 1 {name=l68 sig_type=std_logic lab=iq}
 C {devices/lab_pin.sym} 1580 -300 0 0 {name=l69 sig_type=std_logic lab=iq}
 C {devices/lab_pin.sym} 1620 -270 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -300 0 1 {name=l71 sig_type=std_logic lab=vss}
-T {quiescent, 9/8 of a band unit from band_dac, long for low flicker} 1645 -282 0 0 0.2 0.2 {}
-T {M17 and M18 are four copies of M16. No room for degeneration, since M17 keeps only 0.11 V above vdsat at vint = 0.4 V, ss 125 C.} 1645 -62 0 0 0.2 0.2 {}
+T {quiescent, one band unit from band_dac, long for low flicker} 1645 -282 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=M17
 L=4
-W=24
-nf=4
+W=6
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -371,8 +369,8 @@ C {devices/lab_pin.sym} 1620 -70 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -100 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M18
 L=4
-W=24
-nf=4
+W=6
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -387,7 +385,7 @@ C {devices/lab_pin.sym} 1620 270 0 1 {name=l76 sig_type=std_logic lab=forcemid}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l77 sig_type=std_logic lab=sinkgate}
 C {devices/lab_pin.sym} 1620 330 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 300 0 1 {name=l79 sig_type=std_logic lab=vss}
-T {The unit carries 4 iq + (vint - vmid) / R1, so it must stay above zero at vint = 0.4 V and 125 C.} 1200 500 0 0 0.2 0.2 {}
+T {The unit carries iq + (vint - vmid) / R1, so it must stay above zero at vint = 0.4 V and 125 C.} 1200 500 0 0 0.2 0.2 {}
 T {base, 7 units} 1900 -740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -600 0 0 {name=M19
 L=2

@@ -31,11 +31,11 @@ Every figure here is an estimate from simulated sensitivities and device noise o
 | 4 | run 2 merged with the later temperature work, before vtoi_int's compensation | 6, 0.835 V | 29.2 |
 | 5 | run 4 with vtoi_int's Miller compensation (this branch) | 6, 0.835 V | 26.9 |
 | 6 | main before run 7's change (loop parameters of the last CI run) | 6, 0.835 V | 29.8 |
-| 7 | run 6 with vtoi_int's reference four units wide (same parameters as run 6) | 6, 0.835 V | 24.6 |
+| 7 | run 6 with vtoi_int's reference four units wide, since reverted (same parameters as run 6) | 6, 0.835 V | 24.6 |
 
 With the design-point codes that noise.py picks when none are given (ip_code 16, ii_code 2, 2.34 MHz bandwidth) run 1 gives 48.0 ps, run 2 gives 26.5 ps and run 5 gives 25.3 ps.
 
-Runs 6 and 7 take the block figures of the last CI run at tt instead, which is the model bench's model_params.json at tt (K_P/2π 1.08 MHz, bandwidth 1.78 MHz, peaking 0.93 dB with the same codes). In run 7 vtoi_int's reference M14 and the sinks M17 and M18 carry four units of current and R1 is a quarter, so M17's and M14's noise reach isum at a quarter of the band ratio (the block's own note gives the sizes and figures). The tail current noise at isum falls from 51.7 to 41.7 pA/√Hz at 1 MHz and from 55.1 to 28.8 pA/√Hz at 10 MHz, and vtoi_int's own part from 37.2 to 21.0 and from 50.1 to 17.4 pA/√Hz. vtoi_int's jitter falls from 20.1 to 11.2 ps and the total from 29.8 to 24.6 ps. The parameter file still holds the one-unit cell's g_mi and converter dynamics. g_mi is unchanged within 0.1% at every corner, but the zero that C1 puts into the converter's response moves from about 3 MHz to about 13 MHz, and the estimate leaves that out. In run 7 the largest sources are the isum diode (12.3 ps), vtoi_prop (11.4 ps), vtoi_int (11.2 ps), the band DAC (9.0 ps), the bias (7.6 ps) and the tail mirror (7.2 ps).
+Runs 6 and 7 take the block figures of the last CI run at tt instead, which is the model bench's model_params.json at tt (K_P/2π 1.08 MHz, bandwidth 1.78 MHz, peaking 0.93 dB with the same codes). In run 7 vtoi_int's reference M14 and the sinks M17 and M18 carry four units of current and R1 is a quarter, so M17's and M14's noise reach isum at a quarter of the band ratio (the block's own note gives the sizes and figures). The tail current noise at isum falls from 51.7 to 41.7 pA/√Hz at 1 MHz and from 55.1 to 28.8 pA/√Hz at 10 MHz, and vtoi_int's own part from 37.2 to 21.0 and from 50.1 to 17.4 pA/√Hz. vtoi_int's jitter falls from 20.1 to 11.2 ps and the total from 29.8 to 24.6 ps. The parameter file still holds the one-unit cell's g_mi and converter dynamics. g_mi is unchanged within 0.1% at every corner, but the zero that C1 puts into the converter's response moves from about 3 MHz to about 13 MHz, and the estimate leaves that out. In run 7 the largest sources are the isum diode (12.3 ps), vtoi_prop (11.4 ps), vtoi_int (11.2 ps), the band DAC (9.0 ps), the bias (7.6 ps) and the tail mirror (7.2 ps). The change kept vtoi_int's DC figures and settling, but the temperature bench's vint search stopped at ff with it, on two tuning runs only 0.2 mV apart whose frequencies differ by less than the runs resolve. So the cell is back at one unit until that search is fixed.
 
 By source (ps rms):
 
@@ -85,7 +85,7 @@ The 80 kHz poles carry no loop signal, so the proportional path from vp to isum 
 
 Run 5 is at 26.9 ps against the 12 ps row. What limits it, largest first:
 
-- vtoi_int (18.9 ps). M17's channel noise, mostly thermal, and M14's reach isum multiplied by the unit's output ratio (7 + band, 13 at band 6). In the tail run M17 alone gives 27 pA/√Hz at isum from 4 to 20 MHz. A longer M17 runs out of room at vint = 0.4 V, and degeneration needs more than 12 kΩ before its resistor is quieter than the device. The fix is a smaller ratio with more current in the unit, which belongs to the block's current mix. Run 7 does this with four units of current in the reference, which halves M17's and M14's part and brings vtoi_int to 11.2 ps for 0.17 mW more at tt. A pole in the integral path does not help. In the model with run 2's noise, a pole at 2 MHz on the vtoi_int path cuts its part to 15.3 ps but narrows the loop to 1.71 MHz, and the total only falls to 28.15 ps.
+- vtoi_int (18.9 ps). M17's channel noise, mostly thermal, and M14's reach isum multiplied by the unit's output ratio (7 + band, 13 at band 6). In the tail run M17 alone gives 27 pA/√Hz at isum from 4 to 20 MHz. A longer M17 runs out of room at vint = 0.4 V, and degeneration needs more than 12 kΩ before its resistor is quieter than the device. The fix is a smaller ratio with more current in the unit, which belongs to the block's current mix. Run 7 did this with four units of current in the reference, which halves M17's and M14's part and brings vtoi_int to 11.2 ps for 0.17 mW more at tt. It is reverted until the temperature bench can run with it. A pole in the integral path does not help. In the model with run 2's noise, a pole at 2 MHz on the vtoi_int path cuts its part to 15.3 ps but narrows the loop to 1.71 MHz, and the total only falls to 28.15 ps.
 - isum diode (11.1 ps). Its flicker (84% of its noise at 1 MHz) needs a longer channel, which is run 3. That moves the ring's curve because the first cut's L = 1 µm tails carry well under four times the diode current. The ring's own note gives the attempts.
 - vtoi_prop (10.4 ps). What is left is the copy pair, MOFS and the follower devices at 4 to 10 pA/√Hz each.
 - The band DAC (7.0 ps), now led by the PTAT sink M32 (9 pA/√Hz at isum at 1 MHz) and the thermal noise of R2 and R3, the tail mirror (6.9 ps) and the bias (5.1 ps), which still reaches isum below the 80 kHz corners.

@@ -2,13 +2,13 @@
 
 ## Design
 
-vtoi_int turns the integral node into tail current with a gain that follows the band. Two amplifiers hold force at vint and forcemid at vmid, and R1 (res_high_po, W = 0.69 µm, L = 31.65 µm, about 15.5 kΩ) sits between them. Each side also sinks four copies of iq, which is 9/8 of a band unit from band_dac, so the reference device M14 carries
+vtoi_int turns the integral node into tail current with a gain that follows the band. Two amplifiers hold force at vint and forcemid at vmid, and R1 (res_high_po, W = 0.69 µm, L = 130 µm, about 62 kΩ) sits between them. Each side also sinks iq, 9/8 of a band unit copied from band_dac, so the reference device M14 carries
 
-    I_ref = 4 · iq + (vint − vmid) / R1
+    I_unit = iq + (vint − vmid) / R1
 
-M14 is four units wide. Its gate drives 7 base units and 1, 2, 4 and 8 switched units, each unit a quarter of M14, steered to isum or dumped to vss by the band bits exactly as in the DAC. So
+M14's gate drives 7 base units and 1, 2, 4 and 8 switched units, each a copy of M14, steered to isum or dumped to vss by the band bits exactly as in the DAC. So
 
-    ii = (7 + band) · I_ref / 4,   g_mi = (7 + band) / (4 · R1)
+    ii = (7 + band) · I_unit,   g_mi = (7 + band) / R1
 
 and g_mi grows with the band code in the same proportion as the band current. At vint = vmid the converter adds (7 + band) · iq, which carries the DAC's temperature slope, so the quiescent part of the tail current slopes with everything else and only the (vint − vmid)/R1 part is flat in temperature.
 
@@ -22,17 +22,15 @@ and g_mi grows with the band code in the same proportion as the band current. At
 | iq | in | 9/8 of a band unit from band_dac (iq_vti), sourced into M16 |
 | ii | out | current into isum |
 
-The reference unit must stay on at vint = 0.4 V and 125 C, where iq is smallest. With 4 · iq at about 52 µA hot (tt) and 0.45 V / R1 at about 29 µA, M14 keeps about 25 µA. M14 and the units are regular pfet_01v8 at L = 2 µm so that their gate stays below the amplifier tail at the low end of vint, where the tail sits only about 0.4 V above vint.
+The reference unit must stay on at vint = 0.4 V and 125 C, where iq is smallest. With iq at about 13 µA hot (tt) and 0.45 V / R1 at about 7.3 µA, M14 keeps about 6 µA. M14 and the units are regular pfet_01v8 at L = 2 µm so that their gate stays below the amplifier tail at the low end of vint, where the tail sits only about 0.4 V above vint.
 
 ## Compensation
 
-Each amplifier closes a loop through its reference unit: gate drives M14, M14 drives force, and force is the amplifier's own input (M6). The force node is slow, because R1 and the drains of M14 and M17 leave it at about 15 kΩ (60 kΩ in the one-unit cell) with M6's gate on it. With a capacitor from gate to vdd alone, even 20 pF (a 100 × 100 µm MIM) left only 16° at tt 125 C. So C1 (cap_mim_m3_1, 20 × 20 µm, about 0.8 pF) goes from force back to gate as a Miller capacitor, through R2 (res_high_po, W = 0.69 µm, L = 40 µm, about 19 kΩ). C2 and R3 do the same for forcemid. R2 must stay above 1/gm of M14. The one-unit reference of the earlier cell ran at a lower gm than the amplifier, so without R2 the Miller zero lay in the right half plane below the crossover, and the loop kept only about 25° at tt 27 C. At four units M14's 1/gm is 3 to 6 kΩ, well below R2.
+Each amplifier closes a loop through its reference unit: gate drives M14, M14 drives force, and force is the amplifier's own input (M6). The force node is slow, because R1 and the drains of M14 and M17 leave it at about 60 kΩ with M6's gate on it. With a capacitor from gate to vdd alone, even 20 pF (a 100 × 100 µm MIM) left only 16° at tt 125 C. So C1 (cap_mim_m3_1, 20 × 20 µm, about 0.8 pF) goes from force back to gate as a Miller capacitor, through R2 (res_high_po, W = 0.69 µm, L = 40 µm, about 19 kΩ). C2 and R3 do the same for forcemid. R2 must stay above 1/gm of M14. The unit runs at a lower gm than the amplifier, so without R2 the Miller zero lies in the right half plane below the crossover, and the loop keeps only about 25° at tt 27 C.
 
-Note that M14 also supplies C1's current, and every output unit copies a quarter of M14. The integral path therefore carries (7 + band) · C1/4 · d(vint)/dt on top of g_mi · (vint − vmid), which puts a zero near 1/(2π · R1 · C1), about 13 MHz, in the converter's own response. In the loop this means that, while the integral pump runs, a share (7 + band) · C1/(4 · C_I) of its current reaches the ring tail at once (0.07 at band 0 and 0.22 at band 15 with C_I = 20 pF). With the one-unit reference of the earlier cell the zero sat near 3 MHz and the share was four times larger.
+Note that M14 also supplies C1's current, and every output unit copies M14. The integral path therefore carries (7 + band) · C1 · d(vint)/dt on top of g_mi · (vint − vmid), which puts a zero near 1/(2π · R1 · C1), about 3 MHz, in the converter's own response. In the loop this means that, while the integral pump runs, a share (7 + band) · C1/C_I of its current reaches the ring tail at once (0.28 at band 0 and 0.88 at band 15 with C_I = 20 pF).
 
 ## Figures
-
-The tables of this section are from the one-unit reference (M14 at W = 6 µm, R1 at L = 130 µm). The section on four units of current below gives the present figures.
 
 From `signoff sim signoff/catwalk.toml vtoi_int_dc --corner C` (schematic, bias, band_dac, vtoi_prop and vtoi_int as the chain wires them, ring diode as load). The bench takes the middle at vint = 0.85 V, which is 43 mV above vmid at ss (1.71 V) and 42 mV below it at ff (1.89 V).
 
@@ -84,13 +82,15 @@ I_sum here includes vtoi_prop's quiescent current, which fell by 3.6 µA with it
 
 What remains is M17's own noise (31 pA/√Hz at isum at 1 MHz, 70% of it thermal) and M14 (16 pA/√Hz). Both are multiplied by the output ratio, so the next gain lies in a smaller ratio with more current in the unit, or in source degeneration of the sinks where vint = 0.4 V leaves room.
 
-## Four units of current in the reference
+## Four units of current in the reference (tried, reverted)
+
+This change halved M17's and M14's noise at isum and kept every DC figure, but the temperature bench could not finish with it (see the end of this section), so the cell is back at one unit. The figures below let the change be put back once that bench is fixed.
 
 M17's drain current noise reaches isum multiplied by the output ratio (7 + band), and so does M14's. In the noise bench at tt (band 6, vint 0.835 V, schematic) M17 put 30.6 pA/√Hz into isum at 1 MHz and 37.1 pA/√Hz at 10 MHz, and M14 15.4 and 20.9 pA/√Hz. About two thirds of M17's part at 1 MHz is channel noise and one third flicker.
 
 We first looked at source degeneration of M16 to M18 and found no room for it. At vint = 0.4 V the drain of M17 sits at 0.4 V, and its saturation voltage is 0.25 V at tt 27 C, 0.29 V at ss 125 C (1.71 V) and 0.22 V at ff −40 C (1.89 V), so it keeps only 0.11 to 0.18 V. At ss 125 C a source resistor could drop about 0.08 V, which is about 6 kΩ at 12 µA and a g_m · R_S of about 0.45. That cuts M17's channel noise by only about 30% in power once the resistor's own 4kT/R_S is counted. A sink that carries a given current with a given headroom cannot be much quieter than a resistor across that headroom, so degeneration cannot give a factor of 2 here. Degeneration of M14 and its output copies has the same problem at the other end. At vint = 1.3 V the amplifier pulls M14's gate down to 0.29 V at tt 27 C and to 0.13 V at ss −40 C (1.71 V), so a source resistor has almost no room there. The figures of this paragraph are from an operating-point deck of one band 6 path, wired as in vtoi_int_dc and kept outside the repository.
 
-What is left is a smaller output ratio. M14 and M15 are now four units wide (W = 24 µm, nf = 4), M17 and M18 are four copies of M16 (W = 24 µm, L = 4 µm, nf = 4), and R1 is a quarter of its old value (L = 31.65 µm, about 15.5 kΩ). The output units are as before, so each now carries a quarter of M14, and g_mi and the quiescent tail current do not change. M17 and M14 run at four times the current and the same overdrive, so their noise currents double while the ratio falls by four, and their part at isum halves. Their saturation and gate voltages stay where they were, so the low end at vint = 0.4 V is unchanged. At vint = 0.4 V and 125 C, force follows vint within 1 mV at ss (1.71 V) and stands 19 mV above it at tt and 103 mV above it at ff (1.89 V), with the old cell and the new alike. M16 stays at one unit, because it takes iq from band_dac.
+What is left is a smaller output ratio. We made M14 and M15 four units wide (W = 24 µm, nf = 4), M17 and M18 four copies of M16 (W = 24 µm, L = 4 µm, nf = 4), and R1 a quarter of its old value (L = 31.65 µm, about 15.5 kΩ). The output units stayed as they are, so each carries a quarter of M14, and g_mi and the quiescent tail current do not change. M14 then carries 4 · iq + (vint − vmid)/R1 and g_mi = (7 + band)/(4 · R1). M17 and M14 run at four times the current and the same overdrive, so their noise currents double while the ratio falls by four, and their part at isum halves. Their saturation and gate voltages stay where they were, so the low end at vint = 0.4 V is unchanged. At vint = 0.4 V and 125 C, force follows vint within 1 mV at ss (1.71 V) and stands 19 mV above it at tt and 103 mV above it at ff (1.89 V), with the old cell and the new alike. M16 stays at one unit, because it takes iq from band_dac.
 
 The change costs three more iq on each side of R1. That is 93 µA at tt (0.17 mW at 1.8 V), 75 µA at ss 125 C and 113 µA at ff −40 C (0.21 mW at 1.89 V), on top of a tail path that is already above its budget. The larger sink gates also lower the sink gate filter's corner from about 80 kHz to about 70 kHz.
 
@@ -112,11 +112,11 @@ At 10 MHz the gain is larger than a factor of 2, because the C1 current that M14
 | span over the band step, band 0, band 15 | 3.67, 11.52 | 3.67, 11.53 | 4.09, 12.85 | 4.10, 12.86 | 3.52, 11.05 | 3.52, 11.06 |
 | linearity, band 15 (%) | 1.06 | 1.06 | 4.17 | 4.20 | 0.47 | 0.47 |
 
-vtoi_int_settle (row vtoi_int_quiet, schematic) reads 1.7 × 10⁻⁵ mV at tt, 1.5 × 10⁻⁵ mV at ss and 1.8 × 10⁻⁵ mV at ff, against 4.9 × 10⁻⁶, 2.7 × 10⁻⁶ and 5.5 × 10⁻⁶ mV before (last CI run). The larger part comes from forcemid, as before. The Tian probe margins in the table above are from the one-unit cell and were not rerun. In the one-path deck, a 5 mV step on vint with a 1 ns edge overshoots force by 1% to 21% with the old cell (tt, ss and ff at −40 C and 125 C) and not at all with the new one, and the tail current settles to 2% in 14 to 82 ns instead of 100 to 181 ns, because the C1 spike on it is a quarter as large.
+The C1 current that M14 passes on to the outputs is divided by four too, so the zero that C1 puts into the converter's response moves from about 3 MHz to about 13 MHz, and the share of the integral pump's current that reaches the tail at once falls to 0.07 at band 0 and 0.22 at band 15. vtoi_int_settle (row vtoi_int_quiet, schematic) reads 1.7 × 10⁻⁵ mV at tt, 1.5 × 10⁻⁵ mV at ss and 1.8 × 10⁻⁵ mV at ff, against 4.9 × 10⁻⁶, 2.7 × 10⁻⁶ and 5.5 × 10⁻⁶ mV before (last CI run). The larger part comes from forcemid, as before. The Tian probe margins in the table above are from the one-unit cell and were not rerun. In the one-path deck, a 5 mV step on vint with a 1 ns edge overshoots force by 1% to 21% with the old cell (tt, ss and ff at −40 C and 125 C) and not at all with the new one, and the tail current settles to 2% in 14 to 82 ns instead of 100 to 181 ns, because the C1 spike on it is a quarter as large.
 
-**Forcemid rings with the wider M15.** A 1 µA step into forcemid (a copy of the cell with force and forcemid brought out, in the one-path deck, vint = 0.85 V) rings near 120 MHz, and the first swing back reaches 19% to 25% of the first peak at tt, ss and ff (−40 C and 125 C). The old cell gave none on forcemid but 1% to 23% on force for the same step into force, where the new cell gives none. The likely cause is M15's gate, which is four times larger and loads gatemid through R3, so the pole that the two form sits four times lower. vtoi_int_settle does not see it, because the ringing dies within about 30 ns.
+**Forcemid rings with the wider M15.** A 1 µA step into forcemid (a copy of the cell with force and forcemid brought out, in the one-path deck, vint = 0.85 V) rings near 120 MHz, and the first swing back reaches 19% to 25% of the first peak at tt, ss and ff (−40 C and 125 C). The one-unit cell gives none on forcemid but 1% to 23% on force for the same step into force, where the four-unit cell gives none. The likely cause is M15's gate, which is four times larger and loads gatemid through R3, so the pole that the two form sits four times lower. vtoi_int_settle does not see it, because the ringing dies within about 30 ns.
 
-R3 at L = 16 µm (about 8 kΩ, still above M15's 1/gm of 6.7 kΩ at ss, 125 C, vint = 1.3 V) removes the ringing at every corner and at vint = 0.4, 0.85 and 1.3 V, and vtoi_int_settle then reads 1.6 × 10⁻⁵, 1.4 × 10⁻⁵ and 1.7 × 10⁻⁵ mV at tt, ss and ff. R3 at L = 20 µm still left a small second swing. But with R3 at L = 16 µm the temperature bench stopped at ss ("the ring does not speed up with vint"). Its search probed vint = 0.8385 and 0.8392 V at −40 C, 1.89 V, band 7, and the second gave a period 0.39 ps longer instead of the 0.27 ps shorter that the slope asks for. Each tuning run measures the period over four cycles of clk (rising edges 2 to 6, from 12 ns on) after a start from the DC point, and the two halves of one run differ by up to 2.9 ps with either R3, so the search's steps of under 1 mV sit below the run's resolution. R3 carries no DC current, and the run with R3 at 19 kΩ gave a margin of 0.0654 V at ss. We kept R3 at 19 kΩ so that the row stays measured, and the forcemid ringing is left open. The fix is R3 at about 8 kΩ together with a tuning run that measures the period later or over more cycles.
+R3 at L = 16 µm (about 8 kΩ, still above M15's 1/gm of 6.7 kΩ at ss, 125 C, vint = 1.3 V) removes the ringing at every corner and at vint = 0.4, 0.85 and 1.3 V, and vtoi_int_settle then reads 1.6 × 10⁻⁵, 1.4 × 10⁻⁵ and 1.7 × 10⁻⁵ mV at tt, ss and ff. R3 at L = 20 µm still left a small second swing. But with R3 at L = 16 µm the temperature bench stopped at ss ("the ring does not speed up with vint"). Its search probed vint = 0.8385 and 0.8392 V at −40 C, 1.89 V, band 7, and the second gave a period 0.39 ps longer instead of the 0.27 ps shorter that the slope asks for. Each tuning run measures the period over four cycles of clk (rising edges 2 to 6, from 12 ns on) after a start from the DC point, and the two halves of one run differ by up to 2.9 ps with either R3, so the search's steps of under 1 mV sit below the run's resolution. R3 carries no DC current, and the run with R3 at 19 kΩ gave margins of 0.1819, 0.0654 and 0.1172 V at ss (0.1796, 0.0635 and 0.1152 V with the one-unit cell in the last CI run) and 0.2548, 0.2972 and 0.3454 V at tt (0.2546, 0.2972 and 0.3452 V). At ff, however, the same stop came with R3 at 19 kΩ. The search probed vint = 0.8399 and 0.8401 V (−40 C, 1.89 V, band 2 at ff), only 0.2 mV apart, and read 650.079 and 650.068 MHz. Over all tuning runs of a corner, the two halves of a run differ by a median of 36 to 40 ppm and a 90th percentile of 197 to 300 ppm with the four-unit cell, against 33 to 39 ppm and 200 to 229 ppm with the one-unit cell in the last CI run, so the cell does not make the runs noticeably noisier. The one-unit cell passed because its refinements happened to land far enough apart. Since the row would stay unmeasured at ff, we reverted the cell. The change can go back with R3 at about 8 kΩ once the temperature bench's vint search stops refining below its resolution or measures the period over more cycles.
 
 The first cut had R1 at exactly a quarter of the old length (L = 32.5 µm). It gave 2.4% less span from vint = 0.4 to 1.3 V at tt in the one-path deck, because the resistor's heads do not shrink with its body. L = 31.65 µm brings the span back within 0.1% (vtoi_int_dc at tt, bands 0 and 15).
 
