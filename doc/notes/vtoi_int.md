@@ -82,6 +82,44 @@ I_sum here includes vtoi_prop's quiescent current, which fell by 3.6 µA with it
 
 What remains is M17's own noise (31 pA/√Hz at isum at 1 MHz, 70% of it thermal) and M14 (16 pA/√Hz). Both are multiplied by the output ratio, so the next gain lies in a smaller ratio with more current in the unit, or in source degeneration of the sinks where vint = 0.4 V leaves room.
 
+## Four units of current in the reference (tried, reverted)
+
+This change halved M17's and M14's noise at isum and kept every DC figure, but the temperature bench could not finish with it (see the end of this section), so the cell is back at one unit. The figures below let the change be put back once that bench is fixed.
+
+M17's drain current noise reaches isum multiplied by the output ratio (7 + band), and so does M14's. In the noise bench at tt (band 6, vint 0.835 V, schematic) M17 put 30.6 pA/√Hz into isum at 1 MHz and 37.1 pA/√Hz at 10 MHz, and M14 15.4 and 20.9 pA/√Hz. About two thirds of M17's part at 1 MHz is channel noise and one third flicker.
+
+We first looked at source degeneration of M16 to M18 and found no room for it. At vint = 0.4 V the drain of M17 sits at 0.4 V, and its saturation voltage is 0.25 V at tt 27 C, 0.29 V at ss 125 C (1.71 V) and 0.22 V at ff −40 C (1.89 V), so it keeps only 0.11 to 0.18 V. At ss 125 C a source resistor could drop about 0.08 V, which is about 6 kΩ at 12 µA and a g_m · R_S of about 0.45. That cuts M17's channel noise by only about 30% in power once the resistor's own 4kT/R_S is counted. A sink that carries a given current with a given headroom cannot be much quieter than a resistor across that headroom, so degeneration cannot give a factor of 2 here. Degeneration of M14 and its output copies has the same problem at the other end. At vint = 1.3 V the amplifier pulls M14's gate down to 0.29 V at tt 27 C and to 0.13 V at ss −40 C (1.71 V), so a source resistor has almost no room there. The figures of this paragraph are from an operating-point deck of one band 6 path, wired as in vtoi_int_dc and kept outside the repository.
+
+What is left is a smaller output ratio. We made M14 and M15 four units wide (W = 24 µm, nf = 4), M17 and M18 four copies of M16 (W = 24 µm, L = 4 µm, nf = 4), and R1 a quarter of its old value (L = 31.65 µm, about 15.5 kΩ). The output units stayed as they are, so each carries a quarter of M14, and g_mi and the quiescent tail current do not change. M14 then carries 4 · iq + (vint − vmid)/R1 and g_mi = (7 + band)/(4 · R1). M17 and M14 run at four times the current and the same overdrive, so their noise currents double while the ratio falls by four, and their part at isum halves. Their saturation and gate voltages stay where they were, so the low end at vint = 0.4 V is unchanged. At vint = 0.4 V and 125 C, force follows vint within 1 mV at ss (1.71 V) and stands 19 mV above it at tt and 103 mV above it at ff (1.89 V), with the old cell and the new alike. M16 stays at one unit, because it takes iq from band_dac.
+
+The change costs three more iq on each side of R1. That is 93 µA at tt (0.17 mW at 1.8 V), 75 µA at ss 125 C and 113 µA at ff −40 C (0.21 mW at 1.89 V), on top of a tail path that is already above its budget. The larger sink gates also lower the sink gate filter's corner from about 80 kHz to about 70 kHz.
+
+| Noise at isum, tt, band 6 (pA/√Hz, noise bench, schematic) | Before, 1 MHz | After, 1 MHz | Before, 10 MHz | After, 10 MHz |
+|---|---|---|---|---|
+| M17 | 30.6 | 15.0 | 37.1 | 12.6 |
+| M14 | 15.4 | 7.6 | 20.9 | 7.1 |
+| R1 | 6.7 | 3.3 | 8.9 | 3.0 |
+| vtoi_int, whole block | 37.2 | 21.0 | 50.1 | 17.4 |
+| tail path, all blocks | 51.7 | 41.7 | 55.1 | 28.8 |
+
+At 10 MHz the gain is larger than a factor of 2, because the C1 current that M14 passes on to the outputs is divided by four as well, and most of the peaking that it gave near 10 MHz goes with it. The amplifiers' mirror devices M8 and M9 fall from 12.7 to 4.0 pA/√Hz at 10 MHz for the same reason.
+
+| vtoi_int_dc (schematic) | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| I_sum at band 0, band 15 (µA) | 179.0, 617.4 | 179.0, 617.4 | 111.9, 458.0 | 112.0, 458.5 | 247.5, 785.5 | 247.2, 784.6 |
+| g_mi at band 0, band 15 (µA/V) | 116.8, 366.1 | 116.8, 366.2 | 98.1, 307.7 | 98.2, 308.0 | 139.0, 435.9 | 139.0, 435.9 |
+| g_mi · 0.45 V / I_sum, band 0, band 15 | 0.294, 0.267 | 0.294, 0.267 | 0.395, 0.302 | 0.395, 0.302 | 0.253, 0.250 | 0.253, 0.250 |
+| span over the band step, band 0, band 15 | 3.67, 11.52 | 3.67, 11.53 | 4.09, 12.85 | 4.10, 12.86 | 3.52, 11.05 | 3.52, 11.06 |
+| linearity, band 15 (%) | 1.06 | 1.06 | 4.17 | 4.20 | 0.47 | 0.47 |
+
+The C1 current that M14 passes on to the outputs is divided by four too, so the zero that C1 puts into the converter's response moves from about 3 MHz to about 13 MHz, and the share of the integral pump's current that reaches the tail at once falls to 0.07 at band 0 and 0.22 at band 15. vtoi_int_settle (row vtoi_int_quiet, schematic) reads 1.7 × 10⁻⁵ mV at tt, 1.5 × 10⁻⁵ mV at ss and 1.8 × 10⁻⁵ mV at ff, against 4.9 × 10⁻⁶, 2.7 × 10⁻⁶ and 5.5 × 10⁻⁶ mV before (last CI run). The larger part comes from forcemid, as before. The Tian probe margins in the table above are from the one-unit cell and were not rerun. In the one-path deck, a 5 mV step on vint with a 1 ns edge overshoots force by 1% to 21% with the old cell (tt, ss and ff at −40 C and 125 C) and not at all with the new one, and the tail current settles to 2% in 14 to 82 ns instead of 100 to 181 ns, because the C1 spike on it is a quarter as large.
+
+**Forcemid rings with the wider M15.** A 1 µA step into forcemid (a copy of the cell with force and forcemid brought out, in the one-path deck, vint = 0.85 V) rings near 120 MHz, and the first swing back reaches 19% to 25% of the first peak at tt, ss and ff (−40 C and 125 C). The one-unit cell gives none on forcemid but 1% to 23% on force for the same step into force, where the four-unit cell gives none. The likely cause is M15's gate, which is four times larger and loads gatemid through R3, so the pole that the two form sits four times lower. vtoi_int_settle does not see it, because the ringing dies within about 30 ns.
+
+R3 at L = 16 µm (about 8 kΩ, still above M15's 1/gm of 6.7 kΩ at ss, 125 C, vint = 1.3 V) removes the ringing at every corner and at vint = 0.4, 0.85 and 1.3 V, and vtoi_int_settle then reads 1.6 × 10⁻⁵, 1.4 × 10⁻⁵ and 1.7 × 10⁻⁵ mV at tt, ss and ff. R3 at L = 20 µm still left a small second swing. But with R3 at L = 16 µm the temperature bench stopped at ss ("the ring does not speed up with vint"). Its search probed vint = 0.8385 and 0.8392 V at −40 C, 1.89 V, band 7, and the second gave a period 0.39 ps longer instead of the 0.27 ps shorter that the slope asks for. Each tuning run measures the period over four cycles of clk (rising edges 2 to 6, from 12 ns on) after a start from the DC point, and the two halves of one run differ by up to 2.9 ps with either R3, so the search's steps of under 1 mV sit below the run's resolution. R3 carries no DC current, and the run with R3 at 19 kΩ gave margins of 0.1819, 0.0654 and 0.1172 V at ss (0.1796, 0.0635 and 0.1152 V with the one-unit cell in the last CI run) and 0.2548, 0.2972 and 0.3454 V at tt (0.2546, 0.2972 and 0.3452 V). At ff, however, the same stop came with R3 at 19 kΩ. The search probed vint = 0.8399 and 0.8401 V (−40 C, 1.89 V, band 2 at ff), only 0.2 mV apart, and read 650.079 and 650.068 MHz. Over all tuning runs of a corner, the two halves of a run differ by a median of 36 to 40 ppm and a 90th percentile of 197 to 300 ppm with the four-unit cell, against 33 to 39 ppm and 200 to 229 ppm with the one-unit cell in the last CI run, so the cell does not make the runs noticeably noisier. In the last CI run the one-unit cell's refinements at the same ff case were 0.8 mV apart (0.8379 and 0.8387 V) and happened to read in order. The holdover bench at ss, 125 C, ran through with the four-unit cell (R3 at 19 kΩ): holdover_stretch 4.32 ppm/µs, holdover_plain 18.93 ppm/µs and at most 6.19 ppm/µs over the eight mismatch samples, against 4.32, 18.95 and 6.17 ppm/µs in the last CI run. Since the temperature row would stay unmeasured at ff, we reverted the cell. The change can go back with R3 at about 8 kΩ once the temperature bench's vint search stops refining below its resolution or measures the period over more cycles.
+
+The first cut had R1 at exactly a quarter of the old length (L = 32.5 µm). It gave 2.4% less span from vint = 0.4 to 1.3 V at tt in the one-path deck, because the resistor's heads do not shrink with its body. L = 31.65 µm brings the span back within 0.1% (vtoi_int_dc at tt, bands 0 and 15).
+
 ## Amplifier oscillation with the long sinks
 
 Before the Miller compensation, the kick run of the noise bench showed the amplifiers oscillating at about 39 MHz (tt, band 6 and 7, R1 at L = 150 µm). The cycle mean of force grew from 0.044 to 0.99 mV peak to peak over 330 ns with the first sinks, and from 0.096 to 6.84 mV with the long, filtered sinks, which take away some damping of force. With the compensation the block is quiet with either. vtoi_int_settle gives a force swing of 4.9 × 10⁻⁶ mV at tt with the long, filtered sinks against 2.4 × 10⁻⁶ mV without them, and 2.7 × 10⁻⁶ mV at ss and 5.5 × 10⁻⁶ mV at ff.
