@@ -20,6 +20,10 @@ VINT_LOW, VINT_MID, VINT_HIGH = 0.4, 0.85, 1.3
 COUNT_ERRORS = (-1, 1)
 WORKERS = 2
 
+# A 40 ns tuning run resolves the frequency to about 300 ppm, about 1 mV of vint, so a refinement
+# closer than this to a point already run adds scatter and not accuracy.
+REFINE_APART_V = 0.005
+
 
 class BenchError(ValueError):
     pass
@@ -200,6 +204,16 @@ def searches(chain):
     return {job: pick_band(seen, job[2]) for job, seen in counts.items()}
 
 
+def refinement(points, target):
+    """The next vint to run for a target, or None when it lies outside the range or beside a point already run."""
+    vint = round(vint_for(points, target), 4)
+    if not VINT_LOW < vint < VINT_HIGH:
+        return None
+    if any(abs(vint - known) < REFINE_APART_V for known, _ in points):
+        return None
+    return vint
+
+
 def vint_searches(chain, picks):
     """vint at the opposite corner for every pick, from the ends of the range and two refinements."""
     cases = {(opposite(corner), band, n_div) for (corner, n_div, _), band in picks.items()}
@@ -213,9 +227,10 @@ def vint_searches(chain, picks):
     for _ in range(2):
         guesses = {}
         for corner, band, n_div in cases:
-            vint = vint_for(points(corner, band), n_div * REFERENCE_HZ)
-            if VINT_LOW < vint < VINT_HIGH:
-                guesses[(corner, band, n_div)] = (*corner, band, round(vint, 4))
+            known = points(corner, band)
+            vint = refinement(known, n_div * REFERENCE_HZ)
+            if vint is not None:
+                guesses[(corner, band, n_div)] = (*corner, band, vint)
         chain.frequencies(list(guesses.values()))
     return {case: vint_for(points(case[0], case[1]), case[2] * REFERENCE_HZ) for case in cases}
 

@@ -125,3 +125,12 @@ def test_ring_frequency_rejects_garbled_edges():
         temperature.ring_frequency({2: 14e-9, 4: 10e-9})
     with pytest.raises(BenchError):
         temperature.ring_frequency({2: 10e-9, 4: float("nan")})
+
+
+def test_refinement_skips_points_beside_those_already_run():
+    points = [(0.4, 600e6), (0.85, 800e6), (1.3, 1000e6)]
+    assert temperature.refinement(points, 700e6) == pytest.approx(0.625)
+    assert temperature.refinement(points, 801e6) is None
+    assert temperature.refinement(points + [(0.625, 700e6)], 702e6) is None
+    assert temperature.refinement(points, 1100e6) is None
+    assert temperature.refinement(points, 500e6) is None
