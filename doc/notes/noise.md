@@ -90,6 +90,19 @@ Run 5 is at 26.9 ps against the 12 ps row. What limits it, largest first:
 - vtoi_prop (10.4 ps). What is left is the copy pair, MOFS and the follower devices at 4 to 10 pA/√Hz each.
 - The band DAC (7.0 ps), now led by the PTAT sink M32 (9 pA/√Hz at isum at 1 MHz) and the thermal noise of R2 and R3, the tail mirror (6.9 ps) and the bias (5.1 ps), which still reaches isum below the 80 kHz corners.
 
+The model bench now prints the figure itself. At tt it gives 25.06 ps, with the controller's band and codes at N = 16 (band 6, ip_code 17, ii_code 5, the model's bandwidth 2.26 MHz and the loop equations' 2.60 MHz), from noise_blocks run inside the bench on the present blocks (model bench run at tt on the merged resonant-converter branch, schematic). By source it is vtoi_int 17.9, isum diode 10.1, vtoi_prop 9.6, band DAC 6.7, tail mirror 6.1, bias 5.1 and ring stages 2.2 ps.
+
+Two checks show how far the row is. First, a white current noise at isum alone, in the same loop, gives 4.4 ps for every 10 pA/√Hz, so 12 ps allows about 27 pA/√Hz for every source together, against the 52 pA/√Hz at 1 MHz (55 at 10 MHz) that the tail path carries now. Second, a wider loop only helps a little. With the same noise and parameters, raising the codes at N = 16 gives:
+
+| ip_code, ii_code | Bandwidth, loop equations (MHz) | Peaking (dB) | Jitter (ps) |
+|---|---|---|---|
+| 17, 5 (present table) | 2.60 | 0.95 | 25.06 |
+| 20, 6 | 3.24 | 0.87 | 23.17 |
+| 24, 7 | 4.09 | 0.78 | 21.53 |
+| 28, 8 | 4.90 | 0.78 | 20.42 |
+
+The bandwidth row ends at 4 MHz at every corner and N, and ff already runs 10% above tt at some N, so this is worth about 3 ps at most. The tail path has to come down about twofold at the same current. The architecture books it at 3.5 ps with high-overdrive devices, and each source above is a copy multiplied by a ratio of 7 to 22 from a reference of a few microamperes. The cure is a tail path built from fewer, larger-current references (run 7 shows the effect for vtoi_int), the isum diode at a longer channel with the ring's tails to match (run 3), and vtoi_prop's copy pair and follower at more current. Each of these moves the ring's curve or the power, so they belong with the drawn ring, when the bands and the loop are set again. None of them is in the design yet.
+
 ## vtoi_int oscillated at about 39 MHz
 
 The kick run assumes that the chain holds still apart from the kicks. Run 2's sensitivity came out larger and ragged (rms 1.93 ps/fC on outp against 1.55 ps/fC in run 1, with neighbouring kicks of opposite sign up to 13 ps/fC on tailp), so we reran its kick deck with every kick at zero charge. The fit then still found steps of 1.46 ps rms, against 0.26 ps rms for the same test on run 1. The cycle mean of vtoi_int's force and forcemid nodes grows at about 39 MHz in both. In run 1 it doubles about every 55 ns (1.2 mV peak to peak after 330 ns), and with the vtoi_int change of run 2 about every 45 ns (8.7 mV). The ring's period follows it.
