@@ -101,7 +101,7 @@ Two checks show how far the row is. First, a white current noise at isum alone, 
 | 24, 7 | 4.09 | 0.78 | 21.53 |
 | 28, 8 | 4.90 | 0.78 | 20.42 |
 
-The bandwidth row ends at 4 MHz at every corner and N, and ff already runs 10% above tt at some N, so this is worth about 3 ps at most. The tail path has to come down about twofold at the same current. The architecture books it at 3.5 ps with high-overdrive devices, and each source above is a copy multiplied by a ratio of 7 to 22 from a reference of a few microamperes. The cure is a tail path built from fewer, larger-current references (run 7 shows the effect for vtoi_int), the isum diode at a longer channel with the ring's tails to match (run 3), and vtoi_prop's copy pair and follower at more current. Each of these moves the ring's curve or the power, so they belong with the drawn ring, when the bands and the loop are set again. None of them is in the design yet.
+The bandwidth row ends at 4 MHz at every corner and N, and the model at ss already runs up to 13% above tt (2.54 against 2.26 MHz), so this is worth about 3 ps at most. The tail path has to come down about twofold at the same current. The architecture books it at 3.5 ps with high-overdrive devices, and each source above is a copy multiplied by a ratio of 7 to 22 from a reference of a few microamperes. The cure is a tail path built from fewer, larger-current references (run 7 shows the effect for vtoi_int), the isum diode at a longer channel with the ring's tails to match (run 3), and vtoi_prop's copy pair and follower at more current. Each of these moves the ring's curve or the power, so they belong with the drawn ring, when the bands and the loop are set again. None of them is in the design yet.
 
 ## vtoi_int oscillated at about 39 MHz
 
