@@ -198,3 +198,38 @@ The 1 ns guard rows of the first loop (``pfd_guard_up``, ``pfd_guard_down``, ``p
 and ``pfd_guard_quiet_down``) were replaced by the rows above, because a 1 ns threshold opens the loop
 on an in-range supply droop (T6). The limits of the new rows come from the architecture's guard
 thresholds.
+
+Found in the crossings run
+--------------------------
+
+The block benches and the model bench were run once at the four crossings of process, supply,
+temperature and passives (``doc/crossings.md``). Two cases came out of it. Neither is mended yet, and
+both stand in ``signoff/pending`` under ``crossings``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Design answer
+     - Covered by
+   * - X1
+     - The pumps mirror the bias block's beta-multiplier reference, which goes as 1/(μR²) and spreads
+       from 6.45 to 17.35 µA over the crossings. The pump step follows it (1.31 to 3.49 µA a code
+       against 2.02 µA at tt) while g_mp·R_P stays within 2.11 to 2.32, so the model's bandwidth reads
+       0.89 MHz at ss_cold and 5.37 MHz at ff_hot_low.
+     - high
+     - Open. A pump reference that does not follow μ (a V/R unit like the band DAC's), or codes scaled
+       by a measured pump current.
+     - ``bandwidth`` row of the model bench in ``benches/crossings.toml``, a listed miss at ss_cold,
+       ff_hot_low and ss_passives_low.
+   * - X2
+     - vtoi_prop's tangent-line error over ±0.3 V reaches 12.7% at ff_hot_low, 8.2% at ss_passives_low
+       and 16.6% at ss_cold with vref at 0.80 V, against the 3 to 6% aim. Hot with low resistors MCP2
+       leaves saturation at the low end of vp, and slow and cold the vp follower cuts off near 0.5 V.
+     - medium
+     - Open. The gain at vref is unchanged, so lock holds. A resized follower or a level shift would
+       mend it.
+     - ``vtoi_prop_dc`` at the crossings (no row covers the figure).
