@@ -213,7 +213,7 @@ both stand in ``signoff/pending`` under ``crossings``.
    * - Case
      - Failing case
      - Severity
-     - Design answer
+     - Fix
      - Covered by
    * - X1
      - The pumps mirror the bias block's beta-multiplier reference, which goes as 1/(μR²) and spreads
