@@ -130,6 +130,9 @@ The other targets that the specification names (`make hold`, `make rnm`, `make b
 | pfd_step | deck | stuck and long pulses with the guard armed and unarmed, 4 ns and 6 ns errors, reset pulse | guard and slip figures |
 | vtoi_int_settle | deck | a 10 mV vint step onto 20 pF, bands 0 and 15 | swing_mv |
 
+The command benches run their decks through `benches/ngspice.py`, which stops the bench on a failed
+or aborted run, a simulator error or a vector that the deck asks for and does not have.
+
 The tuning chain `top/catwalk_chain.spice` (bias, band DAC, both converters, ring and d2c) is what
 every bench that tunes the ring instantiates, and `top/catwalk_top.spice` wraps it with the pumps,
 PFD, divider and spine. Every bench input passes through a kit clock buffer from a 50 Ω source with
