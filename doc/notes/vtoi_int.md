@@ -118,6 +118,17 @@ The C1 current that M14 passes on to the outputs is divided by four too, so the 
 
 R3 at L = 16 µm (about 8 kΩ, still above M15's 1/gm of 6.7 kΩ at ss, 125 C, vint = 1.3 V) removes the ringing at every corner and at vint = 0.4, 0.85 and 1.3 V, and vtoi_int_settle then reads 1.6 × 10⁻⁵, 1.4 × 10⁻⁵ and 1.7 × 10⁻⁵ mV at tt, ss and ff. R3 at L = 20 µm still left a small second swing. But with R3 at L = 16 µm the temperature bench stopped at ss ("the ring does not speed up with vint"). Its search probed vint = 0.8385 and 0.8392 V at −40 C, 1.89 V, band 7, and the second gave a period 0.39 ps longer instead of the 0.27 ps shorter that the slope asks for. Each tuning run measures the period over four cycles of clk (rising edges 2 to 6, from 12 ns on) after a start from the DC point, and the two halves of one run differ by up to 2.9 ps with either R3, so the search's steps of under 1 mV sit below the run's resolution. R3 carries no DC current, and the run with R3 at 19 kΩ gave margins of 0.1819, 0.0654 and 0.1172 V at ss (0.1796, 0.0635 and 0.1152 V with the one-unit cell in the last CI run) and 0.2548, 0.2972 and 0.3454 V at tt (0.2546, 0.2972 and 0.3452 V). At ff, however, the same stop came with R3 at 19 kΩ. The search probed vint = 0.8399 and 0.8401 V (−40 C, 1.89 V, band 2 at ff), only 0.2 mV apart, and read 650.079 and 650.068 MHz. Over all tuning runs of a corner, the two halves of a run differ by a median of 36 to 40 ppm and a 90th percentile of 197 to 300 ppm with the four-unit cell, against 33 to 39 ppm and 200 to 229 ppm with the one-unit cell in the last CI run, so the cell does not make the runs noticeably noisier. In the last CI run the one-unit cell's refinements at the same ff case were 0.8 mV apart (0.8379 and 0.8387 V) and happened to read in order. The holdover bench at ss, 125 C, ran through with the four-unit cell (R3 at 19 kΩ): holdover_stretch 4.32 ppm/µs, holdover_plain 18.93 ppm/µs and at most 6.19 ppm/µs over the eight mismatch samples, against 4.32, 18.95 and 6.17 ppm/µs in the last CI run. Since the temperature row would stay unmeasured at ff, we reverted the cell. The change can go back with R3 at about 8 kΩ once the temperature bench's vint search stops refining below its resolution or measures the period over more cycles.
 
+The temperature bench now skips a refinement within 5 mV of a point already run. With it, the four-unit
+cell with R3 at about 8 kΩ (the schematic of that attempt, on the present main) gives temperature_hold
+margins of 0.2548 to 0.3453 V at tt, 0.0654 to 0.1819 V at ss and 0.1115 to 0.2695 V at ff, and
+vtoi_int_settle reads 1.6 × 10⁻⁵, 1.4 × 10⁻⁵ and 1.7 × 10⁻⁵ mV (`signoff sim` at each corner,
+schematic). What stops it now is the model. The model bench at tt refuses the converter's fit
+("a converter does not fit a zero and a resonant pair"), because with a quarter of the C1 current at
+the outputs the transfer up to 10 MHz no longer rises to a peak, and the linear start of the fit comes
+out with a zero in the right half plane. The fit must let the zero and the pair move beyond the fitted
+band before the cell can go in, and the loop bench has not been run with it. The cell therefore stays
+at one unit.
+
 The first cut had R1 at exactly a quarter of the old length (L = 32.5 µm). It gave 2.4% less span from vint = 0.4 to 1.3 V at tt in the one-path deck, because the resistor's heads do not shrink with its body. L = 31.65 µm brings the span back within 0.1% (vtoi_int_dc at tt, bands 0 and 15).
 
 ## Amplifier oscillation with the long sinks
