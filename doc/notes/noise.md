@@ -35,7 +35,7 @@ Every figure here is an estimate from simulated sensitivities and device noise o
 
 With the design-point codes that noise.py picks when none are given (ip_code 16, ii_code 2, 2.34 MHz bandwidth) run 1 gives 48.0 ps, run 2 gives 26.5 ps and run 5 gives 25.3 ps.
 
-Runs 6 and 7 take the block figures of the last CI run at tt instead, which is the model bench's model_params.json at tt (K_P/2π 1.08 MHz, bandwidth 1.78 MHz, peaking 0.93 dB with the same codes). In run 7 vtoi_int's reference M14 and the sinks M17 and M18 carry four units of current and R1 is a quarter, so M17's and M14's noise reach isum at a quarter of the band ratio (the block's own note gives the sizes and figures). The tail current noise at isum falls from 51.7 to 41.7 pA/√Hz at 1 MHz and from 55.1 to 28.8 pA/√Hz at 10 MHz, and vtoi_int's own part from 37.2 to 21.0 and from 50.1 to 17.4 pA/√Hz. vtoi_int's jitter falls from 20.1 to 11.2 ps and the total from 29.8 to 24.6 ps. The parameter file still holds the one-unit cell's g_mi and converter dynamics. g_mi is unchanged within 0.1% at every corner, but the zero that C1 puts into the converter's response moves from about 3 MHz to about 13 MHz, and the estimate leaves that out. In run 7 the largest sources are the isum diode (12.3 ps), vtoi_prop (11.4 ps), vtoi_int (11.2 ps), the band DAC (9.0 ps), the bias (7.6 ps) and the tail mirror (7.2 ps). The change kept vtoi_int's DC figures and settling, but the temperature bench's vint search stopped at ff with it, on two tuning runs only 0.2 mV apart whose frequencies differ by less than the runs resolve. So the cell is back at one unit until that search is fixed.
+Runs 6 and 7 take the block figures of the last CI run at tt instead, which is the model bench's model_params.json at tt (K_P/2π 1.08 MHz, bandwidth 1.78 MHz, peaking 0.93 dB with the same codes). In run 7 vtoi_int's reference M14 and the sinks M17 and M18 carry four units of current and R1 is a quarter, so M17's and M14's noise reach isum at a quarter of the band ratio (the block's own note gives the sizes and figures). The tail current noise at isum falls from 51.7 to 41.7 pA/√Hz at 1 MHz and from 55.1 to 28.8 pA/√Hz at 10 MHz, and vtoi_int's own part from 37.2 to 21.0 and from 50.1 to 17.4 pA/√Hz. vtoi_int's jitter falls from 20.1 to 11.2 ps and the total from 29.8 to 24.6 ps. The parameter file still holds the one-unit cell's g_mi and converter dynamics. g_mi is unchanged within 0.1% at every corner, but the zero that C1 puts into the converter's response moves from about 3 MHz to about 13 MHz, and the estimate leaves that out. In run 7 the largest sources are the isum diode (12.3 ps), vtoi_prop (11.4 ps), vtoi_int (11.2 ps), the band DAC (9.0 ps), the bias (7.6 ps) and the tail mirror (7.2 ps). The change kept vtoi_int's DC figures and settling, but the temperature bench's vint search stopped at ff with it, on two tuning runs only 0.2 mV apart whose frequencies differ by less than the runs resolve. So the cell went back to one unit. The search is mended since, and the four-unit cell now passes the temperature bench at every corner, but the model bench's converter fit refuses its response (vtoi_int notes), so it is still out of the design.
 
 By source (ps rms):
 
