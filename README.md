@@ -35,22 +35,22 @@ circuit fault outside the model, the datasheet and the make targets hold, rnm, b
 datasheet. Every row that is not met and every part not built stands in `signoff/pending`, which CI
 prints.
 
-What is met, on the schematics and the model: the holdover drift, the duty cycle at the far tap with
-the ring and d2c as driver, the logic bench and its reset test, one band over the temperature and
-supply box (temperature_hold), the PFD's guard and slip rows, and the integral converter's settling.
-What is not: the random-jitter estimate (26.9 ps at tt against 12 ps, and the noise decks stop at tt
-since the integral converter's compensation), peaking, bandwidth and lock time at ss and tt, where the
-model bench stops (`doc/notes/model.md`, `doc/notes/noise.md`), and the rows that wait for the flow
-or the drawn ring. The loop figures are in the table below.
+What is met, on the schematics and the model: lock on the whole transistor loop at every corner,
+the model's agreement with it, peaking, bandwidth and lock time at every corner and N, the holdover
+drift, the duty cycle at the far tap with the ring and d2c as driver, the logic bench and its reset
+test, one band over the temperature and supply box (temperature_hold), the PFD's guard and slip rows,
+and the integral converter's settling. What is not: the random-jitter estimate (25.06 ps at tt against
+12 ps, with the attempts so far in `doc/notes/noise.md`), and the rows that wait for the flow or the
+drawn ring. The block benches and the model have also been run at the crossings of the ranges
+(`doc/crossings.md`), where the loop bandwidth leaves its row at three of the four crossings. The
+loop figures are in the table below.
 
 ## Results
 
 Every figure names its run and says whether it comes from the schematic or the model. Nothing is
 extracted yet, so the transistor figures are from schematics with junction areas and estimated wire
-loads. The figures below are from `signoff run signoff/catwalk.toml` on a clean clone of commit
-0873550, except the loop at ss, which comes from `signoff sim` on commit 8a1c1a6 (the CI run's ss
-stopped in the model's block measurement, and that commit lets the transistor loop run on without
-the model). The block figures come from each block bench under `signoff sim` at tt.
+loads. The figures below are from `.ci/run` (`signoff run signoff/catwalk.toml`) on a clean clone of
+commit d74c660. The block figures come from each block bench under `signoff sim` at tt.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -58,14 +58,14 @@ the model). The block figures come from each block bench under `signoff sim` at 
 | settle time (no row) | | 0.882 µs | 0.842 µs | 0.822 µs | same run, error inside 100 ps from then on |
 | power | at most 18 mW at tt | 9.294 mW (logic not included) | 8.094 mW | 10.678 mW | same run, last ten reference cycles |
 | spur | at most −35 dBc at ss, extracted | −69.98 dBc | −82.31 dBc | −59.60 dBc | same run, ring output, schematic ring (the row asks for the extracted ring) |
-| agreement | at most 20% | 2.38% | not printed (model not fitted) | 2.77% | same run against the model from the measured free-running frequency and the same 3 ns step |
+| agreement | at most 20% | 2.45% | 3.89% | 2.81% | same run against the model from the measured free-running frequency and the same 3 ns step |
 | loop_count_low, loop_count_high | 16 | 16, 16 | 16, 16 | 16, 16 | same run, last ten reference cycles at N = 16 |
 | loop_correction | at least 0.5 mV | 6.10 mV | 4.77 mV | 6.60 mV | same run, vint's rise over the first ten cycles |
-| CPU time of the loop bench (no row) | | 36.4 min | 26.8 min | 51.8 min | same run |
-| peaking | at most 2 dB | not judged (bench stops) | not judged (bench stops) | 0.92 to 1.10 dB | model, N = 10 to 16 (model bench) |
-| bandwidth | 1.2 to 4 MHz | not judged (bench stops) | not judged (bench stops) | 1.60 to 2.24 MHz | model |
-| lock_time | at most 20 µs | not judged (bench stops) | not judged (bench stops) | 10.5 to 13.5 µs | model with catwalk_ctrl, band search included |
-| jitter | at most 12 ps at tt | not judged (bench stops); last estimate 26.9 ps | | | estimate from simulated sensitivities and device noise (`doc/notes/noise.md`) |
+| CPU time of the loop bench (no row) | | 35.3 min | 32.1 min | 54.0 min | same run |
+| peaking | at most 2 dB | 0.73 to 0.88 dB | 0.56 to 0.70 dB | 0.92 to 1.10 dB | model on schematic block figures, N = 10 to 16 (model bench) |
+| bandwidth | 1.2 to 4 MHz | 2.01 to 2.26 MHz | 2.35 to 2.54 MHz | 1.59 to 2.22 MHz | model |
+| lock_time | at most 20 µs | 11.1 to 13.0 µs | 11.7 to 13.9 µs | 10.5 to 13.5 µs | model with catwalk_ctrl, band search included, worst of four reference starts |
+| jitter | at most 12 ps at tt | 25.06 ps (not met) | | | estimate from simulated sensitivities and device noise at band 6, ip_code 17, ii_code 5 (model bench, `doc/notes/noise.md`) |
 | holdover | at most 30 ppm/µs at 125 C | | 3.87 to 6.17 | 5.19 to 7.00 | schematic, holdover bench, 8 mismatch samples and the nominal run |
 | holdover_plain (no limit) | | | 16.8 to 27.1 | 61.3 to 81.5 | plainly gated pump in the same bench |
 | duty | 43 to 57% | 49.56 to 51.42% | 49.80 to 52.43% | 47.79 to 49.73% | schematic ring and d2c driving the spine, 8 mismatch samples, bands near 500 and 800 MHz |
