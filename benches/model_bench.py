@@ -1,6 +1,5 @@
 """Model bench: block figures at the corner, then the real-number model from reset for each N."""
 
-import json
 import math
 import os
 import pathlib
@@ -214,7 +213,6 @@ def jitter_line(parameters, folder, header, netlist, vdd, codes, lines):
     run_name = f"noise_blocks for the model bench at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, schematic"
     figures = noise_blocks.measure_blocks(pathlib.Path(folder) / "noise", header, netlist, vdd, band, vint,
                                           ip_code, ii_code, run_name)
-    (pathlib.Path(folder) / "noise" / "noise_figures.json").write_text(json.dumps(figures, indent=1))
     result = noise.jitter(parameters, figures, 16, band, ip_code, ii_code)
     lines.append(f"* jitter: {result['note']}")
     lines += [f"* {line}" if line else "*" for line in noise.table(result).splitlines()]

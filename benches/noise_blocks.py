@@ -513,7 +513,8 @@ def measure_blocks(folder, header, cells, vdd, band, vint, ip_code, ii_code, run
 
     header and cells are the texts of $SIGNOFF_HEADER and $SIGNOFF_NETLIST, band and vint put the
     ring on 800 MHz, and the codes set the pumps. The dict is what noise.jitter() takes as its
-    noise figures, and run names the run in its table. A failed simulation raises NoiseBenchError.
+    noise figures, and run names the run in its table. It is also written to noise_figures.json in
+    folder. A failed simulation raises NoiseBenchError.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -562,7 +563,7 @@ def measure_blocks(folder, header, cells, vdd, band, vint, ip_code, ii_code, run
         {"name": "PFD and divider edges", "group": "divider and PFD", "kind": "input_timing",
          "white": listed(2 * edge_sigma ** 2 / REFERENCE_HZ)},
     ]
-    return {
+    figures = {
         "run": run, "note": "estimate from simulated impulse sensitivities and device noise",
         "offset_hz": listed(offsets), "sources": sources,
         "ring": {"frequency_hz": frequency, "band": band, "vint_v": vint, "kick_charge_c": KICK_CHARGE,
@@ -573,6 +574,8 @@ def measure_blocks(folder, header, cells, vdd, band, vint, ip_code, ii_code, run
         "codes": {"ip_code": ip_code, "ii_code": ii_code},
         "edges": {"timing_rms_s": edge_sigma, "slew_v_per_s": slews},
     }
+    (folder / "noise_figures.json").write_text(json.dumps(figures, indent=1))
+    return figures
 
 
 UNITS = {"ring_frequency": "hz2_per_hz", "isum_current": "a2_per_hz", "prop_node_current": "a2_per_hz",
@@ -620,7 +623,6 @@ def main():
         figures = measure_blocks(folder, header, cells, vdd, band, vint, arguments.ip_code, arguments.ii_code, run)
     except (NoiseBenchError, measure.MeasureError) as error:
         raise SystemExit(f"noise_blocks: {error}")
-    (folder / "noise_figures.json").write_text(json.dumps(figures, indent=1))
     print("\n".join(summary(figures)))
     print(f"* noise_blocks: {clock.time() - started:.0f} s", file=sys.stderr)
 
