@@ -11,9 +11,9 @@ CELLS := bias pfd cp_prop cp_int vtoi_prop vtoi_int band_dac ring d2c divider sp
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(filter $(addprefix cells/,$(addsuffix .sch,$(CELLS))),$(SCHEMATICS)))
 
-.PHONY: all netlists test pytest signoff pending loop crossings hold rnm budget ring-gds datasheet clean
+.PHONY: all netlists ring-gds test pytest signoff pending loop crossings hold rnm budget datasheet clean
 
-all: netlists
+all: netlists ring-gds
 
 netlists: $(NETLISTS)
 
@@ -23,10 +23,20 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' -o build/cells $< >build/cells/$*.xschem.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/cells/$*.xschem.log)"; exit 1; }
 
+# the drawn ring; Magic's box reports go to the log
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+ring-gds: build/gds/ring.gds
+
+build/gds/ring.gds: layout/ring.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl >build/gds/ring.log 2>&1 </dev/null || { echo "magic failed (see build/gds/ring.log)"; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@ (see build/gds/ring.log)"; exit 1; }
+
 pytest: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists ring-gds
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
@@ -35,19 +45,19 @@ signoff: netlists
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 
-test: netlists pytest signoff pending
+test: netlists ring-gds pytest signoff pending
 
 # one corner of the transistor loop; CATWALK_BEHAVIOURAL=ring,divider swaps in stand-ins for bring-up
-loop: netlists
+loop: netlists ring-gds
 	CATWALK_N=$(N) signoff sim signoff/catwalk.toml loop --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) \
 	  --out build/signoff/loop-$(CORNER)$(TEMP)-n$(N)
 
 # every block bench at the four crossings of the ranges, outside CI (doc/crossings.md)
 CROSSING_BENCHES := bias_op pfd_step pump_prop pump_int vtoi_prop_dc vtoi_int_dc vtoi_int_settle band_dac_dc ring_tune d2c_duty divider_count spine model
-crossings: netlists
+crossings: netlists ring-gds
 	$(PYTHON) benches/crossings.py $(CROSSING_BENCHES) --out build/crossings
 
-hold rnm budget ring-gds datasheet:
+hold rnm budget datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending"; exit 2
 
 clean:

@@ -131,6 +131,15 @@ def settling_time(times, errors, band):
     return float(times[outside[-1] + 1])
 
 
+def window_mean(time, value, start, stop):
+    """Time average of a waveform over [start, stop]."""
+    time, value = _checked(time, value)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the run")
+    grid = numpy.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    return float(_integrate(numpy.interp(grid, time, value), grid)) / (stop - start)
+
+
 def average_power(time, supply_current, volts, start, stop):
     """Mean power drawn from a supply over [start, stop].
 

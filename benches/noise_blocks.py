@@ -39,6 +39,10 @@ NOISE_START, NOISE_STOP, NOISE_PER_DECADE = 1e3, 1e9, 5
 STAGE_NETS = {"vdd": "vdd", "vss": "0", "bias": "xchain.isum_ring", "inp": "outp", "inn": "outn",
               "outp": "xchain.xring.stage1p", "outn": "xchain.xring.stage1n",
               "tailp": "xchain.xring.x1.tailp", "tailn": "xchain.xring.x1.tailn"}
+# The extracted ring is flat, and its inner nets are named x1_tailp for x1/tailp.
+EXTRACTED_STAGE_NETS = {**STAGE_NETS, "tailp": "xchain.xring.x1_tailp", "tailn": "xchain.xring.x1_tailn"}
+EXTRACTED_ROLES = {"outp": "inp", "outn": "inn", "stage1p": "outp", "stage1n": "outn",
+                   "x1_tailp": "tailp", "x1_tailn": "tailn", "isum": "bias", "vdd": "vdd", "vss": "vss"}
 KICKED = ("outp", "tailp")
 # The stage is pseudo-differential, so the n side sees the p side's sensitivity half a cycle later.
 MIRRORED = {"outn": "outp", "tailn": "tailp"}
@@ -126,6 +130,31 @@ def subcircuit_devices(cells, name):
     return devices
 
 
+def ring_names(cells):
+    """(stage nets, first-stage devices, isum diodes) of the ring in the cells, schematic or extracted.
+
+    Devices are as subcircuit_devices gives them, with their nets named as in ring_stage. In the
+    extracted ring the first stage is every device whose drain or source is one of its outputs or
+    tails, and a diode is a device whose gate and one other terminal are isum.
+    """
+    if re.search(r"(?im)^\.subckt\s+ring_stage\b", cells):
+        return STAGE_NETS, subcircuit_devices(cells, "ring_stage"), DIODES
+    devices = subcircuit_devices(cells, "ring")
+    own = {"stage1p", "stage1n", "x1_tailp", "x1_tailn"}
+    stage = []
+    for instance, drain, gate, source, bulk, model, parameters in devices:
+        if not own & {drain, source}:
+            continue
+        nets = (drain, gate, source, bulk)
+        if not all(net in EXTRACTED_ROLES for net in nets):
+            raise NoiseBenchError(f"ring device {instance} reaches a net outside the first stage: {' '.join(nets)}")
+        stage.append((instance, *(EXTRACTED_ROLES[net] for net in nets), model, parameters))
+    diodes = tuple(instance for instance, drain, gate, source, *_ in devices if gate == "isum" and "isum" in (drain, source))
+    if not stage or not diodes:
+        raise NoiseBenchError("the ring netlist has no ring_stage subcircuit and no first stage or isum diode by its net names")
+    return EXTRACTED_STAGE_NETS, stage, diodes
+
+
 def chain_lines(vdd, band, vint):
     return [
         f".param vdd={vdd}",
@@ -191,18 +220,18 @@ def cycle_samples(time, values, edges, phases):
     return numpy.interp(first + numpy.asarray(phases) * (last - first), time, values)
 
 
-def ring_free(folder, header, cells_file, vdd, band, vint):
+def ring_free(folder, header, cells_file, vdd, band, vint, stage_nets=STAGE_NETS):
     """Free-running ring: period, edges and the first stage's nets over one cycle."""
-    nets = sorted({net for net in STAGE_NETS.values() if net not in ("vdd", "0")})
+    nets = sorted({net for net in stage_nets.values() if net not in ("vdd", "0")})
     lines = deck_head("ring_free", header, cells_file) + chain_lines(vdd, band, vint) + [RING_OPTIONS] + control([
         "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
         f"tran {STEP:g} {START + 10e-9:g} 0 {STEP:g}",
         f"wrdata ring_free.txt {' '.join(f'v({net})' for net in nets)}"])
     run_deck(folder, "ring_free", lines)
-    return free_samples(pathlib.Path(folder) / "ring_free.txt", vdd)
+    return free_samples(pathlib.Path(folder) / "ring_free.txt", vdd, stage_nets)
 
 
-def free_samples(path, vdd):
+def free_samples(path, vdd, stage_nets=STAGE_NETS):
     table = measure.distinct_times(measure.read_table(path, ["time"]))
     time = table["time"]
     level = mid_level(time, table["v(outp)"], START)
@@ -212,7 +241,7 @@ def free_samples(path, vdd):
         raise NoiseBenchError("the ring does not oscillate in the free run")
     grid = numpy.arange(PHASES) / PHASES
     samples = {"vdd": numpy.full(PHASES, vdd), "vss": numpy.zeros(PHASES)}
-    for stage_net, net in STAGE_NETS.items():
+    for stage_net, net in stage_nets.items():
         if net not in ("vdd", "0"):
             samples[stage_net] = cycle_samples(time, table[f"v({net})"], edges, grid)
     return float(numpy.median(numpy.diff(edges))), level, samples
@@ -231,7 +260,7 @@ def kick_schedule(period, kicks_per_node=KICKS_PER_NODE):
     return schedule
 
 
-def ring_kicks(folder, header, cells_file, vdd, band, vint, period, level):
+def ring_kicks(folder, header, cells_file, vdd, band, vint, period, level, stage_nets=STAGE_NETS):
     """The impulse sensitivity of each kicked node in s/C, at the kicks' phases."""
     schedule = kick_schedule(period)
     stop = schedule[-1][1] + (KICK_SPACING + 1) * period
@@ -239,7 +268,7 @@ def ring_kicks(folder, header, cells_file, vdd, band, vint, period, level):
     for number, (node, at) in enumerate(schedule):
         peak = 2 * KICK_CHARGE / KICK_WIDTH
         begin, end = at - KICK_WIDTH / 2, at + KICK_WIDTH / 2
-        sources.append(f"ikick{number} 0 {STAGE_NETS[node]} pwl(0 0 {begin:.9e} 0 {at:.9e} {peak:.6e} {end:.9e} 0)")
+        sources.append(f"ikick{number} 0 {stage_nets[node]} pwl(0 0 {begin:.9e} 0 {at:.9e} {peak:.6e} {end:.9e} 0)")
     lines = deck_head("ring_kicks", header, cells_file) + chain_lines(vdd, band, vint) + sources + [
         RING_OPTIONS] + control([
             "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
@@ -293,8 +322,7 @@ def split_contributions(raw, instance):
     return numpy.maximum(totals[0] - flicker[0], 0.0), flicker[0]
 
 
-def device_noise(folder, header, cells_file, cells, vdd, samples):
-    devices = subcircuit_devices(cells, "ring_stage")
+def device_noise(folder, header, cells_file, devices, vdd, samples):
     lines = deck_head("ring_devices", header, cells_file) + device_deck_lines(devices, samples, vdd) + control([
         "set sqrnoise", "set filetype=ascii",
         f"noise v(sum) vin dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g} 1",
@@ -335,14 +363,14 @@ def ring_frequency_noise(sensitivity, noise, frequency_hz, offsets):
 
 # tail path into isum
 
-def tail_group(vector):
+def tail_group(vector, diodes=DIODES):
     """Tail group of a per-device noise vector of the chain, or None."""
     found = re.match(r"onoise[._]\w\.xchain\.(x\w+)\.(x\w+)", vector)
     if not found:
         return None
     block, device = found[1], found[2]
     if block == "xring":
-        return "isum diode" if device in DIODES else None
+        return "isum diode" if device in diodes else None
     return TAIL_GROUPS.get(block, "other")
 
 
@@ -355,9 +383,9 @@ def noise_part(vector):
     return "white"
 
 
-def tail_noise(folder, header, cells_file, vdd, band, vint):
+def tail_noise(folder, header, cells_file, vdd, band, vint, diode_devices=DIODES):
     """Noise current into isum by group (A^2/Hz), vref and vmid, from .noise at the chain's operating point."""
-    diodes = " ".join(f"@m.xchain.xring.{device}.msky130_fd_pr__nfet_01v8[{quantity}]" for device in DIODES for quantity in ("gm", "gds"))
+    diodes = " ".join(f"@m.xchain.xring.{device}.msky130_fd_pr__nfet_01v8[{quantity}]" for device in diode_devices for quantity in ("gm", "gds"))
     lines = deck_head("tail", header, cells_file) + chain_lines(vdd, band, vint) + control([
         "set sqrnoise", "set filetype=ascii", "op",
         f"let gdiode = {' + '.join(diodes.split())}",
@@ -369,7 +397,7 @@ def tail_noise(folder, header, cells_file, vdd, band, vint):
     raw = read_raw(pathlib.Path(folder) / "tail.raw")
     groups = {}
     for vector, values in raw.items():
-        part, group = noise_part(vector), tail_group(vector)
+        part, group = noise_part(vector), tail_group(vector, diode_devices)
         if group is None or part is None:
             continue
         entry = groups.setdefault(group, {"white": 0.0, "flicker": 0.0})
@@ -522,9 +550,10 @@ def measure_blocks(folder, header, cells, vdd, band, vint, ip_code, ii_code, run
     (folder / cells_file).write_text(loop.with_kit_cells(cells))
     offsets = noise_grid()
 
-    period, level, samples = ring_free(folder, header, cells_file, vdd, band, vint)
-    sensitivity, period = ring_kicks(folder, header, cells_file, vdd, band, vint, period, level)
-    noise, frequency_grid = device_noise(folder, header, cells_file, cells, vdd, samples)
+    stage_nets, stage_devices, diodes = ring_names(cells)
+    period, level, samples = ring_free(folder, header, cells_file, vdd, band, vint, stage_nets)
+    sensitivity, period = ring_kicks(folder, header, cells_file, vdd, band, vint, period, level, stage_nets)
+    noise, frequency_grid = device_noise(folder, header, cells_file, stage_devices, vdd, samples)
     if not numpy.allclose(frequency_grid, offsets, rtol=1e-6):
         raise NoiseBenchError("the device noise grid differs from the offset grid")
     frequency = 1 / period
@@ -533,7 +562,7 @@ def measure_blocks(folder, header, cells, vdd, band, vint, ip_code, ii_code, run
     ring_white, ring_flicker = ring_frequency_noise(sensitivity, stage, frequency, offsets)
     mirror_white, mirror_flicker = ring_frequency_noise(sensitivity, mirror, frequency, offsets)
 
-    groups, tail_total, conductance, levels = tail_noise(folder, header, cells_file, vdd, band, vint)
+    groups, tail_total, conductance, levels = tail_noise(folder, header, cells_file, vdd, band, vint, diodes)
     prop = pump_noise(folder, header, cells_file, cells, vdd, "prop", ip_code, levels["vref"])
     integral = pump_noise(folder, header, cells_file, cells, vdd, "int", ii_code, levels["vmid"])
     edge_sigma, slews = edge_timing(folder, header, cells_file, cells, vdd, ip_code, ii_code)

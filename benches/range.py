@@ -14,7 +14,8 @@ CONTROLS = (("low", tuning.VINT_LOW), ("vmid", ("vmid", 0.0)), ("high", tuning.V
 def main():
     environment = tuning.Environment("range")
     points = [(band, vint) for band in range(16) for _, vint in CONTROLS]
-    vmid, hertz = tuning.sweep(environment, "range", points)
+    currents = []
+    vmid, hertz = tuning.sweep(environment, "range", points, currents=currents)
     curves = {name: [hertz[3 * band + column] for band in range(16)] for column, (name, _) in enumerate(CONTROLS)}
 
     # curves for the tuning plot
@@ -36,6 +37,7 @@ def main():
               f"{curves['high'][band] / 1e6:.1f} MHz", file=sys.stderr)
     print(f"f_low_mhz = {curves['low'][0] / 1e6:.2f}")
     print(f"f_high_mhz = {curves['high'][15] / 1e6:.2f}")
+    print(f"isum_top_ua = {currents[points.index((15, tuning.VINT_HIGH))] * 1e6:.2f}")
     print(f"overlap_pct = {overlap:.2f}")
     print(f"span_over_step = {ratio:.3f}")
 

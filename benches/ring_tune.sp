@@ -97,7 +97,23 @@ xchain15 vdd 0 vdd vmid15 vref15 vdd vdd vdd vdd cpp15 cpi15 vref15 vmid15 chain
 cload15 clock15 0 30f
 rcpp15 cpp15 0 70k
 rcpi15 cpi15 0 70k
+
+* Top of the range: band 15 with vint at 1.3 V, the largest tail current that the chain gives at
+* this corner. The ring and its d2c run on the chain's own bias, DAC and converters, loaded as in
+* the range bench (pump references on diodes like the pumps' own).
+vvtop vtop 0 1.3
+xchaintop vdd 0 vdd vtop vreftop vdd vdd vdd vdd cpptop cpitop vreftop vmidtop chaintopp chaintopn clocktop catwalk_chain
+cloadtop clocktop 0 30f
+xcpptop cpptop cpptop 0 0 sky130_fd_pr__nfet_01v8 L=2 W=19 nf=4 ad=1.4 as=2.1 pd=11.9 ps=17.8 nrd=0.015 nrs=0.015
+xcpitop cpitop cpitop 0 0 sky130_fd_pr__nfet_01v8 L=2 W=19 nf=4 ad=1.4 as=2.1 pd=11.9 ps=17.8 nrd=0.015 nrs=0.015
+
 .include top/catwalk_chain.spice
+* cells around the ring, for a configuration that lists the ring alone
+.include build/cells/bias.spice
+.include build/cells/band_dac.spice
+.include build/cells/vtoi_prop.spice
+.include build/cells/vtoi_int.spice
+.include build/cells/d2c.spice
 
 * 15 ps step is 50 points a cycle at 1.33 GHz
 .tran 15p 100n
@@ -148,6 +164,12 @@ rcpi15 cpi15 0 70k
 .meas tran edge_last_band15 when v(clock15)={vdd/2} rise=11 td=40n
 .meas tran f_mhz_band15 param='10/(edge_last_band15-edge_first_band15)/1e6'
 .meas tran isum_ua_band15 avg par('1e6*i(v.xchain15.vsense)') from=60n to=100n
+
+* top of the range
+.meas tran edge_first_top when v(clocktop)={vdd/2} rise=1 td=40n
+.meas tran edge_last_top when v(clocktop)={vdd/2} rise=11 td=40n
+.meas tran f_top_mhz param='10/(edge_last_top-edge_first_top)/1e6'
+.meas tran isum_top_ua avg par('1e6*i(v.xchaintop.vsense)') from=60n to=100n
 
 * gain at 360 uA
 .meas tran k_i_mhz_per_ua param='(f_mhz_i380-f_mhz_i340)/40'

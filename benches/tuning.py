@@ -94,11 +94,12 @@ def chain(name, vint_node, band_nodes, clk_node, integral_pump=False):
     return "\n".join(lines)
 
 
-def sweep(environment, name, points, run=RUN):
+def sweep(environment, name, points, run=RUN, currents=None):
     """Ring frequency in Hz at each (band, vint) point, where vint is volts or ("vmid", offset).
 
     One ngspice process reruns the transient for every point, so a mismatch sample stays the
-    same throughout. Returns (vmid volts, [hertz]). A band choice can do with the short run."""
+    same throughout. Returns (vmid volts, [hertz]). A band choice can do with the short run.
+    A list passed as currents receives each point's mean tail current in A over the settled part."""
     vdd = environment.vdd
     body = "\n".join([
         "vdd vdd 0 {vdd}",
@@ -108,7 +109,7 @@ def sweep(environment, name, points, run=RUN):
         "* divider and spine inputs",
         "cload clk 0 30f",
     ])
-    control = ["save clk chain_vmid", "op", "let vmid_op = v(chain_vmid)", "echo vmid_v = $&vmid_op",
+    control = ["save clk chain_vmid v.xchain.vsense#branch", "op", "let vmid_op = v(chain_vmid)", "echo vmid_v = $&vmid_op",
                'set vmid_text = "$&vmid_op"', "destroy all"]
     for index, (band, vint) in enumerate(points):
         if not 0 <= band <= 15:
@@ -118,7 +119,7 @@ def sweep(environment, name, points, run=RUN):
             control += [f"let vint_point = $vmid_text + {vint[1]:.4f}", "alter vvint dc = vint_point"]
         else:
             control.append(f"alter vvint dc = {vint:.4f}")
-        control += [f"tran 20p {run:.3g} 0 20p", f"wrdata {name}_{index:02d}.txt v(clk)", "destroy all"]
+        control += [f"tran 20p {run:.3g} 0 20p", f"wrdata {name}_{index:02d}.txt v(clk) i(v.xchain.vsense)", "destroy all"]
     log = environment.simulate(name, body, "\n".join(control))
     found = re.search(r"(?m)^vmid_v = (\S+)", log)
     if not found:
@@ -128,6 +129,8 @@ def sweep(environment, name, points, run=RUN):
     for index in range(len(points)):
         table = measure.distinct_times(measure.read_table(environment.folder / f"{name}_{index:02d}.txt", ["time", "v(clk)"]))
         hertz.append(measure.frequency(table["time"], table["v(clk)"], vdd / 2, SETTLED, run))
+        if currents is not None:
+            currents.append(measure.window_mean(table["time"], table["i(v.xchain.vsense)"], SETTLED, run))
     return vmid, hertz
 
 

@@ -234,18 +234,3 @@ C {devices/lab_pin.sym} 620 -110 0 1 {name=l45 sig_type=std_logic lab=tailn}
 C {devices/lab_pin.sym} 580 -80 0 0 {name=l46 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 620 -50 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -80 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {wire estimate, 5 fF} 850 -480 0 0 0.3 0.3 {}
-C {devices/capa.sym} 850 -400 0 0 {name=C1
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 850 -430 0 0 {name=l49 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 850 -370 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 950 -400 0 0 {name=C2
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 950 -430 0 0 {name=l51 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 950 -370 0 0 {name=l52 sig_type=std_logic lab=vss}

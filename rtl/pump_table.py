@@ -6,8 +6,9 @@ import math
 import pathlib
 import sys
 
-# Design point at tt, typed in from the model bench's block figures (benches/blocks.py on the
-# schematics at commit 49a35ea, run /tmp/logic2/model-tt). Rerun this script when the blocks move.
+# Design point at tt, typed in from the model bench's block figures (benches/blocks.py): the pumps
+# and converters from the schematics at commit 49a35ea (run /tmp/logic2/model-tt), the ring curve
+# further down from the extracted ring. Rerun this script when the blocks move.
 F_REF = 50e6
 K_P = 2 * math.pi * 1.4e6          # rad/s
 ZETA = 1.3
@@ -22,11 +23,12 @@ II_UNIT = 2.0357e-6                # pump_int at vmid, mean of UP and DN a code 
 G_MI = [120.05, 137.17, 154.28, 171.39, 188.48, 205.56, 222.63, 239.69,
         256.74, 273.78, 290.81, 307.83, 324.84, 341.83, 358.82, 375.79]
 
-# ring frequency against I_sum, uA and MHz
-RING_ISUM = [161.87, 183.62, 212.86, 242.13, 271.41, 300.62, 329.95, 359.20, 388.48,
-             417.69, 446.92, 476.19, 505.36, 534.63, 563.76, 592.94, 622.21, 662.82]
-RING_MHZ = [394.6, 439.6, 514.3, 582.8, 646.2, 705.4, 761.7, 815.0, 866.1,
-            914.7, 961.7, 1006.9, 1050.3, 1092.5, 1133.1, 1172.6, 1210.7, 1252.9]
+# ring frequency against I_sum, uA and MHz, on the extracted ring (layout/ring.tcl, capacitance
+# only): the model bench's ring figures at tt under signoff sim, on the tree that brought the drawn ring
+RING_ISUM = [158.64, 178.80, 207.91, 237.07, 266.23, 295.40, 324.54, 353.65, 382.81, 411.93, 441.02,
+             470.15, 499.22, 528.32, 557.38, 586.43, 615.50, 647.48]
+RING_MHZ = [342.1, 379.7, 449.3, 512.3, 570.1, 624.2, 675.0, 723.3, 769.5, 813.7, 856.2, 897.2, 936.6,
+            974.7, 1011.6, 1047.3, 1081.9, 1109.2]
 
 N_VALUES = range(10, 17)
 

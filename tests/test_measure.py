@@ -106,6 +106,22 @@ def test_average_power_of_a_known_current():
     assert measure.average_power(time, current, 1.8, 0.6e-6, 1e-6) == pytest.approx(1.8 * 3e-3, rel=1e-6)
 
 
+def test_window_mean_of_a_step_weighs_time_not_samples():
+    time = numpy.concatenate((numpy.linspace(0, 0.5e-6, 501), numpy.linspace(0.6e-6, 1e-6, 3)))
+    value = numpy.where(time < 0.55e-6, 1e-3, 3e-3)
+    assert measure.window_mean(time, value, 0, 1e-6) == pytest.approx(1.9e-3, rel=0.03)
+    assert measure.window_mean(time, value, 0.6e-6, 1e-6) == pytest.approx(3e-3, rel=1e-9)
+    assert measure.window_mean(time, -value, 0.6e-6, 1e-6) == pytest.approx(-3e-3, rel=1e-9)
+
+
+def test_window_mean_refuses_a_window_outside_the_run_or_a_garbled_wave():
+    time = numpy.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        measure.window_mean(time, numpy.ones(11), 0.5e-6, 2e-6)
+    with pytest.raises(MeasureError):
+        measure.window_mean(time, numpy.ones(10), 0, 1e-6)
+
+
 def test_average_power_refuses_a_window_outside_the_run():
     time = numpy.linspace(0, 1e-6, 11)
     with pytest.raises(MeasureError):

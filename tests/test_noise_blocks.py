@@ -143,12 +143,57 @@ def test_subcircuit_devices_are_parsed():
         noise_blocks.subcircuit_devices(cells, "ring_stage")
 
 
+EXTRACTED_RING = """.subckt ring vdd vss isum outp outn
+X0 vdd stage2n outn vdd sky130_fd_pr__pfet_01v8 ad=1.5675 pd=11.57 as=0.77 ps=5.78 w=5.5 l=0.2
+X1 x1_tailp isum vss vss sky130_fd_pr__nfet_01v8 ad=1.12 pd=8.28 as=2.28 ps=16.57 w=8 l=1
+X2 vss isum isum vss sky130_fd_pr__nfet_01v8 ad=1.12 pd=8.28 as=1.12 ps=8.28 w=8 l=1
+X3 stage1p outp x1_tailp vss sky130_fd_pr__nfet_01v8 ad=0.77 pd=5.78 as=0.77 ps=5.78 w=5.5 l=0.3
+X4 stage2p stage1p vdd vdd sky130_fd_pr__pfet_01v8 ad=1.5675 pd=11.57 as=0.77 ps=5.78 w=5.5 l=0.2
+X5 isum isum vss vss sky130_fd_pr__nfet_01v8 ad=1.12 pd=8.28 as=1.12 ps=8.28 w=8 l=1
+X6 vdd stage1p stage1n vdd sky130_fd_pr__pfet_01v8 ad=0.342 pd=2.97 as=0.342 ps=2.97 w=1.2 l=0.2
+C0 stage1p vss 2.6f
+.ends
+"""
+
+
+def test_extracted_ring_gives_first_stage_and_diodes():
+    nets, devices, diodes = noise_blocks.ring_names(EXTRACTED_RING)
+    assert nets["tailp"] == "xchain.xring.x1_tailp" and nets["outp"] == "xchain.xring.stage1p"
+    assert [device[:5] for device in devices] == [
+        ("x1", "tailp", "bias", "vss", "vss"), ("x3", "outp", "inp", "tailp", "vss"), ("x6", "vdd", "outp", "outn", "vdd")]
+    assert diodes == ("x2", "x5")
+
+
+def test_schematic_ring_keeps_its_stage_subcircuit():
+    cells = """.subckt ring_stage vdd vss bias inp inn outp outn
+XM9 tailp bias vss vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=2
+.ends
+"""
+    nets, devices, diodes = noise_blocks.ring_names(cells)
+    assert nets["tailp"] == "xchain.xring.x1.tailp"
+    assert devices == [("xm9", "tailp", "bias", "vss", "vss", "sky130_fd_pr__nfet_01v8", "L=1 W=16 nf=2")]
+    assert diodes == ("xm1", "xm2", "xm3")
+
+
+def test_extracted_ring_with_a_stray_net_or_no_stage_fails():
+    stray = EXTRACTED_RING.replace("X3 stage1p outp x1_tailp vss", "X3 stage1p stage2p x1_tailp vss")
+    with pytest.raises(NoiseBenchError):
+        noise_blocks.ring_names(stray)
+    without = "\n".join(line for line in EXTRACTED_RING.splitlines() if "x1_tailp" not in line and "stage1" not in line)
+    with pytest.raises(NoiseBenchError):
+        noise_blocks.ring_names(without)
+    with pytest.raises(NoiseBenchError):
+        noise_blocks.ring_names(".subckt bias vdd vss\n.ends\n")
+
+
 def test_tail_vectors_map_to_their_groups():
     assert noise_blocks.tail_group("onoise.m.xchain.xband_dac.xm4.msky130_fd_pr__nfet_01v8.id") == "band DAC"
     assert noise_blocks.tail_group("onoise.m.xchain.xring.xm2.msky130_fd_pr__nfet_01v8") == "isum diode"
     assert noise_blocks.tail_group("onoise.m.xchain.xring.x1.xm9.msky130_fd_pr__nfet_01v8") is None
     assert noise_blocks.tail_group("onoise_r.xchain.xbias.xr1.r0_thermal") == "bias"
     assert noise_blocks.tail_group("onoise_rcpp") is None
+    assert noise_blocks.tail_group("onoise.m.xchain.xring.x5.msky130_fd_pr__nfet_01v8", ("x2", "x5")) == "isum diode"
+    assert noise_blocks.tail_group("onoise.m.xchain.xring.x1.msky130_fd_pr__nfet_01v8", ("x2", "x5")) is None
 
 
 def test_noise_vectors_split_into_white_flicker_and_totals():
