@@ -333,7 +333,9 @@ def main():
     print(f"guard_high_v = {float(numpy.max(run['v(guard)'][time > 10e-9])):.3f}")
     print("* power and spur over the last ten reference cycles; the logic is not in the transistor netlist")
     print(f"power_mw = {power * 1e3:.3f}")
-    print("* spur at the ring's differential output, schematic ring")
+    import noise_blocks
+    view = "behavioural ring" if "ring" in behavioural else noise_blocks.ring_view(cells)
+    print(f"* spur at the ring's differential output, {view}")
     if spur is not None:
         print(f"spur_dbc = {spur:.2f}")
     else:

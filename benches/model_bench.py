@@ -210,7 +210,8 @@ def jitter_line(parameters, folder, header, netlist, vdd, codes, lines):
     vint = params.vint_for(parameters, band, 16 * REFERENCE_HZ)
     if vint is None:
         raise ModelError(f"band {band} does not reach 800 MHz in the model")
-    run_name = f"noise_blocks for the model bench at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, schematic"
+    run_name = (f"noise_blocks for the model bench at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, "
+                f"{noise_blocks.ring_view(netlist)}")
     figures = noise_blocks.measure_blocks(pathlib.Path(folder) / "noise", header, netlist, vdd, band, vint,
                                           ip_code, ii_code, run_name)
     result = noise.jitter(parameters, figures, 16, band, ip_code, ii_code)

@@ -130,6 +130,15 @@ def subcircuit_devices(cells, name):
     return devices
 
 
+def ring_view(cells):
+    """'schematic ring' or 'extracted ring', as the cells hold it."""
+    if re.search(r"(?im)^\.subckt\s+ring_stage\b", cells):
+        return "schematic ring"
+    if re.search(r"(?im)^\.subckt\s+ring\b", cells):
+        return "extracted ring"
+    raise NoiseBenchError("the netlist holds no ring")
+
+
 def ring_names(cells):
     """(stage nets, first-stage devices, isum diodes) of the ring in the cells, schematic or extracted.
 
@@ -137,7 +146,7 @@ def ring_names(cells):
     extracted ring the first stage is every device whose drain or source is one of its outputs or
     tails, and a diode is a device whose gate and one other terminal are isum.
     """
-    if re.search(r"(?im)^\.subckt\s+ring_stage\b", cells):
+    if ring_view(cells) == "schematic ring":
         return STAGE_NETS, subcircuit_devices(cells, "ring_stage"), DIODES
     devices = subcircuit_devices(cells, "ring")
     own = {"stage1p", "stage1n", "x1_tailp", "x1_tailn"}
@@ -647,8 +656,9 @@ def main():
         bench = loop.Bench(folder, header, cells, vdd, arguments.n)
         band, vint, *_ = bench.presets(arguments.n * REFERENCE_HZ)
     started = clock.time()
-    run = f"noise_blocks at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, band {band}, vint {vint:.3f} V, schematic"
     try:
+        run = (f"noise_blocks at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, band {band}, vint {vint:.3f} V, "
+               f"{ring_view(cells)}")
         figures = measure_blocks(folder, header, cells, vdd, band, vint, arguments.ip_code, arguments.ii_code, run)
     except (NoiseBenchError, measure.MeasureError) as error:
         raise SystemExit(f"noise_blocks: {error}")

@@ -653,7 +653,7 @@ C {devices/lab_pin.sym} 4200 -70 0 0 {name=l141 sig_type=std_logic lab=vss}
 T {about 7.2 pF, corner near 80 kHz like the unit gate} 4225 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 -200 0 0 {name=M32
 L=2
-W=42.4
+W=47.5
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -175,6 +175,13 @@ XM9 tailp bias vss vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=2
     assert diodes == ("xm1", "xm2", "xm3")
 
 
+def test_ring_view_tells_schematic_from_extracted():
+    assert noise_blocks.ring_view(EXTRACTED_RING) == "extracted ring"
+    assert noise_blocks.ring_view(".subckt ring_stage a b\n.ends\n" + EXTRACTED_RING) == "schematic ring"
+    with pytest.raises(NoiseBenchError):
+        noise_blocks.ring_view(".subckt bias vdd vss\n.ends\n")
+
+
 def test_extracted_ring_with_a_stray_net_or_no_stage_fails():
     stray = EXTRACTED_RING.replace("X3 stage1p outp x1_tailp vss", "X3 stage1p stage2p x1_tailp vss")
     with pytest.raises(NoiseBenchError):

@@ -14,7 +14,7 @@ Vgs/R1 falls about 7% from −40 to 125 C, while iref comes from the beta multip
 | iq_vtp | 6.5/8 | vtoi_prop's reference, so its quiescent current slopes too |
 | iq_vti | 9/8 | vtoi_int's quiescent current per unit |
 
-A current proportional to the unit cannot hold every band, since the ring needs a smaller ratio of hot to cold current at low bands than at high bands. M32 therefore sinks a PTAT current from isum, a copy of iref through its own gate filter (R3 with C4) at 10.6 times (about 86 µA at −40 C, 106 µA at 27 C and 133 µA at 125 C). Its rise with temperature is the fixed part of the slope.
+A current proportional to the unit cannot hold every band, since the ring needs a smaller ratio of hot to cold current at low bands than at high bands. M32 therefore sinks a PTAT current from isum, a copy of iref through its own gate filter (R3 with C4) at 11.9 times (W = 47.5 µm). It was 10.6 times (about 86 µA at −40 C, 106 µA at 27 C and 133 µA at 125 C) until the drawn ring asked for a steeper slope at low bands (temperature notes). Its rise with temperature is the fixed part of the slope.
 
 | Port | Direction | Function |
 |---|---|---|

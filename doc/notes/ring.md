@@ -20,3 +20,39 @@ The isum diode gave 11.2 ps of the jitter estimate at tt, 84% of its noise at 1 
 | diode W = 32 µm, tails W = 17 µm, L = 2 µm | under six cycles | 381 | 603 | 802 | 1025 | 1356 | 1.708 |
 
 At the same W/L the L = 2 µm tails carry almost twice the current, which says that the L = 1 µm tails run well below four times the diode current. With W = 17 µm tails the curve is within 2% from 250 to 750 µA, but at 100 µA the bench saw fewer than six cycles in its 60 ns window (the first cut ran at 175 MHz there), and the noise run with it (run 3 of the noise notes) gave the diode 7.2 ps while the ring's own figures could not be judged. The same ring on the compensated vtoi_int could not be judged either, because that noise run stopped in its kick transient (ngspice timestep too small at vtoi_int's steer2 node at 329 ns). A longer diode needs the tails resized and the start at low current checked at every corner.
+
+## Drawn ring
+
+The ring is drawn by `layout/ring.tcl` in Magic's Tcl (`make ring-gds` writes `build/gds/ring.gds`). The script paints the device layers itself, so every coordinate is in the script. Poly runs vertically and each device's fingers join in a poly bar with its contact on one side. From the bottom up there are the tail row, the input row, a channel of six metal2 tracks, and the load row under the vdd rail in its n-well. The isum diode (six fingers of 8/1) sits at the left of the tail row. Each stage is drawn as its p half, and the n half is the mirror image about the stage's centre line, so both sides of a pair see the same wiring. A substrate ring runs round the block, with short tap columns between the stages, and the n-well has its own tap strip under the vdd rail. Ports are labelled on metal1 (vdd, vss) and metal2 (isum, outp, outn).
+
+signoff's own DRC (the kit's KLayout deck and Magic's full rules) and LVS passed on the first drawing. The extraction (capacitance only) is what every bench that names the ring now simulates, and the estimated 5 fF loads at each stage output are gone from the schematic.
+
+| Drawn ring | |
+|---|---|
+| Size | 47.33 µm × 28.5 µm, 1367.9 µm² (signoff's bounding box) |
+| Devices | 72 fingers |
+| Wiring capacitance (signoff pex) | 185.6 fF (203 fF in the first drawing) |
+
+### Channel tracks coupled the outputs
+
+In the first drawing every channel track ran the full width of the block, and the tracks were in stage order, so the two outputs of a stage lay side by side for 45 µm. The extraction put 4.8 fF between outp and outn of each stage and about 20 fF on every output, and the ring ran at 1121 MHz at band 15 with vint at 1.3 V at tt (signoff run of signoff/ring.toml on that drawing). Two changes followed. Each track now runs only between the vias that it meets, and the tracks are ordered by phase (1p, 2n, 3p, 1n, 2p, 3n), so neighbouring tracks are 60 degrees apart and no track lies beside its own complement. The same point then ran at 1266 MHz, and the output nets carry 13 to 17 fF in all (`signoff extract signoff/ring.toml ring`).
+
+### Extracted against schematic
+
+ring_tune at each corner, the schematic ring (no estimated loads) under `signoff sim signoff/ring.toml ring_tune --schematic`, the extracted ring under the same command without `--schematic`:
+
+| Corner | 100 µA | 150 µA | 250 µA | 360 µA | 500 µA | 750 µA | K_I at 360 µA |
+|---|---|---|---|---|---|---|---|
+| tt | 149 / 192 MHz (0.78) | 300 / 392 (0.77) | 539 / 675 (0.80) | 734 / 906 (0.81) | 938 / 1146 (0.82) | 1229 / 1487 (0.83) | 1.603 / 1.897 MHz/µA (0.85) |
+| ss | 387 / 523 (0.74) | 504 / 662 (0.76) | 691 / 879 (0.79) | 857 / 1071 (0.80) | 1029 / 1267 (0.81) | 1254 / 1519 (0.83) | 1.372 / 1.576 (0.87) |
+| ff | 119 / 146 (0.81) | 213 / 272 (0.78) | 449 / 560 (0.80) | 663 / 813 (0.82) | 888 / 1080 (0.82) | 1220 / 1471 (0.83) | 1.761 / 2.086 (0.84) |
+
+The extracted ring runs at 0.74 to 0.83 of the bare schematic, lowest at small currents, where the fixed wiring capacitance weighs most. Against the schematic with its old 5 fF estimates the extracted ring is about 0.9 at the top of the range (range bench, f_high 1265 against 1404 MHz at tt).
+
+The top of the range, band 15 with vint at 1.3 V on the chain's own tail current (ring_reach):
+
+| Corner | isum | Extracted | Schematic |
+|---|---|---|---|
+| tt | 786.6 µA | 1265.7 MHz | 1528.6 MHz |
+| ss | 612.7 µA | 1142.4 MHz | 1395.2 MHz |
+| ff | 983.7 µA | 1477.0 MHz | 1771.2 MHz |

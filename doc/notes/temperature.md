@@ -10,7 +10,7 @@ We handle it in two steps. The tail current falls with temperature so that the r
 
 Every current that sets the ring's frequency comes from one unit current in the band DAC, which is Vgs/R less a share of the beta multiplier's PTAT current (see the band_dac notes). That covers the DAC's base and switched units, vtoi_int's quiescent current per unit, and vtoi_prop's reference, so its quiescent current slopes as well. The pumps' references iref_cpp and iref_cpi are unchanged.
 
-A slope proportional to the current cannot hold every band. The ring needs its current to fall to about 0.74 of its cold value at high bands and much further at low bands. A PTAT sink on isum (M32 in band_dac) supplies that fixed part: it takes about 86 µA at −40 C and 133 µA at 125 C. The mix of the unit's PTAT share and the sink was set from tuning runs of the chain at −40 and 125 C at bands 0, 5, 10 and 15.
+A slope proportional to the current cannot hold every band. The ring needs its current to fall to about 0.74 of its cold value at high bands and much further at low bands. A PTAT sink on isum (M32 in band_dac) supplies that fixed part: at W = 42.4 µm it took about 86 µA at −40 C and 133 µA at 125 C, and it is now 47.5 µm wide for the drawn ring (below). The mix of the unit's PTAT share and the sink was set from tuning runs of the chain at −40 and 125 C at bands 0, 5, 10 and 15.
 
 ## Integral path
 
@@ -49,6 +49,18 @@ The worst cases are always a band picked hot at 1.89 V and run cold at 1.71 V, o
 ## What limits it
 
 The fixed-band drift at tt stays within 3.5%, and from band 5 up within 4.2% at ss and 3.2% at ff. The lowest bands move further and in opposite directions, by up to +11% at ss (band 1 at 1.8 V) and −22.5% at ff (band 0). Two things add up here. The PTAT sink follows the beta multiplier, which is 14% low at ss and 26% high at ff, so the fixed part of the slope is smallest where it is needed most. The ring's own need also depends on process at low current, where it sits close to its starting current. The margins above come from the vint reach, which at about 20% of the frequency either way is larger than the 16% that the budget asked for. A PTAT reference that goes as T/R would take out the first effect, and a slope that follows the threshold voltage of the ring's own devices would be needed for the second.
+
+## On the drawn ring
+
+The extracted ring carries its wiring capacitance at every temperature, so it needs a slightly different slope. With the sink as it was (M32 at W = 42.4 µm) the temperature bench on the extracted ring gave 0.0045 V at ss for N = 13: band 3, picked at 125 C and 1.89 V with the count one high, needed vint = 1.295 V at −40 C and 1.71 V. We widened the PTAT sink, which takes more current hot than cold and so pulls the hot end of the low bands down. Each row is `signoff sim signoff/catwalk.toml temperature --corner C` on the extracted ring, margins for N = 10, 13 and 16:
+
+| M32 width | tt | ss | ff |
+|---|---|---|---|
+| 42.4 µm | 0.312, 0.246, 0.261 V | 0.193, 0.0045, 0.133 V | 0.151, 0.276, 0.346 V |
+| 50.9 µm | | 0.306, 0.224, 0.203 V | 0.068, 0.217, 0.229 V |
+| 47.5 µm (kept) | 0.358, 0.344, 0.290 V | 0.108, 0.137, 0.224 V | 0.179, 0.287, 0.247 V |
+
+At 47.5 µm drift_pct reads 0.19, 0.95 and −0.34 at tt, 7.56, 3.89 and 1.25 at ss, and −19.33, −7.45 and −4.53 at ff (N = 10, 13, 16). The wider sink moves the low bands at ss and ff in opposite directions, as the section above expects, and 50.9 µm went too far at ff.
 
 ## Earlier trims
 
