@@ -10,8 +10,10 @@ import sys
 # and converters from the schematics at commit 49a35ea (run /tmp/logic2/model-tt), the ring curve
 # further down from the extracted ring. Rerun this script when the blocks move.
 F_REF = 50e6
-K_P = 2 * math.pi * 1.4e6          # rad/s
-ZETA = 1.3
+# K_P and zeta are above and below the architecture's 1.4 MHz and 1.3. On the extracted ring the
+# overdamped tail of a 3 ns phase step left 92 ps at ss at the end of the loop bench's run.
+K_P = 2 * math.pi * 1.6e6          # rad/s
+ZETA = 1.2
 G_MP = 229.21e-6                   # A/V, vtoi_prop at vref
 R_P = 10.039e3
 C_I = 20.16e-12

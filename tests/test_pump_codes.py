@@ -29,10 +29,10 @@ def test_every_code_inside_range(codes):
 
 
 def test_known_point(codes):
-    # N = 16: extracted ring gain 1.518 MHz/uA at 800 MHz, so I_P 40.3 uA (code 20 of 2.02 uA), and
-    # at band 5 g_mi 205.6 uA/V gives I_I 11.9 uA (code 6 of 2.04 uA)
-    assert codes[16, 5] == (20, 6)
-    assert codes[10, 0] == (9, 4)
+    # N = 16: extracted ring gain 1.518 MHz/uA at 800 MHz and K_P/2pi 1.6 MHz, so I_P 46.1 uA (code 23
+    # of 2.02 uA), and at band 5 g_mi 205.6 uA/V with zeta 1.2 gives I_I 18.3 uA (code 9 of 2.04 uA)
+    assert codes[16, 5] == (23, 9)
+    assert codes[10, 0] == (10, 7)
 
 
 def test_codes_follow_n_and_band(codes):

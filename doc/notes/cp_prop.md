@@ -10,6 +10,6 @@ At code 1 the PMOS mirror (MPD, MPU) runs at 2 uA in weak inversion and its drai
 
 ## Code 1 at the fast, hot crossing
 
-At ff, 1.71 V and 125 C with res and cap low (ff_hot_low), UP exceeds DN by 11.4% at code 1 and by 15.1% with vp 0.3 V below vref, against 6.1% (8.5%) at tt and 7.1% (9.9%) at ff (pump_prop, schematic, ideal 10 µA reference). We take the cause to be the one above, since at 2 µA the PMOS mirror is in weak inversion and its drain-induced barrier lowering grows when fast and hot, but no further run separated it. Codes 14 and 31 stay within 5.2% there. We left it, because the pump table gives ip_code 7 to 17 at every N and band (9 to 20 since the loop was designed again on the extracted ring), so code 1 never drives the locked loop.
+At ff, 1.71 V and 125 C with res and cap low (ff_hot_low), UP exceeds DN by 11.4% at code 1 and by 15.1% with vp 0.3 V below vref, against 6.1% (8.5%) at tt and 7.1% (9.9%) at ff (pump_prop, schematic, ideal 10 µA reference). We take the cause to be the one above, since at 2 µA the PMOS mirror is in weak inversion and its drain-induced barrier lowering grows when fast and hot, but no further run separated it. Codes 14 and 31 stay within 5.2% there. We left it, because the pump table gives ip_code 7 to 17 at every N and band (10 to 23 since the loop was designed again on the extracted ring), so code 1 never drives the locked loop.
 
 A 25 ps UP lead at code 14 also leaves almost no charge at ss, 1.71 V and −40 C (0.01 fC against 0.80 to 1.05 fC at tt, ss and ff, and about 0.7 fC expected). A rerun of that crossing with vp written out shows vp back at vref within 1 ns of the pulse, so UP's switching runs about 25 ps behind DN's when slow and cold. In lock this is a static phase offset of that size, which the 100 ps lock row allows. It is left as it is.

@@ -57,7 +57,7 @@ The design point is typed in from the model bench's block figures at tt. The pum
 
 | Design point | Value |
 |---|---|
-| K_P/2π, ζ | 1.4 MHz, 1.3 (architecture, loop equations) |
+| K_P/2π, ζ | 1.6 MHz, 1.2 (the architecture's loop equations give 1.4 MHz and 1.3, see below) |
 | g_mp, R_P | 229.2 µA/V, 10.04 kΩ (g_mp·R_P = 2.30) |
 | C_I | 20.16 pF |
 | current a code step | 2.022 µA (ip), 2.036 µA (ii), means of UP and DN |
@@ -65,23 +65,23 @@ The design point is typed in from the model bench's block figures at tt. The pum
 | ring curve (extracted) | 342.1 MHz at 158.6 µA to 1109.2 MHz at 647.5 µA, 18 points |
 | ring gain at N·f_ref | 2.16 MHz/µA at 500 MHz, 1.52 MHz/µA at 800 MHz |
 
-For example, at N = 16 the ring needs 402.9 µA and gives 1.52 MHz/µA, so I_P is 40.3 µA (ip_code 20). At band 5, g_mi is 205.6 µA/V and I_I comes out at 11.9 µA (ii_code 6).
+For example, at N = 16 the ring needs 402.9 µA and gives 1.52 MHz/µA, so I_P is 46.1 µA (ip_code 23). At band 5, g_mi is 205.6 µA/V and I_I comes out at 18.3 µA (ii_code 9).
 
-The codes are 9 to 20 (ip) and 1 to 10 (ii), all inside 1 to 31. On the schematic ring they were 7 to 17 and 1 to 8. The extracted ring's gain at 800 MHz is 0.83 of the schematic's 1.82 MHz/µA, so ip_code rose by about a fifth. The integral currents are about half the 20 µA that the architecture quotes, because the redesigned vtoi_int gives g_mi of about 0.62 per volt of I_sum, against the 0.356 the first cut was sized for. At N = 10 the high bands round to ii_code 1 where 1.3 to 1.5 would be exact, which puts ζ above 1.3 in the loop equations (noise.py) and lowers peaking, so we accept it. When a block moves, edit the design point and rerun the script. A pytest test fails when the committed table differs from what the script writes.
+The codes are 10 to 23 (ip) and 2 to 15 (ii), all inside 1 to 31. On the schematic ring they were 7 to 17 and 1 to 8. The extracted ring's gain at 800 MHz is 0.83 of the schematic's 1.82 MHz/µA. With the architecture's 1.4 MHz and 1.3 on the extracted ring (ip_code 9 to 20), the loop bench at ss gave a lock error of 91.6 ps at the end of its run against the 100 ps row, because the overdamped tail of the 3 ns phase step was still decaying with a time constant near 0.8 µs (signoff sim of the loop bench at ss, before the PTAT sink was widened). The loop bench's own model run of the same step (`model_bench.step_response`, called by hand on the model bench's ss parameters after the sink was widened, band 9 and the same start) put the tail at 117.9 ps with those codes, 84.2 ps at K_P/2π = 1.6 MHz and ζ = 1.2 (ip_code 23, ii_code 7), and 98.0 ps at 1.6 MHz and 1.3 (ip_code 23, ii_code 5). We took 1.6 MHz and 1.2, which keep peaking, bandwidth and lock time inside their rows at tt, ss and ff (loop notes). When a block moves, edit the design point and rerun the script. A pytest test fails when the committed table differs from what the script writes.
 
 | ip_code | N = 10 | 11 | 12 | 13 | 14 | 15 | 16 |
 |---|---|---|---|---|---|---|---|
-| every band | 9 | 10 | 12 | 14 | 16 | 18 | 20 |
+| every band | 10 | 12 | 14 | 16 | 18 | 20 | 23 |
 
 | ii_code | band 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| N = 10 | 4 | 4 | 3 | 3 | 3 | 3 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 1 |
-| N = 11 | 5 | 4 | 4 | 3 | 3 | 3 | 3 | 3 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
-| N = 12 | 6 | 5 | 5 | 4 | 4 | 4 | 3 | 3 | 3 | 3 | 2 | 2 | 2 | 2 | 2 | 2 |
-| N = 13 | 7 | 6 | 5 | 5 | 4 | 4 | 4 | 4 | 3 | 3 | 3 | 3 | 3 | 2 | 2 | 2 |
-| N = 14 | 8 | 7 | 6 | 6 | 5 | 5 | 4 | 4 | 4 | 4 | 3 | 3 | 3 | 3 | 3 | 3 |
-| N = 15 | 9 | 8 | 7 | 6 | 6 | 5 | 5 | 5 | 4 | 4 | 4 | 4 | 3 | 3 | 3 | 3 |
-| N = 16 | 10 | 9 | 8 | 7 | 6 | 6 | 5 | 5 | 5 | 4 | 4 | 4 | 4 | 4 | 3 | 3 |
+| N = 10 | 7 | 6 | 5 | 5 | 4 | 4 | 4 | 3 | 3 | 3 | 3 | 3 | 2 | 2 | 2 | 2 |
+| N = 11 | 8 | 7 | 6 | 6 | 5 | 5 | 4 | 4 | 4 | 4 | 3 | 3 | 3 | 3 | 3 | 3 |
+| N = 12 | 9 | 8 | 7 | 7 | 6 | 5 | 5 | 5 | 4 | 4 | 4 | 4 | 3 | 3 | 3 | 3 |
+| N = 13 | 11 | 9 | 8 | 8 | 7 | 6 | 6 | 5 | 5 | 5 | 4 | 4 | 4 | 4 | 4 | 3 |
+| N = 14 | 12 | 11 | 9 | 8 | 8 | 7 | 7 | 6 | 6 | 5 | 5 | 5 | 4 | 4 | 4 | 4 |
+| N = 15 | 13 | 12 | 10 | 9 | 9 | 8 | 7 | 7 | 6 | 6 | 6 | 5 | 5 | 5 | 4 | 4 |
+| N = 16 | 15 | 13 | 12 | 11 | 10 | 9 | 8 | 8 | 7 | 7 | 6 | 6 | 6 | 5 | 5 | 5 |
 
 ## Logic bench
 

@@ -148,3 +148,7 @@ and the model bench prints jitter_ps at tt again (25.0 ps, see the results).
 ## Running it
 
 `signoff sim signoff/catwalk.toml noise --corner tt --out DIR` runs the noise bench at one corner. It finds the band and vint for 800 MHz by the loop bench's tuning runs, or takes `--band` and `--vint`, and writes `noise_figures.json` in its run folder. The runs above took 5 to 6 minutes each at tt on a shared machine. The first-cut runs took 251 s at tt, 223 s at ss and 240 s at ff, of which the tuning runs took 34 to 44 s, the kicks 100 to 110 s and the divider and PFD transient 60 to 90 s. The model bench calls `noise_blocks.measure_blocks(folder, header, cells, vdd, band, vint, ip_code, ii_code, run)` and then `noise.jitter(parameters, figures, n_div, band, ip_code, ii_code)`. The table by source is printed by `python3 model/noise.py PARAMETERS.json FIGURES.json --n 16 --band 5 --ip-code 13 --ii-code 3`.
+
+## On the drawn ring
+
+The extracted ring has 0.84 to 0.87 of the schematic ring's gain, so the same current noise at isum makes less frequency noise, and the loop was designed again for it at K_P/2π = 1.6 MHz and ζ = 1.2 (logic notes). The model bench at tt on the extracted ring (signoff sim, band 8, ip_code 23, ii_code 7, the loop equations' bandwidth 3.06 MHz) gives 21.24 ps, still above 12 ps. By source it is vtoi_int 16.09, isum diode 8.14, vtoi_prop 7.27, band DAC 5.24, tail mirror 5.12, bias 3.81 and ring stages 1.86 ps. With the first codes on the extracted ring (K_P/2π 1.4 MHz, ζ 1.3, ip_code 20, ii_code 5, before the PTAT sink was widened) the same bench gave 23.07 ps. The noise runs now find the first stage and the isum diode in the flat extracted netlist by their nets (`noise_blocks.ring_names`).
