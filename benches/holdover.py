@@ -88,7 +88,9 @@ def main():
     environment = tuning.Environment("holdover")
 
     # bands nearest 800 and 500 MHz at vmid
-    vmid, at_vmid = tuning.sweep(environment, "bands", [(band, ("vmid", 0.0)) for band in range(16)], tuning.SHORT_RUN)
+    # A band that stops at a hot fast corner (band 0 under the PTAT sink) is never the nearest.
+    vmid, at_vmid = tuning.sweep(environment, "bands", [(band, ("vmid", 0.0)) for band in range(16)], tuning.SHORT_RUN,
+                                 slow_as_zero=True)
     bands = {target: tuning.nearest_band(at_vmid, hertz) for target, hertz in TARGETS}
 
     # oscillator gain about each hold voltage

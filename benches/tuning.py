@@ -94,12 +94,27 @@ def chain(name, vint_node, band_nodes, clk_node, integral_pump=False):
     return "\n".join(lines)
 
 
-def sweep(environment, name, points, run=RUN, currents=None):
+def point_frequency(table, vdd, run, slow_as_zero=False):
+    """Clock frequency in Hz over the settled part of one tuning run.
+
+    With slow_as_zero, a clock with fewer than two rising edges there is taken as 0 Hz: the ring has
+    stopped, or runs below what the window can see, which a band choice can treat as out of reach."""
+    try:
+        return measure.frequency(table["time"], table["v(clk)"], vdd / 2, SETTLED, run)
+    except MeasureError:
+        edges = measure.crossings(table["time"], table["v(clk)"], vdd / 2, "rise")
+        if slow_as_zero and numpy.count_nonzero(edges >= SETTLED) < 2:
+            return 0.0
+        raise
+
+
+def sweep(environment, name, points, run=RUN, currents=None, slow_as_zero=False):
     """Ring frequency in Hz at each (band, vint) point, where vint is volts or ("vmid", offset).
 
     One ngspice process reruns the transient for every point, so a mismatch sample stays the
     same throughout. Returns (vmid volts, [hertz]). A band choice can do with the short run.
-    A list passed as currents receives each point's mean tail current in A over the settled part."""
+    A list passed as currents receives each point's mean tail current in A over the settled part.
+    slow_as_zero takes a ring that gives fewer than two edges after settling as 0 Hz (point_frequency)."""
     vdd = environment.vdd
     body = "\n".join([
         "vdd vdd 0 {vdd}",
@@ -128,7 +143,11 @@ def sweep(environment, name, points, run=RUN, currents=None):
     hertz = []
     for index in range(len(points)):
         table = measure.distinct_times(measure.read_table(environment.folder / f"{name}_{index:02d}.txt", ["time", "v(clk)"]))
-        hertz.append(measure.frequency(table["time"], table["v(clk)"], vdd / 2, SETTLED, run))
+        hertz.append(point_frequency(table, vdd, run, slow_as_zero))
+        if hertz[-1] == 0.0:
+            band, vint = points[index]
+            print(f"* {name}: band {band} at vint {vint} gives fewer than two edges after {SETTLED * 1e9:.0f} ns, taken as 0 Hz",
+                  file=sys.stderr)
         if currents is not None:
             currents.append(measure.window_mean(table["time"], table["i(v.xchain.vsense)"], SETTLED, run))
     return vmid, hertz

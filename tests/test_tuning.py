@@ -27,6 +27,29 @@ def test_nearest_band_refuses_garbage():
         tuning.nearest_band([600 * MHZ, math.nan], 800 * MHZ)
 
 
+def clock_table(hertz, run=tuning.SHORT_RUN, vdd=1.8):
+    time = numpy.linspace(0, run, 4001)
+    value = numpy.zeros_like(time) if hertz == 0 else vdd / 2 * (1 + numpy.sin(2 * math.pi * hertz * time))
+    return {"time": time, "v(clk)": value}
+
+
+def test_point_frequency_of_a_known_clock():
+    assert tuning.point_frequency(clock_table(800 * MHZ), 1.8, tuning.SHORT_RUN) == pytest.approx(800 * MHZ, rel=1e-3)
+    assert tuning.point_frequency(clock_table(400 * MHZ), 1.8, tuning.SHORT_RUN, True) == pytest.approx(400 * MHZ, rel=1e-3)
+
+
+def test_point_frequency_takes_a_stopped_ring_as_zero_only_when_asked():
+    assert tuning.point_frequency(clock_table(0), 1.8, tuning.SHORT_RUN, slow_as_zero=True) == 0.0
+    # 90 MHz gives one edge in the 10 ns after settling
+    assert tuning.point_frequency(clock_table(90 * MHZ), 1.8, tuning.SHORT_RUN, slow_as_zero=True) == 0.0
+    with pytest.raises(MeasureError):
+        tuning.point_frequency(clock_table(0), 1.8, tuning.SHORT_RUN)
+    garbled = clock_table(800 * MHZ)
+    garbled["v(clk)"] = garbled["v(clk)"][:-5]
+    with pytest.raises(MeasureError):
+        tuning.point_frequency(garbled, 1.8, tuning.SHORT_RUN, slow_as_zero=True)
+
+
 def test_overlap_of_two_bands():
     # band 0 spans 500 to 600 MHz, band 1 from 550 MHz: half of band 0 is shared
     low, middle, high = [500 * MHZ, 550 * MHZ], [550 * MHZ, 600 * MHZ], [600 * MHZ, 650 * MHZ]

@@ -44,3 +44,7 @@ These come from the first-cut cells on the schematic at 125 C, with `signoff sim
 | run time | 1534 s | 1334 s |
 
 Both corners hold the binding 30 ppm/µs and the 10 ppm/µs stretch goal by a wide margin, and the low-leakage pump leaks about a twelfth of what the plainly gated pump leaks at ff. The hold current hardly moves with mismatch, so it is set by junction leakage on vint rather than by the OTA's offset. The first-cut vtoi_int gives only 73 to 122 MHz/V, and the wider converter planned for temperature (about 285 MHz/V at 800 MHz) will scale the drift up by about three, still far inside both limits. On the first-cut chain no band reaches 500 MHz at 125 C, so both corners judge the lowest band.
+
+## Band 0 stopped at ff and 125 C
+
+After the PTAT sink was widened for the drawn ring, the holdover bench at ff and 125 C failed in one of its eight mismatch samples (sample 6): its band sweep at vmid found fewer than two clock edges at one band, and the frequency measure stopped the bench. Band 0 there carries little more than the converters' quiescent currents, since the sink takes most of the DAC's base current when hot, so the ring stops or runs far below the 20 ns run's window. Such a band is never the one nearest 500 or 800 MHz. The band choice in the holdover and spine benches now takes a clock with fewer than two edges after settling as 0 Hz and says so on stderr (`tuning.point_frequency`). Every other tuning run still fails on a missing edge. The rerun (`signoff sim signoff/catwalk.toml holdover --corner ff --at temp=125 --samples 8`) gave 5.87 to 8.01 ppm/µs over the samples and 8.32 ppm/µs nominal, with band 6 for 800 MHz and band 2 for 500 MHz.

@@ -69,6 +69,23 @@ The earlier runs of this section (commits ed77e46 and 40f27f6) did not lock at t
 vtoi_int oscillated (next sections). With the compensated vtoi_int the whole loop locks at every
 corner run here.
 
+## On the drawn ring
+
+With the ring drawn, every block of the loop run is on transistors and the ring is its extraction. The first runs kept the codes designed on the schematic ring (`signoff sim signoff/catwalk.toml loop` at each corner, PTAT sink at 42.4 µm):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| codes | first redesign (K_P/2π 1.4 MHz, ζ 1.3): ip_code 20, ii_code 5 | ip_code 20, ii_code 4 | ip_code 20, ii_code 6 |
+| band, vint preset | 8, 0.810 V | 9, 0.853 V | 5, 0.917 V |
+| lock_error_ps | 33.03 | 91.63 | 17.10 |
+| settle_us | 0.842 | 1.142 | 0.842 |
+| power_mw (logic not included) | 9.471 | 8.307 | 10.941 |
+| spur_dbc (extracted ring) | −63.11 | −68.37 | −59.47 |
+| agreement_pct | 2.44 | 2.30 | 2.93 |
+| cpu_minutes | 40.49 | 36.40 | 62.47 |
+
+The ss run met the lock row by only 8 ps. Its error was still decaying with a time constant near 0.8 µs at the end of the run, which is the overdamped tail of the integral path, so we designed the codes again at K_P/2π = 1.6 MHz and ζ = 1.2 (logic notes). The model bench then gives peaking 0.92 to 1.02 dB, bandwidth 2.49 to 2.62 MHz and lock time 10.8 to 11.4 µs at tt, 0.71 to 0.79 dB, 2.75 to 3.00 MHz and 10.3 to 12.3 µs at ss, and 1.07 to 1.20 dB, 2.60 to 2.78 MHz and 10.2 to 10.9 µs at ff (N = 10 to 16, extracted ring).
+
 ## The whole loop fits in one run
 
 The first bench ran a fitted settling run of 3.2 µs (ring, d2c and divider replaced by stand-ins
