@@ -78,7 +78,10 @@ Findings
      - high
      - 5-bit pump codes (I_P up to 62 µA), DAC full scale with room for twice the schematic current, and
        the power budget booked at the extracted ring current.
-     - Power row of the loop bench. Bandwidth and peaking rows again once the ring is drawn.
+     - Power row of the loop bench. Bandwidth and peaking rows again once the ring is drawn: on the
+       extracted ring 800 MHz takes 403 µA at tt, ip_code reaches 23 (46 µA) at N = 16, and the model
+       bench gives peaking of at most 1.20 dB and bandwidth of 2.49 to 3.00 MHz over tt, ss and ff
+       (CI run of 42dc4ce).
    * - R8
      - The tail path (DAC outputs, isum diode, 1:4 mirror) and R_P with vtoi_prop add 3.7 and 3 ps, so
        the jitter total is 6.5 to 8.5 ps rather than 5 ps.

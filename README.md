@@ -34,44 +34,48 @@ Not built yet: the OpenROAD flow for the logic, the circuit fault outside the mo
 the make targets hold, rnm, budget and datasheet. Every row that is not met and every part not built
 stands in `signoff/pending`, which CI prints.
 
-What is met, on the schematics and the model: lock on the whole transistor loop at every corner,
-the model's agreement with it, peaking, bandwidth and lock time at every corner and N, the holdover
-drift, the duty cycle at the far tap with the ring and d2c as driver, the logic bench and its reset
-test, one band over the temperature and supply box (temperature_hold), the PFD's guard and slip rows,
-and the integral converter's settling. What is not: the random-jitter estimate (25.06 ps at tt against
-12 ps, with the attempts so far in `doc/notes/noise.md`), and the rows that wait for the flow or the
-drawn ring. The block benches and the model have also been run at the crossings of the ranges
-(`doc/crossings.md`), where the loop bandwidth leaves its row at three of the four crossings. The
-loop figures are in the table below.
+What is met, with the extracted ring in every bench that names it: lock on the whole transistor loop
+at every corner, the model's agreement with it, the spur, peaking, bandwidth and lock time at every
+corner and N, the range and band overlap, the holdover drift, the duty cycle at the far tap, one band
+over the temperature and supply box (temperature_hold), and the ring's own configuration (DRC, LVS,
+ring_reach). The logic bench and its reset test, the PFD's guard and slip rows and the integral
+converter's settling are met as well. What is not: the random-jitter estimate (21.24 ps at tt against
+12 ps, with the attempts so far in `doc/notes/noise.md`), and the rows that wait for the flow. The
+block benches and the model were run at the crossings of the ranges on the schematic ring
+(`doc/crossings.md`), where the loop bandwidth left its row at three of the four crossings; they have
+not been run again on the drawn ring.
 
 ## Results
 
-Every figure names its run and says whether it comes from the schematic or the model. Nothing is
-extracted yet, so the transistor figures are from schematics with junction areas and estimated wire
-loads. The figures below are from `.ci/run` (`signoff run signoff/catwalk.toml`) on a clean clone of
-commit d74c660. The block figures come from each block bench under `signoff sim` at tt.
+Every figure names its run and says whether it comes from the extracted ring, the schematic or the
+model. Every bench that names the ring simulates its extraction (capacitance only), and the other
+blocks are schematics with junction areas. The figures below are from `.ci/run` (`signoff run` on
+both configurations) on a clean clone of commit 42dc4ce. The block figures come from each block bench
+under `signoff sim` at tt.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| lock_typical, lock | at most 100 ps | 36.99 ps | 52.37 ps | 15.02 ps | schematic, whole transistor loop (loop bench), largest error over the last ten reference cycles |
-| settle time (no row) | | 0.882 µs | 0.842 µs | 0.822 µs | same run, error inside 100 ps from then on |
-| power | at most 18 mW at tt | 9.294 mW (logic not included) | 8.094 mW | 10.678 mW | same run, last ten reference cycles |
-| spur | at most −35 dBc at ss, extracted | −69.98 dBc | −82.31 dBc | −59.60 dBc | same run, ring output, schematic ring (the row asks for the extracted ring) |
-| agreement | at most 20% | 2.45% | 3.89% | 2.81% | same run against the model from the measured free-running frequency and the same 3 ns step |
+| lock_typical, lock | at most 100 ps | 33.97 ps | 53.04 ps | 18.46 ps | whole transistor loop with the extracted ring (loop bench), largest error over the last ten reference cycles |
+| settle time (no row) | | 0.862 µs | 0.902 µs | 0.682 µs | same run, error inside 100 ps from then on |
+| power | at most 18 mW at tt | 9.548 mW (logic not included) | 8.326 mW | 10.911 mW | same run, last ten reference cycles |
+| spur | at most −35 dBc at ss, extracted | −65.37 dBc | −86.39 dBc | −53.17 dBc | same run, ring output, extracted ring |
+| agreement | at most 20% | 2.00% | 2.57% | 1.99% | same run against the model from the measured free-running frequency and the same 3 ns step |
 | loop_count_low, loop_count_high | 16 | 16, 16 | 16, 16 | 16, 16 | same run, last ten reference cycles at N = 16 |
-| loop_correction | at least 0.5 mV | 6.10 mV | 4.77 mV | 6.60 mV | same run, vint's rise over the first ten cycles |
-| CPU time of the loop bench (no row) | | 35.3 min | 32.1 min | 54.0 min | same run |
-| peaking | at most 2 dB | 0.73 to 0.88 dB | 0.56 to 0.70 dB | 0.92 to 1.10 dB | model on schematic block figures, N = 10 to 16 (model bench) |
-| bandwidth | 1.2 to 4 MHz | 2.01 to 2.26 MHz | 2.35 to 2.54 MHz | 1.59 to 2.22 MHz | model |
-| lock_time | at most 20 µs | 11.1 to 13.0 µs | 11.7 to 13.9 µs | 10.5 to 13.5 µs | model with catwalk_ctrl, band search included, worst of four reference starts |
-| jitter | at most 12 ps at tt | 25.06 ps (not met) | | | estimate from simulated sensitivities and device noise at band 6, ip_code 17, ii_code 5 (model bench, `doc/notes/noise.md`) |
-| holdover | at most 30 ppm/µs at 125 C | | 3.87 to 6.17 | 5.19 to 7.00 | schematic, holdover bench, 8 mismatch samples and the nominal run |
-| holdover_plain (no limit) | | | 16.8 to 27.1 | 61.3 to 81.5 | plainly gated pump in the same bench |
-| duty | 43 to 57% | 49.56 to 51.42% | 49.80 to 52.43% | 47.79 to 49.73% | schematic ring and d2c driving the spine, 8 mismatch samples, bands near 500 and 800 MHz |
-| range_low | at most 500 MHz | 261.6 MHz | 294.8 MHz | 341.7 MHz | schematic chain, range bench (the row asks for the extracted ring) |
-| range_high | at least 800 MHz | 1403.6 MHz | 1276.4 MHz | 1629.9 MHz | schematic chain, range bench |
-| band_overlap | at least 10% | 76.05% | 73.96% | 76.51% | schematic chain, range bench (span over step 3.94, 4.75, 3.62) |
-| temperature_hold | at least 0.05 V | 0.255, 0.297, 0.345 V | 0.180, 0.064, 0.115 V | 0.110, 0.180, 0.267 V | schematic chain, temperature bench, N = 10, 13, 16 |
+| loop_correction | at least 0.5 mV | 7.32 mV | 6.46 mV | 9.18 mV | same run, vint's rise over the first ten cycles |
+| CPU time of the loop bench (no row) | | 49.0 min | 43.8 min | 73.2 min | same run, with the machine shared by the other benches |
+| peaking | at most 2 dB | 0.92 to 1.02 dB | 0.71 to 0.79 dB | 1.07 to 1.20 dB | model on block figures with the extracted ring, N = 10 to 16 (model bench) |
+| bandwidth | 1.2 to 4 MHz | 2.49 to 2.62 MHz | 2.75 to 3.00 MHz | 2.60 to 2.78 MHz | model |
+| lock_time | at most 20 µs | 10.8 to 11.4 µs | 10.3 to 12.3 µs | 10.2 to 10.9 µs | model with catwalk_ctrl, band search included, worst of four reference starts |
+| jitter | at most 12 ps at tt | 21.24 ps (not met) | | | estimate from simulated sensitivities and device noise at band 8, ip_code 23, ii_code 7, extracted ring (model bench, `doc/notes/noise.md`) |
+| holdover | at most 30 ppm/µs at 125 C | | 3.62 to 4.33 | 5.87 to 8.32 | extracted ring in the chain, holdover bench, 8 mismatch samples and the nominal run |
+| holdover_plain (no limit) | | | 16.1 to 19.0 | 72.0 to 94.4 | plainly gated pump in the same bench |
+| duty | 43 to 57% | 49.48 to 51.16% | 49.14 to 52.21% | 47.84 to 49.78% | extracted ring and d2c driving the spine, 8 mismatch samples, bands near 500 and 800 MHz |
+| range_low | at most 500 MHz | 179.7 MHz | 101.4 MHz | 259.6 MHz | chain with the extracted ring, range bench |
+| range_high | at least 800 MHz | 1250.0 MHz | 1127.5 MHz | 1460.8 MHz | same bench, where the tail current is 771.3, 597.2 and 968.0 µA |
+| band_overlap | at least 10% | 76.95% | 54.11% | 76.64% | same bench (span over step 3.91, 5.31, 3.62) |
+| temperature_hold | at least 0.05 V | 0.358, 0.344, 0.290 V | 0.108, 0.137, 0.224 V | 0.179, 0.287, 0.247 V | chain with the extracted ring, temperature bench, N = 10, 13, 16 |
+| ring_reach (ring configuration) | at least 880 MHz | 1250.6 MHz | 1128.0 MHz | 1461.5 MHz | extracted ring with its d2c on the chain at band 15 and vint 1.3 V, ring_tune |
+| ring_area (ring configuration, no limit) | | 1367.9 µm² | | | drawn ring, signoff's bounding box |
 | pfd_guard_armed_up | 4.5 to 6 ns | 5.26 ns | 5.47 ns | 5.08 ns | schematic, pfd_step (the DN rows read the same within 0.02 ns) |
 | pfd_guard_unarmed_up | 25 to 35 ns | 29.3 ns | 28.9 ns | 29.4 ns | schematic, pfd_step |
 | vtoi_int_quiet | at most 1 mV | under 0.01 mV | under 0.01 mV | under 0.01 mV | schematic, vtoi_int_settle |
@@ -87,7 +91,8 @@ noiseless run. `doc/notes/noise.md` gives the method and the figure by source.
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
 
 `doc/plots/lock_transient.py`, `phase_noise.py` and `tuning_curves.py` write the plots from the run
-folders they name (the data is not committed). Tuning curves at ss and ff are beside the tt one.
+folders they name (the data is not committed), here the CI run of 42dc4ce. Tuning curves at ss and
+ff are beside the tt one, and `ring_layout.py` draws the ring from its GDS.
 
 ## Sign-off
 
@@ -114,8 +119,8 @@ make crossings                  # block benches at the crossings of the ranges, 
 
 `make test` is what CI runs (`.ci/run` installs the Python packages first and checks for ngspice,
 xschem, Magic, Icarus, Verilator and signoff). `signoff run` runs the benches that a row uses: loop, model,
-logic, temperature, holdover, range, spine, pfd_step and vtoi_int_settle. The other block benches are
-run while designing, one corner at a time, with `signoff sim signoff/catwalk.toml BENCH --corner tt`.
+logic, temperature, holdover, range, spine, pfd_step and vtoi_int_settle, and for the ring's own
+configuration ring_tune. The other block benches are run while designing, one corner at a time, with `signoff sim signoff/catwalk.toml BENCH --corner tt`.
 The other targets that the specification names (`make hold`, `make rnm`, `make budget`,
 `make datasheet`) stop with a message and a non-zero exit until they are built.
 
@@ -128,7 +133,8 @@ The other targets that the specification names (`make hold`, `make rnm`, `make b
 | logic | command, no corner | Verilator bench of catwalk_ctrl closed around the model with the sets in `tests/cases/`, and the Icarus reset test | failures, unknown_outputs |
 | temperature | command | the chain at the four corners of −40 and 125 C by 1.71 and 1.89 V, band picked as the search would, vint found at the opposite corner | vint_margin_v for N = 10, 13, 16 |
 | holdover | command | cp_int in hold with C_I and vtoi_int at 0.4 V, vmid and 1.3 V, the chain's vint gain at the 500 and 800 MHz bands, the plainly gated pump beside it | drift_ppm_per_us, plain_drift_ppm_per_us |
-| range | command | the chain at every band at vint 0.4 V, vmid and 1.3 V | f_low_mhz, f_high_mhz, overlap_pct, span_over_step |
+| range | command | the chain at every band at vint 0.4 V, vmid and 1.3 V | f_low_mhz, f_high_mhz, isum_top_ua, overlap_pct, span_over_step |
+| ring_tune | deck (both configurations) | bare rings with their d2c at fixed isum, chains at bands 0, 5, 10 and 15, and the chain at band 15 with vint at 1.3 V, whose own bias, DAC and converters give the tail current | f_mhz at each point, k_i_mhz_per_ua, f_top_mhz, isum_top_ua |
 | spine | command | ring and d2c driving the spine with 150 fF taps, bands near 500 and 800 MHz | duty_pct, power_mw |
 | pfd_step | deck | stuck and long pulses with the guard armed and unarmed, 4 ns and 6 ns errors, reset pulse | guard and slip figures |
 | vtoi_int_settle | deck | a 10 mV vint step onto 20 pF, bands 0 and 15 | swing_mv |
@@ -272,12 +278,13 @@ under `signoff sim signoff/ring.toml ring_tune`, the schematic with `--schematic
 
 | Corner | f at 360 µA, extracted / schematic | ratio over 100 to 750 µA | K_I at 360 µA, extracted / schematic | ring_reach (band 15, vint 1.3 V) |
 |---|---|---|---|---|
-| tt | 734 / 906 MHz | 0.77 to 0.83 | 1.603 / 1.897 MHz/µA (0.85) | 1265.7 MHz at 786.6 µA |
-| ss | 857 / 1071 MHz | 0.74 to 0.83 | 1.372 / 1.576 MHz/µA (0.87) | 1142.4 MHz at 612.7 µA |
-| ff | 663 / 813 MHz | 0.78 to 0.83 | 1.761 / 2.086 MHz/µA (0.84) | 1477.0 MHz at 983.7 µA |
+| tt | 734 / 906 MHz | 0.77 to 0.83 | 1.603 / 1.897 MHz/µA (0.85) | 1250.6 MHz at 771.3 µA |
+| ss | 857 / 1071 MHz | 0.74 to 0.83 | 1.372 / 1.576 MHz/µA (0.87) | 1128.0 MHz at 597.2 µA |
+| ff | 663 / 813 MHz | 0.78 to 0.83 | 1.761 / 2.086 MHz/µA (0.84) | 1461.5 MHz at 968.0 µA |
 
-The ring_reach column is from the run before the PTAT sink was widened, which takes about 15 µA
-more at the top of the range (range bench, isum_top_ua 771.3 µA at tt).
+The frequency columns are from runs before the PTAT sink was widened, which changes only the chain.
+The ring_reach column is from `signoff sim signoff/ring.toml ring_tune` on the final tree, against
+the row's 880 MHz.
 
 ## Layout of the repository
 

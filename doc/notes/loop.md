@@ -84,7 +84,20 @@ With the ring drawn, every block of the loop run is on transistors and the ring 
 | agreement_pct | 2.44 | 2.30 | 2.93 |
 | cpu_minutes | 40.49 | 36.40 | 62.47 |
 
-The ss run met the lock row by only 8 ps. Its error was still decaying with a time constant near 0.8 µs at the end of the run, which is the overdamped tail of the integral path, so we designed the codes again at K_P/2π = 1.6 MHz and ζ = 1.2 (logic notes). The model bench then gives peaking 0.92 to 1.02 dB, bandwidth 2.49 to 2.62 MHz and lock time 10.8 to 11.4 µs at tt, 0.71 to 0.79 dB, 2.75 to 3.00 MHz and 10.3 to 12.3 µs at ss, and 1.07 to 1.20 dB, 2.60 to 2.78 MHz and 10.2 to 10.9 µs at ff (N = 10 to 16, extracted ring).
+The ss run met the lock row by only 8 ps. Its error was still decaying with a time constant near 0.8 µs at the end of the run, which is the overdamped tail of the integral path, so we designed the codes again at K_P/2π = 1.6 MHz and ζ = 1.2 (logic notes). The model bench then gives peaking 0.92 to 1.02 dB, bandwidth 2.49 to 2.62 MHz and lock time 10.8 to 11.4 µs at tt, 0.71 to 0.79 dB, 2.75 to 3.00 MHz and 10.3 to 12.3 µs at ss, and 1.07 to 1.20 dB, 2.60 to 2.78 MHz and 10.2 to 10.9 µs at ff (N = 10 to 16, extracted ring). The loop bench with these codes and the PTAT sink at 47.5 µm (`signoff sim signoff/catwalk.toml loop`):
+
+| Figure | tt | ss |
+|---|---|---|
+| codes | ip_code 23, ii_code 7 | ip_code 23, ii_code 6 |
+| band, vint preset | 8, 0.873 V | 10, 0.821 V |
+| lock_error_ps | 33.97 | 53.04 |
+| settle_us | 0.862 | 0.902 |
+| power_mw (logic not included) | 9.548 | 8.326 |
+| spur_dbc (extracted ring) | −65.37 | −86.39 |
+| agreement_pct | 2.00 | 2.57 |
+| cpu_minutes | 39.18 | 34.82 |
+
+The ff run was stopped to free the machine for CI, whose figures are in the README.
 
 ## The whole loop fits in one run
 

@@ -151,4 +151,4 @@ and the model bench prints jitter_ps at tt again (25.0 ps, see the results).
 
 ## On the drawn ring
 
-The extracted ring has 0.84 to 0.87 of the schematic ring's gain, so the same current noise at isum makes less frequency noise, and the loop was designed again for it at K_P/2π = 1.6 MHz and ζ = 1.2 (logic notes). The model bench at tt on the extracted ring (signoff sim, band 8, ip_code 23, ii_code 7, the loop equations' bandwidth 3.06 MHz) gives 21.24 ps, still above 12 ps. By source it is vtoi_int 16.09, isum diode 8.14, vtoi_prop 7.27, band DAC 5.24, tail mirror 5.12, bias 3.81 and ring stages 1.86 ps. With the first codes on the extracted ring (K_P/2π 1.4 MHz, ζ 1.3, ip_code 20, ii_code 5, before the PTAT sink was widened) the same bench gave 23.07 ps. The noise runs now find the first stage and the isum diode in the flat extracted netlist by their nets (`noise_blocks.ring_names`).
+The extracted ring has 0.84 to 0.87 of the schematic ring's gain, so the same current noise at isum makes less frequency noise, and the loop was designed again for it at K_P/2π = 1.6 MHz and ζ = 1.2 (logic notes). The model bench at tt on the extracted ring (signoff sim, band 8, ip_code 23, ii_code 7, the loop equations' bandwidth 3.06 MHz) gives 21.24 ps, still above 12 ps. By source it is vtoi_int 16.09, isum diode 8.14, vtoi_prop 7.27, band DAC 5.24, tail mirror 5.12, bias 3.81 and ring stages 1.86 ps. With the first codes on the extracted ring (K_P/2π 1.4 MHz, ζ 1.3, ip_code 20, ii_code 5, before the PTAT sink was widened) the same bench gave 23.07 ps. The first model bench on the extracted ring stopped in its noise runs (ngspice: no such vector xchain.xring.x1.tailn), because the extraction is flat and names the stage's inner nets x1_tailp and x1_tailn, and it has no ring_stage subcircuit whose devices the device-noise run could take. The noise runs now find the first stage and the isum diode in the flat netlist by their nets (`noise_blocks.ring_names`): a first-stage device is one whose drain or source is a first-stage output or tail, and a diode is one whose gate and one other terminal are isum.

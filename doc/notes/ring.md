@@ -56,3 +56,5 @@ The top of the range, band 15 with vint at 1.3 V on the chain's own tail current
 | tt | 786.6 µA | 1265.7 MHz | 1528.6 MHz |
 | ss | 612.7 µA | 1142.4 MHz | 1395.2 MHz |
 | ff | 983.7 µA | 1477.0 MHz | 1771.2 MHz |
+
+With the PTAT sink widened to 47.5 µm (temperature notes) the chain gives less current at the top, and ring_reach reads 1250.6 MHz at 771.3 µA (tt), 1128.0 MHz at 597.2 µA (ss) and 1461.5 MHz at 968.0 µA (ff) on the extracted ring (`signoff sim signoff/ring.toml ring_tune` at each corner).
