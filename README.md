@@ -283,8 +283,8 @@ under `signoff sim signoff/ring.toml ring_tune`, the schematic with `--schematic
 | ff | 663 / 813 MHz | 0.78 to 0.83 | 1.761 / 2.086 MHz/µA (0.84) | 1461.5 MHz at 968.0 µA |
 
 The frequency columns are from runs before the PTAT sink was widened, which changes only the chain.
-The ring_reach column is from `signoff sim signoff/ring.toml ring_tune` on the final tree, against
-the row's 880 MHz.
+The ring_reach column is from the CI run of 42dc4ce (`signoff run signoff/ring.toml`), against the
+row's 880 MHz.
 
 ## Layout of the repository
 
