@@ -145,12 +145,7 @@ def average_power(time, supply_current, volts, start, stop):
 
     ngspice gives a source's current flowing into its positive node, so a supply that delivers
     power shows a negative current; the sign is turned here."""
-    time, current = _checked(time, supply_current)
-    if not (time[0] <= start < stop <= time[-1]):
-        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the run")
-    grid = numpy.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
-    drawn = -numpy.interp(grid, time, current)
-    return volts * float(_integrate(drawn, grid)) / (stop - start)
+    return -volts * window_mean(time, supply_current, start, stop)
 
 
 def settled_within(times, errors, band, cycles=10):
