@@ -136,3 +136,9 @@ The first cut had R1 at exactly a quarter of the old length (L = 32.5 µm). It g
 Before the Miller compensation, the kick run of the noise bench showed the amplifiers oscillating at about 39 MHz (tt, band 6 and 7, R1 at L = 150 µm). The cycle mean of force grew from 0.044 to 0.99 mV peak to peak over 330 ns with the first sinks, and from 0.096 to 6.84 mV with the long, filtered sinks, which take away some damping of force. With the compensation the block is quiet with either. vtoi_int_settle gives a force swing of 4.9 × 10⁻⁶ mV at tt with the long, filtered sinks against 2.4 × 10⁻⁶ mV without them, and 2.7 × 10⁻⁶ mV at ss and 5.5 × 10⁻⁶ mV at ff.
 
 **Force loops oscillate.** In the whole transistor loop the force and forcemid nodes oscillated at 30 to 35 MHz and grew to about 0.8 V peak to peak within 1 µs, even with the PFD off, and the ring period swung by about ±7%. The amplifiers then had only C1 and C2 from their outputs to vdd. The force node pole sits at a few megahertz, while the amplifier and M14 together cross unity near 30 to 45 MHz, so the force loop had −37° to −51° of phase margin and the forcemid loop −8° to −11° at tt and ss (Tian probe as above). At ff the force loop alone had margin but forcemid did not. The DC benches and the 50 ns tuning runs could not see it because the swing grows from a seed of tens of microvolts. With the old cell the vtoi_int_settle bench reads 846 mV at tt, 775 mV at ss and 684 mV at ff. A 1 µs run of the tuning chain with the ring running (vp tied to vref, vint stepped 5 mV through 1 kΩ onto 20 pF, clk loaded with 30 fF, a deck kept outside the repository) shows the same thing at tt and band 6: force swings 772 mV peak to peak from 800 ns to 1 µs with the old cell and 8.7 µV with the new one. The new cell also gives 6.0 µV at tt, band 0, and 8.6 µV at ss, 1.71 V, 27 C, band 6. We moved C1 and C2 to a Miller connection with R2 and R3 in series, which needs no extra area, and the DC figures above and the temperature bench at tt (margins 0.258, 0.324 and 0.223 V) are unchanged. A plain Miller capacitor without R2 gave only about 25° at tt and still grew in a 1 µs block transient at ss 125 C. The holdover bench, whose hold slope at vint = vmid wandered with the old cell, was not rerun.
+
+## Circuit fault
+
+The fault vtoi_int_comp_to_vdd (`tests/faults/vtoi_int_comp_to_vdd.patch`) puts the first compensation back into a copy of the cell: C1 from gate to vdd and C2 from gatemid to vdd, with R2 and R3 taken out. Row vtoi_int_quiet catches it at every corner. On patched copies of the schematic, vtoi_int_settle reads 980.0 mV at tt, 953.2 mV at ss and 999.5 mV at ff, where the cell reads 4.9 × 10⁻⁶, 2.7 × 10⁻⁶ and 5.5 × 10⁻⁶ mV (`signoff sim` at each corner, schematic). The force and forcemid swings both reach about 1 V.
+
+The row only sees a loop that oscillates, not one that has merely lost margin. We tried smaller slips on copies in the same way, and each left the swing below 1 mV at tt, ss and ff: C1 at a tenth (W = 2 µm), C1 left out, only one of C1 and C2 moved to vdd, the upper plate of C1, or of both capacitors, on vdd in place of force (so R2 and the capacitor go in series from gate to vdd), and C1, or both capacitors, wired straight to the gate without R2 and R3. The last of these came closest, with 0.19 mV at ss for C1 alone and 0.56 mV at ss for both.
