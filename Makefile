@@ -36,10 +36,16 @@ build/gds/ring.gds: layout/ring.tcl
 pytest: netlists
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, printed in turn when all are done
 signoff: netlists ring-gds
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p build; status=0; runs=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config >build/signoff-$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	for run in $$runs; do \
+	  wait $${run%%:*} || status=1; cat build/signoff-$${run#*:}.log; \
 	done; exit $$status
 
 pending:
@@ -47,9 +53,9 @@ pending:
 
 test: netlists ring-gds pytest signoff pending
 
-# one corner of the transistor loop; CATWALK_BEHAVIOURAL=ring,divider swaps in stand-ins for bring-up
+# one corner of the whole transistor loop; CATWALK_BEHAVIOURAL=ring,divider swaps in stand-ins for bring-up
 loop: netlists ring-gds
-	CATWALK_N=$(N) signoff sim signoff/catwalk.toml loop --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) \
+	CATWALK_LOOP=whole CATWALK_N=$(N) signoff sim signoff/catwalk.toml loop --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) \
 	  --out build/signoff/loop-$(CORNER)$(TEMP)-n$(N)
 
 # every block bench at the four crossings of the ranges, outside CI (doc/crossings.md)

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Loop bench: the whole loop on transistors from a 3 ns phase step, with the model beside it."""
+"""Loop bench: the loop from a 3 ns phase step on transistors, or by the fitted two-run procedure, with the model beside it."""
 
 import argparse
+import concurrent.futures
 import functools
 import os
 import pathlib
@@ -14,6 +15,7 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import blocks  # noqa: E402
+import fitted  # noqa: E402
 import measure  # noqa: E402
 import model_bench  # noqa: E402
 import ngspice  # noqa: E402
@@ -28,8 +30,11 @@ FREE_RUN = 100e-9
 LENGTH = 1.4e-6
 EARLY = 3e-9
 STEP = 25e-12
+FITTED_STEP = 100e-12
 LOCK_BAND = 100e-12
+EDGE = 100e-12
 CYCLES = 10
+SPARE = 2
 VECTORS = ["v(reference)", "v(div)", "v(xtop.clk)", "v(xtop.outp)", "v(xtop.outn)",
            "v(xtop.vint)", "v(xtop.vp)", "v(guard)", "i(vdd)"]
 
@@ -76,9 +81,10 @@ def buffered(name, output, waveform):
 
 
 class Bench:
-    def __init__(self, folder, header, cells, vdd, n_div):
+    def __init__(self, folder, header, cells, vdd, n_div, step=STEP, clock_ratio=1, initial=""):
         self.folder, self.vdd, self.n_div = folder, vdd, n_div
         self.header, self.cells = header, with_kit_cells(cells)
+        self.step, self.clock_ratio, self.initial = step, clock_ratio, initial
 
     def simulate(self, name, body, analysis, vectors):
         """Run one deck and return its wrdata table."""
@@ -167,12 +173,12 @@ class Bench:
 
     def loop_body(self, band, vint, reference_delay, enable_at, codes):
         period = PERIOD
-        rise, fall = f"{enable_at:.12e}", f"{enable_at + 100e-12:.12e}"
+        rise, fall = f"{enable_at:.12e}", f"{enable_at + EDGE:.12e}"
         return "\n".join([
             "vdd vdd 0 {vdd}",
             "vbench bench 0 {vdd}",
             *buffered("reference", "reference",
-                      f"pulse(0 {self.vdd} {reference_delay:.12e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})"),
+                      f"pulse(0 {self.vdd} {reference_delay:.12e} {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})"),
             *buffered("enable", "pfd_en", f"pwl(0 0 {rise} 0 {fall} {self.vdd})"),
             *buffered("hold", "hold", f"pwl(0 {self.vdd} {rise} {self.vdd} {fall} 0)"),
             "* static codes of the controller",
@@ -189,15 +195,14 @@ class Bench:
             "ip4 ip3 ip2 ip1 ip0 ii4 ii3 ii2 ii1 ii0 n4 n3 n2 n1 n0 guard slip div tap0 tap1 tap2 tap3 catwalk_top",
             *(f"ctap{index} tap{index} 0 150f" for index in range(4)),
             f".param vint_start={vint:.4f}",
-            f".ic v(xtop.vint)={vint:.4f}",
+            f".ic v(xtop.vint)={vint:.4f} {self.initial}".rstrip(),
         ])
 
-    def whole_run(self, band, vint, codes):
-        """A short pass with the PFD off finds the divider's phase, then the whole run places the
-        reference EARLY ahead of the divider edge that follows FREE_RUN and enables the PFD."""
-        free = self.simulate("free", self.loop_body(band, vint, 1e-9, 1e-3, codes), f"tran {STEP} {FREE_RUN:.6e} 0 {STEP}",
-                             ["v(div)", "v(xtop.clk)", "v(reference_source)", "v(reference)"])
-        free_hz = measure.frequency(free["time"], free["v(xtop.clk)"], self.vdd / 2, FREE_RUN / 2, FREE_RUN)
+    def free_pass(self, name, band, vint, codes):
+        """The loop with the PFD off: free-running frequency, buffer delay, divider edges and tail current."""
+        free = self.simulate(name, self.loop_body(band, vint, 1e-9, 1e-3, codes), f"tran {self.step} {FREE_RUN:.6e} 0 {self.step}",
+                             ["v(div)", "v(xtop.clk)", "v(reference_source)", "v(reference)", "i(v.xtop.xchain.vsense)"])
+        hertz = self.clock_ratio * measure.frequency(free["time"], free["v(xtop.clk)"], self.vdd / 2, FREE_RUN / 2, FREE_RUN)
         buffer_delay = float(numpy.median(measure.phase_errors(
             measure.crossings(free["time"], free["v(reference_source)"], self.vdd / 2, "rise"),
             measure.crossings(free["time"], free["v(reference)"], self.vdd / 2, "rise"))[1]))
@@ -205,15 +210,26 @@ class Bench:
         dividers = dividers[dividers > FREE_RUN / 3]
         if len(dividers) < 1:
             raise SystemExit("loop: the divider gave no edge in the free-running pass")
-        next_edge = dividers[-1]
-        while next_edge - EARLY - buffer_delay - 2e-9 < FREE_RUN:
-            next_edge += self.n_div / free_hz
-        first_reference = next_edge - EARLY - buffer_delay
-        reference_delay = first_reference - PERIOD * numpy.floor(first_reference / PERIOD)
+        current = float(numpy.mean(free["i(v.xtop.xchain.vsense)"][free["time"] > FREE_RUN / 2]))
+        return {"hertz": hertz, "buffer_delay": buffer_delay, "last_edge": float(dividers[-1]), "isum": current}
+
+    def run(self, name, band, vint, codes, free, early, length):
+        """Repeat the free pass, then place the reference early ahead of the divider edge that
+        follows FREE_RUN, enable the PFD and run for length."""
+        next_edge = free["last_edge"]
+        while next_edge - early - free["buffer_delay"] - 2e-9 < FREE_RUN:
+            next_edge += self.n_div / free["hertz"]
+        first_reference = next_edge - early - free["buffer_delay"]
+        # the source crosses mid-supply half an edge after its delay
+        reference_delay = first_reference - EDGE / 2 - PERIOD * numpy.floor((first_reference - EDGE / 2) / PERIOD)
         enable_at = first_reference - 2e-9
-        run = self.simulate("whole", self.loop_body(band, vint, reference_delay, enable_at, codes),
-                            f"tran {STEP} {enable_at + LENGTH:.6e} 0 {STEP}", VECTORS)
-        return enable_at, run
+        table = self.simulate(name, self.loop_body(band, vint, reference_delay, enable_at, codes),
+                              f"tran {self.step} {enable_at + length:.6e} 0 {self.step}", VECTORS)
+        return enable_at, table
+
+    def whole_run(self, band, vint, codes):
+        free = self.free_pass("free", band, vint, codes)
+        return self.run("whole", band, vint, codes, free, EARLY, LENGTH)
 
 
 def cpu_minutes():
@@ -240,10 +256,202 @@ def phase_record(run, vdd, enable_at):
     return measure.phase_errors(references, dividers[dividers > enable_at])
 
 
+def settling(run, vdd, enable_at, folder, name, settle=True):
+    """Phase-error record after enable, written to folder/name.csv, with lock error and, for a run
+    long enough to settle, settling time."""
+    edge_times, errors = phase_record(run, vdd, enable_at)
+    after = edge_times - enable_at
+    numpy.savetxt(folder / f"{name}.csv", numpy.column_stack([after, errors]),
+                  delimiter=",", header="time_after_enable_s,phase_error_s", comments="")
+    settled = measure.settled_within(after, errors, LOCK_BAND, CYCLES) if settle else None
+    return {"errors": errors, "settled": settled, "lock_error": measure.lock_error(errors, CYCLES), "edges": edge_times}
+
+
+def locked_part(run, vdd, enable_at, n_div, edges):
+    """Power, spur, divider counts and vint over the last ten reference cycles of a transistor run."""
+    time = run["time"]
+    locked_from, end = time[-1] - CYCLES * PERIOD, time[-1]
+    if locked_from < enable_at + PERIOD:
+        raise SystemExit("loop: the run is too short for a locked part")
+    power = measure.average_power(time, run["i(vdd)"], vdd, locked_from, end)
+    ring = run["v(xtop.outp)"] - run["v(xtop.outn)"]
+    try:
+        spur, spur_note = measure.reference_spur(time, ring, n_div * REFERENCE_HZ, REFERENCE_HZ, locked_from, end), None
+    except measure.MeasureError as error:
+        spur, spur_note = None, str(error)
+    clocks = measure.crossings(time, run["v(xtop.clk)"], vdd / 2, "rise")
+    dividers = edges[edges > locked_from - PERIOD]
+    counts = [int(numpy.sum((clocks > first) & (clocks <= second))) for first, second in zip(dividers[:-1], dividers[1:])]
+    if len(counts) < CYCLES:
+        raise SystemExit(f"loop: only {len(counts)} divider cycles in the locked part")
+    vint_final = float(numpy.mean(run["v(xtop.vint)"][time > locked_from]))
+    return {"power": power, "spur": spur, "spur_note": spur_note, "counts": counts[-CYCLES:], "vint_final": vint_final}
+
+
+def correction(run, enable_at):
+    """Rise of the integral node over the first ten reference cycles after enable."""
+    start, end = numpy.interp([enable_at, enable_at + CYCLES * PERIOD], run["time"], run["v(xtop.vint)"])
+    return end - start
+
+
+def in_parallel(*calls):
+    """Run (function, arguments) pairs side by side, each in a thread of its own, and return their results."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in calls]
+        return [future.result() for future in futures]
+
+
+def measure_blocks(folder, header, cells, vdd):
+    """Model parameters from the block benches, or the reason they failed."""
+    (folder / "blocks").mkdir(exist_ok=True)
+    try:
+        parameters, _ = blocks.measure_corner(folder / "blocks", header, cells, vdd, os.environ.get("SIGNOFF_CORNER", "unnamed"))
+        params.save(parameters, folder / "model_params.json")
+        return parameters, None
+    except (blocks.BlockError, params.ParameterError) as error:
+        return None, str(error)
+
+
+def model_step(folder, n_div, band, vint, codes, free_hz):
+    try:
+        return model_bench.step_response(folder / "model_params.json", folder / "model", n_div, band, vint,
+                                         codes["ip"], codes["ii"], free_hz, EARLY, LENGTH)
+    except (model_bench.ModelError, params.ParameterError) as error:
+        raise SystemExit(f"loop: the model's step response failed: {error}")
+
+
+def print_locked(locked, view):
+    print(f"transistor_count_min = {min(locked['counts'])}")
+    print(f"transistor_count_max = {max(locked['counts'])}")
+    print("* power and spur over the last ten reference cycles; the logic is not in the transistor netlist")
+    print(f"power_mw = {locked['power'] * 1e3:.3f}")
+    print(f"* spur at the ring's differential output, {view}")
+    if locked["spur"] is not None:
+        print(f"spur_dbc = {locked['spur']:.2f}")
+    else:
+        print(f"* no spur figure, the loop is not locked at the end of the run ({locked['spur_note']})")
+
+
+def print_settled(prefix, record):
+    print(f"{prefix}initial_error_ps = {record['errors'][0] * 1e12:.1f}")
+    if record["settled"] is not None:
+        print(f"{prefix}settle_us = {record['settled'] * 1e6:.3f}")
+    else:
+        print(f"* the phase error is outside 100 ps at the end of the run, so {prefix}settle_us is not printed")
+
+
+def whole(bench, folder, header, cells, vdd, n_div, band, vint, codes, view):
+    """Every block on transistors from the step until lock: make loop, and any corner under 30 minutes."""
+    parameters, model_failure = measure_blocks(folder, header, cells, vdd)
+    started = cpu_minutes()
+    enable_at, run = bench.whole_run(band, vint, codes)
+    run_minutes = cpu_minutes() - started
+    time = run["time"]
+    free_hz = measure.frequency(time, run["v(xtop.clk)"], vdd / 2, enable_at - FREE_RUN / 2, enable_at)
+    record = settling(run, vdd, enable_at, folder, "phase_error")
+    locked = locked_part(run, vdd, enable_at, n_div, record["edges"])
+
+    print(f"* whole run: every block on transistors, PFD off for {FREE_RUN * 1e9:.0f} ns, then {EARLY * 1e9:.0f} ns step "
+          f"and {LENGTH * 1e6:.1f} us, {run_minutes:.1f} CPU min")
+    print(f"f_free_mhz = {free_hz / 1e6:.3f}")
+    print_settled("", record)
+    print(f"lock_error_ps = {record['lock_error'] * 1e12:.2f}")
+    print(f"vint_final_v = {locked['vint_final']:.4f}")
+    print_locked(locked, view)
+    print(f"transistor_vint_change_mv = {correction(run, enable_at) * 1e3:.3f}")
+    print(f"guard_high_v = {float(numpy.max(run['v(guard)'][time > 10e-9])):.3f}")
+    sys.stdout.flush()
+
+    if model_failure is not None:
+        print(f"* the model's block measurement failed ({model_failure}), so agreement_pct is not computed")
+        return
+    model_times, model_errors = model_step(folder, n_div, band, vint, codes, free_hz)
+    numpy.savetxt(folder / "model_phase_error.csv", numpy.column_stack([model_times, model_errors]),
+                  delimiter=",", header="time_after_enable_s,phase_error_s", comments="")
+    print("* model from the measured free-running frequency and the same step")
+    print(f"model_lock_error_ps = {measure.lock_error(model_errors, CYCLES) * 1e12:.2f}")
+    print(f"agreement_pct = {measure.agreement(record['errors'], model_errors, EARLY) * 100:.2f}")
+
+
+def two_runs(bench, folder, header, cells, vdd, n_div, band, vint, codes, view):
+    """The fitted two-run procedure: a settling run with the oscillator and divider fitted to the
+    ring bench at this corner, beside two short transistor runs of ten reference cycles each, one
+    started in lock and one with the reference EARLY ahead."""
+    started = cpu_minutes()
+    (parameters, model_failure), free = in_parallel(
+        (measure_blocks, (folder, header, cells, vdd)),
+        (bench.free_pass, ("free", band, vint, codes)))
+    if model_failure is not None:
+        raise SystemExit(f"loop: the block benches failed, so the oscillator can't be fitted ({model_failure})")
+
+    # The ring bench's table is scaled so that the fitted oscillator runs at the transistor pass's
+    # frequency: first at its tail current, then once more from a trial pass of the fitted deck,
+    # whose tail current differs a little from the ring's. The table's slope sets the oscillator gain.
+    def settling_bench(scale):
+        try:
+            stand_ins = fitted.stand_ins(fitted.subcircuit(cells, "ring"), parameters["ring_isum_a"],
+                                         parameters["ring_frequency_hz"], scale, n_div, vdd)
+        except fitted.FitError as error:
+            raise SystemExit(f"loop: {error}")
+        return Bench(folder, header, replaced(cells, stand_ins), vdd, n_div, step=FITTED_STEP, clock_ratio=n_div,
+                     initial="v(xtop.xchain.xring.x)=1 v(xtop.xchain.xring.y)=0")
+
+    scales = [free["hertz"] / params.ring_frequency(parameters, free["isum"])[0]]
+
+    def settling_run():
+        trial = settling_bench(scales[0]).free_pass("settling_trial", band, vint, codes)
+        scales.append(scales[0] * free["hertz"] / trial["hertz"])
+        fitted_bench = settling_bench(scales[-1])
+        fitted_free = fitted_bench.free_pass("settling_free", band, vint, codes)
+        scales.append(fitted_free["hertz"] / free["hertz"])
+        return fitted_bench.run("settling", band, vint, codes, fitted_free, EARLY, LENGTH)
+
+    short = (CYCLES + SPARE) * PERIOD
+    (lock_enable, lock_run), (step_enable, step_run), (settle_enable, settle_run) = in_parallel(
+        (bench.run, ("locked", band, vint, codes, free, 0.0, short)),
+        (bench.run, ("step", band, vint, codes, free, EARLY, short)),
+        (settling_run, ()))
+    run_minutes = cpu_minutes() - started
+
+    settled = settling(settle_run, vdd, settle_enable, folder, "phase_error")
+    held = settling(lock_run, vdd, lock_enable, folder, "locked_phase_error", settle=False)
+    stepped = settling(step_run, vdd, step_enable, folder, "step_phase_error", settle=False)
+    locked = locked_part(lock_run, vdd, lock_enable, n_div, held["edges"])
+
+    print(f"* two runs in place of the whole run, {run_minutes:.1f} CPU min in all")
+    print(f"* transistor runs: every block on transistors, PFD off for {FREE_RUN * 1e9:.0f} ns, then {CYCLES + SPARE} "
+          f"reference cycles started in lock (locked) and with the reference {EARLY * 1e9:.0f} ns early (step)")
+    print(f"f_free_mhz = {free['hertz'] / 1e6:.3f}")
+    print(f"lock_error_ps = {held['lock_error'] * 1e12:.2f}")
+    print(f"vint_final_v = {locked['vint_final']:.4f}")
+    print_locked(locked, view)
+    print(f"transistor_vint_change_mv = {correction(step_run, step_enable) * 1e3:.3f}")
+    print(f"guard_high_v = {float(max(numpy.max(run['v(guard)'][run['time'] > 10e-9]) for run in (lock_run, step_run))):.3f}")
+    print(f"* settling run: bias, band DAC, converters, PFD and pumps on transistors; ring, d2c and divider fitted to the "
+          f"ring bench at this corner (frequency against tail current, scaled by {scales[1]:.4f} to the transistor pass, "
+          f"{scales[0]:.4f} at its tail current), PFD off for {FREE_RUN * 1e9:.0f} ns, then {EARLY * 1e9:.0f} ns step "
+          f"and {LENGTH * 1e6:.1f} us")
+    print(f"settling_free_ratio = {scales[2]:.5f}")
+    print_settled("", settled)
+    print(f"settling_lock_error_ps = {settled['lock_error'] * 1e12:.2f}")
+    sys.stdout.flush()
+
+    model_times, model_errors = model_step(folder, n_div, band, vint, codes, free["hertz"])
+    numpy.savetxt(folder / "model_phase_error.csv", numpy.column_stack([model_times, model_errors]),
+                  delimiter=",", header="time_after_enable_s,phase_error_s", comments="")
+    print("* model from the measured free-running frequency and the same step; agreement with the transistor step run "
+          "over its ten cycles, settling_agreement with the whole settling run")
+    print(f"model_lock_error_ps = {measure.lock_error(model_errors, CYCLES) * 1e12:.2f}")
+    print(f"agreement_pct = {measure.agreement(stepped['errors'], model_errors, EARLY) * 100:.2f}")
+    print(f"settling_agreement_pct = {measure.agreement(settled['errors'], model_errors, EARLY) * 100:.2f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("entry", nargs="?", choices=("loop", "model"), default="loop")
     parser.add_argument("--n", type=int, default=int(os.environ.get("CATWALK_N", 16)))
+    parser.add_argument("--whole", action="store_true", default=os.environ.get("CATWALK_LOOP") == "whole",
+                        help="every block on transistors until lock (make loop)")
     arguments = parser.parse_args()
     if arguments.entry == "model":
         return model_bench.main()
@@ -261,54 +469,11 @@ def main():
     bench = Bench(folder, header, cells, vdd, arguments.n)
     target = arguments.n * REFERENCE_HZ
 
-    # presets and model parameters from the blocks at this corner
+    # presets from the chain on transistors
     band, vint, vmid, slope, tried = bench.presets(target)
     for (code, volts), (current, _, hertz) in sorted(tried.items()):
         print(f"* tune band {code} vint {volts:.3f} V: isum {current * 1e6:.1f} uA, {hertz / 1e6:.1f} MHz", file=sys.stderr)
     codes = pump_codes(band, arguments.n)
-    (folder / "blocks").mkdir(exist_ok=True)
-    # A model that can't be fitted at this corner leaves out agreement_pct, and its row then fails as
-    # not measured, but the transistor run still gives the lock and power figures.
-    try:
-        parameters, notes = blocks.measure_corner(folder / "blocks", header, cells, vdd, os.environ.get("SIGNOFF_CORNER", "unnamed"))
-        params.save(parameters, folder / "model_params.json")
-        model_failure = None
-    except (blocks.BlockError, params.ParameterError) as error:
-        model_failure = str(error)
-
-    # whole loop on transistors
-    started = cpu_minutes()
-    enable_at, run = bench.whole_run(band, vint, codes)
-    run_minutes = cpu_minutes() - started
-    time = run["time"]
-    free_hz = measure.frequency(time, run["v(xtop.clk)"], vdd / 2, enable_at - FREE_RUN / 2, enable_at)
-    edge_times, errors = phase_record(run, vdd, enable_at)
-    after = edge_times - enable_at
-    numpy.savetxt(folder / "phase_error.csv", numpy.column_stack([after, errors]),
-                  delimiter=",", header="time_after_enable_s,phase_error_s", comments="")
-    settled = measure.settled_within(after, errors, LOCK_BAND, CYCLES)
-    lock_error = measure.lock_error(errors, CYCLES)
-
-    # locked part: the last ten reference cycles
-    locked_from, end = time[-1] - CYCLES * PERIOD, time[-1]
-    if locked_from < enable_at + PERIOD:
-        raise SystemExit("loop: the run is too short for a locked part")
-    power = measure.average_power(time, run["i(vdd)"], vdd, locked_from, end)
-    ring = run["v(xtop.outp)"] - run["v(xtop.outn)"]
-    try:
-        spur, spur_note = measure.reference_spur(time, ring, arguments.n * REFERENCE_HZ, REFERENCE_HZ, locked_from, end), None
-    except measure.MeasureError as error:
-        spur, spur_note = None, str(error)
-
-    # divider count at the end, integral correction at the start
-    clocks = measure.crossings(time, run["v(xtop.clk)"], vdd / 2, "rise")
-    dividers = edge_times[edge_times > locked_from - PERIOD]
-    counts = [int(numpy.sum((clocks > first) & (clocks <= second))) for first, second in zip(dividers[:-1], dividers[1:])]
-    if len(counts) < CYCLES:
-        raise SystemExit(f"loop: only {len(counts)} divider cycles in the locked part")
-    counts = counts[-CYCLES:]
-    vint_start, vint_end = numpy.interp([enable_at, enable_at + CYCLES * PERIOD], time, run["v(xtop.vint)"])
-
     if behavioural:
         print(f"* bring-up stand-ins in every run: {', '.join(behavioural)}")
     print("* presets, from tuning runs of bias, band DAC, converters, ring and d2c on transistors")
@@ -317,48 +482,14 @@ def main():
     print(f"vmid_v = {vmid:.4f}")
     print(f"vint_gain_mhz_per_v = {slope / 1e6:.2f}")
     print(f"* pump codes from the register block: ip_code {codes['ip']}, ii_code {codes['ii']}")
-    print(f"* whole run: every block on transistors, PFD off for {FREE_RUN * 1e9:.0f} ns, then {EARLY * 1e9:.0f} ns step "
-          f"and {LENGTH * 1e6:.1f} us, {run_minutes:.1f} CPU min")
-    print(f"f_free_mhz = {free_hz / 1e6:.3f}")
-    print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
-    print(f"lock_error_ps = {lock_error * 1e12:.2f}")
-    if settled is not None:
-        print(f"settle_us = {settled * 1e6:.3f}")
-    else:
-        print("* the phase error is outside 100 ps at the end of the run, so settle_us is not printed")
-    print(f"vint_final_v = {float(numpy.mean(run['v(xtop.vint)'][time > locked_from])):.4f}")
-    print(f"transistor_count_min = {min(counts)}")
-    print(f"transistor_count_max = {max(counts)}")
-    print(f"transistor_vint_change_mv = {(vint_end - vint_start) * 1e3:.3f}")
-    print(f"guard_high_v = {float(numpy.max(run['v(guard)'][time > 10e-9])):.3f}")
-    print("* power and spur over the last ten reference cycles; the logic is not in the transistor netlist")
-    print(f"power_mw = {power * 1e3:.3f}")
+
     import noise_blocks
     view = "behavioural ring" if "ring" in behavioural else noise_blocks.ring_view(cells)
-    print(f"* spur at the ring's differential output, {view}")
-    if spur is not None:
-        print(f"spur_dbc = {spur:.2f}")
-    else:
-        print(f"* no spur figure, the loop is not locked at the end of the run ({spur_note})")
-    sys.stdout.flush()
-
-    # model from the measured free-running frequency and the same step
-    if model_failure is not None:
-        print(f"* the model's block measurement failed ({model_failure}), so agreement_pct is not computed")
-        print(f"cpu_minutes = {cpu_minutes():.2f}")
-        return 0
+    run = whole if arguments.whole else two_runs
     try:
-        model_times, model_errors = model_bench.step_response(
-            folder / "model_params.json", folder / "model", arguments.n, band, vint, codes["ip"], codes["ii"],
-            free_hz, EARLY, LENGTH)
-    except (model_bench.ModelError, params.ParameterError) as error:
-        raise SystemExit(f"loop: the model's step response failed: {error}")
-    numpy.savetxt(folder / "model_phase_error.csv", numpy.column_stack([model_times, model_errors]),
-                  delimiter=",", header="time_after_enable_s,phase_error_s", comments="")
-    agreement = measure.agreement(errors, model_errors, EARLY)
-    print("* model from the measured free-running frequency and the same step")
-    print(f"model_lock_error_ps = {measure.lock_error(model_errors, CYCLES) * 1e12:.2f}")
-    print(f"agreement_pct = {agreement * 100:.2f}")
+        run(bench, folder, header, cells, vdd, arguments.n, band, vint, codes, view)
+    except measure.MeasureError as error:
+        raise SystemExit(f"loop: {error}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 

@@ -2,43 +2,62 @@
 
 ## How the bench runs
 
-`benches/loop.py loop` runs the whole loop on transistors at one corner, and the model beside it.
+`benches/loop.py loop` runs the loop at one corner, and the model beside it. A whole transistor run
+from the step until lock takes 37 to 63 CPU minutes a corner on the extracted ring (CI run of
+42dc4ce), over the 30 minutes after which the specification lets two runs serve in its place, so CI
+runs the fitted two-run procedure at every corner. `make loop` (CATWALK_LOOP=whole) still runs the
+whole loop, spine included, on transistors.
 
 1. Presets. vmid comes from the bias block, the band from successive approximation with 50 ns
    tuning runs of the chain (top/catwalk_chain.spice) at vmid, and vint from the measured slope
    between vmid and vmid + 0.2 V.
-2. Model parameters. `blocks.measure_corner` measures the blocks at the same corner (static
-   decks, ring windows, divider and PFD runs), and the bench writes them to `model_params.json`.
-3. Pump codes. ip_code and ii_code come from the register block of catwalk_ctrl
+2. Pump codes. ip_code and ii_code come from the register block of catwalk_ctrl
    (`rtl/catwalk_pump_table.sv`, read back in Icarus by `benches/pump_codes.py`).
-4. Whole run. Every block is on transistors, the spine and its four 150 fF taps included. A first
-   pass of 100 ns with the PFD off finds the divider's phase. The whole run repeats that start,
-   places the first reference edge 3 ns ahead of the divider edge that follows, enables the PFD 2 ns
-   before it and runs 1.6 µs at a 25 ps step (trap). The deck saves only the vectors the bench reads.
+3. Model parameters and the free pass, side by side. `blocks.measure_corner` measures the blocks at
+   the same corner (static decks, ring windows, divider and PFD runs) and writes `model_params.json`.
+   A pass of 100 ns with every block on transistors and the PFD off gives the free-running frequency,
+   the divider's phase and the tail current.
+4. Three runs side by side, each repeating the free pass's start and then enabling the PFD 2 ns
+   ahead of the first reference edge:
+   - locked: every block on transistors, the reference placed on the divider edge, twelve reference
+     cycles. The divider count, power, spur and lock error come from its last ten cycles.
+   - step: the same with the reference 3 ns early, twelve cycles. vint's rise over the first ten
+     cycles shows the correcting sign, and its phase errors are compared with the model.
+   - settling: bias, band DAC, both converters, the PFD and both pumps on transistors, with the
+     ring, d2c and divider replaced by a fitted oscillator (`benches/fitted.py`). It loads isum with
+     the ring's own devices on that node, reads the ring bench's table of frequency against tail
+     current at this corner, scaled to the free pass's frequency at its tail current, and runs a
+     quadrature pair at that frequency over N whose zero crossings are the divider's edges. Its free
+     pass and its 3 ns step run of 1.4 µs take the place of the whole run's settling.
 5. Model. `model_bench.step_response` runs catwalk_rnm_loop with the same codes, vint and step, with
-   the ring scaled to the free-running frequency that the whole run measured before enable.
+   the ring scaled to the free pass's frequency.
 
-The controller's outputs are static in the transistor run. The band and vint come from step 1 and
-the pump codes from step 3. guard_en and preset are low, guard_clr is high for the first 5 ns (the
-controller does the same in reset), and hold is released when the PFD is enabled. Every bench input
-passes through a kit clock buffer from a 50 Ω source with 100 ps edges.
+The controller's outputs are static in every run. guard_en and preset are low, guard_clr is high for
+the first 5 ns (the controller does the same in reset), and hold is released when the PFD is
+enabled. Every bench input passes through a kit clock buffer from a 50 Ω source with 100 ps edges.
+The transistor runs use a 25 ps step and the settling run 100 ps (trap), which is 200 steps a cycle
+of its 50 MHz oscillator.
 
-| Figure | Meaning |
-|---|---|
-| lock_error_ps | largest phase error over the last ten reference cycles |
-| settle_us | time after enable until the error enters and stays within 100 ps (at least ten cycles inside) |
-| power_mw | mean supply power of the whole IP over the last ten reference cycles, logic not included |
-| spur_dbc | larger of the sidebands at ±50 MHz from the carrier, ring output (outp − outn), last ten reference cycles |
-| transistor_count_min, _max | ring cycles between divider edges over the last ten reference cycles |
-| transistor_vint_change_mv | vint's rise over the first ten reference cycles after enable (a rise corrects an early reference) |
-| agreement_pct | largest cycle-by-cycle difference of the transistor and model phase errors, as a share of the 3 ns step |
-| model_lock_error_ps | the model's own lock error, as lock_error_ps |
-| cpu_minutes | CPU time of every simulation the bench ran at the corner |
+| Figure | Run | Meaning |
+|---|---|---|
+| f_free_mhz | free pass | free-running frequency before enable |
+| lock_error_ps | locked | largest phase error over the last ten reference cycles |
+| power_mw | locked | mean supply power of the whole IP over the last ten reference cycles, logic not included |
+| spur_dbc | locked | larger of the sidebands at ±50 MHz from the carrier, ring output (outp − outn), last ten reference cycles |
+| transistor_count_min, _max | locked | ring cycles between divider edges over the last ten reference cycles |
+| transistor_vint_change_mv | step | vint's rise over the first ten reference cycles after enable (a rise corrects an early reference) |
+| agreement_pct | step | largest cycle-by-cycle difference of the transistor and model phase errors, as a share of the 3 ns step |
+| initial_error_ps, settle_us | settling | first phase error, and the time after enable until the error enters and stays within 100 ps (at least ten cycles inside) |
+| settling_lock_error_ps | settling | largest phase error over the last ten reference cycles of the settling run |
+| settling_agreement_pct | settling | agreement_pct against the whole settling run |
+| model_lock_error_ps | model | the model's own lock error, as lock_error_ps |
+| cpu_minutes | all | CPU time of every simulation the bench ran at the corner |
 
-The spur is read from the same run. We resample the differential ring output on a uniform grid,
+The whole run (`make loop`) prints the same names, each from that one run.
+
+The spur is read from the locked run. We resample the differential ring output on a uniform grid,
 weight it with a Hann window over exactly ten reference periods, and read the carrier and both
-sidebands with single-frequency DFTs. Note that the ring is still the schematic, so the slow corner's
-figure does not stand for the extracted ring that the specification asks for.
+sidebands with single-frequency DFTs.
 
 ## Results
 
