@@ -88,10 +88,12 @@ def main():
     environment = tuning.Environment("holdover")
 
     # bands nearest 800 and 500 MHz at vmid
-    # A band that stops at a hot fast corner (band 0 under the PTAT sink) is never the nearest.
-    vmid, at_vmid = tuning.sweep(environment, "bands", [(band, ("vmid", 0.0)) for band in range(16)], tuning.SHORT_RUN,
-                                 slow_as_zero=True)
-    bands = {target: tuning.nearest_band(at_vmid, hertz) for target, hertz in TARGETS}
+    # A band that stops at a hot fast corner (band 0 under the PTAT sink) reads 0 Hz and is never the nearest.
+    try:
+        vmid, picks, _ = tuning.band_search(environment, "bands", [hertz for _, hertz in TARGETS])
+    except MeasureError as error:
+        raise SystemExit(f"{environment.bench}: {error}")
+    bands = {target: band for (target, _), band in zip(TARGETS, picks)}
 
     # oscillator gain about each hold voltage
     gains = {}

@@ -153,6 +153,21 @@ def sweep(environment, name, points, run=RUN, currents=None, slow_as_zero=False)
     return vmid, hertz
 
 
+def band_search(environment, name, targets):
+    """search_bands on the chain at vint = vmid, one ngspice process a round, with the short run and a
+    stopped ring read as 0 Hz. Returns (vmid volts, [band for each target], {band: hertz})."""
+    vmids = []
+
+    def run_bands(bands):
+        vmid, hertz = sweep(environment, f"{name}{len(vmids) + 1}", [(band, ("vmid", 0.0)) for band in bands], SHORT_RUN,
+                            slow_as_zero=True)
+        vmids.append(vmid)
+        return hertz
+
+    picks, known = search_bands(run_bands, targets)
+    return vmids[0], picks, known
+
+
 # figures
 
 def nearest_band(hertz_at_vmid, target):
@@ -161,6 +176,55 @@ def nearest_band(hertz_at_vmid, target):
     if values.ndim != 1 or len(values) == 0 or not numpy.all(numpy.isfinite(values)):
         raise MeasureError("band frequencies must be a non-empty list of finite numbers")
     return int(numpy.argmin(numpy.abs(values - target)))
+
+
+COARSE_BANDS = (4, 8, 12)
+
+
+def search_bands(run_bands, targets):
+    """Bands nearest each target frequency at vmid, the same pick as nearest_band over all 16 bands.
+
+    run_bands(bands) runs a list of band codes in one round and returns their frequencies in Hz.
+    The search relies on the frequency rising with the code, a stopped ring reading 0 Hz, and
+    stops on a run that breaks this. The band nearest a target is then b or b + 1, where b is the
+    highest band at or below the target (band 0 if none is). A tie goes to the lower band as in
+    nearest_band, so a stopped band is picked only as band 0. Successive approximation finds b two
+    bits a round: the first round runs bands 4, 8 and 12, the second the rest of each target's
+    group of four, with band 0 in the lowest group. Two rounds and at most ten runs replace the
+    sixteen. Returns ([band for each target], {band: hertz})."""
+    known = {}
+
+    def run(bands):
+        wanted = sorted(set(bands) - set(known))
+        if not wanted:
+            return
+        hertz = [float(value) for value in run_bands(wanted)]
+        if len(hertz) != len(wanted) or not all(math.isfinite(value) and value >= 0 for value in hertz):
+            raise MeasureError(f"{len(wanted)} band frequencies expected, got {hertz}")
+        known.update(zip(wanted, hertz))
+        codes = sorted(known)
+        for lower, upper in zip(codes, codes[1:]):
+            if known[upper] < known[lower] or (known[lower] > 0 and known[upper] == known[lower]):
+                raise MeasureError(f"band {upper} does not run faster than band {lower}, so the search does not hold")
+
+    targets = [float(target) for target in targets]
+    if not targets or not all(target > 0 for target in targets):
+        raise MeasureError("the search needs one or more positive target frequencies")
+
+    # upper two bits
+    run(COARSE_BANDS)
+    groups = [max([0] + [band for band in COARSE_BANDS if known[band] <= target]) for target in targets]
+
+    # lower two bits
+    run([group + offset for group in groups for offset in range(4)])
+    picks = []
+    for group, target in zip(groups, targets):
+        below = max([group] + [band for band in range(group, group + 4) if known[band] <= target])
+        candidates = [band for band in (below, below + 1) if band <= 15]
+        pick = min(candidates, key=lambda band: (abs(known[band] - target), band))
+        # every band below a stopped band has stopped too, and the whole sweep takes the first of equals
+        picks.append(0 if known[pick] == 0 else pick)
+    return picks, known
 
 
 def _bands(low, middle, high):

@@ -155,3 +155,61 @@ def test_gain_points_follow_gain_at():
     assert [band for band, _ in points] == [5] * 7
     assert points[0][1] == tuning.VINT_LOW and points[6][1] == tuning.VINT_HIGH
     assert points[3][1] == ("vmid", 0.0)
+
+
+class Bands:
+    """Band frequencies served a round at a time, as the chain's tuning runs would give them."""
+
+    def __init__(self, hertz):
+        self.hertz = hertz
+        self.rounds = []
+
+    def __call__(self, bands):
+        self.rounds.append(list(bands))
+        return [self.hertz[band] for band in bands]
+
+
+# a chain that stops in band 0, then 60 MHz steps from 350 MHz
+CURVE = [0.0] + [(350 + 60 * step) * MHZ for step in range(15)]
+
+
+def test_search_finds_the_nearest_bands_in_two_rounds():
+    bands = Bands(CURVE)
+    picks, known = tuning.search_bands(bands, [800 * MHZ, 500 * MHZ])
+    # 770 and 830 MHz lie 30 MHz either side of 800 MHz, so the lower band wins the tie
+    assert picks == [8, 3]
+    assert picks == [tuning.nearest_band(CURVE, target) for target in (800 * MHZ, 500 * MHZ)]
+    assert len(bands.rounds) == 2 and len(known) <= 10
+
+
+@pytest.mark.parametrize("targets", [(800 * MHZ, 500 * MHZ), (500 * MHZ, 800 * MHZ)])
+def test_search_keeps_each_target_with_its_band_in_either_order(targets):
+    curve = [(400 + 30 * band + 2 * band * band) * MHZ for band in range(16)]
+    picks, _ = tuning.search_bands(Bands(curve), targets)
+    assert picks == [tuning.nearest_band(curve, target) for target in targets]
+    assert picks[targets.index(800 * MHZ)] != picks[targets.index(500 * MHZ)]
+
+
+def test_search_agrees_with_the_whole_sweep():
+    generator = numpy.random.default_rng(7)
+    for _ in range(300):
+        curve = list(numpy.cumsum(generator.uniform(5, 120, 16)) * MHZ + generator.uniform(100, 600) * MHZ)
+        stopped = generator.integers(0, 3)
+        curve[:stopped] = [0.0] * stopped
+        targets = list(generator.uniform(200, 1600, 2) * MHZ)
+        picks, known = tuning.search_bands(Bands(curve), targets)
+        assert picks == [tuning.nearest_band(curve, target) for target in targets]
+        assert len(known) <= 10
+
+
+def test_search_refuses_a_band_that_runs_slower_or_a_missing_run():
+    curve = list(CURVE)
+    curve[8], curve[12] = curve[12], curve[8]
+    with pytest.raises(MeasureError):
+        tuning.search_bands(Bands(curve), [800 * MHZ])
+    with pytest.raises(MeasureError):
+        tuning.search_bands(lambda bands: [600 * MHZ] * (len(bands) - 1), [800 * MHZ])
+    with pytest.raises(MeasureError):
+        tuning.search_bands(lambda bands: [math.nan] * len(bands), [800 * MHZ])
+    with pytest.raises(MeasureError):
+        tuning.search_bands(Bands(CURVE), [])
