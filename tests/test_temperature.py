@@ -134,3 +134,47 @@ def test_refinement_skips_points_beside_those_already_run():
     assert temperature.refinement(points + [(0.625, 700e6)], 702e6) is None
     assert temperature.refinement(points, 1100e6) is None
     assert temperature.refinement(points, 500e6) is None
+
+
+# batched tuning runs
+
+LOG = """
+edge2_0             =  1.400000e-08
+edge4_0             =  1.800000e-08
+edge6_0             =  2.200000e-08
+Error: measure  edge6_1  when(WHEN) : out of interval
+edge2_1             =  1.500000e-08
+edge4_1             =  2.500000e-08
+"""
+
+
+def test_run_edges_keeps_each_run_apart():
+    first, second = temperature.run_edges(LOG, 2)
+    assert first == {2: 14e-9, 4: 18e-9, 6: 22e-9}
+    assert second == {2: 15e-9, 4: 25e-9}
+    assert temperature.ring_frequency(first) == pytest.approx(500e6)
+    assert temperature.ring_frequency(second) == pytest.approx(200e6)
+
+
+def test_run_edges_gives_a_run_without_measures_no_edges():
+    assert temperature.run_edges(LOG, 3)[2] == {}
+    assert temperature.ring_frequency(temperature.run_edges(LOG, 3)[2]) == 0.0
+
+
+def test_run_edges_refuses_a_stray_run_or_a_garbled_time():
+    with pytest.raises(BenchError):
+        temperature.run_edges(LOG, 1)
+    with pytest.raises(BenchError):
+        temperature.run_edges("edge2_0             =  nonsense\n", 1)
+
+
+def test_deck_alters_each_point_and_measures_it_under_its_own_names():
+    chain = temperature.Chain(pathlib.Path("/nonexistent"), "* header")
+    deck = chain.deck("trial", 125, 1.71, [(5, 0.4), (10, 1.3)])
+    assert deck.count("tran 20p 40n 0 20p") == 2
+    assert "alter vband0 dc = 1.71" in deck and "alter vband2 dc = 1.71" in deck
+    assert "alter vint dc = 0.4000" in deck and "alter vint dc = 1.3000" in deck
+    assert "edge6_1 when v(clk)=0.855 rise=6" in deck
+    assert ".temp 125" in deck
+    with pytest.raises(BenchError):
+        chain.deck("trial", 125, 1.71, [(5, None), (10, 1.3)])

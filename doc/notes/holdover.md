@@ -8,12 +8,18 @@ We take it at vint 0.4 V, vmid and 1.3 V, in the band nearest 800 MHz and in the
 
 ## What one run does
 
-1. **Band choice.** The tuning chain (bias, band DAC, both converters, ring and d2c, on transistors) runs every band at vint = vmid for 25 ns, in one ngspice process. The bands whose frequency at vmid lies nearest 800 MHz and 500 MHz are kept.
+1. **Band choice.** The tuning chain (bias, band DAC, both converters, ring and d2c, on transistors) runs at vint = vmid for 20 ns a band, and the bands whose frequency at vmid lies nearest 800 MHz and 500 MHz are kept. The search is described under "Band search" below.
 2. **Oscillator gain.** For each of those bands the chain runs at vint 0.4 and 0.45 V, vmid − 25 mV, vmid, vmid + 25 mV, 1.25 and 1.3 V, 40 ns each. The gain at a hold voltage is the frequency step over the 50 mV pair beside it, and f is the frequency at the hold voltage itself.
 3. **Hold.** For each hold voltage a deck holds cp_int at ii_code = 31, with its own C_I, and a chain at the band near 800 MHz on vint. The pump's reference and vmid come from that chain's bias block, so the preset T-switch sees the real vmid on its far side. The node starts at the hold voltage with the PFD idle, and hold rises at 1 µs through a kit clock buffer from a 50 Ω source with 100 ps edges. Beside it sits the plainly gated pump: the same UP source and lvt sink with their gates tied off, a 100 µm × 100 µm cap_mim_m3_1 and its own chain as load.
 4. **Slope.** A straight line is fitted to vint from 3 µs to 13 µs, and each slope is turned into a drift with the gain and frequency of both bands at that voltage.
 
 Code 31 is used because the sources' mismatch flows into the OTA in hold, and the larger it is, the larger the follower's offset across the open switch. Any code the register block sets leaks no more than that.
+
+## Band search
+
+The frequency at vmid rises with the band code, so the band nearest a target is either the highest band at or below the target or the band above it, and a tie goes to the lower band. We find that band by successive approximation two bits a round (`tuning.search_bands`). The first round runs bands 4, 8 and 12, which gives each target its group of four codes. The second round runs the rest of each group, with band 0 added to the lowest group, and the neighbour above the group is already known from the first round. Each round is one ngspice process, so the search takes 10 runs in two processes, where the old sweep of every band took 16 in one. It picks the same band as the whole sweep whenever the frequency rises with the code, and the bench stops with an error when a run shows a band slower than the one below it. A band whose ring stops reads 0 Hz, as before, and is never the nearest.
+
+The runs stay at 20 ns with the frequency read from 10 ns on. A run of the chain costs about 1 s for its operating point and 0.24 s a nanosecond of transient (ss and 125 C, one ngspice process on the shared machine), so the transient is most of it, but a shorter run moves the frequency. Reading the CI run of 42dc4ce's 672 band runs of holdover and spine over 8 to 16 ns moved frequencies above 380 MHz by up to 0.33 MHz (0.86 MHz over 6 to 12 ns), while the two nearest bands of a target differed in distance by as little as 0.5 MHz (spine at tt, sample 3). The 20 ps step gives 62 steps a cycle at 800 MHz, and 41 at the fastest band (1.23 GHz at ff and 125 C), which is read only to rule it out.
 
 ## Choices that are not obvious
 

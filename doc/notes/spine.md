@@ -2,7 +2,7 @@
 
 The spine bench (`benches/spine.py`, command bench `spine`) drives the four-tap spine from the tuning chain's ring and d2c, so the duty cycle at the far tap includes the d2c's own error and its edges. Each run is one mismatch sample.
 
-1. The chain runs every band at vint = vmid for 20 ns, and the bands nearest 800 MHz and 500 MHz are kept.
+1. The chain runs at vint = vmid for 20 ns a band, and the bands nearest 800 MHz and 500 MHz are kept. The bands are found by successive approximation two bits a round, in 10 runs (`tuning.search_bands`, described in the holdover notes), and the pick is the one that a sweep of all 16 bands gives.
 2. One deck holds two chains at those bands, with vint at vmid, each driving its own spine. Each tap carries 150 fF, the spine input carries another 10 fF for the divider's clock input, and each spine has its own supply so that its power can be read.
 3. After 15 ns, the duty cycle at tap3 and at the spine input is averaged over the whole cycles up to 40 ns.
 
@@ -29,3 +29,7 @@ These come from the first-cut cells on the schematic (spine with its estimated w
 | ff (1.89 V, −40 C) | bands 4 and 5: 764.1 to 833.5 MHz, 48.18 to 49.24% | band 0: 553.1 to 579.7 MHz, 48.12 to 49.35% | 5.07 to 5.53 | 712 s |
 
 Every value lies within 43 to 57%. The d2c output itself sits within 48.5 to 50.7% at all three corners, so the spine moves the duty cycle by −1.4 to +1.5 points. The first-cut ring reaches no lower than band 0, so the "500 MHz" band runs at 553 to 723 MHz until the band DAC's range is widened.
+
+## Band search and run time
+
+The band choice used to sweep all 16 bands in one process. It now searches in two rounds of 3 and 7 runs. Two samples at tt (`signoff sim signoff/catwalk.toml spine --corner tt --samples 2 -j 1`, extracted ring) printed every figure exactly as the CI run of 42dc4ce did, with bands 9 and 3 (sample 1) and 8 and 2 (sample 2). The band choice took 48.8 and 55.0 s against 77.9 and 79.7 s in that CI run, and the whole run 120.1 and 122.2 s against 145.5 and 138.5 s. The machine was more loaded for the new runs: their spine decks took 71.3 and 67.6 s against 67.6 and 58.8 s.
