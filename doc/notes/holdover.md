@@ -19,7 +19,7 @@ Code 31 is used because the sources' mismatch flows into the OTA in hold, and th
 
 The frequency at vmid rises with the band code, so the band nearest a target is either the highest band at or below the target or the band above it, and a tie goes to the lower band. We find that band by successive approximation two bits a round (`tuning.search_bands`). The first round runs bands 4, 8 and 12, which gives each target its group of four codes. The second round runs the rest of each group, with band 0 added to the lowest group, and the neighbour above the group is already known from the first round. Each round is one ngspice process, so the search takes 10 runs in two processes, where the old sweep of every band took 16 in one. It picks the same band as the whole sweep whenever the frequency rises with the code, and the bench stops with an error when a run shows a band slower than the one below it. A band whose ring stops reads 0 Hz, as before, and is never the nearest.
 
-The runs stay at 20 ns with the frequency read from 10 ns on. A run of the chain costs about 1 s for its operating point and 0.24 s a nanosecond of transient (ss and 125 C, one ngspice process on the shared machine), so the transient is most of it, but a shorter run moves the frequency. Reading the CI run of 42dc4ce's 672 band runs of holdover and spine over 8 to 16 ns moved frequencies above 380 MHz by up to 0.33 MHz (0.86 MHz over 6 to 12 ns), while the two nearest bands of a target differed in distance by as little as 0.5 MHz (spine at tt, sample 3). The 20 ps step gives 62 steps a cycle at 800 MHz, and 41 at the fastest band (1.23 GHz at ff and 125 C), which is read only to rule it out.
+The runs stay at 20 ns with the frequency read from 10 ns on. A run of the chain costs about 1 s for its operating point and 0.24 s a nanosecond of transient (ss and 125 C, one ngspice process on the shared machine), so the transient is most of it, but a shorter run moves the frequency. Reading the CI run of 42dc4ce's 672 band runs of holdover and spine over 8 to 16 ns moved frequencies above 380 MHz by up to 0.33 MHz (0.86 MHz over 6 to 12 ns), while the two nearest bands of a target differed in distance by as little as 0.5 MHz (spine at tt, sample 3). The 20 ps step gives 62 steps a cycle at 800 MHz but only 41 to 45 at the bands above 1.1 GHz (bands 12 to 15 at ff and 125 C), which the search reads only to rule them out.
 
 ## Choices that are not obvious
 
@@ -54,3 +54,9 @@ Both corners hold the binding 30 ppm/µs and the 10 ppm/µs stretch goal by a wi
 ## Band 0 stopped at ff and 125 C
 
 After the PTAT sink was widened for the drawn ring, the holdover bench at ff and 125 C failed in one of its eight mismatch samples (sample 6): its band sweep at vmid found fewer than two clock edges at one band, and the frequency measure stopped the bench. Band 0 there carries little more than the converters' quiescent currents, since the sink takes most of the DAC's base current when hot, so the ring stops or runs far below the 20 ns run's window. Such a band is never the one nearest 500 or 800 MHz. The band choice in the holdover and spine benches now takes a clock with fewer than two edges after settling as 0 Hz and says so on stderr (`tuning.point_frequency`). Every other tuning run still fails on a missing edge. The rerun (`signoff sim signoff/catwalk.toml holdover --corner ff --at temp=125 --samples 8`) gave 5.87 to 8.01 ppm/µs over the samples and 8.32 ppm/µs nominal, with band 6 for 800 MHz and band 2 for 500 MHz.
+
+## Run time of the band search
+
+`signoff sim signoff/catwalk.toml holdover --corner ss --at temp=125 --samples 2 -j 1` with the search printed every figure of the nominal run and of samples 1 and 2 exactly as the CI run of 42dc4ce did (bands 10 and 2, 11 and 3, 10 and 2). The band choice took 59.1, 49.7 and 61.9 s against 78.5, 71.0 and 77.3 s in that CI run. The machine was more loaded for the new runs, whose gain runs took 13 to 33% longer than the same decks in CI, so the saving on a quiet machine is larger than these wall times show. The gain and hold runs are as before and take about 200 s of the 270 s that a run takes.
+
+A shorter gain run would change what it measures. Reading the CI run's gain runs over 10 to 30 ns in place of 10 to 40 ns moved a gain by up to 32%, at the 500 MHz band with vint at 0.4 V at ff and 125 C, where the ring runs at 134 to 231 MHz and is still slowing within the run.
