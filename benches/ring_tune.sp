@@ -116,69 +116,70 @@ xcpitop cpitop cpitop 0 0 sky130_fd_pr__nfet_01v8 L=2 W=19 nf=4 ad=1.4 as=2.1 pd
 .include build/cells/d2c.spice
 
 * 15 ps step is 50 points a cycle at 1.33 GHz
-.tran 15p 100n
+.tran 15p 60n
 
-* frequency over ten cycles after 40 ns of start-up
-.meas tran edge_first_i100 when v(outp100)={vdd/2} rise=1 td=40n
-.meas tran edge_last_i100 when v(outp100)={vdd/2} rise=6 td=40n
-.meas tran f_mhz_i100 param='5/(edge_last_i100-edge_first_i100)/1e6'
-.meas tran edge_first_i150 when v(outp150)={vdd/2} rise=1 td=40n
-.meas tran edge_last_i150 when v(outp150)={vdd/2} rise=6 td=40n
+* Frequency over ten cycles after 20 ns of start-up, five at 150 uA and three at 100 uA, so that
+* the slowest ring (119 MHz at ff) ends its count by 60 ns.
+.meas tran edge_first_i100 when v(outp100)={vdd/2} rise=1 td=20n
+.meas tran edge_last_i100 when v(outp100)={vdd/2} rise=4 td=20n
+.meas tran f_mhz_i100 param='3/(edge_last_i100-edge_first_i100)/1e6'
+.meas tran edge_first_i150 when v(outp150)={vdd/2} rise=1 td=20n
+.meas tran edge_last_i150 when v(outp150)={vdd/2} rise=6 td=20n
 .meas tran f_mhz_i150 param='5/(edge_last_i150-edge_first_i150)/1e6'
-.meas tran edge_first_i250 when v(outp250)={vdd/2} rise=1 td=40n
-.meas tran edge_last_i250 when v(outp250)={vdd/2} rise=11 td=40n
+.meas tran edge_first_i250 when v(outp250)={vdd/2} rise=1 td=20n
+.meas tran edge_last_i250 when v(outp250)={vdd/2} rise=11 td=20n
 .meas tran f_mhz_i250 param='10/(edge_last_i250-edge_first_i250)/1e6'
-.meas tran edge_first_i340 when v(outp340)={vdd/2} rise=1 td=40n
-.meas tran edge_last_i340 when v(outp340)={vdd/2} rise=11 td=40n
+.meas tran edge_first_i340 when v(outp340)={vdd/2} rise=1 td=20n
+.meas tran edge_last_i340 when v(outp340)={vdd/2} rise=11 td=20n
 .meas tran f_mhz_i340 param='10/(edge_last_i340-edge_first_i340)/1e6'
-.meas tran edge_first_i360 when v(outp360)={vdd/2} rise=1 td=40n
-.meas tran edge_last_i360 when v(outp360)={vdd/2} rise=11 td=40n
+.meas tran edge_first_i360 when v(outp360)={vdd/2} rise=1 td=20n
+.meas tran edge_last_i360 when v(outp360)={vdd/2} rise=11 td=20n
 .meas tran f_mhz_i360 param='10/(edge_last_i360-edge_first_i360)/1e6'
-.meas tran edge_first_i380 when v(outp380)={vdd/2} rise=1 td=40n
-.meas tran edge_last_i380 when v(outp380)={vdd/2} rise=11 td=40n
+.meas tran edge_first_i380 when v(outp380)={vdd/2} rise=1 td=20n
+.meas tran edge_last_i380 when v(outp380)={vdd/2} rise=11 td=20n
 .meas tran f_mhz_i380 param='10/(edge_last_i380-edge_first_i380)/1e6'
-.meas tran edge_first_i500 when v(outp500)={vdd/2} rise=1 td=40n
-.meas tran edge_last_i500 when v(outp500)={vdd/2} rise=11 td=40n
+.meas tran edge_first_i500 when v(outp500)={vdd/2} rise=1 td=20n
+.meas tran edge_last_i500 when v(outp500)={vdd/2} rise=11 td=20n
 .meas tran f_mhz_i500 param='10/(edge_last_i500-edge_first_i500)/1e6'
-.meas tran edge_first_i650 when v(outp650)={vdd/2} rise=1 td=40n
-.meas tran edge_last_i650 when v(outp650)={vdd/2} rise=11 td=40n
+.meas tran edge_first_i650 when v(outp650)={vdd/2} rise=1 td=20n
+.meas tran edge_last_i650 when v(outp650)={vdd/2} rise=11 td=20n
 .meas tran f_mhz_i650 param='10/(edge_last_i650-edge_first_i650)/1e6'
-.meas tran edge_first_i750 when v(outp750)={vdd/2} rise=1 td=40n
-.meas tran edge_last_i750 when v(outp750)={vdd/2} rise=11 td=40n
+.meas tran edge_first_i750 when v(outp750)={vdd/2} rise=1 td=20n
+.meas tran edge_last_i750 when v(outp750)={vdd/2} rise=11 td=20n
 .meas tran f_mhz_i750 param='10/(edge_last_i750-edge_first_i750)/1e6'
 
 * fixed-band frequency of the chains
-.meas tran edge_first_band00 when v(clock00)={vdd/2} rise=1 td=40n
-.meas tran edge_last_band00 when v(clock00)={vdd/2} rise=11 td=40n
+.meas tran edge_first_band00 when v(clock00)={vdd/2} rise=1 td=20n
+.meas tran edge_last_band00 when v(clock00)={vdd/2} rise=11 td=20n
 .meas tran f_mhz_band00 param='10/(edge_last_band00-edge_first_band00)/1e6'
-.meas tran isum_ua_band00 avg par('1e6*i(v.xchain00.vsense)') from=60n to=100n
-.meas tran edge_first_band05 when v(clock05)={vdd/2} rise=1 td=40n
-.meas tran edge_last_band05 when v(clock05)={vdd/2} rise=11 td=40n
+.meas tran isum_ua_band00 avg par('1e6*i(v.xchain00.vsense)') from=30n to=60n
+.meas tran edge_first_band05 when v(clock05)={vdd/2} rise=1 td=20n
+.meas tran edge_last_band05 when v(clock05)={vdd/2} rise=11 td=20n
 .meas tran f_mhz_band05 param='10/(edge_last_band05-edge_first_band05)/1e6'
-.meas tran isum_ua_band05 avg par('1e6*i(v.xchain05.vsense)') from=60n to=100n
-.meas tran edge_first_band10 when v(clock10)={vdd/2} rise=1 td=40n
-.meas tran edge_last_band10 when v(clock10)={vdd/2} rise=11 td=40n
+.meas tran isum_ua_band05 avg par('1e6*i(v.xchain05.vsense)') from=30n to=60n
+.meas tran edge_first_band10 when v(clock10)={vdd/2} rise=1 td=20n
+.meas tran edge_last_band10 when v(clock10)={vdd/2} rise=11 td=20n
 .meas tran f_mhz_band10 param='10/(edge_last_band10-edge_first_band10)/1e6'
-.meas tran isum_ua_band10 avg par('1e6*i(v.xchain10.vsense)') from=60n to=100n
-.meas tran edge_first_band15 when v(clock15)={vdd/2} rise=1 td=40n
-.meas tran edge_last_band15 when v(clock15)={vdd/2} rise=11 td=40n
+.meas tran isum_ua_band10 avg par('1e6*i(v.xchain10.vsense)') from=30n to=60n
+.meas tran edge_first_band15 when v(clock15)={vdd/2} rise=1 td=20n
+.meas tran edge_last_band15 when v(clock15)={vdd/2} rise=11 td=20n
 .meas tran f_mhz_band15 param='10/(edge_last_band15-edge_first_band15)/1e6'
-.meas tran isum_ua_band15 avg par('1e6*i(v.xchain15.vsense)') from=60n to=100n
+.meas tran isum_ua_band15 avg par('1e6*i(v.xchain15.vsense)') from=30n to=60n
 
 * top of the range
-.meas tran edge_first_top when v(clocktop)={vdd/2} rise=1 td=40n
-.meas tran edge_last_top when v(clocktop)={vdd/2} rise=11 td=40n
+.meas tran edge_first_top when v(clocktop)={vdd/2} rise=1 td=20n
+.meas tran edge_last_top when v(clocktop)={vdd/2} rise=11 td=20n
 .meas tran f_top_mhz param='10/(edge_last_top-edge_first_top)/1e6'
-.meas tran isum_top_ua avg par('1e6*i(v.xchaintop.vsense)') from=60n to=100n
+.meas tran isum_top_ua avg par('1e6*i(v.xchaintop.vsense)') from=30n to=60n
 
 * gain at 360 uA
 .meas tran k_i_mhz_per_ua param='(f_mhz_i380-f_mhz_i340)/40'
 
 * isum node and ring current
-.meas tran v_isum_i150 avg v(isum150) from=60n to=100n
-.meas tran v_isum_i360 avg v(isum360) from=60n to=100n
-.meas tran v_isum_i750 avg v(isum750) from=60n to=100n
-.meas tran i_ring_ua_i360 avg par('-1e6*i(vsupply360)') from=60n to=100n
+.meas tran v_isum_i150 avg v(isum150) from=30n to=60n
+.meas tran v_isum_i360 avg v(isum360) from=30n to=60n
+.meas tran v_isum_i750 avg v(isum750) from=30n to=60n
+.meas tran i_ring_ua_i360 avg par('-1e6*i(vsupply360)') from=30n to=60n
 .meas tran p_ring_mw_i360 param='i_ring_ua_i360*vdd*1e-3 + 0.360*vdd'
 
 .control
