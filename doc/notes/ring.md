@@ -58,3 +58,28 @@ The top of the range, band 15 with vint at 1.3 V on the chain's own tail current
 | ff | 983.7 µA | 1477.0 MHz | 1771.2 MHz |
 
 With the PTAT sink widened to 47.5 µm (temperature notes) the chain gives less current at the top, and ring_reach reads 1250.6 MHz at 771.3 µA (tt), 1128.0 MHz at 597.2 µA (ss) and 1461.5 MHz at 968.0 µA (ff) on the extracted ring (`signoff sim signoff/ring.toml ring_tune` at each corner).
+
+## ring_tune run time
+
+ring_tune holds nine bare rings and five whole chains in one transient, so every step solves all fourteen oscillators, and the step is set by whichever of them is switching. It ran 100 ns at 15 ps and took 1089, 913 and 1401 s of analysis at tt, ss and ff in the CI run of 42dc4ce. The transient now stops at 60 ns. Each frequency is read after 20 ns of start-up in place of 40 ns, over ten cycles as before, five at 150 µA, and three in place of five at 100 µA, which is the slowest ring (119 MHz at ff). The means of the tail and ring currents and the isum node run over 30 to 60 ns in place of 60 to 100 ns.
+
+We checked that nothing moves beyond its own noise. The runs at tt and ff below carried extra measures that read each frequency after 15 and 25 ns as well, and each mean over 20 to 50, 25 to 55 and 40 to 60 ns, and those readings spread as far as the change from the old windows did. The figures against the CI run of 42dc4ce, extracted ring (`signoff sim signoff/ring.toml ring_tune --corner C`):
+
+| Figure | tt, old | tt, new | ff, old | ff, new | Spread of the extra windows |
+|---|---|---|---|---|---|
+| f_mhz_i100 | 149.188 | 149.186 | 119.214 | 119.213 | 20 ppm |
+| f_mhz_i360 | 733.650 | 733.652 | 662.848 | 662.851 | 3 ppm |
+| f_mhz_i750 | 1229.18 | 1229.22 | 1220.13 | 1220.18 | 82 ppm |
+| f_mhz_band00 | 339.423 | 339.424 | 422.072 | 422.058 | 36 ppm |
+| f_mhz_band15 | 1064.57 | 1064.55 | 1263.28 | 1263.32 | 119 ppm |
+| f_top_mhz | 1250.58 | 1250.69 | 1461.46 | 1461.36 | 64 ppm |
+| isum_top_ua | 771.300 | 771.284 | 968.018 | 968.049 | 66 ppm |
+| k_i_mhz_per_ua | 1.6041 | 1.6043 | 1.76114 | 1.7619 | |
+| v_isum_i360 | 0.820445 | 0.820450 | 0.817628 | 0.817641 | 19 ppm |
+| i_ring_ua_i360 | 730.328 | 730.510 | 741.282 | 741.547 | 892 ppm |
+
+Every other frequency moved by 100 ppm or less (f_mhz_band10 at ff by 97 ppm, whose extra windows spread by 97 ppm), and every other mean by 200 ppm or less (isum_ua_band15 at tt by 197 ppm, or 0.12 µA, whose extra windows spread by 105 ppm). k_i_mhz_per_ua is the difference of the rings at 380 and 340 µA over 40 µA, so a 30 ppm change of either frequency, the spread that f_mhz_i340 shows at ff, moves it by about 300 ppm. The ring current at 360 µA carries the ring's supply ripple, and its mean moves by up to 900 ppm from one 30 ns window to another.
+
+The 60 ns run took 718 and 954 s of analysis at tt and ff, against 1089 and 1401 s. The machine was more loaded for the new runs, which took 166 and 199 ms a time step against 151 and 175 ms in CI, so on the CI machine the cut is about 40%, in step with the 4320 and 4805 time steps against 7199 and 8006.
+
+The 15 ps step gives 50 steps a cycle up to 1.33 GHz, so f_top_mhz at ff (1461 MHz) is read at 46 steps a cycle, which is below the 50 that we hold frequency runs to. The cut left the step as it was.
