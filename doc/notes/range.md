@@ -26,3 +26,7 @@ These come from the first-cut cells on the schematic, with `signoff sim signoff/
 | ff (1.89 V, −40 C) | 495.90 | 1310.16 | 46.48 | 1.948 | 0.891 V | 477 s |
 
 The first-cut chain misses 500 MHz at tt and ss, and the hot ss corner runs faster than tt because the ring speeds up as the die heats (the temperature section of the architecture). Every band spans just under two band steps, where the plan asks for at least two. Both are for the redesign of bias, band DAC and converters, which this bench follows without edits. The curves are plotted in `doc/plots/tuning_curves_tt.png`, `_ss.png` and `_ff.png`.
+
+## Run length
+
+The range bench runs 48 tuning points of 40 ns in one process, 396 to 641 s a corner in the CI run of 42dc4ce, and most of it is transient (about 0.24 s a nanosecond against 1 s for a point's operating point). We left it at 40 ns, because a shorter run changes its figures at ss. Reading that CI run's waveforms over 10 to 30 ns in place of 10 to 40 ns leaves tt and ff within 0.02 MHz and 0.01 points, but at ss f_low_mhz reads 116.84 in place of 101.38 MHz and overlap_pct 56.32 in place of 54.11%. At ss and 125 C, band 0 at vint 0.4 V runs at about 52 µA of tail current, and its period grows from cycle to cycle (4.8, 5.8, 8.6 and 11.2 ns after the first edge at 5.0 ns), so f_low_mhz there is a mean over a slowing clock rather than a steady frequency. It still holds range_low, and the pair that it enters into overlap_pct holds band_overlap by a wide margin.
