@@ -80,6 +80,8 @@ We checked that nothing moves beyond its own noise. The runs at tt and ff below 
 
 Every other frequency moved by 100 ppm or less (f_mhz_band10 at ff by 97 ppm, whose extra windows spread by 97 ppm), and every other mean by 200 ppm or less (isum_ua_band15 at tt by 197 ppm, or 0.12 µA, whose extra windows spread by 105 ppm). k_i_mhz_per_ua is the difference of the rings at 380 and 340 µA over 40 µA, so a 30 ppm change of either frequency, the spread that f_mhz_i340 shows at ff, moves it by about 300 ppm. The ring current at 360 µA carries the ring's supply ripple, and its mean moves by up to 900 ppm from one 30 ns window to another.
 
-The 60 ns run took 718 and 954 s of analysis at tt and ff, against 1089 and 1401 s. The machine was more loaded for the new runs, which took 166 and 199 ms a time step against 151 and 175 ms in CI, so on the CI machine the cut is about 40%, in step with the 4320 and 4805 time steps against 7199 and 8006.
+At ss the committed deck ran without the extra measures. f_top_mhz read 1127.98 against 1127.99 MHz, no other frequency moved by more than 25 ppm, k_i_mhz_per_ua read 1.37132 against 1.3712, the means moved by 209 ppm or less (isum_ua_band00, 0.02 µA), and i_ring_ua_i360 by 513 ppm.
+
+The 60 ns run took 718, 573 and 954 s of analysis at tt, ss and ff, against 1089, 913 and 1401 s. The machine was more loaded for the new runs, which took 166, 141 and 199 ms a time step against 151, 134 and 175 ms in CI, so on the CI machine the cut is about 40%, in step with the 4320, 4077 and 4805 time steps against 7199, 6791 and 8006.
 
 The 15 ps step gives 50 steps a cycle up to 1.33 GHz, so f_top_mhz at ff (1461 MHz) is read at 46 steps a cycle, which is below the 50 that we hold frequency runs to. The cut left the step as it was.
