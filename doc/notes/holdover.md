@@ -59,4 +59,4 @@ After the PTAT sink was widened for the drawn ring, the holdover bench at ff and
 
 `signoff sim signoff/catwalk.toml holdover --corner ss --at temp=125 --samples 2 -j 1` with the search printed every figure of the nominal run and of samples 1 and 2 exactly as the CI run of 42dc4ce did (bands 10 and 2, 11 and 3, 10 and 2). The band choice took 59.1, 49.7 and 61.9 s against 78.5, 71.0 and 77.3 s in that CI run. At ff and 125 C (`--corner ff`, the same samples) every figure again matched the CI run, with bands 6 and 2 in all three runs, and the band choice took 49.6, 45.8 and 47.0 s against 90.1, 87.5 and 87.0 s. The machine was more loaded for the new runs, whose gain runs took up to 33% longer than the same decks in CI, so the saving on a quiet machine is larger than these wall times show. The gain and hold runs are as before and take about 200 s of the 270 s that a run takes.
 
-A shorter gain run would change what it measures. Reading the CI run's gain runs over 10 to 30 ns in place of 10 to 40 ns moved a gain by up to 32%, at the 500 MHz band with vint at 0.4 V at ff and 125 C, where the ring runs at 134 to 231 MHz and its period still lengthens by about 1% from the first cycles after 10 ns to the last.
+A shorter gain run would change what it measures. Reading the CI run's gain runs over 10 to 30 ns in place of 10 to 40 ns moved a gain by up to 32%, at the 500 MHz band with vint at 0.4 V at ff and 125 C, where the ring runs at 134 to 231 MHz and its period still lengthens by about 1% from the first cycles after 10 ns to the last. That point gives drift_ppm_per_us at ff and 125 C (8.32 ppm/µs without mismatch in the CI run), so the figure carries that settling error as well. It is far inside the 30 ppm/µs limit, and the bench is left as it was.

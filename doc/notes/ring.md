@@ -85,3 +85,5 @@ At ss the committed deck ran without the extra measures. f_top_mhz read 1127.98 
 The 60 ns run took 718, 573 and 954 s of analysis at tt, ss and ff, against 1089, 913 and 1401 s. The machine was more loaded for the new runs, which took 166, 141 and 199 ms a time step against 151, 134 and 175 ms in CI, so on the CI machine the cut is about 40%, in step with the 4320, 4077 and 4805 time steps against 7199, 6791 and 8006.
 
 The 15 ps step gives 50 steps a cycle up to 1.33 GHz, so f_top_mhz at ff (1461 MHz) is read at 46 steps a cycle, which is below the 50 that we hold frequency runs to. The cut left the step as it was.
+
+Running each oscillator in a transient of its own would cut much further. Alone at tt, the ring at 360 µA took 5.6 s of analysis for the 60 ns and the chain at band 15 took 16.0 s, so the fourteen would take about 160 s against 718 s together. A plain deck can't do that on this kit, though. We tried `.if` blocks chosen by a parameter, with alterparam and reset between the runs, and ngspice 45 then stops while reading the kit's models (Undefined parameter [rrdl], [cp1f] and so on), even for a deck that holds a single resistor under `.if`. It would take a command bench that writes one deck for each oscillator.
