@@ -46,7 +46,7 @@ The temperature bench gives the vint margins:
 
 The worst cases are always a band picked hot at 1.89 V and run cold at 1.71 V, or the other way round. At ss the chain still runs faster hot than cold at its low bands, so a band picked hot needs vint high when cold (1.21 V for N = 13). At ff it is the other way round: band 1 picked at 125 C and 1.89 V needs 0.50 V at −40 C and 1.71 V for N = 10.
 
-Running each round's points in one process in place of one process a point left every pick and figure of the CI run of 42dc4ce at tt as it was, except one margin, 0.3439 V against 0.3440 V at N = 13, a tenth of the millivolt that a tuning run resolves (`signoff sim signoff/catwalk.toml temperature --corner tt`, one worker). The 102 tuning runs went into 32 processes and took 923 s of CPU against 963 s in CI, on a machine that ran the ring_tune deck about 10% slower than CI did. A process costs far less than its runs, so the gain is small.
+Running each round's points in one process in place of one process a point left every pick and figure of the CI run of 42dc4ce at tt as it was, except one margin, 0.3439 V against 0.3440 V at N = 13, a tenth of the millivolt that a tuning run resolves (`signoff sim signoff/catwalk.toml temperature --corner tt`, one worker). The 102 tuning runs went into 32 processes and took 923 s of CPU against 963 s in CI, on a machine that ran the ring_tune deck about 10% slower than CI did. Reading the deck and the models costs about 2 s of CPU against 11 s for a whole tuning run (the CI deck of band 8 at −40 C and 1.71 V, timed alone), so the 70 processes saved come to about 140 s, most of which the busier machine hid.
 
 ## What limits it
 
