@@ -177,10 +177,8 @@ class Chain:
             ".endc",
             ".end", ""])
 
-    def run(self, group):
-        (temp, vdd, held), points = group
-        self.decks += 1
-        name = f"tune{self.decks:03d}_t{temp}_v{vdd}_" + ("vmid" if held else "vint")
+    def run(self, job):
+        name, (temp, vdd, _), points = job
         # A ring starved at vint = 0.4 V can be too slow for the later edges, so their measures may fail.
         try:
             text = ngspice.run(self.folder, name, self.deck(name, temp, vdd, points),
@@ -195,10 +193,15 @@ class Chain:
         groups = {}
         for temp, vdd, band, vint in missing:
             groups.setdefault((temp, vdd, vint is None), []).append((band, vint))
+        # deck names are numbered here, before the workers start
+        jobs = []
+        for (temp, vdd, held), points in groups.items():
+            self.decks += 1
+            jobs.append((f"tune{self.decks:03d}_t{temp}_v{vdd}_" + ("vmid" if held else "vint"), (temp, vdd, held), points))
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            for (corner, points), hertz in zip(groups.items(), pool.map(self.run, groups.items())):
+            for (_, (temp, vdd, _), points), hertz in zip(jobs, pool.map(self.run, jobs)):
                 for (band, vint), value in zip(points, hertz):
-                    self.known[(corner[0], corner[1], band, vint)] = value
+                    self.known[(temp, vdd, band, vint)] = value
         return [self.known[key] for key in keys]
 
 

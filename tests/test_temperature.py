@@ -178,3 +178,18 @@ def test_deck_alters_each_point_and_measures_it_under_its_own_names():
     assert ".temp 125" in deck
     with pytest.raises(BenchError):
         chain.deck("trial", 125, 1.71, [(5, None), (10, 1.3)])
+
+
+def test_frequencies_groups_points_by_corner_and_vint_mode(monkeypatch):
+    chain = temperature.Chain(pathlib.Path("/nonexistent"), "* header")
+    seen = []
+
+    def run(job):
+        seen.append(job)
+        return [1e8 * band + (0 if vint is None else 1e6 * vint) for band, vint in job[2]]
+
+    monkeypatch.setattr(chain, "run", run)
+    keys = [(-40, 1.71, 3, None), (125, 1.89, 4, 0.4), (-40, 1.71, 5, None), (-40, 1.71, 5, 0.4), (-40, 1.71, 3, None)]
+    assert chain.frequencies(keys) == [3e8, 4.004e8, 5e8, 5.004e8, 3e8]
+    assert sorted(len(job[2]) for job in seen) == [1, 1, 2]
+    assert len({job[0] for job in seen}) == 3
