@@ -138,23 +138,10 @@ class Chain:
     def __init__(self, folder, header):
         self.folder, self.header = folder, header
         self.known = {}
-        self.decks = 0
 
-    def deck(self, name, temp, vdd, points):
-        """Tuning runs of the chain at one temperature and supply, one transient for each (band, vint)
-        point, in one ngspice process. vint None ties vint to vmid, so such points go in a deck of their own."""
-        held = points[0][1] is None
-        if any((vint is None) != held for _, vint in points):
-            raise BenchError("points at vmid and at a fixed vint need decks of their own")
-        control = ["set num_threads=1", "save clk"]
-        for index, (band, vint) in enumerate(points):
-            control += [f"alter vband{bit} dc = {vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
-            if not held:
-                control.append(f"alter vint dc = {vint:.4f}")
-            # Every run has measures of its own, since a failed measure keeps its old value.
-            control += ["tran 20p 40n 0 20p",
-                        *(f"meas tran edge{rise}_{index} when v(clk)={vdd / 2} rise={rise} td=12n" for rise in (2, 4, 6)),
-                        "destroy all"]
+    def deck(self, name, temp, vdd, band, vint):
+        held = "vmid" if vint is None else "vint"
+        levels = [f"vband{index} band{index} 0 {vdd if (band >> index) & 1 else 0}" for index in range(4)]
         return "\n".join([
             f"* catwalk-spine {name}",
             self.header,
@@ -162,60 +149,43 @@ class Chain:
             ".include cells.spice",
             f'.include "{pathlib.Path(__file__).resolve().parents[1] / "top/catwalk_chain.spice"}"',
             f"vdd vdd 0 {vdd}",
-            *(f"vband{bit} band{bit} 0 0" for bit in range(4)),
+            *levels,
             "* the search runs with vint preset to vmid",
-            "" if held else "vint vint 0 0.85",
-            f"xchain vdd 0 vdd {'vmid' if held else 'vint'} vref band3 band2 band1 band0 iref_cpp iref_cpi vref vmid outp outn clk catwalk_chain",
+            "" if vint is None else f"vint vint 0 {vint:.4f}",
+            f"xchain vdd 0 vdd {held} vref band3 band2 band1 band0 iref_cpp iref_cpi vref vmid outp outn clk catwalk_chain",
             "* divider and spine input, and the pumps' reference diodes",
             "cload clk 0 30f",
             "rcpp iref_cpp 0 70k",
             "rcpi iref_cpi 0 70k",
             ".option method=trap",
+            ".tran 20p 40n 0 20p",
+            *(f".meas tran edge{rise} when v(clk)={vdd / 2} rise={rise} td=12n" for rise in (2, 4, 6)),
             ".control",
-            *control,
+            "set num_threads=1",
+            "run",
             "quit",
             ".endc",
             ".end", ""])
 
-    def run(self, job):
-        name, (temp, vdd, _), points = job
+    def run(self, key):
+        temp, vdd, band, vint = key
+        name = f"tune_t{temp}_v{vdd}_b{band}_" + ("vmid" if vint is None else f"{vint:.4f}")
         # A ring starved at vint = 0.4 V can be too slow for the later edges, so their measures may fail.
         try:
-            text = ngspice.run(self.folder, name, self.deck(name, temp, vdd, points),
-                               tolerated=r"measure\s+edge\d|meas\s+tran\s+edge\d", label="temperature")
+            text = ngspice.run(self.folder, name, self.deck(name, temp, vdd, band, vint),
+                               tolerated=r"measure\s+edge\d", label="temperature")
         except ngspice.SimulationError as error:
             raise SystemExit(f"temperature: {error}") from None
-        return [ring_frequency(edges) for edges in run_edges(text, len(points))]
+        edges = {int(rise): float(value) for rise, value in re.findall(r"(?m)^edge(\d)\s*=\s*([-+0-9.eE]+)", text)}
+        return ring_frequency(edges)
 
     def frequencies(self, keys):
         """Ring frequency for each (temp, vdd, band, vint) key; vint None means vint at vmid."""
         missing = sorted({key for key in keys if key not in self.known}, key=str)
-        groups = {}
-        for temp, vdd, band, vint in missing:
-            groups.setdefault((temp, vdd, vint is None), []).append((band, vint))
-        # deck names are numbered here, before the workers start
-        jobs = []
-        for (temp, vdd, held), points in groups.items():
-            self.decks += 1
-            jobs.append((f"tune{self.decks:03d}_t{temp}_v{vdd}_" + ("vmid" if held else "vint"), (temp, vdd, held), points))
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            for (_, (temp, vdd, _), points), hertz in zip(jobs, pool.map(self.run, jobs)):
-                for (band, vint), value in zip(points, hertz):
-                    self.known[(temp, vdd, band, vint)] = value
+            for key, hertz in zip(missing, pool.map(self.run, missing)):
+                self.known[key] = hertz
         return [self.known[key] for key in keys]
-
-
-def run_edges(text, count):
-    """{rise number: time} for each of count tuning runs, from the measures edge<rise>_<run> in a log."""
-    edges = [{} for _ in range(count)]
-    for rise, index, value in re.findall(r"(?m)^edge(\d)_(\d+)\s*=\s*(\S+)", text):
-        if int(index) >= count:
-            raise BenchError(f"edge of run {index} in a deck of {count} runs")
-        try:
-            edges[int(index)][int(rise)] = float(value)
-        except ValueError:
-            raise BenchError(f"garbled edge time {value!r}") from None
-    return edges
 
 
 def searches(chain):

@@ -20,7 +20,7 @@ Note that vmid is a divider of vdd (0.815 V at 1.71 V and 0.90 V at 1.89 V), and
 
 ## Temperature bench
 
-`benches/temperature.py` (bench `temperature`, row `temperature_hold`) runs at the process corner of the run. For each corner of the box of −40 and 125 C by 1.71 and 1.89 V it runs the search as the controller does, on 64-cycle counts of tuning runs of the chain with vint tied to vmid: four bits decided from the top, f the highest code at or below 64, then the closer of f and f + 1. Each count is off by one in both directions in turn, and both picks are kept. With each pick it finds, by tuning runs at the opposite corner of the box, the vint that gives N × 50 MHz, and prints the least margin of that vint from 0.4 V and 1.3 V for N = 10, 13 and 16. A target out of reach gives the distance beyond the end, from the slope of the last two points. Runs are shared wherever a band, corner and vint repeat. The runs of one round that share a temperature and supply go in one ngspice process, one transient after another, with vint tied to vmid and vint held by a source kept in processes of their own, and two processes run at once. Every run has its own measure names, since a failed measure keeps its old value.
+`benches/temperature.py` (bench `temperature`, row `temperature_hold`) runs at the process corner of the run. For each corner of the box of −40 and 125 C by 1.71 and 1.89 V it runs the search as the controller does, on 64-cycle counts of tuning runs of the chain with vint tied to vmid: four bits decided from the top, f the highest code at or below 64, then the closer of f and f + 1. Each count is off by one in both directions in turn, and both picks are kept. With each pick it finds, by tuning runs at the opposite corner of the box, the vint that gives N × 50 MHz, and prints the least margin of that vint from 0.4 V and 1.3 V for N = 10, 13 and 16. A target out of reach gives the distance beyond the end, from the slope of the last two points. Runs are shared wherever a band, corner and vint repeat, and two simulator processes run at once.
 
 It also prints drift_pct, the change of the band picked at −40 C and 1.71 V (N = 10, 13 and 16 in turn) between −40 and 125 C at 1.8 V with vint at vmid. No row judges it.
 
@@ -46,7 +46,7 @@ The temperature bench gives the vint margins:
 
 The worst cases are always a band picked hot at 1.89 V and run cold at 1.71 V, or the other way round. At ss the chain still runs faster hot than cold at its low bands, so a band picked hot needs vint high when cold (1.21 V for N = 13). At ff it is the other way round: band 1 picked at 125 C and 1.89 V needs 0.50 V at −40 C and 1.71 V for N = 10.
 
-Running each round's points in one process in place of one process a point left every pick and figure of the CI run of 42dc4ce at tt as it was, except one margin, 0.3439 V against 0.3440 V at N = 13, a tenth of the millivolt that a tuning run resolves (`signoff sim signoff/catwalk.toml temperature --corner tt`, one worker). The 102 tuning runs went into 32 processes and took 923 s of CPU against 963 s in CI, on a machine that ran the ring_tune deck about 10% slower than CI did. Reading the deck and the models costs about 2 s of CPU against 11 s for a whole tuning run (the CI deck of band 8 at −40 C and 1.71 V, timed alone), so the 70 processes saved come to about 140 s, most of which the busier machine hid.
+Each tuning run is an ngspice process of its own. We tried running the runs of one round that share a temperature and supply in one process, one transient after another, with measure names of their own for each run. At tt it left every pick and figure of the CI run of 42dc4ce as it was, except one margin, 0.3439 V against 0.3440 V at N = 13, and put the 102 runs into 32 processes, but it took 923 and 966 s of CPU in two runs against 963 s in CI (`signoff sim signoff/catwalk.toml temperature --corner tt`). Reading the deck and the models costs about 2 s of CPU against 11 s for a whole tuning run (the CI deck of band 8 at −40 C and 1.71 V, timed alone), and the saving was lost in the scatter of a shared machine, so the bench keeps one process a run.
 
 ## What limits it
 
