@@ -46,6 +46,8 @@ The temperature bench gives the vint margins:
 
 The worst cases are always a band picked hot at 1.89 V and run cold at 1.71 V, or the other way round. At ss the chain still runs faster hot than cold at its low bands, so a band picked hot needs vint high when cold (1.21 V for N = 13). At ff it is the other way round: band 1 picked at 125 C and 1.89 V needs 0.50 V at −40 C and 1.71 V for N = 10.
 
+Each tuning run is an ngspice process of its own. We tried running the runs of one round that share a temperature and supply in one process, one transient after another, with measure names of their own for each run. At tt it left every pick and figure of the CI run of 42dc4ce as it was, except one margin, 0.3439 V against 0.3440 V at N = 13, and put the 102 runs into 32 processes, but it took 923 and 966 s of CPU in two runs against 963 s in CI (`signoff sim signoff/catwalk.toml temperature --corner tt`). Reading the deck and the models costs about 2 s of CPU against 11 s for a whole tuning run (the CI deck of band 8 at −40 C and 1.71 V, timed alone), and the saving was lost in the scatter of a shared machine, so the bench keeps one process a run.
+
 ## What limits it
 
 The fixed-band drift at tt stays within 3.5%, and from band 5 up within 4.2% at ss and 3.2% at ff. The lowest bands move further and in opposite directions, by up to +11% at ss (band 1 at 1.8 V) and −22.5% at ff (band 0). Two things add up here. The PTAT sink follows the beta multiplier, which is 14% low at ss and 26% high at ff, so the fixed part of the slope is smallest where it is needed most. The ring's own need also depends on process at low current, where it sits close to its starting current. The margins above come from the vint reach, which at about 20% of the frequency either way is larger than the 16% that the budget asked for. A PTAT reference that goes as T/R would take out the first effect, and a slope that follows the threshold voltage of the ring's own devices would be needed for the second.
