@@ -1,0 +1,26 @@
+# catwalk_ctrl on sky130hd through the stock OpenROAD flow (flow/run.sh)
+FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+RTL_DIR := $(abspath $(FLOW_DIR)../rtl)
+LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = catwalk_ctrl
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(RTL_DIR)/catwalk_ctrl.sv $(RTL_DIR)/catwalk_pump_table.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)constraint.sdc
+
+# Without -noabc the adders map to slow ripple chains on sky130hd
+export SYNTH_ARGS = -noabc
+
+# Slow and fast library corners, repaired both
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# Floorplan
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6
+
+export OR_SEED = 1
