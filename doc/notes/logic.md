@@ -123,6 +123,70 @@ Results of `signoff sim signoff/catwalk.toml logic --out /tmp/logic2/logic3` (re
 
 failures = 0 and unknown_outputs = 0, and the same run on the merged analog state (`/tmp/logic2/logic7`, commit c594bc9) gives the same line for every case. With `tests/faults/logic_search_keeps_f.patch` applied to a copy, odd_band_0p8_step settles on band 7 and the bench fails (run `/tmp/logic2/fault-run`, which also fails lock_typical_n10 with cal_fail).
 
+## Stock flow
+
+`flow/run.sh OUT` takes catwalk_ctrl and its pump table through the kit's stock OpenROAD flow (OpenROAD-flow-scripts on sky130hd, `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish`) and writes every product under OUT. It then runs `flow/power.tcl` on the routed design. The command bench `flow` (`benches/flow_report.py`) runs it into `$SIGNOFF_DIR/flow` and reads three figures back from the flow's own files. A failed flow, a missing report or a line that does not parse makes the bench exit non-zero.
+
+| Figure | Read from |
+|---|---|
+| setup_slack_ns | `reports/.../6_finish.rpt`, section `finish report_checks -path_delay max`, the lowest `slack` line |
+| hold_slack_ns | the same report, section `finish report_checks -path_delay min` |
+| violations | `logs/.../5_2_route.log`: the last DRT-0199 `Number of violations` line (checked against the entries of `5_route_drc.rpt`) plus the last ANT-0002 `Found N net violations` line, which is check_antennas after routing |
+| power_reference_mw, power_search_mw | `power.rpt`, the `Total` line under each rate |
+
+report_checks shows every path group at its worst corner, so the lowest slack in a section is the worst over both library corners. The route stage writes `5_2_route.odb` only after the flow's own design_is_routed check, so a route log that gets that far has no unrouted net, and one that names unrouted nets fails the bench.
+
+### Settings
+
+| Setting | Value | Reason |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog |
+| SYNTH_ARGS | -noabc | without it the worst setup slack fell from 0.78 to 0.23 ns (run `/tmp/flow/A`, otherwise the same) |
+| CORNERS | slow, fast | ss_100C_1v60 and ff_n40C_1v95, both repaired by the flow |
+| HOLD_SLACK_MARGIN | 0.1 ns | hold is repaired with some room at the fast corner |
+| CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.6 | |
+| OR_SEED | 1 | |
+
+The kit has no Liberty at 125 C. The slow library's 1.60 V lies 0.11 V below the lowest supply (1.71 V), which slows the cells more than the 25 C between 100 and 125 C.
+
+### Constraints
+
+`flow/constraint.sdc` holds three clocks, all asynchronous to each other (set_clock_groups), because every crossing goes through a two-flop synchroniser and the count crosses in Gray code.
+
+| Clock | Period | Reason |
+|---|---|---|
+| clk_ref | 20 ns | 50 MHz reference |
+| clk_div | 5 ns | 200 MHz, the port table's limit. The fastest divided clock that a search can make is band 15 at N = 10, 146 MHz at ff (1461.5 MHz ring reach, extracted ring, ring_tune in the CI run of 42dc4ce), so 200 MHz leaves a 37% margin |
+| slip | 20 ns | slip clocks its own toggle flop, at most once a reference cycle |
+
+Uncertainty is 0.2 ns for setup and 0.05 ns for hold. Derates of 5% apply to cells and wires, early (0.95) and late (1.05). rst_n, n_div and guard are asynchronous and enter synchronisers, so they get an input delay of 4 ns (a fifth of the reference period) against clk_ref, and 0 ns for hold. Outputs get 4 ns against clk_ref. pfd_en, hold, lock and ref_lost are gated by the watchdog in the divided domain, so they also get 1 ns against clk_div. Inputs are driven by a buf_2 and outputs carry 20 fF.
+
+### Results
+
+`flow/run.sh /tmp/flow/run1` on commit a7049f7, NUM_CORES = 2:
+
+| Figure | Value | Path |
+|---|---|---|
+| Cells after synthesis | 1509 (13 700 µm²) | |
+| Setup slack, worst | 0.78 ns, slow corner | ref_lost flop to the hold port, against clk_div |
+| Setup slack, clk_ref | 6.18 ns, slow corner | upper_count to trial, through the search decision |
+| Hold slack, worst | 0.12 ns, fast corner | removal of tick[3] after the reference reset synchroniser |
+| Router DRC, antenna, unrouted | 0, 0, 0 | |
+| Run time | 14.2 min (19.7 CPU min) | pin access twice (3.0 and 2.4 min) and detailed routing (5.2 min) lead |
+
+A separate check in OpenROAD with one corner loaded at a time (slow for setup, fast for hold, the final SDC and SPEF) gave the same 0.78 and 0.12 ns, and check_setup reported no unclocked register and no unconstrained endpoint.
+
+### Power
+
+`flow/power.tcl` loads the routed design with the typical Liberty (tt_025C_1v80) and the flow's SPEF and reports power at two rates. The activity is vectorless. A register of the reference domain toggles in a tenth of the reference cycles, one of the divided domain in a fifth of its own cycles (the mean over the bits of the 10-bit window counter), the gates take what OpenSTA propagates from the registers, and the inputs hold still. The clocks run at their full rate.
+
+| Rate | clk_ref | clk_div | Power |
+|---|---|---|---|
+| reference (locked) | 50 MHz | 50 MHz | 1.15 mW |
+| search (band 15, N = 10) | 50 MHz | 146 MHz | 1.53 mW |
+
+With the register outputs held still, the clock tree and the registers' clock pins alone take 0.86 mW at the reference rate, so the 0.3 mW that the power budget gives the logic cannot be met by this netlist without gating the clock of the search registers, which are idle while locked. `flow_report.logic_power_mw(folder, rate)` returns these figures from a finished run.
+
 ## Failures met
 
 **Lock from reset at 500 and 650 MHz on the first-cut sets.** With the first-cut sets, lock_typical_n10, lock_fast_n10 and lock_fast_n13 set cal_fail. Band 0 read 74 at vmid with a step of 7 counts at N = 10, so the search rejected it twice, because the first-cut bands reached 529 MHz at vint 0.4 V and no lower (band_range). The redesigned band DAC puts band 0 at 439.6 MHz at tt, and with the sets typed in again from the model bench all three cases pass.
