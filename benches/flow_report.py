@@ -9,7 +9,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUN_SCRIPT = ROOT / "flow" / "run.sh"
-FLOW_MINUTES = 40
+FLOW_MINUTES = 35
 
 STAGE = pathlib.Path("sky130hd", "catwalk_ctrl", "base")
 FINISH_REPORT = pathlib.Path("reports") / STAGE / "6_finish.rpt"
@@ -120,15 +120,22 @@ def violations(folder):
 
 
 # Power
-# power.tcl writes one report_power for each rate under a 'rate NAME' line.
+# power.tcl writes one report_power for each rate, under a 'rate NAME' line and a 'design STAGE'
+# line that names the database it read (6_final routed, 4_cts placed with its clock tree).
 
-def power_w(text, rate):
+def power_w(text, rate, design=None):
     blocks = re.split(r"^rate (\w+)\s*$", text, flags=re.M)
     named = dict(zip(blocks[1::2], blocks[2::2]))
     if rate not in named:
         raise ReportError(f"power report without rate {rate}")
+    block = named[rate]
+    stage = re.findall(r"^design (\w+)\s*$", block, re.M)
+    if len(stage) != 1:
+        raise ReportError(f"rate {rate} without one 'design' line")
+    if design is not None and stage[0] != design:
+        raise ReportError(f"rate {rate} was reported on {stage[0]}, not {design}")
     total = re.findall(r"^Total\s+(" + NUMBER + r")\s+(" + NUMBER + r")\s+(" + NUMBER + r")\s+("
-                       + NUMBER + r")\s+\S+%?\s*$", named[rate], re.M)
+                       + NUMBER + r")\s+\S+%\s*$", block, re.M)
     if len(total) != 1:
         raise ReportError(f"rate {rate} without one 'Total' line")
     internal, switching, leakage, whole = (float(value) for value in total[0])
@@ -137,18 +144,23 @@ def power_w(text, rate):
     return whole
 
 
-def logic_power_mw(folder, rate="search"):
-    """Power of the routed logic in mW at the typical corner, from a finished flow run in folder.
-    rate 'reference' has clk_div at 50 MHz (locked), 'search' at the highest searching rate."""
-    return 1e3 * power_w(read(folder, POWER_REPORT), rate)
+def logic_power_mw(folder, rate="reference", design=None):
+    """Power of the logic in mW at the typical corner, from a finished run of flow/run.sh in folder.
+    Rate 'reference' has clk_div at 50 MHz (locked), 'search' at 146 MHz (band 15, N = 10).
+    design, where given, is the database that the report must come from (6_final or 4_cts)."""
+    if rate not in RATES:
+        raise ValueError(f"rate is one of {', '.join(RATES)}")
+    return 1e3 * power_w(read(folder, POWER_REPORT), rate, design)
 
 
 # Running
 
-def run_flow(folder, minutes=FLOW_MINUTES):
-    """Runs flow/run.sh into folder; raises when the flow fails."""
+def run_flow(folder, stage="finish", minutes=FLOW_MINUTES):
+    """Runs flow/run.sh into folder, to the routed design (finish) or to the clock tree (cts).
+    Raises ReportError when the flow fails."""
     try:
-        result = subprocess.run(["sh", str(RUN_SCRIPT), str(folder)], cwd=ROOT, timeout=60 * minutes)
+        result = subprocess.run(["sh", str(RUN_SCRIPT), str(folder), stage], cwd=ROOT,
+                                timeout=60 * minutes)
     except subprocess.TimeoutExpired as error:
         raise ReportError(f"flow took over {minutes} minutes") from error
     if result.returncode != 0:
@@ -161,8 +173,8 @@ def figures(folder):
         "setup_slack_ns": worst_slack(finish, "max"),
         "hold_slack_ns": worst_slack(finish, "min"),
         "violations": violations(folder),
-        "power_reference_mw": logic_power_mw(folder, "reference"),
-        "power_search_mw": logic_power_mw(folder, "search"),
+        "power_reference_mw": logic_power_mw(folder, "reference", "6_final"),
+        "power_search_mw": logic_power_mw(folder, "search", "6_final"),
     }
 
 

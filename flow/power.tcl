@@ -1,10 +1,17 @@
-# Power of the routed catwalk_ctrl at the typical corner, at two clock rates
+# Power of catwalk_ctrl at the typical corner, at two clock rates
 set lib_dir $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 set report $::env(OUT)/power.rpt
 
-read_db $::env(RESULTS)/6_final.odb
+read_db $::env(RESULTS)/$::env(DESIGN).odb
 read_liberty $lib_dir/sky130_fd_sc_hd__tt_025C_1v80.lib
-read_spef $::env(RESULTS)/6_final.spef
+
+# Extracted wires after routing, the placement's estimate after the clock tree
+if { $::env(DESIGN) == "6_final" } {
+  read_spef $::env(RESULTS)/6_final.spef
+} else {
+  source $::env(PLATFORM_DIR)/setRC.tcl
+  estimate_parasitics -placement
+}
 
 set ref_mhz 50.0
 
@@ -24,6 +31,7 @@ proc rate_power {name div_mhz} {
 
   set channel [open $report a]
   puts $channel "rate $name"
+  puts $channel "design $::env(DESIGN)"
   close $channel
   report_power -digits 6 >> $report
 }

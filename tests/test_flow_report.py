@@ -140,6 +140,23 @@ def test_power_parts_must_add_up(run_folder):
         flow_report.logic_power_mw(run_folder, "reference")
 
 
+def test_power_of_another_stage_fails(run_folder):
+    report = run_folder / flow_report.POWER_REPORT
+    report.write_text(report.read_text().replace("design 6_final", "design 4_cts"))
+    assert flow_report.logic_power_mw(run_folder, "search") == pytest.approx(1.600006)
+    with pytest.raises(flow_report.ReportError):
+        flow_report.logic_power_mw(run_folder, "search", "6_final")
+    with pytest.raises(flow_report.ReportError):
+        flow_report.figures(run_folder)
+
+
+def test_power_without_design_line_fails(run_folder):
+    report = run_folder / flow_report.POWER_REPORT
+    report.write_text(report.read_text().replace("design 6_final\n", "", 1))
+    with pytest.raises(flow_report.ReportError):
+        flow_report.logic_power_mw(run_folder, "reference")
+
+
 def test_power_rate_missing_fails(run_folder):
     report = run_folder / flow_report.POWER_REPORT
     report.write_text(report.read_text().split("rate search")[0])
