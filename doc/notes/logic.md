@@ -185,7 +185,9 @@ A separate check in OpenROAD with one corner loaded at a time (slow for setup, f
 | reference (locked) | 50 MHz | 50 MHz | 1.15 mW |
 | search (band 15, N = 10) | 50 MHz | 146 MHz | 1.53 mW |
 
-With the register outputs held still, the clock tree and the registers' clock pins alone take 0.86 mW at the reference rate, so the 0.3 mW that the power budget gives the logic cannot be met by this netlist without gating the clock of the search registers, which are idle while locked. `flow_report.logic_power_mw(folder, rate)` returns these figures from a finished run.
+With the register outputs held still, the clock tree and the registers' clock pins alone take 0.86 mW at the reference rate, so the 0.3 mW that the power budget gives the logic cannot be met by this netlist without gating the clock of the search registers, which are idle while locked.
+
+`flow_report.logic_power_mw(folder, rate)` returns these figures from a finished run. `flow/run.sh OUT cts` stops after clock tree synthesis and takes the power with the placement's parasitic estimate instead of the routed SPEF. It took 1.4 min on one core (`/tmp/flow/cts1`) and gave 1.17 and 1.55 mW, 1.2% and 1.3% above the routed figures, because the same netlist and clock tree are loaded and only the wires differ.
 
 ## Failures met
 
