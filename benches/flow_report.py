@@ -2,6 +2,7 @@
 """Flow bench: catwalk_ctrl through the stock OpenROAD flow, read back from the flow's reports."""
 
 import argparse
+import os
 import pathlib
 import re
 import subprocess
@@ -186,9 +187,10 @@ def main():
 
     if arguments.folder:
         folder = pathlib.Path(arguments.folder)
-    else:
-        import os
+    elif "SIGNOFF_DIR" in os.environ:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "flow"
+    else:
+        parser.error("give a folder, or run under signoff with SIGNOFF_DIR set")
 
     try:
         if not arguments.read_only:
