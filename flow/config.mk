@@ -20,7 +20,8 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.6
+# A looser placement than the default 0.6 leaves the detailed router fewer violations to mend
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.45
 
 export OR_SEED = 1
