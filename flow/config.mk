@@ -10,10 +10,10 @@ export VERILOG_FILES = $(RTL_DIR)/catwalk_ctrl.sv $(RTL_DIR)/catwalk_pump_table.
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)constraint.sdc
 
-# Without -noabc the adders map to slow ripple chains on sky130hd
+# abc's mapping left less setup slack on the divided clock (logic notes)
 export SYNTH_ARGS = -noabc
 
-# Slow and fast library corners, repaired both
+# Slow and fast library corners, both repaired
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib

@@ -125,7 +125,7 @@ failures = 0 and unknown_outputs = 0, and the same run on the merged analog stat
 
 ## Stock flow
 
-`flow/run.sh OUT` takes catwalk_ctrl and its pump table through the kit's stock OpenROAD flow (OpenROAD-flow-scripts on sky130hd, `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish`) and writes every product under OUT. It then runs `flow/power.tcl` on the routed design. The command bench `flow` (`benches/flow_report.py`) runs it into `$SIGNOFF_DIR/flow` and reads three figures back from the flow's own files. A failed flow, a missing report or a line that does not parse makes the bench exit non-zero.
+`flow/run.sh OUT` takes catwalk_ctrl and its pump table through the kit's stock OpenROAD flow (OpenROAD-flow-scripts on sky130hd, `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish`) and writes every product under OUT. It then runs `flow/power.tcl` on the routed design. The command bench `flow` (`benches/flow_report.py`) runs it into `$SIGNOFF_DIR/flow` and reads its figures back from the flow's own files. A failed flow, a missing report or a line that does not parse makes the bench exit non-zero.
 
 | Figure | Read from |
 |---|---|
@@ -141,13 +141,13 @@ report_checks shows every path group at its worst corner, so the lowest slack in
 | Setting | Value | Reason |
 |---|---|---|
 | SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog |
-| SYNTH_ARGS | -noabc | without it the worst setup slack fell from 0.78 to 0.23 ns (run `/tmp/flow/A`, otherwise the same) |
+| SYNTH_ARGS | -noabc | without it the worst setup slack fell from 0.78 to 0.23 ns (run `/tmp/flow/A` against `/tmp/flow/run1`, both at 40% utilisation) |
 | CORNERS | slow, fast | ss_100C_1v60 and ff_n40C_1v95, both repaired by the flow |
 | HOLD_SLACK_MARGIN | 0.1 ns | hold is repaired with some room at the fast corner |
-| CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.6 | |
+| CORE_UTILIZATION, PLACE_DENSITY | 35%, 0.45 | the looser placement cut the run by 15% (below) |
 | OR_SEED | 1 | |
 
-The kit has no Liberty at 125 C. The slow library's 1.60 V lies 0.11 V below the lowest supply (1.71 V), which slows the cells more than the 25 C between 100 and 125 C.
+The kit has no Liberty at 125 C. The slow library stands at 100 C and 1.60 V, which is 0.11 V below the lowest supply (1.71 V).
 
 ### Constraints
 
@@ -163,31 +163,33 @@ Uncertainty is 0.2 ns for setup and 0.05 ns for hold. Derates of 5% apply to cel
 
 ### Results
 
-`flow/run.sh /tmp/flow/run1` on commit a7049f7, NUM_CORES = 2:
+`signoff sim signoff/catwalk.toml flow --out /tmp/flow/flow-run` on commit 5ab4bd3, NUM_CORES = 2:
 
 | Figure | Value | Path |
 |---|---|---|
 | Cells after synthesis | 1509 (13 700 µm²) | |
-| Setup slack, worst | 0.78 ns, slow corner | ref_lost flop to the hold port, against clk_div |
-| Setup slack, clk_ref | 6.18 ns, slow corner | upper_count to trial, through the search decision |
-| Hold slack, worst | 0.12 ns, fast corner | removal of tick[3] after the reference reset synchroniser |
+| Setup slack, worst | 0.79 ns, slow corner | ref_lost flop to the hold port, against clk_div |
+| Setup slack, clk_ref | 5.99 ns, slow corner | upper_count to trial, through the search decision |
+| Hold slack, worst | 0.08 ns, fast corner | removal of hold_ref after the reference reset synchroniser |
 | Router DRC, antenna, unrouted | 0, 0, 0 | |
-| Run time | 14.2 min (19.7 CPU min) | pin access twice (3.0 and 2.4 min) and detailed routing (5.2 min) lead |
+| Run time | 10.1 min (16.0 CPU min), the flow itself 9.2 min | detailed routing 5.8 min and global routing 2.1 min lead, each with a pin access pass |
 
-A separate check in OpenROAD with one corner loaded at a time (slow for setup, fast for hold, the final SDC and SPEF) gave the same 0.78 and 0.12 ns, and check_setup reported no unclocked register and no unconstrained endpoint.
+A separate check in OpenROAD with one corner loaded at a time (the final SDC and SPEF) gave 0.79 ns for setup at the slow corner and 0.088 ns for hold at the fast one, and check_setup reported no unclocked register and no unconstrained endpoint.
+
+The run time depends on the load of the machine. The same configuration took 16.1 min on one core with other flows running beside it (`/tmp/flow/E`), against 19.0 min at 40% utilisation and density 0.6 (`/tmp/flow/D`). At 25% utilisation with density 0.6 (`/tmp/flow/B`) it took 18.6 min, because the density, not the die, sets how closely the cells sit. Leaving out the complex gates (a2111, o311, mux2i and the like) cut the unique instance patterns from 159 to 116 but gave the router more violations at the start (825 against 591), so we dropped it.
 
 ### Power
 
-`flow/power.tcl` loads the routed design with the typical Liberty (tt_025C_1v80) and the flow's SPEF and reports power at two rates. The activity is vectorless. A register of the reference domain toggles in a tenth of the reference cycles, one of the divided domain in a fifth of its own cycles (the mean over the bits of the 10-bit window counter), the gates take what OpenSTA propagates from the registers, and the inputs hold still. The clocks run at their full rate.
+From the same run, `flow/power.tcl` loads the routed design with the typical Liberty (tt_025C_1v80) and the flow's SPEF and reports power at two rates. The activity is vectorless. A register of the reference domain toggles in a tenth of the reference cycles, one of the divided domain in a fifth of its own cycles (the mean over the bits of the 10-bit window counter), the gates take what OpenSTA propagates from the registers, and the inputs hold still. The clocks run at their full rate.
 
 | Rate | clk_ref | clk_div | Power |
 |---|---|---|---|
-| reference (locked) | 50 MHz | 50 MHz | 1.15 mW |
-| search (band 15, N = 10) | 50 MHz | 146 MHz | 1.53 mW |
+| reference (locked) | 50 MHz | 50 MHz | 1.13 mW |
+| search (band 15, N = 10) | 50 MHz | 146 MHz | 1.51 mW |
 
-With the register outputs held still, the clock tree and the registers' clock pins alone take 0.86 mW at the reference rate, so the 0.3 mW that the power budget gives the logic cannot be met by this netlist without gating the clock of the search registers, which are idle while locked.
+With the register outputs held still, the clock tree and the registers' clock pins alone take 0.86 mW at the reference rate (run `/tmp/flow/run1` at 40% utilisation), so the 0.3 mW that the power budget gives the logic cannot be met by this netlist without gating the clock of the search registers, which are idle while locked.
 
-`flow_report.logic_power_mw(folder, rate)` returns these figures from a finished run. `flow/run.sh OUT cts` stops after clock tree synthesis and takes the power with the placement's parasitic estimate instead of the routed SPEF. It took 1.4 min on one core (`/tmp/flow/cts1`) and gave 1.17 and 1.55 mW, 1.2% and 1.3% above the routed figures, because the same netlist and clock tree are loaded and only the wires differ.
+`flow_report.logic_power_mw(folder, rate)` returns these figures from a finished run. `flow/run.sh OUT cts` stops after clock tree synthesis and takes the power with the placement's parasitic estimate instead of the routed SPEF. It took 1.5 min on one core (`/tmp/flow/cts2`) and gave 1.15 and 1.53 mW, 1.8% and 1.7% above the routed figures, because the same netlist and clock tree are loaded and only the wires differ (hold repair after the tree adds a few buffers as well).
 
 ## Failures met
 
