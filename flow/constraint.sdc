@@ -2,9 +2,9 @@
 current_design catwalk_ctrl
 
 # Clocks
-# clk_div is fastest while searching at N = 10 on band 15, which the extracted ring puts at
-# 146 MHz at ff (1461.5 MHz ring reach). We time it at 200 MHz, 37% above that, the rate the
-# control-logic port table allows.
+# clk_div is fastest while searching at N = 10 on band 15: 146 MHz at ff, from the extracted
+# ring's 1461.5 MHz reach (ring_tune, CI run of 42dc4ce). We time it at 200 MHz, 37% above that,
+# the rate that the control-logic port table allows.
 set ref_period 20.0
 set div_period 5.0
 create_clock -name clk_ref -period $ref_period [get_ports clk_ref]
