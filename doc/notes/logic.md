@@ -163,7 +163,7 @@ Uncertainty is 0.2 ns for setup and 0.05 ns for hold. Derates of 5% apply to cel
 
 ### Results
 
-`signoff sim signoff/catwalk.toml flow --out /tmp/flow/flow-run` on commit 5ab4bd3, NUM_CORES = 2:
+`signoff sim signoff/catwalk.toml flow --out /tmp/flow/flow-run` on commit 5ab4bd3, NUM_CORES = 2. A second run on commit d8fd8df (`/tmp/flow/flow-run2`, 10.4 min) gave the same figures.
 
 | Figure | Value | Path |
 |---|---|---|
