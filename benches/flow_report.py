@@ -10,7 +10,6 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUN_SCRIPT = ROOT / "flow" / "run.sh"
-FLOW_MINUTES = 35
 
 STAGE = pathlib.Path("sky130hd", "catwalk_ctrl", "base")
 FINISH_REPORT = pathlib.Path("reports") / STAGE / "6_finish.rpt"
@@ -156,14 +155,11 @@ def logic_power_mw(folder, rate="reference", design=None):
 
 # Running
 
-def run_flow(folder, stage="finish", minutes=FLOW_MINUTES):
+def run_flow(folder, stage="finish", cores=None):
     """Runs flow/run.sh into folder, to the routed design (finish) or to the clock tree (cts).
-    Raises ReportError when the flow fails."""
-    try:
-        result = subprocess.run(["sh", str(RUN_SCRIPT), str(folder), stage], cwd=ROOT,
-                                timeout=60 * minutes)
-    except subprocess.TimeoutExpired as error:
-        raise ReportError(f"flow took over {minutes} minutes") from error
+    Raises ReportError when the flow fails. The bench's own time limit in signoff stops a hung flow."""
+    environment = dict(os.environ, **({"NUM_CORES": str(cores)} if cores else {}))
+    result = subprocess.run(["sh", str(RUN_SCRIPT), str(folder), stage], cwd=ROOT, env=environment)
     if result.returncode != 0:
         raise ReportError(f"flow/run.sh exited with {result.returncode}")
 

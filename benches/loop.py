@@ -16,6 +16,7 @@ import numpy
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import fitted  # noqa: E402
+import flow_report  # noqa: E402
 import measure  # noqa: E402
 import model_bench  # noqa: E402
 import ngspice  # noqa: E402
@@ -312,6 +313,16 @@ def measure_blocks(folder, header, cells, vdd):
         return None, str(error)
 
 
+def logic_power(folder):
+    """The control logic's power in lock (clk_div at the reference rate) from the stock flow stopped
+    after the clock tree, or the reason it failed."""
+    try:
+        flow_report.run_flow(folder / "flow", stage="cts", cores=1)
+        return flow_report.logic_power_mw(folder / "flow", "reference", "4_cts"), None
+    except (flow_report.ReportError, OSError) as error:
+        return None, str(error)
+
+
 def model_step(folder, n_div, band, vint, codes, free_hz):
     try:
         return model_bench.step_response(folder / "model_params.json", folder / "model", n_div, band, vint,
@@ -320,11 +331,18 @@ def model_step(folder, n_div, band, vint, codes, free_hz):
         raise SystemExit(f"loop: the model's step response failed: {error}")
 
 
-def print_locked(locked, view):
+def print_locked(locked, view, logic):
     print(f"transistor_count_min = {min(locked['counts'])}")
     print(f"transistor_count_max = {max(locked['counts'])}")
-    print("* power and spur over the last ten reference cycles; the logic is not in the transistor netlist")
-    print(f"power_mw = {locked['power'] * 1e3:.3f}")
+    print("* power over the last ten reference cycles on transistors, and the logic's from the stock flow stopped after "
+          "the clock tree (typical library, clk_div at the reference rate, vectorless activity)")
+    print(f"transistor_power_mw = {locked['power'] * 1e3:.3f}")
+    logic_mw, logic_failure = logic
+    if logic_failure is None:
+        print(f"logic_power_mw = {logic_mw:.3f}")
+        print(f"power_mw = {locked['power'] * 1e3 + logic_mw:.3f}")
+    else:
+        print(f"* the flow gave no logic power ({logic_failure}), so power_mw is not printed")
     print(f"* spur at the ring's differential output, {view}")
     if locked["spur"] is not None:
         print(f"spur_dbc = {locked['spur']:.2f}")
@@ -344,7 +362,7 @@ def whole(bench, folder, header, cells, vdd, n_div, band, vint, codes, view):
     """Every block on transistors from the step until lock: make loop, and any corner under 30 minutes."""
     parameters, model_failure = measure_blocks(folder, header, cells, vdd)
     started = cpu_minutes()
-    enable_at, run = bench.whole_run(band, vint, codes)
+    (enable_at, run), logic = in_parallel((bench.whole_run, (band, vint, codes)), (logic_power, (folder,)))
     run_minutes = cpu_minutes() - started
     time = run["time"]
     free_hz = measure.frequency(time, run["v(xtop.clk)"], vdd / 2, enable_at - FREE_RUN / 2, enable_at)
@@ -357,7 +375,7 @@ def whole(bench, folder, header, cells, vdd, n_div, band, vint, codes, view):
     print_settled("", record)
     print(f"lock_error_ps = {record['lock_error'] * 1e12:.2f}")
     print(f"vint_final_v = {locked['vint_final']:.4f}")
-    print_locked(locked, view)
+    print_locked(locked, view, logic)
     print(f"transistor_vint_change_mv = {correction(run, enable_at) * 1e3:.3f}")
     print(f"guard_high_v = {float(numpy.max(run['v(guard)'][time > 10e-9])):.3f}")
     sys.stdout.flush()
@@ -378,9 +396,10 @@ def two_runs(bench, folder, header, cells, vdd, n_div, band, vint, codes, view):
     ring bench at this corner, beside two short transistor runs of ten reference cycles each, one
     started in lock and one with the reference EARLY ahead."""
     started = cpu_minutes()
-    (parameters, model_failure), free = in_parallel(
+    (parameters, model_failure), free, logic = in_parallel(
         (measure_blocks, (folder, header, cells, vdd)),
-        (bench.free_pass, ("free", band, vint, codes)))
+        (bench.free_pass, ("free", band, vint, codes)),
+        (logic_power, (folder,)))
     if model_failure is not None:
         raise SystemExit(f"loop: the block benches failed, so the oscillator can't be fitted ({model_failure})")
 
@@ -424,7 +443,7 @@ def two_runs(bench, folder, header, cells, vdd, n_div, band, vint, codes, view):
     print(f"f_free_mhz = {free['hertz'] / 1e6:.3f}")
     print(f"lock_error_ps = {held['lock_error'] * 1e12:.2f}")
     print(f"vint_final_v = {locked['vint_final']:.4f}")
-    print_locked(locked, view)
+    print_locked(locked, view, logic)
     print(f"transistor_vint_change_mv = {correction(step_run, step_enable) * 1e3:.3f}")
     print(f"guard_high_v = {float(max(numpy.max(run['v(guard)'][run['time'] > 10e-9]) for run in (lock_run, step_run))):.3f}")
     print(f"* settling run: bias, band DAC, converters, PFD and pumps on transistors; ring, d2c and divider fitted to the "

@@ -118,6 +118,57 @@ The ss run met the lock row by only 8 ps. Its error was still decaying with a ti
 
 The ff run was stopped to free the machine for CI, whose figures are in the README.
 
+## Back to two runs
+
+On the extracted ring the whole run took 49.0, 43.8 and 73.2 CPU minutes at tt, ss and ff in the CI
+run of 42dc4ce, and that CI took 136 minutes on a clean clone, above the 120 minutes that CI is
+given. Every corner was above the 30 minutes after which the specification lets two runs serve, so
+the bench now runs the fitted two-run procedure at every corner (How the bench runs, above).
+
+The first cut of the fitted run (next section) ran its stand-in ring at the ring's own frequency, so
+the simulator still took steps of a few picoseconds and the run cost as much as the whole one. The
+new stand-in runs at the divided rate. Its phase is a quadrature pair at f/N, the d2c squares it and
+the divider passes it on, so nothing in the settling run moves faster than the PFD's pulses and the
+run takes a 100 ps step. At tt the 1.5 µs settling run took 8.5 minutes against 41.6 for the whole
+run (`signoff sim signoff/catwalk.toml loop`, machine shared with other runs).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| f_free_mhz (transistors) | 800.39 | 800.07 | 799.34 |
+| lock_error_ps (locked, transistors) | 65.78 (before the edge fix) | 39.06 | 28.30 |
+| power_mw (locked, transistors, logic not included) | 9.547 | 8.328 | 10.912 |
+| spur_dbc (locked, extracted ring) | −65.88 | −77.19 | −51.47 |
+| transistor_count_min, _max (locked) | 16, 16 | 16, 16 | 16, 16 |
+| transistor_vint_change_mv (step) | 7.317 | 6.570 | 9.325 |
+| agreement_pct (step against model) | 1.79 | 2.48 | 1.08 |
+| settle_us (settling) | 0.902 | 0.802 | 0.682 |
+| settling_lock_error_ps (settling) | 36.52 | 46.37 | 14.13 |
+| settling_agreement_pct (settling against model) | 3.38 | 2.10 | 2.01 |
+| cpu_minutes (bench, all runs) | 46.35 | 40.01 | 56.85 |
+| wall time of the bench | 21 min | 27 min | 27 min |
+
+The tt column comes from /tmp/lp/tt, run before the edge fix below, ss from /tmp/lp/ss after it and
+ff from /tmp/lp/ff2 after the second scaling below. The machine carried four other workloads, so the
+times are high. The whole runs of the CI run of 42dc4ce settled at 0.862, 0.902 and 0.682 µs, and
+the settling runs give 0.902, 0.802 and 0.682 µs. At ff the settling run's phase error stays within
+10 ps of the whole run's over the whole record.
+
+Two things went wrong on the way.
+
+- The locked run at tt began at −60 ps and took most of its ten cycles to come in. The reference
+  source crosses mid-supply half an edge (50 ps) after its delay, which the placement left out, so
+  every run's reference came 50 ps late (the whole runs of 42dc4ce began at 2941 to 2954 ps for a
+  3 ns step). The placement now takes the half edge off. The ss locked run then began at −2.7 ps.
+- The first ff settling run settled at 0.862 µs against the whole run's 0.682 µs, with 12.5% between
+  it and the model. Its oscillator ran 0.5% fast, because the fitted deck drew 441.8 µA at isum
+  where the transistor pass drew 439.3 µA, so the loop had a frequency step to correct as well. The
+  table is now scaled twice: once at the transistor pass's tail current, then again from a trial
+  free pass of the fitted deck, so that its free-running frequency equals the transistor pass's
+  (settling_free_ratio, 0.99997 at ff). The stand-in also reads the diode's channel current alone,
+  no longer the current that charges isum's capacitance.
+
+`make loop` runs the whole transistor loop as before.
+
 ## The whole loop fits in one run
 
 The first bench ran a fitted settling run of 3.2 µs (ring, d2c and divider replaced by stand-ins
