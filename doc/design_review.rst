@@ -151,10 +151,14 @@ Findings
        transistor netlist runs at 0.8 to 1.2 s a nanosecond. The fitted run was no cheaper, and CI
        failed when the loop bench at ff passed its 45-minute limit.
      - high
-     - The loop bench runs the whole transistor loop (100 ns free, 3 ns step) at every corner, and the
-       fitted run is dropped.
-     - ``loop`` bench: lock_typical and lock rows from the whole run, agreement against the model from
-       the same start. ``cpu_minutes`` is printed at every corner.
+     - The loop bench ran the whole transistor loop (100 ns free, 3 ns step) at every corner, and the
+       fitted run was dropped. On the extracted ring the whole run took 44 to 73 CPU minutes a corner
+       and CI passed its 120 minutes, so the bench now runs the fitted two-run procedure at every
+       corner, with the fitted oscillator at the divided rate so that its settling run costs about a
+       fifth of the whole run. ``make loop`` keeps the whole run.
+     - ``loop`` bench: lock_typical, lock, power, spur and the divider count from ten transistor cycles
+       started in lock, the correction sign and agreement from ten transistor cycles after the 3 ns
+       step, settling from the fitted run. ``cpu_minutes`` is printed at every corner.
    * - T3
      - The drift allocation counted half the drift. A die calibrated at −40 C and 1.71 V and run at
        125 C and 1.89 V needs the whole drift from one band, about 24% against ±14%.

@@ -128,7 +128,8 @@ The other targets that the specification names (`make hold`, `make rnm`, `make b
 
 | Bench | Kind | What it runs | Prints |
 |---|---|---|---|
-| loop | command (`benches/loop.py loop`) | block figures, presets from tuning runs of the chain, then the whole transistor loop: 100 ns with the PFD off, then the reference 3 ns early for 1.4 µs at a 25 ps step; the model from the same start | lock_error_ps, settle_us, power_mw, spur_dbc, agreement_pct, cpu_minutes |
+| loop | command (`benches/loop.py loop`) | presets from tuning runs of the chain, then block figures beside a 100 ns free pass on transistors and the stock flow to the clock tree, then three runs side by side: twelve reference cycles on transistors started in lock and again with the reference 3 ns early, and a 1.4 µs settling run with the ring, d2c and divider fitted to the ring bench; the model from the same step | lock_error_ps, power_mw, transistor_power_mw, logic_power_mw, spur_dbc, agreement_pct, settle_us, settling_lock_error_ps, cpu_minutes |
+| flow | command, no corner (`benches/flow_report.py`) | `flow/run.sh`: catwalk_ctrl through the stock OpenROAD flow on sky130hd, slow and fast library corners with a 5% derate, then its power at the typical corner | setup_slack_ns, hold_slack_ns, violations, power_reference_mw, power_search_mw |
 | model | command (`benches/loop.py model`) | block figures at the corner (`benches/blocks.py`), the model from reset at every N, tones for the closed-loop transfer, the noise decks and `model/noise.py` | peaking_db, bandwidth_mhz, lock_time_us for N = 10 to 16, jitter_ps |
 | logic | command, no corner | Verilator bench of catwalk_ctrl closed around the model with the sets in `tests/cases/`, and the Icarus reset test | failures, unknown_outputs |
 | temperature | command | the chain at the four corners of −40 and 125 C by 1.71 and 1.89 V, band picked as the search would, vint found at the opposite corner | vint_margin_v for N = 10, 13, 16 |
@@ -148,8 +149,9 @@ PFD, divider and spine. Every bench input passes through a kit clock buffer from
 100 ps edges. In the loop run the controller's outputs are static levels: band and vint from the
 presets, ip_code and ii_code from the register block of catwalk_ctrl (read through
 `benches/pump_codes.py`), guard_en low, and guard_clr high for the first 5 ns, as the controller does
-in reset. The power figure leaves the logic out, which is not in the transistor netlist (budget
-0.3 mW). `CATWALK_BEHAVIOURAL=pfd,ring make loop` swaps named blocks for the bring-up stand-ins in
+in reset. The logic is not in the transistor netlist, so power_mw adds the logic's power in lock
+(clk_div at 50 MHz) from the stock flow stopped after the clock tree (`flow/run.sh OUT cts`, typical
+library, vectorless activity) to the transistor run's supply power, and prints both parts. `CATWALK_BEHAVIOURAL=pfd,ring make loop` swaps named blocks for the bring-up stand-ins in
 `benches/behavioural.spice`, which are never part of the product.
 
 ## Control logic

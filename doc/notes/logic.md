@@ -202,3 +202,11 @@ With the register outputs held still, the clock tree and the registers' clock pi
 **Watchdog on the limit.** With a threshold of 29 quiet cycles, hold came exactly 32 divided cycles after the first missing edge, which left no room for the synchroniser's phase. The threshold is now 28, and hold comes after 31 cycles.
 
 **Repeated search near the end-code limit.** A target 3.4 counts beyond band 0 with a 6-count step sits at the acceptance limit, so the count error decides. In a sweep of reference phases at N = 11 on the first-cut typical set (not a bench case) two of seven runs rejected the first search and locked after the second at 23 µs. This is how the rule is meant to behave, and it costs one search.
+
+## Parameter sets from the extracted ring
+
+The logic bench's sets in `tests/cases/` still hold the block figures of the schematic ring (commit 49a35ea). We typed in the loop bench's block figures on the extracted ring at tt, ss and ff (runs /tmp/lp/tt, /tmp/lp/ss and /tmp/lp/ff2, rounded to four digits) and ran `signoff sim signoff/catwalk.toml logic`. Every case passed but ring_2pct_short_after_lock, which failed on "cal_fail set".
+
+The case scales the ring so that the upper of the two bands around 800 MHz (band 9, where the search locks on band 8) reaches 2% short of 800 MHz, and it takes that band's reach with vint at the supply and the proportional path just under the slip threshold (`top_frequency` in `benches/logic.py`). On the extracted ring's table that reach is 1158 MHz, so the ring is scaled to 0.68. Every band then reads below 800 MHz at vmid, the new search finds no band, and the controller sets cal_fail, which is what it should do for such a ring. The case itself expects a new search that succeeds.
+
+The case needs a shortfall that leaves a higher band within reach (the band it locked on, and vint's working range up to 1.3 V), and that change is not made yet. Until it is, the sets stay those of the schematic ring, and the item stands in the pending list (logic_sets).
