@@ -6,6 +6,20 @@ PYTHON ?= python3
 CORNER ?= tt
 TEMP ?=
 N ?= 16
+SAMPLES ?= 0
+RUN_FOLDER ?= build/signoff
+RUN_NAME ?=
+SIM := signoff sim signoff/catwalk.toml
+AT_TEMP = $(if $(TEMP),--at temp=$(TEMP))
+
+# CORNER, TEMP and N are checked before anything is built, so a bad value writes nothing
+RUN_GOALS := loop hold rnm budget datasheet
+ifneq ($(filter $(RUN_GOALS),$(MAKECMDGOALS)),)
+ARGUMENT_ERROR := $(shell $(PYTHON) benches/targets.py check --corner '$(CORNER)' --temp '$(TEMP)' --n '$(N)' 2>&1 || echo failed)
+ifneq ($(strip $(ARGUMENT_ERROR)),)
+$(error make $(filter $(RUN_GOALS),$(MAKECMDGOALS)): $(firstword $(filter-out failed,$(ARGUMENT_ERROR))) $(wordlist 2,100,$(filter-out failed,$(ARGUMENT_ERROR))))
+endif
+endif
 
 CELLS := bias pfd cp_prop cp_int vtoi_prop vtoi_int band_dac ring d2c divider spine
 SCHEMATICS := $(wildcard cells/*.sch)
@@ -49,16 +63,32 @@ test: netlists ring-gds pytest signoff pending
 
 # one corner of the transistor loop; CATWALK_BEHAVIOURAL=ring,divider swaps in stand-ins for bring-up
 loop: netlists ring-gds
-	CATWALK_N=$(N) signoff sim signoff/catwalk.toml loop --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) \
-	  --out build/signoff/loop-$(CORNER)$(TEMP)-n$(N)
+	CATWALK_N=$(N) $(SIM) loop --corner $(CORNER) $(AT_TEMP) --out build/signoff/loop-$(CORNER)$(TEMP)-n$(N)
+
+# holdover bench at one corner, both pumps; SAMPLES=8 adds the mismatch draws of the sign-off row
+hold: netlists ring-gds
+	$(SIM) holdover --corner $(CORNER) $(AT_TEMP) --samples $(SAMPLES) --out build/signoff/hold-$(CORNER)$(TEMP)
+	@$(PYTHON) benches/targets.py hold build/signoff/hold-$(CORNER)$(TEMP)
+
+# block benches at one corner, then the real-number model at every N
+rnm: netlists ring-gds
+	$(SIM) model --corner $(CORNER) $(AT_TEMP) --out build/signoff/rnm-$(CORNER)$(TEMP)
+	@$(PYTHON) benches/targets.py rnm build/signoff/rnm-$(CORNER)$(TEMP)
 
 # every block bench at the four crossings of the ranges, outside CI (doc/crossings.md)
 CROSSING_BENCHES := bias_op pfd_step pump_prop pump_int vtoi_prop_dc vtoi_int_dc vtoi_int_settle band_dac_dc ring_tune d2c_duty divider_count spine model
 crossings: netlists ring-gds
 	$(PYTHON) benches/crossings.py $(CROSSING_BENCHES) --out build/crossings
 
-hold rnm budget datasheet:
-	@echo "make $@: not built yet; it stands in signoff/pending"; exit 2
+# phase noise by source with the jitter estimate, and power by block
+budget: netlists ring-gds
+	$(SIM) budget --corner $(CORNER) $(AT_TEMP) --out build/signoff/budget-$(CORNER)$(TEMP)
+	@$(PYTHON) benches/targets.py budget build/signoff/budget-$(CORNER)$(TEMP)
+
+# doc/datasheet.md from a sign-off run's tables, for example
+# make datasheet RUN_FOLDER=/tmp/ci3/main/build/signoff RUN_NAME="CI run of 42dc4ce"
+datasheet:
+	$(PYTHON) doc/datasheet.py $(RUN_FOLDER) $(if $(RUN_NAME),--name '$(RUN_NAME)') --out doc/datasheet.md
 
 clean:
 	rm -rf build

@@ -1,0 +1,238 @@
+#!/usr/bin/env python3
+"""Budget bench: phase noise by source with the random jitter estimate, and power by block, at one corner."""
+
+import os
+import pathlib
+import re
+import sys
+import time as clock
+
+import numpy
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+import blocks  # noqa: E402
+import loop  # noqa: E402
+import measure  # noqa: E402
+import noise  # noqa: E402
+import noise_blocks  # noqa: E402
+import params  # noqa: E402
+import pump_codes  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+TOP = ROOT / "top/catwalk_top.spice"
+CHAIN = ROOT / "top/catwalk_chain.spice"
+REFERENCE_HZ = 50e6
+PERIOD = 1 / REFERENCE_HZ
+N_DIV = 16
+
+# Power run: the PFD is enabled 20 ns after the operating point, at whatever phase the divider has,
+# and the supplies are averaged over the last five reference cycles. The loop is still acquiring
+# then, so the PFD and pump figures hold wider pulses than in lock.
+ENABLE_AT = 20e-9
+AVERAGE_FROM = 60e-9
+RUN_LENGTH = 160e-9
+STEP = 25e-12
+
+# architecture's allocation at 800 MHz, tt (mW), by the rows printed below
+ALLOCATION = {"bias": 0.2, "band DAC and converters": 0.9, "ring": 4.5, "d2c": 0.6, "pumps": 0.5, "PFD": 0.2,
+              "divider": 0.8, "spine with its tap loads": 6.5, "logic": 0.3}
+ROWS = {"bias": ["bias"], "band DAC and converters": ["band_dac", "vtoi_prop", "vtoi_int"], "ring": ["ring"],
+        "d2c": ["d2c"], "pumps": ["cp_prop", "cp_int"], "PFD": ["pfd"], "divider": ["divider"],
+        "spine with its tap loads": ["spine"]}
+
+
+class BudgetError(RuntimeError):
+    pass
+
+
+# the top level with one supply meter per block
+
+def logical_lines(text):
+    """SPICE lines with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+def subcircuit(text, name):
+    """(ports, body lines) of one .subckt in a file."""
+    lines = logical_lines(text)
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            body = []
+            for inner in lines[index + 1:]:
+                if inner.split()[:1] and inner.split()[0].lower() == ".ends":
+                    return words[2:], body
+                body.append(inner)
+            raise BudgetError(f"no .ends for {name}")
+    raise BudgetError(f"no .subckt {name}")
+
+
+def metered_top(top_text, chain_text):
+    """catwalk_top_metered: catwalk_top with the chain opened and each block on its own supply
+    meter (vmeter_BLOCK, a 0 V source from vdd), so that i(v.XTOP.vmeter_BLOCK) is its supply current."""
+    ports, body = subcircuit(top_text, "catwalk_top")
+    chain_ports, chain_body = subcircuit(chain_text, "catwalk_chain")
+    lines, meters = [], []
+    for line in body:
+        words = line.split()
+        if not words or words[0].startswith("*") or not words[0].lower().startswith("x"):
+            if words and not words[0].startswith("*") and not words[0].lower().startswith(("v", ".")):
+                raise BudgetError(f"catwalk_top holds a line that the meters do not cover: {line}")
+            lines.append(line)
+            continue
+        if words[-1].lower() == "catwalk_chain":
+            # the chain's ports carry the same names as the top's nets, so it is opened in place
+            if [word.lower() for word in words[1:-1]] != [port.lower() for port in chain_ports]:
+                raise BudgetError("the chain instance does not use the chain's port names, so it can't be opened")
+            inner = [entry for entry in chain_body if entry.split()[:1] and not entry.split()[0].startswith("*")]
+        else:
+            inner = [line]
+        for entry in inner:
+            parts = entry.split()
+            if parts[0].lower().startswith("x"):
+                if parts[1].lower() != "vdd":
+                    raise BudgetError(f"{parts[0]} does not take vdd as its first port")
+                block = parts[-1].lower()
+                meters.append(block)
+                parts[1] = f"vdd_{block}"
+                lines.append(f"vmeter_{block} vdd vdd_{block} 0")
+            elif parts[0].lower().startswith("v"):
+                pass
+            else:
+                raise BudgetError(f"the chain holds a line that the meters do not cover: {entry}")
+            lines.append(" ".join(parts))
+    if len(set(meters)) != len(meters):
+        raise BudgetError("two instances of one block in the top level")
+    text = "\n".join([f".subckt catwalk_top_metered {' '.join(ports)}", *lines, ".ends catwalk_top_metered", ""])
+    return text, meters
+
+
+# band and codes at 800 MHz, as the band search and the register block would set them
+
+def search_band(parameters, target):
+    """f, the highest band at or below the target at vmid, or f + 1 where that lies closer."""
+    at_vmid = [params.ring_frequency(parameters, params.isum(parameters, band, parameters["vmid_v"]))[0]
+               for band in range(params.BANDS)]
+    below = [band for band, hertz in enumerate(at_vmid) if hertz <= target]
+    found = below[-1] if below else 0
+    if found < params.BANDS - 1 and abs(at_vmid[found + 1] - target) < abs(at_vmid[found] - target):
+        found += 1
+    return found, at_vmid
+
+
+# power
+
+def block_power(bench, metered, meters, band, vint, codes):
+    """{block: mW} and the whole top's mW from one short transient of the top at the band and vint."""
+    bench.cells = bench.cells + "\n" + metered
+    body = bench.loop_body(band, vint, 1e-9, ENABLE_AT, codes)
+    body, count = re.subn(r"(?m)\scatwalk_top$", " catwalk_top_metered", body)
+    if count != 1:
+        raise BudgetError("the loop bench's deck holds no single catwalk_top instance")
+    vectors = ["i(vdd)", "v(xtop.clk)"] + [f"i(v.xtop.vmeter_{block})" for block in meters]
+    run = bench.simulate("power", body, f"tran {STEP} {RUN_LENGTH:.6e} 0 {STEP}", vectors)
+    time = run["time"]
+    powers = {block: 1e3 * bench.vdd * measure.window_mean(time, run[f"i(v.xtop.vmeter_{block})"], AVERAGE_FROM, RUN_LENGTH)
+              for block in meters}
+    total = 1e3 * measure.average_power(time, run["i(vdd)"], bench.vdd, AVERAGE_FROM, RUN_LENGTH)
+    hertz = measure.frequency(time, run["v(xtop.clk)"], bench.vdd / 2, AVERAGE_FROM, RUN_LENGTH)
+    return powers, total, hertz
+
+
+def power_table(powers, total, hertz, band, codes, corner):
+    lines = [f"Power by block at {corner}, band {band}, ip_code {codes['ip']}, ii_code {codes['ii']}, ring at {hertz / 1e6:.1f} MHz "
+             f"(schematic blocks with the netlist's ring, {RUN_LENGTH * 1e9:.0f} ns transient of the whole top, "
+             f"mean over {AVERAGE_FROM * 1e9:.0f} to {RUN_LENGTH * 1e9:.0f} ns)",
+             "Each block's figure is the power drawn at its own vdd pin, so the reference currents that bias sources",
+             "are booked to bias, and the tail current, which enters at the isum diode, to the ring.",
+             "", f"{'block':<28}{'mW':>8}{'allocation mW':>15}"]
+    booked = set()
+    for row, members in ROWS.items():
+        value = sum(powers[block] for block in members if block in powers)
+        missing = [block for block in members if block not in powers]
+        if missing:
+            raise BudgetError(f"no supply meter for {', '.join(missing)}")
+        booked.update(members)
+        lines.append(f"{row:<28}{value:8.3f}{ALLOCATION[row]:15.1f}")
+    others = sorted(set(powers) - booked)
+    for block in others:
+        lines.append(f"{block:<28}{powers[block]:8.3f}{'':>15}")
+    lines.append(f"{'logic':<28}{'none':>8}{ALLOCATION['logic']:15.1f}   catwalk_ctrl has no transistor netlist and no power figure")
+    lines.append(f"{'sum of the blocks':<28}{sum(powers.values()):8.3f}{sum(ALLOCATION.values()):15.1f}")
+    lines.append(f"{'whole top from its supply':<28}{total:8.3f}")
+    return "\n".join(lines)
+
+
+def main():
+    started = clock.time()
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if name not in os.environ:
+            raise SystemExit(f"budget: {name} is not set; run it through signoff (make budget)")
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    view = noise_blocks.ring_view(netlist)
+
+    # block figures, band and codes
+    try:
+        parameters, _ = blocks.measure_corner(folder / "blocks", header, netlist, vdd, corner)
+    except (blocks.BlockError, measure.MeasureError, params.ParameterError) as error:
+        raise SystemExit(f"budget: {error}")
+    params.save(parameters, folder / "model_params.json")
+    target = N_DIV * REFERENCE_HZ
+    band, _ = search_band(parameters, target)
+    vint = params.vint_for(parameters, band, target)
+    if vint is None:
+        raise SystemExit(f"budget: band {band} does not reach {target / 1e6:.0f} MHz in the block figures")
+    try:
+        ip_code, ii_code = pump_codes.table(workdir=folder)[N_DIV, band]
+    except (OSError, ValueError, KeyError) as error:
+        raise SystemExit(f"budget: the register block gave no pump codes ({error})")
+    codes = {"ip": ip_code, "ii": ii_code}
+
+    # phase noise by source
+    run = f"noise_blocks for the budget bench at {corner}, band {band}, vint {vint:.3f} V, {view}"
+    try:
+        figures = noise_blocks.measure_blocks(folder / "noise", header, netlist, vdd, band, vint, ip_code, ii_code, run)
+        result = noise.jitter(parameters, figures, N_DIV, band, ip_code, ii_code)
+    except (noise_blocks.NoiseBenchError, noise.NoiseError, measure.MeasureError) as error:
+        raise SystemExit(f"budget: the noise estimate failed: {error}")
+    print("* " + noise.table(result).replace("\n", "\n* ").replace("\n* \n", "\n*\n"))
+    for name, value in sorted(result["by_source_ps"].items(), key=lambda item: -item[1]):
+        print(f"jitter_{re.sub(r'[^a-z0-9]+', '_', name.lower()).strip('_')}_ps = {value:.3f}")
+    print(f"jitter_ps = {result['total_ps']:.3f}")
+    sys.stdout.flush()
+
+    # power by block
+    try:
+        metered, meters = metered_top(TOP.read_text(), CHAIN.read_text())
+    except (OSError, BudgetError) as error:
+        raise SystemExit(f"budget: {error}")
+    (folder / "power").mkdir(exist_ok=True)
+    bench = loop.Bench(folder / "power", header, netlist, vdd, N_DIV)
+    try:
+        powers, total, hertz = block_power(bench, metered, meters, band, vint, codes)
+    except (BudgetError, measure.MeasureError) as error:
+        raise SystemExit(f"budget: {error}")
+    if abs(sum(powers.values()) - total) > 0.01 * total:
+        raise SystemExit(f"budget: the block meters add to {sum(powers.values()):.3f} mW, the top draws {total:.3f} mW")
+    print("*")
+    print("* " + power_table(powers, total, hertz, band, codes, corner).replace("\n", "\n* ").replace("\n* \n", "\n*\n"))
+    for block, value in powers.items():
+        print(f"power_{block}_mw = {value:.4f}")
+    print(f"power_mw = {total:.4f}")
+    print(f"* wall time {clock.time() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

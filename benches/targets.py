@@ -1,0 +1,169 @@
+#!/usr/bin/env python3
+"""Argument check and printed summaries of the make targets loop, hold, rnm and budget."""
+
+import argparse
+import pathlib
+import re
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff/catwalk.limits.toml"
+TEMP_RANGE = (-40.0, 125.0)
+N_RANGE = (10, 16)
+
+
+class ArgumentError(ValueError):
+    pass
+
+
+def corners(limits=LIMITS):
+    try:
+        with open(limits, "rb") as handle:
+            names = [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise ArgumentError(f"can't read the corners of {limits}: {error}") from None
+    if not names:
+        raise ArgumentError(f"{limits} names no corner")
+    return names
+
+
+def check(corner, temp, n_div, limits=LIMITS):
+    """Raise ArgumentError with a one-line message on a corner, temperature or N that the IP doesn't have."""
+    known = corners(limits)
+    if corner not in known:
+        raise ArgumentError(f"CORNER={corner} is not a corner of signoff/catwalk.limits.toml ({', '.join(known)})")
+    if temp != "":
+        try:
+            value = float(temp)
+        except ValueError:
+            value = None
+        if value is None or not TEMP_RANGE[0] <= value <= TEMP_RANGE[1]:
+            raise ArgumentError(f"TEMP={temp} is not a temperature from {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} C")
+    if not re.fullmatch(r"[0-9]+", n_div.strip()) or not N_RANGE[0] <= int(n_div) <= N_RANGE[1]:
+        raise ArgumentError(f"N={n_div} is not a division ratio from {N_RANGE[0]} to {N_RANGE[1]}")
+
+
+# printed summaries
+
+def figures(text):
+    """{name: value} of the 'name = number' lines of a bench's output."""
+    found = {}
+    for match in re.finditer(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eEinfa]+)\s*$", text):
+        try:
+            found[match[1]] = float(match[2])
+        except ValueError:
+            continue
+    return found
+
+
+def command_log(folder):
+    logs = sorted(pathlib.Path(folder).glob("**/command.log"))
+    if len(logs) != 1:
+        raise ArgumentError(f"{folder} holds {len(logs)} command logs, one expected")
+    return logs[0].read_text()
+
+
+def hold_summary(text):
+    values = figures(text)
+    needed = ["drift_ppm_per_us", "plain_drift_ppm_per_us"]
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise ArgumentError(f"the holdover bench printed no {', '.join(missing)}")
+    lines = ["Holdover drift (schematic cp_int with the extracted ring's gain)",
+             f"{'hold at':>8} {'band':>5} {'f MHz':>8} {'gain MHz/V':>11} {'low-leakage ppm/us':>19} {'plain ppm/us':>13}"]
+    for point in ("low", "vmid", "high"):
+        for target in ("800", "500"):
+            name = f"{target}_{point}"
+            row = [values.get(key) for key in (f"f_{name}_mhz", f"gain_{name}_mhz_per_v", f"drift_{name}_ppm_per_us",
+                                               f"plain_drift_{name}_ppm_per_us")]
+            if None in row:
+                raise ArgumentError(f"the holdover bench printed no figures for {name}")
+            band = values.get(f"band_{target}")
+            lines.append(f"{point:>8} {band:5.0f} {row[0]:8.2f} {row[1]:11.1f} {row[2]:19.3f} {row[3]:13.3f}")
+    lines.append(f"worst drift: low-leakage pump {values['drift_ppm_per_us']:.3f} ppm/us, "
+                 f"plainly gated pump {values['plain_drift_ppm_per_us']:.3f} ppm/us")
+    return "\n".join(lines)
+
+
+def rnm_summary(text):
+    """One row for each N from the model bench's output, which prints each N's line ahead of its figures."""
+    rows, current = {}, None
+    for line in text.splitlines():
+        heading = re.match(r"\* N = (\d+): band (\d+), ip_code (\d+), ii_code (\d+)", line)
+        if heading:
+            current = int(heading[1])
+            rows[current] = {"band": int(heading[2]), "ip_code": int(heading[3]), "ii_code": int(heading[4])}
+            continue
+        figure = re.match(r"(peaking_db|bandwidth_mhz|lock_time_us)\s*=\s*(\S+)\s*$", line)
+        if figure:
+            if current is None:
+                raise ArgumentError(f"the model bench printed {figure[1]} ahead of any N")
+            rows[current][figure[1]] = float(figure[2])
+    if not rows:
+        raise ArgumentError("the model bench printed no loop figures")
+    if "lock_time_us" not in set().union(*rows.values()):
+        raise ArgumentError("the model bench printed no lock time")
+    lines = ["Real-number model, one row for each N (peaking and bandwidth from tones on the model, lock time with the band search)",
+             f"{'N':>3} {'band':>5} {'ip_code':>8} {'ii_code':>8} {'peaking dB':>11} {'bandwidth MHz':>14} {'lock time us':>13}"]
+
+    def cell(value, width, digits):
+        return f"{'none':>{width}}" if value is None else f"{value:{width}.{digits}f}"
+
+    for n_div, row in sorted(rows.items()):
+        lines.append(f"{n_div:3d} {row['band']:5d} {row['ip_code']:8d} {row['ii_code']:8d} "
+                     f"{cell(row.get('peaking_db'), 11, 3)} {cell(row.get('bandwidth_mhz'), 14, 3)} "
+                     f"{cell(row.get('lock_time_us'), 13, 2)}")
+    jitter = figures(text).get("jitter_ps")
+    if jitter is not None:
+        lines.append(f"random jitter at 800 MHz: {jitter:.2f} ps rms, 10 kHz to 25 MHz "
+                     "(estimate from simulated sensitivities and device noise)")
+    return "\n".join(lines)
+
+
+def budget_summary(text):
+    """The budget bench's two tables, from its first table line to its last."""
+    values = figures(text)
+    missing = [name for name in ("jitter_ps", "power_mw") if name not in values]
+    if missing:
+        raise ArgumentError(f"the budget bench printed no {', '.join(missing)}")
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.startswith("* Random jitter")]
+    if not starts:
+        raise ArgumentError("the budget bench printed no noise table")
+    table = []
+    for line in lines[starts[0]:]:
+        if re.match(r"\* [\w ]+: [0-9.]+ s$", line) or line.startswith("* wall time"):
+            continue
+        if line.startswith("*"):
+            table.append(line[2:] if line.startswith("* ") else "")
+    return "\n".join(table)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    checking = commands.add_parser("check")
+    checking.add_argument("--corner", default="tt")
+    checking.add_argument("--temp", default="")
+    checking.add_argument("--n", default="16")
+    for name in ("hold", "rnm", "budget"):
+        commands.add_parser(name).add_argument("folder")
+    arguments = parser.parse_args()
+    try:
+        if arguments.command == "check":
+            check(arguments.corner.strip(), arguments.temp.strip(), arguments.n)
+        elif arguments.command == "hold":
+            print(hold_summary(command_log(arguments.folder)))
+        elif arguments.command == "rnm":
+            print(rnm_summary(command_log(arguments.folder)))
+        else:
+            print(budget_summary(command_log(arguments.folder)))
+    except ArgumentError as error:
+        print(error)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,492 @@
+#!/usr/bin/env python3
+"""Writes doc/datasheet.md from a sign-off run's tables and the project's own sources (make datasheet)."""
+
+import argparse
+import csv
+import json
+import os
+import pathlib
+import re
+import sys
+import tempfile
+import tomllib
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(ROOT / "rtl"))
+import pump_table  # noqa: E402
+
+CONFIG = ROOT / "signoff/catwalk.toml"
+RING_CONFIG = ROOT / "signoff/ring.toml"
+TOP = ROOT / "top/catwalk_top.spice"
+CONTROL = ROOT / "rtl/catwalk_ctrl.sv"
+CORNERS = ("tt", "ss", "ff")
+CONDITIONS = {"tt": "1.8 V, 27 C", "ss": "1.71 V, 125 C", "ff": "1.89 V, −40 C"}
+
+# Update when the plots are drawn again; each script names the run folder it reads.
+PLOTS_RUN = "the CI run of 42dc4ce"
+PLOTS = [("tuning_curves_tt.png", "Tuning curves at tt, every band, extracted ring in the chain"),
+         ("tuning_curves_ss.png", "Tuning curves at ss"),
+         ("tuning_curves_ff.png", "Tuning curves at ff"),
+         ("lock_transient.png", "Phase error after a 3 ns step, whole transistor loop and model, tt, N = 16"),
+         ("phase_noise.png", "Phase noise at the ring output by source, tt, 800 MHz (estimate)"),
+         ("ring_layout.png", "The drawn ring")]
+
+# What each bench puts on transistors, and what it does not. Where a bench simulates the ring, the
+# view of the ring (extracted or schematic) is added from the configuration.
+BENCHES = {
+    "range": "chain of bias, band DAC, converters, ring and d2c",
+    "temperature": "chain over the temperature and supply box",
+    "model": "real-number model on block figures",
+    "loop": "whole transistor loop",
+    "holdover": "schematic cp_int in hold, gain from the chain",
+    "spine": "ring and d2c driving the schematic spine",
+    "pfd_step": "schematic PFD",
+    "vtoi_int_settle": "schematic vtoi_int",
+    "logic": "RTL, Verilator and Icarus",
+    "flow": "OpenROAD flow",
+    "ring": "drawn layout",
+    "ring_tune": "ring and d2c",
+}
+
+TOP_PORTS = {
+    "vdd": ("supply", "1.8 V ±5%"),
+    "vss": ("supply", "ground"),
+    "ref": ("in", "50 MHz reference"),
+    "bias_en": ("in", "bias enable"),
+    "pfd_en": ("in", "PFD and both pumps enabled (catwalk_ctrl)"),
+    "guard_en": ("in", "arms the PFD's 5 ns pulse guard (catwalk_ctrl)"),
+    "guard_clr": ("in", "clears the guard latch (catwalk_ctrl)"),
+    "preset": ("in", "integral node held at vmid, PFD off (catwalk_ctrl)"),
+    "hold": ("in", "integral pump in hold (catwalk_ctrl)"),
+    "band": ("in", "ring band (catwalk_ctrl)"),
+    "ip": ("in", "proportional pump current, 2 µA a step (catwalk_ctrl)"),
+    "ii": ("in", "integral pump current, 2 µA a step (catwalk_ctrl)"),
+    "n": ("in", "division ratio N, 10 to 16"),
+    "guard": ("out", "the guard has tripped"),
+    "slip": ("out", "pulses on every pump pulse longer than about 5 ns"),
+    "div": ("out", "divided clock to catwalk_ctrl"),
+    "tap": ("out", "spine taps, each for 150 fF"),
+}
+
+CONTROL_PORTS = {
+    "clk_ref": "reference, 50 MHz",
+    "clk_div": "divided ring clock, up to 200 MHz while searching",
+    "rst_n": "asynchronous reset, active low",
+    "n_div": "N, 10 to 16; a change starts the search again",
+    "band": "ring band from the search",
+    "ip_code": "proportional pump code from the register block",
+    "ii_code": "integral pump code from the register block",
+    "guard": "the armed PFD guard has tripped",
+    "slip": "a pump pulse longer than about 5 ns",
+    "guard_en": "arms the 5 ns guard once locked",
+    "guard_clr": "clears the guard latch",
+    "preset": "integral node at vmid, PFD off",
+    "pfd_en": "PFD and both pumps enabled",
+    "hold": "integral pump in hold",
+    "lock": "locked (four windows within one count of 64, no slip)",
+    "ref_lost": "no reference edge for 32 divided cycles",
+    "cal_fail": "the search or the lock failed three times",
+}
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+# reading the run
+
+def read_text(path, what):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no {what} at {path}")
+    return path.read_text()
+
+
+def markdown_rows(text, columns):
+    """Rows of a Markdown table with the given header, as lists of cells."""
+    lines = [line for line in text.splitlines() if line.startswith("|")]
+    if len(lines) < 2:
+        raise DatasheetError("the run's table.md holds no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    if header != columns:
+        raise DatasheetError(f"table.md has the columns {header}, {columns} expected")
+    rows = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != len(columns):
+            raise DatasheetError(f"a row of table.md has {len(cells)} cells: {line}")
+        rows.append(dict(zip(columns, cells)))
+    return rows
+
+
+def read_values(path):
+    """[(row, where, value, unit)] of a run's values.csv."""
+    text = read_text(path, "values.csv")
+    reader = csv.DictReader(text.splitlines())
+    if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+        raise DatasheetError(f"{path} lacks the columns row, where, value and unit")
+    values = []
+    for entry in reader:
+        try:
+            values.append((entry["row"], entry["where"], float(entry["value"]), entry["unit"]))
+        except (TypeError, ValueError):
+            raise DatasheetError(f"{path} holds an unreadable value: {entry}") from None
+    return values
+
+
+TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+
+
+def load_config(path):
+    """(specs in the order signoff lists them, benches, ring has a layout) of a configuration."""
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    specs = []
+    if "include" in config:
+        with open(ROOT / config["include"], "rb") as handle:
+            specs += tomllib.load(handle).get("spec", [])
+    specs += config.get("spec", [])
+    benches = {bench["name"]: bench for bench in config.get("bench", [])}
+    drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
+    if "layout" in config.get("library", {}):
+        drawn |= set(config["library"].get("cells", []))
+    return specs, benches, drawn
+
+
+def simulates_ring(bench):
+    if "command" in bench:
+        return "ring" in bench.get("cell", [])
+    deck = ROOT / bench.get("deck", "")
+    return deck.is_file() and re.search(r"(?im)^x\S*\s.*\s(ring|catwalk_chain|catwalk_top)\s*$", deck.read_text()) is not None
+
+
+def source(spec, benches, drawn):
+    bench_name = spec["figure"].split(".")[0]
+    if bench_name not in BENCHES:
+        raise DatasheetError(f"the datasheet has no source for bench {bench_name} (row {spec['name']})")
+    text = BENCHES[bench_name]
+    bench = benches.get(bench_name)
+    if bench is not None and simulates_ring(bench):
+        text += ", extracted ring" if "ring" in drawn else ", schematic ring"
+    if spec["figure"] == "model.jitter_ps":
+        text = "estimate from simulated sensitivities and device noise, extracted ring" if "ring" in drawn else \
+            "estimate from simulated sensitivities and device noise"
+    return f"{text} ({bench_name})"
+
+
+def rows_of(table_text, specs):
+    """Pair each row of table.md with its spec; signoff lists them in the configuration's order."""
+    rows = markdown_rows(table_text, TABLE_COLUMNS)
+    if len(rows) != len(specs):
+        raise DatasheetError(f"table.md has {len(rows)} rows and the configuration {len(specs)}")
+    for row, spec in zip(rows, specs):
+        if row["Row"] != spec.get("about", spec["name"]):
+            raise DatasheetError(f"table.md row '{row['Row']}' does not match the row {spec['name']} of the configuration")
+    return list(zip(rows, specs))
+
+
+# formatting
+
+def number(value):
+    if value == int(value) and abs(value) < 1e5:
+        return str(int(value))
+    if abs(value) < 1e-3 or abs(value) >= 1e5:
+        return f"{value:.3g}"
+    digits = max(0, 3 - len(str(int(abs(value)))))
+    return f"{value:.{digits}f}" if abs(value) >= 1 else f"{value:.3g}"
+
+
+def spread(values):
+    low, high = min(values), max(values)
+    return number(low) if number(low) == number(high) else f"{number(low)} to {number(high)}"
+
+
+def per_corner(values, name):
+    """{corner: [values]} of one row."""
+    found = {}
+    for row, where, value, _ in values:
+        if row == name:
+            found.setdefault(where.split()[0], []).append(value)
+    return found
+
+
+def status(text):
+    text = text.replace(" on the schematic", "").replace(" on the layout", "")
+    return text or "not measured"
+
+
+def unit(text):
+    return {"us": "µs", "um2": "µm²", "ppm/us": "ppm/µs"}.get(text, text)
+
+
+def results_table(pairs, values, benches, drawn, names):
+    lines = ["| Row | Limit | Unit | tt | ss | ff | Source | Status |", "|---|---|---|---|---|---|---|---|"]
+    for row, spec in pairs:
+        if spec["name"] not in names:
+            continue
+        found = per_corner(values, spec["name"])
+        cells = [spread(found[corner]) if corner in found else "" for corner in CORNERS]
+        at = spec.get("at", {})
+        label = spec["name"] + (f" ({', '.join(f'{key} {value}' for key, value in at.items())})" if at else "")
+        lines.append(f"| {label} | {row['Limit']} | {unit(row['Unit'])} | {' | '.join(cells)} | {source(spec, benches, drawn)} "
+                     f"| {status(row['Status'])} |")
+    return "\n".join(lines)
+
+
+# the IP's own sources
+
+def top_ports():
+    match = re.search(r"(?ims)^\.subckt\s+catwalk_top\s+(.*?)\n(?!\+)", read_text(TOP, "top level"))
+    if not match:
+        raise DatasheetError("no .subckt catwalk_top")
+    names = match[1].replace("\n+", " ").split()
+    groups = []
+    for name in names:
+        bus = re.fullmatch(r"(band|ip|ii|n|tap)(\d)", name)
+        key = bus[1] if bus else name
+        if groups and groups[-1][0] == key and bus:
+            groups[-1][1].append(int(bus[2]))
+        else:
+            groups.append((key, [int(bus[2])] if bus else []))
+    lines = ["| Port | Direction | Function |", "|---|---|---|"]
+    for key, bits in groups:
+        if key not in TOP_PORTS:
+            raise DatasheetError(f"catwalk_top port {key} has no description in the datasheet")
+        direction, text = TOP_PORTS[key]
+        label = f"{key}{max(bits)}..{key}{min(bits)}" if bits else key
+        lines.append(f"| {label} | {direction} | {text} |")
+    return "\n".join(lines)
+
+
+def control_ports():
+    found = re.findall(r"(?m)^\s*(input|output)\s+logic\s*(\[\d+:\d+\])?\s*(\w+)", read_text(CONTROL, "controller"))
+    if not found:
+        raise DatasheetError("no ports in catwalk_ctrl")
+    lines = ["| Port | Direction | Function |", "|---|---|---|"]
+    for direction, width, name in found:
+        if name not in CONTROL_PORTS:
+            raise DatasheetError(f"catwalk_ctrl port {name} has no description in the datasheet")
+        direction = "in" if direction == "input" else "out"
+        lines.append(f"| {name}{width} | {direction} | {CONTROL_PORTS[name]} |")
+    return "\n".join(lines)
+
+
+def pump_codes():
+    codes = pump_table.table()
+    lines = ["| N | ip_code | " + " | ".join(f"ii_code, band {band}" if band == 0 else str(band) for band in range(16)) + " |",
+             "|---" * 18 + "|"]
+    for n_div in pump_table.N_VALUES:
+        ip_codes = {codes[n_div, band][0] for band in range(16)}
+        ip_text = str(ip_codes.pop()) if len(ip_codes) == 1 else "varies"
+        lines.append(f"| {n_div} | {ip_text} | " + " | ".join(str(codes[n_div, band][1]) for band in range(16)) + " |")
+    return "\n".join(lines)
+
+
+def jitter_sources(run):
+    """The model bench's noise table at tt, where the run kept it."""
+    logs = sorted((run / "catwalk/spec/model").glob("tt*/command.log"))
+    if not logs:
+        return None
+    lines = ["| Source | Group | ps rms |", "|---|---|---|"]
+    log = logs[0].read_text()
+    section = re.search(r"(?ms)^\* source\s+group\s+ps rms\n(.*?)^\*\n", log)
+    for line in section[1].splitlines() if section else []:
+        cells = re.split(r"\s{2,}", line[2:].strip())
+        if len(cells) != 3:
+            raise DatasheetError(f"{logs[0]} holds an unreadable noise line: {line}")
+        lines.append(f"| {cells[0]} | {cells[1]} | {cells[2]} |")
+    total = re.search(r"(?m)^\* total \(rss\), estimate\s+([0-9.]+)$", log)
+    if len(lines) < 3 or not total:
+        raise DatasheetError(f"{logs[0]} holds no noise table")
+    lines.append(f"| total (rss), estimate | | {total[1]} |")
+    return "\n".join(lines)
+
+
+# the page
+
+def page(run, name, out):
+    run = pathlib.Path(run)
+    specs, benches, drawn = load_config(CONFIG)
+    ring_specs, ring_benches, ring_drawn = load_config(RING_CONFIG)
+    pairs = rows_of(read_text(run / "catwalk/spec/table.md", "table.md"), specs)
+    values = read_values(run / "catwalk/spec/values.csv")
+    ring_pairs = rows_of(read_text(run / "ring/spec/table.md", "ring table.md"), ring_specs)
+    ring_values = read_values(run / "ring/spec/values.csv")
+    report = run / "catwalk/report.json"
+    verdict = ""
+    if report.is_file():
+        try:
+            data = json.loads(report.read_text())
+            verdict = f", signoff {data.get('version', '?')}, verdict {data.get('verdict', '?')}"
+        except json.JSONDecodeError:
+            raise DatasheetError(f"{report} is not JSON") from None
+    run_text = f"the {name} (read from {run})" if name else f"the sign-off run in {run}"
+    locked = {spec["name"] for spec in load_limits_specs()}
+    project = {spec["name"] for spec in specs} - locked
+    area = [value for row, _, value, _ in ring_values if row == "ring_area"]
+    missed = [spec["name"] for row, spec in pairs if status(row["Status"]).startswith(("missed", "not measured"))
+              and not spec.get("stretch")]
+    stretch_missed = [spec["name"] for row, spec in pairs if status(row["Status"]).startswith("missed") and spec.get("stretch")]
+    ip_alone = all(len({codes[0] for (n_div, _), codes in pump_table.table().items() if n_div == n}) == 1
+                   for n in pump_table.N_VALUES)
+    jitter = jitter_sources(run)
+    for file, _ in PLOTS:
+        if not (HERE / "plots" / file).is_file():
+            raise DatasheetError(f"no plot doc/plots/{file}")
+
+    text = f"""# catwalk-spine datasheet
+
+<!-- Generated by doc/datasheet.py (make datasheet) from {run_text}{verdict}. Do not edit by hand. -->
+
+catwalk-spine is the fabric clock of a switch die's network-on-chip. It is an integer-N ring PLL in
+SKY130 at 1.8 V (±5%, −40 to 125 C) that multiplies a 50 MHz reference by N = 10 to 16, so it runs
+from 500 to 800 MHz, and it carries the clock across the fabric on a four-tap spine. The loop has
+separate proportional and integral paths, each with its own charge pump and V-to-I converter, and
+their currents are summed with a 4-bit band current into the tail of a three-stage
+pseudo-differential ring. The integral pump uses the low-off-leakage technique, so the integral node
+holds the frequency while the reference is missing. A small controller (catwalk_ctrl) clocked by the
+reference picks the band, sets the pump currents, watches lock and puts the integral pump in hold
+when the reference disappears.
+
+```
+ ref ──►┌─────┐ up/dn ┌─────────┐ vp  ┌──────────┐ ip ┐
+        │ PFD │──────►│ cp_prop │────►│vtoi_prop │────┤
+ div ┌─►└─────┘       │ R_P C_P │     └──────────┘    │ isum  ┌──────┐ ┌─────┐  ┌───────┐
+     │     │          └─────────┘                     ├──────►│ ring │►│ d2c │─►│ spine │─► tap0..tap3
+     │     └─────────►┌─────────┐ vint┌──────────┐ ii │       └──────┘ └─────┘  └───────┘
+     │                │ cp_int  │────►│ vtoi_int │────┤                   │
+     │   hold, preset►│ OTA, C_I│     └──────────┘    │                   │
+     │                └─────────┘     ┌──────────┐ ib │                   │
+     │               band[3:0] ──────►│ band_dac │────┘                   │
+     │                                └──────────┘                        │
+     └────────────────────────── divider (÷N, TSPC) ◄────────────────────┘
+ bias (beta multiplier) feeds every block; catwalk_ctrl (SystemVerilog) runs from ref and div
+```
+
+## Ports
+
+The analog top level (catwalk_top) takes its codes and enables from the controller (catwalk_ctrl).
+
+### catwalk_top
+
+{top_ports()}
+
+### catwalk_ctrl
+
+{control_ports()}
+
+## Modes
+
+After reset the controller waits for the bias, then searches the band with the integral node
+preset to vmid. It counts the divided clock over 64 reference cycles at each trial band, most
+significant bit first, and keeps the band whose count lies closer to 64. It then enables the PFD and
+declares lock after four windows in a row within one count of 64 and free of slip.
+
+| Mode | Entered when | preset | pfd_en | hold | guard_en | lock | Integral node |
+|---|---|---|---|---|---|---|---|
+| reset | rst_n low, then 50 reference cycles (1 µs) for the bias | 1 | 0 | 0 | 0 | 0 | held at vmid |
+| band search | bias ready, or a change of n_div; 8 settling and 64 counting cycles a window | 1 | 0 | 0 | 0 | 0 | held at vmid |
+| acquisition | the search accepts a band | 0 | 1 | 0 | 0 | 0 | pumped, 30 ns guard |
+| lock | four good windows in a row | 0 | 1 | 0 | 1 | 1 | pumped, 5 ns guard |
+| holdover | the guard trips, or the reference is lost | 0 | 0 | 1 | 0 | 0 | held on C_I, hold switch open, OTA on the sources' node |
+| loss of reference | no reference edge for 32 divided cycles (ref_lost) | 0 | 0 | 1 | 0 | 0 | held on C_I; the fabric stays clocked |
+
+Lock is lost after a window with a slip pulse or two windows that miss 64 by three counts or more,
+and tracking then goes on from the band and vint the loop holds. If lock has not come within 16
+windows the band is searched again. When the reference returns, or after a guard trip while the
+reference kept running, the controller clears the guard and resumes tracking from the held band and
+voltage. A search whose bracket is rejected twice in a row, or a third search without lock, sets
+cal_fail and leaves the loop in preset with the fabric clocked.
+
+## Registers
+
+catwalk_ctrl has no bus interface. Its fields are set from n_div, the search and the lock detector.
+
+| Field | Width | Reset | Set by |
+|---|---|---|---|
+| n_div | 5 | input | the system, 10 to 16 |
+| band | 4 | 8 | the band search |
+| ip_code | 5 | 1 | the register block, from N |
+| ii_code | 5 | 1 | the register block, from N and band |
+| lock | 1 | 0 | the lock detector, gated with ref_lost |
+| ref_lost | 1 | 0 | the watchdog in the clk_div domain |
+| cal_fail | 1 | 0 | the sequencer |
+
+The register block (rtl/catwalk_pump_table.sv, written by rtl/pump_table.py) sets the pump codes for
+K_P/2π = {pump_table.K_P / 2 / 3.141592653589793 / 1e6:.1f} MHz and ζ = {pump_table.ZETA:.1f} on the extracted ring's gain at tt.
+{"ip_code depends on N alone, and ii_code on N and band." if ip_alone else "Both codes depend on N and band."}
+
+{pump_codes()}
+
+## Results
+
+Every figure below is from {run_text}. The source column says what the bench
+simulates, which is the extracted ring (capacitance only) wherever a bench contains the ring, and
+schematics with junction areas for every other block. The corners are tt ({CONDITIONS['tt']}),
+ss ({CONDITIONS['ss']}) and ff ({CONDITIONS['ff']}), and a row with a temperature runs at that temperature
+instead. A range is the least to the greatest value over N, bands or mismatch samples.
+
+{results_table(pairs, values, benches, drawn, locked - {"ring_area"})}
+
+Random jitter is an estimate from simulated sensitivities and device noise (the ring's impulse
+sensitivity from charge kicks and each device's noise from .noise at the cycle's bias points),
+shaped by the loop equations. ngspice has no periodic noise analysis, so it is not a measurement.
+The power row is the whole IP with the spine and its tap loads, locked at 800 MHz, without
+catwalk_ctrl, which has no transistor netlist.
+"""
+    if jitter is not None:
+        text += f"""
+The estimate at tt breaks down by source as follows (model bench, same run).
+
+{jitter}
+"""
+    text += f"""
+The project's own rows cover the transistor loop's count and correction sign, the PFD's guard and
+slip, one band over the temperature and supply box, and the settling of vtoi_int.
+
+{results_table(pairs, values, benches, drawn, project)}
+
+The drawn ring has its own configuration.
+
+{results_table(ring_pairs, ring_values, ring_benches, ring_drawn, {"ring_reach"})}
+
+The drawn ring's bounding box is {number(area[0]) if area else "not measured"} µm² (reported only).
+"""
+    if missed:
+        text += f"\nNot met in this run: {', '.join(missed)}.\n"
+    if stretch_missed:
+        text += f"\nStretch rows not met in this run: {', '.join(stretch_missed)}.\n"
+    text += f"\n## Plots\n\nThe plots were drawn by the scripts in doc/plots from {PLOTS_RUN}.\n\n"
+    text += "\n".join(f"![{caption}](plots/{file})" for file, caption in PLOTS) + "\n"
+
+    out = pathlib.Path(out)
+    handle, scratch = tempfile.mkstemp(dir=out.parent, prefix=".datasheet.")
+    with os.fdopen(handle, "w") as file:
+        file.write(text)
+    os.replace(scratch, out)
+
+
+def load_limits_specs():
+    with open(CONFIG, "rb") as handle:
+        include = tomllib.load(handle)["include"]
+    with open(ROOT / include, "rb") as handle:
+        return tomllib.load(handle).get("spec", [])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="the sign-off run's folder, holding catwalk/ and ring/")
+    parser.add_argument("--name", default="", help="the run's name, for example 'CI run of 42dc4ce'")
+    parser.add_argument("--out", default=str(HERE / "datasheet.md"))
+    arguments = parser.parse_args()
+    try:
+        page(arguments.run, arguments.name, arguments.out)
+    except (DatasheetError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
