@@ -1,0 +1,74 @@
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import budget  # noqa: E402
+
+BLOCKS = ["bias", "band_dac", "vtoi_prop", "vtoi_int", "ring", "d2c", "pfd", "cp_prop", "cp_int", "divider", "spine"]
+
+
+def test_every_block_of_the_top_gets_its_own_meter():
+    text, meters = budget.metered_top((ROOT / "top/catwalk_top.spice").read_text(), (ROOT / "top/catwalk_chain.spice").read_text())
+    assert meters == BLOCKS
+    for block in BLOCKS:
+        assert f"\nvmeter_{block} vdd vdd_{block} 0\n" in text
+        assert f"\nx{block} vdd_{block} vss " in text
+    assert "\nvsense isum isum_ring 0\n" in text
+    assert "catwalk_chain" not in text
+    assert text.startswith(".subckt catwalk_top_metered vdd vss ref bias_en") and "tap3\n" in text.splitlines()[0] + "\n"
+
+
+CHAIN = ".subckt catwalk_chain vdd vss a\nxone vdd vss a one\n.ends catwalk_chain\n"
+
+
+def test_a_top_the_meters_do_not_cover_fails():
+    top = ".subckt catwalk_top vdd vss a\nxchain vdd vss a catwalk_chain\nxtwo vss vdd a two\n.ends catwalk_top\n"
+    with pytest.raises(budget.BudgetError, match="xtwo"):
+        budget.metered_top(top, CHAIN)
+    renamed = ".subckt catwalk_top vdd vss a\nxchain vdd vss b catwalk_chain\n.ends catwalk_top\n"
+    with pytest.raises(budget.BudgetError, match="port names"):
+        budget.metered_top(renamed, CHAIN)
+    with pytest.raises(budget.BudgetError, match="catwalk_top"):
+        budget.metered_top(CHAIN, CHAIN)
+    resistor = ".subckt catwalk_top vdd vss a\nxchain vdd vss a catwalk_chain\nrleak vdd a 1k\n.ends catwalk_top\n"
+    with pytest.raises(budget.BudgetError, match="rleak"):
+        budget.metered_top(resistor, CHAIN)
+
+
+def parameters(at_vmid_mhz):
+    """A ring that runs at 1 MHz a microampere, and band currents that give these frequencies at vmid."""
+    return {"ring_isum_a": [0.0, 2e-3], "ring_frequency_hz": [0.0, 2e9], "vmid_v": 0.9,
+            "band_dac_a": [megahertz * 1e-6 for megahertz in at_vmid_mhz], "vtoi_int_quiescent_a": [0.0] * 16,
+            "vtoi_int_gm_a_per_v": [1e-4] * 16, "vtoi_prop_quiescent_a": 0.0, "vtoi_prop_gm_a_per_v": 1e-4}
+
+
+def test_search_takes_the_band_nearer_the_target():
+    curve = [500 + 30 * band if band < 8 else 850 + 30 * band for band in range(16)]
+    curve[8], curve[9] = 790, 830
+    assert budget.search_band(parameters(curve), 800e6)[0] == 8
+    curve[8], curve[9] = 770, 805
+    assert budget.search_band(parameters(curve), 800e6)[0] == 9
+    curve[8], curve[9] = 795, 812
+    assert budget.search_band(parameters(curve), 800e6)[0] == 8
+
+
+def test_search_stays_in_the_bands():
+    assert budget.search_band(parameters([900 + band for band in range(16)]), 800e6)[0] == 0
+    assert budget.search_band(parameters([100 + band for band in range(16)]), 800e6)[0] == 15
+
+
+def test_power_table_books_blocks_to_rows():
+    powers = {block: 0.1 * (index + 1) for index, block in enumerate(BLOCKS)}
+    text = budget.power_table(powers, sum(powers.values()), 800e6, 8, {"ip": 23, "ii": 7}, "tt")
+    rows = {line[:28].strip(): line[28:].split() for line in text.splitlines()[4:]}
+    assert rows["band DAC and converters"][0] == "0.900"
+    assert rows["pumps"][0] == "1.700"
+    assert rows["ring"][0] == "0.500"
+    assert rows["logic"][0] == "none"
+    assert rows["sum of the blocks"][0] == f"{sum(powers.values()):.3f}"
+    del powers["cp_int"]
+    with pytest.raises(budget.BudgetError, match="cp_int"):
+        budget.power_table(powers, 1.0, 800e6, 8, {"ip": 23, "ii": 7}, "tt")

@@ -1,0 +1,136 @@
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import targets  # noqa: E402
+
+GOALS = ["loop", "hold", "rnm", "budget", "datasheet"]
+BAD = [("CORNER=nokit", "CORNER=nokit"), ("TEMP=126", "TEMP=126"), ("TEMP=-41", "TEMP=-41"), ("TEMP=hot", "TEMP=hot"),
+       ("N=17", "N=17"), ("N=9", "N=9"), ("N=1e1", "N=1e1")]
+
+
+@pytest.fixture
+def project(tmp_path):
+    """The files that make reads before it builds anything, in a folder of their own."""
+    for name in ("Makefile", "benches/targets.py", "signoff/catwalk.limits.toml", "layout/ring.tcl"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+    return tmp_path
+
+
+def files(folder):
+    return sorted((path.relative_to(folder), path.stat().st_mtime_ns) for path in folder.rglob("*"))
+
+
+@pytest.mark.parametrize("goal", GOALS)
+@pytest.mark.parametrize("setting,named", BAD)
+def test_bad_value_stops_make_before_anything_is_written(project, goal, setting, named):
+    before = files(project)
+    done = subprocess.run(["make", "-C", str(project), goal, setting], capture_output=True, text=True, timeout=30)
+    assert done.returncode != 0
+    message = [line for line in done.stderr.splitlines() if line.strip()]
+    assert len(message) == 1 and named in message[0] and f"make {goal}" in message[0]
+    assert files(project) == before
+
+
+def test_good_values_reach_the_recipe(project):
+    done = subprocess.run(["make", "-n", "-C", str(project), "hold", "CORNER=ff", "TEMP=125"], capture_output=True, text=True, timeout=30)
+    assert done.returncode == 0
+    assert "holdover --corner ff --at temp=125" in done.stdout
+
+
+@pytest.mark.parametrize("corner,temp,n_div", [("tt", "", "16"), ("ss", "-40", "10"), ("ff", "125", "16"), ("tt", "125.0", "13"),
+                                               ("ss", "-40.0", "10")])
+def test_check_passes_the_ranges_ends(corner, temp, n_div):
+    targets.check(corner, temp, n_div)
+
+
+@pytest.mark.parametrize("corner,temp,n_div,named", [("nokit", "", "16", "CORNER"), ("TT", "", "16", "CORNER"), ("tt", "125.1", "16", "TEMP"),
+                                                     ("tt", "-40.1", "16", "TEMP"), ("tt", "nan", "16", "TEMP"), ("tt", "", "", "N"),
+                                                     ("tt", "", "16.0", "N"), ("tt", "", "-16", "N")])
+def test_check_refuses(corner, temp, n_div, named):
+    with pytest.raises(targets.ArgumentError, match=f"^{named}="):
+        targets.check(corner, temp, n_div)
+
+
+def test_corners_come_from_the_limits(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "slow"\n[[corner]]\nname = "fast"\n')
+    assert targets.corners(limits) == ["slow", "fast"]
+    targets.check("fast", "", "16", limits)
+    with pytest.raises(targets.ArgumentError):
+        targets.check("tt", "", "16", limits)
+    limits.write_text("[[corner]\n")
+    with pytest.raises(targets.ArgumentError):
+        targets.corners(limits)
+
+
+HOLD = """vmid_v = 0.89
+band_800 = 6
+band_500 = 2
+""" + "".join(f"""f_{target}_{point}_mhz = {100 * index + 500}
+gain_{target}_{point}_mhz_per_v = 300
+drift_{target}_{point}_ppm_per_us = {-index - 1}
+plain_drift_{target}_{point}_ppm_per_us = {-10 * index - 10}
+""" for index, (point, target) in enumerate((p, t) for p in ("low", "vmid", "high") for t in ("800", "500"))) + """drift_ppm_per_us = 6.0000
+plain_drift_ppm_per_us = 60.0000
+"""
+
+
+def test_hold_summary_prints_both_pumps():
+    text = targets.hold_summary(HOLD)
+    assert "low-leakage pump 6.000 ppm/us, plainly gated pump 60.000 ppm/us" in text
+    assert text.count("\n") == 8
+    assert "    high     2  1000.00       300.0              -6.000       -60.000" in text
+
+
+def test_hold_summary_refuses_a_missing_figure():
+    with pytest.raises(targets.ArgumentError, match="plain_drift_ppm_per_us"):
+        targets.hold_summary(HOLD.replace("plain_drift_ppm_per_us = 60.0000\n", ""))
+    with pytest.raises(targets.ArgumentError, match="800_vmid"):
+        targets.hold_summary(HOLD.replace("gain_800_vmid_mhz_per_v = 300\n", ""))
+
+
+MODEL = """* N = 10: band 2, ip_code 10, ii_code 5; lock times 11.28 us
+peaking_db = 0.936
+bandwidth_mhz = 2.485
+lock_time_us = 11.440
+* N = 11: band 3, ip_code 12, ii_code 6; lock times 10.46 us
+* N = 11: no lock by 25 us in the first run, so the tones were not measured
+lock_time_us = 25.000
+jitter_ps = 21.242
+"""
+
+
+def test_rnm_summary_keeps_each_figure_with_its_n():
+    lines = targets.rnm_summary(MODEL).splitlines()
+    assert lines[2].split() == ["10", "2", "10", "5", "0.936", "2.485", "11.44"]
+    assert lines[3].split() == ["11", "3", "12", "6", "none", "none", "25.00"]
+    assert "21.24 ps" in lines[4] and "estimate" in lines[4]
+
+
+def test_rnm_summary_refuses_figures_without_n():
+    with pytest.raises(targets.ArgumentError):
+        targets.rnm_summary("peaking_db = 1.0\nlock_time_us = 3\n")
+    with pytest.raises(targets.ArgumentError):
+        targets.rnm_summary("nothing here\n")
+
+
+def test_budget_summary_needs_both_tables():
+    text = "* Random jitter at the ring output\n* a | b\n* ngspice power: 12.0 s\njitter_ps = 21.2\n* Power by block\npower_mw = 9.5\n"
+    assert targets.budget_summary(text).splitlines() == ["Random jitter at the ring output", "a | b", "Power by block"]
+    with pytest.raises(targets.ArgumentError, match="power_mw"):
+        targets.budget_summary(text.replace("power_mw = 9.5\n", ""))
+
+
+def test_command_log_needs_exactly_one(tmp_path):
+    with pytest.raises(targets.ArgumentError):
+        targets.command_log(tmp_path)
+    (tmp_path / "spec/holdover/ff").mkdir(parents=True)
+    (tmp_path / "spec/holdover/ff/command.log").write_text("x = 1\n")
+    assert targets.command_log(tmp_path) == "x = 1\n"
