@@ -26,12 +26,12 @@ REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
 N_DIV = 16
 
-# Power run: the PFD is enabled 20 ns after the operating point, at whatever phase the divider has,
-# and the supplies are averaged over the last five reference cycles. The loop is still acquiring
-# then, so the PFD and pump figures hold wider pulses than in lock.
-ENABLE_AT = 20e-9
-AVERAGE_FROM = 60e-9
-RUN_LENGTH = 160e-9
+# Power runs. A first pass with the PFD off finds the divider's phase, and the second enables the
+# PFD with the reference edge on the divider edge, so the ring stays at its preset frequency and the
+# PFD gives only its reset pulses, as in lock. A reference placed at random pulls the ring 10% off
+# 800 MHz within three cycles. The supplies are averaged over five whole reference cycles.
+FREE_RUN = 60e-9
+AVERAGE_CYCLES = 5
 STEP = 25e-12
 
 # architecture's allocation at 800 MHz, tt (mW), by the rows printed below
@@ -130,26 +130,45 @@ def search_band(parameters, target):
 # power
 
 def block_power(bench, metered, meters, band, vint, codes):
-    """{block: mW} and the whole top's mW from one short transient of the top at the band and vint."""
+    """({block: mW}, the whole top's mW, ring Hz, window) from two short transients of the top at the band and vint."""
     bench.cells = bench.cells + "\n" + metered
-    body = bench.loop_body(band, vint, 1e-9, ENABLE_AT, codes)
-    body, count = re.subn(r"(?m)\scatwalk_top$", " catwalk_top_metered", body)
-    if count != 1:
-        raise BudgetError("the loop bench's deck holds no single catwalk_top instance")
+
+    def body(reference_delay, enable_at):
+        text, count = re.subn(r"(?m)\scatwalk_top$", " catwalk_top_metered", bench.loop_body(band, vint, reference_delay, enable_at, codes))
+        if count != 1:
+            raise BudgetError("the loop bench's deck holds no single catwalk_top instance")
+        return text
+
+    free = bench.simulate("power_free", body(1e-9, 1e-3), f"tran {STEP} {FREE_RUN:.6e} 0 {STEP}",
+                          ["v(div)", "v(xtop.clk)", "v(reference_source)", "v(reference)"])
+    free_hz = measure.frequency(free["time"], free["v(xtop.clk)"], bench.vdd / 2, FREE_RUN / 2, FREE_RUN)
+    buffer_delay = float(numpy.median(measure.phase_errors(
+        measure.crossings(free["time"], free["v(reference_source)"], bench.vdd / 2, "rise"),
+        measure.crossings(free["time"], free["v(reference)"], bench.vdd / 2, "rise"))[1]))
+    dividers = measure.crossings(free["time"], free["v(div)"], bench.vdd / 2, "rise")
+    dividers = dividers[dividers > FREE_RUN / 3]
+    if len(dividers) < 1:
+        raise BudgetError("the divider gave no edge in the free-running pass")
+    next_edge = dividers[-1]
+    while next_edge - buffer_delay - 2e-9 < FREE_RUN:
+        next_edge += bench.n_div / free_hz
+    first_reference = next_edge - buffer_delay
+    reference_delay = first_reference - PERIOD * numpy.floor(first_reference / PERIOD)
+    window = (first_reference - 1e-9, first_reference - 1e-9 + AVERAGE_CYCLES * PERIOD)
+
     vectors = ["i(vdd)", "v(xtop.clk)"] + [f"i(v.xtop.vmeter_{block})" for block in meters]
-    run = bench.simulate("power", body, f"tran {STEP} {RUN_LENGTH:.6e} 0 {STEP}", vectors)
+    run = bench.simulate("power", body(reference_delay, first_reference - 2e-9), f"tran {STEP} {window[1]:.6e} 0 {STEP}", vectors)
     time = run["time"]
-    powers = {block: 1e3 * bench.vdd * measure.window_mean(time, run[f"i(v.xtop.vmeter_{block})"], AVERAGE_FROM, RUN_LENGTH)
-              for block in meters}
-    total = 1e3 * measure.average_power(time, run["i(vdd)"], bench.vdd, AVERAGE_FROM, RUN_LENGTH)
-    hertz = measure.frequency(time, run["v(xtop.clk)"], bench.vdd / 2, AVERAGE_FROM, RUN_LENGTH)
-    return powers, total, hertz
+    powers = {block: 1e3 * bench.vdd * measure.window_mean(time, run[f"i(v.xtop.vmeter_{block})"], *window) for block in meters}
+    total = 1e3 * measure.average_power(time, run["i(vdd)"], bench.vdd, *window)
+    hertz = measure.frequency(time, run["v(xtop.clk)"], bench.vdd / 2, *window)
+    return powers, total, hertz, window
 
 
-def power_table(powers, total, hertz, band, codes, corner):
+def power_table(powers, total, hertz, band, codes, corner, view="schematic ring", window=(0.0, 0.0)):
     lines = [f"Power by block at {corner}, band {band}, ip_code {codes['ip']}, ii_code {codes['ii']}, ring at {hertz / 1e6:.1f} MHz "
-             f"(schematic blocks with the netlist's ring, {RUN_LENGTH * 1e9:.0f} ns transient of the whole top, "
-             f"mean over {AVERAGE_FROM * 1e9:.0f} to {RUN_LENGTH * 1e9:.0f} ns)",
+             f"(whole top on transistors with the {view}, reference in phase with the divider, "
+             f"mean over {window[0] * 1e9:.1f} to {window[1] * 1e9:.1f} ns)",
              "Each block's figure is the power drawn at its own vdd pin, so the reference currents that bias sources",
              "are booked to bias, and the tail current, which enters at the isum diode, to the ring.",
              "", f"{'block':<28}{'mW':>8}{'allocation mW':>15}"]
@@ -199,19 +218,6 @@ def main():
         raise SystemExit(f"budget: the register block gave no pump codes ({error})")
     codes = {"ip": ip_code, "ii": ii_code}
 
-    # phase noise by source
-    run = f"noise_blocks for the budget bench at {corner}, band {band}, vint {vint:.3f} V, {view}"
-    try:
-        figures = noise_blocks.measure_blocks(folder / "noise", header, netlist, vdd, band, vint, ip_code, ii_code, run)
-        result = noise.jitter(parameters, figures, N_DIV, band, ip_code, ii_code)
-    except (noise_blocks.NoiseBenchError, noise.NoiseError, measure.MeasureError) as error:
-        raise SystemExit(f"budget: the noise estimate failed: {error}")
-    print("* " + noise.table(result).replace("\n", "\n* ").replace("\n* \n", "\n*\n"))
-    for name, value in sorted(result["by_source_ps"].items(), key=lambda item: -item[1]):
-        print(f"jitter_{re.sub(r'[^a-z0-9]+', '_', name.lower()).strip('_')}_ps = {value:.3f}")
-    print(f"jitter_ps = {result['total_ps']:.3f}")
-    sys.stdout.flush()
-
     # power by block
     try:
         metered, meters = metered_top(TOP.read_text(), CHAIN.read_text())
@@ -220,16 +226,29 @@ def main():
     (folder / "power").mkdir(exist_ok=True)
     bench = loop.Bench(folder / "power", header, netlist, vdd, N_DIV)
     try:
-        powers, total, hertz = block_power(bench, metered, meters, band, vint, codes)
+        powers, total, hertz, window = block_power(bench, metered, meters, band, vint, codes)
     except (BudgetError, measure.MeasureError) as error:
         raise SystemExit(f"budget: {error}")
     if abs(sum(powers.values()) - total) > 0.01 * total:
         raise SystemExit(f"budget: the block meters add to {sum(powers.values()):.3f} mW, the top draws {total:.3f} mW")
-    print("*")
-    print("* " + power_table(powers, total, hertz, band, codes, corner).replace("\n", "\n* ").replace("\n* \n", "\n*\n"))
+    print("* " + power_table(powers, total, hertz, band, codes, corner, view, window).replace("\n", "\n* ").replace("\n* \n", "\n*\n"))
     for block, value in powers.items():
         print(f"power_{block}_mw = {value:.4f}")
     print(f"power_mw = {total:.4f}")
+    sys.stdout.flush()
+
+    # phase noise by source
+    run = f"noise_blocks for the budget bench at {corner}, band {band}, vint {vint:.3f} V, {view}"
+    try:
+        figures = noise_blocks.measure_blocks(folder / "noise", header, netlist, vdd, band, vint, ip_code, ii_code, run)
+        result = noise.jitter(parameters, figures, N_DIV, band, ip_code, ii_code)
+    except (noise_blocks.NoiseBenchError, noise.NoiseError, measure.MeasureError) as error:
+        raise SystemExit(f"budget: the noise estimate failed: {error}")
+    print("*")
+    print("* " + noise.table(result).replace("\n", "\n* ").replace("\n* \n", "\n*\n"))
+    for name, value in sorted(result["by_source_ps"].items(), key=lambda item: -item[1]):
+        print(f"jitter_{re.sub(r'[^a-z0-9]+', '_', name.lower()).strip('_')}_ps = {value:.3f}")
+    print(f"jitter_ps = {result['total_ps']:.3f}")
     print(f"* wall time {clock.time() - started:.0f} s")
     return 0
 

@@ -128,9 +128,9 @@ def budget_summary(text):
     if missing:
         raise ArgumentError(f"the budget bench printed no {', '.join(missing)}")
     lines = text.splitlines()
-    starts = [index for index, line in enumerate(lines) if line.startswith("* Random jitter")]
-    if not starts:
-        raise ArgumentError("the budget bench printed no noise table")
+    starts = [index for index, line in enumerate(lines) if line.startswith(("* Random jitter", "* Power by block"))]
+    if len(starts) != 2:
+        raise ArgumentError("the budget bench printed no power or no noise table")
     table = []
     for line in lines[starts[0]:]:
         if re.match(r"\* [\w ]+: [0-9.]+ s$", line) or line.startswith("* wall time"):
