@@ -202,6 +202,7 @@ def main():
     view = noise_blocks.ring_view(netlist)
 
     # block figures, band and codes
+    (folder / "blocks").mkdir(exist_ok=True)
     try:
         parameters, _ = blocks.measure_corner(folder / "blocks", header, netlist, vdd, corner)
     except (blocks.BlockError, measure.MeasureError, params.ParameterError) as error:

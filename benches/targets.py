@@ -58,21 +58,22 @@ def figures(text):
 
 
 def command_log(folder):
+    """(the run's corner as signoff names its folder, the bench's output)"""
     logs = sorted(pathlib.Path(folder).glob("**/command.log"))
     if len(logs) != 1:
         raise ArgumentError(f"{folder} holds {len(logs)} command logs, one expected")
-    return logs[0].read_text()
+    return logs[0].parent.name.replace("_", " "), logs[0].read_text()
 
 
-def hold_summary(text):
+def hold_summary(text, where=""):
     values = figures(text)
     needed = ["drift_ppm_per_us", "plain_drift_ppm_per_us"]
     missing = [name for name in needed if name not in values]
     if missing:
         raise ArgumentError(f"the holdover bench printed no {', '.join(missing)}")
-    lines = ["Holdover drift (schematic cp_int with the extracted ring's gain)",
-             f"{'hold at':>8} {'band':>5} {'f MHz':>8} {'gain MHz/V':>11} {'low-leakage ppm/us':>19} {'plain ppm/us':>13}"]
-    for point in ("low", "vmid", "high"):
+    lines = [f"Holdover drift{' at ' + where if where else ''}, schematic cp_int in hold with the vint gain of the chain",
+             f"{'vint':>8} {'band':>5} {'f MHz':>8} {'gain MHz/V':>11} {'low-leakage ppm/us':>19} {'plain ppm/us':>13}"]
+    for point, label in (("low", "0.4 V"), ("vmid", "vmid"), ("high", "1.3 V")):
         for target in ("800", "500"):
             name = f"{target}_{point}"
             row = [values.get(key) for key in (f"f_{name}_mhz", f"gain_{name}_mhz_per_v", f"drift_{name}_ppm_per_us",
@@ -80,13 +81,13 @@ def hold_summary(text):
             if None in row:
                 raise ArgumentError(f"the holdover bench printed no figures for {name}")
             band = values.get(f"band_{target}")
-            lines.append(f"{point:>8} {band:5.0f} {row[0]:8.2f} {row[1]:11.1f} {row[2]:19.3f} {row[3]:13.3f}")
+            lines.append(f"{label:>8} {band:5.0f} {row[0]:8.2f} {row[1]:11.1f} {row[2]:19.3f} {row[3]:13.3f}")
     lines.append(f"worst drift: low-leakage pump {values['drift_ppm_per_us']:.3f} ppm/us, "
                  f"plainly gated pump {values['plain_drift_ppm_per_us']:.3f} ppm/us")
     return "\n".join(lines)
 
 
-def rnm_summary(text):
+def rnm_summary(text, where=""):
     """One row for each N from the model bench's output, which prints each N's line ahead of its figures."""
     rows, current = {}, None
     for line in text.splitlines():
@@ -104,7 +105,8 @@ def rnm_summary(text):
         raise ArgumentError("the model bench printed no loop figures")
     if "lock_time_us" not in set().union(*rows.values()):
         raise ArgumentError("the model bench printed no lock time")
-    lines = ["Real-number model, one row for each N (peaking and bandwidth from tones on the model, lock time with the band search)",
+    lines = [f"Real-number model{' at ' + where if where else ''}, one row for each N "
+             "(peaking and bandwidth from tones on the model, lock time with the band search)",
              f"{'N':>3} {'band':>5} {'ip_code':>8} {'ii_code':>8} {'peaking dB':>11} {'bandwidth MHz':>14} {'lock time us':>13}"]
 
     def cell(value, width, digits):
@@ -154,11 +156,11 @@ def main():
         if arguments.command == "check":
             check(arguments.corner.strip(), arguments.temp.strip(), arguments.n)
         elif arguments.command == "hold":
-            print(hold_summary(command_log(arguments.folder)))
+            print(hold_summary(*reversed(command_log(arguments.folder))))
         elif arguments.command == "rnm":
-            print(rnm_summary(command_log(arguments.folder)))
+            print(rnm_summary(*reversed(command_log(arguments.folder))))
         else:
-            print(budget_summary(command_log(arguments.folder)))
+            print(budget_summary(command_log(arguments.folder)[1]))
     except ArgumentError as error:
         print(error)
         return 1

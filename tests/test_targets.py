@@ -86,7 +86,7 @@ def test_hold_summary_prints_both_pumps():
     text = targets.hold_summary(HOLD)
     assert "low-leakage pump 6.000 ppm/us, plainly gated pump 60.000 ppm/us" in text
     assert text.count("\n") == 8
-    assert "    high     2  1000.00       300.0              -6.000       -60.000" in text
+    assert "   1.3 V     2  1000.00       300.0              -6.000       -60.000" in text
 
 
 def test_hold_summary_refuses_a_missing_figure():
@@ -133,4 +133,4 @@ def test_command_log_needs_exactly_one(tmp_path):
         targets.command_log(tmp_path)
     (tmp_path / "spec/holdover/ff").mkdir(parents=True)
     (tmp_path / "spec/holdover/ff/command.log").write_text("x = 1\n")
-    assert targets.command_log(tmp_path) == "x = 1\n"
+    assert targets.command_log(tmp_path) == ("ff", "x = 1\n")
