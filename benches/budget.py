@@ -157,7 +157,7 @@ def block_power(bench, metered, meters, band, vint, codes):
     window = (first_reference - 1e-9, first_reference - 1e-9 + AVERAGE_CYCLES * PERIOD)
 
     vectors = ["i(vdd)", "v(xtop.clk)"] + [f"i(v.xtop.vmeter_{block})" for block in meters]
-    run = bench.simulate("power", body(reference_delay, first_reference - 2e-9), f"tran {STEP} {window[1]:.6e} 0 {STEP}", vectors)
+    run = bench.simulate("power", body(reference_delay, first_reference - 2e-9), f"tran {STEP} {window[1] + 1e-9:.6e} 0 {STEP}", vectors)
     time = run["time"]
     powers = {block: 1e3 * bench.vdd * measure.window_mean(time, run[f"i(v.xtop.vmeter_{block})"], *window) for block in meters}
     total = 1e3 * measure.average_power(time, run["i(vdd)"], bench.vdd, *window)
