@@ -17,7 +17,7 @@ RUN_GOALS := loop hold rnm budget datasheet
 ifneq ($(filter $(RUN_GOALS),$(MAKECMDGOALS)),)
 ARGUMENT_ERROR := $(shell $(PYTHON) benches/targets.py check --corner '$(CORNER)' --temp '$(TEMP)' --n '$(N)' 2>&1 || echo failed)
 ifneq ($(strip $(ARGUMENT_ERROR)),)
-$(error make $(filter $(RUN_GOALS),$(MAKECMDGOALS)): $(firstword $(filter-out failed,$(ARGUMENT_ERROR))) $(wordlist 2,100,$(filter-out failed,$(ARGUMENT_ERROR))))
+$(error make $(filter $(RUN_GOALS),$(MAKECMDGOALS)): $(filter-out failed,$(ARGUMENT_ERROR)))
 endif
 endif
 
