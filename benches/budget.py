@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Budget bench: phase noise by source with the random jitter estimate, and power by block, at one corner."""
 
+import math
 import os
 import pathlib
 import re
@@ -33,6 +34,9 @@ N_DIV = 16
 FREE_RUN = 60e-9
 AVERAGE_CYCLES = 5
 STEP = 25e-12
+
+# offsets of the phase-noise table
+OFFSETS_HZ = (1e5, 1e6, 1e7)
 
 # architecture's allocation at 800 MHz, tt (mW), by the rows printed below
 ALLOCATION = {"bias": 0.2, "band DAC and converters": 0.9, "ring": 4.5, "d2c": 0.6, "pumps": 0.5, "PFD": 0.2,
@@ -125,6 +129,30 @@ def search_band(parameters, target):
     if found < params.BANDS - 1 and abs(at_vmid[found + 1] - target) < abs(at_vmid[found] - target):
         found += 1
     return found, at_vmid
+
+
+# phase noise
+
+def phase_noise_table(parameters, figures, result, offsets=OFFSETS_HZ):
+    """noise.py's jitter table with each source's phase noise L(f) = S_phi / 2 at a few offsets."""
+    loop_model, _ = noise.loop_from_parameters(parameters, result["n_div"], result["band"], result["ip_code"], result["ii_code"])
+    duty = parameters["pfd_reset_delay_s"] * REFERENCE_HZ
+    _, densities = noise.phase_noise(loop_model, noise.figures_from(figures), duty, numpy.array(offsets, float))
+    if set(densities) != set(result["by_source_ps"]):
+        raise BudgetError("the phase-noise sources differ from the jitter's")
+
+    def level(density):
+        return " ".join(f"{10 * math.log10(max(value / 2, 1e-30)):9.1f}" for value in density)
+
+    head = noise.table(result).splitlines()
+    groups = head[head.index("") + 1:]
+    groups = groups[groups.index("") + 1:]
+    columns = " ".join(f"{label:>9}" for label in (f"{hertz / 1e6:g} MHz" for hertz in offsets))
+    lines = head[:3] + ["", f"{'':<28}{'':<28}{'L(f), dBc/Hz, at':^{10 * len(offsets)}}", f"{'source':<28}{'group':<28}{columns} {'ps rms':>8}"]
+    for name, value in sorted(result["by_source_ps"].items(), key=lambda item: -item[1]):
+        lines.append(f"{name:<28}{result['groups'][name]:<28}{level(densities[name])} {value:8.2f}")
+    lines.append(f"{'total (rss), estimate':<56}{level(sum(densities.values()))} {result['total_ps']:8.2f}")
+    return "\n".join(lines + [""] + groups[:-1])
 
 
 # power
@@ -243,10 +271,11 @@ def main():
     try:
         figures = noise_blocks.measure_blocks(folder / "noise", header, netlist, vdd, band, vint, ip_code, ii_code, run)
         result = noise.jitter(parameters, figures, N_DIV, band, ip_code, ii_code)
-    except (noise_blocks.NoiseBenchError, noise.NoiseError, measure.MeasureError) as error:
+        table = phase_noise_table(parameters, figures, result)
+    except (noise_blocks.NoiseBenchError, noise.NoiseError, measure.MeasureError, BudgetError) as error:
         raise SystemExit(f"budget: the noise estimate failed: {error}")
     print("*")
-    print("* " + noise.table(result).replace("\n", "\n* ").replace("\n* \n", "\n*\n"))
+    print("* " + table.replace("\n", "\n* ").replace("\n* \n", "\n*\n"))
     for name, value in sorted(result["by_source_ps"].items(), key=lambda item: -item[1]):
         print(f"jitter_{re.sub(r'[^a-z0-9]+', '_', name.lower()).strip('_')}_ps = {value:.3f}")
     print(f"jitter_ps = {result['total_ps']:.3f}")

@@ -1,6 +1,8 @@
+import math
 import pathlib
 import sys
 
+import numpy
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -72,3 +74,35 @@ def test_power_table_books_blocks_to_rows():
     del powers["cp_int"]
     with pytest.raises(budget.BudgetError, match="cp_int"):
         budget.power_table(powers, 1.0, 800e6, 8, {"ip": 23, "ii": 7}, "tt")
+
+
+def noise_case(strong, weak):
+    sys.path.insert(0, str(ROOT / "model"))
+    import noise
+    parameters = noise.read_parameters(ROOT / "tests/cases/noise_parameters.json")
+    offsets = [float(value) for value in numpy.logspace(3, 9, 31)]
+    figures = {"run": "test", "offset_hz": offsets, "sources": [
+        {"name": "first", "group": "tail path", "kind": "isum_current", "white": [strong] * 31},
+        {"name": "second", "group": "tail path", "kind": "isum_current", "white": [weak] * 31}]}
+    result = noise.jitter(parameters, figures, 16)
+    return budget.phase_noise_table(parameters, figures, result)
+
+
+def levels(text, name):
+    found = [line for line in text.splitlines() if line.startswith(name + " ")]
+    assert len(found) == 1
+    return [float(word) for word in found[0].split()[-4:]]
+
+
+@pytest.mark.parametrize("strong,weak", [(4e-22, 1e-22), (1e-22, 4e-22)])
+def test_phase_noise_follows_each_source_in_both_orders(strong, weak):
+    text = noise_case(strong, weak)
+    first, second = levels(text, "first"), levels(text, "second")
+    for a, b in zip(first[:3], second[:3]):
+        assert a - b == pytest.approx(10 * math.log10(strong / weak), abs=0.11)
+    assert first[3] / second[3] == pytest.approx((strong / weak) ** 0.5, rel=0.02)
+    louder = "first" if strong > weak else "second"
+    rows = [line.split()[0] for line in text.splitlines() if line.startswith(("first ", "second "))]
+    assert rows[0] == louder
+    total = levels(text, "total (rss), estimate")
+    assert total[1] == pytest.approx(max(first[1], second[1]) + 10 * math.log10(1.25), abs=0.11)

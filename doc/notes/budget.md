@@ -1,0 +1,43 @@
+# Budget bench (make budget)
+
+The budget bench (`benches/budget.py`, `make budget`) gives the two budgets of the architecture at one
+corner, tt by default. It measures the block figures as the model bench does, picks the band for
+800 MHz by the search rule (f, or f + 1 where that lies closer) and takes the pump codes from the
+register block. Then it runs two short transients of the whole top for power, and the noise decks
+of `benches/noise_blocks.py` with `model/noise.py` for phase noise by source. The noise part is the
+same code with the same band, vint and codes as the model bench's jitter line, so the two give the
+same estimate at the same corner. Random jitter is an estimate from simulated sensitivities and
+device noise.
+
+## Power by block
+
+The top is rebuilt as catwalk_top_metered, with the chain opened in place and every block on its own
+0 V meter from vdd, so each block's figure is the power at its own vdd pin. The reference currents
+that bias sources are booked to bias, and the tail current, which enters at the isum diode, to the
+ring. The meters must add up to the top's supply current within 1%, or the bench fails.
+
+The first version enabled the PFD 20 ns into the run with the reference at whatever phase the
+divider had. Within three reference cycles the pulses pulled the ring from 800 to between 870 and
+906 MHz, and the ring, d2c, divider and spine read about 10% high (10.62 mW in all). The bench now
+does what the loop bench does. A 60 ns pass with the PFD off finds the divider's phase, and the
+second run places the reference edge on the divider edge, so the PFD gives only its reset pulses
+and the ring stays at its preset. Power is averaged over five whole reference cycles after enable.
+
+`make budget` at tt, extracted ring, band 8, ip_code 23, ii_code 7, ring at 800.1 MHz:
+
+| Block | mW | Allocation (mW) |
+|---|---|---|
+| bias | 0.180 | 0.2 |
+| band DAC and converters | 1.987 | 0.9 |
+| ring | 1.426 | 4.5 |
+| d2c | 0.476 | 0.6 |
+| pumps | 0.295 | 0.5 |
+| PFD | 0.133 | 0.2 |
+| divider | 0.209 | 0.8 |
+| spine with its tap loads | 4.844 | 6.5 |
+| logic | no figure | 0.3 |
+| whole top | 9.550 | 14.5 |
+
+The whole top agrees with the loop bench's power_mw at tt (9.548 mW, CI run of 42dc4ce), which is
+taken over the last ten reference cycles of the locked run. The band DAC and both converters take
+more than twice their allocation. catwalk_ctrl has no transistor netlist, so the logic has no figure.
