@@ -66,7 +66,7 @@ TOP_PORTS = {
     "guard": ("out", "the guard has tripped"),
     "slip": ("out", "pulses on every pump pulse longer than about 5 ns"),
     "div": ("out", "divided clock to catwalk_ctrl"),
-    "tap": ("out", "spine taps, each for 150 fF"),
+    "tap": ("out", "spine taps, each simulated with a 150 fF load"),
 }
 
 CONTROL_PORTS = {
@@ -86,7 +86,7 @@ CONTROL_PORTS = {
     "hold": "integral pump in hold",
     "lock": "locked (four windows within one count of 64, no slip)",
     "ref_lost": "no reference edge for 32 divided cycles",
-    "cal_fail": "the search or the lock failed three times",
+    "cal_fail": "two searches in a row failed, or three searches gave no lock",
 }
 
 

@@ -51,7 +51,7 @@ The analog top level (catwalk_top) takes its codes and enables from the controll
 | guard | out | the guard has tripped |
 | slip | out | pulses on every pump pulse longer than about 5 ns |
 | div | out | divided clock to catwalk_ctrl |
-| tap3..tap0 | out | spine taps, each for 150 fF |
+| tap3..tap0 | out | spine taps, each simulated with a 150 fF load |
 
 ### catwalk_ctrl
 
@@ -73,7 +73,7 @@ The analog top level (catwalk_top) takes its codes and enables from the controll
 | hold | out | integral pump in hold |
 | lock | out | locked (four windows within one count of 64, no slip) |
 | ref_lost | out | no reference edge for 32 divided cycles |
-| cal_fail | out | the search or the lock failed three times |
+| cal_fail | out | two searches in a row failed, or three searches gave no lock |
 
 ## Modes
 
