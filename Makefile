@@ -67,13 +67,14 @@ loop: netlists ring-gds
 
 # holdover bench at one corner, both pumps; SAMPLES=8 adds the mismatch draws of the sign-off row
 hold: netlists ring-gds
-	$(SIM) holdover --corner $(CORNER) $(AT_TEMP) --samples $(SAMPLES) --out build/signoff/hold-$(CORNER)$(TEMP)
-	@$(PYTHON) benches/targets.py hold build/signoff/hold-$(CORNER)$(TEMP)
+	@status=0; $(SIM) holdover --corner $(CORNER) $(AT_TEMP) --samples $(SAMPLES) --out build/signoff/hold-$(CORNER)$(TEMP) || status=1; \
+	  $(PYTHON) benches/targets.py hold build/signoff/hold-$(CORNER)$(TEMP) || status=1; exit $$status
 
-# block benches at one corner, then the real-number model at every N
+# block benches at one corner, then the real-number model at every N. The table is printed even
+# when signoff sim exits non-zero on a missed row (jitter at tt), and make keeps that exit status.
 rnm: netlists ring-gds
-	$(SIM) model --corner $(CORNER) $(AT_TEMP) --out build/signoff/rnm-$(CORNER)$(TEMP)
-	@$(PYTHON) benches/targets.py rnm build/signoff/rnm-$(CORNER)$(TEMP)
+	@status=0; $(SIM) model --corner $(CORNER) $(AT_TEMP) --out build/signoff/rnm-$(CORNER)$(TEMP) || status=1; \
+	  $(PYTHON) benches/targets.py rnm build/signoff/rnm-$(CORNER)$(TEMP) || status=1; exit $$status
 
 # every block bench at the four crossings of the ranges, outside CI (doc/crossings.md)
 CROSSING_BENCHES := bias_op pfd_step pump_prop pump_int vtoi_prop_dc vtoi_int_dc vtoi_int_settle band_dac_dc ring_tune d2c_duty divider_count spine model
@@ -82,8 +83,8 @@ crossings: netlists ring-gds
 
 # phase noise by source with the jitter estimate, and power by block
 budget: netlists ring-gds
-	$(SIM) budget --corner $(CORNER) $(AT_TEMP) --out build/signoff/budget-$(CORNER)$(TEMP)
-	@$(PYTHON) benches/targets.py budget build/signoff/budget-$(CORNER)$(TEMP)
+	@status=0; $(SIM) budget --corner $(CORNER) $(AT_TEMP) --out build/signoff/budget-$(CORNER)$(TEMP) || status=1; \
+	  $(PYTHON) benches/targets.py budget build/signoff/budget-$(CORNER)$(TEMP) || status=1; exit $$status
 
 # doc/datasheet.md from a sign-off run's tables, for example
 # make datasheet RUN_FOLDER=/tmp/ci3/main/build/signoff RUN_NAME="CI run of 42dc4ce"
