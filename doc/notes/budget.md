@@ -41,3 +41,30 @@ and the ring stays at its preset. Power is averaged over five whole reference cy
 The whole top agrees with the loop bench's power_mw at tt (9.548 mW, CI run of 42dc4ce), which is
 taken over the last ten reference cycles of the locked run. The band DAC and both converters take
 more than twice their allocation. catwalk_ctrl has no transistor netlist, so the logic has no figure.
+
+## Phase noise by source
+
+Each source's phase noise is L(f) = S_φ/2 at the ring output, from its density shaped by the loop
+equations, and its jitter is that density integrated from 10 kHz to 25 MHz. `make budget` at tt on
+the extracted ring, band 8, vint 0.873 V, ip_code 23, ii_code 7 (K_P/2π 1.56 MHz, ζ 1.21), is an
+estimate from simulated sensitivities and device noise:
+
+| Source | L at 0.1 MHz (dBc/Hz) | L at 1 MHz | L at 10 MHz | Jitter (ps rms) |
+|---|---|---|---|---|
+| vtoi_int | −92.8 | −91.0 | −103.4 | 16.09 |
+| isum diode | −96.1 | −95.1 | −115.7 | 8.14 |
+| vtoi_prop | −97.1 | −96.7 | −114.1 | 7.27 |
+| band DAC | −92.3 | −101.2 | −120.1 | 5.24 |
+| tail mirror | −102.6 | −99.6 | −116.9 | 5.12 |
+| bias | −92.4 | −107.0 | −129.7 | 3.81 |
+| ring stages | −112.1 | −108.6 | −125.0 | 1.86 |
+| R_P and idle cp_prop | −123.2 | −114.4 | −133.2 | 0.93 |
+| cp_prop pumping | −126.8 | −118.0 | −136.9 | 0.62 |
+| cp_int pumping | −111.2 | −121.8 | −148.3 | 0.54 |
+| PFD and divider edges | −147.9 | −147.3 | −166.5 | 0.02 |
+| idle cp_int | −162.4 | −155.0 | −164.6 | 0.01 |
+| total (rss), estimate | −86.6 | −88.1 | −102.5 | 21.24 |
+
+The total equals the model bench's jitter_ps at tt (21.242 ps, CI run of 42dc4ce and `make rnm` at
+tt). The bench took 19 to 21 minutes of wall time on this machine while it was shared: about 4.5
+for the block figures, 9 for the two power runs and 7 for the noise decks.
