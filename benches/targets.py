@@ -13,7 +13,7 @@ TEMP_RANGE = (-40.0, 125.0)
 N_RANGE = (10, 16)
 
 
-class ArgumentError(ValueError):
+class TargetError(ValueError):
     pass
 
 
@@ -22,26 +22,26 @@ def corners(limits=LIMITS):
         with open(limits, "rb") as handle:
             names = [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise ArgumentError(f"can't read the corners of {limits}: {error}") from None
+        raise TargetError(f"can't read the corners of {limits}: {error}") from None
     if not names:
-        raise ArgumentError(f"{limits} names no corner")
+        raise TargetError(f"{limits} names no corner")
     return names
 
 
 def check(corner, temp, n_div, limits=LIMITS):
-    """Raise ArgumentError with a one-line message on a corner, temperature or N that the IP doesn't have."""
+    """Raise TargetError with a one-line message on a corner, temperature or N that the IP doesn't have."""
     known = corners(limits)
     if corner not in known:
-        raise ArgumentError(f"CORNER={corner} is not a corner of signoff/catwalk.limits.toml ({', '.join(known)})")
+        raise TargetError(f"CORNER={corner} is not a corner of signoff/catwalk.limits.toml ({', '.join(known)})")
     if temp != "":
         try:
             value = float(temp)
         except ValueError:
             value = None
         if value is None or not TEMP_RANGE[0] <= value <= TEMP_RANGE[1]:
-            raise ArgumentError(f"TEMP={temp} is not a temperature from {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} C")
+            raise TargetError(f"TEMP={temp} is not a temperature from {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} C")
     if not re.fullmatch(r"[0-9]+", n_div.strip()) or not N_RANGE[0] <= int(n_div) <= N_RANGE[1]:
-        raise ArgumentError(f"N={n_div} is not a division ratio from {N_RANGE[0]} to {N_RANGE[1]}")
+        raise TargetError(f"N={n_div} is not a division ratio from {N_RANGE[0]} to {N_RANGE[1]}")
 
 
 # printed summaries
@@ -49,7 +49,7 @@ def check(corner, temp, n_div, limits=LIMITS):
 def figures(text):
     """{name: value} of the 'name = number' lines of a bench's output."""
     found = {}
-    for match in re.finditer(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eEinfa]+)\s*$", text):
+    for match in re.finditer(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", text):
         try:
             found[match[1]] = float(match[2])
         except ValueError:
@@ -61,7 +61,7 @@ def command_log(folder):
     """(the run's corner as signoff names its folder, the bench's output)"""
     logs = sorted(pathlib.Path(folder).glob("**/command.log"))
     if len(logs) != 1:
-        raise ArgumentError(f"{folder} holds {len(logs)} command logs, one expected")
+        raise TargetError(f"{folder} holds {len(logs)} command logs, one expected")
     return logs[0].parent.name.replace("_", " "), logs[0].read_text()
 
 
@@ -70,7 +70,7 @@ def hold_summary(text, where=""):
     needed = ["drift_ppm_per_us", "plain_drift_ppm_per_us"]
     missing = [name for name in needed if name not in values]
     if missing:
-        raise ArgumentError(f"the holdover bench printed no {', '.join(missing)}")
+        raise TargetError(f"the holdover bench printed no {', '.join(missing)}")
     lines = [f"Holdover drift{' at ' + where if where else ''}, schematic cp_int in hold with the vint gain of the chain",
              f"{'vint':>8} {'band':>5} {'f MHz':>8} {'gain MHz/V':>11} {'low-leakage ppm/us':>19} {'plain ppm/us':>13}"]
     for point, label in (("low", "0.4 V"), ("vmid", "vmid"), ("high", "1.3 V")):
@@ -79,7 +79,7 @@ def hold_summary(text, where=""):
             row = [values.get(key) for key in (f"f_{name}_mhz", f"gain_{name}_mhz_per_v", f"drift_{name}_ppm_per_us",
                                                f"plain_drift_{name}_ppm_per_us")]
             if None in row:
-                raise ArgumentError(f"the holdover bench printed no figures for {name}")
+                raise TargetError(f"the holdover bench printed no figures for {name}")
             band = values.get(f"band_{target}")
             lines.append(f"{label:>8} {band:5.0f} {row[0]:8.2f} {row[1]:11.1f} {row[2]:19.3f} {row[3]:13.3f}")
     lines.append(f"worst drift: low-leakage pump {values['drift_ppm_per_us']:.3f} ppm/us, "
@@ -99,12 +99,12 @@ def rnm_summary(text, where=""):
         figure = re.match(r"(peaking_db|bandwidth_mhz|lock_time_us)\s*=\s*(\S+)\s*$", line)
         if figure:
             if current is None:
-                raise ArgumentError(f"the model bench printed {figure[1]} ahead of any N")
+                raise TargetError(f"the model bench printed {figure[1]} ahead of any N")
             rows[current][figure[1]] = float(figure[2])
     if not rows:
-        raise ArgumentError("the model bench printed no loop figures")
+        raise TargetError("the model bench printed no loop figures")
     if "lock_time_us" not in set().union(*rows.values()):
-        raise ArgumentError("the model bench printed no lock time")
+        raise TargetError("the model bench printed no lock time")
     lines = [f"Real-number model{' at ' + where if where else ''}, one row for each N "
              "(peaking and bandwidth from tones on the model, lock time with the band search)",
              f"{'N':>3} {'band':>5} {'ip_code':>8} {'ii_code':>8} {'peaking dB':>11} {'bandwidth MHz':>14} {'lock time us':>13}"]
@@ -128,11 +128,11 @@ def budget_summary(text):
     values = figures(text)
     missing = [name for name in ("jitter_ps", "power_mw") if name not in values]
     if missing:
-        raise ArgumentError(f"the budget bench printed no {', '.join(missing)}")
+        raise TargetError(f"the budget bench printed no {', '.join(missing)}")
     lines = text.splitlines()
     starts = [index for index, line in enumerate(lines) if line.startswith(("* Random jitter", "* Power by block"))]
     if len(starts) != 2:
-        raise ArgumentError("the budget bench printed no power or no noise table")
+        raise TargetError("the budget bench printed no power or no noise table")
     table = []
     for line in lines[starts[0]:]:
         if re.match(r"\* [\w ]+: [0-9.]+ s$", line) or line.startswith("* wall time"):
@@ -161,7 +161,7 @@ def main():
             print(rnm_summary(*reversed(command_log(arguments.folder))))
         else:
             print(budget_summary(command_log(arguments.folder)[1]))
-    except ArgumentError as error:
+    except TargetError as error:
         print(error)
         return 1
     return 0

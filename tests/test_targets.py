@@ -54,7 +54,7 @@ def test_check_passes_the_ranges_ends(corner, temp, n_div):
                                                      ("tt", "-40.1", "16", "TEMP"), ("tt", "nan", "16", "TEMP"), ("tt", "", "", "N"),
                                                      ("tt", "", "16.0", "N"), ("tt", "", "-16", "N")])
 def test_check_refuses(corner, temp, n_div, named):
-    with pytest.raises(targets.ArgumentError, match=f"^{named}="):
+    with pytest.raises(targets.TargetError, match=f"^{named}="):
         targets.check(corner, temp, n_div)
 
 
@@ -63,10 +63,10 @@ def test_corners_come_from_the_limits(tmp_path):
     limits.write_text('[[corner]]\nname = "slow"\n[[corner]]\nname = "fast"\n')
     assert targets.corners(limits) == ["slow", "fast"]
     targets.check("fast", "", "16", limits)
-    with pytest.raises(targets.ArgumentError):
+    with pytest.raises(targets.TargetError):
         targets.check("tt", "", "16", limits)
     limits.write_text("[[corner]\n")
-    with pytest.raises(targets.ArgumentError):
+    with pytest.raises(targets.TargetError):
         targets.corners(limits)
 
 
@@ -90,9 +90,9 @@ def test_hold_summary_prints_both_pumps():
 
 
 def test_hold_summary_refuses_a_missing_figure():
-    with pytest.raises(targets.ArgumentError, match="plain_drift_ppm_per_us"):
+    with pytest.raises(targets.TargetError, match="plain_drift_ppm_per_us"):
         targets.hold_summary(HOLD.replace("plain_drift_ppm_per_us = 60.0000\n", ""))
-    with pytest.raises(targets.ArgumentError, match="800_vmid"):
+    with pytest.raises(targets.TargetError, match="800_vmid"):
         targets.hold_summary(HOLD.replace("gain_800_vmid_mhz_per_v = 300\n", ""))
 
 
@@ -115,21 +115,21 @@ def test_rnm_summary_keeps_each_figure_with_its_n():
 
 
 def test_rnm_summary_refuses_figures_without_n():
-    with pytest.raises(targets.ArgumentError):
+    with pytest.raises(targets.TargetError):
         targets.rnm_summary("peaking_db = 1.0\nlock_time_us = 3\n")
-    with pytest.raises(targets.ArgumentError):
+    with pytest.raises(targets.TargetError):
         targets.rnm_summary("nothing here\n")
 
 
 def test_budget_summary_needs_both_tables():
     text = "* Random jitter at the ring output\n* a | b\n* ngspice power: 12.0 s\njitter_ps = 21.2\n* Power by block\npower_mw = 9.5\n"
     assert targets.budget_summary(text).splitlines() == ["Random jitter at the ring output", "a | b", "Power by block"]
-    with pytest.raises(targets.ArgumentError, match="power_mw"):
+    with pytest.raises(targets.TargetError, match="power_mw"):
         targets.budget_summary(text.replace("power_mw = 9.5\n", ""))
 
 
 def test_command_log_needs_exactly_one(tmp_path):
-    with pytest.raises(targets.ArgumentError):
+    with pytest.raises(targets.TargetError):
         targets.command_log(tmp_path)
     (tmp_path / "spec/holdover/ff").mkdir(parents=True)
     (tmp_path / "spec/holdover/ff/command.log").write_text("x = 1\n")
