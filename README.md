@@ -108,21 +108,52 @@ Magic's full rules), LVS, extraction, and the row ring_reach from the ring_tune 
 locked `signoff/ring.limits.toml`. Its fault `tests/faults/layout_latch_width.patch` draws the latch
 pull-ups at the pull-downs' width, which LVS must refuse.
 
+## Faults
+
+Each configuration carries planted faults, patches under `tests/faults/` that signoff applies to a
+copy of the project, and each must make its named check fail. Every patch opens by saying that it is
+a deliberate test bug.
+
+| Fault | Part | Slip | Caught by |
+|---|---|---|---|
+| model_cp_decade | cp_prop (circuit) | C_P placed ten times over | the model's peaking row |
+| vtoi_int_comp_to_vdd | vtoi_int (circuit) | both force amplifiers compensated by a capacitor from their output to vdd (C1 on gate, C2 on gatemid), without R2 and R3, in place of the Miller capacitors, so the force loops oscillate | vtoi_int_quiet at tt, ss and ff (980, 953 and 1000 mV against at most 1 mV, `signoff sim` on a patched copy) |
+| logic_search_keeps_f | catwalk_ctrl (logic) | the band search keeps f without weighing f + 1 | the logic bench |
+| layout_latch_width | ring (layout, ring configuration) | the latch pull-ups drawn at the pull-downs' 1.5 µm | LVS |
+
 ## Getting started
 
 ```
-make loop CORNER=tt N=16        # the whole transistor loop at one corner (TEMP=125 overrides the temperature)
-make ring-gds                   # the drawn ring, build/gds/ring.gds (Magic, log in build/gds/ring.log)
-make test                       # netlists, ring GDS, pytest, signoff run on every configuration, pending list
-make crossings                  # block benches at the crossings of the ranges, outside CI
+make loop CORNER=ss TEMP=125 N=16   # the whole transistor loop at one corner, temperature and N
+make hold CORNER=ff TEMP=125        # holdover bench: drift of the low-leakage and the plainly gated pump
+make rnm CORNER=tt                  # block benches, then the model at every N: peaking, bandwidth, lock time
+make budget                         # power by block and phase noise by source with the jitter estimate, tt
+make datasheet                      # doc/datasheet.md from a sign-off run (RUN_FOLDER, RUN_NAME)
+make ring-gds                       # the drawn ring, build/gds/ring.gds (Magic, log in build/gds/ring.log)
+make test                           # netlists, ring GDS, pytest, signoff run on every configuration, pending list
+make crossings                      # block benches at the crossings of the ranges, outside CI
 ```
 
+| Target | What it runs | Output | Time |
+|---|---|---|---|
+| `make loop` | loop bench at `CORNER`, `TEMP`, `N`, every block on transistors from the step until lock | build/signoff/loop-CORNERTEMP-nN | 37 to 63 CPU min for the whole run (CI run of 42dc4ce) |
+| `make hold` | holdover bench; drift of both pumps at vint 0.4 V, vmid and 1.3 V for the bands nearest 800 and 500 MHz; `SAMPLES=8` adds the row's mismatch draws | build/signoff/hold-CORNERTEMP | 8 min (ff, 125 C) |
+| `make rnm` | model bench: block figures, then the model from reset at N = 10 to 16, and the jitter estimate at tt | build/signoff/rnm-CORNERTEMP | 11 min at tt |
+| `make budget` | budget bench: power by block from two short runs of the whole top at the 800 MHz band, then phase noise by source and the jitter estimate | build/signoff/budget-CORNERTEMP | 19 to 21 min at tt |
+| `make datasheet` | `doc/datasheet.py` on `RUN_FOLDER` (default build/signoff), named `RUN_NAME` | doc/datasheet.md | seconds |
+
+`CORNER` must be a corner of signoff/catwalk.limits.toml (tt, ss, ff), `TEMP` a number from −40 to
+125 and `N` an integer from 10 to 16. A bad value stops make with one line before anything is built.
+hold, rnm and budget print their tables even where a row is missed, and exit non-zero as signoff sim
+does (`make rnm` at tt does so while the jitter row is missed). The times were taken on a shared
+machine.
+
 `make test` is what CI runs (`.ci/run` installs the Python packages first and checks for ngspice,
-xschem, Magic, Icarus, Verilator and signoff). `signoff run` runs the benches that a row uses: loop, model,
-logic, temperature, holdover, range, spine, pfd_step and vtoi_int_settle, and for the ring's own
-configuration ring_tune. The other block benches are run while designing, one corner at a time, with `signoff sim signoff/catwalk.toml BENCH --corner tt`.
-The other targets that the specification names (`make hold`, `make rnm`, `make budget`,
-`make datasheet`) stop with a message and a non-zero exit until they are built.
+xschem, Magic, Icarus, Verilator, OpenROAD, Yosys, the stock flow and signoff). `make test` runs the
+two configurations side by side and prints each log when both are done. `signoff run` runs the
+benches that a row uses: loop, model, logic, flow, temperature, holdover, range, spine, pfd_step and
+vtoi_int_settle, and for the ring's own configuration ring_tune. The other block benches are run while
+designing, one corner at a time, with `signoff sim signoff/catwalk.toml BENCH --corner tt`.
 
 ## Benches
 
@@ -198,6 +229,27 @@ ii_code 2 to 15 by N and band, every code inside 1 to 31, designed from the extr
 
 The Icarus reset test drives every input through reset and counts the outputs still unknown after it.
 The fault `tests/faults/logic_search_keeps_f.patch` makes the search keep f without weighing f + 1.
+
+### Stock flow
+
+`flow/run.sh OUT` takes catwalk_ctrl and its register table through the kit's stock OpenROAD flow
+on sky130hd (`flow/config.mk`, `flow/constraint.sdc`), repaired and timed at the slow
+(ss_100C_1v60) and fast (ff_n40C_1v95) libraries with a 5% derate, and then reports its power with the
+typical library. clk_ref runs at 20 ns and clk_div at 5 ns, 37% above the 146 MHz that band 15 at
+N = 10 gives at ff on the extracted ring, and the clocks are asynchronous to each other. The flow
+bench reads the figures back from the flow's own reports (`benches/flow_report.py`), and
+`doc/notes/logic.md` gives the settings and the report lines.
+
+| Figure | Value | Source |
+|---|---|---|
+| setup_slack_ns (logic_setup, at least 0) | 0.79 ns | routed, slow library, ref_lost to the hold port against clk_div (`signoff sim signoff/catwalk.toml flow`, commit 5ab4bd3) |
+| hold_slack_ns (logic_hold, at least 0) | 0.08 ns | routed, fast library, removal after the reference reset synchroniser |
+| violations (logic_routing, at most 0) | 0 | router DRC, antenna and unrouted nets |
+| logic power in lock, tt | 1.13 mW | routed design, vectorless activity, clk_div at 50 MHz (1.15 mW from the design after the clock tree, which the loop bench uses) |
+| logic power while searching, tt | 1.51 mW | the same with clk_div at 146 MHz |
+
+The clock tree and the registers' clock pins alone take 0.86 mW, so the logic is above the 0.3 mW that
+the power budget gave it (listed in `signoff/pending`).
 
 ## Blocks
 
@@ -294,17 +346,20 @@ row's 880 MHz.
 |---|---|
 | cells/ | xschem schematics and symbols, one block each (sub-schematics for repeated stages) |
 | layout/ | the ring's drawing script, Magic Tcl |
+| flow/ | the stock OpenROAD flow's script, configuration, constraints and power script for catwalk_ctrl |
 | top/ | the hand-written SPICE tuning chain and top level |
 | benches/ | block decks, command benches, the measurement modules, the crossings configuration and the behavioural stand-ins |
 | rtl/ | catwalk_ctrl, its generated register table and the table's generator |
 | model/ | the real-number model, its parameter format and the noise script |
 | signoff/ | the two configurations (catwalk, ring), the locked limits copies and the pending list |
 | tests/ | pytest tests, parameter sets and inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| doc/ | design review table, crossings table, design notes and plots |
+| doc/ | the datasheet and its generator, design review table, crossings table, design notes and plots |
 
 `benches/` also holds `measure.py`, `tuning.py`, `blocks.py`, `noise_blocks.py`, `pump_codes.py`,
-`crossings.py`, `crossings.toml` and `behavioural.spice`, which the plan's folder list does not name,
-because they serve the benches alone. The crossings configuration lives there and not in `signoff/`
+`fitted.py` (the loop's fitted oscillator), `flow_report.py` (the flow bench), `targets.py` (the make
+targets' checks and tables), `crossings.py`, `crossings.toml` and `behavioural.spice`, which the plan's
+folder list does not name, because they serve the benches alone. `flow/` is new beside the plan's
+folders, because the flow's script and constraints are neither RTL nor benches. The crossings configuration lives there and not in `signoff/`
 because CI must not run it.
 
 ## Python packages
