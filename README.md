@@ -358,8 +358,7 @@ row's 880 MHz.
 `benches/` also holds `measure.py`, `tuning.py`, `blocks.py`, `noise_blocks.py`, `pump_codes.py`,
 `fitted.py` (the loop's fitted oscillator), `flow_report.py` (the flow bench), `targets.py` (the make
 targets' checks and tables), `crossings.py`, `crossings.toml` and `behavioural.spice`, which the plan's
-folder list does not name, because they serve the benches alone. `flow/` is new beside the plan's
-folders, because the flow's script and constraints are neither RTL nor benches. The crossings configuration lives there and not in `signoff/`
+folder list does not name, because they serve the benches alone. The crossings configuration lives there and not in `signoff/`
 because CI must not run it.
 
 ## Python packages
