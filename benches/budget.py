@@ -193,7 +193,7 @@ def block_power(bench, metered, meters, band, vint, codes):
     return powers, total, hertz, window
 
 
-def power_table(powers, total, hertz, band, codes, corner, view="schematic ring", window=(0.0, 0.0)):
+def power_table(powers, total, hertz, band, codes, corner, view="schematic ring", window=(0.0, 0.0), logic_mw=None):
     lines = [f"Power by block at {corner}, band {band}, ip_code {codes['ip']}, ii_code {codes['ii']}, ring at {hertz / 1e6:.1f} MHz "
              f"(whole top on transistors with the {view}, reference in phase with the divider, "
              f"mean over {window[0] * 1e9:.1f} to {window[1] * 1e9:.1f} ns)",
@@ -211,9 +211,15 @@ def power_table(powers, total, hertz, band, codes, corner, view="schematic ring"
     others = sorted(set(powers) - booked)
     for block in others:
         lines.append(f"{block:<28}{powers[block]:8.3f}{'':>15}")
-    lines.append(f"{'logic':<28}{'none':>8}{ALLOCATION['logic']:15.1f}   catwalk_ctrl has no transistor netlist and no power figure")
+    if logic_mw is None:
+        lines.append(f"{'logic':<28}{'none':>8}{ALLOCATION['logic']:15.1f}   the flow gave no power figure")
+    else:
+        lines.append(f"{'logic':<28}{logic_mw:8.3f}{ALLOCATION['logic']:15.1f}   stock flow to the clock tree, typical library, "
+                     "vectorless, clk_div at 50 MHz")
     lines.append(f"{'sum of the blocks':<28}{sum(powers.values()):8.3f}{sum(ALLOCATION.values()):15.1f}")
     lines.append(f"{'whole top from its supply':<28}{total:8.3f}")
+    if logic_mw is not None:
+        lines.append(f"{'whole IP with the logic':<28}{total + logic_mw:8.3f}")
     return "\n".join(lines)
 
 
@@ -260,10 +266,16 @@ def main():
         raise SystemExit(f"budget: {error}")
     if abs(sum(powers.values()) - total) > 0.01 * total:
         raise SystemExit(f"budget: the block meters add to {sum(powers.values()):.3f} mW, the top draws {total:.3f} mW")
-    print("* " + power_table(powers, total, hertz, band, codes, corner, view, window).replace("\n", "\n* ").replace("\n* \n", "\n*\n"))
+    logic_mw, logic_failure = loop.logic_power(folder)
+    if logic_failure is not None:
+        print(f"* the flow gave no logic power ({logic_failure})")
+    table = power_table(powers, total, hertz, band, codes, corner, view, window, logic_mw)
+    print("* " + table.replace("\n", "\n* ").replace("\n* \n", "\n*\n"))
     for block, value in powers.items():
         print(f"power_{block}_mw = {value:.4f}")
     print(f"power_mw = {total:.4f}")
+    if logic_mw is not None:
+        print(f"logic_power_mw = {logic_mw:.4f}")
     sys.stdout.flush()
 
     # phase noise by source

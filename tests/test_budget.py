@@ -71,6 +71,11 @@ def test_power_table_books_blocks_to_rows():
     assert rows["ring"][0] == "0.500"
     assert rows["logic"][0] == "none"
     assert rows["sum of the blocks"][0] == f"{sum(powers.values()):.3f}"
+    assert "whole IP with the logic" not in rows
+    with_logic = budget.power_table(powers, 2.0, 800e6, 8, {"ip": 23, "ii": 7}, "tt", logic_mw=1.25)
+    rows = {line[:28].strip(): line[28:].split() for line in with_logic.splitlines()[4:]}
+    assert rows["logic"][0] == "1.250"
+    assert rows["whole IP with the logic"][0] == "3.250"
     del powers["cp_int"]
     with pytest.raises(budget.BudgetError, match="cp_int"):
         budget.power_table(powers, 1.0, 800e6, 8, {"ip": 23, "ii": 7}, "tt")

@@ -40,7 +40,11 @@ and the ring stays at its preset. Power is averaged over five whole reference cy
 
 The whole top agrees with the loop bench's power_mw at tt (9.548 mW, CI run of 42dc4ce), which is
 taken over the last ten reference cycles of the locked run. The band DAC and both converters take
-more than twice their allocation. catwalk_ctrl has no transistor netlist, so the logic has no figure.
+more than twice their allocation. catwalk_ctrl has no transistor netlist, so the logic had no figure
+in that run. The bench now takes the logic's power from the stock flow stopped after the clock tree
+(`flow/run.sh OUT cts`, typical library, vectorless activity, clk_div at 50 MHz), as the loop bench
+does, and adds a line for the whole IP with the logic. The flow gave 1.15 mW there (logic notes), so
+the logic takes almost four times its allocation. `make budget` has not been run again since.
 
 ## Phase noise by source
 
