@@ -16,14 +16,20 @@ HERE = pathlib.Path(__file__).resolve().parent
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="the loop bench's run folder, holding phase_error.csv and model_phase_error.csv")
-    parser.add_argument("--label", default="whole loop at tt, N = 16, schematic")
+    parser.add_argument("--label", default="loop at tt, N = 16, extracted ring")
     arguments = parser.parse_args()
     folder = pathlib.Path(arguments.run)
     transistor = numpy.loadtxt(folder / "phase_error.csv", delimiter=",", skiprows=1, ndmin=2)
     model_file = folder / "model_phase_error.csv"
+    step_file = folder / "step_phase_error.csv"
 
+    # a two-run folder holds the settling run in phase_error.csv and the transistor step run beside it
     figure, axis = plot.subplots(figsize=(6, 3.2), dpi=100)
-    axis.plot(transistor[:, 0] * 1e6, transistor[:, 1] * 1e12, ".-", markersize=3, linewidth=0.8, label="transistors")
+    settling_label = "settling run (fitted ring and divider)" if step_file.is_file() else "transistors"
+    axis.plot(transistor[:, 0] * 1e6, transistor[:, 1] * 1e12, ".-", markersize=3, linewidth=0.8, label=settling_label)
+    if step_file.is_file():
+        step = numpy.loadtxt(step_file, delimiter=",", skiprows=1, ndmin=2)
+        axis.plot(step[:, 0] * 1e6, step[:, 1] * 1e12, "o", markersize=3, fillstyle="none", label="transistors, step run")
 
     # the model's record is cycle by cycle from the step, so it is drawn on the transistor edge times
     if model_file.is_file():
