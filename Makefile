@@ -50,13 +50,16 @@ build/gds/ring.gds: layout/ring.tcl
 pytest: netlists
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each into its own log, printed in turn when all are done
+# The configurations run side by side, each into its own log, printed in turn when all are done.
+# All but catwalk run at low priority: catwalk's loop bench is the longest path, and the others
+# take the cores that it leaves idle.
 signoff: netlists ring-gds
 	@mkdir -p build; status=0; runs=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config >build/signoff-$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	  case $$name in catwalk) priority=0;; *) priority=10;; esac; \
+	  nice -n $$priority signoff run $$config >build/signoff-$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
 	done; \
 	for run in $$runs; do \
 	  wait $${run%%:*} || status=1; cat build/signoff-$${run#*:}.log; \
