@@ -26,43 +26,40 @@ node can hold the frequency while the reference is missing.
 
 ## Status
 
-Every analog block is a schematic, the ring is drawn (`layout/ring.tcl`), the control logic
-(`rtl/catwalk_ctrl.sv`) and the real-number model (`model/catwalk_rnm.sv`) are built, and the loop
-bench runs the whole loop on transistors at every corner. Every bench that names the ring simulates its
-extraction (capacitance only), and the pump codes were designed again from the extracted ring's gain.
-Not built yet: the OpenROAD flow for the logic, the circuit fault outside the model, the datasheet and
-the make targets hold, rnm, budget and datasheet. Every row that is not met and every part not built
-stands in `signoff/pending`, which CI prints.
+Every part that the specification names is built. Every analog block is a schematic, the ring is
+drawn (`layout/ring.tcl`), the control logic (`rtl/catwalk_ctrl.sv`) goes through the kit's stock
+OpenROAD flow (`flow/`), and the real-number model (`model/catwalk_rnm.sv`) runs with the logic inside
+it. Every bench that names the ring simulates its extraction (capacitance only). CI runs the loop by the
+specification's fitted two-run procedure at every corner, because the whole transistor run took 37 to
+63 CPU minutes a corner, over the 30 that the specification allows for it. `make loop` still runs the
+whole loop on transistors. The four planted faults are caught, every make target that the
+specification names works, and `doc/datasheet.md` is written by `make datasheet` from a sign-off run.
 
-What is met, with the extracted ring in every bench that names it: lock on the whole transistor loop
-at every corner, the model's agreement with it, the spur, peaking, bandwidth and lock time at every
-corner and N, the range and band overlap, the holdover drift, the duty cycle at the far tap, one band
-over the temperature and supply box (temperature_hold), and the ring's own configuration (DRC, LVS,
-ring_reach). The logic bench and its reset test, the PFD's guard and slip rows and the integral
-converter's settling are met as well. What is not: the random-jitter estimate (21.24 ps at tt against
-12 ps, with the attempts so far in `doc/notes/noise.md`), and the rows that wait for the flow. The
-block benches and the model were run at the crossings of the ranges on the schematic ring
-(`doc/crossings.md`), where the loop bandwidth left its row at three of the four crossings; they have
-not been run again on the drawn ring.
+Every row of the specification is met at every corner but one: the random-jitter estimate, 21.24 ps at
+tt against 12 ps, with its four recorded attempts in `doc/notes/noise.md`. It stands in
+`signoff/pending` with the project's own open items (the logic's power against its budget, the tail
+path's power, fixed-band drift at the low bands, the bias start-up, vtoi_int's peaking, the search
+rule's wording, the logic bench's parameter sets and the crossings), which CI prints.
 
 ## Results
 
 Every figure names its run and says whether it comes from the extracted ring, the schematic or the
 model. Every bench that names the ring simulates its extraction (capacitance only), and the other
 blocks are schematics with junction areas. The figures below are from `.ci/run` (`signoff run` on
-both configurations) on a clean clone of commit 42dc4ce. The block figures come from each block bench
-under `signoff sim` at tt.
+both configurations) on a clean clone of commit cc1f843, which took 91 minutes with other work on the
+machine. The block figures come from each block bench under `signoff sim` at tt.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| lock_typical, lock | at most 100 ps | 33.97 ps | 53.04 ps | 18.46 ps | whole transistor loop with the extracted ring (loop bench), largest error over the last ten reference cycles |
-| settle time (no row) | | 0.862 µs | 0.902 µs | 0.682 µs | same run, error inside 100 ps from then on |
-| power | at most 18 mW at tt | 9.548 mW (logic not included) | 8.326 mW | 10.911 mW | same run, last ten reference cycles |
-| spur | at most −35 dBc at ss, extracted | −65.37 dBc | −86.39 dBc | −53.17 dBc | same run, ring output, extracted ring |
-| agreement | at most 20% | 2.00% | 2.57% | 1.99% | same run against the model from the measured free-running frequency and the same 3 ns step |
-| loop_count_low, loop_count_high | 16 | 16, 16 | 16, 16 | 16, 16 | same run, last ten reference cycles at N = 16 |
-| loop_correction | at least 0.5 mV | 7.32 mV | 6.46 mV | 9.18 mV | same run, vint's rise over the first ten cycles |
-| CPU time of the loop bench (no row) | | 49.0 min | 43.8 min | 73.2 min | same run, with the machine shared by the other benches |
+| lock_typical, lock | at most 100 ps | 56.14 ps | 39.06 ps | 28.30 ps | loop bench, twelve reference cycles on transistors started in lock (extracted ring), largest error over the last ten |
+| power | at most 18 mW at tt | 10.702 mW | 9.482 mW | 12.066 mW | the same run, last ten reference cycles (9.548, 8.328 and 10.912 mW), and the logic's 1.154 mW from the stock flow to the clock tree |
+| spur | at most −35 dBc at ss, extracted | −67.31 dBc | −77.19 dBc | −51.47 dBc | the same run, ring output, extracted ring |
+| loop_count_low, loop_count_high | 16 | 16, 16 | 16, 16 | 16, 16 | the same run at N = 16 |
+| loop_correction | at least 0.5 mV | 7.47 mV | 6.57 mV | 9.33 mV | twelve cycles on transistors with the reference 3 ns early, vint's rise over the first ten |
+| agreement | at most 20% | 1.63% | 2.48% | 1.08% | that step run against the model from the measured free-running frequency and the same step |
+| settle time (no row) | | 0.842 µs | 0.882 µs | 0.682 µs | settling run: ring, d2c and divider fitted to the ring bench at the corner, the rest on transistors; error inside 100 ps from then on |
+| settling run's lock error and agreement (no row) | | 30.96 ps, 2.01% | 55.14 ps, 2.05% | 14.13 ps, 2.01% | the same settling run, last ten cycles, and against the model over its 1.4 µs |
+| CPU time of the loop bench (no row) | | 44.7 min | 42.2 min | 58.9 min | all runs of the bench, three of them side by side, on a loaded machine |
 | peaking | at most 2 dB | 0.92 to 1.02 dB | 0.71 to 0.79 dB | 1.07 to 1.20 dB | model on block figures with the extracted ring, N = 10 to 16 (model bench) |
 | bandwidth | 1.2 to 4 MHz | 2.49 to 2.62 MHz | 2.75 to 3.00 MHz | 2.60 to 2.78 MHz | model |
 | lock_time | at most 20 µs | 10.8 to 11.4 µs | 10.3 to 12.3 µs | 10.2 to 10.9 µs | model with catwalk_ctrl, band search included, worst of four reference starts |
@@ -74,12 +71,19 @@ under `signoff sim` at tt.
 | range_high | at least 800 MHz | 1250.0 MHz | 1127.5 MHz | 1460.8 MHz | same bench, where the tail current is 771.3, 597.2 and 968.0 µA |
 | band_overlap | at least 10% | 76.95% | 54.11% | 76.64% | same bench (span over step 3.91, 5.31, 3.62) |
 | temperature_hold | at least 0.05 V | 0.358, 0.344, 0.290 V | 0.108, 0.137, 0.224 V | 0.179, 0.287, 0.247 V | chain with the extracted ring, temperature bench, N = 10, 13, 16 |
-| ring_reach (ring configuration) | at least 880 MHz | 1250.6 MHz | 1128.0 MHz | 1461.5 MHz | extracted ring with its d2c on the chain at band 15 and vint 1.3 V, ring_tune |
+| ring_reach (ring configuration) | at least 880 MHz | 1250.7 MHz | 1128.0 MHz | 1461.4 MHz | extracted ring with its d2c on the chain at band 15 and vint 1.3 V, ring_tune |
 | ring_area (ring configuration, no limit) | | 1367.9 µm² | | | drawn ring, signoff's bounding box |
 | pfd_guard_armed_up | 4.5 to 6 ns | 5.26 ns | 5.47 ns | 5.08 ns | schematic, pfd_step (the DN rows read the same within 0.02 ns) |
 | pfd_guard_unarmed_up | 25 to 35 ns | 29.3 ns | 28.9 ns | 29.4 ns | schematic, pfd_step |
 | vtoi_int_quiet | at most 1 mV | under 0.01 mV | under 0.01 mV | under 0.01 mV | schematic, vtoi_int_settle |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | | Verilator and Icarus, no corner |
+| logic_setup, logic_hold, logic_routing | at least 0 ns, 0 | 0.79 ns, 0.08 ns, 0 violations | | | routed logic, flow bench at the slow and fast libraries with a 5% derate |
+
+The locked run starts from the preset vint, whose free-running frequency is a little off (800.39 MHz
+at tt), and the loop takes that up as a phase offset of about 50 ps over its twelve cycles. The whole
+runs of the CI run of 42dc4ce, every block on transistors until lock, ended at 33.97, 53.04 and
+18.46 ps, settled at 0.862, 0.902 and 0.682 µs and drew 9.548, 8.326 and 10.911 mW without the logic.
+`doc/notes/loop.md` compares the two procedures.
 
 Random jitter is an estimate from simulated sensitivities and device noise (ring impulse sensitivity
 from charge kicks, device noise by `.noise` at the cycle's bias points, tail path, converters, pumps,

@@ -167,6 +167,14 @@ Two things went wrong on the way.
   (settling_free_ratio, 0.99997 at ff). The stand-in also reads the diode's channel current alone,
   no longer the current that charges isum's capacitance.
 
+In the CI run of 00c0965 (`.ci/run` on a clean clone, both configurations side by side) the bench gave
+lock_error_ps 56.14, 39.06 and 28.30 at tt, ss and ff, settle_us 0.842, 0.882 and 0.682, agreement_pct
+1.63, 2.48 and 1.08, and settling_agreement_pct 2.01, 2.05 and 2.01. The tt locked run starts at
+−6.5 ps and settles near −50 ps within five cycles, because its preset vint runs the ring at
+800.39 MHz, and the proportional path holds that offset until the integral path takes it up, which
+takes longer than twelve cycles. The bench took 44.7, 42.2 and 58.9 CPU minutes, and the ff bench
+29 minutes of wall time, of which the two transistor runs took 19.
+
 `make loop` runs the whole transistor loop as before.
 
 ## The whole loop fits in one run
