@@ -24,21 +24,33 @@ CORNERS = ("tt", "ss", "ff")
 CONDITIONS = {"tt": "1.8 V, 27 C", "ss": "1.71 V, 125 C", "ff": "1.89 V, âˆ’40 C"}
 
 # Update when the plots are drawn again; each script names the run folder it reads.
-PLOTS_RUN = "the CI run of 42dc4ce"
-PLOTS = [("tuning_curves_tt.png", "Tuning curves at tt, every band, extracted ring in the chain"),
-         ("tuning_curves_ss.png", "Tuning curves at ss"),
-         ("tuning_curves_ff.png", "Tuning curves at ff"),
-         ("lock_transient.png", "Phase error after a 3 ns step, whole transistor loop and model, tt, N = 16"),
-         ("phase_noise.png", "Phase noise at the ring output by source, tt, 800 MHz (estimate)"),
-         ("ring_layout.png", "The drawn ring")]
+# Each plot with the run that its script read
+PLOTS = [("tuning_curves_tt.png", "Tuning curves at tt, every band, extracted ring in the chain (CI run of 42dc4ce)"),
+         ("tuning_curves_ss.png", "Tuning curves at ss (CI run of 42dc4ce)"),
+         ("tuning_curves_ff.png", "Tuning curves at ff (CI run of 42dc4ce)"),
+         ("lock_transient.png", "Phase error after a 3 ns step at tt, N = 16: settling run with the fitted ring and divider, "
+          "transistor step run and model (CI run of cc1f843)"),
+         ("phase_noise.png", "Phase noise at the ring output by source, tt, 800 MHz, estimate (CI run of 42dc4ce)"),
+         ("ring_layout.png", "The drawn ring (build/gds/ring.gds)")]
 
 # What each bench puts on transistors, and what it does not. Where a bench simulates the ring, the
 # view of the ring (extracted or schematic) is added from the configuration.
+# The loop bench's figures come from three runs of the fitted two-run procedure.
+LOOP_RUNS = {
+    "lock_error_ps": "twelve reference cycles on transistors started in lock",
+    "power_mw": "twelve reference cycles on transistors started in lock, and the logic from the stock flow",
+    "spur_dbc": "twelve reference cycles on transistors started in lock",
+    "transistor_count_min": "twelve reference cycles on transistors started in lock",
+    "transistor_count_max": "twelve reference cycles on transistors started in lock",
+    "transistor_vint_change_mv": "twelve reference cycles on transistors after a 3 ns step",
+    "agreement_pct": "twelve reference cycles on transistors after a 3 ns step, against the model",
+}
+
 BENCHES = {
     "range": "chain of bias, band DAC, converters, ring and d2c",
     "temperature": "chain over the temperature and supply box",
     "model": "real-number model on block figures",
-    "loop": "whole transistor loop",
+    "loop": "loop on transistors",
     "holdover": "schematic cp_int in hold, gain from the chain",
     "spine": "ring and d2c driving the schematic spine",
     "pfd_step": "schematic PFD",
@@ -166,6 +178,11 @@ def source(spec, benches, drawn):
     if bench_name not in BENCHES:
         raise DatasheetError(f"the datasheet has no source for bench {bench_name} (row {spec['name']})")
     text = BENCHES[bench_name]
+    if bench_name == "loop":
+        quantity = spec["figure"].split(".", 1)[1]
+        if quantity not in LOOP_RUNS:
+            raise DatasheetError(f"the datasheet has no run for loop figure {quantity} (row {spec['name']})")
+        text = LOOP_RUNS[quantity]
     bench = benches.get(bench_name)
     if bench is not None and simulates_ring(bench):
         text += ", extracted ring" if "ring" in drawn else ", schematic ring"
@@ -432,8 +449,9 @@ instead. A range is the least to the greatest value over N, bands or mismatch sa
 Random jitter is an estimate from simulated sensitivities and device noise (the ring's impulse
 sensitivity from charge kicks and each device's noise from .noise at the cycle's bias points),
 shaped by the loop equations. ngspice has no periodic noise analysis, so it is not a measurement.
-The power row is the whole IP with the spine and its tap loads, locked at 800 MHz, without
-catwalk_ctrl, which has no transistor netlist.
+The power row is the whole IP with the spine and its tap loads, locked at 800 MHz, on transistors,
+with catwalk_ctrl's power in lock from the stock flow stopped after the clock tree (typical library,
+vectorless activity), since the logic has no transistor netlist.
 """
     if jitter is not None:
         text += f"""
@@ -457,7 +475,7 @@ The drawn ring's bounding box is {number(area[0]) if area else "not measured"} Â
         text += f"\nNot met in this run: {', '.join(missed)}.\n"
     if stretch_missed:
         text += f"\nStretch rows not met in this run: {', '.join(stretch_missed)}.\n"
-    text += f"\n## Plots\n\nThe plots were drawn by the scripts in doc/plots from {PLOTS_RUN}.\n\n"
+    text += "\n## Plots\n\nThe plots were drawn by the scripts in doc/plots, each from the run that its caption names.\n\n"
     text += "\n".join(f"![{caption}](plots/{file})" for file, caption in PLOTS) + "\n"
 
     out = pathlib.Path(out)
