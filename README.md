@@ -336,13 +336,13 @@ under `signoff sim signoff/ring.toml ring_tune`, the schematic with `--schematic
 
 | Corner | f at 360 µA, extracted / schematic | ratio over 100 to 750 µA | K_I at 360 µA, extracted / schematic | ring_reach (band 15, vint 1.3 V) |
 |---|---|---|---|---|
-| tt | 734 / 906 MHz | 0.77 to 0.83 | 1.603 / 1.897 MHz/µA (0.85) | 1250.6 MHz at 771.3 µA |
+| tt | 734 / 906 MHz | 0.77 to 0.83 | 1.603 / 1.897 MHz/µA (0.85) | 1250.7 MHz at 771.3 µA |
 | ss | 857 / 1071 MHz | 0.74 to 0.83 | 1.372 / 1.576 MHz/µA (0.87) | 1128.0 MHz at 597.2 µA |
-| ff | 663 / 813 MHz | 0.78 to 0.83 | 1.761 / 2.086 MHz/µA (0.84) | 1461.5 MHz at 968.0 µA |
+| ff | 663 / 813 MHz | 0.78 to 0.83 | 1.761 / 2.086 MHz/µA (0.84) | 1461.4 MHz at 968.0 µA |
 
 The frequency columns are from runs before the PTAT sink was widened, which changes only the chain.
-The ring_reach column is from the CI run of 42dc4ce (`signoff run signoff/ring.toml`), against the
-row's 880 MHz.
+The ring_reach column is from the CI run of cc1f843 (`signoff run signoff/ring.toml`, ring_tune's
+60 ns transient), against the row's 880 MHz.
 
 ## Layout of the repository
 
