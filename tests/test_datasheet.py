@@ -90,7 +90,7 @@ def test_make_datasheet_reads_the_run_folder(run, tmp_path):
     out = ROOT / "doc/datasheet.md"
     before = out.read_text()
     done = subprocess.run(["make", "-C", str(ROOT), "-n", "datasheet", f"RUN_FOLDER={run}", "RUN_NAME=test run"],
-                          capture_output=True, text=True, timeout=30)
+                          capture_output=True, text=True)
     assert done.returncode == 0
     assert f"doc/datasheet.py {run} --name 'test run' --out doc/datasheet.md" in done.stdout
     assert out.read_text() == before

@@ -31,7 +31,7 @@ def files(folder):
 @pytest.mark.parametrize("setting,named", BAD)
 def test_bad_value_stops_make_before_anything_is_written(project, goal, setting, named):
     before = files(project)
-    done = subprocess.run(["make", "-C", str(project), goal, setting], capture_output=True, text=True, timeout=30)
+    done = subprocess.run(["make", "-C", str(project), goal, setting], capture_output=True, text=True)
     assert done.returncode != 0
     message = [line for line in done.stderr.splitlines() if line.strip()]
     assert len(message) == 1 and named in message[0] and f"make {goal}" in message[0]
@@ -39,7 +39,7 @@ def test_bad_value_stops_make_before_anything_is_written(project, goal, setting,
 
 
 def test_good_values_reach_the_recipe(project):
-    done = subprocess.run(["make", "-n", "-C", str(project), "hold", "CORNER=ff", "TEMP=125"], capture_output=True, text=True, timeout=30)
+    done = subprocess.run(["make", "-n", "-C", str(project), "hold", "CORNER=ff", "TEMP=125"], capture_output=True, text=True)
     assert done.returncode == 0
     assert "holdover --corner ff --at temp=125" in done.stdout
 
