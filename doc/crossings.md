@@ -181,10 +181,10 @@ alone (`--crossings ff_passives_high`).
 | Bench | Figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
 | bias_op | reference current, µA | 6.78 | 15.78 | 17.35 | 6.45 |
-| ring_tune | bare extracted ring at 100, 360 and 750 µA, MHz | 142, 611, 1048 | 369, 946, 1414 | 387, 857, 1254 | RING_FF_BARE |
-| ring_tune | K_I at 360 µA, MHz/µA | 1.406 | 1.583 | 1.372 | RING_FF_KI |
-| ring_tune | chain at vmid, bands 0 and 15, MHz | 368, 961 | 282, 1136 | 372, 1094 | RING_FF_CHAIN |
-| ring_tune | chain at band 15 and vint 1.3 V (f_top), MHz | 1119 | 1388 | 1296 | RING_FF_TOP |
+| ring_tune | bare extracted ring at 100, 360 and 750 µA, MHz | 142, 611, 1048 | 369, 946, 1414 | 387, 857, 1254 | 119, 663, 1220 |
+| ring_tune | K_I at 360 µA, MHz/µA | 1.406 | 1.583 | 1.372 | 1.761 |
+| ring_tune | chain at vmid, bands 0 and 15, MHz | 368, 961 | 282, 1136 | 372, 1094 | 303, 1014 |
+| ring_tune | chain at band 15 and vint 1.3 V (f_top), MHz | 1119 | 1388 | 1296 | 1188 |
 | d2c_duty | duty at 360 and 750 µA, % | 50.00, 50.48 | 49.86, 50.38 | 49.85, 50.45 | 49.75, 49.90 |
 | band_dac_dc | step, µA | 13.26 | 14.14 | 16.31 | 11.47 |
 | band_dac_dc | band 0 and 15, µA | −36.0, 162.9 | −24.5, 187.6 | −12.0, 232.7 | −45.2, 126.8 |
