@@ -95,8 +95,11 @@ noiseless run. `doc/notes/noise.md` gives the method and the figure by source.
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
 
 `doc/plots/lock_transient.py`, `phase_noise.py` and `tuning_curves.py` write the plots from the run
-folders they name (the data is not committed), here the CI run of 42dc4ce. Tuning curves at ss and
-ff are beside the tt one, and `ring_layout.py` draws the ring from its GDS.
+folders they name (the data is not committed). The lock transient comes from the CI run of cc1f843
+(the settling run with the fitted ring and divider, the transistor step run and the model), and the
+phase noise and tuning curves from the CI run of 42dc4ce, whose range and model figures the later runs
+repeat to the last digit. Tuning curves at ss and ff are beside the tt one, and `ring_layout.py` draws
+the ring from its GDS. `doc/datasheet.md` gathers the results, ports, modes, registers and plots.
 
 ## Sign-off
 
