@@ -46,8 +46,8 @@ rule's wording, the logic bench's parameter sets and the crossings), which CI pr
 Every figure names its run and says whether it comes from the extracted ring, the schematic or the
 model. Every bench that names the ring simulates its extraction (capacitance only), and the other
 blocks are schematics with junction areas. The figures below are from `.ci/run` (`signoff run` on
-both configurations) on a clean clone of commit cc1f843, which took 91 minutes with other work on the
-machine. The block figures come from each block bench under `signoff sim` at tt.
+both configurations) on a clean clone of commit cc1f843, which took 83 minutes on 8 cores with a
+crossings run beside it at low priority. The block figures come from each block bench under `signoff sim` at tt.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -59,7 +59,7 @@ machine. The block figures come from each block bench under `signoff sim` at tt.
 | agreement | at most 20% | 1.63% | 2.48% | 1.08% | that step run against the model from the measured free-running frequency and the same step |
 | settle time (no row) | | 0.842 µs | 0.882 µs | 0.682 µs | settling run: ring, d2c and divider fitted to the ring bench at the corner, the rest on transistors; error inside 100 ps from then on |
 | settling run's lock error and agreement (no row) | | 30.96 ps, 2.01% | 55.14 ps, 2.05% | 14.13 ps, 2.01% | the same settling run, last ten cycles, and against the model over its 1.4 µs |
-| CPU time of the loop bench (no row) | | 44.7 min | 42.2 min | 58.9 min | all runs of the bench, three of them side by side, on a loaded machine |
+| CPU time of the loop bench (no row) | | 45.2 min | 42.3 min | 58.3 min | all runs of the bench, three of them side by side, on a loaded machine |
 | peaking | at most 2 dB | 0.92 to 1.02 dB | 0.71 to 0.79 dB | 1.07 to 1.20 dB | model on block figures with the extracted ring, N = 10 to 16 (model bench) |
 | bandwidth | 1.2 to 4 MHz | 2.49 to 2.62 MHz | 2.75 to 3.00 MHz | 2.60 to 2.78 MHz | model |
 | lock_time | at most 20 µs | 10.8 to 11.4 µs | 10.3 to 12.3 µs | 10.2 to 10.9 µs | model with catwalk_ctrl, band search included, worst of four reference starts |
