@@ -350,12 +350,12 @@ def print_locked(locked, view, logic):
         print(f"* no spur figure, the loop is not locked at the end of the run ({locked['spur_note']})")
 
 
-def print_settled(prefix, record):
-    print(f"{prefix}initial_error_ps = {record['errors'][0] * 1e12:.1f}")
+def print_settled(record):
+    print(f"initial_error_ps = {record['errors'][0] * 1e12:.1f}")
     if record["settled"] is not None:
-        print(f"{prefix}settle_us = {record['settled'] * 1e6:.3f}")
+        print(f"settle_us = {record['settled'] * 1e6:.3f}")
     else:
-        print(f"* the phase error is outside 100 ps at the end of the run, so {prefix}settle_us is not printed")
+        print("* the phase error is outside 100 ps at the end of the run, so settle_us is not printed")
 
 
 def whole(bench, folder, header, cells, vdd, n_div, band, vint, codes, view):
@@ -372,7 +372,7 @@ def whole(bench, folder, header, cells, vdd, n_div, band, vint, codes, view):
     print(f"* whole run: every block on transistors, PFD off for {FREE_RUN * 1e9:.0f} ns, then {EARLY * 1e9:.0f} ns step "
           f"and {LENGTH * 1e6:.1f} us, {run_minutes:.1f} CPU min")
     print(f"f_free_mhz = {free_hz / 1e6:.3f}")
-    print_settled("", record)
+    print_settled(record)
     print(f"lock_error_ps = {record['lock_error'] * 1e12:.2f}")
     print(f"vint_final_v = {locked['vint_final']:.4f}")
     print_locked(locked, view, logic)
@@ -451,7 +451,7 @@ def two_runs(bench, folder, header, cells, vdd, n_div, band, vint, codes, view):
           f"{scales[0]:.4f} at its tail current), PFD off for {FREE_RUN * 1e9:.0f} ns, then {EARLY * 1e9:.0f} ns step "
           f"and {LENGTH * 1e6:.1f} us")
     print(f"settling_free_ratio = {scales[2]:.5f}")
-    print_settled("", settled)
+    print_settled(settled)
     print(f"settling_lock_error_ps = {settled['lock_error'] * 1e12:.2f}")
     sys.stdout.flush()
 
