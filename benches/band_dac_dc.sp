@@ -8,24 +8,24 @@ vzero zero 0 0
 * bands 0, 1, 7 and 8 into isum held at 0.8 V; the DAC alone sinks current at the low
 * bands because its PTAT sink is larger than its base, so a diode load would cut off
 i0 vdd iref0 10u
-x0 vdd 0 zero zero zero zero iref0 ib0 vtp0 vti0 band_dac
+x0 vdd 0 0 zero zero zero zero iref0 ib0 vtp0 vti0 band_dac
 v0 ib0 0 0.8
 
 i1 vdd iref1 10u
-x1 vdd 0 zero zero zero one iref1 ib1 vtp1 vti1 band_dac
+x1 vdd 0 0 zero zero zero one iref1 ib1 vtp1 vti1 band_dac
 v1 ib1 0 0.8
 
 i7 vdd iref7 10u
-x7 vdd 0 zero one one one iref7 ib7 vtp7 vti7 band_dac
+x7 vdd 0 0 zero one one one iref7 ib7 vtp7 vti7 band_dac
 v7 ib7 0 0.8
 
 i8 vdd iref8 10u
-x8 vdd 0 one zero zero zero iref8 ib8 vtp8 vti8 band_dac
+x8 vdd 0 0 one zero zero zero iref8 ib8 vtp8 vti8 band_dac
 v8 ib8 0 0.8
 
 * band 15 into a swept isum node
 i15 vdd iref15 10u
-x15 vdd 0 one one one one iref15 ib15 vtp15 vti15 band_dac
+x15 vdd 0 0 one one one one iref15 ib15 vtp15 vti15 band_dac
 visum ib15 0 0.8
 
 * converter copies held where the converters' diodes sit

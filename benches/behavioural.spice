@@ -1,7 +1,7 @@
 * Behavioural stand-ins for loop bring-up, with the ports of the transistor blocks
 * Never in the product: the loop bench swaps them in one at a time to find a failing block.
 
-.subckt bias vdd vss en iref_cpp iref_cpi iref_vtp iref_vti iref_dac vref vmid
+.subckt bias vdd vss fast en iref_cpp iref_cpi iref_vtp iref_vti iref_dac vref vmid
 icpp vdd iref_cpp 10u
 icpi vdd iref_cpi 10u
 ivtp vdd iref_vtp 10u
@@ -58,7 +58,7 @@ bout vdd ip i = max(75u + 230u*(v(vp)-v(vref)), 0)
 bout vdd ii i = max(50u*(v(vint)-0.4), 0)
 .ends vtoi_int
 
-.subckt band_dac vdd vss band3 band2 band1 band0 iref ib
+.subckt band_dac vdd vss fast band3 band2 band1 band0 iref ib
 bout vdd ib i = 120u + 24u*(8*u(v(band3)-0.9)+4*u(v(band2)-0.9)+2*u(v(band1)-0.9)+u(v(band0)-0.9))
 .ends band_dac
 

@@ -9,7 +9,7 @@ vlogic vdd_logic 0 pwl(0 0 1u {vdd})
 ven en_in 0 pwl(0 0 1u {vdd} 10u {vdd} 10.01u 0 15u 0 15.01u {vdd})
 xen en_in 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__buf_2
 
-x1 vdd 0 en iref_cpp iref_cpi iref_vtp iref_vti iref_dac vref vmid bias
+x1 vdd 0 0 en iref_cpp iref_cpi iref_vtp iref_vti iref_dac vref vmid bias
 
 * receiver diodes with sense sources
 vs_cpp iref_cpp d_cpp 0

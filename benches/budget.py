@@ -78,6 +78,35 @@ def subcircuit(text, name):
     raise BudgetError(f"no .subckt {name}")
 
 
+def nodes(words):
+    """Node names of one instance or source line."""
+    if words[0].lower().startswith("x"):
+        return [word.lower() for word in words[1:-1] if "=" not in word]
+    return [word.lower() for word in words[1:3]]
+
+
+def opened_chain(nets, chain_ports, chain_body, top_body):
+    """The chain's lines with each port renamed to the top's net on it. The chain's own nets keep
+    their names, so none of them may also be a net of the top."""
+    if len(nets) != len(chain_ports):
+        raise BudgetError(f"the chain instance has {len(nets)} nets for the chain's {len(chain_ports)} ports")
+    renamed = {port.lower(): net.lower() for port, net in zip(chain_ports, nets)}
+    lines = [entry.split() for entry in chain_body if entry.split()[:1] and not entry.split()[0].startswith("*")]
+    top_nets = {node for line in top_body if line.split()[:1] and line.split()[0][0].lower() in "xv"
+                for node in nodes(line.split())}
+    for words in lines:
+        for node in nodes(words):
+            if node not in renamed and node in top_nets:
+                raise BudgetError(f"the chain's own net {node} is also a net of catwalk_top, so the chain can't be opened")
+    opened = []
+    for words in lines:
+        count = len(nodes(words))
+        start = 1
+        words[start:start + count] = [renamed.get(word.lower(), word) for word in words[start:start + count]]
+        opened.append(" ".join(words))
+    return opened
+
+
 def metered_top(top_text, chain_text):
     """catwalk_top_metered: catwalk_top with the chain opened and each block on its own supply
     meter (vmeter_BLOCK, a 0 V source from vdd), so that i(v.XTOP.vmeter_BLOCK) is its supply current."""
@@ -92,10 +121,7 @@ def metered_top(top_text, chain_text):
             lines.append(line)
             continue
         if words[-1].lower() == "catwalk_chain":
-            # the chain's ports carry the same names as the top's nets, so it is opened in place
-            if [word.lower() for word in words[1:-1]] != [port.lower() for port in chain_ports]:
-                raise BudgetError("the chain instance does not use the chain's port names, so it can't be opened")
-            inner = [entry for entry in chain_body if entry.split()[:1] and not entry.split()[0].startswith("*")]
+            inner = opened_chain(words[1:-1], chain_ports, chain_body, body)
         else:
             inner = [line]
         for entry in inner:

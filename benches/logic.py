@@ -238,13 +238,21 @@ def reset_test(work):
     run(["iverilog", "-g2012", "-o", str(image), str(RESET_BENCH)] + [str(path) for path in RTL], work,
         "Icarus build of the reset test")
     output = run(["vvp", "-n", str(image)], work, "reset test")
+    return reset_verdict(output)
+
+
+def reset_verdict(output):
+    """(unknown outputs, reset cases) from the reset test's output."""
     unknown = re.findall(r"^unknown_outputs = (\d+)$", output, re.MULTILINE)
     cleared = re.findall(r"^guard_clr_in_reset = ([01])$", output, re.MULTILINE)
-    if len(unknown) != 1 or len(cleared) != 1:
+    fast = re.findall(r"^bias_fast_in_reset = ([01])$", output, re.MULTILINE)
+    if len(unknown) != 1 or len(cleared) != 1 or len(fast) != 1:
         raise BenchError(f"reset test: unreadable output:\n{output[-2000:]}")
     guard_case = ("guard_clear_in_reset", cleared[0] == "1", [] if cleared[0] == "1" else
                   ["  guard_clear_in_reset: guard_clr low at the release of reset"], 0.0)
-    return int(unknown[0]), guard_case
+    fast_case = ("bias_fast_in_reset", fast[0] == "1", [] if fast[0] == "1" else
+                 ["  bias_fast_in_reset: bias_fast low at the release of reset"], 0.0)
+    return int(unknown[0]), [guard_case, fast_case]
 
 
 def main():
@@ -268,9 +276,9 @@ def main():
         for name, path in SETS.items():
             params.write_simulator_file(params.load(path), work / f"{name}.params")
         listed = [case for case in cases() if not args.only or args.only in case[0]]
-        unknown_outputs, guard_case = reset_test(work)
+        unknown_outputs, reset_cases = reset_test(work)
         binary = build_loop(work)
-        results = [register_case(), guard_case]
+        results = [register_case(), *reset_cases]
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
             results += list(pool.map(lambda case: run_case(binary, work, case), listed))
     except (BenchError, params.ParameterError) as error:

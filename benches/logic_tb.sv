@@ -76,6 +76,33 @@ module logic_tb;
 
   always @(posedge `CTRL.preset) searches_started++;
 
+  // Bias fast start: high through reset and the bias wait, low for FAST_LEAD_CYCLES before the
+  // first window opens and never high again. Sampled mid-cycle, because Verilator's flops take
+  // their reset value only at the first clock edge in reset.
+  localparam int FAST_LEAD_CYCLES = 4;
+  int fast_low_cycles = 0;
+  bit first_window = 1'b0;
+  bit fast_wrong = 1'b0;
+
+  always @(negedge clk_ref) begin
+    string fault = "";
+    if (!rst_n || `CTRL.state.name() == "BIAS_WAIT") begin
+      if (!`CTRL.bias_fast) fault = "bias_fast low in reset or the bias wait";
+    end else if (!first_window && `CTRL.state.name() == "PROBE" && !`CTRL.window_restart
+                 && `CTRL.tick == 7'(`CTRL.SETTLE_CYCLES)) begin
+      first_window = 1'b1;
+      if (`CTRL.bias_fast || fast_low_cycles < FAST_LEAD_CYCLES)
+        fault = $sformatf("bias_fast low for %0d reference cycles when the first window opened", fast_low_cycles);
+    end else if (first_window && `CTRL.bias_fast) begin
+      fault = "bias_fast high again after the first window";
+    end
+    fast_low_cycles = `CTRL.bias_fast ? 0 : fast_low_cycles + 1;
+    if (fault != "" && !fast_wrong) begin
+      fast_wrong = 1'b1;
+      fail(fault);
+    end
+  end
+
   // Optional trace of every window the controller closes
   bit trace;
   initial trace = $test$plusargs("trace");
@@ -325,6 +352,7 @@ module logic_tb;
     endcase
 
     if (scenario != "cal_fail" && scenario != "never_lock" && cal_fail) fail("cal_fail set");
+    if (!first_window) fail("no search window opened, so bias_fast was not judged");
     $display("  %s: band %0d, ip_code %0d, ii_code %0d, first lock at %0.2f us, vint %0.3f V", case_name,
              `CTRL.band, `CTRL.ip_code, `CTRL.ii_code, lock_first_us, `LOOP.vint);
     $display("case %s: %s", case_name, failures == 0 ? "pass" : "fail");

@@ -130,7 +130,7 @@ class Bench:
             "vdd vdd 0 {vdd}",
             f"vint vint 0 {vint:.4f}",
             *(f"vband{index} band{index} 0 {self.level(band, index)}" for index in range(4)),
-            "xchain vdd 0 vdd vint vref band3 band2 band1 band0 iref_cpp iref_cpi vref vmid outp outn clk catwalk_chain",
+            "xchain vdd 0 vdd 0 vint vref band3 band2 band1 band0 iref_cpp iref_cpi vref vmid outp outn clk catwalk_chain",
             "* divider and spine inputs",
             "cload clk 0 30f",
             "rcpp iref_cpp 0 70k",
@@ -142,7 +142,7 @@ class Bench:
         return float(numpy.mean(table["i(v.xchain.vsense)"][late])), float(numpy.mean(table["v(xchain.isum)"][late])), hertz
 
     def vmid(self):
-        body = "vdd vdd 0 {vdd}\nxbias vdd 0 vdd i1 i2 i3 i4 i5 vref vmid bias\n" + "\n".join(
+        body = "vdd vdd 0 {vdd}\nxbias vdd 0 0 vdd i1 i2 i3 i4 i5 vref vmid bias\n" + "\n".join(
             f"rload{index} i{index} 0 70k" for index in range(1, 6))
         return float(self.simulate("bias", body, "tran 1n 2n", ["v(vmid)"])["v(vmid)"][-1])
 
@@ -184,6 +184,7 @@ class Bench:
             *buffered("hold", "hold", f"pwl(0 {self.vdd} {rise} {self.vdd} {fall} 0)"),
             "* static codes of the controller",
             "vbias_en bias_en 0 {vdd}",
+            "vbias_fast bias_fast 0 0",
             "vguard_en guard_en 0 0",
             "* the guard latch has no power-up state, so the controller clears it in reset",
             *buffered("clear", "guard_clr", f"pwl(0 {self.vdd} 5n {self.vdd} 5.1n 0)"),
@@ -192,7 +193,7 @@ class Bench:
             *(f"vip{index} ip{index} 0 {self.level(codes['ip'], index)}" for index in range(5)),
             *(f"vii{index} ii{index} 0 {self.level(codes['ii'], index)}" for index in range(5)),
             *(f"vn{index} n{index} 0 {self.level(self.n_div, index)}" for index in range(5)),
-            "xtop vdd 0 reference bias_en pfd_en guard_en guard_clr preset hold band3 band2 band1 band0 "
+            "xtop vdd 0 reference bias_en bias_fast pfd_en guard_en guard_clr preset hold band3 band2 band1 band0 "
             "ip4 ip3 ip2 ip1 ip0 ii4 ii3 ii2 ii1 ii0 n4 n3 n2 n1 n0 guard slip div tap0 tap1 tap2 tap3 catwalk_top",
             *(f"ctap{index} tap{index} 0 150f" for index in range(4)),
             f".param vint_start={vint:.4f}",

@@ -170,7 +170,7 @@ def chain_lines(vdd, band, vint):
         "vdd vdd 0 {vdd}",
         f"vint vint 0 {vint:.4f} ac 1",
         *(f"vband{index} band{index} 0 {vdd if (band >> index) & 1 else 0}" for index in range(4)),
-        "xchain vdd 0 vdd vint vref band3 band2 band1 band0 iref_cpp iref_cpi vref vmid outp outn clk catwalk_chain",
+        "xchain vdd 0 vdd 0 vint vref band3 band2 band1 band0 iref_cpp iref_cpi vref vmid outp outn clk catwalk_chain",
         "* divider and spine inputs, pump references",
         "cload clk 0 30f",
         "rcpp iref_cpp 0 70k",
@@ -438,7 +438,7 @@ def pump_noise(folder, header, cells_file, cells, vdd, which, code, held_v):
         levels = {"up": on, "upb": not on, "dn": on, "dnb": not on}
         lines = deck_head(name, header, cells_file) + [
             f".param vdd={vdd}", "vdd vdd 0 {vdd}", "vbias_en bias_en 0 {vdd}",
-            "xbias vdd 0 bias_en iref_cpp iref_cpi iref_vtp iref_vti iref_dac vref vmid bias",
+            "xbias vdd 0 0 bias_en iref_cpp iref_cpi iref_vtp iref_vti iref_dac vref vmid bias",
             "rvtp iref_vtp 0 70k", "rvti iref_vti 0 70k", "rdac iref_dac 0 70k",
             *(f"v{signal} {signal} 0 {vdd if level else 0}" for signal, level in levels.items()),
             *pump,
@@ -484,7 +484,7 @@ def edge_timing(folder, header, cells_file, cells, vdd, ip_code, ii_code, n_div=
                **{f"ip_code[{index}]": "vdd" if (ip_code >> index) & 1 else "0" for index in range(5)},
                **{f"ii_code[{index}]": "vdd" if (ii_code >> index) & 1 else "0" for index in range(5)}}
     common = [f".param vdd={vdd}", "vdd vdd 0 {vdd}", "vbench bench 0 {vdd}",
-              "xbias vdd 0 vdd iref_cpp iref_cpi iref_vtp iref_vti iref_dac vref vmid bias",
+              "xbias vdd 0 0 vdd iref_cpp iref_cpi iref_vtp iref_vti iref_dac vref vmid bias",
               "rvtp iref_vtp 0 70k", "rvti iref_vti 0 70k", "rdac iref_dac 0 70k",
               *loop.buffered("clock", "clk", f"pulse(0 {vdd} 0 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})"),
               *loop.buffered("reference", "ref", f"pulse(0 {vdd} 2n 100p 100p {0.5 / REFERENCE_HZ - 100e-12:.6e} {1 / REFERENCE_HZ:.6e})"),

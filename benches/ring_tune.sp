@@ -81,19 +81,19 @@ xloadp750 sink750 clock750 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1
 
 * Whole tuning chains at fixed bands with vint preset to vmid. Runs at -40 C and 125 C give
 * the fixed-band drift that the band DAC's temperature slope must hold.
-xchain00 vdd 0 vdd vmid00 vref00 0 0 0 0 cpp00 cpi00 vref00 vmid00 chainp00 chainn00 clock00 catwalk_chain
+xchain00 vdd 0 vdd 0 vmid00 vref00 0 0 0 0 cpp00 cpi00 vref00 vmid00 chainp00 chainn00 clock00 catwalk_chain
 cload00 clock00 0 30f
 rcpp00 cpp00 0 70k
 rcpi00 cpi00 0 70k
-xchain05 vdd 0 vdd vmid05 vref05 0 vdd 0 vdd cpp05 cpi05 vref05 vmid05 chainp05 chainn05 clock05 catwalk_chain
+xchain05 vdd 0 vdd 0 vmid05 vref05 0 vdd 0 vdd cpp05 cpi05 vref05 vmid05 chainp05 chainn05 clock05 catwalk_chain
 cload05 clock05 0 30f
 rcpp05 cpp05 0 70k
 rcpi05 cpi05 0 70k
-xchain10 vdd 0 vdd vmid10 vref10 vdd 0 vdd 0 cpp10 cpi10 vref10 vmid10 chainp10 chainn10 clock10 catwalk_chain
+xchain10 vdd 0 vdd 0 vmid10 vref10 vdd 0 vdd 0 cpp10 cpi10 vref10 vmid10 chainp10 chainn10 clock10 catwalk_chain
 cload10 clock10 0 30f
 rcpp10 cpp10 0 70k
 rcpi10 cpi10 0 70k
-xchain15 vdd 0 vdd vmid15 vref15 vdd vdd vdd vdd cpp15 cpi15 vref15 vmid15 chainp15 chainn15 clock15 catwalk_chain
+xchain15 vdd 0 vdd 0 vmid15 vref15 vdd vdd vdd vdd cpp15 cpi15 vref15 vmid15 chainp15 chainn15 clock15 catwalk_chain
 cload15 clock15 0 30f
 rcpp15 cpp15 0 70k
 rcpi15 cpi15 0 70k
@@ -102,7 +102,7 @@ rcpi15 cpi15 0 70k
 * this corner. The ring and its d2c run on the chain's own bias, DAC and converters, loaded as in
 * the range bench (pump references on diodes like the pumps' own).
 vvtop vtop 0 1.3
-xchaintop vdd 0 vdd vtop vreftop vdd vdd vdd vdd cpptop cpitop vreftop vmidtop chaintopp chaintopn clocktop catwalk_chain
+xchaintop vdd 0 vdd 0 vtop vreftop vdd vdd vdd vdd cpptop cpitop vreftop vmidtop chaintopp chaintopn clocktop catwalk_chain
 cloadtop clocktop 0 30f
 xcpptop cpptop cpptop 0 0 sky130_fd_pr__nfet_01v8 L=2 W=19 nf=4 ad=1.4 as=2.1 pd=11.9 ps=17.8 nrd=0.015 nrs=0.015
 xcpitop cpitop cpitop 0 0 sky130_fd_pr__nfet_01v8 L=2 W=19 nf=4 ad=1.4 as=2.1 pd=11.9 ps=17.8 nrd=0.015 nrs=0.015

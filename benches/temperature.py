@@ -152,7 +152,7 @@ class Chain:
             *levels,
             "* the search runs with vint preset to vmid",
             "" if vint is None else f"vint vint 0 {vint:.4f}",
-            f"xchain vdd 0 vdd {held} vref band3 band2 band1 band0 iref_cpp iref_cpi vref vmid outp outn clk catwalk_chain",
+            f"xchain vdd 0 vdd 0 {held} vref band3 band2 band1 band0 iref_cpp iref_cpi vref vmid outp outn clk catwalk_chain",
             "* divider and spine input, and the pumps' reference diodes",
             "cload clk 0 30f",
             "rcpp iref_cpp 0 70k",

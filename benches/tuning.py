@@ -86,7 +86,7 @@ PUMP_DIODE = "sky130_fd_pr__nfet_01v8 L=2 W=19 nf=4 ad=1.4 as=2.1 pd=11.9 ps=17.
 def chain(name, vint_node, band_nodes, clk_node, integral_pump=False):
     """A chain named x<name> on vdd with vp on vref. Each pump reference is loaded by a diode like
     the pump's own, unless the integral pump itself is placed on it."""
-    lines = [f"x{name} vdd 0 vdd {vint_node} {name}_vref {' '.join(band_nodes)} {name}_cpp {name}_cpi "
+    lines = [f"x{name} vdd 0 vdd 0 {vint_node} {name}_vref {' '.join(band_nodes)} {name}_cpp {name}_cpi "
              f"{name}_vref {name}_vmid {name}_outp {name}_outn {clk_node} catwalk_chain",
              f"x{name}_cpp {name}_cpp {name}_cpp 0 0 {PUMP_DIODE}"]
     if not integral_pump:

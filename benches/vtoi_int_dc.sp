@@ -7,8 +7,8 @@ vzero zero 0 0
 vint vint 0 0.85
 
 * one tail path each at bands 0, 1, 14 and 15, as the chain wires it
-xbias0 vdd 0 vdd cpp0 cpi0 vtp0 vti0 dac0 vref0 vmid0 bias
-xdac0 vdd 0 zero zero zero zero dac0 isum0 q_vtp0 q_vti0 band_dac
+xbias0 vdd 0 0 vdd cpp0 cpi0 vtp0 vti0 dac0 vref0 vmid0 bias
+xdac0 vdd 0 0 zero zero zero zero dac0 isum0 q_vtp0 q_vti0 band_dac
 xprop0 vdd 0 vref0 vref0 q_vtp0 isum0 vtoi_prop
 xint0 vdd 0 vint vmid0 zero zero zero zero vti0 q_vti0 ii0 vtoi_int
 vsense0 ii0 isum0 0
@@ -18,8 +18,8 @@ rcpp0 cpp0 0 70k
 rcpi0 cpi0 0 70k
 rvtp0 vtp0 0 70k
 
-xbias1 vdd 0 vdd cpp1 cpi1 vtp1 vti1 dac1 vref1 vmid1 bias
-xdac1 vdd 0 zero zero zero one dac1 isum1 q_vtp1 q_vti1 band_dac
+xbias1 vdd 0 0 vdd cpp1 cpi1 vtp1 vti1 dac1 vref1 vmid1 bias
+xdac1 vdd 0 0 zero zero zero one dac1 isum1 q_vtp1 q_vti1 band_dac
 xprop1 vdd 0 vref1 vref1 q_vtp1 isum1 vtoi_prop
 xint1 vdd 0 vint vmid1 zero zero zero one vti1 q_vti1 isum1 vtoi_int
 vring1 isum1 ring1 0
@@ -28,8 +28,8 @@ rcpp1 cpp1 0 70k
 rcpi1 cpi1 0 70k
 rvtp1 vtp1 0 70k
 
-xbias14 vdd 0 vdd cpp14 cpi14 vtp14 vti14 dac14 vref14 vmid14 bias
-xdac14 vdd 0 one one one zero dac14 isum14 q_vtp14 q_vti14 band_dac
+xbias14 vdd 0 0 vdd cpp14 cpi14 vtp14 vti14 dac14 vref14 vmid14 bias
+xdac14 vdd 0 0 one one one zero dac14 isum14 q_vtp14 q_vti14 band_dac
 xprop14 vdd 0 vref14 vref14 q_vtp14 isum14 vtoi_prop
 xint14 vdd 0 vint vmid14 one one one zero vti14 q_vti14 isum14 vtoi_int
 vring14 isum14 ring14 0
@@ -38,8 +38,8 @@ rcpp14 cpp14 0 70k
 rcpi14 cpi14 0 70k
 rvtp14 vtp14 0 70k
 
-xbias15 vdd 0 vdd cpp15 cpi15 vtp15 vti15 dac15 vref15 vmid15 bias
-xdac15 vdd 0 one one one one dac15 isum15 q_vtp15 q_vti15 band_dac
+xbias15 vdd 0 0 vdd cpp15 cpi15 vtp15 vti15 dac15 vref15 vmid15 bias
+xdac15 vdd 0 0 one one one one dac15 isum15 q_vtp15 q_vti15 band_dac
 xprop15 vdd 0 vref15 vref15 q_vtp15 isum15 vtoi_prop
 xint15 vdd 0 vint vmid15 one one one one vti15 q_vti15 ii15 vtoi_int
 vsense15 ii15 isum15 0

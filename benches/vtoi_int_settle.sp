@@ -11,8 +11,8 @@ rstep step vint 1k
 xci vint 0 sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
 
 * band 0 path
-xbias0 vdd 0 vdd cpp0 cpi0 vtp0 vti0 dac0 vref0 vmid0 bias
-xdac0 vdd 0 zero zero zero zero dac0 isum0 q_vtp0 q_vti0 band_dac
+xbias0 vdd 0 0 vdd cpp0 cpi0 vtp0 vti0 dac0 vref0 vmid0 bias
+xdac0 vdd 0 0 zero zero zero zero dac0 isum0 q_vtp0 q_vti0 band_dac
 xprop0 vdd 0 vref0 vref0 q_vtp0 isum0 vtoi_prop
 xint0 vdd 0 vint vmid0 zero zero zero zero vti0 q_vti0 isum0 vtoi_int
 vring0 isum0 ring0 0
@@ -22,8 +22,8 @@ rcpi0 cpi0 0 70k
 rvtp0 vtp0 0 70k
 
 * band 15 path
-xbias15 vdd 0 vdd cpp15 cpi15 vtp15 vti15 dac15 vref15 vmid15 bias
-xdac15 vdd 0 one one one one dac15 isum15 q_vtp15 q_vti15 band_dac
+xbias15 vdd 0 0 vdd cpp15 cpi15 vtp15 vti15 dac15 vref15 vmid15 bias
+xdac15 vdd 0 0 one one one one dac15 isum15 q_vtp15 q_vti15 band_dac
 xprop15 vdd 0 vref15 vref15 q_vtp15 isum15 vtoi_prop
 xint15 vdd 0 vint vmid15 one one one one vti15 q_vti15 isum15 vtoi_int
 vring15 isum15 ring15 0

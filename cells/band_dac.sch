@@ -6,11 +6,12 @@ S {}
 E {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 -520 0 0 {name=p3 lab=band[3:0]}
-C {devices/ipin.sym} -400 -480 0 0 {name=p4 lab=iref}
-C {devices/opin.sym} -400 -440 0 0 {name=p5 lab=ib}
-C {devices/opin.sym} -400 -400 0 0 {name=p6 lab=iq_vtp}
-C {devices/opin.sym} -400 -360 0 0 {name=p7 lab=iq_vti}
+C {devices/ipin.sym} -400 -520 0 0 {name=p8 lab=fast}
+C {devices/ipin.sym} -400 -480 0 0 {name=p3 lab=band[3:0]}
+C {devices/ipin.sym} -400 -440 0 0 {name=p4 lab=iref}
+C {devices/opin.sym} -400 -400 0 0 {name=p5 lab=ib}
+C {devices/opin.sym} -400 -360 0 0 {name=p6 lab=iq_vtp}
+C {devices/opin.sym} -400 -320 0 0 {name=p7 lab=iq_vti}
 T {bias from iref} -100 -740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M1
 L=2
@@ -670,3 +671,116 @@ C {devices/lab_pin.sym} 4380 -200 0 0 {name=l143 sig_type=std_logic lab=sinkgate
 C {devices/lab_pin.sym} 4420 -170 0 1 {name=l144 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4420 -200 0 1 {name=l145 sig_type=std_logic lab=vss}
 T {takes a PTAT current from isum, which sets the slope at low bands} 4445 -182 0 0 0.2 0.2 {}
+T {fast-start bypass} 950 -1140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -1000 0 0 {name=M33
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -1030 0 1 {name=l146 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 -1000 0 0 {name=l147 sig_type=std_logic lab=fast}
+C {devices/lab_pin.sym} 1020 -970 0 1 {name=l148 sig_type=std_logic lab=fast_n}
+C {devices/lab_pin.sym} 1020 -1000 0 1 {name=l149 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -880 0 0 {name=M34
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -910 0 1 {name=l150 sig_type=std_logic lab=fast_n}
+C {devices/lab_pin.sym} 980 -880 0 0 {name=l151 sig_type=std_logic lab=fast}
+C {devices/lab_pin.sym} 1020 -850 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 -880 0 1 {name=l153 sig_type=std_logic lab=vss}
+T {minimum inverter for the switch gates} 1045 -982 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -1000 0 0 {name=M35
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -1030 0 1 {name=l154 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 1380 -1000 0 0 {name=l155 sig_type=std_logic lab=fast}
+C {devices/lab_pin.sym} 1420 -970 0 1 {name=l156 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1420 -1000 0 1 {name=l157 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -880 0 0 {name=M36
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -910 0 1 {name=l158 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 1380 -880 0 0 {name=l159 sig_type=std_logic lab=fast_n}
+C {devices/lab_pin.sym} 1420 -850 0 1 {name=l160 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1420 -880 0 1 {name=l161 sig_type=std_logic lab=vdd}
+T {across R2 while fast is high. About 1 kOhm on, well under 1/gm of M7, so C1 follows pgate within the bias wait.
+Equal n and p widths cancel most of the kick when they open (about 0.3 fC on 7.2 pF).} 1445 -982 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -1000 0 0 {name=M37
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4020 -1030 0 1 {name=l162 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 3980 -1000 0 0 {name=l163 sig_type=std_logic lab=fast}
+C {devices/lab_pin.sym} 4020 -970 0 1 {name=l164 sig_type=std_logic lab=sinkgate}
+C {devices/lab_pin.sym} 4020 -1000 0 1 {name=l165 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -880 0 0 {name=M38
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4020 -910 0 1 {name=l166 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 3980 -880 0 0 {name=l167 sig_type=std_logic lab=fast_n}
+C {devices/lab_pin.sym} 4020 -850 0 1 {name=l168 sig_type=std_logic lab=sinkgate}
+C {devices/lab_pin.sym} 4020 -880 0 1 {name=l169 sig_type=std_logic lab=vdd}
+T {across R3 while fast is high, sized like the R2 switch} 4045 -982 0 0 0.2 0.2 {}

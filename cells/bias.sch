@@ -6,14 +6,17 @@ S {}
 E {}
 C {devices/iopin.sym} -200 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -200 -360 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -200 -320 0 0 {name=p3 lab=en}
-C {devices/opin.sym} -200 -280 0 0 {name=p4 lab=iref_cpp}
-C {devices/opin.sym} -200 -240 0 0 {name=p5 lab=iref_cpi}
-C {devices/opin.sym} -200 -200 0 0 {name=p6 lab=iref_vtp}
-C {devices/opin.sym} -200 -160 0 0 {name=p7 lab=iref_vti}
-C {devices/opin.sym} -200 -120 0 0 {name=p8 lab=iref_dac}
-C {devices/opin.sym} -200 -80 0 0 {name=p9 lab=vref}
-C {devices/opin.sym} -200 -40 0 0 {name=p10 lab=vmid}
+C {devices/ipin.sym} -200 -320 0 0 {name=p108 lab=fast}
+C {devices/ipin.sym} -200 -280 0 0 {name=p3 lab=en}
+C {devices/opin.sym} -200 -240 0 0 {name=p4 lab=iref_cpp}
+C {devices/opin.sym} -200 -200 0 0 {name=p5 lab=iref_cpi}
+C {devices/opin.sym} -200 -160 0 0 {name=p6 lab=iref_vtp}
+C {devices/opin.sym} -200 -120 0 0 {name=p7 lab=iref_vti}
+C {devices/opin.sym} -200 -80 0 0 {name=p8 lab=iref_dac}
+C {devices/opin.sym} -200 -40 0 0 {name=p9 lab=vref}
+C {devices/opin.sym} -200 0 0 0 {name=p10 lab=vmid}
+T {fast is high while the bias starts.
+No filter here needs a bypass yet.} -260 30 0 0 0.2 0.2 {}
 T {enable inverter} -40 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -380 0 0 {name=M18
 L=0.15

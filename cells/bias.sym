@@ -16,7 +16,9 @@ T {vdd} -95 -126 0 0 0.2 0.2 {}
 L 7 -120 -80 -100 -80 {}
 T {vss} -95 -86 0 0 0.2 0.2 {}
 L 7 -120 -40 -100 -40 {}
-T {en} -95 -46 0 0 0.2 0.2 {}
+T {fast} -95 -46 0 0 0.2 0.2 {}
+L 7 -120 0 -100 0 {}
+T {en} -95 -6 0 0 0.2 0.2 {}
 L 7 100 -120 120 -120 {}
 T {iref_cpp} 95 -126 0 1 0.2 0.2 {}
 L 7 100 -80 120 -80 {}
@@ -33,7 +35,8 @@ L 7 100 120 120 120 {}
 T {vmid} 95 114 0 1 0.2 0.2 {}
 B 5 -122.5 -122.5 -117.5 -117.5 {name=vdd dir=inout}
 B 5 -122.5 -82.5 -117.5 -77.5 {name=vss dir=inout}
-B 5 -122.5 -42.5 -117.5 -37.5 {name=en dir=in}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=fast dir=in}
+B 5 -122.5 -2.5 -117.5 2.5 {name=en dir=in}
 B 5 117.5 -122.5 122.5 -117.5 {name=iref_cpp dir=out}
 B 5 117.5 -82.5 122.5 -77.5 {name=iref_cpi dir=out}
 B 5 117.5 -42.5 122.5 -37.5 {name=iref_vtp dir=out}

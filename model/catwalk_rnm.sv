@@ -603,8 +603,11 @@ module catwalk_rnm (
   logic [4:0] ip_code, ii_code;
   logic guard, slip, guard_en, guard_clr, preset, pfd_en, hold;
 
+  // the model has no bias filters, so bias_fast only reaches the benches
+  logic bias_fast;
+
   catwalk_ctrl ctrl (
-    .clk_ref, .clk_div, .rst_n, .n_div, .band, .ip_code, .ii_code, .guard, .slip,
+    .clk_ref, .clk_div, .rst_n, .n_div, .band, .ip_code, .ii_code, .bias_fast, .guard, .slip,
     .guard_en, .guard_clr, .preset, .pfd_en, .hold, .lock, .ref_lost, .cal_fail
   );
 

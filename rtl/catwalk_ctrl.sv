@@ -13,6 +13,7 @@ module catwalk_ctrl (
     output logic [3:0] band,
     output logic [4:0] ip_code,
     output logic [4:0] ii_code,
+    output logic       bias_fast,
     input  logic       guard,
     input  logic       slip,
     output logic       guard_en,
@@ -275,6 +276,12 @@ module catwalk_ctrl (
   logic upper_checked, upper_low_again;
   logic locked;
   logic hold_ref, pfd_ref;
+
+  // The bias filters are bypassed from reset to the end of the bias wait. The first window opens
+  // SETTLE_CYCLES later, so the switches' small kick is already on the gates when counting starts.
+  always_ff @(posedge clk_ref or negedge ref_rst_n)
+    if (!ref_rst_n) bias_fast <= 1'b1;
+    else if (state == BIAS_WAIT && wait_cycles == 6'(BIAS_CYCLES - 1)) bias_fast <= 1'b0;
 
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) begin

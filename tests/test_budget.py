@@ -26,13 +26,24 @@ def test_every_block_of_the_top_gets_its_own_meter():
 CHAIN = ".subckt catwalk_chain vdd vss a\nxone vdd vss a one\n.ends catwalk_chain\n"
 
 
+def test_the_chain_is_opened_with_its_ports_renamed():
+    top = ".subckt catwalk_top vdd vss b\nxchain vdd vss b catwalk_chain\n.ends catwalk_top\n"
+    text, meters = budget.metered_top(top, CHAIN)
+    assert meters == ["one"]
+    assert "\nxone vdd_one vss b one\n" in text
+
+
 def test_a_top_the_meters_do_not_cover_fails():
     top = ".subckt catwalk_top vdd vss a\nxchain vdd vss a catwalk_chain\nxtwo vss vdd a two\n.ends catwalk_top\n"
     with pytest.raises(budget.BudgetError, match="xtwo"):
         budget.metered_top(top, CHAIN)
-    renamed = ".subckt catwalk_top vdd vss a\nxchain vdd vss b catwalk_chain\n.ends catwalk_top\n"
-    with pytest.raises(budget.BudgetError, match="port names"):
-        budget.metered_top(renamed, CHAIN)
+    short = ".subckt catwalk_top vdd vss a\nxchain vdd vss catwalk_chain\n.ends catwalk_top\n"
+    with pytest.raises(budget.BudgetError, match="ports"):
+        budget.metered_top(short, CHAIN)
+    chain_net = ".subckt catwalk_chain vdd vss a\nxone vdd vss a inner one\n.ends catwalk_chain\n"
+    clash = ".subckt catwalk_top vdd vss a\nxchain vdd vss a catwalk_chain\nxtwo vdd vss inner two\n.ends catwalk_top\n"
+    with pytest.raises(budget.BudgetError, match="inner"):
+        budget.metered_top(clash, chain_net)
     with pytest.raises(budget.BudgetError, match="catwalk_top"):
         budget.metered_top(CHAIN, CHAIN)
     resistor = ".subckt catwalk_top vdd vss a\nxchain vdd vss a catwalk_chain\nrleak vdd a 1k\n.ends catwalk_top\n"

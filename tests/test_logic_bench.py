@@ -63,3 +63,19 @@ def test_missing_or_doubled_verdict_fails():
 def test_missing_parameter_set_fails(tmp_path):
     with pytest.raises(params.ParameterError):
         params.load(tmp_path / "logic_none.json")
+
+
+def test_reset_verdict():
+    output = "guard_clr_in_reset = 1\nbias_fast_in_reset = 1\nunknown_outputs = 0\n"
+    unknown, cases = logic.reset_verdict(output)
+    assert unknown == 0 and [(name, passed) for name, passed, _, _ in cases] == [
+        ("guard_clear_in_reset", True), ("bias_fast_in_reset", True)]
+    unknown, cases = logic.reset_verdict("guard_clr_in_reset = 1\nbias_fast_in_reset = 0\nunknown_outputs = 2\n")
+    assert unknown == 2 and [passed for _, passed, _, _ in cases] == [True, False]
+
+
+def test_reset_verdict_without_a_line_fails():
+    with pytest.raises(logic.BenchError):
+        logic.reset_verdict("guard_clr_in_reset = 1\nunknown_outputs = 0\n")
+    with pytest.raises(logic.BenchError):
+        logic.reset_verdict("guard_clr_in_reset = 1\nbias_fast_in_reset = x\nunknown_outputs = 0\n")

@@ -1,11 +1,11 @@
 * catwalk-spine top level: every analog block wired as in the block diagram
 
-.subckt catwalk_top vdd vss ref bias_en pfd_en guard_en guard_clr preset hold
+.subckt catwalk_top vdd vss ref bias_en bias_fast pfd_en guard_en guard_clr preset hold
 + band3 band2 band1 band0 ip4 ip3 ip2 ip1 ip0 ii4 ii3 ii2 ii1 ii0 n4 n3 n2 n1 n0
 + guard slip div tap0 tap1 tap2 tap3
 
 * bias, converters, band DAC, ring and d2c
-xchain vdd vss bias_en vint vp band3 band2 band1 band0 iref_cpp iref_cpi vref vmid outp outn clk catwalk_chain
+xchain vdd vss bias_en bias_fast vint vp band3 band2 band1 band0 iref_cpp iref_cpi vref vmid outp outn clk catwalk_chain
 
 * phase detector and pumps
 xpfd vdd vss ref div pfd_en guard_en guard_clr up upb dn dnb guard slip pfd

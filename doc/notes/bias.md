@@ -23,3 +23,9 @@ The pumps take iref_cpp and iref_cpi from the beta multiplier, whose current goe
 The rest of the proportional gain does not make up for it. R_P and vtoi_prop's degeneration are both res_high_po, so g_mp·R_P stays within 2.11 to 2.32, and the controller's codes come from the tt design point. The model's bandwidth therefore falls to 0.89 to 1.03 MHz at ss_cold, below the 1.2 MHz floor at every N, and rises to 4.60 to 5.37 MHz at ff_hot_low and 3.56 to 4.42 MHz at ss_passives_low, above 4 MHz at every N and at N = 11 and 13 to 16 (`signoff sim benches/crossings.toml model --corner C`, block figures from the schematics). Only ff_passives_high stays inside, at 1.24 to 1.41 MHz. Peaking stays at or below 1.24 dB and lock time at or below 14.5 µs.
 
 This is left open, because no small change mends it. The pump reference needs a current that does not follow μ, for example a V/R unit like the band DAC's, which would leave only the resistor's spread of about 15 to 19% in the proportional gain. The alternative is a code table that the controller scales by a measured pump current. Either one changes the bias block or the control logic and needs the loop rerun at every corner. The bandwidth, peaking and lock-time rows are kept in the crossings configuration, where ss_cold, ff_hot_low and ss_passives_low stand as misses.
+
+## Fast start
+
+The band DAC filters its unit gate (R2 with C1) and its PTAT sink gate (R3 with C4) at about 270 kΩ and 7.2 pF, a corner near 80 kHz and a time constant near 2 µs. The controller waits only 1 µs for the bias, so both resistors are bypassed while the bias starts. Each has a transmission gate across it (nfet_01v8 and pfet_01v8, W = 1 µm at minimum length, from a minimum inverter on `fast`), closed while `fast` is high. On, a switch is about 1 kΩ, far below the 1/g_m of the diode it connects to the capacitor (12.6 kΩ for the unit's M7 and 10.2 kΩ for the iref diode M1, operating point of the whole top at tt), so with the switches closed the gates settle with time constants near 90 and 75 ns. The unit gate sits near 0.97 V, where the pfet carries most of the switch current, and the sink gate near 0.76 V, where the nfet does. Equal widths make the two channel charges cancel for the most part when the switch opens. In normal operation `fast` is low, the switches are open and the filters are as before. The bias_op, band_dac_dc, vtoi_int_dc and range benches gave the same figures as before at tt with `fast` tied low.
+
+`fast` runs from catwalk_ctrl's bias_fast through catwalk_top (bias_fast) and catwalk_chain (fast) to the band DAC and to the bias block. The bias block takes the pin but has no filter on it yet. Every bench that runs in normal operation ties `fast` to vss.

@@ -6,6 +6,8 @@ catwalk_ctrl (`rtl/catwalk_ctrl.sv`) runs the loop from reset to lock and keeps 
 
 After reset we hold preset for 50 reference cycles (1 µs) while the bias settles. guard_clr is high in reset and for the first four cycles after it, since the PFD's guard latch has no power-up state.
 
+bias_fast is high in reset and through the bias wait. It closes the switches across the band DAC's gate filter resistors, so that the gates follow their diodes during the wait instead of settling with the filters' 2 µs time constants. It falls on the last cycle of the wait, ten reference cycles (200 ns) before the first window starts its count, and stays low until the next reset, since a new N or a repeated search finds the bias already settled. Opening the switches kicks the gates by a fraction of a millivolt, and that kick decays only with the filters' own time constant, so there is nothing to gain from a longer gap. We keep the wait at 50 cycles, which is the 1 µs that the lock-time budget books for bias and reset. The bias notes give the band current's error at the end of the wait.
+
 The band search then decides the four bits of the band code, most significant first, with vint preset to vmid. Each probe sets the band, waits 8 reference cycles for the ring to settle and counts clk_div over the next 64 reference cycles. The target count is 64 at every N, because clk_div runs at f_ring/N. A probe that reads 64 or less keeps its bit and one that reads more clears it. The search ends on f, the highest code that read at or below 64. On the way down, f + 1 has always been probed unless f is 15, and band 0 has never been probed, so when all four probes read high a fifth window measures band 0.
 
 Of f and f + 1, the one whose count is closer to 64 wins. The winner is accepted when the two counts bracket 64 and the winner lies within half their difference plus one count. Before a bracket is accepted, f + 1 is read once more. If the second reading lies more than two counts below the first, the first was corrupted and the search is rejected (see the outage below). Two honest readings differ by two counts at most, because each is exact to within one. At code 0 or 15 there is no bracket, so the measured step to the neighbour (c1 − c0 or c15 − c14) stands in for the difference. For example, with band 15 reading 61 and band 14 reading 59, the step is 2 counts and the winner is 3 counts off, more than 2/2 + 1, so the search is rejected.
@@ -14,14 +16,14 @@ A rejected search is run again. A second miss in a row sets cal_fail and leaves 
 
 Each probe takes 78 reference cycles (1.56 µs), which includes three cycles after the window closes to catch an outage that ended just before it (see below). A search of four probes and the second reading of f + 1 takes about 7.8 µs, and 9.4 µs when band 0 needs its own window.
 
-| Mode | preset | pfd_en | hold | guard_en |
-|---|---|---|---|---|
-| reset and bias wait | 1 | 0 | 0 | 0 |
-| band search, cal_fail | 1 | 0 | 0 | 0 |
-| tracking | 0 | 1 | 0 | 0 |
-| locked | 0 | 1 | 0 | 1 |
-| recovery after an outage or a guard trip | 0 | 0 | 1 | 0 |
-| reference missing (ref_lost) | unchanged | 0 | 1 | unchanged |
+| Mode | preset | pfd_en | hold | guard_en | bias_fast |
+|---|---|---|---|---|---|
+| reset and bias wait | 1 | 0 | 0 | 0 | 1 |
+| band search, cal_fail | 1 | 0 | 0 | 0 | 0 |
+| tracking | 0 | 1 | 0 | 0 | 0 |
+| locked | 0 | 1 | 0 | 1 | 0 |
+| recovery after an outage or a guard trip | 0 | 0 | 1 | 0 | 0 |
+| reference missing (ref_lost) | unchanged | 0 | 1 | unchanged | 0 |
 
 ## Lock detection
 
@@ -103,6 +105,7 @@ Results of `signoff sim signoff/catwalk.toml logic --out /tmp/logic2/logic3` (re
 |---|---|---|
 | register | R3, codes inside 1 to 31 for every N and band | pass (ip 7 to 17, ii 1 to 8) |
 | guard_clear_in_reset | guard_clr high out of reset | pass |
+| bias_fast_in_reset | bias_fast high out of reset (Icarus reset test) | pass |
 | lock_typical_n10, _n13, _n16 | lock from reset, 500, 650 and 800 MHz | pass (bands 1, 3 and 6, first lock 15.8 µs at most) |
 | lock_fast_n10, _n13, _n16 | lock from reset | pass (bands 0, 2 and 4, 15.5 µs at most) |
 | lock_slow_n10, _n13, _n16 | lock from reset | pass (bands 1, 3 and 7, 17.1 µs at most) |
@@ -120,6 +123,8 @@ Results of `signoff sim signoff/catwalk.toml logic --out /tmp/logic2/logic3` (re
 | ring_2pct_short | C4 from reset | pass (never locks) |
 | ring_2pct_short_after_lock | C4 on a held band | pass (lock lost, never regained on that band, new search at 39.6 µs) |
 | n_change_13_to_16 | new N while locked | pass |
+
+Every Verilator case also checks bias_fast, sampled in the middle of each reference cycle: it must be high in reset and in the bias wait, low for at least four cycles when the first window opens, and never high again. The middle of the cycle is used because Verilator's flops take their reset value only at the first clock edge in reset. With the pin added, `signoff sim signoff/catwalk.toml logic` passed every case, bias_fast_in_reset included, with failures = 0 and unknown_outputs = 0 (the tree that added bias_fast). Copies with bias_fast held high, falling two cycles before the end of the wait, or falling one cycle before the first count each failed lock_typical_n16 on that check.
 
 failures = 0 and unknown_outputs = 0, and the same run on the merged analog state (`/tmp/logic2/logic7`, commit c594bc9) gives the same line for every case. With `tests/faults/logic_search_keeps_f.patch` applied to a copy, odd_band_0p8_step settles on band 7 and the bench fails (run `/tmp/logic2/fault-run`, which also fails lock_typical_n10 with cal_fail).
 
