@@ -35,12 +35,12 @@ proc via2_at {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# One transistor with nf fingers of width w and length l, drawn from (x, y) to the right.
+# One transistor (kind n, nlvt or p) with nf fingers of width w and length l, drawn from (x, y) to the right.
 # Poly runs vertically, and the fingers join in a poly bar above (side top) or below (side bottom).
 # Returns the source/drain column centres (even columns are sources) and the gate bar's centre line.
 proc mos {kind x y w l nf side} {
-    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
-    set contact [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
+    set diff [expr {$kind eq "p" ? "pdiff" : "ndiff"}]
+    set contact [expr {$kind eq "p" ? "pdiffc" : "ndiffc"}]
     set pitch [expr {0.28 + $l}]
     set length [expr {0.29 + $nf * $pitch}]
     rect $diff $x $y [expr {$x + $length}] [expr {$y + $w}]
@@ -67,6 +67,7 @@ proc mos {kind x y w l nf side} {
         if {$i < $nf} {
             set gx [expr {$cx + 0.225}]
             rect poly $gx $poly_low [expr {$gx + $l}] $poly_high
+            if {$kind eq "nlvt"} { rect nfetlvt $gx $y [expr {$gx + $l}] [expr {$y + $w}] }
         }
     }
 
@@ -91,23 +92,58 @@ proc strap {x y0 y1} {
     rect m1 [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] $y1
 }
 
+# res_high_po 1.41 wide, its body along y from (x, y); the heads are 2.16 long, as the kit's generator
+# draws them, and Magic reports the body 0.16 longer than drawn
+proc resistor {x y} {
+    global res_w res_body res_head
+    set body [expr {$y + $res_head}]
+    set top [expr {$body + $res_body}]
+    set x1 [expr {$x + $res_w}]
+    rect xpc $x $y $x1 $body
+    rect xhrpoly $x $body $x1 $top
+    rect xpc $x $top $x1 [expr {$top + $res_head}]
+    foreach y0 [list $y $top] {
+        rect viali [expr {$x + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y0 + $res_head - 0.2}]
+        rect m1 [expr {$x + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y0 + $res_head - 0.1}]
+    }
+}
+
+# source degeneration: a metal1 bar from x0 to x1 under a device's source straps, and one resistor
+# at each of the positions from the bar down to the vss rail
+proc degeneration {x0 x1 positions} {
+    global rail_low res_y res_w res_body res_head source_bar
+    rect m1 $x0 $source_bar $x1 [expr {$source_bar + 0.44}]
+    foreach x $positions {
+        resistor $x $res_y
+        rect m1 [expr {$x + 0.1}] $rail_low [expr {$x + $res_w - 0.1}] [expr {$res_y + 1.0}]
+        rect m1 [expr {$x + 0.1}] [expr {$res_y + $res_head + $res_body + 1.0}] [expr {$x + $res_w - 0.1}] [expr {$source_bar + 0.1}]
+    }
+}
+
 # rows, bottom to top
 set rail_low 0.8
-set row_tail 1.2
-set tail_w 8.0
-set isum_track 9.535
-set row_input_top 15.8
-set bus_out_input 15.4
-set bus_tail_input 14.7
-set bus_tail 5.2
-set tracks {16.9 17.5 18.1 18.7 19.3 19.9}
+set res_w 1.41
+set res_body 1.24
+set res_head 2.16
+set res_y 1.1
+set source_bar 6.56
+set row_tail 7.4
+set tail_w 10.0
+set isum_track 17.735
+set row_input_top 23.75
+set input_w 5.25
+set bus_out_input 23.35
+set bus_tail_input 22.65
+set bus_tail 12.4
+set tracks {24.85 25.45 26.05 26.65 27.25 27.85}
 # channel row of each stage output (1p 1n 2p 2n 3p 3n): neighbouring rows are 60 degrees apart in phase
 set row_of {0 3 4 1 2 5}
-set row_load 20.92
-set bus_out_load 21.4
-set rail_vdd_low 26.9
-set rail_vdd_high 27.7
-set height 28.5
+set row_load 28.87
+set load_w 4.0
+set bus_out_load 29.35
+set rail_vdd_low 33.35
+set rail_vdd_high 34.15
+set height 34.95
 
 # each channel track runs only between the vias that it meets
 set reaches [dict create]
@@ -127,37 +163,39 @@ proc reach {net x} {
 # one half stage, drawn at the current origin and mirror
 # nets: output, input (previous stage, same side), latch gate (this stage, other side)
 proc half {output input latch} {
-    global rail_low row_tail tail_w isum_track row_input_top bus_out_input bus_tail_input bus_tail
-    global tracks row_of row_load bus_out_load rail_vdd_low
+    global source_bar row_tail tail_w isum_track row_input_top input_w bus_out_input bus_tail_input bus_tail
+    global tracks row_of row_load load_w bus_out_load rail_vdd_low
 
-    # tail, two devices of 16/1 nf 2 as four fingers; 0.2 um margin at the mirror axis
-    lassign [mos n 0.0 $row_tail $tail_w 1.0 4 top] columns bar
-    foreach i {0 2 4} { strap [lindex $columns $i] $rail_low $row_tail }
+    # tail, two lvt units of 20/1 nf 2 as four fingers; 0.2 um margin at the mirror axis
+    lassign [mos nlvt 0.0 $row_tail $tail_w 1.0 4 top] columns bar
+    foreach i {0 2 4} { strap [lindex $columns $i] $source_bar $row_tail }
     foreach i {1 3} { via1_at [lindex $columns $i] $bus_tail }
     via1_at 2.6 $isum_track
 
-    # input pair device and latch device, both tops on the input row
-    lassign [mos n 0.5 [expr {$row_input_top - 5.5}] 5.5 0.3 2 top] input_columns input_bar
-    via1_at [lindex $input_columns 0] $bus_tail_input
-    via1_at [lindex $input_columns 2] $bus_tail_input
-    via1_at [lindex $input_columns 1] $bus_out_input
-    lassign [mos n 2.83 [expr {$row_input_top - 1.5}] 1.5 0.3 1 top] latch_columns latch_bar
+    # one resistor a unit
+    degeneration 0.03 5.38 {0.55 2.44}
+
+    # switch and latch device, both tops on the input row
+    lassign [mos n 0.5 [expr {$row_input_top - $input_w}] $input_w 0.3 4 top] input_columns input_bar
+    foreach i {0 2 4} { via1_at [lindex $input_columns $i] $bus_tail_input }
+    foreach i {1 3} { via1_at [lindex $input_columns $i] $bus_out_input }
+    lassign [mos n 3.45 [expr {$row_input_top - 1.5}] 1.5 0.3 1 top] latch_columns latch_bar
     via1_at [lindex $latch_columns 0] $bus_tail_input
     via1_at [lindex $latch_columns 1] $bus_out_input
 
-    # loads: 16.5/0.2 nf 3 and the latch's 1.2/0.2, bottoms on the load row
-    lassign [mos p 0.5 $row_load 5.5 0.2 3 bottom] load_columns load_bar
-    foreach i {0 2} { strap [lindex $load_columns $i] [expr {$row_load + 5.5}] $rail_vdd_low }
+    # loads: 12/0.2 nf 3 and the latch's 0.9/0.2, bottoms on the load row
+    lassign [mos p 0.5 $row_load $load_w 0.2 3 bottom] load_columns load_bar
+    foreach i {0 2} { strap [lindex $load_columns $i] [expr {$row_load + $load_w}] $rail_vdd_low }
     foreach i {1 3} { via1_at [lindex $load_columns $i] $bus_out_load }
-    lassign [mos p 2.83 $row_load 1.2 0.2 1 bottom] cross_columns cross_bar
-    strap [lindex $cross_columns 0] [expr {$row_load + 1.2}] $rail_vdd_low
+    lassign [mos p 3.5 $row_load 0.9 0.2 1 bottom] cross_columns cross_bar
+    strap [lindex $cross_columns 0] [expr {$row_load + 0.9}] $rail_vdd_low
     via1_at [lindex $cross_columns 1] $bus_out_load
 
     # metal2 buses over the devices
     rect m2 0.3 [expr {$bus_tail - 0.15}] 5.2 [expr {$bus_tail + 0.15}]
-    rect m2 0.3 [expr {$bus_tail_input - 0.15}] 3.75 [expr {$bus_tail_input + 0.15}]
-    rect m2 0.3 [expr {$bus_out_input - 0.15}] 3.75 [expr {$bus_out_input + 0.15}]
-    rect m2 0.3 [expr {$bus_out_load - 0.15}] 3.75 [expr {$bus_out_load + 0.15}]
+    rect m2 0.3 [expr {$bus_tail_input - 0.15}] 3.85 [expr {$bus_tail_input + 0.15}]
+    rect m2 0.3 [expr {$bus_out_input - 0.15}] 4.4 [expr {$bus_out_input + 0.15}]
+    rect m2 0.3 [expr {$bus_out_load - 0.15}] 4.4 [expr {$bus_out_load + 0.15}]
 
     # metal3 jumpers: tail node and output node
     rect m3 2.43 [expr {$bus_tail - 0.17}] 2.77 [expr {$bus_tail_input + 0.17}]
@@ -173,9 +211,9 @@ proc half {output input latch} {
     rect m1 1.07 [expr {$input_bar - 0.16}] 1.33 [expr {$load_bar + 0.16}]
     via1_at 1.2 [lindex $tracks [lindex $row_of $input]]
     reach $input 1.2
-    rect m1 3.11 [expr {$latch_bar - 0.16}] 3.37 [expr {$cross_bar + 0.16}]
-    via1_at 3.24 [lindex $tracks [lindex $row_of $latch]]
-    reach $latch 3.24
+    rect m1 3.755 [expr {$latch_bar - 0.16}] 4.015 [expr {$cross_bar + 0.16}]
+    via1_at 3.885 [lindex $tracks [lindex $row_of $latch]]
+    reach $latch 3.885
 }
 
 # block outline: diode, then three stages, with substrate columns between them
@@ -185,13 +223,14 @@ set stage_x {10.17 22.69 35.21}
 set column_x {0.0 9.27 21.79 34.31 46.83}
 set width 47.33
 
-# isum diode, three devices of 16/1 nf 2 as six fingers; drains rise into the gate bar
+# isum diode, three lvt units of 20/1 nf 2 as six fingers; drains rise into the gate bar
 set origin 0.0
 set mirror 0
-lassign [mos n $diode_x $row_tail $tail_w 1.0 6 top] columns bar
-foreach i {0 2 4 6} { strap [lindex $columns $i] $rail_low $row_tail }
+lassign [mos nlvt $diode_x $row_tail $tail_w 1.0 6 top] columns bar
+foreach i {0 2 4 6} { strap [lindex $columns $i] $source_bar $row_tail }
 foreach i {1 3 5} { strap [lindex $columns $i] [expr {$row_tail + $tail_w}] [expr {$bar - 0.16}] }
 via1_at [expr {$diode_x + 4.0}] $isum_track
+degeneration [expr {$diode_x + 0.03}] [expr {$diode_x + 7.94}] {1.5 3.39 5.28}
 
 # stages: each half is the other's mirror image about the stage's centre line
 for {set stage 0} {$stage < 3} {incr stage} {
@@ -233,16 +272,17 @@ foreach x $column_x {
     if {$x == 0.0 || $x == [lindex $column_x end]} {
         substrate_strip $x 0.0 [expr {$x + 0.5}] $height
     } else {
-        substrate_strip $x 0.0 [expr {$x + 0.5}] 16.3
+        substrate_strip $x 0.0 [expr {$x + 0.5}] [expr {$row_input_top + 0.5}]
     }
 }
 
 # n-well over the load row, with its tap strip under the vdd rail
-rect nwell 0.75 20.3 [expr {$width - 0.75}] 27.8
-rect nsd 1.0 27.0 [expr {$width - 1.0}] 27.5
-rect nsc 1.1 27.165 [expr {$width - 1.1}] 27.335
-rect li 1.02 27.085 [expr {$width - 1.02}] 27.415
-rect viali 1.1 27.165 [expr {$width - 1.1}] 27.335
+set strip [expr {$rail_vdd_low + 0.1}]
+rect nwell 0.75 [expr {$row_load - 0.62}] [expr {$width - 0.75}] [expr {$height - 0.7}]
+rect nsd 1.0 $strip [expr {$width - 1.0}] [expr {$strip + 0.5}]
+rect nsc 1.1 [expr {$strip + 0.165}] [expr {$width - 1.1}] [expr {$strip + 0.335}]
+rect li 1.02 [expr {$strip + 0.085}] [expr {$width - 1.02}] [expr {$strip + 0.415}]
+rect viali 1.1 [expr {$strip + 0.165}] [expr {$width - 1.1}] [expr {$strip + 0.335}]
 rect m1 0.9 $rail_vdd_low [expr {$width - 0.9}] $rail_vdd_high
 
 # ports, labelled on metal in the top cell
@@ -251,7 +291,7 @@ proc port_label {name type x0 y0 x1 y1} {
     label $name c $type
     port make
 }
-port_label vdd m1 2.0 27.2 2.4 27.4
+port_label vdd m1 2.0 [expr {$strip + 0.2}] 2.4 [expr {$strip + 0.4}]
 port_label vss m1 2.0 0.3 2.4 0.5
 port_label isum m2 1.2 [expr {$isum_track - 0.1}] 1.6 [expr {$isum_track + 0.1}]
 foreach {name net} {outp 4 outn 5} {
