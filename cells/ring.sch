@@ -12,8 +12,8 @@ C {devices/opin.sym} -400 -310 0 0 {name=p4 lab=outp}
 C {devices/opin.sym} -400 -280 0 0 {name=p5 lab=outn}
 T {isum diode, three units} 0 -560 0 0 0.3 0.3 {}
 T {The stages hold twelve units of the same device and resistor against these three (1:4).} 0 -540 0 0 0.2 0.2 {}
-T {lvt at L = 1: flicker is under a tenth of the noise at 1 MHz, and the low threshold leaves room for the resistors.} 0 -520 0 0 0.2 0.2 {}
-T {W = 20 a unit: wider tails keep their node from emptying each cycle, and the ring then runs fast and steep.} 0 -500 0 0 0.2 0.2 {}
+T {lvt at L = 1 keeps flicker under a tenth of the noise at 1 MHz, and its low threshold leaves room for the resistors.} 0 -520 0 0 0.2 0.2 {}
+T {W = 20 a unit, because wider tails never empty their node and the ring then runs fast and steep.} 0 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -420 0 0 {name=M1
 L=1
 W=20
@@ -92,9 +92,9 @@ mult=1}
 C {devices/lab_pin.sym} 420 -350 0 1 {name=l19 sig_type=std_logic lab=degen}
 C {devices/lab_pin.sym} 420 -290 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 -320 0 0 {name=l21 sig_type=std_logic lab=vss}
-T {600 ohm a unit (g_m R about 0.7 at 150 uA):} 600 -360 0 0 0.2 0.2 {}
-T {degeneration cuts the device noise by three for 90 mV of headroom,} 600 -340 0 0 0.2 0.2 {}
-T {so V(isum) stays at 0.98 V at 800 uA (tt) and 0.96 V at 650 uA (ss, 125 C).} 600 -320 0 0 0.2 0.2 {}
+T {600 ohm a unit (g_m R about 0.7 at 150 uA) cuts the device noise by three} 600 -360 0 0 0.2 0.2 {}
+T {for 90 mV, so V(isum) stays at 0.98 V at 800 uA (tt)} 600 -340 0 0 0.2 0.2 {}
+T {and 0.96 V at 650 uA (ss, 125 C).} 600 -320 0 0 0.2 0.2 {}
 T {three stages} 0 -240 0 0 0.3 0.3 {}
 C {ring_stage.sym} 100 -160 0 0 {name=x1}
 C {devices/lab_pin.sym} 0 -160 0 0 {name=l22 sig_type=std_logic lab=vdd}

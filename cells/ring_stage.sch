@@ -13,8 +13,8 @@ C {devices/ipin.sym} -400 -280 0 0 {name=p5 lab=inn}
 C {devices/opin.sym} -400 -250 0 0 {name=p6 lab=outp}
 C {devices/opin.sym} -400 -220 0 0 {name=p7 lab=outn}
 T {starved inverters} 0 -500 0 0 0.3 0.3 {}
-T {Pull-ups 12/0.2: the rise is not starved, and a smaller load lets the ring run on less current.} 0 -480 0 0 0.2 0.2 {}
-T {Switches 21/0.3: their load sets the frequency at a given isum near the first cut's,} 0 -460 0 0 0.2 0.2 {}
+T {Pull-ups of 12/0.2 are enough for the rise, which is not starved, and save ring current.} 0 -480 0 0 0.2 0.2 {}
+T {Switches of 21/0.3 load the outputs so that 800 MHz needs about the first cut's isum,} 0 -460 0 0 0.2 0.2 {}
 T {and they keep the tails in saturation up to 750 uA.} 0 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -380 0 0 {name=M1
 L=0.2
@@ -90,8 +90,8 @@ C {devices/lab_pin.sym} 220 -250 0 1 {name=l15 sig_type=std_logic lab=tailn}
 C {devices/lab_pin.sym} 220 -280 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {weak latch} 450 -500 0 0 0.3 0.3 {}
 T {The pull-downs share the starved node so that the latch scales with isum.} 450 -480 0 0 0.2 0.2 {}
-T {Pull-up 0.9 in step with the smaller loads: a stronger one fights the starved fall} 450 -460 0 0 0.2 0.2 {}
-T {and stops the ring near 100 uA.} 450 -440 0 0 0.2 0.2 {}
+T {Pull-up of 0.9 in step with the smaller loads, since a stronger one fights the starved fall} 450 -460 0 0 0.2 0.2 {}
+T {and slows the ring near 100 uA.} 450 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 -380 0 0 {name=M5
 L=0.2
 W=0.9
