@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 620 -700 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {follower, wide so that 0.15 V saturates it} 645 -682 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 -500 0 0 {name=R1
 W=2
-L=21.6
+L=21.65
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -231,7 +231,7 @@ C {devices/lab_pin.sym} 1620 -700 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {follower, as M6} 1645 -682 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1620 -500 0 0 {name=R3
 W=2
-L=15.29
+L=15.25
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -936,8 +936,8 @@ C {devices/lab_pin.sym} 8100 -930 0 1 {name=l293 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 8100 -870 0 1 {name=l294 sig_type=std_logic lab=vtp_source}
 C {devices/lab_pin.sym} 8080 -900 0 0 {name=l295 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 8100 -750 0 0 {name=M36
-L=2
-W=17.8
+L=2.5
+W=22.5
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -952,7 +952,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 8120 -780 0 1 {name=l296 sig_type=std_logic lab=vtp_source}
 C {devices/lab_pin.sym} 8080 -750 0 0 {name=l297 sig_type=std_logic lab=step_gate}
 C {devices/lab_pin.sym} 8120 -720 0 1 {name=l298 sig_type=std_logic lab=iq_vtp}
-C {devices/lab_pin.sym} 8120 -750 0 1 {name=l299 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 8120 -750 0 1 {name=l299 sig_type=std_logic lab=vtp_source}
 T {about 11 uA for vtoi_prop, 0.38 of a step} 8145 -732 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 8500 -900 0 0 {name=R8
 W=1
@@ -964,8 +964,8 @@ C {devices/lab_pin.sym} 8500 -930 0 1 {name=l300 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 8500 -870 0 1 {name=l301 sig_type=std_logic lab=vti_source}
 C {devices/lab_pin.sym} 8480 -900 0 0 {name=l302 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 8500 -750 0 0 {name=M37
-L=2
-W=25
+L=2.5
+W=31.4
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -980,5 +980,5 @@ spiceprefix=X
 C {devices/lab_pin.sym} 8520 -780 0 1 {name=l303 sig_type=std_logic lab=vti_source}
 C {devices/lab_pin.sym} 8480 -750 0 0 {name=l304 sig_type=std_logic lab=step_gate}
 C {devices/lab_pin.sym} 8520 -720 0 1 {name=l305 sig_type=std_logic lab=iq_vti}
-C {devices/lab_pin.sym} 8520 -750 0 1 {name=l306 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 8520 -750 0 1 {name=l306 sig_type=std_logic lab=vti_source}
 T {about 16 uA for vtoi_int, 0.53 of a step} 8545 -732 0 0 0.2 0.2 {}

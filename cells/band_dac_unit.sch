@@ -17,10 +17,10 @@ mult=1}
 C {devices/lab_pin.sym} 0 -330 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 -270 0 1 {name=l2 sig_type=std_logic lab=source}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {about 8.5k, 0.25 V at a 29 uA step, so gm R is about 2.2} 25 -290 0 0 0.2 0.2 {}
+T {about 8.5k, 0.25 V at a 29 uA step, so gm R is about 2.1} 25 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=M1
-L=2
-W=48
+L=2.5
+W=60
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -35,6 +35,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l4 sig_type=std_logic lab=source}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l5 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l6 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 20 -150 0 1 {name=l7 sig_type=std_logic lab=vdd}
-T {long for flicker, wide for 0.2 V of overdrive} 45 -132 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l7 sig_type=std_logic lab=source}
+T {long for flicker and output resistance, 0.2 V of overdrive} 45 -132 0 0 0.2 0.2 {}
 T {One unit of every current that reaches isum. Units are repeated, never multiplied, so that they match.} -300 0 0 0 0.2 0.2 {}
+T {The well sits on the source, which saves about 50 mV of Vgs at ss and -40 C, where the followers run short of headroom.} -300 30 0 0 0.2 0.2 {}
