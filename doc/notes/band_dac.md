@@ -2,80 +2,154 @@
 
 ## Design
 
-The band DAC sets most of the ring's tail current, and it also holds that current's temperature slope, because the ring's own frequency at a fixed current rises by about 46% from −40 to 125 C. The unit reference forces the Vgs of M5 (nfet_01v8_lvt, 10 µA from iref) across R1 (res_high_po, W = 0.69 µm, L = 67.3 µm). M29 then injects a copy of iref (W = 4.7 µm against 8 µm, so about 5.9 µA at 27 C) into the same node, and M6 carries what is left:
+The band DAC carries the ring's operating current. At each band and temperature it gives what the whole tail path gave before the converters were rebuilt with only a small standing current, that is the old DAC, vtoi_int's standing current (7 + band) · iq_vti and vtoi_prop's standing current at vint = vmid and vp = vref. The bands therefore stay where they were. At tt, 27 C a band step is 29.3 µA, band 0 is 162 µA and band 8, the 800 MHz band, is 396 µA.
 
-    I_unit = Vgs(M5) / R1 − 0.59 · I_ref
+Every current that reaches isum comes from one kind of cell, the unit: an lvt pfet (W = 60 µm, L = 2.5 µm, its well on its own source) over 8.5 kΩ of res_high_po in its source. Units are repeated, never multiplied, so that they match. Two references set the units' gates:
 
-Vgs/R1 falls about 7% from −40 to 125 C, while iref comes from the beta multiplier and rises about 57%, so the difference falls from about 15.6 µA to 11.5 µA (a ratio near 0.74). The ratio hardly moves with process (0.66 to 0.68 at ss, tt and ff in the first trim), because both terms scale with 1/R. The reference unit M7 feeds the gate filter (R2 with C1, about 220 ns) and every unit copies the filtered gate: 7 base units, 1, 2, 4 and 8 switched units, and two copies for the converters.
+- The step reference forces the Vgs of M5 across R1 through the follower M6. M5 is an lvt nfet in weak inversion at 10 µA, so Vgs(M5)/R1 alone falls by 26% from −40 to 125 C, which is how the step falls. Four units carry Vgs(M5)/R1, about 117 µA at tt, 27 C, so each unit on the step gate is one step.
+- The base reference does the same with M9 and R3, and M12 injects a PTAT share of the beta multiplier's current into R3. Its four units carry Vgs(M9)/R3 − I(M12), about 92 µA at tt, 27 C, which falls by 61% from −40 to 125 C. Seven units on the base gate give the base.
 
-| Output | Copy of the unit | Goes to |
-|---|---|---|
-| ib | 7 + band | isum |
-| iq_vtp | 6.5/8 | vtoi_prop's reference, so its quiescent current slopes too |
-| iq_vti | 9/8 | vtoi_int's quiescent current per unit |
+The output is therefore
 
-A current proportional to the unit cannot hold every band, since the ring needs a smaller ratio of hot to cold current at low bands than at high bands. M32 therefore sinks a PTAT current from isum, a copy of iref through its own gate filter (R3 with C4) at 11.9 times (W = 47.5 µm). It was 10.6 times (about 86 µA at −40 C, 106 µA at 27 C and 133 µA at 125 C) until the drawn ring asked for a steeper slope at low bands (temperature notes). Its rise with temperature is the fixed part of the slope.
+    ib = (7/4) · I_base_ref + (band/4) · I_step_ref
+
+Each reference's gate reaches its units through an RC filter (R5 or R6, about 2 MΩ, with 7.2 pF of MIM to vdd), so the references' noise is filtered above about 6 kHz. The switched units are steered to isum or dumped to vss and never stop, so the gate lines never see a band change. The base units drive isum through M19, an always-on copy of a steering switch, so that base and steps see the same drain voltage.
+
+The old DAC took its temperature slope from a unit of Vgs/R less a PTAT share, times 7 + band, less a PTAT sink on isum. We kept Vgs/R and PTAT but moved the PTAT subtraction inside the base reference, behind its filter. The sink on isum is gone, and with it the sink's noise and the current that the output units had to supply for it. Because M5 and M9 run in weak inversion, Vgs/R is steep enough that the step needs no PTAT share at all, and the base takes about 10 times the beta multiplier's current where the old chain's base took about 22 times.
 
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | |
+| fast | in | high during the bias wait, shorts both gate filters |
 | band[3:0] | in | band code |
 | iref | in | 10 µA from bias (beta multiplier, PTAT) |
-| ib | out | band current into isum, less the PTAT sink |
-| iq_vtp | out | reference for vtoi_prop, into its NMOS diode |
-| iq_vti | out | quiescent reference for vtoi_int, into its NMOS diode |
+| ib | out | band current into isum |
+| iq_vtp | out | 0.38 of a step for vtoi_prop, 11.4 µA at tt |
+| iq_vti | out | 0.53 of a step for vtoi_int, 15.8 µA at tt |
 
-The step is set by the unit and by vtoi_int's copy of it, so a band step is (1 + 9/8) units, about 27.7 µA at tt and 27 C.
+Both copies keep their old size and slope. The rebuilt converters may use them for their amplifiers' bias.
 
-## Bands at tt
+## Sizes
 
-Every band from tuning runs of the chain at tt, 27 C and 1.8 V, with vint at 0.4 V, at vmid and at 1.3 V (schematic, MHz). The runs are the same 40 ns tuning runs that the temperature bench uses.
+| Device | Size | Reason |
+|---|---|---|
+| unit M1 | lvt pfet, 60/2.5 µm, 6 fingers, well on source | 0.22 V of overdrive at a step, so that 0.25 V across the resistor gives g_m·R of 2.1. The length holds the output resistance that the well on the source costs |
+| unit R1 | res_high_po, 1/25 µm | 8.5 kΩ, 0.25 V at a step, so the unit keeps its current within 1% down to 0.7 V of headroom |
+| M5 | lvt nfet, 80/1 µm | weak inversion at 10 µA, Vgs 0.43 V at tt, 27 C, falling like the step |
+| M9 | lvt nfet, 200/2 µm | weak inversion, a fit to the base's slope together with M12 |
+| M6, M10 | lvt nfet, 64/1 µm | followers that saturate with 0.11 V |
+| M7, M11 with R2, R4 | 8/1 µm, 13 kΩ | a ninth of the reference current lifts the follower's drain 0.15 V above the unit gates (see the failures below) |
+| R1, R3 | res_high_po, 2/21.65 and 2/15.25 µm | 3.7 and 2.6 kΩ, four steps and four base units |
+| M12 | pfet, 93.5/4 µm | 58 µA of PTAT share at tt, 27 C, 1.9 times pbias |
+| M1, M2, M3 | 8/2, 24/2, 48/4 µm | pbias at three times iref, so that M12 is under twice its diode |
+| C1, C2 | MIM 20 and 30 µm square | dominant poles of the two core loops |
+| R5, R6 with C3, C4 | 0.35/2200 µm and MIM 60 µm square | 2 MΩ and 7.2 pF, a corner near 6 kHz with the units' gates |
+| M13, M15 | lvt nfet, 4/0.15 µm | fast-start switches, on at gates near 0.8 V |
+| M14, M16 | pfet, 8/0.15 µm | fast-start switches for gates near 1.4 V, short so that their channel charge is small |
+| steering | lvt pfet, 8/0.35 µm a unit | at most 35 mV across it at 0.7 V of headroom |
 
-| Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.4 V | 273 | 344 | 409 | 468 | 522 | 573 | 621 | 666 | 710 | 751 | 791 | 830 | 867 | 904 | 939 | 973 |
-| vmid | 439 | 515 | 583 | 647 | 706 | 762 | 816 | 867 | 916 | 963 | 1008 | 1052 | 1094 | 1135 | 1174 | 1212 |
-| 1.3 V | 578 | 658 | 732 | 802 | 867 | 929 | 988 | 1044 | 1098 | 1149 | 1199 | 1246 | 1292 | 1335 | 1377 | 1417 |
-
-The bands now span 273 to 1417 MHz, against 526 to 1206 MHz in the first cut. A drawn ring at 0.45 of the schematic would still fall short of 800 MHz at band 15, so the range stays open until the ring is drawn.
+Every reference carries at least a quarter of what it drives: the step reference four of 15 steps, the base reference four of seven units, pbias 30 µA for 78 µA of copies at tt. The PTAT share still comes from the beta multiplier's 10 µA iref, through M1 to M3 and M12, so the bias block's own noise reaches isum with a gain of about 10 (M12 carries 5.8 times iref, and the base units 7/4 of their reference) before the filter.
 
 ## Block figures
 
-From `signoff sim signoff/catwalk.toml band_dac_dc --corner C`, with 10 µA into iref and isum held at 0.8 V (schematic):
+From `signoff sim signoff/catwalk.toml band_dac_dc --corner C` (schematic, commit 3f14e9f), with 10 µA into iref and isum held at 0.8 V. The chain column is band 8 with iref from the bias block.
 
 | Figure | tt, 27 C | ss, 125 C | ff, −40 C |
 |---|---|---|---|
-| step | 13.81 µA | 10.76 µA | 17.35 µA |
-| band 15 | 193.0 µA | 125.3 µA | 271.8 µA |
-| iq_vtp | 11.26 µA | 8.69 µA | 14.26 µA |
-| iq_vti | 15.63 µA | 12.15 µA | 19.67 µA |
+| step | 29.31 µA | 21.96 µA | 37.38 µA |
+| band 0 | 162.3 µA | 91.8 µA | 239.2 µA |
+| band 8 | 396.8 µA | 267.4 µA | 538.2 µA |
+| band 15 | 602.0 µA | 421.1 µA | 799.9 µA |
+| band 8, chain | 396.8 µA | 264.8 µA | 537.9 µA |
+| iq_vtp | 11.41 µA | 8.52 µA | 14.59 µA |
+| iq_vti | 15.78 µA | 11.79 µA | 20.16 µA |
+| PTAT share, chain | 57.7 µA | 61.1 µA | 57.7 µA |
+| own current, chain | 522 µA | 406 µA | 654 µA |
+| band 15 loss, isum 0.6 V to vdd − 0.7 V | 0.72% | 0.69% | 0.69% (to 1.15 V) |
+| band 0 loss, same | 0.75% | 0.82% | 0.70% |
+| band 8 error at 1 µs after enable | +0.03% | −0.08% | +0.05% |
 
-At tt, band 0 gives −14.2 µA (the sink is larger than the base) and the step from 7 to 8 is within 0.1% of the mean step. The band step of the chain adds vtoi_int's copy, 29.4 µA at tt (vtoi_int notes).
+The PTAT share over temperature (band_dac_dc with `--at temp=T`, chain instance, µA):
 
-## Reference follower out of saturation
+| Corner | −40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 46.0 | 57.7 | 73.5 |
+| ss | 38.5 | 48.2 | 61.1 |
+| ff | 57.7 | 73.1 | 93.8 |
 
-The first unit reference forced the Vgs of a regular nfet_01v8 (about 0.75 V at 10 uA) across R1, and the reference unit was a regular pfet_01v8 at high overdrive. The reference unit's gate then sat near 0.46 V, below the 0.75 V that M6 has on its source, so M6 ran in triode and every unit gave about 14 uA instead of 24 uA. We moved M5 and M6 to nfet_01v8_lvt (the forced Vgs is now about 0.64 V and stays within 0.3% over tt, ss and ff) and made the units pfet_01v8_lvt at W = 8 µm, L = 2 µm. The reference gate now sits at 0.84 V or more, which leaves M6 about 0.2 V of headroom.
+The DAC's own current is the supply current that is neither ib nor the copies: 317 µA for the references, cores and mirrors at tt, 27 C, plus 29.3 µA for each dumped step, 522 µA (0.94 mW) at band 8. The old DAC took 263 µA at band 8 on the same count (its dumped units and the current that its sink took back from isum), and the old vtoi_int dumped another 109 µA at band 8.
 
-## Steering switches with their wells on the cell node
+## First trim against the old chain
 
-The steering switches first had their wells tied to the cell node. When a bit is off, the cell node falls to about 0.5 V while isum can be at 1.1 V, so the drain junction of the isum-side switch is forward biased by up to 0.6 V. Every switch well is now tied to vdd.
+The target is the old chain's isum (bias, old DAC and both converters, vint at vmid, vp at vref, isum held at 0.85 V), against the new DAC fed by the same bias block into the same 0.85 V. Both are exploration decks on schematics (55e5a62 for the target, 3f14e9f for the DAC), in µA:
 
-## PTAT sink too small for the low bands
+| Corner | band 0, target | band 0, DAC | step, target | step, DAC | band 15, target | band 15, DAC |
+|---|---|---|---|---|---|---|
+| tt, −40 C | 218.5 | 218.1 (−0.2%) | 32.86 | 32.85 (0.0%) | 711.4 | 710.8 (−0.1%) |
+| tt, 27 C | 161.9 | 162.1 (+0.1%) | 29.33 | 29.30 (−0.1%) | 602.0 | 601.6 (−0.1%) |
+| tt, 125 C | 87.1 | 86.0 (−1.2%) | 24.47 | 24.39 (−0.3%) | 454.2 | 451.9 (−0.5%) |
+| ss, −40 C | 205.2 | 203.6 (−0.8%) | 30.19 | 29.81 (−1.3%) | 658.1 | 650.8 (−1.1%) |
+| ss, 27 C | 156.0 | 154.7 (−0.8%) | 27.02 | 26.60 (−1.6%) | 561.3 | 553.7 (−1.4%) |
+| ss, 125 C | 89.8 | 87.9 (−2.1%) | 22.57 | 22.08 (−2.2%) | 428.4 | 419.2 (−2.2%) |
+| ff, −40 C | 236.3 | 238.6 (+1.0%) | 36.84 | 37.38 (+1.5%) | 788.9 | 799.2 (+1.3%) |
+| ff, 27 C | 168.1 | 171.8 (+2.2%) | 32.85 | 33.41 (+1.7%) | 660.8 | 672.9 (+1.8%) |
+| ff, 125 C | 80.7 | 81.6 (+1.1%) | 27.46 | 28.07 (+2.2%) | 492.6 | 502.7 (+2.0%) |
 
-The first trim used a 54 µA sink at 27 C with a steeper unit (ratio 0.67). The chain then ran 8.5% faster at 125 C than at −40 C on band 0, 3% on band 5, and 2.8% slower on band 15 (tt, vint at vmid, 1.8 V). Fitting the needed hot current against the cold current over the bands gave a proportional ratio near 0.74 with a fixed fall of about 70 µA, so the sink was doubled and the unit's PTAT share reduced.
+R1 and R3 set the level and M12 the base's slope, each from a least-squares fit over these nine points. What is left goes with process, not temperature: Vgs/R runs about 1.5% low at ss and 1.8% high at ff against the old mix of Vgs/R and the beta multiplier's current. The final trim, against the temperature bench with the rebuilt ring and converters, is still to be done.
 
-## Residual that depends on process
+## Noise
 
-The PTAT sink comes from the beta multiplier, whose current goes as 1/(µR²). It is about 14% low at ss (high resistors) and 26% high at ff (low resistors), while the ring at ss needs more slope at its low bands than at tt, and at ff less. The chain at 1.8 V and vmid therefore still moves from −40 to 125 C by +11% (band 1), +8% (band 4) and +5% (band 7) at ss, and by −26% (band 0), −9% (band 2) and −3% (band 5) at ff, against +0.4% to +3.4% at tt. A PTAT reference that goes as T/R (a weak-inversion core) would remove the sink's own spread, but not the ring's.
+Current noise into isum held at 0.9 V, band 8, DAC and bias block alone, from a .noise deck of our own (schematic, 3f14e9f), in pA/√Hz:
 
-## Mid-temperature dip
+| Group | 0.1 MHz | 1 MHz | 10 MHz |
+|---|---|---|---|
+| unit resistors, 8 step units on | 3.22 | 3.22 | 3.21 |
+| unit resistors, 7 base units | 2.76 | 2.76 | 2.75 |
+| unit pfets, 8 step units on | 2.61 | 2.44 | 2.47 |
+| unit pfets, 7 base units | 2.39 | 2.25 | 2.27 |
+| filter resistor R5 | 11.3 | 1.13 | 0.11 |
+| filter resistor R6 | 11.4 | 1.15 | 0.11 |
+| bias block | 4.73 | 0.30 | 0.01 |
+| iref mirror M1 | 2.13 | 0.12 | 0.01 |
+| cores, references, switches, copies | under 0.5 | under 0.2 | under 0.2 |
+| DAC and bias, tt, 27 C | 13.4 | 4.63 | 4.51 |
+| same, ss, 125 C | 10.4 | 4.58 | 4.55 |
+| same, ff, −40 C | 17.0 | 4.71 | 4.46 |
 
-Both the unit and the sink are close to linear in temperature, while the ring needs slightly more current at 27 C than a straight line between −40 and 125 C gives. The chain at tt therefore runs 3 to 5% below both ends at 27 C. The loop covers this with vint, since the dip is smaller than the end-to-end allowance.
+The floor above 1 MHz is the units' own resistors and channels, close to 4kT/R for the 630 Ω that band 8's units make together. The old DAC in the same deck gave 122.8, 14.9 and 8.5 pA/√Hz at 81 µA, with the bias block at 94, 7.1 and 0.23. Below the filters' corner the filter resistors dominate.
 
-## Gate filters too close to the loop bandwidth
+`signoff sim signoff/catwalk.toml noise --corner tt` (extracted ring, commit 3f14e9f, old converters) picked band 1 for 800 MHz, because the old converters still add their standing currents to the DAC's. There the band DAC gave 11.4, 3.35 and 3.21 pA/√Hz and the bias block 6.1, 1.46 and 1.53 pA/√Hz at 0.1, 1 and 10 MHz (noise_band_dac_a2_per_hz = 1.125e-23, noise_bias_a2_per_hz = 2.135e-24). The bias block's flat part above 1 MHz reaches isum through the old converters, not through the DAC.
 
-The noise bench at tt (band 6, schematic) put the band DAC and the bias block at 24.8 and 28.1 ps of the 52.5 ps estimate. Both reached isum through the band DAC. R2 with C1 on the unit gate had its corner near 730 kHz and R3 with C4 on the PTAT sink's gate near 1.3 MHz, which is at or above the loop bandwidth of about 2 MHz only in name, since the loop does not suppress noise there. R2's own thermal noise alone was 28 pA/√Hz at isum at 1 MHz. We made R2 and R3 four times longer (about 270 kΩ) and C1 and C4 60 µm by 60 µm MIM (about 7.2 pF), which puts both corners near 80 kHz. The band DAC then fell to 7.0 ps and the bias to 5.0 ps in the same estimate (run 2 of the noise notes). band_dac_dc at tt gives the same figures as before, since the change is a filter (step 12.86 µA, band 15 at 193.0 µA, iq_vtp 11.26 µA, iq_vti 13.88 µA).
+## Fast start
 
-Note that both gates now settle with a time constant of about 2 µs when the bias starts. The band search must not begin before the gates have settled, which the lock-time budget's 1 µs for bias and reset does not yet allow for.
+While `fast` is high, M13 to M16 short R5 and R6, so each gate line is driven by its reference's four units. Both references settle within 0.8 µs of bias enable at every corner, and opening the switches moves the band current by under 0.1%, that is under 0.06 of a count in a 64-cycle window. From an exploration deck of bias and DAC at band 8, enable at 10 ns and `fast` high until 0.8 µs, against the DC solution with `fast` low (schematic, 3f14e9f):
 
-The PTAT sink M32 (9 pA/√Hz at isum at 1 MHz, half of it flicker) is now the largest device of the block. It sinks 124 µA at band 6, and a longer sink is the next step.
+| Corner | Error at 0.7 µs | Opening kick, step and base gate | Error at 1 µs |
+|---|---|---|---|
+| tt, 27 C | −0.01% | −0.12, −0.11 mV | +0.03% |
+| ss, 125 C | −0.55% | −0.06, 0.00 mV | −0.09% |
+| ff, −40 C | 0.00% | −0.19, −0.20 mV | +0.05% |
+| ss, −40 C | −0.31% | −0.20, −0.23 mV | +0.04% |
+| ff, 125 C | +0.01% | +0.13, +0.52 mV | −0.09% |
+
+band_dac_dc runs the same case at its own corner (start_error_pct_1us, and start_error_pct_open just before the switches open). Once open, the filters settle with about 25 µs, so whatever error is left at 0.8 µs stays through the search.
+
+## Failures met
+
+**Follower out of saturation at ss and −40 C.** With the follower's drain on the unit gates, M6 had 14 mV across it at ss, −40 C and 1.71 V, where the lvt pfets' Vgs is largest. Band 15 was 0.55% low at 1.71 V and 3.7% low at 1.67 V. Two changes mend it. M7 (M11 in the base) takes a ninth of the follower current through R2 (R4), which lifts the follower's drain 0.15 V above the unit gates and follows the reference current, so it costs the reference units no headroom at ff and 125 C. A PTAT current through the same resistor had pushed the reference units out of saturation there (their ratio to the outputs rose by 4%). M7 starves where it is needed most, though, because its own drain sits on the unit gates, so the units' wells now sit on their own sources, which takes the body effect (about 50 mV) out of their Vgs. At ss, −40 C the step follower now has 0.23 V at 1.71 V, and band 15 is 0.24% below its 1.8 V value at 1.67 V. A wider follower did not help, and deeper weak inversion in M5 helped but worsened the trim at ss and ff to ±4.6%.
+
+**Base reference oscillating.** The base core ran at about 50 MHz, because M9 and M12's drain load the force node and put its pole below the loop's crossover. C2 at the sense node made it the dominant pole (C1 does the same for the step core). A step of 0.5 µA into either sense node now settles without overshoot at tt, ss and ff at both temperature ends. A 5 pF sense capacitor also worked but left band 8 35% low 1 µs after enable, since the sense node charges from 10 µA.
+
+**Fast start too slow.** The first switches, nfet and pfet of 1 µm at minimum length, hardly conduct at gates near 0.85 V, where both sit near threshold with body effect, and the gates were 80 mV off when `fast` fell. The base reference was then two units, too weak to charge its line within 0.8 µs at ss, 125 C (3% error at 1 µs). We moved to an lvt nfet, gave the base reference four units and kept the units at L = 2.5 µm rather than 3 µm, since the units' gates make most of the lines' capacitance (with 3 µm the error at 1 µs was −0.27% at ss, 125 C).
+
+**Opening kick.** An lvt pfet switch (L = 0.35 µm) put 1.1 mV on the base gate at ff, 125 C, where that gate sits near 1.4 V and the pfet carries the switch, a 0.2% step in the band current. Long-L inverters that open the switches slowly did not help, since the nfet then opened late into a high-impedance line. A regular pfet at 0.15 µm with an lvt nfet of half its width leaves at most 0.52 mV.
+
+**Base without cascode.** With the base units straight on isum, band 0 lost 1.0% between isum at 0.6 V and 0.7 V below vdd, while the steered units lost 0.8% behind their switches. M19 gives the base the same drain. The wells on the sources then cost another 0.1 to 0.2%, which the longer units won back.
+
+**PTAT share at the drain.** Injecting M12's current at the base units' drain instead of R3 made the base's supply slope smaller, but M12 then ran with 0.28 V across it at ff and 125 C, and the fit to the target fell from ±2.3% to ±3.8%. The share stays at R3.
+
+The steering switches' wells stay on vdd, as in the old DAC: with a well on the cell node, a dumped cell at 0.5 V forward-biases the isum-side drain.
+
+## What is open
+
+The base falls with supply at the hot end (band 0 by 3.7% from 1.71 to 1.87 V at ff, 125 C, and 1.2% at tt, 27 C), because the bias block's iref rises 1.7% over that range and the base takes a large PTAT share. The steps hold within 0.1%. This works against the ring's own rise with supply. Until the rebuilt converters are merged, the chain carries the standing currents twice (once in the converters and once here), so the chain benches run about twice the intended current at each band.

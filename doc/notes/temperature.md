@@ -8,9 +8,9 @@ We handle it in two steps. The tail current falls with temperature so that the r
 
 ## Temperature slope
 
-Every current that sets the ring's frequency comes from one unit current in the band DAC, which is Vgs/R less a share of the beta multiplier's PTAT current (see the band_dac notes). That covers the DAC's base and switched units, vtoi_int's quiescent current per unit, and vtoi_prop's reference, so its quiescent current slopes as well. The pumps' references iref_cpp and iref_cpi are unchanged.
+The band DAC now holds the whole slope, since the rebuilt converters carry only a small standing current (see the band_dac notes). Its step is a Vgs/R current of a weak-inversion lvt nfet, which falls to about 0.74 of its cold value from −40 to 125 C. Its base is a second Vgs/R current less a PTAT share of the beta multiplier's current, which falls to about 0.39. The pumps' references iref_cpp and iref_cpi are unchanged.
 
-A slope proportional to the current cannot hold every band. The ring needs its current to fall to about 0.74 of its cold value at high bands and much further at low bands. A PTAT sink on isum (M32 in band_dac) supplies that fixed part: at W = 42.4 µm it took about 86 µA at −40 C and 133 µA at 125 C, and it is now 47.5 µm wide for the drawn ring (below). The mix of the unit's PTAT share and the sink was set from tuning runs of the chain at −40 and 125 C at bands 0, 5, 10 and 15.
+A slope proportional to the current cannot hold every band. The ring needs its current to fall to about 0.74 of its cold value at high bands and much further at low bands, so the base falls faster than the step. Before the converters were rebuilt, the fixed part came from a PTAT sink on isum (M32, 47.5 µm wide for the drawn ring, below) and the rest from a unit of Vgs/R less a PTAT share that set the DAC's units and both converters' standing currents. The new DAC was trimmed to give the old chain's current at vint = vmid and vp = vref, within 2.2% at bands 0, 5, 10 and 15 at tt, ss and ff and at −40, 27 and 125 C. The results below come from the old chain, and the final trim against this bench waits for the rebuilt ring and converters.
 
 ## Integral path
 
