@@ -71,6 +71,15 @@ def scale_for(parameters, n, position):
     return n * F_REF / (low + (position - band) * (high - low))
 
 
+def bias_wait_us(text=None):
+    """catwalk_ctrl's bias wait in microseconds, from BIAS_CYCLES in the RTL."""
+    text = RTL[0].read_text() if text is None else text
+    found = re.findall(r"(?m)^\s*localparam\s+int\s+BIAS_CYCLES\s*=\s*(\d+)\s*;", text)
+    if len(found) != 1:
+        raise BenchError(f"catwalk_ctrl: {len(found)} definitions of BIAS_CYCLES")
+    return int(found[0]) * 1e6 / F_REF
+
+
 def bands_around(position):
     return max(0, min(15, math.floor(position))), max(0, min(15, math.ceil(position)))
 
@@ -121,14 +130,15 @@ def cases():
     runs = [dict(settings, ref_start_ns=phase) for phase in range(0, 20, 2)]
     listed.append((name, parameter_set, runs, 5))
 
-    # outages during the search
+    # outages during the search, timed from the end of the bias wait
     slow = params.load(SETS["slow"])
+    wait = bias_wait_us()
     low, high = bands_around(band_position(slow, 16 * F_REF))
     listed.append(("outage_2us_in_search", "slow",
-                   dict(scenario="search_outage", n=16, outage_at_us=3.3, outage_edges=100, band_low=low,
+                   dict(scenario="search_outage", n=16, outage_at_us=wait + 2.3, outage_edges=100, band_low=low,
                         band_high=high, run_us=40, lock_by_us=30)))
     listed.append(lock_case("outage_25_edges_band8", "typical", 16, position=11.3, scenario="search_outage",
-                            outage_at_us=1.8, outage_edges=25, run_us=80, lock_by_us=70))
+                            outage_at_us=wait + 0.8, outage_edges=25, run_us=80, lock_by_us=70))
 
     # reference lost while locked
     listed.append(("reference_lost_locked", "typical", dict(scenario="ref_lost", n=16, vint_limit_mv=5)))

@@ -709,9 +709,9 @@ C {devices/lab_pin.sym} 980 -880 0 0 {name=l151 sig_type=std_logic lab=fast}
 C {devices/lab_pin.sym} 1020 -850 0 1 {name=l152 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -880 0 1 {name=l153 sig_type=std_logic lab=vss}
 T {minimum inverter for the switch gates} 1045 -982 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -1000 0 0 {name=M35
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -1000 0 0 {name=M35
 L=0.15
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -720,16 +720,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 -1030 0 1 {name=l154 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1380 -1000 0 0 {name=l155 sig_type=std_logic lab=fast}
 C {devices/lab_pin.sym} 1420 -970 0 1 {name=l156 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1420 -1000 0 1 {name=l157 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -880 0 0 {name=M36
-L=0.15
-W=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -880 0 0 {name=M36
+L=0.35
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -738,18 +738,19 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 -910 0 1 {name=l158 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1380 -880 0 0 {name=l159 sig_type=std_logic lab=fast_n}
 C {devices/lab_pin.sym} 1420 -850 0 1 {name=l160 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1420 -880 0 1 {name=l161 sig_type=std_logic lab=vdd}
-T {across R2 while fast is high. About 1 kOhm on, well under 1/gm of M7, so C1 follows pgate within the bias wait.
-Equal n and p widths cancel most of the kick when they open (about 0.3 fC on 7.2 pF).} 1445 -982 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 -1000 0 0 {name=M37
+T {across R2 while fast is high. Low-threshold devices, because a standard pair near 0.97 V is barely on.
+W = 4 gives about 1 kOhm at tt and 2.2 kOhm at ss, well under 1/gm of M7 (12.6 kOhm), and the longer pfet's charge on opening
+balances the nfet's to within 0.07 mV on the gate at tt, ss and ff.} 1445 -982 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 -1000 0 0 {name=M37
 L=0.15
-W=1
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -758,15 +759,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 4020 -1030 0 1 {name=l162 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 3980 -1000 0 0 {name=l163 sig_type=std_logic lab=fast}
 C {devices/lab_pin.sym} 4020 -970 0 1 {name=l164 sig_type=std_logic lab=sinkgate}
 C {devices/lab_pin.sym} 4020 -1000 0 1 {name=l165 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -880 0 0 {name=M38
-L=0.15
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 -880 0 0 {name=M38
+L=0.35
 W=1
 nf=1
 mult=1
@@ -776,11 +777,12 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 4020 -910 0 1 {name=l166 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 3980 -880 0 0 {name=l167 sig_type=std_logic lab=fast_n}
 C {devices/lab_pin.sym} 4020 -850 0 1 {name=l168 sig_type=std_logic lab=sinkgate}
 C {devices/lab_pin.sym} 4020 -880 0 1 {name=l169 sig_type=std_logic lab=vdd}
-T {across R3 while fast is high, sized like the R2 switch} 4045 -982 0 0 0.2 0.2 {}
+T {across R3 while fast is high. Near minimum, because the iref node is slewed by iref itself and
+a sink gate kick of 0.1 mV moves band 8 by 0.4% at ss. About 4 kOhm at tt and 8.5 kOhm at ss.} 4045 -982 0 0 0.2 0.2 {}

@@ -26,7 +26,9 @@ module catwalk_ctrl (
     output logic       cal_fail
 );
 
-  localparam int BIAS_CYCLES = 50;
+  // The band DAC's filter capacitors hang on its diodes while bias_fast is high, and at ss the unit
+  // gate needs about 2.3 us from enable to bring band 8 within 0.5%, so the wait is 2.4 us.
+  localparam int BIAS_CYCLES = 120;
   localparam int GUARD_CLEAR_CYCLES = 4;
   localparam int SETTLE_CYCLES = 8;
   localparam int WINDOW_CYCLES = 64;
@@ -265,7 +267,7 @@ module catwalk_ctrl (
   } state_t;
 
   state_t state;
-  logic [5:0] wait_cycles;
+  logic [6:0] wait_cycles;
   logic [2:0] good_windows;
   logic [1:0] bad_windows;
   logic [4:0] track_windows;
@@ -277,11 +279,11 @@ module catwalk_ctrl (
   logic locked;
   logic hold_ref, pfd_ref;
 
-  // The bias filters are bypassed from reset to the end of the bias wait. The first window opens
-  // SETTLE_CYCLES later, so the switches' small kick is already on the gates when counting starts.
+  // The bias filters are bypassed from reset to the end of the bias wait. The first window starts
+  // counting ten cycles later, when the step from the opening switches is already on the gates.
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) bias_fast <= 1'b1;
-    else if (state == BIAS_WAIT && wait_cycles == 6'(BIAS_CYCLES - 1)) bias_fast <= 1'b0;
+    else if (state == BIAS_WAIT && wait_cycles == 7'(BIAS_CYCLES - 1)) bias_fast <= 1'b0;
 
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) begin
@@ -347,9 +349,9 @@ module catwalk_ctrl (
       end else begin
         case (state)
           BIAS_WAIT: begin
-            wait_cycles <= wait_cycles + 6'd1;
-            if (wait_cycles == 6'(GUARD_CLEAR_CYCLES - 1)) guard_clr <= 1'b0;
-            if (wait_cycles == 6'(BIAS_CYCLES - 1)) begin
+            wait_cycles <= wait_cycles + 7'd1;
+            if (wait_cycles == 7'(GUARD_CLEAR_CYCLES - 1)) guard_clr <= 1'b0;
+            if (wait_cycles == 7'(BIAS_CYCLES - 1)) begin
               state          <= PROBE;
               band           <= trial;
               window_restart <= 1'b1;
@@ -369,9 +371,9 @@ module catwalk_ctrl (
 
           // wait long enough for an outage that ended near the window's close to show up
           JUDGE: begin
-            wait_cycles <= wait_cycles + 6'd1;
+            wait_cycles <= wait_cycles + 7'd1;
             if (lost_seen) window_tainted <= 1'b1;
-            if (wait_cycles == 6'(JUDGE_CYCLES - 1)) begin
+            if (wait_cycles == 7'(JUDGE_CYCLES - 1)) begin
               if (window_tainted || lost_seen) begin
                 state <= OUTAGE;
               end else if (upper_checked) begin
@@ -527,8 +529,8 @@ module catwalk_ctrl (
           end
 
           CLEAR: begin
-            wait_cycles <= wait_cycles + 6'd1;
-            if (wait_cycles == 6'(GUARD_CLEAR_CYCLES - 1)) begin
+            wait_cycles <= wait_cycles + 7'd1;
+            if (wait_cycles == 7'(GUARD_CLEAR_CYCLES - 1)) begin
               guard_clr   <= 1'b0;
               state       <= RESUME;
             end

@@ -79,3 +79,16 @@ def test_reset_verdict_without_a_line_fails():
         logic.reset_verdict("guard_clr_in_reset = 1\nunknown_outputs = 0\n")
     with pytest.raises(logic.BenchError):
         logic.reset_verdict("guard_clr_in_reset = 1\nbias_fast_in_reset = x\nunknown_outputs = 0\n")
+
+
+def test_bias_wait_from_the_rtl():
+    assert logic.bias_wait_us("  localparam int BIAS_CYCLES = 50;\n") == pytest.approx(1.0)
+    assert logic.bias_wait_us("  localparam int BIAS_CYCLES = 120;\n") == pytest.approx(2.4)
+    assert logic.bias_wait_us() > 0
+
+
+def test_bias_wait_missing_or_doubled_fails():
+    with pytest.raises(logic.BenchError):
+        logic.bias_wait_us("  localparam int SETTLE_CYCLES = 8;\n")
+    with pytest.raises(logic.BenchError):
+        logic.bias_wait_us("  localparam int BIAS_CYCLES = 50;\n  localparam int BIAS_CYCLES = 60;\n")

@@ -4,9 +4,9 @@ catwalk_ctrl (`rtl/catwalk_ctrl.sv`) runs the loop from reset to lock and keeps 
 
 ## Normal operation
 
-After reset we hold preset for 50 reference cycles (1 µs) while the bias settles. guard_clr is high in reset and for the first four cycles after it, since the PFD's guard latch has no power-up state.
+After reset we hold preset for 120 reference cycles (2.4 µs) while the bias settles. guard_clr is high in reset and for the first four cycles after it, since the PFD's guard latch has no power-up state.
 
-bias_fast is high in reset and through the bias wait. It closes the switches across the band DAC's gate filter resistors, so that the gates follow their diodes during the wait instead of settling with the filters' 2 µs time constants. It falls on the last cycle of the wait, ten reference cycles (200 ns) before the first window starts its count, and stays low until the next reset, since a new N or a repeated search finds the bias already settled. Opening the switches kicks the gates by a fraction of a millivolt, and that kick decays only with the filters' own time constant, so there is nothing to gain from a longer gap. We keep the wait at 50 cycles, which is the 1 µs that the lock-time budget books for bias and reset. The bias notes give the band current's error at the end of the wait.
+bias_fast is high in reset and through the bias wait. It closes the switches across the band DAC's gate filter resistors, so that the gates follow their diodes during the wait instead of settling with the filters' 2 µs time constants. It falls on the last cycle of the wait, ten reference cycles (200 ns) before the first window starts its count, and stays low until the next reset, since a new N or a repeated search finds the bias already settled. Opening the switches steps the gates by under 0.1 mV, and that step decays only with the filters' own time constant, so there is nothing to gain from a longer gap. The wait was 50 cycles, the 1 µs that the lock-time budget books for bias and reset. With the filters bypassed the band DAC's gates still take about 2.3 µs at ss to bring band 8 within 0.5%, because its filter capacitors then hang on diodes that only the 10 µA references drive, so the wait is now 120 cycles (bias notes, Fast start). The counter of the wait grew from 6 to 7 bits. The outage cases of the logic bench are timed from the end of the wait, which the bench reads from the RTL.
 
 The band search then decides the four bits of the band code, most significant first, with vint preset to vmid. Each probe sets the band, waits 8 reference cycles for the ring to settle and counts clk_div over the next 64 reference cycles. The target count is 64 at every N, because clk_div runs at f_ring/N. A probe that reads 64 or less keeps its bit and one that reads more clears it. The search ends on f, the highest code that read at or below 64. On the way down, f + 1 has always been probed unless f is 15, and band 0 has never been probed, so when all four probes read high a fifth window measures band 0.
 
@@ -125,6 +125,8 @@ Results of `signoff sim signoff/catwalk.toml logic --out /tmp/logic2/logic3` (re
 | n_change_13_to_16 | new N while locked | pass |
 
 Every Verilator case also checks bias_fast, sampled in the middle of each reference cycle: it must be high in reset and in the bias wait, low for at least four cycles when the first window opens, and never high again. The middle of the cycle is used because Verilator's flops take their reset value only at the first clock edge in reset. With the pin added, `signoff sim signoff/catwalk.toml logic` passed every case, bias_fast_in_reset included, with failures = 0 and unknown_outputs = 0 (the tree that added bias_fast). Copies with bias_fast held high, falling two cycles before the end of the wait, or falling one cycle before the first count each failed lock_typical_n16 on that check.
+
+With the wait at 120 cycles the same bench again passed every case with failures = 0 and unknown_outputs = 0 (`signoff sim signoff/catwalk.toml logic`, the tree that set the wait). First lock came 0.1 to 2.7 µs later than with the 50-cycle wait on the same tree, at 15.33 to 18.47 µs in the lock cases (18.47 µs in lock_typical_n10 and lock_slow_n10), at 20.49 µs in outage_2us_in_search and 25.25 µs in outage_25_edges_band8. The vint steps of reference_lost_locked and two_outages_3us_apart read 4.52 mV and 4.52 then 23.98 mV, as they already did with the 50-cycle wait on the same tree, against the table's older 2.82 and 14.99 mV.
 
 failures = 0 and unknown_outputs = 0, and the same run on the merged analog state (`/tmp/logic2/logic7`, commit c594bc9) gives the same line for every case. With `tests/faults/logic_search_keeps_f.patch` applied to a copy, odd_band_0p8_step settles on band 7 and the bench fails (run `/tmp/logic2/fault-run`, which also fails lock_typical_n10 with cal_fail).
 
