@@ -49,6 +49,7 @@ LOOP_RUNS = {
 BENCHES = {
     "range": "chain of bias, band DAC, converters, ring and d2c",
     "temperature": "chain over the temperature and supply box",
+    "bias_start": "schematic bias, band DAC and converters from bias enable",
     "model": "real-number model on block figures",
     "loop": "loop on transistors",
     "holdover": "schematic cp_int in hold, gain from the chain",
