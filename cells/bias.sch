@@ -146,7 +146,7 @@ device="wire estimate"}
 C {devices/lab_pin.sym} 700 -330 0 1 {name=p38 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 700 -270 0 1 {name=p39 sig_type=std_logic lab=vss}
 T {wire estimate,
-pbias across seven
+pbias across five
 mirror gates} 660 -240 0 0 0.25 0.25 {}
 T {power-down} 840 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -380 0 0 {name=M5
@@ -263,42 +263,6 @@ about 5 pF of mirror gate. Through nbias the core
 took 300 ns to start. M7 is long to keep its
 standing current under 1 uA.} 1140 -10 0 0 0.25 0.25 {}
 T {outputs, 10 uA sourced into each receiver diode} -40 120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=M11
-L=2
-W=40
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 190 0 1 {name=p64 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 250 0 1 {name=p65 sig_type=std_logic lab=iref_cpp}
-C {devices/lab_pin.sym} -20 220 0 0 {name=p66 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 20 220 0 1 {name=p67 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 220 0 0 {name=M12
-L=2
-W=40
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 190 0 1 {name=p68 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 220 250 0 1 {name=p69 sig_type=std_logic lab=iref_cpi}
-C {devices/lab_pin.sym} 180 220 0 0 {name=p70 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 220 220 0 1 {name=p71 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 220 0 0 {name=M13
 L=2
 W=40
@@ -436,3 +400,191 @@ C {devices/lab_pin.sym} 1660 490 0 1 {name=p107 sig_type=std_logic lab=vss}
 T {The divider sets both at 0.472 vdd (0.85 V at 1.8 V). Its Thevenin
 resistance is about 22 kOhm, so an average load of 1 uA moves
 the node by 22 mV. A 40 fC pump pulse moves it by 4 mV on the 10 pF MIM.} 1040 530 0 0 0.3 0.3 {}
+T {pump references, V_GS / R} 1860 -480 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -380 0 0 {name=M20
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 -410 0 1 {name=p109 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1880 -380 0 0 {name=p110 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1920 -350 0 1 {name=p111 sig_type=std_logic lab=pump_sense}
+C {devices/lab_pin.sym} 1920 -380 0 1 {name=p112 sig_type=std_logic lab=vdd}
+T {start-up, a tenth of the
+core current} 1945 -362 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -160 0 0 {name=M21
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 -190 0 1 {name=p113 sig_type=std_logic lab=pump_sense}
+C {devices/lab_pin.sym} 1880 -160 0 0 {name=p114 sig_type=std_logic lab=pump_force}
+C {devices/lab_pin.sym} 1920 -130 0 1 {name=p115 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1920 -160 0 1 {name=p116 sig_type=std_logic lab=vss}
+T {W/L = 1 gives about 0.3 V of overdrive,
+where V_GS holds within 1% from
+-40 to 125 C} 1860 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -240 0 0 {name=M22
+L=1
+W=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -270 0 1 {name=p117 sig_type=std_logic lab=pump_gate}
+C {devices/lab_pin.sym} 2380 -240 0 0 {name=p118 sig_type=std_logic lab=pump_sense}
+C {devices/lab_pin.sym} 2420 -210 0 1 {name=p119 sig_type=std_logic lab=pump_force}
+C {devices/lab_pin.sym} 2420 -240 0 1 {name=p120 sig_type=std_logic lab=vss}
+T {forces V_GS of M21 onto R6; wide,
+so it stays saturated on 0.17 V
+at ss_cold} 2445 -222 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2420 -40 0 0 {name=R6
+W=1
+L=236.4
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2420 -70 0 1 {name=p121 sig_type=std_logic lab=pump_force}
+C {devices/lab_pin.sym} 2420 -10 0 1 {name=p122 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2400 -40 0 0 {name=p123 sig_type=std_logic lab=vss}
+T {length trims the references
+to 10 uA at tt and 27 C} 2445 -32 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -400 0 0 {name=M23
+L=2
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -430 0 1 {name=p124 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2380 -400 0 0 {name=p125 sig_type=std_logic lab=pump_gate}
+C {devices/lab_pin.sym} 2420 -370 0 1 {name=p126 sig_type=std_logic lab=pump_gate}
+C {devices/lab_pin.sym} 2420 -400 0 1 {name=p127 sig_type=std_logic lab=vdd}
+T {reference diode, L = 2 for low flicker;
+low threshold for headroom above M22} 2445 -382 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -400 0 0 {name=M24
+L=2
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 -430 0 1 {name=p128 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2880 -400 0 0 {name=p129 sig_type=std_logic lab=pump_gate}
+C {devices/lab_pin.sym} 2920 -370 0 1 {name=p130 sig_type=std_logic lab=pump_sense}
+C {devices/lab_pin.sym} 2920 -400 0 1 {name=p131 sig_type=std_logic lab=vdd}
+T {copy into pump_sense, so M21 runs
+at the output current} 2945 -382 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -240 0 0 {name=M25
+L=2
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 -270 0 1 {name=p132 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2880 -240 0 0 {name=p133 sig_type=std_logic lab=pump_gate}
+C {devices/lab_pin.sym} 2920 -210 0 1 {name=p134 sig_type=std_logic lab=iref_cpp}
+C {devices/lab_pin.sym} 2920 -240 0 1 {name=p135 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -100 0 0 {name=M26
+L=2
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 -130 0 1 {name=p136 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2880 -100 0 0 {name=p137 sig_type=std_logic lab=pump_gate}
+C {devices/lab_pin.sym} 2920 -70 0 1 {name=p138 sig_type=std_logic lab=iref_cpi}
+C {devices/lab_pin.sym} 2920 -100 0 1 {name=p139 sig_type=std_logic lab=vdd}
+T {outputs, sized as M23} 2945 -82 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 -400 0 0 {name=M27
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3420 -430 0 1 {name=p140 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3380 -400 0 0 {name=p141 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 3420 -370 0 1 {name=p142 sig_type=std_logic lab=pump_gate}
+C {devices/lab_pin.sym} 3420 -400 0 1 {name=p143 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -240 0 0 {name=M28
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3420 -270 0 1 {name=p144 sig_type=std_logic lab=pump_sense}
+C {devices/lab_pin.sym} 3380 -240 0 0 {name=p145 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 3420 -210 0 1 {name=p146 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3420 -240 0 1 {name=p147 sig_type=std_logic lab=vss}
+T {power-down, as M5 and M6} 3445 -222 0 0 0.2 0.2 {}
