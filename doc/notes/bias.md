@@ -113,10 +113,10 @@ So the band DAC meets the row at every corner once the converters' filters are b
 
 ### Failures met
 
-**Switches too weak near 0.97 V.** The first switches were standard nfet_01v8 and pfet_01v8 at W = 1 µm. Near 0.97 V the nfet's body effect and the pfet's threshold leave both barely on, and the unit gate still lay about 18 mV above its diode at the end of a 1 µs wait, and band 8 read 24.9% low (bias_start at tt, schematic, 50-cycle wait). Low-threshold devices 4 µm wide keep the gate within 0.1 mV of the diode.
+**Switches too weak near 0.97 V.** The first switches were standard nfet_01v8 and pfet_01v8 at W = 1 µm. Near 0.97 V the nfet's body effect and the pfet's threshold leave both barely on, and the unit gate still lay about 18 mV above its diode at the end of a 1 µs wait, so band 8 read 24.9% low (bias_start at tt, schematic, 50-cycle wait). Low-threshold devices 4 µm wide keep the gate within 0.1 mV of the diode.
 
 **Start slewed by the filter capacitors.** With the switches closed, 7.2 pF hang on nodes that only the references drive. The iref node of the band DAC is charged by the 10 µA of iref_dac alone, about 0.75 V in 550 ns, and the unit loop (M2, M4, M5) only starts once that node is up. The unit gate then moves by up to 0.6 V on C1 with the unit current, and settles with C1/g_m of M7, about 190 ns at ss. How far it must move depends on where the powered-down DAC left it (1.19 V at tt and 1.565 V at ss, since its sense node floats while bias_en is low). With isum held at its final voltage, band 8 came within 0.5% about 1.2 µs after enable at tt, 0.8 µs at ff and 2.4 µs at ss (runs with a 3.2 µs wait). Bigger switches did not help, because the diodes and not the switches set the time. With all four filters bypassed, a wait of 112 cycles gave 0.61% at ss, 120 cycles 0.30% and 128 cycles 0.16% (on the beta multiplier's pump references, 0.28% at 120 cycles since), so we took 120.
 
 **Charge from the opening switches.** At ss, band 8 (27.3 µA) is the difference of 160 µA of unit current and 132 µA of PTAT sink, so a small step on either gate is a large share of it. With 4/0.15 nfets and 8/0.35 pfets in both switches, opening them moved the unit gate by +0.24 mV and the sink gate by −0.08 mV, and band 8 by −0.48% at ss. A 4/0.35 pfet across R2 and a 0.5/0.15 and 1/0.35 pair across R3 leave steps under 0.07 mV and move band 8 by +0.09%, −0.08% and +0.09% at tt, ss and ff (3.2 µs wait, converter filters bypassed in a copy). These steps decay only with the filters' own 2 µs, so they show in the window figures above.
 
-The runs of this section were made with copies of the tree in which BIAS_CYCLES, the switch sizes and, where named, the converter switches were changed, and all are schematic runs of bias_start at 27 C for tt, 125 C for ss and −40 C for ff.
+Apart from the first table, the runs of this section were made with copies of the tree in which BIAS_CYCLES, the switch sizes and, where named, the converter switches or a source holding isum were changed. All are schematic runs of bias_start at 27 C for tt, 125 C for ss and −40 C for ff.
