@@ -31,9 +31,20 @@ visum3 ip3 0 0.8
 x4 vdd 0 vref1 vref1 iref4 ip4 vtoi_prop
 visum4 ip4 sweep 0.8
 
+* gain with the tail node at the ends of its range
+ibias5 vdd iref5 10u
+ibias6 vdd iref6 10u
+x5 vdd 0 vp1 vref1 iref5 ip5 vtoi_prop
+x6 vdd 0 vp1 vref1 iref6 ip6 vtoi_prop
+visum5 ip5 0 0.6
+visum6 ip6 0 1.15
+
 * copy of the pump's R_P, for the loop gain product
 vrp rp 0 1
 xrp rp 0 0 sky130_fd_pr__res_high_po W=0.69 L=20.2 mult=1 m=1
+
+* the output pair's own current, read from its devices
+.save all @m.x1.xmpout.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xmnout.msky130_fd_pr__nfet_01v8[id]
 
 .dc vsweep -0.35 0.35 0.005
 
@@ -52,6 +63,17 @@ xrp rp 0 0 sky130_fd_pr__res_high_po W=0.69 L=20.2 mult=1 m=1
 .meas dc ip_max_ua param='ip30a*1e6'
 .meas dc lin_err_pct param='100*max(max(max(abs(im30a*1e6-i0_ua+0.3*g_mp_uav),abs(ip30a*1e6-i0_ua-0.3*g_mp_uav)),max(abs(im20a*1e6-i0_ua+0.2*g_mp_uav),abs(ip20a*1e6-i0_ua-0.2*g_mp_uav))),max(abs(im10a*1e6-i0_ua+0.1*g_mp_uav),abs(ip10a*1e6-i0_ua-0.1*g_mp_uav)))/(0.3*g_mp_uav)'
 
+
+.meas dc g_mp_plus_uav param='(ip10a*1e6-i0_ua)/0.1'
+.meas dc g_mp_minus_uav param='(i0_ua-im10a*1e6)/0.1'
+.meas dc g_mp_plus_ratio param='g_mp_plus_uav/g_mp_uav'
+.meas dc g_mp_minus_ratio param='g_mp_minus_uav/g_mp_uav'
+
+.meas dc i_push find @m.x1.xmpout.msky130_fd_pr__pfet_01v8_lvt[id] at=0
+.meas dc i_pull find @m.x1.xmnout.msky130_fd_pr__nfet_01v8[id] at=0
+.meas dc i_standing_ua param='i_push*1e6'
+.meas dc i_pull_ua param='i_pull*1e6'
+
 .meas dc rp_current find i(vrp) at=0
 .meas dc g_mp_rp param='-g_mp_uav*1e-6/rp_current'
 
@@ -67,6 +89,10 @@ xrp rp 0 0 sky130_fd_pr__res_high_po W=0.69 L=20.2 mult=1 m=1
 .meas dc ip20b find i(visum2) at=0.2
 .meas dc ip30b find i(visum2) at=0.3
 .meas dc lin_err_pct_vref080 param='100*max(max(max(abs(im30b*1e6-i0_ua_vref080+0.3*g_mp_uav_vref080),abs(ip30b*1e6-i0_ua_vref080-0.3*g_mp_uav_vref080)),max(abs(im20b*1e6-i0_ua_vref080+0.2*g_mp_uav_vref080),abs(ip20b*1e6-i0_ua_vref080-0.2*g_mp_uav_vref080))),max(abs(im10b*1e6-i0_ua_vref080+0.1*g_mp_uav_vref080),abs(ip10b*1e6-i0_ua_vref080-0.1*g_mp_uav_vref080)))/(0.3*g_mp_uav_vref080)'
+.meas dc g_mp_plus_uav_vref080 param='(ip10b*1e6-i0_ua_vref080)/0.1'
+.meas dc g_mp_minus_uav_vref080 param='(i0_ua_vref080-im10b*1e6)/0.1'
+.meas dc g_mp_plus_ratio_vref080 param='g_mp_plus_uav_vref080/g_mp_uav_vref080'
+.meas dc g_mp_minus_ratio_vref080 param='g_mp_minus_uav_vref080/g_mp_uav_vref080'
 
 * vref 0.90 V
 .meas dc i0_ua_vref090 find par('i(visum3)*1e6') at=0
@@ -80,11 +106,23 @@ xrp rp 0 0 sky130_fd_pr__res_high_po W=0.69 L=20.2 mult=1 m=1
 .meas dc ip20c find i(visum3) at=0.2
 .meas dc ip30c find i(visum3) at=0.3
 .meas dc lin_err_pct_vref090 param='100*max(max(max(abs(im30c*1e6-i0_ua_vref090+0.3*g_mp_uav_vref090),abs(ip30c*1e6-i0_ua_vref090-0.3*g_mp_uav_vref090)),max(abs(im20c*1e6-i0_ua_vref090+0.2*g_mp_uav_vref090),abs(ip20c*1e6-i0_ua_vref090-0.2*g_mp_uav_vref090))),max(abs(im10c*1e6-i0_ua_vref090+0.1*g_mp_uav_vref090),abs(ip10c*1e6-i0_ua_vref090-0.1*g_mp_uav_vref090)))/(0.3*g_mp_uav_vref090)'
+.meas dc g_mp_plus_uav_vref090 param='(ip10c*1e6-i0_ua_vref090)/0.1'
+.meas dc g_mp_minus_uav_vref090 param='(i0_ua_vref090-im10c*1e6)/0.1'
+.meas dc g_mp_plus_ratio_vref090 param='g_mp_plus_uav_vref090/g_mp_uav_vref090'
+.meas dc g_mp_minus_ratio_vref090 param='g_mp_minus_uav_vref090/g_mp_uav_vref090'
 
-* tail node from 0.6 V to 1.0 V
+* tail node from 0.6 V to 1.0 V, and to 1.15 V
 .meas dc isum_low find i(visum4) at=-0.2
 .meas dc isum_high find i(visum4) at=0.2
+.meas dc isum_top find i(visum4) at=0.35
 .meas dc isum_shift_ua param='(isum_high-isum_low)*1e6'
+.meas dc isum_shift_115_ua param='(isum_top-isum_low)*1e6'
+.meas dc left5 find i(visum5) at=-0.02
+.meas dc right5 find i(visum5) at=0.02
+.meas dc g_mp_isum060_uav param='(right5-left5)/0.04*1e6'
+.meas dc left6 find i(visum6) at=-0.02
+.meas dc right6 find i(visum6) at=0.02
+.meas dc g_mp_isum115_uav param='(right6-left6)/0.04*1e6'
 
 .control
 set num_threads=1
