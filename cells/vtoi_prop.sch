@@ -803,10 +803,10 @@ C {devices/lab_pin.sym} 2700 620 0 1 {name=l194 sig_type=std_logic lab=force2}
 C {devices/lab_pin.sym} 2700 680 0 1 {name=l195 sig_type=std_logic lab=snub}
 C {devices/lab_pin.sym} 2680 650 0 0 {name=l196 sig_type=std_logic lab=vss}
 T {about 2 kOhm} 2725 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2850 720 0 0 {name=CSN model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2850 720 0 0 {name=CSN model=cap_mim_m3_1 W=63 L=63 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2850 690 0 0 {name=l197 sig_type=std_logic lab=snub}
 C {devices/lab_pin.sym} 2850 750 0 0 {name=l198 sig_type=std_logic lab=vss}
-T {about 5 pF} 2875 730 0 0 0.2 0.2 {}
+T {about 8 pF} 2875 730 0 0 0.2 0.2 {}
 T {Damps force2 only. Without it the two loops oscillate together near 150 MHz, because their} 2700 800 0 0 0.2 0.2 {}
 T {common mode draws no current from R_G. Its current is not copied to ip.} 2700 820 0 0 0.2 0.2 {}
 T {output, copies of MPU1 and MPD1} 3300 -150 0 0 0.3 0.3 {}
