@@ -105,6 +105,7 @@ C {devices/lab_pin.sym} 1220 -780 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 -750 0 0 {name=l18 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1220 -720 0 1 {name=l19 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1220 -750 0 1 {name=l20 sig_type=std_logic lab=vdd}
+T {diode for MCSR} 1245 -730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -750 0 0 {name=MCSR
 L=2
 W=4
@@ -123,6 +124,7 @@ C {devices/lab_pin.sym} 1520 -780 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 -750 0 0 {name=l22 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1520 -720 0 1 {name=l23 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 1520 -750 0 1 {name=l24 sig_type=std_logic lab=vdd}
+T {follower bias} 1545 -730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -750 0 0 {name=MCFL
 L=1
 W=4
@@ -163,7 +165,7 @@ C {devices/lab_pin.sym} 2320 -780 0 1 {name=l29 sig_type=std_logic lab=srp}
 C {devices/lab_pin.sym} 2280 -750 0 0 {name=l30 sig_type=std_logic lab=abp}
 C {devices/lab_pin.sym} 2320 -720 0 1 {name=l31 sig_type=std_logic lab=abp}
 C {devices/lab_pin.sym} 2320 -750 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {two MPU} 2345 -730 0 0 0.2 0.2 {}
+T {twice MPU} 2345 -730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2550 -850 0 0 {name=RRP1
 W=0.69
 L=8
@@ -173,6 +175,7 @@ mult=1}
 C {devices/lab_pin.sym} 2550 -880 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2550 -820 0 1 {name=l34 sig_type=std_logic lab=srp}
 C {devices/lab_pin.sym} 2530 -850 0 0 {name=l35 sig_type=std_logic lab=vss}
+T {with RRP2, RPU / 2} 2575 -840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 -850 0 0 {name=RRP2
 W=0.69
 L=8
@@ -182,6 +185,7 @@ mult=1}
 C {devices/lab_pin.sym} 2700 -880 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2700 -820 0 1 {name=l37 sig_type=std_logic lab=srp}
 C {devices/lab_pin.sym} 2680 -850 0 0 {name=l38 sig_type=std_logic lab=vss}
+T {as RRP1} 2725 -840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2550 -650 0 0 {name=RRB
 W=0.35
 L=160
@@ -191,7 +195,7 @@ mult=1}
 C {devices/lab_pin.sym} 2550 -680 0 1 {name=l39 sig_type=std_logic lab=abp}
 C {devices/lab_pin.sym} 2550 -620 0 1 {name=l40 sig_type=std_logic lab=abn}
 C {devices/lab_pin.sym} 2530 -650 0 0 {name=l41 sig_type=std_logic lab=vss}
-T {battery} 2575 -640 0 0 0.2 0.2 {}
+T {about 145 kOhm} 2575 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -500 0 0 {name=MRN
 L=0.5
 W=16
@@ -210,7 +214,7 @@ C {devices/lab_pin.sym} 2320 -530 0 1 {name=l42 sig_type=std_logic lab=abn}
 C {devices/lab_pin.sym} 2280 -500 0 0 {name=l43 sig_type=std_logic lab=abn}
 C {devices/lab_pin.sym} 2320 -470 0 1 {name=l44 sig_type=std_logic lab=srn}
 C {devices/lab_pin.sym} 2320 -500 0 1 {name=l45 sig_type=std_logic lab=vss}
-T {two MPD} 2345 -480 0 0 0.2 0.2 {}
+T {twice MPD} 2345 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2550 -430 0 0 {name=RRN1
 W=0.69
 L=16
@@ -220,6 +224,7 @@ mult=1}
 C {devices/lab_pin.sym} 2550 -460 0 1 {name=l46 sig_type=std_logic lab=srn}
 C {devices/lab_pin.sym} 2550 -400 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2530 -430 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {with RRN2, RPD / 2} 2575 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 -430 0 0 {name=RRN2
 W=0.69
 L=16
@@ -229,6 +234,7 @@ mult=1}
 C {devices/lab_pin.sym} 2700 -460 0 1 {name=l49 sig_type=std_logic lab=srn}
 C {devices/lab_pin.sym} 2700 -400 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2680 -430 0 0 {name=l51 sig_type=std_logic lab=vss}
+T {as RRN1} 2725 -420 0 0 0.2 0.2 {}
 T {The stack runs at whatever current fits vdd, so the battery of each class AB stage} 2900 -800 0 0 0.2 0.2 {}
 T {(a quarter of this current through four times RRB) leaves MPU and MPD at half of it.} 2900 -780 0 0 0.2 0.2 {}
 T {force amplifier holding force1 at vp} 0 -300 0 0 0.3 0.3 {}
@@ -288,6 +294,7 @@ C {devices/lab_pin.sym} 20 -280 0 1 {name=l60 sig_type=std_logic lab=tap1}
 C {devices/lab_pin.sym} -20 -250 0 0 {name=l61 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 20 -220 0 1 {name=l62 sig_type=std_logic lab=cin1}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=l63 sig_type=std_logic lab=vss}
+T {cascode, as MIN} 45 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -250 0 0 {name=MCFB1
 L=0.5
 W=20
@@ -306,6 +313,7 @@ C {devices/lab_pin.sym} 320 -280 0 1 {name=l64 sig_type=std_logic lab=mir1}
 C {devices/lab_pin.sym} 280 -250 0 0 {name=l65 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 320 -220 0 1 {name=l66 sig_type=std_logic lab=cfb1}
 C {devices/lab_pin.sym} 320 -250 0 1 {name=l67 sig_type=std_logic lab=vss}
+T {cascode, as MFB} 345 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -250 0 0 {name=MLD1
 L=2
 W=32
@@ -324,6 +332,7 @@ C {devices/lab_pin.sym} 620 -280 0 1 {name=l68 sig_type=std_logic lab=sld1}
 C {devices/lab_pin.sym} 580 -250 0 0 {name=l69 sig_type=std_logic lab=mir1}
 C {devices/lab_pin.sym} 620 -220 0 1 {name=l70 sig_type=std_logic lab=mir1}
 C {devices/lab_pin.sym} 620 -250 0 1 {name=l71 sig_type=std_logic lab=vdd}
+T {wide for 0.3 V headroom} 645 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 -350 0 0 {name=RLD1
 W=0.69
 L=5
@@ -333,6 +342,7 @@ mult=1}
 C {devices/lab_pin.sym} 600 -380 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 -320 0 1 {name=l73 sig_type=std_logic lab=sld1}
 C {devices/lab_pin.sym} 580 -350 0 0 {name=l74 sig_type=std_logic lab=vss}
+T {about 2.9 kOhm} 625 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -250 0 0 {name=MLO1
 L=2
 W=32
@@ -351,6 +361,7 @@ C {devices/lab_pin.sym} 920 -280 0 1 {name=l75 sig_type=std_logic lab=slo1}
 C {devices/lab_pin.sym} 880 -250 0 0 {name=l76 sig_type=std_logic lab=mir1}
 C {devices/lab_pin.sym} 920 -220 0 1 {name=l77 sig_type=std_logic lab=tap1}
 C {devices/lab_pin.sym} 920 -250 0 1 {name=l78 sig_type=std_logic lab=vdd}
+T {long for output resistance} 945 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 -350 0 0 {name=RLO1
 W=0.69
 L=5
@@ -360,7 +371,7 @@ mult=1}
 C {devices/lab_pin.sym} 900 -380 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 900 -320 0 1 {name=l80 sig_type=std_logic lab=slo1}
 C {devices/lab_pin.sym} 880 -350 0 0 {name=l81 sig_type=std_logic lab=vss}
-T {long mirror for output resistance} 1000 -190 0 0 0.2 0.2 {}
+T {as RLD} 925 -340 0 0 0.2 0.2 {}
 T {class AB stage driving force1} 1300 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -250 0 0 {name=MABP1
 L=0.5
@@ -390,6 +401,7 @@ mult=1}
 C {devices/lab_pin.sym} 1300 -380 0 1 {name=l86 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1300 -320 0 1 {name=l87 sig_type=std_logic lab=sabp1}
 C {devices/lab_pin.sym} 1280 -350 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {RRP x 4} 1325 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 -180 0 0 {name=RTOP1
 W=0.35
 L=256
@@ -399,9 +411,11 @@ mult=1}
 C {devices/lab_pin.sym} 1500 -210 0 1 {name=l89 sig_type=std_logic lab=gp1}
 C {devices/lab_pin.sym} 1500 -150 0 1 {name=l90 sig_type=std_logic lab=tap1}
 C {devices/lab_pin.sym} 1480 -180 0 0 {name=l91 sig_type=std_logic lab=vss}
+T {about 230 kOhm} 1525 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 -180 0 0 {name=CTOP1 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1650 -210 0 0 {name=l92 sig_type=std_logic lab=gp1}
 C {devices/lab_pin.sym} 1650 -150 0 0 {name=l93 sig_type=std_logic lab=tap1}
+T {about 0.45 pF} 1675 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 -50 0 0 {name=RBOT1
 W=0.35
 L=384
@@ -411,9 +425,11 @@ mult=1}
 C {devices/lab_pin.sym} 1500 -80 0 1 {name=l94 sig_type=std_logic lab=tap1}
 C {devices/lab_pin.sym} 1500 -20 0 1 {name=l95 sig_type=std_logic lab=gn1}
 C {devices/lab_pin.sym} 1480 -50 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {about 345 kOhm} 1525 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 -50 0 0 {name=CBOT1 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1650 -80 0 0 {name=l97 sig_type=std_logic lab=tap1}
 C {devices/lab_pin.sym} 1650 -20 0 0 {name=l98 sig_type=std_logic lab=gn1}
+T {about 0.45 pF} 1675 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 50 0 0 {name=MABN1
 L=0.5
 W=4
@@ -442,6 +458,7 @@ mult=1}
 C {devices/lab_pin.sym} 1300 120 0 1 {name=l103 sig_type=std_logic lab=sabn1}
 C {devices/lab_pin.sym} 1300 180 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 150 0 0 {name=l105 sig_type=std_logic lab=vss}
+T {RRN x 4} 1325 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -250 0 0 {name=MPU1
 L=0.5
 W=8
@@ -470,6 +487,7 @@ mult=1}
 C {devices/lab_pin.sym} 1900 -380 0 1 {name=l110 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1900 -320 0 1 {name=l111 sig_type=std_logic lab=spu1}
 C {devices/lab_pin.sym} 1880 -350 0 0 {name=l112 sig_type=std_logic lab=vss}
+T {about 4.3 kOhm} 1925 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=MPD1
 L=0.5
 W=8
@@ -498,6 +516,7 @@ mult=1}
 C {devices/lab_pin.sym} 1900 70 0 1 {name=l117 sig_type=std_logic lab=spd1}
 C {devices/lab_pin.sym} 1900 130 0 1 {name=l118 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1880 100 0 0 {name=l119 sig_type=std_logic lab=vss}
+T {about 8 kOhm} 1925 110 0 0 0.2 0.2 {}
 T {Short channels keep the force loop fast. Both idle near 3 uA, so their noise stays small,} 2100 -210 0 0 0.2 0.2 {}
 T {and the source resistors keep the stage's transconductance nearly constant as one side turns off.} 2100 -190 0 0 0.2 0.2 {}
 T {force amplifier holding force2 at vref} 0 500 0 0 0.3 0.3 {}
@@ -557,6 +576,7 @@ C {devices/lab_pin.sym} 20 520 0 1 {name=l128 sig_type=std_logic lab=tap2}
 C {devices/lab_pin.sym} -20 550 0 0 {name=l129 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 20 580 0 1 {name=l130 sig_type=std_logic lab=cin2}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l131 sig_type=std_logic lab=vss}
+T {cascode, as MIN} 45 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 550 0 0 {name=MCFB2
 L=0.5
 W=20
@@ -575,6 +595,7 @@ C {devices/lab_pin.sym} 320 520 0 1 {name=l132 sig_type=std_logic lab=mir2}
 C {devices/lab_pin.sym} 280 550 0 0 {name=l133 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 320 580 0 1 {name=l134 sig_type=std_logic lab=cfb2}
 C {devices/lab_pin.sym} 320 550 0 1 {name=l135 sig_type=std_logic lab=vss}
+T {cascode, as MFB} 345 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 550 0 0 {name=MLD2
 L=2
 W=32
@@ -593,6 +614,7 @@ C {devices/lab_pin.sym} 620 520 0 1 {name=l136 sig_type=std_logic lab=sld2}
 C {devices/lab_pin.sym} 580 550 0 0 {name=l137 sig_type=std_logic lab=mir2}
 C {devices/lab_pin.sym} 620 580 0 1 {name=l138 sig_type=std_logic lab=mir2}
 C {devices/lab_pin.sym} 620 550 0 1 {name=l139 sig_type=std_logic lab=vdd}
+T {wide for 0.3 V headroom} 645 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 450 0 0 {name=RLD2
 W=0.69
 L=5
@@ -602,6 +624,7 @@ mult=1}
 C {devices/lab_pin.sym} 600 420 0 1 {name=l140 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 480 0 1 {name=l141 sig_type=std_logic lab=sld2}
 C {devices/lab_pin.sym} 580 450 0 0 {name=l142 sig_type=std_logic lab=vss}
+T {about 2.9 kOhm} 625 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 550 0 0 {name=MLO2
 L=2
 W=32
@@ -620,6 +643,7 @@ C {devices/lab_pin.sym} 920 520 0 1 {name=l143 sig_type=std_logic lab=slo2}
 C {devices/lab_pin.sym} 880 550 0 0 {name=l144 sig_type=std_logic lab=mir2}
 C {devices/lab_pin.sym} 920 580 0 1 {name=l145 sig_type=std_logic lab=tap2}
 C {devices/lab_pin.sym} 920 550 0 1 {name=l146 sig_type=std_logic lab=vdd}
+T {long for output resistance} 945 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 450 0 0 {name=RLO2
 W=0.69
 L=5
@@ -629,7 +653,7 @@ mult=1}
 C {devices/lab_pin.sym} 900 420 0 1 {name=l147 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 900 480 0 1 {name=l148 sig_type=std_logic lab=slo2}
 C {devices/lab_pin.sym} 880 450 0 0 {name=l149 sig_type=std_logic lab=vss}
-T {long mirror for output resistance} 1000 610 0 0 0.2 0.2 {}
+T {as RLD} 925 460 0 0 0.2 0.2 {}
 T {class AB stage driving force2} 1300 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 550 0 0 {name=MABP2
 L=0.5
@@ -659,6 +683,7 @@ mult=1}
 C {devices/lab_pin.sym} 1300 420 0 1 {name=l154 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1300 480 0 1 {name=l155 sig_type=std_logic lab=sabp2}
 C {devices/lab_pin.sym} 1280 450 0 0 {name=l156 sig_type=std_logic lab=vss}
+T {RRP x 4} 1325 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 620 0 0 {name=RTOP2
 W=0.35
 L=256
@@ -668,9 +693,11 @@ mult=1}
 C {devices/lab_pin.sym} 1500 590 0 1 {name=l157 sig_type=std_logic lab=gp2}
 C {devices/lab_pin.sym} 1500 650 0 1 {name=l158 sig_type=std_logic lab=tap2}
 C {devices/lab_pin.sym} 1480 620 0 0 {name=l159 sig_type=std_logic lab=vss}
+T {about 230 kOhm} 1525 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 620 0 0 {name=CTOP2 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1650 590 0 0 {name=l160 sig_type=std_logic lab=gp2}
 C {devices/lab_pin.sym} 1650 650 0 0 {name=l161 sig_type=std_logic lab=tap2}
+T {about 0.45 pF} 1675 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 750 0 0 {name=RBOT2
 W=0.35
 L=384
@@ -680,9 +707,11 @@ mult=1}
 C {devices/lab_pin.sym} 1500 720 0 1 {name=l162 sig_type=std_logic lab=tap2}
 C {devices/lab_pin.sym} 1500 780 0 1 {name=l163 sig_type=std_logic lab=gn2}
 C {devices/lab_pin.sym} 1480 750 0 0 {name=l164 sig_type=std_logic lab=vss}
+T {about 345 kOhm} 1525 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 750 0 0 {name=CBOT2 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1650 720 0 0 {name=l165 sig_type=std_logic lab=tap2}
 C {devices/lab_pin.sym} 1650 780 0 0 {name=l166 sig_type=std_logic lab=gn2}
+T {about 0.45 pF} 1675 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 850 0 0 {name=MABN2
 L=0.5
 W=4
@@ -711,6 +740,7 @@ mult=1}
 C {devices/lab_pin.sym} 1300 920 0 1 {name=l171 sig_type=std_logic lab=sabn2}
 C {devices/lab_pin.sym} 1300 980 0 1 {name=l172 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 950 0 0 {name=l173 sig_type=std_logic lab=vss}
+T {RRN x 4} 1325 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 550 0 0 {name=MPU2
 L=0.5
 W=8
@@ -739,6 +769,7 @@ mult=1}
 C {devices/lab_pin.sym} 1900 420 0 1 {name=l178 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1900 480 0 1 {name=l179 sig_type=std_logic lab=spu2}
 C {devices/lab_pin.sym} 1880 450 0 0 {name=l180 sig_type=std_logic lab=vss}
+T {about 4.3 kOhm} 1925 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 800 0 0 {name=MPD2
 L=0.5
 W=8
@@ -767,6 +798,7 @@ mult=1}
 C {devices/lab_pin.sym} 1900 870 0 1 {name=l185 sig_type=std_logic lab=spd2}
 C {devices/lab_pin.sym} 1900 930 0 1 {name=l186 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1880 900 0 0 {name=l187 sig_type=std_logic lab=vss}
+T {about 8 kOhm} 1925 910 0 0 0.2 0.2 {}
 T {Short channels keep the force loop fast. Both idle near 3 uA, so their noise stays small,} 2100 590 0 0 0.2 0.2 {}
 T {and the source resistors keep the stage's transconductance nearly constant as one side turns off.} 2100 610 0 0 0.2 0.2 {}
 T {RTOP and RBOT carry a quarter of the replica current, so gp and gn sit a fixed battery apart and both} 0 1150 0 0 0.2 0.2 {}
@@ -792,6 +824,7 @@ mult=1}
 C {devices/lab_pin.sym} 2850 -30 0 1 {name=l191 sig_type=std_logic lab=force1}
 C {devices/lab_pin.sym} 2850 30 0 1 {name=l192 sig_type=std_logic lab=force2}
 C {devices/lab_pin.sym} 2830 0 0 0 {name=l193 sig_type=std_logic lab=vss}
+T {as RG1} 2875 10 0 0 0.2 0.2 {}
 T {g_mp = 1 / R_G, so g_mp R_P = R_P / R_G, both res_high_po} 2700 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 650 0 0 {name=RSN
 W=0.69
@@ -828,7 +861,7 @@ C {devices/lab_pin.sym} 3320 -30 0 1 {name=l199 sig_type=std_logic lab=spout}
 C {devices/lab_pin.sym} 3280 0 0 0 {name=l200 sig_type=std_logic lab=gp1}
 C {devices/lab_pin.sym} 3320 30 0 1 {name=l201 sig_type=std_logic lab=ip}
 C {devices/lab_pin.sym} 3320 0 0 1 {name=l202 sig_type=std_logic lab=vdd}
-T {pushes into isum} 3345 20 0 0 0.2 0.2 {}
+T {MPU1 copy, 1:1} 3345 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3300 -100 0 0 {name=RPOUT
 W=0.69
 L=8
@@ -838,6 +871,7 @@ mult=1}
 C {devices/lab_pin.sym} 3300 -130 0 1 {name=l203 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3300 -70 0 1 {name=l204 sig_type=std_logic lab=spout}
 C {devices/lab_pin.sym} 3280 -100 0 0 {name=l205 sig_type=std_logic lab=vss}
+T {as RPU1} 3325 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 200 0 0 {name=MNOUT
 L=0.5
 W=8
@@ -856,7 +890,7 @@ C {devices/lab_pin.sym} 3320 170 0 1 {name=l206 sig_type=std_logic lab=ip}
 C {devices/lab_pin.sym} 3280 200 0 0 {name=l207 sig_type=std_logic lab=gn1}
 C {devices/lab_pin.sym} 3320 230 0 1 {name=l208 sig_type=std_logic lab=snout}
 C {devices/lab_pin.sym} 3320 200 0 1 {name=l209 sig_type=std_logic lab=vss}
-T {pulls from isum} 3345 220 0 0 0.2 0.2 {}
+T {MPD1 copy, 1:1} 3345 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3300 300 0 0 {name=RNOUT
 W=0.69
 L=16
@@ -866,6 +900,7 @@ mult=1}
 C {devices/lab_pin.sym} 3300 270 0 1 {name=l210 sig_type=std_logic lab=snout}
 C {devices/lab_pin.sym} 3300 330 0 1 {name=l211 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3280 300 0 0 {name=l212 sig_type=std_logic lab=vss}
+T {as RPD1} 3325 310 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3600 100 0 0 {name=CW1
 m=1
 value=5f
