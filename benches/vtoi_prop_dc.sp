@@ -43,7 +43,7 @@ visum6 ip6 0 1.15
 vrp rp 0 1
 xrp rp 0 0 sky130_fd_pr__res_high_po W=0.69 L=20.2 mult=1 m=1
 
-* the output pair's own current, read from its devices
+* The output pair's own current is read from MPOUT and MNOUT, so a new name there fails these measures.
 .save all @m.x1.xmpout.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xmnout.msky130_fd_pr__nfet_01v8[id]
 
 .dc vsweep -0.35 0.35 0.005
@@ -63,12 +63,13 @@ xrp rp 0 0 sky130_fd_pr__res_high_po W=0.69 L=20.2 mult=1 m=1
 .meas dc ip_max_ua param='ip30a*1e6'
 .meas dc lin_err_pct param='100*max(max(max(abs(im30a*1e6-i0_ua+0.3*g_mp_uav),abs(ip30a*1e6-i0_ua-0.3*g_mp_uav)),max(abs(im20a*1e6-i0_ua+0.2*g_mp_uav),abs(ip20a*1e6-i0_ua-0.2*g_mp_uav))),max(abs(im10a*1e6-i0_ua+0.1*g_mp_uav),abs(ip10a*1e6-i0_ua-0.1*g_mp_uav)))/(0.3*g_mp_uav)'
 
-
+* mean slope over vref to vref +- 0.1 V
 .meas dc g_mp_plus_uav param='(ip10a*1e6-i0_ua)/0.1'
 .meas dc g_mp_minus_uav param='(i0_ua-im10a*1e6)/0.1'
 .meas dc g_mp_plus_ratio param='g_mp_plus_uav/g_mp_uav'
 .meas dc g_mp_minus_ratio param='g_mp_minus_uav/g_mp_uav'
 
+* output pair at vp = vref
 .meas dc i_push find @m.x1.xmpout.msky130_fd_pr__pfet_01v8_lvt[id] at=0
 .meas dc i_pull find @m.x1.xmnout.msky130_fd_pr__nfet_01v8[id] at=0
 .meas dc i_standing_ua param='i_push*1e6'
