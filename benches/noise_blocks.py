@@ -2,6 +2,7 @@
 """Noise figures of the loop's blocks at one corner, for model/noise.py."""
 
 import argparse
+import dataclasses
 import json
 import math
 import os
@@ -49,7 +50,6 @@ MIRRORED = {"outn": "outp", "tailn": "tailp"}
 STAGES = 3
 
 TAIL_GROUPS = {"xband_dac": "band DAC", "xbias": "bias", "xvtoi_int": "vtoi_int", "xvtoi_prop": "vtoi_prop"}
-DIODES = ("xm1", "xm2", "xm3")
 
 
 class NoiseBenchError(Exception):
@@ -114,20 +114,81 @@ def noise_grid():
 
 # netlist
 
-def subcircuit_devices(cells, name):
-    """[(instance, drain, gate, source, bulk, model, parameters)] of the MOS devices in a subcircuit."""
+def subcircuit_body(cells, name):
+    """The lines of a subcircuit, continuation lines joined."""
     text = re.sub(r"\n\+", " ", cells)
     found = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s+(.*?)$(.*?)^\.ends", text)
     if not found:
         raise NoiseBenchError(f"the netlist has no subcircuit {name}")
+    return found[2].splitlines()
+
+
+def subcircuit_devices(cells, name):
+    """[(instance, drain, gate, source, bulk, model, parameters)] of the MOS devices in a subcircuit."""
     devices = []
-    for line in found[2].splitlines():
+    for line in subcircuit_body(cells, name):
         words = line.split()
         if len(words) >= 6 and words[0].lower().startswith("x") and "fet" in words[5].lower():
             devices.append((words[0].lower(), *(word.lower() for word in words[1:6]), " ".join(words[6:])))
     if not devices:
         raise NoiseBenchError(f"subcircuit {name} holds no MOS device")
     return devices
+
+
+def subcircuit_resistors(cells, name):
+    """[(instance, first, second, body, model, parameters)] of the kit resistors in a subcircuit."""
+    resistors = []
+    for line in subcircuit_body(cells, name):
+        words = line.split()
+        if words and words[0][0] in "rR":
+            raise NoiseBenchError(f"subcircuit {name} holds a plain resistor {words[0]}, and the noise decks take the kit's only")
+        if len(words) >= 5 and words[0].lower().startswith("x") and words[4].lower().startswith("sky130_fd_pr__res_"):
+            resistors.append((words[0].lower(), *(word.lower() for word in words[1:5]), " ".join(words[5:])))
+    return resistors
+
+
+def degeneration(selected, devices, resistors, known):
+    """Resistor networks that return the selected devices' other nets to vss.
+
+    Every drain or source of a selected device that is not a known net must lead through
+    resistors to vss and nowhere else, as a degenerated source does. Returns a list of
+    (nets, resistors, devices) for each network, where devices are the selected devices on it.
+    """
+    chosen = {device[0] for device in selected}
+    networks, seen = [], set()
+    starts = sorted({net for device in selected for net in (device[1], device[3]) if net not in known})
+    for start in starts:
+        if start in seen:
+            continue
+        nets, members, stack = {start}, [], [start]
+        while stack:
+            net = stack.pop()
+            for resistor in resistors:
+                if net not in resistor[1:3] or resistor in members:
+                    continue
+                members.append(resistor)
+                if resistor[3] not in known:
+                    raise NoiseBenchError(f"resistor {resistor[0]} has its body on {resistor[3]}")
+                for other in resistor[1:3]:
+                    if other in nets or other == "vss":
+                        continue
+                    if other in known:
+                        raise NoiseBenchError(f"net {start} leads through resistors to {other}, not to vss alone")
+                    nets.add(other)
+                    stack.append(other)
+        if not any("vss" in resistor[1:3] for resistor in members):
+            raise NoiseBenchError(f"net {start} of the ring does not return to vss through resistors")
+        on_network = []
+        for device in devices:
+            if nets & {device[2], device[4]}:
+                raise NoiseBenchError(f"device {device[0]} has its gate or bulk on {start}'s resistor network")
+            if nets & {device[1], device[3]}:
+                if device[0] not in chosen:
+                    raise NoiseBenchError(f"net {start} joins device {device[0]} to the devices measured with it")
+                on_network.append(device)
+        seen |= nets
+        networks.append((nets, members, on_network))
+    return networks
 
 
 def ring_view(cells):
@@ -139,29 +200,85 @@ def ring_view(cells):
     raise NoiseBenchError("the netlist holds no ring")
 
 
-def ring_names(cells):
-    """(stage nets, first-stage devices, isum diodes) of the ring in the cells, schematic or extracted.
+@dataclasses.dataclass
+class RingNames:
+    """The ring's first stage and isum diode as the noise decks take them.
 
-    Devices are as subcircuit_devices gives them, with their nets named as in ring_stage. In the
-    extracted ring the first stage is every device whose drain or source is one of its outputs or
-    tails, and a diode is a device whose gate and one other terminal are isum.
+    nets maps each stage net to its name in the chain. devices are the first stage's MOS devices,
+    as subcircuit_devices gives them with their nets named as in ring_stage, and a net that a
+    resistor returns to vss is named free_NET. resistors are those resistors, each a dict with its
+    nets, model, parameters, the stage net whose current it moves (drain) and whether it belongs to
+    a tail (tail). isum names every device and resistor of the isum diode."""
+    nets: dict
+    devices: list
+    resistors: list
+    isum: tuple
+
+
+def free_role(net):
+    return "free_" + re.sub(r"\W", "_", net)
+
+
+def stage_roles(networks, devices, roles):
+    """The stage's resistors as dicts, with their nets renamed by roles and the free nets' own roles."""
+    resistors = []
+    for nets, members, on_network in networks:
+        drains = {roles.get(net, free_role(net)) for device in on_network for net in (device[1], device[3]) if net not in nets}
+        if len(drains) != 1:
+            raise NoiseBenchError(f"the resistors {', '.join(member[0] for member in members)} serve devices on "
+                                  f"{', '.join(sorted(drains)) or 'no stage net'}, so their noise can't be weighed")
+        (drain,) = drains
+        tail = all(roles.get(device[2]) == "bias" for device in on_network)
+        for instance, first, second, body, model, parameters in members:
+            resistors.append({"instance": instance, "nets": tuple(roles.get(net, free_role(net)) for net in (first, second, body)),
+                              "model": model, "parameters": parameters, "drain": drain, "tail": tail})
+    return resistors
+
+
+def ring_names(cells):
+    """The first stage and isum diode of the ring in the cells, schematic or extracted.
+
+    In the schematic the first stage is ring_stage and its nets are its own. In the extracted ring,
+    which is flat, the first stage is every device whose drain or source is one of its outputs or
+    tails. In both a diode is a device whose gate and one other terminal are isum, and a resistor
+    belongs to a device when it returns that device's drain or source to vss.
     """
+    ring_devices = subcircuit_devices(cells, "ring")
+    ring_resistors = subcircuit_resistors(cells, "ring")
+    diodes = [device for device in ring_devices if device[2] == "isum" and "isum" in (device[1], device[3])]
+    if not diodes:
+        raise NoiseBenchError("the ring has no isum diode (a device whose gate and drain or source are isum)")
+    diode_networks = degeneration(diodes, ring_devices, ring_resistors, {"isum", "vss", "vdd"})
+    isum = tuple(device[0] for device in diodes) + tuple(member[0] for _, members, _ in diode_networks for member in members)
+
     if ring_view(cells) == "schematic ring":
-        return STAGE_NETS, subcircuit_devices(cells, "ring_stage"), DIODES
-    devices = subcircuit_devices(cells, "ring")
+        devices = subcircuit_devices(cells, "ring_stage")
+        networks = degeneration(devices, devices, subcircuit_resistors(cells, "ring_stage"), set(STAGE_NETS))
+        roles = {net: net for net in STAGE_NETS}
+        for nets, _, _ in networks:
+            roles.update({net: free_role(net) for net in nets})
+        for device in devices:
+            if not set(device[1:5]) <= set(roles):
+                raise NoiseBenchError(f"ring_stage device {device[0]} reaches a net that is not a port, a tail or a degeneration")
+        stage = [(device[0], *(roles[net] for net in device[1:5]), *device[5:]) for device in devices]
+        return RingNames(STAGE_NETS, stage, stage_roles(networks, devices, roles), isum)
+
     own = {"stage1p", "stage1n", "x1_tailp", "x1_tailn"}
-    stage = []
-    for instance, drain, gate, source, bulk, model, parameters in devices:
-        if not own & {drain, source}:
-            continue
-        nets = (drain, gate, source, bulk)
-        if not all(net in EXTRACTED_ROLES for net in nets):
-            raise NoiseBenchError(f"ring device {instance} reaches a net outside the first stage: {' '.join(nets)}")
-        stage.append((instance, *(EXTRACTED_ROLES[net] for net in nets), model, parameters))
-    diodes = tuple(instance for instance, drain, gate, source, *_ in devices if gate == "isum" and "isum" in (drain, source))
-    if not stage or not diodes:
-        raise NoiseBenchError("the ring netlist has no ring_stage subcircuit and no first stage or isum diode by its net names")
-    return EXTRACTED_STAGE_NETS, stage, diodes
+    selected = [device for device in ring_devices if own & {device[1], device[3]}]
+    if not selected:
+        raise NoiseBenchError("the ring netlist has no ring_stage subcircuit and no first stage by its net names")
+    for device in selected:
+        if device[2] not in EXTRACTED_ROLES or device[4] not in EXTRACTED_ROLES:
+            raise NoiseBenchError(f"ring device {device[0]} reaches a net outside the first stage: {' '.join(device[1:5])}")
+    try:
+        networks = degeneration(selected, ring_devices, ring_resistors, set(EXTRACTED_ROLES))
+    except NoiseBenchError as error:
+        raise NoiseBenchError(f"a ring device reaches a net outside the first stage ({error})") from None
+    roles = dict(EXTRACTED_ROLES)
+    for nets, _, _ in networks:
+        roles.update({net: free_role(net) for net in nets})
+    stage = [(device[0], *(roles[net] for net in device[1:5]), *device[5:]) for device in selected]
+    return RingNames(EXTRACTED_STAGE_NETS, stage, stage_roles(networks, selected, roles), isum)
 
 
 def chain_lines(vdd, band, vint):
@@ -298,19 +415,37 @@ def ring_kicks(folder, header, cells_file, vdd, band, vint, period, level, stage
 
 # device noise at the cycle's bias points
 
-def device_deck_lines(devices, samples, vdd):
-    """Every device of the stage at every phase, all terminals held, drain current summed to one output."""
+def device_deck_lines(devices, samples, vdd, resistors=()):
+    """Every device and resistor of the stage at every phase, every net held but those that a
+    resistor returns to vss, and the current of each device's held drain (or source) summed to
+    one output."""
+    returned = {net for resistor in resistors for net in resistor["nets"]}
+    for instance, *nets in devices:
+        stray = [net for net in nets[:4] if net not in samples and net not in returned]
+        if stray:
+            raise NoiseBenchError(f"device {instance} reaches {stray[0]}, which is neither held nor returned to vss")
     lines, names = [], []
     for phase in range(PHASES):
         for net, values in samples.items():
             if net != "vss":
                 lines.append(f"v{net}_{phase} n{net}_{phase} 0 {values[phase]:.6f}")
+
+        def node(net):
+            return "0" if net == "vss" else f"n{net}_{phase}"
+
         for instance, drain, gate, source, bulk, model, parameters in devices:
             name = f"{instance}_{phase}"
-            node = {net: "0" if net == "vss" else f"n{net}_{phase}" for net in samples}
-            lines.append(f"vsense_{name} d_{name} 0 {samples[drain][phase]:.6f}")
-            lines.append(f"x{name} d_{name} {node[gate]} {node[source]} {node[bulk]} {model} {parameters}")
+            terminals = [node(net) for net in (drain, gate, source, bulk)]
+            held = drain if drain in samples else source
+            if held not in samples:
+                raise NoiseBenchError(f"device {instance} has neither its drain nor its source on a held net")
+            terminals[0 if held == drain else 2] = f"d_{name}"
+            lines.append(f"vsense_{name} d_{name} 0 {samples[held][phase]:.6f}")
+            lines.append(f"x{name} {' '.join(terminals)} {model} {parameters}")
             names.append(name)
+        for resistor in resistors:
+            lines.append(f"x{resistor['instance']}_{phase} {' '.join(node(net) for net in resistor['nets'])} "
+                         f"{resistor['model']} {resistor['parameters']}")
     previous = "0"
     for number, name in enumerate(names):
         output = "sum" if number == len(names) - 1 else f"sum{number}"
@@ -331,8 +466,19 @@ def split_contributions(raw, instance):
     return numpy.maximum(totals[0] - flicker[0], 0.0), flicker[0]
 
 
-def device_noise(folder, header, cells_file, devices, vdd, samples):
-    lines = deck_head("ring_devices", header, cells_file) + device_deck_lines(devices, samples, vdd) + control([
+def resistor_contributions(raw, instance):
+    """(white, flicker) densities that one resistor instance gives at the output, summed over its parts."""
+    prefix = f"onoise_r.x{instance}."
+    parts = {name: noise_part(name) for name in raw if name.startswith(prefix)}
+    if "white" not in parts.values():
+        raise NoiseBenchError(f"no noise vectors for resistor {instance}")
+    white = sum(raw[name] for name, part in parts.items() if part == "white")
+    flicker = sum((raw[name] for name, part in parts.items() if part == "flicker"), numpy.zeros_like(raw["frequency"]))
+    return white, flicker
+
+
+def device_noise(folder, header, cells_file, devices, vdd, samples, resistors=()):
+    lines = deck_head("ring_devices", header, cells_file) + device_deck_lines(devices, samples, vdd, resistors) + control([
         "set sqrnoise", "set filetype=ascii",
         f"noise v(sum) vin dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g} 1",
         "setplot noise1", "write ring_devices.raw"])
@@ -342,8 +488,14 @@ def device_noise(folder, header, cells_file, devices, vdd, samples):
     noise = {}
     for instance, drain, gate, source, *_ in devices:
         white, flicker = zip(*(split_contributions(raw, f"{instance}_{phase}") for phase in range(PHASES)))
-        noise[instance] = {"drain": drain, "source": source, "gate": gate,
+        noise[instance] = {"drain": drain, "source": source, "gate": gate, "tail": gate == "bias",
                            "white": numpy.array(white)[:, -1], "flicker": numpy.array(flicker)}
+    # A resistor's noise reaches the stage through its device, so it is weighed as a current from
+    # that device's held net to vss.
+    for resistor in resistors:
+        white, flicker = zip(*(resistor_contributions(raw, f"{resistor['instance']}_{phase}") for phase in range(PHASES)))
+        noise[resistor["instance"]] = {"drain": resistor["drain"], "source": "vss", "gate": None, "tail": resistor["tail"],
+                                       "white": numpy.array(white)[:, -1], "flicker": numpy.array(flicker)}
     return noise, raw["frequency"]
 
 
@@ -372,14 +524,15 @@ def ring_frequency_noise(sensitivity, noise, frequency_hz, offsets):
 
 # tail path into isum
 
-def tail_group(vector, diodes=DIODES):
-    """Tail group of a per-device noise vector of the chain, or None."""
+def tail_group(vector, isum):
+    """Tail group of a per-device noise vector of the chain, or None. isum names the ring's own
+    devices and resistors that form the isum diode."""
     found = re.match(r"onoise[._]\w\.xchain\.(x\w+)\.(x\w+)", vector)
     if not found:
         return None
     block, device = found[1], found[2]
     if block == "xring":
-        return "isum diode" if device in diodes else None
+        return "isum diode" if device in isum else None
     return TAIL_GROUPS.get(block, "other")
 
 
@@ -392,21 +545,45 @@ def noise_part(vector):
     return "white"
 
 
-def tail_noise(folder, header, cells_file, vdd, band, vint, diode_devices=DIODES):
-    """Noise current into isum by group (A^2/Hz), vref and vmid, from .noise at the chain's operating point."""
-    diodes = " ".join(f"@m.xchain.xring.{device}.msky130_fd_pr__nfet_01v8[{quantity}]" for device in diode_devices for quantity in ("gm", "gds"))
-    lines = deck_head("tail", header, cells_file) + chain_lines(vdd, band, vint) + control([
-        "set sqrnoise", "set filetype=ascii", "op",
-        f"let gdiode = {' + '.join(diodes.split())}",
-        "print gdiode v(vref) v(vmid) v(xchain.isum)",
-        f"noise v(xchain.isum) vint dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g} 1",
-        "setplot noise1", "write tail.raw"])
+CONDUCTANCE_HZ = 1e3
+
+
+def conductance_lines(node, sense, probe, silenced=()):
+    """Control lines that print gnode, the low-frequency conductance into the branch of the source
+    sense as seen from node, with the current source probe into node as the only AC input."""
+    return [*(f"alter @{source}[acmag] = 0" for source in silenced), f"alter @{probe}[acmag] = 1",
+            f"ac lin 1 {CONDUCTANCE_HZ:g} {CONDUCTANCE_HZ:g}",
+            f"let gnode = real(i({sense}) / v({node}))", "print gnode"]
+
+
+def node_conductance(text):
+    """The conductance that conductance_lines printed, which must be positive."""
+    value = printed(text, "gnode")
+    if not math.isfinite(value) or value <= 0:
+        raise NoiseBenchError(f"the ring's conductance at isum came out as {value:g} S")
+    return value
+
+
+def tail_noise(folder, header, cells_file, vdd, band, vint, isum):
+    """Noise current into isum by group (A^2/Hz), the ring's conductance at isum, vref and vmid,
+    from .noise at the chain's operating point.
+
+    The noise voltage on isum becomes a current through the ring's own conductance there, which
+    an AC current into isum measures in the same operating point. The other blocks' output
+    conductance on isum is left out, since the ring's tails follow only the diode's current."""
+    lines = deck_head("tail", header, cells_file) + chain_lines(vdd, band, vint) + [
+        "iprobe 0 xchain.isum dc 0 ac 0"] + control([
+            "set sqrnoise", "set filetype=ascii", "op",
+            "print v(vref) v(vmid) v(xchain.isum)",
+            f"noise v(xchain.isum) vint dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g} 1",
+            "setplot noise1", "write tail.raw",
+            *conductance_lines("xchain.isum", "v.xchain.vsense", "iprobe", silenced=("vint",))])
     text = run_deck(folder, "tail", lines)
-    conductance = printed(text, "gdiode")
+    conductance = node_conductance(text)
     raw = read_raw(pathlib.Path(folder) / "tail.raw")
     groups = {}
     for vector, values in raw.items():
-        part, group = noise_part(vector), tail_group(vector, diode_devices)
+        part, group = noise_part(vector), tail_group(vector, isum)
         if group is None or part is None:
             continue
         entry = groups.setdefault(group, {"white": 0.0, "flicker": 0.0})
@@ -559,19 +736,19 @@ def measure_blocks(folder, header, cells, vdd, band, vint, ip_code, ii_code, run
     (folder / cells_file).write_text(loop.with_kit_cells(cells))
     offsets = noise_grid()
 
-    stage_nets, stage_devices, diodes = ring_names(cells)
-    period, level, samples = ring_free(folder, header, cells_file, vdd, band, vint, stage_nets)
-    sensitivity, period = ring_kicks(folder, header, cells_file, vdd, band, vint, period, level, stage_nets)
-    noise, frequency_grid = device_noise(folder, header, cells_file, stage_devices, vdd, samples)
+    ring = ring_names(cells)
+    period, level, samples = ring_free(folder, header, cells_file, vdd, band, vint, ring.nets)
+    sensitivity, period = ring_kicks(folder, header, cells_file, vdd, band, vint, period, level, ring.nets)
+    noise, frequency_grid = device_noise(folder, header, cells_file, ring.devices, vdd, samples, ring.resistors)
     if not numpy.allclose(frequency_grid, offsets, rtol=1e-6):
         raise NoiseBenchError("the device noise grid differs from the offset grid")
     frequency = 1 / period
-    stage = {name: device for name, device in noise.items() if device["gate"] != "bias"}
-    mirror = {name: device for name, device in noise.items() if device["gate"] == "bias"}
+    stage = {name: device for name, device in noise.items() if not device["tail"]}
+    mirror = {name: device for name, device in noise.items() if device["tail"]}
     ring_white, ring_flicker = ring_frequency_noise(sensitivity, stage, frequency, offsets)
     mirror_white, mirror_flicker = ring_frequency_noise(sensitivity, mirror, frequency, offsets)
 
-    groups, tail_total, conductance, levels = tail_noise(folder, header, cells_file, vdd, band, vint, diodes)
+    groups, tail_total, conductance, levels = tail_noise(folder, header, cells_file, vdd, band, vint, ring.isum)
     prop = pump_noise(folder, header, cells_file, cells, vdd, "prop", ip_code, levels["vref"])
     integral = pump_noise(folder, header, cells_file, cells, vdd, "int", ii_code, levels["vmid"])
     edge_sigma, slews = edge_timing(folder, header, cells_file, cells, vdd, ip_code, ii_code)
@@ -620,8 +797,39 @@ UNITS = {"ring_frequency": "hz2_per_hz", "isum_current": "a2_per_hz", "prop_node
          "int_node_current": "a2_per_hz", "input_timing": "s2_per_hz"}
 
 
+# current noise at isum, printed for the budget by source
+ISUM_SOURCES = ("vtoi_int", "vtoi_prop", "isum diode", "band DAC", "bias")
+ISUM_OFFSETS = {"100khz": 1e5, "1mhz": 1e6, "10mhz": 1e7}
+
+
+def isum_current_lines(figures):
+    """Current noise at isum in pA/rtHz of each budgeted source, at 0.1, 1 and 10 MHz."""
+    offsets = numpy.asarray(figures["offset_hz"], float)
+    sources = {source["name"]: source for source in figures["sources"] if source["kind"] == "isum_current"}
+    missing = [name for name in ISUM_SOURCES if name not in sources]
+    if missing:
+        raise NoiseBenchError(f"the noise figures hold no {', '.join(missing)} at isum")
+    lines = []
+    for name in ISUM_SOURCES:
+        source = sources[name]
+        key = re.sub(r"\W+", "_", name.lower()).strip("_")
+        key = key if key.startswith("isum_") else f"isum_{key}"
+        white, flicker = (numpy.asarray(source.get(part, numpy.zeros(offsets.shape)), float) for part in ("white", "flicker"))
+        if white.shape != offsets.shape or flicker.shape != offsets.shape:
+            raise NoiseBenchError(f"the density of {name} does not have one value per offset")
+        density = white + flicker
+        if not numpy.all(numpy.isfinite(density)) or numpy.any(density < 0):
+            raise NoiseBenchError(f"the density of {name} is not one finite, non-negative value per offset")
+        for label, hertz in ISUM_OFFSETS.items():
+            if not offsets[0] <= hertz <= offsets[-1]:
+                raise NoiseBenchError(f"the offsets do not reach {hertz:g} Hz")
+            value = numpy.interp(math.log(hertz), numpy.log(offsets), density)
+            lines.append(f"{key}_pa_{label} = {math.sqrt(value) * 1e12:.4g}")
+    return lines
+
+
 def summary(figures):
-    """Each source's density at 1 MHz, the edge timing and the ring's sensitivity."""
+    """Each source's density at 1 MHz, the current noise at isum, the edge timing and the ring's sensitivity."""
     offsets = numpy.array(figures["offset_hz"])
     at = int(numpy.argmin(abs(offsets - 1e6)))
     lines = [f"ring_frequency_mhz = {figures['ring']['frequency_hz'] / 1e6:.6g}"]
@@ -629,6 +837,7 @@ def summary(figures):
         key = re.sub(r"\W+", "_", source["name"].lower()).strip("_")
         density = source["white"][at] + source.get("flicker", [0.0] * len(offsets))[at]
         lines.append(f"noise_{key}_{UNITS[source['kind']]} = {density:.4g}")
+    lines += isum_current_lines(figures)
     lines.append(f"edge_timing_fs = {figures['edges']['timing_rms_s'] * 1e15:.4g}")
     for node, isf in figures["ring"]["isf"].items():
         values = numpy.array(isf["seconds_per_coulomb"])

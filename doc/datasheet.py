@@ -50,6 +50,7 @@ BENCHES = {
     "range": "chain of bias, band DAC, converters, ring and d2c",
     "temperature": "chain over the temperature and supply box",
     "model": "real-number model on block figures",
+    "noise": "current noise at isum from .noise of the chain at 800 MHz",
     "loop": "loop on transistors",
     "holdover": "schematic cp_int in hold, gain from the chain",
     "spine": "ring and d2c driving the schematic spine",
