@@ -3,6 +3,7 @@
 import math
 import os
 import pathlib
+import re
 import resource
 import shutil
 import subprocess
@@ -217,7 +218,26 @@ def jitter_line(parameters, folder, header, netlist, vdd, codes, lines):
     result = noise.jitter(parameters, figures, 16, band, ip_code, ii_code)
     lines.append(f"* jitter: {result['note']}")
     lines += [f"* {line}" if line else "*" for line in noise.table(result).splitlines()]
+    lines += jitter_parts(result)
     return result["total_ps"]
+
+
+def jitter_parts(result):
+    """jitter_NAME_ps lines for each group, then each source, of a noise.jitter result."""
+    lines, names = [], {}
+    for kind in ("by_group_ps", "by_source_ps"):
+        parts = result.get(kind)
+        if not isinstance(parts, dict) or not parts:
+            raise ModelError(f"the jitter estimate holds no {kind}")
+        for name, value in parts.items():
+            key = "jitter_" + re.sub(r"\W+", "_", name.lower()).strip("_") + "_ps"
+            if key in names:
+                raise ModelError(f"the jitter of {names[key]!r} and of {name!r} would print under one name, {key}")
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                raise ModelError(f"the jitter of {name} is {value}")
+            names[key] = name
+            lines.append(f"{key} = {value:.3f}")
+    return lines
 
 
 def main():

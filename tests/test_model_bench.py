@@ -315,3 +315,36 @@ def test_resonant_converter_matches_a_fine_integration(tmp_path, case):
     # the converter's ringing must show, or the test would not tell a wrong transient
     steady = edges[0] + n_div / 800e6 * numpy.arange(len(edges))
     assert numpy.ptp(edges - steady) > 100e-12
+
+
+# jitter by group and source
+
+def test_jitter_parts_print_each_group_and_source():
+    import noise
+    offsets = list(numpy.logspace(3, 9, 31))
+    base = {"kind": "isum_current", "white": [1e-22] * 31}
+    figures = {"run": "test", "offset_hz": offsets, "sources": [
+        {**base, "name": "vtoi_int", "group": "pumps, R_P and converters"},
+        {**base, "name": "band DAC", "group": "tail path", "white": [4e-22] * 31},
+        {**base, "name": "isum diode", "group": "tail path"}]}
+    result = noise.jitter(noise.read_parameters(ROOT / "tests/cases/noise_parameters.json"), figures, 16)
+    lines = model_bench.jitter_parts(result)
+    values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+    assert list(values) == ["jitter_pumps_r_p_and_converters_ps", "jitter_tail_path_ps", "jitter_vtoi_int_ps",
+                            "jitter_band_dac_ps", "jitter_isum_diode_ps"]
+    assert values["jitter_band_dac_ps"] == pytest.approx(2 * values["jitter_isum_diode_ps"], rel=2e-3)
+    assert values["jitter_tail_path_ps"] == pytest.approx(math.sqrt(5) * values["jitter_isum_diode_ps"], rel=2e-3)
+    assert values["jitter_vtoi_int_ps"] == pytest.approx(values["jitter_isum_diode_ps"], rel=2e-3)
+
+
+@pytest.mark.parametrize("result", [
+    {"by_group_ps": {"bias": 1.0}, "by_source_ps": {"Bias": 2.0}},
+    {"by_group_ps": {"tail path": 1.0}, "by_source_ps": {"bias": float("nan")}},
+    {"by_group_ps": {"tail path": -1.0}, "by_source_ps": {"bias": 1.0}},
+    {"by_group_ps": {"tail path": "3"}, "by_source_ps": {"bias": 1.0}},
+    {"by_source_ps": {"bias": 1.0}},
+    {"by_group_ps": {}, "by_source_ps": {"bias": 1.0}},
+])
+def test_jitter_parts_refuse_clashing_or_bad_values(result):
+    with pytest.raises(model_bench.ModelError):
+        model_bench.jitter_parts(result)
