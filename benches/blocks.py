@@ -26,9 +26,13 @@ PROPORTIONAL_OFF = -0.8
 
 # Ring table: one window a band at vmid, then the ends of the range through vp. vtoi_int filters
 # its input for tens of nanoseconds, so vint can't be stepped inside a short window.
-# A window of 15 ns keeps three clock edges in band 0 of the band DAC that reaches below 500 MHz.
+# A window of 15 ns keeps three clock edges down to about 250 MHz. A slower point (band 0 with vp
+# 0.3 V below vref gave two edges at ff and 125 C) is measured again alone in a window of
+# SLOW_WINDOW, and a point still slower than that allows is left out of the table.
 WINDOW = 15e-9
+SLOW_WINDOW = 60e-9
 SETTLE = 3e-9
+RING_EDGES = 3
 RING_EXTRA = ((0, -0.3), (15, 0.3))
 PFD_STOP = 70e-9
 DIVIDER_STOP = 45e-9
@@ -230,13 +234,13 @@ class Runner:
 
     # ring frequency against tail current
 
-    def ring(self):
+    def ring(self, steps=None, window=WINDOW, name="ring"):
         v = self.vdd
-        steps = [(band, 0.0) for band in range(16)] + list(RING_EXTRA)
+        steps = steps or [(band, 0.0) for band in range(16)] + list(RING_EXTRA)
         waves = {f"band{index}": [] for index in range(4)}
         waves["vp"] = []
         for number, (band, offset) in enumerate(steps):
-            start = number * WINDOW
+            start = number * window
             for index in range(4):
                 waves[f"band{index}"].append((start, v if (band >> index) & 1 else 0))
             waves["vp"].append((start, offset))
@@ -258,9 +262,9 @@ class Runner:
             "rcpi iref_cpi 0 70k",
             "cload clk 0 30f",
         ]
-        stop = len(steps) * WINDOW
-        control = [f"tran 20p {stop:.6e}", "wrdata ring.txt v(clk) i(v.xchain.vsense)"]
-        table = self.run("ring", "\n".join(body), control, ["ring.txt"])["ring.txt"]
+        stop = len(steps) * window
+        control = [f"tran 20p {stop:.6e}", f"wrdata {name}.txt v(clk) i(v.xchain.vsense)"]
+        table = self.run(name, "\n".join(body), control, [f"{name}.txt"])[f"{name}.txt"]
         return steps, measure.distinct_times(table)
 
     # divider clock-to-output delay at N = 16 and 800 MHz
@@ -493,20 +497,51 @@ def time_average(time, value, start, stop):
     return float(numpy.trapezoid(numpy.interp(grid, time, value), grid) / (stop - start))
 
 
-def ring_figures(steps, table, vdd):
-    isum, hertz = [], []
-    for number in range(len(steps)):
-        start, stop = number * WINDOW + SETTLE, (number + 1) * WINDOW - 0.2e-9
-        edges = measure.crossings(table["time"], table["v(clk)"], vdd / 2, "rise")
-        edges = edges[(edges >= start) & (edges <= stop)]
-        if len(edges) < 3:
-            raise BlockError(f"the ring gave {len(edges)} edges in window {number}")
-        hertz.append((len(edges) - 1) / (edges[-1] - edges[0]))
-        isum.append(time_average(table["time"], table["i(v.xchain.vsense)"], edges[0], edges[-1]))
-    order = numpy.argsort(isum)
-    isum, hertz = list(numpy.asarray(isum)[order]), list(numpy.asarray(hertz)[order])
+def ring_points(count, table, vdd, window=WINDOW):
+    """(tail current, frequency) over the whole cycles of each of count windows, or the number of
+    rising edges where a window holds fewer than RING_EDGES."""
+    edges = measure.crossings(table["time"], table["v(clk)"], vdd / 2, "rise")
+    points = []
+    for number in range(count):
+        start, stop = number * window + SETTLE, (number + 1) * window - 0.2e-9
+        if table["time"][-1] < stop:
+            raise BlockError(f"the ring run ends at {table['time'][-1] * 1e9:.1f} ns, inside window {number}")
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if len(inside) < RING_EDGES:
+            points.append(len(inside))
+            continue
+        points.append((time_average(table["time"], table["i(v.xchain.vsense)"], inside[0], inside[-1]),
+                       (len(inside) - 1) / (inside[-1] - inside[0])))
+    return points
 
-    return {"ring_isum_a": [float(x) for x in isum], "ring_frequency_hz": [float(x) for x in hertz]}
+
+def ring_figures(points):
+    """The ring table, isum rising, from the measured points; a point given as an edge count is left out."""
+    measured = sorted(point for point in points if isinstance(point, tuple))
+    if len(measured) < 2:
+        raise BlockError(f"the ring gave a frequency in {len(measured)} windows, at least 2 needed")
+    return {"ring_isum_a": [float(isum) for isum, _ in measured], "ring_frequency_hz": [float(hertz) for _, hertz in measured]}
+
+
+def ring_table(runner, vdd):
+    """The ring table at this corner, with slow points measured again in longer windows, and notes."""
+    steps, table = runner.ring()
+    points = ring_points(len(steps), table, vdd)
+    slow = [number for number, point in enumerate(points) if not isinstance(point, tuple)]
+    notes = []
+    if slow:
+        slow_steps = [steps[number] for number in slow]
+        _, slow_table = runner.ring(slow_steps, SLOW_WINDOW, "ring_slow")
+        for number, point in zip(slow, ring_points(len(slow_steps), slow_table, vdd, SLOW_WINDOW)):
+            band, offset = steps[number]
+            if isinstance(point, tuple):
+                notes.append(f"ring at band {band}, vp {offset:+.1f} V from vref measured in a {SLOW_WINDOW * 1e9:.0f} ns window "
+                             f"({point[1] / 1e6:.1f} MHz)")
+            else:
+                notes.append(f"ring at band {band}, vp {offset:+.1f} V from vref left out of the table, "
+                             f"{point} edges in {SLOW_WINDOW * 1e9:.0f} ns")
+            points[number] = point
+    return ring_figures(points), notes
 
 
 def divider_figures(table, vdd):
@@ -550,12 +585,11 @@ def measure_corner(folder, header, netlist, vdd, corner):
     """Run the block decks at one corner; returns the checked parameter set and notes on it."""
     runner = Runner(folder, header, netlist, vdd)
     figures = static_figures(runner.static(), vdd)
-    steps, ring_table = runner.ring()
-    figures.update(ring_figures(steps, ring_table, vdd))
+    ring, notes = ring_table(runner, vdd)
+    figures.update(ring)
     figures.update(divider_figures(runner.divider(), vdd))
     pfd_table, has_slip = runner.pfd()
     timing = pfd_figures(pfd_table, has_slip, vdd)
-    notes = []
     for name in ("guard_s", "slip_s"):
         if timing[name] is None:
             timing[name] = ABSENT_S

@@ -93,20 +93,69 @@ def test_divider_delay_and_ring_table():
     assert blocks.divider_figures({"time": time, "v(clk)": clock, "v(div)": divider}, 1.8)["divider_delay_s"] == \
         pytest.approx(0.35e-9, abs=5e-12)
 
-    steps = [(0, 0.0), (1, 0.0), (15, 0.3)]
-    window = blocks.WINDOW
-    time = numpy.arange(0, 3 * window, 1e-12)
-    periods = [1 / 900e6, 1 / 600e6, 1 / 1200e6]
-    currents = [400e-6, 250e-6, 700e-6]
-    clock = numpy.zeros_like(time)
-    current = numpy.zeros_like(time)
-    for number, (period, amps) in enumerate(zip(periods, currents)):
-        inside = (time >= number * window) & (time < (number + 1) * window)
-        clock[inside] = square(time[inside], period)
-        current[inside] = amps
-    figures = blocks.ring_figures(steps, {"time": time, "v(clk)": clock, "i(v.xchain.vsense)": current}, 1.8)
+    table = ring_run([(900e6, 400e-6), (600e6, 250e-6), (1200e6, 700e-6)])
+    figures = blocks.ring_figures(blocks.ring_points(3, table, 1.8))
     assert figures["ring_isum_a"] == pytest.approx([250e-6, 400e-6, 700e-6])
     assert figures["ring_frequency_hz"] == pytest.approx([600e6, 900e6, 1200e6], rel=1e-3)
+
+
+def ring_run(points, window=blocks.WINDOW, step=2e-12):
+    """A ring run with one (frequency, tail current) a window."""
+    time = numpy.arange(0, len(points) * window + step, step)
+    clock, current = numpy.zeros_like(time), numpy.zeros_like(time)
+    for number, (hertz, amps) in enumerate(points):
+        inside = (time >= number * window) & (time < (number + 1) * window)
+        clock[inside] = square(time[inside], 1 / hertz, number * window + 0.3e-9)
+        current[inside] = amps
+    return {"time": time, "v(clk)": clock, "i(v.xchain.vsense)": current}
+
+
+class RingRunner:
+    """Stands in for blocks.Runner: each ring run gives the frequencies that rates holds by step."""
+
+    def __init__(self, rates):
+        self.rates, self.calls = rates, []
+
+    def ring(self, steps=None, window=blocks.WINDOW, name="ring"):
+        steps = steps or [(0, 0.0), (1, 0.0), (0, -0.3), (15, 0.3)]
+        self.calls.append((steps, window, name))
+        return steps, ring_run([self.rates[step] for step in steps], window, step=5e-12)
+
+
+def test_slow_ring_point_is_measured_again_in_a_long_window():
+    rates = {(0, 0.0): (300e6, 120e-6), (1, 0.0): (400e6, 180e-6), (0, -0.3): (110e6, 60e-6), (15, 0.3): (1400e6, 900e-6)}
+    runner = RingRunner(rates)
+    figures, notes = blocks.ring_table(runner, 1.8)
+    assert [call[1:] for call in runner.calls] == [(blocks.WINDOW, "ring"), (blocks.SLOW_WINDOW, "ring_slow")]
+    assert runner.calls[1][0] == [(0, -0.3)]
+    assert figures["ring_isum_a"] == pytest.approx([60e-6, 120e-6, 180e-6, 900e-6])
+    assert figures["ring_frequency_hz"] == pytest.approx([110e6, 300e6, 400e6, 1400e6], rel=2e-3)
+    assert len(notes) == 1 and "110.0 MHz" in notes[0]
+
+
+def test_ring_point_too_slow_for_the_long_window_is_left_out():
+    rates = {(0, 0.0): (20e6, 40e-6), (1, 0.0): (400e6, 180e-6), (0, -0.3): (110e6, 60e-6), (15, 0.3): (1400e6, 900e-6)}
+    runner = RingRunner(rates)
+    figures, notes = blocks.ring_table(runner, 1.8)
+    assert runner.calls[1][0] == [(0, 0.0), (0, -0.3)]
+    assert figures["ring_isum_a"] == pytest.approx([60e-6, 180e-6, 900e-6])
+    assert any("left out" in note and "band 0, vp +0.0" in note for note in notes)
+
+
+def test_fast_ring_needs_no_second_run():
+    rates = {(0, 0.0): (300e6, 120e-6), (1, 0.0): (400e6, 180e-6), (0, -0.3): (260e6, 100e-6), (15, 0.3): (1400e6, 900e-6)}
+    runner = RingRunner(rates)
+    figures, notes = blocks.ring_table(runner, 1.8)
+    assert len(runner.calls) == 1 and notes == []
+    assert figures["ring_frequency_hz"] == pytest.approx([260e6, 300e6, 400e6, 1400e6], rel=2e-3)
+
+
+def test_ring_table_refuses_a_short_run_or_too_few_points():
+    table = ring_run([(900e6, 400e-6), (600e6, 250e-6)])
+    with pytest.raises(blocks.BlockError):
+        blocks.ring_points(3, table, 1.8)
+    with pytest.raises(blocks.BlockError):
+        blocks.ring_figures([(400e-6, 900e6), 1, 0])
 
 
 def resonant_response(frequency, gain=2.0e-4, zero_hz=2.7e6, resonance_hz=8.7e6, q=0.88):
