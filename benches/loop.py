@@ -29,6 +29,10 @@ REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
 FREE_RUN = 100e-9
 LENGTH = 1.4e-6
+# The whole run goes on past LENGTH, in steps of CHECK_CYCLES reference cycles, until the error has
+# settled with CYCLES cycles inside the band after it, and fails at SETTLE_LIMIT after enable.
+SETTLE_LIMIT = 5e-6
+CHECK_CYCLES = 10
 EARLY = 3e-9
 STEP = 25e-12
 FITTED_STEP = 100e-12
@@ -81,18 +85,89 @@ def buffered(name, output, waveform):
             f"x{name} {name}_in 0 0 bench bench {output} sky130_fd_sc_hd__clkbuf_4"]
 
 
+def without_pauses(text):
+    """A log without the lines that ngspice prints when a transient pauses at a stop condition.
+
+    ngspice reports the pause under doAnalyses with whatever error message an earlier step left
+    behind (after gmin stepping, "Too many iterations without convergence"), so the doAnalyses
+    line right after each "condition met" goes, whatever it says."""
+    kept, stopped = [], False
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stopped and stripped.startswith("doAnalyses:"):
+            stopped = False
+            continue
+        if re.fullmatch(r"(tran )?simulation interrupted", stripped):
+            continue
+        if stripped:
+            stopped = "condition met: stop" in stripped
+        kept.append(line)
+    return "\n".join(kept)
+
+
+class PipeSession:
+    """ngspice in pipe mode, driven line by line, with everything it prints copied to log."""
+
+    def __init__(self, folder, deck, log):
+        self.log, self.marks = log, 0
+        self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def send(self, *commands):
+        try:
+            self.process.stdin.write("".join(f"{command}\n" for command in commands))
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SystemExit(f"loop: ngspice ended early, see {self.log.name}") from None
+
+    def wait(self):
+        """Read what ngspice prints until it has done every command sent so far."""
+        self.marks += 1
+        mark = f"@@done{self.marks}"
+        self.send(f"echo {mark}")
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                self.log.flush()
+                found = ngspice.failures(without_pauses("".join(lines)))
+                if found:
+                    raise SystemExit(f"loop: ngspice failed ({found[0]}), see {self.log.name}")
+                return
+            lines.append(line)
+        self.log.flush()
+        raise SystemExit(f"loop: ngspice ended before it had done its commands, see {self.log.name}")
+
+    def cpu(self):
+        """CPU seconds that ngspice has used so far, from /proc, or None where /proc can't tell."""
+        try:
+            fields = pathlib.Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+            return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+        except (OSError, IndexError, ValueError):
+            return None
+
+    def close(self):
+        self.send("quit")
+        for line in self.process.stdout:
+            self.log.write(line)
+        if self.process.wait() != 0:
+            raise SystemExit(f"loop: ngspice exited with status {self.process.returncode}, see {self.log.name}")
+
+    def kill(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+
 class Bench:
     def __init__(self, folder, header, cells, vdd, n_div, step=STEP, clock_ratio=1, initial=""):
         self.folder, self.vdd, self.n_div = folder, vdd, n_div
         self.header, self.cells = header, with_kit_cells(cells)
         self.step, self.clock_ratio, self.initial = step, clock_ratio, initial
 
-    def simulate(self, name, body, analysis, vectors):
-        """Run one deck and return its wrdata table."""
-        wave = self.folder / f"{name}.txt"
-        wave.unlink(missing_ok=True)
+    def deck(self, name, body, vectors, control):
         (self.folder / f"{name}_cells.spice").write_text(self.cells)
-        deck = "\n".join([
+        return "\n".join([
             f"* catwalk-spine {name}",
             self.header,
             f".include {name}_cells.spice",
@@ -108,16 +183,61 @@ class Bench:
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=9",
-            analysis,
-            f"wrdata {wave.name} {' '.join(vectors)}",
-            "quit",
+            *control,
             ".endc",
             ".end", ""])
+
+    def simulate(self, name, body, analysis, vectors):
+        """Run one deck and return its wrdata table."""
+        wave = self.folder / f"{name}.txt"
+        wave.unlink(missing_ok=True)
+        deck = self.deck(name, body, vectors, [analysis, f"wrdata {wave.name} {' '.join(vectors)}", "quit"])
         try:
             ngspice.run(self.folder, name, deck, label="loop")
         except ngspice.SimulationError as error:
             raise SystemExit(f"loop: {error}") from None
         return measure.distinct_times(measure.read_table(wave, ["time"]))
+
+    def simulate_until(self, name, body, stop, checks, done, vectors):
+        """Run a transient to stop that pauses at each time in checks and ends at the first pause
+        where done(table of the reference and divider) holds; returns the wrdata table and the
+        pauses as (time, CPU seconds of the simulator so far)."""
+        wave = self.folder / f"{name}.txt"
+        check = self.folder / f"{name}_check.txt"
+        for path in (wave, check):
+            path.unlink(missing_ok=True)
+        (self.folder / f"{name}.sp").write_text(self.deck(name, body, vectors, []))
+        log = open(self.folder / f"{name}.log", "w")
+        session = PipeSession(self.folder, f"{name}.sp", log)
+        pauses = []
+        try:
+            session.send("set noaskquit", f"stop when time > {checks[0]:.9e}", f"tran {self.step} {stop:.9e} 0 {self.step}")
+            for number, at in enumerate(checks):
+                session.send(f"wrdata {check.name} v(reference) v(div)")
+                session.wait()
+                table = measure.distinct_times(measure.read_table(check, ["time", "v(reference)", "v(div)"]))
+                reached = float(table["time"][-1])
+                pauses.append((reached, session.cpu()))
+                if reached < min(at, stop) - 2 * self.step:
+                    raise SystemExit(f"loop: {name} stopped at {reached * 1e9:.1f} ns short of its pause at "
+                                     f"{at * 1e9:.1f} ns, see {log.name}")
+                if done(table) or reached >= stop - 2 * self.step:
+                    break
+                following = [f"stop when time > {checks[number + 1]:.9e}"] if number + 1 < len(checks) else []
+                session.send("delete all", *following, "resume")
+            session.send(f"wrdata {wave.name} {' '.join(vectors)}")
+            session.wait()
+            session.close()
+        finally:
+            session.kill()
+            log.close()
+        text = (self.folder / f"{name}.log").read_text(errors="replace")
+        found = ngspice.failures(without_pauses(text))
+        if found:
+            raise SystemExit(f"loop: ngspice failed in {name} ({found[0]}), see {self.folder / f'{name}.log'}")
+        print(f"* loop {name}: paused at " + ", ".join(
+            f"{time * 1e9:.0f} ns" + ("" if seconds is None else f" ({seconds:.0f} CPU s)") for time, seconds in pauses), file=sys.stderr)
+        return measure.distinct_times(measure.read_table(wave, ["time"])), pauses
 
     def level(self, value, index):
         return self.vdd if (value >> index) & 1 else 0
@@ -214,23 +334,42 @@ class Bench:
         current = float(numpy.mean(free["i(v.xtop.xchain.vsense)"][free["time"] > FREE_RUN / 2]))
         return {"hertz": hertz, "buffer_delay": buffer_delay, "last_edge": float(dividers[-1]), "isum": current}
 
-    def run(self, name, band, vint, codes, free, early, length):
-        """Repeat the free pass, then place the reference early ahead of the divider edge that
-        follows FREE_RUN, enable the PFD and run for length."""
+    def placement(self, free, early):
+        """Reference delay and enable time that put the first reference edge early ahead of the
+        divider edge that follows FREE_RUN."""
         next_edge = free["last_edge"]
         while next_edge - early - free["buffer_delay"] - 2e-9 < FREE_RUN:
             next_edge += self.n_div / free["hertz"]
         first_reference = next_edge - early - free["buffer_delay"]
         # the source crosses mid-supply half an edge after its delay
         reference_delay = first_reference - EDGE / 2 - PERIOD * numpy.floor((first_reference - EDGE / 2) / PERIOD)
-        enable_at = first_reference - 2e-9
+        return reference_delay, first_reference - 2e-9
+
+    def run(self, name, band, vint, codes, free, early, length):
+        """Repeat the free pass, then enable the PFD with the reference early and run for length."""
+        reference_delay, enable_at = self.placement(free, early)
         table = self.simulate(name, self.loop_body(band, vint, reference_delay, enable_at, codes),
                               f"tran {self.step} {enable_at + length:.6e} 0 {self.step}", VECTORS)
         return enable_at, table
 
+    def run_until_settled(self, name, band, vint, codes, free, early):
+        """As run, for LENGTH and then CHECK_CYCLES reference cycles at a time until the phase error
+        has settled with CYCLES cycles after it, or until SETTLE_LIMIT after enable."""
+        reference_delay, enable_at = self.placement(free, early)
+        stop = enable_at + SETTLE_LIMIT
+        checks = list(numpy.arange(enable_at + LENGTH, stop, CHECK_CYCLES * PERIOD)) + [stop]
+
+        def done(table):
+            times, errors = phase_record(table, self.vdd, enable_at)
+            return settled_time(times - enable_at, errors) is not None
+
+        table, pauses = self.simulate_until(name, self.loop_body(band, vint, reference_delay, enable_at, codes), stop,
+                                            checks, done, VECTORS)
+        return enable_at, table, pauses
+
     def whole_run(self, band, vint, codes):
         free = self.free_pass("free", band, vint, codes)
-        return self.run("whole", band, vint, codes, free, EARLY, LENGTH)
+        return self.run_until_settled("whole", band, vint, codes, free, EARLY)
 
 
 def cpu_minutes():
@@ -268,6 +407,15 @@ def settling(run, vdd, enable_at, folder, name, settle=True):
     return {"errors": errors, "settled": settled, "lock_error": measure.lock_error(errors, CYCLES), "edges": edge_times}
 
 
+def settled_time(times, errors, band=LOCK_BAND, cycles=CYCLES):
+    """Time from which every error stays within band, once at least cycles errors lie inside
+    after it; None before that."""
+    settled = measure.settling_time(times, errors, band)
+    if settled is None or numpy.count_nonzero(numpy.asarray(times, float) >= settled) < cycles:
+        return None
+    return settled
+
+
 def locked_part(run, vdd, enable_at, n_div, edges):
     """Power, spur, divider counts and vint over the last ten reference cycles of a transistor run."""
     time = run["time"]
@@ -286,7 +434,8 @@ def locked_part(run, vdd, enable_at, n_div, edges):
     if len(counts) < CYCLES:
         raise SystemExit(f"loop: only {len(counts)} divider cycles in the locked part")
     vint_final = float(numpy.mean(run["v(xtop.vint)"][time > locked_from]))
-    return {"power": power, "spur": spur, "spur_note": spur_note, "counts": counts[-CYCLES:], "vint_final": vint_final}
+    return {"power": power, "spur": spur, "spur_note": spur_note, "counts": counts[-CYCLES:], "vint_final": vint_final,
+            "n_div": n_div}
 
 
 def correction(run, enable_at):
@@ -323,10 +472,10 @@ def logic_power(folder):
         return None, str(error)
 
 
-def model_step(folder, n_div, band, vint, codes, free_hz):
+def model_step(folder, n_div, band, vint, codes, free_hz, length=LENGTH):
     try:
         return model_bench.step_response(folder / "model_params.json", folder / "model", n_div, band, vint,
-                                         codes["ip"], codes["ii"], free_hz, EARLY, LENGTH)
+                                         codes["ip"], codes["ii"], free_hz, EARLY, length)
     except (model_bench.ModelError, params.ParameterError) as error:
         raise SystemExit(f"loop: the model's step response failed: {error}")
 
@@ -334,6 +483,9 @@ def model_step(folder, n_div, band, vint, codes, free_hz):
 def print_locked(locked, view, logic):
     print(f"transistor_count_min = {min(locked['counts'])}")
     print(f"transistor_count_max = {max(locked['counts'])}")
+    print(f"* the same counts less N = {locked['n_div']}, which the count rows hold to 0")
+    print(f"transistor_count_less_n_min = {min(locked['counts']) - locked['n_div']}")
+    print(f"transistor_count_less_n_max = {max(locked['counts']) - locked['n_div']}")
     print("* power over the last ten reference cycles on transistors, and the logic's from the stock flow stopped after "
           "the clock tree (typical library, clk_div at the reference rate, vectorless activity)")
     print(f"transistor_power_mw = {locked['power'] * 1e3:.3f}")
@@ -362,15 +514,18 @@ def whole(bench, folder, header, cells, vdd, n_div, band, vint, codes, view):
     """Every block on transistors from the step until lock: make loop, and any corner under 30 minutes."""
     parameters, model_failure = measure_blocks(folder, header, cells, vdd)
     started = cpu_minutes()
-    (enable_at, run), logic = in_parallel((bench.whole_run, (band, vint, codes)), (logic_power, (folder,)))
+    (enable_at, run, pauses), logic = in_parallel((bench.whole_run, (band, vint, codes)), (logic_power, (folder,)))
     run_minutes = cpu_minutes() - started
     time = run["time"]
+    length = float(time[-1] - enable_at)
     free_hz = measure.frequency(time, run["v(xtop.clk)"], vdd / 2, enable_at - FREE_RUN / 2, enable_at)
-    record = settling(run, vdd, enable_at, folder, "phase_error")
+    record = settling(run, vdd, enable_at, folder, "phase_error", settle=False)
+    record["settled"] = settled_time(record["edges"] - enable_at, record["errors"])
     locked = locked_part(run, vdd, enable_at, n_div, record["edges"])
 
     print(f"* whole run: every block on transistors, PFD off for {FREE_RUN * 1e9:.0f} ns, then {EARLY * 1e9:.0f} ns step "
-          f"and {LENGTH * 1e6:.1f} us, {run_minutes:.1f} CPU min")
+          f"and {length * 1e6:.2f} us ({len(pauses)} checks of the settling from {LENGTH * 1e6:.1f} us, "
+          f"limit {SETTLE_LIMIT * 1e6:.0f} us), {run_minutes:.1f} CPU min")
     print(f"f_free_mhz = {free_hz / 1e6:.3f}")
     print_settled(record)
     print(f"lock_error_ps = {record['lock_error'] * 1e12:.2f}")
@@ -382,13 +537,17 @@ def whole(bench, folder, header, cells, vdd, n_div, band, vint, codes, view):
 
     if model_failure is not None:
         print(f"* the model's block measurement failed ({model_failure}), so agreement_pct is not computed")
-        return
-    model_times, model_errors = model_step(folder, n_div, band, vint, codes, free_hz)
-    numpy.savetxt(folder / "model_phase_error.csv", numpy.column_stack([model_times, model_errors]),
-                  delimiter=",", header="time_after_enable_s,phase_error_s", comments="")
-    print("* model from the measured free-running frequency and the same step")
-    print(f"model_lock_error_ps = {measure.lock_error(model_errors, CYCLES) * 1e12:.2f}")
-    print(f"agreement_pct = {measure.agreement(record['errors'], model_errors, EARLY) * 100:.2f}")
+    else:
+        model_times, model_errors = model_step(folder, n_div, band, vint, codes, free_hz, length)
+        numpy.savetxt(folder / "model_phase_error.csv", numpy.column_stack([model_times, model_errors]),
+                      delimiter=",", header="time_after_enable_s,phase_error_s", comments="")
+        print("* model from the measured free-running frequency and the same step")
+        print(f"model_lock_error_ps = {measure.lock_error(model_errors, CYCLES) * 1e12:.2f}")
+        print(f"agreement_pct = {measure.agreement(record['errors'], model_errors, EARLY) * 100:.2f}")
+    if record["settled"] is None:
+        sys.stdout.flush()
+        raise SystemExit(f"loop: the phase error had not settled within {LOCK_BAND * 1e12:.0f} ps with {CYCLES} reference "
+                         f"cycles inside by {SETTLE_LIMIT * 1e6:.0f} us after the step")
 
 
 def two_runs(bench, folder, header, cells, vdd, n_div, band, vint, codes, view):

@@ -42,6 +42,8 @@ LOOP_RUNS = {
     "spur_dbc": "twelve reference cycles on transistors started in lock",
     "transistor_count_min": "twelve reference cycles on transistors started in lock",
     "transistor_count_max": "twelve reference cycles on transistors started in lock",
+    "transistor_count_less_n_min": "twelve reference cycles on transistors started in lock",
+    "transistor_count_less_n_max": "twelve reference cycles on transistors started in lock",
     "transistor_vint_change_mv": "twelve reference cycles on transistors after a 3 ns step",
     "agreement_pct": "twelve reference cycles on transistors after a 3 ns step, against the model",
 }
