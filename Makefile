@@ -25,7 +25,7 @@ CELLS := bias pfd cp_prop cp_int vtoi_prop vtoi_int band_dac ring d2c divider sp
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(filter $(addprefix cells/,$(addsuffix .sch,$(CELLS))),$(SCHEMATICS)))
 
-.PHONY: all netlists ring-gds test pytest signoff pending loop crossings hold rnm budget datasheet clean
+.PHONY: all netlists ring-gds test pytest signoff pending loop loop-sweep crossings hold rnm budget datasheet clean
 
 all: netlists ring-gds
 
@@ -73,6 +73,16 @@ test: netlists ring-gds pytest signoff pending
 # one corner of the whole transistor loop; CATWALK_BEHAVIOURAL=ring,divider swaps in stand-ins for bring-up
 loop: netlists ring-gds
 	CATWALK_LOOP=whole CATWALK_N=$(N) $(SIM) loop --corner $(CORNER) $(AT_TEMP) --out build/signoff/loop-$(CORNER)$(TEMP)-n$(N)
+
+# make loop at every corner, temperature and N of the sweep, SWEEP_JOBS at a time, each in its own
+# folder, with one markdown table of every run (failures too) in build/signoff/loop-sweep.md
+SWEEP_CORNERS ?= tt ss ff
+SWEEP_TEMPS ?= -40 27 125
+SWEEP_N ?= 10 13 16
+SWEEP_JOBS ?= 6
+loop-sweep: netlists ring-gds
+	$(PYTHON) benches/targets.py sweep --corners '$(SWEEP_CORNERS)' --temps '$(SWEEP_TEMPS)' --n '$(SWEEP_N)' \
+	  --jobs '$(SWEEP_JOBS)' --out build/signoff/loop-sweep.md
 
 # holdover bench at one corner, both pumps; SAMPLES=8 adds the mismatch draws of the sign-off row
 hold: netlists ring-gds

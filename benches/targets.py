@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Argument check and printed summaries of the make targets loop, hold, rnm and budget."""
+"""Argument check and printed summaries of the make targets loop, hold, rnm and budget, and the loop sweep."""
 
 import argparse
+import concurrent.futures
 import pathlib
 import re
+import subprocess
 import sys
 import tomllib
 
@@ -142,6 +144,84 @@ def budget_summary(text):
     return "\n".join(table)
 
 
+# loop sweep
+
+SWEEP_CORNERS = ("tt", "ss", "ff")
+SWEEP_TEMPS = ("-40", "27", "125")
+SWEEP_N = ("10", "13", "16")
+SWEEP_JOBS = 6
+SWEEP_FIGURES = (("lock_error_ps", "Lock error (ps)", 2), ("settle_us", "Settle time (us)", 3), ("power_mw", "Power (mW)", 3),
+                 ("cpu_minutes", "CPU (min)", 1))
+
+
+def loop_folder(root, corner, temp, n_div):
+    """The run folder of make loop, named as the Makefile names it."""
+    return pathlib.Path(root) / "build/signoff" / f"loop-{corner}{temp}-n{n_div}"
+
+
+def make_loop(root, corner, temp, n_div, log):
+    """One make loop run with its output in log; returns its exit status."""
+    with open(log, "w") as output:
+        done = subprocess.run(["make", "--no-print-directory", "loop", f"CORNER={corner}", f"TEMP={temp}", f"N={n_div}"],
+                              cwd=root, stdout=output, stderr=subprocess.STDOUT)
+    return done.returncode
+
+
+def run_sweep(root, runs, jobs=SWEEP_JOBS, runner=make_loop):
+    """Run every (corner, temp, N) with at most jobs at once; returns the exit status of each, in order."""
+    for corner, temp, n_div in runs:
+        check(corner, temp, n_div)
+    logs = pathlib.Path(root) / "build/signoff/loop-sweep"
+    logs.mkdir(parents=True, exist_ok=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(runner, root, corner, temp, n_div, logs / f"loop-{corner}{temp}-n{n_div}.log")
+                   for corner, temp, n_div in runs]
+        return [future.result() for future in futures]
+
+
+def sweep_row(root, corner, temp, n_div, status):
+    """One run's figures, exit status and, for a run without figures or with a failure, the reason."""
+    row = {"corner": corner, "temp": temp, "n": n_div, "status": status, "note": ""}
+    try:
+        row.update(figures(command_log(loop_folder(root, corner, temp, n_div))[1]))
+    except TargetError as error:
+        row["note"] = str(error)
+    if status != 0:
+        log = pathlib.Path(root) / "build/signoff/loop-sweep" / f"loop-{corner}{temp}-n{n_div}.log"
+        lines = [line.strip() for line in (log.read_text(errors="replace") if log.is_file() else "").splitlines()
+                 if not line.startswith("make")]
+        # the bench's own reason first, then a failed row, then any error
+        for pattern in (r"^loop: ", r"\bFAIL", r"(?i)\b(error|fail)"):
+            reasons = [line for line in lines if re.search(pattern, line)]
+            if reasons:
+                row["note"] = reasons[-1]
+                break
+        else:
+            row["note"] = row["note"] or "no reason in the run's log"
+    return row
+
+
+def sweep_table(rows):
+    """The sweep as a markdown table, one row a run, failures too."""
+    heading = ["Corner", "Temperature (C)", "N", "Exit status", *(title for _, title, _ in SWEEP_FIGURES), "Note"]
+    lines = ["| " + " | ".join(heading) + " |", "|" + "---|" * len(heading)]
+    for row in rows:
+        cells = [row["corner"], row["temp"], row["n"], str(row["status"])]
+        cells += [f"{row[name]:.{digits}f}" if name in row else "" for name, _, digits in SWEEP_FIGURES]
+        cells.append(row["note"].replace("|", "/"))
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def sweep(root, corners, temps, ns, jobs, out):
+    runs = [(corner, temp, n_div) for corner in corners for temp in temps for n_div in ns]
+    statuses = run_sweep(root, runs, jobs)
+    rows = [sweep_row(root, *run, status) for run, status in zip(runs, statuses)]
+    table = sweep_table(rows)
+    pathlib.Path(out).write_text(table)
+    return table, statuses
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -151,10 +231,24 @@ def main():
     checking.add_argument("--n", default="16")
     for name in ("hold", "rnm", "budget"):
         commands.add_parser(name).add_argument("folder")
+    sweeping = commands.add_parser("sweep")
+    sweeping.add_argument("--corners", default=" ".join(SWEEP_CORNERS))
+    sweeping.add_argument("--temps", default=" ".join(SWEEP_TEMPS))
+    sweeping.add_argument("--n", default=" ".join(SWEEP_N))
+    sweeping.add_argument("--jobs", type=int, default=SWEEP_JOBS)
+    sweeping.add_argument("--out", default="build/signoff/loop-sweep.md")
     arguments = parser.parse_args()
     try:
         if arguments.command == "check":
             check(arguments.corner.strip(), arguments.temp.strip(), arguments.n)
+        elif arguments.command == "sweep":
+            if not 1 <= arguments.jobs <= SWEEP_JOBS:
+                raise TargetError(f"SWEEP_JOBS={arguments.jobs} is not from 1 to {SWEEP_JOBS}")
+            table, statuses = sweep(ROOT, arguments.corners.split(), arguments.temps.split(), arguments.n.split(),
+                                    arguments.jobs, arguments.out)
+            print(table, end="")
+            print(f"{sum(status != 0 for status in statuses)} of {len(statuses)} runs failed; table in {arguments.out}")
+            return 1 if any(statuses) else 0
         elif arguments.command == "hold":
             print(hold_summary(*reversed(command_log(arguments.folder))))
         elif arguments.command == "rnm":

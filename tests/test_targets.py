@@ -134,3 +134,59 @@ def test_command_log_needs_exactly_one(tmp_path):
     (tmp_path / "spec/holdover/ff").mkdir(parents=True)
     (tmp_path / "spec/holdover/ff/command.log").write_text("x = 1\n")
     assert targets.command_log(tmp_path) == ("ff", "x = 1\n")
+
+
+# loop sweep
+
+def fake_loop(outcomes, running):
+    """A stand-in for make loop: writes the run's command.log from outcomes and returns its status."""
+    import threading
+    import time
+    lock = threading.Lock()
+
+    def runner(root, corner, temp, n_div, log):
+        with lock:
+            running["now"] += 1
+            running["most"] = max(running["most"], running["now"])
+        time.sleep(0.05)
+        status, text, reason = outcomes[(corner, temp, n_div)]
+        if text is not None:
+            folder = targets.loop_folder(root, corner, temp, n_div) / "spec/loop" / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "command.log").write_text(text)
+        log.write_text(f"signoff sim ...\n{reason}\nmake: *** [Makefile:80: loop] Error 1\n" if status else "done\n")
+        with lock:
+            running["now"] -= 1
+        return status
+    return runner
+
+
+def test_sweep_runs_every_case_and_tables_failures_too(tmp_path):
+    outcomes = {
+        ("tt", "27", "16"): (0, "lock_error_ps = 56.14\nsettle_us = 0.842\npower_mw = 10.702\ncpu_minutes = 6.5\n", ""),
+        ("ss", "-40", "10"): (1, "lock_error_ps = 61.5\npower_mw = 8.3\n", "loop: the phase error had not settled"),
+        ("ff", "125", "16"): (1, None, "loop: the ring gave 2 edges in window 16"),
+    }
+    running = {"now": 0, "most": 0}
+    runs = list(outcomes)
+    statuses = targets.run_sweep(tmp_path, runs, jobs=2, runner=fake_loop(outcomes, running))
+    assert statuses == [0, 1, 1] and running["most"] == 2
+    rows = [targets.sweep_row(tmp_path, *run, status) for run, status in zip(runs, statuses)]
+    lines = targets.sweep_table(rows).splitlines()
+    assert lines[0].startswith("| Corner | Temperature (C) | N | Exit status | Lock error (ps) | Settle time (us) | Power (mW)")
+    assert lines[2] == "| tt | 27 | 16 | 0 | 56.14 | 0.842 | 10.702 | 6.5 |  |"
+    assert lines[3] == "| ss | -40 | 10 | 1 | 61.50 |  | 8.300 |  | loop: the phase error had not settled |"
+    assert lines[4] == "| ff | 125 | 16 | 1 |  |  |  |  | loop: the ring gave 2 edges in window 16 |"
+
+
+def test_sweep_refuses_a_bad_case_before_running_any(tmp_path):
+    ran = []
+    with pytest.raises(targets.TargetError, match="N=17"):
+        targets.run_sweep(tmp_path, [("tt", "27", "16"), ("tt", "27", "17")], runner=lambda *call: ran.append(call) or 0)
+    assert ran == []
+
+
+def test_sweep_target_names_every_case(project):
+    done = subprocess.run(["make", "-n", "-C", str(project), "loop-sweep"], capture_output=True, text=True)
+    assert "--corners 'tt ss ff' --temps '-40 27 125' --n '10 13 16'" in done.stdout
+    assert "--jobs '6'" in done.stdout
