@@ -7,15 +7,21 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 | Source | Measurement | Enters the loop as |
 |---|---|---|
 | ring stages | impulse sensitivity from charge kicks, device noise at the cycle's bias points | frequency noise at the ring |
-| tail mirror (the stages' tail devices) | same as the ring stages, kicks on the tail node | frequency noise at the ring |
-| bias, band DAC, isum diode, vtoi_int, vtoi_prop | `.noise` of the chain at its operating point, output v(isum) | current into isum, times K_I |
+| tail mirror (the stages' tail devices and their source resistors) | same as the ring stages, kicks on the tail node | frequency noise at the ring |
+| bias, band DAC, isum diode (with its source resistors), vtoi_int, vtoi_prop | `.noise` of the chain at its operating point, output v(isum), over the ring's own conductance at isum | current into isum, times K_I |
 | R_P and the idle proportional pump | noise current into vp held at vref | current into R_P with C_P |
 | proportional and integral pumps while pumping | the same, pumping minus idle | scaled by the on-time, then as above or into C_I |
 | PFD and divider edges | kT/C of the div, UP and DN nodes over their slew | timing noise at the PFD input |
 
 The ring part works as follows. One transient of the chain (bias, band DAC, both converters, ring and d2c) runs at the 800 MHz operating point, and 48 kicks of 1 fC are placed five cycles apart, 24 on the first stage's outp and 24 on its tailp node, at phases spread over the cycle. A least-squares fit of the output's rising edges, with one step for each kick, gives the delay that each kick leaves, which is the impulse sensitivity h in s/C. The stage is pseudo-differential, so we take outn and tailn as outp and tailp half a cycle later. A second deck holds every device of the first stage at 24 bias points of the free-running cycle (all four terminals forced to the transient's voltages) and reads each device's drain-current noise by `.noise`, thermal and flicker apart. A device's noise leaves its drain and enters its source, so its sensitivity is h(source) − h(drain). White noise adds as the cycle mean of h²S, and flicker as the square of the cycle mean of h·√S, which is how the sensitivity's DC part upconverts it. The sum is multiplied by three stages and by f0² to give frequency noise.
 
-For the tail path we convert the noise voltage on isum to an equivalent current with the isum diode's conductance (gm + gds of its three devices). At tt this is 2.86 to 2.89 mS. In one tt run the AC gain from vint to isum, with g_mi = 50.5 µA/V, gave 2.888 mS against 2.887 mS from the devices, so the conversion holds. The pump decks tie the proportional pump's vref to a quiet source, since vtoi_prop reads vp against vref and the bias block's noise on vref cancels in the loop. The pumping part counts for the on-time of each reference period (pfd_reset_delay_s × 50 MHz, 1.1% at tt), with the duty applied to white noise and its square to flicker.
+A resistor that returns a first-stage device's source (or drain) to vss is part of that device. The bench finds it by its nets, so the same search serves the schematic, where the stage is ring_stage with its own net names, and the flat extraction, whose degeneration nets can carry any name Magic gives them. Such a net must lead through kit resistors to vss and nowhere else, and every device on it must be measured with it and share one held net, or the bench stops. In the device deck the degeneration net is left free, with its resistor in place, and the device's current is read at its held terminal, so both the degenerated channel noise and the resistor's own noise arrive as the current that the composite draws from the tail node. The resistor is then weighed like its device, as a current from that tail node to vss, and counts in the tail mirror.
+
+For the tail path we convert the noise voltage on isum to an equivalent current with the ring's own small-signal conductance at isum. The tail deck injects an AC current into isum at the same operating point and divides the ring branch's current (through the chain's vsense) by v(isum) at 1 kHz. The other blocks' output conductance on isum stays out, since the ring's tails follow the diode's current alone. A degenerated diode then converts at about gm/(1 + gm·R) and not at gm + gds. On the extracted ring the probe gives 3.037 mS against 3.052 mS from the devices' gm + gds, which moves every isum figure by 0.5%, for example vtoi_int from 42.85 to 42.64 pA/√Hz at 1 MHz (noise bench code of 628bb7e run stand-alone on the deck that `signoff sim signoff/catwalk.toml noise --corner tt` wrote, extracted ring, band 8, vint 0.873 V). The resistors of a degenerated diode count in the isum diode's group.
+
+Both searches were tried on two degenerated variants of the ring in `tests/cases/` (three diodes and twelve tails in ring_stage form, and the extraction with each of its 30 fingers given its own res_high_po to vss), each put in place of the ring in the same tt deck. The schematic variant's diode measures 0.8385 mS, against 0.840 mS from its devices' gm/(1 + (gm + gmbs)·R) at gm·R = 2.2, where gm + gds would have read 3.04 mS and overstated its current noise 3.6 times. Its isum diode falls to 7.8 pA/√Hz at 1 MHz, and the flat variant gives 7.9 pA/√Hz. These variants run the ring at 1.3 to 1.6 GHz at that band and are no design, only a test of the bench.
+
+The noise bench prints each budgeted source's current noise at isum at 0.1, 1 and 10 MHz in pA/√Hz (for example `isum_vtoi_int_pa_1mhz`, `isum_diode_pa_1mhz`), and the project rows noise_vtoi_int, noise_vtoi_prop, noise_isum_diode, noise_band_dac and noise_bias hold the 1 MHz figures at tt to the architecture's noise budget (10, 8, 8, 10 and 4 pA/√Hz). The pump decks tie the proportional pump's vref to a quiet source, since vtoi_prop reads vp against vref and the bias block's noise on vref cancels in the loop. The pumping part counts for the on-time of each reference period (pfd_reset_delay_s × 50 MHz, 1.1% at tt), with the duty applied to white noise and its square to flicker.
 
 The edge floor uses the integrated noise of each node at the operating point, with the drivers at a rail, which is kT/C of the node. We double it to cover the higher channel noise while a node switches, and stop the integral at 30 GHz, about the bandwidth of a 10 ps edge. Above that, the kit's gate and junction resistances leave a floor that a switching node never sees.
 
@@ -143,11 +149,12 @@ and the model bench prints jitter_ps at tt again (25.0 ps, see the results).
 - The sensitivity is sampled at 24 phases a node and interpolated linearly. A repeat of the tt kicks at 2 fC gave an rms sensitivity 2% (outp) and 3% (tailp) higher and a mean 6% and 5% higher, so the 1 fC kicks are close to linear. Single kicks differed by up to 0.3 ps/fC between the two runs.
 - The n side's sensitivity comes from the p side by symmetry, and only the first stage is simulated (times three).
 - The tail path is taken at the chain's DC operating point with the ring at its DC point. Its noise is converted at low frequency, so the stage tails' cyclostationary sampling of it is left out.
+- A device's white noise is read at the top of the grid (1 GHz). With source degeneration the source node's capacitance bypasses part of the resistor there. In the schematic variant above a tail device's white density at 1 GHz was twice its value at 10 MHz, while its resistor's changed by 3%, so the tail mirror of a degenerated ring is read on the high side.
 - The edge floor is a kT/C model on three nodes, not a simulation of every gate on the path. Its operating point comes from a 100 ns transient, because the divider's dynamic nodes defeat gmin and source stepping. At ss that point gave kT/C up to twice what the default 10 µs transient operating point gave (which took five minutes), so the floor is good to a factor of about 1.4 in time, which hardly matters at 0.06 ps or less.
 
 ## Running it
 
-`signoff sim signoff/catwalk.toml noise --corner tt --out DIR` runs the noise bench at one corner. It finds the band and vint for 800 MHz by the loop bench's tuning runs, or takes `--band` and `--vint`, and writes `noise_figures.json` in its run folder. The runs above took 5 to 6 minutes each at tt on a shared machine. The first-cut runs took 251 s at tt, 223 s at ss and 240 s at ff, of which the tuning runs took 34 to 44 s, the kicks 100 to 110 s and the divider and PFD transient 60 to 90 s. The model bench calls `noise_blocks.measure_blocks(folder, header, cells, vdd, band, vint, ip_code, ii_code, run)` and then `noise.jitter(parameters, figures, n_div, band, ip_code, ii_code)`. The table by source is printed by `python3 model/noise.py PARAMETERS.json FIGURES.json --n 16 --band 5 --ip-code 13 --ii-code 3`.
+`signoff sim signoff/catwalk.toml noise --corner tt --out DIR` runs the noise bench at one corner. It finds the band and vint for 800 MHz by the loop bench's tuning runs, or takes `--band` and `--vint`, and writes `noise_figures.json` in its run folder. The runs above took 5 to 6 minutes each at tt on a shared machine. The first-cut runs took 251 s at tt, 223 s at ss and 240 s at ff, of which the tuning runs took 34 to 44 s, the kicks 100 to 110 s and the divider and PFD transient 60 to 90 s. The model bench calls `noise_blocks.measure_blocks(folder, header, cells, vdd, band, vint, ip_code, ii_code, run)` and then `noise.jitter(parameters, figures, n_div, band, ip_code, ii_code)`, and prints jitter_ps with the jitter of each group and each source (for example `jitter_tail_path_ps`, `jitter_vtoi_int_ps`), which no row judges. The table by source is printed by `python3 model/noise.py PARAMETERS.json FIGURES.json --n 16 --band 5 --ip-code 13 --ii-code 3`.
 
 ## On the drawn ring
 
