@@ -190,9 +190,9 @@ def sweep_row(root, corner, temp, n_div, status):
         log = pathlib.Path(root) / "build/signoff/loop-sweep" / f"loop-{corner}{temp}-n{n_div}.log"
         lines = [line.strip() for line in (log.read_text(errors="replace") if log.is_file() else "").splitlines()
                  if not line.startswith("make")]
-        # the bench's own reason first, then a failed row, then any error
-        for pattern in (r"^loop: ", r"\bFAIL", r"(?i)\b(error|fail)"):
-            reasons = [line for line in lines if re.search(pattern, line)]
+        # the bench's own reason first, then a row that is not met, then any error
+        for pattern in (r"\bloop: [^;]*", r"^row \S+, (?!met\b).*", r"(?i).*\b(error|fail).*"):
+            reasons = [found[0] for found in (re.search(pattern, line) for line in lines) if found]
             if reasons:
                 row["note"] = reasons[-1]
                 break

@@ -154,7 +154,8 @@ def fake_loop(outcomes, running):
             folder = targets.loop_folder(root, corner, temp, n_div) / "spec/loop" / corner
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "command.log").write_text(text)
-        log.write_text(f"signoff sim ...\n{reason}\nmake: *** [Makefile:80: loop] Error 1\n" if status else "done\n")
+        log.write_text(f"signoff sim ...\n{reason}\nmake: *** [Makefile:80: loop] Error 1\n" if status else
+                       "row lock, met on the schematic: 56 ps (at most 100) at tt\n")
         with lock:
             running["now"] -= 1
         return status
@@ -165,18 +166,22 @@ def test_sweep_runs_every_case_and_tables_failures_too(tmp_path):
     outcomes = {
         ("tt", "27", "16"): (0, "lock_error_ps = 56.14\nsettle_us = 0.842\npower_mw = 10.702\ncpu_minutes = 6.5\n", ""),
         ("ss", "-40", "10"): (1, "lock_error_ps = 61.5\npower_mw = 8.3\n", "loop: the phase error had not settled"),
-        ("ff", "125", "16"): (1, None, "loop: the ring gave 2 edges in window 16"),
+        ("ff", "125", "16"): (1, None, "row lock, not measured: at ff, the command of bench loop exited with 1: "
+                                       "loop: the ring gave 2 edges in window 16; see command.log"),
+        ("tt", "125", "10"): (1, "lock_error_ps = 120.5\n", "row lock, missed: 120.5 ps (at most 100) at tt\n"
+                                                            "row spur, met on the schematic: -60 dBc"),
     }
     running = {"now": 0, "most": 0}
     runs = list(outcomes)
     statuses = targets.run_sweep(tmp_path, runs, jobs=2, runner=fake_loop(outcomes, running))
-    assert statuses == [0, 1, 1] and running["most"] == 2
+    assert statuses == [0, 1, 1, 1] and running["most"] == 2
     rows = [targets.sweep_row(tmp_path, *run, status) for run, status in zip(runs, statuses)]
     lines = targets.sweep_table(rows).splitlines()
     assert lines[0].startswith("| Corner | Temperature (C) | N | Exit status | Lock error (ps) | Settle time (us) | Power (mW)")
     assert lines[2] == "| tt | 27 | 16 | 0 | 56.14 | 0.842 | 10.702 | 6.5 |  |"
     assert lines[3] == "| ss | -40 | 10 | 1 | 61.50 |  | 8.300 |  | loop: the phase error had not settled |"
     assert lines[4] == "| ff | 125 | 16 | 1 |  |  |  |  | loop: the ring gave 2 edges in window 16 |"
+    assert lines[5] == "| tt | 125 | 10 | 1 | 120.50 |  |  |  | row lock, missed: 120.5 ps (at most 100) at tt |"
 
 
 def test_sweep_refuses_a_bad_case_before_running_any(tmp_path):
