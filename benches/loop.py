@@ -33,6 +33,7 @@ LENGTH = 1.4e-6
 # settled with CYCLES cycles inside the band after it, and fails at SETTLE_LIMIT after enable.
 SETTLE_LIMIT = 5e-6
 CHECK_CYCLES = 10
+PRESET_TOLERANCE = 0.01
 EARLY = 3e-9
 STEP = 25e-12
 FITTED_STEP = 100e-12
@@ -322,7 +323,13 @@ class Bench:
     def free_pass(self, name, band, vint, codes):
         """The loop with the PFD off: free-running frequency, buffer delay, divider edges and tail current."""
         free = self.simulate(name, self.loop_body(band, vint, 1e-9, 1e-3, codes), f"tran {self.step} {FREE_RUN:.6e} 0 {self.step}",
-                             ["v(div)", "v(xtop.clk)", "v(reference_source)", "v(reference)", "i(v.xtop.xchain.vsense)"])
+                             ["v(div)", "v(xtop.clk)", "v(reference_source)", "v(reference)", "i(v.xtop.xchain.vsense)",
+                              "v(xtop.vint)"])
+        # Where gmin and source stepping both fail, ngspice finds the operating point by a transient
+        # of its own, which does not take .ic, and the loop then starts far from its preset.
+        if abs(free["v(xtop.vint)"][0] - vint) > PRESET_TOLERANCE:
+            raise SystemExit(f"loop: vint started at {free['v(xtop.vint)'][0]:.4f} V in {name}, not at the preset "
+                             f"{vint:.4f} V, so the operating point did not take .ic (see {self.folder / f'{name}.log'})")
         hertz = self.clock_ratio * measure.frequency(free["time"], free["v(xtop.clk)"], self.vdd / 2, FREE_RUN / 2, FREE_RUN)
         buffer_delay = float(numpy.median(measure.phase_errors(
             measure.crossings(free["time"], free["v(reference_source)"], self.vdd / 2, "rise"),
