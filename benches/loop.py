@@ -106,7 +106,7 @@ def without_pauses(text):
     return "\n".join(kept)
 
 
-class PipeSession:
+class PipedNgspice:
     """ngspice in pipe mode, driven line by line, with everything it prints copied to log."""
 
     def __init__(self, folder, deck, log):
@@ -209,28 +209,28 @@ class Bench:
             path.unlink(missing_ok=True)
         (self.folder / f"{name}.sp").write_text(self.deck(name, body, vectors, []))
         log = open(self.folder / f"{name}.log", "w")
-        session = PipeSession(self.folder, f"{name}.sp", log)
+        simulator = PipedNgspice(self.folder, f"{name}.sp", log)
         pauses = []
         try:
-            session.send("set noaskquit", f"stop when time > {checks[0]:.9e}", f"tran {self.step} {stop:.9e} 0 {self.step}")
+            simulator.send("set noaskquit", f"stop when time > {checks[0]:.9e}", f"tran {self.step} {stop:.9e} 0 {self.step}")
             for number, at in enumerate(checks):
-                session.send(f"wrdata {check.name} v(reference) v(div)")
-                session.wait()
+                simulator.send(f"wrdata {check.name} v(reference) v(div)")
+                simulator.wait()
                 table = measure.distinct_times(measure.read_table(check, ["time", "v(reference)", "v(div)"]))
                 reached = float(table["time"][-1])
-                pauses.append((reached, session.cpu()))
+                pauses.append((reached, simulator.cpu()))
                 if reached < min(at, stop) - 2 * self.step:
                     raise SystemExit(f"loop: {name} stopped at {reached * 1e9:.1f} ns short of its pause at "
                                      f"{at * 1e9:.1f} ns, see {log.name}")
                 if done(table) or reached >= stop - 2 * self.step:
                     break
                 following = [f"stop when time > {checks[number + 1]:.9e}"] if number + 1 < len(checks) else []
-                session.send("delete all", *following, "resume")
-            session.send(f"wrdata {wave.name} {' '.join(vectors)}")
-            session.wait()
-            session.close()
+                simulator.send("delete all", *following, "resume")
+            simulator.send(f"wrdata {wave.name} {' '.join(vectors)}")
+            simulator.wait()
+            simulator.close()
         finally:
-            session.kill()
+            simulator.kill()
             log.close()
         text = (self.folder / f"{name}.log").read_text(errors="replace")
         found = ngspice.failures(without_pauses(text))
