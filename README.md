@@ -54,7 +54,7 @@ crossings run beside it at low priority. The block figures come from each block 
 | lock_typical, lock | at most 100 ps | 56.14 ps | 39.06 ps | 28.30 ps | loop bench, twelve reference cycles on transistors started in lock (extracted ring), largest error over the last ten |
 | power | at most 18 mW at tt | 10.702 mW | 9.482 mW | 12.066 mW | the same run, last ten reference cycles (9.548, 8.328 and 10.912 mW), and the logic's 1.154 mW from the stock flow to the clock tree |
 | spur | at most −35 dBc at ss, extracted | −67.31 dBc | −77.19 dBc | −51.47 dBc | the same run, ring output, extracted ring |
-| loop_count_low, loop_count_high | 16 | 16, 16 | 16, 16 | 16, 16 | the same run at N = 16 |
+| loop_count_low, loop_count_high | N (held as the count less N, 0) | 16, 16 | 16, 16 | 16, 16 | the same run at N = 16 |
 | loop_correction | at least 0.5 mV | 7.47 mV | 6.57 mV | 9.33 mV | twelve cycles on transistors with the reference 3 ns early, vint's rise over the first ten |
 | agreement | at most 20% | 1.63% | 2.48% | 1.08% | that step run against the model from the measured free-running frequency and the same step |
 | settle time (no row) | | 0.842 µs | 0.882 µs | 0.682 µs | settling run: ring, d2c and divider fitted to the ring bench at the corner, the rest on transistors; error inside 100 ps from then on |
@@ -132,6 +132,7 @@ a deliberate test bug.
 
 ```
 make loop CORNER=ss TEMP=125 N=16   # the whole transistor loop at one corner, temperature and N
+make loop-sweep                     # make loop at 3 corners, 3 temperatures and 3 N, into one table
 make hold CORNER=ff TEMP=125        # holdover bench: drift of the low-leakage and the plainly gated pump
 make rnm CORNER=tt                  # block benches, then the model at every N: peaking, bandwidth, lock time
 make budget                         # power by block and phase noise by source with the jitter estimate, tt
@@ -143,7 +144,8 @@ make crossings                      # block benches at the crossings of the rang
 
 | Target | What it runs | Output | Time |
 |---|---|---|---|
-| `make loop` | loop bench at `CORNER`, `TEMP`, `N`, every block on transistors from the step until lock | build/signoff/loop-CORNERTEMP-nN | 37 to 63 CPU min for the whole run (CI run of 42dc4ce) |
+| `make loop` | loop bench at `CORNER`, `TEMP`, `N`, every block on transistors from the step until the phase error has settled within 100 ps and ten more reference cycles have passed, at most 5 µs after the step, past which it fails | build/signoff/loop-CORNERTEMP-nN | 37 to 63 CPU min for the whole run (CI run of 42dc4ce, stock ngspice), 3.7 and 4.0 CPU min at ff, 125 C, N = 16 and ss, −40 C, N = 10 (faster build) |
+| `make loop-sweep` | `make loop` at tt, ss and ff, `TEMP` −40, 27 and 125 and `N` 10, 13 and 16, at most `SWEEP_JOBS` (6) at a time, narrowed by `SWEEP_CORNERS`, `SWEEP_TEMPS` and `SWEEP_N` | build/signoff/loop-sweep.md (lock error, settle time, power, CPU time and exit status of every run, failures too) | the 27 runs' CPU time, six at a time |
 | `make hold` | holdover bench; drift of both pumps at vint 0.4 V, vmid and 1.3 V for the bands nearest 800 and 500 MHz; `SAMPLES=8` adds the row's mismatch draws | build/signoff/hold-CORNERTEMP | 8 min (ff, 125 C) |
 | `make rnm` | model bench: block figures, then the model from reset at N = 10 to 16, and the jitter estimate at tt | build/signoff/rnm-CORNERTEMP | 11 min at tt |
 | `make budget` | budget bench: power by block from two short runs of the whole top at the 800 MHz band, then phase noise by source and the jitter estimate | build/signoff/budget-CORNERTEMP | 19 to 21 min at tt |

@@ -6,7 +6,8 @@
 from the step until lock takes 37 to 63 CPU minutes a corner on the extracted ring (CI run of
 42dc4ce), over the 30 minutes after which the specification lets two runs serve in its place, so CI
 runs the fitted two-run procedure at every corner. `make loop` (CATWALK_LOOP=whole) still runs the
-whole loop, spine included, on transistors.
+whole loop, spine included, on transistors, at any corner, temperature and N, until the phase error
+has settled and ten more reference cycles have passed (A whole run that settles late, below).
 
 1. Presets. vmid comes from the bias block, the band from successive approximation with 50 ns
    tuning runs of the chain (top/catwalk_chain.spice) at vmid, and vint from the measured slope
@@ -45,6 +46,7 @@ of its 50 MHz oscillator.
 | power_mw | locked | mean supply power of the whole IP over the last ten reference cycles, logic not included |
 | spur_dbc | locked | larger of the sidebands at ±50 MHz from the carrier, ring output (outp − outn), last ten reference cycles |
 | transistor_count_min, _max | locked | ring cycles between divider edges over the last ten reference cycles |
+| transistor_count_less_n_min, _max | locked | the same counts less N, which loop_count_low and loop_count_high hold to 0 |
 | transistor_vint_change_mv | step | vint's rise over the first ten reference cycles after enable (a rise corrects an early reference) |
 | agreement_pct | step | largest cycle-by-cycle difference of the transistor and model phase errors, as a share of the 3 ns step |
 | initial_error_ps, settle_us | settling | first phase error, and the time after enable until the error enters and stays within 100 ps (at least ten cycles inside) |
@@ -58,6 +60,100 @@ The whole run (`make loop`) prints the same names, each from that one run.
 The spur is read from the locked run. We resample the differential ring output on a uniform grid,
 weight it with a Hann window over exactly ten reference periods, and read the carrier and both
 sidebands with single-frequency DFTs.
+
+## make loop over the whole range
+
+The users' `make loop` takes any corner, a temperature from −40 to 125 C and N from 10 to 16. Away
+from N = 16 and the corners' own temperatures, runs whose loop settled still ended with an error, for
+three reasons.
+
+- At N = 10 and 13 the count rows failed, because they held the count itself to 16. The bench now
+  also prints the count less N, and the rows hold that to 0 from both sides, which at N = 16 is the
+  same bound as before.
+- At ss, −40 C and N = 10 the error settled at 1.32 µs, so the 1.4 µs run kept only four cycles
+  after it, and no settle time came out.
+- At ff, 125 C and N = 16 the block measurement's ring table stopped with "the ring gave 2 edges in
+  window 16". That window is band 0 with vp 0.3 V below vref, and the ring runs at 47.2 MHz there
+  (23.7 µA). The table now measures any window with fewer than three edges again, alone, in a
+  100 ns window (three edges down to about 21 MHz), and leaves out, with a note, a point that is
+  slower still. At ff the extra run cost 2.4 s (a 60 ns window, the first version of this).
+
+## A whole run that settles late
+
+The whole run runs ngspice in pipe mode. The transient is started to 5 µs after enable
+(`SETTLE_LIMIT` in `benches/loop.py`) with a stop condition at 1.4 µs. At each pause the bench writes
+the reference and divider waveforms, and stops the run once the phase error has stayed inside
+100 ps with at least ten reference cycles after it. Otherwise it sets the next stop ten cycles
+later and resumes. A run that has not settled by 5 µs prints its figures and fails with that
+reason. A run that settles early enough ends at 1.4 µs, as before, and the two-run procedure of CI
+does not use this at all.
+
+Resuming costs nothing beyond the extra time simulated. In `make loop CORNER=ss TEMP=-40 N=10`
+(faster ngspice build, extracted ring) the run paused at 1513 ns after 122 CPU seconds, which
+include the operating point, and the next ten cycles to 1713 ns took 15 CPU seconds more. Running
+again from the start to a longer stop would have cost the first 122 seconds a second time.
+
+The first try of the pipe-mode run failed at its first pause with "doAnalyses: Too many iterations
+without convergence". ngspice reports a pause through the same message as a failed analysis, and
+prints whatever error text an earlier step left behind. Here that was the iteration limit of the
+first Newton attempt at the operating point, before gmin stepping converged, while a small RC deck
+printed "pause requested". The bench now drops the doAnalyses line that directly follows each
+"condition met" line before it looks for failures, and any other doAnalyses line still fails
+the run.
+
+| Figure | ss, −40 C, N = 10 | ff, 125 C, N = 16 |
+|---|---|---|
+| band, vint preset | 3, 0.7325 V | 6, 0.8971 V |
+| pump codes | ip_code 10, ii_code 5 | ip_code 23, ii_code 8 |
+| f_free_mhz | 499.759 | 801.213 |
+| settle_us | 1.322 | 0.502 |
+| run after the step | 1.60 µs (paused at 1.4 and 1.6 µs) | 1.40 µs |
+| lock_error_ps | 69.03 | 8.12 |
+| power_mw (with the logic's 1.154) | 7.069 | 12.338 |
+| spur_dbc | −71.23 | −53.64 |
+| transistor_count_less_n_min, _max | 0, 0 | 0, 0 |
+| transistor_vint_change_mv | 5.581 | 5.181 |
+| agreement_pct | 3.18 | 2.11 |
+| cpu_minutes (bench) | 3.99 | 3.71 |
+
+Both columns come from `make loop` with the loop bench of commit 7f2101d and the ring table's first,
+60 ns slow window, every block on transistors with the ring extracted, and both exited with every
+row met.
+
+## make loop-sweep
+
+`make loop-sweep` runs `make loop` at tt, ss and ff, −40, 27 and 125 C and N = 10, 13 and 16 (27
+runs), at most six at a time (`SWEEP_JOBS`), each in its own folder
+(build/signoff/loop-CORNERTEMP-nN, its output in build/signoff/loop-sweep/). It writes one markdown
+table, build/signoff/loop-sweep.md, with every run's lock error, settle time, power, CPU time and
+exit status, and the reason of each failure, and exits non-zero if any run failed. `SWEEP_CORNERS`,
+`SWEEP_TEMPS` and `SWEEP_N` narrow it, for example
+`make loop-sweep SWEEP_CORNERS=tt SWEEP_TEMPS=125 SWEEP_N="10 13" SWEEP_JOBS=1`.
+
+That example is the only sweep run so far (commit 1ac60ab, one run at a time, faster ngspice
+build, extracted ring). The whole sweep has not been run.
+
+| Corner | Temperature (C) | N | Exit status | Lock error (ps) | Settle time (µs) | Power (mW) | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| tt | 125 | 10 | 2 | | | | |
+| tt | 125 | 13 | 0 | 32.16 | 0.742 | 9.346 | 3.2 |
+
+## No operating point at tt, 125 C and N = 10
+
+The tt, 125 C, N = 10 run of that sweep did not lock. Its free pass took 346 s, because dynamic gmin
+stepping, true gmin stepping and source stepping all failed on the whole top and ngspice fell back
+to its transient operating point. That transient does not take `.ic`, so vint started at 0.270 V
+instead of the preset 0.802 V, the ring ran at 107 MHz, and over the 5 µs the divider gave 62
+edges, so the bench stopped at "only 2 divider cycles in the locked part". The same corner and
+temperature at N = 13 converged by true gmin stepping and locked. A stronger shunt
+(`rshunt=1e10`) and ten times as many gmin and source steps (`gminsteps=100 srcsteps=100`) both
+failed the same way in a short transient of the same deck (vint at 0.276 and 0.192 V).
+
+The bench now stops at the free pass when vint does not start within 10 mV of its preset, and names
+the cause, so such a run costs its operating point and no more. `make loop CORNER=tt TEMP=125 N=10`
+after commit 4f2c4f3 stopped there ("vint started at 0.2702 V in free, not at the preset 0.8016 V")
+after 6.3 minutes, where the sweep's run had taken 16. The operating point itself is not mended,
+and this case stays open.
 
 ## Results
 
