@@ -17,7 +17,7 @@ The ring part works as follows. One transient of the chain (bias, band DAC, both
 
 A resistor that returns a first-stage device's source (or drain) to vss is part of that device. The bench finds it by its nets, so the same search serves the schematic, where the stage is ring_stage with its own net names, and the flat extraction, whose degeneration nets can carry any name Magic gives them. Such a net must lead through kit resistors to vss and nowhere else, and every device on it must be measured with it and share one held net, or the bench stops. In the device deck the degeneration net is left free, with its resistor in place, and the device's current is read at its held terminal, so both the degenerated channel noise and the resistor's own noise arrive as the current that the composite draws from the tail node. The resistor is then weighed like its device, as a current from that tail node to vss, and counts in the tail mirror.
 
-For the tail path we convert the noise voltage on isum to an equivalent current with the ring's own small-signal conductance at isum. The tail deck injects an AC current into isum at the same operating point and divides the ring branch's current (through the chain's vsense) by v(isum) at 1 kHz. The other blocks' output conductance on isum stays out, since the ring's tails follow the diode's current alone. A degenerated diode then converts at about gm/(1 + gm·R) and not at gm + gds. On the extracted ring the probe gives 3.037 mS against 3.052 mS from the devices' gm + gds, which moves every isum figure by 0.5%, for example vtoi_int from 42.85 to 42.64 pA/√Hz at 1 MHz (noise bench code of 628bb7e run stand-alone on the deck that `signoff sim signoff/catwalk.toml noise --corner tt` wrote, extracted ring, band 8, vint 0.873 V). The resistors of a degenerated diode count in the isum diode's group.
+For the tail path we convert the noise voltage on isum to an equivalent current with the ring's own small-signal conductance at isum. The tail deck injects an AC current into isum at the same operating point and divides the ring branch's current (through the chain's vsense) by v(isum) at 1 kHz. The other blocks' output conductance on isum stays out, since the ring's tails follow the diode's current alone. A degenerated diode then converts at about gm/(1 + gm·R) and not at gm + gds. On the extracted ring the probe gives 3.037 mS against 3.052 mS from the devices' gm + gds, which moves every isum figure by 0.5%, for example vtoi_int from 42.85 to 42.64 pA/√Hz at 1 MHz (noise bench code of 628bb7e run stand-alone on the deck that `signoff sim signoff/catwalk.toml noise --corner tt` wrote, extracted ring, band 8, vint 0.873 V). The model bench's estimate moves from 21.24 to 21.14 ps (`signoff sim signoff/catwalk.toml model --corner tt` at commit 4f2c4f3, extracted ring). The resistors of a degenerated diode count in the isum diode's group.
 
 Both searches were tried on two degenerated variants of the ring in `tests/cases/` (three diodes and twelve tails in ring_stage form, and the extraction with each of its 30 fingers given its own res_high_po to vss), each put in place of the ring in the same tt deck. The schematic variant's diode measures 0.8385 mS, against 0.840 mS from its devices' gm/(1 + (gm + gmbs)·R) at gm·R = 2.2, where gm + gds would have read 3.04 mS and overstated its current noise 3.6 times. Its isum diode falls to 7.8 pA/√Hz at 1 MHz, and the flat variant gives 7.9 pA/√Hz. These variants run the ring at 1.3 to 1.6 GHz at that band and are no design, only a test of the bench.
 
