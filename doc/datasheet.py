@@ -42,6 +42,8 @@ LOOP_RUNS = {
     "spur_dbc": "twelve reference cycles on transistors started in lock",
     "transistor_count_min": "twelve reference cycles on transistors started in lock",
     "transistor_count_max": "twelve reference cycles on transistors started in lock",
+    "transistor_count_less_n_min": "twelve reference cycles on transistors started in lock",
+    "transistor_count_less_n_max": "twelve reference cycles on transistors started in lock",
     "transistor_vint_change_mv": "twelve reference cycles on transistors after a 3 ns step",
     "agreement_pct": "twelve reference cycles on transistors after a 3 ns step, against the model",
 }
@@ -51,6 +53,7 @@ BENCHES = {
     "temperature": "chain over the temperature and supply box",
     "bias_start": "schematic bias, band DAC and converters from bias enable",
     "model": "real-number model on block figures",
+    "noise": "current noise at isum from .noise of the chain at 800 MHz",
     "loop": "loop on transistors",
     "holdover": "schematic cp_int in hold, gain from the chain",
     "spine": "ring and d2c driving the schematic spine",
