@@ -2,143 +2,148 @@
 
 ## Design
 
-vtoi_int turns the integral node into tail current with a gain that follows the band. Two amplifiers hold force at vint and forcemid at vmid, and R1 (res_high_po, W = 0.69 µm, L = 130 µm, about 62 kΩ) sits between them. Each side also sinks iq, 9/8 of a band unit copied from band_dac, so the reference device M14 carries
+vtoi_int turns the integral node into tail current that pushes into isum or pulls from it, with a gain that follows the band. An amplifier holds force at vint and a buffer holds forcemid at vmid. R1 sits between the two nodes, so the core devices at force carry
 
-    I_unit = iq + (vint − vmid) / R1
+    Δ = (vint − vmid) / R1
 
-M14's gate drives 7 base units and 1, 2, 4 and 8 switched units, each a copy of M14, steered to isum or dumped to vss by the band bits exactly as in the DAC. So
+of either sign. The core is a class-AB pair, M26 sourcing into force and M27 sinking from it, and both carry about 9 µA at Δ = 0. Beyond that one of them carries |Δ| and the other drops to a small minimum. The push units copy M26's gate and the pull units copy M27's gate, each weighted 7 + band against the core's 10 (steered by the band bits as in the band DAC), so
 
-    ii = (7 + band) · I_unit,   g_mi = (7 + band) / R1
+    ii = (7 + band)/10 · (I(M26) − I(M27)) = (7 + band)/10 · Δ,   g_mi = (7 + band) / (10 · R1)
 
-and g_mi grows with the band code in the same proportion as the band current. At vint = vmid the converter adds (7 + band) · iq, which carries the DAC's temperature slope, so the quiescent part of the tail current slopes with everything else and only the (vint − vmid)/R1 part is flat in temperature.
+whatever the class-AB law. At vint = vmid the push and pull units carry the same standing current and nothing net reaches isum, so the band DAC carries the ring's operating current. R1 is ten copies of one res_high_po (W = 0.69 µm, L = 123 µm), so g_mi follows the corners exactly like a single resistor of that length and the core is ten output units wide. The largest copy ratio, at band 15, is 2.2.
+
+The force amplifier compares vint with force on a PMOS pair and an NMOS pair in parallel. Their currents are summed in degenerated mirrors (a symmetrical OTA) that drive pgate from the top and ngate from the bottom. The floating pair M24 and M25 sits between the two gates, biased from the stack M4 to M9, so that M26 and M27 and the stack form a translinear loop that sets the standing current. The loop is compensated on the gates and not on force, because every capacitor on force would pass its current to the outputs. C2 and C3 set the dominant pole, and C1 ties the two gates together at high frequency.
+
+The buffer on forcemid is an NMOS-input OTA driving two complementary source followers, M38 and M39, whose gates sit a diode pair apart (M34 and M35, biased by M33 and M36). Its output impedance is a few hundred ohms up to tens of megahertz, and C7 through R20 holds forcemid above that. Forcemid has no copies, so none of this reaches the outputs except through R1.
 
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | |
-| vint | in | integral node, gate only |
-| vmid | in | centre of the vint range from bias, gate only |
+| vint | in | integral node, gates of M11 and M14 only |
+| vmid | in | centre of the vint range from bias, gate of M29 only |
 | band[3:0] | in | band code, same as band_dac |
-| iref | in | 10 µA from bias for the two amplifier tails |
-| iq | in | 9/8 of a band unit from band_dac (iq_vti), sourced into M16 |
-| ii | out | current into isum |
+| iref | in | 10 µA from bias, for the amplifier tails, the class-AB stack and the buffer |
+| iq | in | not used (the class-AB bias comes from iref) |
+| ii | out | current into isum, of either sign |
 
-The reference unit must stay on at vint = 0.4 V and 125 C, where iq is smallest. With iq at about 13 µA hot (tt) and 0.45 V / R1 at about 7.3 µA, M14 keeps about 6 µA. M14 and the units are regular pfet_01v8 at L = 2 µm so that their gate stays below the amplifier tail at the low end of vint, where the tail sits only about 0.4 V above vint.
+## Sizing
 
-## Compensation
+| Devices | Size | Reason |
+|---|---|---|
+| R1 | 10 × (W = 0.69 µm, L = 123 µm), 5.85 kΩ | g_mi of the cell alone within about 1% of the class-A cell at tt, ss and ff (figures below) |
+| M26, M27 | pfet_01v8_lvt and nfet_01v8_lvt, 10 × (W = 4 µm, L = 1 µm) | W/L 40 keeps M26 saturated with the 0.3 V it has at vint = 1.3 V, 1.71 V, ss and 125 C (saturation voltage 0.30 V at 76 µA), and M27 at vint = 0.4 V |
+| R12, R13 | 10 × 11.8 kΩ, 1.2 kΩ in all | R1/5, so they drop 0.1 V at the largest core current at every corner, and they cap the core's gm near the ends of vint |
+| output units | the same finger with the same resistor | copies exact at every current |
+| M4 to M9 | M5 and M8 at a quarter of M24 and M25, 2.5 µA down each side | the core rests at about 9 µA |
+| M11, M12 | pfet_01v8_lvt W = 40 µm, L = 0.5 µm, 5 µA each, bodies on vdd | gm near weak inversion. The body effect raises V_SG at low vint, which keeps the loads below the tail at vint = 0.4 V and 125 C |
+| M14, M15 | nfet_01v8_lvt W = 20 µm, L = 0.5 µm, 5 µA each | take over toward 1.3 V, where the PMOS tail runs out of room at 1.71 V and −40 C |
+| M16 to M23 | 5 µA units with 20 kΩ (0.1 V) each | a unit's noise is about that of its resistor |
+| M21 | W = 24 µm, L = 0.5 µm | pgate sits only 0.3 V below vdd at ff and 125 C |
+| C1 | 25 × 25 µm, about 1.3 pF, pgate to ngate | near the ends of vint the gate of the side that is off lags through the floating pair without it |
+| C2, C3 | 12 × 12 µm each | dominant pole |
+| M29, M30 | nfet_01v8_lvt W = 80 µm, L = 0.5 µm, 12.5 µA each | the buffer's input noise reaches isum like the amplifier's |
+| M38, M39 | W = 20 µm and 40 µm, L = 0.5 µm | source up to 100 µA into forcemid and sink up to 85 µA from it (ff, −40 C) |
+| C6, C7, R20 | 0.3 pF, 10 pF, 1 kΩ | buffer's dominant pole, and forcemid's hold above the buffer's bandwidth |
 
-Each amplifier closes a loop through its reference unit: gate drives M14, M14 drives force, and force is the amplifier's own input (M6). The force node is slow, because R1 and the drains of M14 and M17 leave it at about 60 kΩ with M6's gate on it. With a capacitor from gate to vdd alone, even 20 pF (a 100 × 100 µm MIM) left only 16° at tt 125 C. So C1 (cap_mim_m3_1, 20 × 20 µm, about 0.8 pF) goes from force back to gate as a Miller capacitor, through R2 (res_high_po, W = 0.69 µm, L = 40 µm, about 19 kΩ). C2 and R3 do the same for forcemid. R2 must stay above 1/gm of M14. The unit runs at a lower gm than the amplifier, so without R2 the Miller zero lies in the right half plane below the crossover, and the loop keeps only about 25° at tt 27 C.
+The unit currents come from iref, which follows the beta multiplier. The amplifiers' gm then stays nearly constant over temperature, since their inputs sit near weak inversion. The bias noise on iref only moves the class-AB standing current, which the push and pull units share, and the common mode of the input pairs. M37 and M40 copy M33 and M36 at half size, so the follower diodes' bias source and sink are exact copies and their noise cancels at forcemid.
 
-Note that M14 also supplies C1's current, and every output unit copies M14. The integral path therefore carries (7 + band) · C1 · d(vint)/dt on top of g_mi · (vint − vmid), which puts a zero near 1/(2π · R1 · C1), about 3 MHz, in the converter's own response. In the loop this means that, while the integral pump runs, a share (7 + band) · C1/C_I of its current reaches the ring tail at once (0.28 at band 0 and 0.88 at band 15 with C_I = 20 pF).
+## History
+
+The class-A cell carried (7 + band) copies of iq plus (vint − vmid)/R1 in one PMOS unit, about 205 µA of standing current at band 8, and copied that unit 7 to 22 times into isum. In the model bench of the CI run of 47267c7 (extracted ring, band 8) it put 43 pA/√Hz into isum at 1 MHz, 16.1 ps of the 21.24 ps estimate. Its Miller capacitors sat on force, so their current reached the outputs and the transfer from vint to the tail peaked 8 to 12 dB above g_mi at 7 to 12 MHz. The cell was rebuilt as the push-pull converter above.
 
 ## Figures
 
-From `signoff sim signoff/catwalk.toml vtoi_int_dc --corner C` (schematic, bias, band_dac, vtoi_prop and vtoi_int as the chain wires them, ring diode as load). The bench takes the middle at vint = 0.85 V, which is 43 mV above vmid at ss (1.71 V) and 42 mV below it at ff (1.89 V).
+From `signoff sim signoff/catwalk.toml vtoi_int_dc --corner C --schematic` on 344669b (schematic). The bench's chain still has the old band DAC, which leaves isum much lower at vmid than before, because vtoi_int no longer adds (7 + band)·iq. The reach and span figures the bench prints are divided by that low isum and read high. The table therefore gives the current swings in µA and the reach against the isum of the class-A cell at the same corner (run 312c583 of the same bench), which the rebuilt band DAC will restore.
 
 | Figure | tt, 27 C | ss, 125 C | ff, −40 C |
 |---|---|---|---|
-| I_sum at band 0 | 183.9 µA | 116.3 µA | 253.2 µA |
-| I_sum at band 15 | 624.7 µA | 464.7 µA | 794.0 µA |
-| g_mi at band 0 | 120.2 µA/V | 100.4 µA/V | 143.8 µA/V |
-| g_mi at band 15 | 376.8 µA/V | 314.9 µA/V | 451.0 µA/V |
-| g_mi · 0.45 V / I_sum, band 0 | 0.294 | 0.388 | 0.256 |
-| g_mi · 0.45 V / I_sum, band 15 | 0.271 | 0.305 | 0.256 |
-| span over the band step, band 0 | 3.75 steps | 4.16 steps | 3.62 steps |
-| span over the band step, band 15 | 11.8 steps | 13.0 steps | 11.4 steps |
-| error against the end-point line, band 15 | 1.1% | 4.4% | 0.5% |
+| g_mi at band 0, band 15 (µA/V) | 115.3, 364.1 | 91.9, 301.1 | 138.8, 438.4 |
+| class-A cell, same bench (µA/V) | 116.7, 366.0 | 97.9, 307.6 | 139.0, 435.9 |
+| g_mi at vmid − 0.1 V and + 0.1 V, band 15 (µA/V) | 365.9, 372.0 | 298.0, 306.3 | 442.5, 446.7 |
+| swing from vmid to 0.4 V and to 1.3 V, band 15 (µA) | 166.7, 172.5 | 135.3, 150.5 | 203.0, 203.5 |
+| class-A cell (µA) | 165.5, 170.7 | 139.4, 156.1 | 196.8, 199.8 |
+| g_mi · 0.45 V / I_sum of the class-A cell, band 0, band 15 | 0.317, 0.272 | 0.428, 0.306 | 0.269, 0.256 |
+| error against the end-point line, band 15 | 0.99% | 2.93% | 0.42% |
+| standing current of push, pull at vmid, band 15 (µA) | 21.9, 16.1 | 23.7, 17.0 | 22.6, 16.6 |
+| ii at vint = vmid, band 0, band 15 (µA) | 2.1, 5.9 | 2.5, 6.7 | 2.1, 5.9 |
+| own supply at vmid, band 15, band 0 (µA) | 94.5, 122.1 | 99.4, 128.6 | 95.5, 124.3 |
 
-The reach in percent is smallest cold, as expected with a resistor that does not slope.
+At ss the bench's band 0 path has only 16 µA in isum at vmid, so the ring diode sits at 0.55 V and takes a share of every change of ii, and the swing toward 0.4 V is cut off at zero tail current. The cell alone with isum held at 0.55, 0.75 and 1.0 V gives 97.4, 97.0 and 96.4 µA/V at band 0 and 305, 304 and 302 µA/V at band 15 at ss and 125 C, and 117 and 368 µA/V at tt (a deck kept outside the repository, the bias block and the cell of 344669b). The own supply excludes the push current that reaches isum. At band 0 it includes the standing current of the fifteen switched units, which are dumped inside the cell. At band 15 and vint = 1.3 V the push units lose 1.9% of their current from V(isum) = 0.8 V to 1.05 V at tt, 1.6% to 1.0 V at ss and 2.8% to 1.15 V at ff. At vint = 0.4 V the pull units lose at most 1.7% from 0.8 V down to 0.6 V (same deck).
 
-The force loops were measured with a Tian probe (voltage and current injection) in series with M6's or M10's gate, on a copy of the schematic netlist with that gate brought out, with the other loop closed, bands 0 and 15 and the ring diode as load, at the supply and resistor corner of each process corner. The loop is the same at every band because the switched units always conduct, either to isum or to vss. These probe decks are not kept as benches.
+The converter puts 2.1 µA (band 0) to 6.7 µA (band 15) into isum at vint = vmid. That is an offset of about 16 mV, mostly the buffer's own offset (forcemid sits 9 to 18 mV below vmid over the corners). M30's drain sits 0.55 V above M29's because the followers need xm near 1.45 V, and M32 has little room left.
 
-| Loop | tt, −40 C | tt, 125 C | ss, −40 C | ss, 125 C | ff, −40 C | ff, 125 C |
+### Force loops
+
+Tian probe (voltage and current injection) at the gates of M12 and M15 for the force loop and of M30 for the buffer, with the other loop closed, on a copy of the netlist of 344669b with those gates brought out. The cell runs alone with 10 µA into iref, isum held at 0.8 V and vmid at 0.849, 0.807 and 0.891 V at tt, ss and ff (the bias block's values at 27, 125 and −40 C), also at the other temperature. The loops are the same at every band, because the switched units always conduct (band 0, 8 and 15 give 68.6°, 68.5° and 68.5° at tt). The probe decks are not kept as benches. Phase margin and crossover:
+
+| Corner | force, 0.4 V | force, vmid | force, 1.3 V | buffer, 0.4 V | buffer, vmid | buffer, 1.3 V |
 |---|---|---|---|---|---|---|
-| force, phase margin | 68° | 53° | 74° | 60° | 62° | 47° |
-| force, crossover | 7.5 MHz | 6.9 MHz | 6.0 MHz | 5.8 MHz | 9.3 MHz | 8.3 MHz |
-| forcemid, phase margin | 107° | 87° | 109° | 93° | 102° | 79° |
-| forcemid, crossover | 13 MHz | 13 MHz | 9.6 MHz | 10 MHz | 18 MHz | 18 MHz |
+| tt, 27 C | 66° at 24 MHz | 69° at 24 MHz | 58° at 32 MHz | 88° at 34 MHz | 70° at 23 MHz | 52° at 33 MHz |
+| tt, −40 C | 67° at 24 MHz | 65° at 28 MHz | 55° at 35 MHz | 88° at 41 MHz | 72° at 26 MHz | 57° at 34 MHz |
+| tt, 125 C | 65° at 23 MHz | 71° at 20 MHz | 62° at 25 MHz | 89° at 26 MHz | 69° at 20 MHz | 51° at 27 MHz |
+| ss, −40 C | 67° at 21 MHz | 60° at 26 MHz | 57° at 27 MHz | 105° at 23 MHz | 89° at 15 MHz | 71° at 15 MHz |
+| ss, 125 C | 64° at 21 MHz | 67° at 19 MHz | 65° at 19 MHz | 101° at 17 MHz | 79° at 15 MHz | 54° at 22 MHz |
+| ff, −40 C | 67° at 27 MHz | 71° at 28 MHz | 57° at 40 MHz | 75° at 60 MHz | 64° at 34 MHz | 48° at 47 MHz |
+| ff, 125 C | 69° at 24 MHz | 78° at 19 MHz | 64° at 26 MHz | 78° at 36 MHz | 61° at 25 MHz | 48° at 30 MHz |
 
-The small-signal transfer from vint to the tail current (same load and corners) is g_mi at low frequency and 1.2 to 3.3 dB above it at 2 MHz, with 16° to 25° of lead. It peaks 8 to 12 dB above g_mi at 7.5 to 12 MHz from the C1 current and falls 3 dB below g_mi at 39 to 56 MHz.
+`signoff sim signoff/catwalk.toml vtoi_int_settle --corner C --schematic` steps vint by 10 mV through 1 kΩ onto a 20 pF node near 0.4, 0.85 and 1.3 V, bands 0 and 15, and gives the largest peak-to-peak swing of force or forcemid from 800 ns to 1 µs (row vtoi_int_quiet, at most 1 mV). On 344669b it reads 6.0 × 10⁻⁵ mV at tt, 1.7 × 10⁻⁴ mV at ss and 1.5 × 10⁻⁵ mV at ff, and 4.0 × 10⁻⁵, 1.1 × 10⁻⁴, 8.4 × 10⁻⁵ and 5.3 × 10⁻⁵ mV at tt −40 C, tt 125 C, ss −40 C and ff 125 C (`--at temp=`). What is left is the bias block's vmid settling after the step, which M29's gate capacitance kicks by a few microvolts.
 
-`signoff sim signoff/catwalk.toml vtoi_int_settle --corner C` steps vint by 10 mV through 1 kΩ onto a 20 pF C_I node and gives the largest peak-to-peak swing of force or forcemid from 800 ns to 1 µs (row vtoi_int_quiet, at most 1 mV). It reads 2.4 µV at tt, 2.2 µV at ss and 2.2 µV at ff (schematic).
+### Transfer from vint to the tail current
+
+AC deck with the bias block and the cell of 344669b, band 5, vint at vmid, isum held at 0.8 V. The transfer has no zero below 100 MHz and no peaking. A second-order low-pass fits it up to 50 MHz within 12.5% (tt), 9.9% (ss) and 9.1% (ff).
+
+| Corner | 1 MHz | 3 MHz | 10 MHz | 25 MHz | low-pass fit | single pole with the lag at 3 MHz |
+|---|---|---|---|---|---|---|
+| tt, 27 C | −0.01 dB, −2.4° | −0.06 dB, −8.1° | −0.52 dB, −25° | −1.75 dB, −56° | f_n = 42 MHz, Q = 0.59 | 21.3 MHz |
+| ss, 125 C | −0.01 dB, −2.7° | −0.08 dB, −9.1° | −0.61 dB, −27° | −1.36 dB, −64° | f_n = 35 MHz, Q = 0.68 | 19.1 MHz |
+| ff, −40 C | 0.00 dB, −2.0° | −0.04 dB, −6.9° | −0.35 dB, −22° | −1.70 dB, −49° | f_n = 52 MHz, Q = 0.53 | 25.2 MHz |
+
+At vint = vmid ± 0.4 V the transfer stays within −0.6 dB and +0.9 dB of its own low-frequency value up to 25 MHz at tt, ss and ff (same deck with vmid and iref ideal).
+
+### Noise
+
+.noise deck of the cell of 344669b alone, tt and 27 C, with iref and vmid ideal and isum held at 0.8 V, current into isum (kept outside the repository). The noise of iref and vmid belongs to the bias block.
+
+| Current noise at isum (pA/√Hz) | 0.1 MHz | 1 MHz | 10 MHz |
+|---|---|---|---|
+| band 8, vmid − 0.1 V | 8.6 | 8.0 | 8.1 |
+| band 8, vmid | 8.2 | 7.6 | 7.3 |
+| band 8, vmid + 0.1 V | 8.7 | 7.9 | 8.4 |
+| band 15, vmid − 0.1 V | 12.4 | 11.5 | 11.6 |
+| band 15, vmid | 11.9 | 10.9 | 10.5 |
+| band 15, vmid + 0.1 V | 12.5 | 11.4 | 12.1 |
+
+At band 8 and vmid the largest parts at 1 MHz are R1 (2.4), M27 (2.3), the NMOS pair M14 and M15 (2.1 and 2.0), the buffer's pair M29 and M30 (1.8 and 1.9) and M26 (1.6). Flicker is at most a tenth of any part at 1 MHz. `signoff sim signoff/catwalk.toml noise --corner tt` on 344669b (extracted ring) picks band 15 at vint = 1.197 V for 800 MHz, because the old band DAC no longer reaches it near vmid. It gives noise_vtoi_int_a2_per_hz = 1.53 × 10⁻²² (12.4 pA/√Hz at 1 MHz, 13.9 and 13.7 at 0.1 and 10 MHz), and the deck above gives the same at that point.
+
+### Ends of the vint range
+
+Force against vint at the ends of the range, band 8, the cell alone as above (mV, force − vint):
+
+| Corner | 0.4 V | 1.3 V | class-A cell, 0.4 V | class-A cell, 1.3 V |
+|---|---|---|---|---|
+| tt, 27 C | 8.4 | −3.1 | −2.4 | −6.1 |
+| tt, −40 C, 125 C | 5.6, 12.3 | −3.8, −2.6 | −4.6, 8.4 | −8.0, −3.6 |
+| ss, −40 C, 125 C | 5.8, 10.3 | −5.1, −4.1 | −8.1, −3.3 | −6.9, −6.1 |
+| ff, −40 C, 125 C | 5.9, 17.4 | −2.2, −2.3 | −0.8, 107.9 | −5.3, −0.9 |
 
 ## Failures met
 
-**Force above vint when hot.** At 125 C and vint = 0.4 V, the amplifier tail sits only about 0.37 V above vint, and the reference unit must carry as little as iq − 0.45 V/R1, which needs a gate above the tail. The amplifier output then runs into its tail and force stays above vint. With the first unit (W = 8 µm, R1 at L = 125 µm) the error was 88 mV at tt. We narrowed the unit to W = 6 µm and lengthened R1 to 150 µm, which leaves more current at the low end, and the error fell to 56 mV at tt 125 C (5 mV at ss 125 C at 1.71 V). It only shortens the downward reach at the hot end, where the reach in percent is largest because the tail current is smallest. A wider amplifier tail or a level shift would remove it. R1 later went back to 130 µm for more reach, with iq raised to 9/8 of a unit to keep the low-end current.
+**Core with regular PMOS.** With pfet_01v8 in the push core, pgate sits about 1.15 V below vdd at ss and −40 C, which leaves nothing between pgate and ngate for the floating pair at 1.71 V. The core is pfet_01v8_lvt. Its V_SG falls to 0.3 V at ff and 125 C, and the first turnaround mirror then ran in triode there, so the loop gain fell to 14 dB. M21 is now wide and short with 0.1 V of degeneration.
 
-## Quiescent sinks multiplied into isum
+**PMOS input pair alone.** At vint = 1.3 V, ss, −40 C and 1.71 V, the tail of a PMOS-only pair collapsed to 0.24 µA and force stood 25 mV below vint. The NMOS pair M14 and M15 carries the loop there. At vint = 0.4 V, ff and 125 C, the pair's loads sat above its tail and force stood 76 mV off. With the pair's bodies on vdd it is 17 mV.
 
-The unit M14 carries the quiescent sink current of M17 plus (vint − vmid)/R1, and the output devices copy it 7 times at band 0 and up to 22 times at band 15. Every bit of noise on M17's current therefore reaches isum multiplied by that ratio. At tt (band 6, schematic) M16 and M17 each put 42 pA/√Hz into isum at 1 MHz, and vtoi_int was the largest source of the estimate at 29.0 ps.
+**Loop gain rising toward the ends of vint.** The class-AB core's gm grows with |Δ|, and near the ends the gate of the side that is on is reached by half of the amplifier's current only through the floating pair. With an undegenerated core at 3 µA the margins near 0.45 and 1.25 V fell to 30 to 40°. With degeneration and about 9 µA they were above 50°, but at 0.45 V the transfer still peaked 3.7 dB at 16 MHz, because the phase dipped between 10 and 16 MHz. C1 between the gates removes the dip, and every margin is now at least 48°.
 
-We placed an RC filter between the diode M16 and the gates of M17 and M18 (R4, res_high_po of about 270 kΩ, and C4, 7.2 pF MIM, corner near 80 kHz). This keeps M16 and the band DAC's iq_vti noise off the sinks. We also made M16 to M18 longer (W = 6 µm, L = 4 µm from W = 8 µm, L = 2 µm), which lowers their g_m/I and their flicker. M17 at vint = 0.4 V still has its drain above its saturation voltage (vtoi_int_dc at tt holds its linearity). vtoi_int then fell to 17.7 ps in the same estimate (run 2 of the noise notes).
+**Forcemid held by a second class-AB loop.** Two loops that see each other through R1 leave their common mode loaded by nothing, and the forcemid loop had −53°. With a lead-lag and a hold capacitor it was stable, but forcemid's impedance of 1.2 to 4.8 kΩ around 3 MHz put a dip of 1.6 dB into the transfer, right in the loop's band. An input stage that sensed force − forcemid removed the dip at vmid, but near the ends of vint, where one of its pairs runs out of headroom, the transfer peaked 4 to 7 dB, and with the second pair's tails made to follow the first the cell latched. The follower buffer replaced both.
 
-| Figure (vtoi_int_dc, tt, schematic, R1 at L = 130 µm) | Before, 27 C | After, 27 C | Before, 125 C | After, 125 C |
-|---|---|---|---|---|
-| g_mi at band 0, band 15 (µA/V) | 120.2, 376.8 | 116.8, 366.1 | 111.6, 350.5 | 109.1, 342.9 |
-| I_sum at vmid, band 0 and band 15 (µA) | 183.9, 624.7 | 179.0, 617.4 | 114.0, 482.0 | 108.0, 473.5 |
-| reach at band 0, band 15 | 0.294, 0.271 | 0.294, 0.267 | 0.440, 0.327 | 0.455, 0.326 |
-| linearity (%) | 1.09 | 1.06 | 2.12 | 1.98 |
-
-I_sum here includes vtoi_prop's quiescent current, which fell by 3.6 µA with its own change. g_mi is 2 to 3% lower because the longer sinks have less channel-length modulation.
-
-What remains is M17's own noise (31 pA/√Hz at isum at 1 MHz, 70% of it thermal) and M14 (16 pA/√Hz). Both are multiplied by the output ratio, so the next gain lies in a smaller ratio with more current in the unit, or in source degeneration of the sinks where vint = 0.4 V leaves room.
-
-## Four units of current in the reference (tried, reverted)
-
-This change halved M17's and M14's noise at isum and kept every DC figure, but the temperature bench could not finish with it (see the end of this section), so the cell is back at one unit. The figures below let the change be put back once that bench is fixed.
-
-M17's drain current noise reaches isum multiplied by the output ratio (7 + band), and so does M14's. In the noise bench at tt (band 6, vint 0.835 V, schematic) M17 put 30.6 pA/√Hz into isum at 1 MHz and 37.1 pA/√Hz at 10 MHz, and M14 15.4 and 20.9 pA/√Hz. About two thirds of M17's part at 1 MHz is channel noise and one third flicker.
-
-We first looked at source degeneration of M16 to M18 and found no room for it. At vint = 0.4 V the drain of M17 sits at 0.4 V, and its saturation voltage is 0.25 V at tt 27 C, 0.29 V at ss 125 C (1.71 V) and 0.22 V at ff −40 C (1.89 V), so it keeps only 0.11 to 0.18 V. At ss 125 C a source resistor could drop about 0.08 V, which is about 6 kΩ at 12 µA and a g_m · R_S of about 0.45. That cuts M17's channel noise by only about 30% in power once the resistor's own 4kT/R_S is counted. A sink that carries a given current with a given headroom cannot be much quieter than a resistor across that headroom, so degeneration cannot give a factor of 2 here. Degeneration of M14 and its output copies has the same problem at the other end. At vint = 1.3 V the amplifier pulls M14's gate down to 0.29 V at tt 27 C and to 0.13 V at ss −40 C (1.71 V), so a source resistor has almost no room there. The figures of this paragraph are from an operating-point deck of one band 6 path, wired as in vtoi_int_dc and kept outside the repository.
-
-What is left is a smaller output ratio. We made M14 and M15 four units wide (W = 24 µm, nf = 4), M17 and M18 four copies of M16 (W = 24 µm, L = 4 µm, nf = 4), and R1 a quarter of its old value (L = 31.65 µm, about 15.5 kΩ). The output units stayed as they are, so each carries a quarter of M14, and g_mi and the quiescent tail current do not change. M14 then carries 4 · iq + (vint − vmid)/R1 and g_mi = (7 + band)/(4 · R1). M17 and M14 run at four times the current and the same overdrive, so their noise currents double while the ratio falls by four, and their part at isum halves. Their saturation and gate voltages stay where they were, so the low end at vint = 0.4 V is unchanged. At vint = 0.4 V and 125 C, force follows vint within 1 mV at ss (1.71 V) and stands 19 mV above it at tt and 103 mV above it at ff (1.89 V), with the old cell and the new alike. M16 stays at one unit, because it takes iq from band_dac.
-
-The change costs three more iq on each side of R1. That is 93 µA at tt (0.17 mW at 1.8 V), 75 µA at ss 125 C and 113 µA at ff −40 C (0.21 mW at 1.89 V), on top of a tail path that is already above its budget. The larger sink gates also lower the sink gate filter's corner from about 80 kHz to about 70 kHz.
-
-| Noise at isum, tt, band 6 (pA/√Hz, noise bench, schematic) | Before, 1 MHz | After, 1 MHz | Before, 10 MHz | After, 10 MHz |
-|---|---|---|---|---|
-| M17 | 30.6 | 15.0 | 37.1 | 12.6 |
-| M14 | 15.4 | 7.6 | 20.9 | 7.1 |
-| R1 | 6.7 | 3.3 | 8.9 | 3.0 |
-| vtoi_int, whole block | 37.2 | 21.0 | 50.1 | 17.4 |
-| tail path, all blocks | 51.7 | 41.7 | 55.1 | 28.8 |
-
-At 10 MHz the gain is larger than a factor of 2, because the C1 current that M14 passes on to the outputs is divided by four as well, and most of the peaking that it gave near 10 MHz goes with it. The amplifiers' mirror devices M8 and M9 fall from 12.7 to 4.0 pA/√Hz at 10 MHz for the same reason.
-
-| vtoi_int_dc (schematic) | tt before | tt after | ss before | ss after | ff before | ff after |
-|---|---|---|---|---|---|---|
-| I_sum at band 0, band 15 (µA) | 179.0, 617.4 | 179.0, 617.4 | 111.9, 458.0 | 112.0, 458.5 | 247.5, 785.5 | 247.2, 784.6 |
-| g_mi at band 0, band 15 (µA/V) | 116.8, 366.1 | 116.8, 366.2 | 98.1, 307.7 | 98.2, 308.0 | 139.0, 435.9 | 139.0, 435.9 |
-| g_mi · 0.45 V / I_sum, band 0, band 15 | 0.294, 0.267 | 0.294, 0.267 | 0.395, 0.302 | 0.395, 0.302 | 0.253, 0.250 | 0.253, 0.250 |
-| span over the band step, band 0, band 15 | 3.67, 11.52 | 3.67, 11.53 | 4.09, 12.85 | 4.10, 12.86 | 3.52, 11.05 | 3.52, 11.06 |
-| linearity, band 15 (%) | 1.06 | 1.06 | 4.17 | 4.20 | 0.47 | 0.47 |
-
-The C1 current that M14 passes on to the outputs is divided by four too, so the zero that C1 puts into the converter's response moves from about 3 MHz to about 13 MHz, and the share of the integral pump's current that reaches the tail at once falls to 0.07 at band 0 and 0.22 at band 15. vtoi_int_settle (row vtoi_int_quiet, schematic) reads 1.7 × 10⁻⁵ mV at tt, 1.5 × 10⁻⁵ mV at ss and 1.8 × 10⁻⁵ mV at ff, against 4.9 × 10⁻⁶, 2.7 × 10⁻⁶ and 5.5 × 10⁻⁶ mV before (last CI run). The larger part comes from forcemid, as before. The Tian probe margins in the table above are from the one-unit cell and were not rerun. In the one-path deck, a 5 mV step on vint with a 1 ns edge overshoots force by 1% to 21% with the old cell (tt, ss and ff at −40 C and 125 C) and not at all with the new one, and the tail current settles to 2% in 14 to 82 ns instead of 100 to 181 ns, because the C1 spike on it is a quarter as large.
-
-**Forcemid rings with the wider M15.** A 1 µA step into forcemid (a copy of the cell with force and forcemid brought out, in the one-path deck, vint = 0.85 V) rings near 120 MHz, and the first swing back reaches 19% to 25% of the first peak at tt, ss and ff (−40 C and 125 C). The one-unit cell gives none on forcemid but 1% to 23% on force for the same step into force, where the four-unit cell gives none. The likely cause is M15's gate, which is four times larger and loads gatemid through R3, so the pole that the two form sits four times lower. vtoi_int_settle does not see it, because the ringing dies within about 30 ns.
-
-R3 at L = 16 µm (about 8 kΩ, still above M15's 1/gm of 6.7 kΩ at ss, 125 C, vint = 1.3 V) removes the ringing at every corner and at vint = 0.4, 0.85 and 1.3 V, and vtoi_int_settle then reads 1.6 × 10⁻⁵, 1.4 × 10⁻⁵ and 1.7 × 10⁻⁵ mV at tt, ss and ff. R3 at L = 20 µm still left a small second swing. But with R3 at L = 16 µm the temperature bench stopped at ss ("the ring does not speed up with vint"). Its search probed vint = 0.8385 and 0.8392 V at −40 C, 1.89 V, band 7, and the second gave a period 0.39 ps longer instead of the 0.27 ps shorter that the slope asks for. Each tuning run measures the period over four cycles of clk (rising edges 2 to 6, from 12 ns on) after a start from the DC point, and the two halves of one run differ by up to 2.9 ps with either R3, so the search's steps of under 1 mV sit below the run's resolution. R3 carries no DC current, and the run with R3 at 19 kΩ gave margins of 0.1819, 0.0654 and 0.1172 V at ss (0.1796, 0.0635 and 0.1152 V with the one-unit cell in the last CI run) and 0.2548, 0.2972 and 0.3454 V at tt (0.2546, 0.2972 and 0.3452 V). At ff, however, the same stop came with R3 at 19 kΩ. The search probed vint = 0.8399 and 0.8401 V (−40 C, 1.89 V, band 2 at ff), only 0.2 mV apart, and read 650.079 and 650.068 MHz. Over all tuning runs of a corner, the two halves of a run differ by a median of 36 to 40 ppm and a 90th percentile of 197 to 300 ppm with the four-unit cell, against 33 to 39 ppm and 200 to 229 ppm with the one-unit cell in the last CI run, so the cell does not make the runs noticeably noisier. In the last CI run the one-unit cell's refinements at the same ff case were 0.8 mV apart (0.8379 and 0.8387 V) and happened to read in order. The holdover bench at ss, 125 C, ran through with the four-unit cell (R3 at 19 kΩ): holdover_stretch 4.32 ppm/µs, holdover_plain 18.93 ppm/µs and at most 6.19 ppm/µs over the eight mismatch samples, against 4.32, 18.95 and 6.17 ppm/µs in the last CI run. Since the temperature row would stay unmeasured at ff, we reverted the cell. The change can go back with R3 at about 8 kΩ once the temperature bench's vint search stops refining below its resolution or measures the period over more cycles.
-
-The temperature bench now skips a refinement within 5 mV of a point already run. With it, the four-unit
-cell with R3 at about 8 kΩ (the schematic of that attempt, on the present main) gives temperature_hold
-margins of 0.2548 to 0.3453 V at tt, 0.0654 to 0.1819 V at ss and 0.1115 to 0.2695 V at ff, and
-vtoi_int_settle reads 1.6 × 10⁻⁵, 1.4 × 10⁻⁵ and 1.7 × 10⁻⁵ mV (`signoff sim` at each corner,
-schematic). What stops it now is the model. The model bench at tt refuses the converter's fit
-("a converter does not fit a zero and a resonant pair"), because with a quarter of the C1 current at
-the outputs the transfer up to 10 MHz no longer rises to a peak, and the linear start of the fit comes
-out with a zero in the right half plane. The fit must let the zero and the pair move beyond the fitted
-band before the cell can go in, and the loop bench has not been run with it. The cell therefore stays
-at one unit.
-
-The first cut had R1 at exactly a quarter of the old length (L = 32.5 µm). It gave 2.4% less span from vint = 0.4 to 1.3 V at tt in the one-path deck, because the resistor's heads do not shrink with its body. L = 31.65 µm brings the span back within 0.1% (vtoi_int_dc at tt, bands 0 and 15).
-
-## Amplifier oscillation with the long sinks
-
-Before the Miller compensation, the kick run of the noise bench showed the amplifiers oscillating at about 39 MHz (tt, band 6 and 7, R1 at L = 150 µm). The cycle mean of force grew from 0.044 to 0.99 mV peak to peak over 330 ns with the first sinks, and from 0.096 to 6.84 mV with the long, filtered sinks, which take away some damping of force. With the compensation the block is quiet with either. vtoi_int_settle gives a force swing of 4.9 × 10⁻⁶ mV at tt with the long, filtered sinks against 2.4 × 10⁻⁶ mV without them, and 2.7 × 10⁻⁶ mV at ss and 5.5 × 10⁻⁶ mV at ff.
-
-**Force loops oscillate.** In the whole transistor loop the force and forcemid nodes oscillated at 30 to 35 MHz and grew to about 0.8 V peak to peak within 1 µs, even with the PFD off, and the ring period swung by about ±7%. The amplifiers then had only C1 and C2 from their outputs to vdd. The force node pole sits at a few megahertz, while the amplifier and M14 together cross unity near 30 to 45 MHz, so the force loop had −37° to −51° of phase margin and the forcemid loop −8° to −11° at tt and ss (Tian probe as above). At ff the force loop alone had margin but forcemid did not. The DC benches and the 50 ns tuning runs could not see it because the swing grows from a seed of tens of microvolts. With the old cell the vtoi_int_settle bench reads 846 mV at tt, 775 mV at ss and 684 mV at ff. A 1 µs run of the tuning chain with the ring running (vp tied to vref, vint stepped 5 mV through 1 kΩ onto 20 pF, clk loaded with 30 fF, a deck kept outside the repository) shows the same thing at tt and band 6: force swings 772 mV peak to peak from 800 ns to 1 µs with the old cell and 8.7 µV with the new one. The new cell also gives 6.0 µV at tt, band 0, and 8.6 µV at ss, 1.71 V, 27 C, band 6. We moved C1 and C2 to a Miller connection with R2 and R3 in series, which needs no extra area, and the DC figures above and the temperature bench at tt (margins 0.258, 0.324 and 0.223 V) are unchanged. A plain Miller capacitor without R2 gave only about 25° at tt and still grew in a 1 µs block transient at ss 125 C. The holdover bench, whose hold slope at vint = vmid wandered with the old cell, was not rerun.
+**vtoi_int_quiet not measured at ss.** The first run at ss read 1.7 × 10⁻⁴ mV, which signoff takes for a figure printed without its prefix. The bench now lists swing_mv under as_printed in the configuration.
 
 ## Circuit fault
 
-The fault vtoi_int_comp_to_vdd (`tests/faults/vtoi_int_comp_to_vdd.patch`) puts the first compensation back into a copy of the cell: C1 from gate to vdd and C2 from gatemid to vdd, with R2 and R3 taken out. Row vtoi_int_quiet catches it at every corner. On patched copies of the schematic, vtoi_int_settle reads 980.0 mV at tt, 953.2 mV at ss and 999.5 mV at ff, where the cell reads 4.9 × 10⁻⁶, 2.7 × 10⁻⁶ and 5.5 × 10⁻⁶ mV (`signoff sim` at each corner, schematic). The force and forcemid swings both reach about 1 V.
+The fault vtoi_int_comp_to_vdd (`tests/faults/vtoi_int_comp_to_vdd.patch`) wires the hold capacitor C7 to force, the other end of R1, in place of holdmid. Force then carries 10 pF and both force loops keep ringing near the ends of vint. On patched copies of 344669b vtoi_int_settle reads 28.9 mV at tt, 6.9 mV at ss and 85.1 mV at ff (`signoff sim` at each corner, schematic).
 
-The row only sees a loop that oscillates, not one that has merely lost margin. We tried smaller slips on copies in the same way, and each left the swing below 1 mV at tt, ss and ff: C1 at a tenth (W = 2 µm), C1 left out, only one of C1 and C2 moved to vdd, the upper plate of C1, or of both capacitors, on vdd in place of force (so R2 and the capacitor go in series from gate to vdd), and C1, or both capacitors, wired straight to the gate without R2 and R3. The last of these came closest, with 0.19 mV at ss for C1 alone and 0.56 mV at ss for both.
+Every single slip of the compensation that we tried left the loops decaying at 0.85 V, which is why the bench also steps vint near 0.4 and 1.3 V. Moving either end of C1, C2, C3, C6, C7 or R20 to a supply, to force or to another internal node keeps a positive margin at 0.85 V in the Tian probe at tt, and the versions run through vtoi_int_settle at 0.85 V only (C1 on force, C2 and C3 on force, C1 to C3 left out, C6 on forcemid, R20 bypassed, C7 on xm, C6 and C7 swapped) stay below 1 mV at tt, ss and ff. C7 on force alone rings 0.08 mV at tt and 0.78 mV at ss at 0.85 V.
+
+## What the model bench needs
+
+blocks.py fits vtoi_int's AC transfer with a zero and a resonant pair up to 10 MHz. The new transfer has neither, and the linear start of the fit comes out with a negative zero term, so `signoff sim signoff/catwalk.toml model --corner tt` on 344669b stops with "a converter does not fit a zero and a resonant pair". The transfer is carried by one real pole (vtoi_int_pole_hz), which params.py already accepts, from the lag at 3 MHz as for vtoi_prop (values in the transfer table). blocks.py also books vtoi_int's share of the tail current as the drop to vint = 0 V. For the push-pull cell that drop is its full pull current, so vtoi_int_quiescent_a reads the pull range rather than a standing current, while the sum that the model uses stays right.
