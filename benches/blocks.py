@@ -370,10 +370,10 @@ def static_figures(tables, vdd):
     ac = tables["static_ac.txt"]
     figures.update(passives(ac["frequency"], ac["yp_re"], ac["yp_im"], ac["yi_im"]))
     figures["vtoi_prop_pole_hz"] = pole(ac["frequency"], ac["gp_re"], ac["gp_im"])
-    fit = resonant(ac["frequency"], tables["static_ac_int.txt"]["gi_re"], tables["static_ac_int.txt"]["gi_im"])
-    figures["vtoi_int_zero_hz"] = fit["zero_hz"]
-    figures["vtoi_int_resonance_hz"] = fit["resonance_hz"]
-    figures["vtoi_int_q"] = fit["q"]
+    fit = converter_fit(ac["frequency"], tables["static_ac_int.txt"]["gi_re"], tables["static_ac_int.txt"]["gi_im"])
+    for name in ("zero_hz", "resonance_hz", "q", "pole_hz"):
+        if name in fit:
+            figures[f"vtoi_int_{name}"] = fit[name]
 
     # vtoi_prop: slope at vref, and its share as the drop to vp - vref = PROPORTIONAL_OFF (band 5, vmid)
     sweep = tables["static_vp.txt"]["i(v.xchain.vsense)"]
@@ -411,21 +411,78 @@ def pole(frequency, real, imaginary, at=3e6):
     return min(at / numpy.tan(lag_at), 1e11)
 
 
-# vtoi_int peaks at 7.9 MHz at ss, 10 MHz at tt and 12.6 MHz at ff (model bench, schematic). Above
-# the peak the force amplifiers add lag that a second-order transfer can't follow, and at ss a fit
-# up to 12.6 MHz misses by 17 %. So the fit stops at 10 MHz, past the peak at ss and tt. At ff it
-# misses the peak, outside the band, by 8 %.
+# The fit stops at 10 MHz, four times the loop's bandwidth. The class-A vtoi_int peaked at 7.9 to
+# 12.6 MHz, and above its peak the force amplifiers added lag that no second-order form follows.
 FIT_TOP_HZ = 10e6
 FIT_TOLERANCE = 0.15
 
+# forms of the transfer from vint to the tail, richest first, and their parameters
+FORMS = {"zero and pair": ("gain", "zero", "natural", "quality"),
+         "pair": ("gain", "natural", "quality"),
+         "pole": ("gain", "pole")}
 
-def resonant(frequency, real, imaginary):
-    """g0, zero, resonance and Q of g0 (1 + s/w_z) / (1 + s/(Q w_n) + s^2/w_n^2), in A/V and Hz.
 
-    vtoi_int's Miller capacitors pass current through the reference unit, which every output unit
-    copies, so the transfer from vint to the tail rises through a zero and peaks at a resonance of
-    the force loop. The fit runs up to FIT_TOP_HZ and is refused where it misses any point in that
-    band by more than FIT_TOLERANCE of its magnitude."""
+def form_transfer(form, values, s):
+    named = dict(zip(FORMS[form], values))
+    if form == "pole":
+        return named["gain"] / (1 + s / named["pole"])
+    pair = 1 + s / (named["quality"] * named["natural"]) + (s / named["natural"]) ** 2
+    return named["gain"] * (1 + s / named.get("zero", numpy.inf)) / pair
+
+
+def linear_start(form, s, response):
+    """Start values from H (1 + c1 s + c2 s^2) = g0 + b s, linear in its coefficients, each point
+    weighted by 1/|H|; None with the coefficients where one is not positive."""
+    columns = {"zero and pair": [numpy.ones_like(s), s, -s * response, -s * s * response],
+               "pair": [numpy.ones_like(s), -s * response, -s * s * response],
+               "pole": [numpy.ones_like(s), -s * response]}[form]
+    weight = 1 / numpy.abs(response)
+    matrix = numpy.stack(columns, axis=1) * weight[:, None]
+    target = response * weight
+    solution, *_ = numpy.linalg.lstsq(numpy.concatenate([matrix.real, matrix.imag]),
+                                      numpy.concatenate([target.real, target.imag]), rcond=None)
+    if not numpy.all(solution > 0):
+        return None, solution
+    if form == "pole":
+        g0, c1 = solution
+        return numpy.array([g0, 1 / c1]), solution
+    if form == "pair":
+        g0, c1, c2 = solution
+        return numpy.array([g0, 1 / numpy.sqrt(c2), numpy.sqrt(c2) / c1]), solution
+    g0, b, c1, c2 = solution
+    return numpy.array([g0, g0 / b, 1 / numpy.sqrt(c2), numpy.sqrt(c2) / c1]), solution
+
+
+def physical(form, values):
+    """The reason a fitted form is not physical or lies outside what params.py takes, or None."""
+    named = dict(zip(FORMS[form], values))
+    if not all(value > 0 for value in values):
+        return "a value is not positive"
+    bounds = {"zero": "vtoi_int_zero_hz", "natural": "vtoi_int_resonance_hz", "quality": "vtoi_int_q",
+              "pole": "vtoi_int_pole_hz"}
+    for name, key in bounds.items():
+        if name not in named:
+            continue
+        value = named[name] / (1 if name == "quality" else 2 * numpy.pi)
+        _, low, high, _ = params.CONVERTER_DYNAMICS[key]
+        # a zero beyond the range is no zero at all
+        if name == "zero" and value > high:
+            continue
+        if not low <= value <= high:
+            return f"{name} {value:g} outside {low:g} to {high:g}"
+    return None
+
+
+def converter_fit(frequency, real, imaginary):
+    """vtoi_int's transfer from vint to the tail current, in the richest of three forms that fits:
+
+        g0 (1 + s/w_z) / (1 + s/(Q w_n) + s^2/w_n^2),   g0 / (1 + s/(Q w_n) + s^2/w_n^2),   g0 / (1 + s/w_p)
+
+    A form fits when its linear start and its refined values are positive, inside the ranges that
+    params.py takes, and within FIT_TOLERANCE of every point up to FIT_TOP_HZ. A zero or a pair may
+    lie beyond the fitted band. A sweep that no form fits is refused.
+
+    Returns form, gain_a_per_v and miss, with zero_hz, resonance_hz and q, or pole_hz, in Hz."""
     frequency = numpy.real(numpy.asarray(frequency, float))
     response = numpy.asarray(real, float) + 1j * numpy.asarray(imaginary, float)
     if frequency.ndim != 1 or response.shape != frequency.shape:
@@ -440,40 +497,42 @@ def resonant(frequency, real, imaginary):
         raise BlockError("a converter's AC sweep holds a zero or non-finite value")
     s = 2j * numpy.pi * frequency
 
-    # start: H (1 + c1 s + c2 s^2) = g0 + b s, linear in g0, b = g0/w_z, c1 = 1/(Q w_n) and
-    # c2 = 1/w_n^2, each point weighted by 1/|H|
-    weight = 1 / numpy.abs(response)
-    columns = numpy.stack([numpy.ones_like(s), s, -s * response, -s * s * response], axis=1) * weight[:, None]
-    target = response * weight
-    matrix = numpy.concatenate([columns.real, columns.imag])
-    vector = numpy.concatenate([target.real, target.imag])
-    (g0, b, c1, c2), *_ = numpy.linalg.lstsq(matrix, vector, rcond=None)
-    if not (g0 > 0 and b > 0 and c1 > 0 and c2 > 0):
-        raise BlockError(f"a converter does not fit a zero and a resonant pair "
-                         f"(g0 {g0:g}, g0/w_z {b:g}, 1/(Q w_n) {c1:g}, 1/w_n^2 {c2:g})")
-    start = numpy.array([g0, g0 / b, 1 / numpy.sqrt(c2), numpy.sqrt(c2) / c1])
+    reasons = []
+    for form in FORMS:
+        start, coefficients = linear_start(form, s, response)
+        if start is None:
+            reasons.append(f"{form}: does not fit (coefficients {', '.join(f'{value:.4g}' for value in coefficients)})")
+            continue
 
-    def transfer(values):
-        gain, zero, natural, quality = values
-        return gain * (1 + s / zero) / (1 + s / (quality * natural) + (s / natural) ** 2)
+        # refinement of the relative error, in factors of the linear start
+        def relative(factors):
+            error = (form_transfer(form, start * factors, s) - response) / numpy.abs(response)
+            return numpy.concatenate([error.real, error.imag])
 
-    # refinement of the relative error, in factors of the linear start
-    def relative(factors):
-        error = (transfer(start * factors) - response) / numpy.abs(response)
-        return numpy.concatenate([error.real, error.imag])
-
-    refined = scipy.optimize.least_squares(relative, numpy.ones(4), x_scale=numpy.full(4, 0.1), max_nfev=200)
-    gain, zero, natural, quality = start * refined.x
-    if not (gain > 0 and zero > 0 and natural > 0 and quality > 0):
-        raise BlockError(f"a converter's resonant fit is not physical (g0 {gain:g}, w_z {zero:g}, "
-                         f"w_n {natural:g}, Q {quality:g})")
-
-    miss = float(numpy.max(numpy.abs(transfer((gain, zero, natural, quality)) - response) / numpy.abs(response)))
-    if miss > FIT_TOLERANCE:
-        raise BlockError(f"a converter's resonant fit misses the sweep by {100 * miss:.1f} % "
-                         f"(at most {100 * FIT_TOLERANCE:.0f} %)")
-    return {"gain_a_per_v": float(gain), "zero_hz": float(min(zero / (2 * numpy.pi), params.NO_POLE_HZ)),
-            "resonance_hz": float(natural / (2 * numpy.pi)), "q": float(quality), "miss": miss}
+        refined = scipy.optimize.least_squares(relative, numpy.ones(len(start)), x_scale=numpy.full(len(start), 0.1),
+                                               max_nfev=200 * len(start))
+        values = start * refined.x
+        reason = physical(form, values)
+        if reason is not None:
+            reasons.append(f"{form}: not physical ({reason})")
+            continue
+        miss = float(numpy.max(numpy.abs(form_transfer(form, values, s) - response) / numpy.abs(response)))
+        if miss > FIT_TOLERANCE:
+            reasons.append(f"{form}: misses the sweep by {100 * miss:.1f} % (at most {100 * FIT_TOLERANCE:.0f} %)")
+            continue
+        named = dict(zip(FORMS[form], values))
+        fit = {"form": form, "gain_a_per_v": float(named["gain"]), "miss": miss}
+        if "zero" in named and named["zero"] / (2 * numpy.pi) < params.NO_POLE_HZ:
+            fit["zero_hz"] = float(named["zero"] / (2 * numpy.pi))
+        elif "zero" in named:
+            fit["form"] = "pair"
+        if "natural" in named:
+            fit["resonance_hz"] = float(named["natural"] / (2 * numpy.pi))
+            fit["q"] = float(named["quality"])
+        if "pole" in named:
+            fit["pole_hz"] = float(named["pole"] / (2 * numpy.pi))
+        return fit
+    raise BlockError("a converter's transfer fits no form: " + "; ".join(reasons))
 
 
 # R_P from the real part at the lowest frequency, C_P at the C_P pole's decade, C_I at 1 MHz

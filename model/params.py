@@ -44,8 +44,9 @@ RING_LISTS = {
 
 # Converter dynamics may be left out of a typed-in set. A missing pole makes vtoi_prop
 # instantaneous, and vtoi_int without its resonance follows vint at once through its zero alone.
-# A typed-in set may give vtoi_int one real pole instead (vtoi_int_pole_hz), which is run as a pair
-# with its second pole at FAR_POLE_HZ. blocks.py writes the zero, the resonance and Q.
+# vtoi_int may have one real pole instead (vtoi_int_pole_hz), which is run as a pair with its second
+# pole at FAR_POLE_HZ. blocks.py writes whichever form fits the measured transfer: a zero with the
+# resonance, the resonance alone, or one pole.
 CONVERTER_DYNAMICS = {
     "vtoi_prop_pole_hz": ("Hz", 1e5, 1e11, "vtoi_prop pole, vp to tail current, as one real pole"),
     "vtoi_int_pole_hz": ("Hz", 1e3, 1e11, "vtoi_int pole, vint to tail current, as one real pole"),

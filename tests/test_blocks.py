@@ -170,7 +170,7 @@ SWEEP = numpy.geomspace(1e5, 1e8, 31)
                                                       (3.6e6, 11.1e6, 0.85), (1.0e6, 3.0e6, 0.4), (5e6, 4e6, 2.5)])
 def test_resonant_fit_recovers_a_known_response(zero_hz, resonance_hz, q):
     response = resonant_response(SWEEP, 1.68e-4, zero_hz, resonance_hz, q)
-    fit = blocks.resonant(SWEEP, response.real, response.imag)
+    fit = blocks.converter_fit(SWEEP, response.real, response.imag)
     assert fit["gain_a_per_v"] == pytest.approx(1.68e-4, rel=0.01)
     assert fit["zero_hz"] == pytest.approx(zero_hz, rel=0.01)
     assert fit["resonance_hz"] == pytest.approx(resonance_hz, rel=0.01)
@@ -181,7 +181,7 @@ def test_resonant_fit_recovers_a_known_response(zero_hz, resonance_hz, q):
 def test_resonant_fit_ignores_points_above_its_top():
     # an extra pole at 60 MHz bends the sweep above the fitted band only
     response = resonant_response(SWEEP) / (1 + 1j * SWEEP / 60e6)
-    fit = blocks.resonant(SWEEP, response.real, response.imag)
+    fit = blocks.converter_fit(SWEEP, response.real, response.imag)
     assert fit["resonance_hz"] == pytest.approx(8.7e6, rel=0.1)
     assert fit["miss"] < blocks.FIT_TOLERANCE
     tight = SWEEP <= blocks.FIT_TOP_HZ * 1.0001
@@ -193,18 +193,18 @@ def test_resonant_fit_ignores_points_above_its_top():
 def test_resonant_fit_catches_a_swapped_sign_or_order():
     response = resonant_response(SWEEP)
     with pytest.raises(blocks.BlockError):
-        blocks.resonant(SWEEP, response.imag, response.real)
+        blocks.converter_fit(SWEEP, response.imag, response.real)
     with pytest.raises(blocks.BlockError):
-        blocks.resonant(SWEEP, -response.real, -response.imag)
+        blocks.converter_fit(SWEEP, -response.real, -response.imag)
 
     # a right-half-plane zero or a growing pair have the same magnitude and must not fit
     s = 1j * SWEEP / 8.7e6
     flipped = 2e-4 * (1 - 1j * SWEEP / 2.7e6) / (1 + s / 0.88 + s * s)
     with pytest.raises(blocks.BlockError):
-        blocks.resonant(SWEEP, flipped.real, flipped.imag)
+        blocks.converter_fit(SWEEP, flipped.real, flipped.imag)
     growing = 2e-4 * (1 + 1j * SWEEP / 2.7e6) / (1 - s / 0.88 + s * s)
     with pytest.raises(blocks.BlockError, match="not physical|does not fit|misses"):
-        blocks.resonant(SWEEP, growing.real, growing.imag)
+        blocks.converter_fit(SWEEP, growing.real, growing.imag)
 
 
 def test_resonant_fit_fails_a_band_off_by_two():
@@ -214,32 +214,79 @@ def test_resonant_fit_fails_a_band_off_by_two():
         inside = (SWEEP >= band[0]) & (SWEEP <= band[1])
         off[inside] *= 2
         with pytest.raises(blocks.BlockError, match="misses"):
-            blocks.resonant(SWEEP, off.real, off.imag)
+            blocks.converter_fit(SWEEP, off.real, off.imag)
 
     # the same above the fitted band changes nothing
     off = response.copy()
     off[SWEEP > 1.5 * blocks.FIT_TOP_HZ] *= 2
-    assert blocks.resonant(SWEEP, off.real, off.imag)["q"] == pytest.approx(0.88, rel=1e-3)
+    assert blocks.converter_fit(SWEEP, off.real, off.imag)["q"] == pytest.approx(0.88, rel=1e-3)
 
 
 def test_resonant_fit_refuses_garbled_sweeps():
     response = resonant_response(SWEEP)
     noisy = response * (1 + 0.4 * numpy.cos(numpy.arange(31)))
     with pytest.raises(blocks.BlockError, match="misses|does not fit|not physical"):
-        blocks.resonant(SWEEP, noisy.real, noisy.imag)
+        blocks.converter_fit(SWEEP, noisy.real, noisy.imag)
 
     broken = response.copy()
     broken[7] = numpy.nan
     with pytest.raises(blocks.BlockError, match="non-finite"):
-        blocks.resonant(SWEEP, broken.real, broken.imag)
+        blocks.converter_fit(SWEEP, broken.real, broken.imag)
     broken[7] = 0
     with pytest.raises(blocks.BlockError, match="non-finite"):
-        blocks.resonant(SWEEP, broken.real, broken.imag)
+        blocks.converter_fit(SWEEP, broken.real, broken.imag)
     with pytest.raises(blocks.BlockError, match="points"):
-        blocks.resonant(SWEEP[:5], response.real[:5], response.imag[:5])
+        blocks.converter_fit(SWEEP[:5], response.real[:5], response.imag[:5])
     with pytest.raises(blocks.BlockError, match="points"):
-        blocks.resonant(SWEEP[12:], response.real[12:], response.imag[12:])
+        blocks.converter_fit(SWEEP[12:], response.real[12:], response.imag[12:])
     with pytest.raises(blocks.BlockError, match="points"):
-        blocks.resonant(SWEEP, response.real[:30], response.imag[:30])
+        blocks.converter_fit(SWEEP, response.real[:30], response.imag[:30])
     with pytest.raises(blocks.BlockError, match="points"):
-        blocks.resonant(SWEEP[25:], response.real[25:], response.imag[25:])
+        blocks.converter_fit(SWEEP[25:], response.real[25:], response.imag[25:])
+
+
+def lowpass_response(frequency, gain=2.0e-4, resonance_hz=42e6, q=0.6, zero_hz=None):
+    s = 1j * numpy.asarray(frequency) / resonance_hz
+    zero = 1 if zero_hz is None else 1 + 1j * numpy.asarray(frequency) / zero_hz
+    return gain * zero / (1 + s / q + s * s)
+
+
+@pytest.mark.parametrize("resonance_hz, q", [(42e6, 0.59), (35e6, 0.68), (52e6, 0.53), (44.6e6, 0.46)])
+def test_flat_lowpass_fits_as_a_pair_beyond_the_band(resonance_hz, q):
+    response = lowpass_response(SWEEP, 1.99e-4, resonance_hz, q)
+    fit = blocks.converter_fit(SWEEP, response.real, response.imag)
+    assert fit["form"] == "pair" and "zero_hz" not in fit and "pole_hz" not in fit
+    assert fit["gain_a_per_v"] == pytest.approx(1.99e-4, rel=1e-3)
+    assert fit["resonance_hz"] == pytest.approx(resonance_hz, rel=0.02)
+    assert fit["q"] == pytest.approx(q, rel=0.02)
+    assert fit["miss"] < 1e-3
+
+
+@pytest.mark.parametrize("pole_hz", [20e6, 47e6])
+def test_single_pole_fits_as_a_pole(pole_hz):
+    response = 2.3e-4 / (1 + 1j * SWEEP / pole_hz)
+    fit = blocks.converter_fit(SWEEP, response.real, response.imag)
+    assert fit["form"] == "pole" and "resonance_hz" not in fit
+    assert fit["pole_hz"] == pytest.approx(pole_hz, rel=1e-3)
+    assert fit["gain_a_per_v"] == pytest.approx(2.3e-4, rel=1e-3)
+
+
+def test_zero_and_pair_still_take_the_richest_form():
+    response = resonant_response(SWEEP)
+    assert blocks.converter_fit(SWEEP, response.real, response.imag)["form"] == "zero and pair"
+
+
+def test_flat_lowpass_with_a_wrong_sign_or_a_right_half_plane_zero_is_refused():
+    response = lowpass_response(SWEEP)
+    with pytest.raises(blocks.BlockError, match="fits no form"):
+        blocks.converter_fit(SWEEP, -response.real, -response.imag)
+    with pytest.raises(blocks.BlockError, match="fits no form"):
+        blocks.converter_fit(SWEEP, response.real, -response.imag)
+    flipped = lowpass_response(SWEEP, zero_hz=-5e6)
+    with pytest.raises(blocks.BlockError, match="misses"):
+        blocks.converter_fit(SWEEP, flipped.real, flipped.imag)
+    # a lowpass that halves inside the band is no flat converter with a far pair
+    off = response.copy()
+    off[(SWEEP > 2e6) & (SWEEP < 5e6)] *= 0.5
+    with pytest.raises(blocks.BlockError, match="misses"):
+        blocks.converter_fit(SWEEP, off.real, off.imag)
