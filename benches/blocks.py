@@ -19,10 +19,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CHAIN = ROOT / "top/catwalk_chain.spice"
 
-# pump codes of the per-step fit, the step either side of vmid and vref, and vp at the floor
+# pump codes of the per-step fit, and the step either side of vmid and vref
 CODES = (4, 14, 31)
 GM_STEP = 0.04
-PROPORTIONAL_OFF = -0.8
+SHARES = "i(v.xchain.vsense) i(v.xchain.vsense_ip) i(v.xchain.vsense_ii)"
 
 # Ring table: one window a band at vmid, then the ends of the range through vp. vtoi_int filters
 # its input for tens of nanoseconds, so vint can't be stepped inside a short window.
@@ -58,6 +58,35 @@ def ports(text, name):
 @functools.cache
 def kit_cells():
     return subcircuits(KIT_CELLS.read_text())
+
+
+# vtoi_prop's and vtoi_int's outputs, each through its own sense source into isum
+SENSED = {"vtoi_prop": "ip", "vtoi_int": "ii"}
+
+
+def sensed_chain(text):
+    """catwalk_chain with a 0 V source between each converter's output and isum, so that
+    i(v.xchain.vsense_ip) and i(v.xchain.vsense_ii) read the current that each puts into the tail."""
+    match = re.search(r"(?ims)^\.subckt\s+catwalk_chain\b.*?^\.ends\b[^\n]*", text)
+    if match is None:
+        raise BlockError("the tuning chain has no subcircuit catwalk_chain")
+    lines, found = [], set()
+    for line in match[0].splitlines():
+        words = line.split()
+        cell = words[-1].lower() if words and words[0].lower().startswith("x") else None
+        if cell in SENSED:
+            if [word.lower() for word in words[1:-1]].count("isum") != 1:
+                raise BlockError(f"the tuning chain's {words[0]} does not meet isum exactly once")
+            node = f"isum_{SENSED[cell]}"
+            words = [node if word.lower() == "isum" else word for word in words]
+            lines += [" ".join(words), f"vsense_{SENSED[cell]} {node} isum 0"]
+            found.add(cell)
+        else:
+            lines.append(line)
+    missing = sorted(set(SENSED) - found)
+    if missing:
+        raise BlockError(f"the tuning chain has no {missing[0]}")
+    return "\n".join(lines) + "\n"
 
 
 def with_kit_cells(cells):
@@ -115,6 +144,7 @@ class Runner:
         self.netlist = with_kit_cells(netlist)
         self.vdd = vdd
         (self.folder / "blocks_cells.spice").write_text(self.netlist)
+        (self.folder / "blocks_chain.spice").write_text(sensed_chain(CHAIN.read_text()))
 
     def ports(self, name):
         return ports(self.netlist, name)
@@ -126,7 +156,7 @@ class Runner:
             f"* catwalk-spine model block bench {name}",
             self.header,
             ".include blocks_cells.spice",
-            f'.include "{CHAIN}"',
+            ".include blocks_chain.spice",
             f".param vdd={self.vdd}",
             body,
             ".option method=trap",
@@ -218,19 +248,16 @@ class Runner:
                     "let gi_re = real(i(v.xchain.vsense))", "let gi_im = imag(i(v.xchain.vsense))",
                     "wrdata static_ac_int.txt gi_re gi_im"]
         tables += ["static_ac.txt", "static_ac_int.txt"]
-        # tail current at vmid and a step either side, then at the converters' floor, for each band
+        # tail current and each converter's own share at vmid and a step either side, for each band
         for band in range(16):
             control += [f"alter vband{index} {v if (band >> index) & 1 else 0}" for index in range(4)]
             control += ["alter vvp 0", f"dc vint $vint_low_value $vint_high_value {GM_STEP}",
-                        f"wrdata static_tail_{band}.txt i(v.xchain.vsense)",
-                        f"alter vvp {PROPORTIONAL_OFF}", "alter vint 0", "op",
-                        f"wrdata static_floor_{band}.txt i(v.xchain.vsense)", "alter vint $vmid_value"]
-            tables += [f"static_tail_{band}.txt", f"static_floor_{band}.txt"]
+                        f"wrdata static_tail_{band}.txt {SHARES}"]
+            tables.append(f"static_tail_{band}.txt")
         control += [f"alter vband{index} {v if (5 >> index) & 1 else 0}" for index in range(4)]
         control += ["alter vint $vmid_value", f"dc vvp {-GM_STEP} {GM_STEP} {GM_STEP}",
-                    "wrdata static_vp.txt i(v.xchain.vsense)",
-                    f"alter vvp {PROPORTIONAL_OFF}", "op", "wrdata static_vp_off.txt i(v.xchain.vsense)"]
-        tables += ["static_vp.txt", "static_vp_off.txt"]
+                    f"wrdata static_vp.txt {SHARES}"]
+        tables.append("static_vp.txt")
         return self.run("static", "\n".join(chain + pumps), control, tables)
 
     # ring frequency against tail current
@@ -375,27 +402,40 @@ def static_figures(tables, vdd):
         if name in fit:
             figures[f"vtoi_int_{name}"] = fit[name]
 
-    # vtoi_prop: slope at vref, and its share as the drop to vp - vref = PROPORTIONAL_OFF (band 5, vmid)
-    sweep = tables["static_vp.txt"]["i(v.xchain.vsense)"]
-    if len(sweep) != 3:
-        raise BlockError(f"static_vp: {len(sweep)} points, 3 expected")
-    figures["vtoi_prop_gm_a_per_v"] = float(sweep[2] - sweep[0]) / (2 * GM_STEP)
-    figures["vtoi_prop_quiescent_a"] = float(sweep[1] - tables["static_vp_off.txt"]["i(v.xchain.vsense)"][0])
-
-    # Band DAC and vtoi_int. With vint at 0 V and vp well below vref both converters sit at their
-    # floor, which is booked to the band DAC, so the three shares add up to the measured tail current.
-    floor, middle, gain = [], [], []
-    for band in range(16):
-        current = tables[f"static_tail_{band}.txt"]["i(v.xchain.vsense)"]
-        if len(current) != 3:
-            raise BlockError(f"static_tail_{band}: {len(current)} points, 3 expected")
-        middle.append(float(current[1]))
-        gain.append(float(current[2] - current[0]) / (2 * GM_STEP))
-        floor.append(float(tables[f"static_floor_{band}.txt"]["i(v.xchain.vsense)"][0]))
-    figures["band_dac_a"] = floor
-    figures["vtoi_int_quiescent_a"] = [mid - low - figures["vtoi_prop_quiescent_a"] for mid, low in zip(middle, floor)]
-    figures["vtoi_int_gm_a_per_v"] = gain
+    figures.update(tail_shares(tables["static_vp.txt"], [tables[f"static_tail_{band}.txt"] for band in range(16)]))
     return figures
+
+
+def tail_shares(vp_sweep, band_sweeps):
+    """Converter gains and the three shares of the tail current, from three-point sweeps of vp
+    (band 5, vint at vmid) and of vint at each band (vp at vref)."""
+    TAIL, PROP, INT = SHARES.split()
+
+    # vtoi_prop: tail slope over vref +- GM_STEP and its own current at vref
+    sweep = three_points(vp_sweep, "static_vp")
+    figures = {"vtoi_prop_gm_a_per_v": float(sweep[TAIL][2] - sweep[TAIL][0]) / (2 * GM_STEP),
+               "vtoi_prop_quiescent_a": float(sweep[PROP][1])}
+
+    # Each converter's share is its own output current at vmid and vref. The band DAC is booked the
+    # rest, so the three shares add up to the measured tail current at every band.
+    figures["band_dac_a"], figures["vtoi_int_quiescent_a"], figures["vtoi_int_gm_a_per_v"] = [], [], []
+    for band, table in enumerate(band_sweeps):
+        sweep = three_points(table, f"static_tail_{band}")
+        tail, integral = float(sweep[TAIL][1]), float(sweep[INT][1])
+        figures["vtoi_int_quiescent_a"].append(integral)
+        figures["band_dac_a"].append(tail - integral - figures["vtoi_prop_quiescent_a"])
+        figures["vtoi_int_gm_a_per_v"].append(float(sweep[TAIL][2] - sweep[TAIL][0]) / (2 * GM_STEP))
+    return figures
+
+
+def three_points(table, name):
+    """A three-point sweep of the tail current and both converters' shares."""
+    for column in SHARES.split():
+        if column not in table:
+            raise BlockError(f"{name}: no column {column}")
+        if len(table[column]) != 3:
+            raise BlockError(f"{name}: {len(table[column])} points, 3 expected")
+    return table
 
 
 def pole(frequency, real, imaginary, at=3e6):

@@ -149,16 +149,13 @@ module catwalk_rnm_loop (
 
   // loop equations
 
+  // both converters push into isum and pull from it
   function automatic real integral_current(input real excess);
-    real current;
-    current = vtoi_int_quiescent_a[band_now] + excess;
-    return current > 0.0 ? current : 0.0;
+    return vtoi_int_quiescent_a[band_now] + excess;
   endfunction
 
   function automatic real proportional_current(input real excess);
-    real current;
-    current = vtoi_prop_quiescent_a + excess;
-    return current > 0.0 ? current : 0.0;
+    return vtoi_prop_quiescent_a + excess;
   endfunction
 
   // vtoi_int as g_mi (1 + s/w_z) / (1 + s/(Q w_n) + s^2/w_n^2): the output is z + (dz/dt)/w_z
@@ -295,8 +292,8 @@ module catwalk_rnm_loop (
     int_output_start = integral_output();
     start_hz = scale_in_use * ring_frequency(isum_a);
     gain = scale_in_use * ring_slope(isum_a);
-    prop_hz_per_a = proportional_current(proportional_excess) > 0.0 ? gain : 0.0;
-    int_hz_per_a = integral_current(integral_output()) > 0.0 ? gain : 0.0;
+    prop_hz_per_a = gain;
+    int_hz_per_a = gain;
   endtask
 
   function automatic real cycles_after(input real dt);

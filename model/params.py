@@ -12,7 +12,7 @@ SCALARS = {
     "vdd_v": ("V", 1.5, 2.1, "supply of the corner"),
     "vref_v": ("V", 0.3, 1.5, "proportional reference, where R_P and C_P return"),
     "vmid_v": ("V", 0.3, 1.5, "integral preset voltage"),
-    "vtoi_prop_quiescent_a": ("A", 0.0, 1e-3, "vtoi_prop output current with vp at vref"),
+    "vtoi_prop_quiescent_a": ("A", -1e-3, 1e-3, "vtoi_prop output current into isum with vp at vref"),
     "vtoi_prop_gm_a_per_v": ("A/V", 1e-6, 1e-2, "vtoi_prop transconductance g_mp at vref"),
     "cp_prop_up_a_per_lsb": ("A", 1e-7, 1e-4, "proportional pump UP current for each step of ip_code"),
     "cp_prop_dn_a_per_lsb": ("A", 1e-7, 1e-4, "proportional pump DN current for each step of ip_code"),
@@ -32,7 +32,7 @@ SCALARS = {
 # name: (unit, lowest, highest, meaning), one value for each band code
 BAND_LISTS = {
     "band_dac_a": ("A", 0.0, 5e-3, "band DAC output current into the ring's isum node"),
-    "vtoi_int_quiescent_a": ("A", 0.0, 2e-3, "vtoi_int output current with vint at vmid"),
+    "vtoi_int_quiescent_a": ("A", -2e-3, 2e-3, "vtoi_int output current into isum with vint at vmid"),
     "vtoi_int_gm_a_per_v": ("A/V", 1e-7, 1e-2, "vtoi_int transconductance g_mi at vmid"),
 }
 
@@ -210,10 +210,10 @@ def write_simulator_file(parameters, path):
 # loop figures from the parameters
 
 def isum(parameters, band, vint, vp_offset=0.0):
-    """Tail current at a band, integral node voltage and vp - vref."""
+    """Tail current at a band, integral node voltage and vp - vref. Both converters push and pull."""
     integral = parameters["vtoi_int_quiescent_a"][band] + parameters["vtoi_int_gm_a_per_v"][band] * (vint - parameters["vmid_v"])
     proportional = parameters["vtoi_prop_quiescent_a"] + parameters["vtoi_prop_gm_a_per_v"] * vp_offset
-    return parameters["band_dac_a"][band] + max(integral, 0.0) + max(proportional, 0.0)
+    return parameters["band_dac_a"][band] + integral + proportional
 
 
 def ring_frequency(parameters, current):

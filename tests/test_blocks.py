@@ -290,3 +290,58 @@ def test_flat_lowpass_with_a_wrong_sign_or_a_right_half_plane_zero_is_refused():
     off[(SWEEP > 2e6) & (SWEEP < 5e6)] *= 0.5
     with pytest.raises(blocks.BlockError, match="misses"):
         blocks.converter_fit(SWEEP, off.real, off.imag)
+
+
+def test_sensed_chain_puts_a_source_on_each_converter():
+    chain = (ROOT / "top/catwalk_chain.spice").read_text()
+    sensed = blocks.sensed_chain(chain)
+    lines = {line.split()[0].lower(): line.split() for line in sensed.splitlines() if line.strip() and not line.startswith(("*", "+", "."))}
+    assert lines["vsense_ip"][1:] == ["isum_ip", "isum", "0"]
+    assert lines["vsense_ii"][1:] == ["isum_ii", "isum", "0"]
+    assert "isum_ip" in lines["xvtoi_prop"] and "isum" not in lines["xvtoi_prop"]
+    assert "isum_ii" in lines["xvtoi_int"] and "isum" not in lines["xvtoi_int"]
+    assert "isum" in lines["xband_dac"] and lines["vsense"][1] == "isum"
+    assert sensed.lower().rstrip().endswith(".ends catwalk_chain")
+
+
+def test_sensed_chain_refuses_a_chain_it_cannot_sense():
+    chain = (ROOT / "top/catwalk_chain.spice").read_text()
+    with pytest.raises(blocks.BlockError, match="no subcircuit"):
+        blocks.sensed_chain(chain.replace("catwalk_chain", "other_chain"))
+    with pytest.raises(blocks.BlockError, match="no vtoi_int"):
+        blocks.sensed_chain("\n".join(line for line in chain.splitlines() if not line.startswith("xvtoi_int")))
+    with pytest.raises(blocks.BlockError, match="exactly once"):
+        blocks.sensed_chain(chain.replace("iq_vtp isum vtoi_prop", "isum isum vtoi_prop"))
+
+
+def shares_sweep(tail, prop, integral):
+    columns = blocks.SHARES.split()
+    return {"v-sweep": numpy.array([-0.04, 0.0, 0.04]), columns[0]: numpy.array(tail),
+            columns[1]: numpy.array(prop), columns[2]: numpy.array(integral)}
+
+
+def test_tail_shares_book_each_converter_its_own_current():
+    vp = shares_sweep([391e-6, 400e-6, 410e-6], [-8.9e-6, 0.2e-6, 9.4e-6], [3.9e-6, 3.9e-6, 3.9e-6])
+    bands = [shares_sweep([150e-6, 160e-6, 171e-6], [0.2e-6] * 3, [-2.5e-6, 2.0e-6, 7.0e-6]),
+             shares_sweep([590e-6, 606e-6, 620e-6], [0.2e-6] * 3, [-9e-6, 5.0e-6, 19e-6])]
+    figures = blocks.tail_shares(vp, bands)
+    assert figures["vtoi_prop_gm_a_per_v"] == pytest.approx(19e-6 / 0.08)
+    assert figures["vtoi_prop_quiescent_a"] == pytest.approx(0.2e-6)
+    assert figures["vtoi_int_quiescent_a"] == pytest.approx([2.0e-6, 5.0e-6])
+    assert figures["band_dac_a"] == pytest.approx([157.8e-6, 600.8e-6])
+    assert figures["vtoi_int_gm_a_per_v"] == pytest.approx([21e-6 / 0.08, 30e-6 / 0.08])
+    for band in range(2):
+        total = figures["band_dac_a"][band] + figures["vtoi_int_quiescent_a"][band] + figures["vtoi_prop_quiescent_a"]
+        assert total == pytest.approx(bands[band][blocks.SHARES.split()[0]][1])
+
+
+def test_tail_shares_refuse_a_short_or_missing_column():
+    good = shares_sweep([1e-4] * 3, [0.0] * 3, [0.0] * 3)
+    short = dict(good)
+    short[blocks.SHARES.split()[2]] = numpy.array([0.0, 0.0])
+    with pytest.raises(blocks.BlockError, match="2 points"):
+        blocks.tail_shares(good, [short])
+    missing = dict(good)
+    del missing[blocks.SHARES.split()[1]]
+    with pytest.raises(blocks.BlockError, match="no column"):
+        blocks.tail_shares(missing, [good])

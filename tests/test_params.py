@@ -185,3 +185,14 @@ def test_zero_optional_and_written_after_the_poles(good):
     good["vtoi_int_zero_hz"] = -2e6
     with pytest.raises(params.ParameterError, match="vtoi_int_zero_hz"):
         params.validate(good)
+
+
+def test_converters_push_and_pull_around_their_standing_current(good):
+    good["vtoi_int_quiescent_a"] = [-1e-6] * params.BANDS
+    good["vtoi_prop_quiescent_a"] = 0.5e-6
+    checked = params.validate(good)
+    base = checked["band_dac_a"][3] - 1e-6 + 0.5e-6
+    below = params.isum(checked, 3, checked["vmid_v"] - 0.4, -0.1)
+    expected = base - 0.4 * checked["vtoi_int_gm_a_per_v"][3] - 0.1 * checked["vtoi_prop_gm_a_per_v"]
+    assert below == pytest.approx(expected)
+    assert below < base
