@@ -19,9 +19,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CHAIN = ROOT / "top/catwalk_chain.spice"
 
-# pump codes of the per-step fit, and the step either side of vmid and vref
+# pump codes of the per-step fit, the step either side of vmid and vref, and vtoi_prop's
+# large-signal sweep of vp - vref
 CODES = (4, 14, 31)
 GM_STEP = 0.04
+CURVE_SPAN = 0.3
+CURVE_STEP = 0.02
 SHARES = "i(v.xchain.vsense) i(v.xchain.vsense_ip) i(v.xchain.vsense_ii)"
 
 # Ring table: one window a band at vmid, then the ends of the range through vp. vtoi_int filters
@@ -255,7 +258,7 @@ class Runner:
                         f"wrdata static_tail_{band}.txt {SHARES}"]
             tables.append(f"static_tail_{band}.txt")
         control += [f"alter vband{index} {v if (5 >> index) & 1 else 0}" for index in range(4)]
-        control += ["alter vint $vmid_value", f"dc vvp {-GM_STEP} {GM_STEP} {GM_STEP}",
+        control += ["alter vint $vmid_value", f"dc vvp {-CURVE_SPAN} {CURVE_SPAN + CURVE_STEP / 100} {CURVE_STEP}",
                     f"wrdata static_vp.txt {SHARES}"]
         tables.append("static_vp.txt")
         return self.run("static", "\n".join(chain + pumps), control, tables)
@@ -407,14 +410,19 @@ def static_figures(tables, vdd):
 
 
 def tail_shares(vp_sweep, band_sweeps):
-    """Converter gains and the three shares of the tail current, from three-point sweeps of vp
-    (band 5, vint at vmid) and of vint at each band (vp at vref)."""
+    """Converter gains, vtoi_prop's large-signal curve and the three shares of the tail current,
+    from a sweep of vp over vref +- CURVE_SPAN (band 5, vint at vmid) and three-point sweeps of vint
+    at each band (vp at vref)."""
     TAIL, PROP, INT = SHARES.split()
 
-    # vtoi_prop: tail slope over vref +- GM_STEP and its own current at vref
-    sweep = three_points(vp_sweep, "static_vp")
-    figures = {"vtoi_prop_gm_a_per_v": float(sweep[TAIL][2] - sweep[TAIL][0]) / (2 * GM_STEP),
-               "vtoi_prop_quiescent_a": float(sweep[PROP][1])}
+    # vtoi_prop: tail slope over vref +- GM_STEP, its own current at vref, and the tail's change
+    # over the whole sweep, which the model books to vtoi_prop
+    offsets, tail = proportional_sweep(vp_sweep)
+    at = {step: int(numpy.argmin(numpy.abs(offsets - step))) for step in (-GM_STEP, 0.0, GM_STEP)}
+    figures = {"vtoi_prop_gm_a_per_v": float(tail[at[GM_STEP]] - tail[at[-GM_STEP]]) / (2 * GM_STEP),
+               "vtoi_prop_quiescent_a": float(vp_sweep[PROP][at[0.0]]),
+               "vtoi_prop_curve_v": [float(offset) for offset in offsets],
+               "vtoi_prop_curve_a": [float(current - tail[at[0.0]]) for current in tail]}
 
     # Each converter's share is its own output current at vmid and vref. The band DAC is booked the
     # rest, so the three shares add up to the measured tail current at every band.
@@ -426,6 +434,23 @@ def tail_shares(vp_sweep, band_sweeps):
         figures["band_dac_a"].append(tail - integral - figures["vtoi_prop_quiescent_a"])
         figures["vtoi_int_gm_a_per_v"].append(float(sweep[TAIL][2] - sweep[TAIL][0]) / (2 * GM_STEP))
     return figures
+
+
+def proportional_sweep(table):
+    """vp - vref and the tail current of vtoi_prop's sweep, offsets rounded to the sweep's grid.
+    The grid must run over vref +- CURVE_SPAN and hold vref and vref +- GM_STEP."""
+    for column in ["v-sweep", *SHARES.split()]:
+        if column not in table:
+            raise BlockError(f"static_vp: no column {column}")
+    offsets = numpy.asarray(table["v-sweep"], float)
+    grid = numpy.round(offsets / CURVE_STEP) * CURVE_STEP
+    expected = numpy.arange(-CURVE_SPAN, CURVE_SPAN + CURVE_STEP / 2, CURVE_STEP)
+    if len(offsets) != len(expected) or numpy.max(numpy.abs(offsets - expected)) > 1e-6:
+        raise BlockError(f"static_vp: {len(offsets)} points that do not run from {-CURVE_SPAN:g} to {CURVE_SPAN:g} V "
+                         f"in steps of {CURVE_STEP:g} V")
+    if any(numpy.min(numpy.abs(grid - step)) > 1e-9 for step in (-GM_STEP, 0.0, GM_STEP)):
+        raise BlockError(f"static_vp: the sweep does not hold vref and vref +- {GM_STEP:g} V")
+    return numpy.round(grid, 9), numpy.asarray(table[SHARES.split()[0]], float)
 
 
 def three_points(table, name):

@@ -23,7 +23,13 @@ module catwalk_rnm_loop (
 
   localparam int BANDS = 16;
   localparam int RING_POINTS = 64;
+  localparam int CURVE_POINTS = 64;
   localparam real NEVER = 1.0e30;
+
+  // Where vtoi_prop's curve bends, the model linearises it at every event. Events at most
+  // CURVE_STEP_S apart keep that error small while vp is away from vref or pumped.
+  localparam real CURVE_STEP_S = 0.25e-9;
+  localparam real CURVE_QUIET_V = 0.02;
 
   // measured block figures, from +params=FILE
   real vdd_v, vref_v, vmid_v;
@@ -32,6 +38,10 @@ module catwalk_rnm_loop (
   real vtoi_int_gm_a_per_v [BANDS];
   real vtoi_prop_quiescent_a, vtoi_prop_gm_a_per_v;
   real vtoi_prop_pole_hz, vtoi_int_zero_hz, vtoi_int_resonance_hz, vtoi_int_q;
+  int  curve_points;
+  real vtoi_prop_curve_v [CURVE_POINTS];
+  real vtoi_prop_curve_a [CURVE_POINTS];
+  bit  curve_straight;
   real cp_prop_up_a_per_lsb, cp_prop_dn_a_per_lsb;
   real cp_int_up_a_per_lsb, cp_int_dn_a_per_lsb;
   real r_p_ohm, c_p_f, c_i_f, hold_leakage_a;
@@ -125,6 +135,12 @@ module catwalk_rnm_loop (
     vtoi_int_zero_hz = read_value(fd, "vtoi_int_zero_hz");
     vtoi_int_resonance_hz = read_value(fd, "vtoi_int_resonance_hz");
     vtoi_int_q = read_value(fd, "vtoi_int_q");
+    points = read_value(fd, "vtoi_prop_curve_points");
+    curve_points = int'(points);
+    if (curve_points < 2 || curve_points > CURVE_POINTS)
+      $fatal(1, "catwalk_rnm: %0d points on vtoi_prop's curve, 2 to %0d allowed", curve_points, CURVE_POINTS);
+    for (int m = 0; m < curve_points; m++) vtoi_prop_curve_v[m] = read_value(fd, $sformatf("vtoi_prop_curve_v[%0d]", m));
+    for (int m = 0; m < curve_points; m++) vtoi_prop_curve_a[m] = read_value(fd, $sformatf("vtoi_prop_curve_a[%0d]", m));
     cp_prop_up_a_per_lsb = read_value(fd, "cp_prop_up_a_per_lsb");
     cp_prop_dn_a_per_lsb = read_value(fd, "cp_prop_dn_a_per_lsb");
     cp_int_up_a_per_lsb = read_value(fd, "cp_int_up_a_per_lsb");
@@ -145,9 +161,37 @@ module catwalk_rnm_loop (
     for (int m = 0; m < ring_points; m++) ring_isum_a[m] = read_value(fd, $sformatf("ring_isum_a[%0d]", m));
     for (int m = 0; m < ring_points; m++) ring_frequency_hz[m] = read_value(fd, $sformatf("ring_frequency_hz[%0d]", m));
     $fclose(fd);
+    curve_straight = 1;
+    for (int m = 1; m < curve_points - 1; m++)
+      if (magnitude(curve_slope_at(m) - curve_slope_at(0)) > 1.0e-9 * magnitude(curve_slope_at(0))) curve_straight = 0;
   endtask
 
   // loop equations
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // vtoi_prop's curve, linear between points and along the end segments beyond them
+  function automatic real curve_slope_at(input int m);
+    return (vtoi_prop_curve_a[m + 1] - vtoi_prop_curve_a[m]) / (vtoi_prop_curve_v[m + 1] - vtoi_prop_curve_v[m]);
+  endfunction
+
+  function automatic int curve_segment(input real offset);
+    int m;
+    m = 0;
+    while (m < curve_points - 2 && offset > vtoi_prop_curve_v[m + 1]) m++;
+    return m;
+  endfunction
+
+  // The curve acts on vtoi_prop's lagged input, excess / g_mp, so the pole comes before the limit.
+  function automatic real curve_offset(input real excess);
+    return excess / vtoi_prop_gm_a_per_v;
+  endfunction
+
+  function automatic real curve_gain(input real excess);
+    return curve_slope_at(curve_segment(curve_offset(excess))) / vtoi_prop_gm_a_per_v;
+  endfunction
 
   // both converters push into isum and pull from it
   function automatic real integral_current(input real excess);
@@ -155,7 +199,9 @@ module catwalk_rnm_loop (
   endfunction
 
   function automatic real proportional_current(input real excess);
-    return vtoi_prop_quiescent_a + excess;
+    int m;
+    m = curve_segment(curve_offset(excess));
+    return vtoi_prop_quiescent_a + vtoi_prop_curve_a[m] + curve_slope_at(m) * (curve_offset(excess) - vtoi_prop_curve_v[m]);
   endfunction
 
   // vtoi_int as g_mi (1 + s/w_z) / (1 + s/(Q w_n) + s^2/w_n^2): the output is z + (dz/dt)/w_z
@@ -210,11 +256,12 @@ module catwalk_rnm_loop (
   // Between events, with the pump currents constant:
   //   vp - vref   = x_end + (x0 - x_end) exp(-t / tau),   x_end = I_pump R_P, tau = R_P C_P
   //   vint        = vint0 + ramp t,                       ramp = I_int / C_I
-  //   vtoi_prop's excess current lags g_m times vp - vref by one pole
+  //   vtoi_prop's excess current lags g_m times vp - vref by one pole, then passes its curve
   //   vtoi_int's z follows z''/w_n^2 + z'/(Q w_n) + z = g_m (vint - vmid), its output is z + z'/w_z
   //   f           = f0 + K (I_sum - I_sum0),              K the ring curve's slope at I_sum0
-  // The ring curve is linearised at each event, so the phase below is exact for a locally linear
-  // ring. Events come every few nanoseconds, which keeps the curvature error far below 1 fs.
+  // The ring curve and vtoi_prop's curve are linearised at each event, so the phase below is exact
+  // for a locally linear ring and converter. Events come every few nanoseconds, which keeps the
+  // ring's curvature error far below 1 fs. vtoi_prop's curve gets events of its own (CURVE_STEP_S).
   real tau_s, tau_prop_s;
   real x_end, x_span, prop_lag;
   real start_hz, prop_hz_per_a, int_hz_per_a;
@@ -292,7 +339,7 @@ module catwalk_rnm_loop (
     int_output_start = integral_output();
     start_hz = scale_in_use * ring_frequency(isum_a);
     gain = scale_in_use * ring_slope(isum_a);
-    prop_hz_per_a = gain;
+    prop_hz_per_a = gain * curve_gain(proportional_excess);
     int_hz_per_a = gain;
   endtask
 
@@ -455,6 +502,10 @@ module catwalk_rnm_loop (
     if (guard_en && up_armed_at < due) due = up_armed_at;
     if (guard_en && dn_armed_at < due) due = dn_armed_at;
     if (slip_fall_at < due) due = slip_fall_at;
+    if (!curve_straight && (x_end != 0.0 || magnitude(vp_offset) > CURVE_QUIET_V
+                            || magnitude(curve_offset(proportional_excess)) > CURVE_QUIET_V)
+        && now_s() + CURVE_STEP_S < due)
+      due = now_s() + CURVE_STEP_S;
     return due;
   endfunction
 

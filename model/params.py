@@ -42,6 +42,18 @@ RING_LISTS = {
     "ring_frequency_hz": ("Hz", 1e6, 1e10, "ring frequency at that current, ring_scale 1"),
 }
 
+# vtoi_prop's large-signal curve, which may be left out of a typed-in set: the tail current's change
+# against vp - vref, booked to vtoi_prop on top of its current at vref. Without it vtoi_prop is
+# linear at vtoi_prop_gm_a_per_v. The model runs the curve on vtoi_prop's lagged input.
+CURVE_LISTS = {
+    "vtoi_prop_curve_v": ("V", -1.0, 1.0, "vp - vref, rising, with a point at 0"),
+    "vtoi_prop_curve_a": ("A", -1e-3, 1e-3, "change of vtoi_prop's current from its value at vref"),
+}
+CURVE_POINTS_MAX = 64
+
+# The curve's slope either side of vref must match g_mp within this share.
+CURVE_GAIN_TOLERANCE = 0.2
+
 # Converter dynamics may be left out of a typed-in set. A missing pole makes vtoi_prop
 # instantaneous, and vtoi_int without its resonance follows vint at once through its zero alone.
 # vtoi_int may have one real pole instead (vtoi_int_pole_hz), which is run as a pair with its second
@@ -92,7 +104,7 @@ def validate(raw):
     """The checked parameter set as a new dict; raises ParameterError naming the first fault."""
     if not isinstance(raw, dict):
         raise ParameterError("the parameter file must hold one JSON object")
-    known = set(SCALARS) | set(CONVERTER_DYNAMICS) | set(BAND_LISTS) | set(RING_LISTS) | set(TEXTS)
+    known = set(SCALARS) | set(CONVERTER_DYNAMICS) | set(BAND_LISTS) | set(RING_LISTS) | set(CURVE_LISTS) | set(TEXTS)
     unknown = sorted(set(raw) - known)
     if unknown:
         raise ParameterError(f"unknown parameter {unknown[0]}")
@@ -124,6 +136,8 @@ def validate(raw):
         raise ParameterError("ring_isum_a must rise from point to point")
     if any(later <= earlier for earlier, later in zip(hertz, hertz[1:])):
         raise ParameterError("ring_frequency_hz must rise with ring_isum_a")
+    if any(name in raw for name in CURVE_LISTS):
+        checked.update(checked_curve(raw, checked["vtoi_prop_gm_a_per_v"]))
     if ("vtoi_int_resonance_hz" in checked) != ("vtoi_int_q" in checked):
         raise ParameterError("vtoi_int_resonance_hz and vtoi_int_q go together")
     if "vtoi_int_resonance_hz" in checked and "vtoi_int_pole_hz" in checked:
@@ -131,6 +145,35 @@ def validate(raw):
     if checked["guard_armed_s"] >= checked["guard_s"]:
         raise ParameterError("guard_armed_s must be shorter than guard_s")
     return checked
+
+
+def checked_curve(raw, g_mp):
+    """vtoi_prop's curve, checked: both lists, offsets rising through a point at 0 where the change
+    is 0, currents rising, and a slope either side of 0 within CURVE_GAIN_TOLERANCE of g_mp."""
+    missing = [name for name in CURVE_LISTS if name not in raw]
+    if missing:
+        raise ParameterError(f"{missing[0]} is missing, and the curve needs both lists")
+    curve = {name: _numbers(name, raw[name], None, low, high, unit) for name, (unit, low, high, _) in CURVE_LISTS.items()}
+    offsets, currents = curve["vtoi_prop_curve_v"], curve["vtoi_prop_curve_a"]
+    if len(offsets) != len(currents):
+        raise ParameterError(f"vtoi_prop_curve_v has {len(offsets)} values and vtoi_prop_curve_a {len(currents)}")
+    if not 3 <= len(offsets) <= CURVE_POINTS_MAX:
+        raise ParameterError(f"vtoi_prop's curve needs 3 to {CURVE_POINTS_MAX} points, not {len(offsets)}")
+    if any(later <= earlier for earlier, later in zip(offsets, offsets[1:])):
+        raise ParameterError("vtoi_prop_curve_v must rise from point to point")
+    if any(later <= earlier for earlier, later in zip(currents, currents[1:])):
+        raise ParameterError("vtoi_prop_curve_a must rise with vtoi_prop_curve_v")
+    if 0.0 not in offsets or currents[offsets.index(0.0)] != 0.0:
+        raise ParameterError("vtoi_prop's curve must pass through 0 A at 0 V")
+    middle = offsets.index(0.0)
+    if middle in (0, len(offsets) - 1):
+        raise ParameterError("vtoi_prop's curve must run both sides of vref")
+    for side in (middle - 1, middle + 1):
+        slope = currents[side] / offsets[side]
+        if abs(slope / g_mp - 1) > CURVE_GAIN_TOLERANCE:
+            raise ParameterError(f"vtoi_prop's curve has a slope of {slope * 1e6:.1f} uA/V at {offsets[side]:+g} V, "
+                                 f"against g_mp {g_mp * 1e6:.1f} uA/V")
+    return curve
 
 
 def load(path):
@@ -177,6 +220,12 @@ def simulator_lines(parameters):
     put("vtoi_int_zero_hz", zero_hz)
     put("vtoi_int_resonance_hz", resonance_hz)
     put("vtoi_int_q", q)
+    offsets, currents = proportional_curve(checked)
+    put("vtoi_prop_curve_points", len(offsets))
+    for index, value in enumerate(offsets):
+        put(f"vtoi_prop_curve_v[{index}]", value)
+    for index, value in enumerate(currents):
+        put(f"vtoi_prop_curve_a[{index}]", value)
     for name in ("cp_prop_up_a_per_lsb", "cp_prop_dn_a_per_lsb",
                  "cp_int_up_a_per_lsb", "cp_int_dn_a_per_lsb", "r_p_ohm", "c_p_f", "c_i_f", "hold_leakage_a",
                  "pfd_reset_delay_s", "divider_delay_s", "guard_s", "guard_armed_s", "slip_s"):
@@ -186,6 +235,23 @@ def simulator_lines(parameters):
         for index, value in enumerate(checked[name]):
             put(f"{name}[{index}]", value)
     return lines
+
+
+def proportional_curve(parameters):
+    """vtoi_prop's curve, or for a linear set a straight line at g_mp through +- 1 V."""
+    if "vtoi_prop_curve_v" in parameters:
+        return parameters["vtoi_prop_curve_v"], parameters["vtoi_prop_curve_a"]
+    g_mp = parameters["vtoi_prop_gm_a_per_v"]
+    return [-1.0, 0.0, 1.0], [-g_mp, 0.0, g_mp]
+
+
+def interpolate(points, values, at):
+    """Linear between table points and along the end segments beyond them."""
+    segment = 0
+    while segment < len(points) - 2 and at > points[segment + 1]:
+        segment += 1
+    slope = (values[segment + 1] - values[segment]) / (points[segment + 1] - points[segment])
+    return values[segment] + slope * (at - points[segment]), slope
 
 
 def vtoi_int_dynamics(parameters):
@@ -212,18 +278,14 @@ def write_simulator_file(parameters, path):
 def isum(parameters, band, vint, vp_offset=0.0):
     """Tail current at a band, integral node voltage and vp - vref. Both converters push and pull."""
     integral = parameters["vtoi_int_quiescent_a"][band] + parameters["vtoi_int_gm_a_per_v"][band] * (vint - parameters["vmid_v"])
-    proportional = parameters["vtoi_prop_quiescent_a"] + parameters["vtoi_prop_gm_a_per_v"] * vp_offset
+    proportional = parameters["vtoi_prop_quiescent_a"] + interpolate(*proportional_curve(parameters), vp_offset)[0]
     return parameters["band_dac_a"][band] + integral + proportional
 
 
 def ring_frequency(parameters, current):
     """Ring frequency at a tail current, linear between table points and beyond the ends."""
-    points, hertz = parameters["ring_isum_a"], parameters["ring_frequency_hz"]
-    segment = 0
-    while segment < len(points) - 2 and current > points[segment + 1]:
-        segment += 1
-    slope = (hertz[segment + 1] - hertz[segment]) / (points[segment + 1] - points[segment])
-    return max(hertz[segment] + slope * (current - points[segment]), 1e6), slope
+    hertz, slope = interpolate(parameters["ring_isum_a"], parameters["ring_frequency_hz"], current)
+    return max(hertz, 1e6), slope
 
 
 def vint_for(parameters, band, target_hz, scale=1.0):

@@ -1,3 +1,4 @@
+import json
 import math
 import pathlib
 import sys
@@ -8,6 +9,9 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
+import params  # noqa: E402
+
+CASE = ROOT / "tests/cases/model_first_cut_tt.json"
 
 
 def square(time, period, delay=0.0, high=1.8):
@@ -320,12 +324,17 @@ def shares_sweep(tail, prop, integral):
             columns[1]: numpy.array(prop), columns[2]: numpy.array(integral)}
 
 
+def vp_sweep(tail=lambda x: 400e-6 + 45e-6 * numpy.tanh(x / 0.2), prop=lambda x: 0.2e-6 + 45e-6 * numpy.tanh(x / 0.2)):
+    offsets = numpy.arange(-blocks.CURVE_SPAN, blocks.CURVE_SPAN + blocks.CURVE_STEP / 100, blocks.CURVE_STEP)
+    columns = blocks.SHARES.split()
+    return {"v-sweep": offsets, columns[0]: tail(offsets), columns[1]: prop(offsets), columns[2]: numpy.full_like(offsets, 3.9e-6)}
+
+
 def test_tail_shares_book_each_converter_its_own_current():
-    vp = shares_sweep([391e-6, 400e-6, 410e-6], [-8.9e-6, 0.2e-6, 9.4e-6], [3.9e-6, 3.9e-6, 3.9e-6])
     bands = [shares_sweep([150e-6, 160e-6, 171e-6], [0.2e-6] * 3, [-2.5e-6, 2.0e-6, 7.0e-6]),
              shares_sweep([590e-6, 606e-6, 620e-6], [0.2e-6] * 3, [-9e-6, 5.0e-6, 19e-6])]
-    figures = blocks.tail_shares(vp, bands)
-    assert figures["vtoi_prop_gm_a_per_v"] == pytest.approx(19e-6 / 0.08)
+    figures = blocks.tail_shares(vp_sweep(), bands)
+    assert figures["vtoi_prop_gm_a_per_v"] == pytest.approx(45e-6 * numpy.tanh(0.2) / 0.04, rel=1e-9)
     assert figures["vtoi_prop_quiescent_a"] == pytest.approx(0.2e-6)
     assert figures["vtoi_int_quiescent_a"] == pytest.approx([2.0e-6, 5.0e-6])
     assert figures["band_dac_a"] == pytest.approx([157.8e-6, 600.8e-6])
@@ -335,13 +344,46 @@ def test_tail_shares_book_each_converter_its_own_current():
         assert total == pytest.approx(bands[band][blocks.SHARES.split()[0]][1])
 
 
+def test_proportional_curve_is_the_tail_change_over_the_sweep():
+    figures = blocks.tail_shares(vp_sweep(), [])
+    offsets, currents = figures["vtoi_prop_curve_v"], figures["vtoi_prop_curve_a"]
+    assert len(offsets) == 31 and offsets[0] == pytest.approx(-0.3) and offsets[-1] == pytest.approx(0.3)
+    assert offsets[15] == 0.0 and currents[15] == 0.0
+    assert currents[0] == pytest.approx(-45e-6 * numpy.tanh(1.5)) and currents[-1] == pytest.approx(45e-6 * numpy.tanh(1.5))
+    # the tail, not the converter's own output, sets the curve
+    own = blocks.tail_shares(vp_sweep(prop=lambda x: 0.2e-6 + 2 * 45e-6 * numpy.tanh(x / 0.2)), [])
+    assert own["vtoi_prop_curve_a"] == pytest.approx(currents)
+    proportional = {name: value for name, value in figures.items() if name.startswith("vtoi_prop")}
+    checked = params.validate({**json.loads(CASE.read_text()), **proportional})
+    assert params.isum(checked, 0, checked["vmid_v"], 0.3) - params.isum(checked, 0, checked["vmid_v"]) == \
+        pytest.approx(45e-6 * numpy.tanh(1.5))
+
+
 def test_tail_shares_refuse_a_short_or_missing_column():
     good = shares_sweep([1e-4] * 3, [0.0] * 3, [0.0] * 3)
     short = dict(good)
     short[blocks.SHARES.split()[2]] = numpy.array([0.0, 0.0])
     with pytest.raises(blocks.BlockError, match="2 points"):
-        blocks.tail_shares(good, [short])
+        blocks.tail_shares(vp_sweep(), [short])
     missing = dict(good)
     del missing[blocks.SHARES.split()[1]]
     with pytest.raises(blocks.BlockError, match="no column"):
-        blocks.tail_shares(missing, [good])
+        blocks.tail_shares(vp_sweep(), [missing])
+    sweep = vp_sweep()
+    del sweep["v-sweep"]
+    with pytest.raises(blocks.BlockError, match="no column v-sweep"):
+        blocks.tail_shares(sweep, [])
+
+
+def test_proportional_sweep_refuses_a_wrong_grid():
+    sweep = vp_sweep()
+    shifted = {name: values[1:] for name, values in sweep.items()}
+    with pytest.raises(blocks.BlockError, match="do not run"):
+        blocks.tail_shares(shifted, [])
+    coarse = {name: values[::2] for name, values in sweep.items()}
+    with pytest.raises(blocks.BlockError, match="do not run"):
+        blocks.tail_shares(coarse, [])
+    moved = dict(sweep)
+    moved["v-sweep"] = sweep["v-sweep"] + 0.005
+    with pytest.raises(blocks.BlockError, match="do not run"):
+        blocks.tail_shares(moved, [])

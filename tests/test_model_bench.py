@@ -317,6 +317,86 @@ def test_resonant_converter_matches_a_fine_integration(tmp_path, case):
     assert numpy.ptp(edges - steady) > 100e-12
 
 
+@needs_icarus
+def test_limiting_proportional_path_matches_a_fine_integration(tmp_path):
+    # One UP pulse 15 ns long at full code drives vp well past vtoi_prop's linear range, and its
+    # current follows a tanh-shaped curve that limits at 45 uA. scipy integrates the same equations,
+    # and the next two divider edges must agree within 0.2 ps, the error of linearising the curve
+    # every CURVE_STEP_S. The same run on a straight curve lands nanoseconds away.
+    from scipy.integrate import solve_ivp
+
+    parameters = params.load(CASE)
+    g_p, limit = parameters["vtoi_prop_gm_a_per_v"], 45e-6
+    offsets = [round(-0.3 + 0.02 * k, 9) for k in range(31)]
+    curve = [limit * math.tanh(g_p * offset / limit) for offset in offsets]
+    parameters.update({"ring_isum_a": [100e-6, 800e-6], "ring_frequency_hz": [300e6, 1500e6],
+                       "hold_leakage_a": 0.0, "vtoi_prop_pole_hz": 40e6, "vtoi_int_pole_hz": 25e6,
+                       "vtoi_prop_curve_v": offsets, "vtoi_prop_curve_a": curve})
+    parameters.pop("vtoi_int_zero_hz", None)
+    band, vint0, n_div, ip_code, ii_code = 5, 0.80, 16, 31, 10
+    hertz = params.ring_frequency(parameters, params.isum(parameters, band, vint0))[0]
+    delay = parameters["divider_delay_s"]
+    first_divider = n_div / hertz + delay
+    reference = first_divider + n_div / hertz - 15e-9
+    runner = model_bench.build(tmp_path, "model_loop_tb", [model_bench.MODEL, model_bench.LOOP_BENCH], "icarus")
+
+    def model_edges(chosen, name):
+        params.write_simulator_file(chosen, tmp_path / f"{name}.txt")
+        times, errors, _ = model_bench.run(runner, tmp_path, name, [
+            f"+params={tmp_path / name}.txt", f"+band={band}", f"+ip_code={ip_code}", f"+ii_code={ii_code}",
+            f"+n_div={n_div}", f"+vint_start={vint0}", f"+first_ns={reference * 1e9:.9f}",
+            f"+enable_ns={(reference - 2e-9) * 1e9:.9f}", f"+stop_ns={(reference + 60e-9) * 1e9:.9f}"])
+        return times + errors
+
+    def nearest(edges, at):
+        return edges[numpy.argmin(numpy.abs(edges - at))]
+
+    p = parameters
+    slope = (1500e6 - 300e6) / 700e-6
+    up_p, dn_p = p["cp_prop_up_a_per_lsb"] * ip_code, p["cp_prop_dn_a_per_lsb"] * ip_code
+    up_i, dn_i = p["cp_int_up_a_per_lsb"] * ii_code, p["cp_int_dn_a_per_lsb"] * ii_code
+    g_i = p["vtoi_int_gm_a_per_v"][band]
+    tau_p, tau_i = 1 / (2 * math.pi * 40e6), 1 / (2 * math.pi * 25e6)
+
+    def derivative(up, dn):
+        def f(t, state):
+            x, y_p, vint, y_i, cycles = state
+            current = (p["band_dac_a"][band] + p["vtoi_int_quiescent_a"][band] + y_i + p["vtoi_prop_quiescent_a"]
+                       + params.interpolate(offsets, curve, y_p / g_p)[0])
+            return [(up * up_p - dn * dn_p - x / p["r_p_ohm"]) / p["c_p_f"], (g_p * x - y_p) / tau_p,
+                    (up * up_i - dn * dn_i) / p["c_i_f"], (g_i * (vint - p["vmid_v"]) - y_i) / tau_i,
+                    300e6 + slope * (current - 100e-6)]
+        return f
+
+    def crossing(target):
+        def event(t, state):
+            return state[4] - target
+        event.terminal = True
+        return event
+
+    options = {"rtol": 1e-12, "atol": 1e-18, "method": "DOP853"}
+    state = [0.0, 0.0, vint0, g_i * (vint0 - p["vmid_v"]), 0.0]
+    done = solve_ivp(derivative(0, 0), (0, reference), state, **options)
+    done = solve_ivp(derivative(1, 0), (reference, reference + 30e-9), done.y[:, -1], events=crossing(2 * n_div), **options)
+    count, state = done.t_events[0][0], done.y_events[0][0]
+    divider = count + delay
+    done = solve_ivp(derivative(1, 0), (count, divider), state, **options)
+    reset = divider + p["pfd_reset_delay_s"]
+    done = solve_ivp(derivative(1, 1), (divider, reset), done.y[:, -1], **options)
+    done = solve_ivp(derivative(0, 0), (reset, reference + PERIOD), done.y[:, -1], **options)
+    assert max(abs(value) for value in done.y[0]) > 0.2
+    done = solve_ivp(derivative(1, 0), (reference + PERIOD, reference + PERIOD + 30e-9), done.y[:, -1],
+                     events=crossing(3 * n_div), **options)
+    second = done.t_events[0][0] + delay
+
+    limited = model_edges(parameters, "limited")
+    assert nearest(limited, divider) == pytest.approx(divider, abs=0.2e-12)
+    assert nearest(limited, second) == pytest.approx(second, abs=0.2e-12)
+    straight = dict(parameters)
+    del straight["vtoi_prop_curve_v"], straight["vtoi_prop_curve_a"]
+    assert abs(nearest(model_edges(straight, "straight"), second) - second) > 1e-9
+
+
 # jitter by group and source
 
 def test_jitter_parts_print_each_group_and_source():

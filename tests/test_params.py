@@ -1,5 +1,6 @@
 import copy
 import json
+import math
 import pathlib
 import sys
 
@@ -196,3 +197,57 @@ def test_converters_push_and_pull_around_their_standing_current(good):
     expected = base - 0.4 * checked["vtoi_int_gm_a_per_v"][3] - 0.1 * checked["vtoi_prop_gm_a_per_v"]
     assert below == pytest.approx(expected)
     assert below < base
+
+
+def curve(good, limit=45e-6):
+    g_mp = good["vtoi_prop_gm_a_per_v"]
+    offsets = [round(-0.3 + 0.05 * k, 9) for k in range(13)]
+    return offsets, [limit * math.tanh(g_mp * offset / limit) for offset in offsets]
+
+
+def test_proportional_curve_is_used_and_extended(good):
+    offsets, currents = curve(good)
+    good["vtoi_prop_curve_v"], good["vtoi_prop_curve_a"] = offsets, currents
+    checked = params.validate(good)
+    at_vref = params.isum(checked, 4, checked["vmid_v"])
+    assert params.isum(checked, 4, checked["vmid_v"], 0.3) - at_vref == pytest.approx(currents[-1])
+    assert params.isum(checked, 4, checked["vmid_v"], -0.325) - at_vref == pytest.approx(
+        currents[0] - 0.5 * (currents[1] - currents[0]))
+    assert params.isum(checked, 4, checked["vmid_v"], 0.3) - at_vref < 0.3 * checked["vtoi_prop_gm_a_per_v"] * 0.8
+    lines = params.simulator_lines(checked)
+    assert "vtoi_prop_curve_points 1.300000000000e+01" in lines
+    assert lines.index(f"vtoi_prop_curve_v[0] {-0.3:.12e}") == lines.index("vtoi_prop_curve_points 1.300000000000e+01") + 1
+
+
+def test_linear_set_writes_a_straight_curve(good):
+    good.pop("vtoi_prop_curve_v", None)
+    good.pop("vtoi_prop_curve_a", None)
+    g_mp = good["vtoi_prop_gm_a_per_v"]
+    lines = params.simulator_lines(good)
+    assert "vtoi_prop_curve_points 3.000000000000e+00" in lines
+    assert f"vtoi_prop_curve_a[2] {g_mp:.12e}" in lines
+    assert params.isum(params.validate(good), 2, 0.85, -0.5) - params.isum(params.validate(good), 2, 0.85) == \
+        pytest.approx(-0.5 * g_mp)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda c: c.pop("vtoi_prop_curve_a"), "missing"),
+    (lambda c: c["vtoi_prop_curve_a"].pop(), "13 values"),
+    (lambda c: c["vtoi_prop_curve_v"].reverse(), "must rise from point"),
+    (lambda c: c["vtoi_prop_curve_a"].reverse(), "must rise with"),
+    (lambda c: c.update(vtoi_prop_curve_a=[2 * value for value in c["vtoi_prop_curve_a"]]), "slope"),
+    (lambda c: c.update(vtoi_prop_curve_a=[0.5 * value for value in c["vtoi_prop_curve_a"]]), "slope"),
+    (lambda c: c.update(vtoi_prop_curve_v=[value + 0.01 for value in c["vtoi_prop_curve_v"]]), "through 0 A at 0 V"),
+    (lambda c: c.update(vtoi_prop_curve_a=[value + 1e-6 for value in c["vtoi_prop_curve_a"]]), "through 0 A at 0 V"),
+    (lambda c: c.update(vtoi_prop_curve_v=c["vtoi_prop_curve_v"][:7], vtoi_prop_curve_a=c["vtoi_prop_curve_a"][:7]),
+     "both sides"),
+    (lambda c: c.update(vtoi_prop_curve_v=[0.0, 0.05], vtoi_prop_curve_a=[0.0, 1e-5]), "3 to 64"),
+    (lambda c: c["vtoi_prop_curve_a"].__setitem__(3, "x"), "not a number"),
+])
+def test_bad_proportional_curve_fails(good, change, message):
+    offsets, currents = curve(good)
+    given = {"vtoi_prop_curve_v": offsets, "vtoi_prop_curve_a": currents}
+    change(given)
+    good.update(given)
+    with pytest.raises(params.ParameterError, match=message):
+        params.validate(good)
