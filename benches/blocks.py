@@ -19,10 +19,13 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CHAIN = ROOT / "top/catwalk_chain.spice"
 
-# pump codes of the per-step fit, the step either side of vmid and vref, and vp at the floor
+# pump codes of the per-step fit, the step either side of vmid and vref, and vtoi_prop's
+# large-signal sweep of vp - vref
 CODES = (4, 14, 31)
 GM_STEP = 0.04
-PROPORTIONAL_OFF = -0.8
+CURVE_SPAN = 0.3
+CURVE_STEP = 0.02
+SHARES = "i(v.xchain.vsense) i(v.xchain.vsense_ip) i(v.xchain.vsense_ii)"
 
 # Ring table: one window a band at vmid, then the ends of the range through vp. vtoi_int filters
 # its input for tens of nanoseconds, so vint can't be stepped inside a short window.
@@ -58,6 +61,35 @@ def ports(text, name):
 @functools.cache
 def kit_cells():
     return subcircuits(KIT_CELLS.read_text())
+
+
+# vtoi_prop's and vtoi_int's outputs, each through its own sense source into isum
+SENSED = {"vtoi_prop": "ip", "vtoi_int": "ii"}
+
+
+def sensed_chain(text):
+    """catwalk_chain with a 0 V source between each converter's output and isum, so that
+    i(v.xchain.vsense_ip) and i(v.xchain.vsense_ii) read the current that each puts into the tail."""
+    match = re.search(r"(?ims)^\.subckt\s+catwalk_chain\b.*?^\.ends\b[^\n]*", text)
+    if match is None:
+        raise BlockError("the tuning chain has no subcircuit catwalk_chain")
+    lines, found = [], set()
+    for line in match[0].splitlines():
+        words = line.split()
+        cell = words[-1].lower() if words and words[0].lower().startswith("x") else None
+        if cell in SENSED:
+            if [word.lower() for word in words[1:-1]].count("isum") != 1:
+                raise BlockError(f"the tuning chain's {words[0]} does not meet isum exactly once")
+            node = f"isum_{SENSED[cell]}"
+            words = [node if word.lower() == "isum" else word for word in words]
+            lines += [" ".join(words), f"vsense_{SENSED[cell]} {node} isum 0"]
+            found.add(cell)
+        else:
+            lines.append(line)
+    missing = sorted(set(SENSED) - found)
+    if missing:
+        raise BlockError(f"the tuning chain has no {missing[0]}")
+    return "\n".join(lines) + "\n"
 
 
 def with_kit_cells(cells):
@@ -115,6 +147,7 @@ class Runner:
         self.netlist = with_kit_cells(netlist)
         self.vdd = vdd
         (self.folder / "blocks_cells.spice").write_text(self.netlist)
+        (self.folder / "blocks_chain.spice").write_text(sensed_chain(CHAIN.read_text()))
 
     def ports(self, name):
         return ports(self.netlist, name)
@@ -126,7 +159,7 @@ class Runner:
             f"* catwalk-spine model block bench {name}",
             self.header,
             ".include blocks_cells.spice",
-            f'.include "{CHAIN}"',
+            ".include blocks_chain.spice",
             f".param vdd={self.vdd}",
             body,
             ".option method=trap",
@@ -218,19 +251,16 @@ class Runner:
                     "let gi_re = real(i(v.xchain.vsense))", "let gi_im = imag(i(v.xchain.vsense))",
                     "wrdata static_ac_int.txt gi_re gi_im"]
         tables += ["static_ac.txt", "static_ac_int.txt"]
-        # tail current at vmid and a step either side, then at the converters' floor, for each band
+        # tail current and each converter's own share at vmid and a step either side, for each band
         for band in range(16):
             control += [f"alter vband{index} {v if (band >> index) & 1 else 0}" for index in range(4)]
             control += ["alter vvp 0", f"dc vint $vint_low_value $vint_high_value {GM_STEP}",
-                        f"wrdata static_tail_{band}.txt i(v.xchain.vsense)",
-                        f"alter vvp {PROPORTIONAL_OFF}", "alter vint 0", "op",
-                        f"wrdata static_floor_{band}.txt i(v.xchain.vsense)", "alter vint $vmid_value"]
-            tables += [f"static_tail_{band}.txt", f"static_floor_{band}.txt"]
+                        f"wrdata static_tail_{band}.txt {SHARES}"]
+            tables.append(f"static_tail_{band}.txt")
         control += [f"alter vband{index} {v if (5 >> index) & 1 else 0}" for index in range(4)]
-        control += ["alter vint $vmid_value", f"dc vvp {-GM_STEP} {GM_STEP} {GM_STEP}",
-                    "wrdata static_vp.txt i(v.xchain.vsense)",
-                    f"alter vvp {PROPORTIONAL_OFF}", "op", "wrdata static_vp_off.txt i(v.xchain.vsense)"]
-        tables += ["static_vp.txt", "static_vp_off.txt"]
+        control += ["alter vint $vmid_value", f"dc vvp {-CURVE_SPAN} {CURVE_SPAN + CURVE_STEP / 100} {CURVE_STEP}",
+                    f"wrdata static_vp.txt {SHARES}"]
+        tables.append("static_vp.txt")
         return self.run("static", "\n".join(chain + pumps), control, tables)
 
     # ring frequency against tail current
@@ -370,32 +400,67 @@ def static_figures(tables, vdd):
     ac = tables["static_ac.txt"]
     figures.update(passives(ac["frequency"], ac["yp_re"], ac["yp_im"], ac["yi_im"]))
     figures["vtoi_prop_pole_hz"] = pole(ac["frequency"], ac["gp_re"], ac["gp_im"])
-    fit = resonant(ac["frequency"], tables["static_ac_int.txt"]["gi_re"], tables["static_ac_int.txt"]["gi_im"])
-    figures["vtoi_int_zero_hz"] = fit["zero_hz"]
-    figures["vtoi_int_resonance_hz"] = fit["resonance_hz"]
-    figures["vtoi_int_q"] = fit["q"]
+    fit = converter_fit(ac["frequency"], tables["static_ac_int.txt"]["gi_re"], tables["static_ac_int.txt"]["gi_im"])
+    for name in ("zero_hz", "resonance_hz", "q", "pole_hz"):
+        if name in fit:
+            figures[f"vtoi_int_{name}"] = fit[name]
 
-    # vtoi_prop: slope at vref, and its share as the drop to vp - vref = PROPORTIONAL_OFF (band 5, vmid)
-    sweep = tables["static_vp.txt"]["i(v.xchain.vsense)"]
-    if len(sweep) != 3:
-        raise BlockError(f"static_vp: {len(sweep)} points, 3 expected")
-    figures["vtoi_prop_gm_a_per_v"] = float(sweep[2] - sweep[0]) / (2 * GM_STEP)
-    figures["vtoi_prop_quiescent_a"] = float(sweep[1] - tables["static_vp_off.txt"]["i(v.xchain.vsense)"][0])
-
-    # Band DAC and vtoi_int. With vint at 0 V and vp well below vref both converters sit at their
-    # floor, which is booked to the band DAC, so the three shares add up to the measured tail current.
-    floor, middle, gain = [], [], []
-    for band in range(16):
-        current = tables[f"static_tail_{band}.txt"]["i(v.xchain.vsense)"]
-        if len(current) != 3:
-            raise BlockError(f"static_tail_{band}: {len(current)} points, 3 expected")
-        middle.append(float(current[1]))
-        gain.append(float(current[2] - current[0]) / (2 * GM_STEP))
-        floor.append(float(tables[f"static_floor_{band}.txt"]["i(v.xchain.vsense)"][0]))
-    figures["band_dac_a"] = floor
-    figures["vtoi_int_quiescent_a"] = [mid - low - figures["vtoi_prop_quiescent_a"] for mid, low in zip(middle, floor)]
-    figures["vtoi_int_gm_a_per_v"] = gain
+    figures.update(tail_shares(tables["static_vp.txt"], [tables[f"static_tail_{band}.txt"] for band in range(16)]))
     return figures
+
+
+def tail_shares(vp_sweep, band_sweeps):
+    """Converter gains, vtoi_prop's large-signal curve and the three shares of the tail current,
+    from a sweep of vp over vref +- CURVE_SPAN (band 5, vint at vmid) and three-point sweeps of vint
+    at each band (vp at vref)."""
+    TAIL, PROP, INT = SHARES.split()
+
+    # vtoi_prop: tail slope over vref +- GM_STEP, its own current at vref, and the tail's change
+    # over the whole sweep, which the model books to vtoi_prop
+    offsets, tail = proportional_sweep(vp_sweep)
+    at = {step: int(numpy.argmin(numpy.abs(offsets - step))) for step in (-GM_STEP, 0.0, GM_STEP)}
+    figures = {"vtoi_prop_gm_a_per_v": float(tail[at[GM_STEP]] - tail[at[-GM_STEP]]) / (2 * GM_STEP),
+               "vtoi_prop_quiescent_a": float(vp_sweep[PROP][at[0.0]]),
+               "vtoi_prop_curve_v": [float(offset) for offset in offsets],
+               "vtoi_prop_curve_a": [float(current - tail[at[0.0]]) for current in tail]}
+
+    # Each converter's share is its own output current at vmid and vref. The band DAC is booked the
+    # rest, so the three shares add up to the measured tail current at every band.
+    figures["band_dac_a"], figures["vtoi_int_quiescent_a"], figures["vtoi_int_gm_a_per_v"] = [], [], []
+    for band, table in enumerate(band_sweeps):
+        sweep = three_points(table, f"static_tail_{band}")
+        tail, integral = float(sweep[TAIL][1]), float(sweep[INT][1])
+        figures["vtoi_int_quiescent_a"].append(integral)
+        figures["band_dac_a"].append(tail - integral - figures["vtoi_prop_quiescent_a"])
+        figures["vtoi_int_gm_a_per_v"].append(float(sweep[TAIL][2] - sweep[TAIL][0]) / (2 * GM_STEP))
+    return figures
+
+
+def proportional_sweep(table):
+    """vp - vref and the tail current of vtoi_prop's sweep, offsets rounded to the sweep's grid.
+    The grid must run over vref +- CURVE_SPAN and hold vref and vref +- GM_STEP."""
+    for column in ["v-sweep", *SHARES.split()]:
+        if column not in table:
+            raise BlockError(f"static_vp: no column {column}")
+    offsets = numpy.asarray(table["v-sweep"], float)
+    grid = numpy.round(offsets / CURVE_STEP) * CURVE_STEP
+    expected = numpy.arange(-CURVE_SPAN, CURVE_SPAN + CURVE_STEP / 2, CURVE_STEP)
+    if len(offsets) != len(expected) or numpy.max(numpy.abs(offsets - expected)) > 1e-6:
+        raise BlockError(f"static_vp: {len(offsets)} points that do not run from {-CURVE_SPAN:g} to {CURVE_SPAN:g} V "
+                         f"in steps of {CURVE_STEP:g} V")
+    if any(numpy.min(numpy.abs(grid - step)) > 1e-9 for step in (-GM_STEP, 0.0, GM_STEP)):
+        raise BlockError(f"static_vp: the sweep does not hold vref and vref +- {GM_STEP:g} V")
+    return numpy.round(grid, 9), numpy.asarray(table[SHARES.split()[0]], float)
+
+
+def three_points(table, name):
+    """A three-point sweep of the tail current and both converters' shares."""
+    for column in SHARES.split():
+        if column not in table:
+            raise BlockError(f"{name}: no column {column}")
+        if len(table[column]) != 3:
+            raise BlockError(f"{name}: {len(table[column])} points, 3 expected")
+    return table
 
 
 def pole(frequency, real, imaginary, at=3e6):
@@ -411,21 +476,78 @@ def pole(frequency, real, imaginary, at=3e6):
     return min(at / numpy.tan(lag_at), 1e11)
 
 
-# vtoi_int peaks at 7.9 MHz at ss, 10 MHz at tt and 12.6 MHz at ff (model bench, schematic). Above
-# the peak the force amplifiers add lag that a second-order transfer can't follow, and at ss a fit
-# up to 12.6 MHz misses by 17 %. So the fit stops at 10 MHz, past the peak at ss and tt. At ff it
-# misses the peak, outside the band, by 8 %.
+# The fit stops at 10 MHz, four times the loop's bandwidth. The class-A vtoi_int peaked at 7.9 to
+# 12.6 MHz, and above its peak the force amplifiers added lag that no second-order form follows.
 FIT_TOP_HZ = 10e6
 FIT_TOLERANCE = 0.15
 
+# forms of the transfer from vint to the tail, richest first, and their parameters
+FORMS = {"zero and pair": ("gain", "zero", "natural", "quality"),
+         "pair": ("gain", "natural", "quality"),
+         "pole": ("gain", "pole")}
 
-def resonant(frequency, real, imaginary):
-    """g0, zero, resonance and Q of g0 (1 + s/w_z) / (1 + s/(Q w_n) + s^2/w_n^2), in A/V and Hz.
 
-    vtoi_int's Miller capacitors pass current through the reference unit, which every output unit
-    copies, so the transfer from vint to the tail rises through a zero and peaks at a resonance of
-    the force loop. The fit runs up to FIT_TOP_HZ and is refused where it misses any point in that
-    band by more than FIT_TOLERANCE of its magnitude."""
+def form_transfer(form, values, s):
+    named = dict(zip(FORMS[form], values))
+    if form == "pole":
+        return named["gain"] / (1 + s / named["pole"])
+    pair = 1 + s / (named["quality"] * named["natural"]) + (s / named["natural"]) ** 2
+    return named["gain"] * (1 + s / named.get("zero", numpy.inf)) / pair
+
+
+def linear_start(form, s, response):
+    """Start values from H (1 + c1 s + c2 s^2) = g0 + b s, linear in its coefficients, each point
+    weighted by 1/|H|; None with the coefficients where one is not positive."""
+    columns = {"zero and pair": [numpy.ones_like(s), s, -s * response, -s * s * response],
+               "pair": [numpy.ones_like(s), -s * response, -s * s * response],
+               "pole": [numpy.ones_like(s), -s * response]}[form]
+    weight = 1 / numpy.abs(response)
+    matrix = numpy.stack(columns, axis=1) * weight[:, None]
+    target = response * weight
+    solution, *_ = numpy.linalg.lstsq(numpy.concatenate([matrix.real, matrix.imag]),
+                                      numpy.concatenate([target.real, target.imag]), rcond=None)
+    if not numpy.all(solution > 0):
+        return None, solution
+    if form == "pole":
+        g0, c1 = solution
+        return numpy.array([g0, 1 / c1]), solution
+    if form == "pair":
+        g0, c1, c2 = solution
+        return numpy.array([g0, 1 / numpy.sqrt(c2), numpy.sqrt(c2) / c1]), solution
+    g0, b, c1, c2 = solution
+    return numpy.array([g0, g0 / b, 1 / numpy.sqrt(c2), numpy.sqrt(c2) / c1]), solution
+
+
+def physical(form, values):
+    """The reason a fitted form is not physical or lies outside what params.py takes, or None."""
+    named = dict(zip(FORMS[form], values))
+    if not all(value > 0 for value in values):
+        return "a value is not positive"
+    bounds = {"zero": "vtoi_int_zero_hz", "natural": "vtoi_int_resonance_hz", "quality": "vtoi_int_q",
+              "pole": "vtoi_int_pole_hz"}
+    for name, key in bounds.items():
+        if name not in named:
+            continue
+        value = named[name] / (1 if name == "quality" else 2 * numpy.pi)
+        _, low, high, _ = params.CONVERTER_DYNAMICS[key]
+        # a zero beyond the range is no zero at all
+        if name == "zero" and value > high:
+            continue
+        if not low <= value <= high:
+            return f"{name} {value:g} outside {low:g} to {high:g}"
+    return None
+
+
+def converter_fit(frequency, real, imaginary):
+    """vtoi_int's transfer from vint to the tail current, in the richest of three forms that fits:
+
+        g0 (1 + s/w_z) / (1 + s/(Q w_n) + s^2/w_n^2),   g0 / (1 + s/(Q w_n) + s^2/w_n^2),   g0 / (1 + s/w_p)
+
+    A form fits when its linear start and its refined values are positive, inside the ranges that
+    params.py takes, and within FIT_TOLERANCE of every point up to FIT_TOP_HZ. A zero or a pair may
+    lie beyond the fitted band. A sweep that no form fits is refused.
+
+    Returns form, gain_a_per_v and miss, with zero_hz, resonance_hz and q, or pole_hz, in Hz."""
     frequency = numpy.real(numpy.asarray(frequency, float))
     response = numpy.asarray(real, float) + 1j * numpy.asarray(imaginary, float)
     if frequency.ndim != 1 or response.shape != frequency.shape:
@@ -440,40 +562,42 @@ def resonant(frequency, real, imaginary):
         raise BlockError("a converter's AC sweep holds a zero or non-finite value")
     s = 2j * numpy.pi * frequency
 
-    # start: H (1 + c1 s + c2 s^2) = g0 + b s, linear in g0, b = g0/w_z, c1 = 1/(Q w_n) and
-    # c2 = 1/w_n^2, each point weighted by 1/|H|
-    weight = 1 / numpy.abs(response)
-    columns = numpy.stack([numpy.ones_like(s), s, -s * response, -s * s * response], axis=1) * weight[:, None]
-    target = response * weight
-    matrix = numpy.concatenate([columns.real, columns.imag])
-    vector = numpy.concatenate([target.real, target.imag])
-    (g0, b, c1, c2), *_ = numpy.linalg.lstsq(matrix, vector, rcond=None)
-    if not (g0 > 0 and b > 0 and c1 > 0 and c2 > 0):
-        raise BlockError(f"a converter does not fit a zero and a resonant pair "
-                         f"(g0 {g0:g}, g0/w_z {b:g}, 1/(Q w_n) {c1:g}, 1/w_n^2 {c2:g})")
-    start = numpy.array([g0, g0 / b, 1 / numpy.sqrt(c2), numpy.sqrt(c2) / c1])
+    reasons = []
+    for form in FORMS:
+        start, coefficients = linear_start(form, s, response)
+        if start is None:
+            reasons.append(f"{form}: does not fit (coefficients {', '.join(f'{value:.4g}' for value in coefficients)})")
+            continue
 
-    def transfer(values):
-        gain, zero, natural, quality = values
-        return gain * (1 + s / zero) / (1 + s / (quality * natural) + (s / natural) ** 2)
+        # refinement of the relative error, in factors of the linear start
+        def relative(factors):
+            error = (form_transfer(form, start * factors, s) - response) / numpy.abs(response)
+            return numpy.concatenate([error.real, error.imag])
 
-    # refinement of the relative error, in factors of the linear start
-    def relative(factors):
-        error = (transfer(start * factors) - response) / numpy.abs(response)
-        return numpy.concatenate([error.real, error.imag])
-
-    refined = scipy.optimize.least_squares(relative, numpy.ones(4), x_scale=numpy.full(4, 0.1), max_nfev=200)
-    gain, zero, natural, quality = start * refined.x
-    if not (gain > 0 and zero > 0 and natural > 0 and quality > 0):
-        raise BlockError(f"a converter's resonant fit is not physical (g0 {gain:g}, w_z {zero:g}, "
-                         f"w_n {natural:g}, Q {quality:g})")
-
-    miss = float(numpy.max(numpy.abs(transfer((gain, zero, natural, quality)) - response) / numpy.abs(response)))
-    if miss > FIT_TOLERANCE:
-        raise BlockError(f"a converter's resonant fit misses the sweep by {100 * miss:.1f} % "
-                         f"(at most {100 * FIT_TOLERANCE:.0f} %)")
-    return {"gain_a_per_v": float(gain), "zero_hz": float(min(zero / (2 * numpy.pi), params.NO_POLE_HZ)),
-            "resonance_hz": float(natural / (2 * numpy.pi)), "q": float(quality), "miss": miss}
+        refined = scipy.optimize.least_squares(relative, numpy.ones(len(start)), x_scale=numpy.full(len(start), 0.1),
+                                               max_nfev=200 * len(start))
+        values = start * refined.x
+        reason = physical(form, values)
+        if reason is not None:
+            reasons.append(f"{form}: not physical ({reason})")
+            continue
+        miss = float(numpy.max(numpy.abs(form_transfer(form, values, s) - response) / numpy.abs(response)))
+        if miss > FIT_TOLERANCE:
+            reasons.append(f"{form}: misses the sweep by {100 * miss:.1f} % (at most {100 * FIT_TOLERANCE:.0f} %)")
+            continue
+        named = dict(zip(FORMS[form], values))
+        fit = {"form": form, "gain_a_per_v": float(named["gain"]), "miss": miss}
+        if "zero" in named and named["zero"] / (2 * numpy.pi) < params.NO_POLE_HZ:
+            fit["zero_hz"] = float(named["zero"] / (2 * numpy.pi))
+        elif "zero" in named:
+            fit["form"] = "pair"
+        if "natural" in named:
+            fit["resonance_hz"] = float(named["natural"] / (2 * numpy.pi))
+            fit["q"] = float(named["quality"])
+        if "pole" in named:
+            fit["pole_hz"] = float(named["pole"] / (2 * numpy.pi))
+        return fit
+    raise BlockError("a converter's transfer fits no form: " + "; ".join(reasons))
 
 
 # R_P from the real part at the lowest frequency, C_P at the C_P pole's decade, C_I at 1 MHz

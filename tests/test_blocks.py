@@ -1,3 +1,4 @@
+import json
 import math
 import pathlib
 import sys
@@ -8,6 +9,9 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
+import params  # noqa: E402
+
+CASE = ROOT / "tests/cases/model_first_cut_tt.json"
 
 
 def square(time, period, delay=0.0, high=1.8):
@@ -170,7 +174,7 @@ SWEEP = numpy.geomspace(1e5, 1e8, 31)
                                                       (3.6e6, 11.1e6, 0.85), (1.0e6, 3.0e6, 0.4), (5e6, 4e6, 2.5)])
 def test_resonant_fit_recovers_a_known_response(zero_hz, resonance_hz, q):
     response = resonant_response(SWEEP, 1.68e-4, zero_hz, resonance_hz, q)
-    fit = blocks.resonant(SWEEP, response.real, response.imag)
+    fit = blocks.converter_fit(SWEEP, response.real, response.imag)
     assert fit["gain_a_per_v"] == pytest.approx(1.68e-4, rel=0.01)
     assert fit["zero_hz"] == pytest.approx(zero_hz, rel=0.01)
     assert fit["resonance_hz"] == pytest.approx(resonance_hz, rel=0.01)
@@ -181,7 +185,7 @@ def test_resonant_fit_recovers_a_known_response(zero_hz, resonance_hz, q):
 def test_resonant_fit_ignores_points_above_its_top():
     # an extra pole at 60 MHz bends the sweep above the fitted band only
     response = resonant_response(SWEEP) / (1 + 1j * SWEEP / 60e6)
-    fit = blocks.resonant(SWEEP, response.real, response.imag)
+    fit = blocks.converter_fit(SWEEP, response.real, response.imag)
     assert fit["resonance_hz"] == pytest.approx(8.7e6, rel=0.1)
     assert fit["miss"] < blocks.FIT_TOLERANCE
     tight = SWEEP <= blocks.FIT_TOP_HZ * 1.0001
@@ -193,18 +197,18 @@ def test_resonant_fit_ignores_points_above_its_top():
 def test_resonant_fit_catches_a_swapped_sign_or_order():
     response = resonant_response(SWEEP)
     with pytest.raises(blocks.BlockError):
-        blocks.resonant(SWEEP, response.imag, response.real)
+        blocks.converter_fit(SWEEP, response.imag, response.real)
     with pytest.raises(blocks.BlockError):
-        blocks.resonant(SWEEP, -response.real, -response.imag)
+        blocks.converter_fit(SWEEP, -response.real, -response.imag)
 
     # a right-half-plane zero or a growing pair have the same magnitude and must not fit
     s = 1j * SWEEP / 8.7e6
     flipped = 2e-4 * (1 - 1j * SWEEP / 2.7e6) / (1 + s / 0.88 + s * s)
     with pytest.raises(blocks.BlockError):
-        blocks.resonant(SWEEP, flipped.real, flipped.imag)
+        blocks.converter_fit(SWEEP, flipped.real, flipped.imag)
     growing = 2e-4 * (1 + 1j * SWEEP / 2.7e6) / (1 - s / 0.88 + s * s)
     with pytest.raises(blocks.BlockError, match="not physical|does not fit|misses"):
-        blocks.resonant(SWEEP, growing.real, growing.imag)
+        blocks.converter_fit(SWEEP, growing.real, growing.imag)
 
 
 def test_resonant_fit_fails_a_band_off_by_two():
@@ -214,32 +218,172 @@ def test_resonant_fit_fails_a_band_off_by_two():
         inside = (SWEEP >= band[0]) & (SWEEP <= band[1])
         off[inside] *= 2
         with pytest.raises(blocks.BlockError, match="misses"):
-            blocks.resonant(SWEEP, off.real, off.imag)
+            blocks.converter_fit(SWEEP, off.real, off.imag)
 
     # the same above the fitted band changes nothing
     off = response.copy()
     off[SWEEP > 1.5 * blocks.FIT_TOP_HZ] *= 2
-    assert blocks.resonant(SWEEP, off.real, off.imag)["q"] == pytest.approx(0.88, rel=1e-3)
+    assert blocks.converter_fit(SWEEP, off.real, off.imag)["q"] == pytest.approx(0.88, rel=1e-3)
 
 
 def test_resonant_fit_refuses_garbled_sweeps():
     response = resonant_response(SWEEP)
     noisy = response * (1 + 0.4 * numpy.cos(numpy.arange(31)))
     with pytest.raises(blocks.BlockError, match="misses|does not fit|not physical"):
-        blocks.resonant(SWEEP, noisy.real, noisy.imag)
+        blocks.converter_fit(SWEEP, noisy.real, noisy.imag)
 
     broken = response.copy()
     broken[7] = numpy.nan
     with pytest.raises(blocks.BlockError, match="non-finite"):
-        blocks.resonant(SWEEP, broken.real, broken.imag)
+        blocks.converter_fit(SWEEP, broken.real, broken.imag)
     broken[7] = 0
     with pytest.raises(blocks.BlockError, match="non-finite"):
-        blocks.resonant(SWEEP, broken.real, broken.imag)
+        blocks.converter_fit(SWEEP, broken.real, broken.imag)
     with pytest.raises(blocks.BlockError, match="points"):
-        blocks.resonant(SWEEP[:5], response.real[:5], response.imag[:5])
+        blocks.converter_fit(SWEEP[:5], response.real[:5], response.imag[:5])
     with pytest.raises(blocks.BlockError, match="points"):
-        blocks.resonant(SWEEP[12:], response.real[12:], response.imag[12:])
+        blocks.converter_fit(SWEEP[12:], response.real[12:], response.imag[12:])
     with pytest.raises(blocks.BlockError, match="points"):
-        blocks.resonant(SWEEP, response.real[:30], response.imag[:30])
+        blocks.converter_fit(SWEEP, response.real[:30], response.imag[:30])
     with pytest.raises(blocks.BlockError, match="points"):
-        blocks.resonant(SWEEP[25:], response.real[25:], response.imag[25:])
+        blocks.converter_fit(SWEEP[25:], response.real[25:], response.imag[25:])
+
+
+def lowpass_response(frequency, gain=2.0e-4, resonance_hz=42e6, q=0.6, zero_hz=None):
+    s = 1j * numpy.asarray(frequency) / resonance_hz
+    zero = 1 if zero_hz is None else 1 + 1j * numpy.asarray(frequency) / zero_hz
+    return gain * zero / (1 + s / q + s * s)
+
+
+@pytest.mark.parametrize("resonance_hz, q", [(42e6, 0.59), (35e6, 0.68), (52e6, 0.53), (44.6e6, 0.46)])
+def test_flat_lowpass_fits_as_a_pair_beyond_the_band(resonance_hz, q):
+    response = lowpass_response(SWEEP, 1.99e-4, resonance_hz, q)
+    fit = blocks.converter_fit(SWEEP, response.real, response.imag)
+    assert fit["form"] == "pair" and "zero_hz" not in fit and "pole_hz" not in fit
+    assert fit["gain_a_per_v"] == pytest.approx(1.99e-4, rel=1e-3)
+    assert fit["resonance_hz"] == pytest.approx(resonance_hz, rel=0.02)
+    assert fit["q"] == pytest.approx(q, rel=0.02)
+    assert fit["miss"] < 1e-3
+
+
+@pytest.mark.parametrize("pole_hz", [20e6, 47e6])
+def test_single_pole_fits_as_a_pole(pole_hz):
+    response = 2.3e-4 / (1 + 1j * SWEEP / pole_hz)
+    fit = blocks.converter_fit(SWEEP, response.real, response.imag)
+    assert fit["form"] == "pole" and "resonance_hz" not in fit
+    assert fit["pole_hz"] == pytest.approx(pole_hz, rel=1e-3)
+    assert fit["gain_a_per_v"] == pytest.approx(2.3e-4, rel=1e-3)
+
+
+def test_zero_and_pair_still_take_the_richest_form():
+    response = resonant_response(SWEEP)
+    assert blocks.converter_fit(SWEEP, response.real, response.imag)["form"] == "zero and pair"
+
+
+def test_flat_lowpass_with_a_wrong_sign_or_a_right_half_plane_zero_is_refused():
+    response = lowpass_response(SWEEP)
+    with pytest.raises(blocks.BlockError, match="fits no form"):
+        blocks.converter_fit(SWEEP, -response.real, -response.imag)
+    with pytest.raises(blocks.BlockError, match="fits no form"):
+        blocks.converter_fit(SWEEP, response.real, -response.imag)
+    flipped = lowpass_response(SWEEP, zero_hz=-5e6)
+    with pytest.raises(blocks.BlockError, match="misses"):
+        blocks.converter_fit(SWEEP, flipped.real, flipped.imag)
+    # a lowpass that halves inside the band is no flat converter with a far pair
+    off = response.copy()
+    off[(SWEEP > 2e6) & (SWEEP < 5e6)] *= 0.5
+    with pytest.raises(blocks.BlockError, match="misses"):
+        blocks.converter_fit(SWEEP, off.real, off.imag)
+
+
+def test_sensed_chain_puts_a_source_on_each_converter():
+    chain = (ROOT / "top/catwalk_chain.spice").read_text()
+    sensed = blocks.sensed_chain(chain)
+    lines = {line.split()[0].lower(): line.split() for line in sensed.splitlines() if line.strip() and not line.startswith(("*", "+", "."))}
+    assert lines["vsense_ip"][1:] == ["isum_ip", "isum", "0"]
+    assert lines["vsense_ii"][1:] == ["isum_ii", "isum", "0"]
+    assert "isum_ip" in lines["xvtoi_prop"] and "isum" not in lines["xvtoi_prop"]
+    assert "isum_ii" in lines["xvtoi_int"] and "isum" not in lines["xvtoi_int"]
+    assert "isum" in lines["xband_dac"] and lines["vsense"][1] == "isum"
+    assert sensed.lower().rstrip().endswith(".ends catwalk_chain")
+
+
+def test_sensed_chain_refuses_a_chain_it_cannot_sense():
+    chain = (ROOT / "top/catwalk_chain.spice").read_text()
+    with pytest.raises(blocks.BlockError, match="no subcircuit"):
+        blocks.sensed_chain(chain.replace("catwalk_chain", "other_chain"))
+    with pytest.raises(blocks.BlockError, match="no vtoi_int"):
+        blocks.sensed_chain("\n".join(line for line in chain.splitlines() if not line.startswith("xvtoi_int")))
+    with pytest.raises(blocks.BlockError, match="exactly once"):
+        blocks.sensed_chain(chain.replace("iq_vtp isum vtoi_prop", "isum isum vtoi_prop"))
+
+
+def shares_sweep(tail, prop, integral):
+    columns = blocks.SHARES.split()
+    return {"v-sweep": numpy.array([-0.04, 0.0, 0.04]), columns[0]: numpy.array(tail),
+            columns[1]: numpy.array(prop), columns[2]: numpy.array(integral)}
+
+
+def vp_sweep(tail=lambda x: 400e-6 + 45e-6 * numpy.tanh(x / 0.2), prop=lambda x: 0.2e-6 + 45e-6 * numpy.tanh(x / 0.2)):
+    offsets = numpy.arange(-blocks.CURVE_SPAN, blocks.CURVE_SPAN + blocks.CURVE_STEP / 100, blocks.CURVE_STEP)
+    columns = blocks.SHARES.split()
+    return {"v-sweep": offsets, columns[0]: tail(offsets), columns[1]: prop(offsets), columns[2]: numpy.full_like(offsets, 3.9e-6)}
+
+
+def test_tail_shares_book_each_converter_its_own_current():
+    bands = [shares_sweep([150e-6, 160e-6, 171e-6], [0.2e-6] * 3, [-2.5e-6, 2.0e-6, 7.0e-6]),
+             shares_sweep([590e-6, 606e-6, 620e-6], [0.2e-6] * 3, [-9e-6, 5.0e-6, 19e-6])]
+    figures = blocks.tail_shares(vp_sweep(), bands)
+    assert figures["vtoi_prop_gm_a_per_v"] == pytest.approx(45e-6 * numpy.tanh(0.2) / 0.04, rel=1e-9)
+    assert figures["vtoi_prop_quiescent_a"] == pytest.approx(0.2e-6)
+    assert figures["vtoi_int_quiescent_a"] == pytest.approx([2.0e-6, 5.0e-6])
+    assert figures["band_dac_a"] == pytest.approx([157.8e-6, 600.8e-6])
+    assert figures["vtoi_int_gm_a_per_v"] == pytest.approx([21e-6 / 0.08, 30e-6 / 0.08])
+    for band in range(2):
+        total = figures["band_dac_a"][band] + figures["vtoi_int_quiescent_a"][band] + figures["vtoi_prop_quiescent_a"]
+        assert total == pytest.approx(bands[band][blocks.SHARES.split()[0]][1])
+
+
+def test_proportional_curve_is_the_tail_change_over_the_sweep():
+    figures = blocks.tail_shares(vp_sweep(), [])
+    offsets, currents = figures["vtoi_prop_curve_v"], figures["vtoi_prop_curve_a"]
+    assert len(offsets) == 31 and offsets[0] == pytest.approx(-0.3) and offsets[-1] == pytest.approx(0.3)
+    assert offsets[15] == 0.0 and currents[15] == 0.0
+    assert currents[0] == pytest.approx(-45e-6 * numpy.tanh(1.5)) and currents[-1] == pytest.approx(45e-6 * numpy.tanh(1.5))
+    # the tail, not the converter's own output, sets the curve
+    own = blocks.tail_shares(vp_sweep(prop=lambda x: 0.2e-6 + 2 * 45e-6 * numpy.tanh(x / 0.2)), [])
+    assert own["vtoi_prop_curve_a"] == pytest.approx(currents)
+    proportional = {name: value for name, value in figures.items() if name.startswith("vtoi_prop")}
+    checked = params.validate({**json.loads(CASE.read_text()), **proportional})
+    assert params.isum(checked, 0, checked["vmid_v"], 0.3) - params.isum(checked, 0, checked["vmid_v"]) == \
+        pytest.approx(45e-6 * numpy.tanh(1.5))
+
+
+def test_tail_shares_refuse_a_short_or_missing_column():
+    good = shares_sweep([1e-4] * 3, [0.0] * 3, [0.0] * 3)
+    short = dict(good)
+    short[blocks.SHARES.split()[2]] = numpy.array([0.0, 0.0])
+    with pytest.raises(blocks.BlockError, match="2 points"):
+        blocks.tail_shares(vp_sweep(), [short])
+    missing = dict(good)
+    del missing[blocks.SHARES.split()[1]]
+    with pytest.raises(blocks.BlockError, match="no column"):
+        blocks.tail_shares(vp_sweep(), [missing])
+    sweep = vp_sweep()
+    del sweep["v-sweep"]
+    with pytest.raises(blocks.BlockError, match="no column v-sweep"):
+        blocks.tail_shares(sweep, [])
+
+
+def test_proportional_sweep_refuses_a_wrong_grid():
+    sweep = vp_sweep()
+    shifted = {name: values[1:] for name, values in sweep.items()}
+    with pytest.raises(blocks.BlockError, match="do not run"):
+        blocks.tail_shares(shifted, [])
+    coarse = {name: values[::2] for name, values in sweep.items()}
+    with pytest.raises(blocks.BlockError, match="do not run"):
+        blocks.tail_shares(coarse, [])
+    moved = dict(sweep)
+    moved["v-sweep"] = sweep["v-sweep"] + 0.005
+    with pytest.raises(blocks.BlockError, match="do not run"):
+        blocks.tail_shares(moved, [])
