@@ -6,31 +6,31 @@ import math
 import pathlib
 import sys
 
-# Design point at tt, typed in from the model bench's block figures (benches/blocks.py): the pumps
-# and converters from the schematics at commit 49a35ea (run /tmp/logic2/model-tt), the ring curve
-# further down from the extracted ring. Rerun this script when the blocks move.
+# Design point at tt, typed in from the model bench's block figures (benches/blocks.py at commit
+# 495684c on the extracted ring, `signoff sim signoff/catwalk.toml model --corner tt`). Rerun this
+# script when the blocks move.
 F_REF = 50e6
-# K_P and zeta are above and below the architecture's 1.4 MHz and 1.3. On the extracted ring the
-# overdamped tail of a 3 ns phase step left 92 ps at ss at the end of the loop bench's run.
 K_P = 2 * math.pi * 1.6e6          # rad/s
 ZETA = 1.2
-G_MP = 229.21e-6                   # A/V, vtoi_prop at vref
+G_MP = 230.47e-6                   # A/V, vtoi_prop at vref
 R_P = 10.039e3
 C_I = 20.16e-12
-IP_UNIT = 2.0222e-6                # pump_prop, mean of UP and DN a code step
-II_UNIT = 2.0357e-6                # pump_int at vmid, mean of UP and DN a code step
+IP_UNIT = 2.0415e-6                # cp_prop, mean of UP and DN a code step
+II_UNIT = 2.0540e-6                # cp_int at vmid, mean of UP and DN a code step
 
-# g_mi against band, uA/V. The band currents do not enter, because at lock the ring curve alone
-# sets I_sum and K_I.
-G_MI = [120.05, 137.17, 154.28, 171.39, 188.48, 205.56, 222.63, 239.69,
-        256.74, 273.78, 290.81, 307.83, 324.84, 341.83, 358.82, 375.79]
+# g_mi against band, uA/V
+G_MI = [116.71, 133.29, 149.85, 166.40, 182.93, 199.44, 215.93, 232.40,
+        248.85, 265.29, 281.70, 298.09, 314.46, 330.81, 347.13, 363.43]
 
-# ring frequency against I_sum, uA and MHz, on the extracted ring (layout/ring.tcl, capacitance
-# only): the model bench's ring figures at tt under signoff sim, on the tree that brought the drawn ring
-RING_ISUM = [158.64, 178.80, 207.91, 237.07, 266.23, 295.40, 324.54, 353.65, 382.81, 411.93, 441.02,
-             470.15, 499.22, 528.32, 557.38, 586.43, 615.50, 647.48]
-RING_MHZ = [342.1, 379.7, 449.3, 512.3, 570.1, 624.2, 675.0, 723.3, 769.5, 813.7, 856.2, 897.2, 936.6,
-            974.7, 1011.6, 1047.3, 1081.9, 1109.2]
+# tail current against band at vint = vmid and vp = vref, uA
+BAND_ISUM = [164.95, 194.50, 224.03, 253.54, 283.03, 312.50, 341.95, 371.39,
+             400.80, 430.20, 459.58, 488.93, 518.27, 547.59, 576.88, 606.16]
+
+# ring frequency against I_sum, uA and MHz, on the extracted ring
+RING_ISUM = [120.87, 164.95, 194.49, 223.99, 253.47, 282.94, 312.32, 341.72, 371.01, 400.32, 429.59,
+             458.79, 487.94, 517.08, 546.13, 575.18, 604.09, 648.39]
+RING_MHZ = [217.1, 306.2, 365.8, 421.7, 475.2, 526.0, 574.8, 622.2, 668.0, 712.5, 756.1, 798.1, 839.1,
+            879.0, 917.4, 954.5, 990.0, 1030.3]
 
 N_VALUES = range(10, 17)
 
@@ -39,21 +39,25 @@ def code(current, unit):
     return min(31, max(1, round(current / unit)))
 
 
-def ring_gain(frequency):
-    """Ring gain in Hz/A on the segment of the ring curve that holds this frequency."""
+def operating_point(frequency):
+    """I_sum in A and ring gain in Hz/A where the ring curve reaches this frequency."""
     segment = 0
     while segment < len(RING_MHZ) - 2 and frequency > RING_MHZ[segment + 1] * 1e6:
         segment += 1
-    return (RING_MHZ[segment + 1] - RING_MHZ[segment]) * 1e6 / ((RING_ISUM[segment + 1] - RING_ISUM[segment]) * 1e-6)
+    gain = (RING_MHZ[segment + 1] - RING_MHZ[segment]) * 1e6 / ((RING_ISUM[segment + 1] - RING_ISUM[segment]) * 1e-6)
+    return RING_ISUM[segment] * 1e-6 + (frequency - RING_MHZ[segment] * 1e6) / gain, gain
 
 
 def table():
     """{(n, band): (ip_code, ii_code)} from the design point."""
     codes = {}
     for n in N_VALUES:
-        k_i = ring_gain(n * F_REF)
-        ip = code(K_P * n / (k_i * G_MP * R_P), IP_UNIT)
+        isum, k_i = operating_point(n * F_REF)
         for band in range(16):
+            # A band that reads N f_ref only with more current belongs to a ring whose gain is lower
+            # by that ratio, since K_I = alpha f / I_sum, so I_P follows the band's own tail current.
+            i_p = K_P * n / (k_i * G_MP * R_P) * BAND_ISUM[band] * 1e-6 / isum
+            ip = code(i_p, IP_UNIT)
             # ip is rounded first so that ii sets the zero for the current the pump really gives
             ii = code(K_P * C_I * IP_UNIT * ip * G_MP * R_P / (4 * ZETA**2 * G_MI[band] * 1e-6), II_UNIT)
             codes[n, band] = (ip, ii)

@@ -29,17 +29,22 @@ def test_every_code_inside_range(codes):
 
 
 def test_known_point(codes):
-    # N = 16: extracted ring gain 1.518 MHz/uA at 800 MHz and K_P/2pi 1.6 MHz, so I_P 46.1 uA (code 23
-    # of 2.02 uA), and at band 5 g_mi 205.6 uA/V with zeta 1.2 gives I_I 18.3 uA (code 9 of 2.04 uA)
-    assert codes[16, 5] == (23, 9)
-    assert codes[10, 0] == (10, 7)
+    # N = 16: the ring takes 460.1 uA at 800 MHz with 1.407 MHz/uA, so K_P/2pi 1.6 MHz needs
+    # I_P 49.4 uA, and band 10 reads 459.6 uA at vmid (code 24 of 2.04 uA). g_mi 281.7 uA/V with
+    # zeta 1.2 gives I_I 14.2 uA (code 7 of 2.05 uA). N = 10, band 3: 267.9 uA with 1.724 MHz/uA,
+    # and band 3 reads 253.5 uA, so I_P is 23.9 uA (code 12).
+    assert codes[16, 10] == (24, 7)
+    assert codes[10, 3] == (12, 6)
 
 
 def test_codes_follow_n_and_band(codes):
+    for n in range(10, 17):
+        ip = [codes[n, band][0] for band in range(16)]
+        assert all(later >= earlier for earlier, later in zip(ip, ip[1:])) and ip[15] > 2 * ip[0]
     for band in range(16):
-        assert codes[16, band][0] > codes[10, band][0]
-        assert codes[16, band][0] == codes[16, 0][0]
-    assert codes[16, 0][1] > codes[16, 15][1]
+        assert codes[16, band][0] >= codes[10, band][0]
+    # a band that needs more current for the same frequency gets more pump current
+    assert codes[16, 14][0] > codes[16, 10][0] > codes[16, 7][0]
 
 
 def test_committed_table_is_current():
