@@ -22,7 +22,7 @@ Every figure below is from the schematics, one run a crossing without mismatch (
 |---|---|
 | bias_op, and pfd_step at ss_cold and ff_hot_low | a first `make crossings` on the merged blocks, stopped after these benches because it shared the machine with a CI run |
 | spine, ring_tune, pump_prop, pump_int, vtoi_prop_dc, vtoi_int_dc, band_dac_dc, d2c_duty, divider_count | `python3 benches/crossings.py spine ring_tune pump_prop pump_int vtoi_prop_dc vtoi_int_dc band_dac_dc d2c_duty divider_count --workers 3`, 21 December 2026 |
-| pfd_step at ss_passives_low and ff_passives_high, and model at all four | `signoff sim benches/crossings.toml BENCH --corner C`, 21 December 2026 |
+| pfd_step at ss_passives_low and ff_passives_high | `signoff sim benches/crossings.toml BENCH --corner C`, 21 December 2026 |
 | vtoi_int_settle | `python3 benches/crossings.py vtoi_int_settle --workers 2`, 21 December 2026 |
 
 The block benches feed the pumps, vtoi_prop and the band DAC from an ideal 10 µA reference, as at the
@@ -95,11 +95,6 @@ with the controller's codes at every N.
 | spine | band near 500 MHz, far-tap f, duty | 1, 491.4 MHz, 48.45% | 1, 516.9 MHz, 50.66% | 0, 484.7 MHz, 50.65% | 2, 505.8 MHz, 48.96% |
 | spine | d2c output duty, 800 and 500, % | 49.96, 49.81 | 49.83, 49.70 | 49.85, 49.67 | 49.70, 49.71 |
 | spine | spine power near 800 MHz, mW | 4.21 | 4.56 | 4.53 | 5.19 |
-| model | proportional pump, UP and DN a code, µA | 1.34, 1.36 | 3.20, 3.17 | 3.43, 3.47 | 1.34, 1.31 |
-| model | integral pump, UP and DN a code, µA | 1.32, 1.34 | 3.22, 3.15 | 3.47, 3.49 | 1.31, 1.36 |
-| model | bandwidth over N = 10 to 16, MHz | 0.89 to 1.03 | 4.60 to 5.37 | 3.56 to 4.42 | 1.24 to 1.41 |
-| model | peaking, dB | 1.05 to 1.24 | 0.64 to 0.74 | 0.68 to 0.77 | 0.85 to 1.07 |
-| model | lock time, µs | 12.2 to 13.1 | 9.8 to 12.2 | 9.9 to 13.1 | 11.8 to 14.5 |
 
 ## What the crossings show
 
@@ -110,13 +105,7 @@ within 47.8 to 51.5%, and the chain's bands at vmid run from 374 to 485 MHz at b
 1295 MHz at band 15, so 500 to 800 MHz lies inside the bands at every crossing. vtoi_int keeps its reach
 (g_mi·0.45 V / I_sum at least 0.220 against 0.16) and its span (at least 3.3 band steps against 2).
 
-The loop misses a row, and one block misses its design aim.
-
-**Loop bandwidth.** The model's bandwidth is 0.89 to 1.03 MHz at ss_cold, below the 1.2 MHz floor at
-every N, 4.60 to 5.37 MHz at ff_hot_low, above 4 MHz at every N, and 3.56 to 4.42 MHz at
-ss_passives_low, above 4 MHz at N = 11 and 13 to 16. The cause is the bias reference's spread in the
-pump currents (next section). It is left open (bias notes), and the bandwidth, peaking and lock-time
-rows now stand in `benches/crossings.toml`, where these three crossings are listed misses.
+One block misses its design aim. The loop's own figures are in the model section below.
 
 **vtoi_prop.** The tangent-line error over ±0.3 V reaches 12.7% at ff_hot_low, 8.2% at ss_passives_low
 and 16.6% at ss_cold with vref at 0.80 V, against 3 to 6% at the sign-off corners. Hot with low
@@ -142,21 +131,6 @@ Other figures move further than at the sign-off corners without missing a row or
 - vtoi_int: the error against the end-point line at band 15 grows to 6.2% at ff_hot_low and 8.6% at
   ss_passives_low, against 4.4% at ss. This is the force error at vint = 0.4 V when hot (vtoi_int
   notes), larger with low resistors, since R1 then takes more current from the reference unit.
-
-## Bias spread and loop gain
-
-The bias reference moves from 6.45 to 17.35 µA over the crossings, because a beta multiplier's current
-goes as 1/(μ·R²) and the crossings put low μ with low R and high μ with high R. The pump benches, fed
-from an ideal 10 µA, hold their code step (code 14 of pump_prop gives 27.6 to 29.2 µA), so nearly all
-of the pumps' spread is the reference's. The model bench, which carries the bias block, measures the
-proportional pump at 1.31 to 1.36 µA a code at ss_cold and ff_passives_high and at 3.17 to 3.47 µA at
-ff_hot_low and ss_passives_low, against 2.02 µA at tt, and the integral pump moves the same way.
-g_mp·R_P does not make up for it (2.11 to 2.32, since R_P and vtoi_prop's degeneration are both
-res_high_po), and the codes come from the tt design point. The model's loop equations therefore give
-K_P/2π of 0.60 to 0.71 MHz at ss_cold and 2.12 to 2.91 MHz at the two hot crossings against the 1.4 MHz
-designed, and the bandwidth leaves its range at three crossings. ff_passives_high keeps 1.24 MHz only
-because its ring gain is the highest (1.92 MHz/µA). Peaking (at most 1.24 dB) and lock time (at most
-14.5 µs) hold, because both pumps scale together and ζ stays between 0.94 and 1.67.
 
 ## Not run
 
@@ -192,14 +166,35 @@ alone (`--crossings ff_passives_high`).
 | vtoi_int_dc | g_mi·0.45 V / I_sum, band 0 and 15 | 0.232, 0.228 | 0.628, 0.348 | 0.583, 0.317 | 0.257, 0.256 |
 | spine | band near 800 MHz, far-tap f, duty | 10, 799.1 MHz, 47.75% | 7, 801.2 MHz, 51.13% | 7, 789.5 MHz, 51.29% | 10, 819.2 MHz, 48.44% |
 | spine | band near 500 MHz, far-tap f, duty | 3, 516.9 MHz, 48.36% | 2, 502.1 MHz, 50.26% | 2, 518.4 MHz, 50.40% | 3, 486.2 MHz, 48.95% |
-| model | bandwidth over N = 10 to 16, MHz | 1.19 to 1.24 | 5.33 to 7.01 | 4.53 to 4.94 | 1.59 to 1.79 |
-| model | peaking, dB | 1.24 to 1.44 | 0.79 to 0.89 | 0.82 to 0.90 | 0.98 to 1.16 |
-| model | lock time, µs | 11.0 to 11.9 | 9.8 to 10.5 | 10.3 to 10.7 | 11.8 to 12.1 |
 
 The drawn ring works at every crossing, and 500 to 800 MHz lies inside the chain's bands at vmid at
-every crossing run. The far tap's duty stays within 47.75 to 51.29%, against 43 to 57%. The loop
-bandwidth still leaves 1.2 to 4 MHz at three crossings, for the reason given below: 1.19 MHz at N = 10
-at ss_cold (1.21 to 1.24 MHz at the other N), 5.33 to 7.01 MHz at ff_hot_low and 4.53 to 4.94 MHz at
-ss_passives_low. The pump codes were designed again on the extracted ring at a higher K_P, which
-lifts the bandwidth at every crossing against the schematic runs above. Peaking and lock time hold
-at all four.
+every crossing run. The far tap's duty stays within 47.75 to 51.29%, against 43 to 57%. These runs
+still had the pumps on the beta multiplier, and the model's figures of that time are replaced by the
+model section below.
+
+## Model
+
+The model bench was run again at every crossing on the push-pull converters, the band DAC that carries
+the ring's operating current, the V/R pump references and the pump table by N and band (`signoff sim
+benches/crossings.toml model --corner C` at commit 52575e6, extracted ring). The figures are from the
+model, with the block figures that the bench measures at the crossing. Lock time is the worst of four
+reference starts, and K_P/2π and ζ are the loop equations' at the band that the search picked.
+
+| Figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|
+| peaking over N = 10 to 16, dB | 1.08 to 1.24 | 1.09 to 1.30 | 1.13 to 1.32 | 0.82 to 0.91 |
+| bandwidth, MHz | 1.46 to 1.76 | 2.45 to 3.14 | 2.30 to 2.67 | 2.34 to 2.46 |
+| lock time, µs | 12.34 to 13.02 | 11.56 to 11.98 | 11.74 to 11.94 | 12.46 to 12.96 |
+| K_P/2π, MHz | 1.01 to 1.22 | 1.62 to 2.05 | 1.55 to 1.78 | 1.59 to 1.66 |
+| ζ | 1.06 to 1.17 | 1.04 to 1.19 | 1.02 to 1.12 | 1.31 to 1.41 |
+| bands at N = 10 and 16 | 4, 14 | 3, 8 | 3, 9 | 4, 10 |
+| proportional pump, UP and DN a code, µA | 1.795, 1.832 | 2.290, 2.242 | 2.445, 2.443 | 1.776, 1.753 |
+| g_mp·R_P | 2.265 | 2.120 | 2.257 | 2.342 |
+| vtoi_prop's curve at ∓0.3 V, µA | −52.0, +42.2 | −39.0, +37.9 | −47.6, +43.4 | −48.8, +44.4 |
+
+Peaking, bandwidth and lock time hold at all four crossings, and with them every row of
+`benches/crossings.toml` that the model prints. ss_cold sets the low end of the bandwidth, because its
+ring needs about 620 µA for 800 MHz with α near 0.64, and ff_hot_low the high end, because its
+α/I_sum at 500 MHz is 1.3 times tt's. With the earlier table, whose ip_code followed N alone, the same
+blocks gave 1.11 to 1.31 MHz at ss_cold, under 1.2 MHz at N = 15 and 16, and 1.75 to 2.88 MHz at the
+other three (commit 495684c). The model notes give the choice of the pump reference and of the banding.

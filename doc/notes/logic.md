@@ -53,37 +53,50 @@ A change of n_div (synchronised and compared each cycle) clears cal_fail and the
 
 The register block (`rtl/catwalk_pump_table.sv`) is a table of ip_code and ii_code against N and band, written by `rtl/pump_table.py` from a typed-in design point and registered in catwalk_ctrl. N outside 10 to 16 takes the nearest row. Python benches read the codes back from the RTL with `benches/pump_codes.py`, which runs the table in Icarus.
 
-At lock the ring runs at N·f_ref whatever the band, so we take I_sum and the ring gain K_I (Hz/A) from the ring curve at N·f_ref, on the segment that holds it. Then I_P = K_P·N/(K_I·g_mp·R_P) and I_I = K_P·C_I·I_P·g_mp·R_P/(4·ζ²·g_mi), with K_P in rad/s, I_P the current of the rounded ip_code, and g_mi the band's own. So ip_code depends on N alone, and ii_code falls as the band rises, because g_mi follows the band current.
+At lock the ring runs at N·f_ref whatever the band, so we take the tail current I_lock and the ring gain K_I (Hz/A) that the tt ring curve gives at N·f_ref, on the segment that holds it. A band whose tail current at vmid is I_band reaches N·f_ref at another corner only on a ring that needs about I_band there, and K_I = α·f/I_sum is lower by about I_lock/I_band on such a ring. So
 
-The design point is typed in from the model bench's block figures at tt. The pumps and converters are from the schematics (commit 49a35ea, run `signoff sim signoff/catwalk.toml model --corner tt --out /tmp/logic2/model-tt`). The ring curve is from the extracted ring, from the same bench at tt on the tree that brought the drawn ring, and replaced the schematic's curve when the ring was drawn.
+    I_P = K_P·N/(K_I·g_mp·R_P) · I_band/I_lock,    I_I = K_P·C_I·I_P·g_mp·R_P/(4·ζ²·g_mi)
+
+with K_P in rad/s, I_P the current of the rounded ip_code, and g_mi the band's own. At tt the search picks a band whose I_band lies within a band step of I_lock, so the design point holds there to within that step. A slow, cold ring picks a higher band and gets more pump current. The choice of this banding over codes by N alone, with its figures at the corners and crossings, is in the model notes.
+
+The design point is typed in from the model bench's block figures at tt on the extracted ring, the push-pull converters and the band DAC before its trim to the new ring (commit 495684c, `signoff sim signoff/catwalk.toml model --corner tt`).
 
 | Design point | Value |
 |---|---|
-| K_P/2π, ζ | 1.6 MHz, 1.2 (the architecture's loop equations give 1.4 MHz and 1.3, see below) |
-| g_mp, R_P | 229.2 µA/V, 10.04 kΩ (g_mp·R_P = 2.30) |
+| K_P/2π, ζ | 1.6 MHz, 1.2 |
+| g_mp, R_P | 230.5 µA/V, 10.04 kΩ (g_mp·R_P = 2.31) |
 | C_I | 20.16 pF |
-| current a code step | 2.022 µA (ip), 2.036 µA (ii), means of UP and DN |
-| g_mi at vmid | 120.1 µA/V at band 0 to 375.8 µA/V at band 15 |
-| ring curve (extracted) | 342.1 MHz at 158.6 µA to 1109.2 MHz at 647.5 µA, 18 points |
-| ring gain at N·f_ref | 2.16 MHz/µA at 500 MHz, 1.52 MHz/µA at 800 MHz |
+| current a code step | 2.0415 µA (ip), 2.0540 µA (ii), means of UP and DN |
+| g_mi at vmid | 116.7 µA/V at band 0 to 363.4 µA/V at band 15 |
+| tail current at vmid | 165.0 µA at band 0 to 606.2 µA at band 15 |
+| ring curve (extracted) | 217.1 MHz at 120.9 µA to 1030.3 MHz at 648.4 µA, 18 points |
+| I_lock and K_I at N·f_ref | 267.9 µA and 1.724 MHz/µA at 500 MHz, 460.1 µA and 1.407 MHz/µA at 800 MHz |
 
-For example, at N = 16 the ring needs 402.9 µA and gives 1.52 MHz/µA, so I_P is 46.1 µA (ip_code 23). At band 5, g_mi is 205.6 µA/V and I_I comes out at 18.3 µA (ii_code 9).
+K_P/2π = 1.6 MHz and ζ = 1.2 stay above and below the architecture's 1.4 MHz and 1.3. With 1.4 MHz and 1.3 on the extracted ring, the overdamped tail of the loop bench's 3 ns phase step at ss was still 91.6 ps at the end of its run, against the 100 ps row.
 
-The codes are 10 to 23 (ip) and 2 to 15 (ii), all inside 1 to 31. On the schematic ring they were 7 to 17 and 1 to 8. The extracted ring's gain at 800 MHz is 0.83 of the schematic's 1.82 MHz/µA. With the architecture's 1.4 MHz and 1.3 on the extracted ring (ip_code 9 to 20), the loop bench at ss gave a lock error of 91.6 ps at the end of its run against the 100 ps row, because the overdamped tail of the 3 ns phase step was still decaying with a time constant near 0.8 µs (signoff sim of the loop bench at ss, before the PTAT sink was widened). The loop bench's own model run of the same step (`model_bench.step_response`, called by hand on the model bench's ss parameters after the sink was widened, band 9 and the same start) put the tail at 117.9 ps with those codes, 84.2 ps at K_P/2π = 1.6 MHz and ζ = 1.2 (ip_code 23, ii_code 7), and 98.0 ps at 1.6 MHz and 1.3 (ip_code 23, ii_code 5). We took 1.6 MHz and 1.2, which keep peaking, bandwidth and lock time inside their rows at tt, ss and ff (loop notes). When a block moves, edit the design point and rerun the script. A pytest test fails when the committed table differs from what the script writes.
+For example, at N = 16 the design value is 49.4 µA, and band 10 reads 459.6 µA at vmid, so I_P is 49.4 µA (ip_code 24). With g_mi 281.7 µA/V, I_I comes out at 14.2 µA (ii_code 7). At band 14, which ss_cold picks for 800 MHz, I_band is 576.9 µA and ip_code 30.
 
-| ip_code | N = 10 | 11 | 12 | 13 | 14 | 15 | 16 |
-|---|---|---|---|---|---|---|---|
-| every band | 10 | 12 | 14 | 16 | 18 | 20 | 23 |
+The codes are 8 to 31 (ip) and 5 to 7 (ii), all inside 1 to 31. One entry is clipped: N = 16 at band 15 asks for 31.9 and gets 31. No corner or crossing picks band 15 at N = 16 (ss_cold, the slowest, picks 13 or 14). ii_code hardly moves, because I_I goes as I_P/g_mi and both follow the band. When a block moves, edit the design point and rerun the script. A pytest test fails when the committed table differs from what the script writes.
+
+| ip_code | band 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| N = 10 | 8 | 9 | 10 | 12 | 13 | 14 | 16 | 17 | 18 | 20 | 21 | 23 | 24 | 25 | 27 | 28 |
+| N = 11 | 8 | 9 | 11 | 12 | 13 | 15 | 16 | 18 | 19 | 20 | 22 | 23 | 25 | 26 | 27 | 29 |
+| N = 12 | 8 | 9 | 11 | 12 | 14 | 15 | 17 | 18 | 19 | 21 | 22 | 24 | 25 | 26 | 28 | 29 |
+| N = 13 | 8 | 10 | 11 | 12 | 14 | 15 | 17 | 18 | 20 | 21 | 23 | 24 | 26 | 27 | 28 | 30 |
+| N = 14 | 8 | 10 | 11 | 13 | 14 | 16 | 17 | 19 | 20 | 22 | 23 | 24 | 26 | 27 | 29 | 30 |
+| N = 15 | 8 | 10 | 11 | 13 | 14 | 16 | 17 | 19 | 20 | 22 | 23 | 25 | 26 | 28 | 29 | 31 |
+| N = 16 | 9 | 10 | 12 | 13 | 15 | 16 | 18 | 20 | 21 | 23 | 24 | 26 | 27 | 29 | 30 | 31 |
 
 | ii_code | band 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| N = 10 | 7 | 6 | 5 | 5 | 4 | 4 | 4 | 3 | 3 | 3 | 3 | 3 | 2 | 2 | 2 | 2 |
-| N = 11 | 8 | 7 | 6 | 6 | 5 | 5 | 4 | 4 | 4 | 4 | 3 | 3 | 3 | 3 | 3 | 3 |
-| N = 12 | 9 | 8 | 7 | 7 | 6 | 5 | 5 | 5 | 4 | 4 | 4 | 4 | 3 | 3 | 3 | 3 |
-| N = 13 | 11 | 9 | 8 | 8 | 7 | 6 | 6 | 5 | 5 | 5 | 4 | 4 | 4 | 4 | 4 | 3 |
-| N = 14 | 12 | 11 | 9 | 8 | 8 | 7 | 7 | 6 | 6 | 5 | 5 | 5 | 4 | 4 | 4 | 4 |
-| N = 15 | 13 | 12 | 10 | 9 | 9 | 8 | 7 | 7 | 6 | 6 | 6 | 5 | 5 | 5 | 4 | 4 |
-| N = 16 | 15 | 13 | 12 | 11 | 10 | 9 | 8 | 8 | 7 | 7 | 6 | 6 | 6 | 5 | 5 | 5 |
+| N = 10 | 6 | 5 | 5 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 |
+| N = 11 | 6 | 5 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 |
+| N = 12 | 6 | 5 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 7 | 6 | 6 | 7 | 6 |
+| N = 13 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 7 | 6 | 7 | 7 | 7 | 7 | 7 | 7 |
+| N = 14 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| N = 15 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| N = 16 | 6 | 6 | 6 | 6 | 7 | 6 | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
 
 ## Logic bench
 

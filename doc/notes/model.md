@@ -1,6 +1,6 @@
 # Real-number model notes
 
-The model (`model/catwalk_rnm.sv`) is the loop of the architecture's loop equations, written as an event-driven real-number model. `catwalk_rnm_loop` holds the analog loop and `catwalk_rnm` closes it with `catwalk_ctrl`, as the chip runs from reset. Every figure it uses is measured at the corner by `benches/blocks.py` on the schematics and kept in a flat JSON file, which `model/params.py` checks and turns into the text file that the model reads with `+params=FILE`.
+The model (`model/catwalk_rnm.sv`) is the loop of the architecture's loop equations, written as an event-driven real-number model. `catwalk_rnm_loop` holds the analog loop and `catwalk_rnm` closes it with `catwalk_ctrl`, as the chip runs from reset. Every figure it uses is measured at the corner by `benches/blocks.py` and kept in a flat JSON file, which `model/params.py` checks and turns into the text file that the model reads with `+params=FILE`.
 
 ## How the model runs
 
@@ -10,14 +10,14 @@ Between two events every pump current is constant, so each node has a closed-for
 |---|---|
 | vp − vref | relaxes to I_pump·R_P with τ = R_P·C_P |
 | vint | ramps at I_int/C_I (hold and guard: hold leakage only; preset: held at vmid) |
-| vtoi_prop current | quiescent + g_mp·(vp − vref), through one real pole |
-| vtoi_int current | quiescent(band) + g_mi(band)·(vint − vmid), through a zero and a resonant pair |
-| I_sum | band DAC(band) + both converters |
+| vtoi_prop current | its current at vref, plus its measured curve of g_mp·(vp − vref) after one real pole |
+| vtoi_int current | its current at vmid(band), plus g_mi(band)·(vint − vmid) through the fitted transfer |
+| I_sum | band DAC(band) + both converters, each of either sign |
 | ring | f = ring_scale · F(I_sum), F a measured table, linear between points |
 
-The ring curve is linearised at each event, so the phase integral is exact for a locally linear ring and the next divider count is found by Newton steps on that closed form. Events come every few nanoseconds (reference edges, divider edges, the PFD reset), which keeps the curvature error far below a femtosecond. Edges are placed to the simulators' 1 fs precision. A test drives one 3 ns UP pulse through a straight ring curve and compares the next two divider edges with scipy's integration of the same equations, and they agree within 3 fs.
+The ring curve and vtoi_prop's curve are linearised at each event, so the phase integral is exact while both are locally linear, and the next divider count is found by Newton steps on that closed form. Events come every few nanoseconds (reference edges, divider edges, the PFD reset), which keeps the ring's curvature error far below a femtosecond. vtoi_prop's curve bends within a pump pulse, so while vp is pumped or lies more than 20 mV from vref the model adds events 0.25 ns apart. A test drives a 15 ns UP pulse at full code through a curve that limits at 45 µA and compares the next two divider edges with scipy's integration of the same equations. They agree within 0.1 ps, and a straight curve puts the second edge nanoseconds away. Edges are placed to the simulators' 1 fs precision, and with a straight curve the same kind of test agrees within 3 fs.
 
-One scheduler process sleeps until the next internal event (divider count, divider edge, PFD reset, guard or slip check) or until an input changes. Any change of an input first integrates the interval that ended with the old controls, then applies the new ones. A change of `ring_scale` by the bench takes effect at once.
+One scheduler process sleeps until the next internal event (divider count, divider edge, PFD reset, guard or slip check, or the curve's step) or until an input changes. Any change of an input first integrates the interval that ended with the old controls, then applies the new ones. A change of `ring_scale` by the bench takes effect at once.
 
 The PFD is tri-state. UP and DN both stay on for the reset delay after the later edge, and pfd_en low clears both. A pulse longer than guard_armed_s (with guard_en high) or guard_s (always) trips the guard, which clears the PFD, holds it off and opens the hold switch until guard_clr. slip rises on every pulse longer than slip_s and falls when the pulse ends, but stays up for at least 1 ns so that a flop clocked by it can catch it.
 
@@ -25,19 +25,22 @@ The model logs the phase error of every reference edge against the divider edge 
 
 ## Parameters
 
-All values are in SI units. blocks.py measures every one of them at the corner. The converter dynamics (vtoi_prop_pole_hz, vtoi_int_zero_hz, vtoi_int_resonance_hz with vtoi_int_q) may be left out of a set that is typed in. Without its pole vtoi_prop is taken as instantaneous, and without its resonance vtoi_int follows vint through its zero alone. A typed-in set may instead give vtoi_int one real pole, vtoi_int_pole_hz, which the model runs as a pair with a second pole at 10 THz (params.FAR_POLE_HZ).
+All values are in SI units. blocks.py measures every one of them at the corner. A typed-in set may leave out the converter dynamics and vtoi_prop's curve. Without its pole vtoi_prop is instantaneous, without its curve it is linear at g_mp, and without its resonance vtoi_int follows vint through its zero alone. A typed-in set may also give vtoi_int one real pole, vtoi_int_pole_hz, which the model runs as a pair with a second pole at 10 THz (params.FAR_POLE_HZ).
+
+blocks.py runs its decks on a copy of the tuning chain with a 0 V source between each converter's output and isum (`sensed_chain()`), so each converter's own current is read directly. The copy is made for blocks.py alone, and `top/catwalk_chain.spice` stays as it is, because the bias start bench rewires the converters' isum connections itself.
 
 | Key | Unit | Measured as |
 |---|---|---|
 | vdd_v | V | supply of the corner |
 | vref_v, vmid_v | V | bias outputs at the operating point of the tuning chain |
-| band_dac_a[16] | A | tail current with vint at 0 V and vp 0.8 V below vref (both converters at their floor, which is booked here) |
-| vtoi_int_quiescent_a[16] | A | tail current at vmid and vref, less the above and vtoi_prop's share |
+| vtoi_int_quiescent_a[16] | A | vtoi_int's own output current at vmid, vp at vref |
+| band_dac_a[16] | A | tail current at vmid and vref, less both converters' own currents, so the three add up to the tail |
 | vtoi_int_gm_a_per_v[16] | A/V | tail current slope over vmid ± 40 mV |
-| vtoi_prop_quiescent_a | A | tail current drop from vp = vref to vp = vref − 0.8 V, band 5 |
+| vtoi_prop_quiescent_a | A | vtoi_prop's own output current at vp = vref, band 5, vint at vmid |
 | vtoi_prop_gm_a_per_v | A/V | tail current slope over vref ± 40 mV, band 5 |
+| vtoi_prop_curve_v[], vtoi_prop_curve_a[] | V, A | tail current's change from vp = vref over vref ± 0.3 V in 20 mV steps, band 5 |
 | vtoi_prop_pole_hz | Hz | one real pole with vtoi_prop's AC phase lag at 3 MHz |
-| vtoi_int_zero_hz, vtoi_int_resonance_hz, vtoi_int_q | Hz, Hz, 1 | ω_z/2π, ω_n/2π and Q of g0 (1 + s/ω_z)/(1 + s/(Q ω_n) + s²/ω_n²) fitted to vtoi_int's AC transfer from 100 kHz to 10 MHz, within 15 % at every point |
+| vtoi_int dynamics | Hz, 1 | vtoi_int's AC transfer from 100 kHz to 10 MHz, fitted as described below |
 | cp_prop_up_a_per_lsb, cp_prop_dn_a_per_lsb | A | pump current per code step, least squares over codes 4, 14 and 31, vp held at vref |
 | cp_int_up_a_per_lsb, cp_int_dn_a_per_lsb | A | the same for cp_int, vint held at vmid |
 | r_p_ohm | Ω | 1/Re(Y) of the vp node at 100 kHz, with vtoi_prop attached |
@@ -50,7 +53,15 @@ All values are in SI units. blocks.py measures every one of them at the corner. 
 | divider_delay_s | s | clock edge to output edge at N = 16 and 800 MHz |
 | ring_isum_a[], ring_frequency_hz[] | A, Hz | every band at vmid, then band 0 with vp 0.3 V below vref and band 15 with vp 0.3 V above, isum averaged over whole cycles |
 
-The tail figures come from the shared tuning chain, so a change of the tail wiring reaches them without a change here. Every block's ports are read from the netlist and connected by name. A threshold that the PFD does not have is written as 1 µs, longer than any pulse the loop makes, and the bench says so. The first-cut PFD has neither the 30 ns guard nor slip, so both print that note today.
+vtoi_prop's curve is the tail's change and not the converter's own output, so that its slope at vref is g_mp as the ring sees it. The two differ by under 0.5% over the sweep at tt. params.py checks that the curve passes through 0 A at vref and rises, and that its slope either side of vref lies within 20% of g_mp. The model runs the curve on vtoi_prop's lagged input, so the pole comes before the limit, which is where the cell's class-AB output limits.
+
+vtoi_int is fitted in the richest of three forms that fits:
+
+    g0 (1 + s/ω_z) / (1 + s/(Q ω_n) + s²/ω_n²),   g0 / (1 + s/(Q ω_n) + s²/ω_n²),   g0 / (1 + s/ω_p)
+
+A form fits when its linear start and its refined values are positive and inside the ranges that params.py takes, and it meets every point up to 10 MHz within 15% (`converter_fit()`). A zero or a pair may lie beyond the fitted band. A sweep that no form fits is refused, for example a wrong sign, a zero in the right half plane within the band, or a garbled table. The model keeps g_mi(band) from the DC sweep and takes only the shape from the fit.
+
+The tail figures come from the shared tuning chain, so a change of the tail wiring reaches them without a change here. Every block's ports are read from the netlist and connected by name. A threshold that the PFD does not have is written as 1 µs, longer than any pulse the loop makes, and the bench says so.
 
 ## The model bench
 
@@ -65,74 +76,81 @@ times, errors = step_response("model_params.json", "work", n_div=16, band=5, vin
                               ip_code=14, ii_code=10, f_free_hz=799.76e6, early_s=3e-9, length_s=1.4e-6)
 ```
 
+## Pump reference and codes
+
+Both pumps take V/R references in res_high_po (bias notes), and we keep that for the proportional pump. The alternative, a copy of the band current, was run on the model's loop equations first, since it would need a new reference in cp_prop. We scaled the pump's code step at each corner by that corner's band DAC current over tt's at the band the search picks, as a copy of the band current would, and kept the V/R integral pump. ζ² goes as I_P²/I_I, so a proportional current that follows the band DAC's temperature slope while the integral current does not moves ζ at the hot crossings. The loop equations then gave peaking of up to 2.51 dB at ff_hot_low and 2.36 dB at ss_passives_low with codes by N alone (2.76 and 2.50 dB with the codes below), over the 2 dB row. With the V/R reference and those codes the same equations give at most 1.54 dB. The figures below are from the model bench's block figures on the extracted ring (commit 495684c at tt, ss and ff, the crossings' runs of `benches/crossings.toml` on the same tree), with both bands around N·f_ref taken for each N.
+
+| Corner | α at 800 MHz | α/I_sum at 500 MHz, 800 MHz (per mA) | V/R pump step over tt | band near 800 MHz |
+|---|---|---|---|---|
+| tt | 0.81 | 3.45, 1.76 | 1 | 10, 11 |
+| ss | 0.64 | 3.72, 1.68 | 0.83 | 12, 13 |
+| ff | 0.93 | 3.42, 1.86 | 1.21 | 6, 7 |
+| ss_cold | 0.64 | 2.63, 1.03 | 0.88 | 13, 14 |
+| ff_hot_low | 0.73 | 4.48, 2.19 | 1.12 | 8, 9 |
+| ss_passives_low | 0.63 | 3.37, 1.54 | 1.19 | 9, 10 |
+| ff_passives_high | 0.97 | 3.75, 2.09 | 0.87 | 10, 11 |
+
+K_P goes as α/I_sum times the pump current, so with codes by N alone K_P spreads from 0.51 (ss_cold) to 1.32 (ff_hot_low) of tt. ss_cold is the slow end because its ring needs about 620 µA for 800 MHz, against 460 µA at tt, with an α as low as ss's. The codes by N that the table held before gave 1.11 to 1.31 MHz of bandwidth there (model bench), under the 1.2 MHz row at N = 15 and 16.
+
+The register block now sets ip_code by N and band. At lock the ring runs at N·f_ref, and a band that reads that frequency only with more current belongs to a ring whose gain is lower by about that ratio, since K_I = α·f/I_sum. So I_P takes the tt design value at N times the band's tail current at vmid over the current that the tt ring needs at N·f_ref. A slow, cold ring picks a higher band and gets more pump current, and a fast one a lower band and less. ii_code then holds ζ with that band's g_mi. The band is only a proxy for the current, because the band DAC carries the ring's temperature slope. At ss (125 C) the ring needs only about 380 µA at 800 MHz and still picks band 12 or 13, so there the extra pump current makes up for the low α and the small pump step rather than for the current. The design point and the table are in the logic notes. With K_P/2π = 1.6 MHz and ζ = 1.2 the loop equations give 1.51 to 3.72 MHz over every corner and crossing with both candidate bands, against 1.24 to 3.72 MHz for codes by N alone at the same design point.
+
 ## Results
 
-Figures of `signoff sim signoff/catwalk.toml model --corner X` on the first-cut schematics, from the model. Lock time is the worst of four runs with the reference started at 10, 15, 20 and 25 ns. "none" means that the phase error did not stay within 100 ps by 25 µs, and the bench then prints 25.
+`signoff sim signoff/catwalk.toml model --corner C` on the pump table of commit 52575e6 (extracted ring, push-pull converters, the band DAC before its trim to the new ring), from the model. Lock time is the worst of four runs with the reference started at 10, 15, 20 and 25 ns. The loop equations are noise.py's linear loop with the same transfers. The crossings' figures are in the crossings table.
 
-| Corner | N | band, ip_code, ii_code | lock_time_us | peaking_db | bandwidth_mhz | loop equations |
-|---|---|---|---|---|---|---|
-| tt | 10 | 0, 8, 3 | none | | | |
-| tt | 11 | 0, 9, 3 | none in one run of four (14.0 to 14.3 in the others) | 0.61 | 1.57 | 0.66 dB, 1.74 MHz |
-| tt | 12 | 0, 9, 3 | 14.52 | 0.60 | 1.63 | 0.64 dB, 1.82 MHz |
-| tt | 13 | 1, 10, 3 | 13.34 | 0.54 | 1.58 | 0.59 dB, 1.76 MHz |
-| tt | 14 | 2, 11, 3 | 13.94 | 0.50 | 1.52 | 0.56 dB, 1.69 MHz |
-| tt | 15 | 3, 12, 3 | 14.68 | 0.47 | 1.47 | 0.52 dB, 1.62 MHz |
-| tt | 16 | 4, 13, 3 | 15.14 | 0.43 | 1.42 | 0.50 dB, 1.57 MHz |
-| ss | 10 to 13 | 0, 8 to 10, 3 | none | | | |
-| ss | 14 | 0, 11, 3 | 15.78 | 0.51 | 1.39 | 0.49 dB, 1.53 MHz |
-| ss | 15 | 1, 12, 3 | 12.80 | 0.38 | 1.57 | 0.41 dB, 1.75 MHz |
-| ss | 16 | 2, 13, 3 | 16.04 | 0.26 | 1.53 | 0.39 dB, 1.70 MHz |
-| ff | 10 | 0, 8, 3 | none (cal_fail) | | | |
-| ff | 11 | 0, 9, 3 | 12.08 | 0.76 | 1.63 | 0.80 dB, 1.80 MHz |
-| ff | 12 | 1, 9, 3 | 12.56 | 0.75 | 1.64 | 0.79 dB, 1.81 MHz |
-| ff | 13 | 1, 10, 3 | 12.18 | 0.70 | 1.58 | 0.74 dB, 1.74 MHz |
-| ff | 14 | 2, 11, 3 | 12.34 | 0.64 | 1.53 | 0.69 dB, 1.69 MHz |
-| ff | 15 | 3, 12, 3 | 12.52 | 0.60 | 1.48 | 0.65 dB, 1.62 MHz |
-| ff | 16 | 4, 13, 3 | 12.74 | 0.55 | 1.44 | 0.61 dB, 1.57 MHz |
+| Corner | N = 10 to 16: band, ip_code, ii_code | peaking_db | bandwidth_mhz | lock_time_us | K_P/2π, ζ (loop equations) |
+|---|---|---|---|---|---|
+| tt | 3/12/6, 4/13/6, 5/15/6, 7/18/6, 8/20/7, 9/22/7, 10/24/7 | 0.97 to 1.12 | 2.17 to 2.44 | 12.02 to 12.64 | 1.48 to 1.64 MHz, 1.13 to 1.24 |
+| ss | 5/14/6, 6/16/6, 7/18/6, 8/20/7, 10/23/7, 11/25/7, 13/29/7 | 0.84 to 0.93 | 2.21 to 2.45 | 11.86 to 13.10 | 1.46 to 1.61 MHz, 1.30 to 1.39 |
+| ff | 2/10/5, 3/12/6, 3/12/6, 4/14/6, 5/16/6, 6/17/6, 7/20/7 | 1.20 to 1.40 | 2.15 to 2.50 | 11.52 to 12.02 | 1.46 to 1.69 MHz, 0.97 to 1.08 |
 
-At tt the bench also printed jitter_ps = 36.5, noise.py's estimate from simulated sensitivities and device noise at band 4, ip_code 13 and ii_code 3 (see the noise notes). The model's bandwidth lies 8 to 10% below the loop equations', because the equations leave out the converter poles. The bench took 6.4 CPU minutes at tt (2.7 of them for the noise figures), 2.2 at ss and 2.9 at ff.
+At tt the bench printed jitter_ps = 5.34, noise.py's estimate from simulated sensitivities and device noise at band 10, ip_code 24 and ii_code 7 (noise notes). The bench took 1.7 CPU minutes at tt and about 1 at ss and ff. With the earlier table (ip_code by N alone, 10 to 23) the same blocks gave 1.89 to 2.20 MHz at tt, 1.66 to 1.81 MHz at ss and 2.26 to 2.89 MHz at ff (commit 495684c).
+
+The C_P fault (`tests/faults/model_cp_decade.patch`) was run by hand on a patched copy of commit 52575e6 at tt. blocks.py measured C_P at 16.04 pF, and the model printed peaking of 6.54 to 7.14 dB at every N, so the peaking row catches it.
 
 Block figures of the same runs:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| R_P | 10.04 kΩ | 11.91 kΩ | 8.47 kΩ |
-| C_P | 1.628 pF | 1.824 pF | 1.441 pF |
-| C_I | 20.16 pF | 22.52 pF | 17.92 pF |
-| g_mp, pole | 229.7 µA/V, 23 MHz | 191.1 µA/V, 20 MHz | 275.5 µA/V, 27 MHz |
-| g_mi (every band), pole | 50.1 to 50.3 µA/V, 60 MHz | 42.1 to 42.3 µA/V, 48 MHz | 59.7 to 59.8 µA/V, 81 MHz |
-| cp_prop per step, UP and DN | 2.028, 2.016 µA | 2.120, 2.109 µA | 2.062, 2.040 µA |
-| cp_int per step, UP and DN | 4.030, 4.091 µA | 4.233, 4.271 µA | 4.066, 4.153 µA |
-| reset delay | 237 ps | 300 ps | 194 ps |
-| divider delay | 343 ps | 471 ps | 268 ps |
-| armed guard | 0.75 ns | 0.92 ns | 0.62 ns |
+| R_P, C_P, C_I | 10.04 kΩ, 1.626 pF, 20.16 pF | 11.91 kΩ, 1.823 pF, 22.52 pF | 8.47 kΩ, 1.440 pF, 17.92 pF |
+| g_mp, pole | 230.5 µA/V, 74 MHz | 190.7 µA/V, 43 MHz | 275.3 µA/V, 113 MHz |
+| vtoi_prop's curve at ∓0.3 V | −49.9, +44.6 µA | −36.4, +33.9 µA | −64.1, +57.3 µA |
+| g_mi, band 0 to 15 | 116.7 to 363.4 µA/V | 95.8 to 298.6 µA/V | 140.4 to 437.8 µA/V |
+| vtoi_int fit | pair, 44.6 MHz, Q 0.46 | pair, 40.9 MHz, Q 0.45 | pair, 49.5 MHz, Q 0.49 |
+| own current at vref, at vmid (band 0 to 15) | 0.15 µA, 2.2 to 5.0 µA | 0.16 µA, 2.4 to 6.0 µA | 0.19 µA, 2.2 to 4.9 µA |
+| band DAC, band 0 to 15 | 162.6 to 601.0 µA | 88.5 to 419.2 µA | 239.1 to 798.3 µA |
+| cp_prop and cp_int a step, UP and DN | 2.047, 2.036; 2.037, 2.071 µA | 1.702, 1.685; 1.699, 1.720 µA | 2.470, 2.452; 2.444, 2.494 µA |
+| reset delay, divider delay | 239 ps, 343 ps | 302 ps, 471 ps | 196 ps, 268 ps |
+| armed guard, guard, slip | 5.55, 29.4, 4.92 ns | 7.09, 31.3, 5.37 ns | 4.13, 27.9, 4.58 ns |
 | hold leakage at the corner's temperature | 0.4 pA | −86 pA | 0.4 pA |
 | vmid | 0.849 V | 0.807 V | 0.891 V |
-| ring table | 537 to 1216 MHz | 685 to 1194 MHz | 498 to 1346 MHz |
+| ring table | 217 to 1030 MHz | 226 to 864 MHz | 276 to 1265 MHz |
 
-The C_P fault (`tests/faults/model_cp_decade.patch`, MF=10 on C_P) was run by hand on a patched copy at tt. blocks.py measured C_P at 16.04 pF, and the model printed peaking of 2.83 to 3.85 dB at N = 11 to 16 against 0.43 to 0.61 dB unpatched, so the peaking row catches it. The bench exits non-zero at tt with or without the patch while N = 10 can't lock.
+## Supply step
+
+A 5% supply step moves the ring by about 3%, which the logic bench's supply_step_3pct case applies as a step of ring_scale while locked. Its typed-in sets carry vtoi_prop's curve from the model bench at commit 495684c, whose blocks are those above (logic notes). We also ran the case's binary by hand on the table of commit 52575e6, with sets typed in whole from those runs and with a 5% ring step as well. The 3% step peaked at 2.3 to 2.8 ns of phase error and the 5% step at 3.9 to 4.9 ns, each under its set's slip threshold (4.58 to 5.37 ns), with vp at most 99 mV from vref. Lock was kept and the armed guard never tripped. The 5% ring step is not a bench case.
 
 ## Design failures met
 
-### Low N does not lock
+### A flat converter that did not fit
 
-The first-cut bands reach down to about 540 MHz at tt even with vint at 0 V, so 500 MHz is out of reach and the loop rails. At ff band 0 reads 562 MHz at vmid, so both searches at N = 10 are rejected and cal_fail rises. At ss (125 C) the ring runs fast and band 0 reads 685 MHz at vmid, so N = 10 to 13 can't lock. This is the band range and temperature drift that the ring and band DAC still carry, and the model bench shows it as failed locks.
+The push-pull vtoi_int has a flat transfer with a low-pass pair near 42 MHz and no zero (vtoi_int notes). The fit of a zero and a resonant pair then started from a negative zero term, and the model bench stopped with "a converter does not fit a zero and a resonant pair" (model bench at tt on the tree that merged the push-pull vtoi_int, extracted ring). The fit now falls back to the pair alone or one pole. At tt the pair fits at 44.6 MHz with Q 0.46 and misses the sweep by 0.34%, and one pole would miss by 4%.
+
+### Converter currents booked from a floor
+
+blocks.py used to book the band DAC as the tail current with vint at 0 V and vp 0.8 V below vref, where a class-A converter gives nothing. A push-pull converter pulls there, and the ring stopped, so the band DAC read under 1 µA at every band and vtoi_int carried the whole tail (the tables of the same run). Each converter's own current is now read through its sense source, and the band DAC is booked the rest. The model and params.isum also clipped each converter at zero, which would have kept vint from pulling the ring below its band at vmid, so both converters now run with either sign.
 
 ### A slipping phase read as lock
 
 At ss two runs that never locked gave lock times of 24.94 µs, because the slipping phase passed through zero in the last few edges before 25 µs. The lock time now counts only when the error then stays within 100 ps for at least the last 2 µs of the run.
 
-### N = 11 on band 0 at tt is marginal
-
-At tt band 0 runs at 579 MHz at vmid, 3.4 counts above the 64 that N = 11 asks for, and its step to band 1 is about 6 counts. The acceptance rule allows 6/2 + 1 = 4 counts, so whether band 0 is accepted depends on the one-count error of each window. With the reference started at 20 ns both searches were rejected, cal_fail rose and the loop stayed in preset. The bands must reach lower, which is the band range item.
-
 ### Ring table ends
 
-The first ring run used 9 ns windows. band 0 of the new band DAC near 410 MHz then gave only two edges, and the end point with vp 0.3 V below vref had not settled in vtoi_prop, which flattened the low end of the curve. At N = 11 on band 0 this showed as a bandwidth of 1.13 MHz. The windows are now 15 ns long, and the same point gives 1.57 MHz.
+The first ring run used 9 ns windows. band 0 near 410 MHz then gave only two edges, and the end point with vp 0.3 V below vref had not settled in vtoi_prop, which flattened the low end of the curve. The windows are now 15 ns long, and a point slower than that allows is measured again in a 100 ns window.
 
 ### $realtime rounded in Verilator
 
-In Verilator 5.046, `$realtime * 1.0e-9` inside a function returned whole nanoseconds, and every event fell on a nanosecond grid. The model now copies $realtime into a real variable before scaling it.
+In Verilator 5.046, `$realtime * 1.0e-9` inside a function returned whole nanoseconds, and every event fell on a nanosecond grid. The model now copies $realtime into a real variable before scaling it. Verilator also has no `$abs`, which Icarus takes, so the model has its own.
 
 ### Icarus and automatic tasks
 
@@ -144,74 +162,16 @@ Delays round to 1 fs, so the divider count can fire a hair early. Clearing the r
 
 ### Converters are not instantaneous
 
-Stepping vp by 0.3 V in the ring run showed the tail current settling over several nanoseconds, and the AC transfer of vtoi_prop lags 6.6 degrees at 3.2 MHz (one pole near 28 MHz). vtoi_int's input filter slews for tens of nanoseconds on a 0.5 V step of vint, so the ring table's ends are taken through vp and not through vint. Both converters now carry a measured pole in the model.
+Stepping vp by 0.3 V in the ring run showed the tail current settling over several nanoseconds, and vtoi_int's input filter slews for tens of nanoseconds on a large step of vint, so the ring table's ends are taken through vp and not through vint. Both converters carry their measured dynamics in the model.
 
 ### Operating points in signoff's runs
 
-The block decks first swept vint over 15 points for each band, and in signoff's runs each point started dynamic gmin stepping, so the DC deck took over two minutes. It now takes three points around vmid and one floor point for each band.
+The block decks first swept vint over 15 points for each band, and in signoff's runs each point started dynamic gmin stepping, so the DC deck took over two minutes. It now takes three points around vmid for each band and one sweep of vp, 14 s at tt.
 
-### A converter with a lead
+### The class-A vtoi_int's lead
 
-After vtoi_int was given Miller compensation with a nulling resistor (see the vtoi_int notes), the model bench stopped in the block measurement with "a converter leads by 22.49 degrees at 3e+06 Hz". The Miller capacitors give vint a direct path to the ring's tail, so the AC transfer from vint to the tail current (model bench run at tt, schematic) rises from 200 µA/V at 100 kHz to 378 µA/V at 4 MHz with up to 22 degrees of lead. One lagging pole can't describe that.
-
-We first fitted vtoi_int as g0 (1 + s/ω_z)/(1 + s/ω_p), and the model ran it as g_mi [a v + (1 − a) lowpass(v)] with a = ω_p/ω_z. The direct path is taken as a zero of the vint transfer and not as a share of the pump current, because the model's converter input is vint.
-
-Above 4 MHz the block has a resonant peak (605 µA/V and 29 degrees of lag at 10 MHz, 53 µA/V at 100 MHz), which no first-order fit follows. The first fit was therefore taken only up to 4 MHz and left the peak out. At tt it gave ω_p/2π = 4.51 MHz, ω_z/2π = 1.97 MHz and g0 = 201 µA/V within 10.4 %. At ss the peak moves down to about 7.9 MHz, and the first-order fit missed by 18.0 %, so the model bench stopped there (model bench run at ss, schematic).
-
-The peak comes from C1's current, which passes through the reference unit M14 and is copied by every output unit, so it belongs to the converter and not to the pump. We now fit vtoi_int as a zero and a resonant pair,
-
-    g0 (1 + s/ω_z) / (1 + s/(Q ω_n) + s²/ω_n²)
-
-from 100 kHz to 10 MHz (`resonant()` in benches/blocks.py). A linear least-squares fit of H (1 + s/(Q ω_n) + s²/ω_n²) = g0 + g0 s/ω_z, each point weighted by 1/|H|, gives the start, and scipy's least_squares refines the relative error. A fit that misses any point in the band by more than 15 %, or has a non-positive g0, ω_z, ω_n or Q, is refused. Above the peak the force amplifiers add lag that a second-order transfer can't follow, so the top is set at 10 MHz. A fit up to 12.6 MHz misses by 17.2 % at ss, and one up to 20 MHz by 23.7 % at tt and 32.8 % at ss.
-
-The model keeps g_mi(band) from the DC sweep and takes the shape from the fit. With z the pair's state,
-
-    z''/ω_n² + z'/(Q ω_n) + z = g_mi (vint − vmid),   I_vtoi_int excess = z + z'/ω_z
-
-Between events vint is a ramp, so z has a closed form: a particular solution that follows the ramp with a lag of 1/(Q ω_n), plus a ring-down at σ = ω_n/(2Q). An overdamped pair is written as two real decays, so that a far pole can't overflow. The ring's phase needs the area of the output, which comes from integrating the pair's own equation once (area of z = area of the drive − Δz'/ω_n² − Δz/(Q ω_n)), so no numerical integration is needed. noise.py's Loop.converter("int") has the same transfer, so the loop equations that the bench prints carry the peak too. A pytest test runs the model with the ss fit for a vint ramp (hold leakage) and a vint step (preset) and compares every divider edge with scipy's integration of the same equations, within 3 fs.
-
-Fit of each corner (`signoff sim signoff/catwalk.toml model --corner C --out /tmp/resonant/model-C`, schematic, band 5, vint at vmid):
-
-| Corner | g0 | ω_z/2π | ω_n/2π | Q | worst miss up to 10 MHz | measured peak | fit at the measured peak |
-|---|---|---|---|---|---|---|---|
-| tt | 201.2 µA/V | 2.71 MHz | 8.67 MHz | 0.88 | 6.2 % | 605 µA/V at 10.0 MHz | 6.2 % off |
-| ss | 169.6 µA/V | 2.05 MHz | 7.00 MHz | 0.96 | 11.3 % | 582 µA/V at 7.9 MHz | 3.9 % off |
-| ff | 239.2 µA/V | 3.60 MHz | 11.07 MHz | 0.85 | 3.0 % | 692 µA/V at 12.6 MHz | 8.2 % off (above the band) |
-
-With the tt parameters at N = 16 (band 6, ip_code 17, ii_code 5), noise.py's loop now gives the integral path 0.10 of the proportional path's gain at 10 MHz, against 0.07 with the first-order fit and 0.11 with the measured transfer.
-
-The model bench now runs through every N at every corner (same runs, model on schematic block figures). The loop equations are noise.py's linear loop with the same converter transfers.
-
-| Corner | N | band, ip_code, ii_code | peaking_db | bandwidth_mhz | lock_time_us | loop equations |
-|---|---|---|---|---|---|---|
-| tt | 10 | 1, 7, 3 | 0.858 | 2.038 | 13.02 | 0.91 dB, 2.32 MHz |
-| tt | 11 | 2, 9, 3 | 0.731 | 2.147 | 12.16 | 0.78 dB, 2.47 MHz |
-| tt | 12 | 3, 10, 3 | 0.760 | 2.005 | 12.54 | 0.81 dB, 2.28 MHz |
-| tt | 13 | 3, 12, 4 | 0.814 | 2.122 | 12.08 | 0.87 dB, 2.43 MHz |
-| tt | 14 | 4, 13, 4 | 0.855 | 2.008 | 11.46 | 0.91 dB, 2.28 MHz |
-| tt | 15 | 5, 15, 4 | 0.774 | 2.163 | 11.08 | 0.83 dB, 2.49 MHz |
-| tt | 16 | 6, 17, 5 | 0.882 | 2.255 | 11.10 | 0.95 dB, 2.60 MHz |
-| ss | 10 | 1, 7, 3 | 0.662 | 2.352 | 13.94 | 0.72 dB, 2.71 MHz |
-| ss | 11 | 2, 9, 3 | 0.560 | 2.534 | 13.02 | 0.61 dB, 2.93 MHz |
-| ss | 12 | 3, 10, 3 | 0.584 | 2.352 | 13.12 | 0.63 dB, 2.71 MHz |
-| ss | 13 | 4, 12, 4 | 0.678 | 2.535 | 12.22 | 0.74 dB, 2.93 MHz |
-| ss | 14 | 5, 13, 4 | 0.702 | 2.408 | 13.22 | 0.76 dB, 2.77 MHz |
-| ss | 15 | 6, 15, 4 | 0.656 | 2.446 | 11.66 | 0.71 dB, 2.82 MHz |
-| ss | 16 | 7, 17, 4 | 0.623 | 2.456 | 11.68 | 0.68 dB, 2.83 MHz |
-| ff | 10 | 0, 7, 3 | 1.104 | 1.587 | 10.94 | 1.16 dB, 1.74 MHz |
-| ff | 11 | 0, 9, 4 | 0.966 | 2.013 | 13.48 | 1.03 dB, 2.27 MHz |
-| ff | 12 | 1, 10, 4 | 1.019 | 1.930 | 11.32 | 1.08 dB, 2.16 MHz |
-| ff | 13 | 2, 12, 5 | 1.026 | 2.220 | 10.54 | 1.15 dB, 2.53 MHz |
-| ff | 14 | 2, 13, 5 | 1.030 | 2.063 | 11.42 | 1.12 dB, 2.33 MHz |
-| ff | 15 | 3, 15, 5 | 0.989 | 2.094 | 11.24 | 1.07 dB, 2.37 MHz |
-| ff | 16 | 4, 17, 5 | 0.923 | 2.224 | 10.62 | 1.00 dB, 2.55 MHz |
-
-At tt the bench printed jitter_ps = 25.06, noise.py's estimate from simulated sensitivities and device noise at band 6, ip_code 17 and ii_code 5 (see the noise notes), which misses the 12 ps limit. The bench took 8.9 CPU minutes at tt, 3.6 at ss and 4.4 at ff. The model's bandwidth lies 9 to 14 % below the loop equations'. That gap was there with the first-order fit as well (2.27 against 2.60 MHz at tt, N = 16), so it does not come from the converter. The PFD's sampling, which the loop equations take as half a period of delay, is the likely cause, but we have not checked it. Against the CI run's model bench with the first-order fit, peaking rose by 0.008 to 0.012 dB, bandwidth fell by 0.009 to 0.014 MHz and lock time fell by at most 0.04 µs at tt and ff, since the peak lies well above the loop bandwidth.
-
-The loop bench at ss (`signoff sim signoff/catwalk.toml loop --corner ss --out /tmp/resonant/loop-ss`) now runs its model beside the transistor loop and prints agreement_pct = 3.89 % (at most 20 %), with the model's lock error at 101.05 ps against 52.37 ps on transistors.
-
-The C_P fault (`tests/faults/model_cp_decade.patch`) was run by hand at ss on a patched copy (`/tmp/resonant/fault-ss`). blocks.py measured C_P at 18.0 pF against 1.82 pF, and the model printed peaking of 5.99 to 6.45 dB at N = 10 to 16 against 0.56 to 0.70 dB unpatched, so the peaking row catches it at ss as well.
+The class-A vtoi_int had Miller capacitors on its force node, whose current every output unit copied, so its transfer rose from 200 µA/V at 100 kHz to 378 µA/V at 4 MHz with up to 22 degrees of lead and peaked near 10 MHz. One lagging pole, and then a first-order zero and pole, could not follow it (the first-order fit missed by 18% at ss). That is why the fit has a zero and a resonant pair, why the model integrates the pair in closed form, and why the fit stops at 10 MHz, above which the force amplifiers added lag that no second-order form follows. The push-pull cell has neither the lead nor the peak.
 
 ### A far pole that moved an edge
 
-A typed-in set with one real vtoi_int pole is run as a pair with a second, far pole. With that pole at 100 GHz (params.NO_POLE_HZ), the pumped-pulse test's first divider edge moved by 2 fs, because the far pole delays the zero's direct path by 1.6 ps, and the test's 3 fs limit was exceeded. The far pole now sits at 10 THz (params.FAR_POLE_HZ), and the edge agrees again.
+A typed-in set with one real vtoi_int pole is run as a pair with a second, far pole. With that pole at 100 GHz (params.NO_POLE_HZ), the pumped-pulse test's first divider edge moved by 2 fs, because the far pole delays the zero's direct path by 1.6 ps. The far pole now sits at 10 THz (params.FAR_POLE_HZ).
