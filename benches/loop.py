@@ -70,6 +70,49 @@ def with_kit_cells(cells):
     return cells
 
 
+def ports(text):
+    """Port names of a .subckt block, in order."""
+    first = re.sub(r"\n\+", " ", text).split("\n", 1)[0]
+    return [name for name in first.split()[2:] if "=" not in name]
+
+
+def instances(text):
+    """(nodes, subcircuit) of every X line in a .subckt block, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = []
+    for line in joined.splitlines()[1:]:
+        fields = [field for field in line.split() if "=" not in field]
+        if fields and fields[0][0] in "Xx":
+            if len(fields) < 3:
+                raise SystemExit(f"loop: can't read the instance line '{line.strip()}'")
+            found.append((fields[1:-1], fields[-1].lower()))
+    return found
+
+
+def divider_state_nodes(cells, top_text):
+    """Flattened names of the q output of every flop in the divider, where a flop is any
+    subcircuit with ports clk, d and q."""
+    own = subcircuits(cells)
+    if "divider" not in own:
+        raise SystemExit("loop: the netlist has no divider")
+    flops = {name: [port.lower() for port in ports(text)] for name, text in own.items()}
+    flops = {name: names for name, names in flops.items() if {"clk", "d", "q"} <= set(names)}
+    divider_ports = [port.lower() for port in ports(own["divider"])]
+    placed = [nodes for nodes, name in instances(subcircuits(top_text)["catwalk_top"]) if name == "divider"]
+    if len(placed) != 1 or len(placed[0]) != len(divider_ports):
+        raise SystemExit("loop: catwalk_top does not hold exactly one divider with its ports")
+    names = []
+    for nodes, name in instances(own["divider"]):
+        if name not in flops:
+            continue
+        if len(nodes) != len(flops[name]):
+            raise SystemExit(f"loop: a {name} in the divider has {len(nodes)} nodes for {len(flops[name])} ports")
+        net = nodes[flops[name].index("q")].lower()
+        top_net = placed[0][divider_ports.index(net)] if net in divider_ports else f"xdivider.{net}"
+        names.append(f"xtop.{top_net}")
+    return names
+
+
 def replaced(cells, stand_ins):
     """The netlist with some subcircuits swapped for others of the same name."""
     own = subcircuits(cells)
@@ -295,6 +338,11 @@ class Bench:
 
     def loop_body(self, band, vint, reference_delay, enable_at, codes):
         period = PERIOD
+        # With the clock static, the divider's flops hold dynamic nodes that only leakage sets, and
+        # every loop of the divider passes through them, so Newton on the whole top often finds no
+        # operating point. Each flop's output is held low for the operating point alone.
+        flops = divider_state_nodes(self.cells, (ROOT / "top/catwalk_top.spice").read_text())
+        divider_state = " ".join(f"v({name})=0" for name in flops)
         rise, fall = f"{enable_at:.12e}", f"{enable_at + EDGE:.12e}"
         return "\n".join([
             "vdd vdd 0 {vdd}",
@@ -318,7 +366,7 @@ class Bench:
             "ip4 ip3 ip2 ip1 ip0 ii4 ii3 ii2 ii1 ii0 n4 n3 n2 n1 n0 guard slip div tap0 tap1 tap2 tap3 catwalk_top",
             *(f"ctap{index} tap{index} 0 150f" for index in range(4)),
             f".param vint_start={vint:.4f}",
-            f".ic v(xtop.vint)={vint:.4f} {self.initial}".rstrip(),
+            f".ic v(xtop.vint)={vint:.4f} {divider_state} {self.initial}".rstrip(),
         ])
 
     def free_pass(self, name, band, vint, codes):

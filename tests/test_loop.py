@@ -40,6 +40,61 @@ def test_settled_time_is_none_while_the_error_leaves_the_band():
         loop.settled_time([], [])
 
 
+# divider flops held for the operating point
+
+TOP = """.subckt catwalk_top vdd vss ref
++ band0 n1 n0 div
+xdivider vdd vss clock n1 n0 div divider
+.ends catwalk_top
+"""
+
+FLOPS = """.subckt flop vdd vss clk d q qb
+XM1 q d vdd vdd pmos w=1 l=0.15
+.ends flop
+.subckt kit_flop CLK D VGND VNB VPB VPWR Q
+X0 Q D VGND VNB nmos w=1 l=0.15
+.ends kit_flop
+.subckt gate a b y
+X0 y a b b nmos w=1
+.ends gate
+"""
+
+
+def divider(body, codes="n[1] n[0]"):
+    return FLOPS + f".subckt divider vdd vss clk {codes} out\n" + body + "\n.ends divider\n"
+
+
+def test_divider_state_is_each_flop_output_in_either_port_order():
+    cells = divider("x1 vdd vss clk first count0 count0_n flop\n"
+                    "x2 clk count0 vss vss vdd vdd\n+ count1 kit_flop\n"
+                    "x3 count0 count1 terminal gate")
+    assert loop.divider_state_nodes(cells, TOP) == ["xtop.xdivider.count0", "xtop.xdivider.count1"]
+
+
+def test_a_flop_driving_a_divider_port_takes_the_top_net():
+    cells = divider("x1 vdd vss clk first out out_n flop")
+    assert loop.divider_state_nodes(cells, TOP) == ["xtop.div"]
+
+
+def test_a_stand_in_divider_holds_nothing():
+    assert loop.divider_state_nodes(divider("bout out vss v = v(clk)"), TOP) == []
+
+
+def test_missing_or_garbled_divider_fails():
+    with pytest.raises(SystemExit):
+        loop.divider_state_nodes(FLOPS, TOP)
+    with pytest.raises(SystemExit):
+        loop.divider_state_nodes(divider("x1 vdd vss clk first count0 flop"), TOP)
+    with pytest.raises(SystemExit):
+        loop.divider_state_nodes(divider("x1 vdd vss clk first count0 count0_n flop"), TOP.replace("xdivider", "* xdivider"))
+
+
+def test_loop_deck_holds_the_divider_state_beside_vint():
+    cells = divider("x1 vdd vss clk first count0 count0_n flop", codes="n[4] n[3] n[2] n[1] n[0]")
+    body = loop.Bench(pathlib.Path("."), "", cells, 1.8, 16).loop_body(3, 0.8512, 1e-9, 1e-3, {"ip": 10, "ii": 5})
+    assert ".ic v(xtop.vint)=0.8512 v(xtop.xdivider.count0)=0" in body.splitlines()
+
+
 # a transient that pauses until it is done
 
 class RcBench(loop.Bench):
