@@ -387,7 +387,7 @@ class Bench:
         dividers = dividers[dividers > FREE_RUN / 3]
         if len(dividers) < 1:
             raise SystemExit("loop: the divider gave no edge in the free-running pass")
-        current = float(numpy.mean(free["i(v.xtop.xchain.vsense)"][free["time"] > FREE_RUN / 2]))
+        current = measure.window_mean(free["time"], free["i(v.xtop.xchain.vsense)"], FREE_RUN / 2, FREE_RUN)
         return {"hertz": hertz, "buffer_delay": buffer_delay, "last_edge": float(dividers[-1]), "isum": current}
 
     def placement(self, free, early):
