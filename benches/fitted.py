@@ -13,11 +13,24 @@ def isum_load(ring_text):
     """Device and capacitor lines of a ring netlist that load its isum port.
 
     Every transistor whose gate is isum is kept. The diode's own terminal on isum moves to node
-    diode, so a source from isum to diode reads its channel current alone, and the other nodes of
-    the tails but vss go to vdd, so their gates load isum as in the ring. Capacitors on isum go to
-    vss."""
-    lines = [line for line in ring_text.splitlines()[1:] if line.strip() and not line.lstrip().startswith(("*", "+", "."))]
-    kept = []
+    diode, so a source from isum to diode reads its channel current alone. A terminal with a
+    resistor to vss (source degeneration) keeps its node and the resistor, and the tails' other
+    nodes go to vdd, so their gates load isum as in the ring. Capacitors on isum go to vss."""
+    joined = re.sub(r"\n\+", " ", ring_text)
+    lines = [line for line in joined.splitlines()[1:] if line.strip() and not line.lstrip().startswith(("*", "."))]
+    resistors = {}
+    for line in lines:
+        fields = line.split()
+        if fields[0][0] in "Rr" and len(fields) >= 4:
+            ends = fields[1:3]
+        elif fields[0][0] in "Xx" and len(fields) > 4 and "__res_" in fields[4].lower():
+            ends = fields[1:3]
+        else:
+            continue
+        if "vss" in ends and ends != ["vss", "vss"]:
+            resistors.setdefault(ends[0] if ends[1] == "vss" else ends[1], []).append(line)
+
+    kept, degenerated = [], set()
     diodes = 0
     for line in lines:
         fields = line.split()
@@ -30,12 +43,17 @@ def isum_load(ring_text):
             def moved(node):
                 if node == "isum":
                     return "diode"
-                return node if node == "vss" else "vdd"
+                if node == "vss" or node in resistors:
+                    degenerated.add(node)
+                    return node
+                return "vdd"
             kept.append(" ".join([name, moved(drain), gate, moved(source), body if body == "vss" else "vdd", *fields[5:]]))
         elif name[0] in "Cc" and len(fields) >= 4 and "isum" in fields[1:3]:
             kept.append(f"{name} isum vss {fields[3]}")
     if not diodes:
         raise FitError("the ring has no diode on isum")
+    for node in sorted(degenerated - {"vss"}):
+        kept.extend(resistors[node])
     return kept
 
 

@@ -34,6 +34,33 @@ def test_isum_load_keeps_devices_gated_by_isum():
     assert not any(line.startswith("C3") for line in lines)
 
 
+DEGENERATED = """.subckt ring vdd vss isum outp outn
+X0 degen isum isum vss diode_model w=10 l=1
+X1 isum isum degen vss diode_model w=10
++ l=1
+X2 x1_tailn isum x1_sourcen vss diode_model w=10 l=1
+X3 x1_sourcep isum x1_tailp vss diode_model w=10 l=1
+X4 degen vss vss sky130_fd_pr__res_high_po_1p41 l=1.4
+X5 vss x1_sourcen vss sky130_fd_pr__res_high_po_1p41 l=1.4
+R6 x1_sourcep vss 600
+X7 stage1p vss vss sky130_fd_pr__res_high_po_1p41 l=1.4
+X8 outp stage1p vdd vdd other_model w=5.5 l=0.2
+.ends ring
+"""
+
+
+def test_isum_load_keeps_degeneration_on_either_terminal():
+    lines = fitted.isum_load(DEGENERATED)
+    assert "X0 degen isum diode vss diode_model w=10 l=1" in lines
+    assert "X1 diode isum degen vss diode_model w=10 l=1" in lines
+    assert "X2 vdd isum x1_sourcen vss diode_model w=10 l=1" in lines
+    assert "X3 x1_sourcep isum vdd vss diode_model w=10 l=1" in lines
+    assert "X4 degen vss vss sky130_fd_pr__res_high_po_1p41 l=1.4" in lines
+    assert "X5 vss x1_sourcen vss sky130_fd_pr__res_high_po_1p41 l=1.4" in lines
+    assert "R6 x1_sourcep vss 600" in lines
+    assert not any(line.startswith(("X7", "X8")) for line in lines)
+
+
 def test_isum_load_without_a_diode_fails():
     with pytest.raises(fitted.FitError):
         fitted.isum_load(RING.replace("X1 isum isum", "X1 other isum").replace("X5 vss isum isum", "X5 vss isum other"))
