@@ -17,7 +17,9 @@ has settled and ten more reference cycles have passed (A whole run that settles 
 3. Model parameters and the free pass, side by side. `blocks.measure_corner` measures the blocks at
    the same corner (static decks, ring windows, divider and PFD runs) and writes `model_params.json`.
    A pass of 100 ns with every block on transistors and the PFD off gives the free-running frequency,
-   the divider's phase and the tail current.
+   the divider's phase and the tail current (time average over its second half). Its operating point
+   holds vint at the preset and the output of every flop in the divider at 0 V, and both are released
+   at the start of the transient (The divider at the operating point, below).
 4. Three runs side by side, each repeating the free pass's start and then enabling the PFD 2 ns
    ahead of the first reference edge:
    - locked: every block on transistors, the reference placed on the divider edge, twelve reference
@@ -26,7 +28,7 @@ has settled and ten more reference cycles have passed (A whole run that settles 
      cycles shows the correcting sign, and its phase errors are compared with the model.
    - settling: bias, band DAC, both converters, the PFD and both pumps on transistors, with the
      ring, d2c and divider replaced by a fitted oscillator (`benches/fitted.py`). It loads isum with
-     the ring's own devices on that node, reads the ring bench's table of frequency against tail
+     the ring's own devices on that node and their degeneration resistors, reads the ring bench's table of frequency against tail
      current at this corner, scaled to the free pass's frequency at its tail current, and runs a
      quadrature pair at that frequency over N whose zero crossings are the divider's edges. Its free
      pass and its 3 ns step run of 1.4 µs take the place of the whole run's settling.
@@ -138,22 +140,85 @@ build, extracted ring). The whole sweep has not been run.
 | tt | 125 | 10 | 2 | | | | |
 | tt | 125 | 13 | 0 | 32.16 | 0.742 | 9.346 | 3.2 |
 
-## No operating point at tt, 125 C and N = 10
+## The divider at the operating point
 
-The tt, 125 C, N = 10 run of that sweep did not lock. Its free pass took 346 s, because dynamic gmin
-stepping, true gmin stepping and source stepping all failed on the whole top and ngspice fell back
-to its transient operating point. That transient does not take `.ic`, so vint started at 0.270 V
-instead of the preset 0.802 V, the ring ran at 107 MHz, and over the 5 µs the divider gave 62
-edges, so the bench stopped at "only 2 divider cycles in the locked part". The same corner and
-temperature at N = 13 converged by true gmin stepping and locked. A stronger shunt
-(`rshunt=1e10`) and ten times as many gmin and source steps (`gminsteps=100 srcsteps=100`) both
-failed the same way in a short transient of the same deck (vint at 0.276 and 0.192 V).
+The tt, 125 C, N = 10 run of that sweep did not lock. Dynamic gmin stepping, true gmin stepping and
+source stepping all failed on the whole top, and ngspice fell back to its transient operating point.
+That transient does not take `.ic`, so vint started at 0.270 V instead of the preset 0.802 V, the
+ring ran at 107 MHz, and the bench stopped at "only 2 divider cycles in the locked part". A stronger
+shunt (`rshunt=1e10`) and ten times as many gmin and source steps failed the same way. Since then the
+bench stops at the free pass when vint does not start within 10 mV of its preset, so such a run costs
+its operating point and no more.
 
-The bench now stops at the free pass when vint does not start within 10 mV of its preset, and names
-the cause, so such a run costs its operating point and no more. `make loop CORNER=tt TEMP=125 N=10`
-after commit 4f2c4f3 stopped there ("vint started at 0.2702 V in free, not at the preset 0.8016 V")
-after 6.3 minutes, where the sweep's run had taken 16. The operating point itself is not mended,
-and this case stays open.
+The rebuilt tail path moved the failure. We ran the free pass alone at all 27 points of the sweep
+(worktree at 6bc050d, default build, extracted ring). Eight points converged by dynamic gmin
+stepping, 15 needed true gmin stepping and ss, −40 C, N = 10 needed source stepping. Three fell back
+to the transient operating point, with vint at 0.264 V (tt, −40 C, N = 13), 0.302 V (ff, 125 C,
+N = 10) and 0.320 V (ff, 125 C, N = 13). At ff the fallback alone took 210 and 169 CPU seconds.
+tt, 125 C, N = 10 now converged by dynamic gmin stepping.
+
+The cause is the divider. With the clock static, each TSPC flop has nodes that only leakage and the
+1 TΩ shunt define, and the prescaler and counter loops all pass through them. We cut the free pass
+deck of tt, −40 C, N = 13 to 1 ns and swapped one block at a time for a resistor stand-in. Without
+the divider, the top converged by dynamic gmin stepping in 1.4 s. Without the d2c, the PFD or the
+spine, it still fell back. A `.nodeset` of every node from the divider-less solution did not help
+either (true gmin at 15 points, the fallback at both ff, 125 C points). Which points fail depends on
+the N code on the counter's load inputs, the corner and the temperature, so it moves whenever a block
+changes.
+
+The loop decks now hold the q output of every flop in the divider at 0 V with `.ic`, beside vint.
+ngspice applies `.ic` only to the operating point, so the flops are released at the start of the
+transient and the divider counts on from that state. The hold breaks every loop of the divider, and
+the rest of the top is solved as before. At the 24 points where the unheld operating point
+converged, the starting vint, clock and ring outputs agree with it within 2 nV. The ring starts a
+little earlier, since the released flops kick the d2c (first clock edge at 2.3 ns instead of 3.6 ns
+at tt, 125 C, N = 10), which the free pass absorbs. The bench finds the flops in the netlist (every
+subcircuit with ports clk, d and q placed in the divider), so a stand-in divider, as in the settling
+run, gets no hold.
+
+With the hold, all 27 points converged by dynamic gmin stepping, and so did 81 more with vint 50 mV
+above or below its preset or with the band's lowest bit flipped.
+
+The cost was measured on the same decks cut to 1 ns, so that the time is mostly the operating point
+(CPU seconds, parsing included, one run at a time).
+
+| Point | Unheld, default build | Held, default build | Unheld, stock build | Held, stock build |
+|---|---|---|---|---|
+| tt, 27 C, N = 16 (unheld by true gmin) | 4.0 | 2.1 | 19.8 | 6.7 |
+| tt, 125 C, N = 10 | 2.9 | 1.9 | 11.0 | 5.9 |
+| ss, −40 C, N = 10 (unheld by source stepping) | 4.2 | 1.9 | 26.1 | 7.2 |
+| ss, 125 C, N = 16 (unheld by true gmin) | 3.8 | 1.8 | 23.6 | 6.5 |
+| ff, −40 C, N = 16 | 3.6 | 3.2 | 10.7 | 7.3 |
+| ff, 125 C, N = 10 (unheld by the fallback) | 210.4 | 1.6 | | |
+
+So the hold saves 3 to 19 s on every transistor deck of the loop bench on the stock build, and CI
+runs three of them a corner. The fitted settling run has no flops and is unchanged.
+
+## Whole runs with the hold
+
+`make loop` at the four points below, on commit b0c6627 (the hold and the time-averaged tail
+current, rebased onto the model on push-pull converters), default build, extracted ring, one run
+at a time. Every operating point converged by dynamic gmin stepping, every run settled by its first
+check at 1.4 µs after the step, and every row was met.
+
+| Figure | tt, 125 C, N = 10 | tt, 27 C, N = 16 | ss, 125 C, N = 16 | ff, −40 C, N = 16 |
+|---|---|---|---|---|
+| band, vint preset | 3, 0.9021 V | 10, 0.8496 V | 13, 0.8014 V | 7, 0.8806 V |
+| pump codes | ip_code 10, ii_code 5 | ip_code 23, ii_code 6 | ip_code 23, ii_code 5 | ip_code 23, ii_code 8 |
+| f_free_mhz | 500.08 | 799.99 | 799.65 | 800.07 |
+| settle_us | 0.842 | 0.862 | 1.042 | 0.702 |
+| lock_error_ps | 26.91 | 27.51 | 70.04 | 18.25 |
+| power_mw (with the logic's 1.155) | 8.076 | 11.012 | 9.620 | 12.614 |
+| spur_dbc | −69.14 | −62.53 | −86.30 | −50.58 |
+| transistor_count_less_n_min, _max | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| transistor_vint_change_mv | 5.477 | 7.267 | 5.549 | 9.791 |
+| agreement_pct | 3.04 | 2.24 | 2.15 | 1.75 |
+| model_lock_error_ps (model) | 84.61 | 82.69 | 129.14 | 28.72 |
+| whole run, CPU min | 2.9 | 3.4 | 3.0 | 4.7 |
+| cpu_minutes (bench) | 3.80 | 4.18 | 3.82 | 5.64 |
+
+At ss, 125 C the error entered 100 ps only at 1.042 µs, so the last ten cycles of the run still hold
+the integral path's tail, and the lock row is met by 30 ps. The model settles later still there.
 
 ## Results
 
@@ -272,6 +337,35 @@ takes longer than twelve cycles. The bench took 44.7, 42.2 and 58.9 CPU minutes,
 29 minutes of wall time, of which the two transistor runs took 19.
 
 `make loop` runs the whole transistor loop as before.
+
+## The fitted ring on degenerated devices
+
+After the ring's isum diode and tails moved onto their own 600 Ω res_high_po, the two-run bench at tt
+stopped at its fitted trial pass with "fewer than two rising edges in the window" (worktree at
+b0c6627, default build). The stand-in kept every device gated by isum and sent their other nodes
+to vdd, which for a degenerated diode put its far terminal at vdd, so it drew 25 pA and the fitted
+oscillator stood still. The stand-in now keeps any terminal that has a resistor to vss, with the
+resistor, so the diode and the tails sit at their own operating point. With that, the bench at tt
+(`signoff sim signoff/catwalk.toml loop --corner tt`, commit 44ca3d0, extracted ring) gave the
+figures below.
+
+| Figure | tt |
+|---|---|
+| lock_error_ps (locked) | 28.35 |
+| settle_us (settling) | 0.862 |
+| settling_free_ratio | 0.99979 |
+| agreement_pct, settling_agreement_pct | 1.83, 2.33 |
+| power_mw | 11.013 |
+| cpu_minutes (bench), default build | 3.36 (1.6 min of wall time) |
+| cpu_minutes (bench), stock build | 16.03 (7.1 min of wall time) |
+
+Both builds gave the same figures to the last digit. The settling run's 0.862 µs equals the whole
+run's at tt, 27 C, N = 16 above.
+
+The free pass's tail current, which scales the fitted table before the trial pass corrects it, is
+now a time average. It was the mean of the samples, which the simulator's step density weights. At
+tt, 125 C, N = 10 it read 171.33 µA unheld and 171.81 µA held, where the time averages are 171.99
+and 172.00 µA.
 
 ## The whole loop fits in one run
 
