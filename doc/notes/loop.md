@@ -196,29 +196,30 @@ runs three of them a corner. The fitted settling run has no flops and is unchang
 
 ## Whole runs with the hold
 
-`make loop` at the four points below, on commit b0c6627 (the hold and the time-averaged tail
-current, rebased onto the model on push-pull converters), default build, extracted ring, one run
-at a time. Every operating point converged by dynamic gmin stepping, every run settled by its first
-check at 1.4 µs after the step, and every row was met.
+`make loop` at the four points below, on commit 1b10ee3 (the hold, the time-averaged tail current and
+the fitted ring's degeneration, on the pump codes by N and band), default build, extracted ring, two
+runs at a time. Every operating point converged by dynamic gmin stepping, every run settled by its
+first check at 1.4 µs after the step, and every row was met.
 
 | Figure | tt, 125 C, N = 10 | tt, 27 C, N = 16 | ss, 125 C, N = 16 | ff, −40 C, N = 16 |
 |---|---|---|---|---|
 | band, vint preset | 3, 0.9021 V | 10, 0.8496 V | 13, 0.8014 V | 7, 0.8806 V |
-| pump codes | ip_code 10, ii_code 5 | ip_code 23, ii_code 6 | ip_code 23, ii_code 5 | ip_code 23, ii_code 8 |
-| f_free_mhz | 500.08 | 799.99 | 799.65 | 800.07 |
-| settle_us | 0.842 | 0.862 | 1.042 | 0.702 |
-| lock_error_ps | 26.91 | 27.51 | 70.04 | 18.25 |
-| power_mw (with the logic's 1.155) | 8.076 | 11.012 | 9.620 | 12.614 |
-| spur_dbc | −69.14 | −62.53 | −86.30 | −50.58 |
+| pump codes | ip_code 12, ii_code 6 | ip_code 24, ii_code 7 | ip_code 29, ii_code 7 | ip_code 20, ii_code 7 |
+| f_free_mhz | 500.09 | 799.98 | 799.64 | 800.08 |
+| settle_us | 0.762 | 0.842 | 0.902 | 0.762 |
+| lock_error_ps | 19.08 | 20.82 | 44.18 | 20.93 |
+| power_mw (with the logic's 1.189) | 8.131 | 11.061 | 9.700 | 12.610 |
+| spur_dbc | −66.09 | −60.41 | −69.27 | −51.22 |
 | transistor_count_less_n_min, _max | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| transistor_vint_change_mv | 5.477 | 7.267 | 5.549 | 9.791 |
-| agreement_pct | 3.04 | 2.24 | 2.15 | 1.75 |
-| model_lock_error_ps (model) | 84.61 | 82.69 | 129.14 | 28.72 |
-| whole run, CPU min | 2.9 | 3.4 | 3.0 | 4.7 |
-| cpu_minutes (bench) | 3.80 | 4.18 | 3.82 | 5.64 |
+| transistor_vint_change_mv | 5.665 | 8.020 | 6.702 | 9.809 |
+| agreement_pct | 2.52 | 2.12 | 2.28 | 2.04 |
+| model_lock_error_ps (model) | 66.89 | 67.05 | 89.50 | 32.95 |
+| whole run, CPU min | 3.4 | 3.5 | 3.4 | 5.3 |
+| cpu_minutes (bench) | 4.65 | 4.48 | 4.22 | 6.42 |
 
-At ss, 125 C the error entered 100 ps only at 1.042 µs, so the last ten cycles of the run still hold
-the integral path's tail, and the lock row is met by 30 ps. The model settles later still there.
+The same points with the same bench on the pump codes before those by N and band (one run at a
+time) also locked with every row met, with lock errors of 26.91, 27.51, 70.04 and 18.25 ps, settling
+at 0.842, 0.862, 1.042 and 0.702 µs, and 3.80 to 5.64 CPU minutes a bench.
 
 ## Results
 
@@ -341,26 +342,25 @@ takes longer than twelve cycles. The bench took 44.7, 42.2 and 58.9 CPU minutes,
 ## The fitted ring on degenerated devices
 
 After the ring's isum diode and tails moved onto their own 600 Ω res_high_po, the two-run bench at tt
-stopped at its fitted trial pass with "fewer than two rising edges in the window" (worktree at
-b0c6627, default build). The stand-in kept every device gated by isum and sent their other nodes
-to vdd, which for a degenerated diode put its far terminal at vdd, so it drew 25 pA and the fitted
+stopped at its fitted trial pass with "fewer than two rising edges in the window" (default build).
+The stand-in kept every device gated by isum and sent their other nodes to vdd, which for a degenerated diode put its far terminal at vdd, so it drew 25 pA and the fitted
 oscillator stood still. The stand-in now keeps any terminal that has a resistor to vss, with the
 resistor, so the diode and the tails sit at their own operating point. With that, the bench at tt
-(`signoff sim signoff/catwalk.toml loop --corner tt`, commit 44ca3d0, extracted ring) gave the
-figures below.
+(`signoff sim signoff/catwalk.toml loop --corner tt`, commit 1b10ee3, extracted ring, run alone)
+gave the figures below.
 
 | Figure | tt |
 |---|---|
-| lock_error_ps (locked) | 28.35 |
-| settle_us (settling) | 0.862 |
-| settling_free_ratio | 0.99979 |
-| agreement_pct, settling_agreement_pct | 1.83, 2.33 |
-| power_mw | 11.013 |
-| cpu_minutes (bench), default build | 3.36 (1.6 min of wall time) |
-| cpu_minutes (bench), stock build | 16.03 (7.1 min of wall time) |
+| lock_error_ps (locked) | 29.99 |
+| settle_us (settling) | 0.822 |
+| settling_free_ratio | 0.99974 |
+| agreement_pct, settling_agreement_pct | 1.82, 2.16 |
+| power_mw | 11.061 |
+| cpu_minutes (bench), default build | 3.72 (1.8 min of wall time) |
+| cpu_minutes (bench), stock build | 18.01 (7.8 min of wall time) |
 
-Both builds gave the same figures to the last digit. The settling run's 0.862 µs equals the whole
-run's at tt, 27 C, N = 16 above.
+Both builds gave the same figures to the last digit. The settling run's 0.822 µs is 20 ns short of
+the whole run's at tt, 27 C, N = 16 (Whole runs with the hold, above), one reference cycle.
 
 The free pass's tail current, which scales the fitted table before the trial pass corrects it, is
 now a time average. It was the mean of the samples, which the simulator's step density weights. At
