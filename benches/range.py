@@ -29,6 +29,7 @@ def main():
     try:
         overlap = tuning.overlap_pct(curves["low"], curves["vmid"], curves["high"])
         ratio = tuning.span_over_step(curves["low"], curves["vmid"], curves["high"])
+        reach_down, reach_up = tuning.reach_pct(curves["low"], curves["vmid"], curves["high"])
     except MeasureError as error:
         raise SystemExit(f"range: {error}")
     print(f"vmid_v = {vmid:.4f}")
@@ -40,6 +41,8 @@ def main():
     print(f"isum_top_ua = {currents[points.index((15, tuning.VINT_HIGH))] * 1e6:.2f}")
     print(f"overlap_pct = {overlap:.2f}")
     print(f"span_over_step = {ratio:.3f}")
+    print(f"reach_down_pct = {reach_down:.2f}")
+    print(f"reach_up_pct = {reach_up:.2f}")
 
 
 if __name__ == "__main__":

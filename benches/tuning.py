@@ -272,6 +272,16 @@ def span_over_step(low, middle, high):
     return min(ratios)
 
 
+def reach_pct(low, middle, high):
+    """Least reach of vint from vmid over every band, down and up, in percent of the vmid frequency."""
+    low, middle, high = _bands(low, middle, high)
+    if numpy.any(middle <= 0) or numpy.any(middle < low) or numpy.any(middle > high):
+        raise MeasureError("a band's vmid frequency lies outside its span")
+    down = 100 * (middle - low) / middle
+    up = 100 * (high - middle) / middle
+    return float(down.min()), float(up.min())
+
+
 def slope(time, value, start, stop):
     """Least-squares slope of value over [start, stop], in units per second."""
     time, value = numpy.asarray(time, float), numpy.asarray(value, float)

@@ -90,6 +90,25 @@ def test_span_over_step():
     assert tuning.span_over_step(low, middle, high) == pytest.approx(2.5)
 
 
+def test_reach_from_vmid():
+    low, middle, high = [400 * MHZ, 500 * MHZ], [500 * MHZ, 600 * MHZ], [600 * MHZ, 720 * MHZ]
+    assert tuning.reach_pct(low, middle, high) == pytest.approx((16.667, 20.0), abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_reach_takes_the_least_band_in_either_order(order):
+    bands = ([400 * MHZ, 540 * MHZ], [500 * MHZ, 600 * MHZ], [700 * MHZ, 630 * MHZ])
+    low, middle, high = ([values[index] for index in order] for values in bands)
+    assert tuning.reach_pct(low, middle, high) == pytest.approx((10.0, 5.0))
+
+
+def test_reach_refuses_a_vmid_outside_its_span():
+    with pytest.raises(MeasureError):
+        tuning.reach_pct([500 * MHZ, 600 * MHZ], [450 * MHZ, 650 * MHZ], [550 * MHZ, 700 * MHZ])
+    with pytest.raises(MeasureError):
+        tuning.reach_pct([500 * MHZ, 600 * MHZ], [550 * MHZ], [600 * MHZ, 700 * MHZ])
+
+
 def test_range_figures_refuse_garbled_bands():
     with pytest.raises(MeasureError):
         tuning.overlap_pct([500 * MHZ], [550 * MHZ], [600 * MHZ])
