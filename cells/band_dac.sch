@@ -130,14 +130,14 @@ C {devices/lab_pin.sym} 620 -700 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {follower, wide so that 0.15 V saturates it} 645 -682 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 -500 0 0 {name=R1
 W=2
-L=21.65
+L=22.65
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 620 -530 0 1 {name=l25 sig_type=std_logic lab=step_force}
 C {devices/lab_pin.sym} 620 -470 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 -500 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {about 3.7k, four steps} 645 -490 0 0 0.2 0.2 {}
+T {about 3.9k, four steps} 645 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -700 0 0 {name=M7
 L=1
 W=8
@@ -231,14 +231,14 @@ C {devices/lab_pin.sym} 1620 -700 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {follower, as M6} 1645 -682 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1620 -500 0 0 {name=R3
 W=2
-L=15.25
+L=12.2
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1620 -530 0 1 {name=l49 sig_type=std_logic lab=base_force}
 C {devices/lab_pin.sym} 1620 -470 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1600 -500 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {about 2.6k} 1645 -490 0 0 0.2 0.2 {}
+T {about 2.2k} 1645 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -700 0 0 {name=M11
 L=1
 W=8
@@ -270,7 +270,7 @@ C {devices/lab_pin.sym} 1880 -500 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {as R2} 1925 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -900 0 0 {name=M12
 L=4
-W=93.5
+W=84.2
 nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -286,7 +286,7 @@ C {devices/lab_pin.sym} 2220 -930 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2180 -900 0 0 {name=l60 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 2220 -870 0 1 {name=l61 sig_type=std_logic lab=base_force}
 C {devices/lab_pin.sym} 2220 -900 0 1 {name=l62 sig_type=std_logic lab=vdd}
-T {PTAT share taken from R3, about 58 uA at 27 C} 2245 -882 0 0 0.2 0.2 {}
+T {PTAT share taken from R3, about 52 uA at 27 C} 2245 -882 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -350 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -380 0 0 {name=l63 sig_type=std_logic lab=base_sense}
 C {devices/lab_pin.sym} 1300 -320 0 0 {name=l64 sig_type=std_logic lab=vss}
@@ -928,7 +928,7 @@ T {Every unit runs all the time and is steered to isum or dumped to vss, so the 
 T {copies for the converters} 8100 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 8100 -900 0 0 {name=R7
 W=1
-L=65
+L=60.7
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -953,10 +953,10 @@ C {devices/lab_pin.sym} 8120 -780 0 1 {name=l296 sig_type=std_logic lab=vtp_sour
 C {devices/lab_pin.sym} 8080 -750 0 0 {name=l297 sig_type=std_logic lab=step_gate}
 C {devices/lab_pin.sym} 8120 -720 0 1 {name=l298 sig_type=std_logic lab=iq_vtp}
 C {devices/lab_pin.sym} 8120 -750 0 1 {name=l299 sig_type=std_logic lab=vtp_source}
-T {about 11 uA for vtoi_prop, 0.38 of a step} 8145 -732 0 0 0.2 0.2 {}
+T {about 11 uA for vtoi_prop, 0.41 of a step} 8145 -732 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 8500 -900 0 0 {name=R8
 W=1
-L=46.9
+L=43.8
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -981,4 +981,4 @@ C {devices/lab_pin.sym} 8520 -780 0 1 {name=l303 sig_type=std_logic lab=vti_sour
 C {devices/lab_pin.sym} 8480 -750 0 0 {name=l304 sig_type=std_logic lab=step_gate}
 C {devices/lab_pin.sym} 8520 -720 0 1 {name=l305 sig_type=std_logic lab=iq_vti}
 C {devices/lab_pin.sym} 8520 -750 0 1 {name=l306 sig_type=std_logic lab=vti_source}
-T {about 16 uA for vtoi_int, 0.53 of a step} 8545 -732 0 0 0.2 0.2 {}
+T {about 16 uA for vtoi_int, 0.56 of a step} 8545 -732 0 0 0.2 0.2 {}

@@ -17,7 +17,7 @@ mult=1}
 C {devices/lab_pin.sym} 0 -330 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 -270 0 1 {name=l2 sig_type=std_logic lab=source}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {about 8.5k, 0.25 V at a 29 uA step, so gm R is about 2.1} 25 -290 0 0 0.2 0.2 {}
+T {about 8.5k, 0.24 V at a 28 uA step and 0.28 V at a base unit's 33 uA} 25 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=M1
 L=2.5
 W=60
