@@ -24,8 +24,10 @@ BAND = 8
 SOURCES = {"band_dac": "ib", "vtoi_prop": "ip", "vtoi_int": "ii"}
 TAIL_PORTS = "vdd vss bias_en fast vint vp band3 band2 band1 band0 iref_cpp iref_cpi vref vmid".split()
 
-# The ring's isum diode (three units) and the twelve tail units that mirror it, as in cells/ring.sch
-UNIT = "sky130_fd_pr__nfet_01v8 L=1 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018 nrs=0.018"
+# The ring's isum diode (three units) and the twelve tail units that mirror it, as in cells/ring.sch:
+# every unit has its own 600 ohm resistor, and the units of the diode or of one half stage share a source
+UNIT = "sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145"
+UNIT_RESISTOR = "sky130_fd_pr__res_high_po_1p41 L=1.4"
 
 
 def controller_timing(text):
@@ -157,8 +159,10 @@ def body(vdd, wait_end, transient):
         f"xpump_cpp iref_cpp iref_cpp 0 0 {tuning.PUMP_DIODE}",
         f"xpump_cpi iref_cpi iref_cpi 0 0 {tuning.PUMP_DIODE}",
         "* ring load",
-        *(f"xdiode{index} isum_ring isum_ring 0 0 {UNIT}" for index in range(3)),
-        *(f"xtail{index} vdd isum_ring 0 0 {UNIT}" for index in range(12)),
+        *(f"xdiode{index} isum_ring isum_ring diode_source 0 {UNIT}" for index in range(3)),
+        *(f"xdiode_r{index} 0 diode_source 0 {UNIT_RESISTOR}" for index in range(3)),
+        *(f"xtail{index} vdd isum_ring tail_source{index // 2} 0 {UNIT}" for index in range(12)),
+        *(f"xtail_r{index} 0 tail_source{index // 2} 0 {UNIT_RESISTOR}" for index in range(12)),
     ])
 
 
