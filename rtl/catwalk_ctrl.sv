@@ -26,9 +26,9 @@ module catwalk_ctrl (
     output logic       cal_fail
 );
 
-  // The band DAC's filter capacitors hang on its diodes while bias_fast is high, and at ss the unit
-  // gate needs about 2.3 us from enable to bring band 8 within 0.5%, so the wait is 2.4 us.
-  localparam int BIAS_CYCLES = 120;
+  // bias_fast shorts the band DAC's 2 M gate filters, whose lines settle within 0.8 us of enable at
+  // every corner, so 1 us of wait is enough. Open, the filters take tens of microseconds.
+  localparam int BIAS_CYCLES = 50;
   localparam int GUARD_CLEAR_CYCLES = 4;
   localparam int SETTLE_CYCLES = 8;
   localparam int WINDOW_CYCLES = 64;
