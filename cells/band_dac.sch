@@ -92,8 +92,8 @@ C {devices/lab_pin.sym} 320 -900 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {10 uA into M5} 345 -882 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -700 0 0 {name=M5
 L=1
-W=80
-nf=8
+W=160
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 320 -730 0 1 {name=l17 sig_type=std_logic lab=step_sense
 C {devices/lab_pin.sym} 280 -700 0 0 {name=l18 sig_type=std_logic lab=step_force}
 C {devices/lab_pin.sym} 320 -670 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 -700 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {weak inversion, so that Vgs / R1 alone falls like the step} 345 -682 0 0 0.2 0.2 {}
+T {deep in weak inversion, so that Vgs / R1 alone falls like the step} 345 -682 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -700 0 0 {name=M6
 L=1
 W=64
@@ -130,14 +130,14 @@ C {devices/lab_pin.sym} 620 -700 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {follower, wide so that 0.15 V saturates it} 645 -682 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 -500 0 0 {name=R1
 W=2
-L=22.65
+L=21.28
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 620 -530 0 1 {name=l25 sig_type=std_logic lab=step_force}
 C {devices/lab_pin.sym} 620 -470 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 -500 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {about 3.9k, four steps} 645 -490 0 0 0.2 0.2 {}
+T {about 3.6k, four steps} 645 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -700 0 0 {name=M7
 L=1
 W=8
@@ -270,7 +270,7 @@ C {devices/lab_pin.sym} 1880 -500 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {as R2} 1925 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -900 0 0 {name=M12
 L=4
-W=84.2
+W=81.8
 nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
