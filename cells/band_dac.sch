@@ -238,7 +238,7 @@ mult=1}
 C {devices/lab_pin.sym} 1620 -530 0 1 {name=l49 sig_type=std_logic lab=base_force}
 C {devices/lab_pin.sym} 1620 -470 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1600 -500 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {about 2.2k} 1645 -490 0 0 0.2 0.2 {}
+T {about 2.1k} 1645 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -700 0 0 {name=M11
 L=1
 W=8
