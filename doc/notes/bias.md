@@ -76,47 +76,36 @@ The model's bandwidth now stays inside 1.2 to 4 MHz at every condition but ff_ho
 
 ## Fast start
 
-The band DAC filters its unit gate (R2 with C1) and its PTAT sink gate (R3 with C4) at about 270 kΩ and 7.2 pF, a corner near 80 kHz and a time constant near 2 µs. Both resistors are bypassed while the bias starts, by a transmission gate across each, closed while `fast` is high. `fast` comes from catwalk_ctrl's bias_fast through catwalk_top (bias_fast) and catwalk_chain (fast), and a minimum inverter in the band DAC makes its complement. In normal operation `fast` is low and the filters are as before. The bias block takes the pin but has nothing on it yet, because its only slow nodes (vref and vmid, about 220 ns) are settled long before the end of the wait.
+The band DAC filters each of its two gate lines with 2 MΩ of res_high_po (R5 for the step gate, R6 for the base gate) and 7.2 pF of MIM, a corner near 6 kHz, so on its own a line would settle over tens of microseconds. While `fast` is high, the DAC's own switches short R5 and R6 (an lvt nfet of 4/0.15 µm and a pfet of 8/0.15 µm across each), and each line is driven straight from its reference's four units. `fast` comes from catwalk_ctrl's bias_fast through catwalk_top (bias_fast) and catwalk_chain (fast). In normal operation it is low and the filters are whole. The switches that the old DAC had across R2 and R3 (its 270 kΩ unit and sink gate filters) went with that DAC. The bias block takes the pin but has nothing on it, because its only slow nodes (vref and vmid, about 220 ns) settle well inside the wait, and the rebuilt converters have no slow filters.
 
-| Switch | nfet | pfet | Node |
-|---|---|---|---|
-| across R2 (unit gate) | nfet_01v8_lvt 4/0.15 | pfet_01v8_lvt 4/0.35 | about 0.97 V |
-| across R3 (sink gate) | nfet_01v8_lvt 0.5/0.15 | pfet_01v8_lvt 1/0.35 | about 0.76 V |
-
-With a switch closed, each filter capacitor hangs on its diode, so the gate settles with C/g_m of that diode (12.6 kΩ for the unit's M7 and 10.2 kΩ for the iref diode M1 at tt, about 90 and 75 ns). The R2 switch is low-threshold and 4 µm wide, so that it stays well below 12.6 kΩ near 0.97 V at every corner (1.0, 2.2 and 0.43 kΩ at tt, ss and ff, operating point of the switch alone). The R3 switch is near minimum (4.1, 8.5 and 2.3 kΩ), because a small switch injects little charge when it opens, and the iref node is slewed by iref itself in any case (see below).
-
-Open, the switches change little. band_dac_dc reads the same currents as before at tt and ff, and at ss (125 C) their leakage through R2 and R3 moves band 8 from 35.167 to 35.182 µA (+0.04%). The model bench at tt gives a jitter estimate of 21.269 ps against 21.242 ps before the switches, and the same peaking and bandwidth to within 0.2%.
-
-catwalk_ctrl now waits 120 reference cycles (2.4 µs) for the bias. bias_fast falls on the last cycle of the wait, and the first window starts counting ten cycles later. The wait is set by the band DAC at ss, where the start takes longest (see below). It costs 1.4 µs of lock time: the model bench at tt gives 12.24 to 12.74 µs over N = 10 to 16, against 10.82 to 11.44 µs with the 50-cycle wait.
+bias_fast is high in reset and through the bias wait, and it falls on the wait's last cycle, ten reference cycles before the first window starts its count. catwalk_ctrl waits 50 reference cycles (1 µs), which is what the lock-time budget books for bias and reset. With its switches opened at 0.8 µs, the DAC's band current is within 0.1% of its final value 1 µs after bias enable at tt, ss and ff and at the two crossings of temperature (band_dac notes, Fast start), so the wait has margin.
 
 ### Start-up bench
 
-The bias_start bench (`benches/bias_start.py`) runs catwalk_chain's tail path (bias, band DAC and both converters) from bias enable, with the ring's isum diode and its twelve tail units as the load, vint on vmid and vp on vref as in preset, and band 8, which is the search's first probe. bias_en rises at 10 ns and `fast` falls 121 reference cycles later, the shortest time that catwalk_ctrl gives from the release of reset to the end of its wait, so bias_en must rise no later than reset is released. The final values come from an operating point with `fast` low. The bench prints the band current's error at the end of the wait (error_pct, held to at most 0.5% by the row bias_start), at the opening of the first window and the largest over that window, and the same three figures for the whole tail current (isum_error_pct and the window figures, without a row).
+The bias_start bench (`benches/bias_start.py`) runs catwalk_chain's tail path (bias, band DAC and both converters) from bias enable, with the ring's isum diode and its twelve tail units as the load, vint on vmid and vp on vref as in preset, and band 8, which is the search's first probe. The load is built from the ring's own unit, an nfet_01v8_lvt of 20/1 µm over 600 Ω, three for the diode and two for each half stage. bias_en rises at 10 ns and `fast` falls BIAS_CYCLES + 1 reference cycles later, the shortest time that catwalk_ctrl gives from the release of reset to the end of its wait, so bias_en must rise no later than reset is released. The bench reads BIAS_CYCLES, SETTLE_CYCLES and WINDOW_CYCLES from the RTL. The final values come from an operating point with `fast` low. The bench prints the band current's error at the end of the wait (error_pct, held to at most 0.5% by the row bias_start), at the opening of the first window and the largest over that window, and the same three figures for the whole tail current (isum_error_pct and the window figures, without a row).
 
-`signoff sim signoff/catwalk.toml bias_start --corner C`, schematics, on the tree that brought the pump references:
+`signoff sim signoff/catwalk.toml bias_start --corner C` (schematics, tree of b8ecc56, 50 cycles), errors in percent:
 
 | Corner | ib final | error_pct | first window, worst | isum final | isum_error_pct | isum over the first window |
 |---|---|---|---|---|---|---|
-| tt | 80.52 µA | 0.92% | 0.92% | 397.0 µA | 35.9% | 33.4% |
-| ss | 27.33 µA | 7.68% | 8.19% | 271.8 µA | 85.0% | 85.4% |
-| ff | 132.6 µA | 0.29% | 0.34% | 530.5 µA | 17.1% | 15.4% |
+| tt | 455.99 µA | 0.0001 | 0.029 | 459.78 µA | 0.034 | 0.028 |
+| ss | 308.40 µA | 0.012 | 0.019 | 312.89 µA | 0.183 | 0.087 |
+| ff | 614.29 µA | 0.0001 | 0.043 | 618.07 µA | 0.005 | 0.041 |
+| ss, −40 C | 500.82 µA | 0.074 | 0.033 | 503.83 µA | 0.127 | 0.059 |
+| ff, 125 C | 363.52 µA | 0.011 | 0.037 | 369.84 µA | 0.013 | 0.044 |
+| tt, −40 C | 547.95 µA | 0.0002 | 0.042 | 551.20 µA | 0.019 | 0.039 |
+| tt, 125 C | 330.06 µA | 0.012 | 0.003 | 335.03 µA | 0.070 | 0.039 |
 
-The row fails at tt and ss, and the cause is outside the band DAC. vtoi_int filters its sink gate (R4 with C4) and vtoi_prop its reference gate (RG with CG) in the same way, and neither has a bypass, so their currents still take several microseconds. Their share of isum then moves isum's voltage, and the band DAC's output current follows it through the output resistance of its cells. In a copy of the tree with low-threshold switches (4/0.15 and 8/0.35) placed across R4 and RG and driven by `fast`, the bench gave these figures (same command, otherwise the same tree):
-
-| Corner | error_pct | first window, worst | isum_error_pct | isum over the first window |
-|---|---|---|---|---|
-| tt | 0.0001% | 0.086% | 0.0002% | 0.044% |
-| ss | 0.28% | 0.34% | 0.10% | 0.14% |
-| ff | 0.0001% | 0.085% | 0.0000% | 0.054% |
-
-So the band DAC meets the row at every corner once the converters' filters are bypassed as well, and vtoi_int and vtoi_prop each need a `fast` pin and a switch like the band DAC's. Until then the row stands in the pending list.
+The last four rows add `--at temp=T`. What is left of isum's error at the end of the wait is vtoi_int's small standing current still settling: at ss, 0.60 µA of its 4.4 µA, against 0.04 µA for the band current. With 40 cycles (0.82 µs) the band current still read 0.022% at ss, but isum read 0.37% at the end of the wait and 0.21% over the first window (e4a5c97, with BIAS_CYCLES set to 40 for the run), so we kept the 1 µs that the budget books. At 120 cycles the bench read 0.0001% at tt on the same tree.
 
 ### Failures met
 
-**Switches too weak near 0.97 V.** The first switches were standard nfet_01v8 and pfet_01v8 at W = 1 µm. Near 0.97 V the nfet's body effect and the pfet's threshold leave both barely on, and the unit gate still lay about 18 mV above its diode at the end of a 1 µs wait, so band 8 read 24.9% low (bias_start at tt, schematic, 50-cycle wait). Low-threshold devices 4 µm wide keep the gate within 0.1 mV of the diode.
+These were met on the old DAC, whose unit and sink gates sat behind 270 kΩ filters (R2 with C1, R3 with C4), and they led to the DAC's own fast start.
 
-**Start slewed by the filter capacitors.** With the switches closed, 7.2 pF hang on nodes that only the references drive. The iref node of the band DAC is charged by the 10 µA of iref_dac alone, about 0.75 V in 550 ns, and the unit loop (M2, M4, M5) only starts once that node is up. The unit gate then moves by up to 0.6 V on C1 with the unit current, and settles with C1/g_m of M7, about 190 ns at ss. How far it must move depends on where the powered-down DAC left it (1.19 V at tt and 1.565 V at ss, since its sense node floats while bias_en is low). With isum held at its final voltage, band 8 came within 0.5% about 1.2 µs after enable at tt, 0.8 µs at ff and 2.4 µs at ss (runs with a 3.2 µs wait). Bigger switches did not help, because the diodes and not the switches set the time. With all four filters bypassed, a wait of 112 cycles gave 0.61% at ss, 120 cycles 0.30% and 128 cycles 0.16% (on the beta multiplier's pump references, 0.28% at 120 cycles since), so we took 120.
+**Switches too weak near 0.97 V.** The first switches were standard nfet_01v8 and pfet_01v8 at W = 1 µm. Near 0.97 V the nfet's body effect and the pfet's threshold left both barely on, and the unit gate still lay about 18 mV above its diode at the end of a 1 µs wait, so band 8 read 24.9% low (bias_start at tt, schematic, 50-cycle wait). Low-threshold devices 4 µm wide kept the gate within 0.1 mV of the diode.
 
-**Charge from the opening switches.** At ss, band 8 (27.3 µA) is the difference of 160 µA of unit current and 132 µA of PTAT sink, so a small step on either gate is a large share of it. With 4/0.15 nfets and 8/0.35 pfets in both switches, opening them moved the unit gate by +0.24 mV and the sink gate by −0.08 mV, and band 8 by −0.48% at ss. A 4/0.35 pfet across R2 and a 0.5/0.15 and 1/0.35 pair across R3 leave steps under 0.07 mV and move band 8 by +0.09%, −0.08% and +0.09% at tt, ss and ff (3.2 µs wait, converter filters bypassed in a copy). These steps decay only with the filters' own 2 µs, so they show in the window figures above.
+**Converters' filters not bypassed.** With only the DAC's filters bypassed, bias_start read 0.92% at tt and 7.68% at ss, because vtoi_int's sink gate filter and vtoi_prop's reference gate filter still took several microseconds, and the band DAC's output followed isum's voltage through its cells' output resistance. The push-pull converters have no such filters.
 
-Apart from the first table, the runs of this section were made with copies of the tree in which BIAS_CYCLES, the switch sizes and, where named, the converter switches or a source holding isum were changed. All are schematic runs of bias_start at 27 C for tt, 125 C for ss and −40 C for ff.
+**Start slewed by the filter capacitors.** With the switches closed, 7.2 pF hung on nodes that only the references drove. The old DAC's iref node was charged by the 10 µA of iref_dac alone, about 0.75 V in 550 ns, and the unit gate then moved by up to 0.6 V on its capacitor and settled with C/g_m of its diode, about 190 ns at ss. Band 8 came within 0.5% about 1.2 µs after enable at tt, 0.8 µs at ff and 2.4 µs at ss, so the wait went to 120 cycles (2.4 µs). The new DAC drives each line from four units of its reference, and the wait is back to 50 cycles.
+
+**Charge from the opening switches.** At ss the old band 8 (27.3 µA) was the difference of 160 µA of unit current and 132 µA of PTAT sink, so a small step on either gate was a large share of it. Opening 4/0.15 nfets and 8/0.35 pfets moved band 8 by −0.48% at ss. Smaller switches left steps under 0.07 mV. In the new DAC no output is a difference of that kind, and opening its switches moves band 8 by under 0.1% (band_dac notes).

@@ -13,9 +13,21 @@ A band spans from its frequency at 0.4 V to that at 1.3 V. The overlap of bands 
 
 The bench also writes `tuning_curves.csv` (band, vint, MHz) into its run folder, and `doc/plots/tuning_curves.py` draws the curves from it.
 
-The range rows are written for the extracted ring, which does not exist yet. Until it is drawn they stay pending, and the bench runs on the schematic ring.
+The ring is drawn, and every run of the bench simulates its extraction (capacitance only). The other blocks are schematics with junction areas.
 
 ## Results
+
+With the band DAC trimmed to the rebuilt ring and converters (tree of b8ecc56, `signoff sim signoff/catwalk.toml range --corner CORNER`, extracted ring):
+
+| Corner | f_low_mhz | f_high_mhz | overlap_pct | span_over_step | isum_top_ua | Band 8 at vmid |
+|---|---|---|---|---|---|---|
+| tt (1.8 V, 27 C) | 342.12 | 1208.4 | 79.6 | 3.994 | 826.5 | 800.1 MHz |
+| ss (1.71 V, 125 C) | 329.66 | 1054.9 | 82.2 | 4.502 | 619.2 | 703.3 MHz |
+| ff (1.89 V, −40 C) | 410.09 | 1462.6 | 78.9 | 3.690 | 1053.9 | 967.3 MHz |
+
+Every row holds with a wide margin. At tt the bands at vmid run from 444 MHz (band 0) to 1049 MHz (band 15), and 800 MHz falls on band 8, where the noise bench sets its operating point. Each run took about 70 s with the faster ngspice build that the design machine runs by default. Before the trim (6bc050d) the same bench gave 178.77, 1170.1 MHz and 79.63% at tt, 163.54, 1031.0 MHz and 80.07% at ss, and 243.38, 1405.0 MHz and 77.29% at ff, with 800 MHz on band 10 at tt.
+
+### First cut
 
 These come from the first-cut cells on the schematic, with `signoff sim signoff/catwalk.toml range --corner CORNER --out build/signoff/range-CORNER`. The run times were taken on a shared, loaded machine.
 
