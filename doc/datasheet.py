@@ -297,12 +297,9 @@ def control_ports():
 
 def pump_codes():
     codes = pump_table.table()
-    lines = ["| N | ip_code | " + " | ".join(f"ii_code, band {band}" if band == 0 else str(band) for band in range(16)) + " |",
-             "|---" * 18 + "|"]
+    lines = ["| N | " + " | ".join(f"band {band}" for band in range(16)) + " |", "|---" * 17 + "|"]
     for n_div in pump_table.N_VALUES:
-        ip_codes = {codes[n_div, band][0] for band in range(16)}
-        ip_text = str(ip_codes.pop()) if len(ip_codes) == 1 else "varies"
-        lines.append(f"| {n_div} | {ip_text} | " + " | ".join(str(codes[n_div, band][1]) for band in range(16)) + " |")
+        lines.append(f"| {n_div} | " + " | ".join("{}, {}".format(*codes[n_div, band]) for band in range(16)) + " |")
     return "\n".join(lines)
 
 
@@ -351,8 +348,6 @@ def page(run, name, out):
     missed = [spec["name"] for row, spec in pairs if status(row["Status"]).startswith(("missed", "not measured"))
               and not spec.get("stretch")]
     stretch_missed = [spec["name"] for row, spec in pairs if status(row["Status"]).startswith("missed") and spec.get("stretch")]
-    ip_alone = all(len({codes[0] for (n_div, _), codes in pump_table.table().items() if n_div == n}) == 1
-                   for n in pump_table.N_VALUES)
     jitter = jitter_sources(run)
     for file, _ in PLOTS:
         if not (HERE / "plots" / file).is_file():
@@ -430,7 +425,7 @@ catwalk_ctrl has no bus interface. Its fields are set from n_div, the search and
 |---|---|---|---|
 | n_div | 5 | input | the system, 10 to 16 |
 | band | 4 | 8 | the band search |
-| ip_code | 5 | 1 | the register block, from N |
+| ip_code | 5 | 1 | the register block, from N and band |
 | ii_code | 5 | 1 | the register block, from N and band |
 | lock | 1 | 0 | the lock detector, gated with ref_lost |
 | ref_lost | 1 | 0 | the watchdog in the clk_div domain |
@@ -438,7 +433,7 @@ catwalk_ctrl has no bus interface. Its fields are set from n_div, the search and
 
 The register block (rtl/catwalk_pump_table.sv, written by rtl/pump_table.py) sets the pump codes for
 K_P/2π = {pump_table.K_P / 2 / 3.141592653589793 / 1e6:.1f} MHz and ζ = {pump_table.ZETA:.1f} on the extracted ring's gain at tt.
-{"ip_code depends on N alone, and ii_code on N and band." if ip_alone else "Both codes depend on N and band."}
+Each cell of the table gives ip_code, ii_code.
 
 {pump_codes()}
 

@@ -15,135 +15,135 @@ module catwalk_pump_table (
     case (row)
       5'd10:
         case (band)
-          4'd0: {ip_code, ii_code} = {5'd8, 5'd6};
-          4'd1: {ip_code, ii_code} = {5'd9, 5'd5};
-          4'd2: {ip_code, ii_code} = {5'd10, 5'd5};
-          4'd3: {ip_code, ii_code} = {5'd12, 5'd6};
-          4'd4: {ip_code, ii_code} = {5'd13, 5'd6};
-          4'd5: {ip_code, ii_code} = {5'd14, 5'd6};
-          4'd6: {ip_code, ii_code} = {5'd16, 5'd6};
-          4'd7: {ip_code, ii_code} = {5'd17, 5'd6};
-          4'd8: {ip_code, ii_code} = {5'd18, 5'd6};
-          4'd9: {ip_code, ii_code} = {5'd20, 5'd6};
-          4'd10: {ip_code, ii_code} = {5'd21, 5'd6};
-          4'd11: {ip_code, ii_code} = {5'd23, 5'd6};
-          4'd12: {ip_code, ii_code} = {5'd24, 5'd6};
-          4'd13: {ip_code, ii_code} = {5'd25, 5'd6};
-          4'd14: {ip_code, ii_code} = {5'd27, 5'd6};
-          4'd15: {ip_code, ii_code} = {5'd28, 5'd6};
-        endcase
-      5'd11:
-        case (band)
-          4'd0: {ip_code, ii_code} = {5'd8, 5'd6};
-          4'd1: {ip_code, ii_code} = {5'd9, 5'd5};
-          4'd2: {ip_code, ii_code} = {5'd11, 5'd6};
-          4'd3: {ip_code, ii_code} = {5'd12, 5'd6};
-          4'd4: {ip_code, ii_code} = {5'd13, 5'd6};
-          4'd5: {ip_code, ii_code} = {5'd15, 5'd6};
-          4'd6: {ip_code, ii_code} = {5'd16, 5'd6};
-          4'd7: {ip_code, ii_code} = {5'd18, 5'd6};
-          4'd8: {ip_code, ii_code} = {5'd19, 5'd6};
-          4'd9: {ip_code, ii_code} = {5'd20, 5'd6};
-          4'd10: {ip_code, ii_code} = {5'd22, 5'd6};
-          4'd11: {ip_code, ii_code} = {5'd23, 5'd6};
-          4'd12: {ip_code, ii_code} = {5'd25, 5'd6};
-          4'd13: {ip_code, ii_code} = {5'd26, 5'd6};
-          4'd14: {ip_code, ii_code} = {5'd27, 5'd6};
-          4'd15: {ip_code, ii_code} = {5'd29, 5'd6};
-        endcase
-      5'd12:
-        case (band)
-          4'd0: {ip_code, ii_code} = {5'd8, 5'd6};
-          4'd1: {ip_code, ii_code} = {5'd9, 5'd5};
-          4'd2: {ip_code, ii_code} = {5'd11, 5'd6};
-          4'd3: {ip_code, ii_code} = {5'd12, 5'd6};
-          4'd4: {ip_code, ii_code} = {5'd14, 5'd6};
-          4'd5: {ip_code, ii_code} = {5'd15, 5'd6};
-          4'd6: {ip_code, ii_code} = {5'd17, 5'd6};
-          4'd7: {ip_code, ii_code} = {5'd18, 5'd6};
-          4'd8: {ip_code, ii_code} = {5'd19, 5'd6};
-          4'd9: {ip_code, ii_code} = {5'd21, 5'd6};
-          4'd10: {ip_code, ii_code} = {5'd22, 5'd6};
-          4'd11: {ip_code, ii_code} = {5'd24, 5'd7};
-          4'd12: {ip_code, ii_code} = {5'd25, 5'd6};
-          4'd13: {ip_code, ii_code} = {5'd26, 5'd6};
-          4'd14: {ip_code, ii_code} = {5'd28, 5'd7};
-          4'd15: {ip_code, ii_code} = {5'd29, 5'd6};
-        endcase
-      5'd13:
-        case (band)
-          4'd0: {ip_code, ii_code} = {5'd8, 5'd6};
-          4'd1: {ip_code, ii_code} = {5'd10, 5'd6};
-          4'd2: {ip_code, ii_code} = {5'd11, 5'd6};
-          4'd3: {ip_code, ii_code} = {5'd12, 5'd6};
-          4'd4: {ip_code, ii_code} = {5'd14, 5'd6};
-          4'd5: {ip_code, ii_code} = {5'd15, 5'd6};
-          4'd6: {ip_code, ii_code} = {5'd17, 5'd6};
-          4'd7: {ip_code, ii_code} = {5'd18, 5'd6};
-          4'd8: {ip_code, ii_code} = {5'd20, 5'd7};
-          4'd9: {ip_code, ii_code} = {5'd21, 5'd6};
-          4'd10: {ip_code, ii_code} = {5'd23, 5'd7};
-          4'd11: {ip_code, ii_code} = {5'd24, 5'd7};
-          4'd12: {ip_code, ii_code} = {5'd26, 5'd7};
-          4'd13: {ip_code, ii_code} = {5'd27, 5'd7};
-          4'd14: {ip_code, ii_code} = {5'd28, 5'd7};
-          4'd15: {ip_code, ii_code} = {5'd30, 5'd7};
-        endcase
-      5'd14:
-        case (band)
-          4'd0: {ip_code, ii_code} = {5'd8, 5'd6};
-          4'd1: {ip_code, ii_code} = {5'd10, 5'd6};
-          4'd2: {ip_code, ii_code} = {5'd11, 5'd6};
-          4'd3: {ip_code, ii_code} = {5'd13, 5'd6};
-          4'd4: {ip_code, ii_code} = {5'd14, 5'd6};
-          4'd5: {ip_code, ii_code} = {5'd16, 5'd6};
-          4'd6: {ip_code, ii_code} = {5'd17, 5'd6};
-          4'd7: {ip_code, ii_code} = {5'd19, 5'd7};
-          4'd8: {ip_code, ii_code} = {5'd20, 5'd7};
-          4'd9: {ip_code, ii_code} = {5'd22, 5'd7};
-          4'd10: {ip_code, ii_code} = {5'd23, 5'd7};
-          4'd11: {ip_code, ii_code} = {5'd24, 5'd7};
-          4'd12: {ip_code, ii_code} = {5'd26, 5'd7};
-          4'd13: {ip_code, ii_code} = {5'd27, 5'd7};
-          4'd14: {ip_code, ii_code} = {5'd29, 5'd7};
-          4'd15: {ip_code, ii_code} = {5'd30, 5'd7};
-        endcase
-      5'd15:
-        case (band)
-          4'd0: {ip_code, ii_code} = {5'd8, 5'd6};
-          4'd1: {ip_code, ii_code} = {5'd10, 5'd6};
-          4'd2: {ip_code, ii_code} = {5'd11, 5'd6};
-          4'd3: {ip_code, ii_code} = {5'd13, 5'd6};
-          4'd4: {ip_code, ii_code} = {5'd14, 5'd6};
-          4'd5: {ip_code, ii_code} = {5'd16, 5'd6};
-          4'd6: {ip_code, ii_code} = {5'd17, 5'd6};
-          4'd7: {ip_code, ii_code} = {5'd19, 5'd7};
-          4'd8: {ip_code, ii_code} = {5'd20, 5'd7};
-          4'd9: {ip_code, ii_code} = {5'd22, 5'd7};
-          4'd10: {ip_code, ii_code} = {5'd23, 5'd7};
-          4'd11: {ip_code, ii_code} = {5'd25, 5'd7};
-          4'd12: {ip_code, ii_code} = {5'd26, 5'd7};
-          4'd13: {ip_code, ii_code} = {5'd28, 5'd7};
-          4'd14: {ip_code, ii_code} = {5'd29, 5'd7};
-          4'd15: {ip_code, ii_code} = {5'd31, 5'd7};
-        endcase
-      default:
-        case (band)
-          4'd0: {ip_code, ii_code} = {5'd9, 5'd6};
-          4'd1: {ip_code, ii_code} = {5'd10, 5'd6};
-          4'd2: {ip_code, ii_code} = {5'd12, 5'd6};
-          4'd3: {ip_code, ii_code} = {5'd13, 5'd6};
-          4'd4: {ip_code, ii_code} = {5'd15, 5'd7};
-          4'd5: {ip_code, ii_code} = {5'd16, 5'd6};
-          4'd6: {ip_code, ii_code} = {5'd18, 5'd7};
+          4'd0: {ip_code, ii_code} = {5'd11, 5'd8};
+          4'd1: {ip_code, ii_code} = {5'd12, 5'd7};
+          4'd2: {ip_code, ii_code} = {5'd14, 5'd8};
+          4'd3: {ip_code, ii_code} = {5'd15, 5'd7};
+          4'd4: {ip_code, ii_code} = {5'd16, 5'd7};
+          4'd5: {ip_code, ii_code} = {5'd17, 5'd7};
+          4'd6: {ip_code, ii_code} = {5'd19, 5'd7};
           4'd7: {ip_code, ii_code} = {5'd20, 5'd7};
           4'd8: {ip_code, ii_code} = {5'd21, 5'd7};
           4'd9: {ip_code, ii_code} = {5'd23, 5'd7};
           4'd10: {ip_code, ii_code} = {5'd24, 5'd7};
+          4'd11: {ip_code, ii_code} = {5'd25, 5'd7};
+          4'd12: {ip_code, ii_code} = {5'd27, 5'd7};
+          4'd13: {ip_code, ii_code} = {5'd28, 5'd7};
+          4'd14: {ip_code, ii_code} = {5'd29, 5'd7};
+          4'd15: {ip_code, ii_code} = {5'd30, 5'd7};
+        endcase
+      5'd11:
+        case (band)
+          4'd0: {ip_code, ii_code} = {5'd11, 5'd8};
+          4'd1: {ip_code, ii_code} = {5'd13, 5'd8};
+          4'd2: {ip_code, ii_code} = {5'd14, 5'd8};
+          4'd3: {ip_code, ii_code} = {5'd15, 5'd7};
+          4'd4: {ip_code, ii_code} = {5'd17, 5'd8};
+          4'd5: {ip_code, ii_code} = {5'd18, 5'd7};
+          4'd6: {ip_code, ii_code} = {5'd19, 5'd7};
+          4'd7: {ip_code, ii_code} = {5'd21, 5'd7};
+          4'd8: {ip_code, ii_code} = {5'd22, 5'd7};
+          4'd9: {ip_code, ii_code} = {5'd23, 5'd7};
+          4'd10: {ip_code, ii_code} = {5'd25, 5'd7};
           4'd11: {ip_code, ii_code} = {5'd26, 5'd7};
           4'd12: {ip_code, ii_code} = {5'd27, 5'd7};
           4'd13: {ip_code, ii_code} = {5'd29, 5'd7};
           4'd14: {ip_code, ii_code} = {5'd30, 5'd7};
+          4'd15: {ip_code, ii_code} = {5'd31, 5'd7};
+        endcase
+      5'd12:
+        case (band)
+          4'd0: {ip_code, ii_code} = {5'd12, 5'd8};
+          4'd1: {ip_code, ii_code} = {5'd13, 5'd8};
+          4'd2: {ip_code, ii_code} = {5'd14, 5'd8};
+          4'd3: {ip_code, ii_code} = {5'd16, 5'd8};
+          4'd4: {ip_code, ii_code} = {5'd17, 5'd8};
+          4'd5: {ip_code, ii_code} = {5'd18, 5'd7};
+          4'd6: {ip_code, ii_code} = {5'd20, 5'd7};
+          4'd7: {ip_code, ii_code} = {5'd21, 5'd7};
+          4'd8: {ip_code, ii_code} = {5'd22, 5'd7};
+          4'd9: {ip_code, ii_code} = {5'd24, 5'd7};
+          4'd10: {ip_code, ii_code} = {5'd25, 5'd7};
+          4'd11: {ip_code, ii_code} = {5'd27, 5'd7};
+          4'd12: {ip_code, ii_code} = {5'd28, 5'd7};
+          4'd13: {ip_code, ii_code} = {5'd29, 5'd7};
+          4'd14: {ip_code, ii_code} = {5'd31, 5'd7};
+          4'd15: {ip_code, ii_code} = {5'd31, 5'd7};
+        endcase
+      5'd13:
+        case (band)
+          4'd0: {ip_code, ii_code} = {5'd12, 5'd8};
+          4'd1: {ip_code, ii_code} = {5'd13, 5'd8};
+          4'd2: {ip_code, ii_code} = {5'd15, 5'd8};
+          4'd3: {ip_code, ii_code} = {5'd16, 5'd8};
+          4'd4: {ip_code, ii_code} = {5'd17, 5'd8};
+          4'd5: {ip_code, ii_code} = {5'd19, 5'd8};
+          4'd6: {ip_code, ii_code} = {5'd20, 5'd7};
+          4'd7: {ip_code, ii_code} = {5'd22, 5'd8};
+          4'd8: {ip_code, ii_code} = {5'd23, 5'd7};
+          4'd9: {ip_code, ii_code} = {5'd24, 5'd7};
+          4'd10: {ip_code, ii_code} = {5'd26, 5'd7};
+          4'd11: {ip_code, ii_code} = {5'd27, 5'd7};
+          4'd12: {ip_code, ii_code} = {5'd29, 5'd7};
+          4'd13: {ip_code, ii_code} = {5'd30, 5'd7};
+          4'd14: {ip_code, ii_code} = {5'd31, 5'd7};
+          4'd15: {ip_code, ii_code} = {5'd31, 5'd7};
+        endcase
+      5'd14:
+        case (band)
+          4'd0: {ip_code, ii_code} = {5'd12, 5'd8};
+          4'd1: {ip_code, ii_code} = {5'd13, 5'd8};
+          4'd2: {ip_code, ii_code} = {5'd15, 5'd8};
+          4'd3: {ip_code, ii_code} = {5'd16, 5'd8};
+          4'd4: {ip_code, ii_code} = {5'd17, 5'd8};
+          4'd5: {ip_code, ii_code} = {5'd19, 5'd8};
+          4'd6: {ip_code, ii_code} = {5'd20, 5'd7};
+          4'd7: {ip_code, ii_code} = {5'd22, 5'd8};
+          4'd8: {ip_code, ii_code} = {5'd23, 5'd7};
+          4'd9: {ip_code, ii_code} = {5'd24, 5'd7};
+          4'd10: {ip_code, ii_code} = {5'd26, 5'd7};
+          4'd11: {ip_code, ii_code} = {5'd27, 5'd7};
+          4'd12: {ip_code, ii_code} = {5'd28, 5'd7};
+          4'd13: {ip_code, ii_code} = {5'd30, 5'd7};
+          4'd14: {ip_code, ii_code} = {5'd31, 5'd7};
+          4'd15: {ip_code, ii_code} = {5'd31, 5'd7};
+        endcase
+      5'd15:
+        case (band)
+          4'd0: {ip_code, ii_code} = {5'd12, 5'd8};
+          4'd1: {ip_code, ii_code} = {5'd14, 5'd8};
+          4'd2: {ip_code, ii_code} = {5'd15, 5'd8};
+          4'd3: {ip_code, ii_code} = {5'd16, 5'd8};
+          4'd4: {ip_code, ii_code} = {5'd18, 5'd8};
+          4'd5: {ip_code, ii_code} = {5'd19, 5'd8};
+          4'd6: {ip_code, ii_code} = {5'd21, 5'd8};
+          4'd7: {ip_code, ii_code} = {5'd22, 5'd8};
+          4'd8: {ip_code, ii_code} = {5'd24, 5'd8};
+          4'd9: {ip_code, ii_code} = {5'd25, 5'd8};
+          4'd10: {ip_code, ii_code} = {5'd26, 5'd7};
+          4'd11: {ip_code, ii_code} = {5'd28, 5'd8};
+          4'd12: {ip_code, ii_code} = {5'd29, 5'd7};
+          4'd13: {ip_code, ii_code} = {5'd31, 5'd8};
+          4'd14: {ip_code, ii_code} = {5'd31, 5'd7};
+          4'd15: {ip_code, ii_code} = {5'd31, 5'd7};
+        endcase
+      default:
+        case (band)
+          4'd0: {ip_code, ii_code} = {5'd12, 5'd8};
+          4'd1: {ip_code, ii_code} = {5'd14, 5'd8};
+          4'd2: {ip_code, ii_code} = {5'd15, 5'd8};
+          4'd3: {ip_code, ii_code} = {5'd17, 5'd8};
+          4'd4: {ip_code, ii_code} = {5'd18, 5'd8};
+          4'd5: {ip_code, ii_code} = {5'd20, 5'd8};
+          4'd6: {ip_code, ii_code} = {5'd21, 5'd8};
+          4'd7: {ip_code, ii_code} = {5'd23, 5'd8};
+          4'd8: {ip_code, ii_code} = {5'd24, 5'd8};
+          4'd9: {ip_code, ii_code} = {5'd26, 5'd8};
+          4'd10: {ip_code, ii_code} = {5'd27, 5'd8};
+          4'd11: {ip_code, ii_code} = {5'd29, 5'd8};
+          4'd12: {ip_code, ii_code} = {5'd30, 5'd8};
+          4'd13: {ip_code, ii_code} = {5'd31, 5'd8};
+          4'd14: {ip_code, ii_code} = {5'd31, 5'd7};
           4'd15: {ip_code, ii_code} = {5'd31, 5'd7};
         endcase
     endcase

@@ -7,30 +7,30 @@ import pathlib
 import sys
 
 # Design point at tt, typed in from the model bench's block figures (benches/blocks.py at commit
-# 495684c on the extracted ring, `signoff sim signoff/catwalk.toml model --corner tt`). Rerun this
+# f45a7cf on the extracted ring, `signoff sim signoff/catwalk.toml model --corner tt`). Rerun this
 # script when the blocks move.
 F_REF = 50e6
 K_P = 2 * math.pi * 1.6e6          # rad/s
 ZETA = 1.2
-G_MP = 230.47e-6                   # A/V, vtoi_prop at vref
+G_MP = 229.81e-6                   # A/V, vtoi_prop at vref
 R_P = 10.039e3
 C_I = 20.16e-12
 IP_UNIT = 2.0415e-6                # cp_prop, mean of UP and DN a code step
 II_UNIT = 2.0540e-6                # cp_int at vmid, mean of UP and DN a code step
 
 # g_mi against band, uA/V
-G_MI = [116.71, 133.29, 149.85, 166.40, 182.93, 199.44, 215.93, 232.40,
-        248.85, 265.29, 281.70, 298.09, 314.46, 330.81, 347.13, 363.43]
+G_MI = [116.65, 133.22, 149.77, 166.31, 182.82, 199.32, 215.80, 232.26,
+        248.70, 265.12, 281.52, 297.89, 314.24, 330.57, 346.87, 363.15]
 
 # tail current against band at vint = vmid and vp = vref, uA
-BAND_ISUM = [164.95, 194.50, 224.03, 253.54, 283.03, 312.50, 341.95, 371.39,
-             400.80, 430.20, 459.58, 488.93, 518.27, 547.59, 576.88, 606.16]
+BAND_ISUM = [235.81, 263.87, 291.91, 319.94, 347.95, 375.93, 403.90, 431.85,
+             459.79, 487.70, 515.59, 543.47, 571.32, 599.16, 626.97, 654.77]
 
 # ring frequency against I_sum, uA and MHz, on the extracted ring
-RING_ISUM = [120.87, 164.95, 194.49, 223.99, 253.47, 282.94, 312.32, 341.72, 371.01, 400.32, 429.59,
-             458.79, 487.94, 517.08, 546.13, 575.18, 604.09, 648.39]
-RING_MHZ = [217.1, 306.2, 365.8, 421.7, 475.2, 526.0, 574.8, 622.2, 668.0, 712.5, 756.1, 798.1, 839.1,
-            879.0, 917.4, 954.5, 990.0, 1030.3]
+RING_ISUM = [192.29, 235.84, 263.85, 291.89, 319.85, 347.84, 375.70, 403.63, 431.40, 459.25, 487.02,
+             514.79, 542.41, 570.02, 597.63, 625.08, 652.62, 694.09]
+RING_MHZ = [375.2, 444.7, 493.1, 541.2, 587.1, 631.9, 675.0, 717.7, 758.5, 798.7, 838.0, 876.0, 912.7,
+            947.8, 982.4, 1014.8, 1046.4, 1078.2]
 
 N_VALUES = range(10, 17)
 

@@ -51,7 +51,7 @@ def test_page_names_its_run_and_each_rows_source(run, tmp_path):
     assert "RTL" in row(text, "logic_bench")[6]
     assert row(text, "ring_reach")[3] == "1251"
     assert "1368 µm²" in text
-    assert "| 16 | varies | 6 | 6 | 6 | 6 | 7 |" in text
+    assert "| 16 | 12, 8 | 14, 8 | 15, 8 |" in text
 
 
 def test_source_follows_the_ring_view():

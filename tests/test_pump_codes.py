@@ -29,12 +29,12 @@ def test_every_code_inside_range(codes):
 
 
 def test_known_point(codes):
-    # N = 16: the ring takes 460.1 uA at 800 MHz with 1.407 MHz/uA, so K_P/2pi 1.6 MHz needs
-    # I_P 49.4 uA, and band 10 reads 459.6 uA at vmid (code 24 of 2.04 uA). g_mi 281.7 uA/V with
-    # zeta 1.2 gives I_I 14.2 uA (code 7 of 2.05 uA). N = 10, band 3: 267.9 uA with 1.724 MHz/uA,
-    # and band 3 reads 253.5 uA, so I_P is 23.9 uA (code 12).
-    assert codes[16, 10] == (24, 7)
-    assert codes[10, 3] == (12, 6)
+    # N = 16: the ring takes 460.2 uA at 800 MHz with 1.415 MHz/uA, so K_P/2pi 1.6 MHz needs
+    # I_P 49.2 uA, and band 8 reads 459.8 uA at vmid (code 24 of 2.04 uA). g_mi 248.7 uA/V with
+    # zeta 1.2 gives I_I 16.0 uA (code 8 of 2.05 uA). N = 10, band 1: 267.9 uA with 1.715 MHz/uA,
+    # and band 1 reads 263.9 uA, so I_P is 25.0 uA (code 12) and I_I 14.9 uA (code 7).
+    assert codes[16, 8] == (24, 8)
+    assert codes[10, 1] == (12, 7)
 
 
 def test_codes_follow_n_and_band(codes):
