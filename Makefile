@@ -96,7 +96,7 @@ rnm: netlists ring-gds
 	  $(PYTHON) benches/targets.py rnm build/signoff/rnm-$(CORNER)$(TEMP) || status=1; exit $$status
 
 # every block bench at the four crossings of the ranges, outside CI (doc/crossings.md)
-CROSSING_BENCHES := bias_op pfd_step pump_prop pump_int vtoi_prop_dc vtoi_int_dc vtoi_int_settle band_dac_dc ring_tune d2c_duty divider_count spine model
+CROSSING_BENCHES := bias_op pfd_step pump_prop pump_int vtoi_prop_dc vtoi_int_dc vtoi_int_settle band_dac_dc ring_tune d2c_duty divider_count spine bias_start model
 crossings: netlists ring-gds
 	$(PYTHON) benches/crossings.py $(CROSSING_BENCHES) --out build/crossings
 
