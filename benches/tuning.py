@@ -272,14 +272,20 @@ def span_over_step(low, middle, high):
     return min(ratios)
 
 
-def reach_pct(low, middle, high):
-    """Least reach of vint from vmid over every band, down and up, in percent of the vmid frequency."""
+def reach_pct(low, middle, high, window=(WINDOW_LOW_HZ, WINDOW_HIGH_HZ)):
+    """Least reach of vint from vmid, down and up, in percent of the vmid frequency.
+
+    Only bands whose span reaches into 500 to 800 MHz count, since the search never leaves the loop
+    on another."""
     low, middle, high = _bands(low, middle, high)
     if numpy.any(middle <= 0) or numpy.any(middle < low) or numpy.any(middle > high):
         raise MeasureError("a band's vmid frequency lies outside its span")
+    used = (low <= window[1]) & (high >= window[0])
+    if not numpy.any(used):
+        raise MeasureError("no band reaches into the window")
     down = 100 * (middle - low) / middle
     up = 100 * (high - middle) / middle
-    return float(down.min()), float(up.min())
+    return float(down[used].min()), float(up[used].min())
 
 
 def slope(time, value, start, stop):

@@ -141,9 +141,10 @@ Findings
        −40, 27 and 125 C. The vint span covered ±6%, so a band picked cold lost lock once the die had
        warmed by about 20 C.
      - high
-     - The ring's current follows its threshold. The band DAC's unit is V_GS/R in res_high_po less a
-       share of the beta multiplier's PTAT current, a PTAT sink on isum gives the fixed part of the
-       slope, and both converters take their quiescent current from copies of the unit.
+     - The ring's current follows its threshold. The band DAC's step is V_GS/R in res_high_po, and its
+       base is a second V_GS/R less a share of the beta multiplier's PTAT current, which gives the
+       fixed part of the slope. Since the converters push and pull around zero (U6), the band DAC
+       carries the whole slope.
      - Temperature bench and its row ``temperature_hold`` at tt, ss and ff. ``ring_tune`` runs the
        chain at fixed bands at both temperature ends (``--at temp=-40`` and ``--at temp=125``).
    * - T2
@@ -163,8 +164,9 @@ Findings
      - The drift allocation counted half the drift. A die calibrated at −40 C and 1.71 V and run at
        125 C and 1.89 V needs the whole drift from one band, about 24% against ±14%.
      - high
-     - vtoi_int is biased from a copy of the band current and weighted by the band code, so that
-       g_mi·0.45 V ≥ 0.16·I_sum at every band, and vint reaches the rest of the drift.
+     - vtoi_int's outputs are weighted by the band code like the band DAC's units, so that g_mi
+       follows the band current, and vint reaches the rest of the drift (the reach was raised to
+       g_mi·0.45 V ≥ 0.27·I_sum by U2).
      - Temperature bench (band picked at each corner of the box of −40 and 125 C by 1.71 and 1.89 V,
        with the count error in the unlucky direction, vint found at the opposite corner) for N = 10, 13
        and 16. ``vtoi_int_dc`` prints g_mi against I_sum at bands 0, 1, 14 and 15.
@@ -210,8 +212,9 @@ Found in the crossings run
 --------------------------
 
 The block benches and the model bench were run once at the four crossings of process, supply,
-temperature and passives (``doc/crossings.md``). Two cases came out of it. Neither is mended yet, and
-both stand in ``signoff/pending`` under ``crossings``.
+temperature and passives (``doc/crossings.md``). Two cases came out of it, and the rebuilt tail path
+mends both (U1, U4 and U9 below). The crossings run on the present design meets every row of
+``benches/crossings.toml`` at all four crossings.
 
 .. list-table::
    :header-rows: 1
@@ -228,15 +231,101 @@ both stand in ``signoff/pending`` under ``crossings``.
        against 2.02 µA at tt) while g_mp·R_P stays within 2.11 to 2.32, so the model's bandwidth reads
        0.89 MHz at ss_cold and 5.37 MHz at ff_hot_low.
      - high
-     - Open. A pump reference that does not follow μ (a V/R unit like the band DAC's), or codes scaled
-       by a measured pump current.
-     - ``bandwidth`` row of the model bench in ``benches/crossings.toml``, a listed miss at ss_cold,
-       ff_hot_low and ss_passives_low.
+     - Mended (U1, U9). The pumps take V_GS/R references in res_high_po, and the codes follow N and
+       band.
+     - ``bandwidth`` and ``peaking`` rows of the model bench in ``benches/crossings.toml`` (``make
+       crossings``), met at all four crossings.
    * - X2
      - vtoi_prop's tangent-line error over ±0.3 V reaches 12.7% at ff_hot_low, 8.2% at ss_passives_low
        and 16.6% at ss_cold with vref at 0.80 V, against the 3 to 6% aim. Hot with low resistors MCP2
        leaves saturation at the low end of vp, and slow and cold the vp follower cuts off near 0.5 V.
      - medium
-     - Open. The gain at vref is unchanged, so lock holds. A resized follower or a level shift would
-       mend it.
-     - ``vtoi_prop_dc`` at the crossings (no row covers the figure).
+     - Mended (U4). The push-pull vtoi_prop is linear within 10% over vref ± 0.1 V and limits softly
+       beyond, by design, so the error over ±0.3 V no longer measures a fault.
+     - ``vtoi_prop_dc`` prints the gain at ±0.1 V against the gain at vref, at the corners and the
+       crossings (no row covers the figure).
+
+Review of the closed specification
+----------------------------------
+
+With every part built and 34 of its 35 rows met, the design was read again as a designer reads it,
+with runs to check each finding, and the changed plan was read once more. U1, U2, U4, U6, U8, U9 and
+U11 are mended in the design. U3, U5, U7 and U10 belong to the clock gate and the retune mode, which
+are not built yet and stand in ``signoff/pending`` (``clock_gate``, ``retune`` and
+``model_frequency_step``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - With pump currents copied from the band current and codes free of N, K_P/2π reached 2.45 MHz at
+       tt and N = 10 and the bandwidth passed 4 MHz, because α, the ring's d ln f / d ln I, moves from
+       0.59 to 1.12 over frequency and corner.
+     - high
+     - The pumps take V_GS/R references in res_high_po (bias block), so K_P follows K_I = α·f/I_sum,
+       and the register block's codes follow N and band for K_P/2π = 1.6 MHz, designed from the
+       band that the search picks. The copy of the band current was weighed on the loop equations and
+       gave up to 2.51 dB of peaking at the crossings (model notes).
+     - Model bench rows ``peaking`` and ``bandwidth`` at tt, ss and ff for every N, and the same rows
+       at the four crossings (``make crossings``). ``tests/test_pump_codes.py`` holds the codes to 1
+       to 31.
+   * - U2
+     - A vint reach written in current (g_mi·0.45 V ≥ 0.16·I_sum) moves the ring by only 9 to 12%
+       of its frequency, since α falls to 0.59 at ss.
+     - high
+     - vtoi_int keeps its reach of g_mi·0.45 V ≥ (0.16/α_min)·I_sum, about 0.27·I_sum, through the
+       push-pull rebuild (g_mi within 1% of the class-A cell).
+     - Temperature bench row ``temperature_hold`` at tt, ss and ff for N = 10, 13 and 16. The range
+       bench prints ``reach_down_pct`` and ``reach_up_pct``, the least reach of vint from vmid over
+       every band in percent of frequency.
+   * - U4
+     - A vtoi_prop that limits just above the lock's ripple leaves the loop undamped on a 5% supply
+       step, so the armed 5 ns guard trips on an in-range disturbance.
+     - high
+     - vtoi_prop is linear within 10% over vref ± 0.1 V at every corner and crossing and limits only
+       beyond, and the model carries its measured large-signal curve.
+     - ``vtoi_prop_dc`` prints the gain at ±0.1 V. Logic bench case ``supply_step_3pct`` runs the
+       model with the measured curve. The model bench reads the curve at each corner.
+   * - U6
+     - Random jitter of 21.24 ps at tt against 12 ps. Seven tenths of isum was the converters'
+       standing current, and each reference of a few µA was copied 7 to 22 times, so isum carried
+       57 pA/√Hz at 1 MHz.
+     - high
+     - Both converters push and pull around zero with a class-AB standing current of a few µA, the band
+       DAC carries the operating current from degenerated units whose references carry at least a
+       quarter of their output, and the isum diode and the ring's tails are degenerated lvt devices.
+       isum now carries 13.1 pA/√Hz at 1 MHz.
+     - Noise bench rows ``noise_vtoi_int``, ``noise_vtoi_prop``, ``noise_isum_diode``,
+       ``noise_band_dac`` and ``noise_bias`` at tt (budget lines at 1 MHz), and the model bench's
+       ``jitter`` and ``jitter_stretch`` rows, which print the jitter by group and source.
+   * - U8
+     - The bias gates' RC filters settle with 2 µs time constants, longer than the controller's 1 µs
+       bias wait, so the first band decisions read currents that are still moving.
+     - medium
+     - catwalk_ctrl drives bias_fast, which closes a switch across each of the band DAC's gate filter
+       resistors through the bias wait and opens them before the first window. The converters have
+       no slow filters. The wait stays at 1 µs.
+     - ``bias_start`` bench and row (band current within 0.5% of its final value at the end of the
+       wait) at tt, ss and ff and at the four crossings. Logic bench checks bias_fast in every case.
+       Model bench row ``lock_time``.
+   * - U9
+     - The model's bandwidth left 1.2 to 4 MHz at three crossings (1.19 MHz at ss_cold, 7.01 MHz at
+       ff_hot_low and 4.94 MHz at ss_passives_low), because the pump currents followed the beta
+       multiplier's 1/(μR²).
+     - high
+     - U1's pump references and codes.
+     - Model bench at the four crossings (``make crossings``, ``doc/crossings.md``).
+   * - U11
+     - CI's time is counted on the stock ngspice build, about 3.7 times slower than the design
+       machine's default build, so a whole transistor loop at every corner passed CI's 120 minutes.
+     - medium
+     - CI keeps the two-run procedure, with its three transistor runs side by side, and ``make loop``
+       runs the whole loop, recorded at every corner, temperature and N (``make loop-sweep``).
+     - ``.ci/run`` timed on a clean clone with the stock build (README). The whole runs are tabled in
+       ``doc/notes/loop.md``.

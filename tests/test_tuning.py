@@ -107,6 +107,13 @@ def test_reach_refuses_a_vmid_outside_its_span():
         tuning.reach_pct([500 * MHZ, 600 * MHZ], [450 * MHZ, 650 * MHZ], [550 * MHZ, 700 * MHZ])
     with pytest.raises(MeasureError):
         tuning.reach_pct([500 * MHZ, 600 * MHZ], [550 * MHZ], [600 * MHZ, 700 * MHZ])
+    with pytest.raises(MeasureError):
+        tuning.reach_pct([850 * MHZ, 900 * MHZ], [900 * MHZ, 950 * MHZ], [950 * MHZ, 1000 * MHZ])
+
+
+def test_reach_leaves_out_bands_outside_500_to_800_megahertz():
+    low, middle, high = [400 * MHZ, 820 * MHZ], [500 * MHZ, 1000 * MHZ], [600 * MHZ, 1050 * MHZ]
+    assert tuning.reach_pct(low, middle, high) == pytest.approx((20.0, 20.0))
 
 
 def test_range_figures_refuse_garbled_bands():
