@@ -27,6 +27,49 @@ The edge floor uses the integrated noise of each node at the operating point, wi
 
 ## Results
 
+The estimate now meets the jitter row and its stretch row: 5.16 ps rms from 10 kHz to 25 MHz at 800 MHz and tt, against 12 ps (stretch 9 ps). It comes from the model bench at tt on commit f2ed765 (`signoff sim signoff/catwalk.toml model --corner tt`, extracted ring, the other blocks as schematics, N = 16, band 8, vint 0.851 V, ip_code 24, ii_code 8). Like every figure in this note it is an estimate from simulated sensitivities and device noise, not the jitter of a noiseless run.
+
+The tail path was rebuilt so that the band DAC carries the ring's operating current and both converters push and pull around zero with a standing current of a few µA (band_dac, vtoi_int, vtoi_prop and ring notes). The current noise at isum by source, from the noise bench at tt on commit 567c94d (`signoff sim signoff/catwalk.toml noise --corner tt`, band 8, vint 0.851 V, 799.9 MHz), against the architecture's budget at 1 MHz and the first-cut figures of the CI run of 47267c7:
+
+| Source | 0.1 MHz | 1 MHz | 10 MHz | Budget at 1 MHz | Before, 1 MHz |
+|---|---|---|---|---|---|
+| vtoi_int | 8.15 | 7.54 | 7.26 | 10 | 43 |
+| vtoi_prop | 6.62 | 5.21 | 5.15 | 8 | 22 |
+| isum diode | 11.29 | 7.47 | 7.13 | 8 | 27 |
+| band DAC | 12.64 | 4.69 | 4.54 | 10 | 13 |
+| bias | 5.95 | 3.12 | 0.83 | 4 | 7 |
+| all five (rss) | 20.5 | 13.1 | 12.3 | 19 | 57 |
+
+All figures are in pA/√Hz at isum. Each budget line is a row of the noise bench at tt (noise_vtoi_int, noise_vtoi_prop, noise_isum_diode, noise_band_dac and noise_bias). Below about 300 kHz the loop's integral path suppresses isum noise, so the larger figures at 0.1 MHz (the band DAC's filter resistors and the diode's flicker) cost little.
+
+Jitter by source from the same model bench run (ps rms):
+
+| Source | Group | Jitter |
+|---|---|---|
+| vtoi_int | pumps, R_P and converters | 2.42 |
+| isum diode | tail path | 2.40 |
+| tail mirror | tail path | 2.04 |
+| ring stages | ring | 1.87 |
+| vtoi_prop | pumps, R_P and converters | 1.68 |
+| band DAC | tail path | 1.55 |
+| R_P and the idle proportional pump | pumps, R_P and converters | 0.90 |
+| bias | tail path | 0.83 |
+| proportional pump while pumping | pumps, R_P and converters | 0.61 |
+| integral pump while pumping | pumps, R_P and converters | 0.51 |
+| PFD and divider edges | divider and PFD | 0.02 |
+| total (rss) | | 5.16 |
+
+By group it is tail path 3.61, pumps, R_P and converters 3.18, ring 1.87 and divider and PFD 0.02 ps. The loop's bandwidth in that run is 2.25 to 2.40 MHz over N = 10 to 16, so the result takes no credit from a wider loop. Before the rebuild the same bench gave 21.24 ps (CI run of 47267c7), and in between, with every block rebuilt but the codes of the old table, 5.44 ps (model bench at tt on commit 1434769).
+
+What changed in each source:
+
+- vtoi_int. The class-A cell copied a sink of a few µA 7 to 22 times into isum. The push-pull cell copies a class-AB core of ten units at (7 + band)/10, so its largest ratio is 2.2, and at vint = vmid each output carries only a few µA.
+- vtoi_prop. The standing 75 µA is gone, and the output copies its class-AB pair 1:1.
+- isum diode and tail mirror. Both are nfet_01v8_lvt units over 600 Ω of res_high_po. In the kit's models the lvt devices' flicker is far below the regular devices' (under 9% of the diode's noise at 1 MHz, against 85% before), and degeneration cuts the channel noise, so the diode fell from 27 to 7.5 pA/√Hz and the tail mirror from 5.1 to 2.0 ps.
+- band DAC and bias. Every unit is a degenerated lvt pfet (g_m·R of 2.1), each reference carries four units, and the PTAT part sits inside the base reference behind its filter instead of in a sink on isum.
+
+## First-cut runs
+
 Every figure here is an estimate from simulated sensitivities and device noise on the schematics at tt. The noise came from `signoff sim signoff/catwalk.toml noise --corner tt`, which picked the band and vint for 800 MHz itself. noise.py used ip_code 13 and ii_code 3, the codes of the register block at N = 16. The loop parameters came from `benches/blocks.py` run on the branch before the noise changes, with two stand-ins because blocks.py fails on the present design. Its ring table skips the windows where the ring does not run (band 0 gives almost no band current with the PTAT sink), and its PFD run looks for the armed guard between 11 and 14 ns while the guard now cuts at 5 ns, so that threshold was written as 5 ns. The same parameters serve every run below, which leaves the loop at K_P/2π = 1.17 MHz, bandwidth 1.97 to 2.00 MHz and peaking 1.56 to 1.66 dB. The noise changes move g_mp by −2% and g_mi by −3%, which this leaves out.
 
 | Run | Design | Band, vint | Jitter (ps rms) |
@@ -73,7 +116,7 @@ At ff the kicked ring's sensitivity came out at 49.5 ps/fC rms on outp (2.3 at s
 
 ![Phase noise by source at tt](../plots/phase_noise.png)
 
-The plot is still the first-cut run at tt (band 5, 34.7 ps), written by `doc/plots/phase_noise.py`, and has not been redrawn for the runs above.
+The plot is written by `doc/plots/phase_noise.py` from the CI run that its caption names.
 
 ## What the changes were
 
@@ -87,7 +130,7 @@ The current into isum carried 111 pA/√Hz at 1 MHz in run 1 and 52 pA/√Hz in 
 
 The 80 kHz poles carry no loop signal, so the proportional path from vp to isum and the integral path keep their poles. They do slow the bias start, with time constants of about 2 µs, which the lock-time budget's 1 µs for bias and reset does not cover yet.
 
-## What still misses the jitter row
+## Why the first cut missed the jitter row
 
 Run 5 is at 26.9 ps against the 12 ps row. What limits it, largest first:
 
