@@ -132,13 +132,45 @@ exit status, and the reason of each failure, and exits non-zero if any run faile
 `SWEEP_TEMPS` and `SWEEP_N` narrow it, for example
 `make loop-sweep SWEEP_CORNERS=tt SWEEP_TEMPS=125 SWEEP_N="10 13" SWEEP_JOBS=1`.
 
-That example is the only sweep run so far (commit 1ac60ab, one run at a time, faster ngspice
-build, extracted ring). The whole sweep has not been run.
+The whole sweep ran on the final tail path (main at commit f60174b, faster ngspice build, extracted
+ring, the other blocks as schematics, six runs at a time). Every run locked with every row of the
+loop bench met, and every run settled within 1.3 µs of the step. The 27 runs took 109 CPU minutes in all and 18 minutes of wall time.
 
 | Corner | Temperature (C) | N | Exit status | Lock error (ps) | Settle time (µs) | Power (mW) | CPU (min) |
 |---|---|---|---|---|---|---|---|
-| tt | 125 | 10 | 2 | | | | |
-| tt | 125 | 13 | 0 | 32.16 | 0.742 | 9.346 | 3.2 |
+| tt | -40 | 10 | 0 | 38.00 | 0.962 | 8.627 | 4.1 |
+| tt | -40 | 13 | 0 | 24.93 | 0.902 | 9.975 | 4.2 |
+| tt | -40 | 16 | 0 | 25.77 | 0.902 | 11.329 | 4.4 |
+| tt | 27 | 10 | 0 | 24.94 | 0.822 | 8.490 | 3.8 |
+| tt | 27 | 13 | 0 | 23.39 | 0.862 | 9.856 | 4.0 |
+| tt | 27 | 16 | 0 | 24.79 | 0.842 | 11.187 | 4.0 |
+| tt | 125 | 10 | 0 | 19.05 | 0.762 | 8.187 | 3.9 |
+| tt | 125 | 13 | 0 | 18.11 | 0.782 | 9.571 | 4.0 |
+| tt | 125 | 16 | 0 | 21.85 | 0.762 | 10.941 | 4.0 |
+| ss | -40 | 10 | 0 | 60.67 | 1.042 | 7.759 | 3.9 |
+| ss | -40 | 13 | 0 | 62.51 | 1.062 | 8.916 | 3.9 |
+| ss | -40 | 16 | 0 | 61.31 | 1.282 | 10.174 | 4.4 |
+| ss | 27 | 10 | 0 | 57.78 | 1.002 | 7.544 | 3.7 |
+| ss | 27 | 13 | 0 | 42.09 | 0.942 | 8.773 | 3.7 |
+| ss | 27 | 16 | 0 | 52.83 | 0.982 | 10.012 | 3.7 |
+| ss | 125 | 10 | 0 | 44.99 | 0.882 | 7.305 | 3.6 |
+| ss | 125 | 13 | 0 | 59.92 | 0.962 | 8.529 | 3.5 |
+| ss | 125 | 16 | 0 | 53.73 | 0.942 | 9.780 | 3.6 |
+| ff | -40 | 10 | 0 | 16.78 | 0.722 | 9.905 | 4.9 |
+| ff | -40 | 13 | 0 | 17.47 | 0.782 | 11.319 | 5.4 |
+| ff | -40 | 16 | 0 | 16.87 | 0.802 | 12.795 | 6.1 |
+| ff | 27 | 10 | 0 | 15.92 | 0.682 | 9.735 | 3.9 |
+| ff | 27 | 13 | 0 | 17.02 | 0.662 | 11.186 | 4.0 |
+| ff | 27 | 16 | 0 | 12.87 | 0.722 | 12.706 | 4.3 |
+| ff | 125 | 10 | 0 | 9.31 | 0.622 | 9.481 | 3.8 |
+| ff | 125 | 13 | 0 | 11.41 | 0.662 | 10.988 | 3.9 |
+| ff | 125 | 16 | 0 | 11.38 | 0.662 | 12.519 | 3.9 |
+
+The lock error is the largest phase error over the last ten reference cycles and the settle time is
+when the error entered 100 ps for good. Power includes the logic's 1.167 mW from the stock flow. The
+three corners' own points are tt at 27 C, ss at 125 C and ff at −40 C with N = 16: 24.79, 53.73 and
+16.87 ps, settled at 0.842, 0.942 and 0.802 µs, 11.187, 9.780 and 12.795 mW, in 4.0, 3.6 and 6.1 CPU
+minutes. The slow process settles last and ends with the largest errors, 42 to 63 ps.
 
 ## The divider at the operating point
 
