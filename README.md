@@ -21,7 +21,7 @@ node can hold the frequency while the reference is missing.
      │               band[3:0] ──────►│ band_dac │────┘                   │
      │                                └──────────┘                        │
      └────────────────────────── divider (÷N, TSPC) ◄────────────────────┘
- bias (beta multiplier) feeds every block; catwalk_ctrl (SystemVerilog) runs from ref and div
+ bias (beta multiplier, V/R pump references) feeds every block; catwalk_ctrl (SystemVerilog) runs from ref and div
 ```
 
 ## Status
@@ -124,7 +124,7 @@ a deliberate test bug.
 | Fault | Part | Slip | Caught by |
 |---|---|---|---|
 | model_cp_decade | cp_prop (circuit) | C_P placed ten times over | the model's peaking row |
-| vtoi_int_comp_to_vdd | vtoi_int (circuit) | both force amplifiers compensated by a capacitor from their output to vdd (C1 on gate, C2 on gatemid), without R2 and R3, in place of the Miller capacitors, so the force loops oscillate | vtoi_int_quiet at tt, ss and ff (980, 953 and 1000 mV against at most 1 mV, `signoff sim` on a patched copy) |
+| vtoi_int_comp_to_vdd | vtoi_int (circuit) | the forcemid buffer's 10 pF hold capacitor C7 wired to force in place of its own node behind R20, so the force loops ring near both ends of the vint range (the name is the first cut's, whose slip it replaced) | vtoi_int_quiet at tt, ss and ff (28.9, 6.9 and 85.1 mV against at most 1 mV, `signoff sim` on a patched copy) |
 | logic_search_keeps_f | catwalk_ctrl (logic) | the band search keeps f without weighing f + 1 | the logic bench |
 | layout_latch_width | ring (layout, ring configuration) | the latch pull-ups drawn at the pull-downs' 1.5 µm | LVS |
 
@@ -144,24 +144,23 @@ make crossings                      # block benches at the crossings of the rang
 
 | Target | What it runs | Output | Time |
 |---|---|---|---|
-| `make loop` | loop bench at `CORNER`, `TEMP`, `N`, every block on transistors from the step until the phase error has settled within 100 ps and ten more reference cycles have passed, at most 5 µs after the step, past which it fails | build/signoff/loop-CORNERTEMP-nN | 37 to 63 CPU min for the whole run (CI run of 42dc4ce, stock ngspice), 3.7 and 4.0 CPU min at ff, 125 C, N = 16 and ss, −40 C, N = 10 (faster build) |
-| `make loop-sweep` | `make loop` at tt, ss and ff, `TEMP` −40, 27 and 125 and `N` 10, 13 and 16, at most `SWEEP_JOBS` (6) at a time, narrowed by `SWEEP_CORNERS`, `SWEEP_TEMPS` and `SWEEP_N` | build/signoff/loop-sweep.md (lock error, settle time, power, CPU time and exit status of every run, failures too) | the 27 runs' CPU time, six at a time |
+| `make loop` | loop bench at `CORNER`, `TEMP`, `N`, every block on transistors from the step until the phase error has settled within 100 ps and ten more reference cycles have passed, at most 5 µs after the step, past which it fails | build/signoff/loop-CORNERTEMP-nN | 3.5 to 6.1 CPU min a run (`make loop-sweep` on commit f60174b, faster ngspice build) |
+| `make loop-sweep` | `make loop` at tt, ss and ff, `TEMP` −40, 27 and 125 and `N` 10, 13 and 16, at most `SWEEP_JOBS` (6) at a time, narrowed by `SWEEP_CORNERS`, `SWEEP_TEMPS` and `SWEEP_N` | build/signoff/loop-sweep.md (lock error, settle time, power, CPU time and exit status of every run, failures too) | 109 CPU min, 18 min of wall time (commit f60174b, faster build) |
 | `make hold` | holdover bench; drift of both pumps at vint 0.4 V, vmid and 1.3 V for the bands nearest 800 and 500 MHz; `SAMPLES=8` adds the row's mismatch draws | build/signoff/hold-CORNERTEMP | 8 min (ff, 125 C) |
-| `make rnm` | model bench: block figures, then the model from reset at N = 10 to 16, and the jitter estimate at tt | build/signoff/rnm-CORNERTEMP | 11 min at tt |
+| `make rnm` | model bench: block figures, then the model from reset at N = 10 to 16, and the jitter estimate at tt | build/signoff/rnm-CORNERTEMP | 1.8 min at tt |
 | `make budget` | budget bench: power by block from two short runs of the whole top at the 800 MHz band, then phase noise by source and the jitter estimate | build/signoff/budget-CORNERTEMP | 19 to 21 min at tt |
 | `make datasheet` | `doc/datasheet.py` on `RUN_FOLDER` (default build/signoff), named `RUN_NAME` | doc/datasheet.md | seconds |
 
 `CORNER` must be a corner of signoff/catwalk.limits.toml (tt, ss, ff), `TEMP` a number from −40 to
 125 and `N` an integer from 10 to 16. A bad value stops make with one line before anything is built.
 hold, rnm and budget print their tables even where a row is missed, and exit non-zero as signoff sim
-does (`make rnm` at tt does so while the jitter row is missed). The times were taken on a shared
-machine.
+does. The times were taken on a shared machine.
 
 `make test` is what CI runs (`.ci/run` installs the Python packages first and checks for ngspice,
 xschem, Magic, Icarus, Verilator, OpenROAD, Yosys, the stock flow and signoff). `make test` runs the
 two configurations side by side and prints each log when both are done. `signoff run` runs the
-benches that a row uses: loop, model, logic, flow, temperature, holdover, range, spine, pfd_step and
-vtoi_int_settle, and for the ring's own configuration ring_tune. The other block benches are run while
+benches that a row uses: loop, model, noise, logic, flow, temperature, holdover, range, spine,
+bias_start, pfd_step and vtoi_int_settle, and for the ring's own configuration ring_tune. The other block benches are run while
 designing, one corner at a time, with `signoff sim signoff/catwalk.toml BENCH --corner tt`.
 
 ## Benches
@@ -170,11 +169,13 @@ designing, one corner at a time, with `signoff sim signoff/catwalk.toml BENCH --
 |---|---|---|---|
 | loop | command (`benches/loop.py loop`) | presets from tuning runs of the chain, then block figures beside a 100 ns free pass on transistors and the stock flow to the clock tree, then three runs side by side: twelve reference cycles on transistors started in lock and again with the reference 3 ns early, and a 1.4 µs settling run with the ring, d2c and divider fitted to the ring bench; the model from the same step | lock_error_ps, power_mw, transistor_power_mw, logic_power_mw, spur_dbc, agreement_pct, settle_us, settling_lock_error_ps, cpu_minutes |
 | flow | command, no corner (`benches/flow_report.py`) | `flow/run.sh`: catwalk_ctrl through the stock OpenROAD flow on sky130hd, slow and fast library corners with a 5% derate, then its power at the typical corner | setup_slack_ns, hold_slack_ns, violations, power_reference_mw, power_search_mw |
-| model | command (`benches/loop.py model`) | block figures at the corner (`benches/blocks.py`), the model from reset at every N, tones for the closed-loop transfer, the noise decks and `model/noise.py` | peaking_db, bandwidth_mhz, lock_time_us for N = 10 to 16, jitter_ps |
+| model | command (`benches/loop.py model`) | block figures at the corner (`benches/blocks.py`), the model from reset at every N, tones for the closed-loop transfer, the noise decks and `model/noise.py` | peaking_db, bandwidth_mhz, lock_time_us for N = 10 to 16, jitter_ps, and the jitter of each group and source (jitter_NAME_ps) |
+| noise | command (`benches/noise_blocks.py`) | the noise decks at the 800 MHz operating point: the ring's impulse sensitivity from charge kicks, device noise at the cycle's bias points, the tail path's `.noise` converted to current at isum by the measured isum conductance, the pumps and the edges | current noise at isum by source at 0.1, 1 and 10 MHz (isum_SOURCE_pa_1mhz and the like), held at tt to the budget of the architecture's noise section |
+| bias_start | command (`benches/bias_start.py`) | the tail path from bias enable with the ring's isum diode and tails as load, bias_fast driven as catwalk_ctrl drives it | error_pct, the band current's error at the end of the 1 µs bias wait |
 | logic | command, no corner | Verilator bench of catwalk_ctrl closed around the model with the sets in `tests/cases/`, and the Icarus reset test | failures, unknown_outputs |
 | temperature | command | the chain at the four corners of −40 and 125 C by 1.71 and 1.89 V, band picked as the search would, vint found at the opposite corner | vint_margin_v for N = 10, 13, 16 |
 | holdover | command | cp_int in hold with C_I and vtoi_int at 0.4 V, vmid and 1.3 V, the chain's vint gain at the 500 and 800 MHz bands, the plainly gated pump beside it | drift_ppm_per_us, plain_drift_ppm_per_us |
-| range | command | the chain at every band at vint 0.4 V, vmid and 1.3 V | f_low_mhz, f_high_mhz, isum_top_ua, overlap_pct, span_over_step |
+| range | command | the chain at every band at vint 0.4 V, vmid and 1.3 V | f_low_mhz, f_high_mhz, isum_top_ua, overlap_pct, span_over_step, reach_down_pct and reach_up_pct (the least reach of vint from vmid over the bands that reach into 500 to 800 MHz, in percent of frequency) |
 | ring_tune | deck (both configurations) | bare rings with their d2c at fixed isum, chains at bands 0, 5, 10 and 15, and the chain at band 15 with vint at 1.3 V, whose own bias, DAC and converters give the tail current | f_mhz at each point, k_i_mhz_per_ua, f_top_mhz, isum_top_ua |
 | spine | command | ring and d2c driving the spine with 150 fF taps, bands near 500 and 800 MHz | duty_pct, power_mw |
 | pfd_step | deck | stuck and long pulses with the guard armed and unarmed, 4 ns and 6 ns errors, reset pulse | guard and slip figures |
@@ -197,7 +198,9 @@ library, vectorless activity) to the transistor run's supply power, and prints b
 ## Control logic
 
 catwalk_ctrl runs from the reference, with the divided clock driving only the window counter and the
-watchdog. After reset it holds preset for 1 µs while the bias settles and pulses guard_clr, then
+watchdog. After reset it holds preset for 1 µs while the bias settles, with bias_fast high so that
+the band DAC's gate filters are bypassed until ten reference cycles before the first window, and
+pulses guard_clr, then
 searches the band MSB first on 64-cycle counts of clk_div, compares f with f + 1, and accepts only a
 bracket of 64 that a second reading of f + 1 confirms. Lock needs four slip-free windows within one
 count of 64, and arms the 5 ns guard. The watchdog raises ref_lost after 32 divided cycles without a
@@ -212,24 +215,26 @@ register table is generated by `rtl/pump_table.py` into `rtl/catwalk_pump_table.
 | n_div[4:0] | in | N, 10 to 16 |
 | guard, slip | in | the PFD's guard and long-pulse outputs |
 | band[3:0], ip_code[4:0], ii_code[4:0] | out | band and pump codes |
+| bias_fast | out | bypasses the bias filters from reset to the end of the bias wait |
 | guard_en, guard_clr | out | arm and clear the PFD's guard |
 | preset, pfd_en, hold | out | loop mode |
 | lock, ref_lost, cal_fail | out | status |
 
 The logic bench (`benches/logic.py`, Verilator around `model/catwalk_rnm.sv`, parameter sets typed
 into `tests/cases/logic_typical.json`, `logic_fast.json` and `logic_slow.json` from the model bench's
-block figures at tt, ff and ss) runs 30 checks. The register table gives ip_code 10 to 23 by N and
-ii_code 2 to 15 by N and band, every code inside 1 to 31, designed from the extracted ring's gain
-(`rtl/pump_table.py`, `doc/notes/logic.md`).
+block figures at tt, ff and ss, with vtoi_prop's measured curve) runs 30 checks and checks bias_fast
+in every case. The register table gives ip_code 11 to 31 and ii_code 7 and 8 by N and band, every
+code inside 1 to 31, for K_P/2π = 1.6 MHz and ζ = 1.2 on the extracted ring's gain, with the pump
+current following the band's own tail current (`rtl/pump_table.py`, `doc/notes/model.md`).
 
 | Case | What it shows |
 |---|---|
-| lock from reset at N = 10, 13, 16, each set | search, acceptance and lock (first lock at 17.1 µs at most) |
+| lock from reset at N = 10, 13, 16, each set | search, acceptance and lock (first lock at 17.07 µs at most) |
 | band0_only, band15_only, beyond_band15 on each set | every code can win; three counts beyond band 15 sets cal_fail with preset held and the fabric clocked |
 | odd_band_0p8_step, fast_0p45_step | f against f + 1, and acceptance by measured counts |
 | midway_unlucky | count error in the unlucky direction between two bands, ten reference phases |
 | outage_2us_in_search, outage_25_edges_band8 | an interrupted window is repeated; a corrupted one is rejected and the search runs again |
-| reference_lost_locked, two_outages_3us_apart | vint steps of 2.82 mV, and 2.82 then 14.99 mV, hold within 32 divided cycles |
+| reference_lost_locked, two_outages_3us_apart | vint steps of 4.52 mV, and 4.52 then 23.98 mV, hold within 32 divided cycles |
 | outage_15_edges_shifted | lock and guard_en drop before the guard clears, tracking resumes, guard armed again only with lock |
 | supply_step_3pct | lock kept through a 3% ring step |
 | ring_2pct_short, ring_2pct_short_after_lock | lock is never held on a ring that slips |
@@ -251,11 +256,11 @@ bench reads the figures back from the flow's own reports (`benches/flow_report.p
 
 | Figure | Value | Source |
 |---|---|---|
-| setup_slack_ns (logic_setup, at least 0) | 0.79 ns | routed, slow library, ref_lost to the hold port against clk_div (`signoff sim signoff/catwalk.toml flow`, commit 5ab4bd3) |
-| hold_slack_ns (logic_hold, at least 0) | 0.08 ns | routed, fast library, removal after the reference reset synchroniser |
+| setup_slack_ns (logic_setup, at least 0) | 0.80 ns | routed, slow library (`signoff sim signoff/catwalk.toml flow`, commit f2ed765) |
+| hold_slack_ns (logic_hold, at least 0) | 0.09 ns | routed, fast library, removal after the reference reset synchroniser |
 | violations (logic_routing, at most 0) | 0 | router DRC, antenna and unrouted nets |
-| logic power in lock, tt | 1.13 mW | routed design, vectorless activity, clk_div at 50 MHz (1.15 mW from the design after the clock tree, which the loop bench uses) |
-| logic power while searching, tt | 1.51 mW | the same with clk_div at 146 MHz |
+| logic power in lock, tt | 1.15 mW | routed design, vectorless activity, clk_div at 50 MHz (1.17 mW from the design after the clock tree, which the loop bench uses) |
+| logic power while searching, tt | 1.52 mW | the same with clk_div at 146 MHz |
 
 The clock tree and the registers' clock pins alone take 0.86 mW, so the logic is above the 0.3 mW that
 the power budget gave it (listed in `signoff/pending`).
@@ -266,29 +271,37 @@ Each block is one xschem schematic in `cells/`, netlisted to `build/cells/NAME.s
 
 | Block | Ports |
 |---|---|
-| bias | vdd vss en iref_cpp iref_cpi iref_vtp iref_vti iref_dac vref vmid |
+| bias | vdd vss fast en iref_cpp iref_cpi iref_vtp iref_vti iref_dac vref vmid |
 | pfd | vdd vss ref div en guard_en guard_clr up upb dn dnb guard slip |
 | cp_prop | vdd vss up upb dn dnb ip_code[4:0] iref vref vp |
 | cp_int | vdd vss up upb dn dnb ii_code[4:0] hold guard preset iref vmid vint |
 | vtoi_prop | vdd vss vp vref iref ip |
 | vtoi_int | vdd vss vint vmid band[3:0] iref iq ii |
-| band_dac | vdd vss band[3:0] iref ib iq_vtp iq_vti |
+| band_dac | vdd vss fast band[3:0] iref ib iq_vtp iq_vti |
 | ring | vdd vss isum outp outn |
 | d2c | vdd vss inp inn out |
 | divider | vdd vss clk n[4:0] out |
 | spine | vdd vss in tap0 tap1 tap2 tap3 |
 
-The band DAC's unit is V_GS/R in res_high_po less a share of the beta multiplier's PTAT current, and
-a PTAT sink on isum gives the fixed part of the temperature slope, so the ring's current follows its
-threshold. Two copies of the unit (`iq_vtp`, `iq_vti`) bias the converters, and vtoi_int weights its
-output by the band code so that g_mi follows I_sum. The bias block's `iref_vtp` output is no longer
-used. `doc/notes/temperature.md` explains the mix.
+The band DAC carries the ring's operating current. Every current it puts into isum comes from
+degenerated lvt pfet units (60/2.5 µm over 8.5 kΩ of res_high_po), copied from two references that
+each carry four units: the step, a V_GS/R current in res_high_po, and the base, a second V_GS/R less a
+share of the beta multiplier's PTAT current, which gives the fixed part of the temperature slope. The
+gates are filtered (2 MΩ with 7.2 pF), and `fast` bypasses the filters while the bias starts. Both
+converters push and pull around zero, with a class-AB standing current of a few µA at vint = vmid and
+vp = vref. vtoi_int holds vint − vmid across R1 and copies its class-AB core at (7 + band)/10, so g_mi
+follows the band current, and vtoi_prop holds vp − vref across R_G and copies its core 1:1. The ring's
+isum diode and tails are nfet_01v8_lvt units over 600 Ω of res_high_po, mirrored 1:4. The pumps take
+V_GS/R references in res_high_po (`iref_cpp`, `iref_cpi`), so their current does not follow the beta
+multiplier's 1/(μR²). The bias block's `iref_vtp` output and the band DAC's `iq_vti` copy are no
+longer used. `doc/notes/noise.md` gives the noise by source and `doc/notes/temperature.md` the
+temperature mix.
 
 | catwalk_top port | Function |
 |---|---|
 | vdd, vss | supply |
 | ref | reference clock |
-| bias_en, pfd_en, guard_en, guard_clr, preset, hold | controls from catwalk_ctrl |
+| bias_en, bias_fast, pfd_en, guard_en, guard_clr, preset, hold | controls from catwalk_ctrl |
 | band3..band0, ip4..ip0, ii4..ii0, n4..n0 | codes from catwalk_ctrl and N |
 | guard | PFD guard tripped |
 | slip | PFD pulse longer than about 5 ns, armed or not |
@@ -327,27 +340,27 @@ The chain's bands on the extracted ring (MHz), from the range bench under `signo
 ## Drawn ring
 
 `layout/ring.tcl` draws the ring in Magic's Tcl with the kit's layers: three stages, each a p half
-and its mirror image, their tails and latches, the isum diode, a substrate guard ring with tap
-columns between the stages, and the n-well with its tap strip under the vdd rail. `make ring-gds`
-writes `build/gds/ring.gds`, and `doc/plots/ring_layout.py` (run with `$PYTHON_EXE`) draws the plot
-below from it. The block is 47.33 µm by 28.5 µm (1367.9 µm², signoff's bounding box), and its
-wiring adds 185.6 fF in all (signoff pex). `doc/notes/ring.md` explains the floor plan and the
-channel, whose tracks are ordered by phase.
+and its mirror image, their degenerated tails and latches, the isum diode's three degenerated units,
+the res_high_po resistors of all nine units, a substrate guard ring with tap columns between the
+stages, and the n-well with its tap strip under the vdd rail. `make ring-gds` writes
+`build/gds/ring.gds`, and `doc/plots/ring_layout.py` (run with `$PYTHON_EXE`) draws the plot below
+from it. The block is 47.33 µm by 34.95 µm (1674.8 µm², signoff's bounding box) with 84 MOS fingers
+and 15 resistors, and its wiring adds 215.3 fF in all (signoff pex). `doc/notes/ring.md` explains
+the floor plan and the channel, whose tracks are ordered by phase.
 
 ![Drawn ring](doc/plots/ring_layout.png)
 
-ring_tune on the extracted ring against the schematic ring without its old estimated loads (both
-under `signoff sim signoff/ring.toml ring_tune`, the schematic with `--schematic`):
+ring_tune on the extracted ring against the schematic ring (both under `signoff sim
+signoff/ring.toml ring_tune` on commit 7fdc7b0, the schematic with `--schematic`):
 
 | Corner | f at 360 µA, extracted / schematic | ratio over 100 to 750 µA | K_I at 360 µA, extracted / schematic | ring_reach (band 15, vint 1.3 V) |
 |---|---|---|---|---|
-| tt | 734 / 906 MHz | 0.77 to 0.83 | 1.603 / 1.897 MHz/µA (0.85) | 1250.7 MHz at 771.3 µA |
-| ss | 857 / 1071 MHz | 0.74 to 0.83 | 1.372 / 1.576 MHz/µA (0.87) | 1128.0 MHz at 597.2 µA |
-| ff | 663 / 813 MHz | 0.78 to 0.83 | 1.761 / 2.086 MHz/µA (0.84) | 1461.4 MHz at 968.0 µA |
+| tt | 651 / 811 MHz | 0.78 to 0.82 | 1.560 / 1.908 MHz/µA (0.82) | RING_TT |
+| ss | 773 / 966 MHz | 0.74 to 0.83 | 1.422 / 1.664 MHz/µA (0.85) | RING_SS |
+| ff | 582 / 721 MHz | 0.80 to 0.83 | 1.611 / 1.988 MHz/µA (0.81) | RING_FF |
 
-The frequency columns are from runs before the PTAT sink was widened, which changes only the chain.
-The ring_reach column is from the CI run of cc1f843 (`signoff run signoff/ring.toml`, ring_tune's
-60 ns transient), against the row's 880 MHz.
+The ring_reach column is from RING_RUN (`signoff run signoff/ring.toml`, ring_tune's 60 ns
+transient), against the row's 880 MHz.
 
 ## Layout of the repository
 

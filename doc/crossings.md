@@ -198,3 +198,49 @@ ring needs about 620 µA for 800 MHz with α near 0.64, and ff_hot_low the high 
 α/I_sum at 500 MHz is 1.3 times tt's. With the earlier table, whose ip_code followed N alone, the same
 blocks gave 1.11 to 1.31 MHz at ss_cold, under 1.2 MHz at N = 15 and 16, and 1.75 to 2.88 MHz at the
 other three (commit 495684c). The model notes give the choice of the pump reference and of the banding.
+
+## On the rebuilt tail path
+
+The tail path was rebuilt for noise (band DAC carrying the operating current, push-pull converters,
+degenerated lvt isum diode and tails, V/R pump references, pump codes by N and band), so every
+crossing was run again. The figures below are from `python3 benches/crossings.py bias_op pfd_step
+pump_prop pump_int vtoi_prop_dc vtoi_int_dc vtoi_int_settle band_dac_dc ring_tune d2c_duty
+divider_count spine model bias_start --workers 4` on commit f2ed765 (extracted ring, the other blocks
+as schematics, seed 1). In that run vtoi_int_settle at ss_passives_low printed its swing as 1.03e-04
+mV, which signoff read as not measured, so `benches/crossings.toml` now reads it as printed, as the
+main configuration does, and `signoff sim benches/crossings.toml vtoi_int_settle --corner
+ss_passives_low` on commit f60174b gave the same 1.03e-04 mV, met. Every row of
+`benches/crossings.toml` is then met at all four crossings: the model's peaking, bandwidth and lock
+time for N = 10 to 16, the PFD's guard and slip rows, the duty at tap3, vtoi_int_quiet and
+bias_start.
+
+| Bench | Figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| bias_op | pump reference iref_cpp, µA | 9.07 | 11.03 | 12.06 | 8.55 |
+| bias_op | beta multiplier output, µA | 6.78 | 15.78 | 17.35 | 6.45 |
+| bias_op | supply current, µA | 105.2 | 165.9 | 178.3 | 105.0 |
+| pump_prop | code 14 UP / DN, µA | 27.56 / 28.09 | 29.24 / 28.46 | 28.55 / 28.31 | 28.91 / 28.54 |
+| pump_int | code 10 UP / DN at vmid, µA | 19.61 / 20.23 | 20.75 / 20.01 | 20.42 / 21.00 | 20.48 / 21.25 |
+| vtoi_prop_dc | g_mp, µA/V | 208.5 | 230.6 | 253.2 | 206.3 |
+| vtoi_prop_dc | gain at +0.1 / −0.1 V over g_mp | 0.998 / 0.983 | 0.964 / 0.951 | 0.978 / 0.965 | 1.007 / 0.991 |
+| vtoi_int_dc | g_mi band 0 / 15, µA/V | 107.2 / 333.4 | 123.8 / 388.1 | 127.4 / 397.9 | 104.8 / 330.3 |
+| vtoi_int_dc | I_sum at vmid, band 0 / 15, µA | 276.5 / 721.2 | 169.0 / 568.9 | 197.3 / 652.3 | 240.8 / 624.9 |
+| vtoi_int_settle | swing_mv | 8.4e-05 | 8.3e-05 | 0.0001 | 2e-05 |
+| band_dac_dc | step / band 8 / band 15, µA | 29.65 / 491.2 / 698.8 | 23.79 / 380.4 / 546.9 | 26.99 / 441.8 / 630.8 | 27.02 / 440.0 / 629.1 |
+| ring_tune | f at 360 µA, MHz | 525 | 846 | 735 | 623 |
+| ring_tune | f_top_mhz (band 15, vint 1.3 V) | 944 | 1318 | 1143 | 1272 |
+| d2c_duty | duty, % | 50.01 | 49.90 | 49.89 | 49.76 |
+| divider_count | f_max_mhz | 1600 | 1600 | 1600 | 1600 |
+| spine | duty at tap3, near 800 / 500 MHz, % | 47.84 / 48.51 | 51.23 / 50.46 | 51.48 / 50.56 | 48.48 / 48.93 |
+| bias_start | error_pct | 0.074 | 0.011 | 0.010 | 0.000 |
+| model | peaking, dB | 1.10 to 1.32 | 1.16 to 1.28 | 1.19 to 1.29 | 0.83 to 0.89 |
+| model | bandwidth, MHz | 1.38 to 1.88 | 2.53 to 2.77 | 2.27 to 2.53 | 2.36 to 2.64 |
+| model | lock time, µs | 10.52 to 11.66 | 10.34 to 12.10 | 9.92 to 12.20 | 10.50 to 11.42 |
+| pfd_step | guard_pulse_ns | 5.74 | 5.08 | 5.32 | 5.18 |
+| pfd_step | guard_unarmed_pulse_ns | 29.9 | 29 | 29.1 | 29.2 |
+| pfd_step | reset_pulse_ps | 299 | 193 | 281 | 169 |
+
+The pump reference now moves from 0.85 to 1.21 of its tt value over the corners and crossings, where
+the beta multiplier moves from 0.65 to 1.73, so the model's bandwidth stays between 1.38 MHz (ss_cold,
+N = 16) and 2.77 MHz (ff_hot_low). vtoi_prop stays within 5% of its slope at vref over vref ± 0.1 V
+at every crossing, the worst being ff_hot_low (0.951 at −0.1 V).
