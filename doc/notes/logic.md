@@ -4,9 +4,9 @@ catwalk_ctrl (`rtl/catwalk_ctrl.sv`) runs the loop from reset to lock and keeps 
 
 ## Normal operation
 
-After reset we hold preset for 120 reference cycles (2.4 µs) while the bias settles. guard_clr is high in reset and for the first four cycles after it, since the PFD's guard latch has no power-up state.
+After reset we hold preset for 50 reference cycles (1 µs) while the bias settles. guard_clr is high in reset and for the first four cycles after it, since the PFD's guard latch has no power-up state.
 
-bias_fast is high in reset and through the bias wait. It closes the switches across the band DAC's gate filter resistors, so that the gates follow their diodes during the wait instead of settling with the filters' 2 µs time constants. It falls on the last cycle of the wait, ten reference cycles (200 ns) before the first window starts its count, and stays low until the next reset, since a new N or a repeated search finds the bias already settled. Opening the switches steps the gates by under 0.1 mV, and that step decays only with the filters' own time constant, so there is nothing to gain from a longer gap. The wait was 50 cycles, the 1 µs that the lock-time budget books for bias and reset. With the filters bypassed the band DAC's gates still take about 2.3 µs at ss to bring band 8 within 0.5%, because its filter capacitors then hang on diodes that only the 10 µA references drive, so the wait is now 120 cycles (bias notes, Fast start). The counter of the wait grew from 6 to 7 bits. The outage cases of the logic bench are timed from the end of the wait, which the bench reads from the RTL.
+bias_fast is high in reset and through the bias wait. It closes the switches across the band DAC's gate filter resistors, so that the gates follow their diodes during the wait instead of settling with the filters' 2 µs time constants. It falls on the last cycle of the wait, ten reference cycles (200 ns) before the first window starts its count, and stays low until the next reset, since a new N or a repeated search finds the bias already settled. Opening the switches steps the gates by under 0.1 mV, and that step decays only with the filters' own time constant, so there is nothing to gain from a longer gap. The wait is 50 cycles, the 1 µs that the lock-time budget books for bias and reset. It was 120 cycles for a while, because the first band DAC's gates took about 2.3 µs at ss to bring band 8 within 0.5% even with the filters bypassed, their capacitors hanging on diodes that only the 10 µA references drove. The rebuilt band DAC's references carry four units each and settle band 8 within 0.1% by 1 µs at every corner and crossing (bias_start bench), so the wait went back to 50 cycles (bias notes, Fast start). The counter of the wait kept its 7 bits. The outage cases of the logic bench are timed from the end of the wait, which the bench reads from the RTL.
 
 The band search then decides the four bits of the band code, most significant first, with vint preset to vmid. Each probe sets the band, waits 8 reference cycles for the ring to settle and counts clk_div over the next 64 reference cycles. The target count is 64 at every N, because clk_div runs at f_ring/N. A probe that reads 64 or less keeps its bit and one that reads more clears it. The search ends on f, the highest code that read at or below 64. On the way down, f + 1 has always been probed unless f is 15, and band 0 has never been probed, so when all four probes read high a fifth window measures band 0.
 

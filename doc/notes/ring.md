@@ -74,7 +74,7 @@ The main configuration's benches that run the extracted ring, each under `signof
 | spine, 8 mismatch samples | duty (43 to 57%) | 49.00 to 51.24% | 48.62 to 52.18% | 47.52 to 49.25% | 49.48 to 51.16, 49.14 to 52.21, 47.84 to 49.78% |
 | d2c_duty | (no row) | 49.85%, 50.27% at the top | 49.91%, 50.49% | 49.79%, 49.91% | |
 
-At tt the chain now reaches 800 MHz at vmid with band 10 or 11 instead of 8 (spine bench), which the trimmed band DAC will move back.
+At tt the chain then reached 800 MHz at vmid with band 10 or 11 instead of 8 (spine bench). The band DAC was trimmed to the new ring afterwards, and 800 MHz at tt now falls on band 8 at vmid (band_dac and temperature notes, where the temperature margins on the trimmed chain are 0.147 V or more at every corner).
 
 ## Degenerated tails ran the ring fast and steep
 

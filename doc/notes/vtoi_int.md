@@ -144,6 +144,6 @@ The fault vtoi_int_comp_to_vdd (`tests/faults/vtoi_int_comp_to_vdd.patch`) wires
 
 Every single slip of the compensation that we tried left the loops decaying at 0.85 V, which is why the bench also steps vint near 0.4 and 1.3 V. Moving either end of C1, C2, C3, C6, C7 or R20 to a supply, to force or to another internal node keeps a positive margin at 0.85 V in the Tian probe at tt, and the versions run through vtoi_int_settle at 0.85 V only (C1 on force, C2 and C3 on force, C1 to C3 left out, C6 on forcemid, R20 bypassed, C7 on xm, C6 and C7 swapped) stay below 1 mV at tt, ss and ff. C7 on force alone rings 0.08 mV at tt and 0.78 mV at ss at 0.85 V.
 
-## What the model bench needs
+## In the model
 
-blocks.py fits vtoi_int's AC transfer with a zero and a resonant pair up to 10 MHz. The new transfer has neither, and the linear start of the fit comes out with a negative zero term, so `signoff sim signoff/catwalk.toml model --corner tt` on 344669b stops with "a converter does not fit a zero and a resonant pair". The transfer is carried by one real pole (vtoi_int_pole_hz), which params.py already accepts, from the lag at 3 MHz as for vtoi_prop (values in the transfer table). blocks.py also books vtoi_int's share of the tail current as the drop to vint = 0 V. For the push-pull cell that drop is its full pull current, so vtoi_int_quiescent_a reads the pull range rather than a standing current, while the sum that the model uses stays right.
+blocks.py fitted vtoi_int's AC transfer with a zero and a resonant pair up to 10 MHz. The new transfer has neither, and the linear start of the fit came out with a negative zero term, so `signoff sim signoff/catwalk.toml model --corner tt` on 344669b stopped with "a converter does not fit a zero and a resonant pair". The fit now tries a zero with a pair, a pair alone and one pole, and keeps the first that fits (model notes); at tt it fits a pair at 44.6 MHz with Q 0.46. What follows was written before that change. The transfer is carried by one real pole (vtoi_int_pole_hz), which params.py already accepts, from the lag at 3 MHz as for vtoi_prop (values in the transfer table). blocks.py also books vtoi_int's share of the tail current as the drop to vint = 0 V. For the push-pull cell that drop is its full pull current, so vtoi_int_quiescent_a reads the pull range rather than a standing current, while the sum that the model uses stays right.

@@ -112,6 +112,6 @@ The flipped-follower cell put 74.6 µA of standing current into isum at vp = vre
 
 **ff_hot_low keeps less loop gain.** At the ff_hot_low crossing (1.71 V, 125 C, low resistors) MPU needs only about 0.15 V of source-gate voltage, so MABP1 feeding gp runs at the edge of saturation and g_mp·R_P reads 2.125 against 2.309 at tt. The transfer stays linear (ratios 0.949 to 0.967). MPU and its copies at L = 0.75 µm bring that crossing to about 2.18 but drop the pole to 43 MHz at ss (cell alone), so it was not changed. The old cell read 2.11 to 2.32 over the same crossings.
 
-## Open items
+## In the model
 
-blocks.py measures vtoi_prop_quiescent_a as ip at vp = vref less ip at vp − vref = −0.8 V, which assumed a converter that falls to zero there. The new cell sinks about 62 µA at that point (tt), so the model's parameter set books +62 µA to vtoi_prop and takes it out of the band DAC's floor. The sums at vref and vmid stay right, but the split does not, and the floors of the low bands read zero. The model also still treats vtoi_prop as linear, where the cell limits near ±45 µA at tt (±34 µA at ss).
+blocks.py first measured vtoi_prop_quiescent_a as ip at vp = vref less ip at vp − vref = −0.8 V, which assumed a converter that falls to zero there, while the new cell sinks about 62 µA at that point (tt). blocks.py now reads each converter's own current through a sense source on its output in its copy of the chain (0.15 µA at vp = vref at tt, model bench on commit 1434769), and the model carries the cell's measured curve over vref ± 0.3 V, so the soft limit near ±45 µA at tt (±34 µA at ss) is in the model too (model notes). In the same run blocks.py reads vtoi_prop's pole in the chain at 74.0 MHz at tt, against the 46.9 MHz of the stand-alone static deck below, which had the noise bench's netlists.
