@@ -146,4 +146,4 @@ Every single slip of the compensation that we tried left the loops decaying at 0
 
 ## In the model
 
-blocks.py fitted vtoi_int's AC transfer with a zero and a resonant pair up to 10 MHz. The new transfer has neither, and the linear start of the fit came out with a negative zero term, so `signoff sim signoff/catwalk.toml model --corner tt` on 344669b stopped with "a converter does not fit a zero and a resonant pair". The fit now tries a zero with a pair, a pair alone and one pole, and keeps the first that fits (model notes); at tt it fits a pair at 44.6 MHz with Q 0.46. What follows was written before that change. The transfer is carried by one real pole (vtoi_int_pole_hz), which params.py already accepts, from the lag at 3 MHz as for vtoi_prop (values in the transfer table). blocks.py also books vtoi_int's share of the tail current as the drop to vint = 0 V. For the push-pull cell that drop is its full pull current, so vtoi_int_quiescent_a reads the pull range rather than a standing current, while the sum that the model uses stays right.
+blocks.py fitted vtoi_int's AC transfer with a zero and a resonant pair up to 10 MHz. The new transfer has neither, and the linear start of the fit came out with a negative zero term, so `signoff sim signoff/catwalk.toml model --corner tt` on 344669b stopped with "a converter does not fit a zero and a resonant pair". The fit now tries a zero with a pair, a pair alone and one pole, and keeps the first that fits (model notes). At tt it fits a pair at 44.6 MHz with Q 0.46. blocks.py also booked vtoi_int's share of the tail current as the drop to vint = 0 V, which for the push-pull cell is its full pull current. It now reads the cell's own current through a sense source on ii in its copy of the chain, 2.2 to 5.0 µA at vmid over the bands at tt.
