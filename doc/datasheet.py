@@ -25,12 +25,12 @@ CONDITIONS = {"tt": "1.8 V, 27 C", "ss": "1.71 V, 125 C", "ff": "1.89 V, −40 C
 
 # Update when the plots are drawn again; each script names the run folder it reads.
 # Each plot with the run that its script read
-PLOTS = [("tuning_curves_tt.png", "Tuning curves at tt, every band, extracted ring in the chain (CI run of 42dc4ce)"),
-         ("tuning_curves_ss.png", "Tuning curves at ss (CI run of 42dc4ce)"),
-         ("tuning_curves_ff.png", "Tuning curves at ff (CI run of 42dc4ce)"),
+PLOTS = [("tuning_curves_tt.png", "Tuning curves at tt, every band, extracted ring in the chain (CI run of 7101a08)"),
+         ("tuning_curves_ss.png", "Tuning curves at ss (CI run of 7101a08)"),
+         ("tuning_curves_ff.png", "Tuning curves at ff (CI run of 7101a08)"),
          ("lock_transient.png", "Phase error after a 3 ns step at tt, N = 16: settling run with the fitted ring and divider, "
-          "transistor step run and model (CI run of cc1f843)"),
-         ("phase_noise.png", "Phase noise at the ring output by source, tt, 800 MHz, estimate (CI run of 42dc4ce)"),
+          "transistor step run and model (CI run of 7101a08)"),
+         ("phase_noise.png", "Phase noise at the ring output by source, tt, 800 MHz, estimate (CI run of 7101a08)"),
          ("ring_layout.png", "The drawn ring (build/gds/ring.gds)")]
 
 # What each bench puts on transistors, and what it does not. Where a bench simulates the ring, the
@@ -379,7 +379,7 @@ when the reference disappears.
      │               band[3:0] ──────►│ band_dac │────┘                   │
      │                                └──────────┘                        │
      └────────────────────────── divider (÷N, TSPC) ◄────────────────────┘
- bias (beta multiplier) feeds every block; catwalk_ctrl (SystemVerilog) runs from ref and div
+ bias (beta multiplier, V/R pump references) feeds every block; catwalk_ctrl (SystemVerilog) runs from ref and div
 ```
 
 ## Ports

@@ -283,7 +283,8 @@ are not built yet and stand in ``signoff/pending`` (``clock_gate``, ``retune`` a
        push-pull rebuild (g_mi within 1% of the class-A cell).
      - Temperature bench row ``temperature_hold`` at tt, ss and ff for N = 10, 13 and 16. The range
        bench prints ``reach_down_pct`` and ``reach_up_pct``, the least reach of vint from vmid over
-       every band in percent of frequency.
+       the bands that reach into 500 to 800 MHz, in percent of frequency (at least 16.85% each way
+       at tt, ss and ff in the CI run of 7101a08).
    * - U4
      - A vtoi_prop that limits just above the lock's ripple leaves the loop undamped on a 5% supply
        step, so the armed 5 ns guard trips on an in-range disturbance.
@@ -327,5 +328,5 @@ are not built yet and stand in ``signoff/pending`` (``clock_gate``, ``retune`` a
      - medium
      - CI keeps the two-run procedure, with its three transistor runs side by side, and ``make loop``
        runs the whole loop, recorded at every corner, temperature and N (``make loop-sweep``).
-     - ``.ci/run`` timed on a clean clone with the stock build (README). The whole runs are tabled in
-       ``doc/notes/loop.md``.
+     - ``.ci/run`` timed on a clean clone with the stock build (49.5 minutes for the CI run of
+       7101a08, README). The whole runs are tabled in ``doc/notes/loop.md``.

@@ -56,7 +56,7 @@ def main():
     axis.set_xlabel("vint (V)")
     axis.set_ylabel("ring frequency (MHz)")
     axis.set_xlim(0.35, 1.42)
-    axis.set_title(f"Bands 0 to 15 at {arguments.corner}, {CONDITIONS[arguments.corner]} ({arguments.label})", fontsize=9)
+    axis.set_title(f"Bands 0 to 15 at {arguments.corner}, {CONDITIONS[arguments.corner]}\n{arguments.label}", fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend(loc="upper left", fontsize=7)
     figure.tight_layout()

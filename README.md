@@ -26,80 +26,95 @@ node can hold the frequency while the reference is missing.
 
 ## Status
 
-Every part that the specification names is built. Every analog block is a schematic, the ring is
-drawn (`layout/ring.tcl`), the control logic (`rtl/catwalk_ctrl.sv`) goes through the kit's stock
-OpenROAD flow (`flow/`), and the real-number model (`model/catwalk_rnm.sv`) runs with the logic inside
-it. Every bench that names the ring simulates its extraction (capacitance only). CI runs the loop by the
-specification's fitted two-run procedure at every corner, because the whole transistor run took 37 to
-63 CPU minutes a corner, over the 30 that the specification allows for it. `make loop` still runs the
-whole loop on transistors. The four planted faults are caught, every make target that the
-specification names works, and `doc/datasheet.md` is written by `make datasheet` from a sign-off run.
+Every part of the first specification is built. Every analog block is a schematic, the ring is drawn
+(`layout/ring.tcl`), the control logic (`rtl/catwalk_ctrl.sv`) goes through the kit's stock OpenROAD
+flow (`flow/`), and the real-number model (`model/catwalk_rnm.sv`) runs with the logic inside it.
+Every bench that names the ring simulates its extraction (capacitance only). The tail path was rebuilt
+for low noise: push-pull converters, a band DAC of degenerated units that carries the ring's
+operating current, a degenerated isum diode and tails, and V/R pump references. CI runs the loop by
+the specification's two-run procedure at every corner, and `make loop` runs the whole loop on
+transistors at any corner, temperature and N. The four planted faults are caught, and
+`doc/datasheet.md` is written by `make datasheet` from a sign-off run.
 
-Every row of the specification is met at every corner but one: the random-jitter estimate, 21.24 ps at
-tt against 12 ps, with its four recorded attempts in `doc/notes/noise.md`. It stands in
-`signoff/pending` with the project's own open items (the logic's power against its budget, the tail
-path's power, fixed-band drift at the low bands, the bias start-up, vtoi_int's peaking, the search
-rule's wording, the logic bench's parameter sets and the crossings), which CI prints.
+Every row of the specification is met at every corner, the random-jitter estimate among them (5.16 ps
+at tt against 12 ps, inside the 9 ps stretch row), and both configurations end in `SIGNOFF PASS` in
+the CI run of 7101a08. `signoff/pending`, which CI prints, holds the parts of the architecture's Modes
+section not built yet (the spine's clock gate, retune on a change of N, and the model on a frequency
+step) and the project's own open items: the logic's power against its budget, the logic bench's
+parameter sets, fixed-band drift at the low bands, and vtoi_prop's phase margin when cold.
 
 ## Results
 
 Every figure names its run and says whether it comes from the extracted ring, the schematic or the
 model. Every bench that names the ring simulates its extraction (capacitance only), and the other
 blocks are schematics with junction areas. The figures below are from `.ci/run` (`signoff run` on
-both configurations) on a clean clone of commit cc1f843, which took 83 minutes on 8 cores with a
-crossings run beside it at low priority. The block figures come from each block bench under `signoff sim` at tt.
+both configurations) on a clean clone of commit 7101a08 with the stock ngspice build
+(FARM_NGSPICE=0), which took 49.5 minutes of wall time on 8 cores, with the block benches running
+at low priority beside it. Both configurations ended in `SIGNOFF PASS`. The corners are tt (1.8 V,
+27 C), ss (1.71 V, 125 C) and ff (1.89 V, −40 C).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| lock_typical, lock | at most 100 ps | 56.14 ps | 39.06 ps | 28.30 ps | loop bench, twelve reference cycles on transistors started in lock (extracted ring), largest error over the last ten |
-| power | at most 18 mW at tt | 10.702 mW | 9.482 mW | 12.066 mW | the same run, last ten reference cycles (9.548, 8.328 and 10.912 mW), and the logic's 1.154 mW from the stock flow to the clock tree |
-| spur | at most −35 dBc at ss, extracted | −67.31 dBc | −77.19 dBc | −51.47 dBc | the same run, ring output, extracted ring |
+| lock_typical, lock | at most 100 ps | 32.36 ps | 23.37 ps | 37.56 ps | loop bench, twelve reference cycles on transistors started in lock (extracted ring), largest error over the last ten |
+| power | at most 18 mW at tt | 11.188 mW | 9.781 mW | 12.797 mW | the same run, last ten reference cycles (10.021, 8.613 and 11.630 mW), and the logic's 1.167 mW from the stock flow to the clock tree |
+| spur | at most −35 dBc at ss, extracted | −68.78 dBc | −65.38 dBc | −78.02 dBc | the same run, ring output, extracted ring |
 | loop_count_low, loop_count_high | N (held as the count less N, 0) | 16, 16 | 16, 16 | 16, 16 | the same run at N = 16 |
-| loop_correction | at least 0.5 mV | 7.47 mV | 6.57 mV | 9.33 mV | twelve cycles on transistors with the reference 3 ns early, vint's rise over the first ten |
-| agreement | at most 20% | 1.63% | 2.48% | 1.08% | that step run against the model from the measured free-running frequency and the same step |
-| settle time (no row) | | 0.842 µs | 0.882 µs | 0.682 µs | settling run: ring, d2c and divider fitted to the ring bench at the corner, the rest on transistors; error inside 100 ps from then on |
-| settling run's lock error and agreement (no row) | | 30.96 ps, 2.01% | 55.14 ps, 2.05% | 14.13 ps, 2.01% | the same settling run, last ten cycles, and against the model over its 1.4 µs |
-| CPU time of the loop bench (no row) | | 45.2 min | 42.3 min | 58.3 min | all runs of the bench, three of them side by side, on a loaded machine |
-| peaking | at most 2 dB | 0.92 to 1.02 dB | 0.71 to 0.79 dB | 1.07 to 1.20 dB | model on block figures with the extracted ring, N = 10 to 16 (model bench) |
-| bandwidth | 1.2 to 4 MHz | 2.49 to 2.62 MHz | 2.75 to 3.00 MHz | 2.60 to 2.78 MHz | model |
-| lock_time | at most 20 µs | 10.8 to 11.4 µs | 10.3 to 12.3 µs | 10.2 to 10.9 µs | model with catwalk_ctrl, band search included, worst of four reference starts |
-| jitter | at most 12 ps at tt | 21.24 ps (not met) | | | estimate from simulated sensitivities and device noise at band 8, ip_code 23, ii_code 7, extracted ring (model bench, `doc/notes/noise.md`) |
-| holdover | at most 30 ppm/µs at 125 C | | 3.62 to 4.33 | 5.87 to 8.32 | extracted ring in the chain, holdover bench, 8 mismatch samples and the nominal run |
-| holdover_plain (no limit) | | | 16.1 to 19.0 | 72.0 to 94.4 | plainly gated pump in the same bench |
-| duty | 43 to 57% | 49.48 to 51.16% | 49.14 to 52.21% | 47.84 to 49.78% | extracted ring and d2c driving the spine, 8 mismatch samples, bands near 500 and 800 MHz |
-| range_low | at most 500 MHz | 179.7 MHz | 101.4 MHz | 259.6 MHz | chain with the extracted ring, range bench |
-| range_high | at least 800 MHz | 1250.0 MHz | 1127.5 MHz | 1460.8 MHz | same bench, where the tail current is 771.3, 597.2 and 968.0 µA |
-| band_overlap | at least 10% | 76.95% | 54.11% | 76.64% | same bench (span over step 3.91, 5.31, 3.62) |
-| temperature_hold | at least 0.05 V | 0.358, 0.344, 0.290 V | 0.108, 0.137, 0.224 V | 0.179, 0.287, 0.247 V | chain with the extracted ring, temperature bench, N = 10, 13, 16 |
-| ring_reach (ring configuration) | at least 880 MHz | 1250.7 MHz | 1128.0 MHz | 1461.4 MHz | extracted ring with its d2c on the chain at band 15 and vint 1.3 V, ring_tune |
-| ring_area (ring configuration, no limit) | | 1367.9 µm² | | | drawn ring, signoff's bounding box |
+| loop_correction | at least 0.5 mV | 9.26 mV | 7.68 mV | 11.23 mV | twelve cycles on transistors with the reference 3 ns early, vint's rise over the first ten |
+| agreement | at most 20% | 1.82% | 2.50% | 1.12% | that step run against the model from the measured free-running frequency and the same step |
+| settle time (no row) | | 0.842 µs | 0.902 µs | 0.782 µs | settling run: ring, d2c and divider fitted to the ring bench at the corner, the rest on transistors; error inside 100 ps from then on |
+| settling run's lock error and agreement (no row) | | 24.28 ps, 1.95% | 50.15 ps, 1.82% | 10.18 ps, 1.91% | the same settling run, last ten cycles, and against the model over its 1.4 µs |
+| CPU time of the loop bench (no row) | | 26.7 min | 25.4 min | 37.0 min | all runs of the bench, stock ngspice build, three corners side by side |
+| peaking | at most 2 dB | 0.95 to 1.12 dB | 0.82 to 0.93 dB | 1.22 to 1.41 dB | model on block figures with the extracted ring, N = 10 to 16 (model bench) |
+| bandwidth | 1.2 to 4 MHz | 2.24 to 2.40 MHz | 2.24 to 2.59 MHz | 2.19 to 2.48 MHz | model |
+| lock_time | at most 20 µs | 10.3 to 11.0 µs | 11.2 to 12.0 µs | 10.1 to 12.0 µs | model with catwalk_ctrl, band search included, worst of four reference starts |
+| jitter | at most 12 ps at tt (stretch 9 ps) | 5.16 ps | | | estimate from simulated sensitivities and device noise at band 8, ip_code 24, ii_code 8, extracted ring (model bench, `doc/notes/noise.md`) |
+| noise_vtoi_int, noise_vtoi_prop, noise_isum_diode, noise_band_dac, noise_bias | 10, 8, 8, 10, 4 pA/√Hz at 1 MHz, tt | 7.54, 5.21, 7.47, 4.68, 3.12 | | | current noise at isum from `.noise` of the chain at 800 MHz, extracted ring (noise bench) |
+| holdover | at most 30 ppm/µs at 125 C | | 2.37 to 2.49 | 5.57 to 7.04 | extracted ring in the chain, holdover bench, 8 mismatch samples and the nominal run |
+| holdover_plain (no limit) | | | 10.2 to 11.2 | 64.7 to 81.7 | plainly gated pump in the same bench |
+| duty | 43 to 57% | 49.56 to 51.30% | 49.51 to 52.18% | 47.89 to 49.56% | extracted ring and d2c driving the spine, 8 mismatch samples, bands near 500 and 800 MHz |
+| range_low | at most 500 MHz | 342.1 MHz | 329.7 MHz | 410.1 MHz | chain with the extracted ring, range bench |
+| range_high | at least 800 MHz | 1208.4 MHz | 1054.9 MHz | 1462.6 MHz | same bench, where the tail current is 826.5, 619.2 and 1053.9 µA |
+| band_overlap | at least 10% | 79.6% | 82.2% | 78.9% | same bench (span over step 3.99, 4.50, 3.69) |
+| vint's reach from vmid, down and up (no row) | | 20.65%, 16.85% | 18.45%, 17.34% | 22.65%, 17.09% | same bench, least over the bands that reach into 500 to 800 MHz |
+| temperature_hold | at least 0.05 V | 0.249, 0.247, 0.243 V | 0.176, 0.232, 0.147 V | 0.152, 0.173, 0.208 V | chain with the extracted ring, temperature bench, N = 10, 13, 16 |
+| bias_start | at most 0.5% | 0.0001% | 0.0119% | 0.0001% | schematic bias, band DAC and converters from bias enable, the ring's isum diode and tails as load (bias_start) |
+| ring_reach (ring configuration) | at least 880 MHz | 1208.9 MHz | 1055.4 MHz | 1463.6 MHz | extracted ring with its d2c on the chain at band 15 and vint 1.3 V, ring_tune |
+| ring_area (ring configuration, no limit) | | 1674.8 µm² | | | drawn ring, signoff's bounding box |
 | pfd_guard_armed_up | 4.5 to 6 ns | 5.26 ns | 5.47 ns | 5.08 ns | schematic, pfd_step (the DN rows read the same within 0.02 ns) |
 | pfd_guard_unarmed_up | 25 to 35 ns | 29.3 ns | 28.9 ns | 29.4 ns | schematic, pfd_step |
-| vtoi_int_quiet | at most 1 mV | under 0.01 mV | under 0.01 mV | under 0.01 mV | schematic, vtoi_int_settle |
+| vtoi_int_quiet | at most 1 mV | under 0.001 mV | under 0.001 mV | under 0.001 mV | schematic, vtoi_int_settle |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | | Verilator and Icarus, no corner |
-| logic_setup, logic_hold, logic_routing | at least 0 ns, 0 | 0.79 ns, 0.08 ns, 0 violations | | | routed logic, flow bench at the slow and fast libraries with a 5% derate |
+| logic_setup, logic_hold, logic_routing | at least 0 ns, 0 | 0.80 ns, 0.09 ns, 0 violations | | | routed logic, flow bench at the slow and fast libraries with a 5% derate |
 
-The locked run starts from the preset vint, whose free-running frequency is a little off (800.39 MHz
-at tt), and the loop takes that up as a phase offset of about 50 ps over its twelve cycles. The whole
-runs of the CI run of 42dc4ce, every block on transistors until lock, ended at 33.97, 53.04 and
-18.46 ps, settled at 0.862, 0.902 and 0.682 µs and drew 9.548, 8.326 and 10.911 mW without the logic.
-`doc/notes/loop.md` compares the two procedures.
+The model's peaking and bandwidth at the four crossings of the ranges (`make crossings`, outside CI)
+are in `doc/crossings.md` (crossings run on commit f2ed765, whose circuits are those of 7101a08):
+bandwidth 1.38 to 1.88, 2.53 to 2.77, 2.27 to 2.53 and 2.36 to 2.64 MHz and peaking 1.10 to 1.32,
+1.16 to 1.28, 1.19 to 1.29 and 0.83 to 0.89 dB at ss_cold, ff_hot_low, ss_passives_low and
+ff_passives_high, for N = 10 to 16.
+
+The locked run starts from the preset vint, whose free-running frequency is a little off (800.007 MHz
+at tt), and the loop takes that up as a phase offset over its twelve cycles. The whole transistor
+loop (`make loop`, every block on transistors until lock) is in Getting started below, and
+`doc/notes/loop.md` compares the two procedures and gives `make loop-sweep`'s table.
 
 Random jitter is an estimate from simulated sensitivities and device noise (ring impulse sensitivity
 from charge kicks, device noise by `.noise` at the cycle's bias points, tail path, converters, pumps,
 PFD and divider), shaped by the loop equations in `model/noise.py`. It is not the jitter of a
-noiseless run. `doc/notes/noise.md` gives the method and the figure by source.
+noiseless run. By source at tt (model bench, same run): vtoi_int 2.41, isum diode 2.40, tail mirror
+2.04, ring stages 1.87, vtoi_prop 1.67, band DAC 1.55, R_P and idle cp_prop 0.90, bias 0.83 ps rms,
+the rest under 0.7 ps each. `doc/notes/noise.md` gives the method, the current noise at isum by
+source and the path from 21.24 ps to this figure.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 ![Phase noise by source at tt](doc/plots/phase_noise.png)
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
 
 `doc/plots/lock_transient.py`, `phase_noise.py` and `tuning_curves.py` write the plots from the run
-folders they name (the data is not committed). The lock transient comes from the CI run of cc1f843
-(the settling run with the fitted ring and divider, the transistor step run and the model), and the
-phase noise and tuning curves from the CI run of 42dc4ce, whose range and model figures the later runs
-repeat to the last digit. Tuning curves at ss and ff are beside the tt one, and `ring_layout.py` draws
-the ring from its GDS. `doc/datasheet.md` gathers the results, ports, modes, registers and plots.
+folders they name (the data is not committed). All three come from the CI run of 7101a08: the lock
+transient from the loop bench at tt (the settling run with the fitted ring and divider, the
+transistor step run and the model), the phase noise from the model bench at tt, and the tuning
+curves from the range bench. Tuning curves at ss and ff are beside the tt one, and `ring_layout.py`
+draws the ring from its GDS. `doc/datasheet.md` gathers the results, ports, modes, registers and plots.
 
 ## Sign-off
 
@@ -308,34 +323,35 @@ temperature mix.
 | div | divided clock |
 | tap0..tap3 | spine taps |
 
-Block figures on the schematics, each from its block bench under `signoff sim` (tt unless named):
+Block figures on the schematics, each from its block bench under `signoff sim signoff/catwalk.toml
+BENCH --corner tt` on commit 7101a08 (the PFD's ss and ff figures from the CI run of 7101a08):
 
 | Block | Bench | Figures |
 |---|---|---|
-| bias | bias_op | 10.00 µA on each output (10.50 at ss, 10.06 at ff), 199 µW |
+| bias | bias_op | 10.00 µA on each pump reference (iref_cpp, iref_cpi) and on iref_dac, 235 µW |
 | pfd | pfd_step | reset pulse 212 ps; armed guard cuts a stuck UP and DN at 5.26 and 5.27 ns (5.47 at ss, 5.08 and 5.10 at ff); unarmed guard at 29.3 and 30.0 ns; slip pulses on a 6 ns error and not on 4 ns; 139 µW |
-| cp_prop | pump_prop | 2.02 µA a code (model bench's block figures) |
-| cp_int | pump_int | code 10 gives 20.1 to 21.6 µA; hold leakage at most 0.08 nA at ss and 0.10 nA at ff at 125 C, against 0.38 and 1.22 nA for a plainly gated pump; hold kick at most 0.14 mV |
-| vtoi_prop | vtoi_prop_dc | g_mp 226.1 µA/V, 74.6 µA at vp = vref, g_mp·R_P 2.27 |
-| vtoi_int | vtoi_int_dc, vtoi_int_settle | g_mi 116.8 µA/V at band 0 and 366.1 µA/V at band 15; g_mi·0.45 V over I_sum 0.294 and 0.267; force loops with at least 47° of phase margin over tt, ss and ff at both temperature ends; swing after a 10 mV step under 0.01 mV |
-| band_dac | band_dac_dc | step 13.81 µA, band 15 at 177.7 µA and band 0 at −29.5 µA net of the PTAT sink (isum held at 0.8 V) |
-| ring | ring_tune | extracted: 734 MHz at 360 µA, K_I 1.603 MHz/µA (schematic 906 MHz, 1.897 MHz/µA) |
-| divider | divider_count | exact ratios at N = 10, 13 and 16 |
+| cp_prop | pump_prop | 2.15, 28.62 and 62.62 µA UP at codes 1, 14 and 31, about 2.02 µA a code |
+| cp_int | pump_int | code 10 gives 20.1 to 21.6 µA over vint 0.4 to 1.3 V; hold leakage at most 0.080 nA at ss and 0.100 nA at ff at 125 C, against 0.380 and 1.217 nA for a plainly gated pump, and hold kick −0.072 and −0.095 mV (`--at temp=125`) |
+| vtoi_prop | vtoi_prop_dc | g_mp 230.0 µA/V, g_mp·R_P 2.31; push-pull around vref with 2.78 µA standing and 0.07 µA net at vp = vref; gain at +0.1 and −0.1 V 0.997 and 0.983 of g_mp; limits at +44.7 and −50.2 µA |
+| vtoi_int | vtoi_int_dc, vtoi_int_settle | g_mi 116.8 µA/V at band 0 and 365.5 µA/V at band 15; g_mi·0.45 V over I_sum 0.223 and 0.251; swing after a 10 mV step under 0.001 mV |
+| band_dac | band_dac_dc | step 27.85 µA; band 0 at 233.4 µA, band 8 at 456.1 µA, band 15 at 651.0 µA (isum held at 0.8 V); band 15 falls by 0.73% as isum rises from 0.6 to 1.1 V |
+| ring | ring_tune | extracted: 651 MHz at 360 µA, K_I 1.560 MHz/µA; 1208.9 MHz at the chain's top (band 15, vint 1.3 V, 826.5 µA) |
+| d2c | d2c_duty | duty 49.85% at 651 MHz and 50.27% at 1147 MHz on the extracted ring |
+| divider | divider_count | exact ratios at N = 10, 13 and 16, and N = 16 exact up to 1600 MHz |
 
-The chain's bands on the extracted ring (MHz), from the range bench under `signoff sim` at each corner
-(the tree of the drawn ring, PTAT sink at 47.5 µm):
+The chain's bands on the extracted ring (MHz), from the range bench in the CI run of 7101a08:
 
 | Corner | vint | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (1.8 V, 27 C) | 0.4 V | 180 | 247 | 313 | 373 | 426 | 475 | 521 | 564 | 604 | 643 | 680 | 716 | 751 | 785 | 817 | 849 |
-|  | vmid | 340 | 414 | 481 | 541 | 597 | 649 | 699 | 746 | 791 | 835 | 876 | 917 | 956 | 993 | 1029 | 1064 |
-|  | 1.3 V | 472 | 549 | 618 | 683 | 743 | 800 | 854 | 906 | 956 | 1003 | 1048 | 1092 | 1134 | 1174 | 1213 | 1250 |
-| ss (1.71 V, 125 C) | 0.4 V | 101 | 283 | 344 | 393 | 435 | 474 | 509 | 543 | 576 | 607 | 638 | 667 | 695 | 722 | 749 | 774 |
-|  | vmid | 365 | 425 | 477 | 524 | 569 | 611 | 651 | 689 | 726 | 762 | 795 | 828 | 859 | 889 | 918 | 946 |
-|  | 1.3 V | 497 | 558 | 615 | 668 | 718 | 766 | 810 | 853 | 894 | 932 | 969 | 1003 | 1037 | 1068 | 1099 | 1128 |
-| ff (1.89 V, −40 C) | 0.4 V | 260 | 326 | 389 | 449 | 505 | 559 | 610 | 658 | 705 | 750 | 793 | 835 | 876 | 916 | 954 | 992 |
-|  | vmid | 422 | 500 | 573 | 641 | 705 | 766 | 824 | 880 | 933 | 985 | 1035 | 1084 | 1130 | 1176 | 1220 | 1264 |
-|  | 1.3 V | 543 | 628 | 707 | 781 | 851 | 918 | 982 | 1043 | 1102 | 1159 | 1214 | 1266 | 1317 | 1367 | 1415 | 1461 |
+| tt (1.8 V, 27 C) | 0.4 V | 342 | 383 | 421 | 458 | 494 | 529 | 563 | 596 | 628 | 660 | 691 | 722 | 752 | 781 | 810 | 838 |
+|  | vmid | 444 | 494 | 541 | 588 | 632 | 676 | 718 | 760 | 800 | 839 | 877 | 915 | 950 | 985 | 1018 | 1049 |
+|  | 1.3 V | 540 | 599 | 656 | 711 | 764 | 815 | 865 | 913 | 958 | 1002 | 1043 | 1081 | 1117 | 1151 | 1181 | 1208 |
+| ss (1.71 V, 125 C) | 0.4 V | 330 | 363 | 394 | 425 | 454 | 483 | 511 | 538 | 565 | 591 | 616 | 641 | 665 | 688 | 711 | 733 |
+|  | vmid | 413 | 454 | 494 | 532 | 569 | 604 | 638 | 671 | 703 | 734 | 764 | 793 | 821 | 848 | 874 | 899 |
+|  | 1.3 V | 514 | 565 | 613 | 659 | 703 | 745 | 785 | 823 | 860 | 894 | 926 | 957 | 985 | 1010 | 1034 | 1055 |
+| ff (1.89 V, −40 C) | 0.4 V | 410 | 456 | 501 | 544 | 586 | 628 | 669 | 708 | 748 | 787 | 825 | 862 | 900 | 936 | 972 | 1008 |
+|  | vmid | 532 | 591 | 648 | 704 | 759 | 812 | 865 | 917 | 967 | 1017 | 1065 | 1112 | 1158 | 1202 | 1244 | 1285 |
+|  | 1.3 V | 628 | 697 | 765 | 831 | 895 | 958 | 1019 | 1078 | 1136 | 1191 | 1243 | 1293 | 1340 | 1384 | 1425 | 1463 |
 
 ## Drawn ring
 
@@ -355,11 +371,11 @@ signoff/ring.toml ring_tune` on commit 7fdc7b0, the schematic with `--schematic`
 
 | Corner | f at 360 µA, extracted / schematic | ratio over 100 to 750 µA | K_I at 360 µA, extracted / schematic | ring_reach (band 15, vint 1.3 V) |
 |---|---|---|---|---|
-| tt | 651 / 811 MHz | 0.78 to 0.82 | 1.560 / 1.908 MHz/µA (0.82) | RING_TT |
-| ss | 773 / 966 MHz | 0.74 to 0.83 | 1.422 / 1.664 MHz/µA (0.85) | RING_SS |
-| ff | 582 / 721 MHz | 0.80 to 0.83 | 1.611 / 1.988 MHz/µA (0.81) | RING_FF |
+| tt | 651 / 811 MHz | 0.78 to 0.82 | 1.560 / 1.908 MHz/µA (0.82) | 1208.9 MHz |
+| ss | 773 / 966 MHz | 0.74 to 0.83 | 1.422 / 1.664 MHz/µA (0.85) | 1055.4 MHz |
+| ff | 582 / 721 MHz | 0.80 to 0.83 | 1.611 / 1.988 MHz/µA (0.81) | 1463.6 MHz |
 
-The ring_reach column is from RING_RUN (`signoff run signoff/ring.toml`, ring_tune's 60 ns
+The ring_reach column is from the CI run of 7101a08 (`signoff run signoff/ring.toml`, ring_tune's 60 ns
 transient), against the row's 880 MHz.
 
 ## Layout of the repository

@@ -72,3 +72,36 @@ estimate from simulated sensitivities and device noise:
 The total equals the model bench's jitter_ps at tt (21.242 ps, CI run of 42dc4ce and `make rnm` at
 tt). The bench took 19 to 21 minutes of wall time on this machine while it was shared: about 4.5
 for the block figures, 9 for the two power runs and 7 for the noise decks.
+
+## On the rebuilt tail path
+
+`make budget` on a clean clone of 7101a08 with the stock ngspice build (FARM_NGSPICE=0), tt,
+extracted ring, band 8, ip_code 24, ii_code 8, ring at 800.2 MHz, took 10.8 minutes of wall time
+and 10.5 CPU minutes, beside two `make loop` runs:
+
+| Block | mW | Allocation (mW) |
+|---|---|---|
+| bias | 0.218 | 0.2 |
+| band DAC and converters | 2.189 | 0.9 |
+| ring | 1.632 | 4.5 |
+| d2c | 0.486 | 0.6 |
+| pumps | 0.313 | 0.5 |
+| PFD | 0.133 | 0.2 |
+| divider | 0.209 | 0.8 |
+| spine with its tap loads | 4.846 | 6.5 |
+| logic | 1.167 | 0.3 |
+| whole top from its supply | 10.024 | 14.5 |
+| whole IP with the logic | 11.191 | |
+
+The whole IP agrees with the loop bench's power_mw at tt (11.188 mW, CI run of 7101a08). The band
+DAC now carries the ring's operating current, and a block's figure is the power at its own vdd pin,
+so the tail current is booked to the band DAC and no longer to the ring: the two together take
+3.82 mW against 5.4 mW allocated. The architecture's power budget now holds the total at 13 mW or
+less at tt, which 11.19 mW meets; the logic's 1.167 mW against its 0.3 mW stays in
+`signoff/pending` (logic_power).
+
+The phase noise by source repeats the model bench's to the last digit (5.16 ps in all; noise notes,
+Results): loop at band 8 with K_P/2π 1.59 MHz, ζ 1.18, bandwidth 2.65 MHz and peaking 1.17 dB on the
+loop equations, and at 1 MHz L(f) of −106.1 dBc/Hz for vtoi_int, −106.2 for the isum diode, −107.7
+for the tail mirror, −108.1 for the ring stages and −99.5 dBc/Hz in all. It is an estimate from
+simulated sensitivities and device noise.

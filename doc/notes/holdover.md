@@ -51,6 +51,21 @@ These come from the first-cut cells on the schematic at 125 C, with `signoff sim
 
 Both corners hold the binding 30 ppm/µs and the 10 ppm/µs stretch goal by a wide margin, and the low-leakage pump leaks about a twelfth of what the plainly gated pump leaks at ff. The hold current hardly moves with mismatch, so it is set by junction leakage on vint rather than by the OTA's offset. The first-cut vtoi_int gives only 73 to 122 MHz/V, and the wider converter planned for temperature (about 285 MHz/V at 800 MHz) will scale the drift up by about three, still far inside both limits. On the first-cut chain no band reaches 500 MHz at 125 C, so both corners judge the lowest band.
 
+## On the rebuilt tail path
+
+The CI run of 7101a08 (stock ngspice build, `signoff run signoff/catwalk.toml`, extracted ring in the chain, schematic cp_int and converters, 8 mismatch samples and the run without mismatch at each corner, 125 C) gave:
+
+| Figure | ss, 1.71 V | ff, 1.89 V |
+|---|---|---|
+| bands used (800 MHz, 500 MHz) | 11 and 2 in every run | 6 and 0 (nominal), 5 and 0 in some samples |
+| hold slope at 0.4 V, vmid, 1.3 V | −3.66 to −3.68, −3.80 to −3.83, −3.90 to −4.02 µV/µs | −4.43 to −4.58, −4.67 to −4.81, −4.70 to −5.02 µV/µs |
+| vint gain over both bands and the three points | 230 to 420 MHz/V | 297 to 489 MHz/V |
+| kick when hold rises | −0.05 to −0.11 mV | −0.07 to −0.13 mV |
+| drift_ppm_per_us | 2.37 to 2.49 (2.42 without mismatch) | 5.57 to 7.04 (6.25 without mismatch) |
+| plain_drift_ppm_per_us | 10.2 to 11.2 (10.6 without mismatch) | 64.7 to 81.7 (70.9 without mismatch) |
+
+The hold slopes are those of the first cut within 0.2 µV/µs, since cp_int did not change; the drift grew by the vint gain, which the push-pull vtoi_int raised from 73 to 122 MHz/V to 230 to 489 MHz/V, as the note above expected. Both corners stay inside the binding 30 ppm/µs and the 10 ppm/µs stretch goal, and the low-leakage pump still drifts about a quarter (ss) and a tenth (ff) of what the plainly gated pump does. The worst figure is the 500 MHz band with vint at 0.4 V, where the ring runs slowest and the same slope is the largest share of its frequency.
+
 ## Band 0 stopped at ff and 125 C
 
 After the PTAT sink was widened for the drawn ring, the holdover bench at ff and 125 C failed in one of its eight mismatch samples (sample 6): its band sweep at vmid found fewer than two clock edges at one band, and the frequency measure stopped the bench. Band 0 there carries little more than the converters' quiescent currents, since the sink takes most of the DAC's base current when hot, so the ring stops or runs far below the 20 ns run's window. Such a band is never the one nearest 500 or 800 MHz. The band choice in the holdover and spine benches now takes a clock with fewer than two edges after settling as 0 Hz and says so on stderr (`tuning.point_frequency`). Every other tuning run still fails on a missing edge. The rerun (`signoff sim signoff/catwalk.toml holdover --corner ff --at temp=125 --samples 8`) gave 5.87 to 8.01 ppm/µs over the samples and 8.32 ppm/µs nominal, with band 6 for 800 MHz and band 2 for 500 MHz.

@@ -30,6 +30,18 @@ These come from the first-cut cells on the schematic (spine with its estimated w
 
 Every value lies within 43 to 57%. The d2c output itself sits within 48.5 to 50.7% at all three corners, so the spine moves the duty cycle by −1.4 to +1.5 points. The first-cut ring reaches no lower than band 0, so the "500 MHz" band runs at 553 to 723 MHz until the band DAC's range is widened.
 
+## On the rebuilt tail path
+
+The CI run of 7101a08 (stock ngspice build, `signoff run signoff/catwalk.toml`, extracted ring and schematic d2c and spine, 8 mismatch samples a corner) gave:
+
+| Corner | Band near 800 MHz: f at tap3, duty | Band near 500 MHz: f at tap3, duty | d2c output duty | power_mw |
+|---|---|---|---|---|
+| tt (1.8 V, 27 C) | band 8: 792.2 to 808.6 MHz, 49.64 to 51.30% | band 1: 482.4 to 500.3 MHz, 49.56 to 50.75% | 49.05 to 50.68% | 4.79 to 4.89 |
+| ss (1.71 V, 125 C) | band 11: 787.5 to 799.4 MHz, 49.96 to 52.18% | band 2: 483.3 to 499.1 MHz, 49.51 to 51.26% | 48.69 to 50.87% | 4.34 to 4.40 |
+| ff (1.89 V, −40 C) | band 5: 803.0 to 824.3 MHz, 47.89 to 49.33% | band 0: 518.8 to 539.9 MHz, 48.36 to 49.56% | 49.05 to 50.48% | 5.33 to 5.47 |
+
+Every value lies within 43 to 57%. The widened band DAC now has a band within a few percent of 500 MHz at tt and ss; at ff band 0 still runs at 519 to 540 MHz at vmid, and the loop reaches 500 MHz there through vint (range bench, 410 MHz at 0.4 V). power_mw is the spine and its four tap loads alone at the band near 800 MHz, from its own supply.
+
 ## Band search and run time
 
 The band choice used to sweep all 16 bands in one process. It now searches in two rounds of 3 and 7 runs. Two samples at tt (`signoff sim signoff/catwalk.toml spine --corner tt --samples 2 -j 1`, extracted ring) printed every figure exactly as the CI run of 42dc4ce did, with bands 9 and 3 (sample 1) and 8 and 2 (sample 2). The band choice took 48.8 and 55.0 s against 77.9 and 79.7 s in that CI run, and the whole run 120.1 and 122.2 s against 145.5 and 138.5 s. The machine was more loaded for the new runs: their spine decks took 71.3 and 67.6 s against 67.6 and 58.8 s.
