@@ -159,15 +159,28 @@ make crossings                      # block benches at the crossings of the rang
 
 | Target | What it runs | Output | Time |
 |---|---|---|---|
-| `make loop` | loop bench at `CORNER`, `TEMP`, `N`, every block on transistors from the step until the phase error has settled within 100 ps and ten more reference cycles have passed, at most 5 µs after the step, past which it fails | build/signoff/loop-CORNERTEMP-nN | 3.5 to 6.1 CPU min a run (`make loop-sweep` on commit f60174b, faster ngspice build) |
+| `make loop` | loop bench at `CORNER`, `TEMP`, `N`, every block on transistors from the step until the phase error has settled within 100 ps and ten more reference cycles have passed, at most 5 µs after the step, past which it fails | build/signoff/loop-CORNERTEMP-nN | 22 to 39 CPU min a run on the stock ngspice build (7101a08, N = 16 at the three corners), 3.5 to 6.1 on the faster build (`make loop-sweep` on f60174b) |
 | `make loop-sweep` | `make loop` at tt, ss and ff, `TEMP` −40, 27 and 125 and `N` 10, 13 and 16, at most `SWEEP_JOBS` (6) at a time, narrowed by `SWEEP_CORNERS`, `SWEEP_TEMPS` and `SWEEP_N` | build/signoff/loop-sweep.md (lock error, settle time, power, CPU time and exit status of every run, failures too) | 109 CPU min, 18 min of wall time (commit f60174b, faster build) |
 | `make hold` | holdover bench; drift of both pumps at vint 0.4 V, vmid and 1.3 V for the bands nearest 800 and 500 MHz; `SAMPLES=8` adds the row's mismatch draws | build/signoff/hold-CORNERTEMP | 8 min (ff, 125 C) |
 | `make rnm` | model bench: block figures, then the model from reset at N = 10 to 16, and the jitter estimate at tt | build/signoff/rnm-CORNERTEMP | 1.8 min at tt |
-| `make budget` | budget bench: power by block from two short runs of the whole top at the 800 MHz band, then phase noise by source and the jitter estimate | build/signoff/budget-CORNERTEMP | 19 to 21 min at tt |
+| `make budget` | budget bench: power by block from two short runs of the whole top at the 800 MHz band, then phase noise by source and the jitter estimate | build/signoff/budget-CORNERTEMP | 10.8 min at tt (stock build, 7101a08) |
 | `make datasheet` | `doc/datasheet.py` on `RUN_FOLDER` (default build/signoff), named `RUN_NAME` | doc/datasheet.md | seconds |
 
 `CORNER` must be a corner of signoff/catwalk.limits.toml (tt, ss, ff), `TEMP` a number from −40 to
 125 and `N` an integer from 10 to 16. A bad value stops make with one line before anything is built.
+`make loop` at N = 16 on each corner's own temperature, on a clean clone of 7101a08 with the stock
+ngspice build (FARM_NGSPICE=0), the three runs side by side, extracted ring and the other blocks as
+schematics:
+
+| Run | Lock error | Settle time | Power (logic included) | Agreement with the model | CPU time |
+|---|---|---|---|---|---|
+| `make loop CORNER=tt TEMP=27 N=16` | 24.79 ps | 0.842 µs | 11.187 mW | 1.91% | 23.7 min (20.6 for the whole run) |
+| `make loop CORNER=ss TEMP=125 N=16` | 53.73 ps | 0.942 µs | 9.780 mW | 2.49% | 22.2 min (19.1) |
+| `make loop CORNER=ff TEMP=-40 N=16` | 16.87 ps | 0.802 µs | 12.795 mW | 1.77% | 38.8 min (34.5) |
+
+The lock error, settle time and power are those of `make loop-sweep` on the faster build to the last
+digit printed (`doc/notes/loop.md`), and every run exited 0.
+
 hold, rnm and budget print their tables even where a row is missed, and exit non-zero as signoff sim
 does. The times were taken on a shared machine.
 

@@ -172,6 +172,11 @@ three corners' own points are tt at 27 C, ss at 125 C and ff at −40 C with N =
 16.87 ps, settled at 0.842, 0.942 and 0.802 µs, 11.187, 9.780 and 12.795 mW, in 4.0, 3.6 and 6.1 CPU
 minutes. The slow process settles last and ends with the largest errors, 42 to 63 ps.
 
+The same three points ran again on a clean clone of 7101a08 with the stock ngspice build
+(FARM_NGSPICE=0, `make loop CORNER=tt TEMP=27 N=16` and its ss and ff twins, side by side). They
+printed the same lock error, settle time and power to the last digit, and took 23.7, 22.2 and 38.8
+CPU minutes (20.6, 19.1 and 34.5 for the whole run itself), about six times the faster build's.
+
 ## The divider at the operating point
 
 The tt, 125 C, N = 10 run of that sweep did not lock. Dynamic gmin stepping, true gmin stepping and
