@@ -236,9 +236,15 @@ bias_start.
 | model | peaking, dB | 1.10 to 1.32 | 1.16 to 1.28 | 1.19 to 1.29 | 0.83 to 0.89 |
 | model | bandwidth, MHz | 1.38 to 1.88 | 2.53 to 2.77 | 2.27 to 2.53 | 2.36 to 2.64 |
 | model | lock time, µs | 10.52 to 11.66 | 10.34 to 12.10 | 9.92 to 12.20 | 10.50 to 11.42 |
+| model | peaking, dB, at N = 10 / 16 | 1.16 / 1.32 | 1.21 / 1.22 | 1.28 / 1.26 | 0.85 / 0.88 |
+| model | bandwidth, MHz, at N = 10 / 16 | 1.75 / 1.38 | 2.73 / 2.53 | 2.39 / 2.27 | 2.64 / 2.44 |
 | pfd_step | guard_pulse_ns | 5.74 | 5.08 | 5.32 | 5.18 |
 | pfd_step | guard_unarmed_pulse_ns | 29.9 | 29 | 29.1 | 29.2 |
 | pfd_step | reset_pulse_ps | 299 | 193 | 281 | 169 |
+
+The rows at N = 10 and 16 are from `signoff sim benches/crossings.toml model --corner X --out
+build/signoff/xmodel-X` at each crossing on a clean clone of 7101a08 (faster ngspice build, the same
+circuits as f2ed765), which gave the ranges above again to the digits shown.
 
 The pump reference now moves from 0.85 to 1.21 of its tt value over the corners and crossings, where
 the beta multiplier moves from 0.65 to 1.73, so the model's bandwidth stays between 1.38 MHz (ss_cold,
