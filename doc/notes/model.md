@@ -170,7 +170,7 @@ The block decks first swept vint over 15 points for each band, and in signoff's 
 
 ### The class-A vtoi_int's lead
 
-The class-A vtoi_int had Miller capacitors on its force node, whose current every output unit copied, so its transfer rose from 200 µA/V at 100 kHz to 378 µA/V at 4 MHz with up to 22 degrees of lead and peaked near 10 MHz. One lagging pole, and then a first-order zero and pole, could not follow it (the first-order fit missed by 18% at ss). That is why the fit has a zero and a resonant pair, why the model integrates the pair in closed form, and why the fit stops at 10 MHz, above which the force amplifiers added lag that no second-order form follows. The push-pull cell has neither the lead nor the peak.
+The class-A vtoi_int had Miller capacitors on its force node, whose current every output unit copied, so its transfer rose from 200 µA/V at 100 kHz to 378 µA/V at 4 MHz with up to 22 degrees of lead and peaked near 10 MHz. One lagging pole, and then a first-order zero and pole, could not follow it (the first-order fit missed by 18% at ss). That is why the fit has a zero and a resonant pair, why the model integrates the pair in closed form, and why the fit stops at 10 MHz, above which the force amplifiers added lag that no second-order form follows. The push-pull cell has neither that phase lead nor the peak.
 
 ### A far pole that moved an edge
 
