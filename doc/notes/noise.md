@@ -27,7 +27,7 @@ The edge floor uses the integrated noise of each node at the operating point, wi
 
 ## Results
 
-The estimate now meets the jitter row and its stretch row: 5.16 ps rms from 10 kHz to 25 MHz at 800 MHz and tt, against 12 ps (stretch 9 ps). It comes from the model bench at tt on commit f2ed765 (`signoff sim signoff/catwalk.toml model --corner tt`, extracted ring, the other blocks as schematics, N = 16, band 8, vint 0.851 V, ip_code 24, ii_code 8), and the CI run of 7101a08 (stock ngspice build, same circuits) printed the same 5.156 ps, the same figures by source within 0.01 ps, and the same current noise at isum at 1 MHz as the noise bench on commit 567c94d below (7.54, 5.21, 7.47, 4.68 and 3.12 pA/√Hz). Like every figure in this note it is an estimate from simulated sensitivities and device noise, not the jitter of a noiseless run.
+The estimate now meets the jitter row and its stretch row: 5.16 ps rms from 10 kHz to 25 MHz at 800 MHz and tt, against 12 ps (stretch 9 ps). It comes from the model bench at tt on commit f2ed765 (`signoff sim signoff/catwalk.toml model --corner tt`, extracted ring, the other blocks as schematics, N = 16, band 8, vint 0.851 V, ip_code 24, ii_code 8), and the CI run of 7101a08 (stock ngspice build, same circuits) printed the same 5.156 ps, the same figures by source within 0.01 ps, and the same current noise at isum at 1 MHz as the noise bench on commit 567c94d below (printed as 7.537, 5.209, 7.472, 4.685 and 3.119 pA/√Hz). Like every figure in this note it is an estimate from simulated sensitivities and device noise, not the jitter of a noiseless run.
 
 The tail path was rebuilt so that the band DAC carries the ring's operating current and both converters push and pull around zero with a standing current of a few µA (band_dac, vtoi_int, vtoi_prop and ring notes). The current noise at isum by source, from the noise bench at tt on commit 567c94d (`signoff sim signoff/catwalk.toml noise --corner tt`, band 8, vint 0.851 V, 799.9 MHz), against the architecture's budget at 1 MHz and the first-cut figures of the CI run of 47267c7:
 
