@@ -8,7 +8,7 @@ import sys
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import loop  # noqa: E402
+import runner  # noqa: E402
 import measure  # noqa: E402
 import ngspice  # noqa: E402
 import tuning  # noqa: E402
@@ -143,8 +143,8 @@ def logical_lines(text):
 def body(vdd, wait_end, transient):
     bands = [tuning.level(BAND, bit, vdd) for bit in (3, 2, 1, 0)]
     if transient:
-        enable = loop.buffered("enable", "bias_en", f"pwl(0 0 {ENABLE_AT:.6e} 0 {ENABLE_AT + EDGE:.6e} {vdd})")
-        fast = loop.buffered("fast", "fast", f"pwl(0 {vdd} {ENABLE_AT + wait_end:.6e} {vdd} "
+        enable = runner.buffered("enable", "bias_en", f"pwl(0 0 {ENABLE_AT:.6e} 0 {ENABLE_AT + EDGE:.6e} {vdd})")
+        fast = runner.buffered("fast", "fast", f"pwl(0 {vdd} {ENABLE_AT + wait_end:.6e} {vdd} "
                                                f"{ENABLE_AT + wait_end + EDGE:.6e} 0)")
     else:
         enable, fast = ["venable bias_en 0 {vdd}"], ["vfast fast 0 0"]

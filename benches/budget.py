@@ -14,6 +14,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
 import blocks  # noqa: E402
 import loop  # noqa: E402
+import runner  # noqa: E402
 import measure  # noqa: E402
 import noise  # noqa: E402
 import noise_blocks  # noqa: E402
@@ -285,7 +286,7 @@ def main():
     except (OSError, BudgetError) as error:
         raise SystemExit(f"budget: {error}")
     (folder / "power").mkdir(exist_ok=True)
-    bench = loop.Bench(folder / "power", header, netlist, vdd, N_DIV)
+    bench = runner.Bench(folder / "power", header, netlist, vdd, N_DIV)
     try:
         powers, total, hertz, window = block_power(bench, metered, meters, band, vint, codes)
     except (BudgetError, measure.MeasureError) as error:

@@ -14,7 +14,7 @@ import time as clock
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import loop  # noqa: E402
+import runner  # noqa: E402
 import measure  # noqa: E402
 import ngspice  # noqa: E402
 
@@ -663,9 +663,9 @@ def edge_timing(folder, header, cells_file, cells, vdd, ip_code, ii_code, n_div=
     common = [f".param vdd={vdd}", "vdd vdd 0 {vdd}", "vbench bench 0 {vdd}",
               "xbias vdd 0 0 vdd iref_cpp iref_cpi iref_vtp iref_vti iref_dac vref vmid bias",
               "rvtp iref_vtp 0 70k", "rvti iref_vti 0 70k", "rdac iref_dac 0 70k",
-              *loop.buffered("clock", "clk", f"pulse(0 {vdd} 0 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})"),
-              *loop.buffered("reference", "ref", f"pulse(0 {vdd} 2n 100p 100p {0.5 / REFERENCE_HZ - 100e-12:.6e} {1 / REFERENCE_HZ:.6e})"),
-              *loop.buffered("clear", "guard_clr", f"pwl(0 {vdd} 5n {vdd} 5.1n 0)"),
+              *runner.buffered("clock", "clk", f"pulse(0 {vdd} 0 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})"),
+              *runner.buffered("reference", "ref", f"pulse(0 {vdd} 2n 100p 100p {0.5 / REFERENCE_HZ - 100e-12:.6e} {1 / REFERENCE_HZ:.6e})"),
+              *runner.buffered("clear", "guard_clr", f"pwl(0 {vdd} 5n {vdd} 5.1n 0)"),
               instance(cells, "divider", "divider", {"vdd": "vdd", "vss": "0", "clk": "clk", "out": "div", **digital}),
               instance(cells, "pfd", "pfd", {"vdd": "vdd", "vss": "0", "ref": "ref", "div": "div", "en": "vdd", "guard_en": "0",
                                              "guard_clr": "guard_clr", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb"}),
@@ -733,7 +733,7 @@ def measure_blocks(folder, header, cells, vdd, band, vint, ip_code, ii_code, run
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cells_file = "noise_cells.spice"
-    (folder / cells_file).write_text(loop.with_kit_cells(cells))
+    (folder / cells_file).write_text(runner.with_kit_cells(cells))
     offsets = noise_grid()
 
     ring = ring_names(cells)
@@ -862,7 +862,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     band, vint = arguments.band, arguments.vint
     if band is None or vint is None:
-        bench = loop.Bench(folder, header, cells, vdd, arguments.n)
+        bench = runner.Bench(folder, header, cells, vdd, arguments.n)
         band, vint, *_ = bench.presets(arguments.n * REFERENCE_HZ)
     started = clock.time()
     try:

@@ -7,9 +7,9 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
-import loop  # noqa: E402
+import runner  # noqa: E402
 
-PERIOD = loop.PERIOD
+PERIOD = runner.PERIOD
 
 
 # settling
@@ -21,23 +21,23 @@ def errors_after(values_ps):
 
 def test_settled_time_is_the_first_error_that_stays_inside():
     times, errors = errors_after([900, -400, 150, 60, -30] + [10] * 10)
-    assert loop.settled_time(times, errors) == pytest.approx(4 * PERIOD)
+    assert runner.settled_time(times, errors) == pytest.approx(4 * PERIOD)
     times, errors = errors_after([-900, 400, -150, -60, 30] + [-10] * 10)
-    assert loop.settled_time(times, errors) == pytest.approx(4 * PERIOD)
+    assert runner.settled_time(times, errors) == pytest.approx(4 * PERIOD)
 
 
 def test_settled_time_waits_for_ten_cycles_inside():
     times, errors = errors_after([900, 400, 150] + [20] * 9)
-    assert loop.settled_time(times, errors) is None
+    assert runner.settled_time(times, errors) is None
     times, errors = errors_after([900, 400, 150] + [20] * 10)
-    assert loop.settled_time(times, errors) == pytest.approx(4 * PERIOD)
+    assert runner.settled_time(times, errors) == pytest.approx(4 * PERIOD)
 
 
 def test_settled_time_is_none_while_the_error_leaves_the_band():
     times, errors = errors_after([900] + [20] * 12 + [-120])
-    assert loop.settled_time(times, errors) is None
-    with pytest.raises(loop.measure.MeasureError):
-        loop.settled_time([], [])
+    assert runner.settled_time(times, errors) is None
+    with pytest.raises(runner.measure.MeasureError):
+        runner.settled_time([], [])
 
 
 # divider flops held for the operating point
@@ -68,36 +68,36 @@ def test_divider_state_is_each_flop_output_in_either_port_order():
     cells = divider("x1 vdd vss clk first count0 count0_n flop\n"
                     "x2 clk count0 vss vss vdd vdd\n+ count1 kit_flop\n"
                     "x3 count0 count1 terminal gate")
-    assert loop.divider_state_nodes(cells, TOP) == ["xtop.xdivider.count0", "xtop.xdivider.count1"]
+    assert runner.divider_state_nodes(cells, TOP) == ["xtop.xdivider.count0", "xtop.xdivider.count1"]
 
 
 def test_a_flop_driving_a_divider_port_takes_the_top_net():
     cells = divider("x1 vdd vss clk first out out_n flop")
-    assert loop.divider_state_nodes(cells, TOP) == ["xtop.div"]
+    assert runner.divider_state_nodes(cells, TOP) == ["xtop.div"]
 
 
 def test_a_stand_in_divider_holds_nothing():
-    assert loop.divider_state_nodes(divider("bout out vss v = v(clk)"), TOP) == []
+    assert runner.divider_state_nodes(divider("bout out vss v = v(clk)"), TOP) == []
 
 
 def test_missing_or_garbled_divider_fails():
     with pytest.raises(SystemExit):
-        loop.divider_state_nodes(FLOPS, TOP)
+        runner.divider_state_nodes(FLOPS, TOP)
     with pytest.raises(SystemExit):
-        loop.divider_state_nodes(divider("x1 vdd vss clk first count0 flop"), TOP)
+        runner.divider_state_nodes(divider("x1 vdd vss clk first count0 flop"), TOP)
     with pytest.raises(SystemExit):
-        loop.divider_state_nodes(divider("x1 vdd vss clk first count0 count0_n flop"), TOP.replace("xdivider", "* xdivider"))
+        runner.divider_state_nodes(divider("x1 vdd vss clk first count0 count0_n flop"), TOP.replace("xdivider", "* xdivider"))
 
 
 def test_loop_deck_holds_the_divider_state_beside_vint():
     cells = divider("x1 vdd vss clk first count0 count0_n flop", codes="n[4] n[3] n[2] n[1] n[0]")
-    body = loop.Bench(pathlib.Path("."), "", cells, 1.8, 16).loop_body(3, 0.8512, 1e-9, 1e-3, {"ip": 10, "ii": 5})
+    body = runner.Bench(pathlib.Path("."), "", cells, 1.8, 16).loop_body(3, 0.8512, 1e-9, 1e-3, {"ip": 10, "ii": 5})
     assert ".ic v(xtop.vint)=0.8512 v(xtop.xdivider.count0)=0" in body.splitlines()
 
 
 # a transient that pauses until it is done
 
-class RcBench(loop.Bench):
+class RcBench(runner.Bench):
     """Bench whose deck is a reference and a divider pulse, 1.5 ns apart, and nothing else."""
 
     def deck(self, name, body, vectors, control):
@@ -116,7 +116,7 @@ def test_run_stops_at_the_first_pause_that_is_done(tmp_path):
     table, pauses = pauses_until(tmp_path, lambda table: table["time"][-1] > 250e-9)
     assert [time for time, _ in pauses] == pytest.approx([200e-9, 260e-9], abs=0.2e-9)
     assert table["time"][-1] == pytest.approx(260e-9, abs=0.2e-9)
-    edges = loop.measure.crossings(table["time"], table["v(div)"], 0.9, "rise")
+    edges = runner.measure.crossings(table["time"], table["v(div)"], 0.9, "rise")
     assert len(edges) == 13 and numpy.all(numpy.diff(edges) == pytest.approx(PERIOD, rel=1e-6))
 
 
@@ -143,8 +143,8 @@ tran simulation interrupted
 doAnalyses: pause requested
 simulation interrupted
 """
-    assert loop.ngspice.failures(loop.without_pauses(log)) == []
+    assert runner.ngspice.failures(runner.without_pauses(log)) == []
     failed = log + "doAnalyses: TRAN:  Timestep too small; time = 1.6e-06\n"
-    assert loop.ngspice.failures(loop.without_pauses(failed)) == ["doAnalyses: TRAN:  Timestep too small; time = 1.6e-06"]
+    assert runner.ngspice.failures(runner.without_pauses(failed)) == ["doAnalyses: TRAN:  Timestep too small; time = 1.6e-06"]
     unpaused = "Initial Transient Solution\ndoAnalyses: Too many iterations without convergence\n"
-    assert len(loop.ngspice.failures(loop.without_pauses(unpaused))) == 1
+    assert len(runner.ngspice.failures(runner.without_pauses(unpaused))) == 1
