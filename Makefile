@@ -25,7 +25,7 @@ CELLS := bias pfd cp_prop cp_int vtoi_prop vtoi_int band_dac ring d2c divider sp
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(filter $(addprefix cells/,$(addsuffix .sch,$(CELLS))),$(SCHEMATICS)))
 
-.PHONY: all netlists ring-gds test pytest signoff pending loop loop-sweep crossings hold rnm budget datasheet clean
+.PHONY: all netlists ring-gds python-packages test pytest signoff pending loop loop-sweep crossings hold rnm budget datasheet clean
 
 all: netlists ring-gds
 
@@ -47,13 +47,22 @@ build/gds/ring.gds: layout/ring.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl >build/gds/ring.log 2>&1 </dev/null || { echo "magic failed (see build/gds/ring.log)"; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@ (see build/gds/ring.log)"; exit 1; }
 
-pytest: netlists
+# the Python packages that the benches and tests import, installed once for each change of the list
+PACKAGES := build/python-packages.stamp
+python-packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+pytest: netlists $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each into its own log, printed in turn when all are done.
 # All but catwalk run at low priority: catwalk's loop bench is the longest path, and the others
 # take the cores that it leaves idle.
-signoff: netlists ring-gds
+signoff: netlists ring-gds $(PACKAGES)
 	@mkdir -p build; status=0; runs=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -70,9 +79,15 @@ pending:
 
 test: netlists ring-gds pytest signoff pending
 
+# signoff sim judges every row of a bench at any corner, and reads a row set at another corner as not
+# measured, so targets.py judges the rows that apply at CORNER (and TEMP) from the run's table and
+# lists the others. It must follow signoff sim directly, since it takes sim's exit status from $$?.
+JUDGE = --corner '$(CORNER)' --temp '$(TEMP)' --sim-status $$?
+
 # one corner of the whole transistor loop; CATWALK_BEHAVIOURAL=ring,divider swaps in stand-ins for bring-up
-loop: netlists ring-gds
-	CATWALK_LOOP=whole CATWALK_N=$(N) $(SIM) loop --corner $(CORNER) $(AT_TEMP) --out build/signoff/loop-$(CORNER)$(TEMP)-n$(N)
+loop: netlists ring-gds $(PACKAGES)
+	CATWALK_LOOP=whole CATWALK_N=$(N) $(SIM) loop --corner $(CORNER) $(AT_TEMP) --out build/signoff/loop-$(CORNER)$(TEMP)-n$(N); \
+	  $(PYTHON) benches/targets.py loop build/signoff/loop-$(CORNER)$(TEMP)-n$(N) $(JUDGE)
 
 # make loop at every corner, temperature and N of the sweep, SWEEP_JOBS at a time, each in its own
 # folder, with one markdown table of every run (failures too) in build/signoff/loop-sweep.md
@@ -80,34 +95,34 @@ SWEEP_CORNERS ?= tt ss ff
 SWEEP_TEMPS ?= -40 27 125
 SWEEP_N ?= 10 13 16
 SWEEP_JOBS ?= 6
-loop-sweep: netlists ring-gds
+loop-sweep: netlists ring-gds $(PACKAGES)
 	$(PYTHON) benches/targets.py sweep --corners '$(SWEEP_CORNERS)' --temps '$(SWEEP_TEMPS)' --n '$(SWEEP_N)' \
 	  --jobs '$(SWEEP_JOBS)' --out build/signoff/loop-sweep.md
 
 # holdover bench at one corner, both pumps; SAMPLES=8 adds the mismatch draws of the sign-off row
-hold: netlists ring-gds
-	@status=0; $(SIM) holdover --corner $(CORNER) $(AT_TEMP) --samples $(SAMPLES) --out build/signoff/hold-$(CORNER)$(TEMP) || status=1; \
-	  $(PYTHON) benches/targets.py hold build/signoff/hold-$(CORNER)$(TEMP) || status=1; exit $$status
+hold: netlists ring-gds $(PACKAGES)
+	@$(SIM) holdover --corner $(CORNER) $(AT_TEMP) --samples $(SAMPLES) --out build/signoff/hold-$(CORNER)$(TEMP); \
+	  $(PYTHON) benches/targets.py hold build/signoff/hold-$(CORNER)$(TEMP) $(JUDGE)
 
-# block benches at one corner, then the real-number model at every N. The table is printed even
-# when signoff sim exits non-zero on a missed row (jitter at tt), and make keeps that exit status.
-rnm: netlists ring-gds
-	@status=0; $(SIM) model --corner $(CORNER) $(AT_TEMP) --out build/signoff/rnm-$(CORNER)$(TEMP) || status=1; \
-	  $(PYTHON) benches/targets.py rnm build/signoff/rnm-$(CORNER)$(TEMP) || status=1; exit $$status
+# block benches at one corner, then the real-number model at every N; the table is printed even
+# where a row is missed
+rnm: netlists ring-gds $(PACKAGES)
+	@$(SIM) model --corner $(CORNER) $(AT_TEMP) --out build/signoff/rnm-$(CORNER)$(TEMP); \
+	  $(PYTHON) benches/targets.py rnm build/signoff/rnm-$(CORNER)$(TEMP) $(JUDGE)
 
 # every block bench at the four crossings of the ranges, outside CI (doc/crossings.md)
 CROSSING_BENCHES := bias_op pfd_step pump_prop pump_int vtoi_prop_dc vtoi_int_dc vtoi_int_settle band_dac_dc ring_tune d2c_duty divider_count spine bias_start model
-crossings: netlists ring-gds
+crossings: netlists ring-gds $(PACKAGES)
 	$(PYTHON) benches/crossings.py $(CROSSING_BENCHES) --out build/crossings
 
 # phase noise by source with the jitter estimate, and power by block
-budget: netlists ring-gds
-	@status=0; $(SIM) budget --corner $(CORNER) $(AT_TEMP) --out build/signoff/budget-$(CORNER)$(TEMP) || status=1; \
-	  $(PYTHON) benches/targets.py budget build/signoff/budget-$(CORNER)$(TEMP) || status=1; exit $$status
+budget: netlists ring-gds $(PACKAGES)
+	@$(SIM) budget --corner $(CORNER) $(AT_TEMP) --out build/signoff/budget-$(CORNER)$(TEMP); \
+	  $(PYTHON) benches/targets.py budget build/signoff/budget-$(CORNER)$(TEMP) $(JUDGE)
 
 # doc/datasheet.md from a sign-off run's tables, for example
 # make datasheet RUN_FOLDER=/tmp/ci3/main/build/signoff RUN_NAME="CI run of 42dc4ce"
-datasheet:
+datasheet: $(PACKAGES)
 	$(PYTHON) doc/datasheet.py $(RUN_FOLDER) $(if $(RUN_NAME),--name '$(RUN_NAME)') --out doc/datasheet.md
 
 clean:
