@@ -11,6 +11,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff/catwalk.limits.toml"
+CONFIG = ROOT / "signoff/catwalk.toml"
 TEMP_RANGE = (-40.0, 125.0)
 N_RANGE = (10, 16)
 
@@ -144,6 +145,100 @@ def budget_summary(text):
     return "\n".join(table)
 
 
+# rows at one corner
+
+TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+
+
+def bench_rows(bench, config=CONFIG):
+    """The rows that judge a bench, in the order signoff lists them: the included limits first."""
+    config = pathlib.Path(config)
+    try:
+        with open(config, "rb") as handle:
+            settings = tomllib.load(handle)
+        rows = []
+        if "include" in settings:
+            with open(config.parent.parent / settings["include"], "rb") as handle:
+                rows += tomllib.load(handle).get("spec", [])
+        rows += settings.get("spec", [])
+        return [row for row in rows if row["figure"].split(".")[0] == bench]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise TargetError(f"can't read the rows of {config}: {error}") from None
+
+
+def applies(row, corner, temp=""):
+    """Whether a row holds at this corner and, for a row set at named temperatures, at this temperature."""
+    if corner not in row.get("corners", [corner]):
+        return False
+    temps = row.get("at", {}).get("temp")
+    if temp == "" or temps is None:
+        return True
+    return float(temp) in [float(value) for value in (temps if isinstance(temps, list) else [temps])]
+
+
+def where_set(row):
+    """Where a row is set, for the line that says it does not apply."""
+    parts = []
+    if "corners" in row:
+        parts.append(f"set at {' and '.join(row['corners'])}")
+    temps = row.get("at", {}).get("temp")
+    if temps is not None:
+        parts.append(f"at {' and '.join(f'{value:g}' for value in (temps if isinstance(temps, list) else [temps]))} C")
+    return " ".join(parts)
+
+
+def table_statuses(folder, rows):
+    """{row name: status} from the run's spec/table.md, whose rows follow the configuration's order."""
+    path = pathlib.Path(folder) / "spec/table.md"
+    if not path.is_file():
+        raise TargetError(f"the run wrote no {path}")
+    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 2 or [cell.strip() for cell in lines[0].strip().strip("|").split("|")] != TABLE_COLUMNS:
+        raise TargetError(f"{path} holds no table with the columns {', '.join(TABLE_COLUMNS)}")
+    cells = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in lines[2:]]
+    if len(cells) != len(rows) or any(len(line) != len(TABLE_COLUMNS) for line in cells):
+        raise TargetError(f"{path} has {len(cells)} rows, against {len(rows)} rows of the configuration for this bench")
+    statuses = {}
+    for line, row in zip(cells, rows):
+        if line[0] != row.get("about", row["name"]):
+            raise TargetError(f"{path}: the row '{line[0]}' is not the configuration's row {row['name']}")
+        statuses[row["name"]] = line[-1] or "not measured"
+    return statuses
+
+
+def rows_verdict(folder, bench, corner, temp="", sim_status=0, config=CONFIG):
+    """(lines, passed): every row that applies here must be met. A row set elsewhere is listed, not judged,
+    and so is a stretch row. A non-zero exit of signoff sim passes only where an unjudged row explains it."""
+    rows = bench_rows(bench, config)
+    statuses = table_statuses(folder, rows) if rows else {}
+    here = corner + (f" and {temp} C" if temp != "" else "")
+    lines, failed, explained = [f"Rows of the {bench} bench at {here}"], [], False
+    for row in rows:
+        status = statuses[row["name"]]
+        met = status.startswith("met")
+        if not applies(row, corner, temp):
+            lines.append(f"  {row['name']}: does not apply here ({where_set(row)}); signoff sim reads it as {status}")
+            explained = explained or not met
+        elif row.get("stretch"):
+            lines.append(f"  {row['name']}: stretch, {status}")
+            explained = explained or not met
+        else:
+            lines.append(f"  {row['name']}: {status}")
+            if not met:
+                failed.append(row["name"])
+    if not rows:
+        lines.append("  no row judges this bench")
+    if failed:
+        lines.append(f"row {failed[0]}, {statuses[failed[0]]} at {here}" if len(failed) == 1 else
+                     f"rows {', '.join(failed)}, not met at {here}")
+    elif sim_status != 0 and not explained:
+        failed.append("signoff sim")
+        lines.append(f"signoff sim exited {sim_status} although every row is met")
+    else:
+        lines.append(f"every row that applies at {here} is met")
+    return "\n".join(lines), not failed
+
+
 # loop sweep
 
 SWEEP_CORNERS = ("tt", "ss", "ff")
@@ -229,8 +324,12 @@ def main():
     checking.add_argument("--corner", default="tt")
     checking.add_argument("--temp", default="")
     checking.add_argument("--n", default="16")
-    for name in ("hold", "rnm", "budget"):
-        commands.add_parser(name).add_argument("folder")
+    for name in ("loop", "hold", "rnm", "budget"):
+        target = commands.add_parser(name)
+        target.add_argument("folder")
+        target.add_argument("--corner", default="", help="the corner that make ran; the run folder's by default")
+        target.add_argument("--temp", default="")
+        target.add_argument("--sim-status", type=int, default=0, help="signoff sim's exit status")
     sweeping = commands.add_parser("sweep")
     sweeping.add_argument("--corners", default=" ".join(SWEEP_CORNERS))
     sweeping.add_argument("--temps", default=" ".join(SWEEP_TEMPS))
@@ -249,16 +348,39 @@ def main():
             print(table, end="")
             print(f"{sum(status != 0 for status in statuses)} of {len(statuses)} runs failed; table in {arguments.out}")
             return 1 if any(statuses) else 0
-        elif arguments.command == "hold":
-            print(hold_summary(*reversed(command_log(arguments.folder))))
-        elif arguments.command == "rnm":
-            print(rnm_summary(*reversed(command_log(arguments.folder))))
         else:
-            print(budget_summary(command_log(arguments.folder)[1]))
+            return judged(arguments)
     except TargetError as error:
         print(error)
         return 1
     return 0
+
+
+BENCHES = {"loop": "loop", "hold": "holdover", "rnm": "model", "budget": "budget"}
+
+
+def judged(arguments):
+    """A make target's summary table, then its rows at the run's corner; 1 where either fails."""
+    where, text = command_log(arguments.folder)
+    corner = arguments.corner.strip() or where.split()[0]
+    if corner != where.split()[0]:
+        raise TargetError(f"{arguments.folder} holds a run at {where}, not at {corner}")
+    temp = arguments.temp.strip()
+    check(corner, temp, "16")
+    status = 0
+    try:
+        if arguments.command == "hold":
+            print(hold_summary(text, where))
+        elif arguments.command == "rnm":
+            print(rnm_summary(text, where))
+        elif arguments.command == "budget":
+            print(budget_summary(text))
+    except TargetError as error:
+        print(error)
+        status = 1
+    lines, passed = rows_verdict(arguments.folder, BENCHES[arguments.command], corner, temp, arguments.sim_status)
+    print(lines)
+    return status if passed else 1
 
 
 if __name__ == "__main__":

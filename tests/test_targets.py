@@ -1,4 +1,5 @@
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -17,7 +18,7 @@ BAD = [("CORNER=nokit", "CORNER=nokit"), ("TEMP=126", "TEMP=126"), ("TEMP=-41", 
 @pytest.fixture
 def project(tmp_path):
     """The files that make reads before it builds anything, in a folder of their own."""
-    for name in ("Makefile", "benches/targets.py", "signoff/catwalk.limits.toml", "layout/ring.tcl"):
+    for name in ("Makefile", "requirements.txt", "benches/targets.py", "signoff/catwalk.limits.toml", "layout/ring.tcl"):
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, tmp_path / name)
     return tmp_path
@@ -195,3 +196,180 @@ def test_sweep_target_names_every_case(project):
     done = subprocess.run(["make", "-n", "-C", str(project), "loop-sweep"], capture_output=True, text=True)
     assert "--corners 'tt ss ff' --temps '-40 27 125' --n '10 13 16'" in done.stdout
     assert "--jobs '6'" in done.stdout
+
+
+# rows at one corner
+
+LIMITS_ROWS = """[[spec]]
+name = "jitter"
+figure = "model.jitter_ps"
+max = 12
+corners = ["tt"]
+about = "rms jitter"
+
+[[spec]]
+name = "jitter_stretch"
+figure = "model.jitter_ps"
+max = 9
+corners = ["tt"]
+stretch = true
+
+[[spec]]
+name = "power"
+figure = "loop.power_mw"
+max = 18
+
+[[spec]]
+name = "peaking"
+figure = "model.peaking_db"
+max = 2
+about = "closed-loop peaking"
+
+[[spec]]
+name = "holdover"
+figure = "holdover.drift_ppm_per_us"
+max = 30
+corners = ["ss", "ff"]
+at = {temp = 125}
+"""
+
+OWN_ROWS = """include = "signoff/limits.toml"
+
+[[spec]]
+name = "own"
+figure = "model.lock_time_us"
+max = 20
+"""
+
+
+@pytest.fixture
+def config(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/limits.toml").write_text(LIMITS_ROWS)
+    (tmp_path / "signoff/catwalk.toml").write_text(OWN_ROWS)
+    return tmp_path / "signoff/catwalk.toml"
+
+
+def write_table(folder, statuses, names=None):
+    """spec/table.md as signoff sim writes it, one row a status."""
+    names = names or ["rms jitter", "jitter_stretch", "closed-loop peaking", "own"]
+    lines = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
+    lines += [f"| {name} | at most 1 |  | ps |  |  |  | {status} |" for name, status in zip(names, statuses)]
+    (folder / "spec").mkdir(parents=True, exist_ok=True)
+    (folder / "spec/table.md").write_text("\n".join(lines) + "\n")
+
+
+def test_rows_of_a_bench_come_in_signoff_order(config):
+    assert [row["name"] for row in targets.bench_rows("model", config)] == ["jitter", "jitter_stretch", "peaking", "own"]
+    assert [row["name"] for row in targets.bench_rows("loop", config)] == ["power"]
+    assert targets.bench_rows("budget", config) == []
+
+
+def test_a_row_at_tt_alone_does_not_apply_at_ss(config):
+    jitter, _, peaking, _ = targets.bench_rows("model", config)
+    assert targets.applies(jitter, "tt") and not targets.applies(jitter, "ss") and not targets.applies(jitter, "ff")
+    assert all(targets.applies(peaking, corner) for corner in ("tt", "ss", "ff"))
+
+
+def test_a_row_at_125_c_applies_only_there(config):
+    holdover = targets.bench_rows("holdover", config)[0]
+    assert targets.applies(holdover, "ss", "125") and targets.applies(holdover, "ff", "125.0")
+    assert targets.applies(holdover, "ss", "")
+    assert not targets.applies(holdover, "ss", "27") and not targets.applies(holdover, "tt", "125")
+
+
+def test_ss_passes_with_the_tt_row_unmeasured(config, tmp_path):
+    write_table(tmp_path, ["not measured", "not measured (stretch)", "met on the schematic", "met on the schematic"])
+    lines, passed = targets.rows_verdict(tmp_path, "model", "ss", sim_status=1, config=config)
+    assert passed
+    assert "  jitter: does not apply here (set at tt); signoff sim reads it as not measured" in lines.splitlines()
+    assert lines.splitlines()[-1] == "every row that applies at ss is met"
+
+
+def test_the_same_table_fails_at_tt(config, tmp_path):
+    write_table(tmp_path, ["not measured", "not measured (stretch)", "met on the schematic", "met on the schematic"])
+    lines, passed = targets.rows_verdict(tmp_path, "model", "tt", sim_status=1, config=config)
+    assert not passed and lines.splitlines()[-1] == "row jitter, not measured at tt"
+
+
+def test_a_missed_row_fails_where_it_applies(config, tmp_path):
+    write_table(tmp_path, ["missed", "missed (stretch)", "met on the schematic", "met on the schematic"])
+    assert not targets.rows_verdict(tmp_path, "model", "tt", sim_status=1, config=config)[1]
+    write_table(tmp_path, ["met on the schematic", "missed (stretch)", "missed", "not measured"])
+    lines, passed = targets.rows_verdict(tmp_path, "model", "ss", sim_status=1, config=config)
+    assert not passed and lines.splitlines()[-1] == "rows peaking, own, not met at ss"
+
+
+def test_a_missed_stretch_row_gates_nothing(config, tmp_path):
+    write_table(tmp_path, ["met on the schematic", "missed (stretch)", "met on the schematic", "met on the schematic"])
+    lines, passed = targets.rows_verdict(tmp_path, "model", "tt", sim_status=1, config=config)
+    assert passed and "  jitter_stretch: stretch, missed (stretch)" in lines.splitlines()
+
+
+def test_a_failed_sim_with_every_row_met_fails(config, tmp_path):
+    write_table(tmp_path, ["met on the schematic", "met (stretch)", "met on the schematic", "met on the schematic"])
+    assert targets.rows_verdict(tmp_path, "model", "tt", sim_status=0, config=config)[1]
+    lines, passed = targets.rows_verdict(tmp_path, "model", "tt", sim_status=1, config=config)
+    assert not passed and "signoff sim exited 1" in lines
+    assert not targets.rows_verdict(tmp_path, "budget", "tt", sim_status=2, config=config)[1]
+    assert targets.rows_verdict(tmp_path, "budget", "tt", sim_status=0, config=config)[1]
+
+
+def test_a_missing_or_garbled_table_fails(config, tmp_path):
+    with pytest.raises(targets.TargetError, match="no .*table.md"):
+        targets.rows_verdict(tmp_path, "model", "ss", config=config)
+    write_table(tmp_path, ["met", "met", "met"])
+    with pytest.raises(targets.TargetError, match="3 rows, against 4"):
+        targets.rows_verdict(tmp_path, "model", "ss", config=config)
+    write_table(tmp_path, ["met"] * 4, names=["closed-loop peaking", "jitter_stretch", "rms jitter", "own"])
+    with pytest.raises(targets.TargetError, match="not the configuration's row jitter"):
+        targets.rows_verdict(tmp_path, "model", "ss", config=config)
+    (tmp_path / "spec/table.md").write_text("| Row | Status |\n|---|---|\n| rms jitter | met |\n")
+    with pytest.raises(targets.TargetError, match="columns"):
+        targets.rows_verdict(tmp_path, "model", "ss", config=config)
+
+
+def model_run(folder, corner, statuses):
+    """A model bench run folder against the project's own configuration and limits."""
+    (folder / f"spec/model/{corner}").mkdir(parents=True)
+    (folder / f"spec/model/{corner}/command.log").write_text(MODEL)
+    write_table(folder, statuses, names=[row.get("about", row["name"]) for row in targets.bench_rows("model")])
+
+
+def make_rnm_judges(folder, *extra):
+    return subprocess.run([sys.executable, str(ROOT / "benches/targets.py"), "rnm", str(folder), *extra],
+                          capture_output=True, text=True)
+
+
+def test_make_rnm_at_ss_exits_0_on_the_project_limits(tmp_path):
+    names = [row["name"] for row in targets.bench_rows("model")]
+    assert names[:2] == ["jitter", "jitter_stretch"]
+    model_run(tmp_path, "ss", ["not measured", "not measured (stretch)"] + ["met on the schematic"] * (len(names) - 2))
+    done = make_rnm_judges(tmp_path, "--corner", "ss", "--sim-status", "1")
+    assert done.returncode == 0, done.stdout
+    assert "jitter: does not apply here (set at tt)" in done.stdout and "21.24 ps" in done.stdout
+
+
+def test_make_rnm_at_tt_fails_on_the_same_run(tmp_path):
+    names = [row["name"] for row in targets.bench_rows("model")]
+    model_run(tmp_path / "tt", "tt", ["not measured", "not measured (stretch)"] + ["met on the schematic"] * (len(names) - 2))
+    done = make_rnm_judges(tmp_path / "tt", "--sim-status", "1")
+    assert done.returncode == 1 and "row jitter, not measured at tt" in done.stdout
+    model_run(tmp_path / "missed", "tt", ["missed", "met (stretch)"] + ["met on the schematic"] * (len(names) - 2))
+    assert make_rnm_judges(tmp_path / "missed", "--sim-status", "1").returncode == 1
+
+
+def test_make_rnm_refuses_a_run_of_another_corner(tmp_path):
+    names = [row["name"] for row in targets.bench_rows("model")]
+    model_run(tmp_path, "ss", ["met on the schematic"] * len(names))
+    done = make_rnm_judges(tmp_path, "--corner", "ff")
+    assert done.returncode == 1 and "not at ff" in done.stdout
+
+
+def test_judged_targets_pass_sims_status_on(project):
+    for goal in ("loop", "hold", "rnm", "budget"):
+        lines = subprocess.run(["make", "-n", "--no-print-directory", "-C", str(project), goal, "CORNER=ss"],
+                               capture_output=True, text=True).stdout
+        recipe = " ".join(line.rstrip("\\").strip() for line in lines.splitlines()[-2:])
+        assert re.search(r"signoff sim signoff/catwalk.toml \w+ --corner ss .*; python3 benches/targets.py "
+                         rf"{goal} \S+ --corner 'ss' --temp '' --sim-status \$\?$", recipe), recipe
