@@ -24,6 +24,7 @@ except ImportError:
 
 F_REF = 50e6
 TARGET_COUNT = 64
+VINT_TOP = 1.3
 WORKERS = 2
 CASE_SECONDS = 600
 
@@ -44,13 +45,32 @@ def vmid_frequency(parameters, band):
     return params.ring_frequency(parameters, params.isum(parameters, band, parameters["vmid_v"]))[0]
 
 
-def top_frequency(parameters, n, band):
-    """Highest frequency that the loop holds without slip: vint at the rail, and the proportional
-    path at the offset that pump pulses just under the slip threshold give."""
+def top_frequency(parameters, n, band, vint=None):
+    """Highest frequency that the loop holds without slip: vint at the rail (or at vint), and the
+    proportional path at the offset that pump pulses just under the slip threshold give."""
     ip_code = pump_codes.table()[n, band][0]
     duty = parameters["slip_s"] * F_REF
     offset = duty * ip_code * parameters["cp_prop_up_a_per_lsb"] * parameters["r_p_ohm"]
-    return params.ring_frequency(parameters, params.isum(parameters, band, parameters["vdd_v"], offset))[0]
+    vint = parameters["vdd_v"] if vint is None else vint
+    return params.ring_frequency(parameters, params.isum(parameters, band, vint, offset))[0]
+
+
+def search_band(parameters, frequency):
+    """The band that the search settles on: of the two bands around the target at vmid, the closer."""
+    low, high = bands_around(band_position(parameters, frequency))
+    return min((low, high), key=lambda band: abs(vmid_frequency(parameters, band) - frequency))
+
+
+def short_after_lock(parameters, n, shortfall=0.02):
+    """(band, ring_scale) that leave the band the loop locked on short of N f_ref by shortfall at the top
+    of vint's working range, while band 15 still reads above the target at vmid for a new search."""
+    target = n * F_REF
+    band = search_band(parameters, target)
+    scale = (1 - shortfall) * target / top_frequency(parameters, n, band, VINT_TOP)
+    if band == 15 or scale * vmid_frequency(parameters, 15) <= target:
+        raise BenchError(f"a ring {shortfall:.0%} short on band {band} leaves no higher band that reaches "
+                         f"{target / 1e6:.0f} MHz (band 15 at {scale * vmid_frequency(parameters, 15) / 1e6:.1f} MHz)")
+    return band, scale
 
 
 def band_position(parameters, frequency):
@@ -152,8 +172,7 @@ def cases():
                    dict(scenario="supply_step", n=16, scale_after=0.97, run_us=45)))
     short = 0.98 * 16 * F_REF / top_frequency(typical, 16, 15)
     listed.append(("ring_2pct_short", "typical", dict(scenario="never_lock", n=16, ring_scale=short, run_us=60)))
-    locked_band = bands_around(band_position(typical, 16 * F_REF))[1]
-    short = 0.98 * 16 * F_REF / top_frequency(typical, 16, locked_band)
+    _, short = short_after_lock(typical, 16)
     listed.append(("ring_2pct_short_after_lock", "typical",
                    dict(scenario="slips_after_lock", n=16, scale_after=short, run_us=60)))
 

@@ -16,13 +16,13 @@ def typical():
 
 
 def test_band_frequency_at_vmid(typical):
-    assert logic.vmid_frequency(typical, 5) == pytest.approx(762.5e6, rel=1e-3)
-    assert logic.vmid_frequency(typical, 15) == pytest.approx(1212.1e6, rel=1e-3)
+    assert logic.vmid_frequency(typical, 5) == pytest.approx(675.4e6, rel=1e-3)
+    assert logic.vmid_frequency(typical, 15) == pytest.approx(1047.7e6, rel=1e-3)
 
 
 def test_scale_puts_target_between_bands(typical):
-    # 800 MHz on band 5 (762.5 MHz) needs the ring sped up by 800/762.5
-    assert logic.scale_for(typical, 16, 5.0) == pytest.approx(800 / 762.5, rel=1e-3)
+    # 800 MHz on band 5 (675.4 MHz) needs the ring sped up by 800/675.4
+    assert logic.scale_for(typical, 16, 5.0) == pytest.approx(800 / 675.4, rel=1e-3)
     for position in (-0.4, 0.0, 7.8, 12.3, 15.4):
         scale = logic.scale_for(typical, 16, position)
         assert logic.band_position(typical, 16 * logic.F_REF / scale) == pytest.approx(position, abs=1e-9)
@@ -30,8 +30,8 @@ def test_scale_puts_target_between_bands(typical):
 
 def test_band_position_orders_frequencies(typical):
     assert logic.band_position(typical, 400e6) < 0
-    assert 0 < logic.band_position(typical, 500e6) < 1
-    assert 6 < logic.band_position(typical, 830e6) < 7
+    assert 0 < logic.band_position(typical, 470e6) < 1
+    assert 8 < logic.band_position(typical, 830e6) < 9
     assert logic.band_position(typical, 1300e6) > 15
 
 
@@ -43,6 +43,32 @@ def test_bands_around():
 
 def test_top_frequency_above_vmid(typical):
     assert logic.top_frequency(typical, 16, 15) > logic.vmid_frequency(typical, 15)
+
+
+def test_top_of_the_working_range_lies_below_the_rail(typical):
+    working = logic.top_frequency(typical, 16, 8, logic.VINT_TOP)
+    assert logic.vmid_frequency(typical, 8) < working < logic.top_frequency(typical, 16, 8)
+    # vint at 1.3 V alone gives 950.2 MHz at band 8; the proportional path adds 3.6%
+    assert working == pytest.approx(984.5e6, rel=1e-3)
+
+
+def test_search_band_takes_the_closer_band(typical):
+    for position, band in ((5.3, 5), (5.7, 6), (7.8, 8), (8.2, 8)):
+        frequency = 16 * logic.F_REF / logic.scale_for(typical, 16, position)
+        assert logic.search_band(typical, frequency) == band
+
+
+def test_short_after_lock_leaves_the_locked_band_two_percent_short(typical):
+    band, scale = logic.short_after_lock(typical, 16)
+    assert band == logic.search_band(typical, 800e6) == 8
+    assert scale * logic.top_frequency(typical, 16, band, logic.VINT_TOP) == pytest.approx(784e6, rel=1e-9)
+    assert scale * logic.vmid_frequency(typical, 15) > 800e6
+    assert scale == pytest.approx(0.7963, abs=1e-4)
+
+
+def test_short_after_lock_without_a_higher_band_fails(typical):
+    with pytest.raises(logic.BenchError, match="no higher band"):
+        logic.short_after_lock(typical, 16, shortfall=0.3)
 
 
 def test_verdict():
