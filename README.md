@@ -153,7 +153,7 @@ make rnm CORNER=tt                  # block benches, then the model at every N: 
 make budget                         # power by block and phase noise by source with the jitter estimate, tt
 make datasheet                      # doc/datasheet.md from a sign-off run (RUN_FOLDER, RUN_NAME)
 make ring-gds                       # the drawn ring, build/gds/ring.gds (Magic, log in build/gds/ring.log)
-make test                           # netlists, ring GDS, pytest, signoff run on every configuration, pending list
+make test                           # Python packages, netlists, ring GDS, pytest, signoff run on every configuration, pending list
 make crossings                      # block benches at the crossings of the ranges, outside CI
 ```
 
@@ -181,11 +181,16 @@ schematics:
 The lock error, settle time and power are those of `make loop-sweep` on the faster build to the last
 digit printed (`doc/notes/loop.md`), and every run exited 0.
 
-hold, rnm and budget print their tables even where a row is missed, and exit non-zero as signoff sim
-does. The times were taken on a shared machine.
+hold, rnm and budget print their tables even where a row is missed. loop, hold, rnm and budget then
+judge the rows of their bench that apply at `CORNER` (and at `TEMP` where a row is set at named
+temperatures) from the run's table, list the rows set elsewhere, and exit non-zero when an applying
+row is missed or not measured. `signoff sim` itself reads a row set at another corner as not
+measured (jitter at ss and ff), so its exit status alone would fail those corners. The times were
+taken on a shared machine.
 
-`make test` is what CI runs (`.ci/run` installs the Python packages first and checks for ngspice,
-xschem, Magic, Icarus, Verilator, OpenROAD, Yosys, the stock flow and signoff). `make test` runs the
+`make test` is what CI runs (`.ci/run` checks for ngspice, xschem, Magic, Icarus, Verilator,
+OpenROAD, Yosys, the stock flow and signoff, then installs the Python packages with `make
+python-packages`). `make test` runs the
 two configurations side by side and prints each log when both are done. `signoff run` runs the
 benches that a row uses: loop, model, noise, logic, flow, temperature, holdover, range, spine,
 bias_start, pfd_step and vtoi_int_settle, and for the ring's own configuration ring_tune. The other block benches are run while
@@ -414,4 +419,9 @@ because CI must not run it.
 
 ## Python packages
 
-The scripts use numpy, scipy, control, pytest and matplotlib, all from PyPI as named.
+The scripts use numpy, scipy, control, pytest and matplotlib, all from PyPI as named in
+`requirements.txt`. Every target that runs Python, `make loop` and `make test` among them, first
+makes `build/python-packages.stamp` with `python3 -m pip install -r requirements.txt`, so a fresh
+machine needs no other set-up step, and the install runs again only when the list changes
+(`make python-packages` runs it alone). `doc/plots/ring_layout.py` runs with the kit's own Python
+(`$PYTHON_EXE`), which brings the klayout module.
