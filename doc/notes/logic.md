@@ -225,8 +225,48 @@ With the register outputs held still, the clock tree and the registers' clock pi
 
 ## Parameter sets from the extracted ring
 
-The logic bench's sets in `tests/cases/` still hold the block figures of the schematic ring (commit 49a35ea). We typed in the loop bench's block figures on the extracted ring at tt, ss and ff (runs /tmp/lp/tt, /tmp/lp/ss and /tmp/lp/ff2, rounded to four digits) and ran `signoff sim signoff/catwalk.toml logic`. Every case passed but ring_2pct_short_after_lock, which failed on "cal_fail set".
+The logic bench's three sets in `tests/cases/` are written by `tests/cases/logic_sets.py` from the `model_params.json` of a model bench run, every number rounded to four significant digits, and each file's source field names the tree, corner and run. The present sets come from `signoff sim signoff/catwalk.toml model --corner tt` (and ss and ff) on commit a41a951, runs `build/signoff/model-tt`, `model-ss` and `model-ff`, so they hold every block of that tree with the extracted ring. To bring them up to date after a block changes, run the model bench at the three corners and then, for each run:
 
-The case scales the ring so that the upper of the two bands around 800 MHz (band 9, where the search locks on band 8) reaches 2% short of 800 MHz, and it takes that band's reach with vint at the supply and the proportional path just under the slip threshold (`top_frequency` in `benches/logic.py`). On the extracted ring's table that reach is 1158 MHz, so the ring is scaled to 0.68. Every band then reads below 800 MHz at vmid, the new search finds no band, and the controller sets cal_fail, which is what it should do for such a ring. The case itself expects a new search that succeeds.
+    python3 tests/cases/logic_sets.py build/signoff/model-tt --commit HASH
 
-The case needs a shortfall that leaves a higher band within reach (the band it locked on, and vint's working range up to 1.3 V), and that change is not made yet. Until it is, the sets stay those of the schematic ring, and the item stands in the pending list (logic_sets).
+| Set | Corner | Ring at vmid, band 0 to 15 (model) |
+|---|---|---|
+| typical | tt, 27 C, 1.8 V | 444.8 to 1047.7 MHz |
+| fast | ff, −40 C, 1.89 V | 531.9 to 1283.8 MHz |
+| slow | ss, 125 C, 1.71 V | 413.7 to 897.0 MHz |
+
+The slow set is now the slowest at every band and the fast set the fastest. These bands agree with the range bench's chain on the extracted ring to within 2 MHz (the table of bands in the README).
+
+### The short ring after lock
+
+ring_2pct_short_after_lock shows the architecture's point that a ring 2% short of the target, which reads 62 or 63, never holds lock on its band. The case locks at 800 MHz on the typical set and then scales the ring so that the band the search picked, with vint at the top of its working range (1.3 V) and the proportional path at the offset that pump pulses just under the slip threshold give, falls 2% short (`short_after_lock` in `benches/logic.py`). The picked band is the closer of the two bands around the target at vmid. Band 15 must still read above the target at vmid after scaling, so that a new search can find a band, and the bench stops with an error when it doesn't.
+
+On the typical set the search picks band 8 (799.3 MHz at vmid). Band 8 reaches 950.2 MHz at vint 1.3 V and 984.5 MHz with the proportional offset (0.121 V at ip_code 24), so the ring is scaled to 0.7963. Band 15 then sits at 834.3 MHz at vmid and band 14 at 810.0 MHz, which a new search would pick.
+
+### Results
+
+`signoff sim signoff/catwalk.toml logic --out build/signoff/logic` on commit dda17a1 (model and catwalk_ctrl unchanged from a41a951) gave failures = 1 and unknown_outputs = 0. Every case passed but ring_2pct_short_after_lock.
+
+| Case | Result |
+|---|---|
+| register | pass (ip_code 11 to 31, ii_code 7 to 8 over 112 pairs) |
+| guard_clear_in_reset, bias_fast_in_reset | pass |
+| lock_typical_n10, _n13, _n16 | pass (bands 1, 4 and 8, first lock 15.51 µs at most) |
+| lock_fast_n10, _n13, _n16 | pass (bands 0, 2 and 5, 15.51 µs at most) |
+| lock_slow_n10, _n13, _n16 | pass (bands 2, 6 and 11, 15.51 µs at most) |
+| band0_only, band15_only | pass (band 0 and 15) |
+| beyond_band15_typical, _fast, _slow | pass |
+| odd_band_0p8_step | pass (band 8) |
+| fast_0p45_step | pass (band 4) |
+| midway_unlucky | pass (band 5 picked three times, band 6 seven times) |
+| outage_2us_in_search | pass (band 11, lock at 17.79 µs) |
+| outage_25_edges_band8 | pass (band 11, lock at 23.85 µs) |
+| reference_lost_locked | pass (vint step 4.56 mV, hold after 31 divided cycles) |
+| two_outages_3us_apart | pass (4.56 mV, then 24.19 mV) |
+| outage_15_edges_shifted | pass |
+| supply_step_3pct | pass |
+| ring_2pct_short | pass |
+| ring_2pct_short_after_lock | fail: lock asserted again on band 8, which falls short |
+| n_change_13_to_16 | pass |
+
+With `+trace`, the short case loses lock in the first window after the step (count 59 at 20.07 µs), reads 64 from the next window on, and declares lock again on band 8 between 26.57 and 27.87 µs, with vint settling at 1.479 V. The model's vtoi_int stays linear up to the supply and vint is clamped only at the rails, and catwalk_ctrl does not watch vint, so a band that is 2% short at 1.3 V is not short in the model. It needs vint at 1.479 V, outside the working range, which leaves no room for drift. The shortfall can't be moved to suit the case either. Taken with vint at the supply (1100.8 MHz on band 8), it scales the ring to 0.7122, band 15 reads 746.2 MHz at vmid, and the new search ends in cal_fail. That is how the case failed when the loop bench's block figures of the extracted ring were first typed into the sets. The case stays in as a listed miss until the model limits vtoi_int's output where the transistor block limits it (the model has no curve for vtoi_int beyond its g_mi), or catwalk_ctrl treats a vint outside 0.4 to 1.3 V as a loss of lock. Both are design changes outside the bench, and the miss stands in the pending list (catwalk:spec:logic_bench and logic_sets).
