@@ -24,10 +24,11 @@ except ImportError:
 
 F_REF = 50e6
 TARGET_COUNT = 64
+USABLE_VINT = (0.4, 1.3)
 WORKERS = 2
 CASE_SECONDS = 600
 
-RTL = [ROOT / "rtl" / "catwalk_ctrl.sv", ROOT / "rtl" / "catwalk_pump_table.sv"]
+RTL = [ROOT / "rtl" / name for name in ("catwalk_ctrl.sv", "catwalk_pump_table.sv", "catwalk_clock_gate.sv")]
 MODEL = ROOT / "model" / "catwalk_rnm.sv"
 LOOP_BENCH = ROOT / "benches" / "logic_tb.sv"
 RESET_BENCH = ROOT / "benches" / "logic_reset_tb.sv"
@@ -51,6 +52,36 @@ def top_frequency(parameters, n, band):
     duty = parameters["slip_s"] * F_REF
     offset = duty * ip_code * parameters["cp_prop_up_a_per_lsb"] * parameters["r_p_ohm"]
     return params.ring_frequency(parameters, params.isum(parameters, band, parameters["vdd_v"], offset))[0]
+
+
+def bottom_frequency(parameters, n, band):
+    """Lowest frequency that the loop holds without slip: vint at ground, and the proportional path
+    pulled down by pump pulses just under the slip threshold."""
+    ip_code = pump_codes.table()[n, band][0]
+    duty = parameters["slip_s"] * F_REF
+    offset = duty * ip_code * parameters["cp_prop_dn_a_per_lsb"] * parameters["r_p_ohm"]
+    return params.ring_frequency(parameters, params.isum(parameters, band, 0.0, -offset))[0]
+
+
+def retune_search(parameters, n, n_after):
+    """What a change of N from n to n_after while locked must lead to: 0 lock on the held band, when
+    every band that the search can pick at n reaches the new target with vint inside its usable
+    range, 1 a search, when none of them can hold it at all, and 2 either."""
+    target = n_after * F_REF
+    bands = set(bands_around(band_position(parameters, n * F_REF)))
+
+    def usable(band):
+        vint = params.vint_for(parameters, band, target)
+        return vint is not None and USABLE_VINT[0] <= vint <= USABLE_VINT[1]
+
+    def beyond(band):
+        return not bottom_frequency(parameters, n_after, band) <= target <= top_frequency(parameters, n_after, band)
+
+    if all(usable(band) for band in bands):
+        return 0
+    if all(beyond(band) for band in bands):
+        return 1
+    return 2
 
 
 def band_position(parameters, frequency):
@@ -157,8 +188,16 @@ def cases():
     listed.append(("ring_2pct_short_after_lock", "typical",
                    dict(scenario="slips_after_lock", n=16, scale_after=short, run_us=60)))
 
-    # new N
-    listed.append(("n_change_13_to_16", "typical", dict(scenario="n_change", n=13, n_after=16, run_us=40)))
+    # New N while locked. An increase of one keeps the gate open, and any other change closes it
+    # and tracks from the held band, with a search when lock has not come within 16 windows. The
+    # band's reach in the set decides whether a search must follow. On the slow set no band that
+    # locks at N = 10 holds 800 MHz.
+    for parameter_set, n, n_after in (("typical", 16, 15), ("typical", 11, 10), ("typical", 16, 10),
+                                      ("typical", 15, 16), ("typical", 10, 11), ("slow", 10, 16),
+                                      ("typical", 13, 16)):
+        search_after = retune_search(params.load(SETS[parameter_set]), n, n_after)
+        listed.append((f"retune_{n}_to_{n_after}", parameter_set,
+                       dict(scenario="retune", n=n, n_after=n_after, search_after=search_after, run_us=80)))
     return listed
 
 

@@ -7,8 +7,8 @@ module logic_reset_tb;
   logic [4:0] n_div = 5'd16;
   logic guard = 1'b1, slip = 1'b0;
   logic [3:0] band;
-  logic [4:0] ip_code, ii_code;
-  logic bias_fast, guard_en, guard_clr, preset, pfd_en, hold, lock, ref_lost, cal_fail;
+  logic [4:0] ip_code, ii_code, divider_n;
+  logic bias_fast, guard_en, guard_clr, preset, pfd_en, hold, clk_en, lock, ref_lost, cal_fail;
 
   catwalk_ctrl dut (.*);
 
@@ -36,9 +36,10 @@ module logic_reset_tb;
     $display("bias_fast_in_reset = %0d", bias_fast === 1'b1);
 
     #400;
-    outputs_unknown = unknown(band, 4) + unknown(ip_code, 5) + unknown(ii_code, 5) + unknown(bias_fast, 1)
-        + unknown(guard_en, 1) + unknown(guard_clr, 1) + unknown(preset, 1) + unknown(pfd_en, 1) + unknown(hold, 1)
-        + unknown(lock, 1) + unknown(ref_lost, 1) + unknown(cal_fail, 1);
+    outputs_unknown = unknown(band, 4) + unknown(ip_code, 5) + unknown(ii_code, 5) + unknown(divider_n, 5)
+        + unknown(bias_fast, 1) + unknown(guard_en, 1) + unknown(guard_clr, 1) + unknown(preset, 1)
+        + unknown(pfd_en, 1) + unknown(hold, 1) + unknown(clk_en, 1) + unknown(lock, 1) + unknown(ref_lost, 1)
+        + unknown(cal_fail, 1);
     $display("unknown_outputs = %0d", outputs_unknown);
     $finish;
   end

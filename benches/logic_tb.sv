@@ -4,23 +4,26 @@
 module logic_tb;
 
   logic clk_ref = 1'b0;
-  logic rst_n = 1'b0;
+  logic rst_n = 1'b1;
   logic [4:0] n_div;
-  logic clk_div, lock, ref_lost, cal_fail;
+  logic [4:0] divider_n;
+  logic clk_div, clk_en, lock, ref_lost, cal_fail;
 
   catwalk_rnm dut (
-      .clk_ref (clk_ref),
-      .rst_n   (rst_n),
-      .n_div   (n_div),
-      .clk_div (clk_div),
-      .lock    (lock),
-      .ref_lost(ref_lost),
-      .cal_fail(cal_fail)
+      .clk_ref  (clk_ref),
+      .rst_n    (rst_n),
+      .n_div    (n_div),
+      .clk_div  (clk_div),
+      .clk_en   (clk_en),
+      .divider_n(divider_n),
+      .lock     (lock),
+      .ref_lost (ref_lost),
+      .cal_fail (cal_fail)
   );
 
   // Case settings
   string case_name, scenario;
-  int n, n_after, band_low, band_high, outage_edges;
+  int n, n_after, band_low, band_high, outage_edges, search_after;
   real ring_scale, scale_after, run_us, lock_by_us, outage_at_us, shift_ns, vint_limit_mv, gap_us;
   real vint_low, vint_high;
 
@@ -29,6 +32,7 @@ module logic_tb;
     if (!$value$plusargs("scenario=%s", scenario)) scenario = "lock";
     if (!$value$plusargs("n=%d", n)) n = 16;
     if (!$value$plusargs("n_after=%d", n_after)) n_after = n;
+    if (!$value$plusargs("search_after=%d", search_after)) search_after = 0;
     if (!$value$plusargs("band_low=%d", band_low)) band_low = 0;
     if (!$value$plusargs("band_high=%d", band_high)) band_high = 15;
     if (!$value$plusargs("ring_scale=%f", ring_scale)) ring_scale = 1.0;
@@ -103,6 +107,101 @@ module logic_tb;
     end
   end
 
+  // Spine clock gate, as the top retimes clk_en: a flop on clk_div, then one on the ring clock, and
+  // the gate's latch passes a change from the ring cycle after that. The gate is taken as possibly
+  // open from the first divided edge that sees clk_en high until two ring periods after the second
+  // divided edge that sees it low, since the first flop may miss the first edge.
+  localparam real F_REF_HZ = 50.0e6;
+  localparam int LOCK_TO_GATE_CYCLES = 3;
+  localparam real TRACK_WINDOWS_US = 16 * 64 / 50.0;
+  logic gate_div = 1'b0;
+  real gate_close_by_ns = -1.0;
+  bit gate_judged = 1'b0;
+  bit gate_wrong = 1'b0;
+  real excess_pct = -100.0, excess_judged_pct = -100.0;
+  int gate_closings = 0;
+  int lock_without_gate = 0;
+
+  function automatic bit gate_maybe_open();
+    return gate_div || $realtime < gate_close_by_ns;
+  endfunction
+
+  function automatic real ring_excess_pct();
+    return 100.0 * (`LOOP.frequency_hz / (real'(divider_n) * F_REF_HZ) - 1.0);
+  endfunction
+
+  task automatic gate_fault(input string reason);
+    if (!gate_wrong) begin
+      gate_wrong = 1'b1;
+      fail(reason);
+    end
+  endtask
+
+  int low_edges = 0;
+
+  always @(posedge clk_div) begin
+    low_edges = clk_en ? 0 : low_edges + 1;
+    if (clk_en) gate_div = 1'b1;
+    else if (low_edges == 2) begin
+      gate_div = 1'b0;
+      gate_close_by_ns = $realtime + 2.0e9 / `LOOP.frequency_hz;
+    end
+  end
+
+  always @(negedge clk_en) if (lock_first_us >= 0) gate_closings++;
+
+  // the fabric sees the ring whenever the gate may be open
+  always @(`LOOP.frequency_hz or gate_div or divider_n) begin
+    if (gate_maybe_open()) begin
+      if (ring_excess_pct() > excess_pct) excess_pct = ring_excess_pct();
+      if (gate_judged && ring_excess_pct() > excess_judged_pct) excess_judged_pct = ring_excess_pct();
+    end
+  end
+
+  // The band, preset and N may move only behind a shut gate, except an increase of one in N
+  logic [4:0] divider_before = 5'd16;
+
+  always @(`CTRL.band)
+    if (gate_maybe_open() && rst_n) gate_fault($sformatf("band moved to %0d with the gate open", `CTRL.band));
+
+  always @(posedge `CTRL.preset) if (gate_maybe_open()) gate_fault("preset rose with the gate open");
+
+  always @(divider_n) begin
+    if (gate_maybe_open() && divider_n != divider_before + 5'd1 && rst_n)
+      gate_fault($sformatf("divider's N moved from %0d to %0d with the gate open", divider_before, divider_n));
+    divider_before = divider_n;
+  end
+
+  // clk_en low in reset, the bias wait, every search and cal_fail, and high in lock
+  always @(negedge clk_ref) begin
+    if (clk_en && (!rst_n || `CTRL.preset))
+      gate_fault($sformatf("clk_en high in %s", rst_n ? `CTRL.state.name() : "reset"));
+    lock_without_gate = lock && !clk_en ? lock_without_gate + 1 : 0;
+    if (lock_without_gate > LOCK_TO_GATE_CYCLES)
+      gate_fault($sformatf("clk_en still low %0d reference cycles into lock", lock_without_gate));
+  end
+
+  // After a new N: the ring's mean over each divider cycle against N x 50 MHz (20 ns over the
+  // cycle's length, less 1), its peak, and guard trips
+  bit step_watch = 1'b0;
+  real divider_rise_ns = -1.0;
+  real overshoot_pct = -100.0;
+  real peak_hz = 0.0;
+  int guard_trips = 0, armed_trips = 0;
+
+  always @(posedge clk_div) begin
+    if (step_watch && divider_rise_ns > 0.0 && 1.0e9 / F_REF_HZ / ($realtime - divider_rise_ns) - 1.0 > overshoot_pct / 100.0)
+      overshoot_pct = 100.0 * (1.0e9 / F_REF_HZ / ($realtime - divider_rise_ns) - 1.0);
+    divider_rise_ns = $realtime;
+  end
+
+  always @(`LOOP.frequency_hz) if (step_watch && `LOOP.frequency_hz > peak_hz) peak_hz = `LOOP.frequency_hz;
+
+  always @(posedge `LOOP.guard) if (step_watch) begin
+    guard_trips++;
+    if (`CTRL.guard_en) armed_trips++;
+  end
+
   // Optional trace of every window the controller closes
   bit trace;
   initial trace = $test$plusargs("trace");
@@ -170,6 +269,7 @@ module logic_tb;
     if (!ref_lost) fail("ref_lost low during the outage");
     if (lock) fail("lock high during the outage");
     if (`CTRL.pfd_en) fail("PFD enabled during the outage");
+    if (!clk_en) fail("clk_en low during the outage");
     ref_gap = 1'b0;
   endtask
 
@@ -211,6 +311,9 @@ module logic_tb;
     int searches_before;
     real t_end;
 
+    // Reset falls at time zero, so that every asynchronous reset sees an edge and the divider's N
+    // is set before the loop model starts counting at 1 fs
+    rst_n = 1'b0;
     n_div = 5'(n);
     #1;
     `LOOP.ring_scale = ring_scale;
@@ -235,6 +338,7 @@ module logic_tb;
         if (!`CTRL.preset) fail("preset released");
         if (`CTRL.pfd_en) fail("PFD enabled");
         if (lock_rises > 0) fail("lock asserted");
+        if (clk_en) fail("clk_en high");
         check_clocked();
       end
 
@@ -254,6 +358,7 @@ module logic_tb;
         reference_loss(vint_limit_mv, 32, 5.0);
         check_clocked();
         wait_lock(20.0);
+        if (gate_closings > 0) fail("clk_en fell after lock");
       end
 
       "two_outages": begin
@@ -264,6 +369,7 @@ module logic_tb;
         if (`CTRL.guard_en) $display("  %s: guard armed again before the second outage", case_name);
         reference_loss(vint_limit_mv, 32, 2.0);
         wait_lock(20.0);
+        if (gate_closings > 0) fail("clk_en fell after lock");
       end
 
       "guard_rearm": begin
@@ -286,6 +392,7 @@ module logic_tb;
         if (searches_started != searches_before) fail("a search ran");
         if (guard_en_early) fail("guard armed without lock");
         if (!`CTRL.guard_en) fail("guard not armed again after lock");
+        if (gate_closings > 0) fail("clk_en fell after lock");
         $display("  %s: lock fell at %0.3f us, guard_en at %0.3f us, guard_clr rose at %0.3f us", case_name,
                  t_lock_fall / 1000.0, t_guard_en_fall / 1000.0, t_guard_clr_rise / 1000.0);
       end
@@ -299,6 +406,7 @@ module logic_tb;
         if (searches_started != searches_before) fail("a search ran");
         if (!lock) fail("lock not kept or regained");
         if (cal_fail) fail("cal_fail set");
+        if (gate_closings > 0) fail("clk_en fell after lock");
         $display("  %s: lock rose %0d times", case_name, lock_rises);
       end
 
@@ -333,18 +441,74 @@ module logic_tb;
         wait_us(run_us - $realtime / 1000.0);
       end
 
-      "n_change": begin
+      // A new N while locked. search_after: 0 no search, 1 a search, 2 either. An increase of one
+      // keeps the gate open; any other change closes it until lock.
+      "retune": begin
+        real t_divider_us, t_search_us;
+        string judged_until;
+        int closings_before;
+        bit searched, increase;
         wait_lock(lock_by_us);
         wait_us(3.0);
         searches_before = searches_started;
+        closings_before = gate_closings;
+        increase = n_after == n + 1;
+        gate_judged = !increase;
+        step_watch = 1'b1;
         n_div = 5'(n_after);
-        wait_us(1.0);
-        if (searches_started == searches_before) fail("no search after the change of N");
-        lock_rises = 0;
-        wait_lock(20.0);
+        wait_us(0.1);
+        if (lock || `CTRL.guard_en) fail("lock or guard_en still high 100 ns after the change");
+
+        // the divider's N, then lock or a search
+        fork
+          wait (divider_n == 5'(n_after));
+          wait_us(2.0);
+        join_any
+        disable fork;
+        if (divider_n != 5'(n_after)) fail("the divider's N did not follow within 2 us");
+        t_divider_us = $realtime / 1000.0;
+        fork
+          @(posedge lock);
+          @(posedge `CTRL.preset);
+          wait_us(30.0);
+        join_any
+        disable fork;
+        searched = `CTRL.preset;
+        t_search_us = $realtime / 1000.0;
+        if (searched) gate_judged = 1'b0;
+        judged_until = searched ? "the search" : "the end";
+        if (searched) begin
+          $display("  %s: search at %0.2f us, %0.2f us after the divider took N = %0d", case_name, t_search_us,
+                   t_search_us - t_divider_us, n_after);
+          if (search_after == 0) fail("a search ran");
+          if (t_search_us - t_divider_us < TRACK_WINDOWS_US) fail("search before 16 windows of tracking");
+          if (gate_closings == closings_before) fail("gate open when the search started");
+          wait_lock(25.0);
+          $display("  %s: lock again at %0.2f us", case_name, $realtime / 1000.0);
+        end else begin
+          if (search_after == 1) fail("no search");
+          if (!lock) fail("no lock within 30 us of the change");
+          $display("  %s: lock again at %0.2f us, %0.2f us after the divider took N = %0d, vint %0.3f V", case_name,
+                   t_search_us, t_search_us - t_divider_us, n_after, `LOOP.vint);
+        end
         wait_us(3.0);
-        if (!lock) fail("lock not held at the new N");
-        if (`LOOP.frequency_hz < n_after * 50e6 * 0.995 || `LOOP.frequency_hz > n_after * 50e6 * 1.005)
+
+        if (increase) begin
+          $display("  %s: overshoot %0.2f%% over the divider cycles, ring peak %0.2f MHz (%0.2f%%)", case_name,
+                   overshoot_pct, peak_hz / 1.0e6, 100.0 * (peak_hz / (n_after * F_REF_HZ) - 1.0));
+          if (overshoot_pct > 2.0) fail($sformatf("overshoot %0.2f%% over 2%%", overshoot_pct));
+          if (gate_closings != closings_before) fail("clk_en fell on an increase of one");
+        end else begin
+          $display("  %s: ring at most %0.2f%% above the divider's N x 50 MHz with the gate open, until %0s", case_name,
+                   excess_judged_pct, judged_until);
+          if (excess_judged_pct > 2.0) fail($sformatf("gate open with the ring %0.2f%% above target", excess_judged_pct));
+          if (gate_closings == closings_before) fail("clk_en never fell");
+        end
+        if (armed_trips > 0) fail($sformatf("the armed guard tripped %0d times", armed_trips));
+        if (guard_trips > 0) $display("  %s: the 30 ns guard tripped %0d times", case_name, guard_trips);
+        if (!lock || !clk_en || !`CTRL.guard_en) fail("lock, clk_en or guard_en low at the end");
+        if (`CTRL.ip_code != `CTRL.ip_table || `CTRL.ii_code != `CTRL.ii_table) fail("pump codes not those of the new N");
+        if (`LOOP.frequency_hz < n_after * F_REF_HZ * 0.995 || `LOOP.frequency_hz > n_after * F_REF_HZ * 1.005)
           fail($sformatf("ring at %0.2f MHz", `LOOP.frequency_hz / 1e6));
       end
 
@@ -353,6 +517,8 @@ module logic_tb;
 
     if (scenario != "cal_fail" && scenario != "never_lock" && cal_fail) fail("cal_fail set");
     if (!first_window) fail("no search window opened, so bias_fast was not judged");
+    if (excess_pct > -100.0)
+      $display("  %s: ring at most %0.2f%% above the divider's N x 50 MHz with the gate open", case_name, excess_pct);
     $display("  %s: band %0d, ip_code %0d, ii_code %0d, first lock at %0.2f us, vint %0.3f V", case_name,
              `CTRL.band, `CTRL.ip_code, `CTRL.ii_code, lock_first_us, `LOOP.vint);
     $display("case %s: %s", case_name, failures == 0 ? "pass" : "fail");

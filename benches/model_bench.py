@@ -19,7 +19,7 @@ import params  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model/catwalk_rnm.sv"
-CONTROL = [ROOT / "rtl/catwalk_ctrl.sv", ROOT / "rtl/catwalk_pump_table.sv"]
+CONTROL = [ROOT / "rtl/catwalk_ctrl.sv", ROOT / "rtl/catwalk_pump_table.sv", ROOT / "rtl/catwalk_clock_gate.sv"]
 LOCK_BENCH = ROOT / "benches/model_lock_tb.sv"
 LOOP_BENCH = ROOT / "benches/model_loop_tb.sv"
 NOISE = ROOT / "model/noise.py"

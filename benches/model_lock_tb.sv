@@ -5,7 +5,8 @@ module model_lock_tb;
   logic clk_ref = 0;
   logic rst_n = 1;
   logic [4:0] n_div;
-  logic clk_div, lock, ref_lost, cal_fail;
+  logic clk_div, clk_en, lock, ref_lost, cal_fail;
+  logic [4:0] divider_n;
 
   catwalk_rnm dut (.*);
 
@@ -46,11 +47,12 @@ module model_lock_tb;
     $display("band=%0d ip_code=%0d ii_code=%0d", dut.band, dut.ip_code, dut.ii_code);
   end
 
-  // A reset pulse before the first reference edge. It falls at 1 ns rather than starting low, so
-  // that every asynchronous reset sees an edge in both simulators.
+  // A reset pulse before the first reference edge. It falls at time zero rather than starting low,
+  // so that every asynchronous reset sees an edge in both simulators and the divider's N is set
+  // before the loop starts counting at 1 fs.
   initial begin
-    #1 rst_n = 0;
-    #4 rst_n = 1;
+    rst_n = 0;
+    #5 rst_n = 1;
   end
 
   // edge k at first_ns + k periods, shifted by the tones from modulation_ns on

@@ -6,7 +6,7 @@ LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export DESIGN_NAME = catwalk_ctrl
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(RTL_DIR)/catwalk_ctrl.sv $(RTL_DIR)/catwalk_pump_table.sv
+export VERILOG_FILES = $(RTL_DIR)/catwalk_ctrl.sv $(RTL_DIR)/catwalk_pump_table.sv $(RTL_DIR)/catwalk_clock_gate.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)constraint.sdc
 

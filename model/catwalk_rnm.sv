@@ -636,12 +636,15 @@ module catwalk_rnm_loop (
 endmodule
 
 
-// The loop model closed with the control logic, as the chip runs from reset.
+// The loop model closed with the control logic, as the chip runs from reset. The loop counts the
+// divider's N from catwalk_ctrl, and clk_en is the spine's gate enable before its retiming.
 module catwalk_rnm (
   input  logic       clk_ref,
   input  logic       rst_n,
   input  logic [4:0] n_div,
   output logic       clk_div,
+  output logic       clk_en,
+  output logic [4:0] divider_n,
   output logic       lock,
   output logic       ref_lost,
   output logic       cal_fail
@@ -655,12 +658,12 @@ module catwalk_rnm (
   logic bias_fast;
 
   catwalk_ctrl ctrl (
-    .clk_ref, .clk_div, .rst_n, .n_div, .band, .ip_code, .ii_code, .bias_fast, .guard, .slip,
-    .guard_en, .guard_clr, .preset, .pfd_en, .hold, .lock, .ref_lost, .cal_fail
+    .clk_ref, .clk_div, .rst_n, .n_div, .divider_n, .band, .ip_code, .ii_code, .bias_fast, .guard, .slip,
+    .guard_en, .guard_clr, .preset, .pfd_en, .hold, .clk_en, .lock, .ref_lost, .cal_fail
   );
 
   catwalk_rnm_loop loop (
-    .clk_ref, .pfd_en, .guard_en, .guard_clr, .preset, .hold, .band, .ip_code, .ii_code, .n_div,
+    .clk_ref, .pfd_en, .guard_en, .guard_clr, .preset, .hold, .band, .ip_code, .ii_code, .n_div(divider_n),
     .clk_div, .guard, .slip
   );
 

@@ -2,6 +2,8 @@
 // The reference domain waits for bias, searches the band with vint preset by counting the divided
 // clock over 64 reference cycles, reads the upper of the last two bands once more, then enables
 // the PFD and judges lock on the same windows.
+// clk_en opens the spine's clock gate while the loop tracks, and a new N other than N + 1 closes
+// it and reaches the divider only once the gate is shut.
 // The divided-clock domain keeps the window counter (Gray coded) and a watchdog that holds the
 // integral pump and stops the PFD when the reference goes missing, without help from the
 // reference domain, whose clock is gone at that point.
@@ -10,6 +12,7 @@ module catwalk_ctrl (
     input  logic       clk_div,
     input  logic       rst_n,
     input  logic [4:0] n_div,
+    output logic [4:0] divider_n,
     output logic [3:0] band,
     output logic [4:0] ip_code,
     output logic [4:0] ii_code,
@@ -21,6 +24,7 @@ module catwalk_ctrl (
     output logic       preset,
     output logic       pfd_en,
     output logic       hold,
+    output logic       clk_en,
     output logic       lock,
     output logic       ref_lost,
     output logic       cal_fail
@@ -43,6 +47,12 @@ module catwalk_ctrl (
   // The synchroniser and the edge compare add three or four divided cycles, so ref_lost rises
   // within 32 divided cycles of the first missing reference edge.
   localparam int WATCHDOG_CYCLES = 28;
+
+  // clk_en reaches the spine's gate through a flop on clk_div and then one on the ring clock. The
+  // band or N moves only after clk_en has been low this long. 160 ns covers two divided periods
+  // of a 250 MHz ring at N = 16 (128 ns) and the ring edges after them. The slowest ring that the
+  // loop can track, band 0 with vint at 0.4 V, runs at 330 MHz at ss.
+  localparam int GATE_CLOSE_CYCLES = 8;
 
   // Reset release, one synchroniser per domain
   logic [1:0] ref_reset_sync;
@@ -132,6 +142,7 @@ module catwalk_ctrl (
   logic [4:0] n_meta, n_sync, n_last;
   logic slip_event, guard_seen, lost_seen;
 
+  // N reads 16 until the synchroniser has filled, so the divider never counts zero
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) begin
       count_meta <= '0;
@@ -139,8 +150,8 @@ module catwalk_ctrl (
       slip_sync  <= '0;
       guard_sync <= '0;
       lost_sync  <= '0;
-      n_meta     <= '0;
-      n_sync     <= '0;
+      n_meta     <= 5'd16;
+      n_sync     <= 5'd16;
     end else begin
       count_meta <= div_gray;
       count_gray <= count_meta;
@@ -171,14 +182,17 @@ module catwalk_ctrl (
   logic window_done;
   logic window_restart, window_settle;
   logic window_slip;
+  logic window_opens, window_closes;
+  logic start_clock, count_clock;
+
+  assign window_opens  = !window_restart && tick == 7'(SETTLE_CYCLES);
+  assign window_closes = !window_restart && tick == 7'(SETTLE_CYCLES + WINDOW_CYCLES);
 
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) begin
-      tick         <= '0;
-      window_start <= '0;
-      window_count <= '0;
-      window_done  <= 1'b0;
-      window_slip  <= 1'b0;
+      tick        <= '0;
+      window_done <= 1'b0;
+      window_slip <= 1'b0;
     end else begin
       window_done <= 1'b0;
       if (window_restart) begin
@@ -186,19 +200,38 @@ module catwalk_ctrl (
         window_slip <= 1'b0;
       end else begin
         if (slip_event) window_slip <= 1'b1;
-        if (tick == 7'(SETTLE_CYCLES)) begin
-          window_start <= count_now;
-          window_slip  <= slip_event;
-        end
-        if (tick == 7'(SETTLE_CYCLES + WINDOW_CYCLES)) begin
-          window_count <= count_now - window_start;
-          window_done  <= 1'b1;
-          tick         <= 7'(SETTLE_CYCLES);
+        if (window_opens) window_slip <= slip_event;
+        if (window_closes) begin
+          window_done <= 1'b1;
+          tick        <= 7'(SETTLE_CYCLES);
         end else begin
           tick <= tick + 7'd1;
         end
       end
     end
+
+  // The two ends of a window load once in 72 cycles, so each gets a clock of its own. Every gate
+  // passes the clock in reset, because Verilator applies a reset that is low from time zero only
+  // at a clock edge.
+  catwalk_clock_gate start_gate (
+      .clk   (clk_ref),
+      .enable(window_opens || !ref_rst_n),
+      .gated (start_clock)
+  );
+
+  catwalk_clock_gate count_gate (
+      .clk   (clk_ref),
+      .enable(window_closes || !ref_rst_n),
+      .gated (count_clock)
+  );
+
+  always_ff @(posedge start_clock or negedge ref_rst_n)
+    if (!ref_rst_n) window_start <= '0;
+    else window_start <= count_now;
+
+  always_ff @(posedge count_clock or negedge ref_rst_n)
+    if (!ref_rst_n) window_count <= '0;
+    else window_count <= count_now - window_start;
 
   // Window judgements
   logic [9:0] offset;
@@ -263,11 +296,12 @@ module catwalk_ctrl (
     RECOVER,
     CLEAR,
     RESUME,
+    CLOSE,
     FAILED
   } state_t;
 
   state_t state;
-  logic [6:0] wait_cycles;
+  logic [5:0] wait_cycles;
   logic [2:0] good_windows;
   logic [1:0] bad_windows;
   logic [4:0] track_windows;
@@ -278,31 +312,47 @@ module catwalk_ctrl (
   logic upper_checked, upper_low_again;
   logic locked;
   logic hold_ref, pfd_ref;
+  logic close_fails;
+  logic retune_closed;
+  logic [4:0] divider_next;
+  logic [3:0] closed_cycles;
+
+  // Decisions that both the sequencer and the search registers act on
+  logic tracking, n_changed, retune, increase_of_one;
+  logic judged, fifth_due, second_read, search_passed;
+  logic search_restart, search_retry, close_search, search_start;
+  logic gate_shut, divider_update;
+
+  always_comb begin
+    tracking        = state == TRACK || state == RECOVER || state == CLEAR || state == RESUME;
+    gate_shut       = closed_cycles == 4'(GATE_CLOSE_CYCLES);
+    n_changed       = state != BIAS_WAIT && n_sync != n_last;
+    retune          = n_changed && tracking;
+    increase_of_one = n_sync == divider_next + 5'd1;
+    judged          = state == JUDGE && wait_cycles == 6'(JUDGE_CYCLES - 1) && !window_tainted && !lost_seen;
+    fifth_due       = bit_index == 2'd0 && !fifth_window && window_high && trial == 4'd1;
+    second_read     = accepted && lower_found && upper_found && !upper_checked;
+    search_passed   = accepted && !upper_low_again;
+    search_restart  = n_changed && !tracking && state != CLOSE;
+    search_retry    = !n_changed && state == DECIDE && !second_read && !search_passed && misses != 2'd1;
+    close_search    = !n_changed && state == CLOSE && gate_shut && !close_fails;
+    search_start    = search_restart || search_retry || close_search;
+
+    // An increase of one passes at once while the loop tracks, because the ring then rises toward
+    // the new target from below. Any other change waits until the gate is shut.
+    divider_update  = n_sync != divider_next && (gate_shut || (tracking && increase_of_one));
+  end
 
   // The bias filters are bypassed from reset to the end of the bias wait. The first window starts
   // counting ten cycles later, when the step from the opening switches is already on the gates.
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) bias_fast <= 1'b1;
-    else if (state == BIAS_WAIT && wait_cycles == 7'(BIAS_CYCLES - 1)) bias_fast <= 1'b0;
+    else if (state == BIAS_WAIT && wait_cycles == 6'(BIAS_CYCLES - 1)) bias_fast <= 1'b0;
 
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) begin
       state          <= BIAS_WAIT;
       wait_cycles    <= '0;
-      band           <= 4'd8;
-      trial          <= 4'd8;
-      bit_index      <= 2'd3;
-      lower_code     <= '0;
-      upper_code     <= '0;
-      lower_count    <= '0;
-      neighbour_count    <= '0;
-      upper_count    <= '0;
-      lower_found    <= 1'b0;
-      upper_found    <= 1'b0;
-      fifth_window   <= 1'b0;
-      upper_checked  <= 1'b0;
-      upper_low_again <= 1'b0;
-      window_tainted <= 1'b0;
       window_restart <= 1'b1;
       window_settle  <= 1'b1;
       good_windows   <= '0;
@@ -317,52 +367,56 @@ module catwalk_ctrl (
       pfd_ref        <= 1'b0;
       hold_ref       <= 1'b0;
       cal_fail       <= 1'b0;
+      close_fails    <= 1'b0;
       n_last         <= '0;
     end else begin
       window_restart <= 1'b0;
       n_last <= n_sync;
 
-      if (state != BIAS_WAIT && n_sync != n_last) begin
-        // a new N starts a fresh search
-        state         <= PROBE;
-        trial         <= 4'd8;
-        band          <= 4'd8;
-        bit_index     <= 2'd3;
-        lower_found   <= 1'b0;
-        upper_found   <= 1'b0;
-        fifth_window  <= 1'b0;
-        upper_checked <= 1'b0;
-        upper_low_again <= 1'b0;
-        window_tainted <= 1'b0;
+      if (retune) begin
+        // A new N while tracking. The armed guard would trip on the step's phase error, so lock and
+        // guard_en drop at once and the lock windows start again.
+        locked         <= 1'b0;
+        guard_en       <= 1'b0;
+        good_windows   <= '0;
+        bad_windows    <= '0;
+        track_windows  <= '0;
         window_restart <= 1'b1;
-        window_settle <= 1'b1;
-        misses        <= '0;
-        searches      <= '0;
-        locked        <= 1'b0;
-        guard_en      <= 1'b0;
-        guard_clr     <= 1'b1;
-        preset        <= 1'b1;
-        pfd_ref       <= 1'b0;
-        hold_ref      <= 1'b0;
-        cal_fail      <= 1'b0;
-        wait_cycles   <= '0;
+        window_settle  <= 1'b0;
+      end else if (search_restart) begin
+        // a new N during a search or after cal_fail starts a fresh search
+        state          <= PROBE;
+        window_restart <= 1'b1;
+        window_settle  <= 1'b1;
+        misses         <= '0;
+        searches       <= '0;
+        locked         <= 1'b0;
+        guard_en       <= 1'b0;
+        guard_clr      <= 1'b1;
+        preset         <= 1'b1;
+        pfd_ref        <= 1'b0;
+        hold_ref       <= 1'b0;
+        cal_fail       <= 1'b0;
+        wait_cycles    <= '0;
+      end else if (n_changed) begin
+        // the gate is closing for a search already, which now starts afresh
+        close_fails <= 1'b0;
+        misses      <= '0;
+        searches    <= '0;
       end else begin
         case (state)
           BIAS_WAIT: begin
-            wait_cycles <= wait_cycles + 7'd1;
-            if (wait_cycles == 7'(GUARD_CLEAR_CYCLES - 1)) guard_clr <= 1'b0;
-            if (wait_cycles == 7'(BIAS_CYCLES - 1)) begin
+            wait_cycles <= wait_cycles + 6'd1;
+            if (wait_cycles == 6'(GUARD_CLEAR_CYCLES - 1)) guard_clr <= 1'b0;
+            if (wait_cycles == 6'(BIAS_CYCLES - 1)) begin
               state          <= PROBE;
-              band           <= trial;
               window_restart <= 1'b1;
               window_settle  <= 1'b1;
-              window_tainted <= 1'b0;
             end
           end
 
           PROBE: begin
             if (!window_restart && tick == 7'(GUARD_CLEAR_CYCLES)) guard_clr <= 1'b0;
-            if (lost_seen) window_tainted <= 1'b1;
             if (window_done && !window_restart) begin
               state       <= JUDGE;
               wait_cycles <= '0;
@@ -371,47 +425,16 @@ module catwalk_ctrl (
 
           // wait long enough for an outage that ended near the window's close to show up
           JUDGE: begin
-            wait_cycles <= wait_cycles + 7'd1;
-            if (lost_seen) window_tainted <= 1'b1;
-            if (wait_cycles == 7'(JUDGE_CYCLES - 1)) begin
-              if (window_tainted || lost_seen) begin
+            wait_cycles <= wait_cycles + 6'd1;
+            if (wait_cycles == 6'(JUDGE_CYCLES - 1)) begin
+              if (!judged) begin
                 state <= OUTAGE;
-              end else if (upper_checked) begin
-                upper_low_again <= window_count + 10'd2 < upper_count;
-                state           <= DECIDE;
+              end else if (upper_checked || (bit_index == 2'd0 && !fifth_due) || fifth_window) begin
+                state <= DECIDE;
               end else begin
-                if (window_high) begin
-                  upper_found <= 1'b1;
-                  upper_code  <= trial;
-                  upper_count <= window_count;
-                end else begin
-                  lower_found <= 1'b1;
-                  lower_code  <= trial;
-                  lower_count <= window_count;
-                end
-
-                // keep the neighbour that stands in for the step at code 0 or 15
-                if (fifth_window) neighbour_count <= upper_count;
-                else if (!window_high && lower_found) neighbour_count <= lower_count;
-
-                if (bit_index == 2'd0 && !fifth_window && window_high && trial == 4'd1) begin
-                  // band 0 is never probed on the way down, so it gets a window of its own
-                  fifth_window   <= 1'b1;
-                  trial          <= 4'd0;
-                  band           <= 4'd0;
-                  state          <= PROBE;
-                  window_restart <= 1'b1;
-                  window_settle  <= 1'b1;
-                end else if (bit_index == 2'd0 || fifth_window) begin
-                  state <= DECIDE;
-                end else begin
-                  trial          <= next_trial;
-                  band           <= next_trial;
-                  bit_index      <= bit_index - 2'd1;
-                  state          <= PROBE;
-                  window_restart <= 1'b1;
-                  window_settle  <= 1'b1;
-                end
+                state          <= PROBE;
+                window_restart <= 1'b1;
+                window_settle  <= 1'b1;
               end
             end
           end
@@ -419,28 +442,17 @@ module catwalk_ctrl (
           OUTAGE: begin
             if (!lost_seen) begin
               state          <= PROBE;
-              window_tainted <= 1'b0;
               window_restart <= 1'b1;
               window_settle  <= 1'b1;
             end
           end
 
-          // An outage shorter than the watchdog leaves no trace but a high count, and it always
-          // lands on f + 1, since every later probe lies below it. So f + 1 is read once more
-          // before a bracket is accepted. Two honest readings differ by two counts at most.
-          DECIDE: if (accepted && lower_found && upper_found && !upper_checked) begin
-            upper_checked  <= 1'b1;
-            trial          <= upper_code;
-            band           <= upper_code;
-            state          <= PROBE;
-            window_tainted <= 1'b0;
-            window_restart <= 1'b1;
-            window_settle  <= 1'b1;
-          end else begin
-            band <= winner;
-            upper_checked   <= 1'b0;
-            upper_low_again <= 1'b0;
-            if (accepted && !upper_low_again) begin
+          DECIDE: begin
+            if (second_read) begin
+              state          <= PROBE;
+              window_restart <= 1'b1;
+              window_settle  <= 1'b1;
+            end else if (search_passed) begin
               state          <= TRACK;
               misses         <= '0;
               searches       <= searches + 2'd1;
@@ -457,13 +469,6 @@ module catwalk_ctrl (
             end else begin
               misses         <= misses + 2'd1;
               state          <= PROBE;
-              trial          <= 4'd8;
-              band           <= 4'd8;
-              bit_index      <= 2'd3;
-              lower_found    <= 1'b0;
-              upper_found    <= 1'b0;
-              fifth_window   <= 1'b0;
-              window_tainted <= 1'b0;
               window_restart <= 1'b1;
               window_settle  <= 1'b1;
             end
@@ -486,26 +491,8 @@ module catwalk_ctrl (
                   searches    <= '0;
                   bad_windows <= '0;
                 end else if (track_windows == 5'(TRACK_WINDOWS - 1)) begin
-                  if (searches == 2'(SEARCHES_WITHOUT_LOCK)) begin
-                    state    <= FAILED;
-                    cal_fail <= 1'b1;
-                    preset   <= 1'b1;
-                    pfd_ref  <= 1'b0;
-                  end else begin
-                    state          <= PROBE;
-                    preset         <= 1'b1;
-                    pfd_ref        <= 1'b0;
-                    trial          <= 4'd8;
-                    band           <= 4'd8;
-                    bit_index      <= 2'd3;
-                    lower_found    <= 1'b0;
-                    upper_found    <= 1'b0;
-                    fifth_window   <= 1'b0;
-                    window_tainted <= 1'b0;
-                    window_restart <= 1'b1;
-                    window_settle  <= 1'b1;
-                    guard_clr      <= 1'b1;
-                  end
+                  state       <= CLOSE;
+                  close_fails <= searches == 2'(SEARCHES_WITHOUT_LOCK);
                 end
               end else if (window_slip || (window_bad && bad_windows == 2'(LOST_WINDOWS - 1))) begin
                 locked        <= 1'b0;
@@ -529,8 +516,8 @@ module catwalk_ctrl (
           end
 
           CLEAR: begin
-            wait_cycles <= wait_cycles + 7'd1;
-            if (wait_cycles == 7'(GUARD_CLEAR_CYCLES - 1)) begin
+            wait_cycles <= wait_cycles + 6'd1;
+            if (wait_cycles == 6'(GUARD_CLEAR_CYCLES - 1)) begin
               guard_clr   <= 1'b0;
               state       <= RESUME;
             end
@@ -550,24 +537,182 @@ module catwalk_ctrl (
             end
           end
 
+          // The loop keeps tracking until the spine's gate is shut, and only then do the band and
+          // vint move for a search, or preset return with cal_fail.
+          CLOSE: begin
+            if (gate_shut) begin
+              preset  <= 1'b1;
+              pfd_ref <= 1'b0;
+              if (close_fails) begin
+                state    <= FAILED;
+                cal_fail <= 1'b1;
+              end else begin
+                state          <= PROBE;
+                window_restart <= 1'b1;
+                window_settle  <= 1'b1;
+                guard_clr      <= 1'b1;
+              end
+            end
+          end
+
           FAILED: ;
 
           default: state <= BIAS_WAIT;
         endcase
       end
+
+      // a new N that reaches the divider while tracking starts the lock windows again
+      if (divider_update && tracking) begin
+        good_windows   <= '0;
+        bad_windows    <= '0;
+        track_windows  <= '0;
+        window_restart <= 1'b1;
+        window_settle  <= 1'b0;
+      end
     end
 
-  // Pump codes
+  // Search registers
+  // They idle once a band is accepted, so their clock stops outside the search.
+  logic search_clock, searching;
+
+  assign searching = state == PROBE || state == JUDGE || state == OUTAGE || state == DECIDE;
+
+  catwalk_clock_gate search_gate (
+      .clk   (clk_ref),
+      .enable(search_start || searching || !ref_rst_n),
+      .gated (search_clock)
+  );
+
+  always_ff @(posedge search_clock or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      band            <= 4'd8;
+      trial           <= 4'd8;
+      bit_index       <= 2'd3;
+      lower_code      <= '0;
+      upper_code      <= '0;
+      lower_count     <= '0;
+      neighbour_count <= '0;
+      upper_count     <= '0;
+      lower_found     <= 1'b0;
+      upper_found     <= 1'b0;
+      fifth_window    <= 1'b0;
+      upper_checked   <= 1'b0;
+      upper_low_again <= 1'b0;
+      window_tainted  <= 1'b0;
+    end else if (search_start) begin
+      band            <= 4'd8;
+      trial           <= 4'd8;
+      bit_index       <= 2'd3;
+      lower_found     <= 1'b0;
+      upper_found     <= 1'b0;
+      fifth_window    <= 1'b0;
+      upper_checked   <= 1'b0;
+      upper_low_again <= 1'b0;
+      window_tainted  <= 1'b0;
+    end else begin
+      case (state)
+        PROBE: if (lost_seen) window_tainted <= 1'b1;
+
+        JUDGE: begin
+          if (lost_seen) window_tainted <= 1'b1;
+          if (judged && upper_checked) begin
+            upper_low_again <= window_count + 10'd2 < upper_count;
+          end else if (judged) begin
+            if (window_high) begin
+              upper_found <= 1'b1;
+              upper_code  <= trial;
+              upper_count <= window_count;
+            end else begin
+              lower_found <= 1'b1;
+              lower_code  <= trial;
+              lower_count <= window_count;
+            end
+
+            // keep the neighbour that stands in for the step at code 0 or 15
+            if (fifth_window) neighbour_count <= upper_count;
+            else if (!window_high && lower_found) neighbour_count <= lower_count;
+
+            if (fifth_due) begin
+              // band 0 is never probed on the way down, so it gets a window of its own
+              fifth_window <= 1'b1;
+              trial        <= 4'd0;
+              band         <= 4'd0;
+            end else if (bit_index != 2'd0 && !fifth_window) begin
+              trial     <= next_trial;
+              band      <= next_trial;
+              bit_index <= bit_index - 2'd1;
+            end
+          end
+        end
+
+        OUTAGE: if (!lost_seen) window_tainted <= 1'b0;
+
+        // An outage shorter than the watchdog leaves no trace but a high count, and it always
+        // lands on f + 1, since every later probe lies below it. So f + 1 is read once more
+        // before a bracket is accepted. Two honest readings differ by two counts at most.
+        DECIDE: begin
+          upper_checked   <= second_read;
+          upper_low_again <= 1'b0;
+          if (second_read) begin
+            trial          <= upper_code;
+            band           <= upper_code;
+            window_tainted <= 1'b0;
+          end else begin
+            band <= winner;
+          end
+        end
+
+        default: ;
+      endcase
+    end
+
+  // Spine clock gate and the divider's N
+  // clk_en falls in the same cycle as a retune that closes the gate, and the divider's N follows
+  // only once clk_en has been low for GATE_CLOSE_CYCLES.
+  always_ff @(posedge clk_ref or negedge ref_rst_n)
+    if (!ref_rst_n) retune_closed <= 1'b0;
+    else if (retune && !increase_of_one) retune_closed <= 1'b1;
+    else if (!tracking || locked) retune_closed <= 1'b0;
+
+  always_ff @(posedge clk_ref or negedge ref_rst_n)
+    if (!ref_rst_n) clk_en <= 1'b0;
+    else clk_en <= tracking && !retune_closed && !(retune && !increase_of_one);
+
+  always_ff @(posedge clk_ref or negedge ref_rst_n)
+    if (!ref_rst_n) closed_cycles <= 4'(GATE_CLOSE_CYCLES);
+    else if (clk_en) closed_cycles <= '0;
+    else if (!gate_shut) closed_cycles <= closed_cycles + 4'd1;
+
+  always_ff @(posedge clk_ref or negedge ref_rst_n)
+    if (!ref_rst_n) divider_next <= 5'd16;
+    else if (divider_update) divider_next <= n_sync;
+
+  // In lock the divider reloads next to the rising reference edge, so its N changes on the
+  // falling edge, half a period away from the reload. rst_n itself resets it, so the divider
+  // counts 16 from the moment reset is asserted. Its input stays 16 for two cycles after the
+  // release, so the release needs no synchroniser here.
+  always_ff @(negedge clk_ref or negedge rst_n)
+    if (!rst_n) divider_n <= 5'd16;
+    else divider_n <= divider_next;
+
+  // Pump codes, for the N that the divider counts
   logic [4:0] ip_table, ii_table;
+  logic code_clock;
 
   catwalk_pump_table pump_table (
-      .n_div  (n_sync),
+      .n_div  (divider_next),
       .band   (band),
       .ip_code(ip_table),
       .ii_code(ii_table)
   );
 
-  always_ff @(posedge clk_ref or negedge ref_rst_n)
+  catwalk_clock_gate code_gate (
+      .clk   (clk_ref),
+      .enable(ip_table != ip_code || ii_table != ii_code || !ref_rst_n),
+      .gated (code_clock)
+  );
+
+  always_ff @(posedge code_clock or negedge ref_rst_n)
     if (!ref_rst_n) begin
       ip_code <= 5'd1;
       ii_code <= 5'd1;

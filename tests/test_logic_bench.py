@@ -92,3 +92,30 @@ def test_bias_wait_missing_or_doubled_fails():
         logic.bias_wait_us("  localparam int SETTLE_CYCLES = 8;\n")
     with pytest.raises(logic.BenchError):
         logic.bias_wait_us("  localparam int BIAS_CYCLES = 50;\n  localparam int BIAS_CYCLES = 60;\n")
+
+
+def test_bottom_frequency_below_ground_reach(typical):
+    # band 6 at N = 16: 412.8 MHz with vint at ground, and the pump pulses pull it lower still
+    at_ground = params.ring_frequency(typical, params.isum(typical, 6, 0.0))[0]
+    assert at_ground == pytest.approx(412.85e6, rel=1e-3)
+    assert logic.bottom_frequency(typical, 16, 6) == pytest.approx(364.0e6, rel=2e-3)
+    assert logic.bottom_frequency(typical, 16, 6) < at_ground < logic.vmid_frequency(typical, 6)
+
+
+def test_retune_search_known_answers(typical):
+    slow = params.load(logic.SETS["slow"])
+    # 750 MHz lies inside the usable vint range of bands 5 and 6
+    assert logic.retune_search(typical, 16, 15) == 0
+    assert logic.retune_search(typical, 15, 16) == 0
+    # band 6 reaches 500 MHz only with vint at 0.16 V, outside 0.4 to 1.3 V, but still holds it
+    assert logic.retune_search(typical, 16, 10) == 2
+    # on the slow set bands 0 and 1 hold at most 713 and 787 MHz, short of 800 MHz
+    assert logic.retune_search(slow, 10, 16) == 1
+
+
+def test_retune_cases_listed():
+    listed = {case[0]: case for case in logic.cases() if case[0].startswith("retune_")}
+    assert set(listed) == {"retune_16_to_15", "retune_11_to_10", "retune_16_to_10", "retune_15_to_16",
+                           "retune_10_to_11", "retune_10_to_16", "retune_13_to_16"}
+    assert listed["retune_10_to_16"][1] == "slow" and listed["retune_10_to_16"][2]["search_after"] == 1
+    assert all(case[2]["scenario"] == "retune" for case in listed.values())
