@@ -7,7 +7,7 @@ module catwalk_clock_gate (
 );
 
 `ifdef SYNTHESIS
-  sky130_fd_sc_hd__dlclkp_1 cell (
+  sky130_fd_sc_hd__dlclkp_1 kit_gate (
       .CLK (clk),
       .GATE(enable),
       .GCLK(gated)
