@@ -121,7 +121,26 @@ def violations(folder):
 
 # Power
 # power.tcl writes one report_power for each rate, under a 'rate NAME' line and a 'design STAGE'
-# line that names the database it read (6_final routed, 4_cts placed with its clock tree).
+# line that names the database it read (6_final routed, 4_cts placed with its clock tree). In
+# lock (rate reference) it first gives each clock gate the edges that it passes in a 64-cycle
+# window, one 'gate NAME R registers, E edges a window' line each. A lock figure without them
+# would take every gated clock as running, and the search rate has every gate open.
+
+def gates_in_lock(block):
+    """{gate: (registers, edges a window)} from the 'gate' lines of one rate's block."""
+    gates = {}
+    for line in block.splitlines():
+        if not line.startswith("gate "):
+            continue
+        found = re.fullmatch(r"gate (\w+) (\d+) registers, (\d+) edges a window\s*", line)
+        if not found:
+            raise ReportError(f"unreadable line '{line}'")
+        name, registers, edges = found.group(1), int(found.group(2)), int(found.group(3))
+        if name in gates or registers == 0:
+            raise ReportError(f"gate {name} listed twice or with no register")
+        gates[name] = (registers, edges)
+    return gates
+
 
 def power_w(text, rate, design=None):
     blocks = re.split(r"^rate (\w+)\s*$", text, flags=re.M)
@@ -134,6 +153,11 @@ def power_w(text, rate, design=None):
         raise ReportError(f"rate {rate} without one 'design' line")
     if design is not None and stage[0] != design:
         raise ReportError(f"rate {rate} was reported on {stage[0]}, not {design}")
+    gates = gates_in_lock(block)
+    if rate == "reference" and not gates:
+        raise ReportError("rate reference without the clock gates' activity in lock")
+    if rate != "reference" and gates:
+        raise ReportError(f"rate {rate} holds clock gates' activity in lock")
     total = re.findall(r"^Total\s+(" + NUMBER + r")\s+(" + NUMBER + r")\s+(" + NUMBER + r")\s+("
                        + NUMBER + r")\s+\S+%\s*$", block, re.M)
     if len(total) != 1:

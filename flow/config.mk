@@ -24,4 +24,8 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.45
 
+# Small clock buffers: CTS's own choice, clkbuf_16 throughout, took a third of the power in lock
+# at 50 MHz, where the tree needs no such drive (logic notes)
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+
 export OR_SEED = 1

@@ -38,6 +38,7 @@ module catwalk_ctrl (
   localparam int WINDOW_CYCLES = 64;
   localparam int TARGET = 64;
   localparam int JUDGE_CYCLES = 3;
+  localparam int SYNC_CYCLES = 2;
   localparam int LOCK_WINDOWS = 4;
   localparam int LOST_WINDOWS = 2;
   localparam int TRACK_WINDOWS = 16;
@@ -145,16 +146,12 @@ module catwalk_ctrl (
   // N reads 16 until the synchroniser has filled, so the divider never counts zero
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) begin
-      count_meta <= '0;
-      count_gray <= '0;
       slip_sync  <= '0;
       guard_sync <= '0;
       lost_sync  <= '0;
       n_meta     <= 5'd16;
       n_sync     <= 5'd16;
     end else begin
-      count_meta <= div_gray;
-      count_gray <= count_meta;
       slip_sync  <= {slip_sync[1:0], slip_toggle};
       guard_sync <= {guard_sync[0], guard};
       lost_sync  <= {lost_sync[0], ref_lost_div};
@@ -196,7 +193,7 @@ module catwalk_ctrl (
     end else begin
       window_done <= 1'b0;
       if (window_restart) begin
-        tick        <= window_settle ? 7'd0 : 7'(SETTLE_CYCLES);
+        tick        <= window_settle ? 7'd0 : 7'(SETTLE_CYCLES - SYNC_CYCLES);
         window_slip <= 1'b0;
       end else begin
         if (slip_event) window_slip <= 1'b1;
@@ -210,9 +207,29 @@ module catwalk_ctrl (
       end
     end
 
-  // The two ends of a window load once in 72 cycles, so each gets a clock of its own. Every gate
-  // passes the clock in reset, because Verilator applies a reset that is low from time zero only
-  // at a clock edge.
+  // The count's synchroniser runs only in the two cycles before either end of a window reads it,
+  // which is why a restart without settling leaves those two cycles before the window opens.
+  // Every gate passes the clock in reset, because Verilator applies a reset that is low from time
+  // zero only at a clock edge.
+  logic sync_clock;
+
+  catwalk_clock_gate sync_gate (
+      .clk   (clk_ref),
+      .enable((tick >= 7'(SETTLE_CYCLES - SYNC_CYCLES) && tick < 7'(SETTLE_CYCLES))
+              || tick >= 7'(SETTLE_CYCLES + WINDOW_CYCLES - SYNC_CYCLES) || !ref_rst_n),
+      .gated (sync_clock)
+  );
+
+  always_ff @(posedge sync_clock or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      count_meta <= '0;
+      count_gray <= '0;
+    end else begin
+      count_meta <= div_gray;
+      count_gray <= count_meta;
+    end
+
+  // The two ends of a window load once in 64 or 72 cycles, so each gets a clock of its own
   catwalk_clock_gate start_gate (
       .clk   (clk_ref),
       .enable(window_opens || !ref_rst_n),
@@ -349,7 +366,20 @@ module catwalk_ctrl (
     if (!ref_rst_n) bias_fast <= 1'b1;
     else if (state == BIAS_WAIT && wait_cycles == 6'(BIAS_CYCLES - 1)) bias_fast <= 1'b0;
 
-  always_ff @(posedge clk_ref or negedge ref_rst_n)
+  // In lock the sequencer's registers change only on a window's close, a new N, a guard trip or
+  // an outage, so their clock stops in between.
+  logic sequence_clock, sequence_busy;
+
+  assign sequence_busy = state != TRACK || n_changed || guard_seen || lost_seen || window_done || window_restart
+                         || divider_update;
+
+  catwalk_clock_gate sequence_gate (
+      .clk   (clk_ref),
+      .enable(sequence_busy || !ref_rst_n),
+      .gated (sequence_clock)
+  );
+
+  always_ff @(posedge sequence_clock or negedge ref_rst_n)
     if (!ref_rst_n) begin
       state          <= BIAS_WAIT;
       wait_cycles    <= '0;

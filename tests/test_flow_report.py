@@ -165,6 +165,45 @@ def test_power_rate_missing_fails(run_folder):
         flow_report.logic_power_mw(run_folder, "search")
 
 
+def test_gates_in_lock_known_answer(run_folder):
+    text = (run_folder / flow_report.POWER_REPORT).read_text()
+    block = text.split("rate search")[0]
+    assert flow_report.gates_in_lock(block) == {"search_gate": (54, 0), "sequence_gate": (39, 1)}
+    assert flow_report.gates_in_lock(text.split("rate search")[1]) == {}
+
+
+def test_lock_figure_without_gates_fails(run_folder):
+    report = run_folder / flow_report.POWER_REPORT
+    text = report.read_text()
+    report.write_text("".join(line for line in text.splitlines(True) if not line.startswith("gate ")))
+    assert flow_report.logic_power_mw(run_folder, "search") == pytest.approx(1.600006)
+    with pytest.raises(flow_report.ReportError):
+        flow_report.logic_power_mw(run_folder, "reference")
+
+
+def test_gates_under_the_search_rate_fail(run_folder):
+    report = run_folder / flow_report.POWER_REPORT
+    report.write_text(report.read_text().replace("rate search\ndesign 6_final\n",
+                                                 "rate search\ndesign 6_final\ngate code_gate 8 registers, 0 edges a window\n"))
+    with pytest.raises(flow_report.ReportError):
+        flow_report.logic_power_mw(run_folder, "search")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("0 edges a window", "x edges a window"),
+    ("gate search_gate 54 registers", "gate search_gate 0 registers"),
+    ("gate sequence_gate", "gate search_gate"),
+    ("54 registers, 0 edges a window", "54 registers"),
+])
+def test_garbled_gate_line_fails(run_folder, old, new):
+    report = run_folder / flow_report.POWER_REPORT
+    text = report.read_text()
+    assert old in text
+    report.write_text(text.replace(old, new, 1))
+    with pytest.raises(flow_report.ReportError):
+        flow_report.logic_power_mw(run_folder, "reference")
+
+
 # Missing files
 
 @pytest.mark.parametrize("name", [flow_report.FINISH_REPORT, flow_report.ROUTE_LOG, flow_report.DRC_REPORT,
