@@ -76,10 +76,11 @@ TOP_PORTS = {
     "guard_clr": ("in", "clears the guard latch (catwalk_ctrl)"),
     "preset": ("in", "integral node held at vmid, PFD off (catwalk_ctrl)"),
     "hold": ("in", "integral pump in hold (catwalk_ctrl)"),
+    "clk_en": ("in", "opens the spine's clock gate, retimed by a flop on div and one on the ring clock (catwalk_ctrl)"),
     "band": ("in", "ring band (catwalk_ctrl)"),
     "ip": ("in", "proportional pump current, 2 µA a step (catwalk_ctrl)"),
     "ii": ("in", "integral pump current, 2 µA a step (catwalk_ctrl)"),
-    "n": ("in", "division ratio N, 10 to 16"),
+    "n": ("in", "division ratio N, 10 to 16 (catwalk_ctrl's divider_n)"),
     "guard": ("out", "the guard has tripped"),
     "slip": ("out", "pulses on every pump pulse longer than about 5 ns"),
     "div": ("out", "divided clock to catwalk_ctrl"),
@@ -90,8 +91,8 @@ CONTROL_PORTS = {
     "clk_ref": "reference, 50 MHz",
     "clk_div": "divided ring clock, up to 200 MHz while searching",
     "rst_n": "asynchronous reset, active low",
-    "n_div": "N, 10 to 16; a change while locked retunes, one during a search starts it again",
-    "divider_n": "the N that the divider counts: N + 1 at once, any other change once the spine's gate is shut",
+    "n_div": "N, 10 to 16; a change while tracking retunes, a change during the search restarts it",
+    "divider_n": "N that the divider counts; a retune other than N + 1 passes it on once the gate is closed",
     "band": "ring band from the search",
     "ip_code": "proportional pump code from the register block",
     "ii_code": "integral pump code from the register block",
@@ -103,7 +104,7 @@ CONTROL_PORTS = {
     "preset": "integral node at vmid, PFD off",
     "pfd_en": "PFD and both pumps enabled",
     "hold": "integral pump in hold",
-    "clk_en": "opens the spine's clock gate while the loop tracks; low in reset, search, cal_fail and a retune other than N + 1",
+    "clk_en": "opens the spine's clock gate; low in reset, search, cal_fail and a retune other than N + 1 until lock",
     "lock": "locked (four windows within one count of 64, no slip)",
     "ref_lost": "no reference edge for 32 divided cycles",
     "cal_fail": "two searches in a row failed, or three searches gave no lock",
@@ -400,24 +401,44 @@ The analog top level (catwalk_top) takes its codes and enables from the controll
 
 After reset the controller waits for the bias, then searches the band with the integral node
 preset to vmid. It counts the divided clock over 64 reference cycles at each trial band, most
-significant bit first, and keeps the band whose count lies closer to 64. It then enables the PFD and
-declares lock after four windows in a row within one count of 64 and free of slip.
+significant bit first, and keeps the band whose count lies closer to 64. It then enables the PFD,
+opens the spine's clock gate, and declares lock after four windows in a row within one count of 64
+and free of slip.
 
-| Mode | Entered when | preset | pfd_en | hold | guard_en | lock | Integral node |
-|---|---|---|---|---|---|---|---|
-| reset | rst_n low, then 50 reference cycles (1 µs) for the bias | 1 | 0 | 0 | 0 | 0 | held at vmid |
-| band search | bias ready, or a change of n_div; 8 settling and 64 counting cycles a window | 1 | 0 | 0 | 0 | 0 | held at vmid |
-| acquisition | the search accepts a band | 0 | 1 | 0 | 0 | 0 | pumped, 30 ns guard |
-| lock | four good windows in a row | 0 | 1 | 0 | 1 | 1 | pumped, 5 ns guard |
-| holdover | the guard trips, or the reference is lost | 0 | 0 | 1 | 0 | 0 | held on C_I, hold switch open, OTA on the sources' node |
-| loss of reference | no reference edge for 32 divided cycles (ref_lost) | 0 | 0 | 1 | 0 | 0 | held on C_I; the fabric stays clocked |
+| Mode | Entered when | preset | pfd_en | hold | guard_en | clk_en | lock | Integral node |
+|---|---|---|---|---|---|---|---|---|
+| reset | rst_n low, then 50 reference cycles (1 µs) for the bias | 1 | 0 | 0 | 0 | 0 | 0 | held at vmid |
+| band search | bias ready, a change of n_div during a search, or no lock within 16 windows; 8 settling and 64 counting cycles a window | 1 | 0 | 0 | 0 | 0 | 0 | held at vmid |
+| acquisition | the search accepts a band | 0 | 1 | 0 | 0 | 1 | 0 | pumped, 30 ns guard |
+| lock | four good windows in a row | 0 | 1 | 0 | 1 | 1 | 1 | pumped, 5 ns guard |
+| retune to N + 1 | n_div rises by one while tracking or locked | 0 | 1 | 0 | 0 | 1 | 0 | pumped, 30 ns guard |
+| retune to any other N | any other change of n_div while tracking or locked, until lock | 0 | 1 | 0 | 0 | 0 | 0 | pumped, 30 ns guard |
+| holdover | the guard trips, or the reference is lost | 0 | 0 | 1 | 0 | 1 | 0 | held on C_I, hold switch open, OTA on the sources' node |
+| loss of reference | no reference edge for 32 divided cycles (ref_lost) | 0 | 0 | 1 | 0 | 1 | 0 | held on C_I; the fabric stays clocked |
+| cal_fail | two searches in a row rejected, or a third search without lock | 1 | 0 | 0 | 0 | 0 | 0 | held at vmid |
+
+The fabric never sees a clock more than 2% above its target. The spine's input passes through a kit
+clock gate (sky130_fd_sc_hd__dlclkp) whose latch is clocked by the ring's own output, and clk_en
+reaches its GATE pin through a flop on the divided clock and a flop on the ring clock, so that GATE
+changes just after a ring edge and no runt reaches the spine. The gate is closed while the search
+steps through bands that reach 1.1 to 1.5 GHz, and in cal_fail, where the ring's frequency is
+unknown. Holdover, a guard trip and a lost lock keep it open, since the held band and vint keep the
+ring within the drift budget of its target.
+
+A change of n_div while the loop tracks is a retune. An increase of one reaches the divider at once
+and the gate stays open: the ring rises from below toward the new target, and the loop's overshoot
+stays under 2%. Any other change closes the gate first, and the divider takes the new N
+(divider_n) only once the closed gate has passed the retiming, since the ring is above the new
+target from that moment. The loop then tracks from the band and vint it holds and the gate opens
+again at lock. Every retune drops lock and guard_en, so the 5 ns guard is armed again only at the
+next lock.
 
 Lock is lost after a window with a slip pulse or two windows that miss 64 by three counts or more,
 and tracking then goes on from the band and vint the loop holds. If lock has not come within 16
-windows the band is searched again. When the reference returns, or after a guard trip while the
-reference kept running, the controller clears the guard and resumes tracking from the held band and
-voltage. A search whose bracket is rejected twice in a row, or a third search without lock, sets
-cal_fail and leaves the loop in preset with the fabric clocked.
+windows the band is searched again with the gate closed. When the reference returns, or after a
+guard trip while the reference kept running, the controller clears the guard and resumes tracking
+from the held band and voltage. A search whose bracket is rejected twice in a row, or a third search
+without lock, sets cal_fail and leaves the loop in preset with the gate closed.
 
 ## Registers
 
