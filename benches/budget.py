@@ -41,10 +41,10 @@ OFFSETS_HZ = (1e5, 1e6, 1e7)
 
 # architecture's allocation at 800 MHz, tt (mW), by the rows printed below
 ALLOCATION = {"bias": 0.2, "band DAC and converters": 0.9, "ring": 4.5, "d2c": 0.6, "pumps": 0.5, "PFD": 0.2,
-              "divider": 0.8, "spine with its tap loads": 6.5, "logic": 0.3}
+              "divider": 0.8, "spine, gate and tap loads": 6.5, "logic": 0.3}
 ROWS = {"bias": ["bias"], "band DAC and converters": ["band_dac", "vtoi_prop", "vtoi_int"], "ring": ["ring"],
         "d2c": ["d2c"], "pumps": ["cp_prop", "cp_int"], "PFD": ["pfd"], "divider": ["divider"],
-        "spine with its tap loads": ["spine"]}
+        "spine, gate and tap loads": ["spine", "gate"]}
 
 
 class BudgetError(RuntimeError):
@@ -108,18 +108,42 @@ def opened_chain(nets, chain_ports, chain_body, top_body):
     return opened
 
 
+def kit_block(words):
+    """Block of a kit standard cell placed in the top level, from its instance name x<block>_<part>."""
+    name = words[0].lower()
+    if "_" not in name[1:] or name.startswith("x_"):
+        raise BudgetError(f"the kit cell {words[0]} is named for no block (x<block>_<part>)")
+    if "vdd" not in nodes(words):
+        raise BudgetError(f"the kit cell {words[0]} takes no vdd")
+    return name[1:].split("_", 1)[0]
+
+
 def metered_top(top_text, chain_text):
     """catwalk_top_metered: catwalk_top with the chain opened and each block on its own supply
-    meter (vmeter_BLOCK, a 0 V source from vdd), so that i(v.XTOP.vmeter_BLOCK) is its supply current."""
+    meter (vmeter_BLOCK, a 0 V source from vdd), so that i(v.XTOP.vmeter_BLOCK) is its supply current.
+    Kit standard cells are booked to the block that their instance name gives (xgate_latch to gate),
+    with every vdd pin (VPWR and VPB) on that block's meter."""
     ports, body = subcircuit(top_text, "catwalk_top")
     chain_ports, chain_body = subcircuit(chain_text, "catwalk_chain")
-    lines, meters = [], []
+    lines, meters, kit_meters = [], [], []
     for line in body:
         words = line.split()
         if not words or words[0].startswith("*") or not words[0].lower().startswith("x"):
             if words and not words[0].startswith("*") and not words[0].lower().startswith(("v", ".")):
                 raise BudgetError(f"catwalk_top holds a line that the meters do not cover: {line}")
             lines.append(line)
+            continue
+        if words[-1].lower().startswith("sky130_fd_sc_hd__"):
+            block = kit_block(words)
+            if block not in kit_meters:
+                if block in meters:
+                    raise BudgetError(f"the kit cells of {block} share their name with a block of the top")
+                kit_meters.append(block)
+                meters.append(block)
+                lines.append(f"vmeter_{block} vdd vdd_{block} 0")
+            count = len(nodes(words))
+            words[1:1 + count] = [f"vdd_{block}" if node.lower() == "vdd" else node for node in words[1:1 + count]]
+            lines.append(" ".join(words))
             continue
         if words[-1].lower() == "catwalk_chain":
             inner = opened_chain(words[1:-1], chain_ports, chain_body, body)
@@ -131,6 +155,8 @@ def metered_top(top_text, chain_text):
                 if parts[1].lower() != "vdd":
                     raise BudgetError(f"{parts[0]} does not take vdd as its first port")
                 block = parts[-1].lower()
+                if block in kit_meters:
+                    raise BudgetError(f"the block {block} shares its name with kit cells of the top")
                 meters.append(block)
                 parts[1] = f"vdd_{block}"
                 lines.append(f"vmeter_{block} vdd vdd_{block} 0")

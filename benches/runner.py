@@ -51,9 +51,9 @@ def kit_cell(name):
     return found
 
 
-def with_kit_cells(cells):
-    """Add the kit standard cells that a netlist uses and does not define."""
-    used = {"sky130_fd_sc_hd__clkbuf_4", *(name.lower() for name in re.findall(r"(?i)\bsky130_fd_sc_hd__\w+", cells))}
+def with_kit_cells(cells, beside=""):
+    """Add the kit standard cells that a netlist, or a file included beside it, uses and does not define."""
+    used = {"sky130_fd_sc_hd__clkbuf_4", *(name.lower() for name in re.findall(r"(?i)\bsky130_fd_sc_hd__\w+", cells + beside))}
     for name in sorted(used - set(subcircuits(cells))):
         cells += "\n" + kit_cell(name)
     return cells
@@ -195,7 +195,7 @@ class PipedNgspice:
 class Bench:
     def __init__(self, folder, header, cells, vdd, n_div, step=STEP, clock_ratio=1, initial=""):
         self.folder, self.vdd, self.n_div = folder, vdd, n_div
-        self.header, self.cells = header, with_kit_cells(cells)
+        self.header, self.cells = header, with_kit_cells(cells, (ROOT / "top/catwalk_top.spice").read_text())
         self.step, self.clock_ratio, self.initial = step, clock_ratio, initial
 
     def deck(self, name, body, vectors, control):
@@ -347,11 +347,12 @@ class Bench:
             "* the guard latch has no power-up state, so the controller clears it in reset",
             *buffered("clear", "guard_clr", f"pwl(0 {self.vdd} 5n {self.vdd} 5.1n 0)"),
             "vpreset preset 0 0",
+            "vclk_en clk_en 0 {vdd}",
             *(f"vband{index} band{index} 0 {self.level(band, index)}" for index in range(4)),
             *(f"vip{index} ip{index} 0 {self.level(codes['ip'], index)}" for index in range(5)),
             *(f"vii{index} ii{index} 0 {self.level(codes['ii'], index)}" for index in range(5)),
             *(f"vn{index} n{index} 0 {self.level(self.n_div, index)}" for index in range(5)),
-            "xtop vdd 0 reference bias_en bias_fast pfd_en guard_en guard_clr preset hold band3 band2 band1 band0 "
+            "xtop vdd 0 reference bias_en bias_fast pfd_en guard_en guard_clr preset hold clk_en band3 band2 band1 band0 "
             "ip4 ip3 ip2 ip1 ip0 ii4 ii3 ii2 ii1 ii0 n4 n3 n2 n1 n0 guard slip div tap0 tap1 tap2 tap3 catwalk_top",
             *(f"ctap{index} tap{index} 0 150f" for index in range(4)),
             f".param vint_start={vint:.4f}",

@@ -9,7 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import budget  # noqa: E402
 
-BLOCKS = ["bias", "band_dac", "vtoi_prop", "vtoi_int", "ring", "d2c", "pfd", "cp_prop", "cp_int", "divider", "spine"]
+BLOCKS = ["bias", "band_dac", "vtoi_prop", "vtoi_int", "ring", "d2c", "pfd", "cp_prop", "cp_int", "divider", "gate", "spine"]
 
 
 def test_every_block_of_the_top_gets_its_own_meter():
@@ -17,7 +17,12 @@ def test_every_block_of_the_top_gets_its_own_meter():
     assert meters == BLOCKS
     for block in BLOCKS:
         assert f"\nvmeter_{block} vdd vdd_{block} 0\n" in text
-        assert f"\nx{block} vdd_{block} vss " in text
+        if block != "gate":
+            assert f"\nx{block} vdd_{block} vss " in text
+    assert text.count("vmeter_gate ") == 1
+    assert "\nxgate_latch clk enable_ring vss vss vdd_gate vdd_gate gclk sky130_fd_sc_hd__dlclkp_4\n" in text
+    for flop in ("xgate_sync div clk_en", "xgate_retime clk enable_div"):
+        assert f"\n{flop} vss vss vdd_gate vdd_gate " in text
     assert "\nvsense isum isum_ring 0\n" in text
     assert "catwalk_chain" not in text
     assert text.startswith(".subckt catwalk_top_metered vdd vss ref bias_en") and "tap3\n" in text.splitlines()[0] + "\n"
@@ -49,6 +54,25 @@ def test_a_top_the_meters_do_not_cover_fails():
     resistor = ".subckt catwalk_top vdd vss a\nxchain vdd vss a catwalk_chain\nrleak vdd a 1k\n.ends catwalk_top\n"
     with pytest.raises(budget.BudgetError, match="rleak"):
         budget.metered_top(resistor, CHAIN)
+
+
+def test_kit_cells_are_metered_by_the_block_their_name_gives():
+    top = (".subckt catwalk_top vdd vss a b\nxchain vdd vss a catwalk_chain\n"
+           "xkeep_one a b vss vss vdd vdd q sky130_fd_sc_hd__dfxtp_1\nxkeep_two q vss vss vdd vdd b sky130_fd_sc_hd__inv_1\n"
+           ".ends catwalk_top\n")
+    text, meters = budget.metered_top(top, CHAIN)
+    assert meters == ["one", "keep"]
+    assert "\nxkeep_one a b vss vss vdd_keep vdd_keep q sky130_fd_sc_hd__dfxtp_1\n" in text
+    assert "\nxkeep_two q vss vss vdd_keep vdd_keep b sky130_fd_sc_hd__inv_1\n" in text
+    unnamed = top.replace("xkeep_two", "xkeep")
+    with pytest.raises(budget.BudgetError, match="xkeep"):
+        budget.metered_top(unnamed, CHAIN)
+    unpowered = top.replace("vss vss vdd vdd b", "vss vss vss vss b")
+    with pytest.raises(budget.BudgetError, match="no vdd"):
+        budget.metered_top(unpowered, CHAIN)
+    clash = top.replace("xkeep_one", "xone_flop").replace("xkeep_two", "xone_inv")
+    with pytest.raises(budget.BudgetError, match="one"):
+        budget.metered_top(clash, CHAIN)
 
 
 def parameters(at_vmid_mhz):
