@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Spine bench: the chain's ring and d2c drive the four-tap spine, with 150 fF on every tap."""
+"""Spine bench: the chain's ring and d2c drive the four-tap spine through the clock gate, with 150 fF on every tap."""
 
 import pathlib
 import sys
@@ -24,7 +24,9 @@ def spine_deck(vdd, bands, vmid):
             "* divider clock input, estimate",
             f"cdivider{target} in{target} 0 10f",
             f"vspine{target} supply{target} 0 {{vdd}}",
-            f"xspine{target} supply{target} 0 in{target} tap0_{target} tap1_{target} tap2_{target} tap3_{target} spine",
+            "* gate held open through its retiming flop",
+            tuning.clock_gate(f"gate{target}", f"in{target}", f"supply{target}", f"gclk{target}", f"supply{target}"),
+            f"xspine{target} supply{target} 0 gclk{target} tap0_{target} tap1_{target} tap2_{target} tap3_{target} spine",
             *(f"cload{tap}_{target} tap{tap}_{target} 0 150f" for tap in range(4)),
         ]
     return "\n".join(lines)
@@ -42,7 +44,7 @@ def main():
         raise SystemExit(f"{environment.bench}: {error}")
     bands = {target: band for (target, _), band in zip(TARGETS, picks)}
 
-    vectors = [f"v({node}{target})" for target in bands for node in ("in", "tap3_")] + [f"i(vspine{target})" for target in bands]
+    vectors = [f"v({node}{target})" for target in bands for node in ("in", "gclk", "tap3_")] + [f"i(vspine{target})" for target in bands]
     control = ["save " + " ".join(vectors), f"tran 10p {RUN:.3g} 0 10p", "wrdata spine.txt " + " ".join(vectors)]
     environment.simulate("spine", spine_deck(vdd, bands, vmid), "\n".join(control))
     table = measure.distinct_times(measure.read_table(environment.folder / "spine.txt", ["time"] + vectors))
@@ -51,7 +53,7 @@ def main():
     figures = {}
     try:
         for target, band in bands.items():
-            far, near = table[f"v(tap3_{target})"], table[f"v(in{target})"]
+            far, near, gated = table[f"v(tap3_{target})"], table[f"v(in{target})"], table[f"v(gclk{target})"]
             rises = measure.crossings(time, near, vdd / 2, "rise")
             rises = rises[(rises >= SETTLED) & (rises <= RUN)]
             if len(rises) < 2:
@@ -59,18 +61,20 @@ def main():
             figures[target] = (band, measure.frequency(time, far, vdd / 2, SETTLED, RUN),
                                100 * measure.duty_cycle(time, far, vdd / 2, SETTLED, RUN),
                                100 * measure.duty_cycle(time, near, vdd / 2, SETTLED, RUN),
+                               100 * measure.duty_cycle(time, gated, vdd / 2, SETTLED, RUN),
                                1e3 * measure.average_power(time, table[f"i(vspine{target})"], vdd, rises[0], rises[-1]))
     except MeasureError as error:
         raise SystemExit(f"spine: {error}")
 
     print(f"vmid_v = {vmid:.4f}")
-    for target, (band, hertz, duty, duty_in, power) in figures.items():
+    for target, (band, hertz, duty, duty_in, duty_gate, power) in figures.items():
         print(f"band_{target} = {band}")
         print(f"f_{target}_mhz = {hertz / 1e6:.2f}")
         print(f"duty_{target}_pct = {duty:.3f}")
         print(f"duty_in_{target}_pct = {duty_in:.3f}")
+        print(f"duty_gate_{target}_pct = {duty_gate:.3f}")
         print(f"power_{target}_mw = {power:.4f}")
-    print(f"power_mw = {figures['800'][4]:.4f}")
+    print(f"power_mw = {figures['800'][5]:.4f}")
 
     # every value printed as duty_pct is judged, so both bands are held to the row
     for target in bands:

@@ -94,6 +94,14 @@ def chain(name, vint_node, band_nodes, clk_node, integral_pump=False):
     return "\n".join(lines)
 
 
+def clock_gate(name, clock, enable, output, supply="vdd"):
+    """catwalk_top's ring-domain flop and clock gate, with enable on the flop's D. Nodes
+    <name>_enable (GATE) and output (GCLK)."""
+    return "\n".join([
+        f"x{name}_retime {clock} {enable} 0 0 {supply} {supply} {name}_enable sky130_fd_sc_hd__dfxtp_1",
+        f"x{name}_latch {clock} {name}_enable 0 0 {supply} {supply} {output} sky130_fd_sc_hd__dlclkp_4"])
+
+
 def point_frequency(table, vdd, run, slow_as_zero=False):
     """Clock frequency in Hz over the settled part of one tuning run.
 
