@@ -19,9 +19,10 @@ PHASES = 20
 SPACING = 4
 TAIL = 10
 FIRST_CHANGE = 24e-9
-# the period for the schedule is measured over RING_CYCLES rising edges after RING_FROM
-RING_FROM = 8e-9
-RING_CYCLES = 8
+# The period for the schedule is measured over RING_CYCLES rising edges after RING_FROM. The ring
+# still drifts by a few parts in 10^4 after 10 ns, which adds up over the run's 170 periods.
+RING_FROM = 16e-9
+RING_CYCLES = 16
 EDGE = 100e-12
 TAPS = 4
 # a measured phase step may exceed the planned 1/PHASES of a period by this much before the bench refuses
@@ -173,6 +174,13 @@ def figures(table, vdd):
                            f"{PHASES} of each planned")
     phases = {edge: change_phases(found, ring) for edge, found in changes.items()}
 
+    # GATE's delay after the ring edge that moved it; the latch needs it settled before the next edge
+    moves = numpy.concatenate([measure.crossings(time, table["v(gate_enable)"], vdd / 2, edge) for edge in ("rise", "fall")])
+    moves = moves[moves >= start]
+    if len(moves) != 2 * PHASES:
+        raise MeasureError(f"GATE changed {len(moves)} times for {2 * PHASES} changes of clk_en")
+    gate_phases = change_phases(moves, ring)
+
     window = time >= start
     counts, shortest, shortest_low = [], [], []
     for tap in range(TAPS):
@@ -186,7 +194,8 @@ def figures(table, vdd):
         counts.append(len(widths))
         shortest.append(100 * float(numpy.min(widths)) / period)
         shortest_low.append(100 * float(numpy.min(low_widths)) / period if len(low_widths) else math.inf)
-    return {"period": period, "phases": phases, "counts": counts, "shortest": shortest, "shortest_low": shortest_low}
+    return {"period": period, "phases": phases, "gate_phases": gate_phases, "counts": counts, "shortest": shortest,
+            "shortest_low": shortest_low}
 
 
 def main():
@@ -219,6 +228,8 @@ def main():
         print(f"phase_{edge}_min_pct = {100 * float(numpy.min(phases)):.2f}")
         print(f"phase_{edge}_max_pct = {100 * float(numpy.max(phases)):.2f}")
         print(f"phase_{edge}_gap_pct = {100 * gaps[edge]:.2f}")
+    print(f"gate_delay_min_pct = {100 * float(numpy.min(found['gate_phases'])):.2f}")
+    print(f"gate_delay_max_pct = {100 * float(numpy.max(found['gate_phases'])):.2f}")
     for tap in range(TAPS):
         print(f"count_tap{tap} = {found['counts'][tap]}")
         print(f"pulse_min_tap{tap}_pct = {found['shortest'][tap]:.2f}")

@@ -4,7 +4,10 @@
 import pathlib
 import sys
 
+import numpy
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import gate  # noqa: E402
 import measure  # noqa: E402
 import tuning  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -54,6 +57,7 @@ def main():
     try:
         for target, band in bands.items():
             far, near, gated = table[f"v(tap3_{target})"], table[f"v(in{target})"], table[f"v(gclk{target})"]
+            late = time >= SETTLED
             rises = measure.crossings(time, near, vdd / 2, "rise")
             rises = rises[(rises >= SETTLED) & (rises <= RUN)]
             if len(rises) < 2:
@@ -62,17 +66,21 @@ def main():
                                100 * measure.duty_cycle(time, far, vdd / 2, SETTLED, RUN),
                                100 * measure.duty_cycle(time, near, vdd / 2, SETTLED, RUN),
                                100 * measure.duty_cycle(time, gated, vdd / 2, SETTLED, RUN),
-                               1e3 * measure.average_power(time, table[f"i(vspine{target})"], vdd, rises[0], rises[-1]))
+                               1e3 * measure.average_power(time, table[f"i(vspine{target})"], vdd, rises[0], rises[-1]),
+                               *(1e12 * float(numpy.mean(gate.transition_times(time[late], near[late], 0.1 * vdd, 0.9 * vdd, edge)))
+                                 for edge in ("rise", "fall")))
     except MeasureError as error:
         raise SystemExit(f"spine: {error}")
 
     print(f"vmid_v = {vmid:.4f}")
-    for target, (band, hertz, duty, duty_in, duty_gate, power) in figures.items():
+    for target, (band, hertz, duty, duty_in, duty_gate, power, rise, fall) in figures.items():
         print(f"band_{target} = {band}")
         print(f"f_{target}_mhz = {hertz / 1e6:.2f}")
         print(f"duty_{target}_pct = {duty:.3f}")
         print(f"duty_in_{target}_pct = {duty_in:.3f}")
         print(f"duty_gate_{target}_pct = {duty_gate:.3f}")
+        print(f"rise_in_{target}_ps = {rise:.1f}")
+        print(f"fall_in_{target}_ps = {fall:.1f}")
         print(f"power_{target}_mw = {power:.4f}")
     print(f"power_mw = {figures['800'][5]:.4f}")
 

@@ -136,7 +136,13 @@ def run(runt_tap=None, missing_tap=None, enable_delay=0.0):
         at = gate.FIRST_CHANGE + periods * PERIOD + enable_delay
         step = numpy.clip((time - at) / 20e-12, 0, 1)
         enable = enable + (VDD * step if level else -VDD * step)
-    table = {"time": time, "v(clk)": ring, "v(enable)": enable}
+    # GATE follows 0.3 ns after the ring edge that samples clk_en
+    gate_enable = numpy.zeros_like(time)
+    for periods, level in gate.schedule():
+        at = (numpy.floor((gate.FIRST_CHANGE + periods * PERIOD + enable_delay) / PERIOD) + 1) * PERIOD + 0.3e-9
+        step = numpy.clip((time - at) / 20e-12, 0, 1)
+        gate_enable = gate_enable + (VDD * step if level else -VDD * step)
+    table = {"time": time, "v(clk)": ring, "v(enable)": enable, "v(gate_enable)": gate_enable}
     openings = [gate.FIRST_CHANGE + periods * PERIOD for periods, level in gate.schedule()]
     pulses = [index for index in range(cycles)
               if any(start + 2 * PERIOD < (index + 1) * PERIOD <= stop + 2 * PERIOD
@@ -157,6 +163,7 @@ def test_figures_of_a_clean_run():
     rises = sorted(found["phases"]["rise"])
     assert gate.largest_gap(rises) == pytest.approx(1 / gate.PHASES, abs=0.01)
     assert min(rises) >= 0 and max(rises) < 1
+    assert found["gate_phases"] == pytest.approx([0.3e-9 / PERIOD] * 2 * gate.PHASES, abs=0.01)
 
 
 def test_figures_find_a_runt_and_a_missing_pulse():
@@ -172,6 +179,13 @@ def test_figures_refuse_a_run_without_every_change():
     table = run()
     table["v(enable)"] = numpy.zeros_like(table["time"])
     with pytest.raises(MeasureError, match="changed"):
+        gate.figures(table, VDD)
+
+
+def test_figures_refuse_a_gate_that_does_not_follow_clk_en():
+    table = run()
+    table["v(gate_enable)"] = numpy.full_like(table["time"], VDD)
+    with pytest.raises(MeasureError, match="GATE"):
         gate.figures(table, VDD)
 
 
