@@ -32,6 +32,12 @@ LOCK_HOLD = 2e-6
 N_VALUES = range(10, 17)
 START_SHIFTS = (5e-9, 10e-9, 15e-9)
 
+# Retune to N + 1: the loop alone, locked at N, takes N + 1 mid divider cycle after a few
+# reference cycles and runs on until it has locked again
+RETUNE_N = range(10, 16)
+RETUNE_DELAY = 3 * PERIOD + PERIOD / 2
+RETUNE_LENGTH = 4e-6
+
 # Peaking and bandwidth are measured on the model itself. Once the loop has locked, the reference
 # edges are moved by a sum of small tones on a 100 kHz grid, and the divider's edges are compared
 # with them tone by tone over a 10 us window that holds a whole number of cycles of every tone.
@@ -160,6 +166,37 @@ def linear_figures(parameters, n_div, band, ip_code, ii_code):
 
 # the phase-step run that the loop bench compares with the transistor loop
 
+def placement(parameters, n_div, f_free_hz, early_s):
+    """(first reference edge, enable) in s from the model's time zero, with the first reference
+    edge early_s ahead of a divider edge. The ring counts from time zero, so divider edge k (from 1)
+    comes N k / f after it plus the divider delay. We enable the PFD 2 ns ahead of the reference,
+    as the transistor run does."""
+    divider_period = n_div / f_free_hz
+    edges_before = math.ceil((100e-9 + early_s) / divider_period)
+    first = edges_before * divider_period + parameters["divider_delay_s"] - early_s
+    return first, first - 2e-9
+
+
+def placed_run(parameters_path, folder, name, n_div, band, vint, ip_code, ii_code, f_free_hz, early_s, length_s,
+               extra=()):
+    """Run catwalk_rnm_loop in Icarus from placement(), with the ring scaled to f_free_hz at band
+    and vint and the further plusargs in extra; returns the phase record as run() does, the first
+    reference edge and the enable time."""
+    parameters = params.load(parameters_path)
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    natural = params.ring_frequency(parameters, params.isum(parameters, band, vint))[0]
+    scale = f_free_hz / natural
+    file = folder / f"{name}_params.txt"
+    params.write_simulator_file(parameters, file)
+    runner = build(folder, "model_loop_tb", [MODEL, LOOP_BENCH], "icarus")
+    first, enable = placement(parameters, n_div, f_free_hz, early_s)
+    arguments = [f"+params={file}", f"+band={band}", f"+ip_code={ip_code}", f"+ii_code={ii_code}", f"+n_div={n_div}",
+                 f"+ring_scale={scale:.15g}", f"+vint_start={vint:.9f}", f"+first_ns={first * 1e9:.6f}",
+                 f"+enable_ns={enable * 1e9:.6f}", f"+stop_ns={(enable + length_s) * 1e9:.6f}", *extra]
+    return run(runner, folder, name, arguments), first, enable
+
+
 def step_response(parameters_path, folder, n_div, band, vint, ip_code, ii_code, f_free_hz, early_s, length_s):
     """Phase-error record of catwalk_rnm_loop after a phase step, with static controls.
 
@@ -175,31 +212,142 @@ def step_response(parameters_path, folder, n_div, band, vint, ip_code, ii_code, 
     Returns (times, errors): numpy arrays of each reference edge's time after enable and its
     phase error (divider edge less reference edge) in s, the same sign as the transistor record.
     """
-    parameters = params.load(parameters_path)
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    natural = params.ring_frequency(parameters, params.isum(parameters, band, vint))[0]
-    scale = f_free_hz / natural
-    file = folder / "step_params.txt"
-    params.write_simulator_file(parameters, file)
-    runner = build(folder, "model_loop_tb", [MODEL, LOOP_BENCH], "icarus")
-
-    # The ring counts from time zero, so divider edge k (from 1) comes N k / f after it plus the
-    # divider delay. We enable the PFD 2 ns ahead of the reference, as the transistor run does.
-    divider_period = n_div / f_free_hz
-    edges_before = math.ceil((100e-9 + early_s) / divider_period)
-    divider_edge = edges_before * divider_period + parameters["divider_delay_s"]
-    first = divider_edge - early_s
-    enable = first - 2e-9
-    arguments = [f"+params={file}", f"+band={band}", f"+ip_code={ip_code}", f"+ii_code={ii_code}", f"+n_div={n_div}",
-                 f"+ring_scale={scale:.15g}", f"+vint_start={vint:.9f}", f"+first_ns={first * 1e9:.6f}",
-                 f"+enable_ns={enable * 1e9:.6f}", f"+stop_ns={(enable + length_s) * 1e9:.6f}"]
-    times, errors, _ = run(runner, folder, "step", arguments)
+    (times, errors, _), first, enable = placed_run(parameters_path, folder, "step", n_div, band, vint, ip_code, ii_code,
+                                                   f_free_hz, early_s, length_s)
     after = times >= first - 1e-12
     return times[after] - enable, errors[after]
 
 
+def retune_response(parameters_path, folder, name, n_div, band, vint, codes, retune, f_free_hz, early_s, length_s):
+    """Reference and divider edges of catwalk_rnm_loop around a change of N, started as
+    step_response starts.
+
+    codes: (ip_code, ii_code) before the change.
+    retune: (delay, n_after, ip_after, ii_after), where delay is the time of the change after the
+        first reference edge in s, and the codes are those that follow the new N.
+
+    Returns (references, dividers, retune_at): numpy arrays of every reference edge and every
+    divider rising edge from the first reference edge on, and the time of the change, all in s
+    after enable.
+    """
+    delay, n_after, ip_after, ii_after = retune
+    log = pathlib.Path(folder) / f"{name}_divider.txt"
+    log.unlink(missing_ok=True)
+    first, _ = placement(params.load(parameters_path), n_div, f_free_hz, early_s)
+    extra = [f"+retune_ns={(first + delay) * 1e9:.6f}", f"+n_after={n_after}", f"+ip_after={ip_after}",
+             f"+ii_after={ii_after}", f"+divider_log={log}"]
+    _, first, enable = placed_run(parameters_path, folder, name, n_div, band, vint, codes[0], codes[1], f_free_hz,
+                                  early_s, length_s, extra)
+    if not log.is_file():
+        raise ModelError(f"the model wrote no divider edges in {name}")
+    try:
+        dividers = numpy.array([float(word) for word in log.read_text().split()]) * 1e-9
+    except ValueError as error:
+        raise ModelError(f"garbled divider edge in {log}: {error}") from None
+    references = numpy.arange(first, enable + length_s, PERIOD)
+    dividers = dividers[dividers >= first - PERIOD / 2]
+    return references - enable, dividers - enable, first + delay - enable
+
+
+# figures of a retune to N + 1
+
+def retune_overshoot(dividers, taken_at, n_after, reference_hz=REFERENCE_HZ):
+    """Overshoot after the divider takes n_after, in percent: the ring frequency averaged over
+    each divider cycle that starts at or after taken_at (n_after ring cycles from divider edge to
+    divider edge), its largest value over the target n_after x reference_hz, less 1. Negative
+    where the ring never passes the target.
+
+    Returns (overshoot in percent, the divider edge that starts the worst cycle)."""
+    dividers = numpy.asarray(dividers, float)
+    if dividers.ndim != 1 or not numpy.all(numpy.isfinite(dividers)):
+        raise ModelError("divider edges must be a list of finite times")
+    if numpy.any(numpy.diff(dividers) <= 0):
+        raise ModelError("divider edges must rise in time")
+    if not (isinstance(n_after, int) and 10 <= n_after <= 17):
+        raise ModelError(f"N = {n_after} is no divider setting")
+    starts = dividers[:-1] >= taken_at - 1e-12
+    if numpy.count_nonzero(starts) < 2:
+        raise ModelError("fewer than two whole divider cycles after the divider took the new N")
+    periods = numpy.diff(dividers)[starts]
+    average_hz = n_after / periods
+    worst = int(numpy.argmax(average_hz))
+    return float(average_hz[worst] / (n_after * reference_hz) - 1) * 100, float(dividers[:-1][starts][worst])
+
+
+def paired_errors(references, dividers):
+    """Divider edge less reference edge, edge by edge, from the first reference edge on: the first
+    reference edge pairs with the divider edge nearest it and each later one with the next divider
+    edge, so that an error beyond half a period still pairs with its own edge."""
+    references, dividers = numpy.asarray(references, float), numpy.asarray(dividers, float)
+    if references.ndim != 1 or dividers.ndim != 1 or len(references) < 2 or len(dividers) < 2:
+        raise ModelError("too few edges to pair")
+    if not (numpy.all(numpy.isfinite(references)) and numpy.all(numpy.isfinite(dividers))):
+        raise ModelError("an edge time is not finite")
+    first = int(numpy.argmin(numpy.abs(dividers - references[0])))
+    if abs(dividers[first] - references[0]) > 0.5 * (references[1] - references[0]):
+        raise ModelError("no divider edge within half a period of the first reference edge")
+    common = min(len(references), len(dividers) - first)
+    return references[:common], dividers[first:first + common] - references[:common]
+
+
 # the bench
+
+def reported_codes(log, n_div):
+    codes = dict(word.split("=") for word in log.split() if word.split("=")[0] in ("band", "ip_code", "ii_code") and word.count("=") == 1)
+    if len(codes) != 3:
+        raise ModelError(f"the run at N = {n_div} did not report its band and codes")
+    return codes
+
+
+def retune(folder, n_div, band, table):
+    """catwalk_rnm_loop locked at N on band with the register block's codes, then N + 1 with the
+    codes that follow it, guard unarmed as on a retune; returns (overshoot in percent, its time
+    after the change, largest phase error)."""
+    parameters = params.load(folder / "model_params.json")
+    vint = params.vint_for(parameters, band, n_div * REFERENCE_HZ)
+    if vint is None:
+        raise ModelError(f"band {band} does not reach {n_div * REFERENCE_HZ / 1e6:.0f} MHz in the model")
+    references, dividers, retune_at = retune_response(
+        folder / "model_params.json", folder / "model", f"retune_n{n_div}_band{band}", n_div, band, vint,
+        table[n_div, band], (RETUNE_DELAY, n_div + 1, *table[n_div + 1, band]), n_div * REFERENCE_HZ, 0.0,
+        RETUNE_DELAY + 2e-9 + RETUNE_LENGTH)
+    _, errors = paired_errors(references, dividers)
+    if len(errors) < 10 or numpy.max(numpy.abs(errors[-10:])) > LOCK_BAND:
+        raise ModelError(f"N = {n_div} to {n_div + 1} on band {band}: no lock within {RETUNE_LENGTH * 1e6:.0f} us "
+                         f"(last errors up to {numpy.max(numpy.abs(errors[-10:])) * 1e12:.0f} ps)")
+    taken_at = dividers[dividers > retune_at][0]
+    overshoot, worst = retune_overshoot(dividers, taken_at, n_div + 1)
+    return overshoot, worst - retune_at, float(numpy.max(numpy.abs(errors)))
+
+
+def retune_lines(folder, bands):
+    """Overshoot of a retune to N + 1 for each N of RETUNE_N, worst over the bands that the search
+    picked at N."""
+    import pump_codes
+    try:
+        table = pump_codes.table(workdir=folder)
+    except (OSError, ValueError, subprocess.CalledProcessError) as error:
+        raise ModelError(f"the register block gave no pump codes ({error})") from None
+    lines = [f"* retune to N + 1: catwalk_rnm_loop locked at N x 50 MHz on each band that the search picked, "
+             f"PFD on and guard unarmed, N + 1 and its codes {RETUNE_DELAY * 1e9:.0f} ns after a reference edge; "
+             f"overshoot of the ring averaged over each divider cycle, over (N + 1) x 50 MHz"]
+    worst = None
+    for n_div in RETUNE_N:
+        if n_div not in bands:
+            raise ModelError(f"no band was picked at N = {n_div}")
+        each = []
+        for band in bands[n_div]:
+            overshoot, after, peak = retune(folder, n_div, band, table)
+            each.append(overshoot)
+            lines.append(f"* N = {n_div} to {n_div + 1}, band {band}, ip_code {table[n_div, band][0]} to "
+                         f"{table[n_div + 1, band][0]}, ii_code {table[n_div, band][1]} to {table[n_div + 1, band][1]}: "
+                         f"{overshoot:.3f}% at {after * 1e6:.2f} us, phase error up to {peak * 1e9:.2f} ns")
+        lines.append(f"retune_overshoot_n{n_div}_pct = {max(each):.3f}")
+        worst = max(each) if worst is None else max(worst, max(each))
+    lines.append(f"retune_overshoot_pct = {worst:.3f}")
+    return lines
+
+
 
 def jitter_line(parameters, folder, header, netlist, vdd, codes, lines):
     """Random jitter at 800 MHz from noise.py, with the band and codes that catwalk_ctrl chose at N = 16."""
@@ -269,7 +417,7 @@ def main():
     (folder / "tones.txt").write_text("".join(f"{hertz:.9e} {amplitude:.9e} {phase:.9e}\n" for hertz, amplitude, phase in tones))
     try:
         runner = build(folder / "model", "model_lock_tb", [MODEL, *CONTROL, LOCK_BENCH])
-        results = {}
+        results, bands = {}, {}
         stop = MODULATION + SETTLING + WINDOW
         for n_div in N_VALUES:
             times, errors, log = run(runner, folder / "model", f"lock_n{n_div}", [
@@ -283,15 +431,17 @@ def main():
 
             # The search can read a count one apart with another phase of the ring at reset, so
             # the lock time is also taken with the reference started later in its period.
+            # The codes are reported just before each run ends.
+            codes = [reported_codes(log, n_div)]
             for shift in START_SHIFTS:
                 start = FIRST_EDGE + shift
-                times, errors, _ = run(runner, folder / "model", f"lock_n{n_div}_shift{shift * 1e9:.0f}", [
+                times, errors, shifted = run(runner, folder / "model", f"lock_n{n_div}_shift{shift * 1e9:.0f}", [
                     f"+params={folder / 'model_params.txt'}", f"+n_div={n_div}", f"+stop_ns={MODULATION * 1e9:.3f}",
-                    f"+first_ns={start * 1e9:.3f}"])
+                    f"+first_ns={start * 1e9:.3f}", f"+modulation_ns={(MODULATION - PERIOD) * 1e9:.3f}"])
                 locked.append(lock_time(times, errors, MODULATION - PERIOD, start))
-            codes = dict(word.split("=") for word in log.split() if word.split("=")[0] in ("band", "ip_code", "ii_code") and word.count("=") == 1)
-            if len(codes) != 3:
-                raise ModelError(f"the run at N = {n_div} did not report its band and codes")
+                codes.append(reported_codes(shifted, n_div))
+            bands[n_div] = sorted({int(each["band"]) for each in codes})
+            codes = codes[0]
             results[n_div] = (None if None in locked else max(locked), peaking, bandwidth, codes, locked)
     except (ModelError, params.ParameterError) as error:
         raise SystemExit(f"model: {error}")
@@ -318,6 +468,12 @@ def main():
             lines.append(f"lock_time_us = {MODULATION * 1e6:.3f}")
         else:
             lines.append(f"lock_time_us = {locked * 1e6:.3f}")
+
+    try:
+        lines += retune_lines(folder, bands)
+    except (ModelError, params.ParameterError) as error:
+        print("\n".join(lines))
+        raise SystemExit(f"model: retune to N + 1: {error}")
 
     # The jitter row stands at tt alone, and its noise figures cost about three minutes, so the
     # estimate runs at tt only.

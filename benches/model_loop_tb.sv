@@ -21,6 +21,8 @@ module model_loop_tb;
   real stop_ns = 2000.0;
   real scale = 1.0;
   real preset_ns = 0.0;
+  real retune_ns = 0.0;
+  int divider_log = 0;
 
   initial begin
     if (!$value$plusargs("band=%d", value)) $fatal(1, "model_loop_tb: +band= missing");
@@ -37,6 +39,25 @@ module model_loop_tb;
     void'($value$plusargs("ring_scale=%f", scale));
     dut.ring_scale = scale;
   end
+
+  // n_div and the pump codes changed together at retune_ns, as the register block follows N
+  initial begin
+    string path;
+    #0;
+    if ($value$plusargs("divider_log=%s", path)) divider_log = $fopen(path, "w");
+    if ($value$plusargs("retune_ns=%f", retune_ns)) begin
+      int n_after, ip_after, ii_after;
+      if (!$value$plusargs("n_after=%d", n_after)) $fatal(1, "model_loop_tb: +n_after= missing");
+      if (!$value$plusargs("ip_after=%d", ip_after)) $fatal(1, "model_loop_tb: +ip_after= missing");
+      if (!$value$plusargs("ii_after=%d", ii_after)) $fatal(1, "model_loop_tb: +ii_after= missing");
+      #(retune_ns);
+      n_div = n_after[4:0];
+      ip_code = ip_after[4:0];
+      ii_code = ii_after[4:0];
+    end
+  end
+
+  always @(posedge clk_div) if (divider_log != 0) $fwrite(divider_log, "%.6f\n", $realtime);
 
   // preset from preset_ns on, which steps vint to vmid
   initial begin

@@ -65,6 +65,7 @@ module catwalk_rnm_loop (
   real vp_offset;
   real proportional_excess, integral_lowpass, integral_slope;
   real ring_cycles;
+  int  count_n;
   real last_s;
   real scale_in_use;
   logic [3:0] band_now;
@@ -389,10 +390,10 @@ module catwalk_rnm_loop (
     linearise();
   endtask
 
-  // time until the ring completes n_div cycles, by Newton steps on the closed-form phase
+  // time until the ring completes count_n cycles, by Newton steps on the closed-form phase
   function automatic real count_time();
     real target, dt;
-    target = real'(n_div) - ring_cycles;
+    target = real'(count_n) - ring_cycles;
     if (target <= 0.0) return now_s();
     dt = target / frequency_hz;
     for (int step = 0; step < 8; step++) begin
@@ -518,9 +519,12 @@ module catwalk_rnm_loop (
     if (due_now(count_at)) begin
       // Delays round to 1 fs, so the count can fire a hair early. The small negative remainder is
       // kept, so that the rounding never adds up over many periods.
-      ring_cycles -= real'(n_div);
+      ring_cycles -= real'(count_n);
+
+      // The divider reads n only at its reload, so a change counts from the next cycle on.
+      count_n = n_div;
       divider_rise_at = now_s() + divider_delay_s;
-      divider_fall_at = now_s() + divider_delay_s + 0.5 * real'(n_div) / frequency_hz;
+      divider_fall_at = now_s() + divider_delay_s + 0.5 * real'(count_n) / frequency_hz;
     end
     if (due_now(divider_rise_at)) begin
       divider_rise_at = NEVER;
@@ -576,6 +580,7 @@ module catwalk_rnm_loop (
     integral_lowpass = vtoi_int_gm_a_per_v[band] * (vint - vmid_v);
     integral_slope = 0.0;
     ring_cycles = 0.0;
+    count_n = n_div;
     last_s = now_s();
     reference_at = 0.0;
     divider_at = 0.0;
