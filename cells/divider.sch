@@ -49,6 +49,7 @@ C {devices/lab_pin.sym} 1100 -610 0 0 {name=l28 sig_type=std_logic lab=pclk}
 C {devices/lab_pin.sym} 1100 -550 0 0 {name=l29 sig_type=std_logic lab=vss}
 T {wire estimate, counter clock} 1120 -590 0 0 0.2 0.2 {}
 T {reload value, static} -100 -460 0 0 0.3 0.3 {}
+T {n is read only while terminal is high (load gates and mc), so a new n counts from the reload that ends the cycle in progress.} -100 -320 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 0 -400 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -40 -400 0 0 {name=l30 sig_type=std_logic lab=n[1]}
 C {devices/lab_pin.sym} 40 -400 0 1 {name=l31 sig_type=std_logic lab=n1_n}

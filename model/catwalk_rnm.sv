@@ -31,6 +31,11 @@ module catwalk_rnm_loop (
   localparam real CURVE_STEP_S = 0.25e-9;
   localparam real CURVE_QUIET_V = 0.02;
 
+  // The divider reads n at the end of its terminal state. A change up to about half a ring cycle
+  // after an output edge still sets the cycle that began at that edge, so the model takes n_div
+  // RELOAD_CYCLES after each of its edges.
+  localparam real RELOAD_CYCLES = 0.5;
+
   // measured block figures, from +params=FILE
   real vdd_v, vref_v, vmid_v;
   real band_dac_a [BANDS];
@@ -76,7 +81,7 @@ module catwalk_rnm_loop (
   event replan;
 
   // pending internal events, in seconds
-  real count_at, divider_rise_at, divider_fall_at, reset_at;
+  real count_at, reload_at, divider_rise_at, divider_fall_at, reset_at;
   real up_slip_at, up_armed_at, up_guard_at;
   real dn_slip_at, dn_armed_at, dn_guard_at;
   real slip_fall_at;
@@ -493,6 +498,7 @@ module catwalk_rnm_loop (
   function automatic real next_due();
     real due;
     due = count_at;
+    if (reload_at < due) due = reload_at;
     if (divider_rise_at < due) due = divider_rise_at;
     if (divider_fall_at < due) due = divider_fall_at;
     if (reset_at < due) due = reset_at;
@@ -520,11 +526,13 @@ module catwalk_rnm_loop (
       // Delays round to 1 fs, so the count can fire a hair early. The small negative remainder is
       // kept, so that the rounding never adds up over many periods.
       ring_cycles -= real'(count_n);
-
-      // The divider reads n only at its reload, so a change counts from the next cycle on.
-      count_n = n_div;
       divider_rise_at = now_s() + divider_delay_s;
       divider_fall_at = now_s() + divider_delay_s + 0.5 * real'(count_n) / frequency_hz;
+      reload_at = divider_rise_at + RELOAD_CYCLES / frequency_hz;
+    end
+    if (due_now(reload_at)) begin
+      reload_at = NEVER;
+      count_n = n_div;
     end
     if (due_now(divider_rise_at)) begin
       divider_rise_at = NEVER;
@@ -581,6 +589,7 @@ module catwalk_rnm_loop (
     integral_slope = 0.0;
     ring_cycles = 0.0;
     count_n = n_div;
+    reload_at = NEVER;
     last_s = now_s();
     reference_at = 0.0;
     divider_at = 0.0;

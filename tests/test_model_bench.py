@@ -431,25 +431,28 @@ def test_jitter_parts_refuse_clashing_or_bad_values(result):
 
 
 @needs_icarus
-@pytest.mark.parametrize("before_count", [0.5, 0.02])
-def test_new_n_counts_from_the_next_reload(tmp_path, before_count):
+@pytest.mark.parametrize("after_edge, first_long", [(-8.0, 4), (-0.2, 4), (0.3, 4), (0.7, 5), (8.0, 5)])
+def test_new_n_counts_from_the_reload_after_the_change(tmp_path, after_edge, first_long):
     # PFD held off and no hold leakage, so the ring runs at a fixed frequency. n_div changes from 16
-    # to 17 half a divider cycle, or 2% of one, before a count: that cycle keeps 16 and every later
-    # one counts 17. The old model counted to the live n_div and stretched the cycle in progress.
+    # to 17 after_edge ring cycles from the fifth divider edge. Up to half a cycle after that edge
+    # the cycle that began there counts 17, as the divider's terminal state reads n; later the
+    # change waits for the next edge. The first model counted to the live n_div and stretched the
+    # cycle in progress.
     parameters = params.load(CASE)
     parameters["hold_leakage_a"] = 0.0
     hertz = 801e6
     scale = hertz / params.ring_frequency(parameters, params.isum(parameters, 7, 0.9))[0]
     runner = model_bench.build(tmp_path, "model_loop_tb", [model_bench.MODEL, model_bench.LOOP_BENCH], "icarus")
     params.write_simulator_file(parameters, tmp_path / "p.txt")
-    count = 5 * 16 / hertz
-    change = count - before_count * 16 / hertz
+    fifth = 5 * 16 / hertz + parameters["divider_delay_s"]
+    change = fifth + after_edge / hertz
     model_bench.run(runner, tmp_path, "reload", [
         f"+params={tmp_path / 'p.txt'}", "+band=7", "+ip_code=14", "+ii_code=10", "+n_div=16", f"+ring_scale={scale:.15g}",
         "+vint_start=0.9", "+first_ns=20", "+enable_ns=100000", "+stop_ns=300", f"+retune_ns={change * 1e9:.6f}",
         "+n_after=17", "+ip_after=14", "+ii_after=10", f"+divider_log={tmp_path / 'edges.txt'}"])
     edges = numpy.loadtxt(tmp_path / "edges.txt") * 1e-9
     cycles = numpy.rint(numpy.diff(edges) * hertz).astype(int)
-    assert edges[0] == pytest.approx(16 / hertz + parameters["divider_delay_s"], abs=1e-14)
-    assert list(cycles[:6]) == [16, 16, 16, 16, 17, 17]
-    assert numpy.allclose(numpy.diff(edges)[4:], 17 / hertz, atol=1e-14)
+    assert edges[4] == pytest.approx(fifth, abs=1e-14)
+    assert list(cycles[:first_long]) == [16] * first_long
+    assert numpy.all(cycles[first_long:] == 17) and len(cycles) > first_long + 3
+    assert numpy.allclose(numpy.diff(edges)[first_long:], 17 / hertz, atol=1e-14)
