@@ -31,6 +31,11 @@ module catwalk_rnm_loop (
   localparam real CURVE_STEP_S = 0.25e-9;
   localparam real CURVE_QUIET_V = 0.02;
 
+  // The divider reads n at the end of its terminal state. A change up to about half a ring cycle
+  // after an output edge still sets the cycle that began at that edge, so the model takes n_div
+  // RELOAD_CYCLES after each of its edges.
+  localparam real RELOAD_CYCLES = 0.5;
+
   // measured block figures, from +params=FILE
   real vdd_v, vref_v, vmid_v;
   real band_dac_a [BANDS];
@@ -65,6 +70,7 @@ module catwalk_rnm_loop (
   real vp_offset;
   real proportional_excess, integral_lowpass, integral_slope;
   real ring_cycles;
+  int  count_n;
   real last_s;
   real scale_in_use;
   logic [3:0] band_now;
@@ -75,7 +81,7 @@ module catwalk_rnm_loop (
   event replan;
 
   // pending internal events, in seconds
-  real count_at, divider_rise_at, divider_fall_at, reset_at;
+  real count_at, reload_at, divider_rise_at, divider_fall_at, reset_at;
   real up_slip_at, up_armed_at, up_guard_at;
   real dn_slip_at, dn_armed_at, dn_guard_at;
   real slip_fall_at;
@@ -389,10 +395,10 @@ module catwalk_rnm_loop (
     linearise();
   endtask
 
-  // time until the ring completes n_div cycles, by Newton steps on the closed-form phase
+  // time until the ring completes count_n cycles, by Newton steps on the closed-form phase
   function automatic real count_time();
     real target, dt;
-    target = real'(n_div) - ring_cycles;
+    target = real'(count_n) - ring_cycles;
     if (target <= 0.0) return now_s();
     dt = target / frequency_hz;
     for (int step = 0; step < 8; step++) begin
@@ -492,6 +498,7 @@ module catwalk_rnm_loop (
   function automatic real next_due();
     real due;
     due = count_at;
+    if (reload_at < due) due = reload_at;
     if (divider_rise_at < due) due = divider_rise_at;
     if (divider_fall_at < due) due = divider_fall_at;
     if (reset_at < due) due = reset_at;
@@ -518,9 +525,14 @@ module catwalk_rnm_loop (
     if (due_now(count_at)) begin
       // Delays round to 1 fs, so the count can fire a hair early. The small negative remainder is
       // kept, so that the rounding never adds up over many periods.
-      ring_cycles -= real'(n_div);
+      ring_cycles -= real'(count_n);
       divider_rise_at = now_s() + divider_delay_s;
-      divider_fall_at = now_s() + divider_delay_s + 0.5 * real'(n_div) / frequency_hz;
+      divider_fall_at = now_s() + divider_delay_s + 0.5 * real'(count_n) / frequency_hz;
+      reload_at = divider_rise_at + RELOAD_CYCLES / frequency_hz;
+    end
+    if (due_now(reload_at)) begin
+      reload_at = NEVER;
+      count_n = n_div;
     end
     if (due_now(divider_rise_at)) begin
       divider_rise_at = NEVER;
@@ -576,6 +588,8 @@ module catwalk_rnm_loop (
     integral_lowpass = vtoi_int_gm_a_per_v[band] * (vint - vmid_v);
     integral_slope = 0.0;
     ring_cycles = 0.0;
+    count_n = n_div;
+    reload_at = NEVER;
     last_s = now_s();
     reference_at = 0.0;
     divider_at = 0.0;
