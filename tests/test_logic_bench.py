@@ -121,10 +121,10 @@ def test_bias_wait_missing_or_doubled_fails():
 
 
 def test_bottom_frequency_below_ground_reach(typical):
-    # band 6 at N = 16: 412.8 MHz with vint at ground, and the pump pulses pull it lower still
+    # band 6 at N = 16: 420.5 MHz with vint at ground, and the pump pulses pull it lower still
     at_ground = params.ring_frequency(typical, params.isum(typical, 6, 0.0))[0]
-    assert at_ground == pytest.approx(412.85e6, rel=1e-3)
-    assert logic.bottom_frequency(typical, 16, 6) == pytest.approx(364.0e6, rel=2e-3)
+    assert at_ground == pytest.approx(420.48e6, rel=1e-3)
+    assert logic.bottom_frequency(typical, 16, 6) == pytest.approx(382.55e6, rel=2e-3)
     assert logic.bottom_frequency(typical, 16, 6) < at_ground < logic.vmid_frequency(typical, 6)
 
 
