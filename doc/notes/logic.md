@@ -6,24 +6,27 @@ catwalk_ctrl (`rtl/catwalk_ctrl.sv`) runs the loop from reset to lock and keeps 
 
 After reset we hold preset for 50 reference cycles (1 µs) while the bias settles. guard_clr is high in reset and for the first four cycles after it, since the PFD's guard latch has no power-up state.
 
-bias_fast is high in reset and through the bias wait. It closes the switches across the band DAC's gate filter resistors, so that the gates follow their diodes during the wait instead of settling with the filters' 2 µs time constants. It falls on the last cycle of the wait, ten reference cycles (200 ns) before the first window starts its count, and stays low until the next reset, since a new N or a repeated search finds the bias already settled. Opening the switches steps the gates by under 0.1 mV, and that step decays only with the filters' own time constant, so there is nothing to gain from a longer gap. The wait is 50 cycles, the 1 µs that the lock-time budget books for bias and reset. It was 120 cycles for a while, because the first band DAC's gates took about 2.3 µs at ss to bring band 8 within 0.5% even with the filters bypassed, their capacitors hanging on diodes that only the 10 µA references drove. The rebuilt band DAC's references carry four units each and settle band 8 within 0.1% by 1 µs at every corner and crossing (bias_start bench), so the wait went back to 50 cycles (bias notes, Fast start). The counter of the wait kept its 7 bits. The outage cases of the logic bench are timed from the end of the wait, which the bench reads from the RTL.
+bias_fast is high in reset and through the bias wait. It closes the switches across the band DAC's gate filter resistors, so that the gates follow their diodes during the wait instead of settling with the filters' 2 µs time constants. It falls on the last cycle of the wait, ten reference cycles (200 ns) before the first window starts its count, and stays low until the next reset, since a new N or a repeated search finds the bias already settled. Opening the switches steps the gates by under 0.1 mV, and that step decays only with the filters' own time constant, so there is nothing to gain from a longer gap. The wait is 50 cycles, the 1 µs that the lock-time budget books for bias and reset. It was 120 cycles for a while, because the first band DAC's gates took about 2.3 µs at ss to bring band 8 within 0.5% even with the filters bypassed, their capacitors hanging on diodes that only the 10 µA references drove. The rebuilt band DAC's references carry four units each and settle band 8 within 0.1% by 1 µs at every corner and crossing (bias_start bench), so the wait went back to 50 cycles (bias notes, Fast start). The counter of the wait has 6 bits, which hold the 50 cycles. The outage cases of the logic bench are timed from the end of the wait, which the bench reads from the RTL.
 
 The band search then decides the four bits of the band code, most significant first, with vint preset to vmid. Each probe sets the band, waits 8 reference cycles for the ring to settle and counts clk_div over the next 64 reference cycles. The target count is 64 at every N, because clk_div runs at f_ring/N. A probe that reads 64 or less keeps its bit and one that reads more clears it. The search ends on f, the highest code that read at or below 64. On the way down, f + 1 has always been probed unless f is 15, and band 0 has never been probed, so when all four probes read high a fifth window measures band 0.
 
 Of f and f + 1, the one whose count is closer to 64 wins. The winner is accepted when the two counts bracket 64 and the winner lies within half their difference plus one count. Before a bracket is accepted, f + 1 is read once more. If the second reading lies more than two counts below the first, the first was corrupted and the search is rejected (see the outage below). Two honest readings differ by two counts at most, because each is exact to within one. At code 0 or 15 there is no bracket, so the measured step to the neighbour (c1 − c0 or c15 − c14) stands in for the difference. For example, with band 15 reading 61 and band 14 reading 59, the step is 2 counts and the winner is 3 counts off, more than 2/2 + 1, so the search is rejected.
 
-A rejected search is run again. A second miss in a row sets cal_fail and leaves the loop in preset with the ring running on the winner's band, so the fabric stays clocked. An accepted search releases preset and enables the PFD in the same cycle.
+A rejected search is run again. A second miss in a row sets cal_fail and leaves the loop in preset with the ring running on the winner's band, behind a closed spine gate, since nobody knows that band's frequency. An accepted search releases preset and enables the PFD in the same cycle.
 
 Each probe takes 78 reference cycles (1.56 µs), which includes three cycles after the window closes to catch an outage that ended just before it (see below). A search of four probes and the second reading of f + 1 takes about 7.8 µs, and 9.4 µs when band 0 needs its own window.
 
-| Mode | preset | pfd_en | hold | guard_en | bias_fast |
-|---|---|---|---|---|---|
-| reset and bias wait | 1 | 0 | 0 | 0 | 1 |
-| band search, cal_fail | 1 | 0 | 0 | 0 | 0 |
-| tracking | 0 | 1 | 0 | 0 | 0 |
-| locked | 0 | 1 | 0 | 1 | 0 |
-| recovery after an outage or a guard trip | 0 | 0 | 1 | 0 | 0 |
-| reference missing (ref_lost) | unchanged | 0 | 1 | unchanged | 0 |
+| Mode | preset | pfd_en | hold | guard_en | bias_fast | clk_en |
+|---|---|---|---|---|---|---|
+| reset and bias wait | 1 | 0 | 0 | 0 | 1 | 0 |
+| band search, cal_fail | 1 | 0 | 0 | 0 | 0 | 0 |
+| tracking | 0 | 1 | 0 | 0 | 0 | 1 |
+| locked | 0 | 1 | 0 | 1 | 0 | 1 |
+| retune to N + 1, until lock | 0 | 1 | 0 | 0 | 0 | 1 |
+| retune to any other N, until lock | 0 | 1 | 0 | 0 | 0 | 0 |
+| closing before a search or cal_fail from tracking | 0 | 1 | 0 | 0 | 0 | 0 |
+| recovery after an outage or a guard trip | 0 | 0 | 1 | 0 | 0 | unchanged |
+| reference missing (ref_lost) | unchanged | 0 | 1 | unchanged | 0 | unchanged |
 
 ## Lock detection
 
@@ -33,7 +36,7 @@ slip pulses are only a few nanoseconds wide, so each one toggles a flop clocked 
 
 ## Count and clock crossing
 
-The divided clock runs a 10-bit binary counter with a registered Gray copy, which the reference domain samples through two flops and decodes. The window count is the difference of two samples, so each end can read one early and a count is exact to within one. At 200 MHz a window counts 256, well inside the 10 bits.
+The divided clock runs a 10-bit binary counter with a registered Gray copy, which the reference domain samples through two flops and decodes. The window count is the difference of two samples, so each end can read one early and a count is exact to within one. At 200 MHz a window counts 256, well inside the 10 bits. The reference side of the crossing is clocked only in the two cycles before either end of a window reads it (see Register clock gates), so a window restarted without settling opens two cycles after the restart rather than one.
 
 ## Reference watchdog
 
@@ -47,7 +50,36 @@ A guard trip while edges keep coming, or a ref_lost seen in the reference domain
 
 During the search, a window that ref_lost touched is thrown away and the same probe is repeated once the reference is back. An outage too short for the watchdog (25 edges at band 8 is 500 ns, against 32 divided cycles of about 700 ns) corrupts the window without a trace. Missing edges stretch the window, so the count can only read high, and the probe's bit is cleared when it should have been kept. Every later probe then lies below the corrupted code and reads low, so the corrupted window is always the one of f + 1. Its second reading then lies far below the first (in outage_25_edges_band8, band 8 reads 76 and then 56), the search is rejected, and the next search finds the right band.
 
-A change of n_div (synchronised and compared each cycle) clears cal_fail and the counters and starts a new search.
+A change of n_div during a search or after cal_fail (synchronised and compared each cycle) clears cal_fail and the counters and starts a new search. A change while tracking retunes (below).
+
+## Spine clock gate and retune
+
+clk_en opens the spine's clock gate. The top retimes it through a flop on clk_div and then one on the ring clock before the gate's GATE pin (architecture, Modes), so catwalk_ctrl drives it from a register. It is low in reset, the bias wait, every search and cal_fail, and high while the loop tracks, is locked, recovers from a guard trip or holds over a missing reference. The reference domain has no clock in holdover, so clk_en simply keeps its level there.
+
+divider_n is the N that the divider counts. During the bias wait and the search it follows n_div at once. While tracking, a change of n_div retunes. Lock and guard_en drop in the cycle that sees the change, so that the armed 5 ns guard can't trip on the step's phase error, and the lock windows start again. Then:
+
+- An increase of one reaches divider_n at once and clk_en stays high. The ring rises toward the new target from below.
+- Any other change drops clk_en in the same cycle, and divider_n takes the new N only after clk_en has been low for 8 reference cycles. clk_en reopens two cycles after lock is declared.
+
+The 8 cycles (160 ns) cover two divided periods of a 250 MHz ring at N = 16 (128 ns) and the ring edges after them, so even a first retiming flop that misses one edge has passed the low level to the gate. The slowest ring that the loop can track is band 0 with vint at 0.4 V, 329.7 MHz at ss on the extracted ring (range bench). The same wait (state CLOSE) comes before a search or cal_fail that follows 16 windows without lock, because the search moves the band at once, to band 8, and preset moves vint to vmid. Either can put the ring far above the target while the gate is still open.
+
+divider_n is registered on the falling reference edge. In lock the divider reloads next to the rising edge, so its n pins never move when it loads them. rst_n resets it directly to 16, so that the divider never counts an unset N while the reset synchroniser fills. The pump table takes the divider's N, so the codes follow it.
+
+After a retune the loop tracks from the band and vint it holds. If lock has not come within 16 windows of the new N reaching the divider, the controller searches again behind the closed gate, as after a loss of lock.
+
+## Register clock gates
+
+Most registers idle in lock, so they take their clock through a kit clock gate (sky130_fd_sc_hd__dlclkp_1, wrapped as `catwalk_clock_gate` in `rtl/catwalk_clock_gate.sv` with a latch and AND for Verilator and Icarus). An enable on a gate replaces the feedback mux that holds an idle register.
+
+| Gate | Registers | Open in lock |
+|---|---|---|
+| search_gate | band, trial, bit index, codes and counts of f and f + 1, found and check flags (54) | never |
+| code_gate | ip_code, ii_code (8 after synthesis) | never, only when the table's output changes |
+| start_gate, count_gate | the two ends of the window (10 each) | once a window |
+| sync_gate | the Gray count's two-flop synchroniser (20) | the three cycles around a window's close |
+| sequence_gate | state, wait counter, window counters, flags, lock and mode outputs, n_last (39) | when a window closes, N changes, the guard trips, the reference goes missing, or a window restarts |
+
+Every gate also passes the clock while the synchronised reset is low, because Verilator applies an asynchronous reset that is already low at time zero only at a clock edge. The sequencer's enable covers every condition under which its registers can change while tracking. Built once with and once without that gate, the logic bench's cases printed the same windows and the same result lines in Verilator, all 41 runs of them. What still runs every cycle is the divided domain (counter, Gray copy and watchdog, 40 registers), the reference heartbeat, the synchronisers of n_div, guard, slip and ref_lost, the window's tick, clk_en, divider_n and the gate-closing counter, 91 registers in all.
 
 ## Pump codes
 
@@ -135,13 +167,37 @@ Results of `signoff sim signoff/catwalk.toml logic --out /tmp/logic2/logic3` (re
 | supply_step_3pct | T6, ring_scale 1 to 0.97 while locked | pass (lock kept) |
 | ring_2pct_short | C4 from reset | pass (never locks) |
 | ring_2pct_short_after_lock | C4 on a held band | pass (lock lost, never regained on that band, new search at 39.6 µs) |
-| n_change_13_to_16 | new N while locked | pass |
+| n_change_13_to_16 | new N while locked | pass (now retune_13_to_16, below) |
 
 Every Verilator case also checks bias_fast, sampled in the middle of each reference cycle: it must be high in reset and in the bias wait, low for at least four cycles when the first window opens, and never high again. The middle of the cycle is used because Verilator's flops take their reset value only at the first clock edge in reset. With the pin added, `signoff sim signoff/catwalk.toml logic` passed every case, bias_fast_in_reset included, with failures = 0 and unknown_outputs = 0 (the tree that added bias_fast). Copies with bias_fast held high, falling two cycles before the end of the wait, or falling one cycle before the first count each failed lock_typical_n16 on that check.
 
 With the wait at 120 cycles the same bench again passed every case with failures = 0 and unknown_outputs = 0 (`signoff sim signoff/catwalk.toml logic`, the tree that set the wait). First lock came 0.1 to 2.7 µs later than with the 50-cycle wait on the same tree, at 15.33 to 18.47 µs in the lock cases (18.47 µs in lock_typical_n10 and lock_slow_n10), at 20.49 µs in outage_2us_in_search and 25.25 µs in outage_25_edges_band8. The vint steps of reference_lost_locked and two_outages_3us_apart read 4.52 mV and 4.52 then 23.98 mV, as they already did with the 50-cycle wait on the same tree, against the table's older 2.82 and 14.99 mV.
 
 failures = 0 and unknown_outputs = 0, and the same run on the merged analog state (`/tmp/logic2/logic7`, commit c594bc9) gives the same line for every case. With `tests/faults/logic_search_keeps_f.patch` applied to a copy, odd_band_0p8_step settles on band 7 and the bench fails (run `/tmp/logic2/fault-run`, which also fails lock_typical_n10 with cal_fail).
+
+### Gate and retune cases
+
+Every Verilator case now also models the top's retiming of clk_en. The gate counts as possibly open from the first divided edge that sees clk_en high until two ring periods (from the model's frequency) after the second divided edge that sees it low, since the first flop may miss an edge. The bench fails a case when the band moves, preset rises or divider_n changes other than by an increase of one while the gate may be open, when clk_en is high in reset or with preset high, and when it is still low four cycles into lock. It also prints, for every case, the most that the ring (the model's frequency) stood above divider_n × 50 MHz while the gate may have been open.
+
+The retune cases lock from reset, wait 3 µs and change n_div. The cases judge that lock and guard_en are low 100 ns later, that divider_n follows within 2 µs, that lock comes back with clk_en and guard_en high and the pump codes of the new N, and that the armed guard never trips. An increase of one must keep clk_en high with an overshoot of at most 2%, taken from the model's divider edges as 20 ns over each divider cycle, less 1. Any other change must close the gate and keep the ring within 2% of divider_n × 50 MHz whenever the gate may be open, until the end or until a search. Whether a search must follow is read from the set's band reach (`retune_search` in `benches/logic.py`): no search when every band that the search can pick at the old N reaches the new target with vint inside 0.4 to 1.3 V, a search when none holds it even with vint at a rail and the proportional path at the slip threshold, and either in between. A search must start at least 16 windows (20.48 µs) after the divider took the new N, with the gate closed.
+
+Results of `signoff sim signoff/catwalk.toml logic --out build/signoff/logic` (real-number model and catwalk_ctrl, tree of commit 33e6ea7): failures = 0, unknown_outputs = 0.
+
+| Case | Set | Search | Result |
+|---|---|---|---|
+| retune_16_to_15 | typical | none | pass, lock again 6.57 µs after the divider took 15, band 6, vint 0.688 V, gate open only within 0.00% of target |
+| retune_11_to_10 | typical | none | pass, lock again after 6.57 µs, band 2, vint 0.622 V, 0.00% |
+| retune_16_to_10 | typical | either | pass, no search, lock again after 7.87 µs on band 6 with vint at 0.164 V, 0.00% |
+| retune_15_to_16 | typical | none | pass, clk_en high throughout, overshoot 0.74% (ring peak 810.76 MHz, 1.34%), lock again after 6.52 µs |
+| retune_10_to_11 | typical | none | pass, overshoot 0.98% (peak 560.43 MHz, 1.90%), lock again after 6.52 µs |
+| retune_10_to_16 | slow | required | pass, search 20.89 µs after the divider took 16, band 7, lock again at 54.35 µs |
+| retune_13_to_16 | typical | either | pass, no search, lock again after 6.57 µs on band 3 with vint at 1.311 V, 0.00% |
+
+The model's vtoi_int is linear to the rails, so in these sets a band reaches about five band steps each way, and the loop holds 500 MHz on the 800 MHz band and 800 MHz on the 650 MHz band, with vint outside its usable range. The architecture's reach of 16% from vmid would send 16 to 10 and 13 to 16 to a search. We therefore took the case that cannot reach from the slow set, where bands 0 and 1 hold at most 713 and 787 MHz, and left 16 to 10 and 13 to 16 to report what the model does.
+
+A search accepts a band whose count lies up to half a band step plus one count from 64, and clk_en opens as tracking starts, so the gate opens with the ring above its target. In this run the largest figures were 4.30% (retune_11_to_10, the first lock at N = 11) and 2.49% (lock_fast_n10), against the 2% that the fabric may see.
+
+With `tests/faults/logic_search_keeps_f.patch` applied to a copy of this tree (run `/tmp/mut/out_fault2`), the bench fails lock_typical_n10 (cal_fail), odd_band_0p8_step (band 7), retune_15_to_16 and retune_10_to_11. Copies with the 8-cycle wait set to 0 failed all five closing retunes on "divider's N moved with the gate open", and one without CLOSE's wait failed ring_2pct_short_after_lock on "preset rose with the gate open". A wait of 1 or 2 cycles passes, because clk_div runs at 50 MHz in lock.
 
 ## Stock flow
 
@@ -165,6 +221,7 @@ report_checks shows every path group at its worst corner, so the lowest slack in
 | CORNERS | slow, fast | ss_100C_1v60 and ff_n40C_1v95, both repaired by the flow |
 | HOLD_SLACK_MARGIN | 0.1 ns | hold is repaired with some room at the fast corner |
 | CORE_UTILIZATION, PLACE_DENSITY | 35%, 0.45 | the looser placement cut the run by 15% (below) |
+| CTS_BUF_LIST | clkbuf_2, clkbuf_4 | CTS's own choice, clkbuf_16 throughout, put 0.434 of 1.167 mW in lock into the tree at 50 MHz (`build/flow-base`, stopped after the tree). With the search, code and window gates the small buffers took the lock figure from 0.842 to 0.702 mW (`build/flow-gate1` against `/tmp/fxa/out`, both stopped after the tree) |
 | OR_SEED | 1 | |
 
 The kit has no Liberty at 125 C. The slow library stands at 100 C and 1.60 V, which is 0.11 V below the lowest supply (1.71 V).
@@ -182,6 +239,8 @@ The kit has no Liberty at 125 C. The slow library stands at 100 C and 1.60 V, wh
 Uncertainty is 0.2 ns for setup and 0.05 ns for hold. Derates of 5% apply to cells and wires, early (0.95) and late (1.05). rst_n, n_div and guard are asynchronous and enter synchronisers, so they get an input delay of 4 ns (a fifth of the reference period) against clk_ref, and 0 ns for hold. Outputs get 4 ns against clk_ref. pfd_en, hold, lock and ref_lost are gated by the watchdog in the divided domain, so they also get 1 ns against clk_div. Inputs are driven by a buf_2 and outputs carry 20 fF.
 
 ### Results
+
+With the register clock gates and the small clock buffers, `signoff sim signoff/catwalk.toml flow --out build/signoff/flow` (commit a746366, NUM_CORES = 2, 9.4 min) met every row: setup slack 0.75 ns at the slow corner (ref_lost to the hold port, against clk_div), hold slack 0.13 ns at the fast corner (removal after the reference reset synchroniser), 0 violations, with 232 registers and six clock gates in the routed netlist. The table below is the run before the gates.
 
 `signoff sim signoff/catwalk.toml flow --out /tmp/flow/flow-run` on commit 5ab4bd3, NUM_CORES = 2. A second run on commit d8fd8df (`/tmp/flow/flow-run2`, 10.4 min) gave the same figures.
 
@@ -209,9 +268,32 @@ From the same run, `flow/power.tcl` loads the routed design with the typical Lib
 
 With the register outputs held still, the clock tree and the registers' clock pins alone take 0.86 mW at the reference rate (run `/tmp/flow/run1` at 40% utilisation), so the 0.3 mW that the power budget gives the logic cannot be met by this netlist without gating the clock of the search registers, which are idle while locked.
 
+#### Power in lock with the clock gates
+
+In lock, power.tcl now gives each gated clock the edges its gate passes in a 64-cycle window (search_gate and code_gate none, start_gate and count_gate one, sync_gate three, sequence_gate one), as a density and duty on the gate's GCLK pin, which OpenSTA carries down the gated subtree. The registers behind a gate, found from GCLK through the tree's buffers, toggle at most once for each edge. Every other activity is as before. The search rate takes every gate open, with its GCLK at the full reference rate. Under each rate the report names the gates and their edges, and the script stops when the netlist holds a gate without a listed activity. flow_report refuses a lock figure without those lines.
+
+| Design | In lock | Searching | Run |
+|---|---|---|---|
+| no clock gates, CTS's buffers | 1.167 mW | 1.547 mW | `build/flow-base`, stopped after the tree, commit a41a951 |
+| search, code and window gates, CTS's buffers | 0.842 mW | 1.365 mW | `build/flow-gate1`, stopped after the tree |
+| all six gates, clkbuf_2 and clkbuf_4 | 0.449 mW | 1.447 mW | `/tmp/fxa/out`, stopped after the tree, the tree of commit 33e6ea7 |
+| all six gates, clkbuf_2 and clkbuf_4, routed | 0.436 mW | 1.418 mW | `build/signoff/flow`, commit a746366 |
+
+In the routed run the lock figure splits into 0.215 mW in registers (nearly all the clock pins of the 91 that run every cycle), 0.141 mW in the tree and 0.079 mW in gates. It stays above the 0.3 mW budget, so logic_power stays open. The searching figure rose because the gates are now taken as open, where OpenSTA had propagated a lower activity through them. clkbuf_1 and clkbuf_2 gave 0.441 mW after the tree with 0.55 ns of setup slack, and we kept the larger pair for its margin.
+
 `flow_report.logic_power_mw(folder, rate)` returns these figures from a finished run. `flow/run.sh OUT cts` stops after clock tree synthesis and takes the power with the placement's parasitic estimate instead of the routed SPEF. It took 1.5 min on one core (`/tmp/flow/cts2`) and gave 1.15 and 1.53 mW, 1.8% and 1.7% above the routed figures, because the same netlist and clock tree are loaded and only the wires differ (hold repair after the tree adds a few buffers as well).
 
 ## Failures met
+
+**Search registers that never reset in Verilator.** With the search registers behind a clock gate that was closed in reset, every lock case searched from band 0. The synchronised reset is low from time zero, so it has no edge, and Verilator applies such a reset only at a clock edge, which the gated registers never saw. Every gate now also opens while the synchronised reset is low.
+
+**The model spinning on N = 0.** The first build of the closed loop with divider_n stopped at once on Verilator's "did not converge". divider_n read 0 until the first reference edge (the same reset effect), and the loop model at N = 0 schedules its count event again and again at the same time. divider_n is now reset by rst_n itself, and the logic bench and the model bench drop rst_n at time zero from a high start, so the model counts 16 from its first event. The model itself does not guard against N = 0.
+
+**A slang keyword.** The first flow run with the gates stopped in synthesis, because the kit cell's instance was named `cell`, a keyword in SystemVerilog. It is now `kit_gate`.
+
+**Bench race on a search after a retune.** retune_10_to_16 first failed with "no search" while the search had started. The bench read its own count of preset's rising edges in the same time step as the edge it was waiting for, and now reads preset itself.
+
+**Lock activity carried into the search figure.** In the first version of the gated power script, the search rate reported 0.97 mW, because the zero activity given to the gated clocks in lock was still set. Each gate's GCLK is now set again at the search rate.
 
 **Lock from reset at 500 and 650 MHz on the first-cut sets.** With the first-cut sets, lock_typical_n10, lock_fast_n10 and lock_fast_n13 set cal_fail. Band 0 read 74 at vmid with a step of 7 counts at N = 10, so the search rejected it twice, because the first-cut bands reached 529 MHz at vint 0.4 V and no lower (band_range). The redesigned band DAC puts band 0 at 439.6 MHz at tt, and with the sets typed in again from the model bench all three cases pass.
 
