@@ -1,7 +1,6 @@
 import ast
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 
@@ -61,15 +60,6 @@ def test_an_import_in_a_function_is_found(tmp_path):
     script = tmp_path / "script.py"
     script.write_text("import os\n\ndef plot():\n    import matplotlib.pyplot as plt\n    from scipy import signal\n")
     assert imported_modules(script) == {"os", "matplotlib", "scipy"}
-
-
-@pytest.fixture
-def project(tmp_path):
-    """Makefile, requirements and the argument check in a folder of their own."""
-    for name in ("Makefile", "requirements.txt", "benches/targets.py", "signoff/catwalk.limits.toml", "layout/ring.tcl"):
-        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / name, tmp_path / name)
-    return tmp_path
 
 
 def dry_run(project, *goals):

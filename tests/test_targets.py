@@ -1,6 +1,5 @@
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 
@@ -13,15 +12,6 @@ import targets  # noqa: E402
 GOALS = ["loop", "hold", "rnm", "budget", "datasheet"]
 BAD = [("CORNER=nokit", "CORNER=nokit"), ("TEMP=126", "TEMP=126"), ("TEMP=-41", "TEMP=-41"), ("TEMP=hot", "TEMP=hot"),
        ("N=17", "N=17"), ("N=9", "N=9"), ("N=1e1", "N=1e1")]
-
-
-@pytest.fixture
-def project(tmp_path):
-    """The files that make reads before it builds anything, in a folder of their own."""
-    for name in ("Makefile", "requirements.txt", "benches/targets.py", "signoff/catwalk.limits.toml", "layout/ring.tcl"):
-        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / name, tmp_path / name)
-    return tmp_path
 
 
 def files(folder):
