@@ -469,11 +469,13 @@ def main():
         else:
             lines.append(f"lock_time_us = {locked * 1e6:.3f}")
 
+    # A retune that fails leaves retune_overshoot_pct unprinted, so its row reads as not measured,
+    # while the peaking, bandwidth and lock-time figures above still reach their rows.
     try:
         lines += retune_lines(folder, bands)
     except (ModelError, params.ParameterError) as error:
-        print("\n".join(lines))
-        raise SystemExit(f"model: retune to N + 1: {error}")
+        lines.append(f"* retune to N + 1 failed, so retune_overshoot_pct is not printed: {error}")
+        print(f"model: retune to N + 1: {error}", file=sys.stderr)
 
     # The jitter row stands at tt alone, and its noise figures cost about three minutes, so the
     # estimate runs at tt only.
