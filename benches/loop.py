@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop bench: the loop from a 3 ns phase step on transistors, or by the fitted two-run procedure, with the model beside it."""
+"""Loop bench: the loop from a 3 ns phase step on transistors, or by the fitted two-run procedure, and a retune to N + 1 on transistors, each with the model beside it."""
 
 import argparse
 import concurrent.futures
@@ -8,6 +8,7 @@ import pathlib
 import resource
 import subprocess
 import sys
+import time
 
 import numpy
 
@@ -24,6 +25,9 @@ from runner import (CYCLES, EARLY, FREE_RUN, LENGTH, LOCK_BAND, PERIOD, REFERENC
 
 FITTED_STEP = 100e-12
 SPARE = 2
+# In the model the retune's overshoot peaks 0.37 to 0.50 us after the change at every corner and N,
+# and by 0.6 us the phase error is down to about half its peak, so the run stops there.
+RETUNE_LENGTH = 0.6e-6
 
 
 def cpu_minutes():
@@ -81,6 +85,79 @@ def correction(run, enable_at):
     """Rise of the integral node over the first ten reference cycles after enable."""
     start, end = numpy.interp([enable_at, enable_at + CYCLES * PERIOD], run["time"], run["v(xtop.vint)"])
     return end - start
+
+
+def retune_preset(tried, band, vmid, slope, target):
+    """vint that the tuning runs' slope predicts for target on band, as the presets take it."""
+    if (band, round(vmid, 4)) not in tried:
+        raise SystemExit(f"loop: no tuning run of band {band} at vmid for the retune run's preset")
+    low = tried[band, round(vmid, 4)][2]
+    return min(max(vmid + (target - low) / slope, 0.4), 1.3)
+
+
+def cycle_counts(clocks, dividers):
+    """Ring cycles in each divider cycle: rising ring edges after one divider edge up to the next."""
+    clocks, dividers = numpy.asarray(clocks, float), numpy.asarray(dividers, float)
+    return numpy.array([numpy.count_nonzero((clocks > first) & (clocks <= second))
+                        for first, second in zip(dividers[:-1], dividers[1:])], int)
+
+
+def reload_edge(dividers, counts, retune_at, n_before, n_after):
+    """(k, edge): the k-th divider edge after the change (from 1) begins the first cycle of n_after
+    ring cycles. Every cycle before it, from the one in which N changed, must hold n_before, and
+    every later one n_after."""
+    dividers, counts = numpy.asarray(dividers, float), numpy.asarray(counts, int)
+    if len(counts) != len(dividers) - 1:
+        raise measure.MeasureError("one count is needed for each divider cycle")
+    starts = numpy.nonzero(dividers[:-1] > retune_at)[0]
+    if len(starts) < 3 or starts[0] == 0:
+        raise measure.MeasureError("too few divider cycles around the change of N")
+    taken = [index for index in starts if counts[index] == n_after]
+    if not taken:
+        raise measure.MeasureError(f"the divider never counted {n_after} after the change")
+    first = taken[0]
+    before, after = counts[starts[0] - 1:first], counts[first:]
+    if numpy.any(before != n_before) or numpy.any(after != n_after):
+        raise measure.MeasureError(f"divider counts around the change of N to {n_after}: "
+                                   f"{' '.join(map(str, counts[starts[0] - 1:first + 4]))}")
+    return int(first - starts[0] + 1), float(dividers[first])
+
+
+def longer_cycle_edge(dividers, retune_at, n_before, hertz):
+    """(k, edge) as reload_edge, for a record without ring edges: the k-th divider edge after the
+    change begins the first cycle longer than n_before + 1/2 ring cycles at hertz."""
+    dividers = numpy.asarray(dividers, float)
+    starts = numpy.nonzero(dividers[:-1] > retune_at)[0]
+    longer = [index for index in starts if dividers[index + 1] - dividers[index] > (n_before + 0.5) / hertz]
+    if not longer:
+        raise measure.MeasureError(f"no divider cycle after the change is longer than {n_before} ring cycles")
+    return int(longer[0] - starts[0] + 1), float(dividers[longer[0]])
+
+
+def record_difference(errors, model_errors, cycles=CYCLES):
+    """Largest difference of two phase-error records, edge by edge over their common length, as a
+    share of the first record's largest error."""
+    errors, model_errors = numpy.asarray(errors, float), numpy.asarray(model_errors, float)
+    if errors.ndim != 1 or model_errors.ndim != 1:
+        raise measure.MeasureError("phase-error records must be one-dimensional")
+    common = min(len(errors), len(model_errors))
+    if common < cycles:
+        raise measure.MeasureError(f"the records share only {common} cycles, {cycles} asked for")
+    errors, model_errors = errors[:common], model_errors[:common]
+    if not (numpy.all(numpy.isfinite(errors)) and numpy.all(numpy.isfinite(model_errors))):
+        raise measure.MeasureError("a phase error is not finite")
+    peak = float(numpy.max(numpy.abs(errors)))
+    if peak == 0:
+        raise measure.MeasureError("the phase error never leaves zero")
+    return float(numpy.max(numpy.abs(errors - model_errors))) / peak
+
+
+def in_background(function, *arguments):
+    """Start a call in a thread of its own and return its future."""
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    future = pool.submit(function, *arguments)
+    pool.shutdown(wait=False)
+    return future
 
 
 def in_parallel(*calls):
@@ -149,8 +226,10 @@ def print_settled(record):
         print("* the phase error is outside 100 ps at the end of the run, so settle_us is not printed")
 
 
-def whole(bench, folder, header, cells, vdd, n_div, band, vint, codes, view):
-    """Every block on transistors from the step until lock: make loop, and any corner under 30 minutes."""
+def whole(bench, folder, header, cells, vdd, n_div, band, vint, codes, view, retune):
+    """Every block on transistors from the step until lock: make loop, and any corner under 30 minutes.
+    The retune run goes beside it."""
+    retuned = in_background(retune_run, folder, header, cells, vdd, band, retune)
     parameters, model_failure = measure_blocks(folder, header, cells, vdd)
     started = cpu_minutes()
     (enable_at, run, pauses), logic = in_parallel((bench.whole_run, (band, vint, codes)), (logic_power, (folder,)))
@@ -183,17 +262,113 @@ def whole(bench, folder, header, cells, vdd, n_div, band, vint, codes, view):
         print("* model from the measured free-running frequency and the same step")
         print(f"model_lock_error_ps = {measure.lock_error(model_errors, CYCLES) * 1e12:.2f}")
         print(f"agreement_pct = {measure.agreement(record['errors'], model_errors, EARLY) * 100:.2f}")
+    sys.stdout.flush()
+
+    retune_free, retune_enable, retune_table, seconds = retuned.result()
+    if model_failure is None:
+        print_retune(retune_figures(folder, band, retune, retune_free, retune_enable, retune_table, vdd), band, retune,
+                     seconds)
+    else:
+        print("* the model's block measurement failed, so the retune run is not compared")
     if record["settled"] is None:
         sys.stdout.flush()
         raise SystemExit(f"loop: the phase error had not settled within {LOCK_BAND * 1e12:.0f} ps with {CYCLES} reference "
                          f"cycles inside by {SETTLE_LIMIT * 1e6:.0f} us after the step")
 
 
-def two_runs(bench, folder, header, cells, vdd, n_div, band, vint, codes, view):
+def retune_settings(tried, band, vmid, slope, n_div):
+    """Start of the retune run: from N - 1 to N on the band picked for N (from 10 to 11 at N = 10),
+    vint for the first N x 50 MHz, and the register block's codes before and after."""
+    start = n_div - 1 if n_div - 1 in pump_table.N_VALUES else n_div
+    end = start + 1
+    return {"from": start, "to": end, "vint": retune_preset(tried, band, vmid, slope, start * REFERENCE_HZ),
+            "codes": (pump_codes(band, start), pump_codes(band, end))}
+
+
+def retune_run(folder, header, cells, vdd, band, retune):
+    """Every block on transistors, locked at the first N, with the n pins and pump codes stepped to
+    the second mid divider cycle, RETUNE_DELAY after the first reference edge; returns (free pass,
+    enable, run, wall seconds)."""
+    started = time.time()
+    bench = Bench(folder, header, cells, vdd, retune["from"])
+    before, after = retune["codes"]
+    free = bench.free_pass("retune_free", band, retune["vint"], before)
+    enable_at, run = bench.run("retune", band, retune["vint"], before, free, 0.0,
+                               2e-9 + model_bench.RETUNE_DELAY + RETUNE_LENGTH,
+                               (model_bench.RETUNE_DELAY, retune["to"], after))
+    return free, enable_at, run, time.time() - started
+
+
+def retune_figures(folder, band, retune, free, enable_at, run, vdd):
+    """Transistor and model records of the retune, side by side, and their figures."""
+    start, end = retune["from"], retune["to"]
+    time_points = run["time"]
+    references = measure.crossings(time_points, run["v(reference)"], vdd / 2, "rise")
+    dividers = measure.crossings(time_points, run["v(div)"], vdd / 2, "rise")
+    clocks = measure.crossings(time_points, run["v(xtop.clk)"], vdd / 2, "rise")
+    references, dividers = references[references > enable_at] - enable_at, dividers[dividers > enable_at] - enable_at
+    clocks = clocks - enable_at
+    retune_at = 2e-9 + model_bench.RETUNE_DELAY
+    order, taken_at = reload_edge(dividers, cycle_counts(clocks, dividers), retune_at, start, end)
+    overshoot, worst = model_bench.retune_overshoot(dividers, taken_at, end)
+    shortest = float(numpy.min(numpy.diff(clocks[clocks > taken_at])))
+    reference_times, errors = model_bench.paired_errors(references, dividers)
+
+    before, after = retune["codes"]
+    try:
+        model_references, model_dividers, model_retune_at = model_bench.retune_response(
+            folder / "model_params.json", folder / "model", "retune", start, band, retune["vint"],
+            (before["ip"], before["ii"]), (model_bench.RETUNE_DELAY, end, after["ip"], after["ii"]), free["hertz"], 0.0,
+            float(time_points[-1]) - enable_at)
+        model_times, model_errors = model_bench.paired_errors(model_references, model_dividers)
+        model_order, model_taken = longer_cycle_edge(model_dividers, model_retune_at, start, free["hertz"])
+        model_overshoot, model_worst = model_bench.retune_overshoot(model_dividers, model_taken, end)
+    except (model_bench.ModelError, params.ParameterError) as error:
+        raise SystemExit(f"loop: the model's retune failed: {error}")
+    for name, times, record in (("retune_phase_error", reference_times, errors),
+                                ("model_retune_phase_error", model_times, model_errors)):
+        numpy.savetxt(folder / f"{name}.csv", numpy.column_stack([times, record]), delimiter=",",
+                      header="time_after_enable_s,phase_error_s", comments="")
+    return {"free_hz": free["hertz"], "order": order, "model_order": model_order, "overshoot": overshoot,
+            "worst": worst - retune_at, "model_overshoot": model_overshoot, "model_worst": model_worst - model_retune_at,
+            "shortest": shortest, "peak": float(numpy.max(numpy.abs(errors))),
+            "model_peak": float(numpy.max(numpy.abs(model_errors))),
+            "length": float(time_points[-1]) - enable_at - retune_at, "difference": record_difference(errors, model_errors)}
+
+
+def print_retune(figures, band, retune, seconds):
+    before, after = retune["codes"]
+    print(f"* retune run: every block on transistors, locked at N = {retune['from']} on band {band} (vint preset "
+          f"{retune['vint']:.4f} V, ip_code {before['ip']}, ii_code {before['ii']}), PFD on and guard unarmed; n pins to "
+          f"{retune['to']}, ip_code {after['ip']} and ii_code {after['ii']} "
+          f"{model_bench.RETUNE_DELAY * 1e9:.0f} ns after the first reference edge, run on for "
+          f"{figures['length'] * 1e6:.2f} us, {seconds / 60:.1f} min of wall time; the model beside it from the same "
+          f"free-running frequency, phase and change")
+    print(f"retune_free_mhz = {figures['free_hz'] / 1e6:.3f}")
+    print(f"* the first cycle at N = {retune['to']} began at divider edge {figures['order']} after the change on "
+          f"transistors and at edge {figures['model_order']} in the model")
+    print(f"step_reload_edge = {figures['order']}")
+    print(f"model_step_reload_edge = {figures['model_order']}")
+    print(f"* overshoot over {retune['to']} x 50 MHz, averaged over each divider cycle, in the cycle that began "
+          f"{figures['worst'] * 1e6:.3f} us after the change on transistors and {figures['model_worst'] * 1e6:.3f} us "
+          f"in the model")
+    print(f"step_overshoot_pct = {figures['overshoot']:.3f}")
+    print(f"model_step_overshoot_pct = {figures['model_overshoot']:.3f}")
+    print(f"step_shortest_period_ps = {figures['shortest'] * 1e12:.1f}")
+    print(f"step_peak_error_ns = {figures['peak'] * 1e9:.3f}")
+    print(f"model_step_peak_error_ns = {figures['model_peak'] * 1e9:.3f}")
+    print("* largest difference of the transistor and model phase errors, edge by edge from enable, over the "
+          "transistors' largest error")
+    print(f"step_difference_pct = {figures['difference'] * 100:.2f}")
+    sys.stdout.flush()
+
+
+def two_runs(bench, folder, header, cells, vdd, n_div, band, vint, codes, view, retune):
     """The fitted two-run procedure: a settling run with the oscillator and divider fitted to the
     ring bench at this corner, beside two short transistor runs of ten reference cycles each, one
-    started in lock and one with the reference EARLY ahead."""
+    started in lock and one with the reference EARLY ahead. The retune run goes beside them all."""
     started = cpu_minutes()
+    retuned = in_background(retune_run, folder, header, cells, vdd, band, retune)
     (parameters, model_failure), free, logic = in_parallel(
         (measure_blocks, (folder, header, cells, vdd)),
         (bench.free_pass, ("free", band, vint, codes)),
@@ -261,6 +436,10 @@ def two_runs(bench, folder, header, cells, vdd, n_div, band, vint, codes, view):
     print(f"model_lock_error_ps = {measure.lock_error(model_errors, CYCLES) * 1e12:.2f}")
     print(f"agreement_pct = {measure.agreement(stepped['errors'], model_errors, EARLY) * 100:.2f}")
     print(f"settling_agreement_pct = {measure.agreement(settled['errors'], model_errors, EARLY) * 100:.2f}")
+    sys.stdout.flush()
+
+    retune_free, retune_enable, retune_table, seconds = retuned.result()
+    print_retune(retune_figures(folder, band, retune, retune_free, retune_enable, retune_table, vdd), band, retune, seconds)
 
 
 def main():
@@ -302,9 +481,10 @@ def main():
 
     import noise_blocks
     view = "behavioural ring" if "ring" in behavioural else noise_blocks.ring_view(cells)
+    retune = retune_settings(tried, band, vmid, slope, arguments.n)
     run = whole if arguments.whole else two_runs
     try:
-        run(bench, folder, header, cells, vdd, arguments.n, band, vint, codes, view)
+        run(bench, folder, header, cells, vdd, arguments.n, band, vint, codes, view, retune)
     except measure.MeasureError as error:
         raise SystemExit(f"loop: {error}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")

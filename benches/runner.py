@@ -275,6 +275,17 @@ class Bench:
     def level(self, value, index):
         return self.vdd if (value >> index) & 1 else 0
 
+    def code_sources(self, name, width, value, value_after, at):
+        """One source a bit of a code; each bit that differs in value_after steps at time at."""
+        lines = []
+        for index in range(width):
+            before, after = self.level(value, index), self.level(value_after, index)
+            if at is None or after == before:
+                lines.append(f"v{name}{index} {name}{index} 0 {before}")
+            else:
+                lines.append(f"v{name}{index} {name}{index} 0 pwl(0 {before} {at:.12e} {before} {at + EDGE:.12e} {after})")
+        return lines
+
     # tuning runs
 
     def tune(self, band, vint):
@@ -325,8 +336,11 @@ class Bench:
 
     # loop runs
 
-    def loop_body(self, band, vint, reference_delay, enable_at, codes):
+    def loop_body(self, band, vint, reference_delay, enable_at, codes, retune=None):
+        """The whole top around the loop; retune, (time, N after, codes after), changes N and the
+        pump codes together while the loop runs."""
         period = PERIOD
+        retune_at, n_after, codes_after = retune or (None, self.n_div, codes)
         # With the clock static, the divider's flops hold dynamic nodes that only leakage sets, and
         # every loop of the divider passes through them, so Newton on the whole top often finds no
         # operating point. Each flop's output is held low for the operating point alone.
@@ -348,9 +362,9 @@ class Bench:
             *buffered("clear", "guard_clr", f"pwl(0 {self.vdd} 5n {self.vdd} 5.1n 0)"),
             "vpreset preset 0 0",
             *(f"vband{index} band{index} 0 {self.level(band, index)}" for index in range(4)),
-            *(f"vip{index} ip{index} 0 {self.level(codes['ip'], index)}" for index in range(5)),
-            *(f"vii{index} ii{index} 0 {self.level(codes['ii'], index)}" for index in range(5)),
-            *(f"vn{index} n{index} 0 {self.level(self.n_div, index)}" for index in range(5)),
+            *self.code_sources("ip", 5, codes["ip"], codes_after["ip"], retune_at),
+            *self.code_sources("ii", 5, codes["ii"], codes_after["ii"], retune_at),
+            *self.code_sources("n", 5, self.n_div, n_after, retune_at),
             "xtop vdd 0 reference bias_en bias_fast pfd_en guard_en guard_clr preset hold band3 band2 band1 band0 "
             "ip4 ip3 ip2 ip1 ip0 ii4 ii3 ii2 ii1 ii0 n4 n3 n2 n1 n0 guard slip div tap0 tap1 tap2 tap3 catwalk_top",
             *(f"ctap{index} tap{index} 0 150f" for index in range(4)),
@@ -390,10 +404,13 @@ class Bench:
         reference_delay = first_reference - EDGE / 2 - PERIOD * numpy.floor((first_reference - EDGE / 2) / PERIOD)
         return reference_delay, first_reference - 2e-9
 
-    def run(self, name, band, vint, codes, free, early, length):
-        """Repeat the free pass, then enable the PFD with the reference early and run for length."""
+    def run(self, name, band, vint, codes, free, early, length, retune=None):
+        """Repeat the free pass, then enable the PFD with the reference early and run for length.
+        retune, (delay, N after, codes after), changes N and the pump codes delay after the first
+        reference edge."""
         reference_delay, enable_at = self.placement(free, early)
-        table = self.simulate(name, self.loop_body(band, vint, reference_delay, enable_at, codes),
+        change = None if retune is None else (enable_at + 2e-9 + retune[0], *retune[1:])
+        table = self.simulate(name, self.loop_body(band, vint, reference_delay, enable_at, codes, change),
                               f"tran {self.step} {enable_at + length:.6e} 0 {self.step}", VECTORS)
         return enable_at, table
 

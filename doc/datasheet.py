@@ -35,7 +35,7 @@ PLOTS = [("tuning_curves_tt.png", "Tuning curves at tt, every band, extracted ri
 
 # What each bench puts on transistors, and what it does not. Where a bench simulates the ring, the
 # view of the ring (extracted or schematic) is added from the configuration.
-# The loop bench's figures come from three runs of the fitted two-run procedure.
+# The loop bench's figures come from three runs of the fitted two-run procedure and the retune run.
 LOOP_RUNS = {
     "lock_error_ps": "twelve reference cycles on transistors started in lock",
     "power_mw": "twelve reference cycles on transistors started in lock, and the logic from the stock flow",
@@ -46,6 +46,7 @@ LOOP_RUNS = {
     "transistor_count_less_n_max": "twelve reference cycles on transistors started in lock",
     "transistor_vint_change_mv": "twelve reference cycles on transistors after a 3 ns step",
     "agreement_pct": "twelve reference cycles on transistors after a 3 ns step, against the model",
+    "step_difference_pct": "a retune from N = 15 to 16 on transistors, started in lock, against the model",
 }
 
 BENCHES = {
