@@ -21,7 +21,7 @@ One scheduler process sleeps until the next internal event (divider count, divid
 
 The PFD is tri-state. UP and DN both stay on for the reset delay after the later edge, and pfd_en low clears both. A pulse longer than guard_armed_s (with guard_en high) or guard_s (always) trips the guard, which clears the PFD, holds it off and opens the hold switch until guard_clr. slip rises on every pulse longer than slip_s and falls when the pulse ends, but stays up for at least 1 ns so that a flop clocked by it can catch it.
 
-The model logs the phase error of every reference edge against the divider edge within half a period (`+phase_log=FILE`, reference edge time and divider edge less reference edge, in s) and, once a reference period, vint, vp, frequency_hz, guard and preset (`+trace_log=FILE`). vint, vp, frequency_hz, isum_a, phase_error_s and ring_scale are real variables of `catwalk_rnm_loop`, reachable hierarchically (`dut.loop.vint` inside `catwalk_rnm`). `+vint_start=V` sets the integral node's start.
+The model logs the phase error of every reference edge against the divider edge within half a period (`+phase_log=FILE`, reference edge time and divider edge less reference edge, in s) and, once a reference period, vint, vp, frequency_hz, guard and preset (`+trace_log=FILE`). vint, vp, frequency_hz, isum_a, phase_error_s and ring_scale are real variables of `catwalk_rnm_loop`, reachable hierarchically (`dut.loop.vint` inside `catwalk_rnm`). `+vint_start=V` sets the integral node's start. The loop testbench (benches/model_loop_tb.sv) also changes n_div and both pump codes together at `+retune_ns` (to `+n_after`, `+ip_after` and `+ii_after`) and logs every divider edge with `+divider_log=FILE`.
 
 ## Parameters
 
@@ -130,6 +130,44 @@ Block figures of the same runs:
 
 A 5% supply step moves the ring by about 3%, which the logic bench's supply_step_3pct case applies as a step of ring_scale while locked. Its typed-in sets carry vtoi_prop's curve from the model bench at commit 495684c, whose blocks are those above (logic notes). We also ran the case's binary by hand on the table of commit 52575e6, with sets typed in whole from those runs and with a 5% ring step as well. The 3% step peaked at 2.3 to 2.8 ns of phase error and the 5% step at 3.9 to 4.9 ns, each under its set's slip threshold (4.58 to 5.37 ns), with vp at most 99 mV from vref. Lock was kept and the armed guard never tripped. The 5% ring step is not a bench case.
 
+## The divider's reload
+
+The divider (cells/divider.sch) reads n only while its counter sits in the terminal state. There mc picks the prescaler's divide-by-3 for odd N and the load gates set the counter's next start, so a change of n takes effect at a reload and never in the middle of a count. To find which reload, we ran the divider alone at tt (its schematic and kit cells as the model bench's netlist holds them, an ideal clock through a clkbuf_4, a PFD flop and 10 fF as its load, every flop's output held low for the operating point so that all copies start alike). Copies side by side had n stepped in 50 ps at phases a quarter of a clock cycle apart around one output edge. This deck is not one of the project's benches.
+
+| Change | Clock | Change after the output edge (clock cycles) | Cycle that began at that edge | Cycle after it |
+|---|---|---|---|---|
+| 15 to 16 | 800 MHz | −3.48 to +0.52 | 16 | 16 |
+| 15 to 16 | 800 MHz | +0.77 to +1.77 | 17 | 16 |
+| 15 to 16 | 800 MHz | +2.02 to +3.02 | 15 | 16 |
+| 10 to 11 | 500 MHz | −0.99 to +0.76 | 11 | 11 |
+| 10 to 11 | 500 MHz | +1.01 to +3.01 | 10 | 11 |
+
+So the cycle that begins at an output edge still takes a change that comes a little after that edge, up to 0.52 to 0.77 clock cycles at 800 MHz and 0.76 to 1.01 at 500 MHz. A change later in the cycle counts from the next edge. Where several bits change, as from 15 (01111) to 16 (10000), a change 0.8 to 1.8 clock cycles after the edge gives one cycle of 17, because mc has already taken the old n[0] while the load gates take the new bits. A change from 16 to 15 would give one cycle of 14 the same way.
+
+`catwalk_rnm_loop` therefore takes n_div half a ring cycle after each of its divider edges (RELOAD_CYCLES), which lies in the window where the whole change takes effect at both frequencies. The model has no mixed cycle. Note that in lock the divider edge falls on the reference edge, and catwalk_ctrl's flops change n one clock-to-output delay after it, about 0.3 to 0.6 ring cycles at 800 MHz, which is close to the end of that window. A change of n half a reference period away from the edge would stay clear of the mixed cycle.
+
+## Retune to N + 1
+
+The model bench runs a retune to N + 1 for every N from 10 to 15, on each band that catwalk_ctrl's search picked at N in the four lock runs. `catwalk_rnm_loop` starts at the vint that puts the model's ring on N × 50 MHz, with the register block's codes for N and that band, the PFD on and the guard unarmed (as catwalk_ctrl runs a retune). The reference starts on a divider edge. 70 ns later, mid divider cycle, n_div and the pump codes change to those of N + 1, and the run goes on for 4 µs, by which time the phase error must be back within 100 ps. The overshoot is the ring frequency averaged over each divider cycle from the first cycle at N + 1 on (N + 1 ring cycles from divider edge to divider edge), its largest value over (N + 1) × 50 MHz, less 1. The bench prints it for each N (retune_overshoot_n10_pct and so on, worst over the bands) and retune_overshoot_pct as the worst of all, which the retune_overshoot row holds to 2%.
+
+`retune_response()` in benches/model_bench.py returns the reference and divider edges of such a run, and the loop bench uses it beside its retune run on transistors (loop notes).
+
+`signoff sim signoff/catwalk.toml model --corner C --out build/signoff/model-C` at commit 8b41b7f, from the model on the extracted ring and the other blocks' schematics:
+
+| N to N + 1 | tt: band, overshoot, peak phase error | ss | ff |
+|---|---|---|---|
+| 10 to 11 | 1, 1.126%, 7.76 ns | 2, 1.107%, 8.74 ns | 0, 1.376%, 7.40 ns |
+| 11 to 12 | 2, 1.109%, 7.41 ns | 3 and 4, 1.002%, 7.99 ns | 0, 1.192%, 6.92 ns |
+| 12 to 13 | 3, 0.995%, 6.76 ns | 5, 0.949%, 7.21 ns | 1, 1.160%, 6.44 ns |
+| 13 to 14 | 4, 0.979%, 6.47 ns | 6, 0.886%, 7.28 ns | 2, 1.037%, 5.81 ns |
+| 14 to 15 | 5 and 6, 0.894%, 6.01 ns | 8, 0.884%, 6.40 ns | 3, 1.007%, 5.46 ns |
+| 15 to 16 | 7, 0.780%, 5.25 ns | 9, 0.866%, 6.23 ns | 4, 0.911%, 5.01 ns |
+| retune_overshoot_pct | 1.126 | 1.107 | 1.376 |
+
+Where two bands were picked, the figures are the worse band's. The overshoot peaks 0.37 to 0.50 µs after the change and the phase error 0.2 to 0.25 µs after it. Every corner meets the 2% row, and the figures sit at or a little above the 0.7 to 1.05% that the design review estimated from the loop equations, highest at N = 10, where the step is largest (10%).
+
+The phase error peaks at 5.0 to 8.7 ns, which is above slip_s at every N and corner (4.92, 5.37 and 4.58 ns at tt, ss and ff) and above the armed guard (5.55, 7.09 and 4.13 ns) at most of them. So a retune to N + 1 must run with the guard unarmed, and it raises slip in every case. In catwalk_ctrl as it stands, a slip while locked drops lock and guard_en, so the retune's logic has to expect the slip.
+
 ## Design failures met
 
 ### A flat converter that did not fit
@@ -175,3 +213,8 @@ The class-A vtoi_int had Miller capacitors on its force node, whose current ever
 ### A far pole that moved an edge
 
 A typed-in set with one real vtoi_int pole is run as a pair with a second, far pole. With that pole at 100 GHz (params.NO_POLE_HZ), the pumped-pulse test's first divider edge moved by 2 fs, because the far pole delays the zero's direct path by 1.6 ps. The far pole now sits at 10 THz (params.FAR_POLE_HZ).
+
+### The model took a new N too early
+
+The first model counted each divider cycle to the live n_div, so a change of N stretched or shortened the cycle in progress. The transistor divider reads n only in its terminal state, so it takes the change one reload later. On a frequency step from 16 to 15 at ss and 125 C the two records parted by up to 22% of the peak in the first cycles (design review, U10). The model now takes n_div at its own reload (The divider's reload, above), and on the loop bench's retune from 15 to 16 the first cycle at 16 began at the same divider edge on transistors and in the model.
+
