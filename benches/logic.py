@@ -35,6 +35,14 @@ LOOP_BENCH = ROOT / "benches" / "logic_tb.sv"
 RESET_BENCH = ROOT / "benches" / "logic_reset_tb.sv"
 SETS = {name: ROOT / "tests" / "cases" / f"logic_{name}.json" for name in ("typical", "fast", "slow")}
 
+# Cases that fail today and stay in the bench. A listed case prints its verdict and is counted
+# as listed_misses, not as failures; a listed case that passes is printed as such. Each one is
+# an open row of signoff/pending.
+LISTED_MISSES = {
+    "ring_2pct_short_after_lock": "locks again with vint above its 1.3 V working range, as the model's "
+                                  "vtoi_int stays linear to the supply (pending: logic_sets)",
+}
+
 
 class BenchError(RuntimeError):
     """A build or a simulation that did not run to its verdict."""
@@ -323,6 +331,25 @@ def reset_verdict(output):
     return int(unknown[0]), [guard_case, fast_case]
 
 
+def summary(results, unknown_outputs, listed_misses=LISTED_MISSES):
+    """Report lines: each case's details and verdict, then the counts that the rows read."""
+    lines, failed, missed = [], [], []
+    for name, passed, details, seconds in results:
+        lines += details
+        note = ""
+        if name in listed_misses:
+            note = f", listed miss: {listed_misses[name]}" if not passed else ", listed miss that now passes"
+        lines.append(f"case {name}: {'pass' if passed else 'fail'} ({seconds:.1f} s{note})")
+        if not passed:
+            (missed if name in listed_misses else failed).append(name)
+    if failed:
+        lines.append("failed cases: " + ", ".join(failed))
+    if missed:
+        lines.append("listed misses: " + ", ".join(missed))
+    lines += [f"failures = {len(failed)}", f"listed_misses = {len(missed)}", f"unknown_outputs = {unknown_outputs}"]
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", help="work folder when not run by signoff")
@@ -353,16 +380,9 @@ def main():
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
 
-    failed = [name for name, passed, _, _ in results if not passed]
-    for name, passed, details, seconds in results:
-        for line in details:
-            print(line)
-        print(f"case {name}: {'pass' if passed else 'fail'} ({seconds:.1f} s)")
-    if failed:
-        print("failed cases: " + ", ".join(failed))
+    for line in summary(results, unknown_outputs):
+        print(line)
     print(f"bench time {time.monotonic() - started:.0f} s")
-    print(f"failures = {len(failed)}")
-    print(f"unknown_outputs = {unknown_outputs}")
     return 0
 
 

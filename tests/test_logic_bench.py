@@ -145,3 +145,34 @@ def test_retune_cases_listed():
                            "retune_10_to_11", "retune_10_to_16", "retune_13_to_16"}
     assert listed["retune_10_to_16"][1] == "slow" and listed["retune_10_to_16"][2]["search_after"] == 1
     assert all(case[2]["scenario"] == "retune" for case in listed.values())
+
+
+def result(name, passed):
+    return name, passed, [f"  {name}: detail"], 1.0
+
+
+def test_summary_counts_a_listed_miss_apart_from_failures():
+    listed = {"known": "reason"}
+    lines = logic.summary([result("known", False), result("other", True)], 0, listed)
+    assert "failures = 0" in lines and "listed_misses = 1" in lines
+    assert "case known: fail (1.0 s, listed miss: reason)" in lines
+    assert "  known: detail" in lines
+
+
+def test_summary_counts_an_unlisted_failure_in_either_order():
+    listed = {"known": "reason"}
+    for results in ([result("known", False), result("new", False)], [result("new", False), result("known", False)]):
+        lines = logic.summary(results, 2, listed)
+        assert "failures = 1" in lines and "listed_misses = 1" in lines and "unknown_outputs = 2" in lines
+        assert "failed cases: new" in lines and "listed misses: known" in lines
+
+
+def test_summary_names_a_listed_case_that_passes():
+    lines = logic.summary([result("known", True)], 0, {"known": "reason"})
+    assert "failures = 0" in lines and "listed_misses = 0" in lines
+    assert "case known: pass (1.0 s, listed miss that now passes)" in lines
+
+
+def test_listed_misses_are_cases_of_the_bench():
+    names = {case[0] for case in logic.cases()}
+    assert set(logic.LISTED_MISSES) <= names
