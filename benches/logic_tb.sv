@@ -150,9 +150,12 @@ module logic_tb;
 
   always @(negedge clk_en) if (lock_first_us >= 0) gate_closings++;
 
-  // the fabric sees the ring whenever the gate may be open
+  // the fabric sees the ring whenever the gate may be open. After an increase of one, the ring's
+  // rate within a divider cycle carries the proportional path's pulses, and the step's overshoot
+  // is judged on the mean over each divider cycle, as the retune_overshoot row defines it.
+  bit excess_by_cycles = 1'b0;
   always @(`LOOP.frequency_hz or gate_div or divider_n) begin
-    if (gate_maybe_open()) begin
+    if (gate_maybe_open() && !excess_by_cycles) begin
       if (ring_excess_pct() > excess_pct) excess_pct = ring_excess_pct();
       if (gate_judged && ring_excess_pct() > excess_judged_pct) excess_judged_pct = ring_excess_pct();
     end
@@ -445,7 +448,6 @@ module logic_tb;
       // keeps the gate open; any other change closes it until lock.
       "retune": begin
         real t_divider_us, t_search_us;
-        string judged_until;
         int closings_before;
         bit searched, increase;
         wait_lock(lock_by_us);
@@ -454,6 +456,7 @@ module logic_tb;
         closings_before = gate_closings;
         increase = n_after == n + 1;
         gate_judged = !increase;
+        excess_by_cycles = increase;
         step_watch = 1'b1;
         n_div = 5'(n_after);
         wait_us(0.1);
@@ -475,8 +478,6 @@ module logic_tb;
         disable fork;
         searched = `CTRL.preset;
         t_search_us = $realtime / 1000.0;
-        if (searched) gate_judged = 1'b0;
-        judged_until = searched ? "the search" : "the end";
         if (searched) begin
           $display("  %s: search at %0.2f us, %0.2f us after the divider took N = %0d", case_name, t_search_us,
                    t_search_us - t_divider_us, n_after);
@@ -499,8 +500,8 @@ module logic_tb;
           if (overshoot_pct > 2.0) fail($sformatf("overshoot %0.2f%% over 2%%", overshoot_pct));
           if (gate_closings != closings_before) fail("clk_en fell on an increase of one");
         end else begin
-          $display("  %s: ring at most %0.2f%% above the divider's N x 50 MHz with the gate open, until %0s", case_name,
-                   excess_judged_pct, judged_until);
+          $display("  %s: ring at most %0.2f%% above the divider's N x 50 MHz with the gate open after the change",
+                   case_name, excess_judged_pct);
           if (excess_judged_pct > 2.0) fail($sformatf("gate open with the ring %0.2f%% above target", excess_judged_pct));
           if (gate_closings == closings_before) fail("clk_en never fell");
         end
@@ -517,8 +518,10 @@ module logic_tb;
 
     if (scenario != "cal_fail" && scenario != "never_lock" && cal_fail) fail("cal_fail set");
     if (!first_window) fail("no search window opened, so bias_fast was not judged");
+    // the fabric never sees a clock more than 2% above its target, in any mode
     if (excess_pct > -100.0)
       $display("  %s: ring at most %0.2f%% above the divider's N x 50 MHz with the gate open", case_name, excess_pct);
+    if (excess_pct > 2.0) fail($sformatf("gate open with the ring %0.2f%% above target", excess_pct));
     $display("  %s: band %0d, ip_code %0d, ii_code %0d, first lock at %0.2f us, vint %0.3f V", case_name,
              `CTRL.band, `CTRL.ip_code, `CTRL.ii_code, lock_first_us, `LOOP.vint);
     $display("case %s: %s", case_name, failures == 0 ? "pass" : "fail");

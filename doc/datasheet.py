@@ -106,7 +106,7 @@ CONTROL_PORTS = {
     "preset": "integral node at vmid, PFD off",
     "pfd_en": "PFD and both pumps enabled",
     "hold": "integral pump in hold",
-    "clk_en": "opens the spine's clock gate; low in reset, search, cal_fail and a retune other than N + 1 until lock",
+    "clk_en": "opens the spine's clock gate at lock; low in reset, search, cal_fail, the acquisition after a search and a retune other than N + 1, until lock",
     "lock": "locked (four windows within one count of 64, no slip)",
     "ref_lost": "no reference edge for 32 divided cycles",
     "cal_fail": "two searches in a row failed, or three searches gave no lock",
@@ -404,14 +404,14 @@ The analog top level (catwalk_top) takes its codes and enables from the controll
 After reset the controller waits for the bias, then searches the band with the integral node
 preset to vmid. It counts the divided clock over 64 reference cycles at each trial band, most
 significant bit first, and keeps the band whose count lies closer to 64. It then enables the PFD,
-opens the spine's clock gate, and declares lock after four windows in a row within one count of 64
-and free of slip.
+declares lock after four windows in a row within one count of 64 and free of slip, and opens the
+spine's clock gate at lock.
 
 | Mode | Entered when | preset | pfd_en | hold | guard_en | clk_en | lock | Integral node |
 |---|---|---|---|---|---|---|---|---|
 | reset | rst_n low, then 50 reference cycles (1 µs) for the bias | 1 | 0 | 0 | 0 | 0 | 0 | held at vmid |
 | band search | bias ready, a change of n_div during a search, or no lock within 16 windows; 8 settling and 64 counting cycles a window | 1 | 0 | 0 | 0 | 0 | 0 | held at vmid |
-| acquisition | the search accepts a band | 0 | 1 | 0 | 0 | 1 | 0 | pumped, 30 ns guard |
+| acquisition | the search accepts a band | 0 | 1 | 0 | 0 | 0 | 0 | pumped, 30 ns guard |
 | lock | four good windows in a row | 0 | 1 | 0 | 1 | 1 | 1 | pumped, 5 ns guard |
 | retune to N + 1 | n_div rises by one while tracking or locked | 0 | 1 | 0 | 0 | 1 | 0 | pumped, 30 ns guard |
 | retune to any other N | any other change of n_div while tracking or locked, until lock | 0 | 1 | 0 | 0 | 0 | 0 | pumped, 30 ns guard |
@@ -424,7 +424,8 @@ clock gate (sky130_fd_sc_hd__dlclkp) whose latch is clocked by the ring's own ou
 reaches its GATE pin through a flop on the divided clock and a flop on the ring clock, so that GATE
 changes just after a ring edge and no runt reaches the spine. The gate is closed while the search
 steps through bands that reach 1.1 to 1.5 GHz, and in cal_fail, where the ring's frequency is
-unknown. Holdover, a guard trip and a lost lock keep it open, since the held band and vint keep the
+unknown. After a search it stays closed until lock, since the ring pulls in from up to a few
+percent above its target once the band is accepted. Holdover, a guard trip and a lost lock keep it open, since the held band and vint keep the
 ring within the drift budget of its target.
 
 A change of n_div while the loop tracks is a retune. An increase of one reaches the divider at once

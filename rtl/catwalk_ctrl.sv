@@ -2,8 +2,8 @@
 // The reference domain waits for bias, searches the band with vint preset by counting the divided
 // clock over 64 reference cycles, reads the upper of the last two bands once more, then enables
 // the PFD and judges lock on the same windows.
-// clk_en opens the spine's clock gate while the loop tracks, and a new N other than N + 1 closes
-// it and reaches the divider only once the gate is shut.
+// clk_en opens the spine's clock gate at lock and keeps it open while the loop tracks; a new N
+// other than N + 1 closes it and reaches the divider only once the gate is shut.
 // The divided-clock domain keeps the window counter (Gray coded) and a watchdog that holds the
 // integral pump and stops the PFD when the reference goes missing, without help from the
 // reference domain, whose clock is gone at that point.
@@ -330,7 +330,7 @@ module catwalk_ctrl (
   logic locked;
   logic hold_ref, pfd_ref;
   logic close_fails;
-  logic retune_closed;
+  logic gate_waits;
   logic [4:0] divider_next;
   logic [3:0] closed_cycles;
 
@@ -699,14 +699,17 @@ module catwalk_ctrl (
   // Spine clock gate and the divider's N
   // clk_en falls in the same cycle as a retune that closes the gate, and the divider's N follows
   // only once clk_en has been low for GATE_CLOSE_CYCLES.
+  // After reset, a search, cal_fail or a retune that closes it, the gate waits for lock, since the
+  // ring can pull in from a few percent above its target once the band is accepted. A lock lost
+  // while tracking (holdover, a guard trip) leaves it open.
   always_ff @(posedge clk_ref or negedge ref_rst_n)
-    if (!ref_rst_n) retune_closed <= 1'b0;
-    else if (retune && !increase_of_one) retune_closed <= 1'b1;
-    else if (!tracking || locked) retune_closed <= 1'b0;
+    if (!ref_rst_n) gate_waits <= 1'b1;
+    else if (!tracking || (retune && !increase_of_one)) gate_waits <= 1'b1;
+    else if (locked) gate_waits <= 1'b0;
 
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) clk_en <= 1'b0;
-    else clk_en <= tracking && !retune_closed && !(retune && !increase_of_one);
+    else clk_en <= tracking && !gate_waits && !(retune && !increase_of_one);
 
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) closed_cycles <= 4'(GATE_CLOSE_CYCLES);
