@@ -249,10 +249,8 @@ Review of the closed specification
 ----------------------------------
 
 With every part built and 34 of its 35 rows met, the design was read again as a designer reads it,
-with runs to check each finding, and the changed plan was read once more. U1, U2, U4, U6, U8, U9 and
-U11 are mended in the design. U3, U5, U7 and U10 belong to the clock gate and the retune mode, which
-are not built yet and stand in ``signoff/pending`` (``clock_gate``, ``retune`` and
-``model_frequency_step``).
+with runs to check each finding, and the changed plan was read once more. Each finding is mended in
+the design. U3, U5, U7 and U10 came with the spine's clock gate and the retune mode.
 
 .. list-table::
    :header-rows: 1
@@ -285,6 +283,21 @@ are not built yet and stand in ``signoff/pending`` (``clock_gate``, ``retune`` a
        bench prints ``reach_down_pct`` and ``reach_up_pct``, the least reach of vint from vmid over
        the bands that reach into 500 to 800 MHz, in percent of frequency (at least 16.85% each way
        at tt, ss and ff in the CI run of 7101a08).
+   * - U3
+     - Retune with the clock gate open: locked at N = 16, n_div becomes 15 or 10. The ring is 6.7 to
+       37.5% above the new target from the moment the divider takes it, the armed guard trips, and
+       the fabric runs fast for a microsecond, or for 20 µs at a change to 10.
+     - high
+     - Only an increase of one keeps the gate open. catwalk_ctrl drops lock and guard_en on every
+       retune; any other change closes the gate and hands the divider the new N (divider_n) only
+       8 reference cycles later, tracks from the held band and vint, and opens the gate at lock. A
+       search follows only when lock has not come within 16 windows.
+     - Logic bench cases ``retune_16_to_15``, ``retune_11_to_10``, ``retune_16_to_10`` and
+       ``retune_13_to_16`` (the gate open only while the ring is at most 2% above divider_n ×
+       50 MHz), ``retune_15_to_16`` and ``retune_10_to_11`` (overshoot over each divider cycle at
+       most 2%, clk_en never low), ``retune_10_to_16`` on the slow set (gate closed, search, lock,
+       gate open). Model bench row ``retune_overshoot`` (N to N + 1 for N = 10 to 15 at tt, ss and
+       ff, at most 2%) and the loop bench's transistor run from 15 to 16 beside the model.
    * - U4
      - A vtoi_prop that limits just above the lock's ripple leaves the loop undamped on a 5% supply
        step, so the armed 5 ns guard trips on an in-range disturbance.
@@ -293,6 +306,18 @@ are not built yet and stand in ``signoff/pending`` (``clock_gate``, ``retune`` a
        beyond, and the model carries its measured large-signal curve.
      - ``vtoi_prop_dc`` prints the gain at ±0.1 V. Logic bench case ``supply_step_3pct`` runs the
        model with the measured curve. The model bench reads the curve at each corner.
+   * - U5
+     - clk_en changes in the reference domain, asynchronously to the ring, so about a third of its
+       changes could land in the gate latch's setup and hold window at ss and leave a runt that some
+       taps pass and others swallow.
+     - medium
+     - catwalk_top retimes clk_en through a kit flop on the divided clock and a kit flop on the ring
+       clock before the gate's GATE pin (sky130_fd_sc_hd__dlclkp_4), so GATE moves 10 to 21% of a
+       ring period after a rising edge, while the latch is closed.
+     - Gate bench rows ``gate_pulse`` (shortest tap3 pulse at least 40% of a period) and
+       ``gate_count`` (equal pulse counts at the four taps) at tt, ss and ff, with clk_en stepped at
+       20 phases of a ring period, both edges. The same deck at ss with the ring-domain flop replaced
+       by a wire gave a shortest pulse of 38.5% at tap3 (spine notes, Gate bench).
    * - U6
      - Random jitter of 21.24 ps at tt against 12 ps. Seven tenths of isum was the converters'
        standing current, and each reference of a few µA was copied 7 to 22 times, so isum carried
@@ -305,6 +330,18 @@ are not built yet and stand in ``signoff/pending`` (``clock_gate``, ``retune`` a
      - Noise bench rows ``noise_vtoi_int``, ``noise_vtoi_prop``, ``noise_isum_diode``,
        ``noise_band_dac`` and ``noise_bias`` at tt (budget lines at 1 MHz), and the model bench's
        ``jitter`` and ``jitter_stretch`` rows, which print the jitter by group and source.
+   * - U7
+     - During the search the ring steps through bands up to 15, 1.1 to 1.5 GHz, with the spine live,
+       and cal_fail leaves it running at a band nobody has measured.
+     - high
+     - The clock gate on the spine's input (U5), closed in reset, the bias wait, every search and
+       cal_fail. It opens at lock, since a search accepts a band whose count lies up to half a band
+       step from 64 and the ring pulls in from up to 4.3% above its target (logic notes, Failures
+       met). Holdover, a guard trip and a lost lock keep it open.
+     - Logic bench: every case fails when clk_en is high in reset or with preset high, when the band
+       moves or preset rises while the gate may be open, and when the ring stands more than 2% above
+       divider_n × 50 MHz while the gate may be open. The spine bench and the ``duty`` and ``power``
+       rows run through the gate.
    * - U8
      - The bias gates' RC filters settle with 2 µs time constants, longer than the controller's 1 µs
        bias wait, so the first band decisions read currents that are still moving.
@@ -322,6 +359,19 @@ are not built yet and stand in ``signoff/pending`` (``clock_gate``, ``retune`` a
      - high
      - U1's pump references and codes.
      - Model bench at the four crossings (``make crossings``, ``doc/crossings.md``).
+   * - U10
+     - A frequency step while locked (N 16 to 15 at ss and 125 C, transistors beside the model from
+       the same start): the model took the new N earlier than the divider did, so the two phase-error
+       records parted by up to 22% of the peak in the first cycles.
+     - medium
+     - The model takes a new N half a ring cycle after its divider edge, inside the window where the
+       transistor divider's terminal state takes the whole change (model notes, The divider's
+       reload).
+     - Loop bench row ``retune_agreement``: the transistor loop locked at N = 15 on the band picked
+       for 800 MHz steps to 16 beside the model from the same state, and the largest difference of
+       the two phase-error records, edge by edge, is at most 20% of the transistors' largest error
+       at tt, ss and ff. The bench also prints the transistors' overshoot. The N − 1 step on
+       transistors is not built yet (``signoff/pending``, ``model_frequency_step``).
    * - U11
      - CI's time is counted on the stock ngspice build, about 3.7 times slower than the design
        machine's default build, so a whole transistor loop at every corner passed CI's 120 minutes.
