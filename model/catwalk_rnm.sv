@@ -521,6 +521,13 @@ module catwalk_rnm_loop (
     return at <= now_s() + 1.0e-15;
   endfunction
 
+  // The model counts N of 2 or more. At 0 or 1 its count event would fall due again at the same
+  // time for ever, so it stops with a message instead.
+  task automatic take_n();
+    if (n_div < 5'd2) $fatal(1, "catwalk_rnm_loop: n_div = %0d, and the model counts N of 2 or more", n_div);
+    count_n = n_div;
+  endtask
+
   task automatic handle_due();
     if (due_now(count_at)) begin
       // Delays round to 1 fs, so the count can fire a hair early. The small negative remainder is
@@ -532,7 +539,7 @@ module catwalk_rnm_loop (
     end
     if (due_now(reload_at)) begin
       reload_at = NEVER;
-      count_n = n_div;
+      take_n();
     end
     if (due_now(divider_rise_at)) begin
       divider_rise_at = NEVER;
@@ -588,7 +595,7 @@ module catwalk_rnm_loop (
     integral_lowpass = vtoi_int_gm_a_per_v[band] * (vint - vmid_v);
     integral_slope = 0.0;
     ring_cycles = 0.0;
-    count_n = n_div;
+    take_n();
     reload_at = NEVER;
     last_s = now_s();
     reference_at = 0.0;

@@ -1,5 +1,4 @@
 import pathlib
-import shutil
 import subprocess
 import sys
 
@@ -95,7 +94,6 @@ def test_subcircuit_missing_fails():
         fitted.subcircuit(RING, "d2c")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed")
 def test_fitted_oscillator_runs_at_the_table_frequency_over_n(tmp_path):
     # 300 uA into isum: 600 MHz from the table, scaled by 1.1 and divided by 12 gives 55 MHz at clk
     parts = fitted.stand_ins(RING, [100e-6, 500e-6], [200e6, 1000e6], 1.1, 12, 1.8)

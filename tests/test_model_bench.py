@@ -1,7 +1,7 @@
 import json
 import math
 import pathlib
-import shutil
+import subprocess
 import sys
 
 import numpy
@@ -122,10 +122,6 @@ def test_no_minus_three_point_fails():
 
 # the model itself, through Icarus
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
-
-
-@needs_icarus
 def test_step_response_sign_and_start(tmp_path):
     times, errors = model_bench.step_response(CASE, tmp_path, 16, 5, 0.70, 14, 10, 800e6, 3e-9, 1.0e-6)
     assert times[0] == pytest.approx(2e-9, abs=1e-12)
@@ -136,7 +132,6 @@ def test_step_response_sign_and_start(tmp_path):
     assert _[0] == pytest.approx(-2e-9, abs=50e-12)
 
 
-@needs_icarus
 def test_free_running_divider_period_is_exact(tmp_path):
     # With the PFD held off and no hold leakage the divider period must be N over the ring
     # frequency at band and vint.
@@ -155,7 +150,6 @@ def test_free_running_divider_period_is_exact(tmp_path):
     assert (errors[-1] - errors[0]) / (times[-1] - times[0]) == pytest.approx(16 / 801e6 / PERIOD - 1, abs=1e-8)
 
 
-@needs_icarus
 def test_model_refuses_a_garbled_parameter_file(tmp_path):
     runner = model_bench.build(tmp_path, "model_loop_tb", [model_bench.MODEL, model_bench.LOOP_BENCH], "icarus")
     lines = params.simulator_lines(json.loads(CASE.read_text()))
@@ -166,7 +160,6 @@ def test_model_refuses_a_garbled_parameter_file(tmp_path):
                                                    "+ii_code=10", "+n_div=16", "+stop_ns=100"])
 
 
-@needs_icarus
 @pytest.mark.parametrize("zero_hz", [None, 8e6])
 def test_pumped_phase_matches_a_fine_integration(tmp_path, zero_hz):
     # One UP pulse 3 ns long, then the next reference and divider edges. The model integrates in
@@ -245,7 +238,6 @@ def test_pumped_phase_matches_a_fine_integration(tmp_path, zero_hz):
     assert reference + PERIOD < second
 
 
-@needs_icarus
 @pytest.mark.parametrize("case", ["ramp", "step"])
 def test_resonant_converter_matches_a_fine_integration(tmp_path, case):
     # vtoi_int as a zero and a resonant pair (the ss fit) with the PFD held off. In "ramp" the hold
@@ -317,7 +309,6 @@ def test_resonant_converter_matches_a_fine_integration(tmp_path, case):
     assert numpy.ptp(edges - steady) > 100e-12
 
 
-@needs_icarus
 def test_limiting_proportional_path_matches_a_fine_integration(tmp_path):
     # One UP pulse 15 ns long at full code drives vp well past vtoi_prop's linear range, and its
     # current follows a tanh-shaped curve that limits at 45 uA. scipy integrates the same equations,
@@ -430,7 +421,6 @@ def test_jitter_parts_refuse_clashing_or_bad_values(result):
         model_bench.jitter_parts(result)
 
 
-@needs_icarus
 @pytest.mark.parametrize("after_edge, first_long", [(-8.0, 4), (-0.2, 4), (0.3, 4), (0.7, 5), (8.0, 5)])
 def test_new_n_counts_from_the_reload_after_the_change(tmp_path, after_edge, first_long):
     # PFD held off and no hold leakage, so the ring runs at a fixed frequency. n_div changes from 16
@@ -456,3 +446,22 @@ def test_new_n_counts_from_the_reload_after_the_change(tmp_path, after_edge, fir
     assert list(cycles[:first_long]) == [16] * first_long
     assert numpy.all(cycles[first_long:] == 17) and len(cycles) > first_long + 3
     assert numpy.allclose(numpy.diff(edges)[first_long:], 17 / hertz, atol=1e-14)
+
+
+def test_model_stops_on_a_divider_n_below_two(tmp_path):
+    # At N = 0 the count event would fall due again at once for ever. The model must stop with a
+    # message, within the time-out, rather than spin; N = 2 runs.
+    parameters = params.load(CASE)
+    runner = model_bench.build(tmp_path, "model_loop_tb", [model_bench.MODEL, model_bench.LOOP_BENCH], "icarus")
+    params.write_simulator_file(parameters, tmp_path / "p.txt")
+    common = [f"+params={tmp_path / 'p.txt'}", "+band=7", "+ip_code=14", "+ii_code=10", "+vint_start=0.9",
+              "+first_ns=20", "+enable_ns=100000", "+stop_ns=200", f"+phase_log={tmp_path / 'phase.txt'}"]
+    for n_div in (0, 1):
+        done = subprocess.run([*runner, *common, f"+n_div={n_div}"], cwd=tmp_path, capture_output=True, text=True,
+                              timeout=60)
+        assert "the model counts N of 2 or more" in done.stdout + done.stderr
+    done = subprocess.run([*runner, *common, "+n_div=16", "+retune_ns=100", "+n_after=0", "+ip_after=14",
+                           "+ii_after=10"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert "n_div = 0, and the model counts N of 2 or more" in done.stdout + done.stderr
+    done = subprocess.run([*runner, *common, "+n_div=2"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0 and "fatal" not in (done.stdout + done.stderr).lower()

@@ -290,7 +290,7 @@ In the routed run the lock figure splits into 0.215 mW in registers (nearly all 
 
 **Search registers that never reset in Verilator.** With the search registers behind a clock gate that was closed in reset, every lock case searched from band 0. The synchronised reset is low from time zero, so it has no edge, and Verilator applies such a reset only at a clock edge, which the gated registers never saw. Every gate now also opens while the synchronised reset is low.
 
-**The model spinning on N = 0.** The first build of the closed loop with divider_n stopped at once on Verilator's "did not converge". divider_n read 0 until the first reference edge (the same reset effect), and the loop model at N = 0 schedules its count event again and again at the same time. divider_n is now reset by rst_n itself, and the logic bench and the model bench drop rst_n at time zero from a high start, so the model counts 16 from its first event. The model itself does not guard against N = 0.
+**The model spinning on N = 0.** The first build of the closed loop with divider_n stopped at once on Verilator's "did not converge". divider_n read 0 until the first reference edge (the same reset effect), and the loop model at N = 0 schedules its count event again and again at the same time. divider_n is now reset by rst_n itself, and the logic bench and the model bench drop rst_n at time zero from a high start, so the model counts 16 from its first event. The model now stops with a message when it takes an N below 2, rather than spin (test_model_stops_on_a_divider_n_below_two).
 
 **A slang keyword.** The first flow run with the gates stopped in synthesis, because the kit cell's instance was named `cell`, a keyword in SystemVerilog. It is now `kit_gate`.
 
