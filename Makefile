@@ -60,15 +60,15 @@ pytest: netlists $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each into its own log, printed in turn when all are done.
-# All but catwalk run at low priority: catwalk's loop bench is the longest path, and the others
-# take the cores that it leaves idle.
+# They share the cores at one priority. At a lower one, the ring configuration's ring_tune got under
+# a tenth of a core for as long as catwalk kept every core busy, and in one CI run beside other work
+# it did not finish within its 90 minutes.
 signoff: netlists ring-gds $(PACKAGES)
 	@mkdir -p build; status=0; runs=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  name=$$(basename $$config .toml); \
-	  case $$name in catwalk) priority=0;; *) priority=10;; esac; \
-	  nice -n $$priority signoff run $$config >build/signoff-$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	  signoff run $$config >build/signoff-$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
 	done; \
 	for run in $$runs; do \
 	  wait $${run%%:*} || status=1; cat build/signoff-$${run#*:}.log; \

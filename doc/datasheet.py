@@ -31,6 +31,8 @@ PLOTS = [("tuning_curves_tt.png", "Tuning curves at tt, every band, extracted ri
          ("lock_transient.png", "Phase error after a 3 ns step at tt, N = 16: settling run with the fitted ring and divider, "
           "transistor step run and model (CI run of 7101a08)"),
          ("phase_noise.png", "Phase noise at the ring output by source, tt, 800 MHz, estimate (CI run of 7101a08)"),
+         ("retune.png", "Phase error of a retune from N = 15 to 16 while locked, transistors with the extracted ring "
+                        "and the model beside them, tt, ss and ff (CI run of c1157f2)"),
          ("ring_layout.png", "The drawn ring (build/gds/ring.gds)")]
 
 # What each bench puts on transistors, and what it does not. Where a bench simulates the ring, the
@@ -425,8 +427,8 @@ reaches its GATE pin through a flop on the divided clock and a flop on the ring 
 changes just after a ring edge and no runt reaches the spine. The gate is closed while the search
 steps through bands that reach 1.1 to 1.5 GHz, and in cal_fail, where the ring's frequency is
 unknown. After a search it stays closed until lock, since the ring pulls in from up to a few
-percent above its target once the band is accepted. Holdover, a guard trip and a lost lock keep it open, since the held band and vint keep the
-ring within the drift budget of its target.
+percent above its target once the band is accepted. Holdover, a guard trip and a lost lock keep it
+open, since the held band and vint keep the ring within the drift budget of its target.
 
 A change of n_div while the loop tracks is a retune. An increase of one reaches the divider at once
 and the gate stays open: the ring rises from below toward the new target, and the loop's overshoot

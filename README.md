@@ -36,42 +36,51 @@ the specification's two-run procedure at every corner, and `make loop` runs the 
 transistors at any corner, temperature and N. The four planted faults are caught, and
 `doc/datasheet.md` is written by `make datasheet` from a sign-off run.
 
-Every row of the specification is met at every corner, the random-jitter estimate among them (5.16 ps
-at tt against 12 ps, inside the 9 ps stretch row), and both configurations end in `SIGNOFF PASS` in
-the CI run of 7101a08. `signoff/pending`, which CI prints, holds the parts of the architecture's Modes
-section not built yet (the spine's clock gate, retune on a change of N, and the model on a frequency
-step) and the project's own open items: the logic's power against its budget, the logic bench's
-parameter sets, fixed-band drift at the low bands, and vtoi_prop's phase margin when cold.
+The spine's clock gate and the retune mode of the architecture's Modes section are built: catwalk_ctrl
+drives clk_en and the divider's N (divider_n), catwalk_top retimes clk_en into the ring's domain
+before a kit clock gate on the spine's input, and a change of N while locked retunes with the gate
+open for N + 1 and closed until lock for any other change. The gate bench, the logic bench's retune
+cases, the model bench's N + 1 overshoot and the loop bench's N + 1 step on transistors beside the
+model cover them. `signoff/pending`, which CI prints, holds what is still open: the N − 1 step on
+transistors beside the model, the logic's power against its budget, one listed miss of the logic
+bench (a limit of the model's vtoi_int), fixed-band drift at the low bands, and vtoi_prop's phase
+margin when cold.
 
 ## Results
 
 Every figure names its run and says whether it comes from the extracted ring, the schematic or the
 model. Every bench that names the ring simulates its extraction (capacitance only), and the other
 blocks are schematics with junction areas. The figures below are from `.ci/run` (`signoff run` on
-both configurations) on a clean clone of commit 7101a08 with the stock ngspice build
-(FARM_NGSPICE=0), which took 49.5 minutes of wall time on 8 cores, with the block benches running
-at low priority beside it. Both configurations ended in `SIGNOFF PASS`. The corners are tt (1.8 V,
-27 C), ss (1.71 V, 125 C) and ff (1.89 V, −40 C).
+both configurations) on a clean clone of commit c1157f2 with the stock ngspice build
+(FARM_NGSPICE=0), which took 54.6 minutes of wall time on 8 cores (385 minutes of CPU), with the
+ring configuration at low priority beside catwalk. Both configurations ended in `SIGNOFF PASS`, with
+every row met at every corner. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V,
+−40 C).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| lock_typical, lock | at most 100 ps | 32.36 ps | 23.37 ps | 37.56 ps | loop bench, twelve reference cycles on transistors started in lock (extracted ring), largest error over the last ten |
-| power | at most 18 mW at tt | 11.188 mW | 9.781 mW | 12.797 mW | the same run, last ten reference cycles (10.021, 8.613 and 11.630 mW), and the logic's 1.167 mW from the stock flow to the clock tree |
-| spur | at most −35 dBc at ss, extracted | −68.78 dBc | −65.38 dBc | −78.02 dBc | the same run, ring output, extracted ring |
+| lock_typical, lock | at most 100 ps | 30.92 ps | 30.33 ps | 34.01 ps | loop bench, twelve reference cycles on transistors started in lock (extracted ring), largest error over the last ten |
+| power | at most 18 mW at tt | 10.543 mW | 9.127 mW | 12.154 mW | the same run, last ten reference cycles (10.091, 8.675 and 11.702 mW), and the logic's 0.453 mW from the stock flow to the clock tree |
+| spur | at most −35 dBc at ss, extracted | −68.25 dBc | −66.20 dBc | −69.37 dBc | the same run, ring output, extracted ring |
 | loop_count_low, loop_count_high | N (held as the count less N, 0) | 16, 16 | 16, 16 | 16, 16 | the same run at N = 16 |
-| loop_correction | at least 0.5 mV | 9.26 mV | 7.68 mV | 11.23 mV | twelve cycles on transistors with the reference 3 ns early, vint's rise over the first ten |
-| agreement | at most 20% | 1.82% | 2.50% | 1.12% | that step run against the model from the measured free-running frequency and the same step |
-| settle time (no row) | | 0.842 µs | 0.902 µs | 0.782 µs | settling run: ring, d2c and divider fitted to the ring bench at the corner, the rest on transistors; error inside 100 ps from then on |
-| settling run's lock error and agreement (no row) | | 24.28 ps, 1.95% | 50.15 ps, 1.82% | 10.18 ps, 1.91% | the same settling run, last ten cycles, and against the model over its 1.4 µs |
-| CPU time of the loop bench (no row) | | 26.7 min | 25.4 min | 37.0 min | all runs of the bench, stock ngspice build, three corners side by side |
-| peaking | at most 2 dB | 0.95 to 1.12 dB | 0.82 to 0.93 dB | 1.22 to 1.41 dB | model on block figures with the extracted ring, N = 10 to 16 (model bench) |
-| bandwidth | 1.2 to 4 MHz | 2.24 to 2.40 MHz | 2.24 to 2.59 MHz | 2.19 to 2.48 MHz | model |
-| lock_time | at most 20 µs | 10.3 to 11.0 µs | 11.2 to 12.0 µs | 10.1 to 12.0 µs | model with catwalk_ctrl, band search included, worst of four reference starts |
+| loop_correction | at least 0.5 mV | 9.26 mV | 7.68 mV | 11.35 mV | twelve cycles on transistors with the reference 3 ns early, vint's rise over the first ten |
+| agreement | at most 20% | 1.98% | 2.65% | 1.51% | that step run against the model from the measured free-running frequency and the same step |
+| retune_agreement | at most 20% | 0.99% | 4.41% | 1.33% | loop bench, N = 15 to 16 on transistors started in lock beside the model, largest difference of the phase-error records over the transistors' largest error |
+| transistors' N + 1 overshoot (no row) | | 0.806% | 0.980% | 0.855% | the same retune run; the model beside it 0.802, 0.916 and 0.864% |
+| retune_overshoot | at most 2% | 1.126% | 1.107% | 1.376% | model, N to N + 1 for N = 10 to 15 on the bands that the search picked, worst (at N = 10 at each corner) |
+| settle time (no row) | | 0.842 µs | 0.922 µs | 0.762 µs | settling run: ring, d2c and divider fitted to the ring bench at the corner, the rest on transistors; error inside 100 ps from then on |
+| settling run's lock error and agreement (no row) | | 24.68 ps, 1.88% | 54.42 ps, 1.86% | 9.80 ps, 1.90% | the same settling run, last ten cycles, and against the model over its 1.4 µs |
+| CPU time of the loop bench (no row) | | 38.9 min | 35.9 min | 56.9 min | all runs of the bench, the retune run among them, stock ngspice build, three corners side by side |
+| peaking | at most 2 dB | 0.95 to 1.12 dB | 0.82 to 0.90 dB | 1.22 to 1.41 dB | model on block figures with the extracted ring, N = 10 to 16 (model bench) |
+| bandwidth | 1.2 to 4 MHz | 2.24 to 2.40 MHz | 2.21 to 2.41 MHz | 2.19 to 2.48 MHz | model |
+| lock_time | at most 20 µs | 10.6 to 11.1 µs | 11.2 to 12.1 µs | 10.1 to 11.9 µs | model with catwalk_ctrl, band search included, worst of four reference starts |
 | jitter | at most 12 ps at tt (stretch 9 ps) | 5.16 ps | | | estimate from simulated sensitivities and device noise at band 8, ip_code 24, ii_code 8, extracted ring (model bench, `doc/notes/noise.md`) |
 | noise_vtoi_int, noise_vtoi_prop, noise_isum_diode, noise_band_dac, noise_bias | 10, 8, 8, 10, 4 pA/√Hz at 1 MHz, tt | 7.54, 5.21, 7.47, 4.68, 3.12 | | | current noise at isum from `.noise` of the chain at 800 MHz, extracted ring (noise bench) |
 | holdover | at most 30 ppm/µs at 125 C | | 2.37 to 2.49 | 5.57 to 7.04 | extracted ring in the chain, holdover bench, 8 mismatch samples and the nominal run |
-| holdover_plain (no limit) | | | 10.2 to 11.2 | 64.7 to 81.7 | plainly gated pump in the same bench |
-| duty | 43 to 57% | 49.56 to 51.30% | 49.51 to 52.18% | 47.89 to 49.56% | extracted ring and d2c driving the spine, 8 mismatch samples, bands near 500 and 800 MHz |
+| holdover_plain (no limit) | | | 10.6 | 70.9 | plainly gated pump in the same bench, nominal run |
+| duty | 43 to 57% | 48.84 to 50.60% | 47.11 to 49.66% | 48.34 to 49.85% | extracted ring and d2c driving the spine through the clock gate, 8 mismatch samples, bands near 500 and 800 MHz |
+| gate_pulse | at least 40% | 49.64% | 48.37% | 48.97% | gate bench: extracted ring, d2c, retiming flop, clock gate and spine with 150 fF taps, clk_en stepped at 20 phases of a ring period, both edges; shortest tap3 pulse |
+| gate_count | 0 | 0 | 0 | 0 | the same run, 81 pulses at every tap |
 | range_low | at most 500 MHz | 342.1 MHz | 329.7 MHz | 410.1 MHz | chain with the extracted ring, range bench |
 | range_high | at least 800 MHz | 1208.4 MHz | 1054.9 MHz | 1462.6 MHz | same bench, where the tail current is 826.5, 619.2 and 1053.9 µA |
 | band_overlap | at least 10% | 79.6% | 82.2% | 78.9% | same bench (span over step 3.99, 4.50, 3.69) |
@@ -83,8 +92,9 @@ at low priority beside it. Both configurations ended in `SIGNOFF PASS`. The corn
 | pfd_guard_armed_up | 4.5 to 6 ns | 5.26 ns | 5.47 ns | 5.08 ns | schematic, pfd_step (the DN rows read the same within 0.02 ns) |
 | pfd_guard_unarmed_up | 25 to 35 ns | 29.3 ns | 28.9 ns | 29.4 ns | schematic, pfd_step |
 | vtoi_int_quiet | at most 1 mV | under 0.001 mV | under 0.001 mV | under 0.001 mV | schematic, vtoi_int_settle |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | | Verilator and Icarus, no corner |
-| logic_setup, logic_hold, logic_routing | at least 0 ns, 0 | 0.80 ns, 0.09 ns, 0 violations | | | routed logic, flow bench at the slow and fast libraries with a 5% derate |
+| logic_bench, logic_reset | 0 | 0 failures (1 listed miss), 0 unknown outputs | | | Verilator and Icarus, no corner |
+| logic_setup, logic_hold, logic_routing | at least 0 ns, 0 | 0.67 ns, 0.08 ns, 0 violations | | | routed logic, flow bench at the slow and fast libraries with a 5% derate |
+| logic power in lock (no row; pending logic_power) | 0.3 mW budgeted | 0.438 mW | | | routed logic, flow bench (power_reference_mw); 1.424 mW while searching |
 
 The model's peaking and bandwidth at the four crossings of the ranges (`make crossings`, outside CI)
 are in `doc/crossings.md` (crossings run on commit f2ed765, whose circuits are those of 7101a08):
@@ -108,13 +118,15 @@ source and the path from 21.24 ps to this figure.
 ![Lock transient at tt](doc/plots/lock_transient.png)
 ![Phase noise by source at tt](doc/plots/phase_noise.png)
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
+![Retune from N = 15 to 16](doc/plots/retune.png)
 
 `doc/plots/lock_transient.py`, `phase_noise.py` and `tuning_curves.py` write the plots from the run
 folders they name (the data is not committed). All three come from the CI run of 7101a08: the lock
 transient from the loop bench at tt (the settling run with the fitted ring and divider, the
 transistor step run and the model), the phase noise from the model bench at tt, and the tuning
 curves from the range bench. Tuning curves at ss and ff are beside the tt one, and `ring_layout.py`
-draws the ring from its GDS. `doc/datasheet.md` gathers the results, ports, modes, registers and plots.
+draws the ring from its GDS. `retune.py` draws the loop bench's retune runs from N = 15 to 16 at tt,
+ss and ff, transistors and model, from the CI run of c1157f2. `doc/datasheet.md` gathers the results, ports, modes, registers and plots.
 
 ## Sign-off
 

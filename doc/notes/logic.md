@@ -279,6 +279,7 @@ In lock, power.tcl now gives each gated clock the edges its gate passes in a 64-
 | search, code and window gates, CTS's buffers | 0.842 mW | 1.365 mW | `build/flow-gate1`, stopped after the tree |
 | all six gates, clkbuf_2 and clkbuf_4 | 0.449 mW | 1.447 mW | `/tmp/fxa/out`, stopped after the tree, the tree of commit 33e6ea7 |
 | all six gates, clkbuf_2 and clkbuf_4, routed | 0.436 mW | 1.418 mW | `build/signoff/flow`, commit a746366 |
+| the same, clk_en waiting for lock after a search | 0.438 mW | 1.424 mW | flow bench in the CI run of c1157f2 (setup 0.67 ns, hold 0.08 ns, 0 violations) |
 
 In the routed run the lock figure splits into 0.215 mW in registers (nearly all the clock pins of the 91 that run every cycle), 0.141 mW in the tree and 0.079 mW in gates. It stays above the 0.3 mW budget, so logic_power stays open. The searching figure rose because the gates are now taken as open, where OpenSTA had propagated a lower activity through them. clkbuf_1 and clkbuf_2 gave 0.441 mW after the tree with 0.55 ns of setup slack, and we kept the larger pair for its margin.
 

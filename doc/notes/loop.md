@@ -414,6 +414,29 @@ whole run of 1.5 µs costs about as much as the fitted settling run did (28 minu
 failed when the bench passed its 45-minute limit at ff. We therefore dropped the fitted run and its
 stand-ins. The ten-cycle figures (divider count and correction sign) now come from the whole run.
 
+## Retune to N + 1 on transistors
+
+Beside its other runs, the loop bench runs a retune on transistors (`retune_run` in `benches/loop.py`). Every block is on transistors with the extracted ring, as in the locked run. The loop starts in lock at N = 15 on the band that the search picks for 800 MHz, with vint preset from the tuning runs' slope so that the ring runs at 750 MHz, the codes of N = 15 on that band, the PFD on and the guard unarmed, as catwalk_ctrl runs a retune. 70 ns after the first reference edge, mid divider cycle, the n pins and the pump codes step to those of N = 16, and the run goes on for 0.6 µs. In the model the overshoot peaks 0.37 to 0.50 µs after the change, and by 0.6 µs the phase error is down to about half its peak. The model (`retune_response` in `benches/model_bench.py`) runs beside it from the same free-running frequency, phase and change.
+
+The bench prints at which divider edge after the change the first cycle of 16 began on transistors and in the model, the overshoot in both (the ring frequency averaged over each divider cycle, its largest value over 16 × 50 MHz, less 1; `step_overshoot_pct`, `model_step_overshoot_pct`), and `step_difference_pct`: the largest difference of the two phase-error records, paired edge by edge, over the transistors' largest phase error. The retune_agreement row holds it to 20% at every corner. `tests/test_retune.py` checks the overshoot, the pairing and the reload edge on records with known answers.
+
+From `.ci/run` on a clean clone of commit c1157f2 (stock ngspice build), extracted ring, the other blocks on their schematics:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, vint preset | 8, 0.7072 V | 11, 0.6774 V | 5, 0.7155 V |
+| codes at 15, then 16 (ip, ii) | 24, 8 then 24, 8 | 28, 8 then 29, 8 | 19, 8 then 20, 8 |
+| retune_free_mhz | 748.609 | 747.882 | 749.014 |
+| first cycle of 16, transistors and model | divider edge 1, edge 1 | edge 1, edge 1 | edge 1, edge 1 |
+| step_overshoot_pct (transistors) | 0.806 | 0.980 | 0.855 |
+| model_step_overshoot_pct (model) | 0.802 | 0.916 | 0.864 |
+| overshoot's cycle after the change, transistors and model | 0.374, 0.374 µs | 0.495, 0.455 µs | 0.354, 0.354 µs |
+| step_difference_pct | 0.99 | 4.41 | 1.33 |
+| retune run, wall time under CI's load | 24.6 min | 22.7 min | 34.6 min |
+| cpu_minutes (whole bench) | 38.93 | 35.89 | 56.94 |
+
+The model's N + 1 overshoot at every N from 10 to 15 is in the model notes (Retune to N + 1). The retune run is the longest of the bench's runs, and it raised the bench's CPU time from 26.7, 25.4 and 37.0 minutes (CI run of 7101a08) to the figures above.
+
 ## A 1.4 µs run ends inside the integral tail
 
 The whole run was planned at 1.4 µs after the step, from a tt run that entered 100 ps at 0.94 µs
