@@ -25,9 +25,9 @@ CELLS := bias pfd cp_prop cp_int vtoi_prop vtoi_int band_dac ring d2c divider sp
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(filter $(addprefix cells/,$(addsuffix .sch,$(CELLS))),$(SCHEMATICS)))
 
-.PHONY: all netlists ring-gds python-packages test pytest signoff pending loop loop-sweep crossings hold rnm budget datasheet clean
+.PHONY: all netlists gds ring-gds python-packages test pytest signoff pending loop loop-sweep crossings hold rnm budget datasheet clean
 
-all: netlists ring-gds
+all: netlists gds
 
 netlists: $(NETLISTS)
 
@@ -37,15 +37,17 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' -o build/cells $< >build/cells/$*.xschem.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/cells/$*.xschem.log)"; exit 1; }
 
-# the drawn ring; Magic's box reports go to the log
+# the drawn blocks, one Magic script each in layout/; Magic's box reports go to the logs
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+gds: $(DRAWN:%=build/gds/%.gds)
 ring-gds: build/gds/ring.gds
 
-build/gds/ring.gds: layout/ring.tcl
+build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl >build/gds/ring.log 2>&1 </dev/null || { echo "magic failed (see build/gds/ring.log)"; exit 1; }
-	@test -s $@ || { echo "magic wrote no $@ (see build/gds/ring.log)"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/gds/$*.log 2>&1 </dev/null || { echo "magic failed (see build/gds/$*.log)"; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@ (see build/gds/$*.log)"; exit 1; }
 
 # the Python packages that the benches and tests import, installed once for each change of the list
 PACKAGES := build/python-packages.stamp
@@ -63,7 +65,7 @@ pytest: netlists $(PACKAGES)
 # They share the cores at one priority. At a lower one, the ring configuration's ring_tune got under
 # a tenth of a core for as long as catwalk kept every core busy, and in one CI run beside other work
 # it did not finish within its 90 minutes.
-signoff: netlists ring-gds $(PACKAGES)
+signoff: netlists gds $(PACKAGES)
 	@mkdir -p build; status=0; runs=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -77,7 +79,7 @@ signoff: netlists ring-gds $(PACKAGES)
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 
-test: netlists ring-gds pytest signoff pending
+test: netlists gds pytest signoff pending
 
 # signoff sim judges every row of a bench at any corner, and reads a row set at another corner as not
 # measured, so targets.py judges the rows that apply at CORNER (and TEMP) from the run's table and
@@ -85,7 +87,7 @@ test: netlists ring-gds pytest signoff pending
 JUDGE = --corner '$(CORNER)' --temp '$(TEMP)' --sim-status $$?
 
 # one corner of the whole transistor loop; CATWALK_BEHAVIOURAL=ring,divider swaps in stand-ins for bring-up
-loop: netlists ring-gds $(PACKAGES)
+loop: netlists gds $(PACKAGES)
 	CATWALK_LOOP=whole CATWALK_N=$(N) $(SIM) loop --corner $(CORNER) $(AT_TEMP) --out build/signoff/loop-$(CORNER)$(TEMP)-n$(N); \
 	  $(PYTHON) benches/targets.py loop build/signoff/loop-$(CORNER)$(TEMP)-n$(N) $(JUDGE)
 
@@ -95,28 +97,28 @@ SWEEP_CORNERS ?= tt ss ff
 SWEEP_TEMPS ?= -40 27 125
 SWEEP_N ?= 10 13 16
 SWEEP_JOBS ?= 6
-loop-sweep: netlists ring-gds $(PACKAGES)
+loop-sweep: netlists gds $(PACKAGES)
 	$(PYTHON) benches/targets.py sweep --corners '$(SWEEP_CORNERS)' --temps '$(SWEEP_TEMPS)' --n '$(SWEEP_N)' \
 	  --jobs '$(SWEEP_JOBS)' --out build/signoff/loop-sweep.md
 
 # holdover bench at one corner, both pumps; SAMPLES=8 adds the mismatch draws of the sign-off row
-hold: netlists ring-gds $(PACKAGES)
+hold: netlists gds $(PACKAGES)
 	@$(SIM) holdover --corner $(CORNER) $(AT_TEMP) --samples $(SAMPLES) --out build/signoff/hold-$(CORNER)$(TEMP); \
 	  $(PYTHON) benches/targets.py hold build/signoff/hold-$(CORNER)$(TEMP) $(JUDGE)
 
 # block benches at one corner, then the real-number model at every N; the table is printed even
 # where a row is missed
-rnm: netlists ring-gds $(PACKAGES)
+rnm: netlists gds $(PACKAGES)
 	@$(SIM) model --corner $(CORNER) $(AT_TEMP) --out build/signoff/rnm-$(CORNER)$(TEMP); \
 	  $(PYTHON) benches/targets.py rnm build/signoff/rnm-$(CORNER)$(TEMP) $(JUDGE)
 
 # every block bench at the four crossings of the ranges, outside CI (doc/crossings.md)
 CROSSING_BENCHES := bias_op pfd_step pump_prop pump_int vtoi_prop_dc vtoi_int_dc vtoi_int_settle band_dac_dc ring_tune d2c_duty divider_count spine bias_start model
-crossings: netlists ring-gds $(PACKAGES)
+crossings: netlists gds $(PACKAGES)
 	$(PYTHON) benches/crossings.py $(CROSSING_BENCHES) --out build/crossings
 
 # phase noise by source with the jitter estimate, and power by block
-budget: netlists ring-gds $(PACKAGES)
+budget: netlists gds $(PACKAGES)
 	@$(SIM) budget --corner $(CORNER) $(AT_TEMP) --out build/signoff/budget-$(CORNER)$(TEMP); \
 	  $(PYTHON) benches/targets.py budget build/signoff/budget-$(CORNER)$(TEMP) $(JUDGE)
 
