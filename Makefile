@@ -23,13 +23,14 @@ endif
 
 CELLS := bias pfd cp_prop cp_int vtoi_prop vtoi_int band_dac ring d2c divider spine
 SCHEMATICS := $(wildcard cells/*.sch)
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(filter $(addprefix cells/,$(addsuffix .sch,$(CELLS))),$(SCHEMATICS)))
 
 .PHONY: all netlists gds ring-gds python-packages test pytest signoff pending loop loop-sweep crossings hold rnm budget datasheet clean
 
 all: netlists gds
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(DRAWN:%=build/cells/%.drawn.spice)
 
 # xschem needs its own folder in HOME, and undo in memory when several run at once
 build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
@@ -37,9 +38,13 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' -o build/cells $< >build/cells/$*.xschem.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/cells/$*.xschem.log)"; exit 1; }
 
+# A drawn block is held to its schematic less the estimated wire loads (its ideal capacitors), since
+# its own extraction takes their place.
+build/cells/%.drawn.spice: build/cells/%.spice
+	sed '/^C/d' $< >$@
+
 # the drawn blocks, one Magic script each in layout/; Magic's box reports go to the logs
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 gds: $(DRAWN:%=build/gds/%.gds)
 ring-gds: build/gds/ring.gds
 
