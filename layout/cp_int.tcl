@@ -168,12 +168,23 @@ foreach cell $logic {
 }
 foreach net {vint vss dump} { touch $net $logic_row }
 
-# metal4 spines at the left edge, one for each net that reaches more than one channel
+# vint takes the top track of every channel with vss under it, and common runs between vss and vdd, so
+# that either side of the hold switch has only quiet supplies beside it. The gate lines of the switch
+# swing in opposite directions, and next to vint they put a kick on C_I.
+set quiet {vint vss common vdd}
+proc ordered {nets} {
+    global quiet
+    set rest [lmap net $nets {expr {$net in $quiet ? [continue] : $net}}]
+    set first [lmap net [lreverse $quiet] {expr {$net in $nets ? $net : [continue]}}]
+    return [concat $rest $first]
+}
+
+# metal4 spines at the left edge, one for each net that reaches more than one channel, vint outermost
 set spines [dict create]
 set spine_pitch 0.8
 set count 0
-dict for {net list} $channels {
-    if {[llength $list] > 1} {
+foreach net [lreverse [ordered [dict keys $channels]]] {
+    if {[llength [dict get $channels $net]] > 1} {
         dict set spines $net [expr {1.0 + $count * $spine_pitch}]
         incr count
     }
@@ -306,7 +317,7 @@ set bottoms [dict create]
 set labelled {}
 set label_at [dict create]
 for {set channel 0} {$channel <= $logic_row} {incr channel} {
-    set nets [dict keys [dict filter $channels script {net list} {expr {$channel in $list}}]]
+    set nets [ordered [dict keys [dict filter $channels script {net list} {expr {$channel in $list}}]]]
     set bottom [lindex $channel_y $channel]
     set k 0
     foreach net $nets {
