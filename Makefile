@@ -25,12 +25,13 @@ CELLS := bias pfd cp_prop cp_int vtoi_prop vtoi_int band_dac ring d2c divider sp
 SCHEMATICS := $(wildcard cells/*.sch)
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(filter $(addprefix cells/,$(addsuffix .sch,$(CELLS))),$(SCHEMATICS)))
+DRAWN_NETLISTS := $(patsubst %.spice,%.drawn.spice,$(filter $(DRAWN:%=build/cells/%.spice),$(NETLISTS)))
 
 .PHONY: all netlists gds ring-gds python-packages test pytest signoff pending loop loop-sweep crossings hold rnm budget datasheet clean
 
 all: netlists gds
 
-netlists: $(NETLISTS) $(DRAWN:%=build/cells/%.drawn.spice)
+netlists: $(NETLISTS) $(DRAWN_NETLISTS)
 
 # xschem needs its own folder in HOME, and undo in memory when several run at once
 build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
