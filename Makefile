@@ -23,9 +23,9 @@ endif
 
 CELLS := bias pfd cp_prop cp_int vtoi_prop vtoi_int band_dac ring d2c divider spine
 SCHEMATICS := $(wildcard cells/*.sch)
-DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(filter $(addprefix cells/,$(addsuffix .sch,$(CELLS))),$(SCHEMATICS)))
-DRAWN_NETLISTS := $(patsubst %.spice,%.drawn.spice,$(filter $(DRAWN:%=build/cells/%.spice),$(NETLISTS)))
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+DRAWN_NETLISTS := $(patsubst build/cells/%,build/cells/drawn/%,$(filter $(DRAWN:%=build/cells/%.spice),$(NETLISTS)))
 
 .PHONY: all netlists gds ring-gds python-packages test pytest signoff pending loop loop-sweep crossings hold rnm budget datasheet clean
 
@@ -39,10 +39,14 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' -o build/cells $< >build/cells/$*.xschem.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/cells/$*.xschem.log)"; exit 1; }
 
-# A drawn block is held to its schematic less the estimated wire loads (its ideal capacitors), since
-# its own extraction takes their place.
-build/cells/%.drawn.spice: build/cells/%.spice
-	sed '/^C/d' $< >$@
+# A drawn block's own configuration checks its drawing against the schematic less the estimated wire
+# loads that the drawing replaces, listed here by instance name, as SUBCKT/NAME inside a subcircuit.
+ESTIMATED_LOADS_cp_int := C3 C4 cp_int_ota/C1
+
+build/cells/drawn/%.spice: build/cells/%.spice
+	@mkdir -p build/cells/drawn
+	awk -v cell='$*' -v loads='$(ESTIMATED_LOADS_$*)' 'BEGIN { n = split(loads, names, " "); for (i = 1; i <= n; i++) drop[names[i]] = 1 } \
+	  /^\.subckt/ { part = $$2 } /^\.ends/ { part = "" } !((part == cell && ($$1 in drop)) || ((part "/" $$1) in drop))' $< >$@
 
 # the drawn blocks, one Magic script each in layout/; Magic's box reports go to the logs
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Writes doc/plots/CELL_layout.png, a drawn block (the ring unless a cell is named), from the GDS that
-make gds writes.
+"""Writes doc/plots/CELL_layout.png, a drawn block (the ring unless --cell names another), from the GDS
+that make build/gds/CELL.gds writes.
 
 Run it with the Python that has the klayout module ($PYTHON_EXE)."""
 
@@ -14,14 +14,12 @@ HERE = pathlib.Path(__file__).resolve().parent
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cell", nargs="?", default="ring")
-    parser.add_argument("--gds")
-    parser.add_argument("--out")
-    parser.add_argument("--size", default="900x560", help="image width x height in pixels")
+    parser.add_argument("gds", nargs="?", help="default build/gds/CELL.gds")
+    parser.add_argument("--cell", default="ring", help="a block drawn by layout/CELL.tcl")
+    parser.add_argument("--out", help="default doc/plots/CELL_layout.png")
     arguments = parser.parse_args()
     gds = arguments.gds or str(HERE.parents[1] / f"build/gds/{arguments.cell}.gds")
     out = arguments.out or str(HERE / f"{arguments.cell}_layout.png")
-    width, height = (int(side) for side in arguments.size.split("x"))
     if not pathlib.Path(gds).is_file():
         raise SystemExit(f"no layout at {gds} (make build/gds/{arguments.cell}.gds)")
 
@@ -31,7 +29,7 @@ def main():
     view.load_layout(gds, True)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(out, width, height)
+    view.save_image(out, 900, 560)
     print(f"wrote {out}")
 
 

@@ -62,7 +62,7 @@ signoff's DRC (the kit's KLayout deck and Magic's full rules) passed on the firs
 | Wiring on dump, less its 99.8 fF to vss (mostly the dump capacitor's plate) | 67.9 fF |
 | Verdict | SIGNOFF PASS: drc, lvs, pex, spec (pump_hold_leak at ss and ff, 125 C), faults |
 
-The schematic's estimated wire loads (C3 on common and C4 on dump, 5 fF each, and the OTA's C1 of 2 fF on its output) are ideal capacitors, which signoff's LVS refuses. The block is therefore held to `build/cells/cp_int.drawn.spice`, the schematic's netlist without its ideal capacitors, which `make netlists` writes. The extraction replaces those loads with 34.1 fF on common and 67.9 fF on dump.
+The schematic's estimated wire loads (C3 on common and C4 on dump, 5 fF each, and the OTA's C1 of 2 fF on its output) are ideal capacitors, which signoff's LVS refuses. The block is therefore held to `build/cells/drawn/cp_int.spice`, the schematic's netlist without those three, which `make netlists` writes from the list of estimated loads in the Makefile. The extraction replaces those loads with 34.1 fF on common and 67.9 fF on dump.
 
 ### Extracted against schematic
 
@@ -101,4 +101,4 @@ In the first drawing the tracks of a channel were in the order in which the row 
 
 ![Drawn cp_int](../plots/cp_int_layout.png)
 
-The plot comes from `$PYTHON_EXE doc/plots/ring_layout.py cp_int --size 620x800`.
+The plot comes from `$PYTHON_EXE doc/plots/ring_layout.py --cell cp_int`.
