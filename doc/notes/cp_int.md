@@ -66,18 +66,18 @@ The schematic's estimated wire loads (C3 on common and C4 on dump, 5 fF each, an
 
 ### Extracted against schematic
 
-pump_int at 125 C, at the configuration's corners (ss 1.71 V, ff 1.89 V). The extracted figures come from the sign-off run above, and the schematic figures from `signoff sim signoff/cp_int.toml pump_int --corner C --at temp=125 --schematic` at the same commit (the schematic without its estimated loads).
+pump_int at 125 C, at the supply of each of the configuration's corners (tt 1.8 V, ss 1.71 V, ff 1.89 V). The row is judged at ss and ff only. tt was run by hand at commit e4f5d70, on the same drawing, with `signoff sim signoff/cp_int.toml pump_int --corner tt` and again with `--schematic`, both at the row's 125 C. The extracted figures at ss and ff come from the sign-off run above, and the schematic figures from `signoff sim signoff/cp_int.toml pump_int --corner C --at temp=125 --schematic` at the same commit (the schematic without its estimated loads).
 
-| Figure | ss, extracted | ss, schematic | ff, extracted | ff, schematic |
-|---|---|---|---|---|
-| leak_max_na (row: at most 1.7, stretch 0.57) | 0.159 nA | 0.080 nA | 0.197 nA | 0.100 nA |
-| hold leakage at 0.4 V, vmid, 1.3 V | −0.153, −0.156, −0.159 nA | −0.074, −0.077, −0.080 nA | −0.189, −0.193, −0.197 nA | −0.091, −0.095, −0.100 nA |
-| common less vint in hold (vmid) | −10.05 mV | −10.59 mV | −13.65 mV | −12.95 mV |
-| kick when hold rises | −0.141 mV | −0.074 mV | −0.167 mV | −0.095 mV |
-| code 10, UP over vint 0.4 to 1.3 V | 20.18 to 20.52 µA | 20.17 to 20.52 µA | 20.90 to 21.19 µA | 20.90 to 21.19 µA |
-| code 10, DN | 20.17 to 21.26 µA | 20.18 to 21.28 µA | 18.83 to 21.32 µA | 18.84 to 21.31 µA |
-| code 31, UP | 61.06 to 62.65 µA | 61.07 to 62.73 µA | 63.91 to 64.86 µA | 63.80 to 64.75 µA |
-| code 31, DN | 60.85 to 63.58 µA | 60.92 to 63.70 µA | 59.09 to 64.46 µA | 58.99 to 64.34 µA |
+| Figure | tt, extracted | tt, schematic | ss, extracted | ss, schematic | ff, extracted | ff, schematic |
+|---|---|---|---|---|---|---|
+| leak_max_na (row: at most 1.7, stretch 0.57) | 0.176 nA | 0.089 nA | 0.159 nA | 0.080 nA | 0.197 nA | 0.100 nA |
+| hold leakage at 0.4 V, vmid, 1.3 V (nA) | −0.170, −0.173, −0.176 | −0.082, −0.085, −0.089 | −0.153, −0.156, −0.159 | −0.074, −0.077, −0.080 | −0.189, −0.193, −0.197 | −0.091, −0.095, −0.100 |
+| common less vint in hold (vmid) | −12.03 mV | −11.96 mV | −10.05 mV | −10.59 mV | −13.65 mV | −12.95 mV |
+| kick when hold rises | −0.149 mV | −0.082 mV | −0.141 mV | −0.074 mV | −0.167 mV | −0.095 mV |
+| code 10, UP over vint 0.4 to 1.3 V (µA) | 20.55 to 20.86 | 20.54 to 20.86 | 20.18 to 20.52 | 20.17 to 20.52 | 20.90 to 21.19 | 20.90 to 21.19 |
+| code 10, DN (µA) | 20.16 to 21.69 | 20.16 to 21.69 | 20.17 to 21.26 | 20.18 to 21.28 | 18.83 to 21.32 | 18.84 to 21.31 |
+| code 31, UP (µA) | 62.65 to 63.77 | 62.62 to 63.76 | 61.06 to 62.65 | 61.07 to 62.73 | 63.91 to 64.86 | 63.80 to 64.75 |
+| code 31, DN (µA) | 61.29 to 64.81 | 61.24 to 64.79 | 60.85 to 63.58 | 60.92 to 63.70 | 59.09 to 64.46 | 58.99 to 64.34 |
 
 The currents move by 0.2% at most. The extracted leakage is twice the schematic's, and almost all of that is how the extraction books the diffusion of the two dummies, whose source and drain are both vint. Magic gives each dummy's source the diffusion of the whole vint node (3.2 µm² of n diffusion and 5.7 µm² of p diffusion), while the switches and the preset devices on vint keep their own as well, so the junctions on vint are counted about 1.8 times. With only the dummies' source areas set to their own diffusion (0.64 and 1.14 µm²) in a copy of the sign-off run's deck, run again by hand with signoff's start-up file, the extracted pump leaks 0.083 nA at ss against 0.080 nA on the schematic. The row is judged on the extraction as signoff writes it, so the figures above stand, and they are pessimistic by about a factor of two.
 
@@ -85,7 +85,7 @@ The kick is about 0.07 mV larger on the extraction, from the remaining wiring be
 
 ### Run times
 
-The whole sign-off run took 4 min 1 s on a shared machine, of which spec took 237 s: ngspice ran ss and ff side by side for 208 and 230 s of analysis with the default build. The extraction, with its 335 capacitors, runs about five times as long as the schematic, which took 45 and 37 s of analysis. DRC took 9 s, LVS, pex and the fault 2 to 3 s each.
+The whole sign-off run took 4 min 1 s on a shared machine, of which spec took 237 s, as ngspice ran ss and ff side by side for 208 and 230 s of analysis with the default build. The extraction, with its 335 capacitors, runs four to six times as long as the schematic, which took 45, 37 and 41 s of analysis at ss, ff and tt against 208, 230 and 171 s. Alone, with FARM_NGSPICE=0 set for the stock build, ff took 186 s of analysis. DRC took 9 s, LVS, pex and the fault 2 to 3 s each.
 
 ### Layout fault
 
