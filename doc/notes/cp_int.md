@@ -41,7 +41,7 @@ From the bottom up there are four transistor rows, the logic row, and the two ca
 | Row | Devices |
 |---|---|
 | 1, n | hold switch with its dummy and the switch to dump (M23, M21, M25), steering (M19, M20), preset (M27, M29, M31), sink M16, its diode M14, the code DAC (M1 to M11) |
-| 2, p | hold switch with its dummy and the switch to dump (M24, M22, M26), steering (M17, M18), preset (M28, M30, M32), source M15, the DAC's diode M12 and M13 |
+| 2, p | hold switch with its dummy and the switch to dump (M24, M22, M26), steering (M17, M18), preset (M28, M30, M32), source M15, the DAC's diode M12 and its mirror M13 |
 | 3, n | the OTA's n input pair (x4.M8, x4.M9), tail and bias devices, cascodes, bottom mirror |
 | 4, p | the OTA's p input pair (x4.M11, x4.M12), tail and bias devices, folding sources, cascodes |
 | 5 | tap, nor3_1, inv_2, inv_1 |
@@ -49,18 +49,18 @@ From the bottom up there are four transistor rows, the logic row, and the two ca
 
 Each device has its gates joined in a poly bar above the diffusion, and every source or drain column and every gate bar rises in metal2 to a channel of metal3 tracks above its row, one track a net. A net that reaches more than one channel joins on a metal4 spine at the left edge. Short-channel devices are drawn at a column pitch of 0.5 µm, wider than the minimum, so that each column can take its own riser. Every row has its tap strip under it (substrate taps under the n rows, n-well taps under the p rows), and the logic row is tied by the kit's tap cell. Each capacitor drops a metal4 strap from its top plate to its track in the channel above the logic, and its bottom plate (metal3) reaches its vss track through a via on a tab. Ports are labelled on their metal3 tracks.
 
-The hold switch works because the OTA holds common at vint, so the switch must see the same surroundings on its two sides. In both switch rows the switch's vint column faces its dummy and its common column faces the switch to dump, and the OTA's input pairs sit side by side at the start of their rows. vint has the top track of every channel with vss under it, so no riser crosses it, and common runs between vss and vdd. The spines are ordered vint, vss, common and vdd from the edge. In the extraction vint couples 34.7 fF to nets other than vss and common 34.1 fF in all, and the two gate lines of the switch (isolate, isolateb) put 1.98 and 1.76 fF on vint, which swing in opposite directions. C_I's bottom plate is on vss, the quiet side, as in the schematic, so vint carries only the top plate.
+In hold the OTA holds common at vint, and the switch leaks only as far as its two sides differ, so the drawing gives both sides the same surroundings where it can. In both switch rows the switch's vint column faces its dummy and its common column faces the switch to dump, and the OTA's input pairs sit side by side at the start of their rows. vint has the top track of every channel with vss under it, so no riser crosses it, and common runs between vss and vdd. The spines are ordered vint, vss, common and vdd from the edge. In the extraction vint couples 34.7 fF to nets other than vss and common 34.1 fF in all, and the two gate lines of the switch (isolate and isolateb, which swing in opposite directions) put 1.98 and 1.76 fF on vint. C_I's bottom plate is on vss, the quiet side, as in the schematic, so vint carries only the top plate.
 
 signoff's DRC (the kit's KLayout deck and Magic's full rules) passed on the first drawing, and LVS after the bottom plates were connected (see below).
 
 | Drawn cp_int (`signoff run signoff/cp_int.toml --out build/signoff/cp_int-run`, commit 24862ef) | |
 |---|---|
 | Size | 152.6 µm × 197.4 µm by signoff's bounding box, 30119 µm² (area row) |
-| Devices | 66 after merging, with the kit cells' transistors and both capacitors; 163 extracted fingers |
+| Devices | 66 after merging (with the kit cells' transistors and both capacitors), 163 extracted fingers |
 | Wiring capacitance (signoff pex) | 1954 fF, of which about 0.9 pF is C_I's top plate over its own metal3 plate (vint to vss) and 0.1 pF the dump capacitor's |
 | Wiring on common | 34.1 fF |
 | Wiring on dump, less its 99.8 fF to vss (mostly the dump capacitor's plate) | 67.9 fF |
-| Verdict | SIGNOFF PASS: drc, lvs, pex, spec (pump_hold_leak at ss and ff, 125 C), faults |
+| Verdict | SIGNOFF PASS: drc, lvs, pex, spec (pump_hold_leak at ss and ff, 125 C), faults. The same run from a clean clone at commit 5e5c94f (after `make netlists gds`) passed with the same figures. |
 
 The schematic's estimated wire loads (C3 on common and C4 on dump, 5 fF each, and the OTA's C1 of 2 fF on its output) are ideal capacitors, which signoff's LVS refuses. The block is therefore held to `build/cells/drawn/cp_int.spice`, the schematic's netlist without those three, which `make netlists` writes from the list of estimated loads in the Makefile. The extraction replaces those loads with 34.1 fF on common and 67.9 fF on dump.
 
@@ -85,7 +85,7 @@ The kick is about 0.07 mV larger on the extraction, from the remaining wiring be
 
 ### Run times
 
-The whole sign-off run took 4 min 1 s on a shared machine, of which spec took 237 s, as ngspice ran ss and ff side by side for 208 and 230 s of analysis with the default build. The extraction, with its 335 capacitors, runs four to six times as long as the schematic, which took 45, 37 and 41 s of analysis at ss, ff and tt against 208, 230 and 171 s. Alone, with FARM_NGSPICE=0 set for the stock build, ff took 186 s of analysis. DRC took 9 s, LVS, pex and the fault 2 to 3 s each.
+The whole sign-off run took 4 min 1 s on a shared machine, of which spec took 237 s, as ngspice ran ss and ff side by side for 208 and 230 s of analysis with the default build. The extraction, with its 335 capacitors, runs four to six times as long as the schematic, which took 45, 37 and 41 s of analysis at ss, ff and tt against 208, 230 and 171 s. Alone, with FARM_NGSPICE=0 set for the stock build, ff took 186 s of analysis. DRC took 9 s, LVS, pex and the fault 2 to 3 s each. The run from a clean clone took 4 min 32 s, with 262 and 242 s of analysis at ss and ff while the machine was busier.
 
 ### Layout fault
 
