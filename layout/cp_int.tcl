@@ -30,7 +30,7 @@ proc via3_at {x y} {
 # One transistor (kind n, nlvt, p or plvt) with nf fingers of width w and length l, drawn from (x, y) to the
 # right, its gates joined in a poly bar above the diffusion. Short channels get a wider pitch, so that
 # every source and drain column can take its own metal2 riser. Returns the column centres (even columns
-# are sources) and the gate bar's centre line.
+# are sources), the gate bar's centre line and its left end.
 proc mos {kind x y w l nf} {
     set diff [expr {[string index $kind 0] eq "p" ? "pdiff" : "ndiff"}]
     set contact [expr {[string index $kind 0] eq "p" ? "pdiffc" : "ndiffc"}]
@@ -138,7 +138,8 @@ set rows {
     }}
 }
 
-# kit cells of the logic row: name, cell, and its pins as net, access point (cell units), riser x offset
+# kit cells of the logic row: name, cell, width, and each pin as net, access point in the cell (um) and
+# riser offset. The nor3's C lies under Y, so its riser steps out to the left over the tap cell.
 set logic {
     {x1 nor3_1 1.84 {{preset 0.2575 1.16 -0.45} {isolateb 0.2575 1.8 0} {guard 0.7125 1.66 0} {hold 1.62 1.16 0}}}
     {x2 inv_2 1.38 {{isolateb 0.27 1.2 0} {isolate 0.73 1.19 0}}}
