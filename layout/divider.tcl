@@ -219,7 +219,7 @@ proc pin {net x y} {
 # flop rows: flops, tap strips, n-well; each flop lists its d, clock and q nets
 proc flop_row {x y flops} {
     global origin_x origin_y flop_width flop_d flop_q flop_spine gap clk_high clk_low row_height strap_vdd width
-    set length [expr {[llength $flops] * $flop_width}]
+    set length [expr {[llength $flops] / 3 * $flop_width}]
     set origin_x $x
     set origin_y $y
     foreach {d clock q} $flops {
