@@ -187,13 +187,13 @@ set strap_vss 34.75
 set strap_vdd 35.45
 set width 35.9
 
-# tracks of the nets between the bottom row and the kit cells
+# tracks of the prescaler's nets, between the bottom row and the kit cells, 1.2 um apart to keep
+# the coupling between them low (see the notes); clkb runs level with the flops' clock vias
 set track [dict create \
-    pre_d 2.7 terminal 2.7 out_q 2.7 \
-    clk 3.4 clkb 3.4 out 3.4 \
-    pre_late 4.1 \
-    pre 4.8 kill0 4.8 \
-    mc 5.5 kill1 5.5]
+    pre_d 2.6 terminal 2.6 out_q 2.6 \
+    clk 3.885 clkb 3.885 out 3.885 \
+    pre_late 5.0 \
+    pre 6.2]
 # tracks of the counter's nets, over the kit cells and the top row
 foreach {y nets} {
     7.7 {next0 dec1_n n1}
@@ -205,6 +205,8 @@ foreach {y nets} {
     11.9 {load0_n}
     12.6 {load1_n}
     13.3 {next2}
+    14.0 {mc kill0}
+    14.7 {kill1}
 } {
     foreach net $nets { dict set track $net $y }
 }
@@ -267,8 +269,8 @@ set cells {
     tap tapvpwrvgnd_1 {}
     x1 clkbuf_4 {A clk X clkb}
     x2 a21oi_1 {A1 pre_late A2 mc B1 pre Y pre_d}
-    x5 clkbuf_2 {A pre X pclk}
     x20 and2_1 {A terminal B n0 X mc}
+    x5 clkbuf_2 {A pre X pclk}
     x9 nor3_1 {A count0 B count1 C count2 Y terminal}
     x10 and2_1 {A terminal B load0_n X kill0}
     x11 and2_1 {A terminal B load1_n X kill1}
