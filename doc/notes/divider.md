@@ -1,0 +1,54 @@
+# divider design notes
+
+The divider counts the ring's clock (from d2c) down by N = 10 to 16. The clock passes a clkbuf_4 (clkb) into a divide-by-2/3 prescaler, two TSPC flops (x3, x4) and an a21oi, which divides by 3 while mc is high and by 2 otherwise. The prescaler's output, through a clkbuf_2 (pclk), clocks a three-bit down counter of three more TSPC flops (x17 to x19). Its terminal count reloads the counter from n and, when n[0] is set, raises mc to swallow one extra input cycle. A fifth TSPC flop (x21) on clkb retimes the terminal count, since the decoded count can glitch, and a buf_2 drives out. Each TSPC flop (divider_tspc) is a p-latch and an n-latch of two stages each, neither precharged, followed by two inverters.
+
+## Drawn divider
+
+The divider is drawn by `layout/divider.tcl` in Magic's Tcl (`make build/gds/divider.gds`), in the way of the ring. The script paints the five flops itself and places the sixteen kit cells as instances of the kit's own layouts (sky130_fd_sc_hd, read from the kit's mag folder), and every wire between them is drawn by hand.
+
+The block has three rows. The bottom row holds the prescaler flops x3 and x4 and the retiming flop x21, the three flops on clkb. The middle row holds the kit cells, from the left x1 (clkbuf_4), x2 (a21oi), x20, x5 (clkbuf_2), then the counter's logic and x6 to x8, and x22 (buf_2) at the right, with kit tap cells at both ends and in the middle. The counter flops x17 to x19 sit in the top row.
+
+A flop is six stages in a line, 8.4 µm in all and 5.1 µm high. Each stage is a p strip over an n strip with vertical poly at a 0.48 µm pitch, in the order of the chain: two p-latch stages (clock on the p stack), two n-latch stages (clock on the n stack) and the two inverters. The input gate crosses both strips and has its contact in the 0.7 µm gap between them, over the stage's supply column. Each stage's output crosses the gap on li and runs on li straight to the next stage's input contact, so the eight TSPC nodes of a flop are li and poly only, and the nodes of every stage are drawn alike. The clock gates have their contacts outside the strips, above the p-latch and below the n-latch. A metal1 track joins each pair, and a metal1 spine between the latches joins the two tracks, so the clock sees the same wiring at every stage. The supplies leave each stage on li to the tap strips along the row's edges.
+
+Between the cells, each pin has a contact and a via1 on the pin itself and a metal2 stub to its net's metal3 track, which runs along the block only between the stubs that it meets. The four tracks of the prescaler lie 1.2 µm apart, and clkb runs level with the flops' clock vias, so its stubs there have no length (see the failure below). The rows' rails run on to two metal2 straps at the right edge, one for vdd and one for vss.
+
+The clock input clk enters on metal3 at the left edge, 3.9 µm above the bottom, next to the clkbuf_4. The divider must therefore be placed with its left side facing d2c.
+
+| Port | Layer | Place |
+|---|---|---|
+| clk | metal3 | left edge, y = 3.885 µm |
+| out | metal3 | over x22, y = 3.885 µm |
+| n[0], n[1], n[2], n[4] | metal3 | on their tracks over the kit row |
+| n[3] | metal3 | a short piece at the top right, since the schematic leaves n[3] unconnected |
+| vdd, vss | metal2 | the straps at the right edge |
+
+signoff's LVS takes the schematic less its two estimated wire loads, C1 on clkb and C2 on pclk (4 fF each), because the check refuses ideal elements. The Makefile writes that netlist (build/cells/drawn/divider.spice) from the schematic's own and drops the instances that ESTIMATED_LOADS_divider names. Once the schematic loses those two capacitors, the rule has nothing left to drop.
+
+![Drawn divider](../plots/divider_layout.png)
+
+## Coupling between the prescaler's tracks
+
+On the first drawing the extracted divider divided correctly only up to 1300 MHz at ss (ratio 23.0 instead of 16 at 1600 MHz, from the ss run of `signoff run signoff/divider.toml` at commit 6a7d8dd, 684 s of analysis). The prescaler's tracks then lay 0.7 µm apart in the order pre_d (with terminal), clkb, pre_late, pre and mc, and pex gave clkb 11.6 fF, pre 4.7 fF, pre_late 4.8 fF and pre_d 2.6 fF of wiring. A good part of each was coupling to the neighbouring tracks, for example 1.55 fF between clkb and terminal, 1.38 fF between clkb and pre_late and 0.64 fF between pre and mc.
+
+We looked for the net that mattered with our own deck (the bench's 1.6 GHz divider with its PFD load alone, 48 ns, ss), on copies of the extraction with some capacitors scaled. Each run took about 13 s.
+
+| Change to the extraction | Ratio at 1600 MHz | at 1800 MHz |
+|---|---|---|
+| none | 23.0 | |
+| pre's wiring removed | 16 | 16 |
+| pre_d's wiring removed | 16 | miscounts |
+| clkb's wiring removed | 16 | 24 |
+| clkb's wiring halved | 16 | 24 |
+| wiring of the flop nodes of x3 and x4 removed | 16 | 24 |
+| pre_d's wiring × 1.5 | miscounts | 24 |
+| coupling among the prescaler's nets × 0.4 | 16 (and 16 at 1700 MHz) | |
+
+The divider has little room at ss, and the a21oi's output pre_d is the most sensitive node, since a kit cell of drive 1 drives it. We moved mc and the two kill nets off the prescaler's tracks (mc and kill0 now run above the counter row, kill1 above them), put x20 beside the a21oi so that mc stays short, and spread the remaining four tracks to 1.2 µm with clkb level with the flops' clock vias. The short deck then gave 16 at 1600 MHz and 24 at 1700 MHz at ss, and 16 at 1600 and 2000 MHz at tt and ff.
+
+A shorter loop would need flops whose d and q sit at the same end. In a flop drawn in a line, q is 7.8 µm from d, so the three nets of the prescaler's loop (pre_d, pre and pre_late) must together span about twice the flop's length. A folded flop would need a metal2 crossing of the tap strip on one of its inner nodes, and we did not try it.
+
+## Drawing slips found by the checks
+
+- The first drawing failed DRC in four ways. Two stubs of one net closer than 0.6 µm (clkb at x1 and x3, count2 at x16 and x19) broke metal2 and via2 spacing, so such stubs now share one via2 and are joined on metal2. Metal2 stubs of 0.26 µm under 0.28 µm via2 cuts broke the via2 enclosure, so each via2 has its own 0.28 µm pad. Tracks of one stub broke the metal3 area rule, so every track is at least 0.75 µm long. The counter row stood 0.58 µm above the kit row and broke psdm spacing, so it moved up 0.4 µm.
+- The flop rows' tap strips and rails were first drawn three times too long, since the script took the row's length from its list of nets (three a flop) as if it held one entry a flop. DRC and LVS passed, and the area read 1106.8 µm² until it was found on the layout plot.
+- LVS refused the schematic's two estimated wire loads as ideal elements (see above).
