@@ -42,6 +42,7 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
 # A drawn block's own configuration checks its drawing against the schematic less the estimated wire
 # loads that the drawing replaces, listed here by instance name, as SUBCKT/NAME inside a subcircuit.
 ESTIMATED_LOADS_cp_int := C3 C4 cp_int_ota/C1
+ESTIMATED_LOADS_divider := C1 C2
 
 build/cells/drawn/%.spice: build/cells/%.spice
 	@mkdir -p build/cells/drawn
