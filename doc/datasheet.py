@@ -17,7 +17,8 @@ sys.path.insert(0, str(ROOT / "rtl"))
 import pump_table  # noqa: E402
 
 CONFIG = ROOT / "signoff/catwalk.toml"
-RING_CONFIG = ROOT / "signoff/ring.toml"
+# drawn blocks, each signed off alone in its own configuration
+DRAWN_CONFIGS = {cell: ROOT / f"signoff/{cell}.toml" for cell in ("ring", "divider", "cp_int")}
 TOP = ROOT / "top/catwalk_top.spice"
 CONTROL = ROOT / "rtl/catwalk_ctrl.sv"
 CORNERS = ("tt", "ss", "ff")
@@ -33,7 +34,9 @@ PLOTS = [("tuning_curves_tt.png", "Tuning curves at tt, every band, extracted ri
          ("phase_noise.png", "Phase noise at the ring output by source, tt, 800 MHz, estimate (CI run of 7101a08)"),
          ("retune.png", "Phase error of a retune from N = 15 to 16 while locked, transistors with the extracted ring "
                         "and the model beside them, tt, ss and ff (CI run of c1157f2)"),
-         ("ring_layout.png", "The drawn ring (build/gds/ring.gds)")]
+         ("ring_layout.png", "The drawn ring (build/gds/ring.gds)"),
+         ("divider_layout.png", "The drawn divider (build/gds/divider.gds)"),
+         ("cp_int_layout.png", "The drawn integral pump with its OTA, C_I and dump capacitor (build/gds/cp_int.gds)")]
 
 # What each bench puts on transistors, and what it does not. Where a bench simulates the ring, the
 # view of the ring (extracted or schematic) is added from the configuration.
@@ -58,7 +61,7 @@ BENCHES = {
     "model": "real-number model on block figures",
     "noise": "current noise at isum from .noise of the chain at 800 MHz",
     "loop": "loop on transistors",
-    "holdover": "schematic cp_int in hold, gain from the chain",
+    "holdover": "cp_int in hold, gain from the chain",
     "spine": "ring and d2c driving the schematic spine through the clock gate",
     "gate": "ring and d2c, clk_en at every phase through the retiming flop, clock gate and schematic spine",
     "pfd_step": "schematic PFD",
@@ -67,6 +70,21 @@ BENCHES = {
     "flow": "OpenROAD flow",
     "ring": "drawn layout",
     "ring_tune": "ring and d2c",
+    "divider_count": "divider with its PFD load",
+    "pump_int": "cp_int alone",
+}
+
+# The drawn blocks that each command bench puts on transistors (a deck's own instances tell)
+SIMULATES = {
+    "range": {"ring"},
+    "temperature": {"ring"},
+    "holdover": {"ring", "cp_int"},
+    "spine": {"ring"},
+    "gate": {"ring"},
+    "noise": {"ring", "divider", "cp_int"},
+    "budget": {"ring", "divider", "cp_int"},
+    "model": {"ring", "divider", "cp_int"},
+    "loop": {"ring", "divider", "cp_int"},
 }
 
 TOP_PORTS = {
@@ -179,11 +197,31 @@ def load_config(path):
     return specs, benches, drawn
 
 
-def simulates_ring(bench):
+def simulated_blocks(name, bench):
+    """The drawn-block names that a bench puts on transistors."""
+    if bench is None:
+        return set()
     if "command" in bench:
-        return "ring" in bench.get("cell", [])
+        return SIMULATES.get(name, set()) & set(bench.get("cell", []))
     deck = ROOT / bench.get("deck", "")
-    return deck.is_file() and re.search(r"(?im)^x\S*\s.*\s(ring|catwalk_chain|catwalk_top)\s*$", deck.read_text()) is not None
+    text = deck.read_text() if deck.is_file() else ""
+    found = {cell for cell in DRAWN_CONFIGS if re.search(rf"(?im)^x\S*\s.*\s{cell}\s*$", text)}
+    if re.search(r"(?im)^x\S*\s.*\s(catwalk_chain|catwalk_top)\s*$", text):
+        found.add("ring")
+    if re.search(r"(?im)^x\S*\s.*\scatwalk_top\s*$", text):
+        found |= {"divider", "cp_int"}
+    return found
+
+
+def block_view(blocks, drawn):
+    """', extracted ring and cp_int', with ', schematic ring' where the ring is not drawn."""
+    order = [cell for cell in DRAWN_CONFIGS if cell in blocks]
+    extracted = [cell for cell in order if cell in drawn]
+    text = f", extracted {' and '.join(extracted) if len(extracted) < 3 else ', '.join(extracted[:-1]) + ' and ' + extracted[-1]}" \
+        if extracted else ""
+    if "ring" in blocks and "ring" not in drawn:
+        text += ", schematic ring"
+    return text
 
 
 def source(spec, benches, drawn):
@@ -196,9 +234,7 @@ def source(spec, benches, drawn):
         if quantity not in LOOP_RUNS:
             raise DatasheetError(f"the datasheet has no run for loop figure {quantity} (row {spec['name']})")
         text = LOOP_RUNS[quantity]
-    bench = benches.get(bench_name)
-    if bench is not None and simulates_ring(bench):
-        text += ", extracted ring" if "ring" in drawn else ", schematic ring"
+    text += block_view(simulated_blocks(bench_name, benches.get(bench_name)), drawn)
     if spec["figure"] == "model.jitter_ps":
         text = "estimate from simulated sensitivities and device noise, extracted ring" if "ring" in drawn else \
             "estimate from simulated sensitivities and device noise"
@@ -262,6 +298,19 @@ def results_table(pairs, values, benches, drawn, names):
         lines.append(f"| {label} | {row['Limit']} | {unit(row['Unit'])} | {' | '.join(cells)} | {source(spec, benches, drawn)} "
                      f"| {status(row['Status'])} |")
     return "\n".join(lines)
+
+
+def drawn_blocks(blocks):
+    """The drawn blocks' own configurations: their rows and their areas."""
+    text = (f"The drawn blocks ({', '.join(cell for cell, *_ in blocks)}) each have their own configuration, which "
+            "holds the layout to its schematic and judges the block's row on its extraction.\n")
+    areas = []
+    for cell, specs, benches, drawn, pairs, values in blocks:
+        names = {spec["name"] for spec in specs} - {f"{cell}_area"}
+        text += f"\n{results_table(pairs, values, benches, drawn, names)}\n"
+        area = [value for row, _, value, _ in values if row == f"{cell}_area"]
+        areas.append(f"{cell} {number(area[0])} µm²" if area else f"{cell} not measured")
+    return text + f"\nBounding boxes (reported only): {', '.join(areas)}.\n"
 
 
 # the IP's own sources
@@ -335,11 +384,13 @@ def jitter_sources(run):
 def page(run, name, out):
     run = pathlib.Path(run)
     specs, benches, drawn = load_config(CONFIG)
-    ring_specs, ring_benches, ring_drawn = load_config(RING_CONFIG)
     pairs = rows_of(read_text(run / "catwalk/spec/table.md", "table.md"), specs)
     values = read_values(run / "catwalk/spec/values.csv")
-    ring_pairs = rows_of(read_text(run / "ring/spec/table.md", "ring table.md"), ring_specs)
-    ring_values = read_values(run / "ring/spec/values.csv")
+    blocks = []
+    for cell, configuration in DRAWN_CONFIGS.items():
+        cell_specs, cell_benches, cell_drawn = load_config(configuration)
+        cell_pairs = rows_of(read_text(run / f"{cell}/spec/table.md", f"{cell} table.md"), cell_specs)
+        blocks.append((cell, cell_specs, cell_benches, cell_drawn, cell_pairs, read_values(run / f"{cell}/spec/values.csv")))
     report = run / "catwalk/report.json"
     verdict = ""
     if report.is_file():
@@ -351,7 +402,6 @@ def page(run, name, out):
     run_text = f"the {name} (read from {run})" if name else f"the sign-off run in {run}"
     locked = {spec["name"] for spec in load_limits_specs()}
     project = {spec["name"] for spec in specs} - locked
-    area = [value for row, _, value, _ in ring_values if row == "ring_area"]
     missed = [spec["name"] for row, spec in pairs if status(row["Status"]).startswith(("missed", "not measured"))
               and not spec.get("stretch")]
     stretch_missed = [spec["name"] for row, spec in pairs if status(row["Status"]).startswith("missed") and spec.get("stretch")]
@@ -473,7 +523,7 @@ schematics with junction areas for every other block. The corners are tt ({CONDI
 ss ({CONDITIONS['ss']}) and ff ({CONDITIONS['ff']}), and a row with a temperature runs at that temperature
 instead. A range is the least to the greatest value over N, bands or mismatch samples.
 
-{results_table(pairs, values, benches, drawn, locked - {"ring_area"})}
+{results_table(pairs, values, benches, drawn, locked - {f"{cell}_area" for cell in DRAWN_CONFIGS})}
 
 Random jitter is an estimate from simulated sensitivities and device noise (the ring's impulse
 sensitivity from charge kicks and each device's noise from .noise at the cycle's bias points),
@@ -494,11 +544,7 @@ slip, one band over the temperature and supply box, and the settling of vtoi_int
 
 {results_table(pairs, values, benches, drawn, project)}
 
-The drawn ring has its own configuration.
-
-{results_table(ring_pairs, ring_values, ring_benches, ring_drawn, {"ring_reach"})}
-
-The drawn ring's bounding box is {number(area[0]) if area else "not measured"} µm² (reported only).
+{drawn_blocks(blocks)}
 """
     if missed:
         text += f"\nNot met in this run: {', '.join(missed)}.\n"

@@ -164,8 +164,8 @@ make hold CORNER=ff TEMP=125        # holdover bench: drift of the low-leakage a
 make rnm CORNER=tt                  # block benches, then the model at every N: peaking, bandwidth, lock time
 make budget                         # power by block and phase noise by source with the jitter estimate, tt
 make datasheet                      # doc/datasheet.md from a sign-off run (RUN_FOLDER, RUN_NAME)
-make ring-gds                       # the drawn ring, build/gds/ring.gds (Magic, log in build/gds/ring.log)
-make test                           # Python packages, netlists, ring GDS, pytest, signoff run on every configuration, pending list
+make gds                            # every drawn block, build/gds/NAME.gds from layout/NAME.tcl (Magic, log beside it)
+make test                           # Python packages, netlists, GDS, pytest, signoff run on every configuration, pending list
 make crossings                      # block benches at the crossings of the ranges, outside CI
 ```
 
@@ -203,9 +203,10 @@ taken on a shared machine.
 `make test` is what CI runs (`.ci/run` checks for ngspice, xschem, Magic, Icarus, Verilator,
 OpenROAD, Yosys, the stock flow and signoff, then installs the Python packages with `make
 python-packages`). `make test` runs the
-two configurations side by side and prints each log when both are done. `signoff run` runs the
-benches that a row uses: loop, model, noise, logic, flow, temperature, holdover, range, spine,
-bias_start, pfd_step and vtoi_int_settle, and for the ring's own configuration ring_tune. The other block benches are run while
+configurations side by side, at one priority, and prints each log when all are done. `signoff run` runs the
+benches that a row uses: loop, model, noise, logic, flow, temperature, holdover, range, spine, gate,
+bias_start, pfd_step and vtoi_int_settle, and for the drawn blocks' own configurations ring_tune,
+divider_count and pump_int. The other block benches are run while
 designing, one corner at a time, with `signoff sim signoff/catwalk.toml BENCH --corner tt`.
 
 ## Benches
@@ -413,13 +414,13 @@ transient), against the row's 880 MHz.
 | Folder | Contents |
 |---|---|
 | cells/ | xschem schematics and symbols, one block each (sub-schematics for repeated stages) |
-| layout/ | the ring's drawing script, Magic Tcl |
+| layout/ | the drawing scripts of the ring, the divider and cp_int, Magic Tcl |
 | flow/ | the stock OpenROAD flow's script, configuration, constraints and power script for catwalk_ctrl |
 | top/ | the hand-written SPICE tuning chain and top level |
 | benches/ | block decks, command benches, the measurement modules, the crossings configuration and the behavioural stand-ins |
 | rtl/ | catwalk_ctrl, its generated register table and the table's generator |
 | model/ | the real-number model, its parameter format and the noise script |
-| signoff/ | the two configurations (catwalk, ring), the locked limits copies and the pending list |
+| signoff/ | the configurations (catwalk, and ring, divider and cp_int for the drawn blocks alone), the locked limits copies and the pending list |
 | tests/ | pytest tests, parameter sets and inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | doc/ | the datasheet and its generator, design review table, crossings table, design notes and plots |
 

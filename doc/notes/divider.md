@@ -22,7 +22,7 @@ The clock input clk enters on metal3 at the left edge, 3.9 µm above the bottom,
 | n[3] | metal3 | a short piece at the top right, since the schematic leaves n[3] unconnected |
 | vdd, vss | metal2 | the straps at the right edge |
 
-signoff's LVS takes the schematic less its two estimated wire loads, C1 on clkb and C2 on pclk (4 fF each), because the check refuses ideal elements. The Makefile writes that netlist (build/cells/drawn/divider.spice) from the schematic's own and drops the instances that ESTIMATED_LOADS_divider names. Once the schematic loses those two capacitors, the rule has nothing left to drop.
+The schematic had two estimated wire loads, C1 on clkb and C2 on pclk (4 fF each). signoff's LVS refuses such ideal elements, and the extraction takes their place, so both left the schematic when the main configuration took the drawn divider. While the drawing was being built, its own configuration was held to a netlist without them that the Makefile wrote.
 
 ![Drawn divider](../plots/divider_layout.png)
 
