@@ -1,4 +1,4 @@
-# catwalk-spine divider: five TSPC flops drawn here, and the kit's standard cells placed and wired by hand
+# catwalk-spine divider: six TSPC flops drawn here, and the kit's standard cells placed and wired by hand
 # Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/divider.tcl
 
 drc off
