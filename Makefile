@@ -23,8 +23,8 @@ endif
 
 CELLS := bias pfd cp_prop cp_int vtoi_prop vtoi_int band_dac ring d2c divider spine
 SCHEMATICS := $(wildcard cells/*.sch)
-DRAWN_NETLISTS := build/cells/drawn/divider.spice
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(filter $(addprefix cells/,$(addsuffix .sch,$(CELLS))),$(SCHEMATICS)))
+DRAWN_NETLISTS := $(patsubst build/cells/%,build/cells/drawn/%,$(filter build/cells/divider.spice,$(NETLISTS)))
 
 .PHONY: all netlists gds ring-gds python-packages test pytest signoff pending loop loop-sweep crossings hold rnm budget datasheet clean
 

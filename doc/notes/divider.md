@@ -8,7 +8,7 @@ The divider is drawn by `layout/divider.tcl` in Magic's Tcl (`make build/gds/div
 
 The block has three rows. The bottom row holds the prescaler flops x3 and x4 and the retiming flop x21, the three flops on clkb. The middle row holds the kit cells, from the left x1 (clkbuf_4), x2 (a21oi), x20, x5 (clkbuf_2), then the counter's logic and x6 to x8, and x22 (buf_2) at the right, with kit tap cells at both ends and in the middle. The counter flops x17 to x19 sit in the top row.
 
-A flop is six stages in a line, 8.4 µm in all and 5.1 µm high. Each stage is a p strip over an n strip with vertical poly at a 0.48 µm pitch, in the order of the chain: two p-latch stages (clock on the p stack), two n-latch stages (clock on the n stack) and the two inverters. The input gate crosses both strips and has its contact in the 0.7 µm gap between them, over the stage's supply column. Each stage's output crosses the gap on li and runs on li straight to the next stage's input contact, so the eight TSPC nodes of a flop are li and poly only, and the nodes of every stage are drawn alike. The clock gates have their contacts outside the strips, above the p-latch and below the n-latch. A metal1 track joins each pair, and a metal1 spine between the latches joins the two tracks, so the clock sees the same wiring at every stage. The supplies leave each stage on li to the tap strips along the row's edges.
+A flop is six stages in a line, 8.4 µm in all and 5.1 µm high. Each stage is a p strip over an n strip with vertical poly at a 0.48 µm pitch, in the order of the chain: two p-latch stages (clock on the p stack), two n-latch stages (clock on the n stack) and the two inverters. The input gate crosses both strips and has its contact in the 0.7 µm gap between them, over the stage's supply column. Each stage's output crosses the gap on li and runs on li straight to the next stage's input contact, so every node inside a flop is li and poly only, and stages of one kind are drawn alike. The clock gates have their contacts outside the strips, above the p-latch and below the n-latch. A metal1 track joins each pair, and a metal1 spine between the latches joins the two tracks. The supplies leave each stage on li to the tap strips along the row's edges.
 
 Between the cells, each pin has a contact and a via1 on the pin itself and a metal2 stub to its net's metal3 track, which runs along the block only between the stubs that it meets. The four tracks of the prescaler lie 1.2 µm apart, and clkb runs level with the flops' clock vias, so its stubs there have no length (see the failure below). The rows' rails run on to two metal2 straps at the right edge, one for vdd and one for vss.
 
@@ -34,7 +34,7 @@ The sign-off run is `signoff run signoff/divider.toml` at commit 96c24ae (SIGNOF
 |---|---|
 | Size | 36.1 µm × 15.0 µm, 542.4 µm² by signoff's bounding box |
 | Devices | 193 (96 in the six flops, the rest in the sixteen kit cells), LVS unique match |
-| Wiring capacitance (signoff pex) | 146.8 fF |
+| Wiring capacitance (signoff pex) | 146.8 fF; the nets below include their coupling to other nets |
 | clkb, pclk | 10.6 fF, 12.5 fF (the schematic estimated 4 fF each) |
 | pre_d, pre, pre_late | 2.5 fF, 4.1 fF, 4.1 fF |
 | terminal, mc | 7.8 fF, 3.5 fF |
