@@ -28,7 +28,7 @@ signoff's LVS takes the schematic less its two estimated wire loads, C1 on clkb 
 
 ### Figures
 
-The sign-off run is `signoff run signoff/divider.toml` at commit 96c24ae (SIGNOFF PASS, 9 min 28 s with the three corners side by side). The schematic runs are `signoff sim signoff/divider.toml divider_count --corner C --schematic` at the same commit, on the schematic less C1 and C2. Later commits changed only comments, the notes, and the condition under which the Makefile writes the netlist for LVS.
+The sign-off run is `signoff run signoff/divider.toml` at commit 96c24ae (SIGNOFF PASS, 9 min 28 s with the three corners side by side). The same command at commit 0a99eb4 gave SIGNOFF PASS with the same figures in 11 min 47 s on a busier machine. The schematic runs are `signoff sim signoff/divider.toml divider_count --corner C --schematic` at the same commit, on the schematic less C1 and C2. Later commits changed only comments, the notes, and the condition under which the Makefile writes the netlist for LVS.
 
 | Drawn divider (commit 96c24ae) | |
 |---|---|
