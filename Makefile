@@ -25,18 +25,29 @@ CELLS := bias pfd cp_prop cp_int vtoi_prop vtoi_int band_dac ring d2c divider sp
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(filter $(addprefix cells/,$(addsuffix .sch,$(CELLS))),$(SCHEMATICS)))
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+DRAWN_NETLISTS := $(patsubst build/cells/%,build/cells/drawn/%,$(filter $(DRAWN:%=build/cells/%.spice),$(NETLISTS)))
 
 .PHONY: all netlists gds ring-gds python-packages test pytest signoff pending loop loop-sweep crossings hold rnm budget datasheet clean
 
 all: netlists gds
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(DRAWN_NETLISTS)
 
 # xschem needs its own folder in HOME, and undo in memory when several run at once
 build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' -o build/cells $< >build/cells/$*.xschem.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/cells/$*.xschem.log)"; exit 1; }
+
+# A drawn block's own configuration checks its drawing against the schematic less the estimated wire
+# loads that the drawing replaces, listed here by instance name, as SUBCKT/NAME inside a subcircuit.
+ESTIMATED_LOADS_cp_int := C3 C4 cp_int_ota/C1
+ESTIMATED_LOADS_divider := C1 C2
+
+build/cells/drawn/%.spice: build/cells/%.spice
+	@mkdir -p build/cells/drawn
+	awk -v cell='$*' -v loads='$(ESTIMATED_LOADS_$*)' 'BEGIN { n = split(loads, names, " "); for (i = 1; i <= n; i++) drop[names[i]] = 1 } \
+	  /^\.subckt/ { part = $$2 } /^\.ends/ { part = "" } !((part == cell && ($$1 in drop)) || ((part "/" $$1) in drop))' $< >$@
 
 # the drawn blocks, one Magic script each in layout/; Magic's box reports go to the logs
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

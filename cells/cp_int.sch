@@ -217,3 +217,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 600 0 0 {name=C2 model=cap_mim_m3_1 W=30 
 C {devices/lab_pin.sym} 1550 570 0 0 {name=l145 lab=dump}
 C {devices/lab_pin.sym} 1550 630 0 0 {name=l146 lab=vss}
 T {holds dump during single-sided pulses} 1580 550 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 600 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1800 570 0 0 {name=l147 lab=common}
+C {devices/lab_pin.sym} 1800 630 0 0 {name=l148 lab=vss}
+T {wire estimate} 1820 635 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 600 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2000 570 0 0 {name=l149 lab=dump}
+C {devices/lab_pin.sym} 2000 630 0 0 {name=l150 lab=vss}
+T {wire estimate} 2020 635 0 0 0.2 0.2 {}

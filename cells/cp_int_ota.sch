@@ -117,3 +117,7 @@ C {devices/lab_pin.sym} 2020 270 0 1 {name=l77 lab=low2}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l78 lab=vss}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l79 lab=mirror}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l80 lab=vss}
+C {devices/capa.sym} 2300 0 0 0 {name=C1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2300 -30 0 0 {name=l81 lab=out}
+C {devices/lab_pin.sym} 2300 30 0 0 {name=l82 lab=vss}
+T {wire estimate} 2320 35 0 0 0.2 0.2 {}

@@ -13,6 +13,12 @@ T {clock input} -100 -860 0 0 0.3 0.3 {}
 C {sky130_stdcells/clkbuf_4.sym} 0 -800 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -40 -800 0 0 {name=l6 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 40 -800 0 1 {name=l7 sig_type=std_logic lab=clkb}
+C {devices/capa.sym} 200 -780 0 0 {name=C1
+m=1
+value=4f}
+C {devices/lab_pin.sym} 200 -810 0 0 {name=l8 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 200 -750 0 0 {name=l9 sig_type=std_logic lab=vss}
+T {wire estimate, clock to three flops} 220 -790 0 0 0.2 0.2 {}
 T {divide-by-2/3 prescaler} -100 -660 0 0 0.3 0.3 {}
 C {sky130_stdcells/a21oi_1.sym} 0 -600 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -80 -640 0 0 {name=l10 sig_type=std_logic lab=pre_late}
@@ -36,6 +42,12 @@ C {devices/lab_pin.sym} 700 -610 0 1 {name=l25 sig_type=std_logic lab=pre_late_n
 C {sky130_stdcells/clkbuf_2.sym} 900 -600 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 860 -600 0 0 {name=l26 sig_type=std_logic lab=pre}
 C {devices/lab_pin.sym} 940 -600 0 1 {name=l27 sig_type=std_logic lab=pclk}
+C {devices/capa.sym} 1100 -580 0 0 {name=C2
+m=1
+value=4f}
+C {devices/lab_pin.sym} 1100 -610 0 0 {name=l28 sig_type=std_logic lab=pclk}
+C {devices/lab_pin.sym} 1100 -550 0 0 {name=l29 sig_type=std_logic lab=vss}
+T {wire estimate, counter clock} 1120 -590 0 0 0.2 0.2 {}
 T {reload value, static} -100 -460 0 0 0.3 0.3 {}
 T {n is read only while terminal is high (load gates and mc), so a new n counts from the reload that ends the cycle in progress.} -100 -320 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 0 -400 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
