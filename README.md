@@ -409,6 +409,25 @@ signoff/ring.toml ring_tune` on commit 7fdc7b0, the schematic with `--schematic`
 The ring_reach column is from the CI run of 7101a08 (`signoff run signoff/ring.toml`, ring_tune's 60 ns
 transient), against the row's 880 MHz.
 
+### Drawn divider and cp_int
+
+`layout/divider.tcl` and `layout/cp_int.tcl` draw the divider and the integral pump the same way
+(`make gds` writes every drawn block), and each is signed off alone in its own configuration,
+`signoff/divider.toml` and `signoff/cp_int.toml`, against the schematic less its estimated wire loads
+(`build/cells/drawn/`). The main configuration still simulates their schematics (signoff/pending,
+drawn_blocks_in_loop). Figures from `signoff run` on each configuration, extracted against schematic
+(`doc/notes/divider.md`, `doc/notes/cp_int.md`):
+
+| Block | Area (bounding box) | Row | tt | ss | ff |
+|---|---|---|---|---|---|
+| divider | 542.4 µm² (36.1 × 15.0 µm) | divider_reach, at least 1600 MHz | 1600 / 1600 MHz | 1600 / 1600 MHz | 1600 / 1600 MHz |
+| divider | | highest input divided by 16, own deck (no row) | 2000 / 2600 or more MHz | 1600 / 2200 MHz | 2600 or more MHz both |
+| cp_int | 30119 µm² (152.6 × 197.4 µm) | pump_hold_leak at 125 C, at most 1.7 nA (stretch 0.57) | (0.176 / 0.089 nA, not a row corner) | 0.159 / 0.080 nA | 0.197 / 0.100 nA |
+| cp_int | | hold kick at 125 C (no row) | −0.149 / −0.082 mV | −0.141 / −0.074 mV | −0.167 / −0.095 mV |
+
+![Drawn divider](doc/plots/divider_layout.png)
+![Drawn cp_int](doc/plots/cp_int_layout.png)
+
 ## Layout of the repository
 
 | Folder | Contents |

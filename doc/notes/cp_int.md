@@ -62,7 +62,7 @@ signoff's DRC (the kit's KLayout deck and Magic's full rules) passed on the firs
 | Wiring on dump, less its 99.8 fF to vss (mostly the dump capacitor's plate) | 67.9 fF |
 | Verdict | SIGNOFF PASS: drc, lvs, pex, spec (pump_hold_leak at ss and ff, 125 C), faults. The same run from a clean clone at commit 5e5c94f (after `make netlists gds`) passed with the same figures. |
 
-The schematic's estimated wire loads (C3 on common and C4 on dump, 5 fF each, and the OTA's C1 of 2 fF on its output) are ideal capacitors, which signoff's LVS refuses. All three left the schematics when the main configuration took the drawn pump, and the extraction replaces them with 34.1 fF on common and 67.9 fF on dump. While the drawing was being built, its own configuration was held to a netlist without them that the Makefile wrote.
+The schematic's estimated wire loads (C3 on common and C4 on dump, 5 fF each, and the OTA's C1 of 2 fF on its output) are ideal capacitors, which signoff's LVS refuses. The block's own configuration is therefore held to `build/cells/drawn/cp_int.spice`, the schematic's netlist without those three, which `make netlists` writes from the list of estimated loads in the Makefile. The extraction replaces those loads with 34.1 fF on common and 67.9 fF on dump. The main configuration still simulates the schematic with its estimates, until the drawn divider can join it (divider notes, Integration into the main configuration).
 
 ### Extracted against schematic
 

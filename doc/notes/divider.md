@@ -22,7 +22,7 @@ The clock input clk enters on metal3 at the left edge, 3.9 µm above the bottom,
 | n[3] | metal3 | a short piece at the top right, since the schematic leaves n[3] unconnected |
 | vdd, vss | metal2 | the straps at the right edge |
 
-The schematic had two estimated wire loads, C1 on clkb and C2 on pclk (4 fF each). signoff's LVS refuses such ideal elements, and the extraction takes their place, so both left the schematic when the main configuration took the drawn divider. While the drawing was being built, its own configuration was held to a netlist without them that the Makefile wrote.
+The schematic had two estimated wire loads, C1 on clkb and C2 on pclk (4 fF each). signoff's LVS refuses such ideal elements, and the extraction takes their place, so the divider's own configuration holds the layout to a netlist without them (build/cells/drawn/divider.spice), which `make netlists` writes from the schematic's own by dropping the instances that ESTIMATED_LOADS_divider names in the Makefile. The main configuration still simulates the schematic with both estimates (Integration, below).
 
 ![Drawn divider](../plots/divider_layout.png)
 
@@ -96,3 +96,7 @@ The main configuration still simulates the schematic with its two estimates. Onc
 ## Run times
 
 The divider_count deck holds seven dividers in one 100 ns transient at a 10 ps step. On the extracted divider it took 537, 517 and 561 s of analysis at tt, ss and ff (the three side by side in the sign-off run), and on the bare schematic 425, 403 and 429 s, with the default ngspice build. The first drawing took 684 s at ss. The block's own checks (DRC with both decks, LVS, pex) take about 6 s, and `signoff run signoff/divider.toml --only drc,lvs` served for every drawing step.
+
+## Integration into the main configuration
+
+With C1 and C2 taken out of the schematic and the main configuration naming the drawn divider and cp_int, the CI run of commit 4bcfd83 (branch work, not on main) did not pass. The loop bench's retune run at tt stopped with "divider counts around the change of N to 16: 15 16 16 17 16", a cycle of 17 that the bench refuses, while the locked, step and settling runs at tt met their rows (lock_error 33.91 ps, agreement 1.83%) and ss gave step_difference_pct 6.39% against 4.41% with the schematic divider. The extraction is flat, so `divider_state_nodes` in `benches/runner.py`, which finds the flops by their clk, d and q ports, found none and the operating point no longer held the flops' outputs low. We have not traced whether that or the extracted divider's longer delay (451.5 against 335.0 ps at tt) put the change of N in the window where the divider mixes the old and the new N. In the same run, divider_count did not finish within its 30 minutes at tt on the stock build beside the main configuration, and now has 90. The main configuration keeps the schematic divider until the retune run is mended (signoff/pending, drawn_blocks_in_loop).
