@@ -214,13 +214,14 @@ def simulated_blocks(name, bench):
 
 
 def block_view(blocks, drawn):
-    """', extracted ring and cp_int', with ', schematic ring' where the ring is not drawn."""
+    """', extracted ring, schematic divider and cp_int' for the drawn blocks that a bench simulates."""
     order = [cell for cell in DRAWN_CONFIGS if cell in blocks]
     extracted = [cell for cell in order if cell in drawn]
     text = f", extracted {' and '.join(extracted) if len(extracted) < 3 else ', '.join(extracted[:-1]) + ' and ' + extracted[-1]}" \
         if extracted else ""
-    if "ring" in blocks and "ring" not in drawn:
-        text += ", schematic ring"
+    schematic = [cell for cell in order if cell not in drawn]
+    if schematic:
+        text += f", schematic {' and '.join(schematic)}"
     return text
 
 
