@@ -197,6 +197,10 @@ def load_config(path):
     return specs, benches, drawn
 
 
+# the drawn blocks inside the hand-written top-level subcircuits that a deck may place
+HOLDS = {"catwalk_chain": {"ring"}, "catwalk_top": {"ring", "divider", "cp_int"}}
+
+
 def simulated_blocks(name, bench):
     """The drawn-block names that a bench puts on transistors."""
     if bench is None:
@@ -205,24 +209,24 @@ def simulated_blocks(name, bench):
         return SIMULATES.get(name, set()) & set(bench.get("cell", []))
     deck = ROOT / bench.get("deck", "")
     text = deck.read_text() if deck.is_file() else ""
-    found = {cell for cell in DRAWN_CONFIGS if re.search(rf"(?im)^x\S*\s.*\s{cell}\s*$", text)}
-    if re.search(r"(?im)^x\S*\s.*\s(catwalk_chain|catwalk_top)\s*$", text):
-        found.add("ring")
-    if re.search(r"(?im)^x\S*\s.*\scatwalk_top\s*$", text):
-        found |= {"divider", "cp_int"}
+    found = set()
+    for cell, blocks in [*((cell, {cell}) for cell in DRAWN_CONFIGS), *HOLDS.items()]:
+        if re.search(rf"(?im)^x\S*\s.*\s{cell}\s*$", text):
+            found |= blocks
     return found
+
+
+def listed(names):
+    """'a', 'a and b', 'a, b and c'."""
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
 
 
 def block_view(blocks, drawn):
     """', extracted ring, schematic divider and cp_int' for the drawn blocks that a bench simulates."""
     order = [cell for cell in DRAWN_CONFIGS if cell in blocks]
     extracted = [cell for cell in order if cell in drawn]
-    text = f", extracted {' and '.join(extracted) if len(extracted) < 3 else ', '.join(extracted[:-1]) + ' and ' + extracted[-1]}" \
-        if extracted else ""
     schematic = [cell for cell in order if cell not in drawn]
-    if schematic:
-        text += f", schematic {' and '.join(schematic)}"
-    return text
+    return (f", extracted {listed(extracted)}" if extracted else "") + (f", schematic {listed(schematic)}" if schematic else "")
 
 
 def source(spec, benches, drawn):
