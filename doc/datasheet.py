@@ -72,6 +72,7 @@ BENCHES = {
     "ring_tune": "ring and d2c",
     "divider_count": "divider with its PFD load",
     "pump_int": "cp_int alone",
+    "supply": "supply bench, not built yet",
 }
 
 # The drawn blocks that each command bench puts on transistors (a deck's own instances tell)
@@ -146,17 +147,25 @@ def read_text(path, what):
     return path.read_text()
 
 
+def table_cells(line):
+    """The cells of a Markdown table line, where signoff writes a pipe inside a cell as \\|."""
+    line = line.strip()
+    if not line.endswith("|") or line.endswith(r"\|"):
+        raise DatasheetError(f"a line of table.md does not end its last cell: {line}")
+    return [cell.strip().replace(r"\|", "|") for cell in re.split(r"(?<!\\)\|", line[1:-1])]
+
+
 def markdown_rows(text, columns):
     """Rows of a Markdown table with the given header, as lists of cells."""
     lines = [line for line in text.splitlines() if line.startswith("|")]
     if len(lines) < 2:
         raise DatasheetError("the run's table.md holds no table")
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    header = table_cells(lines[0])
     if header != columns:
         raise DatasheetError(f"table.md has the columns {header}, {columns} expected")
     rows = []
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        cells = table_cells(line)
         if len(cells) != len(columns):
             raise DatasheetError(f"a row of table.md has {len(cells)} cells: {line}")
         rows.append(dict(zip(columns, cells)))

@@ -15,7 +15,8 @@ def write_run(folder, configuration, values):
     spec.mkdir(parents=True)
     lines = ["| " + " | ".join(datasheet.TABLE_COLUMNS) + " |", "|---" * len(datasheet.TABLE_COLUMNS) + "|"]
     for entry in specs:
-        lines.append(f"| {entry.get('about', entry['name'])} | at most 1 | 0.5 | {entry.get('unit', '')} | tt | 0.5 | 0.5 | met on the schematic |")
+        about = entry.get("about", entry["name"]).replace("|", r"\|")
+        lines.append(f"| {about} | at most 1 | 0.5 | {entry.get('unit', '')} | tt | 0.5 | 0.5 | met on the schematic |")
     (spec / "table.md").write_text("\n".join(lines) + "\n")
     (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},,schematic\n"
                                                                                  for row, where, value in values))
@@ -81,6 +82,17 @@ def test_a_table_out_of_step_with_the_configuration_fails_and_writes_nothing(run
     with pytest.raises(datasheet.DatasheetError, match="jitter"):
         datasheet.page(run, "", out)
     assert not out.exists()
+
+
+def test_a_pipe_inside_a_cell_is_read_as_signoff_writes_it():
+    table = ("| Row | Limit |\n|---|---|\n| static \\|df/f\\|/dV, worst | at most 2 |\n"
+             "| plain | at least 1 |\n")
+    rows = datasheet.markdown_rows(table, ["Row", "Limit"])
+    assert rows == [{"Row": "static |df/f|/dV, worst", "Limit": "at most 2"}, {"Row": "plain", "Limit": "at least 1"}]
+    with pytest.raises(datasheet.DatasheetError, match="3 cells"):
+        datasheet.markdown_rows(table.replace(r"\|df/f\|", "df/f|"), ["Row", "Limit"])
+    with pytest.raises(datasheet.DatasheetError, match="last cell"):
+        datasheet.markdown_rows(table.replace("at least 1 |", "at least 1"), ["Row", "Limit"])
 
 
 def test_a_missing_or_garbled_input_fails(run, tmp_path):

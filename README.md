@@ -43,8 +43,9 @@ open for N + 1 and closed until lock for any other change. The gate bench, the l
 cases, the model bench's N + 1 overshoot and the loop bench's N + 1 step on transistors beside the
 model cover them. `signoff/pending`, which CI prints, holds what is still open: the N − 1 step on
 transistors beside the model, the logic's power against its budget, one listed miss of the logic
-bench (a limit of the model's vtoi_int), fixed-band drift at the low bands, and vtoi_prop's phase
-margin when cold.
+bench (a limit of the model's vtoi_int), fixed-band drift at the low bands, vtoi_prop's phase
+margin when cold, the drawn divider and cp_int in the loop, and the supply rows supply_pushing and
+supply_ripple, whose regulator (ring_ldo, the specification's later work) is not built yet.
 
 ## Results
 
