@@ -518,7 +518,7 @@ module logic_tb;
 
     if (scenario != "cal_fail" && scenario != "never_lock" && cal_fail) fail("cal_fail set");
     if (!first_window) fail("no search window opened, so bias_fast was not judged");
-    // the fabric never sees a clock more than 2% above its target, in any mode
+    // ring above its target with the gate open (after an increase of one, by divider cycle)
     if (excess_pct > -100.0)
       $display("  %s: ring at most %0.2f%% above the divider's N x 50 MHz with the gate open", case_name, excess_pct);
     if (excess_pct > 2.0) fail($sformatf("gate open with the ring %0.2f%% above target", excess_pct));

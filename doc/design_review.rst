@@ -380,3 +380,9 @@ the design. U3, U5, U7 and U10 came with the spine's clock gate and the retune m
        runs the whole loop, recorded at every corner, temperature and N (``make loop-sweep``).
      - ``.ci/run`` timed on a clean clone with the stock build (49.5 minutes for the CI run of
        7101a08, README). The whole runs are tabled in ``doc/notes/loop.md``.
+   * - U12
+     - The documents read as a 2% bound on every fabric period, lock_time as the gate's opening, and
+       bias_en as catwalk_ctrl's output.
+     - low
+     - Each figure says what it counts, and bias_en's timing is stated.
+     - Datasheet and README text.

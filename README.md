@@ -74,7 +74,7 @@ every row met at every corner. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125
 | CPU time of the loop bench (no row) | | 38.9 min | 35.9 min | 56.9 min | all runs of the bench, the retune run among them, stock ngspice build, three corners side by side |
 | peaking | at most 2 dB | 0.95 to 1.12 dB | 0.82 to 0.90 dB | 1.22 to 1.41 dB | model on block figures with the extracted ring, N = 10 to 16 (model bench) |
 | bandwidth | 1.2 to 4 MHz | 2.24 to 2.40 MHz | 2.21 to 2.41 MHz | 2.19 to 2.48 MHz | model |
-| lock_time | at most 20 µs | 10.6 to 11.1 µs | 11.2 to 12.1 µs | 10.1 to 11.9 µs | model with catwalk_ctrl, band search included, worst of four reference starts |
+| lock_time | at most 20 µs | 10.6 to 11.1 µs | 11.2 to 12.1 µs | 10.1 to 11.9 µs | model with catwalk_ctrl, band search included, worst of four reference starts, from the first reference edge until every reference edge lies within 100 ps of a divided edge |
 | jitter | at most 12 ps at tt (stretch 9 ps) | 5.16 ps | | | estimate from simulated sensitivities and device noise at band 8, ip_code 24, ii_code 8, extracted ring (model bench, `doc/notes/noise.md`) |
 | noise_vtoi_int, noise_vtoi_prop, noise_isum_diode, noise_band_dac, noise_bias | 10, 8, 8, 10, 4 pA/√Hz at 1 MHz, tt | 7.54, 5.21, 7.47, 4.68, 3.12 | | | current noise at isum from `.noise` of the chain at 800 MHz, extracted ring (noise bench) |
 | holdover | at most 30 ppm/µs at 125 C | | 2.37 to 2.49 | 5.57 to 7.04 | extracted ring in the chain, holdover bench, 8 mismatch samples and the nominal run |
@@ -102,6 +102,12 @@ are in `doc/crossings.md` (crossings run on commit f2ed765, whose circuits are t
 bandwidth 1.38 to 1.88, 2.53 to 2.77, 2.27 to 2.53 and 2.36 to 2.64 MHz and peaking 1.10 to 1.32,
 1.16 to 1.28, 1.19 to 1.29 and 0.83 to 0.89 dB at ss_cold, ff_hot_low, ss_passives_low and
 ff_passives_high, for N = 10 to 16.
+
+The lock output rises later than the lock_time figure, since catwalk_ctrl declares lock only after
+four good windows, and clk_en opens the spine's clock gate with it. In the logic bench's lock cases
+it rose at most 17.1 µs after the first reference edge (15.8, 15.5 and 17.1 µs at most on the
+typical, fast and slow sets, commit 7b9a19f, and 15.51 µs at most on the extracted ring's sets,
+commit dda17a1). A system that waits for the fabric clock must allow for that.
 
 The locked run starts from the preset vint, whose free-running frequency is a little off (800.007 MHz
 at tt), and the loop takes that up as a phase offset over its twelve cycles. The whole transistor
@@ -348,7 +354,8 @@ temperature mix.
 |---|---|
 | vdd, vss | supply |
 | ref | reference clock |
-| bias_en, bias_fast, pfd_en, guard_en, guard_clr, preset, hold | controls from catwalk_ctrl |
+| bias_en | bias enable from the system, high no later than catwalk_ctrl's rst_n is released, since bias_fast bypasses the band DAC's gate filters (2 MΩ with 7.2 pF) only in reset and the 1 µs bias wait |
+| bias_fast, pfd_en, guard_en, guard_clr, preset, hold | controls from catwalk_ctrl |
 | band3..band0, ip4..ip0, ii4..ii0, n4..n0 | codes from catwalk_ctrl and N |
 | guard | PFD guard tripped |
 | slip | PFD pulse longer than about 5 ns, armed or not |

@@ -38,7 +38,7 @@ The analog top level (catwalk_top) takes its codes and enables from the controll
 | vdd | supply | 1.8 V ±5% |
 | vss | supply | ground |
 | ref | in | 50 MHz reference |
-| bias_en | in | bias enable |
+| bias_en | in | bias enable from the system, high no later than catwalk_ctrl's rst_n is released |
 | bias_fast | in | bypasses the bias filters while the bias starts (catwalk_ctrl) |
 | pfd_en | in | PFD and both pumps enabled (catwalk_ctrl) |
 | guard_en | in | arms the PFD's 5 ns pulse guard (catwalk_ctrl) |
@@ -100,7 +100,10 @@ spine's clock gate at lock.
 | loss of reference | no reference edge for 32 divided cycles (ref_lost) | 0 | 0 | 1 | 0 | 1 | 0 | held on C_I; the fabric stays clocked |
 | cal_fail | two searches in a row rejected, or a third search without lock | 1 | 0 | 0 | 0 | 0 | 0 | held at vmid |
 
-The fabric never sees a clock more than 2% above its target. The spine's input passes through a kit
+Averaged over each divider cycle, the fabric never sees a clock more than 2% above its target.
+During a retune to N + 1 the proportional path's pulses raise single ring cycles further, by up to
+2.72% at tt (logic bench on the typical set, model, commit c1157f2), and at ss and ff single cycles
+can run more than 2% above the new target as well. The spine's input passes through a kit
 clock gate (sky130_fd_sc_hd__dlclkp) whose latch is clocked by the ring's own output, and clk_en
 reaches its GATE pin through a flop on the divided clock and a flop on the ring clock, so that GATE
 changes just after a ring edge and no runt reaches the spine. The gate is closed while the search
@@ -110,12 +113,12 @@ percent above its target once the band is accepted. Holdover, a guard trip and a
 open, since the held band and vint keep the ring within the drift budget of its target.
 
 A change of n_div while the loop tracks is a retune. An increase of one reaches the divider at once
-and the gate stays open: the ring rises from below toward the new target, and the loop's overshoot
-stays under 2%. Any other change closes the gate first, and the divider takes the new N
-(divider_n) only once the closed gate has passed the retiming, since the ring is above the new
-target from that moment. The loop then tracks from the band and vint it holds and the gate opens
-again at lock. Every retune drops lock and guard_en, so the 5 ns guard is armed again only at the
-next lock.
+and the gate stays open: the ring rises from below toward the new target, and the loop's overshoot,
+averaged over each divider cycle, stays under 2%. Any other change closes the gate first, and the
+divider takes the new N (divider_n) only once the closed gate has passed the retiming, since the
+ring is above the new target from that moment. The loop then tracks from the band and vint it
+holds and the gate opens again at lock. Every retune drops lock and guard_en, so the 5 ns guard is
+armed again only at the next lock.
 
 Lock is lost after a window with a slip pulse or two windows that miss 64 by three counts or more,
 and tracking then goes on from the band and vint the loop holds. If lock has not come within 16
@@ -191,6 +194,12 @@ shaped by the loop equations. ngspice has no periodic noise analysis, so it is n
 The power row is the whole IP with the spine and its tap loads, locked at 800 MHz, on transistors,
 with catwalk_ctrl's power in lock from the stock flow stopped after the clock tree (typical library,
 vectorless activity), since the logic has no transistor netlist.
+
+The lock_time row counts from the first reference edge until every reference edge lies within
+100 ps of a divided edge. The lock output follows after four good windows, and clk_en opens the
+spine's clock gate with it. In the logic bench's lock cases the lock output rose at most 17.1 µs
+after the first reference edge (15.8, 15.5 and 17.1 µs at most on the typical, fast and slow sets,
+commit 7b9a19f, and 15.51 µs at most on the extracted ring's sets, commit dda17a1).
 
 The estimate at tt breaks down by source as follows (model bench, same run).
 
