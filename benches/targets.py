@@ -150,6 +150,14 @@ def budget_summary(text):
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
 
+def table_cells(line):
+    """The cells of a line of signoff's table.md, which writes a pipe inside a cell as \\|."""
+    line = line.strip()
+    if not line.endswith("|") or line.endswith(r"\|"):
+        raise TargetError(f"a line of table.md does not end its last cell: {line}")
+    return [cell.strip().replace(r"\|", "|") for cell in re.split(r"(?<!\\)\|", line[1:-1])]
+
+
 def bench_rows(bench, config=CONFIG):
     """The rows that judge a bench, in the order signoff lists them: the included limits first."""
     config = pathlib.Path(config)
@@ -193,9 +201,9 @@ def table_statuses(folder, rows):
     if not path.is_file():
         raise TargetError(f"the run wrote no {path}")
     lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
-    if len(lines) < 2 or [cell.strip() for cell in lines[0].strip().strip("|").split("|")] != TABLE_COLUMNS:
+    if len(lines) < 2 or table_cells(lines[0]) != TABLE_COLUMNS:
         raise TargetError(f"{path} holds no table with the columns {', '.join(TABLE_COLUMNS)}")
-    cells = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in lines[2:]]
+    cells = [table_cells(line) for line in lines[2:]]
     if len(cells) != len(rows) or any(len(line) != len(TABLE_COLUMNS) for line in cells):
         raise TargetError(f"{path} has {len(cells)} rows, against {len(rows)} rows of the configuration for this bench")
     statuses = {}

@@ -14,7 +14,9 @@ import tomllib
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "rtl"))
+sys.path.insert(0, str(ROOT / "benches"))
 import pump_table  # noqa: E402
+import targets  # noqa: E402
 
 CONFIG = ROOT / "signoff/catwalk.toml"
 # drawn blocks, each signed off alone in its own configuration
@@ -147,25 +149,19 @@ def read_text(path, what):
     return path.read_text()
 
 
-def table_cells(line):
-    """The cells of a Markdown table line, where signoff writes a pipe inside a cell as \\|."""
-    line = line.strip()
-    if not line.endswith("|") or line.endswith(r"\|"):
-        raise DatasheetError(f"a line of table.md does not end its last cell: {line}")
-    return [cell.strip().replace(r"\|", "|") for cell in re.split(r"(?<!\\)\|", line[1:-1])]
-
-
 def markdown_rows(text, columns):
     """Rows of a Markdown table with the given header, as lists of cells."""
     lines = [line for line in text.splitlines() if line.startswith("|")]
     if len(lines) < 2:
         raise DatasheetError("the run's table.md holds no table")
-    header = table_cells(lines[0])
+    try:
+        header, *body = [targets.table_cells(line) for line in lines[:1] + lines[2:]]
+    except targets.TargetError as error:
+        raise DatasheetError(str(error)) from None
     if header != columns:
         raise DatasheetError(f"table.md has the columns {header}, {columns} expected")
     rows = []
-    for line in lines[2:]:
-        cells = table_cells(line)
+    for line, cells in zip(lines[2:], body):
         if len(cells) != len(columns):
             raise DatasheetError(f"a row of table.md has {len(cells)} cells: {line}")
         rows.append(dict(zip(columns, cells)))
@@ -187,7 +183,7 @@ def read_values(path):
     return values
 
 
-TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+TABLE_COLUMNS = targets.TABLE_COLUMNS
 
 
 def load_config(path):

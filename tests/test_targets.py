@@ -319,6 +319,16 @@ def test_a_missing_or_garbled_table_fails(config, tmp_path):
         targets.rows_verdict(tmp_path, "model", "ss", config=config)
 
 
+def test_a_pipe_inside_a_row_is_read_as_signoff_writes_it(config, tmp_path):
+    write_table(tmp_path, ["met"] * 4, names=[r"rms \|jitter\|", "jitter_stretch", "closed-loop peaking", "own"])
+    rows = targets.bench_rows("model", config)
+    rows[0] = {**rows[0], "about": "rms |jitter|"}
+    assert targets.table_statuses(tmp_path, rows)["jitter"] == "met"
+    write_table(tmp_path, ["met"] * 4, names=["rms |jitter|", "jitter_stretch", "closed-loop peaking", "own"])
+    with pytest.raises(targets.TargetError, match="4 rows, against 4"):
+        targets.table_statuses(tmp_path, rows)
+
+
 def model_run(folder, corner, statuses):
     """A model bench run folder against the project's own configuration and limits."""
     (folder / f"spec/model/{corner}").mkdir(parents=True)
